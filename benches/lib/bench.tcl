@@ -1,0 +1,169 @@
+# shared procedures of the command benches: corner from signoff, ngspice runs, figures
+package require Tcl 8.6
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable corner {}
+    variable workers 2
+}
+
+# corner as signoff hands it over
+proc bench::corner {} {
+    variable corner
+    foreach key {CORNER PROCESS VDD TEMP HEADER NETLIST DIR RSCALE CSCALE CWIRE SIGMA_VT} {
+        if {![info exists ::env(SIGNOFF_$key)] || $::env(SIGNOFF_$key) eq ""} {
+            error "SIGNOFF_$key is not set: run this bench through signoff"
+        }
+        dict set corner [string tolower $key] $::env(SIGNOFF_$key)
+    }
+    file mkdir [dict get $corner dir]
+    return $corner
+}
+
+proc bench::get {key} {
+    variable corner
+    return [dict get $corner $key]
+}
+
+proc bench::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+proc bench::spiceinit {folder} {
+    set file [open [file join $folder .spiceinit] w]
+    puts $file "set num_threads=1"
+    puts $file "set ng_nomodcheck"
+    puts $file "set norefvalue"
+    puts $file "set numdgt=10"
+    puts $file "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    close $file
+}
+
+# deck head shared by every run: corner header, leaf cells, levels above them
+proc bench::head {title {levels {}}} {
+    set lines [list "* $title" ".include [bench::get header]" ".include [bench::get netlist]"]
+    foreach level $levels {
+        lappend lines ".include [bench::path spice $level.spice]"
+    }
+    return [join $lines \n]
+}
+
+# write a deck into its own run folder; returns the deck path
+proc bench::deck {name text} {
+    set folder [file join [bench::get dir] $name]
+    file delete -force $folder
+    file mkdir $folder
+    bench::spiceinit $folder
+    set deck [file join $folder $name.sp]
+    set file [open $deck w]
+    puts $file $text
+    close $file
+    return $deck
+}
+
+# failures that ngspice reports yet still exits 0 on
+proc bench::check_log {name log} {
+    foreach pattern {
+        {[Aa]borted} {Timestep too small} {singular matrix} {[Ee]rror:} {[Ff]atal}
+        {no convergence} {doAnalyses: } {simulation\(s\) aborted}
+    } {
+        if {[regexp -line "^.*$pattern.*$" $log line]} {
+            error "run $name failed: $line"
+        }
+    }
+}
+
+# start ngspice in the background; returns a handle for bench::wait
+proc bench::start {deck} {
+    set folder [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set pipe [open "|sh -c {cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo exit=\$?}" r]
+    return [list $pipe $name $log]
+}
+
+proc bench::wait {handle} {
+    lassign $handle pipe name log
+    set status [read $pipe]
+    if {[catch {close $pipe} message]} {
+        error "run $name: $message"
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {![regexp {exit=0} $status]} {
+        error "run $name: ngspice $status\n[string range $text end-2000 end]"
+    }
+    bench::check_log $name $text
+    return $text
+}
+
+proc bench::run {deck} {
+    return [bench::wait [bench::start $deck]]
+}
+
+# run decks at most $workers at a time; returns logs in the order given
+proc bench::run_all {decks} {
+    variable workers
+    set running {}
+    set logs [dict create]
+    set queue $decks
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $workers} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lappend running [list $deck [bench::start $deck]]
+        }
+        set first [lindex $running 0]
+        set running [lrange $running 1 end]
+        dict set logs [lindex $first 0] [bench::wait [lindex $first 1]]
+    }
+    return [lmap deck $decks {dict get $logs $deck}]
+}
+
+# "name = value" lines that ngspice printed; every name asked for must be there
+proc bench::figures {log names} {
+    set result [dict create]
+    foreach name $names {
+        set pattern "^\\s*[string tolower $name]\\s*=\\s*(\\S+)"
+        if {![regexp -line -nocase $pattern $log -> value]} {
+            error "measure $name is missing from the log"
+        }
+        if {![string is double -strict $value]} {
+            error "measure $name did not give a number: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc bench::say {name value {format %.6g}} {
+    puts "$name = [format $format $value]"
+}
+
+# numeric columns that wrdata wrote
+proc bench::table {file} {
+    set handle [open $file]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        foreach word $words {
+            if {![string is double -strict $word]} { error "$file: unparsed line: $line" }
+        }
+        lappend rows $words
+    }
+    close $handle
+    if {![llength $rows]} { error "$file holds no rows" }
+    return $rows
+}
+
+proc bench::cpu_seconds {} {
+    # children's user and system time, which is where ngspice runs
+    set file [open /proc/[pid]/stat]
+    set fields [split [lindex [split [read $file] )] 1]]
+    close $file
+    set ticks [expr {[lindex $fields 14] + [lindex $fields 15] + [lindex $fields 12] + [lindex $fields 13]}]
+    return [expr {$ticks / 100.0}]
+}
