@@ -1,7 +1,9 @@
 """Bit-exact model of rtl/fracn_dsm.sv.
 
 Pair k of a sequence is (ratio, dtc_code) after div_clk edge k, with pair 0 the
-reset state. Pair k belongs to divider cycle k + 1 and to reference edge k + 1.
+reset state. The code of pair k delays reference edge k + 1. The divider counts the
+ratio of pair k in the cycle that edge k + 2 ends, and the ratio of pair 0 in the
+first two cycles.
 """
 
 from fractions import Fraction
@@ -13,6 +15,7 @@ CODE_BIAS = 16
 CODE_MAX = 255
 RATIO_MIN = 16
 RATIO_MAX = 25
+RATIO_LATENCY = 2
 GAIN_SAFE = 956
 
 
@@ -30,8 +33,7 @@ def _field(name, value, bits):
 
 def channel(n):
     """(nint, nfrac) for a division ratio that is a multiple of 2^-16."""
-    exact = Fraction(n) if not isinstance(n, float) else Fraction(n)
-    scaled = exact * (1 << FRAC_BITS)
+    scaled = Fraction(n) * (1 << FRAC_BITS)
     if scaled.denominator != 1:
         raise DsmError(f"N = {n} is not a multiple of 2^-{FRAC_BITS}")
     nint, nfrac = divmod(scaled.numerator, 1 << FRAC_BITS)
@@ -71,13 +73,13 @@ def sequence(nint, nfrac, gain, cycles, enable=True):
     pairs = [(clamp_ratio(nint), code)]
     for on in enable:
         if on:
-            difference = residue - nfrac
-            borrow = int(difference < 0)
-            residue = difference % (1 << FRAC_BITS)
             product = gain * residue
             total = shaper + (product & ((1 << SHAPER_BITS) - 1))
             shaper = total & ((1 << SHAPER_BITS) - 1)
             code = min(CODE_BIAS + (product >> SHAPER_BITS) + (total >> SHAPER_BITS), CODE_MAX)
+            difference = residue - nfrac
+            borrow = int(difference < 0)
+            residue = difference % (1 << FRAC_BITS)
         else:
             residue = shaper = borrow = 0
             code = CODE_BIAS
@@ -85,13 +87,10 @@ def sequence(nint, nfrac, gain, cycles, enable=True):
     return pairs
 
 
-def residues(nfrac, cycles):
-    """Accumulator after each edge, reset value first."""
-    _field("nfrac", nfrac, FRAC_BITS)
-    values = [0]
-    for _ in range(cycles):
-        values.append((values[-1] - nfrac) % (1 << FRAC_BITS))
-    return values
+def cycle_ratios(pairs):
+    """Ratio counted in each divider cycle, the first cycle first."""
+    ratios = [ratio for ratio, _ in pairs]
+    return ratios[:1] * (RATIO_LATENCY - 1) + ratios
 
 
 def lsb_periods(gain):
@@ -105,15 +104,15 @@ def lsb_periods(gain):
 def phase_residual(pairs, nint, nfrac, gain):
     """Feedback phase less the DTC delay less the ideal, in periods, per reference edge.
 
-    Entry m - 1 is for reference edge m: the sum of the first m ratios, less the
-    delay that pair m - 1 puts on that edge, less m N. It is -nfrac / 2^16 when the
-    code is exact.
+    Entry m - 1 is for reference edge m: the ratios of the first m divider cycles
+    summed, less the delay that pair m - 1 puts on that edge, less m N. It is
+    -RATIO_LATENCY nfrac / 2^16 when the code is exact, from the second edge on.
     """
     target = Fraction(nint) + Fraction(nfrac, 1 << FRAC_BITS)
     lsb = lsb_periods(gain)
     result = []
     count = 0
-    for m, (ratio, code) in enumerate(pairs, start=1):
+    for m, (ratio, (_, code)) in enumerate(zip(cycle_ratios(pairs), pairs), start=1):
         count += ratio
         result.append(count - (code - CODE_BIAS) * lsb - m * target)
     return result

@@ -13,6 +13,11 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: {error}") from error
     if data.shape[0] < 2 or data.shape[1] != len(columns) + 1:
         raise MeasureError(f"{path}: expected time and {len(columns)} columns, found {data.shape}")
+    # ngspice can write one time point twice at a breakpoint; keep the later one
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    data = data[np.append(step > 0, True)]
     table = {"time": data[:, 0]}
     for index, name in enumerate(columns):
         table[name] = data[:, index + 1]

@@ -56,3 +56,18 @@ def test_table_with_wrong_columns_or_text_fails(tmp_path):
         read_table(path, ["a", "b"])
     with pytest.raises(MeasureError):
         read_table(tmp_path / "absent.dat", ["a", "b"])
+
+
+def test_table_drops_a_repeated_time_point(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 2\n1e-9 3 4\n1e-9 5 6\n2e-9 7 8\n")
+    table = read_table(path, ["a", "b"])
+    assert table["time"] == pytest.approx([0, 1e-9, 2e-9])
+    assert table["a"] == pytest.approx([1, 5, 7])
+
+
+def test_table_with_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 2\n2e-9 3 4\n1e-9 5 6\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["a", "b"])

@@ -5,6 +5,8 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable corner {}
     variable workers 2
+    # log lines that a bench measures itself instead of failing on them
+    variable tolerated {}
 }
 
 # corner as signoff hands it over
@@ -64,6 +66,10 @@ proc bench::deck {name text} {
 
 # failures that ngspice reports yet still exits 0 on
 proc bench::check_log {name log} {
+    variable tolerated
+    foreach pattern $tolerated {
+        regsub -all -line "^.*$pattern.*$" $log {} log
+    }
     foreach pattern {
         {[Aa]borted} {Timestep too small} {singular matrix} {[Ee]rror:} {[Ff]atal}
         {no convergence} {doAnalyses: } {simulation\(s\) aborted}

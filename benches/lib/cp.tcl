@@ -1,0 +1,264 @@
+# charge pump, pfd, sense flop and bias decks, shared with the loop and power benches
+# sourcing bench.tcl again would clear a corner already read
+if {![namespace exists ::bench]} {
+    source [file join [file dirname [info script]] bench.tcl]
+}
+
+namespace eval cp {
+    # unit mirror of nbias as it is placed in cp and vreg
+    variable unit "nmos_lvt l=40e-9 nfin=1"
+}
+
+# bias: operating point, start from a supply ramp and from all nodes at zero
+proc cp::bias_decks {} {
+    variable unit
+    set probe "Nunit dmir nbias 0 0 $unit\nVmir dmir 0 0.35"
+    set op [bench::deck cp_bias_op [join [list \
+        [bench::head "cgm_bias operating point"] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        $probe \
+        ".control" \
+        "op" \
+        "let unit_ua = -i(vmir)/1e-6" \
+        "let supply_ua = -i(vdd)/1e-6" \
+        "print unit_ua supply_ua v(nbias) v(xbias.st) v(xbias.pg)" \
+        ".endc" ".end"] \n]]
+    set decks [list $op]
+    foreach {name supply} {
+        ramp  "PWL(0 0 1u {vdd})"
+        zero  "PWL(0 0 10p {vdd})"
+    } {
+        lappend decks [bench::deck cp_bias_$name [join [list \
+            [bench::head "cgm_bias start-up, $name"] \
+            "Vdd vdd 0 $supply" \
+            "Xbias nbias vdd 0 cgm_bias" \
+            $probe \
+            ".save v(nbias) i(vmir)" \
+            ".tran 1n 3u 0 2n uic" \
+            ".meas tran unit_ua avg par('-i(vmir)*1e6') from=2.5u to=3u" \
+            ".meas tran nbias_v avg v(nbias) from=2.5u to=3u" \
+            ".end"] \n]]
+    }
+    return $decks
+}
+
+proc cp::bias {} {
+    lassign [bench::run_all [cp::bias_decks]] op ramp zero
+    set result [dict create]
+    dict set result unit_ua [dict get [bench::figures $op unit_ua] unit_ua]
+    dict set result start_ramp_ua [dict get [bench::figures $ramp unit_ua] unit_ua]
+    dict set result start_zero_ua [dict get [bench::figures $zero unit_ua] unit_ua]
+    return $result
+}
+
+# static pump with cgm_bias, controls tied to the rails; out is the swept source vc
+proc cp::static_deck {name code side analysis} {
+    set level(1) "{vdd}"
+    set level(0) 0
+    set on [expr {$side eq "up"}]
+    set lines [list [bench::head "cp $side current, code $code"] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        "Xcp up upb dn dnb out i0 i1 i2 i3 nbias vdd 0 cp" \
+        "Vc out 0 0.4" \
+        "Vup up 0 $level($on)" "Vupb upb 0 $level([expr {!$on}])" \
+        "Vdn dn 0 $level([expr {!$on}])" "Vdnb dnb 0 $level($on)"]
+    foreach bit {0 1 2 3} {
+        lappend lines "Vi$bit i$bit 0 $level([expr {($code >> $bit) & 1}])"
+    }
+    lappend lines {*}$analysis .end
+    return [bench::deck $name [join $lines \n]]
+}
+
+# out current against vc, both sides: {vc iup_ua idn_ua} rows
+proc cp::sweep {code {from 0.1} {to 0.65} {step 0.005}} {
+    set decks {}
+    foreach side {up dn} {
+        set file [file join [bench::get dir] cp_sweep_$side $side.txt]
+        lappend decks [cp::static_deck cp_sweep_$side $code $side [list \
+            .control "dc vc $from $to $step" "wrdata $file i(vc)" .endc]]
+        lappend files $file
+    }
+    bench::run_all $decks
+    lassign [lmap file $files {bench::table $file}] up dn
+    set rows {}
+    foreach a $up b $dn {
+        lassign $a vc iup
+        lassign $b vc2 idn
+        if {abs($vc - $vc2) > 1e-9} { error "sweeps do not line up at $vc" }
+        lappend rows [list $vc [expr {$iup * 1e6}] [expr {-$idn * 1e6}]]
+    }
+    return $rows
+}
+
+# UP and DN currents in uA at each listed vc, from one sweep
+proc cp::currents {code vcs} {
+    set sorted [lsort -real $vcs]
+    set from [expr {[lindex $sorted 0] - 0.005}]
+    set to [expr {[lindex $sorted end] + 0.005}]
+    set rows [cp::sweep $code $from $to 0.0025]
+    return [lmap vc $vcs {list [cp::interpolate $rows 1 $vc] [cp::interpolate $rows 2 $vc]}]
+}
+
+proc cp::interpolate {rows column vc} {
+    set previous {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $vc} {
+            if {$previous eq ""} { return [lindex $row $column] }
+            lassign $previous x0
+            lassign $row x1
+            set y0 [lindex $previous $column]
+            set y1 [lindex $row $column]
+            return [expr {$y0 + ($y1 - $y0) * ($vc - $x0) / ($x1 - $x0)}]
+        }
+        set previous $row
+    }
+    error "vc $vc is past the sweep"
+}
+
+# widest run of sweep points around center where both currents stay within tolerance
+proc cp::span {rows center tolerance} {
+    set up0 [cp::interpolate $rows 1 $center]
+    set dn0 [cp::interpolate $rows 2 $center]
+    if {$up0 <= 0 || $dn0 <= 0} { error "no pump current at vc = $center" }
+    set inside [lmap row $rows {
+        lassign $row vc up dn
+        expr {abs($up / $up0 - 1) <= $tolerance && abs($dn / $dn0 - 1) <= $tolerance}
+    }]
+    set index 0
+    set best 1e9
+    foreach row $rows {
+        set distance [expr {abs([lindex $row 0] - $center)}]
+        if {$distance < $best} { set best $distance; set start $index }
+        incr index
+    }
+    if {![lindex $inside $start]} { error "the window does not hold its own center" }
+    set lo $start
+    while {$lo > 0 && [lindex $inside $lo-1]} { incr lo -1 }
+    set hi $start
+    while {$hi < [llength $rows] - 1 && [lindex $inside $hi+1]} { incr hi }
+    return [list [lindex $rows $lo 0] [lindex $rows $hi 0]]
+}
+
+# control window: the mid-window point is where the currents are taken as reference, so
+# the center is moved to the middle of what it finds until the two agree
+proc cp::window_of {rows {center 0.425} {tolerance 0.10}} {
+    for {set pass 0} {$pass < 20} {incr pass} {
+        lassign [cp::span $rows $center $tolerance] lo hi
+        set middle [expr {($lo + $hi) / 2.0}]
+        if {abs($middle - $center) < 0.003} break
+        set center $middle
+    }
+    if {$hi == [lindex $rows end 0] || $lo == [lindex $rows 0 0]} {
+        error "window reaches the end of the sweep"
+    }
+    return [list $lo $hi $middle]
+}
+
+# {lo hi} in volts at the corner, code 7
+proc cp::window {{code 7}} {
+    lassign [cp::window_of [cp::sweep $code]] lo hi
+    return [list $lo $hi]
+}
+
+# pfd into the pump at code 7, vc held at a source; ref and div through 50 ohm
+proc cp::pfd_deck {name title vc ref div tran measures} {
+    set lines [list [bench::head $title] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        "Xpfd ref div en up upb dn dnb vdd 0 pfd" \
+        "Xcp up upb dn dnb out vdd vdd vdd 0 nbias vdd 0 cp" \
+        "Vc out 0 $vc" \
+        "Vref ref_s 0 $ref" "Rref ref_s ref 50" \
+        "Vdiv div_s 0 $div" "Rdiv div_s div 50" \
+        "Ven en_s 0 PWL(0 0 2n 0 2.03n {vdd})" "Ren en_s en 50" \
+        ".save v(up) v(dn) i(vc)" \
+        $tran {*}$measures .end]
+    return [bench::deck $name [join $lines \n]]
+}
+
+proc cp::clock {delay} {
+    return "PULSE(0 {vdd} $delay 30p 30p 1.97n 4n)"
+}
+
+# reset pulse with ref and div aligned, en low through the first edges; pump
+# currents with one input held low, so the other output stays on
+proc cp::pfd_decks {vc} {
+    set half {vdd/2}
+    set decks {}
+    lappend decks [cp::pfd_deck cp_pfd_reset "pfd reset pulse" $vc [cp::clock 0.5n] [cp::clock 0.5n] \
+        ".tran 1p 9.5n 0 1p" [list \
+        ".meas tran held_up max v(up) from=0.4n to=1.9n" \
+        ".meas tran held_dn max v(dn) from=0.4n to=1.9n" \
+        ".meas tran up_ps trig v(up) val=$half rise=1 targ v(up) val=$half fall=1" \
+        ".meas tran dn_ps trig v(dn) val=$half rise=1 targ v(dn) val=$half fall=1" \
+        ".meas tran up3_ps trig v(up) val=$half rise=2 targ v(up) val=$half fall=2" \
+        ".meas tran dn3_ps trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2"]]
+    lappend decks [cp::pfd_deck cp_pfd_up "pfd holding up" $vc [cp::clock 2.5n] 0 \
+        ".tran 1p 6n 0 2p" [list ".meas tran i_out avg i(vc) from=4n to=6n"]]
+    lappend decks [cp::pfd_deck cp_pfd_dn "pfd holding dn" $vc 0 [cp::clock 2.5n] \
+        ".tran 1p 6n 0 2p" [list ".meas tran i_out avg i(vc) from=4n to=6n"]]
+    return $decks
+}
+
+proc cp::pfd {vc} {
+    lassign [bench::run_all [cp::pfd_decks $vc]] reset up dn
+    set figures [bench::figures $reset {held_up held_dn up_ps dn_ps up3_ps dn3_ps}]
+    set widths [lmap name {up_ps dn_ps up3_ps dn3_ps} {expr {[dict get $figures $name] * 1e12}}]
+    set held [expr {max([dict get $figures held_up], [dict get $figures held_dn])}]
+    set result [dict create]
+    dict set result reset_ps [tcl::mathfunc::max {*}$widths]
+    dict set result reset_min_ps [tcl::mathfunc::min {*}$widths]
+    dict set result held_off_v $held
+    dict set result pfd_iup_ua [expr {[dict get [bench::figures $up i_out] i_out] * 1e6}]
+    dict set result pfd_idn_ua [expr {-[dict get [bench::figures $dn i_out] i_out] * 1e6}]
+    return $result
+}
+
+# sense_ff: clock delay from ref at a signed trim code, and the flop's decision
+# with div 100 ps ahead of ref, then 100 ps behind it
+proc cp::sense_deck {code} {
+    set half {vdd/2}
+    set bits [expr {$code & 31}]
+    set lines [list [bench::head "sense_ff at trim $code"]]
+    if {![string match *sense_ff* [exec cat [bench::get netlist]]]} {
+        lappend lines ".include [bench::path build netlist sense_ff.spice]"
+    }
+    lappend lines "Vdd vdd 0 {vdd}" \
+        "Xs ref div early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
+        "Cearly early 0 1f" \
+        "Vref ref_s 0 PULSE(0 {vdd} 200p 30p 30p 470p 1n)" "Rref ref_s ref 50" \
+        "Vdiv div_s 0 PWL(0 0 100p 0 130p {vdd} 700p {vdd} 730p 0 1300p 0 1330p {vdd})" \
+        "Rdiv div_s div 50"
+    foreach bit {0 1 2 3 4} {
+        lappend lines "Vs$bit s$bit 0 [expr {($bits >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    lappend lines ".save v(ref) v(xs.clk) v(early)" ".tran 1p 1.9n 0 1p" \
+        ".meas tran delay trig v(ref) val=$half rise=1 targ v(xs.clk) val=$half rise=1" \
+        ".meas tran early_ahead find v(early) at=0.9n" \
+        ".meas tran early_behind find v(early) at=1.9n" .end
+    set name cp_sense_[expr {$code < 0 ? "m[expr {-$code}]" : $code}]
+    return [bench::deck $name [join $lines \n]]
+}
+
+proc cp::sense {} {
+    set codes {-16 -1 0 15}
+    set logs [bench::run_all [lmap code $codes {cp::sense_deck $code}]]
+    set vdd [bench::get vdd]
+    foreach code $codes log $logs {
+        set figures [bench::figures $log {delay early_ahead early_behind}]
+        set delay($code) [expr {[dict get $figures delay] * 1e12}]
+        if {[dict get $figures early_ahead] < 0.8 * $vdd || [dict get $figures early_behind] > 0.2 * $vdd} {
+            error "sense_ff at trim $code: early does not follow the order of div and ref"
+        }
+    }
+    set result [dict create]
+    dict set result skew_step_ps [expr {($delay(15) - $delay(-16)) / 31.0}]
+    dict set result skew_range_ps [expr {$delay(15) - $delay(-16)}]
+    dict set result skew_lo_ps [expr {$delay(-16) - $delay(0)}]
+    dict set result skew_hi_ps [expr {$delay(15) - $delay(0)}]
+    dict set result skew_msb_step_ps [expr {$delay(0) - $delay(-1)}]
+    dict set result sense_clock_ps $delay(0)
+    return $result
+}

@@ -1,0 +1,219 @@
+# divider decks: ratio sequence, retime setup, supply current and edges
+package require Tcl 8.6
+
+namespace eval div {
+    variable edge 15e-12
+    variable div_load 3e-15
+    variable ob_load 10e-15
+    variable ob_edge 20e-12
+}
+
+# Maximum time step, about 50 a cycle. It is rounded to 0.1 ps: a step that divides the
+# clock period exactly lands next to the clock breakpoints and ends in "timestep too small".
+proc div::step {fclk} {
+    return [format %.1fe-12 [expr {floor(min(4e-12, 0.02 / $fclk) * 1e13) / 10.0}]]
+}
+
+# The TSPC nodes that hold charge have no DC path and the operating point does not
+# converge, so runs start from zero with uic and ramp the supply before the clock starts.
+proc div::options {} {
+    return ".option method=trap"
+}
+
+proc div::supply {name node} {
+    return "V$name $node 0 PWL(0 0 100p {vdd})"
+}
+
+proc div::clock {name node fclk {delay 50e-12}} {
+    variable edge
+    set period [expr {1.0 / $fclk}]
+    set high [expr {$period / 2 - $edge}]
+    return "V$name ${node}_src 0 PULSE(0 {vdd} $delay $edge $edge $high $period)\nR$name ${node}_src $node 50"
+}
+
+# mmd on a 50 ohm clock; a mod-10 counter on div_clk, from state start, writes the ratio
+# write_delay after each div_clk edge. The run lasts until the cycle that the last checked
+# write sets, with 50 clock cycles for the first edge and the cycle after it.
+proc div::ratio_deck {name fclk write_delay start checks} {
+    variable div_load
+    set periods 52
+    for {set edge 1} {$edge <= $checks} {incr edge} {
+        # the supply ramp may advance the counter once
+        incr periods [expr {16 + max(($start + $edge) % 10, ($start + $edge + 1) % 10)}]
+    }
+    set stop [expr {200e-12 + $periods / $fclk}]
+    set step [div::step $fclk]
+    set dac_edge 20e-12
+    set clk_delay [expr {$write_delay - $dac_edge - 1e-12}]
+    set level_low [expr {0.45 * [bench::get vdd]}]
+    set level_high [expr {0.55 * [bench::get vdd]}]
+    set text [bench::head "div ratio sequence, $fclk Hz" mmd]
+    append text "
+[div::options]
+.save v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)
+[div::supply sup vdd]
+[div::clock clk clk $fclk 200e-12]
+Xdut clk p0 p1 p2 p3 div vdd 0 mmd
+* pfd, sense_ff and logic clock inputs
+Cdiv div 0 $div_load
+
+* ratio logic: mod-10 counter on div_clk
+Aadc \[div\] \[divd\] adc
+.model adc adc_bridge(in_low=$level_low in_high=$level_high rise_delay=1e-12 fall_delay=1e-12)
+Aand0 \[q0 nq3\] c0 gate_and
+Aand1 \[q1 q0\] c1 gate_and
+Aand2 \[q3 nq0\] c2 gate_and
+Aand3 \[q2 c1\] c3 gate_and
+Axor1 \[q1 c0\] n1 gate_xor
+Axor2 \[q2 c1\] n2 gate_xor
+Aor3 \[c2 c3\] n3 gate_or
+.model gate_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model gate_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)
+.model gate_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+Aff0 nq0 divd null null q0 nq0 counter_ff[expr {$start & 1}]
+Aff1 n1 divd null null q1 nq1 counter_ff[expr {($start >> 1) & 1}]
+Aff2 n2 divd null null q2 nq2 counter_ff[expr {($start >> 2) & 1}]
+Aff3 n3 divd null null q3 nq3 counter_ff[expr {($start >> 3) & 1}]
+.model counter_ff0 d_dff(clk_delay=$clk_delay rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model counter_ff1 d_dff(clk_delay=$clk_delay rise_delay=1e-12 fall_delay=1e-12 ic=1)
+Adac \[q0 q1 q2 q3\] \[s0 s1 s2 s3\] dac
+.model dac dac_bridge(out_low=0 out_high={vdd} t_rise=$dac_edge t_fall=$dac_edge)
+Rp0 s0 p0 50
+Rp1 s1 p1 50
+Rp2 s2 p2 50
+Rp3 s3 p3 50
+
+.tran $step $stop 0 $step uic
+.control
+run
+set wr_singlescale
+wrdata $name.dat v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)
+.endc
+.end
+"
+    return [bench::deck $name $text]
+}
+
+# retime_ff alone: data edges at a range of times before a clock edge at 307.5 ps (50 %)
+proc div::setup_offsets {} {
+    set offsets {}
+    for {set offset -16} {$offset <= 30} {incr offset 2} { lappend offsets $offset }
+    return $offsets
+}
+
+proc div::setup_deck {name} {
+    set edge 15e-12
+    set text [bench::head "div retime setup sweep"]
+    append text "
+[div::options]
+[div::supply sup vdd]
+Vclk clk_src 0 PULSE(0 {vdd} 100p 15p 15p 85p 200p)
+Rclk clk_src clk 50
+"
+    set saves {}
+    foreach polarity {r f} {
+        set from [expr {$polarity eq "r" ? "0" : "{vdd}"}]
+        set to [expr {$polarity eq "r" ? "{vdd}" : "0"}]
+        foreach offset [div::setup_offsets] {
+            set tag $polarity[expr {$offset + 16}]
+            set start [expr {300 - $offset}]e-12
+            set stop [expr {300 - $offset + 15}]e-12
+            append text "Vd$tag d${tag}_src 0 PWL(0 $from $start $from $stop $to)\n"
+            append text "Rd$tag d${tag}_src d$tag 50\n"
+            append text "X$tag clk d$tag q$tag vdd 0 retime_ff\n"
+            append text "Cq$tag q$tag 0 1f\n"
+            append text ".meas tran q_$tag find v(q$tag) at=400p\n"
+            lappend saves v(q$tag)
+        }
+    }
+    append text ".save [join $saves]\n.tran 1p 420p 0 1p uic\n.end\n"
+    return [bench::deck $name $text]
+}
+
+# setup time of retime_ff in ps for rising and falling data: the earliest data edge that
+# every later offset also captures; a negative setup is a hold requirement after the clock
+proc div::setup_times {log} {
+    set vdd [bench::get vdd]
+    set result {}
+    foreach polarity {r f} {
+        set offsets [lsort -integer -decreasing [div::setup_offsets]]
+        set names [lmap offset $offsets {string cat q_ $polarity [expr {$offset + 16}]}]
+        set values [bench::figures $log $names]
+        set setup {}
+        foreach offset $offsets name $names {
+            set high [expr {[dict get $values $name] > $vdd / 2}]
+            if {$high != ($polarity eq "r")} break
+            set setup $offset
+        }
+        if {$setup eq "" || $setup == [lindex $offsets end]} {
+            error "retime setup sweep does not bracket the setup time ($polarity)"
+        }
+        dict set result [dict get {r rise f fall} $polarity] $setup
+    }
+    return $result
+}
+
+# mmd at ratio 24 and outbuf into its load, each on its own supply
+proc div::power_deck {name fclk {outbuf 1}} {
+    variable div_load
+    variable ob_load
+    variable ob_edge
+    set period [expr {1.0 / $fclk}]
+    set start [expr {200e-12 + 30 * $period}]
+    set stop [expr {$start + 24 * $period}]
+    set step [div::step $fclk]
+    set text [bench::head "div supply current and edges, $fclk Hz" mmd]
+    append text "
+[div::options]
+.save v(clk) v(div) i(vdiv) i(vob) v(ob)
+[div::supply div vdd_div]
+[div::clock clk clk $fclk 200e-12]
+Vp p_src 0 PWL(0 0 100p {vdd})
+Rp3 p_src p3 50
+Xdut clk 0 0 0 p3 div vdd_div 0 mmd
+Cdiv div 0 $div_load
+.meas tran idiv avg i(vdiv) from=$start to=$stop
+"
+    if {$outbuf} {
+        variable edge
+        set high [expr {$period / 2 - $ob_edge}]
+        append text "
+[div::supply ob vdd_ob]
+Vin obin_src 0 PULSE(0 {vdd} 200p $ob_edge $ob_edge $high $period)
+Rin obin_src obin 50
+Xob obin ob vdd_ob 0 outbuf
+Cob ob 0 $ob_load
+.meas tran iob avg i(vob) from=$start to=$stop
+.meas tran ob_rise trig v(ob) val={0.2*vdd} rise=10 targ v(ob) val={0.8*vdd} rise=10
+.meas tran ob_fall trig v(ob) val={0.8*vdd} fall=10 targ v(ob) val={0.2*vdd} fall=10
+"
+    }
+    append text "
+.tran $step $stop 0 $step uic
+.control
+run
+set wr_singlescale
+wrdata $name.dat v(clk) v(div)
+.endc
+.end
+"
+    return [bench::deck $name $text]
+}
+
+proc div::post {kind name fclk args} {
+    set table [file join [bench::get dir] $name $name.dat]
+    set status [catch {
+        exec python3 -m fracn.div $kind $table --fclk $fclk --vdd [bench::get vdd] {*}$args 2>@1
+    } output]
+    if {$status} { error "div $kind measure of $name failed: $output" }
+    return $output
+}
+
+# clock-to-div_clk delay in seconds at the corner, for the behavioural divider of the loop
+proc div::delay {fclk} {
+    set name delay_[string map {. p} [format %.4g [expr {$fclk / 1e9}]]]g
+    set deck [div::power_deck $name $fclk 0]
+    bench::run $deck
+    set figures [bench::figures [div::post delay $name $fclk --skip 1] {delay_ps delay_spread_ps}]
+    return [expr {[dict get $figures delay_ps] * 1e-12}]
+}

@@ -1,0 +1,333 @@
+# oscillator decks: vreg, ring and clkrestore in the vco level, shared with the loop and power benches
+# sourcing bench.tcl again would clear a corner already read
+if {![namespace exists ::bench]} {
+    source [file join [file dirname [info script]] bench.tcl]
+}
+if {![namespace exists ::cp]} {
+    source [file join [file dirname [info script]] cp.tcl]
+}
+
+namespace eval osc {
+    # settling time after the start from the running operating point, and ring cycles timed
+    variable settle 1e-9
+    variable cycles 4
+    # the regulator is slow at the bottom of the window, where a slow wander of a few mV stays
+    variable drift 0.03
+    # ASAP7 aborts with a 4 ps ceiling, at the ring start and on slow points alike
+    variable step 2e-12
+    # a ring that gives fewer than five cycles in this time counts as stopped
+    variable longest 15e-9
+    # vdd_ring may stand this far from vc and still count as regulated
+    variable regulation 10e-3
+    # clock inputs of the next stages: tspc23 (all its clk gates) and outbuf
+    variable loads {
+        div {pmos 8 nmos 10}
+        out {pmos 3 nmos 2}
+    }
+}
+
+# nbias of cgm_bias at this corner, from one operating point; the transients hold it
+# with a source, which leaves sixteen bias devices out of every step
+proc osc::nbias {} {
+    variable nbias
+    if {[info exists nbias]} { return $nbias }
+    set deck [bench::deck osc_nbias [join [list \
+        [bench::head "cgm_bias operating point"] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        ".control" "op" "print v(nbias)" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    if {![regexp -line {^v\(nbias\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
+        error "no nbias in the operating point"
+    }
+    set nbias $value
+    return $nbias
+}
+
+proc osc::bits {prefix count code} {
+    set lines {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "V$prefix$bit $prefix$bit 0 $level"
+    }
+    return $lines
+}
+
+# vco with its next stages, vc from a bench source; vddv feeds the vco alone
+proc osc::dut {band trim vc} {
+    variable loads
+    set lines [list \
+        "Vdd vdd 0 {vdd}" \
+        "Vvco vddv 0 {vdd}" \
+        "Vnbias nbias 0 [osc::nbias]" \
+        "Vc vc 0 $vc" \
+        "Ven en 0 {vdd}" \
+        {*}[osc::bits b 4 $band] \
+        {*}[osc::bits t 3 $trim] \
+        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vddv 0 vco"]
+    dict for {name sizes} $loads {
+        lappend lines \
+            "NPL$name load_$name clk_$name vdd vdd pmos_lvt l=20e-9 nfin=[dict get $sizes pmos]" \
+            "NNL$name load_$name clk_$name 0 0 nmos_lvt l=20e-9 nfin=[dict get $sizes nmos]" \
+            "CL$name load_$name 0 1f"
+    }
+    return [join $lines \n]
+}
+
+proc osc::deck {name band trim vc stop step start} {
+    set file [file join [bench::get dir] $name $name.txt]
+    set deck [bench::deck $name [join [list \
+        [bench::head "vco band $band trim $trim at vc $vc" vco] \
+        [osc::dut $band $trim $vc] \
+        "* ring started from a definite state, regulator from its running point" \
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc [osc::ic xvco.xreg $start]" \
+        [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
+        ".save v(xvco.ring1) v(vdd_ring) i(vvco) v(clk_div)" \
+        ".control" \
+        "tran $step $stop 0 $step" \
+        "set wr_singlescale" \
+        "wrdata $file v(xvco.ring1) v(vdd_ring) i(vvco) v(clk_div)" \
+        ".endc" \
+        ".end"] \n]]
+    return [list $deck $file]
+}
+
+# the buffers' bias guessed at their trip point; without it the operating point goes
+# through gmin stepping, which reports a singular matrix
+proc osc::nodeset {args} {
+    set guesses [lmap instance $args {format "v(%s.x)={vdd/2} v(%s.mid)={vdd/2}" $instance $instance}]
+    return ".nodeset [join $guesses]"
+}
+
+proc osc::ic {instance nodes} {
+    return [join [lmap {node value} $nodes {
+        if {$node eq "vdd_ring"} { format "v(vdd_ring)=%s" $value } else { format "v(%s.%s)=%s" $instance $node $value }
+    }]]
+}
+
+# ring and buffers on an ideal vdd_ring at vc, slowest band: current and period for the
+# regulator start and the run length
+proc osc::pilot_deck {name trim vc stop step} {
+    set file [file join [bench::get dir] $name $name.txt]
+    set lines [list [bench::head "ring on an ideal supply at $vc"] \
+        "Vdd vdd 0 {vdd}" \
+        "Vring vdd_ring 0 $vc" \
+        "Ven en 0 {vdd}" \
+        {*}[osc::bits b 4 15] \
+        {*}[osc::bits t 3 $trim] \
+        "Xring en ring1 ring2 ring3 b0 b1 b2 b3 t0 t1 t2 vdd_ring vdd 0 ring" \
+        "Xdiv ring1 clk_div vdd 0 clkrestore" \
+        "Xout ring2 clk_out vdd 0 clkrestore" \
+        "Xdummy ring3 dummy vdd 0 clkrestore" \
+        ".ic v(ring1)=0 v(ring2)=$vc" \
+        [osc::nodeset xdiv xout xdummy] \
+        ".save v(ring1) v(vdd_ring) i(vring)" \
+        ".control" \
+        "set wr_singlescale"]
+    # the ring node stands in for the clock column: the buffers need longer than a pilot to settle
+    lappend lines "tran $step $stop 0 $step" "wrdata $file v(ring1) v(vdd_ring) i(vring) v(ring1)" ".endc" ".end"
+    return [list [bench::deck $name [join $lines \n]] $file]
+}
+
+# regulator operating point with the ring's mean current as its load
+proc osc::operating {vc current} {
+    set name osc_op_[string map {. p} $vc]
+    set deck [bench::deck $name [join [list \
+        [bench::head "vreg at $vc with a $current A load"] \
+        "Vdd vdd 0 {vdd}" \
+        "Vnbias nbias 0 [osc::nbias]" \
+        "Vc vc 0 $vc" \
+        "Xreg vc vdd_ring nbias vdd 0 vreg" \
+        "Iload vdd_ring 0 $current" \
+        ".control" "op" "print v(xreg.gate) v(xreg.dio) v(xreg.tail) v(vdd_ring)" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    if {![regexp -line {^v\(vdd_ring\)\s*=\s*(\S+)} $log -> vring] || ![string is double -strict $vring]} {
+        error "no vdd_ring in the vreg operating point at $vc"
+    }
+    # vdd_ring goes with the regulator nodes, so that the run starts where it settles
+    set nodes [list vdd_ring $vring]
+    foreach node {gate dio tail} {
+        if {![regexp -line "^v\\(xreg\\.$node\\)\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "no $node voltage in the vreg operating point at $vc"
+        }
+        lappend nodes $node $value
+    }
+    return $nodes
+}
+
+proc osc::overlap {bands} {
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc overlap {*}[concat {*}$bands] 2>@1
+    } output]
+    if {$status} { error "band overlap: $output" }
+    return [dict get [bench::figures $output overlap_pct] overlap_pct]
+}
+
+proc osc::figures {file settle} {
+    variable drift
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc ring $file $settle $drift 2>@1
+    } output]
+    if {$status} { error "[file tail $file]: $output" }
+    return [bench::figures $output {freq_hz vring_v supply_a duty drift}]
+}
+
+# pilot figures at each vc: {current period}, the run growing until the slowest band gives its cycles
+proc osc::pilots {trim vcs} {
+    variable step
+    variable longest
+    set result [dict create]
+    set pending $vcs
+    foreach stop [list 3e-9 $longest] {
+        if {![llength $pending]} break
+        set decks {}
+        set files {}
+        foreach vc $pending {
+            set name osc_pilot_[string map {. p} $vc]
+            lassign [osc::pilot_deck $name $trim $vc $stop $step] deck file
+            lappend decks $deck
+            lappend files $file
+        }
+        bench::run_all $decks
+        set again {}
+        foreach vc $pending file $files {
+            if {[catch {osc::figures $file 0.3e-9} figures]} {
+                if {![string match "*fewer than five*" $figures] && ![string match "*not oscillate*" $figures]} {
+                    error $figures
+                }
+                lappend again $vc
+                continue
+            }
+            dict set result $vc [list [dict get $figures supply_a] [expr {1.0 / [dict get $figures freq_hz]}]]
+        }
+        set pending $again
+    }
+    if {[llength $pending]} { error "ring stopped at vc $pending" }
+    return $result
+}
+
+# one transient a point: {band trim vc} in, a dict of figures out, in the same order
+proc osc::measure {points} {
+    variable settle
+    variable cycles
+    variable step
+    set trim [lindex $points 0 1]
+    set vcs [lsort -unique -real [lmap point $points {lindex $point 2}]]
+    set pilots [osc::pilots $trim $vcs]
+    set starts [dict create]
+    foreach vc $vcs {
+        dict set starts $vc [osc::operating $vc [lindex [dict get $pilots $vc] 0]]
+    }
+    set decks {}
+    set files {}
+    foreach point $points {
+        lassign $point band trim vc
+        set slowest [lindex [dict get $pilots $vc] 1]
+        set stop [expr {$settle + ($cycles + 1.5) * $slowest}]
+        set name [format "osc_b%02d_t%d_%s" $band $trim [string map {. p} $vc]]
+        lassign [osc::deck $name $band $trim $vc $stop $step [dict get $starts $vc]] deck file
+        lappend decks $deck
+        lappend files $file
+    }
+    bench::run_all $decks
+    return [lmap file $files {osc::figures $file $settle}]
+}
+
+# {vdd_ring freq_hz supply_a} for each vc, at this corner
+proc osc::tuning {band trim vcs} {
+    set points [lmap vc $vcs {list $band $trim $vc}]
+    return [lmap figures [osc::measure $points] {
+        list [dict get $figures vring_v] [dict get $figures freq_hz] [dict get $figures supply_a]
+    }]
+}
+
+proc osc::regulated {figures vc} {
+    variable regulation
+    return [expr {abs([dict get $figures vring_v] - $vc) <= $regulation}]
+}
+
+proc osc::holds {vc trim} {
+    variable regulation
+    if {[catch {osc::pilots $trim [list $vc]} pilot]} {
+        if {![string match "ring stopped*" $pilot]} { error $pilot }
+        return 0
+    }
+    set vring [dict get [osc::operating $vc [lindex [dict get $pilot $vc] 0]] vdd_ring]
+    return [expr {abs($vring - $vc) <= $regulation}]
+}
+
+# pump window, each end pulled in on a 10 mV grid, by bisection, to where the ring runs and
+# vreg, loaded with the ring's current there, holds vdd_ring on vc
+proc osc::window {lo hi {trim 4}} {
+    set mid [format %.3f [expr {($lo + $hi) / 2.0}]]
+    if {![osc::holds $mid $trim]} { error "vreg does not regulate at mid-window $mid V" }
+    set ends {}
+    foreach {outer inner} [list $lo $mid $hi $mid] {
+        if {[osc::holds $outer $trim]} { lappend ends $outer; continue }
+        while {abs($outer - $inner) > 0.0101} {
+            set probe [format %.3f [expr {($outer + $inner) / 2.0}]]
+            if {[osc::holds $probe $trim]} { set inner $probe } else { set outer $probe }
+        }
+        lappend ends $inner
+    }
+    return $ends
+}
+
+# every band at both window ends, then kv at mid-window for the band nearest 5 GHz
+proc osc::sweep {lo hi {trim 4}} {
+    set points {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend points [list $band $trim $lo] [list $band $trim $hi]
+    }
+    set results [osc::measure $points]
+    set bands {}
+    set duty_worst 0.5
+    foreach {low high} $results {
+        foreach figures [list $low $high] vc [list $lo $hi] {
+            if {![osc::regulated $figures $vc]} {
+                error "vdd_ring [dict get $figures vring_v] V does not follow vc $vc V"
+            }
+            # duty cycle only counts in the operating range
+            set duty [dict get $figures duty]
+            set frequency [dict get $figures freq_hz]
+            if {$frequency >= 4e9 && $frequency <= 6e9 && abs($duty - 0.5) > abs($duty_worst - 0.5)} {
+                set duty_worst $duty
+            }
+        }
+        lappend bands [list [dict get $low freq_hz] [dict get $high freq_hz]]
+    }
+
+    # mid-window frequency of every band, scaled from one band by the ratio at the top
+    set mid [format %.4f [expr {($lo + $hi) / 2.0}]]
+    set reference [dict get [lindex [osc::measure [list [list 8 $trim $mid]]] 0] freq_hz]
+    set top8 [lindex $bands 8 1]
+    set nearest 0
+    set best 1e99
+    set band 0
+    foreach pair $bands {
+        set distance [expr {abs($reference * [lindex $pair 1] / $top8 - 5e9)}]
+        if {$distance < $best} { set best $distance; set nearest $band }
+        incr band
+    }
+    set delta 0.01
+    set around [osc::measure [list \
+        [list $nearest $trim [expr {$mid - $delta}]] [list $nearest $trim [expr {$mid + $delta}]]]]
+    lassign [lmap figures $around {dict get $figures freq_hz}] fdown fup
+
+    # vco supply current at 6 GHz, between the points of the kv band that straddle it
+    set curve [lsort -real -index 0 [lmap figures [list \
+        [lindex $results [expr {2 * $nearest}]] {*}$around [lindex $results [expr {2 * $nearest + 1}]]] {
+        list [dict get $figures freq_hz] [dict get $figures supply_a]
+    }]]
+    set supply_6g {}
+    foreach a [lrange $curve 0 end-1] b [lrange $curve 1 end] {
+        lassign $a f0 i0
+        lassign $b f1 i1
+        if {$f0 <= 6e9 && $f1 >= 6e9} {
+            set supply_6g [expr {$i0 + ($i1 - $i0) * (6e9 - $f0) / ($f1 - $f0)}]
+        }
+    }
+
+    return [dict create bands $bands kv_hz_per_v [expr {($fup - $fdown) / (2 * $delta)}] \
+        kv_band $nearest duty_worst $duty_worst supply_6g $supply_6g]
+}

@@ -1,0 +1,153 @@
+#!/usr/bin/env tclsh
+# Logic checks and the Icarus images that the d_cosim decks load.
+#
+#   tclsh scripts/logic.tcl
+#       lint and synthesis check of the RTL, default images in build/logic/
+#   tclsh scripts/logic.tcl top=behav_div nint=20 nfrac=32768 gain=800 out=PATH
+#       one Icarus image (.vvp) with its settings fixed at build time
+#   tclsh scripts/logic.tcl sim=verilator top=behav_div ... out=PATH
+#       the same as a Verilator library (.so), slower to build, faster to run
+
+package require Tcl 8.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build logic]
+set sources [list [file join $root rtl fracn_dsm.sv]]
+set wrappers {behav_div dsm_cosim}
+set defaults {nint 20 nfrac 256 gain 800}
+set widths {nint 5 nfrac 16 gain 10}
+
+proc fail {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+proc tool {name} {
+    set path [auto_execok $name]
+    if {$path eq ""} { fail "$name is not on PATH" }
+    return [lindex $path 0]
+}
+
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} message]} {
+        fail "[file tail [lindex $args 0]] failed:\n$message"
+    }
+    return $message
+}
+
+# d_cosim runs the images in the libvvp that ships with ngspice, and libvvp
+# refuses an image from any other Icarus release, so check the pairing here
+proc check_icarus {} {
+    set iverilog [tool iverilog]
+    tool vvp
+    set ngspice [tool ngspice]
+    if {![regexp {version (\S+ \(\w+\))} [run $iverilog -V] -> version]} {
+        fail "cannot read the version of $iverilog"
+    }
+    set library [file join [file dirname [file dirname [file normalize $ngspice]]] lib ngspice]
+    foreach file {ivlng.so ivlng.vpi libvvp.so} {
+        if {![file exists [file join $library $file]]} {
+            fail "$library/$file is missing: ngspice was built without Icarus co-simulation"
+        }
+    }
+    set handle [open [file join $library libvvp.so] rb]
+    set binary [read $handle]
+    close $handle
+    if {[string first $version $binary] < 0} {
+        fail "$iverilog is Icarus $version, which the libvvp of $ngspice does not run"
+    }
+    return $iverilog
+}
+
+proc image {iverilog top settings path} {
+    global root sources widths
+    set overrides {}
+    dict for {key value} $settings {
+        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
+            fail "$key = $value does not fit [dict get $widths $key] bits"
+        }
+        lappend overrides -P $top.[string toupper $key]=$value
+    }
+    file mkdir [file dirname $path]
+    run $iverilog -g2012 -o $path -s $top {*}$overrides {*}$sources \
+        [file join $root benches cosim $top.sv]
+    return $path
+}
+
+# vlnggen names its library after the first argument ending in .v, so the
+# sources go in through one generated .v file that includes them
+proc library {top settings path} {
+    global root sources widths
+    set ngspice [tool ngspice]
+    tool verilator
+    set overrides {}
+    dict for {key value} $settings {
+        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
+            fail "$key = $value does not fit [dict get $widths $key] bits"
+        }
+        lappend overrides -G[string toupper $key]=$value
+    }
+    set folder [file join [file dirname $path] [file rootname [file tail $path]]_verilator]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder $top.v] w]
+    puts $handle "`timescale 1fs/1fs"
+    foreach source [concat $sources [list [file join $root benches cosim $top.sv]]] {
+        puts $handle "`include \"$source\""
+    }
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec $ngspice vlnggen -- --timing -sv --top-module $top {*}$overrides $top.v 2>@1} message]
+    cd $here
+    set built [file join $folder $top.so]
+    if {$status || ![file exists $built]} { fail "vlnggen failed:\n$message" }
+    file rename -force $built $path
+    return $path
+}
+
+proc lint {} {
+    global root sources
+    run [tool verilator] --lint-only -Wall --top-module fracn_dsm {*}$sources
+    set script "read_verilog -sv [join $sources { }]; synth -top fracn_dsm; check -assert"
+    run [tool yosys] -q -p $script
+}
+
+# one image from key=value arguments
+if {$argc} {
+    set settings $defaults
+    set top ""
+    set path ""
+    set simulator icarus
+    foreach argument $argv {
+        if {![regexp {^(\w+)=(.*)$} $argument -> key value]} {
+            fail "argument $argument is not key=value"
+        }
+        switch -- $key {
+            top { set top $value }
+            sim { set simulator $value }
+            out { set path [file normalize $value] }
+            nint - nfrac - gain { dict set settings $key $value }
+            default { fail "unknown setting $key" }
+        }
+    }
+    if {$top ni $wrappers} { fail "top must be one of $wrappers, not \"$top\"" }
+    switch -- $simulator {
+        icarus {
+            if {$path eq ""} { set path [file join $out $top.vvp] }
+            puts [image [check_icarus] $top $settings $path]
+        }
+        verilator {
+            if {$path eq ""} { set path [file join $out $top.so] }
+            puts [library $top $settings $path]
+        }
+        default { fail "sim must be icarus or verilator, not \"$simulator\"" }
+    }
+    exit 0
+}
+
+lint
+set iverilog [check_icarus]
+foreach top $wrappers {
+    puts [image $iverilog $top $defaults [file join $out $top.vvp]]
+}
