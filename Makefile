@@ -24,3 +24,9 @@ sim: netlist logic
 
 clean:
 	rm -rf build
+
+# the whole loop on transistors from preset codes at typical; CYCLES reference cycles
+CYCLES ?= 375
+lock-full: netlist logic
+	mkdir -p runs
+	LOCK_FULL_CYCLES=$(CYCLES) signoff sim $(CONFIG) lock_full --corner tt_0p70v_25c 2>&1 | tee runs/lock_full.txt

@@ -14,7 +14,7 @@ foreach {name fclk write start checks} $ratio_runs {
     lappend decks [div::ratio_deck $name $fclk $write $start $checks]
 }
 lappend decks [div::power_deck power_6g 6.0e9] [div::setup_deck setup]
-set logs [bench::run_all $decks]
+set logs [div::run_all $decks]
 
 set setup [div::setup_times [lindex $logs 3]]
 set errors 0
@@ -37,7 +37,7 @@ foreach {name fclk write start checks} $ratio_runs {
 }
 
 set power [bench::figures [lindex $logs 2] {idiv iob ob_rise ob_fall}]
-set delay [bench::figures [div::post delay power_6g 6.0e9 --skip 1] {delay_ps delay_spread_ps}]
+set delay [bench::figures [div::post delay power_6g 6.0e9 --skip 0] {delay_ps delay_spread_ps}]
 
 # one latency for every run, else -1
 set latency [lsort -unique $latency]
@@ -54,4 +54,5 @@ bench::say outbuf_rise_ps [expr {[dict get $power ob_rise] * 1e12}]
 bench::say outbuf_fall_ps [expr {[dict get $power ob_fall] * 1e12}]
 bench::say idiv_ua [expr {-[dict get $power idiv] * 1e6}]
 bench::say ioutbuf_ua [expr {-[dict get $power iob] * 1e6}]
+bench::say step_retries $div::retries
 bench::say cpu_s [bench::cpu_seconds] %.1f

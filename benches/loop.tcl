@@ -1,42 +1,85 @@
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib cp.tcl]
+source [file join [file dirname [info script]] lib osc.tcl]
+source [file join [file dirname [info script]] lib dtc.tcl]
+source [file join [file dirname [info script]] lib div.tcl]
+source [file join [file dirname [info script]] lib preset.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
 bench::corner
-set folder [file join [bench::get dir] settle]
+set vdd [bench::get vdd]
 
-set models {}
+# channels: the settling run's, with its first spur inside the loop, and the ten-cycle
+# run's, whose ratio alternates every cycle
+set settle_channel {20 256}
+set ten_channel {20 32768}
+set trim 4
+set icp 7
+
+# blocks held behavioural for a swap study; the bench as signed off has none
 set behav [expr {[info exists ::env(LOOP_BEHAV)] ? $::env(LOOP_BEHAV) : ""}]
+set models {}
 foreach block $loop::blocks {
     dict set models $block [expr {$block in $behav ? "behav" : "cell"}]
 }
+if {[llength $behav]} { puts "behavioural blocks: $behav" }
 
-set vmid 0.425
-set nint 20
-set nfrac 256
-set n [expr {$nint + $nfrac / 65536.0}]
-set f0 5.0e9
-set kv 25e9
-set osc_v {0.2 0.3 0.4 0.5 0.6 0.7}
-set osc_f [lmap v $osc_v {expr {max(0.5e9, $f0 + $kv * ($v - $vmid))}}]
-set load_v {0 0.2 0.425 0.7}
-set load_i {0 1e-3 4e-3 8e-3}
+# presets: mid-window from the preset divider, band by binary search at mid-window
+set vmid [loop::preset_value]
+set n [loop::ratio {*}$settle_channel]
+set target [expr {$n * $loop::fref}]
+set band [loop::band_search $trim $vmid $target]
 
-# first div edge: nint ring edges after start; reference 100 ps early at the pfd
-set tdiv [expr {($nint - 0.5) / $f0 + 15e-12 + 10e-12}]
-set tref0 [expr {$tdiv - 100e-12 - 40e-12 - 16 * 1.25e-12 - 12e-12 - 15e-12}]
+# behavioural ring fitted to the oscillator at this corner, in the chosen band
+set tuning [loop::fit $band $trim $vmid]
+lassign [loop::lock_voltage $tuning $target] vlock
+set n_ten [loop::ratio {*}$ten_channel]
+lassign [loop::lock_voltage $tuning [expr {$n_ten * $loop::fref}]] vlock_ten
 
-set gain [expr {int(round(4 * (1.0 / $f0) / 1.25e-12))}]
+# dtc gain in quarter lsb per oscillator period, from the dtc slope over its used codes
+lassign [loop::dtc_fit] lsb dtc_base
+set gain [expr {int(round(4.0 / ($target * $lsb)))}]
+set gain_ten [expr {int(round(4.0 / ($n_ten * $loop::fref * $lsb)))}]
+set delay [div::delay $target]
+
+bench::say preset_v $vmid
+bench::say band $band
+bench::say vlock_v $vlock
+bench::say dtc_lsb_ps [expr {$lsb * 1e12}]
+bench::say dtc_gain $gain
+bench::say div_delay_ps [expr {$delay * 1e12}]
+
+# settling run and the ten-cycle run's alignment pass, side by side
 set images [file join [bench::get dir] logic]
 file mkdir $images
-set image [loop::image $images behav_div $nint $nfrac $gain]
-set cfg [dict create models $models icp 7 vmid $vmid tref0 $tref0 tstop 2.5e-6 tmax 200e-12 \
-    osc_v $osc_v osc_f $osc_f load_v $load_v load_i $load_i divider [loop::behav_divider $image]]
-set deck [bench::deck settle [loop::settling_deck settle $cfg]]
+set behav_div [loop::image $images behav_div {*}$settle_channel $gain]
+set dsm [loop::image $images dsm_cosim {*}$ten_channel $gain_ten]
+set settle_cfg [loop::settle_config $models $tuning $vmid $behav_div $delay $dtc_base]
+set start_nodes [loop::static_ic $vlock_ten \
+    [loop::interpolate [lmap row $tuning {lindex $row 0}] [lmap row $tuning {lindex $row 3}] $vlock_ten] $band $trim]
+set ten_cfg [dict create band $band trim $trim icp $icp vlock $vlock_ten cosim $dsm \
+    start $start_nodes tref0 [expr {[dict get $settle_cfg tref0] - 1e-9}] enable_at {} stop 10e-9]
+
 set start [clock milliseconds]
-set log [bench::run $deck]
-lassign [loop::reversals $log] count worst
-bench::say cosim_reversals $count
-bench::say cosim_reversal_max_ps [expr {$worst * 1e12}]
-puts [loop::analyse [file dirname $deck] settle $n 64]
+set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
+set align_deck [bench::deck align [loop::ten_deck align $ten_cfg]]
+lassign [bench::run_all [list $settle_deck $align_deck]] settle_log align_log
 bench::say settle_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# settling run figures
+set settle [loop::settle_figures [file dirname $settle_deck] $n [lindex $settle_channel 0]]
+dict for {name value} $settle { bench::say $name $value }
+
+# ten cycles from lock, the reference 20 ps early at the first judged edge
+set cycles 10
+set ten_cfg [loop::align $ten_cfg [file dirname $align_deck] -20e-12 $cycles]
+set ten_deck [bench::deck ten [loop::ten_deck ten $ten_cfg]]
+bench::run $ten_deck
+set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
+dict for {name value} $ten { bench::say $name $value }
+
+set locked [expr {[dict get $settle settle_locked] && [dict get $ten ten_pass]}]
+bench::say locked $locked
+bench::say residual_ps [dict get $settle settle_residual_ps]
+puts "figures: locked from the settling and ten-cycle runs; residual_ps from the settling run"
 bench::say cpu_s [bench::cpu_seconds]

@@ -134,8 +134,8 @@ def delay_figures(data, period, level, skip=0):
     t, clock, div = data[:, 0], data[:, 1], data[:, 2]
     clock_edges = crossings(t, clock, level)
     div_edges = started(crossings(t, div, level), clock_edges)
-    if div_edges.size < skip + 2:
-        raise MeasureError("fewer than two output edges after the start")
+    if div_edges.size < skip + 1:
+        raise MeasureError("no output edge after the start")
     _, delay = launch_edges(clock_edges, div_edges, period)
     return {"delay_ps": float(np.mean(delay[skip:])) * 1e12,
             "delay_spread_ps": float(np.ptp(delay[skip:])) * 1e12}

@@ -2,6 +2,7 @@
 package require Tcl 8.6
 
 namespace eval div {
+    variable retries 0
     variable edge 15e-12
     variable div_load 3e-15
     variable ob_load 10e-15
@@ -200,10 +201,54 @@ wrdata $name.dat v(clk) v(div)
     return [bench::deck $name $text]
 }
 
+# ASAP7 runs abort now and then with "Timestep too small" at a step that works elsewhere
+# at the same corner, so a run that fails so is repeated with half the maximum step
+proc div::halve_step {deck} {
+    set file [open $deck]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^\.tran (\S+) (\S+) 0 (\S+)(.*)$} $text line step stop most rest]} {
+        error "$deck has no .tran line to refine"
+    }
+    set finer ".tran [expr {$step / 2}] $stop 0 [expr {$most / 2}]$rest"
+    set file [open $deck w]
+    puts -nonewline $file [string map [list $line $finer] $text]
+    close $file
+}
+
+proc div::run_all {decks} {
+    variable retries
+    set logs [dict create]
+    set tries [dict create]
+    set queue $decks
+    set running {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $bench::workers} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lappend running [list $deck [bench::start $deck]]
+        }
+        lassign [lindex $running 0] deck handle
+        set running [lrange $running 1 end]
+        if {[catch {bench::wait $handle} log]} {
+            if {![string match "*Timestep too small*" $log] || [dict incr tries $deck] > 3} {
+                error $log
+            }
+            incr retries
+            div::halve_step $deck
+            lappend queue $deck
+            continue
+        }
+        dict set logs $deck $log
+    }
+    return [lmap deck $decks {dict get $logs $deck}]
+}
+
 proc div::post {kind name fclk args} {
     set table [file join [bench::get dir] $name $name.dat]
     set status [catch {
-        exec python3 -m fracn.div $kind $table --fclk $fclk --vdd [bench::get vdd] {*}$args 2>@1
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.div $kind $table \
+            --fclk $fclk --vdd [bench::get vdd] {*}$args 2>@1
     } output]
     if {$status} { error "div $kind measure of $name failed: $output" }
     return $output
@@ -212,8 +257,7 @@ proc div::post {kind name fclk args} {
 # clock-to-div_clk delay in seconds at the corner, for the behavioural divider of the loop
 proc div::delay {fclk} {
     set name delay_[string map {. p} [format %.4g [expr {$fclk / 1e9}]]]g
-    set deck [div::power_deck $name $fclk 0]
-    bench::run $deck
-    set figures [bench::figures [div::post delay $name $fclk --skip 1] {delay_ps delay_spread_ps}]
+    div::run_all [list [div::power_deck $name $fclk 0]]
+    set figures [bench::figures [div::post delay $name $fclk --skip 0] {delay_ps delay_spread_ps}]
     return [expr {[dict get $figures delay_ps] * 1e-12}]
 }

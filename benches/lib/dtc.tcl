@@ -1,5 +1,7 @@
 # reference buffer and dtc transfer decks, shared with the loop bench
-source [file join [file dirname [info script]] bench.tcl]
+if {![namespace exists ::bench]} {
+    source [file join [file dirname [info script]] bench.tcl]
+}
 
 namespace eval dtc {
     variable period 4e-9

@@ -68,34 +68,39 @@ proc loop::pwl {xs ys} {
     return [join $pairs ", "]
 }
 
-# settling run: ring and divider behavioural, every other block as models says
-#   cfg: models nint nfrac gain icp vmid tref0 tstop osc_v osc_f load_v load_i cosim
+# logic outputs that change once: held from the operating point, then one 20 ps edge
+proc loop::logic_step {name from to at} {
+    set levels [lmap level [list $from $to] {expr {$level ? "{vdd}" : 0}}]
+    return "V$name ${name}_src 0 pwl(0 [lindex $levels 0] $at [lindex $levels 0] [expr {$at + 20e-12}] [lindex $levels 1])\nR$name ${name}_src $name 1k"
+}
+
+# settling run: ring and divider behavioural, every other block as models says.
+# The preset holds vc and C1 at mid-window through the operating point and lets go
+# at the release, when the pump is let in.
 proc loop::settling_deck {name cfg} {
-    variable fref
     set models [dict get $cfg models]
-    set period [expr {1.0 / $fref}]
-    set high [expr {$period / 2 - 30e-12}]
-    set vmid [dict get $cfg vmid]
-    set text "[bench::head "closed loop, settling run" {}]
+    set release [dict get $cfg release]
+    return "[bench::head "closed loop, settling run" {}]
 [loop::includes $models]
 
 Vdd vdd 0 {vdd}
 
-* reference: 50 ohm source, 30 ps edges
+* reference: 50 ohm source, 30 ps edges, pin and ESD capacitance
 [loop::reference [dict get $cfg tref0]]
 Rref ref_src ref_in 50
 Cpad ref_in 0 200f
 
 * analog blocks
 [loop::instances $models]
+[expr {[dict get $models preset] eq "cell" ? [loop::preset_nodeset xpreset] : ""}]
 Cw_vc vc 0 {cwire}
 Cw_c1 c1top 0 {cwire}
 Cw_ref ref_d 0 {cwire}
 Cw_div div_a 0 {cwire}
 
 * control bits from the logic
-[loop::bits {pfd_en} 1]
-[loop::bits {preset_en} 0]
+[loop::logic_step preset_en 1 0 $release]
+[loop::logic_step pfd_en 0 1 $release]
 [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]]
 [loop::bits {s0 s1 s2 s3 s4} 0]
 
@@ -105,13 +110,12 @@ aring vdd_ring ring_clk ring_model
 .model ring_model d_osc(cntl_array=\[[dict get $cfg osc_v]\] freq_array=\[[dict get $cfg osc_f]\]
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
 
-* behavioural divider and modulator
+* behavioural divider with the modulator and the dtc code path
 [dict get $cfg divider]
 adiv_dac \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] \[div_a d0 d1 d2 d3 d4 d5 d6 d7\] div_dac
 .model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
 
-.ic v(vc)=$vmid v(c1top)=$vmid
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-17 trtol=3
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-16 trtol=7
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
@@ -124,19 +128,6 @@ quit
 .endc
 .end
 "
-    return $text
-}
-
-# integer behavioural divider from the xspice library, for the first closures
-proc loop::fdiv {ratio code} {
-    set lines [list "adiv ring_clk div_dig fdiv_model" \
-        ".model fdiv_model d_fdiv(div_factor=$ratio high_cycles=[expr {$ratio / 2}] i_count=0 rise_delay=1e-13 fall_delay=1e-13)"]
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set model [expr {($code >> $bit) & 1 ? "code_one" : "code_zero"}]
-        lappend lines "acode$bit code$bit $model"
-    }
-    lappend lines ".model code_one d_pullup" ".model code_zero d_pulldown"
-    return [join $lines \n]
 }
 
 # verilator library of a d_cosim wrapper with its settings fixed, in the run folder.
@@ -152,46 +143,87 @@ proc loop::image {folder top nint nfrac gain} {
 
 # behavioural divider with the modulator: div_clk rises on a ring edge, 15 ps
 # after it as retime_ff does
-proc loop::behav_divider {image} {
+proc loop::behav_divider {image delay} {
     return [join [list \
         "adiv \[ring_clk\] \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] divider" \
-        ".model divider d_cosim(simulation=\"$image\" delay=15e-12)"] \n]
+        ".model divider d_cosim(simulation=\"$image\" delay=$delay)"] \n]
 }
 
-# the co-simulation cannot step back when ngspice rejects a time step, so an input
-# edge can reach icarus up to one rejected step late; each one is counted and sized
-set bench::tolerated [list {time reversal \([0-9.e+-]+->[0-9.e+-]+\) in Icarus Shim VPI}]
 
-proc loop::reversals {log} {
-    set count 0
-    set worst 0.0
-    foreach {all later earlier} [regexp -all -inline {time reversal \(([0-9.e+-]+)->([0-9.e+-]+)\)} $log] {
-        incr count
-        set worst [expr {max($worst, $later - $earlier)}]
-    }
-    return [list $count $worst]
+proc loop::python {args} {
+    set status [catch {exec env PYTHONPATH=[bench::path] python3 -m fracn.loop {*}$args 2>@1} output]
+    if {$status} { error "fracn.loop $args: $output" }
+    return $output
 }
 
-proc loop::analyse {folder name n cycles} {
+proc loop::settle_figures {folder n nint} {
+    set output [loop::python settle $folder/settle.dat $folder/settle.vcd --n $n --nint $nint \
+        --vdd [bench::get vdd]]
+    return [bench::figures $output {settle_locked settle_residual_ps settle_freq_error_ppm
+        settle_mean_error_ps settle_initial_error_ps settle_count_errors}]
+}
+
+# moves the reference of the ten-cycle run so that its edge at the second feedback edge
+# after 1 ns of the alignment run (one whole divider cycle done) lands `offset` from it
+# (negative: reference early), lets the pump in 1 ns before, and runs ten cycles from there
+proc loop::align {cfg folder offset cycles} {
     variable fref
-    set script [bench::path benches loop_measure.py]
-    set out [exec python3 $script $folder/$name.dat $folder/$name.vcd $n $fref $cycles 2>@1]
-    return $out
+    set output [loop::python edges $folder/align.dat --vdd [bench::get vdd]]
+    if {![regexp -line {^ref = (.*)$} $output -> refs] || ![regexp -line {^div = (.*)$} $output -> divs]} {
+        error "alignment run: no edges"
+    }
+    set after [lmap edge $divs {expr {$edge > 1e-9 ? $edge : [continue]}}]
+    if {[llength $after] < 2 || [llength $refs] < 1} { error "alignment run: fewer than two feedback edges" }
+    set first [lindex $after 1]
+    set nearest [lindex $refs 0]
+    foreach edge $refs {
+        if {abs($edge - $first) < abs($nearest - $first)} { set nearest $edge }
+    }
+    set shift [expr {$first + $offset - $nearest}]
+    dict set cfg tref0 [expr {[dict get $cfg tref0] + $shift}]
+    dict set cfg enable_at [expr {$first - 1e-9}]
+    dict set cfg first $first
+    dict set cfg stop [expr {$first + ($cycles + 0.5) / $fref}]
+    return $cfg
 }
 
-# ten-cycle run: every block on transistors, started in lock
-#   cfg: nint nfrac gain icp band trim vlock tref0 ten_start cycles offset enable_at cosim
+proc loop::ten_figures {folder cfg cycles} {
+    set output [loop::python ten $folder/ten.dat --vdd [bench::get vdd] --first [dict get $cfg first] \
+        --cycles $cycles --c1 [expr {400e-12 * [bench::get cscale]}] --c2 [expr {16e-12 * [bench::get cscale]}]]
+    return [bench::figures $output {ten_count_errors ten_first_error_ps ten_error_drift_ps ten_charge_fc
+        ten_sign_ok ten_pass}]
+}
+
+# modulator and dtc code path through d_cosim, clocked by div_clk; an integer channel
+# given as {ratio code} holds the program and code bits static instead
+proc loop::modulator {cosim} {
+    if {[llength $cosim] == 2} {
+        lassign $cosim ratio code
+        return "[loop::bits {p0 p1 p2 p3} [expr {$ratio - 16}]]\n[loop::bits {d0 d1 d2 d3 d4 d5 d6 d7} $code]"
+    }
+    return [join [list \
+        "* modulator and dtc code path through d_cosim, clocked by div_clk" \
+        "adiv_adc \[div_clk\] \[div_dig\] div_adc" \
+        ".model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)" \
+        "adsm \[div_dig\] \[q0 q1 q2 q3 c0 c1 c2 c3 c4 c5 c6 c7\] dsm_model" \
+        ".model dsm_model d_cosim(simulation=\"$cosim\" delay=40e-12)" \
+        "adsm_dac \[q0 q1 q2 q3 c0 c1 c2 c3 c4 c5 c6 c7\] \[p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7\] dsm_dac" \
+        ".model dsm_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"] \n]
+}
+
+# ten-cycle run: every block on transistors, the ring started at its running point.
+# With no enable time the pump stays off, and the run only times the feedback edges.
 proc loop::ten_deck {name cfg} {
     variable fref
-    set period [expr {1.0 / $fref}]
-    set high [expr {$period / 2 - 30e-12}]
     set vlock [dict get $cfg vlock]
-    set stop [expr {[dict get $cfg tref0] + ([dict get $cfg cycles] + 0.5) * $period}]
-    set text "[bench::head "closed loop, ten cycles on transistors" {vco mmd}]
+    set enable [dict get $cfg enable_at]
+    set stop [dict get $cfg stop]
+    set pump [expr {$enable eq "" ? "[loop::bits {pfd_en} 0]" : [loop::logic_step pfd_en 0 1 $enable]}]
+    return "[bench::head "closed loop on transistors" {vco mmd}]
 
 Vdd vdd 0 {vdd}
 
-* reference: 50 ohm source, 30 ps edges
+* reference: 50 ohm source, 30 ps edges, pin and ESD capacitance
 [loop::reference [dict get $cfg tref0]]
 Rref ref_src ref_in 50
 Cpad ref_in 0 200f
@@ -205,47 +237,242 @@ Xlpf vc c1top 0 lpf
 Xpreset preset_en vc c1top vdd 0 preset
 Xbias nbias vdd 0 cgm_bias
 Xvco vc ring_en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco
-Xmmd clk_div p0 p1 p2 p3 mmd_out vdd 0 mmd
-Xretime clk_div mmd_out div_clk vdd 0 retime_ff
+* the divider retimes its own output into div_clk
+Xmmd clk_div p0 p1 p2 p3 div_clk vdd 0 mmd
 Xout clk_out tx_clk vdd 0 outbuf
 Cser tx_clk 0 10f
 Cw_vc vc 0 {cwire}
+Cw_c1 c1top 0 {cwire}
 Cw_ref ref_d 0 {cwire}
 Cw_div div_clk 0 {cwire}
-Cw_mmd mmd_out 0 {cwire}
 Cw_clk clk_div 0 {cwire}
+Cw_tx tx_clk 0 {cwire}
 
 * control bits from the logic
-[loop::bits {preset_en} 0]
+[expr {[dict exists $cfg release] ? [loop::logic_step preset_en 1 0 [dict get $cfg release]] : [loop::bits {preset_en} 0]}]
 [loop::bits {ring_en} 1]
 [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]]
 [loop::bits {s0 s1 s2 s3 s4} 0]
 [loop::bits {b0 b1 b2 b3} [dict get $cfg band]]
 [loop::bits {t0 t1 t2} [dict get $cfg trim]]
-* cp_en from the sequencer: the pump is let in just before the first judged edge
-Ven en_src 0 pulse(0 {vdd} [dict get $cfg enable_at] 20p 20p 1 2)
-Ren en_src pfd_en 1k
+$pump
 
-* modulator and dtc code path through d_cosim, clocked by div_clk
-adiv_adc \[div_clk\] \[div_dig\] div_adc
-.model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-adsm \[div_dig\] \[q0 q1 q2 q3 c0 c1 c2 c3 c4 c5 c6 c7\] dsm_model
-.model dsm_model d_cosim(simulation=\"[dict get $cfg cosim]\" delay=40e-12)
-adsm_dac \[q0 q1 q2 q3 c0 c1 c2 c3 c4 c5 c6 c7\] \[p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7\] dsm_dac
-.model dsm_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
+[loop::modulator [dict get $cfg cosim]]
 
-.ic v(vc)=$vlock v(c1top)=$vlock v(vdd_ring)=$vlock
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-17 trtol=3
-.save v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(up) v(dn) v(p0) v(p1) v(p2) v(p3)
-.tran 0.5p $stop 0 1p uic
+* static blocks from their operating point at the lock voltage, the ring from a
+* definite state, the divider's dynamic nodes at zero
+.ic v(vc)=$vlock v(xvco.ring1)=0 v(xvco.ring2)=$vlock [join [dict get $cfg start]]
+.ic [join [loop::divider_ic xmmd]]
+* every block switches at ring rate here, so a looser charge tolerance and a 4 ps
+* ceiling serve: feedback edges agreed with 1e-16 and 2 ps to 0.3 ps
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15 trtol=7
+.save v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3)
+[expr {[dict exists $cfg extra] ? [dict get $cfg extra] : ""}]
+.tran 1p $stop 0 4p
 .control
 set num_threads=1
 set wr_singlescale
 run
-wrdata $name.dat v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(up) v(dn) v(p0) v(p1) v(p2) v(p3)
+wrdata $name.dat v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3)
 quit
 .endc
 .end
 "
-    return $text
+}
+
+# local nets of a leaf cell, from its netlist's wire loads
+proc loop::local_nets {cell} {
+    set handle [open [bench::path build netlist $cell.spice]]
+    set nets [lmap {all net} [regexp -all -inline -line {^Cw_\S+\s+(\S+)\s} [read $handle]] {set net}]
+    close $handle
+    return $nets
+}
+
+# the divider's storage nodes have no DC path, so they get an initial value of zero,
+# which gives the operating point a definite state to start the divider from
+proc loop::divider_ic {instance} {
+    set handle [open [bench::path spice mmd.spice]]
+    set text [read $handle]
+    close $handle
+    set nodes {}
+    foreach {all name cell} [regexp -all -inline -line {^(X\S+)\s.*\s(\S+)$} $text] {
+        foreach net [loop::local_nets $cell] {
+            lappend nodes "v($instance.[string tolower $name].$net)=0"
+        }
+    }
+    foreach {all net} [regexp -all -inline -line {^Cw_\S+\s+(\S+)\s} $text] {
+        lappend nodes "v($instance.$net)=0"
+    }
+    if {![llength $nodes]} { error "no divider nodes found" }
+    return $nodes
+}
+
+# operating point of the blocks that hold state in a transistor run: bias, pump with its
+# switches open, filter at vc, preset off, and the vco with its ring stopped and the
+# running ring's load on vdd_ring. The ten-cycle run starts from these nodes (the band
+# capacitors' bottom plates among them, which would otherwise start at zero and hold the
+# ring slow for tens of ns), since the divider's dynamic nodes have no operating point.
+proc loop::static_ic {vc load band trim} {
+    set deck [bench::deck static_op [join [list \
+        [bench::head "static blocks at vc $vc" vco] \
+        "Vdd vdd 0 {vdd}" \
+        "Vc vc 0 $vc" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        "Xcp 0 vdd 0 vdd vc vdd vdd vdd 0 nbias vdd 0 cp" \
+        "Xlpf vc c1top 0 lpf" \
+        "Xpreset 0 vc c1top vdd 0 preset" \
+        "Xvco vc 0 b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco" \
+        [loop::bits {b0 b1 b2 b3} $band] \
+        [loop::bits {t0 t1 t2} $trim] \
+        "Iload vdd_ring 0 $load" \
+        [preset::nodeset] \
+        [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
+        ".options rshunt=1e10" \
+        ".control" "op" "print all" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    set nodes {}
+    foreach {all name value} [regexp -all -inline -line {^(\S+)\s*=\s*(\S+)$} $log] {
+        set name [string tolower $name]
+        if {![string is double -strict $value] || [string match *#* $name]} continue
+        if {$name in {xvco.ring1 xvco.ring2 xvco.ring3}} continue
+        if {[regexp {^(xbias|xcp|xpreset|xvco)\.} $name] || $name in {nbias vdd_ring c1top clk_div clk_out}} {
+            lappend nodes "v($name)=$value"
+        }
+    }
+    if {[llength $nodes] < 10} { error "static operating point: too few nodes" }
+    return $nodes
+}
+
+proc loop::ratio {nint nfrac} {
+    return [expr {$nint + $nfrac / 65536.0}]
+}
+
+# the preset cell's inner nodes with en high; without a guess the operating point goes
+# through gmin stepping, which reports a singular matrix
+proc loop::preset_nodeset {instance} {
+    set vdd [bench::get vdd]
+    set guesses {}
+    foreach {node value} [list en_1 0 gate_on $vdd en_3 0 supply_on $vdd mid [expr {0.607 * $vdd}] bottom 0] {
+        lappend guesses "v($instance.$node)=$value"
+    }
+    return ".nodeset [join $guesses]"
+}
+
+# the preset divider's value, from an operating point of the cell with the filter
+proc loop::preset_value {} {
+    set deck [bench::deck preset_op [join [list \
+        [bench::head "preset value"] \
+        "Vdd vdd 0 {vdd}" \
+        "Xpreset vdd vc c1top vdd 0 preset" \
+        "Xlpf vc c1top 0 lpf" \
+        [loop::preset_nodeset xpreset] \
+        ".options rshunt=1e10" \
+        ".control" "op" "print v(vc)" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    if {![regexp -line {^v\(vc\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
+        error "no preset value in the operating point"
+    }
+    return $value
+}
+
+# band search as the sequencer does it: a binary search for the highest band code
+# (most capacitance) whose frequency at mid-window is still at or above the target,
+# then the nearer of it and the next code
+proc loop::band_search {trim vmid target} {
+    set band 0
+    set measured {}
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$band | (1 << $bit)}]
+        set frequency [lindex [osc::tuning $trial $trim [list $vmid]] 0 1]
+        dict set measured $trial $frequency
+        if {$frequency >= $target} { set band $trial }
+    }
+    foreach code [list $band [expr {min($band + 1, 15)}]] {
+        if {![dict exists $measured $code]} {
+            dict set measured $code [lindex [osc::tuning $code $trim [list $vmid]] 0 1]
+        }
+    }
+    set other [expr {min($band + 1, 15)}]
+    if {abs([dict get $measured $other] - $target) < abs([dict get $measured $band] - $target)} {
+        set band $other
+    }
+    return $band
+}
+
+# the chosen band around mid-window: {vc vdd_ring freq supply} rows
+proc loop::fit {band trim vmid} {
+    set vcs [lmap offset {-0.06 -0.03 -0.015 0 0.015 0.03 0.06} {format %.4f [expr {$vmid + $offset}]}]
+    set rows {}
+    foreach vc $vcs point [osc::tuning $band $trim $vcs] {
+        lappend rows [list $vc {*}$point]
+    }
+    return $rows
+}
+
+# vc and vdd_ring at which the fitted ring runs at the target frequency
+proc loop::lock_voltage {rows target} {
+    set rows [lsort -real -index 2 $rows]
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        lassign $a vc0 vr0 f0
+        lassign $b vc1 vr1 f1
+        if {$f0 <= $target && $target <= $f1} {
+            set share [expr {($target - $f0) / ($f1 - $f0)}]
+            return [list [expr {$vc0 + $share * ($vc1 - $vc0)}] [expr {$vr0 + $share * ($vr1 - $vr0)}]]
+        }
+    }
+    error "the target [expr {$target / 1e9}] GHz lies outside the fitted band"
+}
+
+# dtc slope over the codes that one oscillator period uses, least squares, and the
+# delay at code 16: {lsb base} in seconds
+proc loop::dtc_fit {} {
+    set codes {}
+    for {set code 16} {$code <= 144} {incr code 8} { lappend codes $code }
+    set log [bench::run [dtc::deck loop_dtc $codes]]
+    set delays [dtc::delays $log $codes]
+    set count [llength $codes]
+    set mx [expr {[tcl::mathop::+ {*}$codes] / double($count)}]
+    set my [expr {[tcl::mathop::+ {*}$delays] / double($count)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $codes y $delays {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+    }
+    set lsb [expr {$sxy / $sxx}]
+    if {$lsb <= 0} { error "the dtc delay does not rise with code" }
+    return [list $lsb [lindex $delays 0]]
+}
+
+# settling run configuration: behavioural ring from the fit, reference 100 ps early
+proc loop::settle_config {models rows vmid image delay dtc_base} {
+    variable fref
+    set rows [lsort -real -index 1 $rows]
+    set osc_v [lmap row $rows {lindex $row 1}]
+    set osc_f [lmap row $rows {lindex $row 2}]
+    set load_i [lmap row $rows {lindex $row 3}]
+    # the ring starts at mid-window: its first rising edge half a period in, and the
+    # divider's first edge ends the reset cycle of nint edges
+    set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vmid]]
+    set first [expr {19.5 / $f0 + $delay + 10e-12}]
+    # reference path to the pfd: half the source edge, refbuf and dtc at code 16
+    set path [expr {15e-12 + 20e-12 + $dtc_base}]
+    set release 1e-9
+    set tref0 [expr {$first - 100e-12 - $path}]
+    while {$tref0 < $release + 0.5e-9} { set tref0 [expr {$tref0 + 1.0 / $fref}] }
+    return [dict create models $models icp 7 vmid $vmid tref0 $tref0 release $release \
+        tstop 1.4e-6 tmax 200e-12 osc_v $osc_v osc_f $osc_f load_v $osc_v load_i $load_i \
+        divider [loop::behav_divider $image $delay]]
+}
+
+proc loop::interpolate {xs ys x} {
+    set pairs [lsort -real -index 0 [lmap a $xs b $ys {list $a $b}]]
+    foreach p [lrange $pairs 0 end-1] q [lrange $pairs 1 end] {
+        lassign $p x0 y0
+        lassign $q x1 y1
+        if {$x0 <= $x && $x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "$x lies outside $xs"
 }

@@ -1,5 +1,7 @@
 # filter preset decks: settling from both pump limits, leakage and charge when en falls
-source [file join [file dirname [info script]] bench.tcl]
+if {![namespace exists ::bench]} {
+    source [file join [file dirname [info script]] bench.tcl]
+}
 
 namespace eval preset {
     # pump output limits that the filter may start from
