@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 CONFIG ?= signoff/fracn.toml
 BENCH ?= osc
 CORNER ?= tt_0p70v_25c
@@ -25,8 +26,11 @@ sim: netlist logic
 clean:
 	rm -rf build
 
-# the whole loop on transistors from preset codes at typical; CYCLES reference cycles
+# the whole loop on transistors from preset codes at typical, CYCLES reference cycles;
+# every run is appended to its record, failures too
 CYCLES ?= 375
 lock-full: netlist logic
 	mkdir -p runs
-	LOCK_FULL_CYCLES=$(CYCLES) signoff sim $(CONFIG) lock_full --corner tt_0p70v_25c 2>&1 | tee runs/lock_full.txt
+	echo "make lock-full CYCLES=$(CYCLES), $$(date -u '+%Y-%m-%d %H:%M UTC')" >> runs/lock_full.txt
+	set -o pipefail; LOCK_FULL_CYCLES=$(CYCLES) signoff sim $(CONFIG) lock_full --corner tt_0p70v_25c 2>&1 \
+		| tee -a runs/lock_full.txt

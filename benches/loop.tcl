@@ -52,31 +52,33 @@ bench::say div_delay_ps [expr {$delay * 1e12}]
 # settling run and the ten-cycle run's alignment pass, side by side
 set images [file join [bench::get dir] logic]
 file mkdir $images
-set behav_div [loop::image $images behav_div {*}$settle_channel $gain]
+set settle_dsm [loop::image $images dsm_cosim {*}$settle_channel $gain]
 set dsm [loop::image $images dsm_cosim {*}$ten_channel $gain_ten]
-set settle_cfg [loop::settle_config $models $tuning $vmid $behav_div $delay $dtc_base]
+set settle_cfg [loop::settle_config $models $tuning $vmid $settle_dsm $delay $dtc_base [lindex $settle_channel 0]]
 set start_nodes [loop::static_ic $vlock_ten \
     [loop::interpolate [lmap row $tuning {lindex $row 0}] [lmap row $tuning {lindex $row 3}] $vlock_ten] $band $trim]
-set ten_cfg [dict create band $band trim $trim icp $icp vlock $vlock_ten cosim $dsm \
+set ten_cfg [dict create nint [lindex $ten_channel 0] band $band trim $trim icp $icp vlock $vlock_ten cosim $dsm \
     start $start_nodes tref0 [expr {[dict get $settle_cfg tref0] - 1e-9}] enable_at {} stop 10e-9]
 
+# the settling run goes alongside the alignment run and the ten-cycle run after it
 set start [clock milliseconds]
 set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
 set align_deck [bench::deck align [loop::ten_deck align $ten_cfg]]
-lassign [bench::run_all [list $settle_deck $align_deck]] settle_log align_log
-bench::say settle_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
-
-# settling run figures
-set settle [loop::settle_figures [file dirname $settle_deck] $n [lindex $settle_channel 0]]
-dict for {name value} $settle { bench::say $name $value }
+set settle_run [bench::start $settle_deck]
+bench::run $align_deck
 
 # ten cycles from lock, the reference 20 ps early at the first judged edge
 set cycles 10
-set ten_cfg [loop::align $ten_cfg [file dirname $align_deck] -20e-12 $cycles]
+set ten_cfg [loop::align $ten_cfg [file dirname $align_deck] -20e-12 $cycles $lsb $dtc_base]
 set ten_deck [bench::deck ten [loop::ten_deck ten $ten_cfg]]
 bench::run $ten_deck
 set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
 dict for {name value} $ten { bench::say $name $value }
+
+bench::wait $settle_run
+bench::say settle_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
+set settle [loop::settle_figures [file dirname $settle_deck] $n [lindex $settle_channel 0]]
+dict for {name value} $settle { bench::say $name $value }
 
 set locked [expr {[dict get $settle settle_locked] && [dict get $ten ten_pass]}]
 bench::say locked $locked

@@ -34,6 +34,28 @@ Time step on ASAP7
    ``chgtol=1e-16``, and a pulse source whose corners restart the step at every edge
    (a smooth source let long steps run into the edges).
 
+DTC output glitch in lock
+   With every block but the ring and divider on transistors, the phase error jumped by
+   150 to 340 ps every few hundred cycles. Cause: in lock the new code reaches the DTC
+   60 ps after the feedback edge, that is just after the DTC's own output edge, while
+   its loaded node is still ramping; switching a capacitor onto that node pulls it back
+   under the receiver's threshold, and the output falls and rises again. Fix: the DTC
+   latches its code while its input is high, so the code only moves while the loaded
+   node rests at vss.
+
+Behavioural divider miscounts
+   A settling run counted 19 ring edges in one cycle. Cause: the co-simulated counter
+   cannot step back when ngspice rejects a time step after a ring edge. Fix: the
+   behavioural divider is an XSPICE state machine, which steps back with ngspice; only
+   the modulator, clocked at 250 MHz, stays co-simulated.
+
+Constant outputs of a Verilator co-simulation
+   In the ten-cycle run the divider counted 16 and 17 instead of 20 and 21. Cause: the
+   Verilator shim passes only outputs that change, so a ratio bit set by constants
+   alone never reached ngspice. The count check had compared the counts with the same
+   bits and passed. Fix: the wrapper applies its settings just after time 0, and the
+   count check also holds every count to NINT or NINT + 1.
+
 Operating point of the whole transistor loop
    The ten-cycle run found no operating point. Cause: the dynamic nodes of the TSPC
    divider have no DC path. Fix: the run starts with ``uic`` from the operating point
@@ -143,6 +165,10 @@ Compensation
 Buffer operating point
    Gmin stepping reported a singular matrix at the ``clkrestore`` input. Fix: a
    ``.nodeset`` of the buffer nodes at vdd/2.
+
+Pilot at the top of the fast corner's window
+   The pilot run at 0.59 V, −40 °C ended on "Timestep too small" at the ring footer.
+   Fix: ``rshunt=1e10``, ``chgtol=1e-16`` and ``reltol=1e-4`` in the oscillator decks.
 
 Band for the gain figure
    Choosing the band by the geometric mean of its end frequencies picked band 0. Fix:

@@ -9,7 +9,8 @@ from .measure import MeasureError, crossings, lock_figures
 from .waves import read_table, read_vcd_edges
 
 SETTLE_COLUMNS = ["ref_d", "div_a", "vc", "c1top", "vdd_ring", "early"]
-TEN_COLUMNS = ["ref_d", "div_clk", "clk_div", "vc", "c1top", "p0", "p1", "p2", "p3"]
+TEN_COLUMNS = ["ref_d", "div_clk", "clk_div", "vc", "c1top", "p0", "p1", "p2", "p3",
+               "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7"]
 
 
 def nearest_errors(ref, div):
@@ -62,7 +63,43 @@ def ratio_written(time, bits, vdd, edges, settle):
     return np.array(values)
 
 
-def ten_figures(table, vdd, first, cycles, c1, c2, early, latency=2, settle=0.5e-9):
+def code_at(table, vdd, time):
+    """DTC code on the code bits at one time."""
+    index = int(np.searchsorted(table["time"], time))
+    if index >= table["time"].size or index == 0:
+        raise MeasureError("the code is read outside the run")
+    code = 0
+    for bit in range(8):
+        level = table[f"d{bit}"][index]
+        if abs(level - vdd / 2) < 0.3 * vdd:
+            raise MeasureError("a code bit is between levels when it is read")
+        code |= int(level > vdd / 2) << bit
+    return code
+
+
+def align_shift(table, vdd, offset, lsb, dtc_delay, after=1e-9):
+    """Reference shift that puts the detector's reference edge `offset` from the second
+    feedback edge after `after`, in a run whose pump is off.
+
+    The edge that lands there sees the code written at the feedback edge before, which
+    may differ from the code its counterpart saw in this run; the difference is taken
+    from the DTC slope. Returns (first judged feedback edge, shift).
+    """
+    time = table["time"]
+    ref = crossings(time, table["ref_d"], vdd / 2)
+    div = crossings(time, table["div_clk"], vdd / 2)
+    later = div[div > after]
+    if later.size < 2 or ref.size == 0:
+        raise MeasureError("fewer than two feedback edges, or no reference edge")
+    first = later[1]
+    nearest = ref[np.argmin(np.abs(ref - first))]
+    seen = code_at(table, vdd, nearest - dtc_delay)
+    wanted = code_at(table, vdd, first - 100e-12)
+    shift = first + offset - (nearest + lsb * (wanted - seen))
+    return first, shift
+
+
+def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settle=0.5e-9):
     """Ten-cycle run from the feedback edge nearest `first`.
 
     Checks the oscillator count of every cycle against the ratio written `latency`
@@ -84,7 +121,7 @@ def ten_figures(table, vdd, first, cycles, c1, c2, early, latency=2, settle=0.5e
     counts = cycle_counts(judged, ring)
     written = ratio_written(time, [table[f"p{bit}"] for bit in range(4)], vdd,
                             div[start - latency + 1:start + cycles - latency + 1], settle)
-    count_errors = int(np.count_nonzero(counts != written))
+    count_errors = int(np.count_nonzero((counts != written) | ((counts != nint) & (counts != nint + 1))))
     errors = np.array([judged_edge - ref[np.argmin(np.abs(ref - judged_edge))] for judged_edge in judged])
     drift = float(np.max(np.abs(errors - errors[0])))
     window = (time >= judged[0] - 0.5e-9) & (time <= judged[1] - 0.5e-9)
@@ -114,9 +151,6 @@ def main(argv=None):
     settle.add_argument("--nint", type=int, required=True)
     settle.add_argument("--fref", type=float, default=250e6)
     settle.add_argument("--vdd", type=float, required=True)
-    edges = sub.add_parser("edges")
-    edges.add_argument("dat")
-    edges.add_argument("--vdd", type=float, required=True)
     ten = sub.add_parser("ten")
     ten.add_argument("dat")
     ten.add_argument("--vdd", type=float, required=True)
@@ -125,6 +159,13 @@ def main(argv=None):
     ten.add_argument("--c1", type=float, required=True)
     ten.add_argument("--c2", type=float, required=True)
     ten.add_argument("--late", action="store_true")
+    ten.add_argument("--nint", type=int, required=True)
+    align = sub.add_parser("align")
+    align.add_argument("dat")
+    align.add_argument("--vdd", type=float, required=True)
+    align.add_argument("--offset", type=float, required=True)
+    align.add_argument("--lsb", type=float, required=True)
+    align.add_argument("--dtc-delay", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.run == "settle":
@@ -133,22 +174,19 @@ def main(argv=None):
             div = crossings(table["time"], table["div_a"], args.vdd / 2)
             ring = read_vcd_edges(args.vcd, "ring_clk")
             figures = settle_figures(ref, div, ring, args.n, args.fref, args.nint)
-        elif args.run == "edges":
+        elif args.run == "align":
             table = read_table(args.dat, TEN_COLUMNS)
-            ref = crossings(table["time"], table["ref_d"], args.vdd / 2)
-            div = crossings(table["time"], table["div_clk"], args.vdd / 2)
-            print("ref = " + " ".join(f"{edge:.6e}" for edge in ref))
-            print("div = " + " ".join(f"{edge:.6e}" for edge in div))
-            return 0
+            first, shift = align_shift(table, args.vdd, args.offset, args.lsb, args.dtc_delay)
+            figures = {"first": first, "shift": shift}
         else:
             table = read_table(args.dat, TEN_COLUMNS)
             figures = ten_figures(table, args.vdd, args.first, args.cycles, args.c1, args.c2,
-                                  early=not args.late)
+                                  early=not args.late, nint=args.nint)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 

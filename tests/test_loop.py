@@ -70,6 +70,8 @@ def table_for(ratios, written, first_error, charge_sign, vdd=0.7, drift_at=None)
         table["ref_d"][(time >= edge - error) & (time < edge - error + 1e-9)] = vdd
     for bit in range(4):
         table[f"p{bit}"] = np.zeros_like(time)
+    for bit in range(8):
+        table[f"d{bit}"] = np.zeros_like(time)
     for k, edge in enumerate(div):
         after = time >= edge + 100e-12
         for bit in range(4):
@@ -87,7 +89,7 @@ def test_ten_cycles_pass_with_counts_two_edges_after_writing():
     written = alternating(16)
     ratios = [20, 20] + written[:14]
     table, div = table_for(ratios, written, 20e-12, +1)
-    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True)
+    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True, nint=20)
     assert figures["ten_count_errors"] == 0
     assert figures["ten_first_error_ps"] == pytest.approx(20, abs=1.5)
     assert figures["ten_sign_ok"] == 1
@@ -98,7 +100,7 @@ def test_ten_cycles_catch_a_ratio_taken_one_cycle_early():
     written = alternating(16)
     ratios = [20] + written[:15]
     table, div = table_for(ratios, written, 20e-12, +1)
-    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True)
+    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True, nint=20)
     assert figures["ten_count_errors"] == 10
     assert figures["ten_pass"] == 0
 
@@ -107,7 +109,7 @@ def test_ten_cycles_catch_a_phase_jump():
     written = alternating(16)
     ratios = [20, 20] + written[:14]
     table, div = table_for(ratios, written, 20e-12, +1, drift_at=6)
-    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True)
+    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True, nint=20)
     assert figures["ten_error_drift_ps"] == pytest.approx(100, abs=2)
     assert figures["ten_pass"] == 0
 
@@ -117,7 +119,7 @@ def test_ten_cycles_charge_sign_in_both_directions(sign, early, ok):
     written = alternating(16)
     ratios = [20, 20] + written[:14]
     table, div = table_for(ratios, written, 20e-12 if early else -20e-12, sign)
-    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=early)
+    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=early, nint=20)
     assert figures["ten_sign_ok"] == ok
     assert np.sign(figures["ten_charge_fc"]) == sign
 
@@ -134,4 +136,29 @@ def test_ten_cycles_need_enough_edges():
     ratios = [20, 20] + written[:6]
     table, div = table_for(ratios, written, 20e-12, +1)
     with pytest.raises(MeasureError):
-        ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True)
+        ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True, nint=20)
+
+
+def test_ten_cycles_catch_a_stuck_program_bit():
+    # the program bits read back 16/17 and the divider counts them: the counts agree
+    # with the bits, but not with the channel
+    written = [16 + (k % 2) for k in range(16)]
+    ratios = [16, 16] + written[:14]
+    table, div = table_for(ratios, written, 20e-12, +1)
+    figures = ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True, nint=20)
+    assert figures["ten_count_errors"] == 10
+    assert figures["ten_pass"] == 0
+
+
+def test_align_shift_puts_the_reference_at_the_offset():
+    from fracn.loop import align_shift
+    written = alternating(16)
+    ratios = [20, 20] + written[:14]
+    table, div = table_for(ratios, written, 300e-12, +1)
+    first, shift = align_shift(table, 0.7, -20e-12, 2e-12, 100e-12)
+    later = div[div > 1e-9]
+    assert first == pytest.approx(later[1], abs=2e-12)
+    # the reference edge stood 300 ps before it, with one code throughout
+    assert shift == pytest.approx(280e-12, abs=2e-12)
+    late, shift_late = align_shift(table, 0.7, +20e-12, 2e-12, 100e-12)
+    assert shift_late == pytest.approx(320e-12, abs=2e-12)

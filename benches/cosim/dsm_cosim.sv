@@ -27,13 +27,25 @@ module dsm_cosim #(
         #(RELEASE_FS) rst_n = 1'b1;
     end
 
+    // the settings arrive just after time 0: the verilator shim reports only outputs
+    // that change, so a ratio bit set by constants alone never reached ngspice
+    logic [4:0]  nint = '0;
+    logic [15:0] nfrac = '0;
+    logic [9:0]  gain = '0;
+    initial begin
+        #1;
+        nint = 5'(NINT);
+        nfrac = 16'(NFRAC);
+        gain = 10'(GAIN);
+    end
+
     fracn_dsm dsm (
         .div_clk  (div_clk),
         .rst_n    (rst_n),
         .enable   (1'b1),
-        .nint     (5'(NINT)),
-        .nfrac    (16'(NFRAC)),
-        .gain     (10'(GAIN)),
+        .nint     (nint),
+        .nfrac    (nfrac),
+        .gain     (gain),
         .ratio    (ratio),
         .dtc_code (dtc_code)
     );

@@ -134,21 +134,54 @@ quit
 # icarus cannot step back when ngspice rejects a time step after a ring edge, and its
 # time reversals ended settling runs on a time step too small
 proc loop::image {folder top nint nfrac gain} {
-    set image [file join $folder $top.so]
+    set image [file join $folder ${top}_${nint}_${nfrac}_$gain.so]
     exec tclsh [bench::path scripts logic.tcl] sim=verilator top=$top nint=$nint nfrac=$nfrac \
         gain=$gain out=$image 2>@1
     if {![file exists $image]} { error "no co-simulation image $image" }
     return $image
 }
 
-# behavioural divider with the modulator: div_clk rises on a ring edge, 15 ps
-# after it as retime_ff does
-proc loop::behav_divider {image delay} {
-    return [join [list \
-        "adiv \[ring_clk\] \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] divider" \
-        ".model divider d_cosim(simulation=\"$image\" delay=$delay)"] \n]
+# behavioural divider: an xspice state machine counting ring edges, so that it steps
+# back with ngspice when a time step is rejected (a co-simulated counter cannot, and
+# miscounted a cycle in a settling run). A state is (count, length); div_clk is high for
+# the first four counts, and the length of the next cycle is taken from the ratio bits
+# at the edge that ends a cycle, which is the ratio written after the div_clk edge
+# before: the two-cycle latency of the transistor divider.
+proc loop::divider_states {file nint} {
+    set lines [list "* behavioural divider, written by loop::divider_states"]
+    for {set length 16} {$length <= 25} {incr length} {
+        for {set count 0} {$count < $length} {incr count} {
+            set state [expr {($length - 16) * 32 + $count}]
+            set out [expr {$count < 4 ? "1s" : "0s"}]
+            for {set word 0} {$word < 16} {incr word} {
+                set bits [join [lmap bit {0 1 2 3} {expr {($word >> $bit) & 1}}] " "]
+                if {$count < $length - 1} {
+                    set next [expr {$state + 1}]
+                } else {
+                    set next [expr {min($word, 9) * 32}]
+                }
+                lappend lines "$state $out $bits -> $next"
+            }
+        }
+    }
+    set handle [open $file w]
+    puts $handle [join $lines \n]
+    close $handle
+    # the reset state is count 4, so that div_clk starts low
+    return [expr {($nint - 16) * 32 + 4}]
 }
 
+# behavioural divider and the modulator RTL through d_cosim, clocked by div_clk
+proc loop::behav_divider {file nint image delay} {
+    set reset [loop::divider_states $file $nint]
+    return [join [list \
+        "adiv \[q0 q1 q2 q3\] ring_clk div_reset \[div_dig\] divider" \
+        ".model divider d_state(clk_delay=$delay reset_delay=1e-12 state_file=\"$file\" reset_state=$reset)" \
+        "adiv_reset div_reset divider_low" \
+        ".model divider_low d_pulldown" \
+        "adsm \[div_dig\] \[q0 q1 q2 q3 code0 code1 code2 code3 code4 code5 code6 code7\] dsm_model" \
+        ".model dsm_model d_cosim(simulation=\"$image\" delay=40e-12)"] \n]
+}
 
 proc loop::python {args} {
     set status [catch {exec env PYTHONPATH=[bench::path] python3 -m fracn.loop {*}$args 2>@1} output]
@@ -166,21 +199,13 @@ proc loop::settle_figures {folder n nint} {
 # moves the reference of the ten-cycle run so that its edge at the second feedback edge
 # after 1 ns of the alignment run (one whole divider cycle done) lands `offset` from it
 # (negative: reference early), lets the pump in 1 ns before, and runs ten cycles from there
-proc loop::align {cfg folder offset cycles} {
+proc loop::align {cfg folder offset cycles lsb dtc_delay} {
     variable fref
-    set output [loop::python edges $folder/align.dat --vdd [bench::get vdd]]
-    if {![regexp -line {^ref = (.*)$} $output -> refs] || ![regexp -line {^div = (.*)$} $output -> divs]} {
-        error "alignment run: no edges"
-    }
-    set after [lmap edge $divs {expr {$edge > 1e-9 ? $edge : [continue]}}]
-    if {[llength $after] < 2 || [llength $refs] < 1} { error "alignment run: fewer than two feedback edges" }
-    set first [lindex $after 1]
-    set nearest [lindex $refs 0]
-    foreach edge $refs {
-        if {abs($edge - $first) < abs($nearest - $first)} { set nearest $edge }
-    }
-    set shift [expr {$first + $offset - $nearest}]
-    dict set cfg tref0 [expr {[dict get $cfg tref0] + $shift}]
+    set output [loop::python align $folder/align.dat --vdd [bench::get vdd] --offset $offset \
+        --lsb $lsb --dtc-delay $dtc_delay]
+    set figures [bench::figures $output {first shift}]
+    set first [dict get $figures first]
+    dict set cfg tref0 [expr {[dict get $cfg tref0] + [dict get $figures shift]}]
     dict set cfg enable_at [expr {$first - 1e-9}]
     dict set cfg first $first
     dict set cfg stop [expr {$first + ($cycles + 0.5) / $fref}]
@@ -189,7 +214,8 @@ proc loop::align {cfg folder offset cycles} {
 
 proc loop::ten_figures {folder cfg cycles} {
     set output [loop::python ten $folder/ten.dat --vdd [bench::get vdd] --first [dict get $cfg first] \
-        --cycles $cycles --c1 [expr {400e-12 * [bench::get cscale]}] --c2 [expr {16e-12 * [bench::get cscale]}]]
+        --cycles $cycles --c1 [expr {400e-12 * [bench::get cscale]}] --c2 [expr {16e-12 * [bench::get cscale]}] \
+        --nint [dict get $cfg nint]]
     return [bench::figures $output {ten_count_errors ten_first_error_ps ten_error_drift_ps ten_charge_fc
         ten_sign_ok ten_pass}]
 }
@@ -266,14 +292,15 @@ $pump
 * every block switches at ring rate here, so a looser charge tolerance and a 4 ps
 * ceiling serve: feedback edges agreed with 1e-16 and 2 ps to 0.3 ps
 .options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15 trtol=7
-.save v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3)
+.save v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3) i(vdd)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 [expr {[dict exists $cfg extra] ? [dict get $cfg extra] : ""}]
 .tran 1p $stop 0 4p
 .control
 set num_threads=1
 set wr_singlescale
 run
-wrdata $name.dat v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3)
+wrdata $name.dat v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 quit
 .endc
 .end
@@ -445,16 +472,16 @@ proc loop::dtc_fit {} {
 }
 
 # settling run configuration: behavioural ring from the fit, reference 100 ps early
-proc loop::settle_config {models rows vmid image delay dtc_base} {
+proc loop::settle_config {models rows vmid image delay dtc_base nint} {
     variable fref
     set rows [lsort -real -index 1 $rows]
     set osc_v [lmap row $rows {lindex $row 1}]
     set osc_f [lmap row $rows {lindex $row 2}]
     set load_i [lmap row $rows {lindex $row 3}]
     # the ring starts at mid-window: its first rising edge half a period in, and the
-    # divider's first edge ends the reset cycle of nint edges
+    # divider's first edge ends its reset cycle, nint - 4 edges from count 4
     set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vmid]]
-    set first [expr {19.5 / $f0 + $delay + 10e-12}]
+    set first [expr {($nint - 4.5) / $f0 + $delay + 10e-12}]
     # reference path to the pfd: half the source edge, refbuf and dtc at code 16
     set path [expr {15e-12 + 20e-12 + $dtc_base}]
     set release 1e-9
@@ -462,7 +489,7 @@ proc loop::settle_config {models rows vmid image delay dtc_base} {
     while {$tref0 < $release + 0.5e-9} { set tref0 [expr {$tref0 + 1.0 / $fref}] }
     return [dict create models $models icp 7 vmid $vmid tref0 $tref0 release $release \
         tstop 1.4e-6 tmax 200e-12 osc_v $osc_v osc_f $osc_f load_v $osc_v load_i $load_i \
-        divider [loop::behav_divider $image $delay]]
+        divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint $image $delay]]
 }
 
 proc loop::interpolate {xs ys x} {

@@ -82,6 +82,7 @@ proc osc::deck {name band trim vc stop step start} {
         "* ring started from a definite state, regulator from its running point" \
         ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc [osc::ic xvco.xreg $start]" \
         [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
+        [osc::options] \
         ".save v(xvco.ring1) v(vdd_ring) i(vvco) v(clk_div)" \
         ".control" \
         "tran $step $stop 0 $step" \
@@ -90,6 +91,13 @@ proc osc::deck {name band trim vc stop step start} {
         ".endc" \
         ".end"] \n]]
     return [list $deck $file]
+}
+
+# a path to ground for the devices' inner nodes and a charge tolerance at the scale of
+# fF nodes; without them the pilot at the top of the fast corner's window ended on
+# "Timestep too small" at the ring's footer
+proc osc::options {} {
+    return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-4"
 }
 
 # the buffers' bias guessed at their trip point; without it the operating point goes
@@ -121,6 +129,7 @@ proc osc::pilot_deck {name trim vc stop step} {
         "Xdummy ring3 dummy vdd 0 clkrestore" \
         ".ic v(ring1)=0 v(ring2)=$vc" \
         [osc::nodeset xdiv xout xdummy] \
+        [osc::options] \
         ".save v(ring1) v(vdd_ring) i(vring)" \
         ".control" \
         "set wr_singlescale"]

@@ -1,0 +1,104 @@
+Datasheet
+=========
+
+iliring-fracn-synth makes the 4.0 to 6.0 GHz half-rate transmit clock of a serial-link
+PHY from a 250 MHz reference, on ASAP7 at 0.7 V ± 5 % from −40 to 125 °C. It is a
+type-II, third-order charge-pump PLL whose oscillator is a three-stage inverter ring on a
+rail regulated from the loop-filter voltage. A first-order modulator dithers the divider
+between two integer ratios, and a reference DTC delays each reference edge by the
+modulator residue.
+
+This is a first cut. Every block is a transistor schematic with an estimated wire load
+of 0.15 fF on each local net; nothing is drawn. Figures below are from the schematic
+(transistors) unless marked otherwise, and each names the run that made it. Runs named
+``make sim BENCH=b CORNER=c`` go through ``signoff sim`` at that corner; signoff runs
+the ``at`` temperatures of a row as well. Flicker noise would use the BSIM-CMG defaults,
+since the ASAP7 model cards carry no noise parameters; no noise figure is given yet.
+
+Operation
+---------
+
+After reset the sequencer (not built yet) presets ``vc`` and the filter capacitor C1 to
+mid-window through the preset cell, picks a band by binary search, closes the loop and
+runs the calibrations. In this release the loop is closed by the bench: the band search
+is run as the sequencer would, the DTC gain is set from the measured DTC slope, and the
+pump current code is 7 (40 µA).
+
+The divider ratio is ``16 + ratio[3:0]``. A ratio written after ``div_clk`` edge k sets
+the cycle from edge k + 1 to edge k + 2. The DTC code written at edge k delays reference
+edge k + 1. ``dtc_code = 16 + (g × h) >> 18``, where h is the 16-bit residue and g the
+DTC gain in quarter LSBs per oscillator period.
+
+Ports
+-----
+
+The analog macro's cells and ports are listed in ``doc/cells.rst``. The logic ports of
+the modulator are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``div_clk``
+     - in
+     - divider clock, rising edge
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``enable``
+     - in
+     - low holds the integer pair (``nint``, code 16)
+   * - ``nint[4:0]``, ``nfrac[15:0]``
+     - in
+     - channel, N = nint + nfrac / 65536, static while enabled
+   * - ``gain[9:0]``
+     - in
+     - DTC gain g
+   * - ``ratio[3:0]``, ``dtc_code[7:0]``
+     - out
+     - divider program bits and DTC code, settled one register delay after ``div_clk``
+
+Figures
+-------
+
+FIGURES_TABLE
+
+Closed loop
+-----------
+
+The ``loop`` bench sets the presets from block runs at its own corner (preset value,
+band search, oscillator fit in the chosen band, DTC slope, divider delay), then makes two
+runs, as the specification allows where a whole transistor loop would take longer than
+30 minutes a corner:
+
+* The settling run holds the ring and the divider behavioural: an XSPICE ``d_osc`` whose
+  frequency follows ``vdd_ring`` by the table measured on the transistor oscillator in the
+  chosen band, a load on ``vdd_ring`` that draws the measured supply current, and the
+  divider with the RTL modulator through ``d_cosim``. Every other block is transistors.
+  It starts at N = 20.00390625 (first fractional spur at 977 kHz, inside the loop) from
+  the preset state, the reference 100 ps early, and runs 1.4 µs.
+* The ten-cycle run holds every block on transistors, the modulator RTL through
+  ``d_cosim``, at N = 20.5, where the ratio alternates every cycle. A first run with the
+  pump off times the feedback edges; the second moves the reference so that its edge
+  arrives 20 ps early at the first judged feedback edge and lets the pump in 1 ns before.
+
+``locked`` is 1 when, over the settling run's last 64 reference cycles, the mean
+oscillator frequency is within 100 ppm of N·fref and the phase error stays within 25 ps
+of its mean, every cycle of the settling run counts NINT or NINT + 1 ring edges, and the
+ten-cycle run counts in every cycle the ratio written two edges before, keeps its phase
+error within 25 ps of the first judged one, and gives the filter charge of the sign that
+corrects a reference 20 ps early.
+
+LOOP_TABLE
+
+One picosecond step of the whole transistor loop costs about 24 ms of CPU at typical
+(``make lock-full CYCLES=4``, record in ``runs/lock_full.txt``), so a whole 1.5 µs lock
+would take about 10 hours a corner. It has not been run to lock.
+
+Limits of this release
+----------------------
+
+Every figure that is not met, every row whose bench is not built, and every cell and
+fault not built yet stands in ``signoff/pending`` with its reason.
