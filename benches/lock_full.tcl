@@ -12,17 +12,14 @@ bench::corner
 set cycles [expr {[info exists ::env(LOCK_FULL_CYCLES)] ? $::env(LOCK_FULL_CYCLES) : 375}]
 set channel {20 256}
 set trim 4
-set n [loop::ratio {*}$channel]
-set target [expr {$n * $loop::fref}]
-set vmid [loop::preset_value]
-set band [loop::band_search $trim $vmid $target]
-set tuning [loop::fit $band $trim $vmid]
+set presets [loop::presets $channel $trim]
+dict with presets {}
 lassign [loop::dtc_fit] lsb dtc_base
 set gain [expr {int(round(4.0 / ($target * $lsb)))}]
 set images [file join [bench::get dir] logic]
 file mkdir $images
 set dsm [loop::image $images dsm_cosim {*}$channel $gain]
-set load [loop::interpolate [lmap row $tuning {lindex $row 0}] [lmap row $tuning {lindex $row 3}] $vmid]
+set load [loop::load_at $tuning $vmid]
 
 set release 1e-9
 set stop [expr {$release + $cycles / $loop::fref}]

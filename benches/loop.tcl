@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] lib preset.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
 bench::corner
-set vdd [bench::get vdd]
+
 
 # channels: the settling run's, with its first spur inside the loop, and the ten-cycle
 # run's, whose ratio alternates every cycle
@@ -24,14 +24,9 @@ foreach block $loop::blocks {
 }
 if {[llength $behav]} { puts "behavioural blocks: $behav" }
 
-# presets: mid-window from the preset divider, band by binary search at mid-window
-set vmid [loop::preset_value]
-set n [loop::ratio {*}$settle_channel]
-set target [expr {$n * $loop::fref}]
-set band [loop::band_search $trim $vmid $target]
-
-# behavioural ring fitted to the oscillator at this corner, in the chosen band
-set tuning [loop::fit $band $trim $vmid]
+# presets, and the behavioural ring fitted to the oscillator in the chosen band
+set presets [loop::presets $settle_channel $trim]
+dict with presets {}
 lassign [loop::lock_voltage $tuning $target] vlock
 set n_ten [loop::ratio {*}$ten_channel]
 lassign [loop::lock_voltage $tuning [expr {$n_ten * $loop::fref}]] vlock_ten
@@ -55,8 +50,7 @@ file mkdir $images
 set settle_dsm [loop::image $images dsm_cosim {*}$settle_channel $gain]
 set dsm [loop::image $images dsm_cosim {*}$ten_channel $gain_ten]
 set settle_cfg [loop::settle_config $models $tuning $vmid $settle_dsm $delay $dtc_base [lindex $settle_channel 0]]
-set start_nodes [loop::static_ic $vlock_ten \
-    [loop::interpolate [lmap row $tuning {lindex $row 0}] [lmap row $tuning {lindex $row 3}] $vlock_ten] $band $trim]
+set start_nodes [loop::static_ic $vlock_ten [loop::load_at $tuning $vlock_ten] $band $trim]
 set ten_cfg [dict create nint [lindex $ten_channel 0] band $band trim $trim icp $icp vlock $vlock_ten cosim $dsm \
     start $start_nodes tref0 [expr {[dict get $settle_cfg tref0] - 1e-9}] enable_at {} stop 10e-9]
 

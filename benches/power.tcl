@@ -9,13 +9,11 @@ bench::corner
 # every block at 6.0 GHz: integer channel 24, dtc at its bias code, pump off and the
 # preset released, ring in the band the search picks for 6 GHz at mid-window
 set ratio 24
-set target [expr {$ratio * $loop::fref}]
 set trim 4
-set vmid [loop::preset_value]
-set band [loop::band_search $trim $vmid $target]
-set tuning [loop::fit $band $trim $vmid]
+set presets [loop::presets [list $ratio 0] $trim]
+dict with presets {}
 lassign [loop::lock_voltage $tuning $target] vc
-set load [loop::interpolate [lmap row $tuning {lindex $row 0}] [lmap row $tuning {lindex $row 3}] $vc]
+set load [loop::load_at $tuning $vc]
 
 set settle 4e-9
 set window 20e-9

@@ -63,7 +63,102 @@ the modulator are:
 Figures
 -------
 
-FIGURES_TABLE
+Block figures, from each block's own bench (schematic, transistors). The ``cp``,
+``preset`` and ``div`` figures were made by ``make sim BENCH=b CORNER=c`` on the cells as
+committed; the ``dtc`` figures after the code latch was added (the slow corner has not
+been rerun since).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - Target
+   * - ``cp``
+     - control window (V)
+     - 0.19 to 0.53
+     - 0.21 to 0.465
+     - 0.175 to 0.59
+     - ≥ 150 mV wide at slow
+   * - ``cp``
+     - UP / DN at mid-window, code 7 (µA)
+     - 42.7 / 42.2
+     - 38.3 / 37.4
+     - 46.4 / 45.9
+     - 40
+   * - ``cp``
+     - pfd reset pulse (ps)
+     - 30.1 to 31.0
+     - 40.3 to 41.3
+     - 23.5 to 24.4
+     - 25 to 40 (missed)
+   * - ``cp``
+     - sense_ff skew step (ps)
+     - 0.68
+     - 0.89
+     - 0.52
+     - 0.5 (missed)
+   * - ``preset``
+     - settling of vc and C1 to 1 mV, worst (ns)
+     - 74.0
+     - 109.6
+     - 46.5
+     - ≤ 200
+   * - ``preset``
+     - leakage into vc and C1 with en low (nA)
+     - 2.69
+     - 2.29
+     - 3.66
+     -
+   * - ``div``
+     - wrong cycles over ratios 16 to 25, at 6.6 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``div``
+     - ratio latency (cycles)
+     - 2
+     - 2
+     - 2
+     - exact
+   * - ``div``
+     - outbuf 20 to 80 % rise / fall into 10 fF (ps)
+     - 10.9 / 11.4
+     - 16.3 / 15.8
+     - 7.9 / 8.5
+     - ≤ 25
+   * - ``dtc``
+     - full scale (ps)
+     - 680.7
+     - not rerun
+     - DTC_FF_FS
+     - ≥ 286 at fast
+   * - ``dtc``
+     - LSB (ps)
+     - 2.67
+     - not rerun
+     - DTC_FF_LSB
+     -
+   * - ``dtc``
+     - peak INL (ps)
+     - 3.27
+     - not rerun
+     - DTC_FF_INL
+     - ±0.6 (missed)
+   * - ``dtc``
+     - INL fundamental over one 6 GHz period (ps)
+     - 0.133
+     - not rerun
+     - DTC_FF_FUND
+     - ≤ 0.5
+
+Specification rows, from ``signoff run signoff/fracn.toml``:
+
+ROWS_TABLE
 
 Closed loop
 -----------

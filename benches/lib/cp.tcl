@@ -222,9 +222,6 @@ proc cp::sense_deck {code} {
     set half {vdd/2}
     set bits [expr {$code & 31}]
     set lines [list [bench::head "sense_ff at trim $code"]]
-    if {![string match *sense_ff* [exec cat [bench::get netlist]]]} {
-        lappend lines ".include [bench::path build netlist sense_ff.spice]"
-    }
     lappend lines "Vdd vdd 0 {vdd}" \
         "Xs ref div early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
         "Cearly early 0 1f" \

@@ -370,6 +370,22 @@ proc loop::static_ic {vc load band trim} {
     return $nodes
 }
 
+# presets of a channel at this corner, as the sequencer would set them: mid-window from
+# the preset divider, band by search at mid-window, the oscillator fitted in that band
+proc loop::presets {channel trim} {
+    set n [loop::ratio {*}$channel]
+    set target [expr {$n * $loop::fref}]
+    set vmid [loop::preset_value]
+    set band [loop::band_search $trim $vmid $target]
+    set tuning [loop::fit $band $trim $vmid]
+    return [dict create n $n target $target vmid $vmid band $band tuning $tuning]
+}
+
+# supply current of the vco in the fitted band at vc
+proc loop::load_at {tuning vc} {
+    return [loop::interpolate [lmap row $tuning {lindex $row 0}] [lmap row $tuning {lindex $row 3}] $vc]
+}
+
 proc loop::ratio {nint nfrac} {
     return [expr {$nint + $nfrac / 65536.0}]
 }

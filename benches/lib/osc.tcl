@@ -35,6 +35,7 @@ proc osc::nbias {} {
         [bench::head "cgm_bias operating point"] \
         "Vdd vdd 0 {vdd}" \
         "Xbias nbias vdd 0 cgm_bias" \
+        [osc::options] \
         ".control" "op" "print v(nbias)" ".endc" ".end"] \n]]
     set log [bench::run $deck]
     if {![regexp -line {^v\(nbias\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
@@ -148,6 +149,7 @@ proc osc::operating {vc current} {
         "Vc vc 0 $vc" \
         "Xreg vc vdd_ring nbias vdd 0 vreg" \
         "Iload vdd_ring 0 $current" \
+        [osc::options] \
         ".control" "op" "print v(xreg.gate) v(xreg.dio) v(xreg.tail) v(vdd_ring)" ".endc" ".end"] \n]]
     set log [bench::run $deck]
     if {![regexp -line {^v\(vdd_ring\)\s*=\s*(\S+)} $log -> vring] || ![string is double -strict $vring]} {
