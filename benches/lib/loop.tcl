@@ -201,7 +201,7 @@ proc loop::settle_figures {folder n nint} {
 # (negative: reference early), lets the pump in 1 ns before, and runs ten cycles from there
 proc loop::align {cfg folder offset cycles lsb dtc_delay} {
     variable fref
-    set output [loop::python align $folder/align.dat --vdd [bench::get vdd] --offset $offset \
+    set output [loop::python align $folder/align.dat --vdd [bench::get vdd] --offset=$offset \
         --lsb $lsb --dtc-delay $dtc_delay]
     set figures [bench::figures $output {first shift}]
     set first [dict get $figures first]
