@@ -17,7 +17,7 @@ Bits are numbered from the least significant (``b0`` is the LSB).
      - squares the 250 MHz reference; ``ref_sq`` drives ``dtc``, ``clk_ref`` the logic
    * - ``dtc``
      - ``in out d0 d1 d2 d3 d4 d5 d6 d7 vdd vss``
-     - delay rises with code; ``out`` drives ``pfd`` and ``sense_ff``
+     - delay rises with code; the code is latched while ``in`` is high; ``out`` drives ``pfd`` and ``sense_ff``
    * - ``pfd``
      - ``ref div en up upb dn dnb vdd vss``
      - tri-state, delay in the reset path; ``en`` low holds both outputs off
@@ -63,7 +63,7 @@ The levels above the leaf cells are hand-written SPICE in ``spice/``:
    * - Subcircuit
      - Ports, in order
    * - ``mmd``
-     - ``clk p0 p1 p2 p3 out vdd vss`` (ratio 16 + 8·p3 + 4·p2 + 2·p1 + p0)
+     - ``clk p0 p1 p2 p3 out vdd vss`` (ratio 16 + 8·p3 + 4·p2 + 2·p1 + p0; ``out`` is already retimed into ``div_clk``)
    * - ``vco``
      - ``vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd vss``
    * - ``fracn_analog``

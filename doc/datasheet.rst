@@ -26,7 +26,8 @@ pump current code is 7 (40 µA).
 
 The divider ratio is ``16 + ratio[3:0]``. A ratio written after ``div_clk`` edge k sets
 the cycle from edge k + 1 to edge k + 2. The DTC code written at edge k delays reference
-edge k + 1. ``dtc_code = 16 + (g × h) >> 18``, where h is the 16-bit residue and g the
+edge k + 1; the DTC latches its code while its input is high, so a code that arrives
+just after the DTC's own output edge waits for the low phase. ``dtc_code = 16 + (g × h) >> 18``, where h is the 16-bit residue and g the
 DTC gain in quarter LSBs per oscillator period.
 
 Ports
@@ -135,30 +136,101 @@ been rerun since).
      - full scale (ps)
      - 680.7
      - not rerun
-     - DTC_FF_FS
+     - 357.0
      - ≥ 286 at fast
    * - ``dtc``
      - LSB (ps)
      - 2.67
      - not rerun
-     - DTC_FF_LSB
+     - 1.40
      -
    * - ``dtc``
      - peak INL (ps)
      - 3.27
      - not rerun
-     - DTC_FF_INL
+     - 2.15
      - ±0.6 (missed)
    * - ``dtc``
      - INL fundamental over one 6 GHz period (ps)
      - 0.133
      - not rerun
-     - DTC_FF_FUND
+     - 0.253
      - ≤ 0.5
 
 Specification rows, from ``signoff run signoff/fracn.toml``:
 
-ROWS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Run
+   * - range_low
+     - ≤ 4.0 GHz
+     - 0.39 / 0.99 GHz
+     - tt, −40 / 125 °C
+     - sim
+   * - range_low
+     - ≤ 4.0 GHz
+     - 0.39 / 0.54 GHz
+     - ss, −40 / 125 °C
+     - sim / CI run 1
+   * - range_low
+     - ≤ 4.0 GHz
+     - 0.31 / 1.68 GHz
+     - ff, −40 / 125 °C
+     - sim / CI run 1
+   * - range_high
+     - ≥ 6.0 GHz
+     - 11.8 / 9.42 GHz
+     - tt, −40 / 125 °C
+     - sim
+   * - range_high
+     - ≥ 6.0 GHz
+     - 8.01 / 6.27 GHz
+     - ss, −40 / 125 °C
+     - sim / CI run 1
+   * - range_high
+     - ≥ 6.0 GHz
+     - 17.1 / 13.8 GHz
+     - ff, −40 / 125 °C
+     - sim / CI run 1
+   * - band_overlap
+     - ≥ 20 %
+     - 98.7 % or more
+     - every corner and end
+     - sim, CI run 1
+   * - power
+     - ≤ 30 mW
+     - 2.43 mW at 6.0 GHz
+     - tt
+     - CI run 1
+   * - lock_typical
+     - 1
+     - 1
+     - tt
+     - CI run 1 (settling and ten-cycle runs)
+   * - lock_residual
+     - ≤ 25 ps
+     - 2.39 ps
+     - tt
+     - CI run 1 (settling run); slow and fast pending
+   * - lock_corners
+     - 1
+     - no figure (settling run stopped)
+     - ss, ff
+     - CI run 1; pending
+   * - model rows, mismatch, logic, flow
+     -  
+     - not built yet
+     -  
+     - pending
+
+"CI run 1" is ``bash .ci/run`` on commit dd17a52; "sim" is ``make sim BENCH=osc
+CORNER=c`` on the cells of this release, the typical-corner and slow −40 °C figures
+before the oscillator decks got their ``rshunt``, ``chgtol`` and ``reltol`` options.
 
 Closed loop
 -----------
@@ -186,7 +258,44 @@ ten-cycle run counts in every cycle the ratio written two edges before, keeps it
 error within 25 ps of the first judged one, and gives the filter charge of the sign that
 corrects a reference 20 ps early.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - preset value (V)
+     - 0.4250
+     - 0.4045
+     - 0.4460
+   * - band from the search; lock voltage of the fit (V)
+     - 7; 0.4265
+     - 0 (the fastest); 0.4155
+     - 15 (the slowest); 0.4146
+   * - DTC slope (ps a code); gain g
+     - 2.675; 299
+     - 4.981; 161
+     - 1.405; 569
+   * - settling run: initial error; residual; frequency error
+     - 104.7 ps; 2.39 ps; 2.7 ppm
+     - stopped at 37 ns (time step too small)
+     - stopped at 5.6 ns (time step too small)
+   * - settling run: cycles with a wrong ring count
+     - 0
+     - no figure
+     - no figure
+   * - ten-cycle run: wrong counts; first error; drift; pump charge
+     - 0; 20.2 ps; 13.6 ps; +0.52 fC
+     - 0; 20.1 ps; 170 ps; +0.42 fC
+     - 0; 20.2 ps; 42.6 ps; +0.62 fC
+   * - ``locked``
+     - 1
+     - no figure
+     - no figure
+
+All from CI run 1. The settling run at typical took 2296 s of wall time and the whole
+bench 3815 s of CPU.
 
 One picosecond step of the whole transistor loop costs about 24 ms of CPU at typical
 (``make lock-full CYCLES=4``, record in ``runs/lock_full.txt``), so a whole 1.5 µs lock
