@@ -10,28 +10,28 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_vcd_rising_edges_of_one_signal():
-    edges = read_vcd_edges(CASES / "two_signals.vcd", "ring_clk")
+    edges = read_vcd_edges(CASES / "two_signals_vcd.txt", "ring_clk")
     assert edges == pytest.approx([100e-12, 300e-12, 500e-12])
 
 
 def test_vcd_falling_edges_are_not_the_rising_ones():
-    edges = read_vcd_edges(CASES / "two_signals.vcd", "ring_clk", rising=False)
+    edges = read_vcd_edges(CASES / "two_signals_vcd.txt", "ring_clk", rising=False)
     assert edges == pytest.approx([200e-12, 450e-12])
 
 
 def test_vcd_other_signal_is_kept_apart():
-    assert read_vcd_edges(CASES / "two_signals.vcd", "div_dig") == pytest.approx([200e-12])
+    assert read_vcd_edges(CASES / "two_signals_vcd.txt", "div_dig") == pytest.approx([200e-12])
 
 
 def test_vcd_missing_signal_or_file_fails(tmp_path):
     with pytest.raises(MeasureError):
-        read_vcd_edges(CASES / "two_signals.vcd", "nothere")
+        read_vcd_edges(CASES / "two_signals_vcd.txt", "nothere")
     with pytest.raises(MeasureError):
         read_vcd_edges(tmp_path / "absent.vcd", "ring_clk")
 
 
 def test_vcd_garbled_value_fails(tmp_path):
-    text = (CASES / "two_signals.vcd").read_text().replace("1!\n#200000", "q!\n#200000")
+    text = (CASES / "two_signals_vcd.txt").read_text().replace("1!\n#200000", "q!\n#200000")
     path = tmp_path / "bad.vcd"
     path.write_text(text)
     with pytest.raises(MeasureError):
