@@ -157,7 +157,11 @@ been rerun since).
      - 0.253
      - ≤ 0.5
 
-Specification rows, from ``signoff run signoff/fracn.toml``:
+Specification rows, from ``signoff run signoff/fracn.toml``. "CI run 2" is ``bash .ci/run``
+on commit de66c60 (CI run 1 on dd17a52 gave the same figures); "sim" is ``make sim
+BENCH=osc CORNER=tt_0p70v_25c`` before the oscillator decks got their ``rshunt``,
+``chgtol`` and ``reltol`` options (in CI run 2 the 125 °C run stopped on a benign
+operating-point warning, since tolerated).
 
 .. list-table::
    :header-rows: 1
@@ -169,68 +173,39 @@ Specification rows, from ``signoff run signoff/fracn.toml``:
      - Run
    * - range_low
      - ≤ 4.0 GHz
-     - 0.39 / 0.99 GHz
-     - tt, −40 / 125 °C
-     - sim
-   * - range_low
-     - ≤ 4.0 GHz
-     - 0.39 / 0.54 GHz
-     - ss, −40 / 125 °C
-     - sim / CI run 1
-   * - range_low
-     - ≤ 4.0 GHz
-     - 0.31 / 1.68 GHz
-     - ff, −40 / 125 °C
-     - sim / CI run 1
+     - 0.39 / 0.99; 0.39 / 0.54; 0.31 / 1.68 GHz
+     - tt, ss, ff at −40 / 125 °C
+     - CI run 2 (tt 125 °C: sim)
    * - range_high
      - ≥ 6.0 GHz
-     - 11.8 / 9.42 GHz
-     - tt, −40 / 125 °C
-     - sim
-   * - range_high
-     - ≥ 6.0 GHz
-     - 8.01 / 6.27 GHz
-     - ss, −40 / 125 °C
-     - sim / CI run 1
-   * - range_high
-     - ≥ 6.0 GHz
-     - 17.1 / 13.8 GHz
-     - ff, −40 / 125 °C
-     - sim / CI run 1
+     - 11.8 / 9.42; 8.01 / 6.27; 17.1 / 13.8 GHz
+     - tt, ss, ff at −40 / 125 °C
+     - CI run 2 (tt 125 °C: sim)
    * - band_overlap
      - ≥ 20 %
      - 98.7 % or more
      - every corner and end
-     - sim, CI run 1
+     - CI run 2, sim
    * - power
      - ≤ 30 mW
      - 2.43 mW at 6.0 GHz
      - tt
-     - CI run 1
+     - CI run 2
    * - lock_typical
      - 1
      - 1
      - tt
-     - CI run 1 (settling and ten-cycle runs)
+     - CI run 2
    * - lock_residual
      - ≤ 25 ps
      - 2.39 ps
-     - tt
-     - CI run 1 (settling run); slow and fast pending
+     - tt (ss, ff pending)
+     - CI run 2
    * - lock_corners
      - 1
-     - no figure (settling run stopped)
-     - ss, ff
-     - CI run 1; pending
-   * - model rows, mismatch, logic, flow
-     -  
-     - not built yet
-     -  
-     - pending
-
-"CI run 1" is ``bash .ci/run`` on commit dd17a52; "sim" is ``make sim BENCH=osc
-CORNER=c`` on the cells of this release, the typical-corner and slow −40 °C figures
-before the oscillator decks got their ``rshunt``, ``chgtol`` and ``reltol`` options.
+     - no figure
+     - ss, ff (pending)
+     - CI run 2
 
 Closed loop
 -----------
@@ -294,7 +269,7 @@ corrects a reference 20 ps early.
      - no figure
      - no figure
 
-All from CI run 1. The settling run at typical took 2296 s of wall time and the whole
+All from CI run 2 (the same in CI run 1). In CI run 1 the settling run at typical took 2296 s of wall time and the whole
 bench 3815 s of CPU.
 
 One picosecond step of the whole transistor loop costs about 24 ms of CPU at typical

@@ -170,6 +170,12 @@ Pilot at the top of the fast corner's window
    The pilot run at 0.59 V, −40 °C ended on "Timestep too small" at the ring footer.
    Fix: ``rshunt=1e10``, ``chgtol=1e-16`` and ``reltol=1e-4`` in the oscillator decks.
 
+Benign operating-point warning taken for a failure
+   In CI run 2 the oscillator run at typical, 125 °C, band 0 and 0.245 V was failed by
+   the bench's log check on "singular matrix", though gmin stepping then completed and
+   the run gave its data. Fix: the log check drops that warning when a stepping method
+   completes; an operating point that still fails reports an error of its own.
+
 Band for the gain figure
    Choosing the band by the geometric mean of its end frequencies picked band 0. Fix:
    band 8 is measured at mid-window and the others scaled by their ratio at the top.

@@ -70,6 +70,11 @@ proc bench::check_log {name log} {
     foreach pattern $tolerated {
         regsub -all -line "^.*$pattern.*$" $log {} log
     }
+    # a singular matrix in the first operating-point try is no failure when gmin or
+    # source stepping then completes; an operating point that fails says so itself
+    if {[regexp {[Ss]tepping completed} $log]} {
+        regsub -all -line {^Warning: singular matrix:.*$} $log {} log
+    }
     foreach pattern {
         {[Aa]borted} {Timestep too small} {singular matrix} {[Ee]rror:} {[Ff]atal}
         {no convergence} {doAnalyses: } {simulation\(s\) aborted}

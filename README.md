@@ -33,28 +33,28 @@ SystemVerilog in `rtl/`, and act in the transistor runs through ngspice's `d_cos
 
 ## Results
 
-Figures from the schematic (transistors), with the run that made each. "CI run 1" is
-`bash .ci/run` on commit dd17a52 (wall time 43 minutes); "sim" is
-`make sim BENCH=osc CORNER=c` on the cells of this release (the typical-corner and the
-slow-corner −40 °C oscillator figures were made before the oscillator decks got their
-`rshunt`, `chgtol` and `reltol` options). The final run's own table is `build/signoff/fracn/spec/table.md`.
+Figures from the schematic (transistors), with the run that made each. "CI run 2" is
+`bash .ci/run` on commit de66c60 (wall time 36 minutes; CI run 1 on dd17a52 gave the
+same figures); "sim" is `make sim BENCH=osc CORNER=tt_0p70v_25c` on the cells of this
+release, before the oscillator decks got their `rshunt`, `chgtol` and `reltol` options.
+Each run's own table is `build/signoff/fracn/spec/table.md`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 0.39 / 0.99 GHz | tt, −40 / 125 °C | sim |
-| range_low | ≤ 4.0 GHz | 0.39 / 0.54 GHz | ss, −40 / 125 °C | sim / CI run 1 |
-| range_low | ≤ 4.0 GHz | 0.31 / 1.68 GHz | ff, −40 / 125 °C | sim / CI run 1 |
-| range_high | ≥ 6.0 GHz | 11.8 / 9.42 GHz | tt, −40 / 125 °C | sim |
-| range_high | ≥ 6.0 GHz | 8.01 / 6.27 GHz | ss, −40 / 125 °C | sim / CI run 1 |
-| range_high | ≥ 6.0 GHz | 17.1 / 13.8 GHz | ff, −40 / 125 °C | sim / CI run 1 |
-| band_overlap | ≥ 20 % | 98.7 % or more | every corner and end | sim, CI run 1 |
-| power | ≤ 30 mW | 2.43 mW at 6.0 GHz | tt | CI run 1 |
-| lock_typical | 1 | 1 | tt | CI run 1 (settling and ten-cycle runs) |
-| lock_residual | ≤ 25 ps | 2.39 ps | tt | CI run 1 (settling run); slow and fast pending |
-| lock_corners | 1 | no figure (settling run stopped) | ss, ff | CI run 1; pending |
+| range_low | ≤ 4.0 GHz | 0.39 / 0.99 GHz | tt, −40 / 125 °C | CI run 2 / sim |
+| range_low | ≤ 4.0 GHz | 0.39 / 0.54 GHz | ss, −40 / 125 °C | CI run 2 |
+| range_low | ≤ 4.0 GHz | 0.31 / 1.68 GHz | ff, −40 / 125 °C | CI run 2 |
+| range_high | ≥ 6.0 GHz | 11.8 / 9.42 GHz | tt, −40 / 125 °C | CI run 2 / sim |
+| range_high | ≥ 6.0 GHz | 8.01 / 6.27 GHz | ss, −40 / 125 °C | CI run 2 |
+| range_high | ≥ 6.0 GHz | 17.1 / 13.8 GHz | ff, −40 / 125 °C | CI run 2 |
+| band_overlap | ≥ 20 % | 98.7 % or more | every corner and end | CI run 2, sim |
+| power | ≤ 30 mW | 2.43 mW at 6.0 GHz | tt | CI run 2 |
+| lock_typical | 1 | 1 | tt | CI run 2 (settling and ten-cycle runs) |
+| lock_residual | ≤ 25 ps | 2.39 ps | tt | CI run 2 (settling run); slow and fast pending |
+| lock_corners | 1 | no figure (settling run stopped) | ss, ff | CI run 2; pending |
 | model rows, mismatch, logic, flow | | not built yet | | pending |
 
-Closed loop at typical (CI run 1): settling run from preset codes with the reference
+Closed loop at typical (CI run 2): settling run from preset codes with the reference
 104.7 ps early, locked with a mean frequency error of 2.7 ppm and 2.39 ps peak phase error
 about its mean over the last 64 reference cycles, every cycle counting 20 or 21 ring
 edges; ten cycles all on transistors at N = 20.5 with every ring count right, the first
