@@ -70,11 +70,19 @@ proc bench::check_log {name log} {
     foreach pattern $tolerated {
         regsub -all -line "^.*$pattern.*$" $log {} log
     }
-    # a singular matrix in the first operating-point try is no failure when gmin or
-    # source stepping then completes; an operating point that fails says so itself
-    if {[regexp {[Ss]tepping completed} $log]} {
-        regsub -all -line {^Warning: singular matrix:.*$} $log {} log
+    # a singular matrix is no failure when gmin or source stepping completes after it;
+    # one with no completed stepping later in the log stands
+    set lines [split $log \n]
+    set completed -1
+    for {set index [expr {[llength $lines] - 1}]} {$index >= 0} {incr index -1} {
+        set line [lindex $lines $index]
+        if {[regexp {[Ss]tepping completed} $line]} {
+            set completed $index
+        } elseif {$completed > $index && [regexp {^Warning: singular matrix:} $line]} {
+            lset lines $index {}
+        }
     }
+    set log [join $lines \n]
     foreach pattern {
         {[Aa]borted} {Timestep too small} {singular matrix} {[Ee]rror:} {[Ff]atal}
         {no convergence} {doAnalyses: } {simulation\(s\) aborted}
