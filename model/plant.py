@@ -1,0 +1,309 @@
+"""Event-driven phase-domain plant of the analog loop, for the logic testbench."""
+
+from typing import NamedTuple, Optional
+
+import numpy as np
+
+from . import params as params_module
+from .regulator import Regulator
+
+STEP_MAX = 0.25e-9
+SKEW_BITS = 5
+
+
+class Event(NamedTuple):
+    time: float
+    kind: str
+    early: Optional[int] = None
+
+
+class Plant:
+    """Loop from the delayed reference edge to div_clk, with the logic's controls as inputs.
+
+    Events are ("clk_ref", t), ("ref_d", t) and ("div_clk", t, early). The divider takes
+    the ratio set before a div_clk edge for the cycle that the edge starts, so a ratio
+    set after edge k counts in the cycle from edge k + 1 to edge k + 2. The DTC code set
+    before a reference edge delays that edge.
+    """
+
+    def __init__(self, params, seed=0, ratio=20, band=8, trim=params_module.TRIM_DEFAULT, icp=7,
+                 skew=0, dtc_code=16, vc=None, c1=None, div_fall=False):
+        self.p = params_module.coerce(params)
+        rng = np.random.default_rng(seed)
+
+        self.band = band
+        self.trim = trim
+        self.icp = icp
+        self.skew = skew
+        self.preset_en = False
+        self.cp_en = False
+        self.ring_en = True
+        self.div_fall = div_fall
+
+        self.regulator = Regulator(self.p.vreg)
+        self.time = 0.0
+        self.period = 1.0 / self.p.fref_hz
+        start = self.p.preset_v if vc is None else vc
+        self.state = np.array([start, self.p.preset_v if c1 is None else c1, start])
+        self._modes = {}
+
+        self._ratio_in = ratio
+        self._dtc_in = dtc_code
+        self._ref_index = 0
+        self._next_ref = float(rng.uniform(0.2, 0.8)) * self.period
+        self._pending_refd = []
+        self._last_sample = None
+
+        self._phase = float(rng.uniform(0.0, 0.5))
+        self._target = float(ratio)
+        self._div_times = []
+        self._fall_at = None
+        self._dn_at = None
+
+        self.up = False
+        self.dn = False
+        self._reset_at = None
+        self._out = []
+
+    # controls
+
+    def set_ratio(self, ratio):
+        if not 16 <= ratio <= 25:
+            raise ValueError(f"ratio {ratio} is outside 16..25")
+        self._ratio_in = int(ratio)
+
+    def set_dtc(self, code):
+        if not 0 <= code <= 255:
+            raise ValueError(f"dtc code {code} is outside 0..255")
+        self._dtc_in = int(code)
+
+    def __setattr__(self, name, value):
+        if name == "cp_en" and not value:
+            object.__setattr__(self, "up", False)
+            object.__setattr__(self, "dn", False)
+            object.__setattr__(self, "_reset_at", None)
+            object.__setattr__(self, "_dn_at", None)
+        object.__setattr__(self, name, value)
+
+    # measured transfers
+
+    @property
+    def vc(self):
+        return float(self.state[0])
+
+    @property
+    def c1(self):
+        return float(self.state[1])
+
+    def skew_code(self):
+        code = int(self.skew)
+        if 0 <= code < 1 << SKEW_BITS and code >= 1 << (SKEW_BITS - 1):
+            code -= 1 << SKEW_BITS
+        if not -(1 << (SKEW_BITS - 1)) <= code < 1 << (SKEW_BITS - 1):
+            raise ValueError(f"skew {self.skew} does not fit {SKEW_BITS} signed bits")
+        return code
+
+    def dtc_delay(self, code):
+        return float(self.p.dtc.delay_s[code])
+
+    def frequency(self, vr):
+        """Ring frequency at the regulator's settled control voltage vr."""
+        if not self.ring_en:
+            return 0.0
+        curve = self.p.bands.get(self.band)
+        if curve is None:
+            raise ValueError(f"band {self.band} has no tuning curve")
+        vc, freq = curve.vc_v, curve.freq_hz
+        if vr <= vc[0]:
+            value = freq[0] + (vr - vc[0]) * (freq[1] - freq[0]) / (vc[1] - vc[0])
+        elif vr >= vc[-1]:
+            value = freq[-1] + (vr - vc[-1]) * (freq[-1] - freq[-2]) / (vc[-1] - vc[-2])
+        else:
+            value = float(np.interp(vr, vc, freq))
+        return max(value, 0.0) * self._trim_scale()
+
+    def _trim_scale(self):
+        if self.trim == params_module.TRIM_DEFAULT:
+            return 1.0
+        at = {entry.trim: entry.freq_hz for entry in self.p.isf if entry.band == self.band}
+        if self.trim in at and params_module.TRIM_DEFAULT in at:
+            return at[self.trim] / at[params_module.TRIM_DEFAULT]
+        return 1.0
+
+    def current(self):
+        up = self.p.pump.up_a[self.icp] if self.up else 0.0
+        dn = self.p.pump.dn_a[self.icp] if self.dn else 0.0
+        return up - dn
+
+    # filter and regulator, exact between events
+
+    def _mode(self):
+        key = bool(self.preset_en)
+        if key not in self._modes:
+            r, c1, c2 = self.p.lpf.r_ohm, self.p.lpf.c1_f, self.p.lpf.c2_f
+            g = 1.0 / self.p.preset_r_ohm if key else 0.0
+            wp = self.regulator.pole_rad
+            a = np.array([[-1 / (r * c2) - g / c2, 1 / (r * c2), 0.0],
+                          [1 / (r * c1), -1 / (r * c1) - g / c1, 0.0],
+                          [wp, 0.0, -wp]])
+            b = np.array([[1 / c2, g / c2], [0.0, g / c1], [0.0, 0.0]])
+            lam, vec = np.linalg.eig(a)
+            inv = np.linalg.inv(vec)
+            self._modes[key] = (lam, vec, inv, inv @ b)
+        return self._modes[key]
+
+    def _propagate(self, state, dt, drive):
+        lam, vec, inv, inv_b = self._mode()
+        z = inv @ state
+        forced = inv_b @ drive
+        grow = np.exp(lam * dt)
+        weight = np.where(np.abs(lam * dt) < 1e-12, dt, (grow - 1) / np.where(lam == 0, 1, lam))
+        return np.real(vec @ (grow * z + weight * forced))
+
+    def _vr(self, state):
+        return state[2] if self.regulator.pole_rad else state[0]
+
+    def _drive(self):
+        return np.array([self.current(), self.p.preset_v])
+
+    def _divider_rate(self, freq):
+        return freq if freq <= self.p.div.fmax_hz else 0.0
+
+    def _evolve(self, t_stop):
+        """Run the continuous state to t_stop, or to the next divider edge before it."""
+        drive = self._drive()
+        while self.time < t_stop:
+            dt = min(STEP_MAX, t_stop - self.time)
+            last = dt == t_stop - self.time
+            mid = self._propagate(self.state, dt / 2, drive)
+            end = self._propagate(self.state, dt, drive)
+            f0 = self._divider_rate(self.frequency(self._vr(self.state)))
+            fm = self._divider_rate(self.frequency(self._vr(mid)))
+            f1 = self._divider_rate(self.frequency(self._vr(end)))
+            gained = dt * (f0 + 4 * fm + f1) / 6
+            if self._phase + gained >= self._target:
+                tau = self._crossing(dt, f0, fm, f1)
+                self.state = self._clamp(self._propagate(self.state, tau, drive))
+                self.time += tau
+                self._phase = self._target
+                return True
+            self.state = self._clamp(end)
+            self.time = t_stop if last else self.time + dt
+            self._phase += gained
+        return False
+
+    def _crossing(self, dt, f0, fm, f1):
+        # quadratic through the three rates, solved for the remaining phase
+        need = self._target - self._phase
+        a = 2 * (f1 - 2 * fm + f0) / dt ** 2
+        b = (4 * fm - 3 * f0 - f1) / dt
+        tau = need / max(f0, 1e-30) if f0 > 0 else dt / 2
+        tau = min(max(tau, 0.0), dt)
+        for _ in range(30):
+            value = f0 * tau + b * tau ** 2 / 2 + a * tau ** 3 / 3 - need
+            slope = f0 + b * tau + a * tau ** 2
+            if slope <= 0:
+                break
+            step = value / slope
+            tau = min(max(tau - step, 0.0), dt)
+            if abs(step) < 1e-18:
+                break
+        return tau
+
+    def _clamp(self, state):
+        state[0] = min(max(state[0], 0.0), self.p.vdd)
+        state[1] = min(max(state[1], 0.0), self.p.vdd)
+        return state
+
+    # discrete events
+
+    def _sample_time(self, refd):
+        return refd + self.p.sense.offset_s + self.skew_code() * self.p.sense.skew_step_s
+
+    def _early_for(self, t_div):
+        """sense_ff output for the delayed reference edge nearest this div_clk edge."""
+        candidates = list(self._pending_refd)
+        if self._last_sample is not None:
+            candidates.append(self._last_sample)
+        # an edge whose reference has not arrived yet is placed with the code set now
+        candidates.append(self._next_ref + self.dtc_delay(self._dtc_in))
+        refd = min(candidates, key=lambda t: abs(t - t_div))
+        sample = self._sample_time(refd)
+        width = 1.0 / max(self.frequency(self._vr(self.state)), 1e-3)
+        return int(t_div <= sample < t_div + width)
+
+    def _pfd_set(self, which):
+        if not self.cp_en or self._reset_at is not None:
+            return
+        object.__setattr__(self, which, True)
+        if self.up and self.dn:
+            self._reset_at = self.time + self.p.pump.reset_pulse_s
+
+    def _next_time(self):
+        times = [self._next_ref]
+        times += self._pending_refd[:1]
+        for extra in (self._reset_at, self._dn_at, self._fall_at):
+            if extra is not None:
+                times.append(extra)
+        return min(times)
+
+    def _step(self, t_end):
+        if self._evolve(min(self._next_time(), t_end)):
+            self._divider_edge()
+            return
+        now = self.time
+        if self._reset_at is not None and now >= self._reset_at:
+            self._reset_at = None
+            object.__setattr__(self, "up", False)
+            object.__setattr__(self, "dn", False)
+        if self._dn_at is not None and now >= self._dn_at:
+            self._dn_at = None
+            self._pfd_set("dn")
+        if self._fall_at is not None and now >= self._fall_at:
+            self._fall_at = None
+            self._out.append(Event(now, "div_fall"))
+        if self._pending_refd and now >= self._pending_refd[0]:
+            self._last_sample = self._pending_refd.pop(0)
+            self._out.append(Event(now, "ref_d"))
+            self._pfd_set("up")
+        if now >= self._next_ref:
+            code = self._dtc_in
+            self._out.append(Event(now, "clk_ref"))
+            self._pending_refd.append(now + self.dtc_delay(code))
+            self._pending_refd.sort()
+            self._ref_index += 1
+            self._next_ref += self.period
+
+    def _divider_edge(self):
+        ring = self.time
+        edge = ring + self.p.div.delay_s
+        self._div_times.append(edge)
+        self._target = self._phase + self._ratio_in
+        self._out.append(Event(edge, "div_clk", self._early_for(edge)))
+        self._dn_at = edge
+        if self.div_fall:
+            self._fall_at = edge + 1.0 / max(self.frequency(self._vr(self.state)), 1e-3)
+
+    def advance(self, t_end):
+        """Events up to t_end, in time order."""
+        if t_end < self.time:
+            raise ValueError("time runs forward only")
+        while self.time < t_end:
+            self._step(t_end)
+        events = sorted(self._out, key=lambda e: e.time)
+        keep = [e for e in events if e.time > t_end]
+        self._out = keep
+        return [e for e in events if e.time <= t_end]
+
+    def next_event(self, limit=1e-6):
+        """Run to the next event and return it (None if nothing happens within limit)."""
+        stop = self.time + limit
+        while True:
+            first = min((e.time for e in self._out), default=None)
+            if first is not None and first <= self.time:
+                break
+            if self.time >= stop:
+                return None
+            self._step(stop if first is None else min(first, stop))
+        self._out.sort(key=lambda e: e.time)
+        return self._out.pop(0)
