@@ -166,8 +166,26 @@ class Plant:
     def _drive(self):
         return np.array([self.current(), self.p.preset_v])
 
-    def _divider_rate(self, freq):
-        return freq if freq <= self.p.div.fmax_hz else 0.0
+    def _rate(self, vr):
+        """Divider input rate and its slope against vr, taken over the step."""
+        freq = self.frequency(vr)
+        if freq <= 0 or freq > self.p.div.fmax_hz:
+            return 0.0, 0.0
+        delta = 1e-4
+        return freq, (self.frequency(vr + delta) - self.frequency(vr - delta)) / (2 * delta)
+
+    def _phase_gain(self, state, drive, tau, rate, slope):
+        """Cycles gained over tau with the rate linear in vr, vr itself exact."""
+        lam, vec, inv, inv_b = self._mode()
+        z0 = inv @ state
+        forced = inv_b @ drive
+        small = np.abs(lam * tau) < 1e-9
+        safe = np.where(small, 1.0, lam)
+        first = np.where(small, tau, (np.exp(lam * tau) - 1) / safe)
+        second = np.where(small, tau ** 2 / 2, (first - tau) / safe)
+        area = np.real(vec @ (first * z0 + second * forced))
+        index = 2 if self.regulator.pole_rad else 0
+        return rate * tau + slope * (area[index] - state[index] * tau)
 
     def _evolve(self, t_stop):
         """Run the continuous state to t_stop, or to the next divider edge before it."""
@@ -175,38 +193,35 @@ class Plant:
         while self.time < t_stop:
             dt = min(STEP_MAX, t_stop - self.time)
             last = dt == t_stop - self.time
-            mid = self._propagate(self.state, dt / 2, drive)
-            end = self._propagate(self.state, dt, drive)
-            f0 = self._divider_rate(self.frequency(self._vr(self.state)))
-            fm = self._divider_rate(self.frequency(self._vr(mid)))
-            f1 = self._divider_rate(self.frequency(self._vr(end)))
-            gained = dt * (f0 + 4 * fm + f1) / 6
+            rate, slope = self._rate(self._vr(self.state))
+            gained = self._phase_gain(self.state, drive, dt, rate, slope)
             if self._phase + gained >= self._target:
-                tau = self._crossing(dt, f0, fm, f1)
+                tau = self._crossing(drive, dt, rate, slope)
                 self.state = self._clamp(self._propagate(self.state, tau, drive))
                 self.time += tau
                 self._phase = self._target
                 return True
-            self.state = self._clamp(end)
+            self.state = self._clamp(self._propagate(self.state, dt, drive))
             self.time = t_stop if last else self.time + dt
             self._phase += gained
         return False
 
-    def _crossing(self, dt, f0, fm, f1):
-        # quadratic through the three rates, solved for the remaining phase
+    def _crossing(self, drive, dt, rate, slope):
         need = self._target - self._phase
-        a = 2 * (f1 - 2 * fm + f0) / dt ** 2
-        b = (4 * fm - 3 * f0 - f1) / dt
-        tau = need / max(f0, 1e-30) if f0 > 0 else dt / 2
-        tau = min(max(tau, 0.0), dt)
-        for _ in range(30):
-            value = f0 * tau + b * tau ** 2 / 2 + a * tau ** 3 / 3 - need
-            slope = f0 + b * tau + a * tau ** 2
-            if slope <= 0:
+        low, high = 0.0, dt
+        tau = min(need / rate, dt) if rate > 0 else dt / 2
+        for _ in range(60):
+            value = self._phase_gain(self.state, drive, tau, rate, slope) - need
+            if abs(value) < 1e-12:
                 break
-            step = value / slope
-            tau = min(max(tau - step, 0.0), dt)
-            if abs(step) < 1e-18:
+            if value > 0:
+                high = tau
+            else:
+                low = tau
+            speed = rate + slope * (self._vr(self._propagate(self.state, tau, drive)) - self._vr(self.state))
+            guess = tau - value / speed if speed > 0 else (low + high) / 2
+            tau = guess if low < guess < high else (low + high) / 2
+            if high - low < 1e-18:
                 break
         return tau
 
