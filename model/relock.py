@@ -1,0 +1,94 @@
+"""Relock from the stored codes on the same channel."""
+
+import copy
+from types import SimpleNamespace
+
+import numpy as np
+
+from fracn import dsm
+
+from .loop import Loop
+from .plant import Plant
+
+PRESET_S = 200e-9
+RUN_S = 3e-6
+TOLERANCE_S = 5e-12
+TAIL = 64
+
+
+def stored_gain(p, n):
+    """DTC gain g (quarter LSBs per oscillator period) from the measured transfer's mean slope."""
+    lsb = (p.dtc.delay_s[-1] - p.dtc.delay_s[0]) / 255
+    return int(round(4 / (n * p.fref_hz) / lsb))
+
+
+def shifted(p, band, vlock_from, vlock_to):
+    """Parameters with one band's tuning curve moved along vc so that it locks at vlock_to."""
+    moved = copy.copy(p)
+    moved.bands = dict(p.bands)
+    curve = copy.copy(p.bands[band])
+    curve.vc_v = curve.vc_v + (vlock_to - vlock_from)
+    moved.bands[band] = curve
+    return moved
+
+
+def phase_error(div, counts, n, fref, tail=TAIL):
+    """Ring edge time less the ideal fractional phase, aligned over the last `tail` edges."""
+    ideal = np.asarray(counts, dtype=float) / (n * fref)
+    error = np.asarray(div) - ideal
+    return error - np.mean(error[-tail:])
+
+
+def settle_time(times, error, tolerance=TOLERANCE_S):
+    """Time after which |error| stays within tolerance (inf if the last sample is outside)."""
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] >= error.size - 1:
+        return float("inf")
+    return float(times[outside[-1] + 1])
+
+
+def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0):
+    """Relock time (s from the start of the preset) at one lock point and starting voltage."""
+    moved = shifted(p, loop.band, loop.vlock, vlock)
+    plant = Plant(moved, seed=seed, band=loop.band, icp=loop.icp_code, vc=start_v, c1=start_v,
+                  trim=p.trim_table[loop.band])
+    nint, nfrac = dsm.channel(loop.n)
+    pairs = dsm.sequence(nint, nfrac, stored_gain(p, loop.n), int(run_s * p.fref_hz * 1.5) + 10)
+    plant.set_ratio(pairs[0][0])
+    plant.set_dtc(pairs[0][1])
+
+    plant.preset_en = True
+    plant.advance(PRESET_S)
+    plant.preset_en = False
+    plant.cp_en = True
+
+    # the modulator starts with the close, from its reset pair
+    k, count, ratios = 0, 0, dsm.cycle_ratios(pairs)
+    times, counts = [], []
+    while plant.time < PRESET_S + run_s:
+        event = plant.next_event()
+        if event.kind == "div_clk":
+            count += ratios[k] if k else 0
+            times.append(event.time)
+            counts.append(count)
+            k += 1
+            plant.set_ratio(pairs[k][0])
+            plant.set_dtc(pairs[k][1])
+    error = phase_error(times, counts, loop.n, p.fref_hz)
+    return settle_time(np.array(times), error), np.array(times), error
+
+
+def figures(p, loops=None, run_s=RUN_S):
+    loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
+    lo, hi = p.window_v
+    quarter = (hi - lo) / 4
+    rows = []
+    for loop in loops:
+        for vlock in (lo + quarter, (lo + hi) / 2, hi - quarter):
+            for start in (lo, hi):
+                time, _, _ = run(p, loop, vlock, start, run_s)
+                rows.append(SimpleNamespace(n=loop.n, vlock=vlock, start_v=start, relock_s=time))
+    worst = max(rows, key=lambda r: r.relock_s)
+    return SimpleNamespace(rows=rows, relock_us=worst.relock_s * 1e6, worst=worst)

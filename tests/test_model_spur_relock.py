@@ -1,0 +1,114 @@
+import copy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from fracn import dsm
+from model import loop, params, relock, spur
+
+CASE = Path(__file__).resolve().parent / "cases" / "params_typical.json"
+N_SLOW = 20.00390625
+
+
+@pytest.fixture(scope="module")
+def p():
+    return params.load(CASE)
+
+
+@pytest.mark.parametrize("n, gain", [(20.00390625, 300), (16.0625, 373), (23.99609375, 517), (20.0, 300)])
+def test_modulator_matches_dsm(n, gain):
+    nint, nfrac = dsm.channel(n)
+    modulator = spur.Modulator(nint, nfrac)
+    pairs = [(modulator.ratio, modulator.code)]
+    for _ in range(600):
+        modulator.step(gain)
+        pairs.append((modulator.ratio, modulator.code))
+    assert pairs == dsm.sequence(nint, nfrac, gain, 600)
+
+
+def test_amplitudes_known_sine():
+    k = np.arange(512)
+    error = 0.3e-12 * np.sin(2 * np.pi * k / 256 + 0.7) + 0.1e-12 * np.cos(2 * np.pi * 3 * k / 256)
+    harmonics, amps = spur.amplitudes(error, 256)
+    assert amps[0] == pytest.approx(0.3e-12, rel=1e-9)
+    assert amps[2] == pytest.approx(0.1e-12, rel=1e-9)
+    assert spur.spur_dbc(6e9, 0.58e-12) == pytest.approx(20 * np.log10(np.pi * 6e9 * 0.58e-12))
+    with pytest.raises(ValueError):
+        spur.amplitudes(error[:100], 256)
+
+
+def with_sine_inl(p, n, amplitude):
+    changed = copy.deepcopy(p)
+    codes = np.arange(256)
+    lsb = (p.dtc.delay_s[-1] - p.dtc.delay_s[0]) / 255
+    period_codes = 1 / (n * p.fref_hz) / lsb
+    changed.dtc.delay_s = 60e-12 + codes * lsb + amplitude * np.sin(2 * np.pi * (codes - 16) / period_codes)
+    return changed
+
+
+def test_spur_matches_check_formula(p):
+    # a sine INL over one oscillator period is a periodic error of known fundamental
+    lp = loop.Loop(p, N_SLOW)
+    h = abs(lp.closed(p.fref_hz / spur.fractional_period(N_SLOW))[0])
+    results = []
+    for amplitude in (2e-12, 4e-12):
+        run = spur.run(with_sine_inl(p, N_SLOW, amplitude), lp, converge=1500, measure=512)
+        results.append(run.spur_dbc)
+        assert run.harmonic == 1
+        assert run.spur_dbc == pytest.approx(spur.spur_dbc(lp.f0, amplitude * h), abs=1.5)
+    assert results[1] - results[0] == pytest.approx(6.0, abs=1.0)
+
+
+def test_lms_direction_with_and_without_highpass(p):
+    # the loop tracks the slow part of a 977 kHz residue ramp, so only the high-pass
+    # regressor drives the gain back; the plain one runs away (design review DR-2)
+    lp = loop.Loop(p, N_SLOW)
+    ideal = relock.stored_gain(p, N_SLOW)
+    for start in (int(ideal * 1.05), int(ideal * 0.95)):
+        good = spur.run(p, lp, converge=2000, measure=256, gain=start, mu=5)
+        bad = spur.run(p, lp, converge=2000, measure=256, gain=start, mu=5, highpass=False)
+        assert abs(good.gains[-1] - ideal) <= abs(start - ideal) - 2
+        assert abs(bad.gains[-1] - ideal) >= abs(start - ideal) + 2
+
+
+def test_offset_null_moves_skew_both_ways(p):
+    lp = loop.Loop(p, 16.0625)
+    # the divider leads by 0.36 ps and the flop samples 0.5 ps late, so early is high
+    down = spur.run(p, lp, converge=600, measure=256, skew=6)
+    up = spur.run(p, lp, converge=600, measure=256, skew=-8)
+    assert down.skews[-1] == pytest.approx(-1, abs=1)
+    assert up.skews[-1] == pytest.approx(-1, abs=1)
+
+
+def test_integer_channel_has_no_spur(p):
+    with pytest.raises(ValueError):
+        spur.run(p, loop.Loop(p, 20.0))
+
+
+def test_spur_worst_in_both_orders(p, monkeypatch):
+    monkeypatch.setattr(spur, "CONVERGE_CYCLES", 300)
+    values = []
+    for order in ([16.0625, N_SLOW], [N_SLOW, 16.0625]):
+        changed = copy.deepcopy(p)
+        changed.channels = np.array(order)
+        values.append(spur.figures(changed, converge=800, measure=256))
+    assert values[0].spur_dbc == values[1].spur_dbc
+    assert values[0].rows[0].spur_dbc != values[0].rows[1].spur_dbc
+    assert values[0].worst.n == N_SLOW
+
+
+def test_settle_time_rule():
+    times = np.arange(10) * 1.0
+    assert relock.settle_time(times, np.array([9, 9, 1, 1, 6, 1, 1, 1, 1, 1]) * 1e-12) == 5.0
+    assert relock.settle_time(times, np.zeros(10)) == 0.0
+    assert relock.settle_time(times, np.array([0] * 9 + [6]) * 1e-12) == float("inf")
+
+
+def test_relock_slower_from_far_lock_point(p):
+    lp = loop.Loop(p, N_SLOW)
+    lo, hi = p.window_v
+    near, _, near_error = relock.run(p, lp, (lo + hi) / 2, lo, run_s=2.5e-6)
+    far, _, _ = relock.run(p, lp, lo + (hi - lo) / 4, lo, run_s=2.5e-6)
+    assert relock.PRESET_S < near < far
+    assert np.max(np.abs(near_error[-64:])) < relock.TOLERANCE_S
