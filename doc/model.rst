@@ -3,8 +3,185 @@ Phase-domain model
 
 The model (package ``model``, NumPy and SciPy) reads only what the block benches
 measure at one corner, from the parameter file that the ``model`` bench writes
-(``params.json``). Its figures are model figures. Random jitter and phase noise are
-estimates from simulated sensitivities and device noise.
+(``params.json``), and computes the model rows of that corner. Every row is the worst
+over the model channels (N = 16.0, 16.0625, 20.00390625, 20.5, 23.99609375, 24.0). The
+figures are model figures. Random jitter and phase noise are estimates from simulated
+ISF sensitivities and device noise, not from a noise simulation of the loop.
+
+.. code-block:: sh
+
+   python3 -m model.report build/.../params.json
+
+prints one ``name = value`` line a row, with ``note:`` lines naming the run, the worst
+channel of each row and the split by source, and writes the phase noise by source of the
+channel with the worst trimmed jitter to ``<name>_phase_noise.csv`` beside the file.
+``scripts/plot_phase_noise.py CSV PNG`` plots it in both trim modes. The report exits
+with 1, and names the row, when a row cannot be computed; a missing or garbled field
+fails before any row is printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Meaning
+   * - ``bw_mhz``
+     - unity-gain frequency after bandwidth calibration, the channel farthest from 4 MHz
+   * - ``pm_deg``
+     - phase margin at that frequency, lowest over channels
+   * - ``relock_us``
+     - relock time from the stored codes, longest over channels, lock points and start voltages
+   * - ``rj_trim_ps``, ``rj_fallback_ps``
+     - random jitter 10 kHz to 100 MHz with the trim table's code and with code 4
+   * - ``f3_ratio``
+     - trimmed over fallback 1/f³ corner of the ring, largest over channels
+   * - ``spur_dbc``
+     - largest fractional spur after LMS convergence
+   * - ``dj_pp_ps``
+     - output peak-to-peak time error for 2 mV at 100 kHz on the supply
+   * - ``leeson_f``, ``leeson_corner_hz``
+     - Leeson fit of the free-running ring in trim mode, at the channel of ``rj_trim_ps``
+
+Loop gain and bandwidth
+-----------------------
+
+The open-loop gain of channel N is
+
+.. math::
+
+   G(s) = \frac{I_{cp} \, K_v \, H_{reg}(s) \, Z(s)}{N s} \, e^{-s T_{ref}/2},
+   \qquad
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\,(1 + s R C_1 C_2 / (C_1 + C_2))}
+
+with ``Icp`` the mean of ``up_a`` and ``dn_a`` at the pump code, ``Kv`` (Hz/V) the slope
+of the band's tuning curve at the lock point, and ``H_reg`` the measured
+``vdd_ring / vc`` normalised to its lowest frequency, since the tuning curve already holds
+the regulator's DC gain. The exponential is the PFD's half-period sampling delay. Above
+the measured frequencies the fitted regulator pole carries the response on.
+
+Band search is a 4-step binary search at ``preset_v`` that keeps a band bit when that
+band still runs at or above N·fref, so it ends on the slowest band that does. The lock
+voltage follows from the band's curve. Bandwidth calibration picks the pump code whose
+unity-gain frequency is nearest 4 MHz, since the calibration steers its count toward
+that target. ``bw_mhz`` and ``pm_deg`` are taken at that code.
+
+Phase noise by source
+---------------------
+
+Each device noise record is split into ``S(f) = A/f + B`` by a fit in relative error.
+The free-running ring then gives
+
+.. math::
+
+   \mathcal{L}_{ring}(\Delta f) = \sum \frac{B\,\Gamma_{rms}^2 + (A/\Delta f)\, c_0^2/2}
+   {2\, q_{max}^2\, (2\pi\Delta f)^2}
+
+with each device's own ``Γrms`` and ``c0`` and the node's ``q_max``, so the 1/f³ corner of
+one device is ``f_1/f · c0² / (2 Γrms²)`` with ``f_1/f = A/B``. Each source reaches the
+output through its own transfer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Output SSB density
+   * - ring devices
+     - ``L_ring · |1/(1+G)|²``
+   * - regulator output noise ``S_v``
+     - ``Kv_ring² · S_v / (2 Δf²) · |1/(1+G)|²``, with ``Kv_ring = Kv / H_reg(0)``
+   * - filter resistor, ``4kTR`` at the corner's temperature
+     - ``4kTR · |Kv H_reg(s) H_R(s) / (j Δf)|² / 2 · |1/(1+G)|²``, with
+       ``H_R = C1/(C1+C2) / (1 + s R C1 C2/(C1+C2))`` from the source in the R-C1 branch to ``vc``
+   * - reference-path timing noise ``S_t`` (``ref_noise``)
+     - ``(2π f0)² S_t / 2 · |G/(1+G)|²``
+
+Random jitter is ``sqrt(∫ 2 L df) / (2π f0)`` from 10 kHz to 100 MHz over 601
+logarithmic offsets. The trim mode uses ``trim_table[band]`` and the fallback mode code
+4, each with its own ISF and noise records; a missing record fails. ``f3_ratio`` is the
+ratio of the ring's 1/f³ corners, ``Σ A c0²/2 / q²`` over ``Σ B Γrms² / q²``, in the two
+modes.
+
+The Leeson fit reads ``L = a/Δf² + b/Δf³`` over 10 kHz to 100 MHz from the free-running
+ring and reports the corner ``b/a`` and the noise factor of
+``L = (2FkT/P_s)(f0/(2QΔf))²``, with ``Q = 3√3/4`` (a three-stage ring) and
+``P_s = 3 q_max v_ring f0``. F is a fitted number with no physical source behind it, which
+is the reason the model is built on the ISF (Leeson Model Derivation and ISF Comparison,
+the comparison table).
+
+Fractional spur
+---------------
+
+The spur comes from a cycle-by-cycle run of the loop plant below, with the modulator's
+arithmetic (the same as ``fracn.dsm``, checked bit for bit), the measured DTC transfer
+(so its INL), the sense flop with its measured offset, the offset null and sign-sign LMS.
+The run starts at the lock point with the gain from the DTC's mean slope,
+``g = 4 T_osc / LSB``, and runs 4000 divider cycles before 1024 are measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Rule in the model
+   * - LMS
+     - each divider cycle the accumulator (gain × 2¹⁰) moves by ``∓ 2^(10 − LMS_MU)`` times
+       sign(early) × sign(h − lowpass(h)); ``lowpass`` has a 1/8 coefficient; h is the
+       residue that set the code of the edge ``early`` judged; ``LMS_MU`` = 8
+   * - offset null
+     - every 64 cycles ``skew`` moves one step toward ``early`` high half the time
+
+The spur is measured at the output: the ring edge time at each ``div_clk`` less the ideal
+fractional phase ``count / (N fref)``, whose harmonics of the fractional frequency (up to
+fref/2) give the amplitude ``a`` of the largest, and ``20 log(π f0 a)``. The check formula
+for an error ``a`` at the PFD is ``20 log(π f0 a |H|)`` with ``H = G/(1+G)``, and the test
+with a sine INL meets it within 1.5 dB. Integer channels have no fractional spur. The
+balanced LMS updates of the control logic are not modelled.
+
+Deterministic jitter
+--------------------
+
+For a supply sine ``v`` at 100 kHz, every path is a phasor of output time error
+(positive late), summed before the peak-to-peak is taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Phasor
+   * - regulator and ring
+     - ``− ring_pushing · (vdd_ring/vdd) v / (f0 · j2πf) · 1/(1+G)``
+   * - reference path
+     - ``(refbuf + dtc) v · G/(1+G)``
+   * - feedback path
+     - ``− (mmd + retime_ff) v · G/(1+G)``
+   * - output buffer
+     - ``outbuf · v``
+
+An unmeasured regulator has no supply path, so the row fails.
+
+Relock
+------
+
+Relock starts from the stored codes of the same channel: the searched band, the
+calibrated pump code, the table's trim and the gain from the DTC slope. The band's tuning
+curve is moved along ``vc`` so that the lock point sits at the lower quarter point, the
+middle and the upper quarter point of the control window. ``vc`` and C1 start at either
+end of the window. The preset is applied for 200 ns, then the pump is enabled and the
+modulator starts from its reset pair. The phase error is the ring edge time at each
+``div_clk`` less the ideal fractional phase, aligned over the last 64 edges of a 3 µs
+run, and ``relock_us`` is the time from the start of the preset after which it stays
+within 5 ps. A run whose last edge is still outside reads as infinite.
+
+Step response
+-------------
+
+``model.step.step(kv, icp, r, c1, c2, n, lsb, fref, div_delay, reset_pulse,
+regulator_pole_hz)`` runs the loop plant with a straight tuning line of slope ``kv``, equal
+UP and DN currents and a linear DTC, settles it in lock for 2 µs at an integer N, steps
+the DTC by 16 codes and returns the PFD error (``div_clk`` less the delayed reference
+edge, s) of the next 100 reference cycles less its value before the step. The first
+entry is the first stepped edge. ``step_mismatch_pct(model, transistor)`` is the largest
+difference as a percentage of the transistor response's peak, and fails on series of
+unequal length, non-finite values or a zero response. In the first-order limit (C1 very
+large) each cycle's error falls by the factor ``1 − Icp R Kv / f0``.
 
 Loop plant for the logic testbench
 ----------------------------------
@@ -118,25 +295,13 @@ SI units throughout.
 ``tests/cases/make_params_typical.py`` from the datasheet's typical figures and the plan's
 targets. It is not a bench run.
 
-Ring phase noise from the ISF
------------------------------
+Known cases
+-----------
 
-A white noise current of one-sided density ``S`` (A²/Hz, as ``.noise`` reports it)
-injected at a node whose impulse sensitivity function has rms value ``Γrms`` makes
-the phase a random walk. With ``q_max`` the node's maximum charge swing, the
-single-sideband phase noise at offset ``Δf`` (in Hz) is
-
-.. math::
-
-   \mathcal{L}(\Delta f) = \frac{S \, \Gamma_{rms}^2}{2 \, q_{max}^2 \, (2\pi\Delta f)^2}
-
-summed over every source. Writing ``4 q_max² Δf²`` in the denominator, with ``Δf`` in
-Hz, reads 13 dB high, and reading ``Δf`` as an angular frequency in that form reads
-3 dB low. The model's test therefore checks the absolute level against a simulated
-random walk driven by a white current of known density, besides the 1/f³ corner ratio.
-
-The 1/f³ corner is the device flicker corner times ``c0² / (2 Γrms²)``, where ``c0``
-is the Fourier coefficient of the ISF, twice its mean (Hajimiri and Lee, A General
-Theory of Phase Noise in Electrical Oscillators, section IV). The known case: a 1 MHz
-device corner with ``Γrms = 0.5`` gives about 320 kHz at ``c0 = 0.4`` and about
-3.2 kHz at ``c0 = 0.04``.
+The absolute level is checked against a seeded random walk driven by a white current of
+known density through the ISF (phase increments ``Γ(φ) i dt / q_max``). Writing
+``4 q_max² Δf²`` in the denominator with ``Δf`` in Hz reads 13 dB high, and reading ``Δf`` as
+an angular frequency in that form reads 3 dB low. The 1/f³ corner rule is that of
+Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section IV):
+a 1 MHz device corner with ``Γrms = 0.5`` gives 320 kHz at ``c0 = 0.4`` and 3.2 kHz at
+``c0 = 0.04``.

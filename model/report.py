@@ -1,0 +1,129 @@
+"""Model rows of one corner: python3 -m model.report PARAMS.json"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import dj, leeson, loop, noise, params, relock, spur
+
+ROWS = ("bw_mhz", "pm_deg", "relock_us", "rj_trim_ps", "rj_fallback_ps", "f3_ratio", "spur_dbc",
+        "dj_pp_ps", "leeson_f", "leeson_corner_hz")
+
+
+def write_csv(path, channel):
+    columns = {"offset_hz": channel.df}
+    for mode in ("trim", "fallback"):
+        data = channel.modes[mode]
+        for name, values in data.table.items():
+            columns[f"{mode}:{name}"] = values
+        columns[f"{mode}:total"] = data.total
+        columns[f"{mode}:free-running ring"] = data.free
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(list(columns))
+        for row in zip(*columns.values()):
+            writer.writerow([f"{value:.6e}" for value in row])
+
+
+def leeson_figures(p, channel, lp):
+    entry = noise.isf_entry(p, lp.band, channel.modes["trim"].trim)
+    vswing = lp.vlock if p.vreg is None else lp.vlock * abs(p.vreg.ring_per_vc[0])
+    power = leeson.ring_power(entry.qmax_c, vswing, lp.f0)
+    return {mode: leeson.fit(channel.df, channel.modes[mode].free, lp.f0, power, p.temp)
+            for mode in ("trim", "fallback")}
+
+
+def compute(p, out):
+    figures, failures = {}, []
+    loops = None
+    try:
+        lf = loop.figures(p)
+        loops = [loop.Loop(p, r.n, icp_code=r.icp_code, band=r.band) for r in lf.rows]
+        figures["bw_mhz"], figures["pm_deg"] = lf.bw_mhz, lf.pm_deg
+        for r in lf.rows:
+            out(f"channel N={r.n}: band {r.band}, vlock {r.vlock:.4f} V, Kv {r.kv / 1e9:.2f} GHz/V, "
+                f"icp {r.icp_code}, bandwidth {r.bw_hz / 1e6:.3f} MHz, margin {r.pm_deg:.1f} deg"
+                + ("" if r.in_window else ", lock point outside the control window"))
+    except (ValueError, ArithmeticError) as error:
+        failures.append(f"loop: {error}")
+        return figures, failures
+
+    try:
+        nf = noise.figures(p, loops)
+        figures["rj_trim_ps"], figures["rj_fallback_ps"] = nf.rj_trim_ps, nf.rj_fallback_ps
+        figures["f3_ratio"] = nf.f3_ratio
+        worst = nf.worst_trim
+        lp = next(item for item in loops if item.n == worst.n)
+        fit = leeson_figures(p, worst, lp)
+        figures["leeson_f"] = fit["trim"].noise_factor
+        figures["leeson_corner_hz"] = fit["trim"].corner_hz
+        out(f"note: Leeson fit of the free-running ring at N={worst.n}, Q = 3 sqrt(3)/4, "
+            f"fallback corner {fit['fallback'].corner_hz:.4g} Hz")
+        for mode in ("trim", "fallback"):
+            data = worst.modes[mode]
+            parts = ", ".join(f"{name} {value * 1e12:.3f}" for name, value in data.jitter_by_source.items())
+            out(f"jitter by source at N={worst.n}, {mode} (trim {data.trim}), ps rms: {parts}")
+        figures["_noise_channel"] = worst
+    except (ValueError, ArithmeticError) as error:
+        failures.append(f"noise: {error}")
+
+    for name, module, key in (("relock_us", relock, "relock_us"), ("spur_dbc", spur, "spur_dbc"),
+                              ("dj_pp_ps", dj, "dj_pp_ps")):
+        try:
+            result = module.figures(p, loops)
+            figures[name] = getattr(result, key)
+            if name == "relock_us":
+                w = result.worst
+                out(f"note: relock worst at N={w.n}, lock point {w.vlock:.4f} V, start {w.start_v:.3f} V")
+            elif name == "spur_dbc":
+                w = result.worst
+                out(f"note: spur worst at N={w.n}, harmonic {w.harmonic}, amplitude "
+                    f"{w.amplitude_s * 1e12:.3f} ps, gain {w.gains[-1]}")
+            else:
+                parts = ", ".join(f"{k} {v * 1e12:.3f}" for k, v in result.worst.pp_by_path.items())
+                out(f"dj by path at N={result.worst.n}, ps pp: {parts}")
+        except (ValueError, ArithmeticError) as error:
+            failures.append(f"{name}: {error}")
+    return figures, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.report")
+    parser.add_argument("params", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        p = params.load(args.params)
+    except params.ParamsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"note: model figures at {p.corner} from {p.run}")
+    print("note: random jitter and phase noise are estimates from simulated ISF sensitivities "
+          "and device noise, not from a noise simulation of the loop")
+    if p.vreg is None:
+        print("note: regulator not measured, taken as ideal (no pole, no noise, no supply path)")
+    figures, failures = compute(p, print)
+
+    channel = figures.pop("_noise_channel", None)
+    if channel is not None:
+        path = args.params.with_name(args.params.stem + "_phase_noise.csv")
+        write_csv(path, channel)
+        print(f"note: phase noise by source at N={channel.n} written to {path}")
+    for name in ROWS:
+        if name in figures and np.isfinite(figures[name]):
+            print(f"{name} = {figures[name]:.6g}")
+        elif name in figures:
+            failures.append(f"{name} is {figures[name]}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    missing = [name for name in ROWS if name not in figures]
+    if missing:
+        print(f"error: no figure for {', '.join(missing)}", file=sys.stderr)
+    return 1 if failures or missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

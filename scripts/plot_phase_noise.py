@@ -1,0 +1,59 @@
+"""Phase noise by source in both trim modes, from the CSV that model.report writes."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def read(path):
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if not header or header[0] != "offset_hz":
+            raise ValueError(f"{path}: not a phase-noise table")
+        values = np.array([[float(v) for v in row] for row in reader if row])
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] != len(header):
+        raise ValueError(f"{path}: table has no data or ragged rows")
+    return header, values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("csv", type=Path)
+    parser.add_argument("png", type=Path)
+    args = parser.parse_args(argv)
+    header, values = read(args.csv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(11, 4.5), sharey=True)
+    offset = values[:, 0]
+    for axis, mode in zip(axes, ("trim", "fallback")):
+        for index, name in enumerate(header):
+            if not name.startswith(mode + ":"):
+                continue
+            label = name.split(":", 1)[1]
+            style = {"color": "black", "linewidth": 2} if label == "total" else \
+                {"linestyle": "--"} if label == "free-running ring" else {}
+            axis.semilogx(offset, 10 * np.log10(values[:, index]), label=label, **style)
+        axis.set_title(f"{mode} codes (model estimate)")
+        axis.set_xlabel("offset (Hz)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("L (dBc/Hz)")
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(args.png, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

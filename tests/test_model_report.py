@@ -1,0 +1,88 @@
+import copy
+import json
+import re
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from model import loop, noise, params, relock, report, spur
+
+CASE = Path(__file__).resolve().parent / "cases" / "params_typical.json"
+
+
+def rows(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def full_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("report")
+    target = folder / "params.json"
+    shutil.copy(CASE, target)
+    return folder, target
+
+
+def test_complete_file(full_run, capsys):
+    folder, target = full_run
+    assert report.main([str(target)]) == 0
+    out = capsys.readouterr().out
+    figures = rows(out)
+    assert set(figures) == set(report.ROWS)
+    p = params.load(CASE)
+    assert figures["bw_mhz"] == pytest.approx(loop.figures(p).bw_mhz, rel=1e-5)
+    assert figures["rj_trim_ps"] == pytest.approx(noise.figures(p).rj_trim_ps, rel=1e-5)
+    assert figures["f3_ratio"] == pytest.approx((0.002 / 0.05) ** 2, rel=1e-4)
+    assert -60 < figures["spur_dbc"] < -20
+    assert "estimates" in out
+    table = (folder / "params_phase_noise.csv").read_text().splitlines()
+    header = table[0].split(",")
+    assert header[0] == "offset_hz" and "trim:total" in header and "fallback:filter resistor" in header
+    assert len(table) == noise.POINTS + 1
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    record = json.loads(CASE.read_text())
+    del record["lpf"]["c2_f"]
+    target = tmp_path / "garbled.json"
+    target.write_text(json.dumps(record))
+    assert report.main([str(target)]) == 1
+    captured = capsys.readouterr()
+    assert "c2_f" in captured.err and not rows(captured.out)
+    target.write_text(CASE.read_text()[:5000])
+    assert report.main([str(target)]) == 1
+
+
+def test_unmeasured_regulator_fails_dj_only(tmp_path, capsys, monkeypatch):
+    record = json.loads(CASE.read_text())
+    record["vreg"] = None
+    target = tmp_path / "noreg.json"
+    target.write_text(json.dumps(record))
+    monkeypatch.setattr(relock, "figures", lambda p, loops: SimpleNamespace(
+        relock_us=1.0, worst=SimpleNamespace(n=20.5, vlock=0.3, start_v=0.2)))
+    monkeypatch.setattr(spur, "figures", lambda p, loops: SimpleNamespace(
+        spur_dbc=-40.0, worst=SimpleNamespace(n=20.5, harmonic=1, amplitude_s=1e-13, gains=[300])))
+    assert report.main([str(target)]) == 1
+    captured = capsys.readouterr()
+    figures = rows(captured.out)
+    assert "dj_pp_ps" not in figures and "bw_mhz" in figures
+    assert "regulator not measured" in captured.out and "dj_pp_ps" in captured.err
+
+
+def test_plot_reader(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "plot_phase_noise", Path(__file__).resolve().parents[1] / "scripts" / "plot_phase_noise.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    good = tmp_path / "good.csv"
+    good.write_text("offset_hz,trim:total\n1e3,1e-10\n1e4,1e-11\n")
+    header, values = plot.read(good)
+    assert header == ["offset_hz", "trim:total"] and values.shape == (2, 2)
+    for text in ("freq,trim:total\n1e3,1e-10\n1e4,1e-11\n", "offset_hz,trim:total\n1e3\n1e4,1\n",
+                 "offset_hz,trim:total\n1e3,x\n1e4,1\n", ""):
+        bad = tmp_path / "bad.csv"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            plot.read(bad)
