@@ -2,6 +2,9 @@
 
 from typing import NamedTuple, Optional
 
+import math
+from bisect import bisect_right
+
 import numpy as np
 
 from . import params as params_module
@@ -44,8 +47,10 @@ class Plant:
         self.time = 0.0
         self.period = 1.0 / self.p.fref_hz
         start = self.p.preset_v if vc is None else vc
-        self.state = np.array([start, self.p.preset_v if c1 is None else c1, start])
+        self.state = [float(start), float(self.p.preset_v if c1 is None else c1), float(start)]
         self._modes = {}
+        self._curves = {}
+        self._scales = {}
 
         self._ratio_in = ratio
         self._dtc_in = dtc_code
@@ -113,18 +118,26 @@ class Plant:
         curve = self.p.bands.get(self.band)
         if curve is None:
             raise ValueError(f"band {self.band} has no tuning curve")
-        vc, freq = curve.vc_v, curve.freq_hz
-        if vr <= vc[0]:
-            value = freq[0] + (vr - vc[0]) * (freq[1] - freq[0]) / (vc[1] - vc[0])
-        elif vr >= vc[-1]:
-            value = freq[-1] + (vr - vc[-1]) * (freq[-1] - freq[-2]) / (vc[-1] - vc[-2])
-        else:
-            value = float(np.interp(vr, vc, freq))
+        vc, freq = self._curve(curve)
+        i = min(max(bisect_right(vc, vr), 1), len(vc) - 1)
+        value = freq[i - 1] + (vr - vc[i - 1]) * (freq[i] - freq[i - 1]) / (vc[i] - vc[i - 1])
         return max(value, 0.0) * self._trim_scale()
+
+    def _curve(self, curve):
+        key = id(curve)
+        if key not in self._curves:
+            self._curves[key] = (curve, curve.vc_v.tolist(), curve.freq_hz.tolist())
+        return self._curves[key][1:]
 
     def _trim_scale(self):
         if self.trim == params_module.TRIM_DEFAULT:
             return 1.0
+        key = (self.band, self.trim)
+        if key not in self._scales:
+            self._scales[key] = self._trim_ratio()
+        return self._scales[key]
+
+    def _trim_ratio(self):
         at = {entry.trim: entry.freq_hz for entry in self.p.isf if entry.band == self.band}
         if self.trim in at and params_module.TRIM_DEFAULT in at:
             return at[self.trim] / at[params_module.TRIM_DEFAULT]
@@ -148,23 +161,40 @@ class Plant:
                           [wp, 0.0, -wp]])
             b = np.array([[1 / c2, g / c2], [0.0, g / c1], [0.0, 0.0]])
             lam, vec = np.linalg.eig(a)
+            if np.max(np.abs(np.imag(lam))) > 0:
+                raise ValueError("the filter and regulator state has complex modes")
+            vec = np.real(vec)
             inv = np.linalg.inv(vec)
-            self._modes[key] = (lam, vec, inv, inv @ b)
+            self._modes[key] = (np.real(lam).tolist(), vec.tolist(), inv.tolist(), (inv @ b).tolist())
         return self._modes[key]
 
-    def _propagate(self, state, dt, drive):
+    def _solve(self, state, drive, tau):
+        """State after tau and the integral of the state over tau, with the drive constant."""
         lam, vec, inv, inv_b = self._mode()
-        z = inv @ state
-        forced = inv_b @ drive
-        grow = np.exp(lam * dt)
-        weight = np.where(np.abs(lam * dt) < 1e-12, dt, (grow - 1) / np.where(lam == 0, 1, lam))
-        return np.real(vec @ (grow * z + weight * forced))
+        z0 = [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] for row in inv]
+        forced = [row[0] * drive[0] + row[1] * drive[1] for row in inv_b]
+        end, area = [0.0] * 3, [0.0] * 3
+        for i in range(3):
+            x = lam[i] * tau
+            if abs(x) < 1e-3:
+                first = tau * (1 + x / 2 + x * x / 6 + x ** 3 / 24)
+                second = tau * tau / 2 * (1 + x / 3 + x * x / 12 + x ** 3 / 60)
+            else:
+                first = math.expm1(x) / lam[i]
+                second = (first - tau) / lam[i]
+            end[i] = (1 + lam[i] * first) * z0[i] + first * forced[i]
+            area[i] = first * z0[i] + second * forced[i]
+        return ([sum(vec[r][i] * end[i] for i in range(3)) for r in range(3)],
+                [sum(vec[r][i] * area[i] for i in range(3)) for r in range(3)])
+
+    def _propagate(self, state, dt, drive):
+        return self._solve(state, drive, dt)[0]
 
     def _vr(self, state):
         return state[2] if self.regulator.pole_rad else state[0]
 
     def _drive(self):
-        return np.array([self.current(), self.p.preset_v])
+        return (self.current(), self.p.preset_v)
 
     def _rate(self, vr):
         """Divider input rate and its slope against vr, taken over the step."""
@@ -174,16 +204,9 @@ class Plant:
         delta = 1e-4
         return freq, (self.frequency(vr + delta) - self.frequency(vr - delta)) / (2 * delta)
 
-    def _phase_gain(self, state, drive, tau, rate, slope):
+    def _phase_gain(self, state, drive, tau, rate, slope, solved=None):
         """Cycles gained over tau with the rate linear in vr, vr itself exact."""
-        lam, vec, inv, inv_b = self._mode()
-        z0 = inv @ state
-        forced = inv_b @ drive
-        small = np.abs(lam * tau) < 1e-9
-        safe = np.where(small, 1.0, lam)
-        first = np.where(small, tau, (np.exp(lam * tau) - 1) / safe)
-        second = np.where(small, tau ** 2 / 2, (first - tau) / safe)
-        area = np.real(vec @ (first * z0 + second * forced))
+        area = (solved or self._solve(state, drive, tau))[1]
         index = 2 if self.regulator.pole_rad else 0
         return rate * tau + slope * (area[index] - state[index] * tau)
 
@@ -194,14 +217,15 @@ class Plant:
             dt = min(STEP_MAX, t_stop - self.time)
             last = dt == t_stop - self.time
             rate, slope = self._rate(self._vr(self.state))
-            gained = self._phase_gain(self.state, drive, dt, rate, slope)
+            solved = self._solve(self.state, drive, dt)
+            gained = self._phase_gain(self.state, drive, dt, rate, slope, solved)
             if self._phase + gained >= self._target:
                 tau = self._crossing(drive, dt, rate, slope)
                 self.state = self._clamp(self._propagate(self.state, tau, drive))
                 self.time += tau
                 self._phase = self._target
                 return True
-            self.state = self._clamp(self._propagate(self.state, dt, drive))
+            self.state = self._clamp(solved[0])
             self.time = t_stop if last else self.time + dt
             self._phase += gained
         return False
