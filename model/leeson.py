@@ -27,7 +27,11 @@ def fit_skirt(df, ssb):
     (a, b), *_ = np.linalg.lstsq(basis, np.ones(np.count_nonzero(use)), rcond=None)
     if a <= 0:
         raise LeesonError("the curve has no 1/f^2 part")
-    return a, max(b, 0.0)
+    b = max(b, 0.0)
+    misfit = np.max(np.abs((a / df[use] ** 2 + b / df[use] ** 3) / ssb[use] - 1))
+    if misfit > 0.5:
+        raise LeesonError(f"the curve is not a 1/f^2 and 1/f^3 skirt (misfit {misfit:.2f})")
+    return a, b
 
 
 def fit(df, ssb, f0, signal_power_w, temp_c, q=RING_Q):

@@ -125,3 +125,18 @@ def test_trim_modes_and_missing_runs(p):
     missing.noise = [d for d in p.noise if d.trim != 4]
     with pytest.raises(noise.NoiseError):
         noise.figures(missing)
+
+
+def test_leeson_noise_factor_known_curve():
+    df = noise.offsets()
+    kt = noise.BOLTZMANN * 300.0
+    f0, power = 5e9, 2e-3
+    for factor in (2.0, 4.0):
+        curve = 2 * factor * kt / power * (f0 / (2 * leeson.RING_Q * df)) ** 2 * (1 + 50e3 / df)
+        fit = leeson.fit(df, curve, f0, power, 300.0 - 273.15)
+        assert fit.noise_factor == pytest.approx(factor, rel=1e-6)
+        assert fit.corner_hz == pytest.approx(50e3, rel=1e-6)
+    with pytest.raises(leeson.LeesonError):
+        leeson.fit(df, 1e-30 * df ** 2, f0, power, 25.0)
+    with pytest.raises(leeson.LeesonError):
+        leeson.fit(np.array([1e5, 1e6]), np.array([1e-10, 1e-12]), f0, power, 25.0)
