@@ -112,3 +112,20 @@ def test_relock_slower_from_far_lock_point(p):
     far, _, _ = relock.run(p, lp, lo + (hi - lo) / 4, lo, run_s=2.5e-6)
     assert relock.PRESET_S < near < far
     assert np.max(np.abs(near_error[-64:])) < relock.TOLERANCE_S
+
+
+def test_relock_worst_in_both_orders(p, monkeypatch):
+    lo, hi = p.window_v
+    table = {(20.5, lo): 1.2e-6, (20.5, hi): 0.9e-6, (16.0625, lo): 0.8e-6, (16.0625, hi): 1.5e-6}
+
+    def fake(params_, lp, vlock, start, run_s):
+        middle = abs(vlock - (lo + hi) / 2) < 1e-9
+        return table[(lp.n, start)] * (0.5 if middle else 1.0), None, None
+
+    monkeypatch.setattr(relock, "run", fake)
+    for order in ([20.5, 16.0625], [16.0625, 20.5]):
+        loops = [loop.Loop(p, n) for n in order]
+        result = relock.figures(p, loops)
+        assert result.relock_us == pytest.approx(1.5)
+        assert (result.worst.n, result.worst.start_v) == (16.0625, hi)
+        assert len(result.rows) == 12
