@@ -60,7 +60,7 @@ def compute(p, out):
         fit = leeson_figures(p, worst, lp)
         figures["leeson_f"] = fit["trim"].noise_factor
         figures["leeson_corner_hz"] = fit["trim"].corner_hz
-        out(f"note: Leeson fit of the free-running ring at N={worst.n}, Q = 3 sqrt(3)/4, "
+        out(f"note: Leeson fit of the free-running ring at N={worst.n}, Q of 3 sqrt(3)/4, "
             f"fallback corner {fit['fallback'].corner_hz:.4g} Hz")
         for mode in ("trim", "fallback"):
             data = worst.modes[mode]
