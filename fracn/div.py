@@ -141,9 +141,50 @@ def delay_figures(data, period, level, skip=0):
             "delay_spread_ps": float(np.ptp(delay[skip:])) * 1e12}
 
 
+def chirp_figures(data, level, skip=2, longest=BASE + 9):
+    """Highest clock frequency up to which every cycle has the ratio written LATENCY cycles before.
+
+    The clock frequency rises through the record. Cycles are checked in order; the first
+    wrong cycle, or an output that stops for longer than the longest ratio, ends the
+    count, and the clock frequency at the start of that cycle is the divider's highest.
+    An output that counts right to the end gives the last clock frequency, with
+    found = 0, so the figure is then only a lower bound.
+    """
+    t, clock, div = data[:, 0], data[:, 1], data[:, 2]
+    bits = [data[:, 3 + k] for k in range(4)]
+    clock_edges = crossings(t, clock, level)
+    if clock_edges.size < 3:
+        raise MeasureError("too few clock edges")
+    div_edges = started(crossings(t, div, level), clock_edges)
+    if div_edges.size < skip + 3:
+        raise MeasureError("the output has too few edges")
+    index = np.searchsorted(clock_edges, div_edges) - 1
+    lengths = np.diff(index)
+    ratios = written_ratios(t, bits, div_edges, level)
+
+    def frequency(edge):
+        edge = min(max(int(edge), 0), clock_edges.size - 2)
+        return 1.0 / (clock_edges[edge + 1] - clock_edges[edge])
+
+    checked = 0
+    for k in range(skip, ratios.size - 1):
+        j = k + LATENCY - 1
+        if j >= lengths.size:
+            break
+        if lengths[j] != ratios[k + 1]:
+            return {"fmax_hz": frequency(index[j]), "found": 1, "cycles": checked}
+        checked += 1
+    if checked < 1:
+        raise MeasureError("no cycle to check")
+    # an output that stopped: no edge within the longest ratio before the record ends
+    if clock_edges.size - 1 - index[-1] > longest + 1:
+        return {"fmax_hz": frequency(index[-1]), "found": 1, "cycles": checked}
+    return {"fmax_hz": frequency(clock_edges.size - 2), "found": 0, "cycles": checked}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=("ratio", "delay"))
+    parser.add_argument("kind", choices=("ratio", "delay", "chirp"))
     parser.add_argument("table")
     parser.add_argument("--fclk", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
@@ -154,6 +195,8 @@ def main(argv=None):
         if args.kind == "ratio":
             figures = ratio_figures(read_table(args.table, 8), 1.0 / args.fclk, args.vdd / 2,
                                     args.skip, args.least)
+        elif args.kind == "chirp":
+            figures = chirp_figures(read_table(args.table, 8), args.vdd / 2, args.skip)
         else:
             figures = delay_figures(read_table(args.table, 3), 1.0 / args.fclk, args.vdd / 2,
                                     args.skip)

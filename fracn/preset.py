@@ -54,7 +54,27 @@ def settle_figures(t, nodes, band, at, tail):
     return figures
 
 
+def window_offset(value, low, high):
+    """Distance of value from the window's middle, as a share of the half-window (signed)."""
+    numbers = np.array([value, low, high], dtype=float)
+    if not np.all(np.isfinite(numbers)):
+        raise MeasureError("preset or window edge is not a number")
+    if not high > low:
+        raise MeasureError(f"window {low} to {high} V is empty or reversed")
+    return float((value - (low + high) / 2) / ((high - low) / 2))
+
+
 def main(argv):
+    if argv and argv[0] == "offset":
+        if len(argv) != 4:
+            raise SystemExit("usage: python3 -m fracn.preset offset VALUE LOW HIGH")
+        try:
+            value, low, high = (float(word) for word in argv[1:])
+        except ValueError as error:
+            raise MeasureError(f"unparsed number: {error}") from None
+        print(f"preset_offset = {window_offset(value, low, high):.6g}")
+        return
+
     # wrdata file with one time column, then one column per node name given
     if len(argv) < 5:
         raise SystemExit("usage: python3 -m fracn.preset FILE BAND AT TAIL NODE...")

@@ -113,3 +113,73 @@ def test_garbled_table_fails(tmp_path):
 
 def test_missing_table_fails(tmp_path):
     assert div.main(["ratio", str(tmp_path / "none.dat"), "--fclk", "6e9", "--vdd", "0.7"]) == 1
+
+
+def chirped(lengths, written, first=150e-12, last=75e-12, first_edge=10, stop_after=None):
+    """Divider table on a clock whose period falls linearly from first to last.
+
+    The first cycle (lengths[0]) is never judged: the ratio check starts one cycle in.
+    """
+    index = np.concatenate([[first_edge], first_edge + np.cumsum(lengths)])
+    count = index[-1] + 20
+    periods = np.linspace(first, last, count)
+    clock_edges = 100e-12 + np.concatenate([[0.0], np.cumsum(periods[:-1])])
+    t = np.arange(0.0, clock_edges[-1] + first, 0.25e-12)
+    clock = wave(t, clock_edges - 2e-12, clock_edges + periods / 2 - 2e-12)
+    crossing = clock_edges[index] + 20e-12
+    if stop_after is not None:
+        crossing = crossing[:stop_after]
+    out = wave(t, crossing - EDGE / 2, crossing + 40e-12 - EDGE / 2)
+    bits = []
+    changes = np.concatenate([[0.0], crossing[:-1] + 30e-12])
+    shown = list(written[:len(changes)])
+    for bit in range(4):
+        level = [(value - 16) >> bit & 1 for value in shown]
+        rises = [time for time, now, before in zip(changes, level, [0] + level[:-1]) if now and not before]
+        falls = [time for time, now, before in zip(changes, level, [0] + level[:-1]) if before and not now]
+        bits.append(wave(t, rises, falls))
+    table = np.column_stack([t, clock, out, *bits, np.zeros_like(t)])
+    return table, clock_edges, periods, index
+
+
+def test_chirp_counting_right_gives_a_lower_bound():
+    data, _, periods, _ = chirped(SEQUENCE[:-1], SEQUENCE)
+    figures = div.chirp_figures(data, VDD / 2, skip=0)
+    assert figures["found"] == 0
+    assert figures["cycles"] == 10
+    assert figures["fmax_hz"] == pytest.approx(1 / periods[-2], rel=0.01)
+
+
+def test_chirp_first_wrong_cycle_sets_the_frequency():
+    for wrong in (3, 7):
+        lengths = list(SEQUENCE[:-1])
+        lengths[wrong] += 1
+        data, _, periods, index = chirped(lengths, SEQUENCE)
+        figures = div.chirp_figures(data, VDD / 2, skip=0)
+        assert figures["found"] == 1
+        assert figures["cycles"] == wrong - 1
+        assert figures["fmax_hz"] == pytest.approx(1 / periods[index[wrong]], rel=0.01)
+    # the earlier of two wrong cycles, in either order of size
+    lengths = list(SEQUENCE[:-1])
+    lengths[2] -= 1
+    lengths[6] += 2
+    data, _, periods, index = chirped(lengths, SEQUENCE)
+    assert div.chirp_figures(data, VDD / 2, skip=0)["cycles"] == 1
+
+
+def test_chirp_stopped_output_is_found():
+    data, _, periods, index = chirped(SEQUENCE[:-1], SEQUENCE, stop_after=6)
+    figures = div.chirp_figures(data, VDD / 2, skip=0)
+    assert figures["found"] == 1
+    assert figures["fmax_hz"] == pytest.approx(1 / periods[index[5]], rel=0.01)
+
+
+def test_chirp_garbled_input_fails(tmp_path):
+    data, _, _, _ = chirped(SEQUENCE[:-1], SEQUENCE)
+    flat = data.copy()
+    flat[:, 2] = 0.0
+    with pytest.raises(MeasureError):
+        div.chirp_figures(flat, VDD / 2, skip=0)
+    path = tmp_path / "chirp.dat"
+    path.write_text("0 0 0 0 0 0 0 0\n1e-12 0 0 0 0 0 0 x\n")
+    assert div.main(["chirp", str(path), "--fclk", "6e9", "--vdd", "0.7"]) == 1

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from fracn.measure import MeasureError
-from fracn.preset import settle_figures, settle_time, value_at
+from fracn.preset import main, settle_figures, settle_time, value_at, window_offset
 
 
 def exponential(start, final, tau, stop=1e-6, points=20001):
@@ -56,3 +56,29 @@ def test_garbled_input_fails():
         settle_time(t, v, 0.4, 1e-3)
     with pytest.raises(MeasureError):
         value_at(t, np.full(11, 0.4), 2e-6)
+
+
+def test_window_offset_sign_and_scale():
+    # window 0.25 to 0.45 V: middle 0.35 V, half-window 0.10 V
+    assert window_offset(0.36, 0.25, 0.45) == pytest.approx(0.10)
+    assert window_offset(0.34, 0.25, 0.45) == pytest.approx(-0.10)
+    assert window_offset(0.45, 0.25, 0.45) == pytest.approx(1.0)
+    assert window_offset(0.404, 0.234, 0.465) == pytest.approx(0.472, abs=1e-3)
+
+
+def test_window_offset_bad_window_fails():
+    with pytest.raises(MeasureError):
+        window_offset(0.35, 0.45, 0.25)
+    with pytest.raises(MeasureError):
+        window_offset(0.35, 0.30, 0.30)
+    with pytest.raises(MeasureError):
+        window_offset(float("nan"), 0.25, 0.45)
+
+
+def test_offset_command(capsys):
+    main(["offset", "0.38", "0.25", "0.45"])
+    assert capsys.readouterr().out.strip() == "preset_offset = 0.3"
+    with pytest.raises(MeasureError):
+        main(["offset", "0.38", "0.25", "high"])
+    with pytest.raises(SystemExit):
+        main(["offset", "0.38", "0.25"])

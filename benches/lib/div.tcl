@@ -25,24 +25,48 @@ proc div::supply {name node} {
     return "V$name $node 0 PWL(0 0 100p {vdd})"
 }
 
+# edges at most a quarter period, so a clock above 16 GHz still reaches both rails
 proc div::clock {name node fclk {delay 50e-12}} {
-    variable edge
     set period [expr {1.0 / $fclk}]
+    set edge [div::edge $period]
     set high [expr {$period / 2 - $edge}]
     return "V$name ${node}_src 0 PULSE(0 {vdd} $delay $edge $edge $high $period)\nR$name ${node}_src $node 50"
+}
+
+proc div::edge {period} {
+    variable edge
+    return [expr {min($edge, 0.25 * $period)}]
+}
+
+# clock whose frequency rises linearly from first to last over the given cycles
+proc div::chirp {name node first last cycles {delay 200e-12}} {
+    set points [list 0 0 $delay 0]
+    set time $delay
+    for {set k 0} {$k < $cycles} {incr k} {
+        set period [expr {1.0 / ($first + ($last - $first) * $k / ($cycles - 1.0))}]
+        set edge [div::edge $period]
+        lappend points [expr {$time + $edge}] {vdd} [expr {$time + $period / 2}] {vdd} \
+            [expr {$time + $period / 2 + $edge}] 0
+        set time [expr {$time + $period}]
+        lappend points $time 0
+    }
+    set text "V$name ${node}_src 0 PWL("
+    foreach {t v} $points { append text "\n+ [format %.5e $t] $v" }
+    return "$text)\nR$name ${node}_src $node 50"
 }
 
 # mmd on a 50 ohm clock; a mod-10 counter on div_clk, from state start, writes the ratio
 # write_delay after each div_clk edge. The run lasts until the cycle that the last checked
 # write sets, with 50 clock cycles for the first edge and the cycle after it.
-proc div::ratio_deck {name fclk write_delay start checks} {
+proc div::ratio_deck {name fclk write_delay start checks {clock {}} {stop {}}} {
     variable div_load
     set periods 52
     for {set edge 1} {$edge <= $checks} {incr edge} {
         # the supply ramp may advance the counter once
         incr periods [expr {16 + max(($start + $edge) % 10, ($start + $edge + 1) % 10)}]
     }
-    set stop [expr {200e-12 + $periods / $fclk}]
+    if {$stop eq ""} { set stop [expr {200e-12 + $periods / $fclk}] }
+    if {$clock eq ""} { set clock [div::clock clk clk $fclk 200e-12] }
     set step [div::step $fclk]
     set dac_edge 20e-12
     set clk_delay [expr {$write_delay - $dac_edge - 1e-12}]
@@ -53,7 +77,7 @@ proc div::ratio_deck {name fclk write_delay start checks} {
 [div::options]
 .save v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)
 [div::supply sup vdd]
-[div::clock clk clk $fclk 200e-12]
+$clock
 Xdut clk p0 p1 p2 p3 div vdd 0 mmd
 * pfd, sense_ff and logic clock inputs
 Cdiv div 0 $div_load
@@ -260,4 +284,26 @@ proc div::delay {fclk} {
     div::run_all [list [div::power_deck $name $fclk 0]]
     set figures [bench::figures [div::post delay $name $fclk --skip 0] {delay_ps delay_spread_ps}]
     return [expr {[dict get $figures delay_ps] * 1e-12}]
+}
+
+# the ring's highest frequency over the control window at this corner and temperature:
+# band 0 at the top of the window that the osc bench measures
+proc div::ring_fmax {} {
+    lassign [cp::window] pump_lo pump_hi
+    lassign [osc::window $pump_lo $pump_hi] low high
+    set figures [lindex [osc::measure [list [list 0 4 $high]]] 0]
+    return [list [dict get $figures freq_hz] $high]
+}
+
+# cycles of a chirp from first to last that pass every ratio about twice
+proc div::chirp_cycles {} {
+    return 420
+}
+
+proc div::chirp_deck {name first last} {
+    set cycles [div::chirp_cycles]
+    set mean_period [expr {2.0 / ($first + $last)}]
+    set stop [expr {200e-12 + $cycles * $mean_period}]
+    set clock [div::chirp clk clk $first $last $cycles]
+    return [div::ratio_deck $name $last [expr {5.0 / $last}] 0 0 $clock $stop]
 }

@@ -2,6 +2,9 @@
 if {![namespace exists ::bench]} {
     source [file join [file dirname [info script]] bench.tcl]
 }
+if {![namespace exists ::osc]} {
+    source [file join [file dirname [info script]] osc.tcl]
+}
 
 namespace eval preset {
     # pump output limits that the filter may start from
@@ -10,8 +13,6 @@ namespace eval preset {
     variable at 200e-9
     variable stop 1e-6
     variable tail 100e-9
-    # planned control window, for the leakage sweep; cp::window measures the real one
-    variable window {0.35 0.50}
     variable fall 5e-9
 }
 
@@ -29,7 +30,21 @@ proc preset::dut {en_source} {
 # operating point guess with en low; ngspice otherwise falls back to gmin stepping
 proc preset::nodeset {} {
     return ".nodeset v(xpreset.en_1)={vdd} v(xpreset.gate_on)=0 v(xpreset.en_3)={vdd}\
- v(xpreset.supply_on)=0 v(xpreset.mid)={vdd} v(xpreset.bottom)={vdd}"
+ v(xpreset.supply_on)=0 v(xpreset.mid)={vdd} v(xpreset.floor)={vdd} v(xpreset.bottom)={vdd}"
+}
+
+# control window at this corner and temperature, as the osc bench takes it
+proc preset::window {} {
+    lassign [cp::window] pump_lo pump_hi
+    return [osc::window $pump_lo $pump_hi]
+}
+
+proc preset::offset {value low high} {
+    set command [list env PYTHONPATH=[bench::path] python3 -m fracn.preset offset $value $low $high]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "preset offset: $output"
+    }
+    return [dict get [bench::figures $output preset_offset] preset_offset]
 }
 
 proc preset::settle_deck {name start} {
@@ -68,8 +83,7 @@ proc preset::step_deck {} {
 }
 
 # en low, both filter nodes held across the control window; worst magnitude of the sum
-proc preset::leak_deck {} {
-    variable window
+proc preset::leak_deck {window} {
     lassign $window low high
     return [bench::deck preset_leak [join [list \
         [bench::head "filter preset leakage, en low"] \
@@ -108,13 +122,13 @@ proc preset::waves {name} {
     return [bench::figures $output {vc_final vc_settle vc_error c1_final c1_settle c1_error}]
 }
 
-proc preset::settle {} {
+proc preset::settle {window} {
     variable margin
     set vdd [bench::get vdd]
     set low $margin
     set high [expr {$vdd - $margin}]
     set decks [list [preset::settle_deck preset_low $low] [preset::settle_deck preset_high $high] \
-        [preset::step_deck] [preset::leak_deck]]
+        [preset::step_deck] [preset::leak_deck $window]]
     lassign [bench::run_all $decks] - - step leak
 
     set result [dict create]

@@ -57,20 +57,32 @@ C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=en_3}
 C {lab_pin.sym} 920 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
 T {24 fins: drives the divider switch} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 20 -100 0 0 {name=RTOP value=\{41.2*rscale\}}
+C {res.sym} 20 -100 0 0 {name=RTOP value=\{48*rscale\}}
 C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l34 lab=mid}
-T {mid = 17/28 of vdd, about 25 ohm Thevenin so C1 settles well inside 200 ns at ss; holds mid at vdd while en is low} 60 -110 0 0 0.2 0.2 {}
-C {res.sym} 20 0 0 0 {name=RBOT value=\{61.9*rscale\}}
+T {48 ohm: the vdd share of the preset, as the pump's PMOS headroom is taken from vdd; with RBOT it sets the stack's current} 60 -110 0 0 0.2 0.2 {}
+C {res.sym} 20 0 0 0 {name=RBOT value=\{80*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
-T {bottom resistor, less the 1.7 ohm of the switch at tt} 60 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 0 100 0 0 {name=SW model=nmos_lvt l=20e-9 nfin=3000 spiceprefix=N}
+T {80 ohm beside the stack: trims the level and keeps the Thevenin resistance near 30 ohm} 60 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1500 spiceprefix=N}
+C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
+C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
+C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=floor}
+C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=vss}
+T {slvt diode, replica of the error amplifier's input floor; 1500 fins sets the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=1500 spiceprefix=N}
+C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=floor}
+C {lab_pin.sym} 280 0 0 0 {name=l54 lab=floor}
+C {lab_pin.sym} 320 30 0 0 {name=l55 lab=bottom}
+C {lab_pin.sym} 320 0 0 0 {name=l56 lab=vss}
+T {second diode: two gate-source drops give the level and twice the slope} 360 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 0 100 0 0 {name=SW model=nmos_lvt l=20e-9 nfin=4000 spiceprefix=N}
 C {lab_pin.sym} 20 70 0 0 {name=l37 lab=bottom}
 C {lab_pin.sym} -20 100 0 0 {name=l38 lab=supply_on}
 C {lab_pin.sym} 20 130 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l40 lab=vss}
-T {3000 fins: about 2 ohm, small beside RBOT so the ratio holds over corners} 60 90 0 0 0.2 0.2 {}
+T {4000 fins: about 1.5 ohm, small beside RBOT and the stack so the value holds over corners; open, it leaves mid at vdd} 60 90 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=GC1 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
 C {lab_pin.sym} 620 -30 0 0 {name=l41 lab=c1top}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=gate_on}
@@ -83,4 +95,4 @@ C {lab_pin.sym} 580 200 0 0 {name=l46 lab=gate_on}
 C {lab_pin.sym} 620 230 0 0 {name=l47 lab=mid}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vss}
 T {130 fins: C2 only, small for little charge on vc} 660 190 0 0 0.2 0.2 {}
-T {preset value 17/28 of vdd (0.425 V at 0.7 V), the middle of the planned 0.35 to 0.50 V control window; the window that cp::window measures may call for other RTOP and RBOT} -200 -520 0 0 0.2 0.2 {}
+T {sizes fitted to the control window measured by cp::window and osc::window at every corner and both temperature ends} -200 -520 0 0 0.2 0.2 {}
