@@ -231,3 +231,23 @@ vlnggen library name, Verilator timescale
    vlnggen named its output after an argument ending in ``.v``, and Verilator refused a
    timescale set in one file only. Fix: ``scripts/logic.tcl`` writes one ``.v`` that sets
    the timescale and includes the sources.
+
+Preset and control window
+-------------------------
+
+Preset a fixed share of vdd
+   The preset was 17/28 of vdd, which put it at +0.45 of the half-window at the slow
+   corner and 125 °C. Cause: the control window moves with temperature (its middle
+   falls 40 to 60 mV from −40 to 125 °C at the typical and slow corners) and hardly
+   with vdd at −40 °C, while a resistive divider follows vdd alone. Fix: a stack of two
+   slvt NMOS diodes, the device of the error amplifier's input pair, fed from vdd
+   through 48 Ω with 80 Ω beside the stack. Its fin count sets the current density at
+   which the stack falls with temperature as fast as the window does.
+
+PMOS diode as the headroom replica
+   A PMOS diode from vdd, meant to copy the pump's PMOS headroom, moved the preset the
+   wrong way with temperature (−0.34 to +0.37 of the half-window from −40 to 125 °C at
+   the slow corner in the best divider tried). Cause: a diode's source-gate voltage falls
+   with temperature, while the headroom the pump needs grows. Fix: the vdd side of the
+   preset is a plain resistor to vdd, and the temperature slope comes from the NMOS
+   stack alone.

@@ -65,24 +65,24 @@ C {res.sym} 20 0 0 0 {name=RBOT value=\{80*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
 T {80 ohm beside the stack: trims the level and keeps the Thevenin resistance near 30 ohm} 60 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1500 spiceprefix=N}
+C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
 C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=vss}
-T {slvt diode, replica of the error amplifier's input floor; 1500 fins sets the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=1500 spiceprefix=N}
+T {slvt diode, replica of the error amplifier's input floor; 1600 fins sets the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
 C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=floor}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=floor}
 C {lab_pin.sym} 320 30 0 0 {name=l55 lab=bottom}
 C {lab_pin.sym} 320 0 0 0 {name=l56 lab=vss}
 T {second diode: two gate-source drops give the level and twice the slope} 360 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 0 100 0 0 {name=SW model=nmos_lvt l=20e-9 nfin=4000 spiceprefix=N}
+C {nfet.sym} 0 100 0 0 {name=SW model=nmos_lvt l=20e-9 nfin=8000 spiceprefix=N}
 C {lab_pin.sym} 20 70 0 0 {name=l37 lab=bottom}
 C {lab_pin.sym} -20 100 0 0 {name=l38 lab=supply_on}
 C {lab_pin.sym} 20 130 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l40 lab=vss}
-T {4000 fins: about 1.5 ohm, small beside RBOT and the stack so the value holds over corners; open, it leaves mid at vdd} 60 90 0 0 0.2 0.2 {}
+T {8000 fins: under 1 ohm; its drop under the stack current lifts the preset by a few mV, which 4000 fins left at +0.14 of the half-window at ss, 125 C; open, it leaves mid at vdd} 60 90 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=GC1 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
 C {lab_pin.sym} 620 -30 0 0 {name=l41 lab=c1top}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=gate_on}
