@@ -32,7 +32,9 @@ Bits are numbered from the least significant (``b0`` is the LSB).
      - C2 from ``vc``, R from ``vc`` to ``c1top``, C1 from ``c1top``
    * - ``preset``
      - ``en vc c1top vdd vss``
-     - drives both filter nodes to mid-window while ``en`` is high
+     - drives both filter nodes to mid-window while ``en`` is high, from a stack of two
+       slvt NMOS diodes (the error amplifier's input device) fed from ``vdd``; draws
+       about 7 mA while ``en`` is high and none while it is low
    * - ``cgm_bias``
      - ``nbias vdd vss``
      - gate voltage of the NMOS mirrors in ``cp`` and ``vreg``
