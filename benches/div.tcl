@@ -49,7 +49,7 @@ foreach {name fclk write start checks} $ratio_runs {
     }
 }
 
-set power [bench::figures [lindex $logs 2] {idiv iob ob_rise ob_fall}]
+set power [bench::figures [lindex $logs 3] {idiv iob ob_rise ob_fall}]
 set chirp [bench::figures [div::post chirp chirp [expr {2.0 * $ring_fmax}] --skip 1] {fmax_hz found cycles}]
 set delay [bench::figures [div::post delay power_6g 6.0e9 --skip 0] {delay_ps delay_spread_ps}]
 

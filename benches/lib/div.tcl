@@ -45,7 +45,7 @@ proc div::chirp {name node first last cycles {delay 200e-12}} {
     for {set k 0} {$k < $cycles} {incr k} {
         set period [expr {1.0 / ($first + ($last - $first) * $k / ($cycles - 1.0))}]
         set edge [div::edge $period]
-        lappend points [expr {$time + $edge}] {vdd} [expr {$time + $period / 2}] {vdd} \
+        lappend points [expr {$time + $edge}] "{vdd}" [expr {$time + $period / 2}] "{vdd}" \
             [expr {$time + $period / 2 + $edge}] 0
         set time [expr {$time + $period}]
         lappend points $time 0
