@@ -19,8 +19,46 @@ bench::say window_lo_v $lo
 bench::say window_hi_v $hi
 bench::say pump_lo_v $pump_lo
 bench::say pump_hi_v $pump_hi
-bench::say duty_worst_pct [expr {100 * [dict get $result duty_worst]}]
 if {[dict get $result supply_6g] ne ""} {
     bench::say iring_ma [expr {1e3 * [dict get $result supply_6g]}]
 }
+
+# band steps at both window ends, from band 0 to 15
+set steps {}
+foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
+    foreach fa $a fb $b {
+        lappend steps [expr {100.0 * ($fa / $fb - 1)}]
+    }
+}
+bench::say step_max_pct [tcl::mathfunc::max {*}$steps]
+bench::say span_lo [expr {[lindex $bands 0 0] / [lindex $bands 15 0]}]
+bench::say span_hi [expr {[lindex $bands 0 1] / [lindex $bands 15 1]}]
+
+# landing of band search, with vc held at the preset
+set table [file join [bench::get dir] tuning.csv]
+osc::write_table [osc::table $lo $hi $result] $table
+set preset [osc::preset_value]
+set middle [expr {($lo + $hi) / 2.0}]
+set half [expr {($hi - $lo) / 2.0}]
+bench::say preset_v $preset
+bench::say preset_offset [expr {($preset - $middle) / $half}]
+set landing [osc::landing $table $lo $hi $preset]
+dict for {name value} $landing {
+    bench::say $name $value
+}
+
+# duty cycle at the serializer input
+set locks {}
+foreach target $osc::targets {
+    set tag [string map {. p} [format %.1f [expr {$target / 1e9}]]]
+    lappend locks $target [dict get $landing band_${tag}g] [dict get $landing vlock_${tag}g_v]
+}
+set duties [osc::duty $lo $hi $locks]
+foreach row $duties {
+    lassign $row target trim frequency duty
+    bench::say [format "duty_%s_t%d_pct" [string map {. p} [format %.1f [expr {$target / 1e9}]]] $trim] [expr {100 * $duty}]
+}
+puts "note: duty cycle at the serializer input at the lock points of [join [lmap target $osc::targets {format %.1f [expr {$target / 1e9}]}] {, }] GHz, trim codes [join $osc::duty_trims {, }] only"
+bench::say duty_error_pct [osc::duty_error $duties]
+
 bench::say cpu_s [bench::cpu_seconds]

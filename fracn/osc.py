@@ -54,8 +54,121 @@ def ring_figures(t, ring, vring, branch, clock, settle, drift=0.01):
     }
 
 
+def duty_change(t, clock, settle):
+    """Difference of the clock's duty cycle between the two halves after `settle`.
+
+    The restoring buffers are AC-coupled and settle over nanoseconds, so a duty cycle
+    only counts once both halves agree.
+    """
+    t, clock = _series(t, clock)
+    if settle >= t[-1]:
+        raise MeasureError("settle time is past the end of the run")
+    late = t >= settle
+    level = (clock[late].max() + clock[late].min()) / 2
+    middle = (settle + t[-1]) / 2
+    halves = [(t >= settle) & (t <= middle), t >= middle]
+    first, second = (duty_cycle(t[half], clock[half], level, skip=0) for half in halves)
+    return abs(second - first)
+
+
+def duty_error_pct(duties):
+    """Worst |duty - 50 %| in percent, duties given as fractions."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.ndim != 1 or duties.size == 0 or not np.all(np.isfinite(duties)):
+        raise MeasureError("need one finite duty cycle or more")
+    if np.any((duties <= 0) | (duties >= 1)):
+        raise MeasureError("a duty cycle lies outside 0 to 1")
+    return float(np.max(np.abs(duties - 0.5)) * 100.0)
+
+
+def read_tuning(path):
+    """band, vc, frequency rows of a tuning table, checked."""
+    try:
+        rows = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if rows.shape[1] != 4 or rows.shape[0] == 0:
+        raise MeasureError(f"{path}: expected band, trim, vc_v, freq_ghz rows")
+    if not np.all(np.isfinite(rows)) or np.any(rows[:, 3] <= 0):
+        raise MeasureError(f"{path}: a value is not a positive number")
+    return rows[:, 0].astype(int), rows[:, 2], rows[:, 3] * 1e9
+
+
+class Tuning:
+    """Frequency of every band over vc, from a sparse table.
+
+    At each measured vc the period is interpolated linearly in the band code between the
+    bands measured there, since a band adds a fixed capacitance and the delay follows it.
+    Between measured vc points log f is interpolated linearly.
+    """
+
+    def __init__(self, bands, vcs, frequencies):
+        bands = np.asarray(bands, dtype=int)
+        vcs = np.asarray(vcs, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if not (bands.shape == vcs.shape == frequencies.shape) or bands.ndim != 1:
+            raise MeasureError("bands, vcs and frequencies must be equal 1-D lists")
+        if np.any(frequencies <= 0) or not np.all(np.isfinite(frequencies)):
+            raise MeasureError("every frequency must be a positive number")
+        self.vcs = np.unique(np.round(vcs, 6))
+        if self.vcs.size < 2:
+            raise MeasureError("need two vc points or more")
+        self.known = []
+        for vc in self.vcs:
+            here = np.isclose(vcs, vc, atol=1e-6)
+            codes, index = np.unique(bands[here], return_index=True)
+            if codes[0] != 0 or codes[-1] != 15:
+                raise MeasureError(f"bands 0 and 15 must both be measured at vc {vc:.4f} V")
+            self.known.append((codes, 1.0 / frequencies[here][index]))
+
+    def at_grid(self, band):
+        return np.array([1.0 / np.interp(band, codes, periods) for codes, periods in self.known])
+
+    def frequency(self, band, vc):
+        if not (self.vcs[0] - 1e-9 <= vc <= self.vcs[-1] + 1e-9):
+            raise MeasureError(f"vc {vc:.4f} V lies outside the table")
+        return float(np.exp(np.interp(vc, self.vcs, np.log(self.at_grid(band)))))
+
+    def crossing(self, band, target):
+        """vc at which the band reaches target; outside the table, the end segment extended."""
+        curve = np.log(self.at_grid(band))
+        if np.any(np.diff(curve) <= 0):
+            raise MeasureError(f"band {band} does not rise with vc")
+        goal = np.log(target)
+        if curve[0] <= goal <= curve[-1]:
+            return float(np.interp(goal, curve, self.vcs))
+        pair = slice(0, 2) if goal < curve[0] else slice(-2, None)
+        (v0, v1), (c0, c1) = self.vcs[pair], curve[pair]
+        return float(v0 + (goal - c0) * (v1 - v0) / (c1 - c0))
+
+
+def band_search(tuning, vc, target):
+    """The sequencer's 4-step search: the highest code still at or above target at vc."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if tuning.frequency(band | bit, vc) >= target:
+            band |= bit
+    return band
+
+
+def landing(tuning, lo, hi, preset, targets):
+    """Band, lock vc and |vlock - vmid| / half-window for each target, and the worst."""
+    if not lo < hi:
+        raise MeasureError("the window's low end must lie below its high end")
+    middle, half = (lo + hi) / 2, (hi - lo) / 2
+    rows = []
+    for target in targets:
+        band = band_search(tuning, preset, target)
+        vlock = tuning.crossing(band, target)
+        rows.append((target, band, vlock, abs(vlock - middle) / half))
+    return rows, max(row[3] for row in rows)
+
+
 def main(argv):
-    usage = "usage: python3 -m fracn.osc ring FILE SETTLE DRIFT | overlap LOW HIGH [LOW HIGH]..."
+    usage = (
+        "usage: python3 -m fracn.osc ring FILE SETTLE DRIFT | clock FILE SETTLE | overlap LOW HIGH [LOW HIGH]... | "
+        "duty DUTY... | landing TABLE LO HI PRESET TARGET..."
+    )
     if len(argv) < 1:
         raise SystemExit(usage)
     if argv[0] == "ring" and len(argv) == 4:
@@ -65,9 +178,27 @@ def main(argv):
             raise MeasureError(f"{argv[1]}: {data.shape[1]} columns, expected 5")
         for name, value in ring_figures(*data.T, float(argv[2]), float(argv[3])).items():
             print(f"{name} = {value:.9g}")
+    elif argv[0] == "clock" and len(argv) == 3:
+        data = np.loadtxt(argv[1], ndmin=2)
+        if data.shape[1] != 5:
+            raise MeasureError(f"{argv[1]}: {data.shape[1]} columns, expected 5")
+        print(f"duty_change = {duty_change(data[:, 0], data[:, 4], float(argv[2])):.9g}")
     elif argv[0] == "overlap" and len(argv) >= 5 and len(argv) % 2 == 1:
         bands = np.array([float(word) for word in argv[1:]]).reshape(-1, 2)
         print(f"overlap_pct = {band_overlap_pct(bands):.6g}")
+    elif argv[0] == "duty" and len(argv) >= 2:
+        print(f"duty_error_pct = {duty_error_pct([float(word) for word in argv[1:]]):.6g}")
+    elif argv[0] == "landing" and len(argv) >= 6:
+        bands, vcs, frequencies = read_tuning(argv[1])
+        lo, hi, preset = (float(word) for word in argv[2:5])
+        rows, worst = landing(Tuning(bands, vcs, frequencies), lo, hi, preset,
+                              [float(word) for word in argv[5:]])
+        for target, band, vlock, share in rows:
+            tag = f"{target / 1e9:.1f}".replace(".", "p")
+            print(f"band_{tag}g = {band}")
+            print(f"vlock_{tag}g_v = {vlock:.6g}")
+            print(f"landing_{tag}g = {share:.6g}")
+        print(f"landing = {worst:.6g}")
     else:
         raise SystemExit(usage)
 

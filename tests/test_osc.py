@@ -68,3 +68,129 @@ def test_overlap_from_the_command_line(capsys):
 def test_odd_band_list_fails():
     with pytest.raises(SystemExit):
         main(["overlap", "4e9", "6e9", "5e9"])
+
+
+from fracn.osc import Tuning, band_search, duty_change, duty_error_pct, landing, read_tuning
+
+
+def clock_wave(duties, freq=5e9, step=1e-12):
+    """A square clock whose duty cycle changes from one value to the next, each for 2 ns."""
+    t = np.arange(0.0, 2e-9 * len(duties), step)
+    duty = np.asarray(duties)[np.minimum((t // 2e-9).astype(int), len(duties) - 1)]
+    return t, np.where(np.mod(freq * t, 1.0) < duty, 0.7, 0.0)
+
+
+def test_duty_change_of_a_settled_and_a_moving_clock():
+    t, clock = clock_wave([0.5, 0.5])
+    assert duty_change(t, clock, 0.1e-9) == pytest.approx(0.0, abs=2e-3)
+    t, clock = clock_wave([0.46, 0.52])
+    assert duty_change(t, clock, 0.1e-9) == pytest.approx(0.06, abs=5e-3)
+
+
+def test_duty_error_is_the_worst_distance_from_half():
+    assert duty_error_pct([0.49, 0.515]) == pytest.approx(1.5)
+    assert duty_error_pct([0.515, 0.49]) == pytest.approx(1.5)
+    assert duty_error_pct([0.47, 0.51]) == pytest.approx(3.0)
+    assert duty_error_pct([0.51, 0.47]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("duties", [[], [float("nan")], [1.2], [0.0]])
+def test_missing_or_impossible_duty_fails(duties):
+    with pytest.raises(MeasureError):
+        duty_error_pct(duties)
+
+
+def ideal_table(lo=0.3, hi=0.5, f0=12e9, ratio=1.8, slope=6.0, vcs=None):
+    """Ring with f = f0 exp(slope (vc - hi)) / (1 + (ratio - 1) band / 15)."""
+    rows = []
+    for vc in vcs or [lo, hi]:
+        for band in range(16):
+            rows.append((band, vc, f0 * np.exp(slope * (vc - hi)) / (1 + (ratio - 1) * band / 15)))
+    return [np.array(column) for column in zip(*rows)]
+
+
+def test_interpolation_is_exact_for_a_capacitive_band_and_exponential_tuning():
+    bands, vcs, freqs = ideal_table(vcs=[0.3, 0.35, 0.4, 0.45, 0.5])
+    sparse = np.isin(bands, [0, 8, 15]) | np.isclose(vcs, 0.3) | np.isclose(vcs, 0.5)
+    tuning = Tuning(bands[sparse], vcs[sparse], freqs[sparse])
+    expected = 12e9 * np.exp(6.0 * (0.42 - 0.5)) / (1 + 0.8 * 5 / 15)
+    assert tuning.frequency(5, 0.42) == pytest.approx(expected, rel=1e-9)
+    assert tuning.crossing(5, expected) == pytest.approx(0.42, abs=1e-9)
+
+
+def test_band_search_takes_the_slowest_band_still_at_or_above_target():
+    tuning = Tuning(*ideal_table())
+    for target in (4.1e9, 5.0e9, 5.9e9):
+        band = band_search(tuning, 0.45, target)
+        assert tuning.frequency(band, 0.45) >= target
+        if band < 15:
+            assert tuning.frequency(band + 1, 0.45) < target
+
+
+def test_landing_of_a_known_ring():
+    tuning = Tuning(*ideal_table())
+    rows, worst = landing(tuning, 0.3, 0.5, 0.4, [5e9])
+    target, band, vlock, share = rows[0]
+    # band search leaves the lock point at or just below the preset
+    assert 0.4 - 0.02 < vlock <= 0.4 + 1e-9
+    assert share == pytest.approx(abs(vlock - 0.4) / 0.1)
+    assert worst == share
+
+
+def test_landing_worst_in_both_orders():
+    tuning = Tuning(*ideal_table())
+    _, forward = landing(tuning, 0.3, 0.5, 0.4, [4.2e9, 5.0e9])
+    _, backward = landing(tuning, 0.3, 0.5, 0.4, [5.0e9, 4.2e9])
+    shares = [row[3] for row in landing(tuning, 0.3, 0.5, 0.4, [4.2e9, 5.0e9])[0]]
+    assert shares[0] != pytest.approx(shares[1])
+    assert forward == backward == max(shares)
+
+
+def test_a_target_beyond_the_bank_lands_outside_the_window():
+    tuning = Tuning(*ideal_table())
+    # band 0 reaches 12 GHz only at the top of the window, so 15 GHz lies above it
+    _, worst = landing(tuning, 0.3, 0.5, 0.4, [15e9])
+    assert worst > 1
+
+
+def test_a_preset_off_the_middle_moves_the_landing():
+    tuning = Tuning(*ideal_table())
+    _, centred = landing(tuning, 0.3, 0.5, 0.4, [5e9])
+    _, high = landing(tuning, 0.3, 0.5, 0.47, [5e9])
+    assert high > centred + 0.4
+
+
+def test_a_table_without_band_15_fails():
+    bands, vcs, freqs = ideal_table()
+    keep = bands != 15
+    with pytest.raises(MeasureError, match="bands 0 and 15"):
+        Tuning(bands[keep], vcs[keep], freqs[keep])
+
+
+def test_a_falling_band_fails():
+    bands, vcs, freqs = ideal_table(slope=-6.0)
+    with pytest.raises(MeasureError, match="does not rise"):
+        Tuning(bands, vcs, freqs).crossing(3, 5e9)
+
+
+def test_tuning_table_round_trip_and_garbled_file(tmp_path):
+    path = tmp_path / "tuning.csv"
+    path.write_text("band,trim,vc_v,freq_ghz\n0,4,0.3000,5.0\n15,4,0.3000,3.0\n")
+    bands, vcs, freqs = read_tuning(path)
+    assert list(bands) == [0, 15] and freqs[1] == pytest.approx(3e9)
+    path.write_text("band,trim,vc_v,freq_ghz\n0,4,0.3000,five\n")
+    with pytest.raises(MeasureError):
+        read_tuning(path)
+    with pytest.raises(MeasureError):
+        read_tuning(tmp_path / "missing.csv")
+
+
+def test_landing_from_the_command_line(tmp_path, capsys):
+    bands, vcs, freqs = ideal_table()
+    path = tmp_path / "tuning.csv"
+    lines = ["band,trim,vc_v,freq_ghz"] + [f"{b},4,{v:.4f},{f / 1e9:.6f}" for b, v, f in zip(bands, vcs, freqs)]
+    path.write_text("\n".join(lines) + "\n")
+    main(["landing", str(path), "0.3", "0.5", "0.4", "4e9", "6e9"])
+    out = capsys.readouterr().out
+    assert "landing_4p0g = " in out and "band_6p0g = " in out
+    assert out.strip().splitlines()[-1].startswith("landing = ")

@@ -19,11 +19,22 @@ namespace eval osc {
     variable longest 15e-9
     # vdd_ring may stand this far from vc and still count as regulated
     variable regulation 10e-3
-    # clock inputs of the next stages: tspc23 (all its clk gates) and outbuf
+    # clock input of the divider: all the clk gates of tspc23
     variable loads {
         div {pmos 8 nmos 10}
-        out {pmos 3 nmos 2}
     }
+    # the serializer input that outbuf drives
+    variable serializer 10e-15
+    # duty-cycle runs: length, and the time after which the duty cycle is taken
+    variable duty_stop 8e-9
+    variable duty_settle 4e-9
+    # the two halves of a duty-cycle run may differ by this much, or it has not settled
+    variable duty_settled 0.003
+    variable duty_trims {0 4 7}
+    # clock column of the oscillator runs: the divider clock, or the serializer input in
+    # the duty-cycle runs
+    variable clock clk_div
+    variable targets {4.0e9 5.0e9 6.0e9}
 }
 
 # nbias of cgm_bias at this corner, from one operating point; the transients hold it
@@ -57,6 +68,7 @@ proc osc::bits {prefix count code} {
 # vco with its next stages, vc from a bench source; vddv feeds the vco alone
 proc osc::dut {band trim vc} {
     variable loads
+    variable serializer
     set lines [list \
         "Vdd vdd 0 {vdd}" \
         "Vvco vddv 0 {vdd}" \
@@ -65,7 +77,9 @@ proc osc::dut {band trim vc} {
         "Ven en 0 {vdd}" \
         {*}[osc::bits b 4 $band] \
         {*}[osc::bits t 3 $trim] \
-        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vddv 0 vco"]
+        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vddv 0 vco" \
+        "Xser clk_out ser vdd 0 outbuf" \
+        "Cser ser 0 $serializer"]
     dict for {name sizes} $loads {
         lappend lines \
             "NPL$name load_$name clk_$name vdd vdd pmos_lvt l=20e-9 nfin=[dict get $sizes pmos]" \
@@ -76,22 +90,53 @@ proc osc::dut {band trim vc} {
 }
 
 proc osc::deck {name band trim vc stop step start} {
+    variable clock
     set file [file join [bench::get dir] $name $name.txt]
     set deck [bench::deck $name [join [list \
         [bench::head "vco band $band trim $trim at vc $vc" vco] \
         [osc::dut $band $trim $vc] \
         "* ring started from a definite state, regulator from its running point" \
-        ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc [osc::ic xvco.xreg $start]" \
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc [osc::ic xvco.xreg $start] [osc::coupling $vc]" \
         [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
         [osc::options] \
-        ".save v(xvco.ring1) v(vdd_ring) i(vvco) v(clk_div)" \
+        ".save v(xvco.ring1) v(vdd_ring) i(vvco) v($clock)" \
         ".control" \
         "tran $step $stop 0 $step" \
         "set wr_singlescale" \
-        "wrdata $file v(xvco.ring1) v(vdd_ring) i(vvco) v(clk_div)" \
+        "wrdata $file v(xvco.ring1) v(vdd_ring) i(vvco) v($clock)" \
         ".endc" \
         ".end"] \n]]
     return [list $deck $file]
+}
+
+# trip point of clkrestore's self-biased first stage, from one operating point
+proc osc::trip {} {
+    variable trip
+    if {[info exists trip]} { return $trip }
+    set deck [bench::deck osc_trip [join [list \
+        [bench::head "clkrestore operating point"] \
+        "Vdd vdd 0 {vdd}" \
+        "Vin in 0 0" \
+        "Xbuf in out vdd 0 clkrestore" \
+        [osc::nodeset xbuf] \
+        [osc::options] \
+        ".control" "op" "print v(xbuf.x)" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    if {![regexp -line {^v\(xbuf\.x\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
+        error "no trip point in the clkrestore operating point"
+    }
+    set trip $value
+    return $trip
+}
+
+# charge of the restoring buffers' coupling capacitors as in a running ring, whose nodes
+# swing about half of vc; from the stopped ring's operating point they would take about
+# three time constants (9 ns at the slow corner) to settle, and the duty cycle with them
+proc osc::coupling {vc} {
+    set trip [osc::trip]
+    set low [expr {$trip - $vc / 2.0}]
+    set high [expr {$trip + $vc / 2.0}]
+    return [format "v(xvco.xdiv.x)=%.5g v(xvco.xout.x)=%.5g v(xvco.xdummy.x)=%.5g" $low $high $low]
 }
 
 # a path to ground for the devices' inner nodes and a charge tolerance at the scale of
@@ -217,8 +262,9 @@ proc osc::pilots {trim vcs} {
     return $result
 }
 
-# one transient a point: {band trim vc} in, a dict of figures out, in the same order
-proc osc::measure {points} {
+# one transient a point: {band trim vc} in, a dict of figures out, in the same order;
+# a run length, where given, replaces the one from the slowest pilot
+proc osc::measure {points {length 0} {from 0}} {
     variable settle
     variable cycles
     variable step
@@ -234,14 +280,15 @@ proc osc::measure {points} {
     foreach point $points {
         lassign $point band trim vc
         set slowest [lindex [dict get $pilots $vc] 1]
-        set stop [expr {$settle + ($cycles + 1.5) * $slowest}]
-        set name [format "osc_b%02d_t%d_%s" $band $trim [string map {. p} $vc]]
+        set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
+        set name [format "osc_b%02d_t%d_%s%s" $band $trim [string map {. p} $vc] [expr {$length > 0 ? "_long" : ""}]]
         lassign [osc::deck $name $band $trim $vc $stop $step [dict get $starts $vc]] deck file
         lappend decks $deck
         lappend files $file
     }
     bench::run_all $decks
-    return [lmap file $files {osc::figures $file $settle}]
+    set start [expr {$from > 0 ? $from : $settle}]
+    return [lmap file $files {osc::figures $file $start}]
 }
 
 # {vdd_ring freq_hz supply_a} for each vc, at this corner
@@ -292,17 +339,10 @@ proc osc::sweep {lo hi {trim 4}} {
     }
     set results [osc::measure $points]
     set bands {}
-    set duty_worst 0.5
     foreach {low high} $results {
         foreach figures [list $low $high] vc [list $lo $hi] {
             if {![osc::regulated $figures $vc]} {
                 error "vdd_ring [dict get $figures vring_v] V does not follow vc $vc V"
-            }
-            # duty cycle only counts in the operating range
-            set duty [dict get $figures duty]
-            set frequency [dict get $figures freq_hz]
-            if {$frequency >= 4e9 && $frequency <= 6e9 && abs($duty - 0.5) > abs($duty_worst - 0.5)} {
-                set duty_worst $duty
             }
         }
         lappend bands [list [dict get $low freq_hz] [dict get $high freq_hz]]
@@ -340,5 +380,120 @@ proc osc::sweep {lo hi {trim 4}} {
     }
 
     return [dict create bands $bands kv_hz_per_v [expr {($fup - $fdown) / (2 * $delta)}] \
-        kv_band $nearest duty_worst $duty_worst supply_6g $supply_6g]
+        kv_band $nearest supply_6g $supply_6g]
+}
+
+# the preset cell's value with en high, loaded by the filter
+proc osc::preset_value {} {
+    set deck [bench::deck osc_preset [join [list \
+        [bench::head "preset value"] \
+        "Vdd vdd 0 {vdd}" \
+        "Xpreset vdd vc c1top vdd 0 preset" \
+        "Xlpf vc c1top 0 lpf" \
+        [osc::options] \
+        ".control" "op" "print v(vc)" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    if {![regexp -line {^v\(vc\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
+        error "no preset value in the operating point"
+    }
+    return $value
+}
+
+# bands 0, 8 and 15 at the quarter points and the middle of the window; with the sweep's
+# every band at both ends they make the tuning table: {band trim vc freq_hz} rows
+proc osc::table {lo hi sweep {trim 4}} {
+    set rows {}
+    set band 0
+    foreach pair [dict get $sweep bands] {
+        lappend rows [list $band $trim $lo [lindex $pair 0]] [list $band $trim $hi [lindex $pair 1]]
+        incr band
+    }
+    set quarter [expr {($hi - $lo) / 4.0}]
+    set points {}
+    foreach share {1 2 3} {
+        set vc [format %.4f [expr {$lo + $share * $quarter}]]
+        foreach band {0 8 15} {
+            lappend points [list $band $trim $vc]
+        }
+    }
+    foreach point $points figures [osc::measure $points] {
+        if {![osc::regulated $figures [lindex $point 2]]} {
+            error "vdd_ring [dict get $figures vring_v] V does not follow vc [lindex $point 2] V"
+        }
+        lappend rows [list {*}$point [dict get $figures freq_hz]]
+    }
+    return $rows
+}
+
+proc osc::write_table {rows file} {
+    set handle [open $file w]
+    puts $handle "band,trim,vc_v,freq_ghz"
+    foreach row $rows {
+        lassign $row band trim vc frequency
+        puts $handle [format "%d,%d,%.4f,%.6f" $band $trim $vc [expr {$frequency / 1e9}]]
+    }
+    close $handle
+}
+
+# band search at the preset and the lock point of each target: a dict of the figures
+# that fracn.osc landing prints
+proc osc::landing {file lo hi preset} {
+    variable targets
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc landing $file $lo $hi $preset {*}$targets 2>@1
+    } output]
+    if {$status} { error "landing: $output" }
+    set names {landing}
+    foreach target $targets {
+        set tag [string map {. p} [format %.1f [expr {$target / 1e9}]]]
+        lappend names band_${tag}g vlock_${tag}g_v landing_${tag}g
+    }
+    return [bench::figures $output $names]
+}
+
+# duty cycle at the serializer input at each lock point and trim code, from runs long
+# enough for the coupling to settle: a list of {target trim freq_hz duty}
+proc osc::duty {lo hi locks} {
+    variable clock
+    variable duty_trims
+    variable duty_stop
+    variable duty_settle
+    variable duty_settled
+    set points {}
+    set labels {}
+    foreach {target band vlock} $locks {
+        set vc [format %.4f [expr {min(max($vlock, $lo), $hi)}]]
+        foreach trim $duty_trims {
+            lappend points [list $band $trim $vc]
+            lappend labels [list $target $trim]
+        }
+    }
+    set clock ser
+    set status [catch {osc::measure $points $duty_stop $duty_settle} results]
+    set clock clk_div
+    if {$status} { error $results }
+    set rows {}
+    foreach point $points label $labels figures $results {
+        lassign $point band trim vc
+        set name [format "osc_b%02d_t%d_%s_long" $band $trim [string map {. p} $vc]]
+        set file [file join [bench::get dir] $name $name.txt]
+        set status [catch {
+            exec env PYTHONPATH=[bench::path] python3 -m fracn.osc clock $file $duty_settle 2>@1
+        } output]
+        if {$status} { error "[file tail $file]: $output" }
+        set change [dict get [bench::figures $output duty_change] duty_change]
+        if {$change > $duty_settled} {
+            error "duty cycle of $name still moves by $change"
+        }
+        lappend rows [list {*}$label [dict get $figures freq_hz] [dict get $figures duty]]
+    }
+    return $rows
+}
+
+proc osc::duty_error {rows} {
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc duty {*}[lmap row $rows {lindex $row 3}] 2>@1
+    } output]
+    if {$status} { error "duty error: $output" }
+    return [dict get [bench::figures $output duty_error_pct] duty_error_pct]
 }
