@@ -23,14 +23,14 @@ if {[dict get $result supply_6g] ne ""} {
     bench::say iring_ma [expr {1e3 * [dict get $result supply_6g]}]
 }
 
-# band steps at both window ends, from band 0 to 15
-set steps {}
-foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
-    foreach fa $a fb $b {
-        lappend steps [expr {100.0 * ($fa / $fb - 1)}]
+# largest band step at each window end, from band 0 to 15
+foreach end {0 1} name {step_lo_pct step_hi_pct} {
+    set steps {}
+    foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
+        lappend steps [expr {100.0 * ([lindex $a $end] / [lindex $b $end] - 1)}]
     }
+    bench::say $name [tcl::mathfunc::max {*}$steps]
 }
-bench::say step_max_pct [tcl::mathfunc::max {*}$steps]
 bench::say span_lo [expr {[lindex $bands 0 0] / [lindex $bands 15 0]}]
 bench::say span_hi [expr {[lindex $bands 0 1] / [lindex $bands 15 1]}]
 
