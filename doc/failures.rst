@@ -231,3 +231,37 @@ vlnggen library name, Verilator timescale
    vlnggen named its output after an argument ending in ``.v``, and Verilator refused a
    timescale set in one file only. Fix: ``scripts/logic.tcl`` writes one ``.v`` that sets
    the timescale and includes the sources.
+
+Ring band bank and output clock
+-------------------------------
+
+Band bank spanning too little
+   The first-cut bank (220 fF fixed load, 300 fF bank) spanned 1.7 times, so band search
+   ended on band 0 at the slow corner and band 15 at the fast one. Removing the fixed load
+   alone left band 0 at 12.8 GHz at the slow corner, 125 °C and the upper quarter point
+   of the window, twice what is needed, and band 15 at the fast corner's lower quarter
+   point far above 4 GHz. Cause: with 40 nm gates the self-loaded ring is much faster than
+   the band, so only a fixed load could bring it down. Fix: 70 nm stage devices (twice the
+   fins, to keep the current), no fixed load, and a 19 fF bank LSB. Band 0 at the upper
+   quarter point of the slow corner and band 15 at the lower quarter point of the fast
+   corner now sit about 10 % inside 6.0 and 4.0 GHz.
+
+Bank size against step size
+   A binary bank of 15 equal steps that spans r times has its largest step, (r − 1)/15,
+   at band 0, so steps of 5 % or less allow r ≤ 1.75, while a bank as large as the node's
+   own capacitance gives r ≥ 2. The bank capacitors also follow ``cscale`` while the
+   devices do not, so r is largest at the slow corner. The bank is sized for 5 % steps
+   at the slow corner at the top of the window (1.73 times there, 0.66 of the node's
+   effective capacitance at typical). At the bottom of the window the devices' gate
+   capacitance falls and the span grows to 2.0 to 2.4 times, with steps up to 8.8 %.
+
+Duty cycle of the restored clock
+   The oscillator bench read up to 59 % duty cycle at the divider clock. Cause: each run
+   started from the stopped ring's operating point, where the coupling capacitor of
+   ``clkrestore`` holds the charge for a ring node at a rail rather than at its mean, and
+   the coupling settles with RF·CC (2.9 ns at the slow corner) while the run lasted
+   2.6 ns. In runs of 10 to 12 ns the serializer input settled to 49.4 to 50.0 % at every
+   corner tried. Fix: the bench starts each coupling node at the trip point of
+   ``clkrestore``'s first stage, less half of vc or plus half of vc as its ring node
+   starts low or high, and takes the duty cycle in runs of 8 ns after 4 ns, where both
+   halves must agree within 0.3 %.
