@@ -27,12 +27,12 @@ if {[dict get $result supply_6g] ne ""} {
 foreach end {0 1} name {step_lo_pct step_hi_pct} {
     set steps {}
     foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
-        lappend steps [expr {100.0 * ([lindex $a $end] / [lindex $b $end] - 1)}]
+        lappend steps [expr {100.0 * (double([lindex $a $end]) / [lindex $b $end] - 1)}]
     }
     bench::say $name [tcl::mathfunc::max {*}$steps]
 }
-bench::say span_lo [expr {[lindex $bands 0 0] / [lindex $bands 15 0]}]
-bench::say span_hi [expr {[lindex $bands 0 1] / [lindex $bands 15 1]}]
+bench::say span_lo [expr {double([lindex $bands 0 0]) / [lindex $bands 15 0]}]
+bench::say span_hi [expr {double([lindex $bands 0 1]) / [lindex $bands 15 1]}]
 
 # landing of band search, with vc held at the preset
 set table [file join [bench::get dir] tuning.csv]

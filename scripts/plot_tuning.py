@@ -52,6 +52,9 @@ def main(argv):
                 axis.axvline(edge, color="grey", linestyle=style, linewidth=0.6)
         axis.axhspan(4.0, 6.0, color="orange", alpha=0.15)
         axis.set_yscale("log")
+        ticks = [0.5, 1, 2, 4, 6, 10, 16]
+        axis.set_yticks(ticks, [f"{tick:g}" for tick in ticks])
+        axis.minorticks_off()
         axis.set_title(f"{corner}: solid -40 C, dashed 125 C", fontsize=8)
         axis.set_xlabel("vc (V)", fontsize=8)
         axis.tick_params(labelsize=7)
