@@ -265,3 +265,15 @@ Duty cycle of the restored clock
    ``clkrestore``'s first stage, less half of vc or plus half of vc as its ring node
    starts low or high, and takes the duty cycle in runs of 8 ns after 4 ns, where both
    halves must agree within 0.3 %.
+
+Landing at 125 °C
+   With the band bank covering every corner, band search at the preset lands close to
+   the preset itself, so the landing follows the preset's distance from mid-window. The
+   fixed preset of 17/28 of vdd sits +0.52 of the half-window high at typical and at the
+   slow corner at 125 °C, and the landing reached 0.507 at typical, 125 °C. Not fixed in
+   the ring: the preset must follow the window.
+
+Band steps read as zero
+   The first run printed a span of 1 and a largest step of 0 % at the fast corner. Cause:
+   the frequencies came back as integers in Hz, and Tcl divided them as integers. Fix:
+   the ratios are taken in floating point.

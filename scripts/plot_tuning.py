@@ -60,7 +60,7 @@ def main(argv):
         axis.tick_params(labelsize=7)
     axes[0][0].set_ylabel("ring frequency (GHz), bands 0 to 15", fontsize=8)
     figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=75)
 
 
 if __name__ == "__main__":
