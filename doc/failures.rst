@@ -242,9 +242,9 @@ Band bank spanning too little
    of the window, twice what is needed, and band 15 at the fast corner's lower quarter
    point far above 4 GHz. Cause: with 40 nm gates the self-loaded ring is much faster than
    the band, so only a fixed load could bring it down. Fix: 70 nm stage devices (twice the
-   fins, to keep the current), no fixed load, and a 19 fF bank LSB. Band 0 at the upper
-   quarter point of the slow corner and band 15 at the lower quarter point of the fast
-   corner now sit about 10 % inside 6.0 and 4.0 GHz.
+   fins, to keep the current), no fixed load, and a 19 fF bank LSB. At 125 °C band 0
+   reaches 6.43 GHz at the slow corner's upper quarter point and band 15 3.27 GHz at
+   the fast corner's lower quarter point.
 
 Bank size against step size
    A binary bank of 15 equal steps that spans r times has its largest step, (r − 1)/15,
@@ -253,7 +253,9 @@ Bank size against step size
    devices do not, so r is largest at the slow corner. The bank is sized for 5 % steps
    at the slow corner at the top of the window (1.73 times there, 0.66 of the node's
    effective capacitance at typical). At the bottom of the window the devices' gate
-   capacitance falls and the span grows to 2.0 to 2.4 times, with steps up to 8.8 %.
+   capacitance falls and the span grows to 2.0 to 2.4 times, with steps up to 8.8 %. At
+   mid-window the slow corner spans 1.93 to 1.98 times, which puts about 6 % on the
+   first step.
 
 Duty cycle of the restored clock
    The oscillator bench read up to 59 % duty cycle at the divider clock. Cause: each run
