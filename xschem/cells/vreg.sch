@@ -50,7 +50,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l34 lab=gate}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
 T {pass, lvt: an slvt pass leaks past the ring current at the bottom of the window when hot} 30 345 0 0 0.15 0.15 {}
-C {capa.sym} 300 300 0 0 {name=CG value=\{50e-12*cscale\}}
+C {capa.sym} 300 300 0 0 {name=CG value=\{54e-12*cscale\}}
 C {lab_pin.sym} 300 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 300 330 0 0 {name=l38 lab=gate}
 T {dominant pole at the pass gate, tied to vdd for supply rejection; sized with the pair's gm for 60 deg} 330 345 0 0 0.15 0.15 {}
