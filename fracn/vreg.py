@@ -155,6 +155,44 @@ def noise_figures(frequency, density, low=1e6, high=1e8):
     }
 
 
+def sine_ratio(t, drive, response, frequency, start):
+    """Complex ratio of response to drive at one frequency, from samples after start.
+
+    Each signal is fitted with an offset, a slope and the sine and cosine over the whole
+    periods in the window, so a slow settling drift does not leak into the ratio.
+    """
+    t, drive = _series(t, drive)
+    _, response = _series(t, response)
+    periods = int(np.floor((t[-1] - start) * frequency + 1e-6))
+    if start < t[0] or periods < 1:
+        raise MeasureError("less than one period of the drive in the run")
+    inside = (t >= start) & (t <= start + periods / frequency)
+    t, drive, response = t[inside], drive[inside], response[inside]
+    weight = np.sqrt(np.gradient(t))
+    phase = 2 * np.pi * frequency * (t - start)
+    basis = np.column_stack([np.ones_like(t), t - start, np.cos(phase), np.sin(phase)]) * weight[:, None]
+    phasors = []
+    for signal in (drive, response):
+        coefficients = np.linalg.lstsq(basis, signal * weight, rcond=None)[0]
+        phasors.append(coefficients[3] + 1j * coefficients[2])
+    if abs(phasors[0]) < 1e-6:
+        raise MeasureError("no sine on the drive")
+    return phasors[1] / phasors[0]
+
+
+def table_at(path, frequency):
+    """Complex value of a freq_hz,re,im table at one frequency, interpolated in log f."""
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[1] != 3 or data.shape[0] < 3:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected 3")
+    sweep, values = _sweep(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return (_log_interpolate(sweep, values.real, frequency)
+            + 1j * _log_interpolate(sweep, values.imag, frequency))
+
+
 def read_complex(path, count):
     """wrdata of `count` complex vectors: frequency, then real and imaginary parts of each."""
     try:
@@ -218,7 +256,7 @@ def regulator(ac_file, noise_file, folder):
 
 def main(argv):
     usage = ("usage: python3 -m fracn.vreg load FILE MODULATION START"
-             " | regulator AC_FILE NOISE_FILE FOLDER")
+             " | regulator AC_FILE NOISE_FILE FOLDER | check FILE FREQUENCY START TABLE")
     if len(argv) == 4 and argv[0] == "load":
         # wrdata file with one time column, then ring node, vdd_ring and the supply branch
         try:
@@ -230,6 +268,22 @@ def main(argv):
         figures = ring_load(*data.T, float(argv[2]), float(argv[3]))
     elif len(argv) == 4 and argv[0] == "regulator":
         figures = regulator(*argv[1:])
+    elif len(argv) == 5 and argv[0] == "check":
+        # wrdata file of vc and vdd_ring against time, the sine's frequency and start, and
+        # the AC table of vdd_ring/vc to compare with
+        try:
+            data = np.loadtxt(argv[1], ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{argv[1]}: {error}") from error
+        if data.shape[1] != 3:
+            raise MeasureError(f"{argv[1]}: {data.shape[1]} columns, expected 3")
+        frequency = float(argv[2])
+        measured = sine_ratio(data[:, 0], data[:, 1], data[:, 2], frequency, float(argv[3]))
+        predicted = table_at(argv[4], frequency)
+        figures = {
+            "check_gain_pct": float(100 * (abs(measured) / abs(predicted) - 1)),
+            "check_phase_deg": float(np.degrees(np.angle(measured / predicted))),
+        }
     else:
         raise SystemExit(usage)
     for name, value in figures.items():

@@ -3,7 +3,7 @@ import pytest
 
 from fracn.measure import MeasureError
 from fracn.vreg import (bandwidth, loop_gain, main, noise_figures, phase_margin, read_complex,
-                        regulator, rejection_db, ring_load)
+                        regulator, rejection_db, ring_load, sine_ratio, table_at)
 
 FREQUENCY = np.logspace(3, 10, 281)
 
@@ -203,3 +203,47 @@ def test_garbled_or_missing_runs_fail(tmp_path, capsys):
         regulator(str(ac_good), str(short), str(tmp_path))
     with pytest.raises(SystemExit):
         main(["regulator", str(short)])
+
+
+def test_sine_ratio_with_a_settling_drift():
+    t = np.arange(0.0, 60e-9, 2e-12)
+    start = 20e-9
+    drive = 0.36 + np.where(t >= start, 0.005 * np.sin(2 * np.pi * 50e6 * (t - start)), 0.0)
+    lag = np.radians(-26.0)
+    # vdd_ring still settling by 1 mV over the window
+    response = 0.359 + 2.5e4 * (t - start) \
+        + np.where(t >= start, 1.01 * 0.005 * np.sin(2 * np.pi * 50e6 * (t - start) + lag), 0.0)
+    ratio = sine_ratio(t, drive, response, 50e6, start)
+    assert abs(ratio) == pytest.approx(1.01, rel=1e-3)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(-26.0, abs=0.1)
+    inverted = sine_ratio(t, drive, 2 * 0.359 - response, 50e6, start)
+    assert np.degrees(np.angle(inverted)) == pytest.approx(154.0, abs=0.1)
+
+
+def test_sine_ratio_needs_a_drive_and_a_period():
+    t = np.arange(0.0, 60e-9, 2e-12)
+    with pytest.raises(MeasureError, match="no sine"):
+        sine_ratio(t, np.full_like(t, 0.36), np.full_like(t, 0.36), 50e6, 20e-9)
+    with pytest.raises(MeasureError, match="one period"):
+        sine_ratio(t, np.sin(t), np.sin(t), 50e6, 50e-9)
+
+
+def test_check_against_the_table(tmp_path, capsys):
+    s = 1j * FREQUENCY
+    table = tmp_path / "vc_to_ring.csv"
+    closed = 1 / (1 + s / 100e6)
+    np.savetxt(table, np.column_stack([FREQUENCY, closed.real, closed.imag]), delimiter=",",
+               header="freq_hz,re,im", comments="")
+    assert table_at(str(table), 50e6) == pytest.approx(1 / (1 + 0.5j), rel=2e-3)
+    t = np.arange(0.0, 60e-9, 2e-12)
+    drive = 0.36 + 0.005 * np.sin(2 * np.pi * 50e6 * (t - 20e-9))
+    expected = 1 / (1 + 0.5j)
+    response = 0.36 + 0.005 * abs(expected) * 1.1 * np.sin(2 * np.pi * 50e6 * (t - 20e-9) + np.angle(expected))
+    run = tmp_path / "check.txt"
+    np.savetxt(run, np.column_stack([t, drive, response]))
+    main(["check", str(run), "50e6", "20e-9", str(table)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["check_gain_pct"]) == pytest.approx(10.0, abs=0.1)
+    assert float(printed["check_phase_deg"]) == pytest.approx(0.0, abs=0.1)
+    with pytest.raises(MeasureError):
+        table_at(str(tmp_path / "none.csv"), 50e6)

@@ -21,6 +21,13 @@ namespace eval vreg {
     variable periods 4
     variable trim 4
     variable sweep "dec 20 1e3 1e10"
+    # the same regulator on the running ring in a transient, with a sine on vc, must agree
+    # with the AC table at that frequency, or the ring's equivalent load is wrong
+    variable check_frequency 50e6
+    variable check_amplitude 0.005
+    variable check_start 20e-9
+    variable check_limit_pct 10
+    variable check_limit_deg 10
     variable noise_sweep "dec 20 1e4 1e9"
 }
 
@@ -217,6 +224,43 @@ proc vreg::noise_deck {vc load} {
     return [list [bench::deck $name [join $lines \n]] $file]
 }
 
+# vco with its next stages on the real cgm_bias, a small sine on vc after the
+# regulator has settled from the stopped ring's operating point
+proc vreg::check_deck {vc band} {
+    variable check_frequency
+    variable check_amplitude
+    variable check_start
+    variable trim
+    set name vreg_check
+    set file [file join [bench::get dir] $name $name.txt]
+    set stop [expr {$check_start + 2.0 / $check_frequency}]
+    set lines [list [bench::head "vco on its regulator, sine on vc at $vc V" vco] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        "Vc vc 0 DC $vc SIN($vc $check_amplitude $check_frequency $check_start)" \
+        "Ven en 0 {vdd}" \
+        {*}[osc::bits b 4 $band] \
+        {*}[osc::bits t 3 $trim] \
+        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco"]
+    dict for {stage sizes} $osc::loads {
+        lappend lines \
+            "NPL$stage load_$stage clk_$stage vdd vdd pmos_lvt l=20e-9 nfin=[dict get $sizes pmos]" \
+            "NNL$stage load_$stage clk_$stage 0 0 nmos_lvt l=20e-9 nfin=[dict get $sizes nmos]" \
+            "CL$stage load_$stage 0 1f"
+    }
+    lappend lines \
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc" \
+        [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
+        [osc::options] \
+        ".save v(vc) v(vdd_ring)" \
+        ".control" \
+        "tran $osc::step $stop 0 $osc::step" \
+        "set wr_singlescale" \
+        "wrdata $file v(vc) v(vdd_ring)" \
+        ".endc" ".end"
+    return [list [bench::deck $name [join $lines \n]] $file]
+}
+
 proc vreg::op_value {log name} {
     set pattern "^[string map {( \\( ) \\) . \\.} $name]\\s*=\\s*(\\S+)"
     if {![regexp -line -nocase $pattern $log -> value] || ![string is double -strict $value]} {
@@ -233,7 +277,8 @@ proc vreg::measure {folder} {
     set load [vreg::ring_load $vc]
     lassign [vreg::ac_deck $vc $load] ac_deck ac_file
     lassign [vreg::noise_deck $vc $load] noise_deck noise_file
-    lassign [bench::run_all [list $ac_deck $noise_deck]] ac_log
+    lassign [vreg::check_deck $vc [dict get $load band]] check_deck check_file
+    lassign [bench::run_all [list $check_deck $ac_deck $noise_deck]] check_log ac_log
 
     set vring [vreg::op_value $ac_log v(ring_cl)]
     foreach suffix {tv ti} {
@@ -253,6 +298,21 @@ proc vreg::measure {folder} {
         bw_mhz peaking_db loop_pm_deg loop_ugf_mhz loop_dc_db psrr_100k_db psrr_10m_db
         noise_1m_nv_rthz noise_10m_nv_rthz noise_100m_nv_rthz noise_nv_rthz
     }]
+    variable check_frequency
+    variable check_start
+    variable check_limit_pct
+    variable check_limit_deg
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.vreg check $check_file \
+            $check_frequency $check_start [file join $folder vc_to_ring.csv] 2>@1
+    } output]
+    if {$status} { error "vreg check: $output" }
+    set check [bench::figures $output {check_gain_pct check_phase_deg}]
+    if {abs([dict get $check check_gain_pct]) > $check_limit_pct
+            || abs([dict get $check check_phase_deg]) > $check_limit_deg} {
+        error "the running ring disagrees with its AC load at $check_frequency Hz: $check"
+    }
+    set figures [dict merge $figures $check]
     dict set figures vc_v $vc
     dict set figures offset_mv [expr {1e3 * ($vring - $vc)}]
     dict set figures band [dict get $load band]
