@@ -9,11 +9,11 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=vdd_ring}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=nbias}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {res.sym} 0 -300 0 0 {name=RF value=\{2e6*rscale\} footprint=1206 device=resistor m=1}
+C {res.sym} 0 -300 0 0 {name=RF value=\{200e3*rscale\} footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l41 lab=nbias}
 C {lab_pin.sym} 0 -270 0 0 {name=l42 lab=nbf}
-T {bias filter, 10 kHz with CF: keeps the bias cell's supply ripple and noise off the tail} 30 -255 0 0 0.15 0.15 {}
-C {capa.sym} 300 -300 0 0 {name=CF value=\{8e-12*cscale\}}
+T {bias filter, 20 kHz: keeps the bias cell's supply ripple and noise off the tail; a larger R stalls the operating point} 30 -255 0 0 0.15 0.15 {}
+C {capa.sym} 300 -300 0 0 {name=CF value=\{40e-12*cscale\}}
 C {lab_pin.sym} 300 -330 0 0 {name=l43 lab=nbf}
 C {lab_pin.sym} 300 -270 0 0 {name=l44 lab=vss}
 C {nfet.sym} 0 0 0 0 {name=MT0 spiceprefix=N model=nmos_lvt l=40e-9 nfin=256}
