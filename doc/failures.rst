@@ -231,3 +231,38 @@ vlnggen library name, Verilator timescale
    vlnggen named its output after an argument ending in ``.v``, and Verilator refused a
    timescale set in one file only. Fix: ``scripts/logic.tcl`` writes one ``.v`` that sets
    the timescale and includes the sources.
+
+Regulator
+---------
+
+Supply rejection through the bias cell
+   With its tail on the real ``cgm_bias``, the first-cut regulator rejected supply ripple
+   at 100 kHz by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a
+   separate supply. Cause: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
+   (0.13 typical, 0.07 fast), and the tail current follows it. Fix: a 200 kΩ, 40 pF
+   filter on the tail gate, 52.0 dB at the slow corner. The bias cell itself is unchanged.
+
+Output noise
+   The first cut gave 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
+   1 to 100 MHz, against 2 nV/√Hz. Cause: a 22 µA tail, so the pair's gm was about
+   0.2 mS. Fix: a tail of about 1.1 mA (256 fins) with a 3200-fin pair in weak inversion, and 54 pF on
+   the pass gate to hold the unity-gain frequency near 50 MHz at the slow corner: 1.84
+   nV/√Hz worst at the slow corner.
+
+Unbalanced mirror load
+   Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
+   drove the pair into triode and took the loop gain down to 3.5 dB. Cause: the mirror
+   load must run at the pass device's source-gate voltage. Fix: a 1536-fin slvt load at
+   1.5 times the minimum length, at the pass device's current density.
+
+Tail out of saturation at the slow corner
+   At the slow corner's mid-window (0.3375 V) the tail node sat at 0.14 V with 0.18 V of
+   saturation voltage. Fix: the wide weak-inversion pair lowers its gate-source voltage,
+   and the tail node sits at 0.21 V.
+
+Bias filter stalls the operating point
+   With a 2 MΩ, 8 pF filter, gmin and source stepping failed in the oscillator bench's
+   regulator operating point at the slow corner and 125 °C. The transient fallback
+   stopped with the filter node 150 mV short of ``nbias`` at 0.338 V, and failed outright
+   at 0.465 V, which stopped the bench. Fix: 200 kΩ with 40 pF, which converges by gmin
+   stepping like the first cut.

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbf}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {tail: 128 times the bias diode, about 1 mA, for 2 nV/rtHz at 125 C} 30 45 0 0 0.15 0.15 {}
+T {tail: 128 times the bias diode, about 1.1 mA, for 2 nV/rtHz at 125 C} 30 45 0 0 0.15 0.15 {}
 C {nfet.sym} 1200 0 0 0 {name=MN1 spiceprefix=N model=nmos_slvt l=40e-9 nfin=3200}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=dio}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vdd_ring}
