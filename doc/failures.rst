@@ -245,9 +245,9 @@ Supply rejection through the bias cell
 Output noise
    The first cut gave 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
    1 to 100 MHz, against 2 nV/√Hz. Cause: a 22 µA tail, so the pair's gm was about
-   0.2 mS. Fix: a tail of about 1.1 mA (256 fins) with a 3200-fin pair in weak inversion, and 54 pF on
-   the pass gate to hold the unity-gain frequency near 50 MHz at the slow corner: 1.84
-   nV/√Hz worst at the slow corner.
+   0.2 mS. Fix: a tail of about 1.1 mA (256 fins) with a 3200-fin pair in weak
+   inversion, and 54 pF on the pass gate to hold the unity-gain frequency near 50 MHz
+   at the slow corner: 1.84 nV/√Hz worst at the slow corner.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
