@@ -261,6 +261,24 @@ proc vreg::check_deck {vc band} {
     return [list [bench::deck $name [join $lines \n]] $file]
 }
 
+proc vreg::check_figures {file folder} {
+    variable check_frequency
+    variable check_start
+    variable check_limit_pct
+    variable check_limit_deg
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.vreg check $file \
+            $check_frequency $check_start [file join $folder vc_to_ring.csv] 2>@1
+    } output]
+    if {$status} { error "vreg check: $output" }
+    set check [bench::figures $output {check_gain_pct check_phase_deg}]
+    if {abs([dict get $check check_gain_pct]) > $check_limit_pct
+            || abs([dict get $check check_phase_deg]) > $check_limit_deg} {
+        error "the running ring disagrees with its AC load at $check_frequency Hz: $check"
+    }
+    return $check
+}
+
 proc vreg::op_value {log name} {
     set pattern "^[string map {( \\( ) \\) . \\.} $name]\\s*=\\s*(\\S+)"
     if {![regexp -line -nocase $pattern $log -> value] || ![string is double -strict $value]} {
@@ -271,14 +289,20 @@ proc vreg::op_value {log name} {
 
 # every figure of the regulator at this corner, with the transfer tables written into
 # folder: vc_to_ring.csv and vdd_to_ring.csv (freq_hz,re,im), loop_gain.csv (freq_hz,re,im)
-# and ring_noise.csv (freq_hz,v2_per_hz)
-proc vreg::measure {folder} {
-    set vc [vreg::control]
+# and ring_noise.csv (freq_hz,v2_per_hz). vc defaults to mid-window; check 0 leaves out
+# the transient that checks the ring's AC load.
+proc vreg::measure {folder {vc {}} {check 1}} {
+    if {$vc eq ""} { set vc [vreg::control] }
     set load [vreg::ring_load $vc]
     lassign [vreg::ac_deck $vc $load] ac_deck ac_file
     lassign [vreg::noise_deck $vc $load] noise_deck noise_file
-    lassign [vreg::check_deck $vc [dict get $load band]] check_deck check_file
-    lassign [bench::run_all [list $check_deck $ac_deck $noise_deck]] check_log ac_log
+    set decks [list $ac_deck $noise_deck]
+    # the long transient first, so the AC and noise runs fill the other worker
+    if {$check} {
+        lassign [vreg::check_deck $vc [dict get $load band]] check_deck check_file
+        set decks [linsert $decks 0 $check_deck]
+    }
+    set ac_log [lindex [bench::run_all $decks] end-1]
 
     set vring [vreg::op_value $ac_log v(ring_cl)]
     foreach suffix {tv ti} {
@@ -298,21 +322,9 @@ proc vreg::measure {folder} {
         bw_mhz peaking_db loop_pm_deg loop_ugf_mhz loop_dc_db psrr_100k_db psrr_10m_db
         noise_1m_nv_rthz noise_10m_nv_rthz noise_100m_nv_rthz noise_nv_rthz
     }]
-    variable check_frequency
-    variable check_start
-    variable check_limit_pct
-    variable check_limit_deg
-    set status [catch {
-        exec env PYTHONPATH=[bench::path] python3 -m fracn.vreg check $check_file \
-            $check_frequency $check_start [file join $folder vc_to_ring.csv] 2>@1
-    } output]
-    if {$status} { error "vreg check: $output" }
-    set check [bench::figures $output {check_gain_pct check_phase_deg}]
-    if {abs([dict get $check check_gain_pct]) > $check_limit_pct
-            || abs([dict get $check check_phase_deg]) > $check_limit_deg} {
-        error "the running ring disagrees with its AC load at $check_frequency Hz: $check"
+    if {$check} {
+        set figures [dict merge $figures [vreg::check_figures $check_file $folder]]
     }
-    set figures [dict merge $figures $check]
     dict set figures vc_v $vc
     dict set figures offset_mv [expr {1e3 * ($vring - $vc)}]
     dict set figures band [dict get $load band]
