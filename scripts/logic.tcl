@@ -12,7 +12,8 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build logic]
-set sources [list [file join $root rtl fracn_dsm.sv]]
+set sources [lsort [glob [file join $root rtl *.sv]]]
+set includes [file join $root rtl]
 set wrappers {behav_div dsm_cosim}
 set defaults {nint 20 nfrac 256 gain 800}
 set widths {nint 5 nfrac 16 gain 10}
@@ -60,7 +61,7 @@ proc check_icarus {} {
 }
 
 proc image {iverilog top settings path} {
-    global root sources widths
+    global root sources includes widths
     set overrides {}
     dict for {key value} $settings {
         if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
@@ -69,7 +70,7 @@ proc image {iverilog top settings path} {
         lappend overrides -P $top.[string toupper $key]=$value
     }
     file mkdir [file dirname $path]
-    run $iverilog -g2012 -o $path -s $top {*}$overrides {*}$sources \
+    run $iverilog -g2012 -I$includes -o $path -s $top {*}$overrides {*}$sources \
         [file join $root benches cosim $top.sv]
     return $path
 }
@@ -77,7 +78,7 @@ proc image {iverilog top settings path} {
 # vlnggen names its library after the first argument ending in .v, so the
 # sources go in through one generated .v file that includes them
 proc library {top settings path} {
-    global root sources widths
+    global root sources includes widths
     set ngspice [tool ngspice]
     tool verilator
     set overrides {}
@@ -98,7 +99,7 @@ proc library {top settings path} {
     close $handle
     set here [pwd]
     cd $folder
-    set status [catch {exec $ngspice vlnggen -- --timing -sv --top-module $top {*}$overrides $top.v 2>@1} message]
+    set status [catch {exec $ngspice vlnggen -- --timing -sv -I$includes --top-module $top {*}$overrides $top.v 2>@1} message]
     cd $here
     set built [file join $folder $top.so]
     if {$status || ![file exists $built]} { fail "vlnggen failed:\n$message" }
@@ -107,10 +108,17 @@ proc library {top settings path} {
 }
 
 proc lint {} {
-    global root sources
-    run [tool verilator] --lint-only -Wall --top-module fracn_dsm {*}$sources
-    set script "read_verilog -sv [join $sources { }]; synth -top fracn_dsm; check -assert"
-    run [tool yosys] -q -p $script
+    global root sources includes out
+    foreach top {fracn_dsm fracn_logic} {
+        run [tool verilator] --lint-only -Wall -I$includes --top-module $top {*}$sources
+    }
+
+    # abc writes its scratch files under TMPDIR
+    set scratch [file join $out yosys]
+    file mkdir $scratch
+    set ::env(TMPDIR) $scratch
+    set script "read_slang [join $sources { }]; synth -top fracn_logic; check -assert"
+    run [tool yosys] -q -l [file join $out yosys.log] -p $script
 }
 
 # one image from key=value arguments
