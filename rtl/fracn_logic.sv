@@ -205,7 +205,7 @@ module fracn_logic (
 
     assign fractional_div = nfrac_active != '0;
 
-    fracn_dsm dsm (
+    fracn_dsm_core dsm (
         .div_clk  (div_clk),
         .rst_n    (div_rst_n),
         .enable   (mod_en_div),

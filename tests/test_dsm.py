@@ -9,7 +9,7 @@ import pytest
 from fracn import dsm
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "fracn_dsm.sv"
+RTL = [ROOT / "rtl" / "fracn_dsm.sv", ROOT / "rtl" / "fracn_dsm_core.sv"]
 
 # outputs are sampled 1 ns after each div_clk edge, and once in reset
 TESTBENCH = r"""
@@ -66,7 +66,7 @@ def bench(tmp_path_factory):
     source.write_text(TESTBENCH)
     image = folder / "dsm_tb.vvp"
     result = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), "-s", "dsm_tb", str(RTL), str(source)],
+        ["iverilog", "-g2012", "-o", str(image), "-s", "dsm_tb", *map(str, RTL), str(source)],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return image
