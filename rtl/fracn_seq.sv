@@ -87,10 +87,10 @@ module fracn_seq #(
     localparam logic [6:0]  NULL_TIMEOUT     = 7'd64;
     localparam logic [11:0] LMS_CYCLES       = 12'd1024;
     localparam logic [11:0] STEP_CYCLES      = 12'd96;
-    localparam logic [11:0] STEP_BLANK       = 12'd4;
+    localparam logic [11:0] STEP_LATENCY     = 12'd6;
     localparam logic [11:0] STEP_TIMEOUT     = 12'd64;
     localparam logic [3:0]  STEP_FAILS_MAX   = 4'd4;
-    localparam logic [20:0] BW_TARGET_SUM    = 21'd184;
+    localparam logic [20:0] BW_TARGET_SUM    = 21'd192;
     localparam logic [8:0]  LOL_MASK         = 9'd256;
     localparam logic [9:0]  GAIN_MIN         = 10'd32;
     localparam logic [9:0]  GAIN_MAX         = 10'd956;
@@ -124,6 +124,7 @@ module fracn_seq #(
     // bandwidth steps
     logic [2:0]  step_index;
     logic        step_found;
+    logic        step_armed;
     logic [6:0]  step_count;
     logic [9:0]  step_sum;
     logic [3:0]  step_fails;
@@ -255,6 +256,7 @@ module fracn_seq #(
             null_down     <= 1'b0;
             step_index    <= '0;
             step_found    <= 1'b0;
+            step_armed    <= 1'b0;
             step_count    <= '0;
             step_sum      <= '0;
             step_fails    <= '0;
@@ -475,10 +477,13 @@ module fracn_seq #(
                         end
                     end else begin
                         if (timer == 12'd0) begin
-                            step_pos <= step_index[1:0] == 2'd0;
-                            step_neg <= step_index[1:0] == 2'd2;
+                            step_pos   <= step_index[1:0] == 2'd0;
+                            step_neg   <= step_index[1:0] == 2'd2;
+                            step_armed <= 1'b0;
                         end
-                        if (!step_found && timer >= STEP_BLANK && early == !step_up) begin
+                        // armed once early shows the step, then counted to its first crossing
+                        if (!step_armed && timer >= STEP_LATENCY && early == step_up) step_armed <= 1'b1;
+                        if (!step_found && step_armed && early == !step_up) begin
                             step_found <= 1'b1;
                             step_count <= timer[6:0];
                         end else if (!step_found && timer == STEP_TIMEOUT) begin
@@ -489,6 +494,7 @@ module fracn_seq #(
                         if (timer == STEP_CYCLES - 12'd1) begin
                             timer      <= '0;
                             step_found <= 1'b0;
+                            step_armed <= 1'b0;
                             step_sum   <= step_sum + {3'd0, step_count};
                             step_index <= step_index + 3'd1;
                             if (step_index == 3'd7) begin
