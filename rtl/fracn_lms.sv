@@ -10,17 +10,21 @@ module fracn_lms #(
     input  logic [3:0]  mu,
     input  logic        load,
     input  logic [9:0]  load_gain,
+    input  logic        load_fine,
     output logic [9:0]  gain,
     output logic        changed,
+    output logic        settled,
     output logic        at_limit
 );
 
     localparam logic [9:0]  GAIN_MIN = 10'd32;
     localparam logic [9:0]  GAIN_MAX = 10'd956;
-    localparam logic [13:0] WINDOW_MIN = 14'd255;
+    localparam logic [13:0] WINDOW_MIN = 14'd127;
     localparam logic [13:0] WINDOW_MAX = 14'd8191;
     localparam logic [13:0] SIGN_MIN = 14'd8;
     localparam logic [10:0] LIMIT_CYCLES = 11'd1024;
+    localparam logic [2:0]  GEAR_START   = 3'd5;
+    localparam logic [2:0]  GEAR_CHANNEL = 3'd2;
 
     // early settles one flop delay after the div_clk edge, so take it on the falling edge
     logic early_fall;
@@ -36,14 +40,22 @@ module fracn_lms #(
     logic [18:0] lowpass;
     logic [16:0] highpass;
 
+    logic        positive;
+    logic        negative;
+    logic        last_positive;
+
     assign highpass = {1'b0, residue_2} - {1'b0, lowpass[18:3]};
+    assign positive = !highpass[16] && (highpass != '0);
+    assign negative = highpass[16];
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
-            residue_1 <= '0;
-            residue_2 <= '0;
-            lowpass   <= '0;
+            residue_1     <= '0;
+            residue_2     <= '0;
+            lowpass       <= '0;
+            last_positive <= 1'b0;
         end else begin
+            if (positive || negative) last_positive <= positive;
             residue_1 <= residue;
             residue_2 <= residue_1;
             lowpass   <= lowpass + {3'd0, residue_2} - {3'd0, lowpass[18:3]};
@@ -52,8 +64,6 @@ module fracn_lms #(
 
     // window sums of sign(early) split by the regressor sign
     logic        active;
-    logic        positive;
-    logic        negative;
     logic [13:0] cycles;
     logic [13:0] count_pos;
     logic [13:0] count_neg;
@@ -63,10 +73,10 @@ module fracn_lms #(
     logic        close;
 
     assign active   = run && fractional;
-    assign positive = !highpass[16] && (highpass != '0);
-    assign negative = highpass[16];
     assign vote     = early_fall ? 15'sd1 : -15'sd1;
-    assign close    = cycles >= WINDOW_MIN && count_pos >= SIGN_MIN && count_neg >= SIGN_MIN;
+    // a window closes only where the regressor changes sign, so it never splits a run
+    assign close    = cycles >= WINDOW_MIN && count_pos >= SIGN_MIN && count_neg >= SIGN_MIN
+                      && (positive || negative) && positive != last_positive;
 
     // commit pipeline
     logic        stage_1;
@@ -78,37 +88,35 @@ module fracn_lms #(
     logic [14:0] hold_sum_neg;
     logic signed [29:0] product_pos;
     logic signed [29:0] product_neg;
-    logic [3:0]  scale;
-    logic signed [30:0] delta;
+    logic        move;
+    logic        down;
 
     // each positive-regressor vote is weighted by the negative count and the other way
-    // round, so both signs carry the same weight and a constant offset cancels
+    // round, so both signs carry the same weight and a constant offset cancels exactly
     logic signed [29:0] weighted_pos;
     logic signed [29:0] weighted_neg;
     assign weighted_pos = $signed({16'd0, hold_count_neg}) * $signed({{15{hold_sum_pos[14]}}, hold_sum_pos});
     assign weighted_neg = $signed({16'd0, hold_count_pos}) * $signed({{15{hold_sum_neg[14]}}, hold_sum_neg});
 
-    // normalise by the samples in the window, to the power of two below
-    logic [14:0] samples;
-    logic [3:0]  magnitude;
-    assign samples = {1'b0, hold_count_pos} + {1'b0, hold_count_neg};
-
-    always_comb begin
-        magnitude = '0;
-        for (int i = 0; i < 15; i++) begin
-            if (samples[i]) magnitude = 4'(i);
-        end
-    end
-
     // accumulator of the gain, 10 integer and 10 fraction bits
     logic [19:0] accumulator;
-    logic signed [31:0] step;
-    logic signed [31:0] updated;
-    localparam logic signed [31:0] ACC_MIN = 32'(GAIN_MIN) <<< 10;
-    localparam logic signed [31:0] ACC_MAX = (32'(GAIN_MAX) <<< 10) + 32'sd1023;
+    logic [31:0] step;
+    logic [31:0] widened;
+    logic [19:0] updated;
+    localparam logic [31:0] ACC_MIN = 32'(GAIN_MIN) << 10;
+    localparam logic [31:0] ACC_MAX = (32'(GAIN_MAX) << 10) + 32'd1023;
 
-    assign step    = 32'(delta) <<< mu;
-    assign updated = $signed({12'd0, accumulator}) - step;
+    // one step a window, of 2^(mu + gear - 8) gain LSBs; the gear starts coarse and
+    // drops at each turn of the update direction, so a large start error settles in a
+    // few windows and the settled gain dithers by the fine step alone
+    logic [2:0]  gear;
+    logic        last_down;
+    logic        have_last;
+    logic        first_window;
+    assign step    = 32'd4 << ({1'b0, mu} + {2'd0, gear});
+    assign widened = {12'd0, accumulator};
+    assign updated = 20'(down ? (widened > ACC_MIN + step ? widened - step : ACC_MIN)
+                              : (widened + step < ACC_MAX ? widened + step : ACC_MAX));
     assign gain    = accumulator[19:10];
 
     logic [10:0] limit_timer;
@@ -129,11 +137,16 @@ module fracn_lms #(
             hold_sum_neg   <= '0;
             product_pos    <= '0;
             product_neg    <= '0;
-            scale          <= '0;
-            delta          <= '0;
+            move           <= 1'b0;
+            down           <= 1'b0;
             accumulator    <= {GAIN_RESET, 10'd0};
             changed        <= 1'b0;
             limit_timer    <= '0;
+            gear           <= GEAR_START;
+            last_down      <= 1'b0;
+            have_last      <= 1'b0;
+            first_window   <= 1'b1;
+            settled        <= 1'b0;
         end else if (load) begin
             cycles      <= '0;
             count_pos   <= '0;
@@ -146,6 +159,10 @@ module fracn_lms #(
             accumulator <= {load_gain, 10'd0};
             changed     <= 1'b1;
             limit_timer <= '0;
+            gear        <= load_fine ? GEAR_CHANNEL : GEAR_START;
+            have_last   <= 1'b0;
+            first_window <= 1'b1;
+            settled     <= 1'b0;
         end else if (!active) begin
             // frozen: the window restarts and the limit timer holds
             cycles    <= '0;
@@ -157,6 +174,8 @@ module fracn_lms #(
             stage_2   <= 1'b0;
             stage_3   <= 1'b0;
             changed   <= 1'b0;
+            have_last <= 1'b0;
+            first_window <= 1'b1;
         end else begin
             changed <= 1'b0;
 
@@ -179,8 +198,9 @@ module fracn_lms #(
                 end
             end
 
-            // commit
-            stage_1 <= close;
+            // commit; the first window after a freeze may straddle it and is dropped
+            stage_1 <= close && !first_window;
+            if (close) first_window <= 1'b0;
             if (close) begin
                 hold_count_pos <= count_pos;
                 hold_count_neg <= count_neg;
@@ -191,17 +211,25 @@ module fracn_lms #(
             if (stage_1) begin
                 product_pos <= weighted_pos;
                 product_neg <= weighted_neg;
-                scale       <= magnitude;
             end
             if (stage_2) begin
-                delta <= (31'(product_pos) - 31'(product_neg)) >>> scale;
+                move <= product_pos != product_neg;
+                down <= product_pos > product_neg;
             end
             stage_3 <= stage_2;
+            // a turn or a window in exact balance drops the gear; one more at the fine
+            // gear marks the gain settled
             if (stage_3) begin
-                if (updated < ACC_MIN)      accumulator <= 20'(ACC_MIN);
-                else if (updated > ACC_MAX) accumulator <= 20'(ACC_MAX);
-                else                        accumulator <= 20'(updated);
-                changed <= 1'b1;
+                if (move) begin
+                    accumulator <= updated;
+                    changed     <= 1'b1;
+                    last_down   <= down;
+                    have_last   <= 1'b1;
+                end
+                if (!move || (have_last && last_down != down)) begin
+                    if (gear != 3'd0) gear <= gear - 3'd1;
+                    else              settled <= 1'b1;
+                end
             end
 
             // limit timer

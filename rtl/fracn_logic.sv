@@ -62,12 +62,14 @@ module fracn_logic (
     logic [15:0] nfrac_active;
     logic        gain_toggle;
     logic [9:0]  gain_load;
+    logic        gain_load_fine;
 
     logic        early_ref;
     logic [11:0] div_count_ref;
     logic        gain_valid;
     logic [9:0]  gain_readback;
     logic        gain_limit_ref;
+    logic        gain_settled_ref;
 
     assign wdata = pwdata[9:0];
 
@@ -131,6 +133,7 @@ module fracn_logic (
         .gain_valid    (gain_valid),
         .gain_readback (gain_readback),
         .gain_limit    (gain_limit_ref),
+        .gain_settled  (gain_settled_ref),
         .state         (state),
         .busy          (busy),
         .quiet         (quiet),
@@ -152,7 +155,8 @@ module fracn_logic (
         .nint_active   (nint_active),
         .nfrac_active  (nfrac_active),
         .gain_toggle   (gain_toggle),
-        .gain_load     (gain_load)
+        .gain_load     (gain_load),
+        .gain_load_fine(gain_load_fine)
     );
 
     // trim of the band in use
@@ -188,8 +192,14 @@ module fracn_logic (
         .q     ({mod_en_div, lms_run_div, step_pos_div, step_neg_div, gain_toggle_div})
     );
 
-    // mu changes only while the sequencer is quiet, so it crosses without a handshake
-    assign mu_div = mu;
+    // mu is used only on the commit edge of an LMS window, so a write that lands on that
+    // edge can mix old and new bits for one update at most
+    fracn_sync #(.WIDTH(4), .RESET(4'd8)) mu_to_div (
+        .clk   (div_clk),
+        .rst_n (div_rst_n),
+        .d     (mu),
+        .q     (mu_div)
+    );
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) gain_toggle_seen <= 1'b0;
@@ -224,6 +234,7 @@ module fracn_logic (
 
     // gain by LMS
     logic gain_changed;
+    logic gain_settled;
     logic gain_at_limit;
 
     fracn_lms #(.GAIN_RESET(GAIN_RESET)) lms (
@@ -236,8 +247,10 @@ module fracn_logic (
         .mu         (mu_div),
         .load       (gain_load_div),
         .load_gain  (gain_load),
+        .load_fine  (gain_load_fine),
         .gain       (gain),
         .changed    (gain_changed),
+        .settled    (gain_settled),
         .at_limit   (gain_at_limit)
     );
 
@@ -267,11 +280,11 @@ module fracn_logic (
     logic        gain_hold_toggle_seen;
     logic [11:0] div_gray_ref;
 
-    fracn_sync #(.WIDTH(14)) to_ref (
+    fracn_sync #(.WIDTH(15)) to_ref (
         .clk   (clk_ref),
         .rst_n (rst_n),
-        .d     ({early, gain_at_limit, div_gray}),
-        .q     ({early_ref, gain_limit_ref, div_gray_ref})
+        .d     ({early, gain_at_limit, gain_settled, div_gray}),
+        .q     ({early_ref, gain_limit_ref, gain_settled_ref, div_gray_ref})
     );
 
     fracn_sync to_ref_toggle (

@@ -95,7 +95,7 @@ module fracn_regs (
                 STATUS:       accept = 1'b1;
                 BAND, ICP:    accept = quiet && pwdata <= 16'd15;
                 DTC_GAIN:     accept = quiet && pwdata >= GAIN_MIN && pwdata <= GAIN_MAX;
-                LMS_MU:       accept = quiet && pwdata <= 16'd15;
+                LMS_MU:       accept = !busy && pwdata <= 16'd15;
                 TRIM_DEFAULT: accept = quiet && pwdata <= 16'd7;
                 SKEW:         accept = quiet && pwdata <= 16'd31;
                 default:      accept = 1'b0;

@@ -25,6 +25,7 @@ module fracn_seq #(
     input  logic        gain_valid,
     input  logic [9:0]  gain_readback,
     input  logic        gain_limit,
+    input  logic        gain_settled,
 
     // status
     output logic [3:0]  state,
@@ -50,7 +51,8 @@ module fracn_seq #(
     output logic [4:0]  nint_active,
     output logic [15:0] nfrac_active,
     output logic        gain_toggle,
-    output logic [9:0]  gain_load
+    output logic [9:0]  gain_load,
+    output logic        gain_load_fine
 );
 
     typedef enum logic [3:0] {
@@ -85,12 +87,12 @@ module fracn_seq #(
     localparam logic [11:0] FLOCK_TIMEOUT    = 12'd2048;
     localparam logic [8:0]  NULL_WINDOW      = 9'd16;
     localparam logic [6:0]  NULL_TIMEOUT     = 7'd64;
-    localparam logic [11:0] LMS_CYCLES       = 12'd1024;
+    localparam logic [11:0] LMS_TIMEOUT      = 12'd4095;
     localparam logic [11:0] STEP_CYCLES      = 12'd96;
     localparam logic [11:0] STEP_LATENCY     = 12'd6;
     localparam logic [11:0] STEP_TIMEOUT     = 12'd64;
-    localparam logic [3:0]  STEP_FAILS_MAX   = 4'd4;
-    localparam logic [20:0] BW_TARGET_SUM    = 21'd192;
+    localparam logic [9:0]  BW_LATENCY_SUM   = 10'd44;
+    localparam logic [20:0] BW_TARGET_SUM    = 21'd148;
     localparam logic [8:0]  LOL_MASK         = 9'd256;
     localparam logic [9:0]  GAIN_MIN         = 10'd32;
     localparam logic [9:0]  GAIN_MAX         = 10'd956;
@@ -132,6 +134,11 @@ module fracn_seq #(
     assign step_up = step_index[1:0] == 2'd0 || step_index[1:0] == 2'd3;
 
     logic [8:0]  lol_mask;
+
+    logic [9:0]  step_total;
+    logic [9:0]  step_excess;
+    assign step_total  = step_sum + {3'd0, step_count};
+    assign step_excess = step_total > BW_LATENCY_SUM ? step_total - BW_LATENCY_SUM : '0;
 
     // trial of the band search
     logic [3:0]  trial_bit;
@@ -237,6 +244,7 @@ module fracn_seq #(
             nfrac_active  <= '0;
             gain_toggle   <= 1'b0;
             gain_load     <= GAIN_RESET;
+            gain_load_fine <= 1'b0;
             window        <= '0;
             snapshot      <= '0;
             previous      <= '0;
@@ -275,8 +283,9 @@ module fracn_seq #(
             if (skew_we) skew <= wdata[4:0];
             if (gain_we) begin
                 gain_shadow <= wdata[9:0];
-                gain_load   <= wdata[9:0];
-                gain_toggle <= !gain_toggle;
+                gain_load      <= wdata[9:0];
+                gain_load_fine <= 1'b0;
+                gain_toggle    <= !gain_toggle;
             end else if (gain_valid) begin
                 gain_shadow <= gain_readback;
             end
@@ -453,8 +462,9 @@ module fracn_seq #(
                     end
                 end
 
+                // until the gain has turned six times, five drops of the LMS gear and a turn at the fine step
                 LMS: begin
-                    if (timer == LMS_CYCLES - 12'd1) begin
+                    if (gain_settled || timer == LMS_TIMEOUT) begin
                         window       <= '0;
                         highs        <= '0;
                         null_windows <= '0;
@@ -498,7 +508,7 @@ module fracn_seq #(
                             step_sum   <= step_sum + {3'd0, step_count};
                             step_index <= step_index + 3'd1;
                             if (step_index == 3'd7) begin
-                                if (step_fails > STEP_FAILS_MAX) begin
+                                if (step_fails != '0) begin
                                     cal_fail     <= 1'b1;
                                     window       <= '0;
                                     highs        <= '0;
@@ -506,7 +516,7 @@ module fracn_seq #(
                                     null_stepped <= 1'b0;
                                     current      <= NULL;
                                 end else begin
-                                    dividend     <= 32'({1'b0, icp} + 5'd1) * 32'(step_sum + {3'd0, step_count})
+                                    dividend     <= 32'({1'b0, icp} + 5'd1) * 32'(step_excess)
                                                     + 32'(BW_TARGET_SUM >> 1);
                                     divisor      <= BW_TARGET_SUM;
                                     divide_start <= 1'b1;
@@ -557,7 +567,8 @@ module fracn_seq #(
                             substep      <= 4'd1;
                         end
                         4'd1: if (divide_done) begin
-                            gain_load <= gain_scaled;
+                            gain_load      <= gain_scaled;
+                            gain_load_fine <= 1'b1;
                             timer     <= '0;
                             substep   <= 4'd2;
                         end
