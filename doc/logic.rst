@@ -2,46 +2,495 @@ Control logic
 =============
 
 ``fracn_logic`` is synthesisable SystemVerilog in two 250 MHz domains. The reference
-domain holds the registers, the sequencer, band search, bandwidth calibration and lock
-detection. The divider domain holds the modulator, the DTC code path, the offset loop and
-LMS. Only the modulator and the DTC code path (``rtl/fracn_dsm.sv``) are built so far.
-The other parts are listed in ``signoff/pending`` and are specified here so that the
-rules below are met when they are written.
+domain (``clk_ref``) holds the APB registers with the trim table, the sequencer, band
+search, frequency lock and loss-of-lock detection, the offset null and bandwidth
+calibration. The divider domain (``div_clk``) holds the modulator, the DTC code path and
+LMS. The top level is ``rtl/fracn_logic.sv``; the blocks below it are one module a file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Domain
+     - Contents
+   * - ``fracn_regs``
+     - reference
+     - APB register block, write checks, trim table
+   * - ``fracn_seq``
+     - reference
+     - sequencer, band search, frequency lock, lock detection, offset null, bandwidth
+       calibration, new channel and relock
+   * - ``fracn_divide``
+     - reference
+     - restoring divider, one quotient bit a cycle, shared by the channel gain scaling and
+       the bandwidth update
+   * - ``fracn_dsm_core``, ``fracn_dsm``
+     - divider
+     - first-order modulator and DTC code; ``fracn_dsm`` is the core without its residue
+       port, as the ``d_cosim`` wrappers use it
+   * - ``fracn_lms``
+     - divider
+     - ``early`` capture, high-pass regressor, balanced sign-sign LMS of the DTC gain
+   * - ``fracn_sync``
+     - either
+     - two-flop synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Domain
+     - Meaning
+   * - ``clk_ref``
+     - in
+     -
+     - 250 MHz from ``refbuf``
+   * - ``rst_n``
+     - in
+     - reference
+     - asynchronous reset, released synchronously to ``clk_ref``
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[15:0]``
+     - in
+     - reference
+     - APB
+   * - ``prdata[15:0]``, ``pready``
+     - out
+     - reference
+     - APB; ``pready`` is always high, and ``prdata`` is 0 outside a read
+   * - ``lock``
+     - out
+     - reference
+     - lock indicator
+   * - ``div_clk``
+     - in
+     -
+     - retimed divider output
+   * - ``early``
+     - in
+     - divider
+     - ``sense_ff`` output, high when ``div`` rose before the delayed reference
+   * - ``band[3:0]``, ``trim[2:0]``, ``icp[3:0]``, ``skew[4:0]``
+     - out
+     - reference
+     - ring band and symmetry trim, pump code, two's complement skew of ``sense_ff``
+   * - ``preset_en``, ``cp_en``, ``ring_en``
+     - out
+     - reference
+     - preset gates, PFD enable, ring enable
+   * - ``ratio[3:0]``, ``dtc_code[7:0]``
+     - out
+     - divider
+     - divider program (ratio 16 + ``ratio``) and DTC code
+
+The divider domain has its own reset synchroniser: it is reset with ``rst_n`` and
+released on the second ``div_clk`` edge after it. While the ring is off no ``div_clk``
+edge arrives, so that domain stays in reset and its outputs hold their reset values
+(``ratio`` = NINT − 16, ``dtc_code`` = 16).
+
+Registers
+---------
+
+Every register is 16 bits wide at a word address. Bits above a field read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+     - Written when
+   * - 0x00
+     - CTRL
+     - [0] enable, [1] start (reads 0), [2] fallback, [3] lms_en, [4] bwcal_en, [5] manual
+     - 0
+     - always; start only as below
+   * - 0x01
+     - NINT
+     - [4:0], 16 to 24
+     - 20
+     - not busy
+   * - 0x02
+     - NFRAC
+     - [15:0]
+     - 0
+     - not busy
+   * - 0x03
+     - STATUS
+     - [0] lock, [1] lol (sticky, write 1 to clear), [2] search_fail, [3] cal_fail,
+       [4] busy, [5] werr (sticky, write 1 to clear), [11:8] state
+     - 0
+     - always (clears only)
+   * - 0x04
+     - BAND
+     - [3:0], band in use; preset
+     - 8
+     - idle or failed
+   * - 0x05
+     - ICP
+     - [3:0], pump code in use; preset
+     - 7
+     - idle or failed
+   * - 0x06
+     - DTC_GAIN
+     - [9:0], 32 to 956, gain in use; preset
+     - 299
+     - idle or failed
+   * - 0x07
+     - LMS_MU
+     - [3:0], fine LMS step of 2^(LMS_MU − 8) gain LSBs
+     - 8
+     - not busy
+   * - 0x08
+     - TRIM_DEFAULT
+     - [2:0], trim code in fallback
+     - 4
+     - idle or failed
+   * - 0x09
+     - SKEW
+     - [4:0], skew in use; preset
+     - 0
+     - idle or failed
+   * - 0x10 to 0x1F
+     - TRIM[band]
+     - [2:0]
+     - ``rtl/fracn_trim_table.svh``
+     - idle or failed
+
+"Busy" is every sequencer step other than idle, locked and failed. A read of BAND, ICP,
+DTC_GAIN or SKEW returns the value in use, which the sequencer and LMS update; a write
+sets the value the next start begins from. The DTC gain crosses from the divider domain
+at every LMS update, so a read of DTC_GAIN may lag the gain in use by a few cycles.
+
+The DTC_GAIN reset of 299 is the gain of one 5 GHz period at the typical DTC slope of
+2.675 ps a code.
+
+The trim table's reset values come from ``rtl/fracn_trim_table.svh``, written by
+``scripts/write_trim_table.tcl CODE0 … CODE15`` with one code 0 to 7 a band. The script
+fails on anything else and leaves the old file in place. Its first line says that it is
+generated and how. Until the kick runs of ``make trim-table`` derive the codes, the table
+holds the fallback code 4 in every band, and its first line says so.
+
+Bad writes
+~~~~~~~~~~
+
+A write that is refused changes no register and no step of the sequencer. It sets the
+sticky ``werr`` bit in STATUS, which a write of 1 to bit 5 clears. A write is refused when
+any of these holds:
+
+* the address is reserved (0x0A to 0x0F, 0x20 and above); a read there returns 0;
+* the value has a bit set above its field, or lies outside its range (NINT 16 to 24,
+  DTC_GAIN 32 to 956);
+* the register may not be written in the present step (table above);
+* it is a CTRL write with start set while busy, with enable clear, or with NINT = 24 and
+  NFRAC above 0. The whole CTRL write is then refused, including its other bits.
+
+Writes to STATUS are never refused; bits other than 1 and 5 are ignored. A write of
+CTRL with enable clear is always taken and returns the sequencer to idle from any step,
+which is how a busy sequence is stopped.
+
+Sequence
+--------
+
+A CTRL write with enable and start set starts the sequence from idle or failed (a cold
+start) and, when locked, moves to the staged NINT and NFRAC (a new channel). STATUS.state
+gives the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Step
+     - Action
+     - Ends
+   * - 0
+     - idle
+     - ring off, pump off, modulator off
+     - start
+   * - 1
+     - preset
+     - ``ring_en``, ``preset_en``, modulator on
+     - cold start: after 50 cycles, two consecutive 32-cycle divider counts within 1 of
+       each other (time-out 562 cycles); relock: 50 cycles
+   * - 2
+     - band search
+     - four trials from band 8, one bit each; a trial settles 16 cycles, then counts
+       divider edges over 128 cycles
+     - after 576 cycles
+   * - 3
+     - close
+     - ``preset_en`` off, ``cp_en`` on
+     - after 8 cycles
+   * - 4
+     - frequency lock
+     - windows of 256 cycles
+     - four windows in a row of 255 to 257 divider edges; time-out 2048 cycles
+   * - 5
+     - offset null
+     - sign-sign steps of ``skew``
+     - balance, a turn, a rail or 64 windows
+   * - 6
+     - LMS
+     - LMS runs
+     - LMS settled, or 4095 cycles
+   * - 7
+     - bandwidth calibration
+     - eight 16 LSB steps of the DTC code, then ``icp``
+     - after 768 cycles and the division
+   * - 8
+     - locked
+     - ``lock`` high; lock windows; background null; LMS
+     - a window off by more than 2 edges, or start
+   * - 9
+     - new channel
+     - gain scaled, modulator restarted at the new N
+     - about 50 cycles
+   * - 10
+     - failed
+     - ``preset_en`` on, pump off, modulator off; ``search_fail`` set
+     - start, or enable clear
+
+After frequency lock on a cold start or a new channel, the calibrations run in this
+order: offset null, LMS (when lms_en is set and NFRAC is not 0), offset null, bandwidth
+calibration (when bwcal_en is set), offset null, locked. The null therefore runs again
+after LMS has settled and after the last ``icp`` change. A same-channel relock after a
+loss of lock goes preset (50 cycles), close, frequency lock and straight to locked, with
+the stored band, ``icp``, ``skew`` and gain.
+
+Band search
+~~~~~~~~~~~
+
+The search counts with the modulator on, so the target is 128 divider edges at every
+channel. A count above 128 is a ring too fast for the channel, and the trial bit stays
+set (a slower band). A count under 64 is also taken as too fast: a divider that stops
+above its range gives no edges, which would otherwise read as a very slow ring and send
+the search, and then the loop, to the fastest band. The band index rises as the ring
+slows, so the search ends on the slowest band still above N·fref at the preset, within
+one band of it.
+
+Frequency lock, loss of lock and failures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Frequency lock and loss of lock are judged on counts only. In frequency lock a window
+with fewer than 128 edges ends the step at once, as a time-out does. The first time-out
+after a start runs one new preset and search; the second sets ``search_fail`` and moves
+to failed. In the locked step a window off by more than 2 edges from 256 sets the sticky
+``lol`` bit, drops ``lock`` and starts a relock. The first window after lock is masked
+(256 cycles), which covers the end of the last calibration step.
+
+Offset null
+~~~~~~~~~~~
+
+``early`` is synchronised into the reference domain and counted over windows of 16
+cycles. Above 8 highs ``skew`` steps down, below 8 it steps up. The null ends on exactly
+8, on the first turn, after 64 windows, or at a rail of ``skew``; a rail with the
+offset still on one side sets ``cal_fail``. In the locked step the null runs in the
+background over the 256-cycle lock windows, stepping only outside 96 to 160 highs. It is
+frozen during the bandwidth steps. In manual mode the null is skipped.
+
+LMS
+~~~
+
+``early`` changes one flop delay after the ``div_clk`` edge it judges, later still near
+metastability, so it is captured on the falling edge of ``div_clk``. The code set at edge
+k delays the reference edge that ``sense_ff`` compares with edge k + 1, and that code was
+computed from the residue held before edge k. The captured decision is therefore paired
+with the residue delayed by two edges. The regressor is the sign of that residue less a
+first-order low-pass of it with a coefficient of 1/8.
+
+LMS works in windows of at least 128 divider cycles, each with at least 8 samples of
+either regressor sign. A window closes only where the regressor changes sign, so a run
+of one sign is never split; a window that has not closed after 8191 cycles is dropped.
+Within a window the sums of sign(early) are kept apart by regressor sign (A+ over n+
+samples, A− over n− samples). The window's decision is the sign of n−·A+ − n+·A−: each
+sample of one regressor sign is weighted by the count of the other, so both signs carry
+equal weight and a constant phase offset at ``early`` cancels exactly, whatever the
+split (about 230 to 26 on a slow residue ramp). A positive decision lowers the gain.
+
+Each window moves the gain by one step. The step is 2^(LMS_MU − 8 + gear) gain LSBs in a
+20-bit accumulator with 10 fraction bits. The gear starts at 5 after reset and after a
+DTC_GAIN write, and at 2 after a new channel, whose scaled gain is close. It drops by one
+at every turn of the decision and at every window in exact balance. One more turn at gear
+0 sets the LMS settled flag, which ends the LMS step. The first window after LMS resumes
+is dropped, because it may straddle the freeze. The gain is held between 32 and 956.
+
+LMS is frozen (windows restart, gain and gear held) outside the LMS, offset-null and
+locked steps, during the first null, while NFRAC is 0, and while lms_en is clear. A gain
+held at 32 or 956 for 1024 divider cycles while LMS runs sets ``cal_fail``; that timer is
+frozen with LMS. ``cal_fail`` does not stop the sequence, so a DTC too short for one
+period leaves the loop locked with ``cal_fail`` set.
+
+Bandwidth calibration
+~~~~~~~~~~~~~~~~~~~~~
+
+The DTC code is stepped by +16, 0, −16, 0, +16, 0, −16, 0 LSB of offset, one step every
+96 cycles; each is a 16 LSB phase step, and the code bias of 16 keeps every step inside
+0 to 255. The count of a step is armed once ``early`` shows the step (at least 6 cycles
+after it, the latency of the code crossing and of ``sense_ff``) and ends at the first
+reference cycle with ``early`` of the other sign, the error's first zero crossing. A count
+that has not ended after 64 cycles times out. With any time-out ``icp`` is kept and
+``cal_fail`` is set. Otherwise, with S the sum of the eight counts,
+
+``icp + 1 ← round((icp + 1) · (S − 44) / 148)``, limited to 1 to 16.
+
+The 44 is eight times the 5.5-cycle latency, which does not scale with bandwidth, and 148
+is eight times the 18.5 cycles to the first crossing at 4 MHz. The crossing at 1.85/ωc
+gives 18.4 cycles at 4 MHz; the latency was read from the logic bench at typical, where
+counts of 22.75 on average gave 4.27 MHz in the model.
+
+New channel
+~~~~~~~~~~~
+
+A start while locked takes the staged NINT and NFRAC. The gain is scaled by N_old/N_new
+(rounded, held to 32 to 956), the modulator is stopped for 8 cycles while N and the gain
+change, and the LMS gear restarts at 2. A band search runs when N differs by more than
+2.5 % from the N of the last band search (not the last channel), so a run of small steps
+cannot carry ``vc`` out of the control window; the comparison is 40·|N − N_search| >
+N_search. Otherwise the loop goes straight to close. Either way frequency lock and the
+calibrations follow.
+
+Starting in the close step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor runs start the logic in its close step from preset registers. After reset,
+write BAND, ICP, DTC_GAIN, SKEW, NINT and NFRAC, then CTRL with enable, start and manual
+(0x23, plus lms_en or bwcal_en when wanted). The sequencer goes from idle straight to
+close: ``ring_en`` and ``cp_en`` high, ``preset_en`` low and the modulator on from the
+next cycle, with the written band, pump code, gain and skew. The offset null is skipped
+in manual mode; LMS and bandwidth calibration follow lms_en and bwcal_en. Each APB write
+takes two ``clk_ref`` cycles, so the close step begins 15 cycles after reset release. The
+ring must then be running in the preset band, so a deck that starts the logic this way
+holds ``vc`` and C1 at their start voltages itself.
 
 Modulator and DTC code
 ----------------------
 
-The first-order modulator selects ``nint`` or ``nint + 1`` each divider cycle. The DTC
-delays each reference edge by the modulator residue ``h``:
-``dtc_code = 16 + (g × h) >> 18``, with the bits below bit 18 carried by a first-order
-noise shaper. ``g`` is the DTC gain in quarter LSBs per oscillator period. The pair
-(ratio, code) set at ``div_clk`` edge k belongs to the divider cycle that edge k + 1
-ends and to the reference edge that the PFD compares with it. With ``nfrac = 0`` the
-code rests at 16.
+The accumulator counts down by nfrac every ``div_clk`` cycle, and a borrow selects
+nint + 1. With a_k the accumulator and c_k the borrow after edge k (a_0 = 0 in reset),
+a_k = a_(k−1) − nfrac + 2^16·c_k, and N = nint + nfrac/2^16. The divider counts the
+ratio set at edge k in the cycle from edge k + 1 to edge k + 2 (``spice/mmd.spice``). The
+ring phase at feedback edge m then exceeds the ideal m·N by (a_(m−2) − 2·nfrac)/2^16
+periods, so the feedback edge is late by the residue h = a_(m−2) plus a constant.
+Delaying reference edge m by h/2^16 periods lines it up with feedback edge m. The delay
+is never negative, and with nfrac = 0 it is zero, so the code rests at its bias of 16.
 
-Rules for the parts still to be written
----------------------------------------
+One DTC LSB is 4/g oscillator periods, so the delay in LSBs is g·h/2^18:
+``dtc_code = 16 + (g × h) >> 18``. The bits below bit 18 are summed in an 18-bit
+accumulator whose carry adds one code, so the error of each edge stays within ±1 LSB and
+is first-order shaped.
 
-Sense flop timing
-   ``sense_ff`` is clocked by the delayed reference edge, which coincides with the
-   ``div_clk`` edge in lock, so ``early`` changes one flop delay after ``div_clk`` and
-   later still when the flop is near metastability. The divider domain must not take
-   ``early`` on that same edge. It is captured half a cycle later (on the falling edge
-   of ``div_clk``) and paired with the residue ``h`` of the edge that it judged. This
-   latency is fixed in the RTL, and the flow constrains the ``early`` input with the
-   delay measured on ``sense_ff``.
+Every output settles within one register clock-to-output delay after a rising edge of
+``div_clk``, plus the adder of the bandwidth steps on ``dtc_code``. At edge k, ``ratio``
+takes the borrow c_k and ``dtc_code`` the code of a_(k−1), the residue held before that
+edge. The code set at edge k delays reference edge k + 1, which the PFD compares with
+edge k + 1. In reset ``ratio`` is nint and the code is 16, so the first reference edge
+after reset is off by nfrac/2^16 periods and every later one is aligned.
 
-Balanced LMS updates
-   A constant phase offset at ``early`` must not move ``g``. The regressor
-   ``sign(h − lowpass(h))`` keeps one sign for most of the fractional period on a slow
-   residue ramp (about 230 of 256 cycles at N = 23.99609375), so plain sign-sign LMS
-   turns 1 ps of offset into about 13 ps of gain error. LMS therefore applies equal
-   numbers of updates with each regressor sign over every accumulation window, so that
-   a constant offset cancels. The logic bench runs the spur cases with 2 ps of offset
-   drift after the offset null, and with NFRAC = 16.
+``ratio`` is clamped to 16 to 25, so the mean ratio differs from N outside that range.
+``dtc_code`` saturates at 255 (gain up to 956 keeps it below); the lost delay is seen by
+the PFD as phase error and the shaper runs on. A bandwidth step of −16 below code 16 gives
+code 0. Enable low clears both accumulators at the next edge, which gives the integer-N
+pair (nint, 16). nint and nfrac must hold still while the modulator is enabled; the
+sequencer changes them only with it stopped.
 
-Band search on channel moves
-   A new channel is compared with the N of the last band search, never with the
-   previous channel, so a run of small steps cannot carry ``vc`` out of the control
-   window without a search. The logic bench steps N from 16 to 24 in 2 % steps, then
-   relocks.
+Clock-domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From, to
+     - Scheme
+   * - modulator enable, LMS run, bandwidth steps (+16 and −16 as two bits that never
+       change together)
+     - reference to divider
+     - two-flop synchroniser each
+   * - gain load
+     - reference to divider
+     - toggle through a two-flop synchroniser; the value holds still from before the
+       toggle
+   * - LMS_MU
+     - reference to divider
+     - two-flop synchroniser; read only on the commit edge of a window, so a write that
+       lands on that edge can mix old and new bits for one update
+   * - NINT, NFRAC in use
+     - reference to divider
+     - quasi-static: changed only while the modulator is stopped
+   * - divider edge count
+     - divider to reference
+     - 12-bit Gray count through a two-flop synchroniser
+   * - gain read-back
+     - divider to reference
+     - toggle with a held value
+   * - ``early``, LMS settled, gain at a limit
+     - divider to reference
+     - two-flop synchroniser each
+
+Verification
+------------
+
+``make logic`` (``scripts/logic.tcl``) lints every module with Verilator ``-Wall`` and
+synthesises ``fracn_logic`` with Yosys (``read_slang``, ``synth``, ``check -assert``). It
+also builds the Icarus images and, on request, the Verilator libraries of the
+``d_cosim`` wrappers.
+
+The reset test (``benches/logic/reset.tcl``) runs the whole ``fracn_logic`` in Icarus:
+reset asserted, released on a falling edge of ``clk_ref``, then 200 cycles of reads of
+every address, with ``div_clk`` stopped for the first quarter and running after. Every
+output bit is checked for X or Z at the middle of each phase, and ``reset_unknown`` is the
+number of output bits ever seen unknown. ``tests/test_logic_reset.py`` applies
+``tests/cases/reset_bug_skew.patch`` (a deliberate test bug: the skew register without
+its reset) to a copy of the RTL and checks that the test then counts those bits.
+
+The logic bench (``benches/logic/run.tcl``, bench ``logic``) runs the reset test and then
+the cocotb cases of ``benches/logic/logic_cases.py`` under Icarus. Each case closes the
+logic around the phase-domain plant (``model/plant.py``), one plant event at a time: the
+plant's reference, divider and falling divider edges drive ``clk_ref`` and ``div_clk``,
+``early`` is set with each divider edge, the logic's ``ratio`` and ``dtc_code`` go to the
+plant at each falling divider edge, and the static controls after each falling edge of
+``clk_ref``. The bench prints one line a case, ``cases``, ``failures`` and
+``reset_unknown``. A case that fails stays in and counts in ``failures``.
+
+The parameter files of the cases are test inputs in ``tests/cases``:
+``params_typical.json`` from ``make_params_typical.py``, and the corner, divider, DTC and
+band variants from ``make_logic_params.py``, which carry the datasheet's figures at each
+corner. No model bench run has made them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - cold start at the six model channels, typical, slow (from the reset gain, DR-12)
+       and fast files
+     - lock, no flags, band within one of the model's search, ``vc`` inside the window,
+       gain within 3 % of one period, offset within 1.5 skew steps; bandwidth within 15 %
+       of 4 MHz by the model at N = 16.0 (typical), 16.0625 (slow) and 24.0 (fast)
+   * - divider that stops above 5 GHz (FL-7)
+     - the search ends on a band that locks
+   * - offset +6 ps at N = 16.0, −6 ps at N = 20.00390625, then 2 ps of drift (DR-1)
+     - skew against the offset, offset within 1.5 steps, background null follows
+   * - LMS from +5 % at N = 20.00390625, from −5 % with 2 ps offset at 23.99609375, and
+       NFRAC = 16 with 2 ps offset (DR-2, R2-1)
+     - gain within 2 % of one period
+   * - N = 20.0 with LMS_MU = 14 for 1600 cycles, as far as 102 400 cycles at 8, then
+       20.00390625 (DR-3)
+     - gain unchanged, no ``cal_fail``, then gain within 3 %
+   * - 16 → 24 → 16 and a 1 % move (DR-5)
+     - searches where expected, gain scaled by 16/24, band of the model's search
+   * - 2 % steps from 16 to 24, then a forced relock (R2-3)
+     - a search exactly when N is more than 2.5 % from the last search, ``vc`` inside the
+       window, relock
+   * - bandwidth steps toward an unnulled 30 ps offset (DR-6)
+     - time-outs, ``cal_fail``, ``icp`` kept, locked
+   * - DTC of 0.9 ps a code
+     - gain at 956, ``cal_fail``, still locked
+   * - tuning curves flat at 5 GHz, N = 24.0
+     - two searches, ``search_fail``, pump off
+   * - loss of lock and relock; fallback on and off; bad writes while busy and locked
+     - as named

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh scripts/write_trim_table.tcl [-note TEXT] CODE0 ... CODE15
+# tclsh scripts/write_trim_table.tcl ?-note TEXT? ?-out PATH? CODE0 ... CODE15
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,9 +11,14 @@ proc fail {message} {
 }
 
 set note "codes derived by the kick runs of make trim-table"
-if {[lindex $argv 0] eq "-note"} {
-    if {$argc < 2} { fail "-note needs a text" }
-    set note [lindex $argv 1]
+while {[string match -* [lindex $argv 0]]} {
+    set option [lindex $argv 0]
+    if {[llength $argv] < 2} { fail "$option needs a value" }
+    switch -- $option {
+        -note { set note [lindex $argv 1] }
+        -out { set target [file normalize [lindex $argv 1]] }
+        default { fail "unknown option $option" }
+    }
     set argv [lrange $argv 2 end]
 }
 if {[llength $argv] != 16} {

@@ -4,10 +4,10 @@ import heapq
 from collections import deque
 from pathlib import Path
 
-import numpy as np
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from measure import edge_errors
 from model import params as model_params
 from model.plant import Plant
 
@@ -236,14 +236,7 @@ class Harness:
 
     def recent_errors(self, count):
         """div_clk edge less the nearest delayed reference edge, for the last count edges (s)."""
-        refd = np.array(self.refd_times)
-        div = np.array(self.div_times)[-count:]
-        if refd.size < 2 or div.size == 0:
-            raise HarnessError("no edges to compare")
-        index = np.clip(np.searchsorted(refd, div), 1, refd.size - 1)
-        nearest = np.where(np.abs(refd[index] - div) < np.abs(refd[index - 1] - div),
-                           refd[index], refd[index - 1])
-        return div - nearest
+        return edge_errors(list(self.refd_times), list(self.div_times)[-count:])
 
     async def run_until(self, condition, limit, step=16):
         """Run until condition(self) holds at a check every step cycles; False at the limit."""

@@ -5,6 +5,8 @@ import time
 import cocotb
 import numpy as np
 
+import measure
+
 from harness import (BAND, BWCAL_EN, CTRL, DTC_GAIN, ENABLE, FALLBACK, ICP, LMS_EN, LMS_MU, MANUAL,
                      NFRAC, NINT, SKEW, START, TRIM, TRIM_DEFAULT, Harness, channel, load_case)
 from model import loop as model_loop
@@ -20,13 +22,7 @@ GAIN_MAX = 956
 # helpers
 
 def ideal_gain(p, n):
-    """DTC gain whose codes above the bias span one oscillator period, in quarter LSBs."""
-    delay = np.asarray(p.dtc.delay_s)
-    span = delay - delay[16]
-    period = 1 / (n * p.fref_hz)
-    if period > span[-1]:
-        return 4 * (239 * period / span[-1])
-    return 4 * (np.interp(period, span[16:], np.arange(16, 256)) - 16)
+    return measure.ideal_gain(p.dtc.delay_s, n, p.fref_hz)
 
 
 def bandwidth(p, n, band, icp):
@@ -40,13 +36,9 @@ def early_duty(h, count=512):
     return sum(levels) / len(levels)
 
 
-def skew_code(value):
-    return value - 32 if value >= 16 else value
-
-
 def residual_offset(h, count=256):
     """Sense sampling point less the mean divider edge, after the skew trim (s)."""
-    skew = skew_code(int(h.dut.skew.value))
+    skew = measure.skew_code(int(h.dut.skew.value))
     error = np.mean(h.recent_errors(count))
     return h.p.sense.offset_s + skew * h.p.sense.skew_step_s - error
 
@@ -163,7 +155,7 @@ async def offset_plus_6ps_n16_0(dut):
     record = load_case(TYPICAL)
     record["sense"]["offset_s"] = 6e-12
     h = await check_cold(dut, "offset +6 ps", record, 16.0, check_bandwidth=False, flags=ENABLE | START)
-    assert skew_code(int(dut.skew.value)) < -5, "skew did not move against the offset"
+    assert measure.skew_code(int(dut.skew.value)) < -5, "skew did not move against the offset"
 
 
 @cocotb.test()
@@ -172,11 +164,11 @@ async def offset_minus_6ps_n20_00390625_then_2ps_drift(dut):
     record["sense"]["offset_s"] = -6e-12
     h = await check_cold(dut, "offset -6 ps", record, 20.00390625, check_bandwidth=False,
                          flags=ENABLE | START | LMS_EN)
-    assert skew_code(int(dut.skew.value)) > 5, "skew did not move against the offset"
-    before = skew_code(int(dut.skew.value))
+    assert measure.skew_code(int(dut.skew.value)) > 5, "skew did not move against the offset"
+    before = measure.skew_code(int(dut.skew.value))
     h.plant.p.sense.offset_s += 2e-12
     await h.run(2048)
-    after = skew_code(int(dut.skew.value))
+    after = measure.skew_code(int(dut.skew.value))
     dut._log.info("skew %d before the drift, %d after", before, after)
     assert h.lock(), "lock lost after the drift"
     assert after < before, "the background null did not follow the drift"
