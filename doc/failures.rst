@@ -231,3 +231,31 @@ vlnggen library name, Verilator timescale
    vlnggen named its output after an argument ending in ``.v``, and Verilator refused a
    timescale set in one file only. Fix: ``scripts/logic.tcl`` writes one ``.v`` that sets
    the timescale and includes the sources.
+
+Residue port broke the Verilator images
+   An added ``residue`` output of ``fracn_dsm`` left a pin open in the ``d_cosim``
+   wrappers, and vlnggen stops on that warning. Fix: the body moved to ``fracn_dsm_core``
+   with the port; ``fracn_dsm`` keeps its old ports around it.
+
+Bandwidth steps counted before they arrived
+   The step count began 4 cycles after the step, before the code crossing and
+   ``sense_ff`` showed it, so a step taken while ``early`` still carried the last
+   overshoot ended at once (counts of 4 among counts of 24). Fix: the count is armed only
+   once ``early`` shows the step, at least 6 cycles after it.
+
+Bandwidth update ignored the latency
+   ``icp`` was scaled by the whole count, but about 5.5 cycles of each count are latency
+   that does not follow the bandwidth. At the fast corner this picked 4.65 MHz where
+   4.03 MHz was one code away. Fix: the latency is taken off the count before scaling.
+
+LMS too slow from the reset gain, then too coarse
+   With one proportional update a window, LMS moved 10 gain LSBs a window at the slow
+   corner against 165 needed from the reset gain (DR-12), and at N = 20.5, where the
+   correlation is always full, the same step dithered by 30 LSBs. Fix: one step a window
+   by the sign of the balanced estimate, starting coarse and dropping at each turn.
+
+LMS windows split regressor runs
+   A window closed as soon as it held 8 samples of each sign, so the short run after a
+   residue wrap was cut and one half judged apart; a first wrong decision cost a gear and
+   left the fast corner 30 % short. Fix: windows close only where the regressor changes
+   sign, and the first window after a freeze is dropped.

@@ -11,7 +11,7 @@ import runner  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase name="first" classname="logic_cases"/>
-<testcase name="second" classname="logic_cases"><failure message="AssertionError: gain 244"/></testcase>
+<testcase name="second" classname="logic_cases"><failure message="AssertionError: gain 244&#10;assert 0.03 &lt;= 0.02"/></testcase>
 <testcase name="third" classname="logic_cases"><error message="crash"/></testcase>
 <testcase name="fourth" classname="logic_cases"><skipped/></testcase>
 </testsuite></testsuites>

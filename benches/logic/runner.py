@@ -33,7 +33,7 @@ def summarize(results):
             if node is not None:
                 verdict = word
                 text = (node.get("message") or node.text or "").strip().splitlines()
-                detail = text[-1].strip() if text else ""
+                detail = text[0].strip() if text else ""
         rows.append((name, verdict, detail))
     if not rows:
         raise RunnerError(f"{results} lists no case")
