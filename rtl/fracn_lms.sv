@@ -62,41 +62,50 @@ module fracn_lms #(
         end
     end
 
-    // window sums of sign(early) split by the regressor sign
+    // window sums split by the regressor sign: sign(early) times |highpass|, and |highpass|
+    // alone as the weight of that sign
     logic        active;
     logic [13:0] cycles;
+    logic        first_window;
     logic [13:0] count_pos;
     logic [13:0] count_neg;
-    logic [14:0] sum_pos;
-    logic [14:0] sum_neg;
-    logic [14:0] vote;
+    logic [11:0] magnitude;
+    logic [25:0] vote;
+    logic [25:0] sum_pos;
+    logic [25:0] sum_neg;
+    logic [24:0] weight_pos;
+    logic [24:0] weight_neg;
     logic        close;
 
-    assign active   = run && fractional;
-    assign vote     = early_fall ? 15'sd1 : -15'sd1;
-    // a window closes only where the regressor changes sign, so it never splits a run
-    assign close    = cycles >= WINDOW_MIN && count_pos >= SIGN_MIN && count_neg >= SIGN_MIN
-                      && (positive || negative) && positive != last_positive;
+    assign active    = run && fractional;
+    assign magnitude = 12'((highpass[16] ? -highpass : highpass) >> 4);
+    assign vote      = early_fall ? {14'd0, magnitude} : -{14'd0, magnitude};
+
+    // windows start and end where the regressor changes sign, so none splits a run
+    logic boundary;
+    assign boundary = (positive || negative) && positive != last_positive;
+    assign close    = !first_window && cycles >= WINDOW_MIN && count_pos >= SIGN_MIN
+                      && count_neg >= SIGN_MIN && boundary;
 
     // commit pipeline
     logic        stage_1;
     logic        stage_2;
     logic        stage_3;
-    logic [13:0] hold_count_pos;
-    logic [13:0] hold_count_neg;
-    logic [14:0] hold_sum_pos;
-    logic [14:0] hold_sum_neg;
-    logic signed [29:0] product_pos;
-    logic signed [29:0] product_neg;
+    logic [24:0] hold_weight_pos;
+    logic [24:0] hold_weight_neg;
+    logic [25:0] hold_sum_pos;
+    logic [25:0] hold_sum_neg;
+    logic signed [51:0] product_pos;
+    logic signed [51:0] product_neg;
     logic        move;
     logic        down;
 
-    // each positive-regressor vote is weighted by the negative count and the other way
-    // round, so both signs carry the same weight and a constant offset cancels exactly
-    logic signed [29:0] weighted_pos;
-    logic signed [29:0] weighted_neg;
-    assign weighted_pos = $signed({16'd0, hold_count_neg}) * $signed({{15{hold_sum_pos[14]}}, hold_sum_pos});
-    assign weighted_neg = $signed({16'd0, hold_count_pos}) * $signed({{15{hold_sum_neg[14]}}, hold_sum_neg});
+    // the mean vote of each regressor sign, each cross-multiplied by the other sign's
+    // weight, so both signs carry the same weight and a constant offset cancels exactly
+    logic signed [51:0] weighted_pos;
+    logic signed [51:0] weighted_neg;
+    assign weighted_pos = $signed({27'd0, hold_weight_neg}) * $signed({{26{hold_sum_pos[25]}}, hold_sum_pos});
+    assign weighted_neg = $signed({27'd0, hold_weight_pos}) * $signed({{26{hold_sum_neg[25]}}, hold_sum_neg});
 
     // accumulator of the gain, 10 integer and 10 fraction bits
     logic [19:0] accumulator;
@@ -112,7 +121,6 @@ module fracn_lms #(
     logic [2:0]  gear;
     logic        last_down;
     logic        have_last;
-    logic        first_window;
     assign step    = 32'd4 << ({1'b0, mu} + {2'd0, gear});
     assign widened = {12'd0, accumulator};
     assign updated = 20'(down ? (widened > ACC_MIN + step ? widened - step : ACC_MIN)
@@ -128,11 +136,13 @@ module fracn_lms #(
             count_neg      <= '0;
             sum_pos        <= '0;
             sum_neg        <= '0;
+            weight_pos     <= '0;
+            weight_neg     <= '0;
             stage_1        <= 1'b0;
             stage_2        <= 1'b0;
             stage_3        <= 1'b0;
-            hold_count_pos <= '0;
-            hold_count_neg <= '0;
+            hold_weight_pos <= '0;
+            hold_weight_neg <= '0;
             hold_sum_pos   <= '0;
             hold_sum_neg   <= '0;
             product_pos    <= '0;
@@ -153,6 +163,8 @@ module fracn_lms #(
             count_neg   <= '0;
             sum_pos     <= '0;
             sum_neg     <= '0;
+            weight_pos  <= '0;
+            weight_neg  <= '0;
             stage_1     <= 1'b0;
             stage_2     <= 1'b0;
             stage_3     <= 1'b0;
@@ -170,6 +182,8 @@ module fracn_lms #(
             count_neg <= '0;
             sum_pos   <= '0;
             sum_neg   <= '0;
+            weight_pos <= '0;
+            weight_neg <= '0;
             stage_1   <= 1'b0;
             stage_2   <= 1'b0;
             stage_3   <= 1'b0;
@@ -179,33 +193,38 @@ module fracn_lms #(
         end else begin
             changed <= 1'b0;
 
-            // window
-            if (close || cycles == WINDOW_MAX) begin
-                cycles    <= '0;
-                count_pos <= '0;
-                count_neg <= '0;
-                sum_pos   <= '0;
-                sum_neg   <= '0;
+            // window, from the first change of regressor sign after LMS starts
+            if (first_window) begin
+                if (boundary) first_window <= 1'b0;
+            end else if (close || cycles == WINDOW_MAX) begin
+                cycles     <= '0;
+                count_pos  <= '0;
+                count_neg  <= '0;
+                sum_pos    <= '0;
+                sum_neg    <= '0;
+                weight_pos <= '0;
+                weight_neg <= '0;
             end else begin
                 cycles <= cycles + 14'd1;
                 if (positive) begin
-                    count_pos <= count_pos + 14'd1;
-                    sum_pos   <= sum_pos + vote;
+                    count_pos  <= count_pos + 14'd1;
+                    sum_pos    <= sum_pos + vote;
+                    weight_pos <= weight_pos + {13'd0, magnitude};
                 end
                 if (negative) begin
-                    count_neg <= count_neg + 14'd1;
-                    sum_neg   <= sum_neg + vote;
+                    count_neg  <= count_neg + 14'd1;
+                    sum_neg    <= sum_neg + vote;
+                    weight_neg <= weight_neg + {13'd0, magnitude};
                 end
             end
 
-            // commit; the first window after a freeze may straddle it and is dropped
-            stage_1 <= close && !first_window;
-            if (close) first_window <= 1'b0;
+            // commit
+            stage_1 <= close;
             if (close) begin
-                hold_count_pos <= count_pos;
-                hold_count_neg <= count_neg;
-                hold_sum_pos   <= sum_pos;
-                hold_sum_neg   <= sum_neg;
+                hold_weight_pos <= weight_pos;
+                hold_weight_neg <= weight_neg;
+                hold_sum_pos    <= sum_pos;
+                hold_sum_neg    <= sum_neg;
             end
             stage_2 <= stage_1;
             if (stage_1) begin

@@ -211,26 +211,27 @@ async def lms_minus_5pct_n23_99609375_offset_2ps(dut):
 
 
 @cocotb.test()
-async def lms_nfrac16_offset_2ps(dut):
-    # settled at N = 20.5, then a move to NFRAC = 16, where one residue wrap takes 4096 cycles
+async def lms_plus_5pct_nfrac16_then_2ps_drift(dut):
+    # one residue wrap, so one LMS window, in 4096 cycles; LMS_MU = 6 makes the coarse step
+    # 8 LSBs, which crosses the 5 % error in two windows and halves from the third
     started = time.process_time()
-    record = load_case(TYPICAL)
-    record["sense"]["offset_s"] = 2e-12
-    h = Harness(dut, record, seed=2)
-    await h.reset()
-    assert await manual_start(h, 20.5, round(ideal_gain(h.p, 20.5)), flags=ENABLE | START | MANUAL | LMS_EN,
-                              limit=6000), f"no lock at 20.5, state {h.state()}"
     n = 20 + 16 / 65536
-    ok, searched = await hop(h, n, ENABLE | MANUAL | START | LMS_EN)
-    assert ok and not searched, f"lock {ok}, search {searched}"
-    await h.run(4096)
+    h = Harness(dut, load_case(TYPICAL), seed=3)
+    await h.reset()
+    ideal = ideal_gain(h.p, n)
+    await h.write(LMS_MU, 6)
+    await h.write(DTC_GAIN, round(ideal * 1.05))
+    assert await cold_start(h, n, ENABLE | START | LMS_EN), f"no lock, state {h.state()}"
+    h.plant.p.sense.offset_s += 2e-12
+    await h.run(5 * 4096)
     gain = await h.read(DTC_GAIN)
     status = await h.status()
-    ideal = ideal_gain(h.p, n)
-    finish(dut, h, "LMS at NFRAC = 16 with 2 ps offset", started)
+    finish(dut, h, "LMS +5 % at NFRAC = 16, then 2 ps drift", started)
     dut._log.info("gain %d, ideal %.1f", gain, ideal)
     assert status["lock"] and not status["cal_fail"], status
     assert abs(gain / ideal - 1) <= 0.02, f"gain {gain} against {ideal:.1f}"
+    assert abs(residual_offset(h)) <= 1.5 * h.p.sense.skew_step_s, \
+        f"offset {residual_offset(h) * 1e12:.2f} ps left after the drift"
 
 
 # LMS frozen at an integer channel (DR-3)
