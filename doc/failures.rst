@@ -257,5 +257,11 @@ LMS too slow from the reset gain, then too coarse
 LMS windows split regressor runs
    A window closed as soon as it held 8 samples of each sign, so the short run after a
    residue wrap was cut and one half judged apart; a first wrong decision cost a gear and
-   left the fast corner 30 % short. Fix: windows close only where the regressor changes
-   sign, and the first window after a freeze is dropped.
+   left the fast corner 30 % short. Fix: windows start and close only where the
+   regressor changes sign.
+
+LMS wrong way at NFRAC = 16
+   After each residue wrap the regressor stays positive for 46 cycles, past the loop's
+   first zero crossing at about 18, so equal sign votes over that run moved the gain from
+   +5 % to +21 %. Fix: each vote is weighted by the size of its high-pass value, and the
+   balance uses the summed weights of each sign.

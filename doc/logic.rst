@@ -303,20 +303,26 @@ with the residue delayed by two edges. The regressor is the sign of that residue
 first-order low-pass of it with a coefficient of 1/8.
 
 LMS works in windows of at least 128 divider cycles, each with at least 8 samples of
-either regressor sign. A window closes only where the regressor changes sign, so a run
-of one sign is never split; a window that has not closed after 8191 cycles is dropped.
-Within a window the sums of sign(early) are kept apart by regressor sign (A+ over n+
-samples, A− over n− samples). The window's decision is the sign of n−·A+ − n+·A−: each
-sample of one regressor sign is weighted by the count of the other, so both signs carry
-equal weight and a constant phase offset at ``early`` cancels exactly, whatever the
-split (about 230 to 26 on a slow residue ramp). A positive decision lowers the gain.
+either regressor sign. Windows start and end where the regressor changes sign, so a run of
+one sign is never split; the first window after LMS starts waits for such a change, and a
+window that has not closed after 8191 cycles is dropped. Every sample votes sign(early)
+weighted by the size of its high-pass value (its top 12 bits). Within a window the votes
+and the weights are summed apart by regressor sign (S+ and W+, S− and W−), and the
+window's decision is the sign of W−·S+ − W+·S−: the mean vote of each regressor sign,
+each scaled by the other sign's weight. Both signs then carry the same weight, so a
+constant phase offset at ``early`` cancels whatever the split (about 230 to 26 samples on
+a slow residue ramp). A positive decision lowers the gain.
+
+The weighting by size matters on slow ramps. At NFRAC = 16 the positive run after each
+residue wrap is 46 cycles long, longer than the 18 cycles to the loop's first zero
+crossing after the wrap, so equal votes from that run judged the gain the wrong way; the
+weights put 95 % of the run's vote in the cycles before the crossing.
 
 Each window moves the gain by one step. The step is 2^(LMS_MU − 8 + gear) gain LSBs in a
 20-bit accumulator with 10 fraction bits. The gear starts at 5 after reset and after a
 DTC_GAIN write, and at 2 after a new channel, whose scaled gain is close. It drops by one
 at every turn of the decision and at every window in exact balance. One more turn at gear
-0 sets the LMS settled flag, which ends the LMS step. The first window after LMS resumes
-is dropped, because it may straddle the freeze. The gain is held between 32 and 956.
+0 sets the LMS settled flag, which ends the LMS step. The gain is held between 32 and 956.
 
 LMS is frozen (windows restart, gain and gear held) outside the LMS, offset-null and
 locked steps, during the first null, while NFRAC is 0, and while lms_en is clear. A gain
@@ -453,8 +459,17 @@ logic around the phase-domain plant (``model/plant.py``), one plant event at a t
 plant's reference, divider and falling divider edges drive ``clk_ref`` and ``div_clk``,
 ``early`` is set with each divider edge, the logic's ``ratio`` and ``dtc_code`` go to the
 plant at each falling divider edge, and the static controls after each falling edge of
-``clk_ref``. The bench prints one line a case, ``cases``, ``failures`` and
-``reset_unknown``. A case that fails stays in and counts in ``failures``.
+``clk_ref``. The bench prints one line a case, ``cases``, ``failures``,
+``reset_unknown`` and its CPU time (``cpu_s``). A case that fails stays in and counts in
+``failures``. A case that needs many windows of a slow step is shortened by a register
+setting, never skipped: the NFRAC = 16 case sets LMS_MU to 6, and the integer-channel
+case holds LMS_MU at 14 for 1600 cycles, which would move an unfrozen gain as far as
+102 400 cycles at the default.
+
+The planted fault ``tests/faults/lms_no_highpass.patch`` (the regressor taken as
+sign(h − ½), a deliberate test bug) must make the bench fail; with it, the LMS cases at
+N = 20.00390625 and 23.99609375 drive the gain toward its limit (855 against 296 from a
++5 % start).
 
 The parameter files of the cases are test inputs in ``tests/cases``:
 ``params_typical.json`` from ``make_params_typical.py``, and the corner, divider, DTC and
@@ -475,9 +490,11 @@ corner. No model bench run has made them.
      - the search ends on a band that locks
    * - offset +6 ps at N = 16.0, −6 ps at N = 20.00390625, then 2 ps of drift (DR-1)
      - skew against the offset, offset within 1.5 steps, background null follows
-   * - LMS from +5 % at N = 20.00390625, from −5 % with 2 ps offset at 23.99609375, and
-       NFRAC = 16 with 2 ps offset (DR-2, R2-1)
+   * - LMS from +5 % at N = 20.00390625, from −5 % with 2 ps offset at 23.99609375 (DR-2,
+       R2-1), both started in the close step
      - gain within 2 % of one period
+   * - cold start at NFRAC = 16 from +5 % gain, LMS_MU = 6, then 2 ps of offset drift
+     - gain within 2 %, offset within 1.5 skew steps
    * - N = 20.0 with LMS_MU = 14 for 1600 cycles, as far as 102 400 cycles at 8, then
        20.00390625 (DR-3)
      - gain unchanged, no ``cal_fail``, then gain within 3 %

@@ -14,7 +14,11 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build logic]
 set sources [lsort [glob [file join $root rtl *.sv]]]
 set includes [file join $root rtl]
-set wrappers {behav_div dsm_cosim}
+set wrappers {}
+foreach file [lsort [glob -nocomplain [file join $root benches cosim *.sv]]] {
+    lappend wrappers [file rootname [file tail $file]]
+}
+set built_by_default {behav_div dsm_cosim}
 set defaults {nint 20 nfrac 256 gain 800}
 set widths {nint 5 nfrac 16 gain 10}
 
@@ -60,13 +64,22 @@ proc check_icarus {} {
     return $iverilog
 }
 
+# a wrapper parameter of another name must be a non-negative integer
+proc check_setting {key value} {
+    global widths
+    if {![string is integer -strict $value] || $value < 0} {
+        fail "$key = $value is not a non-negative integer"
+    }
+    if {[dict exists $widths $key] && $value >= (1 << [dict get $widths $key])} {
+        fail "$key = $value does not fit [dict get $widths $key] bits"
+    }
+}
+
 proc image {iverilog top settings path} {
     global root sources includes widths
     set overrides {}
     dict for {key value} $settings {
-        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
-            fail "$key = $value does not fit [dict get $widths $key] bits"
-        }
+        check_setting $key $value
         lappend overrides -P $top.[string toupper $key]=$value
     }
     file mkdir [file dirname $path]
@@ -83,9 +96,7 @@ proc library {top settings path} {
     tool verilator
     set overrides {}
     dict for {key value} $settings {
-        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
-            fail "$key = $value does not fit [dict get $widths $key] bits"
-        }
+        check_setting $key $value
         lappend overrides -G[string toupper $key]=$value
     }
     set folder [file join [file dirname $path] [file rootname [file tail $path]]_verilator]
@@ -124,6 +135,7 @@ proc lint {} {
 # one image from key=value arguments
 if {$argc} {
     set settings $defaults
+    set given {}
     set top ""
     set path ""
     set simulator icarus
@@ -135,11 +147,22 @@ if {$argc} {
             top { set top $value }
             sim { set simulator $value }
             out { set path [file normalize $value] }
-            nint - nfrac - gain { dict set settings $key $value }
-            default { fail "unknown setting $key" }
+            default {
+                dict set settings $key $value
+                lappend given $key
+            }
         }
     }
     if {$top ni $wrappers} { fail "top must be one of $wrappers, not \"$top\"" }
+    set handle [open [file join $root benches cosim $top.sv]]
+    set wrapper [read $handle]
+    close $handle
+    foreach key [dict keys $settings] {
+        if {![regexp "parameter\\s+\\w+\\s+[string toupper $key]\\M" $wrapper]} {
+            if {$key in $given} { fail "$top has no parameter [string toupper $key]" }
+            dict unset settings $key
+        }
+    }
     switch -- $simulator {
         icarus {
             if {$path eq ""} { set path [file join $out $top.vvp] }
@@ -156,6 +179,6 @@ if {$argc} {
 
 lint
 set iverilog [check_icarus]
-foreach top $wrappers {
+foreach top $built_by_default {
     puts [image $iverilog $top $defaults [file join $out $top.vvp]]
 }
