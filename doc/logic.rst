@@ -437,6 +437,20 @@ Clock-domain crossings
      - divider to reference
      - two-flop synchroniser each
 
+Timing
+------
+
+Both domains are timed at 4.0 ns. The ``early`` input is captured on the falling edge
+of ``div_clk``, so its constraint is the half cycle less the clock-to-output delay that
+the ``sense_ff`` bench measures. The reference-domain divider and the LMS commit take one
+step a cycle, so no path holds more than one multiplier: the DTC code (10 × 16 bits), the
+LMS balance (25 × 26 bits) and the channel gain (10 × 21 bits).
+
+During band search ``div_clk`` follows the trial band and can run faster than 250 MHz
+(up to about 1.1 GHz at the fast corner, band 0 at the top of the window, if the divider
+keeps counting). Only the edge counter and the ratio path must work then; the DTC code and
+LMS are not used in that step, and the modulator restarts with the loop closed.
+
 Verification
 ------------
 
