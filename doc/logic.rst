@@ -448,8 +448,9 @@ LMS balance (25 × 26 bits) and the channel gain (10 × 21 bits).
 
 During band search ``div_clk`` follows the trial band and can run faster than 250 MHz
 (up to about 1.1 GHz at the fast corner, band 0 at the top of the window, if the divider
-keeps counting). Only the edge counter and the ratio path must work then; the DTC code and
-LMS are not used in that step, and the modulator restarts with the loop closed.
+keeps counting). Only the edge counter and the ratio path must work then. The DTC code and
+LMS are not used in that step, and any value the modulator's accumulators hold is a valid
+state, so a violated cycle there costs only a phase step before the loop closes.
 
 Verification
 ------------
