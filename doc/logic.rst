@@ -190,8 +190,8 @@ any of these holds:
   NFRAC above 0. The whole CTRL write is then refused, including its other bits.
 
 Writes to STATUS are never refused; bits other than 1 and 5 are ignored. A write of
-CTRL with enable clear is always taken and returns the sequencer to idle from any step,
-which is how a busy sequence is stopped.
+CTRL with enable and start clear is always taken and returns the sequencer to idle from
+any step, which is how a busy sequence is stopped.
 
 Sequence
 --------
@@ -277,7 +277,7 @@ Frequency lock, loss of lock and failures
 
 Frequency lock and loss of lock are judged on counts only. In frequency lock a window
 with fewer than 128 edges ends the step at once, as a time-out does. The first time-out
-after a start runs one new preset and search; the second sets ``search_fail`` and moves
+after a start or a loss of lock runs one new preset and search; the second sets ``search_fail`` and moves
 to failed. In the locked step a window off by more than 2 edges from 256 sets the sticky
 ``lol`` bit, drops ``lock`` and starts a relock. The first window after lock is masked
 (256 cycles), which covers the end of the last calibration step.
