@@ -12,8 +12,13 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build logic]
-set sources [list [file join $root rtl fracn_dsm.sv]]
-set wrappers {behav_div dsm_cosim}
+set sources [lsort [glob [file join $root rtl *.sv]]]
+set includes [file join $root rtl]
+set wrappers {}
+foreach file [lsort [glob -nocomplain [file join $root benches cosim *.sv]]] {
+    lappend wrappers [file rootname [file tail $file]]
+}
+set built_by_default {behav_div dsm_cosim}
 set defaults {nint 20 nfrac 256 gain 800}
 set widths {nint 5 nfrac 16 gain 10}
 
@@ -59,17 +64,26 @@ proc check_icarus {} {
     return $iverilog
 }
 
+# a wrapper parameter of another name must be a non-negative integer
+proc check_setting {key value} {
+    global widths
+    if {![string is integer -strict $value] || $value < 0} {
+        fail "$key = $value is not a non-negative integer"
+    }
+    if {[dict exists $widths $key] && $value >= (1 << [dict get $widths $key])} {
+        fail "$key = $value does not fit [dict get $widths $key] bits"
+    }
+}
+
 proc image {iverilog top settings path} {
-    global root sources widths
+    global root sources includes widths
     set overrides {}
     dict for {key value} $settings {
-        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
-            fail "$key = $value does not fit [dict get $widths $key] bits"
-        }
+        check_setting $key $value
         lappend overrides -P $top.[string toupper $key]=$value
     }
     file mkdir [file dirname $path]
-    run $iverilog -g2012 -o $path -s $top {*}$overrides {*}$sources \
+    run $iverilog -g2012 -I$includes -o $path -s $top {*}$overrides {*}$sources \
         [file join $root benches cosim $top.sv]
     return $path
 }
@@ -77,14 +91,12 @@ proc image {iverilog top settings path} {
 # vlnggen names its library after the first argument ending in .v, so the
 # sources go in through one generated .v file that includes them
 proc library {top settings path} {
-    global root sources widths
+    global root sources includes widths
     set ngspice [tool ngspice]
     tool verilator
     set overrides {}
     dict for {key value} $settings {
-        if {![string is integer -strict $value] || $value < 0 || $value >= (1 << [dict get $widths $key])} {
-            fail "$key = $value does not fit [dict get $widths $key] bits"
-        }
+        check_setting $key $value
         lappend overrides -G[string toupper $key]=$value
     }
     set folder [file join [file dirname $path] [file rootname [file tail $path]]_verilator]
@@ -98,7 +110,7 @@ proc library {top settings path} {
     close $handle
     set here [pwd]
     cd $folder
-    set status [catch {exec $ngspice vlnggen -- --timing -sv --top-module $top {*}$overrides $top.v 2>@1} message]
+    set status [catch {exec $ngspice vlnggen -- --timing -sv -I$includes --top-module $top {*}$overrides $top.v 2>@1} message]
     cd $here
     set built [file join $folder $top.so]
     if {$status || ![file exists $built]} { fail "vlnggen failed:\n$message" }
@@ -107,15 +119,23 @@ proc library {top settings path} {
 }
 
 proc lint {} {
-    global root sources
-    run [tool verilator] --lint-only -Wall --top-module fracn_dsm {*}$sources
-    set script "read_verilog -sv [join $sources { }]; synth -top fracn_dsm; check -assert"
-    run [tool yosys] -q -p $script
+    global root sources includes out
+    foreach top {fracn_dsm fracn_logic} {
+        run [tool verilator] --lint-only -Wall -I$includes --top-module $top {*}$sources
+    }
+
+    # abc writes its scratch files under TMPDIR
+    set scratch [file join $out yosys]
+    file mkdir $scratch
+    set ::env(TMPDIR) $scratch
+    set script "read_slang [join $sources { }]; synth -top fracn_logic; check -assert"
+    run [tool yosys] -q -l [file join $out yosys.log] -p $script
 }
 
 # one image from key=value arguments
 if {$argc} {
     set settings $defaults
+    set given {}
     set top ""
     set path ""
     set simulator icarus
@@ -127,11 +147,22 @@ if {$argc} {
             top { set top $value }
             sim { set simulator $value }
             out { set path [file normalize $value] }
-            nint - nfrac - gain { dict set settings $key $value }
-            default { fail "unknown setting $key" }
+            default {
+                dict set settings $key $value
+                lappend given $key
+            }
         }
     }
     if {$top ni $wrappers} { fail "top must be one of $wrappers, not \"$top\"" }
+    set handle [open [file join $root benches cosim $top.sv]]
+    set wrapper [read $handle]
+    close $handle
+    foreach key [dict keys $settings] {
+        if {![regexp "parameter\\s+\\w+\\s+[string toupper $key]\\M" $wrapper]} {
+            if {$key in $given} { fail "$top has no parameter [string toupper $key]" }
+            dict unset settings $key
+        }
+    }
     switch -- $simulator {
         icarus {
             if {$path eq ""} { set path [file join $out $top.vvp] }
@@ -148,6 +179,6 @@ if {$argc} {
 
 lint
 set iverilog [check_icarus]
-foreach top $wrappers {
+foreach top $built_by_default {
     puts [image $iverilog $top $defaults [file join $out $top.vvp]]
 }
