@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
-# Logic checks and the Icarus images that the d_cosim decks load.
-#
-#   tclsh scripts/logic.tcl
-#       lint and synthesis check of the RTL, default images in build/logic/
-#   tclsh scripts/logic.tcl top=behav_div nint=20 nfrac=32768 gain=800 out=PATH
-#       one Icarus image (.vvp) with its settings fixed at build time
-#   tclsh scripts/logic.tcl sim=verilator top=behav_div ... out=PATH
-#       the same as a Verilator library (.so), slower to build, faster to run
+# usage: tclsh scripts/logic.tcl [sim=icarus|verilator top=WRAPPER nint=N nfrac=F gain=G out=PATH]
 
 package require Tcl 8.6
 
@@ -18,7 +11,7 @@ set wrappers {}
 foreach file [lsort [glob -nocomplain [file join $root benches cosim *.sv]]] {
     lappend wrappers [file rootname [file tail $file]]
 }
-set built_by_default {behav_div dsm_cosim}
+set built_by_default {dsm_cosim}
 set defaults {nint 20 nfrac 256 gain 800}
 set widths {nint 5 nfrac 16 gain 10}
 
