@@ -1,0 +1,198 @@
+"""Impulse sensitivity of the ring from kicked and unkicked transients."""
+
+import json
+import sys
+
+import numpy as np
+
+from fracn.measure import MeasureError, crossings
+from fracn.waves import read_table
+
+
+def _times(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} must be a finite 1-D series")
+    return values
+
+
+def node_crossings(table, node, level):
+    """Rising and falling mid-swing crossings of one node."""
+    rise = crossings(table["time"], table[node], level, rising=True)
+    fall = crossings(table["time"], table[node], level, rising=False)
+    return rise, fall
+
+
+def section_frequency(rise, start, stop, least=4):
+    """Frequency from the rising crossings inside [start, stop], by a straight-line fit."""
+    rise = _times(rise, "crossings")
+    inside = rise[(rise >= start) & (rise <= stop)]
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} rising crossings between {start:.4g} and {stop:.4g} s, need {least}")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    if slope <= 0:
+        raise MeasureError("crossings do not advance")
+    return 1.0 / slope
+
+
+def match(reference, kicked, period):
+    """Advance of each kicked crossing on its reference crossing (reference minus kicked)."""
+    reference = _times(reference, "reference crossings")
+    kicked = _times(kicked, "kicked crossings")
+    if kicked.size == 0 or reference.size == 0:
+        raise MeasureError("no crossings to match")
+    index = np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)
+    nearer = np.where(np.abs(kicked[index - 1] - reference) < np.abs(kicked[index] - reference),
+                      index - 1, index)
+    advance = reference - kicked[nearer]
+    if np.any(np.abs(advance) > period / 4):
+        raise MeasureError("a kicked crossing is more than a quarter period from its reference")
+    return advance
+
+
+def kick_gamma(ref_edges, kick_edges, kick_times, charge, qmax, settle=1.0):
+    """Phase (rad, from the reference rising crossing) and ISF value of each kick.
+
+    ref_edges and kick_edges: (rise, fall) crossing times of the kicked node in the
+    unkicked and kicked runs. kick_times: centres of the charge pulses, charge: the
+    charge of each pulse into the node. The advance is averaged over the crossings from
+    `settle` periods after a kick to the next kick, and its step at each kick gives
+    Gamma = 2 pi dt / T * qmax / q.
+    """
+    ref_rise, ref_fall = (_times(edges, "reference crossings") for edges in ref_edges)
+    kick_rise, kick_fall = (_times(edges, "kicked crossings") for edges in kick_edges)
+    kick_times = np.sort(_times(kick_times, "kick times"))
+    if charge == 0 or qmax <= 0:
+        raise MeasureError("kick charge must be non-zero and qmax positive")
+    if kick_times.size < 4:
+        raise MeasureError("fewer than four kicks")
+    first = kick_times[0]
+    early = ref_rise[ref_rise < first]
+    if early.size < 3:
+        raise MeasureError("fewer than three reference cycles before the first kick")
+    period = float(np.mean(np.diff(early[-3:])))
+    gaps = np.diff(kick_times)
+    if np.any(gaps < (settle + 0.5) * period):
+        raise MeasureError("kicks are closer than the settling time allows")
+
+    starts = np.concatenate([[first - 2 * period], kick_times + settle * period])
+    stops = np.concatenate([kick_times - 0.05 * period, [kick_times[-1] + (settle + 1.5) * period]])
+    if stops[-1] > min(ref_rise[-1], ref_fall[-1], kick_rise[-1], kick_fall[-1]):
+        raise MeasureError("a run ends before the last kick has settled")
+    used_rise = ref_rise[ref_rise <= stops[-1]]
+    used_fall = ref_fall[ref_fall <= stops[-1]]
+    period = float((used_rise[-1] - early[-3]) / (used_rise.size - early.size + 2))
+    times = np.concatenate([used_rise, used_fall])
+    advance = np.concatenate([match(used_rise, kick_rise, period), match(used_fall, kick_fall, period)])
+    levels = []
+    for start, stop in zip(starts, stops):
+        inside = (times >= start) & (times <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no crossing between {start:.4g} and {stop:.4g} s to judge a kick by")
+        levels.append(np.mean(advance[inside]))
+    steps = np.diff(levels)
+
+    phase = []
+    for time in kick_times:
+        before = ref_rise[ref_rise <= time]
+        if before.size == 0:
+            raise MeasureError("a kick comes before the first reference crossing")
+        phase.append(2 * np.pi * (((time - before[-1]) / period) % 1.0))
+    gamma = 2 * np.pi * steps / period * qmax / charge
+    return np.asarray(phase), gamma, period
+
+
+def fourier(phase, gamma):
+    """c0 (twice the mean) and rms of a periodic ISF sampled at unequal phases."""
+    phase = _times(phase, "phase")
+    gamma = _times(gamma, "gamma")
+    if phase.size != gamma.size or phase.size < 4:
+        raise MeasureError("phase and gamma must be equal series of four points or more")
+    if np.any((phase < 0) | (phase >= 2 * np.pi)):
+        raise MeasureError("phase must lie in [0, 2 pi)")
+    order = np.argsort(phase)
+    x = np.append(phase[order], phase[order][0] + 2 * np.pi)
+    y = np.append(gamma[order], gamma[order][0])
+    mean = np.trapezoid(y, x) / (2 * np.pi)
+    square = np.trapezoid(y ** 2, x) / (2 * np.pi)
+    return 2 * mean, float(np.sqrt(square))
+
+
+def at_phase(phase, gamma, points):
+    """The ISF, linearly interpolated around the cycle, at other phases."""
+    order = np.argsort(phase)
+    return np.interp(np.asarray(points, dtype=float), np.asarray(phase)[order],
+                     np.asarray(gamma)[order], period=2 * np.pi)
+
+
+def c0_from_shift(f_plus, f_minus, current, qmax):
+    """c0 from the frequency under +current and -current into the node: df = c0 I / (4 pi qmax)."""
+    if current <= 0 or qmax <= 0:
+        raise MeasureError("current and qmax must be positive")
+    for value in (f_plus, f_minus):
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError("frequencies must be positive")
+    return 4 * np.pi * qmax * (f_plus - f_minus) / (2 * current)
+
+
+def c0_from_threshold(f_plus, f_minus, step, gm, qmax):
+    """A device's effective c0 for its flicker noise, from the frequency under +step and
+    -step of its threshold; gm is the device's largest over the cycle, which refers the
+    threshold step to a drain current at the bias point where its noise density is taken."""
+    if step <= 0 or gm <= 0 or qmax <= 0:
+        raise MeasureError("step, gm and qmax must be positive")
+    for value in (f_plus, f_minus):
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError("frequencies must be positive")
+    return 4 * np.pi * qmax * (f_plus - f_minus) / (2 * step) / gm
+
+
+def sections(rise, bounds):
+    """Frequency of each [start, stop] window."""
+    return [section_frequency(rise, start, stop) for start, stop in bounds]
+
+
+def main(argv):
+    usage = ("usage: python3 -m fracn.isf kicks SETUP.json | shift FILE NODE LEVEL START STOP "
+             "[START STOP]...")
+    if len(argv) == 2 and argv[0] == "kicks":
+        # one setup file: waveforms, kick times and charges, dc sections, qmax
+        try:
+            with open(argv[1]) as handle:
+                setup = json.load(handle)
+            ref = read_table(setup["reference"], ["node"])
+            kicked = read_table(setup["kicked"], ["node"])
+            level = float(setup["level"])
+            qmax = float(setup["qmax_c"])
+            charge = float(setup["charge_c"])
+            kicks = [float(time) for time in setup["kick_times_s"]]
+            current = float(setup["dc_current_a"])
+            plus = [float(time) for time in setup["dc_plus_s"]]
+            minus = [float(time) for time in setup["dc_minus_s"]]
+            free = [float(time) for time in setup["free_s"]]
+        except (OSError, KeyError, TypeError, ValueError) as error:
+            raise MeasureError(f"{argv[1]}: {error}") from error
+        ref_edges = node_crossings(ref, "node", level)
+        kick_edges = node_crossings(kicked, "node", level)
+        phase, gamma, period = kick_gamma(ref_edges, kick_edges, kicks, charge, qmax)
+        c0, rms = fourier(phase, gamma)
+        f_free, f_plus, f_minus = sections(ref_edges[0], [free, plus, minus])
+        result = {"freq_hz": f_free, "qmax_c": qmax, "phase": phase.tolist(), "gamma": gamma.tolist(),
+                  "gamma_rms": rms, "c0": c0, "c0_dc": c0_from_shift(f_plus, f_minus, current, qmax),
+                  "kick_period_s": period}
+        print(json.dumps(result))
+    elif len(argv) >= 6 and argv[0] == "shift" and len(argv) % 2 == 0:
+        table = read_table(argv[1], [argv[2]])
+        rise = crossings(table["time"], table[argv[2]], float(argv[3]), rising=True)
+        windows = np.array([float(word) for word in argv[4:]]).reshape(-1, 2)
+        for index, frequency in enumerate(sections(rise, windows)):
+            print(f"freq{index} = {frequency:.12g}")
+    else:
+        raise SystemExit(usage)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        raise SystemExit(f"isf: {error}")
