@@ -135,16 +135,21 @@ def c0_from_shift(f_plus, f_minus, current, qmax):
     return 4 * np.pi * qmax * (f_plus - f_minus) / (2 * current)
 
 
-def c0_from_threshold(f_plus, f_minus, step, gm, qmax):
+def c0_from_threshold(f_plus, f_minus, step, gm, qmax, into_node):
     """A device's effective c0 for its flicker noise, from the frequency under +step and
-    -step of its threshold; gm is the device's largest over the cycle, which refers the
-    threshold step to a drain current at the bias point where its noise density is taken."""
+    -step of its delvtrand. gm is the device's largest over the cycle, which refers the
+    step to a drain current at the bias point where its noise density is taken.
+    into_node is +1 where a positive step adds current into the node (a pull-up: a
+    positive delvtrand strengthens either device type) and -1 where it draws current
+    out (a pull-down), so that the sign reads as that of a node c0."""
     if step <= 0 or gm <= 0 or qmax <= 0:
         raise MeasureError("step, gm and qmax must be positive")
+    if into_node not in (1, -1):
+        raise MeasureError("into_node must be +1 or -1")
     for value in (f_plus, f_minus):
         if not np.isfinite(value) or value <= 0:
             raise MeasureError("frequencies must be positive")
-    return 4 * np.pi * qmax * (f_plus - f_minus) / (2 * step) / gm
+    return into_node * 4 * np.pi * qmax * (f_plus - f_minus) / (2 * step) / gm
 
 
 def sections(rise, bounds):
@@ -152,15 +157,35 @@ def sections(rise, bounds):
     return [section_frequency(rise, start, stop) for start, stop in bounds]
 
 
+def bias_points(table, window, count):
+    """Mid-swing level, swing, and the three node voltages at count equally spaced phases
+    of the last whole cycle inside the window, phase 0 at the node's rising crossing."""
+    start, stop = window
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few samples in the bias window")
+    node = table["node"][inside]
+    level = (node.max() + node.min()) / 2
+    swing = node.max() - node.min()
+    rise = crossings(table["time"][inside], node, level, rising=True)
+    if rise.size < 2:
+        raise MeasureError("no whole cycle in the bias window")
+    first, last = rise[-2], rise[-1]
+    phases = 2 * np.pi * np.arange(count) / count
+    times = first + phases / (2 * np.pi) * (last - first)
+    voltages = [np.interp(times, table["time"], table[name]) for name in ("ring1", "ring2", "ring3")]
+    return level, swing, phases, np.column_stack(voltages)
+
+
 def main(argv):
-    usage = ("usage: python3 -m fracn.isf kicks SETUP.json | shift FILE NODE LEVEL START STOP "
-             "[START STOP]...")
+    usage = ("usage: python3 -m fracn.isf kicks SETUP.json | shift FILE LEVEL START STOP [START STOP]... "
+             "| bias FILE START STOP COUNT | dcshift F_PLUS F_MINUS CURRENT QMAX | threshold F_PLUS F_MINUS STEP GM QMAX SIGN")
     if len(argv) == 2 and argv[0] == "kicks":
         # one setup file: waveforms, kick times and charges, dc sections, qmax
         try:
             with open(argv[1]) as handle:
                 setup = json.load(handle)
-            ref = read_table(setup["reference"], ["node"])
+            ref = read_table(setup["reference"], ["node", "ring1", "ring2", "ring3"])
             kicked = read_table(setup["kicked"], ["node"])
             level = float(setup["level"])
             qmax = float(setup["qmax_c"])
@@ -169,6 +194,7 @@ def main(argv):
             current = float(setup["dc_current_a"])
             plus = [float(time) for time in setup["dc_plus_s"]]
             minus = [float(time) for time in setup["dc_minus_s"]]
+            plus2 = [float(time) for time in setup["dc_plus2_s"]]
             free = [float(time) for time in setup["free_s"]]
         except (OSError, KeyError, TypeError, ValueError) as error:
             raise MeasureError(f"{argv[1]}: {error}") from error
@@ -176,17 +202,30 @@ def main(argv):
         kick_edges = node_crossings(kicked, "node", level)
         phase, gamma, period = kick_gamma(ref_edges, kick_edges, kicks, charge, qmax)
         c0, rms = fourier(phase, gamma)
-        f_free, f_plus, f_minus = sections(ref_edges[0], [free, plus, minus])
+        f_free, f_plus, f_minus, f_plus2 = sections(ref_edges[0], [free, plus, minus, plus2])
+        f_plus = (f_plus + f_plus2) / 2
         result = {"freq_hz": f_free, "qmax_c": qmax, "phase": phase.tolist(), "gamma": gamma.tolist(),
                   "gamma_rms": rms, "c0": c0, "c0_dc": c0_from_shift(f_plus, f_minus, current, qmax),
                   "kick_period_s": period}
         print(json.dumps(result))
-    elif len(argv) >= 6 and argv[0] == "shift" and len(argv) % 2 == 0:
-        table = read_table(argv[1], [argv[2]])
-        rise = crossings(table["time"], table[argv[2]], float(argv[3]), rising=True)
-        windows = np.array([float(word) for word in argv[4:]]).reshape(-1, 2)
+    elif len(argv) >= 5 and argv[0] == "shift" and len(argv) % 2 == 1:
+        table = read_table(argv[1], ["node"])
+        rise = crossings(table["time"], table["node"], float(argv[2]), rising=True)
+        windows = np.array([float(word) for word in argv[3:]]).reshape(-1, 2)
         for index, frequency in enumerate(sections(rise, windows)):
             print(f"freq{index} = {frequency:.12g}")
+    elif len(argv) == 5 and argv[0] == "bias":
+        table = read_table(argv[1], ["node", "ring1", "ring2", "ring3"])
+        level, swing, phases, voltages = bias_points(table, (float(argv[2]), float(argv[3])), int(argv[4]))
+        print(f"level = {level:.9g}")
+        print(f"swing = {swing:.9g}")
+        for phase, row in zip(phases, voltages):
+            print(f"point {phase:.9g} {row[0]:.9g} {row[1]:.9g} {row[2]:.9g}")
+    elif len(argv) == 5 and argv[0] == "dcshift":
+        print(f"c0 = {c0_from_shift(*(float(word) for word in argv[1:])):.9g}")
+    elif len(argv) == 7 and argv[0] == "threshold":
+        values = [float(word) for word in argv[1:6]]
+        print(f"c0 = {c0_from_threshold(*values, int(argv[6])):.9g}")
     else:
         raise SystemExit(usage)
 

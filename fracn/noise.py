@@ -34,12 +34,14 @@ def split(frequency, density, top=10.0, least=3):
     The floor is the median over the top decade of the sweep. The flicker part is what
     lies above the floor, fitted as K / f^a over the points where it is at least twice
     the floor. Returns (floor, K, a, corner), with K = a = 0 and corner = 0 when no
-    point rises that far above the floor.
+    point rises that far above the floor or the excess does not fall with frequency.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.shape != density.shape or frequency.size < 4:
         raise MeasureError("frequency and density must be equal series of four points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("a frequency or density is not finite")
     if frequency[-1] < top * frequency[0]:
         raise MeasureError("the sweep must span more than one decade")
     high = frequency >= frequency[-1] / top
@@ -54,8 +56,10 @@ def split(frequency, density, top=10.0, least=3):
         return floor, 0.0, 0.0, 0.0
     slope, intercept = np.polyfit(np.log(frequency[low]), np.log(excess[low]), 1)
     exponent = -slope
+    # an excess that does not fall with frequency (a coupling capacitor's high-pass
+    # with a peak above the floor) is no flicker
     if exponent <= 0.3:
-        raise MeasureError(f"low-frequency excess falls as f^-{exponent:.2f}, not as flicker")
+        return floor, 0.0, 0.0, 0.0
     scale = float(np.exp(intercept))
     corner = float((scale / floor) ** (1.0 / exponent))
     return floor, scale, float(exponent), corner
@@ -105,7 +109,10 @@ def main(argv):
             setup = json.load(handle)
         points = setup["points"]
         names = list(setup["sources"])
-        isf = setup["isf"]
+        isf = setup.get("isf")
+        if isf is None and setup.get("isf_file"):
+            with open(setup["isf_file"]) as handle:
+                isf = json.load(handle)
         threshold = setup.get("threshold", {})
         least = float(setup["least_share"])
     except (OSError, KeyError, TypeError, ValueError) as error:
@@ -133,6 +140,17 @@ def main(argv):
         if np.max(peak / totals) < least:
             continue
         measured = threshold.get(name)
+        if isf is None:
+            # without kicks only the threshold-stepped drivers have a c0, and no source a Gamma
+            if not measured:
+                continue
+            floor, scale, exponent, corner = split(frequency, peak)
+            entries.append({"name": name, "band": setup["band"], "trim": setup["trim"],
+                            "freq_hz": frequency.tolist(), "current_a2_per_hz": peak.tolist(),
+                            "gamma_rms": None, "c0": float(measured["c0"]), "c0_source": "threshold",
+                            "thermal_a2_per_hz": floor, "flicker_a2": scale, "flicker_exponent": exponent,
+                            "flicker_corner_hz": corner, "nodes": int(setup["nodes"])})
+            continue
         figures = device_figures(phases, spectra, isf["phase"], isf["gamma"],
                                  measured["gm_s"] if measured else None,
                                  measured["c0"] if measured else None)
@@ -142,7 +160,7 @@ def main(argv):
                         "current_a2_per_hz": figures["current_a2_per_hz"].tolist(),
                         "gamma_rms": figures["gamma_rms"], "c0": figures["c0"],
                         "c0_source": figures["c0_source"], "thermal_a2_per_hz": floor,
-                        "flicker_corner_hz": corner, "nodes": int(setup["nodes"])})
+                        "flicker_a2": scale, "flicker_exponent": exponent, "flicker_corner_hz": corner, "nodes": int(setup["nodes"])})
     if not entries:
         raise MeasureError("no noise source reaches the node")
     print(json.dumps(entries))

@@ -97,9 +97,13 @@ def test_c0_from_a_known_shift_and_its_sign():
 def test_c0_from_a_threshold_step():
     gm, step, c0 = 2e-3, 5e-3, -0.03
     shift = c0 * gm * step / (4 * np.pi * QMAX)
-    assert isf.c0_from_threshold(5e9 + shift, 5e9 - shift, step, gm, QMAX) == pytest.approx(c0, rel=1e-6)
+    assert isf.c0_from_threshold(5e9 + shift, 5e9 - shift, step, gm, QMAX, 1) == pytest.approx(c0, rel=1e-6)
+    # a pull-down that a positive step strengthens draws current out of the node
+    assert isf.c0_from_threshold(5e9 + shift, 5e9 - shift, step, gm, QMAX, -1) == pytest.approx(-c0, rel=1e-6)
     with pytest.raises(MeasureError):
-        isf.c0_from_threshold(5e9, 5e9, step, 0.0, QMAX)
+        isf.c0_from_threshold(5e9, 5e9, step, 0.0, QMAX, 1)
+    with pytest.raises(MeasureError):
+        isf.c0_from_threshold(5e9, 5e9, step, gm, QMAX, 0)
 
 
 def test_section_frequency_and_too_few_edges():
@@ -109,21 +113,21 @@ def test_section_frequency_and_too_few_edges():
         isf.section_frequency(rise, 1e-9, 1.5e-9)
 
 
-def write_wave(path, rise_times, stop):
+def write_wave(path, rise_times, stop, nodes=1):
     time = np.arange(0, stop, 1e-12)
     phase = np.interp(time, rise_times, np.arange(rise_times.size))
-    value = 0.2 + 0.2 * np.sin(2 * np.pi * phase)
-    np.savetxt(path, np.column_stack([time, value]))
+    columns = [0.2 + 0.2 * np.sin(2 * np.pi * (phase - index / 3)) for index in range(nodes)]
+    np.savetxt(path, np.column_stack([time] + columns[:1] + columns[:nodes - 1] if nodes > 1 else [time] + columns))
 
 
 def test_kicks_command_reads_its_setup(tmp_path, capsys):
     (rise, _), (kick_rise, _), kicks = runs(count=8, cycles=40)
     stop = rise[-1]
-    write_wave(tmp_path / "ref.txt", rise, stop)
+    write_wave(tmp_path / "ref.txt", rise, stop, nodes=4)
     write_wave(tmp_path / "kick.txt", kick_rise, stop)
     setup = {"reference": str(tmp_path / "ref.txt"), "kicked": str(tmp_path / "kick.txt"),
              "level": 0.2, "qmax_c": QMAX, "charge_c": CHARGE, "kick_times_s": kicks.tolist(),
-             "dc_current_a": 1e-6, "dc_plus_s": [2e-9, 4e-9], "dc_minus_s": [4e-9, 6e-9],
+             "dc_current_a": 1e-6, "dc_plus_s": [2e-9, 4e-9], "dc_minus_s": [4e-9, 6e-9], "dc_plus2_s": [5e-9, 7e-9],
              "free_s": [1e-9, 3e-9]}
     (tmp_path / "setup.json").write_text(json.dumps(setup))
     isf.main(["kicks", str(tmp_path / "setup.json")])
@@ -134,3 +138,18 @@ def test_kicks_command_reads_its_setup(tmp_path, capsys):
     (tmp_path / "setup.json").write_text(json.dumps(setup))
     with pytest.raises(MeasureError):
         isf.main(["kicks", str(tmp_path / "setup.json")])
+
+
+def test_bias_points_follow_the_node_from_its_rising_crossing():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    table = {"time": time}
+    for index, name in enumerate(["ring1", "ring2", "ring3"]):
+        table[name] = 0.2 - 0.2 * np.cos(2 * np.pi * (5e9 * time - index / 3))
+    table["node"] = table["ring1"]
+    level, swing, phases, voltages = isf.bias_points(table, (0.2e-9, 1.9e-9), 4)
+    assert level == pytest.approx(0.2, abs=1e-3)
+    assert swing == pytest.approx(0.4, abs=1e-3)
+    # rising mid-swing crossing is phase 0; a quarter cycle later the node is at its top
+    assert voltages[:, 0] == pytest.approx([0.2, 0.4, 0.2, 0.0], abs=2e-3)
+    with pytest.raises(MeasureError):
+        isf.bias_points(table, (0.2e-9, 0.25e-9), 4)

@@ -26,8 +26,10 @@ def test_split_of_white_noise_has_no_corner_and_fails_on_garbage():
     with pytest.raises(MeasureError):
         noise.split(FREQUENCY[:3], np.ones(3))
     # a density that rises with frequency at the bottom is no flicker
+    rising = 1e-23 + 1e-33 * FREQUENCY ** 2 * (FREQUENCY < 1e6)
+    assert noise.split(FREQUENCY, rising)[1:] == (0.0, 0.0, 0.0)
     with pytest.raises(MeasureError):
-        noise.split(FREQUENCY, 1e-23 + 1e-33 * FREQUENCY ** 2 * (FREQUENCY < 1e6))
+        noise.split(FREQUENCY, np.full(FREQUENCY.size, np.nan))
 
 
 def spectra(weights, floor=1e-23, scale=1e-19):
