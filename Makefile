@@ -4,7 +4,7 @@ BENCH ?= osc
 CORNER ?= tt_0p70v_25c
 PYTHON ?= python3
 
-.PHONY: all netlist logic test signoff sim lock-full clean
+.PHONY: all netlist logic test signoff sim lock-full trim-table clean
 
 all: netlist logic
 
@@ -34,3 +34,12 @@ lock-full: netlist logic
 	echo "make lock-full CYCLES=$(CYCLES), $$(date -u '+%Y-%m-%d %H:%M UTC')" >> runs/lock_full.txt
 	set -o pipefail; LOCK_FULL_CYCLES=$(CYCLES) signoff sim $(CONFIG) lock_full --corner tt_0p70v_25c 2>&1 \
 		| tee -a runs/lock_full.txt
+
+# trim codes of every band at typical, from each code's c0; TRIM_BANDS narrows the run, and
+# only a run over all 16 bands writes the register defaults. Every run goes to its record.
+TRIM_BANDS ?=
+trim-table: netlist logic
+	mkdir -p runs
+	echo "make trim-table TRIM_BANDS='$(TRIM_BANDS)' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u '+%Y-%m-%d %H:%M UTC')" >> runs/trim_table.txt
+	set -o pipefail; TRIM_BANDS="$(TRIM_BANDS)" signoff sim $(CONFIG) trim_table --corner tt_0p70v_25c 2>&1 \
+		| tee -a runs/trim_table.txt

@@ -209,7 +209,15 @@ def main(argv):
                   "kick_period_s": period}
         print(json.dumps(result))
     elif len(argv) >= 5 and argv[0] == "shift" and len(argv) % 2 == 1:
-        table = read_table(argv[1], ["node"])
+        # the node is the first column after time; the unkicked run carries all three nodes after it
+        try:
+            with open(argv[1]) as handle:
+                width = len(handle.readline().split())
+        except OSError as error:
+            raise MeasureError(f"{argv[1]}: {error}") from error
+        if width not in (2, 5):
+            raise MeasureError(f"{argv[1]}: {width} columns, expected 2 or 5")
+        table = read_table(argv[1], ["node", "ring1", "ring2", "ring3"][:width - 1])
         rise = crossings(table["time"], table["node"], float(argv[2]), rising=True)
         windows = np.array([float(word) for word in argv[3:]]).reshape(-1, 2)
         for index, frequency in enumerate(sections(rise, windows)):

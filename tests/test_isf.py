@@ -153,3 +153,15 @@ def test_bias_points_follow_the_node_from_its_rising_crossing():
     assert voltages[:, 0] == pytest.approx([0.2, 0.4, 0.2, 0.0], abs=2e-3)
     with pytest.raises(MeasureError):
         isf.bias_points(table, (0.2e-9, 0.25e-9), 4)
+
+
+def test_shift_command_on_either_table(tmp_path, capsys):
+    rise = np.arange(40) * 200e-12 + 10e-12
+    write_wave(tmp_path / "one.txt", rise, rise[-1])
+    write_wave(tmp_path / "four.txt", rise, rise[-1], nodes=4)
+    for name in ("one.txt", "four.txt"):
+        isf.main(["shift", str(tmp_path / name), "0.2", "1e-9", "5e-9"])
+        assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(5e9, rel=1e-6)
+    np.savetxt(tmp_path / "three.txt", np.zeros((5, 3)))
+    with pytest.raises(MeasureError):
+        isf.main(["shift", str(tmp_path / "three.txt"), "0.2", "1e-9", "5e-9"])

@@ -500,6 +500,8 @@ proc isf::noise_entries {result} {
     set tag [isf::tag [dict get $result band] [dict get $result trim] [dict get $result vc]]
     set entry [dict get $result entry]
     set file [isf::write [file join $base isf_noise_$tag isf.json] $entry]
+    # without kicks there is no ISF to weight the sources by
+    set isf_file [expr {[string match {*"phase"*} $entry] ? [isf::json $file] : "null"}]
     set threshold {}
     dict for {driver c0} [dict get $result threshold] {
         lappend threshold "\"n.$driver\": {\"gm_s\": [isf::json [dict get $result gm $driver]], \"c0\": [isf::json $c0]}"
@@ -512,7 +514,7 @@ proc isf::noise_entries {result} {
     }
     set setup [isf::write [file join $base isf_noise_$tag setup.json] "{\"points\": \[[join $point_list {, }]\],\
  \"sources\": [isf::json_list [isf::sources]], \"band\": [dict get $result band], \"trim\": [dict get $result trim],\
- \"isf_file\": [isf::json $file], \"threshold\": {[join $threshold {, }]}, \"least_share\": [isf::json $isf::least],\
+ \"isf_file\": $isf_file, \"threshold\": {[join $threshold {, }]}, \"least_share\": [isf::json $isf::least],\
  \"nodes\": 3}"]
     return [isf::python noise $setup]
 }
