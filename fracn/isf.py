@@ -177,9 +177,24 @@ def bias_points(table, window, count):
     return level, swing, phases, np.column_stack(voltages)
 
 
+def retrim(shape, measured):
+    """The ISF of another trim code of the same band: the kicked shape moved by half the
+    change of c0 that the DC-shift runs of the two codes give, with the other code's own
+    frequency, qmax and c0_dc."""
+    try:
+        phase = np.asarray(shape["phase"], dtype=float)
+        gamma = np.asarray(shape["gamma"], dtype=float) + (float(measured["c0_dc"]) - float(shape["c0_dc"])) / 2
+        freq, qmax, c0_dc = float(measured["freq_hz"]), float(measured["qmax_c"]), float(measured["c0_dc"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"retrim: {error}") from error
+    c0, rms = fourier(phase, gamma)
+    return {"freq_hz": freq, "qmax_c": qmax, "phase": phase.tolist(), "gamma": gamma.tolist(),
+            "gamma_rms": rms, "c0": c0, "c0_dc": c0_dc, "isf_source": "shape of the kicked code, moved by c0_dc"}
+
+
 def main(argv):
     usage = ("usage: python3 -m fracn.isf kicks SETUP.json | shift FILE LEVEL START STOP [START STOP]... "
-             "| bias FILE START STOP COUNT | dcshift F_PLUS F_MINUS CURRENT QMAX | threshold F_PLUS F_MINUS STEP GM QMAX SIGN")
+             "| retrim SHAPE.json MEASURED.json | bias FILE START STOP COUNT | dcshift F_PLUS F_MINUS CURRENT QMAX | threshold F_PLUS F_MINUS STEP GM QMAX SIGN")
     if len(argv) == 2 and argv[0] == "kicks":
         # one setup file: waveforms, kick times and charges, dc sections, qmax
         try:
@@ -201,13 +216,24 @@ def main(argv):
         ref_edges = node_crossings(ref, "node", level)
         kick_edges = node_crossings(kicked, "node", level)
         phase, gamma, period = kick_gamma(ref_edges, kick_edges, kicks, charge, qmax)
+        order = np.argsort(phase)
+        phase, gamma = phase[order], gamma[order]
         c0, rms = fourier(phase, gamma)
         f_free, f_plus, f_minus, f_plus2 = sections(ref_edges[0], [free, plus, minus, plus2])
         f_plus = (f_plus + f_plus2) / 2
         result = {"freq_hz": f_free, "qmax_c": qmax, "phase": phase.tolist(), "gamma": gamma.tolist(),
                   "gamma_rms": rms, "c0": c0, "c0_dc": c0_from_shift(f_plus, f_minus, current, qmax),
-                  "kick_period_s": period}
+                  "kick_period_s": period, "isf_source": "kicks"}
         print(json.dumps(result))
+    elif len(argv) == 3 and argv[0] == "retrim":
+        try:
+            with open(argv[1]) as handle:
+                shape = json.load(handle)
+            with open(argv[2]) as handle:
+                measured = json.load(handle)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"retrim: {error}") from error
+        print(json.dumps(retrim(shape, measured)))
     elif len(argv) >= 5 and argv[0] == "shift" and len(argv) % 2 == 1:
         # the node is the first column after time; the unkicked run carries all three nodes after it
         try:

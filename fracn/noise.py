@@ -163,7 +163,15 @@ def main(argv):
                         "flicker_a2": scale, "flicker_exponent": exponent, "flicker_corner_hz": corner, "nodes": int(setup["nodes"])})
     if not entries:
         raise MeasureError("no noise source reaches the node")
-    print(json.dumps(entries))
+    # every node of the ring has the same sources; the measured node stands for each
+    nodes = int(setup["nodes"])
+    copies = []
+    for index in range(1, nodes + 1):
+        for entry in entries:
+            copy = dict(entry, name=f"ring{index}:{entry['name']}", node=f"ring{index}", measured_at="ring1")
+            del copy["nodes"]
+            copies.append(copy)
+    print(json.dumps(copies))
 
 
 if __name__ == "__main__":

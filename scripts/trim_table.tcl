@@ -31,7 +31,7 @@ foreach result [isf::measure $configs 0] {
     set band [dict get $result band]
     set code [dict get $result trim]
     set entry [dict get $result entry]
-    if {![regexp {"c0_dc": ([^,}]+)} $entry -> c0]} { error "no c0_dc for band $band code $code" }
+    if {![regexp {"c0_dc": ([-0-9.eE+]+)} $entry -> c0]} { error "no c0_dc for band $band code $code" }
     dict set records $band $code "{\"c0_dc\": $c0, \"devices\": [isf::noise_entries $result]}"
     bench::say [format band%02d_code%d_c0_dc $band $code] $c0
 }

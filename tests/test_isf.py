@@ -165,3 +165,14 @@ def test_shift_command_on_either_table(tmp_path, capsys):
     np.savetxt(tmp_path / "three.txt", np.zeros((5, 3)))
     with pytest.raises(MeasureError):
         isf.main(["shift", str(tmp_path / "three.txt"), "0.2", "1e-9", "5e-9"])
+
+
+def test_retrim_moves_the_shape_by_half_the_c0_change():
+    phase = np.linspace(0, 2 * np.pi, 32, endpoint=False)
+    shape = {"phase": phase.tolist(), "gamma": (0.01 + np.sin(phase)).tolist(), "c0_dc": 0.03}
+    measured = {"freq_hz": 5e9, "qmax_c": 1e-13, "c0_dc": -0.01}
+    entry = isf.retrim(shape, measured)
+    assert entry["c0"] == pytest.approx(0.02 - 0.04, abs=1e-9)
+    assert entry["c0_dc"] == -0.01 and entry["freq_hz"] == 5e9
+    with pytest.raises(MeasureError):
+        isf.retrim(shape, {"freq_hz": 5e9, "qmax_c": 1e-13})

@@ -87,8 +87,9 @@ def test_command_keeps_sources_that_reach_the_node(tmp_path, capsys):
     (tmp_path / "setup.json").write_text(json.dumps(setup))
     noise.main([str(tmp_path / "setup.json")])
     entries = json.loads(capsys.readouterr().out)
-    assert [entry["name"] for entry in entries] == names[:2]
+    assert [entry["name"] for entry in entries] == [f"ring{node}:{name}" for node in (1, 2, 3) for name in names[:2]]
     assert entries[0]["flicker_corner_hz"] == pytest.approx(1e4, rel=0.05)
+    assert entries[2]["current_a2_per_hz"] == entries[0]["current_a2_per_hz"]
 
 
 def test_command_fails_on_a_garbled_table(tmp_path):

@@ -150,8 +150,12 @@ proc isf::dut {band trim vring} {
         "Ven en 0 {vdd}" \
         {*}[osc::bits b 4 $band] \
         {*}[osc::bits t 3 $trim] \
-        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco_fixed"]
+        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco_fixed" \
+        "Xser clk_out ser vdd 0 outbuf" \
+        "Cser ser 0 10f"]
+    # the divider's clock gates; clk_out drives outbuf itself
     dict for {name sizes} $::osc::loads {
+        if {$name eq "out"} continue
         lappend lines \
             "NPL$name load_$name clk_$name vdd vdd pmos_lvt l=20e-9 nfin=[dict get $sizes pmos]" \
             "NNL$name load_$name clk_$name 0 0 nmos_lvt l=20e-9 nfin=[dict get $sizes nmos]" \

@@ -1,0 +1,297 @@
+source [file join [file dirname [info script]] lib isf.tcl]
+source [file join [file dirname [info script]] lib cp.tcl]
+source [file join [file dirname [info script]] lib dtc.tcl]
+source [file join [file dirname [info script]] lib div.tcl]
+source [file join [file dirname [info script]] lib pushing.tcl]
+source [file join [file dirname [info script]] lib preset.tcl]
+if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
+    source [file join [file dirname [info script]] lib vreg.tcl]
+}
+
+bench::corner
+set fref 250e6
+set channels {16.0 16.0625 20.00390625 20.5 23.99609375 24.0}
+# fractions of the control window at which each used band's tuning curve is taken
+set fractions {0.1 0.3 0.5 0.7 0.9}
+set params [dict create]
+set missing {}
+
+proc number {value} { return [isf::json $value] }
+proc numbers {values} { return [isf::json_list $values] }
+
+proc interpolate {xs ys x} {
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x >= min($x0, $x1) && $x <= max($x0, $x1)} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+        }
+    }
+    error "$x lies outside [lindex $xs 0] .. [lindex $xs end]"
+}
+
+# corner and run
+if {[catch {exec git -C [bench::path] rev-parse --short HEAD} commit]} { set commit "no git checkout" }
+dict set params corner [number [bench::get corner]]
+dict set params process [number [bench::get process]]
+dict set params vdd [number [bench::get vdd]]
+dict set params temp [number [bench::get temp]]
+dict set params run [number "model bench at [bench::get corner], commit $commit"]
+dict set params fref_hz [number $fref]
+dict set params channels [numbers $channels]
+
+# control window, as the oscillator bench takes it
+lassign [cp::window] pump_lo pump_hi
+lassign [osc::window $pump_lo $pump_hi] lo hi
+set mid [expr {($lo + $hi) / 2.0}]
+dict set params window_v [numbers [list $lo $hi]]
+bench::say window_lo_v $lo
+bench::say window_hi_v $hi
+
+# preset voltage and its Thevenin resistance at vc, with preset_en high and the filter on
+set folder [file join [bench::get dir] model_preset]
+set values [file join $folder values.txt]
+set log [bench::run [bench::deck model_preset [join [list \
+    [bench::head "preset operating point"] \
+    "Vdd vdd 0 {vdd}" "Ven en 0 {vdd}" \
+    "Xpreset en vc c1top vdd 0 preset" "Xlpf vc c1top 0 lpf" "Itest 0 vc 0" \
+    [preset::nodeset] \
+    ".control" "op" "print v(vc) >> $values" "alter itest dc = 10u" "op" "print v(vc) >> $values" \
+    ".endc" ".end"] \n]]]
+set handle [open $values]
+set text [read $handle]
+close $handle
+set levels [lmap {- value} [regexp -all -inline -line {^v\(vc\)\s*=\s*(\S+)} $text] {set value}]
+if {[llength $levels] != 2 || ![string is double -strict [lindex $levels 0]] || ![string is double -strict [lindex $levels 1]]} {
+    error "preset operating point: $text"
+}
+lassign $levels preset_v loaded_v
+dict set params preset_v [number $preset_v]
+dict set params preset_r_ohm [number [expr {($loaded_v - $preset_v) / 10e-6}]]
+bench::say preset_v $preset_v
+
+# every band at mid-window, then the tuning curves of the bands that the channels use
+set sweep [osc::measure [lmap band [lsearch -all [lrepeat 16 x] x] {list $band 4 $mid}]]
+set used {}
+set channel_band {}
+foreach n $channels {
+    set target [expr {$n * $fref}]
+    set best {}
+    set band 0
+    foreach figures $sweep {
+        set distance [expr {abs(log([dict get $figures freq_hz] / $target))}]
+        if {$best eq "" || $distance < $best} { set best $distance; set nearest $band }
+        incr band
+    }
+    lappend channel_band $nearest
+    if {$nearest ni $used} { lappend used $nearest }
+}
+set vcs [lmap fraction $fractions {expr {$lo + $fraction * ($hi - $lo)}}]
+set points {}
+foreach band $used {
+    foreach vc $vcs fraction $fractions {
+        if {$fraction != 0.5} { lappend points [list $band 4 $vc] }
+    }
+}
+lappend points [list 0 4 $hi]
+set measured [osc::measure $points]
+set curves [dict create]
+set index 0
+foreach band $used {
+    set rows {}
+    foreach vc $vcs fraction $fractions {
+        if {$fraction == 0.5} {
+            lappend rows [list $vc [lindex $sweep $band]]
+        } else {
+            lappend rows [list $vc [lindex $measured $index]]
+            incr index
+        }
+    }
+    dict set curves $band $rows
+}
+set ring_top [dict get [lindex $measured end] freq_hz]
+dict set params osc "{\"bands\": \[[join [lmap band $used {
+    set rows [dict get $curves $band]
+    format "{\"band\": %d, \"vc_v\": %s, \"freq_hz\": %s}" $band [numbers [lmap row $rows {lindex $row 0}]] \
+        [numbers [lmap row $rows {dict get [lindex $row 1] freq_hz}]]
+}] {, }]\]}"
+
+# lock point of each channel on its band, and the ring's pushing there
+set lock [dict create]
+set ring_pushing {}
+foreach n $channels band $channel_band {
+    set rows [dict get $curves $band]
+    set target [expr {$n * $fref}]
+    set ends [list [list $lo [lindex $rows 0 1]] {*}$rows [list $hi [lindex $rows end 1]]]
+    set xs [lmap row $rows {lindex $row 0}]
+    set fs [lmap row $rows {dict get [lindex $row 1] freq_hz}]
+    # a straight line through the outer points reaches the window ends
+    set slope_lo [expr {([lindex $fs 1] - [lindex $fs 0]) / ([lindex $xs 1] - [lindex $xs 0])}]
+    set slope_hi [expr {([lindex $fs end] - [lindex $fs end-1]) / ([lindex $xs end] - [lindex $xs end-1])}]
+    set xs [list $lo {*}$xs $hi]
+    set fs [list [expr {[lindex $fs 0] - $slope_lo * ([lindex $xs 1] - $lo)}] {*}$fs \
+        [expr {[lindex $fs end] + $slope_hi * ($hi - [lindex $xs end-1])}]]
+    if {[catch {interpolate $fs $xs $target} vc]} {
+        error "channel N = $n ($target Hz) is out of reach of band $band inside the window $lo .. $hi V"
+    }
+    set vrings [lmap row $rows {dict get [lindex $row 1] vring_v}]
+    set supplies [lmap row $rows {dict get [lindex $row 1] supply_a}]
+    set inner [lrange $xs 1 end-1]
+    set clamped [expr {min(max($vc, [lindex $inner 0]), [lindex $inner end])}]
+    set vring [interpolate $inner $vrings $clamped]
+    set supply [interpolate $inner $supplies $clamped]
+    # df/dvdd_ring between the two curve points around the lock point
+    set k [expr {max(0, min([llength $inner] - 2, [lsearch -bisect -real $inner $clamped]))}]
+    set ring_slope [expr {([lindex $fs $k+2] - [lindex $fs $k+1]) / double([lindex $vrings $k+1] - [lindex $vrings $k])}]
+    if {![dict exists $lock $band]} {
+        dict set lock $band [dict create vc $vc vring $vring freq $target supply $supply]
+    }
+    lappend ring_pushing $ring_slope
+}
+set worst [lindex [lsort -real -decreasing [lmap value $ring_pushing {expr {abs($value)}}]] 0]
+set ring_push [lindex $ring_pushing [lsearch -real [lmap value $ring_pushing {expr {abs($value)}}] $worst]]
+dict set params ring_pushing_hz_per_v [number $ring_push]
+bench::say ring_pushing_ghz_per_v [expr {$ring_push / 1e9}]
+
+# pump currents of every code at mid-window, and the pfd's reset pulse
+set ups {}
+set dns {}
+for {set code 0} {$code < 16} {incr code} {
+    lassign [lindex [cp::currents $code [list $mid]] 0] up dn
+    lappend ups [expr {$up * 1e-6}]
+    lappend dns [expr {$dn * 1e-6}]
+}
+set pfd [cp::pfd $mid]
+dict set params pump "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"up_a\": [numbers $ups],\
+ \"dn_a\": [numbers $dns], \"reset_pulse_s\": [number [expr {[dict get $pfd reset_ps] * 1e-12}]]}"
+bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
+
+# filter values at this corner, from the netlist
+set lpf [dict create]
+foreach words [lindex [dict get [isf::subckts] lpf] 1] {
+    if {![regexp {^\{([0-9.eE+-]+)\*(rscale|cscale)\}$} [lindex $words 3] -> value scale]} continue
+    set value [expr {$value * [bench::get $scale]}]
+    switch -glob -- "[string index [lindex $words 0] 0] [lsort [lrange $words 1 2]]" {
+        "r *" { dict set lpf r_ohm $value }
+        "c c1top vss" { dict set lpf c1_f $value }
+        "c vc vss" { dict set lpf c2_f $value }
+    }
+}
+foreach key {r_ohm c1_f c2_f} {
+    if {![dict exists $lpf $key]} { error "no $key in the lpf netlist" }
+}
+dict set params lpf "{[join [lmap key {r_ohm c1_f c2_f} {format {"%s": %s} $key [number [dict get $lpf $key]]}] {, }]}"
+
+# dtc transfer, sense flop, divider delay and the divider at the ring's top frequency
+set delays [dtc::curve model_dtc]
+dict set params dtc "{\"codes\": [numbers [lsearch -all [lrepeat 256 x] x]], \"delay_s\": [numbers $delays]}"
+set sense [cp::sense]
+dict set params sense "{\"offset_s\": [number [expr {[dict get $sense sense_clock_ps] * 1e-12}]],\
+ \"skew_step_s\": [number [expr {[dict get $sense skew_step_ps] * 1e-12}]]}"
+set div_delay [div::delay 5e9]
+set fmax [format %.4g $ring_top]
+div::run_all [list [div::ratio_deck model_div_top $fmax 30e-12 6 2]]
+set top [bench::figures [div::post ratio model_div_top $fmax --skip 0 --least 2] {ratio_errors}]
+if {[dict get $top ratio_errors] != 0} {
+    error "the divider miscounts at the ring's top frequency $fmax Hz (band 0 at the window top)"
+}
+dict set params div "{\"delay_s\": [number $div_delay], \"fmax_hz\": [number $fmax]}"
+bench::say div_delay_ps [expr {$div_delay * 1e12}]
+bench::say ring_top_ghz [expr {$ring_top / 1e9}]
+
+# delay pushing of the blocks on the reference and feedback paths and of the output buffer
+set push [pushing::measure]
+dict set params pushing_s_per_v "{[join [lmap block [dict keys $push] {format {"%s": %s} $block [number [dict get $push $block]]}] {, }]}"
+dict for {block value} $push { bench::say push_${block}_ps_per_mv [expr {$value * 1e12 / 1e3}] }
+
+# regulator transfer functions and noise
+if {[llength [info commands vreg::measure]]} {
+    set folder [file join [bench::get dir] model_vreg]
+    file mkdir $folder
+    vreg::measure $folder
+    set tables {}
+    foreach name {vc_to_ring vdd_to_ring ring_noise} {
+        set handle [open [file join $folder $name.csv]]
+        set rows {}
+        foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
+            lappend rows [split $line ,]
+        }
+        close $handle
+        dict set tables $name $rows
+    }
+    set freqs [lmap row [dict get $tables vc_to_ring] {lindex $row 0}]
+    foreach name {vdd_to_ring ring_noise} {
+        if {[lmap row [dict get $tables $name] {lindex $row 0}] ne $freqs} { error "vreg tables are on different frequencies" }
+    }
+    dict set params vreg "{\"freq_hz\": [numbers $freqs],\
+ \"ring_per_vc\": \[[join [lmap row [dict get $tables vc_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
+ \"ring_per_vdd\": \[[join [lmap row [dict get $tables vdd_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
+ \"noise_v2_per_hz\": [numbers [lmap row [dict get $tables ring_noise] {lindex $row 1}]]}"
+} else {
+    dict set params vreg null
+    lappend missing "the regulator's transfer functions and noise (benches/lib/vreg.tcl)"
+}
+
+# trim table as the registers hold it at reset
+set table_file [bench::path rtl fracn_trim_table.svh]
+set table {}
+if {[file exists $table_file]} {
+    set handle [open $table_file]
+    set codes [lmap {- code} [regexp -all -inline {3'd([0-7])} [read $handle]] {set code}]
+    close $handle
+    if {[llength $codes] != 16} { error "$table_file holds [llength $codes] codes, not 16" }
+    # band 15 is listed first
+    set table [lreverse $codes]
+    dict set params trim_table [numbers $table]
+} else {
+    lappend missing "the trim table ($table_file)"
+}
+
+# ring ISF and noise: kicks at the fallback code, DC shift and threshold steps at both codes
+set fallback {}
+set tabled {}
+foreach band $used {
+    set config [dict merge [dict get $lock $band] [dict create band $band trim 4]]
+    lappend fallback $config
+    if {[llength $table] && [lindex $table $band] != 4} {
+        lappend tabled [dict merge $config [dict create trim [lindex $table $band]]]
+    }
+}
+set isf_entries {}
+set noise_entries {}
+set shapes [dict create]
+foreach result [isf::measure $fallback] {
+    set band [dict get $result band]
+    set entry [string map [list "\{" "\{\"band\": $band, \"trim\": 4, "] [dict get $result entry]]
+    dict set shapes $band $result
+    lappend isf_entries $entry
+    lappend noise_entries [isf::noise_entries $result]
+}
+if {[llength $tabled]} {
+    foreach result [isf::measure $tabled 0] {
+        set band [dict get $result band]
+        set trim [dict get $result trim]
+        set base [dict get $shapes $band]
+        set file [isf::write [file join [bench::get dir] isf_retrim_b$band.json] [dict get $result entry]]
+        set shape [isf::write [file join [bench::get dir] isf_shape_b$band.json] [dict get $base entry]]
+        set entry [isf::python isf retrim $shape $file]
+        dict set result entry $entry
+        lappend isf_entries [string map [list "\{" "\{\"band\": $band, \"trim\": $trim, "] $entry]
+        lappend noise_entries [isf::noise_entries $result]
+    }
+}
+dict set params isf "\[[join $isf_entries {, }]\]"
+dict set params noise "\[[join [lmap entries $noise_entries {string range $entries 1 end-1}] {, }]\]"
+
+# the params file, whole or with its missing parts left out
+set file [file join [bench::get dir] params.json]
+isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
+bench::say cpu_s [bench::cpu_seconds]
+if {[llength $missing]} {
+    error "params.json is incomplete, so the model does not run: no [join $missing {, no }]"
+}
+if {![file exists [bench::path model report.py]]} {
+    error "params.json is written, but the model package (model/report.py) is not there to run"
+}
+if {[catch {exec env PYTHONPATH=[bench::path] python3 -m model.report $file 2>@1} output]} {
+    error "model: $output"
+}
+puts $output
