@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] lib dtc.tcl]
 source [file join [file dirname [info script]] lib div.tcl]
 source [file join [file dirname [info script]] lib pushing.tcl]
 source [file join [file dirname [info script]] lib preset.tcl]
+source [file join [file dirname [info script]] lib noise.tcl]
 if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
     source [file join [file dirname [info script]] lib vreg.tcl]
 }
@@ -68,47 +69,48 @@ dict set params preset_v [number $preset_v]
 dict set params preset_r_ohm [number [expr {($loaded_v - $preset_v) / 10e-6}]]
 bench::say preset_v $preset_v
 
-# every band at mid-window, then the tuning curves of the bands that the channels use
-set sweep [osc::measure [lmap band [lsearch -all [lrepeat 16 x] x] {list $band 4 $mid}]]
+# every band at three points of the window, then two more on the bands that the channels
+# use. Band search ends on the slowest band that runs at or above N fref at the preset.
+set vcs [lmap fraction $fractions {expr {$lo + $fraction * ($hi - $lo)}}]
+set coarse [list [lindex $vcs 0] [lindex $vcs 2] [lindex $vcs 4]]
+set points {}
+for {set band 0} {$band < 16} {incr band} {
+    foreach vc $coarse { lappend points [list $band 4 $vc] }
+}
+lappend points [list 0 4 $hi]
+set measured [osc::measure $points]
+set ring_top [dict get [lindex $measured end] freq_hz]
+set curves [dict create]
+for {set band 0} {$band < 16} {incr band} {
+    set rows {}
+    foreach vc $coarse figures [lrange $measured [expr {3 * $band}] [expr {3 * $band + 2}]] {
+        lappend rows [list $vc $figures]
+    }
+    dict set curves $band $rows
+}
 set used {}
 set channel_band {}
 foreach n $channels {
     set target [expr {$n * $fref}]
-    set best {}
-    set band 0
-    foreach figures $sweep {
-        set distance [expr {abs(log([dict get $figures freq_hz] / $target))}]
-        if {$best eq "" || $distance < $best} { set best $distance; set nearest $band }
-        incr band
+    set chosen 0
+    for {set band 0} {$band < 16} {incr band} {
+        set rows [dict get $curves $band]
+        set at [interpolate [lmap row $rows {lindex $row 0}] [lmap row $rows {dict get [lindex $row 1] freq_hz}] \
+            [expr {min(max($preset_v, [lindex $coarse 0]), [lindex $coarse end])}]]
+        if {$at >= $target} { set chosen $band }
     }
-    lappend channel_band $nearest
-    if {$nearest ni $used} { lappend used $nearest }
+    lappend channel_band $chosen
+    if {$chosen ni $used} { lappend used $chosen }
 }
-set vcs [lmap fraction $fractions {expr {$lo + $fraction * ($hi - $lo)}}]
 set points {}
 foreach band $used {
-    foreach vc $vcs fraction $fractions {
-        if {$fraction != 0.5} { lappend points [list $band 4 $vc] }
-    }
+    foreach fraction {1 3} { lappend points [list $band 4 [lindex $vcs $fraction]] }
 }
-lappend points [list 0 4 $hi]
-set measured [osc::measure $points]
-set curves [dict create]
-set index 0
-foreach band $used {
-    set rows {}
-    foreach vc $vcs fraction $fractions {
-        if {$fraction == 0.5} {
-            lappend rows [list $vc [lindex $sweep $band]]
-        } else {
-            lappend rows [list $vc [lindex $measured $index]]
-            incr index
-        }
-    }
-    dict set curves $band $rows
+foreach point $points figures [osc::measure $points] {
+    lassign $point band - vc
+    dict set curves $band [lsort -real -index 0 [concat [dict get $curves $band] [list [list $vc $figures]]]]
 }
-set ring_top [dict get [lindex $measured end] freq_hz]
-dict set params osc "{\"bands\": \[[join [lmap band $used {
+dict set params osc "{\"bands\": \[[join [lmap band [dict keys $curves] {
     set rows [dict get $curves $band]
     format "{\"band\": %d, \"vc_v\": %s, \"freq_hz\": %s}" $band [numbers [lmap row $rows {lindex $row 0}]] \
         [numbers [lmap row $rows {dict get [lindex $row 1] freq_hz}]]
@@ -163,6 +165,11 @@ set pfd [cp::pfd $mid]
 dict set params pump "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"up_a\": [numbers $ups],\
  \"dn_a\": [numbers $dns], \"reset_pulse_s\": [number [expr {[dict get $pfd reset_ps] * 1e-12}]]}"
 bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
+
+# reference-path noise: the pump only; the dtc, refbuf and divider edges are not measured
+set icp [expr {([lindex $ups 7] + [lindex $dns 7]) / 2.0}]
+set pump_noise [noise::pump 7 $mid $icp [expr {[dict get $pfd reset_ps] * 1e-12}] $fref]
+dict set params ref_noise "\[{\"name\": \"cp\", \"time_s2_per_hz\": [number $pump_noise]}\]"
 
 # filter values at this corner, from the netlist
 set lpf [dict create]

@@ -231,3 +231,22 @@ vlnggen library name, Verilator timescale
    vlnggen named its output after an argument ending in ``.v``, and Verilator refused a
    timescale set in one file only. Fix: ``scripts/logic.tcl`` writes one ``.v`` that sets
    the timescale and includes the sources.
+
+Model bench
+-----------
+
+Regulator in the kick runs
+   With the regulator in the ring's kick and DC-shift runs, ``c0_dc`` read 1.97 against
+   0.08 from the kicks of the same band, and the period in the DC sections wandered by
+   1 % for several nanoseconds after every current step. Cause: each kick and each DC
+   step moved ``vdd_ring`` through its 20 pF, and the regulator took several nanoseconds
+   to pull it back, so the frequency change of that tail landed in the next kicks and
+   in the frequency windows. Fix: the sensitivity runs hold ``vdd_ring`` at the value
+   that the regulator gives at the lock point, and the regulator enters the model
+   through its measured transfer functions. ``c0_dc`` then read 0.027 against −0.04
+   from kicks, within the kicks' resolution.
+
+Split log lines in the noise runs
+   A ``gm`` value read from the log of a ``.noise`` run was cut by a note that ngspice
+   wrote to stderr in the middle of the line, and the measure failed. Fix: the values
+   that a run prints go to a file of their own with ``print ... >> file``.

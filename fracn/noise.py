@@ -101,7 +101,11 @@ def device_figures(phases, spectra, gamma_phase, gamma, reference_gm=None, c0_th
 
 
 def main(argv):
-    usage = "usage: python3 -m fracn.noise SETUP.json"
+    usage = "usage: python3 -m fracn.noise SETUP.json | floor FILE"
+    if len(argv) == 2 and argv[0] == "floor":
+        frequency, densities = read_noise(argv[1], ["total"])
+        print(f"floor_a2_per_hz = {split(frequency, densities['total'])[0]:.9g}")
+        return
     if len(argv) != 1:
         raise SystemExit(usage)
     try:

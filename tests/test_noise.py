@@ -103,3 +103,12 @@ def test_command_fails_on_a_garbled_table(tmp_path):
         noise.main([str(tmp_path / "setup.json")])
     with pytest.raises(MeasureError):
         noise.read_noise(tmp_path / "absent.txt", names)
+
+
+def test_floor_command(tmp_path, capsys):
+    np.savetxt(tmp_path / "pump.txt", np.column_stack([FREQUENCY, np.sqrt(4e-24 + 1e-18 / FREQUENCY)]))
+    noise.main(["floor", str(tmp_path / "pump.txt")])
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(4e-24, rel=0.01)
+    (tmp_path / "bad.txt").write_text("1e3\n")
+    with pytest.raises(MeasureError):
+        noise.main(["floor", str(tmp_path / "bad.txt")])
