@@ -148,8 +148,7 @@ foreach n $channels band $channel_band {
     }
     lappend ring_pushing $ring_slope
 }
-set worst [lindex [lsort -real -decreasing [lmap value $ring_pushing {expr {abs($value)}}]] 0]
-set ring_push [lindex $ring_pushing [lsearch -real [lmap value $ring_pushing {expr {abs($value)}}] $worst]]
+set ring_push [dict get [bench::figures [isf::python pushing worst {*}$ring_pushing] worst] worst]
 dict set params ring_pushing_hz_per_v [number $ring_push]
 bench::say ring_pushing_ghz_per_v [expr {$ring_push / 1e9}]
 

@@ -35,8 +35,24 @@ def pushing(delay_low, delay_high, supply_low, supply_high):
     return (delay_high - delay_low) / (supply_high - supply_low)
 
 
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def main(argv):
-    usage = "usage: python3 -m fracn.pushing LOW.txt HIGH.txt V_LOW V_HIGH LEVEL SETTLE TRIGGER_EDGE TARGET_EDGE"
+    usage = ("usage: python3 -m fracn.pushing LOW.txt HIGH.txt V_LOW V_HIGH LEVEL SETTLE TRIGGER_EDGE TARGET_EDGE"
+             " | worst VALUE...")
+    if len(argv) >= 2 and argv[0] == "worst":
+        try:
+            values = [float(word) for word in argv[1:]]
+        except ValueError as error:
+            raise MeasureError(str(error)) from error
+        print(f"worst = {worst(values):.9g}")
+        return
     if len(argv) != 8 or argv[6] not in ("rise", "fall") or argv[7] not in ("rise", "fall"):
         raise SystemExit(usage)
     delays = []

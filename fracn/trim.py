@@ -27,8 +27,10 @@ def upconversion(devices):
     return total
 
 
-def choose(codes):
-    """The code with the least flicker upconversion; a tie goes to the least |c0_dc|.
+def choose(codes, tolerance=0.05):
+    """The code with the least flicker upconversion. Codes within `tolerance` of the
+    least count as tied (5 % is 0.2 dB of flicker phase noise), and a tie goes to the
+    least |c0_dc|, then to the code nearest the default.
 
     codes: {code: {"c0_dc": x, "devices": [...]}} for one band, every code 0..7.
     Returns (code, {code: weight}).
@@ -48,7 +50,9 @@ def choose(codes):
             raise MeasureError(f"code {code}: no device c0")
         weights[int(code)] = upconversion(record["devices"])
         nodes[int(code)] = abs(c0)
-    best = min(weights, key=lambda code: (weights[code], nodes[code], abs(code - TRIM_DEFAULT)))
+    least = min(weights.values())
+    tied = [code for code in weights if weights[code] <= least * (1 + tolerance)]
+    best = min(tied, key=lambda code: (nodes[code], abs(code - TRIM_DEFAULT)))
     return best, weights
 
 

@@ -50,3 +50,14 @@ def test_missing_edges_or_supplies_in_the_wrong_order_fail(tmp_path):
     with pytest.raises(MeasureError):
         pushing.main([str(tmp_path / "bad.txt"), str(tmp_path / "good.txt"), "0.69", "0.71", "0.35", "0",
                       "rise", "rise"])
+
+
+def test_worst_keeps_the_sign_in_either_order(capsys):
+    assert pushing.worst([2e10, -3e10, 1e10]) == -3e10
+    assert pushing.worst([1e10, -3e10, 2e10]) == -3e10
+    assert pushing.worst([3e10, -2e10]) == 3e10
+    assert pushing.worst([-2e10, 3e10]) == 3e10
+    with pytest.raises(MeasureError):
+        pushing.worst([])
+    with pytest.raises(MeasureError):
+        pushing.main(["worst", "1e10", "x"])

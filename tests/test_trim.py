@@ -18,6 +18,13 @@ def test_least_upconversion_wins_in_either_order():
     assert trim.choose(band(weights[::-1], c0s))[0] == 4
 
 
+def test_codes_within_the_tolerance_tie_and_go_to_the_least_node_c0():
+    weights = [1.0, 1.03, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]
+    c0s = [0.02, 0.001, -0.01, 0.03, 0.04, 0.05, 0.06, 0.07]
+    assert trim.choose(band(weights, c0s))[0] == 1
+    assert trim.choose(band(weights, c0s), tolerance=0.01)[0] == 0
+
+
 def test_a_tie_goes_to_the_least_node_c0_in_either_order():
     weights = [1, 1, 2, 2, 2, 2, 2, 2]
     assert trim.choose(band(weights, [0.02, -0.01, 0, 0, 0, 0, 0, 0]))[0] == 1
