@@ -12,8 +12,9 @@ if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
 bench::corner
 set fref 250e6
 set channels {16.0 16.0625 20.00390625 20.5 23.99609375 24.0}
-# fractions of the control window at which each used band's tuning curve is taken
-set fractions {0.1 0.3 0.5 0.7 0.9}
+# fractions of the control window at which each used band's tuning curve is taken; the
+# window's outer tenths are left out, where the slowest bands take several ns a run
+set fractions {0.2 0.35 0.5 0.65 0.8}
 set params [dict create]
 set missing {}
 
@@ -292,7 +293,7 @@ set file [file join [bench::get dir] params.json]
 isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
 bench::say cpu_s [bench::cpu_seconds]
 if {[llength $missing]} {
-    error "params.json is incomplete, so the model does not run: no [join $missing {, no }]"
+    error "params.json is incomplete, so the model does not run. Missing: [join $missing {; }]"
 }
 if {![file exists [bench::path model report.py]]} {
     error "params.json is written, but the model package (model/report.py) is not there to run"

@@ -47,7 +47,7 @@ missing part. No field is ever filled with a default.
    * - ``preset_v``, ``preset_r_ohm``
      - ``vc`` at the operating point of ``preset`` with ``preset_en`` high and the filter attached, and the change of ``vc`` under 10 µA into it
    * - ``osc.bands``
-     - every band at trim code 4 at 0.1, 0.5 and 0.9 of the window, and also at 0.3 and 0.7 for the bands that the channels use (``osc::measure``, with the regulator)
+     - every band at trim code 4 at 0.2, 0.5 and 0.8 of the window, and also at 0.35 and 0.65 for the bands that the channels use (``osc::measure``, with the regulator)
    * - ``pump``
      - UP and DN current of every code at mid-window (``cp::currents``), and the PFD's longest reset pulse
    * - ``lpf``
@@ -127,7 +127,12 @@ Kicks
    start, and the step in their mean advance at each kick (taken from one cycle after
    it) gives ``Γ(φ) = 2π Δt/T · q_max/q``, with φ measured from the node's rising
    crossing. ``gamma_rms`` and ``c0`` (twice the mean) follow by trapezoids round the
-   cycle.
+   cycle. The kicked ISF is then moved by a constant so that its c0 equals ``c0_dc``:
+   the kicks give the shape and ``Γrms``, the DC shift the mean. At typical the kicks
+   alone gave c0 of −0.16 to −0.10 where the DC shift gave −0.012 to −0.006, which
+   moves ``Γrms`` by under 1 %. The raw figures stay in the entry as ``c0_kicks`` and
+   ``gamma_rms_kicks``. ``c0_dc`` itself changed by 0.1 % when its sections were made
+   2.5 times longer with half the current.
 
 DC shift
    After the unkicked span the same run drives a DC current of 5 % of ``q_max·f`` into
@@ -173,8 +178,18 @@ Trim table
 and each of the 8 codes, at mid-window, it takes the node's ``c0_dc`` and the drivers'
 threshold c0 and flicker coefficients, without kicks. A band's code is the one with the
 least flicker upconversion, the sum of K·c0² over the drivers (K the flicker
-coefficient of a density K/f), and a tie goes to the least ``|c0_dc|``. The record also
-names the code of least ``|c0_dc|`` where the two differ. Only a run over all 16 bands
+coefficient of a density K/f). Codes within 5 % of the least (0.2 dB of flicker phase
+noise) count as tied, and a tie goes to the least ``|c0_dc|``. The record names both
+codes and the upconversion ratio against code 4.
+
+The two figures behave very differently. At typical, ``c0_dc`` moves by about 0.004 a
+code and passes through zero near codes 1 and 2, while the drivers' own c0 stay near
++0.39 (pull-up) and −0.37 (pull-down) at every code, so their upconversion changes by
+about 1 % over the whole trim range. The node's c0 is the sum of two large and nearly
+opposite device lobes; each device's flicker is independent of the other's and sees its
+own lobe, so balancing the node does not balance either device (Hajimiri and Lee, A
+General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary
+noise sources). Within the 5 % tie, the table therefore follows the node's c0. Only a run over all 16 bands
 writes the register defaults through ``scripts/write_trim_table.tcl``; ``TRIM_BANDS``
 narrows a run for a check. Every run is appended to ``runs/trim_table.txt``, failures
 too.

@@ -218,12 +218,17 @@ def main(argv):
         phase, gamma, period = kick_gamma(ref_edges, kick_edges, kicks, charge, qmax)
         order = np.argsort(phase)
         phase, gamma = phase[order], gamma[order]
-        c0, rms = fourier(phase, gamma)
+        c0_kicks, rms_kicks = fourier(phase, gamma)
         f_free, f_plus, f_minus, f_plus2 = sections(ref_edges[0], [free, plus, minus, plus2])
         f_plus = (f_plus + f_plus2) / 2
-        result = {"freq_hz": f_free, "qmax_c": qmax, "phase": phase.tolist(), "gamma": gamma.tolist(),
-                  "gamma_rms": rms, "c0": c0, "c0_dc": c0_from_shift(f_plus, f_minus, current, qmax),
-                  "kick_period_s": period, "isf_source": "kicks"}
+        c0_dc = c0_from_shift(f_plus, f_minus, current, qmax)
+        # the kicks give the shape; the DC shift gives the mean, which kicks resolve poorly
+        shifted = gamma + (c0_dc - c0_kicks) / 2
+        c0, rms = fourier(phase, shifted)
+        result = {"freq_hz": f_free, "qmax_c": qmax, "phase": phase.tolist(), "gamma": shifted.tolist(),
+                  "gamma_rms": rms, "c0": c0, "c0_dc": c0_dc, "c0_kicks": c0_kicks,
+                  "gamma_rms_kicks": rms_kicks, "kick_period_s": period,
+                  "isf_source": "kicks, moved to the DC-shift c0"}
         print(json.dumps(result))
     elif len(argv) == 3 and argv[0] == "retrim":
         try:

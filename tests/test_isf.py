@@ -134,6 +134,9 @@ def test_kicks_command_reads_its_setup(tmp_path, capsys):
     result = json.loads(capsys.readouterr().out)
     assert result["freq_hz"] == pytest.approx(5e9, rel=1e-6)
     assert len(result["gamma"]) == 8
+    # the shape from the kicks, its mean from the DC shift
+    assert result["c0"] == pytest.approx(result["c0_dc"], abs=1e-9)
+    assert "c0_kicks" in result
     del setup["qmax_c"]
     (tmp_path / "setup.json").write_text(json.dumps(setup))
     with pytest.raises(MeasureError):
