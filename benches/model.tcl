@@ -213,7 +213,8 @@ dict for {block value} $push { bench::say push_${block}_ps_per_mv [expr {$value 
 if {[llength [info commands vreg::measure]]} {
     set folder [file join [bench::get dir] model_vreg]
     file mkdir $folder
-    vreg::measure $folder
+    # at mid-window; the regulator bench runs the transient that checks the ring's AC load
+    vreg::measure $folder $mid 0
     set tables {}
     foreach name {vc_to_ring vdd_to_ring ring_noise} {
         set handle [open [file join $folder $name.csv]]
