@@ -30,6 +30,23 @@ proc interpolate {xs ys x} {
     error "$x lies outside [lindex $xs 0] .. [lindex $xs end]"
 }
 
+# band of each channel as band search leaves it: the slowest band that runs at or above
+# N fref with vc at the preset
+proc landing {curves channels fref preset} {
+    set result {}
+    foreach n $channels {
+        set chosen 0
+        dict for {band rows} $curves {
+            set xs [lmap row $rows {lindex $row 0}]
+            set at [interpolate $xs [lmap row $rows {dict get [lindex $row 1] freq_hz}] \
+                [expr {min(max($preset, [lindex $xs 0]), [lindex $xs end])}]]
+            if {$at >= $n * $fref && $band > $chosen} { set chosen $band }
+        }
+        lappend result $chosen
+    }
+    return $result
+}
+
 # corner and run
 if {[catch {exec git -C [bench::path] rev-parse --short HEAD} commit]} { set commit "no git checkout" }
 dict set params corner [number [bench::get corner]]
@@ -89,20 +106,8 @@ for {set band 0} {$band < 16} {incr band} {
     }
     dict set curves $band $rows
 }
-set used {}
-set channel_band {}
-foreach n $channels {
-    set target [expr {$n * $fref}]
-    set chosen 0
-    for {set band 0} {$band < 16} {incr band} {
-        set rows [dict get $curves $band]
-        set at [interpolate [lmap row $rows {lindex $row 0}] [lmap row $rows {dict get [lindex $row 1] freq_hz}] \
-            [expr {min(max($preset_v, [lindex $coarse 0]), [lindex $coarse end])}]]
-        if {$at >= $target} { set chosen $band }
-    }
-    lappend channel_band $chosen
-    if {$chosen ni $used} { lappend used $chosen }
-}
+set channel_band [landing $curves $channels $fref $preset_v]
+set used [lsort -unique -integer $channel_band]
 set points {}
 foreach band $used {
     foreach fraction {1 3} { lappend points [list $band 4 [lindex $vcs $fraction]] }
@@ -110,6 +115,10 @@ foreach band $used {
 foreach point $points figures [osc::measure $points] {
     lassign $point band - vc
     dict set curves $band [lsort -real -index 0 [concat [dict get $curves $band] [list [list $vc $figures]]]]
+}
+# the model searches the refined curves, so the landing must not move
+if {[landing $curves $channels $fref $preset_v] ne $channel_band} {
+    error "the channels land on other bands once the curves are refined: $channel_band"
 }
 dict set params osc "{\"bands\": \[[join [lmap band [dict keys $curves] {
     set rows [dict get $curves $band]
@@ -123,7 +132,6 @@ set ring_pushing {}
 foreach n $channels band $channel_band {
     set rows [dict get $curves $band]
     set target [expr {$n * $fref}]
-    set ends [list [list $lo [lindex $rows 0 1]] {*}$rows [list $hi [lindex $rows end 1]]]
     set xs [lmap row $rows {lindex $row 0}]
     set fs [lmap row $rows {dict get [lindex $row 1] freq_hz}]
     # a straight line through the outer points reaches the window ends
