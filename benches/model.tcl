@@ -233,10 +233,23 @@ if {[llength [info commands vreg::measure]]} {
         close $handle
         dict set tables $name $rows
     }
-    set freqs [lmap row [dict get $tables vc_to_ring] {lindex $row 0}]
-    foreach name {vdd_to_ring ring_noise} {
-        if {[lmap row [dict get $tables $name] {lindex $row 0}] ne $freqs} { error "vreg tables are on different frequencies" }
+    # the noise table starts a decade above the transfer tables; keep the frequencies of both
+    set noise [dict create]
+    foreach row [dict get $tables ring_noise] {
+        dict set noise [format %.6e [lindex $row 0]] [lindex $row 1]
     }
+    set kept [dict create vc_to_ring {} vdd_to_ring {} ring_noise {}]
+    foreach a [dict get $tables vc_to_ring] b [dict get $tables vdd_to_ring] {
+        set key [format %.6e [lindex $a 0]]
+        if {$key ne [format %.6e [lindex $b 0]]} { error "vreg transfer tables are on different frequencies" }
+        if {![dict exists $noise $key]} continue
+        dict lappend kept vc_to_ring $a
+        dict lappend kept vdd_to_ring $b
+        dict lappend kept ring_noise [list [lindex $a 0] [dict get $noise $key]]
+    }
+    if {[llength [dict get $kept ring_noise]] < 10} { error "vreg noise and transfer tables share too few frequencies" }
+    set tables $kept
+    set freqs [lmap row [dict get $tables vc_to_ring] {lindex $row 0}]
     dict set params vreg "{\"freq_hz\": [numbers $freqs],\
  \"ring_per_vc\": \[[join [lmap row [dict get $tables vc_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
  \"ring_per_vdd\": \[[join [lmap row [dict get $tables vdd_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
