@@ -106,20 +106,25 @@ for {set band 0} {$band < 16} {incr band} {
     }
     dict set curves $band $rows
 }
-set channel_band [landing $curves $channels $fref $preset_v]
+# refine the bands that the channels land on until the landing on the refined curves
+# stays put, since the model searches those curves
+set refined {}
+for {set pass 0} {1} {incr pass} {
+    set channel_band [landing $curves $channels $fref $preset_v]
+    set points {}
+    foreach band [lsort -unique -integer $channel_band] {
+        if {$band in $refined} continue
+        lappend refined $band
+        foreach fraction {1 3} { lappend points [list $band 4 [lindex $vcs $fraction]] }
+    }
+    if {![llength $points]} break
+    if {$pass == 3} { error "the channels' landing does not settle: $channel_band" }
+    foreach point $points figures [osc::measure $points] {
+        lassign $point band - vc
+        dict set curves $band [lsort -real -index 0 [concat [dict get $curves $band] [list [list $vc $figures]]]]
+    }
+}
 set used [lsort -unique -integer $channel_band]
-set points {}
-foreach band $used {
-    foreach fraction {1 3} { lappend points [list $band 4 [lindex $vcs $fraction]] }
-}
-foreach point $points figures [osc::measure $points] {
-    lassign $point band - vc
-    dict set curves $band [lsort -real -index 0 [concat [dict get $curves $band] [list [list $vc $figures]]]]
-}
-# the model searches the refined curves, so the landing must not move
-if {[landing $curves $channels $fref $preset_v] ne $channel_band} {
-    error "the channels land on other bands once the curves are refined: $channel_band"
-}
 dict set params osc "{\"bands\": \[[join [lmap band [dict keys $curves] {
     set rows [dict get $curves $band]
     format "{\"band\": %d, \"vc_v\": %s, \"freq_hz\": %s}" $band [numbers [lmap row $rows {lindex $row 0}]] \
