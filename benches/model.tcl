@@ -106,6 +106,8 @@ for {set band 0} {$band < 16} {incr band} {
     }
     dict set curves $band $rows
 }
+# band 0 keeps its point at the top of the window, the ring's fastest
+dict set curves 0 [concat [dict get $curves 0] [list [list $hi [lindex $measured end]]]]
 # refine the bands that the channels land on until the landing on the refined curves
 # stays put, since the model searches those curves
 set refined {}

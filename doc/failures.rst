@@ -306,3 +306,14 @@ Split log lines in the noise runs
    A ``gm`` value read from the log of a ``.noise`` run was cut by a note that ngspice
    wrote to stderr in the middle of the line, and the measure failed. Fix: the values
    that a run prints go to a file of their own with ``print ... >> file``.
+
+Symmetry trim and device flicker
+   The trim moves the node's ``c0_dc`` by about 0.004 a code through zero, yet the
+   flicker upconversion of the ring's drivers changed by only 1 % from code 0 to code 7
+   at typical (bands 3 and 12). Cause: each driver's flicker is independent of the
+   other's and follows its own conduction, so it sees its own lobe of the ISF (effective
+   c0 of +0.39 for the pull-up and −0.37 for the pull-down), and the trim shifts these
+   two lobes together rather than cancelling either. No fix in the bench: the trim table
+   follows the node's c0 among codes within 5 % of the least upconversion, and the trim
+   cannot bring the trimmed 1/f³ corner near a quarter of the fallback one with this
+   ring.
