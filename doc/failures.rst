@@ -317,3 +317,11 @@ Symmetry trim and device flicker
    follows the node's c0 among codes within 5 % of the least upconversion, and the trim
    cannot bring the trimmed 1/f³ corner near a quarter of the fallback one with this
    ring.
+
+Kick run at the slow corner, band 0
+   In one model-bench run at the slow corner, band 0's kicks gave a raw c0 of 1.8 and,
+   once moved to ``c0_dc`` (0.004), a Γrms of 0.09, where the other band gave 0.90. The
+   same band at the same corner, run alone, gave a raw c0 of −0.045 and a Γrms of 0.89.
+   The run's files were overwritten before the cause was found. Fix so far: the kicks
+   command fails when its raw c0 and ``c0_dc`` differ by more than 0.3 of Γrms, so such
+   a run stops the bench instead of reaching the model.

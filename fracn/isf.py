@@ -152,6 +152,14 @@ def c0_from_threshold(f_plus, f_minus, step, gm, qmax, into_node):
     return into_node * 4 * np.pi * qmax * (f_plus - f_minus) / (2 * step) / gm
 
 
+def check_agreement(c0_kicks, c0_dc, gamma_rms, limit=0.3):
+    """Kicks resolve c0 to a small share of Gamma rms only; a larger disagreement with
+    the DC shift means that the kicked and unkicked runs parted for another reason."""
+    if abs(c0_kicks - c0_dc) > limit * gamma_rms:
+        raise MeasureError(f"c0 from kicks ({c0_kicks:.3g}) and from the DC shift ({c0_dc:.3g}) differ by "
+                           f"more than {limit} of Gamma rms ({gamma_rms:.3g})")
+
+
 def sections(rise, bounds):
     """Frequency of each [start, stop] window."""
     return [section_frequency(rise, start, stop) for start, stop in bounds]
@@ -222,6 +230,7 @@ def main(argv):
         f_free, f_plus, f_minus, f_plus2 = sections(ref_edges[0], [free, plus, minus, plus2])
         f_plus = (f_plus + f_plus2) / 2
         c0_dc = c0_from_shift(f_plus, f_minus, current, qmax)
+        check_agreement(c0_kicks, c0_dc, rms_kicks)
         # the kicks give the shape; the DC shift gives the mean, which kicks resolve poorly
         shifted = gamma + (c0_dc - c0_kicks) / 2
         c0, rms = fourier(phase, shifted)

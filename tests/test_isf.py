@@ -179,3 +179,12 @@ def test_retrim_moves_the_shape_by_half_the_c0_change():
     assert entry["c0_dc"] == -0.01 and entry["freq_hz"] == 5e9
     with pytest.raises(MeasureError):
         isf.retrim(shape, {"freq_hz": 5e9, "qmax_c": 1e-13})
+
+
+def test_kicks_that_disagree_with_the_dc_shift_fail():
+    isf.check_agreement(-0.107, -0.006, 0.94)
+    isf.check_agreement(-0.006, -0.107, 0.94)
+    with pytest.raises(MeasureError):
+        isf.check_agreement(1.8, 0.004, 0.9)
+    with pytest.raises(MeasureError):
+        isf.check_agreement(0.004, 1.8, 0.9)
