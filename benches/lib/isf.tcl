@@ -277,21 +277,6 @@ proc isf::deck {name kind band trim vring plan {steps {}}} {
     return [bench::deck $name [join $lines \n]]
 }
 
-# mid-swing level, and the node voltages at the bias points, from the unkicked run
-proc isf::bias_points {file plan} {
-    variable points
-    set output [isf::python isf bias $file [dict get $plan free] $points]
-    set level [dict get [bench::figures $output level] level]
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> phase v1 v2 v3]} {
-            lappend result [list $phase $v1 $v2 $v3]
-        }
-    }
-    if {[llength $result] != $points} { error "[llength $result] bias points from $file, expected $points" }
-    return [list $level $result]
-}
-
 proc isf::python {module args} {
     if {[catch {exec env PYTHONPATH=[bench::path] python3 -m fracn.$module {*}$args 2>@1} output]} {
         error "fracn.$module $args: $output"
