@@ -462,13 +462,12 @@ noise) count as tied, and a tie goes to the least ``|c0_dc|``. The record names 
 codes and the upconversion ratio against code 4.
 
 The two figures behave very differently. At typical, ``c0_dc`` moves by about 0.004 a
-code and passes through zero near codes 1 and 2, while the drivers' own c0 stay near
-+0.39 (pull-up) and −0.37 (pull-down) at every code, so their upconversion changes by
-about 1 % over the whole trim range. The node's c0 is the sum of two large and nearly
-opposite device lobes; each device's flicker is independent of the other's and sees its
-own lobe, so balancing the node does not balance either device (Hajimiri and Lee, A
-General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary
-noise sources). Within the 5 % tie, the table therefore follows the node's c0. Only a run over all 16 bands
+code, while the drivers' own c0 stay near +0.40 (pull-up) and −0.41 (pull-down) at every
+code, so their upconversion changes by a few percent at most over the whole trim range.
+The node's c0 is the sum of two large and nearly opposite device lobes; each device's
+flicker is independent of the other's and sees its own lobe, so balancing the node does
+not balance either device (Hajimiri and Lee, A General Theory of Phase Noise in
+Electrical Oscillators, section on cyclostationary noise sources). Within the 5 % tie, the table therefore follows the node's c0. Only a run over all 16 bands
 writes the register defaults through ``scripts/write_trim_table.tcl``; ``TRIM_BANDS``
 narrows a run for a check. Every run is appended to ``runs/trim_table.txt``, failures
 too.
