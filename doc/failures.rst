@@ -325,3 +325,11 @@ Kick run at the slow corner, band 0
    The run's files were overwritten before the cause was found. Fix so far: the kicks
    command fails when its raw c0 and ``c0_dc`` differ by more than 0.3 of Γrms, so such
    a run stops the bench instead of reaching the model.
+
+Trim range short of c0 = 0 at typical
+   In the 16-band trim-table run at typical (with the regulator of that branch point),
+   ``c0_dc`` rose from +0.0015 to +0.0060 at code 0 to +0.031 to +0.035 at code 7 in
+   bands 0 to 14, and only band 15 passed through zero (−0.0018 at code 0). Cause: every
+   code adds pull-down fins, so the range lies on one side of the balance once the ring's
+   own c0 is positive. Fix needed in the ring: trim legs that can also weaken the
+   pull-down or add pull-up, so that the range straddles zero at every corner.

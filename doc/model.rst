@@ -467,10 +467,11 @@ code, so their upconversion changes by a few percent at most over the whole trim
 The node's c0 is the sum of two large and nearly opposite device lobes; each device's
 flicker is independent of the other's and sees its own lobe, so balancing the node does
 not balance either device (Hajimiri and Lee, A General Theory of Phase Noise in
-Electrical Oscillators, section on cyclostationary noise sources). Within the 5 % tie, the table therefore follows the node's c0. Only a run over all 16 bands
-writes the register defaults through ``scripts/write_trim_table.tcl``; ``TRIM_BANDS``
-narrows a run for a check. Every run is appended to ``runs/trim_table.txt``, failures
-too.
+Electrical Oscillators, section on cyclostationary noise sources). Within the 5 % tie, the table therefore follows the node's c0.
+
+Only a run over all 16 bands writes the register defaults through
+``scripts/write_trim_table.tcl``, and ``TRIM_BANDS`` narrows a run for a check. Every
+run is appended to ``runs/trim_table.txt`` with the bench's own log, failures too.
 
 Reference-path noise
 --------------------
