@@ -308,7 +308,7 @@ Split log lines in the noise runs
    that a run prints go to a file of their own with ``print ... >> file``.
 
 Symmetry trim and device flicker
-   The trim moves the node's ``c0_dc`` by about 0.004 a code through zero, yet the
+   The trim moves the node's ``c0_dc`` by about 0.004 a code, yet the
    flicker upconversion of the ring's drivers changed by only 1 % from code 0 to code 7
    at typical (bands 3 and 12). Cause: each driver's flicker is independent of the
    other's and follows its own conduction, so it sees its own lobe of the ISF (effective
