@@ -389,3 +389,70 @@ LMS wrong way at NFRAC = 16
    first zero crossing at about 18, so equal sign votes over that run moved the gain from
    +5 % to +21 %. Fix: each vote is weighted by the size of its high-pass value, and the
    balance uses the summed weights of each sign.
+
+Phase-domain model
+------------------
+
+Plant phase lost at stiff steps
+   Simpson's rule over a 0.25 ns step read the ring rate before a pump pulse had moved
+   ``vc``, so a loop with a tiny C2 settled 10 % fast, and a crossing solve that met its
+   root exactly jumped to the middle of the step. Fix: the phase is integrated exactly
+   over each step with the rate linear in the regulated voltage, and the solve stops on
+   its root before it updates.
+
+Relock from a quarter-window lock point
+   With the typical test case (Kv/f of 6 per volt), a lock point a quarter of the window
+   from the preset is 40 to 70 % off frequency at the close, and relock takes 2.6 µs
+   against 2 µs. Not fixed: the figure depends on the measured tuning curves, and band
+   search normally leaves the lock point within half a band step of the preset.
+
+LMS without its high-pass
+   In the model, sign(h − ½) as the regressor drives a 5 % gain error further off at
+   N = 20.00390625 in both directions (design review DR-2), and sign(h − lowpass(h))
+   brings it back. Kept as a test.
+
+Model bench
+-----------
+
+Regulator in the kick runs
+   With the regulator in the ring's kick and DC-shift runs, ``c0_dc`` read 1.97 against
+   0.08 from the kicks of the same band, and the period in the DC sections wandered by
+   1 % for several nanoseconds after every current step. Cause: each kick and each DC
+   step moved ``vdd_ring`` through its 20 pF, and the regulator took several nanoseconds
+   to pull it back, so the frequency change of that tail landed in the next kicks and
+   in the frequency windows. Fix: the sensitivity runs hold ``vdd_ring`` at the value
+   that the regulator gives at the lock point, and the regulator enters the model
+   through its measured transfer functions. ``c0_dc`` then read 0.027 against −0.04
+   from kicks, within the kicks' resolution.
+
+Split log lines in the noise runs
+   A ``gm`` value read from the log of a ``.noise`` run was cut by a note that ngspice
+   wrote to stderr in the middle of the line, and the measure failed. Fix: the values
+   that a run prints go to a file of their own with ``print ... >> file``.
+
+Symmetry trim and device flicker
+   The trim moves the node's ``c0_dc`` by about 0.004 a code, yet the
+   flicker upconversion of the ring's drivers changed by only 1 % from code 0 to code 7
+   at typical (bands 3 and 12). Cause: each driver's flicker is independent of the
+   other's and follows its own conduction, so it sees its own lobe of the ISF (effective
+   c0 of +0.39 for the pull-up and −0.37 for the pull-down), and the trim shifts these
+   two lobes together rather than cancelling either. No fix in the bench: the trim table
+   follows the node's c0 among codes within 5 % of the least upconversion, and the trim
+   cannot bring the trimmed 1/f³ corner near a quarter of the fallback one with this
+   ring.
+
+Kick run at the slow corner, band 0
+   In one model-bench run at the slow corner, band 0's kicks gave a raw c0 of 1.8 and,
+   once moved to ``c0_dc`` (0.004), a Γrms of 0.09, where the other band gave 0.90. The
+   same band at the same corner, run alone, gave a raw c0 of −0.045 and a Γrms of 0.89.
+   The run's files were overwritten before the cause was found. Fix so far: the kicks
+   command fails when its raw c0 and ``c0_dc`` differ by more than 0.3 of Γrms, so such
+   a run stops the bench instead of reaching the model.
+
+Trim range short of c0 = 0 at typical
+   In the 16-band trim-table run at typical (with the regulator of that branch point),
+   ``c0_dc`` rose from +0.0015 to +0.0060 at code 0 to +0.031 to +0.035 at code 7 in
+   bands 0 to 14, and only band 15 passed through zero (−0.0018 at code 0). Cause: every
+   code adds pull-down fins, so the range lies on one side of the balance once the ring's
+   own c0 is positive. Fix needed in the ring: trim legs that can also weaken the
+   pull-down or add pull-up, so that the range straddles zero at every corner.
