@@ -103,12 +103,17 @@ def run(image, tmp_path, lines):
     return [int(value) for _, value in reads]
 
 
+def reset_codes():
+    table = (RTL / "fracn_trim_table.svh").read_text()
+    codes = [int(c) for c in re.findall(r"3'd(\d)", table)][::-1]
+    assert len(codes) == 16
+    return codes
+
+
 def test_reset_values(image, tmp_path):
     values = run(image, tmp_path, [f"r {a}" for a in range(10)] + [f"r {16 + b}" for b in range(16)])
     assert values[:10] == [0, 20, 0, 0, 8, 7, 299, 8, 4, 0]
-    table = (RTL / "fracn_trim_table.svh").read_text()
-    codes = [int(c) for c in re.findall(r"3'd(\d)", table)][::-1]
-    assert values[10:] == codes
+    assert values[10:] == reset_codes()
 
 
 def test_writes_read_back_while_idle(image, tmp_path):
@@ -117,7 +122,7 @@ def test_writes_read_back_while_idle(image, tmp_path):
         f"w {LMS_MU} 5", f"w {TRIM_DEFAULT} 6", f"w {SKEW} 27", "w 21 2", "w 16 7",
         f"r {NINT}", f"r {NFRAC}", f"r {BAND}", f"r {ICP}", f"r {DTC_GAIN}", f"r {LMS_MU}",
         f"r {TRIM_DEFAULT}", f"r {SKEW}", "r 21", "r 16", "r 17", f"r {STATUS}"])
-    assert values == [23, 65280, 3, 12, 517, 5, 6, 27, 2, 7, 4, 0]
+    assert values == [23, 65280, 3, 12, 517, 5, 6, 27, 2, 7, reset_codes()[1], 0]
 
 
 @pytest.mark.parametrize("address, value", [
@@ -160,7 +165,7 @@ def test_writes_while_busy_are_refused(image, tmp_path):
     busy, refused, band, nint, gain, mu, trim, idle, band_idle = values
     assert busy & BUSY and (busy >> 8) & 15 == 1, f"status {busy:#x}"
     assert refused & WERR and refused & BUSY
-    assert (band, nint, gain, mu) == (8, 20, 299, 8) and trim == 4
+    assert (band, nint, gain, mu) == (8, 20, 299, 8) and trim == reset_codes()[0]
     assert not idle & BUSY and (idle >> 8) & 15 == 0, "enable low did not return to idle"
     assert band_idle == 2
 
