@@ -295,9 +295,10 @@ proc div::ring_fmax {} {
     return [list [dict get $figures freq_hz] $high]
 }
 
-# cycles of a chirp from first to last that pass every ratio about twice
+# cycles of a chirp from first to last that pass every ratio about once; the figure is
+# then good to about 8 % of the ring's highest frequency, one output cycle of the sweep
 proc div::chirp_cycles {} {
-    return 420
+    return 240
 }
 
 proc div::chirp_deck {name first last} {
