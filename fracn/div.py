@@ -18,7 +18,17 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != columns:
         raise MeasureError(f"{path}: expected {columns} columns and two rows or more")
-    return data
+    return single_times(data)
+
+
+def single_times(data):
+    """Rows with a time of their own: ngspice may write a breakpoint twice, and the later row is kept.
+
+    A time that falls is still an error for the measures to find.
+    """
+    step = np.diff(data[:, 0])
+    keep = np.append(step != 0, True)
+    return data[keep]
 
 
 def started(div_edges, clock_edges):

@@ -183,3 +183,19 @@ def test_chirp_garbled_input_fails(tmp_path):
     path = tmp_path / "chirp.dat"
     path.write_text("0 0 0 0 0 0 0 0\n1e-12 0 0 0 0 0 0 x\n")
     assert div.main(["chirp", str(path), "--fclk", "6e9", "--vdd", "0.7"]) == 1
+
+
+def test_repeated_time_rows_are_merged():
+    data = np.array([[0.0, 1.0], [1.0, 2.0], [1.0, 3.0], [2.0, 4.0]])
+    merged = div.single_times(data)
+    assert merged[:, 0].tolist() == [0.0, 1.0, 2.0]
+    assert merged[:, 1].tolist() == [1.0, 3.0, 4.0]
+
+
+def test_falling_time_still_fails(tmp_path):
+    data = divider([16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 16, 17], SEQUENCE)
+    data[500, 0] = data[498, 0]
+    path = tmp_path / "ratio.dat"
+    np.savetxt(path, data)
+    with pytest.raises(MeasureError):
+        div.ratio_figures(div.read_table(path, 8), PERIOD, VDD / 2, skip=0, least=10)
