@@ -57,14 +57,14 @@ C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=en_3}
 C {lab_pin.sym} 920 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
 T {24 fins: drives the divider switch} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 20 -100 0 0 {name=RTOP value=\{56*rscale\}}
+C {res.sym} 20 -100 0 0 {name=RTOP value=\{55*rscale\}}
 C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l34 lab=mid}
-T {56 ohm: the vdd share of the preset, as the window's top (pump PMOS headroom, pass device drop) is taken from vdd; with RBOT it sets the stack's current} 60 -110 0 0 0.2 0.2 {}
-C {res.sym} 20 0 0 0 {name=RBOT value=\{82*rscale\}}
+T {55 ohm: the vdd share of the preset, as the window's top (pump PMOS headroom, pass device drop) is taken from vdd; with RBOT it sets the stack's current} 60 -110 0 0 0.2 0.2 {}
+C {res.sym} 20 0 0 0 {name=RBOT value=\{78*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
-T {82 ohm beside the stack: sets the level against the stack's share; Thevenin resistance about 15 ohm} 60 -10 0 0 0.2 0.2 {}
+T {78 ohm beside the stack: sets the level against the stack's share; Thevenin resistance about 15 ohm} 60 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
