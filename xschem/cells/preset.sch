@@ -57,21 +57,27 @@ C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=en_3}
 C {lab_pin.sym} 920 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
 T {24 fins: drives the divider switch} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 20 -100 0 0 {name=RTOP value=\{55*rscale\}}
-C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=vdd}
+C {res.sym} 20 -100 0 0 {name=RTOP value=\{62*rscale\}}
+C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=top}
 C {lab_pin.sym} 20 -70 0 0 {name=l34 lab=mid}
-T {55 ohm: the vdd share of the preset, as the window's top (pump PMOS headroom, pass device drop) is taken from vdd; with RBOT it sets the stack's current} 60 -110 0 0 0.2 0.2 {}
-C {res.sym} 20 0 0 0 {name=RBOT value=\{78*rscale\}}
+T {62 ohm from the replica below: with RBOT it sets the vdd share and the stack's current} 60 -110 0 0 0.2 0.2 {}
+C {res.sym} 20 0 0 0 {name=RBOT value=\{110*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
-T {78 ohm beside the stack: sets the level against the stack's share; Thevenin resistance about 15 ohm} 60 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
+T {110 ohm beside the stack: sets the stack's share of the level} 60 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=400 spiceprefix=N}
+C {lab_pin.sym} 320 -230 0 0 {name=l57 lab=top}
+C {lab_pin.sym} 280 -200 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 320 -170 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 320 -200 0 0 {name=l60 lab=vdd}
+T {replica of the pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 400 fins carry about a third of the vdd-side resistance, so the preset follows its process and temperature spread} 360 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=800 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
 C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=vss}
-T {slvt diode, replica of the error amplifier's input floor; 1600 fins sets the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=1600 spiceprefix=N}
+T {slvt diode, replica of the error amplifier's input floor; 800 fins set the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=800 spiceprefix=N}
 C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=floor}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=floor}
 C {lab_pin.sym} 320 30 0 0 {name=l55 lab=bottom}
@@ -95,4 +101,4 @@ C {lab_pin.sym} 580 200 0 0 {name=l46 lab=gate_on}
 C {lab_pin.sym} 620 230 0 0 {name=l47 lab=mid}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vss}
 T {130 fins: C2 only, small for little charge on vc} 660 190 0 0 0.2 0.2 {}
-T {sizes fitted to the control window measured by cp::window and osc::window at every corner and both temperature ends} -200 -520 0 0 0.2 0.2 {}
+T {sizes set against the control window measured by cp::window and osc::window at every corner and both temperature ends} -200 -520 0 0 0.2 0.2 {}
