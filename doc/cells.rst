@@ -32,9 +32,8 @@ Bits are numbered from the least significant (``b0`` is the LSB).
      - C2 from ``vc``, R from ``vc`` to ``c1top``, C1 from ``c1top``
    * - ``preset``
      - ``en vc c1top vdd vss``
-     - drives both filter nodes to mid-window while ``en`` is high, from a stack of two
-       slvt NMOS diodes (the error amplifier's input device) fed from ``vdd``; draws
-       about 7 mA while ``en`` is high and none while it is low
+     - drives both filter nodes to mid-window while ``en`` is high (see Preset below);
+       draws 3.0 to 6.0 mA while ``en`` is high and none while it is low
    * - ``cgm_bias``
      - ``nbias vdd vss``
      - gate voltage of the NMOS mirrors in ``cp`` and ``vreg``
@@ -70,3 +69,51 @@ The levels above the leaf cells are hand-written SPICE in ``spice/``:
      - ``vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd vss``
    * - ``fracn_analog``
      - the whole analog macro
+
+Preset
+------
+
+The control window is bounded at its top by the drop of the regulator's pass device
+and at its bottom by the error amplifier's input floor (at −40 °C) or the pump's NMOS
+headroom (at 125 °C). The preset copies the first two. A 400-fin lvt PMOS with its gate
+at ``vss``, the pass device's type at full drive, and 62 Ω in series feed the output
+node from ``vdd``. Two 800-fin slvt NMOS diodes in series, the input device of the error
+amplifier, with 110 Ω beside them pull it down to ``vss`` through the enable switch. The
+resistor share sets the level and the supply slope, the PMOS share the process and
+temperature spread of the top, and the diode share the fall of the window with
+temperature. Two slvt NMOS gates then connect the node to ``vc`` and to C1's top plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current
+     - Source resistance into C1's top plate
+     - Source resistance into ``vc``
+   * - ss, 0.665 V, 125 °C
+     - 3.0 mA
+     - 39 Ω
+     - 118 Ω
+   * - ss, 0.665 V, −40 °C
+     - 3.2 mA
+     - 41 Ω
+     - 107 Ω
+   * - tt, 0.70 V, 25 °C
+     - 4.3 mA
+     - 29 Ω
+     - 74 Ω
+   * - ff, 0.735 V, −40 °C
+     - 6.0 mA
+     - 22 Ω
+     - 48 Ω
+
+The resistances are the incremental ones at 0.35 V, gates included. With R of the
+filter in parallel, ``vc`` sees at most 100 Ω.
+
+The current is drawn only in the preset step of a start or a relock (about 200 ns to
+2 µs), never while the loop is closed, so it adds nothing to the power at lock. It is
+set by the settling requirement rather than by the level. C1 is up to 480 pF at the slow
+corner, and coming within 1 mV of the preset from a pump limit in 200 ns takes about
+5.3 time constants, so the source resistance into C1 must stay below about 75 Ω. A
+lower current would need larger resistors and would also move the diodes to a lower
+current density, where their fall with temperature no longer matches the window's.

@@ -355,3 +355,39 @@ Bias filter stalls the operating point
    stopped with the filter node 150 mV short of ``nbias`` at 0.338 V, and failed outright
    at 0.465 V, which stopped the bench. Fix: 200 kΩ with 40 pF, which converges by gmin
    stepping like the first cut.
+
+Preset refit and divider range
+------------------------------
+
+Preset after the ring and regulator rework
+   The two-diode preset with 48 Ω and 80 Ω sat +0.18 of the half-window high at the slow
+   corner and 125 °C, and +0.16 to +0.19 at −40 °C (slow and typical). Cause: the window
+   moved. Its top is now the pass device's drop at every corner and temperature end
+   (0.457 V at the slow corner and 125 °C, below the pump's 0.465 V), and its bottom is
+   the error amplifier's floor at −40 °C and the pump's NMOS headroom at 125 °C. With
+   resistors alone on the vdd side, the best refit left +0.067 at the slow corner and
+   −0.061 at the fast corner, both at 125 °C, because the preset moved 14 mV between
+   them where the window's middle moves 30 mV. Fix: a 400-fin lvt PMOS at full drive,
+   the pass device's type, in series with 62 Ω on the vdd side, 110 Ω beside a stack of
+   two 800-fin diodes. The offsets are −0.048 to +0.047 where measured.
+
+Divider's first write after the supply ramp
+   At typical and 125 °C the 6.6 GHz ratio run counted one wrong cycle and no common
+   latency. Cause: the first output edge comes from the supply ramp after only 8 clock
+   cycles, so the capture edge of the next cycle came before the write 1 ns later. The
+   divider was not at fault. Fix: every ratio run skips that first write and checks one
+   more cycle, so ten ratios are still counted.
+
+Chirp record with a repeated time
+   At the slow corner and 125 °C the chirp's measure stopped on "time must rise
+   strictly". Cause: ngspice can write the same time twice at a breakpoint of the
+   chirp's PWL. Fix: rows with a repeated time are merged, keeping the later one. A time
+   that falls is still an error.
+
+Regulator operating point at the fast corner and −40 °C
+   The window search stops on a singular matrix at ``xreg.nbf`` in the regulator's
+   operating point at vc = 0.518 V, after gmin and source stepping fail. The preset and
+   divider benches cannot run there. Not fixed here, since the cause is in the regulator
+   and the oscillator library. A run outside the bench, at the pump's top (0.59 V, above
+   any window top), gave 14.70 GHz on band 0, and the divider counted all ten ratios at
+   16.17 GHz with no wrong cycle.
