@@ -57,27 +57,27 @@ C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=en_3}
 C {lab_pin.sym} 920 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
 T {24 fins: drives the divider switch} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 20 -100 0 0 {name=RTOP value=\{62*rscale\}}
+C {res.sym} 20 -100 0 0 {name=RTOP value=\{52*rscale\}}
 C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=top}
 C {lab_pin.sym} 20 -70 0 0 {name=l34 lab=mid}
-T {62 ohm from the replica below: with RBOT it sets the vdd share and the stack's current} 60 -110 0 0 0.2 0.2 {}
-C {res.sym} 20 0 0 0 {name=RBOT value=\{110*rscale\}}
+T {52 ohm from the replica below: with RBOT it sets the vdd share and the stack's current} 60 -110 0 0 0.2 0.2 {}
+C {res.sym} 20 0 0 0 {name=RBOT value=\{84*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
-T {110 ohm beside the stack: sets the stack's share of the level} 60 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=400 spiceprefix=N}
+T {84 ohm beside the stack: sets the stack's share of the level} 60 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=700 spiceprefix=N}
 C {lab_pin.sym} 320 -230 0 0 {name=l57 lab=top}
 C {lab_pin.sym} 280 -200 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 320 -170 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 320 -200 0 0 {name=l60 lab=vdd}
-T {replica of the pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 400 fins carry about a third of the vdd-side resistance, so the preset follows its process and temperature spread} 360 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=800 spiceprefix=N}
+T {replica of the pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 700 fins carry about a fifth of the vdd-side resistance, so the preset follows its process and temperature spread} 360 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1200 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
 C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=vss}
-T {slvt diode, replica of the error amplifier's input floor; 800 fins set the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=800 spiceprefix=N}
+T {slvt diode, replica of the error amplifier's input floor; 1200 fins set the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=1200 spiceprefix=N}
 C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=floor}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=floor}
 C {lab_pin.sym} 320 30 0 0 {name=l55 lab=bottom}
