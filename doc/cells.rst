@@ -33,7 +33,7 @@ Bits are numbered from the least significant (``b0`` is the LSB).
    * - ``preset``
      - ``en vc c1top vdd vss``
      - drives both filter nodes to mid-window while ``en`` is high (see Preset below);
-       draws 3.0 to 6.0 mA while ``en`` is high and none while it is low
+       draws 4.0 to 7.7 mA while ``en`` is high and none while it is low
    * - ``cgm_bias``
      - ``nbias vdd vss``
      - gate voltage of the NMOS mirrors in ``cp`` and ``vreg``
@@ -75,10 +75,10 @@ Preset
 
 The control window is bounded at its top by the drop of the regulator's pass device
 and at its bottom by the error amplifier's input floor (at −40 °C) or the pump's NMOS
-headroom (at 125 °C). The preset copies the first two. A 400-fin lvt PMOS with its gate
-at ``vss``, the pass device's type at full drive, and 62 Ω in series feed the output
-node from ``vdd``. Two 800-fin slvt NMOS diodes in series, the input device of the error
-amplifier, with 110 Ω beside them pull it down to ``vss`` through the enable switch. The
+headroom (at 125 °C). The preset copies the first two. A 700-fin lvt PMOS with its gate
+at ``vss``, the pass device's type at full drive, and 52 Ω in series feed the output
+node from ``vdd``. Two 1200-fin slvt NMOS diodes in series, the input device of the error
+amplifier, with 84 Ω beside them pull it down to ``vss`` through the enable switch. The
 resistor share sets the level and the supply slope, the PMOS share the process and
 temperature spread of the top, and the diode share the fall of the window with
 temperature. Two slvt NMOS gates then connect the node to ``vc`` and to C1's top plate.
@@ -91,20 +91,20 @@ temperature. Two slvt NMOS gates then connect the node to ``vc`` and to C1's top
      - Source resistance into C1's top plate
      - Source resistance into ``vc``
    * - ss, 0.665 V, 125 °C
-     - 3.0 mA
-     - 39 Ω
-     - 118 Ω
+     - 4.0 mA
+     - 33 Ω
+     - 117 Ω
    * - ss, 0.665 V, −40 °C
-     - 3.2 mA
-     - 41 Ω
+     - 4.2 mA
+     - 35 Ω
      - 107 Ω
    * - tt, 0.70 V, 25 °C
-     - 4.3 mA
-     - 29 Ω
+     - 5.5 mA
+     - 25 Ω
      - 74 Ω
    * - ff, 0.735 V, −40 °C
-     - 6.0 mA
-     - 22 Ω
+     - 7.7 mA
+     - 19 Ω
      - 48 Ω
 
 The resistances are the incremental ones at 0.35 V, gates included. With R of the

@@ -368,8 +368,19 @@ Preset after the ring and regulator rework
    resistors alone on the vdd side, the best refit left +0.067 at the slow corner and
    −0.061 at the fast corner, both at 125 °C, because the preset moved 14 mV between
    them where the window's middle moves 30 mV. Fix: a 400-fin lvt PMOS at full drive,
-   the pass device's type, in series with 62 Ω on the vdd side, 110 Ω beside a stack of
-   two 800-fin diodes. The offsets are −0.048 to +0.047 where measured.
+   the pass device's type, in series with 52 Ω on the vdd side, and 84 Ω beside a stack
+   of two 1200-fin diodes.
+
+Preset at the fast corner and −40 °C
+   A first replica design (400 fins, 62 Ω, 110 Ω, 800-fin diodes) gave −0.048 to +0.047
+   at the five points where the bench runs, but about +0.13 at the fast corner and
+   −40 °C against a window taken outside the bench (see the regulator entry below).
+   Cause: the top of the window there is the pass device's drop under the fast ring's
+   larger current (0.22 V), which a device that is stronger at the fast corner does not
+   copy. At −40 °C the window's middle moves only 6.5 mV from the slow to the fast corner,
+   against 30 mV at 125 °C. Fix: the sizes above, balanced over all six points, which
+   leaves the largest offsets at the fast corner (−0.07 at 125 °C, about +0.09 at
+   −40 °C) and at the slow corner and −40 °C (−0.08).
 
 Divider's first write after the supply ramp
    At typical and 125 °C the 6.6 GHz ratio run counted one wrong cycle and no common
