@@ -33,6 +33,12 @@ proc preset::nodeset {} {
  v(xpreset.supply_on)=0 v(xpreset.mid)={vdd} v(xpreset.floor)={vdd} v(xpreset.bottom)={vdd}"
 }
 
+# a path to ground for the devices' inner nodes and a charge tolerance at fF scale; without
+# them the start from the pump's top ended on "Timestep too small" at en, slow corner, -40 C
+proc preset::options {} {
+    return ".options method=trap rshunt=1e10 chgtol=1e-16"
+}
+
 # control window at this corner and temperature, as the osc bench takes it
 proc preset::window {} {
     lassign [cp::window] pump_lo pump_hi
@@ -55,7 +61,7 @@ proc preset::settle_deck {name start} {
         [preset::dut "PULSE(0 {vdd} 0 30p 30p 1 2)"] \
         ".ic v(vc)=$start v(c1top)=$start" \
         [preset::nodeset] \
-        ".options method=trap" \
+        [preset::options] \
         ".save v(vc) v(c1top)" \
         ".tran 20p $stop 0 200p" \
         ".control" \
@@ -73,7 +79,7 @@ proc preset::step_deck {} {
     return [bench::deck preset_step [join [list \
         [bench::head "filter preset, en falls"] \
         [preset::dut "PULSE({vdd} 0 $fall 30p 30p 1 2)"] \
-        ".options method=trap" \
+        [preset::options] \
         ".save v(vc)" \
         ".tran 1p $after 0 1p" \
         ".meas tran vc_before find v(vc) at=$before" \
