@@ -402,3 +402,9 @@ Regulator operating point at the fast corner and −40 °C
    and the oscillator library. A run outside the bench, at the pump's top (0.59 V, above
    any window top), gave 14.70 GHz on band 0, and the divider counted all ten ratios at
    16.17 GHz with no wrong cycle.
+
+Preset start from the pump's top at the slow corner and −40 °C
+   With the 700-fin replica, the run from the pump's top ended on "Timestep too small"
+   at ``en`` 90 ps after its edge, at the slow corner and −40 °C. Fix: the preset bench's
+   transient decks carry ``rshunt=1e10`` and ``chgtol=1e-16``, the cure of the
+   oscillator decks.
