@@ -456,3 +456,56 @@ Trim range short of c0 = 0 at typical
    code adds pull-down fins, so the range lies on one side of the balance once the ring's
    own c0 is positive. Fix needed in the ring: trim legs that can also weaken the
    pull-down or add pull-up, so that the range straddles zero at every corner.
+
+Preset refit and divider range
+------------------------------
+
+Preset after the ring and regulator rework
+   The two-diode preset with 48 Ω and 80 Ω sat +0.18 of the half-window high at the slow
+   corner and 125 °C, and +0.16 to +0.19 at −40 °C (slow and typical). Cause: the window
+   moved. Its top is now the pass device's drop at every corner and temperature end
+   (0.457 V at the slow corner and 125 °C, below the pump's 0.465 V), and its bottom is
+   the error amplifier's floor at −40 °C and the pump's NMOS headroom at 125 °C. With
+   resistors alone on the vdd side, the best refit left +0.067 at the slow corner and
+   −0.061 at the fast corner, both at 125 °C, because the preset moved 14 mV between
+   them where the window's middle moves 30 mV. Fix: a 400-fin lvt PMOS at full drive,
+   the pass device's type, in series with 52 Ω on the vdd side, and 84 Ω beside a stack
+   of two 1200-fin diodes.
+
+Preset at the fast corner and −40 °C
+   A first replica design (400 fins, 62 Ω, 110 Ω, 800-fin diodes) gave −0.048 to +0.047
+   at the five points where the bench runs, but about +0.13 at the fast corner and
+   −40 °C against a window taken outside the bench (see the regulator entry below).
+   Cause: the top of the window there is the pass device's drop under the fast ring's
+   larger current (0.22 V), which a device that is stronger at the fast corner does not
+   copy. At −40 °C the window's middle moves only 6.5 mV from the slow to the fast corner,
+   against 30 mV at 125 °C. Fix: the sizes above, balanced over all six points, which
+   leaves the largest offsets at the fast corner (−0.07 at 125 °C, about +0.09 at
+   −40 °C) and at the slow corner and −40 °C (−0.08).
+
+Divider's first write after the supply ramp
+   At typical and 125 °C the 6.6 GHz ratio run counted one wrong cycle and no common
+   latency. Cause: the first output edge comes from the supply ramp after only 8 clock
+   cycles, so the capture edge of the next cycle came before the write 1 ns later. The
+   divider was not at fault. Fix: every ratio run skips that first write and checks one
+   more cycle, so ten ratios are still counted.
+
+Chirp record with a repeated time
+   At the slow corner and 125 °C the chirp's measure stopped on "time must rise
+   strictly". Cause: ngspice can write the same time twice at a breakpoint of the
+   chirp's PWL. Fix: rows with a repeated time are merged, keeping the later one. A time
+   that falls is still an error.
+
+Regulator operating point at the fast corner and −40 °C
+   The window search stops on a singular matrix at ``xreg.nbf`` in the regulator's
+   operating point at vc = 0.518 V, after gmin and source stepping fail. The preset and
+   divider benches cannot run there. Not fixed here, since the cause is in the regulator
+   and the oscillator library. A run outside the bench, at the pump's top (0.59 V, above
+   any window top), gave 14.70 GHz on band 0, and the divider counted all ten ratios at
+   16.17 GHz with no wrong cycle.
+
+Preset start from the pump's top at the slow corner and −40 °C
+   With the 700-fin replica, the run from the pump's top ended on "Timestep too small"
+   at ``en`` 90 ps after its edge, at the slow corner and −40 °C. Fix: the preset bench's
+   transient decks carry ``rshunt=1e10`` and ``chgtol=1e-16``, the cure of the
+   oscillator decks.
