@@ -41,6 +41,8 @@ def phase_error(div, counts, n, fref, tail=TAIL):
 
 def settle_time(times, error, tolerance=TOLERANCE_S):
     """Time after which |error| stays within tolerance (inf if the last sample is outside)."""
+    if error.size == 0:
+        return float("inf")
     outside = np.nonzero(np.abs(error) > tolerance)[0]
     if outside.size == 0:
         return float(times[0])
@@ -76,6 +78,9 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0):
             k += 1
             plant.set_ratio(pairs[k][0])
             plant.set_dtc(pairs[k][1])
+    # a divider that stopped, or too few edges to align the ideal phase, never settled
+    if len(times) <= TAIL:
+        return float("inf"), np.array(times), np.array([])
     error = phase_error(times, counts, loop.n, p.fref_hz)
     return settle_time(np.array(times), error), np.array(times), error
 
@@ -91,4 +96,7 @@ def figures(p, loops=None, run_s=RUN_S):
                 time, _, _ = run(p, loop, vlock, start, run_s)
                 rows.append(SimpleNamespace(n=loop.n, vlock=vlock, start_v=start, relock_s=time))
     worst = max(rows, key=lambda r: r.relock_s)
-    return SimpleNamespace(rows=rows, relock_us=worst.relock_s * 1e6, worst=worst)
+    # a run that never settles is printed as its own length, a lower bound that fails the row
+    bounded = not np.isfinite(worst.relock_s)
+    relock_s = PRESET_S + run_s if bounded else worst.relock_s
+    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded)

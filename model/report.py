@@ -78,6 +78,9 @@ def compute(p, out):
             if name == "relock_us":
                 w = result.worst
                 out(f"note: relock worst at N={w.n}, lock point {w.vlock:.4f} V, start {w.start_v:.3f} V")
+                if result.bounded:
+                    out("note: the worst relock never settled within the run, so relock_us is the "
+                        "run's length, a lower bound")
             elif name == "spur_dbc":
                 w = result.worst
                 out(f"note: spur worst at N={w.n}, harmonic {w.harmonic}, amplitude "

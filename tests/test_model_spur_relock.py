@@ -129,3 +129,20 @@ def test_relock_worst_in_both_orders(p, monkeypatch):
         assert result.relock_us == pytest.approx(1.5)
         assert (result.worst.n, result.worst.start_v) == (16.0625, hi)
         assert len(result.rows) == 12
+
+
+def test_settle_time_without_samples_never_settles():
+    assert relock.settle_time(np.array([]), np.array([])) == float("inf")
+
+
+def test_relock_that_never_settles_prints_the_run_length(p, monkeypatch):
+    lo, hi = p.window_v
+
+    def fake(params_, lp, vlock, start, run_s):
+        return (float("inf") if start == lo else 1.0e-6), None, None
+
+    monkeypatch.setattr(relock, "run", fake)
+    result = relock.figures(p, [loop.Loop(p, 20.5)], run_s=2.5e-6)
+    assert result.bounded
+    assert result.relock_us == pytest.approx((relock.PRESET_S + 2.5e-6) * 1e6)
+    assert result.relock_us > 2.0
