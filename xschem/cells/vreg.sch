@@ -44,13 +44,13 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=gate}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=dio}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 0 300 0 0 {name=MPASS spiceprefix=N model=pmos_lvt l=20e-9 nfin=2400}
+C {pfet.sym} 0 300 0 0 {name=MPASS spiceprefix=N model=pmos_lvt l=20e-9 nfin=3600}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=vdd_ring}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=gate}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
-T {pass, lvt: an slvt pass leaks past the ring current at the bottom of the window when hot} 30 345 0 0 0.15 0.15 {}
-C {capa.sym} 300 300 0 0 {name=CG value=\{54e-12*cscale\}}
+T {pass, lvt: an slvt pass leaks past the ring current at the bottom of the window when hot; 3600 fins, since the gate cannot fall below the tail node at the top of the window} 30 345 0 0 0.15 0.15 {}
+C {capa.sym} 300 300 0 0 {name=CG value=\{58e-12*cscale\}}
 C {lab_pin.sym} 300 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 300 330 0 0 {name=l38 lab=gate}
 T {dominant pole at the pass gate, tied to vdd for supply rejection; sized with the pair's gm for 60 deg} 330 345 0 0 0.15 0.15 {}
