@@ -240,14 +240,15 @@ Supply rejection through the bias cell
    at 100 kHz by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a
    separate supply. Cause: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
    (0.13 typical, 0.07 fast), and the tail current follows it. Fix: a 200 kΩ, 40 pF
-   filter on the tail gate, 52.0 dB at the slow corner. The bias cell itself is unchanged.
+   filter on the tail gate, 55.2 dB at the slow corner with the larger pass device below.
+   The bias cell itself is unchanged.
 
 Output noise
    The first cut gave 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
    1 to 100 MHz, against 2 nV/√Hz. Cause: a 22 µA tail, so the pair's gm was about
    0.2 mS. Fix: a tail of about 1.1 mA (256 fins) with a 3200-fin pair in weak
-   inversion, and 54 pF on the pass gate to hold the unity-gain frequency near 50 MHz
-   at the slow corner: 1.84 nV/√Hz worst at the slow corner.
+   inversion, and 58 pF on the pass gate to hold the unity-gain frequency near 50 MHz
+   at the slow corner: 1.86 nV/√Hz worst at the slow corner.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
@@ -266,3 +267,12 @@ Bias filter stalls the operating point
    stopped with the filter node 150 mV short of ``nbias`` at 0.338 V, and failed outright
    at 0.465 V, which stopped the bench. Fix: 200 kΩ with 40 pF, which converges by gmin
    stepping like the first cut.
+
+Top of the window
+   With the wide pair, the oscillator bench's regulator operating point at the top of the
+   pump window (0.59 V with 13.4 mA at the fast corner and −40 °C, 0.52 V with 8.4 mA at
+   125 °C) found no solution, and the bench stopped. Cause: ``gate`` cannot fall below the
+   tail node, which now sits only 0.15 V under ``vc``, so the 2400-fin pass device ran out
+   of drive. Fix: 3600 fins. Both points converge again, 6 mV low at 0.52 V; at 0.59 V
+   and −40 °C the rail is 34 mV low, as the first cut was 28 mV low, and the window search
+   pulls that end in.
