@@ -38,7 +38,7 @@ Bits are numbered from the least significant (``b0`` is the LSB).
      - gate voltage of the NMOS mirrors in ``cp`` and ``vreg``
    * - ``vreg``
      - ``vc vdd_ring nbias vdd vss``
-     - ``vdd_ring`` follows ``vc``; the tail's bias is filtered (200 kΩ, 40 pF), so the tail settles about 80 µs after ``nbias``
+     - ``vdd_ring`` follows ``vc``
    * - ``ring``
      - ``en n1 n2 n3 b0 b1 b2 b3 t0 t1 t2 vdd_ring vdd vss``
      - three-stage ring on ``vdd_ring``; band and trim gates on ``vdd``

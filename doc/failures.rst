@@ -239,21 +239,23 @@ Supply rejection through the bias cell
    With its tail on the real ``cgm_bias``, the first-cut regulator rejected supply ripple
    at 100 kHz by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a
    separate supply. Cause: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
-   (0.13 typical, 0.07 fast), and the tail current follows it. Fix: a 200 kΩ, 40 pF
-   filter on the tail gate, 55.2 dB at the slow corner with the larger pass device below.
-   The bias cell itself is unchanged.
+   (0.13 typical, 0.07 fast), since the bias cell's current rises 32 % from 0.60 to 0.74 V,
+   and the tail current follows it. Fix: the wider pair, balanced load and larger pass
+   device below give 42.3 dB at the slow corner. A filter on the tail gate gave 55 dB but
+   was removed (see below). The bias cell itself is unchanged.
 
 Output noise
    The first cut gave 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
    1 to 100 MHz, against 2 nV/√Hz. Cause: a 22 µA tail, so the pair's gm was about
-   0.2 mS. Fix: a tail of about 1.1 mA (256 fins) with a 3200-fin pair in weak
-   inversion, and 58 pF on the pass gate to hold the unity-gain frequency near 50 MHz
-   at the slow corner: 1.86 nV/√Hz worst at the slow corner.
+   0.2 mS. Fix: a tail of about 1.25 mA (288 fins) with a 3600-fin pair in weak
+   inversion, and 64 pF on the pass gate to hold the unity-gain frequency near 50 MHz
+   at the slow corner: 1.98 nV/√Hz worst at the slow corner, with the bias cell's own
+   noise on the tail.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
    drove the pair into triode and took the loop gain down to 3.5 dB. Cause: the mirror
-   load must run at the pass device's source-gate voltage. Fix: a 1536-fin slvt load at
+   load must run at the pass device's source-gate voltage. Fix: a 1728-fin slvt load at
    1.5 times the minimum length, at the pass device's current density.
 
 Tail out of saturation at the slow corner
@@ -262,11 +264,13 @@ Tail out of saturation at the slow corner
    and the tail node sits at 0.21 V.
 
 Bias filter stalls the operating point
-   With a 2 MΩ, 8 pF filter, gmin and source stepping failed in the oscillator bench's
-   regulator operating point at the slow corner and 125 °C. The transient fallback
-   stopped with the filter node 150 mV short of ``nbias`` at 0.338 V, and failed outright
-   at 0.465 V, which stopped the bench. Fix: 200 kΩ with 40 pF, which converges by gmin
-   stepping like the first cut.
+   With a 2 MΩ, 8 pF filter on the tail gate, gmin and source stepping failed in the
+   oscillator bench's regulator operating point at the slow corner and 125 °C. The
+   transient fallback stopped with the filter node 150 mV short of ``nbias`` at 0.338 V,
+   and failed outright at 0.465 V, which stopped the bench. 200 kΩ with 40 pF converged
+   there, but at the fast corner and −40 °C (0.278 V, 0.24 mA) every series resistor of
+   30 kΩ or more at the tail gate, and a long NMOS in its place, still failed. Fix: no
+   filter; the tail gate is on ``nbias`` as in the first cut.
 
 Top of the window
    With the wide pair, the oscillator bench's regulator operating point at the top of the
