@@ -26,13 +26,13 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=gate}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=vc}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-C {pfet.sym} 1800 0 0 0 {name=MP1 spiceprefix=N model=pmos_slvt l=60e-9 nfin=1728}
+C {pfet.sym} 1800 0 0 0 {name=MP1 spiceprefix=N model=pmos_slvt l=40e-9 nfin=1728}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=dio}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=dio}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-T {mirror load at the pass device's vsg, so dio and gate balance; 1.5x l for gain} 1830 45 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 0 0 0 {name=MP2 spiceprefix=N model=pmos_slvt l=60e-9 nfin=1728}
+T {mirror load at the pass device's vsg, so dio and gate balance} 1830 45 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 0 0 0 {name=MP2 spiceprefix=N model=pmos_slvt l=40e-9 nfin=1728}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=gate}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=dio}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=vdd}
