@@ -20,7 +20,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=dio}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vdd_ring}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {input pair, slvt in weak inversion: low vgs keeps the tail saturated at the slow corner's mid-window} 1230 45 0 0 0.15 0.15 {}
+T {input pair, slvt in weak inversion for gm; wider pairs stalled the operating point at the cold corners} 1230 45 0 0 0.15 0.15 {}
 C {nfet.sym} 1500 0 0 0 {name=MN2 spiceprefix=N model=nmos_slvt l=40e-9 nfin=1200}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=gate}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=vc}
