@@ -238,45 +238,43 @@ Regulator
 Supply rejection through the bias cell
    With its tail on the real ``cgm_bias``, the first-cut regulator rejected supply ripple
    at 100 kHz by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a
-   separate supply. Cause: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
+   separate supply. Causes: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
    (0.13 typical, 0.07 fast), since the bias cell's current rises 32 % from 0.60 to 0.74 V,
-   and the tail current follows it. Fix: the wider pair, balanced load and larger pass
-   device below give 42.3 dB at the slow corner. A filter on the tail gate gave 55 dB but
-   was removed (see below). The bias cell itself is unchanged.
+   and the loop gain was only 25 dB there. Fix: a 32-fin pair and a balanced mirror load
+   at twice the minimum length raise the loop gain to 27.6 dB and the rejection to 41.5
+   dB at the slow corner. The bias cell itself is unchanged.
+
+Tail out of saturation at the slow corner
+   At the slow corner's mid-window (0.3375 V) the first cut's tail node sat at 0.14 V.
+   Fix: the wider pair lowers its gate-source voltage, and the tail node sits at 0.19 V.
 
 Output noise
-   The first cut gave 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
-   1 to 100 MHz, against 2 nV/√Hz. Cause: a 22 µA tail, so the pair's gm was about
-   0.2 mS. Fix: a tail of about 1.25 mA (288 fins) with a 3600-fin pair in weak
-   inversion, and 64 pF on the pass gate to hold the unity-gain frequency near 50 MHz
-   at the slow corner: 1.98 nV/√Hz worst at the slow corner, with the bias cell's own
-   noise on the tail.
+   The first cut gives 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
+   1 to 100 MHz, against 2 nV/√Hz, because its 22 µA tail gives the pair about 0.2 mS.
+   A 1.25 mA tail (288 fins) with a 1200 to 3600-fin pair in weak inversion, a 1728-fin
+   load and 64 pF on the pass gate gave 1.98 to 2.07 nV/√Hz at the slow corner, with 60
+   to 67 degrees and 42 dB of rejection, for 0.8 to 1.2 mW. It was not kept (see below),
+   and the regulator gives 13.3 nV/√Hz at the slow corner. Listed as unmet.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
    drove the pair into triode and took the loop gain down to 3.5 dB. Cause: the mirror
-   load must run at the pass device's source-gate voltage. Fix: a 1728-fin slvt load at
-   1.5 times the minimum length, at the pass device's current density.
-
-Tail out of saturation at the slow corner
-   At the slow corner's mid-window (0.3375 V) the tail node sat at 0.14 V with 0.18 V of
-   saturation voltage. Fix: the wide weak-inversion pair lowers its gate-source voltage,
-   and the tail node sits at 0.21 V.
+   load must run at the pass device's source-gate voltage. Fix: the load is sized at the
+   pass device's current density.
 
 Bias filter stalls the operating point
-   With a 2 MΩ, 8 pF filter on the tail gate, gmin and source stepping failed in the
-   oscillator bench's regulator operating point at the slow corner and 125 °C. The
-   transient fallback stopped with the filter node 150 mV short of ``nbias`` at 0.338 V,
-   and failed outright at 0.465 V, which stopped the bench. 200 kΩ with 40 pF converged
-   there, but at the fast corner and −40 °C (0.278 V, 0.24 mA) every series resistor of
-   30 kΩ or more at the tail gate, and a long NMOS in its place, still failed. Fix: no
-   filter; the tail gate is on ``nbias`` as in the first cut.
+   A 2 MΩ, 8 pF filter on the tail gate kept the bias cell's ripple off the tail (55 dB of
+   rejection), but gmin and source stepping failed in the oscillator bench's regulator
+   operating point at the slow corner and 125 °C. The transient fallback stopped with the
+   filter node 150 mV short of ``nbias`` at 0.338 V and failed outright at 0.465 V.
+   200 kΩ with 40 pF converged there, but at the fast corner and −40 °C every series
+   resistor of 30 kΩ or more at the tail gate, and a long NMOS in its place, still
+   failed. Fix: no filter.
 
-Top of the window
-   With the wide pair, the oscillator bench's regulator operating point at the top of the
-   pump window (0.59 V with 13.4 mA at the fast corner and −40 °C, 0.52 V with 8.4 mA at
-   125 °C) found no solution, and the bench stopped. Cause: ``gate`` cannot fall below the
-   tail node, which now sits only 0.15 V under ``vc``, so the 2400-fin pass device ran out
-   of drive. Fix: 3600 fins. Both points converge again, 6 mV low at 0.52 V; at 0.59 V
-   and −40 °C the rail is 34 mV low, as the first cut was 28 mV low, and the window search
-   pulls that end in.
+Wide regulator stalls the operating point
+   With the 1.25 mA regulator, the oscillator bench's regulator operating points (ideal
+   ``nbias``, the ring's current as a source) failed at typical and −40 °C (0.363 V) and
+   at the fast corner and −40 °C (0.382 V, then 0.486 V and 0.59 V as sizes changed), and
+   each stopped the bench. A 3600-fin pass device and a shorter load cured some points and
+   not others. Fix: the first cut's tail and pass device with a 32-fin pair, which
+   converge at every point that failed.
