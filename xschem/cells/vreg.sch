@@ -58,10 +58,10 @@ C {lab_pin.sym} -20 300 0 0 {name=l34 lab=gate}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
 T {pass, lvt: an slvt pass leaks past the ring current at the bottom of the window when hot} 30 345 0 0 0.15 0.15 {}
-C {capa.sym} 300 300 0 0 {name=CG value=\{0.5e-12*cscale\}}
+C {capa.sym} 300 300 0 0 {name=CG value=\{0.3e-12*cscale\}}
 C {lab_pin.sym} 300 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 300 330 0 0 {name=l38 lab=gate}
-T {dominant pole at the pass gate, tied to vdd for supply rejection; 60 deg at the slow corner} 330 345 0 0 0.15 0.15 {}
+T {dominant pole at the pass gate, tied to vdd for supply rejection; more slows the rail at the bottom of the window} 330 345 0 0 0.15 0.15 {}
 C {capa.sym} 600 300 0 0 {name=CD value=\{20e-12*cscale\}}
 C {lab_pin.sym} 600 270 0 0 {name=l39 lab=vdd_ring}
 C {lab_pin.sym} 600 330 0 0 {name=l40 lab=vss}
