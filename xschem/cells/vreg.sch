@@ -30,24 +30,24 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-C {nfet.sym} 1200 0 0 0 {name=MN1 spiceprefix=N model=nmos_slvt l=40e-9 nfin=32}
+C {nfet.sym} 1200 0 0 0 {name=MN1 spiceprefix=N model=nmos_slvt l=40e-9 nfin=8}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=dio}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vdd_ring}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {input pair, slvt to keep the tail alive at the low end of vc; 32 fins for loop gain at the slow corner} 1230 45 0 0 0.15 0.15 {}
-C {nfet.sym} 1500 0 0 0 {name=MN2 spiceprefix=N model=nmos_slvt l=40e-9 nfin=32}
+T {input pair, slvt to keep the tail alive at the low end of vc; longer l loses headroom} 1230 45 0 0 0.15 0.15 {}
+C {nfet.sym} 1500 0 0 0 {name=MN2 spiceprefix=N model=nmos_slvt l=40e-9 nfin=8}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=gate}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=vc}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-C {pfet.sym} 1800 0 0 0 {name=MP1 spiceprefix=N model=pmos_slvt l=80e-9 nfin=8}
+C {pfet.sym} 1800 0 0 0 {name=MP1 spiceprefix=N model=pmos_slvt l=40e-9 nfin=4}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=dio}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=dio}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
-T {mirror load, slvt for headroom at 0.665 V; 2x l for gain, sized so dio sits near gate} 1830 45 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 0 0 0 {name=MP2 spiceprefix=N model=pmos_slvt l=80e-9 nfin=8}
+T {mirror load, slvt for headroom at 0.665 V} 1830 45 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 0 0 0 {name=MP2 spiceprefix=N model=pmos_slvt l=40e-9 nfin=4}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=gate}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=dio}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=vdd}
@@ -61,7 +61,7 @@ T {pass, lvt: an slvt pass leaks past the ring current at the bottom of the wind
 C {capa.sym} 300 300 0 0 {name=CG value=\{0.3e-12*cscale\}}
 C {lab_pin.sym} 300 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 300 330 0 0 {name=l38 lab=gate}
-T {dominant pole at the pass gate, tied to vdd for supply rejection; more slows the rail at the bottom of the window} 330 345 0 0 0.15 0.15 {}
+T {dominant pole at the pass gate, tied to vdd for supply rejection} 330 345 0 0 0.15 0.15 {}
 C {capa.sym} 600 300 0 0 {name=CD value=\{20e-12*cscale\}}
 C {lab_pin.sym} 600 270 0 0 {name=l39 lab=vdd_ring}
 C {lab_pin.sym} 600 330 0 0 {name=l40 lab=vss}
