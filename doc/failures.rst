@@ -236,17 +236,14 @@ Regulator
 ---------
 
 Supply rejection through the bias cell
-   With its tail on the real ``cgm_bias``, the first-cut regulator rejected supply ripple
-   at 100 kHz by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a
-   separate supply. Causes: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
-   (0.13 typical, 0.07 fast), since the bias cell's current rises 32 % from 0.60 to 0.74 V,
-   and the loop gain was only 25 dB there. Fix: a 32-fin pair and a balanced mirror load
-   at twice the minimum length raise the loop gain to 27.6 dB and the rejection to 41.5
-   dB at the slow corner. The bias cell itself is unchanged.
-
-Tail out of saturation at the slow corner
-   At the slow corner's mid-window (0.3375 V) the first cut's tail node sat at 0.14 V.
-   Fix: the wider pair lowers its gate-source voltage, and the tail node sits at 0.19 V.
+   With its tail on the real ``cgm_bias``, the regulator rejects supply ripple at 100 kHz
+   by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a separate
+   supply. Causes: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner (0.13
+   typical, 0.07 fast), since the bias cell's current rises 32 % from 0.60 to 0.74 V, and
+   the loop gain is only 25 dB there. A 32-fin pair raised the rejection to 40.2 dB, and
+   with a balanced load at twice the minimum length to 41.5 dB, but both slowed the rail
+   at the bottom of the slow corner's window: the oscillator bench's ring drifted 3.25 to
+   3.35 % against its 3 % limit. The first cut is kept, and the row is listed as unmet.
 
 Output noise
    The first cut gives 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
@@ -254,7 +251,7 @@ Output noise
    A 1.25 mA tail (288 fins) with a 1200 to 3600-fin pair in weak inversion, a 1728-fin
    load and 64 pF on the pass gate gave 1.98 to 2.07 nV/√Hz at the slow corner, with 60
    to 67 degrees and 42 dB of rejection, for 0.8 to 1.2 mW. It was not kept (see below),
-   and the regulator gives 13.3 nV/√Hz at the slow corner. Listed as unmet.
+   and the first cut stands. Listed as unmet.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
@@ -276,5 +273,5 @@ Wide regulator stalls the operating point
    ``nbias``, the ring's current as a source) failed at typical and −40 °C (0.363 V) and
    at the fast corner and −40 °C (0.382 V, then 0.486 V and 0.59 V as sizes changed), and
    each stopped the bench. A 3600-fin pass device and a shorter load cured some points and
-   not others. Fix: the first cut's tail and pass device with a 32-fin pair, which
-   converge at every point that failed.
+   not others. The first cut's tail and pass device with a 32-fin pair converge at every
+   point that failed, but see the rejection entry above.
