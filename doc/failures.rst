@@ -325,29 +325,28 @@ Regulator
 ---------
 
 Supply rejection through the bias cell
-   With its tail on the real ``cgm_bias``, the first-cut regulator rejected supply ripple
-   at 100 kHz by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a
-   separate supply. Cause: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner
-   (0.13 typical, 0.07 fast), and the tail current follows it. Fix: a 200 kΩ, 40 pF
-   filter on the tail gate, 52.0 dB at the slow corner. The bias cell itself is unchanged.
+   With its tail on the real ``cgm_bias``, the regulator rejects supply ripple at 100 kHz
+   by 37.4 dB at the slow corner, against 50.4 dB with the bias cell on a separate
+   supply. Causes: ``nbias`` moves 0.25 V per volt of ``vdd`` at the slow corner (0.13
+   typical, 0.07 fast), since the bias cell's current rises 32 % from 0.60 to 0.74 V, and
+   the loop gain is only 25 dB there. A 32-fin pair raised the rejection to 40.2 dB, and
+   with a balanced load at twice the minimum length to 41.5 dB, but both slowed the rail
+   at the bottom of the slow corner's window: the oscillator bench's ring drifted 3.25 to
+   3.35 % against its 3 % limit. The first cut is kept, and the row is listed as unmet.
 
 Output noise
-   The first cut gave 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
-   1 to 100 MHz, against 2 nV/√Hz. Cause: a 22 µA tail, so the pair's gm was about
-   0.2 mS. Fix: a tail of about 1.1 mA (256 fins) with a 3200-fin pair in weak
-   inversion, and 54 pF on the pass gate to hold the unity-gain frequency near 50 MHz
-   at the slow corner: 1.84 nV/√Hz worst at the slow corner.
+   The first cut gives 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
+   1 to 100 MHz, against 2 nV/√Hz, because its 22 µA tail gives the pair about 0.2 mS.
+   A 1.25 mA tail (288 fins) with a 1200 to 3600-fin pair in weak inversion, a 1728-fin
+   load and 64 pF on the pass gate gave 1.98 to 2.07 nV/√Hz at the slow corner, with 60
+   to 67 degrees and 42 dB of rejection, for 0.8 to 1.2 mW. It was not kept (see below),
+   and the first cut stands. Listed as unmet.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
    drove the pair into triode and took the loop gain down to 3.5 dB. Cause: the mirror
-   load must run at the pass device's source-gate voltage. Fix: a 1536-fin slvt load at
-   1.5 times the minimum length, at the pass device's current density.
-
-Tail out of saturation at the slow corner
-   At the slow corner's mid-window (0.3375 V) the tail node sat at 0.14 V with 0.18 V of
-   saturation voltage. Fix: the wide weak-inversion pair lowers its gate-source voltage,
-   and the tail node sits at 0.21 V.
+   load must run at the pass device's source-gate voltage. Fix: the load is sized at the
+   pass device's current density.
 
 Bias filter stalls the operating point
    With a 2 MΩ, 8 pF filter, gmin and source stepping failed in the oscillator bench's
@@ -509,3 +508,19 @@ Preset start from the pump's top at the slow corner and −40 °C
    at ``en`` 90 ps after its edge, at the slow corner and −40 °C. Fix: the preset bench's
    transient decks carry ``rshunt=1e10`` and ``chgtol=1e-16``, the cure of the
    oscillator decks.
+
+   A 2 MΩ, 8 pF filter on the tail gate kept the bias cell's ripple off the tail (55 dB of
+   rejection), but gmin and source stepping failed in the oscillator bench's regulator
+   operating point at the slow corner and 125 °C. The transient fallback stopped with the
+   filter node 150 mV short of ``nbias`` at 0.338 V and failed outright at 0.465 V.
+   200 kΩ with 40 pF converged there, but at the fast corner and −40 °C every series
+   resistor of 30 kΩ or more at the tail gate, and a long NMOS in its place, still
+   failed. Fix: no filter.
+
+Wide regulator stalls the operating point
+   With the 1.25 mA regulator, the oscillator bench's regulator operating points (ideal
+   ``nbias``, the ring's current as a source) failed at typical and −40 °C (0.363 V) and
+   at the fast corner and −40 °C (0.382 V, then 0.486 V and 0.59 V as sizes changed), and
+   each stopped the bench. A 3600-fin pass device and a shorter load cured some points and
+   not others. The first cut's tail and pass device with a 32-fin pair converge at every
+   point that failed, but see the rejection entry above.
