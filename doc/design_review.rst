@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete
-cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5).
+cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5), and the review of the first
+loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13.
 Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means that the part which carries the fix does not exist in the
 project yet; such rows stand in ``signoff/pending``.
@@ -23,59 +24,67 @@ project yet; such rows stand in ``signoff/pending``.
      - blocks lock; spur rows
      - 5-bit skew trim on ``sense_ff``'s clock driven by an offset loop; lock from count
        windows only; pump sources of 16 repeated instances.
-     - Skew trim and 16-instance pump built (``cp`` bench). Offset loop, lock detector
-       and the ``mismatch`` bench not built yet.
+     - Skew trim and 16-instance pump (``cp`` bench). Offset null and count-window lock
+       in ``fracn_logic``: logic bench cases with +6 ps at N = 16.0, −6 ps at
+       N = 20.00390625 and 2 ps of drift after the null; model test of the offset's sign
+       from a known UP/DN mismatch (``tests/test_model_plant.py``). ``mismatch`` bench not
+       built yet.
    * - DR-2
      - At N = 20.00390625 the residue ramp lies inside the loop bandwidth, so a +5 % gain
        error drives sign-sign LMS the wrong way to a rail.
      - fails ``spur``
      - High-pass regressor ``sign(h − lowpass(h))``.
-     - Not built yet (LMS).
+     - Logic bench: LMS from +5 % at N = 20.00390625 and −5 % at 23.99609375; model
+       test of LMS with and without the high-pass (``tests/test_model_spur_relock.py``);
+       planted fault ``lms_no_highpass``.
    * - DR-3
      - With NFRAC = 0 LMS integrates ``early`` alone and walks to a rail, setting a false
        ``cal_fail``.
      - false fault flag
      - LMS and its timer frozen while NFRAC = 0.
-     - Not built yet (LMS). The modulator holds the code at 16 with NFRAC = 0
-       (``tests/test_dsm.py``).
+     - Logic bench: N = 20.0 with LMS frozen, then 20.00390625 (the case shortens the
+       10⁵ cycles by a larger LMS_MU, stated in the logic description).
    * - DR-4
      - A preset of ``vc`` alone leaves C1 charging through R for 200 to 288 ns, so band
        search reads the ring slow and relock misses 2 µs.
      - blocks cold start at slow
      - Second preset gate onto C1's top plate from a divider of at most 150 ohm.
-     - Built: ``preset`` bench, both nodes within 1 mV of mid-window in 117 ns at
-       worst. Band-search wait and model relock not built yet.
+     - ``preset`` bench at both temperature ends (rows ``preset_offset_low`` and
+       ``_high``); model ``relock`` from both pump limits at every corner.
    * - DR-5
      - A channel change reused band and gain: from N = 16 to 24 the lock point leaves the
        window and g is 50 % off.
      - blocks lock on large moves
      - g rescaled by N_old/N_new; band search when N moves by more than 2.5 %.
-     - Not built yet (sequencer).
+     - Logic bench: hops 16 → 24 → 16 and a 1 % move.
    * - DR-6
      - Bandwidth steps clip at the ends of the DTC code, and a count toward an unnulled
        offset never ends.
      - fails ``bandwidth`` or hangs
      - Code biased by 16, ±16 LSB steps, 286 ps full scale at the fast corner, time-outs.
-     - Bias of 16 built (``tests/test_dsm.py``); full scale 357 ps at the fast corner
-       (``dtc`` bench). Calibration not built yet.
+     - Logic bench: bandwidth calibration at N = 16.0, 16.0625 and 24.0, and toward an
+       unnulled 30 ps offset (time-outs, ``cal_fail``); ``dtc`` bench full scale at every
+       corner.
    * - DR-7
      - A whole transistor loop costs milliseconds a picosecond step, hours a corner.
      - CI cannot run lock rows
      - Two-run form at every corner in CI: settling run with ring and divider
        behavioural, ten cycles all on transistors.
-     - Built: ``loop`` bench.
+     - ``loop`` bench at every corner; each bench prints ``cpu_s``; ``make lock-full``
+       is the recorded whole-loop target.
    * - DR-8
      - Noise and ripple budgets taken at 25 °C with nominal R miss at the slow corner.
      - degrades margin
      - R = 500 ohm, Icp = 40 µA, C1 = 400 pF, C2 = 16 pF; regulator noise and rejection
        targets at 125 °C.
-     - Filter values built (``lpf``). Regulator noise and rejection not measured yet;
-       model not built yet.
+     - ``lpf`` values; ``vreg`` bench (rows ``vreg_pm``, ``vreg_psrr``) with output
+       noise; model noise-by-source at every corner (``model`` bench).
    * - DR-9
      - An S- or step-shaped DTC INL gives a spur above −32 dBc at 6 GHz.
      - fails ``spur``
      - INL fundamental over one 6 GHz period at most 0.5 ps.
-     - ``dtc`` bench prints ``inl_fund_ps`` (0.14 to 0.23 ps). Spur row not built yet.
+     - ``dtc`` bench: INL fundamental at every corner; model ``spur`` at the fractional
+       channels, from the measured DTC transfer.
    * - R2-1
      - The high-pass regressor keeps one sign for about 230 of 256 cycles on a slow
        residue ramp, so a constant phase offset at ``early`` moves g: 1 ps of offset
@@ -83,27 +92,30 @@ project yet; such rows stand in ``signoff/pending``.
      - fails ``spur``
      - Equal numbers of LMS updates with each regressor sign; spur cases with 2 ps of
        offset drift after the null, and with NFRAC = 16.
-     - Not built yet (LMS); rule in the logic description, case listed in
-       ``signoff/pending``.
+     - Balanced LMS in ``fracn_lms``; logic bench cases with 2 ps of offset drift and at
+       NFRAC = 16.
    * - R2-2
      - ``early`` changes one flop delay after the ``div_clk`` edge that the logic samples
        it on, so LMS can pair it with the wrong cycle.
      - fails ``spur`` at a corner
      - Capture ``early`` half a cycle after ``div_clk`` and pair it with the residue of the
        edge it judged; constrain the input with ``sense_ff``'s measured delay.
-     - Not built yet (LMS); rule in the logic description, listed.
+     - ``early`` captured on the falling edge of ``div_clk`` and paired with its residue
+       (``fracn_lms``); logic bench LMS cases. The flow's input constraint comes with the
+       flow.
    * - R2-3
      - Steps of 2 % from N = 16 to 24 never trigger a band search, and ``vc`` leaves the
        window.
      - blocks relock
      - Compare N with the N of the last band search.
-     - Not built yet (sequencer); rule in the logic description, listed.
+     - Logic bench: N from 16 to 24 in 2 % steps, then a relock.
    * - R2-4
      - The ring phase-noise formula with ``4 q_max² Δf²`` reads 13 dB high.
      - fails ``rj_trim``
      - ``S Γrms² / (2 q_max² (2πΔf)²)`` for one-sided densities, tested against a
        simulated random walk.
-     - Not built yet (model); formula in the model description, listed.
+     - Model tests: the level against a seeded random walk, the 13 dB form, and the
+       known case (``tests/test_model_noise.py``).
    * - R2-5
      - At an integer channel the transistor lock runs never exercise the fractional
        path, so a ratio taken one cycle away from its DTC code passes.
@@ -112,3 +124,83 @@ project yet; such rows stand in ``signoff/pending``.
      - Built: the settling run at N = 20.00390625 counts every cycle's ring edges; the
        ten-cycle run at N = 20.5 checks each cycle's count against the ratio written two
        edges before and the phase error against its first value.
+   * - FL-1
+     - The band bank spans 1.7 times in 3.6 % steps under a fixed load, so band search ends
+       on band 0 at the slow corner and band 15 at the fast one.
+     - threatens ``range_high``
+     - No fixed load, a binary bank of 19 to 152 fF, stage devices at 3.5 times the
+       minimum length. Steps of 5 % and a bank of the node's own capacitance cannot
+       both hold with 15 equal steps, so the steps are 5 % at the top of the slow
+       window and up to 8.8 % at its bottom.
+     - ``osc`` bench rows ``range_low``, ``range_high``, ``band_overlap`` and ``landing``
+       at both temperature ends. The step figure stands in ``signoff/pending``.
+   * - FL-2
+     - The restored clock reached 59 % duty cycle.
+     - output timing
+     - The figure was the bench's: each run started the coupling capacitor from a stopped
+       ring. The decks start it at the restorer's trip point and measure at the
+       serializer input through ``outbuf``.
+     - ``osc`` bench row ``duty_cycle`` (trim codes 0, 4 and 7 at 4, 5 and 6 GHz).
+   * - FL-3
+     - The macro had no netlist.
+     - deliverable missing
+     - Hand-written ``spice/fracn_analog.spice``.
+     - The ten-cycle run, the ``power`` bench and ``make lock-full``.
+   * - FL-4
+     - The regulator was in the loop path but unmeasured.
+     - the model's loop and DJ rows rest on it
+     - ``vreg`` bench under the ring's measured load, with Middlebrook injection for the
+       loop gain; the model reads its tables.
+     - ``vreg`` bench rows ``vreg_pm`` and ``vreg_psrr``; ``model`` bench.
+   * - FL-5
+     - The ten-cycle runs started off lock and drifted 170 and 43 ps.
+     - ``lock_corners``
+     - Lock voltage searched on the transistor macro itself; the error judged by its
+       change from cycle to cycle.
+     - ``loop`` bench ten-cycle run at every corner.
+   * - FL-6
+     - The settling runs ended on "Timestep too small" at the slow and fast corners.
+     - ``lock_corners``, ``lock_residual``
+     - The cause was the start of a ``dac_bridge`` ramp, which is no breakpoint; the
+       divider edge now ends a second bridge's ramp (``doc/failures.rst``).
+     - ``loop`` bench settling run at every corner.
+   * - FL-7
+     - A divider that stops above its range reads as a slow ring.
+     - cold start and relock can run away
+     - The divider is shown at 1.1 times the ring's highest frequency; it needed no change.
+     - ``div`` bench row ``div_range`` at both temperature ends; logic bench case with a
+       divider that stops above 5 GHz.
+   * - FL-8
+     - An ideal bias source hides the supply path through ``cgm_bias``.
+     - ``dj`` reads low
+     - The ``vreg`` and ``model`` benches bias the regulator from the real ``cgm_bias``.
+       The ``osc`` bench still holds ``nbias`` with a source for its tuning runs, which
+       carry no supply ripple.
+     - ``vreg`` bench ``psrr_100k_db``; ``model`` bench ``dj_pp_ps``.
+   * - DR-10
+     - The step comparison inside the settling run would take the loop bench past its aim.
+     - CI time
+     - A step run of its own beside the settling run, started in lock; no kicks or noise
+       runs in the loop bench; run lengths from the model's predicted settling.
+     - ``loop`` bench ``step_mismatch_pct``; the README lists each bench's CPU and wall
+       time.
+   * - DR-11
+     - A preset at a fixed share of VDD sat at +0.45 of the half-window at the slow corner.
+     - landing, ``relock``
+     - Preset from a replica of the pass device on the VDD side and a stack of the error
+       amplifier's input devices below it; band search counts with the modulator on.
+     - ``preset`` bench rows ``preset_offset_low`` and ``_high``; ``osc`` bench
+       ``preset_offset`` and ``landing``.
+   * - DR-12
+     - A single offset null before LMS and bandwidth calibration leaves 3 ps.
+     - ``spur``, ``spur_mismatch``
+     - The null runs again after LMS and after the last ``icp`` or gain change, and in
+       the background.
+     - Logic bench: cold start at the slow corner from the reset gain. ``mismatch``
+       bench not built yet.
+   * - DR-13
+     - At the slow corner the DTC LSB is 4.95 ps, so a per-cycle PFD error cannot judge
+       relock to 5 ps.
+     - ``relock`` ill-defined
+     - ``relock_us`` judges the oscillator's phase against the ideal fractional phase.
+     - Model ``relock`` at every corner; ``dtc`` bench rerun at the slow corner.
