@@ -9,10 +9,14 @@ source [file join [file dirname [info script]] lib loop.tcl]
 bench::corner
 
 
-# channels: the settling run's, with its first spur inside the loop, and the ten-cycle
-# run's, whose ratio alternates every cycle
+# channels: the settling run's, with its first spur inside the loop, the ten-cycle run's,
+# whose ratio alternates every cycle, and the step run's integer channel
 set settle_channel {20 256}
 set ten_channel {20 32768}
+set step_nint 20
+set step_lsbs 16
+set step_before 40
+set step_cycles 100
 set trim 4
 set icp 7
 
@@ -31,39 +35,67 @@ lassign [loop::lock_voltage $tuning $target] vlock
 set n_ten [loop::ratio {*}$ten_channel]
 lassign [loop::lock_voltage $tuning [expr {$n_ten * $loop::fref}]] vlock_ten
 
-# dtc gain in quarter lsb per oscillator period, from the dtc slope over its used codes
+# loop parameters: dtc slope over its used codes, gain in quarter lsb per oscillator
+# period, divider delay, pump current and oscillator gain at the lock point
 lassign [loop::dtc_fit] lsb dtc_base
 set gain [expr {int(round(4.0 / ($target * $lsb)))}]
 set gain_ten [expr {int(round(4.0 / ($n_ten * $loop::fref * $lsb)))}]
 set delay [div::delay $target]
+lassign [lindex [cp::currents $icp [list $vlock]] 0] iup idn
+set icp_a [expr {($iup + $idn) / 2 * 1e-6}]
+set fit_vc [lmap row $tuning {lindex $row 0}]
+set fit_f [lmap row $tuning {lindex $row 2}]
+set kv [loop::slope $fit_vc $fit_f $vlock]
+set r [expr {500 * [bench::get rscale]}]
+set c1 [expr {400e-12 * [bench::get cscale]}]
+set c2 [expr {16e-12 * [bench::get cscale]}]
 
 bench::say preset_v $vmid
 bench::say band $band
 bench::say vlock_v $vlock
+bench::say kv_ghz_per_v [expr {$kv / 1e9}]
+bench::say icp_ua [expr {$icp_a * 1e6}]
 bench::say dtc_lsb_ps [expr {$lsb * 1e12}]
 bench::say dtc_gain $gain
 bench::say div_delay_ps [expr {$delay * 1e12}]
 
-# settling run and the ten-cycle run's alignment pass, side by side
+# run lengths from the model's predicted settling at this corner: the settling run
+# until its error stays within half the lock residual, then the 64 judged cycles
+set predicted [loop::predicted_settle $fit_vc $fit_f $vmid $n $icp_a $r $c1 $c2 $lsb $delay]
+set settle_stop [loop::settle_length $predicted]
+bench::say predicted_settle_ns [expr {$predicted * 1e9}]
+bench::say settle_run_ns [expr {$settle_stop * 1e9}]
+
 set images [file join [bench::get dir] logic]
 file mkdir $images
 set settle_dsm [loop::image $images dsm_cosim {*}$settle_channel $gain]
 set dsm [loop::image $images dsm_cosim {*}$ten_channel $gain_ten]
-set settle_cfg [loop::settle_config $models $tuning $vmid $settle_dsm $delay $dtc_base [lindex $settle_channel 0]]
-set start_nodes [loop::static_ic $vlock_ten [loop::load_at $tuning $vlock_ten] $band $trim]
-set ten_cfg [dict create nint [lindex $ten_channel 0] band $band trim $trim icp $icp vlock $vlock_ten cosim $dsm \
-    start $start_nodes tref0 [expr {[dict get $settle_cfg tref0] - 1e-9}] enable_at {} stop 10e-9]
+set settle_cfg [loop::settle_config $models $tuning $vmid $settle_dsm $delay $dtc_base \
+    [lindex $settle_channel 0] $settle_stop]
+set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles]
 
-# the settling run goes alongside the alignment run and the ten-cycle run after it
+# the settling run on one worker; the step run, the lock search on the transistor ring
+# and the ten-cycle run one after another on the other
 set start [clock milliseconds]
-set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
-set align_deck [bench::deck align [loop::ten_deck align $ten_cfg]]
-set settle_run [bench::start $settle_deck]
-bench::run $align_deck
+set settle_run [bench::start [bench::deck settle [loop::settling_deck settle $settle_cfg]]]
 
-# ten cycles from lock, the reference 20 ps early at the first judged edge
+set step_deck [bench::deck step [loop::settling_deck step $step_cfg]]
+bench::run $step_deck
+set kv_step [loop::slope $fit_vc $fit_f [dict get $step_cfg vlock]]
+set step [loop::step_figures [file dirname $step_deck] $step_cfg $kv_step $icp_a $r $c1 $c2 $step_nint $lsb \
+    $delay $step_lsbs $step_cycles]
+dict for {name value} $step { bench::say $name $value }
+
+# ten cycles from lock on the transistor ring, the reference 20 ps early at the first
+# judged edge
 set cycles 10
-set ten_cfg [loop::align $ten_cfg [file dirname $align_deck] -20e-12 $cycles $lsb $dtc_base]
+set ten_cfg [dict create nint [lindex $ten_channel 0] band $band trim $trim icp $icp cosim $dsm \
+    tref0 [expr {[dict get $settle_cfg tref0] - 1e-9}] enable_at {} stop 10e-9]
+lassign [loop::transistor_lock $ten_cfg $tuning $vlock_ten [expr {$n_ten * $loop::fref}] $kv] ten_cfg align_folder
+bench::say ten_vlock_v [dict get $ten_cfg vlock]
+bench::say ten_vlock_shift_mv [expr {([dict get $ten_cfg vlock] - $vlock_ten) * 1e3}]
+bench::say ten_ring_error_ppm [dict get $ten_cfg ring_ppm]
+set ten_cfg [loop::align $ten_cfg $align_folder -20e-12 $cycles $lsb $dtc_base]
 set ten_deck [bench::deck ten [loop::ten_deck ten $ten_cfg]]
 bench::run $ten_deck
 set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
@@ -71,11 +103,12 @@ dict for {name value} $ten { bench::say $name $value }
 
 bench::wait $settle_run
 bench::say settle_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
-set settle [loop::settle_figures [file dirname $settle_deck] $n [lindex $settle_channel 0]]
+set settle [loop::settle_figures [file join [bench::get dir] settle] $n [lindex $settle_channel 0]]
 dict for {name value} $settle { bench::say $name $value }
 
 set locked [expr {[dict get $settle settle_locked] && [dict get $ten ten_pass]}]
 bench::say locked $locked
 bench::say residual_ps [dict get $settle settle_residual_ps]
-puts "figures: locked from the settling and ten-cycle runs; residual_ps from the settling run"
+puts "figures: locked from the settling and ten-cycle runs; residual_ps from the settling run;\
+step_mismatch_pct from the step run and the model"
 bench::say cpu_s [bench::cpu_seconds]

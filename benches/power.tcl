@@ -20,7 +20,7 @@ set window 20e-9
 set cfg [dict create band $band trim $trim icp 7 vlock $vc cosim [list $ratio 16] \
     start [loop::static_ic $vc $load $band $trim] tref0 1e-9 enable_at {} stop [expr {$settle + $window}] \
     extra ".meas tran ivdd avg i(vdd) from=$settle to=[expr {$settle + $window}]
-.meas tran fout trig v(clk_div) val={vdd/2} rise=5 targ v(clk_div) val={vdd/2} rise=45"]
+.meas tran fout trig v(xana.clk_div) val={vdd/2} rise=5 targ v(xana.clk_div) val={vdd/2} rise=45"]
 set log [bench::run [bench::deck power [loop::ten_deck power $cfg]]]
 set figures [bench::figures $log {ivdd fout}]
 

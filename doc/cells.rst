@@ -67,4 +67,43 @@ The levels above the leaf cells are hand-written SPICE in ``spice/``:
    * - ``vco``
      - ``vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd vss``
    * - ``fracn_analog``
-     - the whole analog macro
+     - the whole analog macro, ports below
+
+``fracn_analog`` contains every analog block of the synthesizer: ``refbuf``, ``dtc``,
+``pfd``, ``sense_ff``, ``cp``, ``lpf``, ``preset``, ``cgm_bias``, ``vco`` (regulator, ring
+and restoring buffers), ``mmd`` and ``outbuf``. Its local nets (``ref_d``, the pump
+controls, ``vc``, ``c1top``, ``nbias``, ``vdd_ring`` and the ring clocks) carry their wire
+load inside it. The loads on its outputs (the 10 fF serializer input on ``clk_out`` and
+the logic's inputs) belong to the level that instantiates it. Buses are written as one
+port a bit, LSB first (``band0`` to ``band3``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports, in order
+     - Direction
+     - Function
+   * - ``ref_in``
+     - in
+     - 250 MHz reference
+   * - ``clk_out``
+     - out
+     - 4.0 to 6.0 GHz clock from ``outbuf``
+   * - ``clk_ref``, ``div_clk``, ``early``
+     - out
+     - reference clock, retimed divider output and the early/late flop, to the logic
+   * - ``band0`` to ``band3``, ``trim0`` to ``trim2``
+     - in
+     - ring band and symmetry trim
+   * - ``icp0`` to ``icp3``, ``skew0`` to ``skew4``
+     - in
+     - pump current code and ``sense_ff`` skew code
+   * - ``preset_en``, ``cp_en``, ``ring_en``
+     - in
+     - preset drive, phase detector enable, ring enable
+   * - ``ratio0`` to ``ratio3``, ``dtc_code0`` to ``dtc_code7``
+     - in
+     - divider ratio (16 + code) and DTC code, settled within 1 ns after ``div_clk`` rises
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V ± 5 %

@@ -99,13 +99,25 @@ def align_shift(table, vdd, offset, lsb, dtc_delay, after=1e-9):
     return first, shift
 
 
+STEP_LIMIT = 10e-12
+
+
+def error_steps(errors):
+    """Change of the phase error from each judged cycle to the next."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("need two finite phase errors or more")
+    return np.diff(errors)
+
+
 def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settle=0.5e-9):
     """Ten-cycle run from the feedback edge nearest `first`.
 
     Checks the oscillator count of every cycle against the ratio written `latency`
-    edges before the edge that ends it, that the phase error at the detector stays
-    within 25 ps of the first judged one (a ratio or code taken a cycle off moves it by
-    a large part of an oscillator period), and that the charge the pump gives the
+    edges before the edge that ends it, that the phase error at the detector changes by
+    at most STEP_LIMIT from one cycle to the next (a ratio or code taken a cycle off
+    moves it by a large part of an oscillator period in one cycle, and a frequency
+    offset adds the same amount every cycle), and that the charge the pump gives the
     filter over the first judged cycle has the sign that corrects the error.
     """
     time = table["time"]
@@ -124,6 +136,8 @@ def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settl
     count_errors = int(np.count_nonzero((counts != written) | ((counts != nint) & (counts != nint + 1))))
     errors = np.array([judged_edge - ref[np.argmin(np.abs(ref - judged_edge))] for judged_edge in judged])
     drift = float(np.max(np.abs(errors - errors[0])))
+    steps = error_steps(errors)
+    worst_step = float(np.max(np.abs(steps)))
     window = (time >= judged[0] - 0.5e-9) & (time <= judged[1] - 0.5e-9)
     if np.count_nonzero(window) < 2:
         raise MeasureError("no samples in the first judged cycle")
@@ -135,10 +149,129 @@ def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settl
         "ten_count_errors": count_errors,
         "ten_first_error_ps": errors[0] * 1e12,
         "ten_error_drift_ps": drift * 1e12,
+        "ten_step_max_ps": worst_step * 1e12,
+        "ten_step_mean_ps": float(np.mean(steps)) * 1e12,
         "ten_charge_fc": charge * 1e15,
         "ten_sign_ok": int(sign_ok),
-        "ten_pass": int(count_errors == 0 and drift <= 25e-12 and sign_ok),
+        "ten_pass": int(count_errors == 0 and worst_step <= STEP_LIMIT and sign_ok),
     }
+
+
+def ring_frequency(time, clk, vdd, after):
+    """Mean frequency of the restored ring clock from `after` to the end of the run."""
+    edges = crossings(time, clk, vdd / 2)
+    edges = edges[edges >= after]
+    if edges.size < 10:
+        raise MeasureError("fewer than ten ring edges after the settling time")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def step_response(ref, div, step_edge, fref, baseline=16, cycles=100):
+    """Phase error (feedback less reference edge) at each reference edge from the first one
+    after `step_edge`, less its mean over the `baseline` edges before that one."""
+    ref = np.asarray(ref, dtype=float)
+    errors = nearest_errors(ref, div)
+    if np.max(np.abs(errors)) > 0.5 / fref:
+        raise MeasureError("a reference edge has no feedback edge within half a cycle")
+    after = np.nonzero(ref > step_edge)[0]
+    if after.size == 0 or after[0] < baseline:
+        raise MeasureError("fewer reference edges before the step than the baseline needs")
+    first = int(after[0])
+    if errors.size < first + cycles:
+        raise MeasureError("the run ends before the last recorded cycle")
+    base = float(np.mean(errors[first - baseline:first]))
+    pre_drift = float(errors[first - 1] - errors[first - baseline])
+    return errors[first:first + cycles] - base, pre_drift
+
+
+def step_figures(response):
+    """First zero crossing (cycles, interpolated) and overshoot (% of the peak) of a step
+    response; the crossing is None when the response keeps its sign."""
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size < 3 or not np.all(np.isfinite(response)):
+        raise MeasureError("need three finite response values or more")
+    peak = response[np.argmax(np.abs(response))]
+    if peak == 0:
+        raise MeasureError("the response is zero")
+    signed = response * np.sign(peak)
+    crossed = np.nonzero(signed <= 0)[0]
+    crossed = crossed[crossed > 0]
+    if crossed.size == 0:
+        return {"peak": float(peak), "zero_cycle": None, "overshoot_pct": 0.0}
+    k = int(crossed[0])
+    zero = k - 1 + signed[k - 1] / (signed[k - 1] - signed[k])
+    overshoot = max(0.0, float(-np.min(signed[k:])))
+    return {"peak": float(peak), "zero_cycle": float(zero), "overshoot_pct": 100 * overshoot / abs(peak)}
+
+
+SETTLE_TOLERANCE = 12.5e-12
+
+
+def predicted_settle(fit_vc, fit_f, vstart, n, icp, r, c1, c2, lsb, div_delay, fref=250e6,
+                     tolerance=SETTLE_TOLERANCE):
+    """Time the phase-domain model takes from vc and C1 at vstart until the oscillator's
+    phase error stays within `tolerance` of its final value, in seconds. Half the lock
+    residual's 25 ps keeps every error of the judged window within 25 ps of its mean."""
+    from model import params as params_module
+    from model import relock
+    from model import step as model_step
+    from model.loop import Loop
+
+    fit_vc = np.asarray(fit_vc, dtype=float)
+    fit_f = np.asarray(fit_f, dtype=float)
+    if fit_vc.shape != fit_f.shape or fit_vc.size < 2 or np.any(np.diff(fit_vc) <= 0):
+        raise MeasureError("the tuning fit needs rising vc points with a frequency each")
+    kv = float(np.polyfit(fit_vc, fit_f, 1)[0])
+    params = model_step.linear_params(kv, icp, r, c1, c2, n, lsb, fref, div_delay)
+    params["osc"]["bands"][0] = {"band": 0, "vc_v": fit_vc.tolist(), "freq_hz": fit_f.tolist()}
+    params["preset_v"] = float(vstart)
+    params["window_v"] = [float(fit_vc[0]), float(fit_vc[-1])]
+    p = params_module.coerce(params)
+    loop = Loop(p, n, icp_code=7, band=0)
+    _, times, error = relock.run(p, loop, loop.vlock, vstart)
+    return relock.settle_time(times, error, tolerance) - relock.PRESET_S
+
+
+def numbers(text):
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text}") from error
+    return values
+
+
+def step_main(args):
+    table = read_table(args.dat, SETTLE_COLUMNS)
+    ref = crossings(table["time"], table["ref_d"], args.vdd / 2)
+    div = crossings(table["time"], table["div_a"], args.vdd / 2)
+    response, pre_drift = step_response(ref, div, args.step_edge, args.fref, cycles=args.cycles)
+    shape = step_figures(response)
+    figures = {"step_peak_ps": shape["peak"] * 1e12, "step_overshoot_pct": shape["overshoot_pct"],
+               "step_pre_drift_ps": pre_drift * 1e12}
+    notes = []
+    if shape["zero_cycle"] is None:
+        notes.append(f"the transistor step response keeps its sign over {args.cycles} cycles")
+    else:
+        figures["step_zero_cycle"] = shape["zero_cycle"]
+    model = None
+    if args.kv is not None:
+        from model.step import step as model_step, step_mismatch_pct
+        model = model_step(args.kv, args.icp, args.r, args.c1, args.c2, args.n, args.lsb, args.fref,
+                           div_delay=args.div_delay, step_lsb=args.lsbs, cycles=args.cycles)
+        model_shape = step_figures(model)
+        figures["model_peak_ps"] = model_shape["peak"] * 1e12
+        figures["model_overshoot_pct"] = model_shape["overshoot_pct"]
+        if model_shape["zero_cycle"] is not None:
+            figures["model_zero_cycle"] = model_shape["zero_cycle"]
+        figures["step_mismatch_pct"] = step_mismatch_pct(model, response)
+    with open(args.csv, "w") as handle:
+        handle.write("cycle,transistor_ps" + (",model_ps" if model is not None else "") + "\n")
+        for k, value in enumerate(response):
+            row = f"{k},{value * 1e12:.4f}"
+            if model is not None:
+                row += f",{model[k] * 1e12:.4f}"
+            handle.write(row + "\n")
+    return figures, notes
 
 
 def main(argv=None):
@@ -166,7 +299,27 @@ def main(argv=None):
     align.add_argument("--offset", type=float, required=True)
     align.add_argument("--lsb", type=float, required=True)
     align.add_argument("--dtc-delay", type=float, required=True)
+    frequency = sub.add_parser("frequency")
+    frequency.add_argument("dat")
+    frequency.add_argument("--vdd", type=float, required=True)
+    frequency.add_argument("--after", type=float, required=True)
+    step = sub.add_parser("step")
+    step.add_argument("dat")
+    step.add_argument("--vdd", type=float, required=True)
+    step.add_argument("--step-edge", type=float, required=True)
+    step.add_argument("--csv", required=True)
+    step.add_argument("--fref", type=float, default=250e6)
+    step.add_argument("--cycles", type=int, default=100)
+    step.add_argument("--lsbs", type=int, default=16)
+    for name in ("kv", "icp", "r", "c1", "c2", "n", "lsb", "div-delay"):
+        step.add_argument(f"--{name}", type=float)
+    predict = sub.add_parser("predict")
+    predict.add_argument("--fit-vc", type=numbers, required=True)
+    predict.add_argument("--fit-f", type=numbers, required=True)
+    for name in ("vstart", "n", "icp", "r", "c1", "c2", "lsb", "div-delay"):
+        predict.add_argument(f"--{name}", type=float, required=True)
     args = parser.parse_args(argv)
+    notes = []
     try:
         if args.run == "settle":
             table = read_table(args.dat, SETTLE_COLUMNS)
@@ -178,15 +331,31 @@ def main(argv=None):
             table = read_table(args.dat, TEN_COLUMNS)
             first, shift = align_shift(table, args.vdd, args.offset, args.lsb, args.dtc_delay)
             figures = {"first": first, "shift": shift}
+        elif args.run == "frequency":
+            table = read_table(args.dat, TEN_COLUMNS)
+            figures = {"ring_hz": ring_frequency(table["time"], table["clk_div"], args.vdd, args.after)}
+        elif args.run == "step":
+            given = [getattr(args, name) is None for name in ("kv", "icp", "r", "c1", "c2", "n", "lsb", "div_delay")]
+            if any(given) and not all(given):
+                parser.error("the model needs every loop parameter or none")
+            figures, notes = step_main(args)
+        elif args.run == "predict":
+            seconds = predicted_settle(args.fit_vc, args.fit_f, args.vstart, args.n, args.icp, args.r,
+                                       args.c1, args.c2, args.lsb, args.div_delay)
+            if not np.isfinite(seconds):
+                raise MeasureError("the model does not settle within its run")
+            figures = {"predicted_settle_ns": seconds * 1e9}
         else:
             table = read_table(args.dat, TEN_COLUMNS)
             figures = ten_figures(table, args.vdd, args.first, args.cycles, args.c1, args.c2,
                                   early=not args.late, nint=args.nint)
-    except MeasureError as error:
+    except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
+    for note in notes:
+        print(f"note: {note}")
     return 0
 
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from fracn.loop import cycle_counts, nearest_errors, ratio_written, settle_figures, ten_figures
+from fracn.loop import (cycle_counts, error_steps, nearest_errors, ratio_written, ring_frequency, settle_figures,
+                        step_figures, step_response, ten_figures)
 from fracn.measure import MeasureError
 
 FREF = 250e6
@@ -47,7 +48,7 @@ def test_settle_figures_catch_a_wrong_ring_count():
     assert figures["settle_locked"] == 0
 
 
-def table_for(ratios, written, first_error, charge_sign, vdd=0.7, drift_at=None):
+def table_for(ratios, written, first_error, charge_sign, vdd=0.7, drift_at=None, errors=None):
     """A ten-cycle table: ring at 5 GHz, feedback at the ratio counts, program bits
     showing `written` after each feedback edge, filter voltages stepping by sign."""
     step = 1e-12
@@ -62,7 +63,7 @@ def table_for(ratios, written, first_error, charge_sign, vdd=0.7, drift_at=None)
     table["div_clk"] = np.zeros_like(time)
     for edge in div:
         table["div_clk"][(time >= edge) & (time < edge + 100e-12)] = vdd
-    errors = np.full(div.size, first_error)
+    errors = np.full(div.size, first_error) if errors is None else np.asarray(errors, dtype=float)
     if drift_at is not None:
         errors[drift_at:] += 100e-12
     table["ref_d"] = np.zeros_like(time)
@@ -162,3 +163,152 @@ def test_align_shift_puts_the_reference_at_the_offset():
     assert shift == pytest.approx(280e-12, abs=2e-12)
     late, shift_late = align_shift(table, 0.7, +20e-12, 2e-12, 100e-12)
     assert shift_late == pytest.approx(320e-12, abs=2e-12)
+
+
+def test_error_steps_known_answer():
+    steps = error_steps(np.array([20.0, 18.0, 17.0, 17.5]) * 1e-12)
+    assert steps == pytest.approx(np.array([-2.0, -1.0, 0.5]) * 1e-12)
+    assert error_steps(np.array([20.0, 16.0]) * 1e-12) == pytest.approx([-4e-12])
+
+
+@pytest.mark.parametrize("errors", [[20e-12], [20e-12, float("nan"), 19e-12], [[1e-12, 2e-12]]])
+def test_error_steps_refuse_garbled_input(errors):
+    with pytest.raises(MeasureError):
+        error_steps(errors)
+
+
+def judged(errors, nint=20):
+    """Ten-cycle table whose judged errors (from div[3] on) are `errors`."""
+    written = alternating(16)
+    ratios = [20, 20] + written[:14]
+    full = np.concatenate([np.full(3, errors[0]), errors, np.full(16 - 3 - len(errors), errors[-1])])
+    table, div = table_for(ratios, written, errors[0], +1, errors=full)
+    return ten_figures(table, 0.7, div[3], 10, 400e-12, 16e-12, early=True, nint=nint)
+
+
+def test_ten_cycles_pass_a_small_frequency_offset():
+    # 3 ps a cycle adds up to 30 ps over ten cycles, more than a drift limit of 25 ps
+    figures = judged(20e-12 + 3e-12 * np.arange(11))
+    assert figures["ten_step_max_ps"] == pytest.approx(3, abs=0.2)
+    assert figures["ten_step_mean_ps"] == pytest.approx(3, abs=0.2)
+    assert figures["ten_error_drift_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["ten_pass"] == 1
+
+
+def test_ten_cycles_catch_a_misaligned_code_that_stays_within_the_drift():
+    # a code a cycle off moves every other error by 12 ps: never 25 ps from the first
+    figures = judged(20e-12 - 12e-12 * (np.arange(11) % 2))
+    assert figures["ten_error_drift_ps"] < 25
+    assert figures["ten_step_max_ps"] == pytest.approx(12, abs=1.2)
+    assert figures["ten_pass"] == 0
+
+
+def test_ten_cycles_step_limit_catches_twice_the_allowed_step():
+    assert judged(20e-12 + 5e-12 * np.arange(11))["ten_pass"] == 1
+    assert judged(20e-12 + 10.5e-12 * np.arange(11))["ten_pass"] == 0
+
+
+@pytest.mark.parametrize("where", [1, 9])
+def test_ten_cycles_find_the_largest_step_wherever_it_is(where):
+    errors = 20e-12 + 1e-12 * np.arange(11)
+    errors[where:] += 14e-12
+    figures = judged(errors)
+    assert figures["ten_step_max_ps"] == pytest.approx(15, abs=0.2)
+    assert figures["ten_pass"] == 0
+
+
+def square(frequency, stop, vdd=0.7, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))
+
+
+def test_ring_frequency_known_answer():
+    time, clock = square(5e9, 10e-9)
+    assert ring_frequency(time, clock, 0.7, 4e-9) == pytest.approx(5e9, rel=1e-4)
+    time, clock = square(2.5e9, 10e-9)
+    assert ring_frequency(time, clock, 0.7, 4e-9) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_ring_frequency_needs_edges_after_the_settling_time():
+    time, clock = square(5e9, 10e-9)
+    with pytest.raises(MeasureError):
+        ring_frequency(time, clock, 0.7, 9e-9)
+
+
+def damped(sign=-1.0, amplitude=80e-12, count=100, tau=40.0, period=40.0):
+    k = np.arange(count)
+    return sign * amplitude * np.exp(-k / tau) * np.cos(2 * np.pi * k / period)
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_step_figures_known_answer_in_both_directions(sign):
+    shape = step_figures(damped(sign))
+    assert shape["zero_cycle"] == pytest.approx(10, abs=1e-6)
+    k = np.arange(10, 100)
+    expected = 100 * np.max(-np.exp(-k / 40.0) * np.cos(2 * np.pi * k / 40.0))
+    assert expected == pytest.approx(61.4, abs=0.1)
+    assert shape["overshoot_pct"] == pytest.approx(expected, abs=1e-9)
+    assert shape["peak"] == pytest.approx(sign * 80e-12)
+
+
+def test_step_figures_scale_with_the_response_and_time():
+    assert step_figures(damped(amplitude=160e-12))["peak"] == pytest.approx(-160e-12)
+    assert step_figures(damped(period=80.0))["zero_cycle"] == pytest.approx(20, abs=1e-6)
+
+
+def test_step_figures_without_a_crossing():
+    shape = step_figures(-80e-12 * np.exp(-np.arange(100) / 10.0))
+    assert shape["zero_cycle"] is None
+    assert shape["overshoot_pct"] == 0.0
+
+
+@pytest.mark.parametrize("response", [[1e-12, 2e-12], [1e-12, float("nan"), 0.0], np.zeros(10)])
+def test_step_figures_refuse_garbled_input(response):
+    with pytest.raises(MeasureError):
+        step_figures(response)
+
+
+def test_step_response_takes_the_baseline_before_the_step():
+    ref = np.arange(1, 200) * 4e-9
+    errors = np.full(ref.size, 5e-12)
+    errors[60:] += damped(count=ref.size - 60)
+    response, pre_drift = step_response(ref, ref + errors, ref[60] - 1e-9, FREF)
+    assert response[0] == pytest.approx(-80e-12, abs=1e-15)
+    assert response[10] == pytest.approx(0, abs=1e-15)
+    assert pre_drift == pytest.approx(0, abs=1e-15)
+
+
+def test_step_response_needs_the_baseline_and_the_record():
+    ref = np.arange(1, 150) * 4e-9
+    with pytest.raises(MeasureError):
+        step_response(ref, ref + 5e-12, ref[10] - 1e-9, FREF)
+    with pytest.raises(MeasureError):
+        step_response(ref, ref + 5e-12, ref[100] - 1e-9, FREF)
+
+
+def test_step_response_refuses_a_slipped_cycle():
+    ref = np.arange(1, 150) * 4e-9
+    div = ref + 5e-12
+    div[70] += 2.5e-9
+    with pytest.raises(MeasureError):
+        step_response(ref, div, ref[30] - 1e-9, FREF)
+
+
+FIT_VC = [0.3445, 0.3745, 0.3895, 0.4045, 0.4195, 0.4345, 0.4645]
+FIT_F = [3.232e9, 3.963e9, 4.339e9, 4.718e9, 5.104e9, 5.489e9, 6.260e9]
+
+
+def test_predicted_settle_grows_with_the_start_offset():
+    from fracn.loop import predicted_settle
+    args = (20.00390625, 40e-6, 600.0, 480e-12, 19.2e-12, 5e-12, 25e-12)
+    near = predicted_settle(FIT_VC, FIT_F, 0.4165, *args)
+    far = predicted_settle(FIT_VC, FIT_F, 0.4015, *args)
+    assert 0 < near < far < 3e-6
+
+
+def test_predicted_settle_refuses_a_garbled_fit():
+    from fracn.loop import predicted_settle
+    with pytest.raises(MeasureError):
+        predicted_settle(FIT_VC[::-1], FIT_F, 0.40, 20.0, 40e-6, 600.0, 480e-12, 19.2e-12, 5e-12, 25e-12)
+    with pytest.raises(MeasureError):
+        predicted_settle(FIT_VC[:3], FIT_F, 0.40, 20.0, 40e-6, 600.0, 480e-12, 19.2e-12, 5e-12, 25e-12)

@@ -2,6 +2,9 @@
 
 namespace eval loop {
     variable fref 250e6
+    # the ten-cycle run's ring within 200 ppm of N fref: 0.8 ps of error a cycle
+    variable lock_tolerance 2e-4
+    variable settle_margin 1.2
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
     variable ports {
@@ -92,15 +95,16 @@ Cpad ref_in 0 200f
 
 * analog blocks
 [loop::instances $models]
-[expr {[dict get $models preset] eq "cell" ? [loop::preset_nodeset xpreset] : ""}]
+[expr {[dict get $models preset] ne "cell" ? "" : [dict exists $cfg vlock] ? [preset::nodeset] : [loop::preset_nodeset xpreset]}]
 Cw_vc vc 0 {cwire}
 Cw_c1 c1top 0 {cwire}
 Cw_ref ref_d 0 {cwire}
 Cw_div div_a 0 {cwire}
 
 * control bits from the logic
-[loop::logic_step preset_en 1 0 $release]
+[expr {[dict exists $cfg vlock] ? [loop::bits {preset_en} 0] : [loop::logic_step preset_en 1 0 $release]}]
 [loop::logic_step pfd_en 0 1 $release]
+[expr {[dict exists $cfg vlock] ? ".ic v(vc)=[dict get $cfg vlock] v(c1top)=[dict get $cfg vlock]" : ""}]
 [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]]
 [loop::bits {s0 s1 s2 s3 s4} 0]
 
@@ -112,10 +116,9 @@ aring vdd_ring ring_clk ring_model
 
 * behavioural divider with the modulator and the dtc code path
 [dict get $cfg divider]
-adiv_dac \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] \[div_a d0 d1 d2 d3 d4 d5 d6 d7\] div_dac
-.model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
+[loop::divider_output [dict get $cfg codes]]
 
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-16 trtol=7
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-16
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
@@ -128,6 +131,23 @@ quit
 .endc
 .end
 "
+}
+
+# div_a and the code bits from the behavioural divider: the modulator's code through the
+# bridge, or a dtc code step at a set time, from a source whose corners are breakpoints
+proc loop::divider_output {codes} {
+    set bridge ".model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"
+    if {$codes eq "cosim"} {
+        return "adiv_dac \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] \[div_a d0 d1 d2 d3 d4 d5 d6 d7\] div_dac\n$bridge"
+    }
+    lassign $codes before after at
+    set lines [list "adiv_dac \[div_dig\] \[div_a\] div_dac" $bridge]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set levels [lmap code [list $before $after] {expr {($code >> $bit) & 1 ? "{vdd}" : 0}}]
+        lappend lines "Vd$bit d${bit}_src 0 pwl(0 [lindex $levels 0] $at [lindex $levels 0] [expr {$at + 20e-12}] [lindex $levels 1])" \
+            "Rd$bit d${bit}_src d$bit 1k"
+    }
+    return [join $lines \n]
 }
 
 # verilator library of a d_cosim wrapper with its settings fixed, in the run folder.
@@ -171,16 +191,39 @@ proc loop::divider_states {file nint} {
     return [expr {($nint - 16) * 32 + 4}]
 }
 
-# behavioural divider and the modulator RTL through d_cosim, clocked by div_clk
-proc loop::behav_divider {file nint image delay} {
+# behavioural divider and the modulator RTL through d_cosim, clocked by div_clk.
+# The state machine puts its edge out 1 ps after the ring edge and a buffer adds the
+# rest of the divider delay. A second bridge, loaded by a resistor alone, ramps from the
+# early edge to the time of the late one, so that the ramp end posts the start of the
+# div_a edge as a breakpoint of the analog solver: dac_bridge posts the start of its own
+# ramp only once it is there, and the slow and fast settling runs ended there on a time
+# step too small. `image` empty holds the ratio and code bits static ({ratio code}).
+proc loop::behav_divider {file nint image delay {static {}}} {
+    set lead 1e-12
+    set rest [expr {$delay - $lead}]
     set reset [loop::divider_states $file $nint]
-    return [join [list \
-        "adiv \[q0 q1 q2 q3\] ring_clk div_reset \[div_dig\] divider" \
-        ".model divider d_state(clk_delay=$delay reset_delay=1e-12 state_file=\"$file\" reset_state=$reset)" \
+    set lines [list \
+        "adiv \[q0 q1 q2 q3\] ring_clk div_reset \[div_early\] divider" \
+        ".model divider d_state(clk_delay=$lead reset_delay=1e-12 state_file=\"$file\" reset_state=$reset)" \
         "adiv_reset div_reset divider_low" \
         ".model divider_low d_pulldown" \
-        "adsm \[div_dig\] \[q0 q1 q2 q3 code0 code1 code2 code3 code4 code5 code6 code7\] dsm_model" \
-        ".model dsm_model d_cosim(simulation=\"$image\" delay=40e-12)"] \n]
+        "adiv_delay div_early div_dig div_delay" \
+        ".model div_delay d_buffer(rise_delay=$rest fall_delay=$rest)" \
+        "aherald \[div_early\] \[herald\] herald_dac" \
+        ".model herald_dac dac_bridge(out_low=0 out_high=1 t_rise=$rest t_fall=$rest)" \
+        "Rherald herald 0 1meg"]
+    if {$image ne ""} {
+        lappend lines \
+            "adsm \[div_dig\] \[q0 q1 q2 q3 code0 code1 code2 code3 code4 code5 code6 code7\] dsm_model" \
+            ".model dsm_model d_cosim(simulation=\"$image\" delay=40e-12)"
+    } else {
+        set word [expr {[lindex $static 0] - 16}]
+        foreach bit {0 1 2 3} {
+            lappend lines "aq$bit q$bit [expr {($word >> $bit) & 1 ? "logic_one" : "logic_zero"}]"
+        }
+        lappend lines ".model logic_one d_pullup" ".model logic_zero d_pulldown"
+    }
+    return [join $lines \n]
 }
 
 proc loop::python {args} {
@@ -196,12 +239,89 @@ proc loop::settle_figures {folder n nint} {
         settle_mean_error_ps settle_initial_error_ps settle_count_errors}]
 }
 
+# lock voltage of the ten-cycle run on the transistor ring: runs of the macro with the
+# pump off, from vstart, each moving vc by the frequency error over kv (the fitted slope,
+# then the slope of the last two runs), until the ring runs within lock_tolerance of the
+# target. Returns the configuration at that vc and the folder of its run.
+proc loop::transistor_lock {cfg rows vstart target kv} {
+    variable lock_tolerance
+    set vc $vstart
+    set points {}
+    for {set run 1} {$run <= 4} {incr run} {
+        dict set cfg vlock $vc
+        dict set cfg start [loop::static_ic $vc [loop::load_at $rows $vc] [dict get $cfg band] [dict get $cfg trim]]
+        set deck [bench::deck lock$run [loop::ten_deck lock$run $cfg]]
+        bench::run $deck
+        set folder [file dirname $deck]
+        set output [loop::python frequency $folder/lock$run.dat --vdd [bench::get vdd] --after 6e-9]
+        set frequency [dict get [bench::figures $output ring_hz] ring_hz]
+        set error [expr {$frequency / $target - 1}]
+        puts [format "lock search %d: vc %.5f V, ring %.6f GHz, %+.0f ppm" $run $vc [expr {$frequency / 1e9}] \
+            [expr {$error * 1e6}]]
+        if {abs($error) <= $lock_tolerance} {
+            dict set cfg ring_ppm [expr {$error * 1e6}]
+            return [list $cfg $folder]
+        }
+        lappend points [list $vc $frequency]
+        if {[llength $points] >= 2} {
+            lassign [lindex $points end-1] v0 f0
+            lassign [lindex $points end] v1 f1
+            if {$v1 != $v0 && $f1 != $f0} { set kv [expr {($f1 - $f0) / ($v1 - $v0)}] }
+        }
+        set vc [expr {$vc + ($target - $frequency) / $kv}]
+    }
+    error "the transistor ring is not within [expr {$lock_tolerance * 1e6}] ppm of the target after four runs"
+}
+
+# slope of the fitted tuning at vc, between its two nearest points
+proc loop::slope {vcs fs vc} {
+    set pairs [lsort -real -index 0 [lmap v $vcs f $fs {list $v $f}]]
+    foreach a [lrange $pairs 0 end-1] b [lrange $pairs 1 end] {
+        lassign $a v0 f0
+        lassign $b v1 f1
+        if {$v0 <= $vc && $vc <= $v1} { return [expr {($f1 - $f0) / ($v1 - $v0)}] }
+    }
+    error "$vc lies outside the fitted tuning"
+}
+
+proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay} {
+    set output [loop::python predict --fit-vc [join $fit_vc ,] --fit-f [join $fit_f ,] --vstart $vstart \
+        --n $n --icp $icp --r $r --c1 $c1 --c2 $c2 --lsb $lsb --div-delay $delay]
+    return [expr {[dict get [bench::figures $output predicted_settle_ns] predicted_settle_ns] * 1e-9}]
+}
+
+# settling run length: the release, the predicted settling with a margin, and the
+# judged window, on a 10 ns grid
+proc loop::settle_length {predicted} {
+    variable fref
+    variable settle_margin
+    set stop [expr {1e-9 + $predicted * $settle_margin + 64 / $fref + 40e-9}]
+    return [expr {ceil($stop / 10e-9) * 10e-9}]
+}
+
+# per-cycle error of the step run into its folder, its shape, and the model's step with
+# the loop parameters that this bench measured
+proc loop::step_figures {folder cfg kv icp r c1 c2 n lsb delay lsbs cycles} {
+    set output [loop::python step $folder/step.dat --vdd [bench::get vdd] --step-edge [dict get $cfg step_edge] \
+        --csv $folder/step_error.csv --cycles $cycles --lsbs $lsbs --kv $kv --icp $icp --r $r --c1 $c1 --c2 $c2 \
+        --n $n --lsb $lsb --div-delay $delay]
+    foreach line [split $output \n] {
+        if {[string match "note:*" $line]} { puts $line }
+    }
+    set names {step_peak_ps step_overshoot_pct step_pre_drift_ps model_peak_ps model_overshoot_pct}
+    foreach optional {step_zero_cycle model_zero_cycle} {
+        if {[regexp -line "^$optional = " $output]} { lappend names $optional }
+    }
+    lappend names step_mismatch_pct
+    return [bench::figures $output $names]
+}
+
 # moves the reference of the ten-cycle run so that its edge at the second feedback edge
 # after 1 ns of the alignment run (one whole divider cycle done) lands `offset` from it
 # (negative: reference early), lets the pump in 1 ns before, and runs ten cycles from there
 proc loop::align {cfg folder offset cycles lsb dtc_delay} {
     variable fref
-    set output [loop::python align $folder/align.dat --vdd [bench::get vdd] --offset=$offset \
+    set output [loop::python align $folder/[file tail $folder].dat --vdd [bench::get vdd] --offset=$offset \
         --lsb $lsb --dtc-delay $dtc_delay]
     set figures [bench::figures $output {first shift}]
     set first [dict get $figures first]
@@ -216,8 +336,8 @@ proc loop::ten_figures {folder cfg cycles} {
     set output [loop::python ten $folder/ten.dat --vdd [bench::get vdd] --first [dict get $cfg first] \
         --cycles $cycles --c1 [expr {400e-12 * [bench::get cscale]}] --c2 [expr {16e-12 * [bench::get cscale]}] \
         --nint [dict get $cfg nint]]
-    return [bench::figures $output {ten_count_errors ten_first_error_ps ten_error_drift_ps ten_charge_fc
-        ten_sign_ok ten_pass}]
+    return [bench::figures $output {ten_count_errors ten_first_error_ps ten_error_drift_ps ten_step_max_ps
+        ten_step_mean_ps ten_charge_fc ten_sign_ok ten_pass}]
 }
 
 # modulator and dtc code path through d_cosim, clocked by div_clk; an integer channel
@@ -237,7 +357,7 @@ proc loop::modulator {cosim} {
         ".model dsm_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"] \n]
 }
 
-# ten-cycle run: every block on transistors, the ring started at its running point.
+# ten-cycle run: the analog macro on transistors, the ring started at its running point.
 # With no enable time the pump stays off, and the run only times the feedback edges.
 proc loop::ten_deck {name cfg} {
     variable fref
@@ -245,7 +365,7 @@ proc loop::ten_deck {name cfg} {
     set enable [dict get $cfg enable_at]
     set stop [dict get $cfg stop]
     set pump [expr {$enable eq "" ? "[loop::bits {pfd_en} 0]" : [loop::logic_step pfd_en 0 1 $enable]}]
-    return "[bench::head "closed loop on transistors" {vco mmd}]
+    return "[bench::head "closed loop on transistors" {vco mmd fracn_analog}]
 
 Vdd vdd 0 {vdd}
 
@@ -254,25 +374,18 @@ Vdd vdd 0 {vdd}
 Rref ref_src ref_in 50
 Cpad ref_in 0 200f
 
-Xrefbuf ref_in ref_sq clk_ref vdd 0 refbuf
-Xdtc ref_sq ref_d d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 dtc
-Xpfd ref_d div_clk pfd_en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb vc i0 i1 i2 i3 nbias vdd 0 cp
-Xsense ref_d div_clk early s0 s1 s2 s3 s4 vdd 0 sense_ff
-Xlpf vc c1top 0 lpf
-Xpreset preset_en vc c1top vdd 0 preset
-Xbias nbias vdd 0 cgm_bias
-Xvco vc ring_en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco
-* the divider retimes its own output into div_clk
-Xmmd clk_div p0 p1 p2 p3 div_clk vdd 0 mmd
-Xout clk_out tx_clk vdd 0 outbuf
-Cser tx_clk 0 10f
-Cw_vc vc 0 {cwire}
-Cw_c1 c1top 0 {cwire}
-Cw_ref ref_d 0 {cwire}
+Xana ref_in clk_out clk_ref div_clk early b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4
++ preset_en pfd_en ring_en p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 fracn_analog
+
+* next stages: the serializer input and the logic's clock and data inputs
+Cser clk_out 0 10f
+[loop::logic_load clk_ref]
+[loop::logic_load div_clk]
+[loop::logic_load early]
+Cw_clk_out clk_out 0 {cwire}
+Cw_clk_ref clk_ref 0 {cwire}
 Cw_div div_clk 0 {cwire}
-Cw_clk clk_div 0 {cwire}
-Cw_tx tx_clk 0 {cwire}
+Cw_early early 0 {cwire}
 
 * control bits from the logic
 [expr {[dict exists $cfg release] ? [loop::logic_step preset_en 1 0 [dict get $cfg release]] : [loop::bits {preset_en} 0]}]
@@ -287,12 +400,12 @@ $pump
 
 * static blocks from their operating point at the lock voltage, the ring from a
 * definite state, the divider's dynamic nodes at zero
-.ic v(vc)=$vlock v(xvco.ring1)=0 v(xvco.ring2)=$vlock [join [dict get $cfg start]]
-.ic [join [loop::divider_ic xmmd]]
+.ic v(xana.vc)=$vlock v(xana.xvco.ring1)=0 v(xana.xvco.ring2)=$vlock [join [dict get $cfg start]]
+.ic [join [loop::divider_ic xana.xmmd]]
 * every block switches at ring rate here, so a looser charge tolerance and a 4 ps
 * ceiling serve: feedback edges agreed with 1e-16 and 2 ps to 0.3 ps
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15 trtol=7
-.save v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3) i(vdd)
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15
+.save v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) i(vdd)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 [expr {[dict exists $cfg extra] ? [dict get $cfg extra] : ""}]
 .tran 1p $stop 0 4p
@@ -300,11 +413,16 @@ $pump
 set num_threads=1
 set wr_singlescale
 run
-wrdata $name.dat v(ref_d) v(div_clk) v(clk_div) v(vc) v(c1top) v(p0) v(p1) v(p2) v(p3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+wrdata $name.dat v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 quit
 .endc
 .end
 "
+}
+
+# a minimum inverter as the logic's input on a macro output
+proc loop::logic_load {net} {
+    return "NPL_$net load_$net $net vdd vdd pmos_lvt l=20e-9 nfin=2\nNNL_$net load_$net $net 0 0 nmos_lvt l=20e-9 nfin=2\nCw_load_$net load_$net 0 {cwire}"
 }
 
 # local nets of a leaf cell, from its netlist's wire loads
@@ -348,7 +466,7 @@ proc loop::static_ic {vc load band trim} {
         "Xcp 0 vdd 0 vdd vc vdd vdd vdd 0 nbias vdd 0 cp" \
         "Xlpf vc c1top 0 lpf" \
         "Xpreset 0 vc c1top vdd 0 preset" \
-        "Xvco vc 0 b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco" \
+        "Xvco vc 0 b0 b1 b2 b3 t0 t1 t2 nbias clk_div ring_out vdd_ring vdd 0 vco" \
         [loop::bits {b0 b1 b2 b3} $band] \
         [loop::bits {t0 t1 t2} $trim] \
         "Iload vdd_ring 0 $load" \
@@ -362,8 +480,8 @@ proc loop::static_ic {vc load band trim} {
         set name [string tolower $name]
         if {![string is double -strict $value] || [string match *#* $name]} continue
         if {$name in {xvco.ring1 xvco.ring2 xvco.ring3}} continue
-        if {[regexp {^(xbias|xcp|xpreset|xvco)\.} $name] || $name in {nbias vdd_ring c1top clk_div clk_out}} {
-            lappend nodes "v($name)=$value"
+        if {[regexp {^(xbias|xcp|xpreset|xvco)\.} $name] || $name in {nbias vdd_ring c1top clk_div ring_out}} {
+            lappend nodes "v(xana.$name)=$value"
         }
     }
     if {[llength $nodes] < 10} { error "static operating point: too few nodes" }
@@ -488,24 +606,52 @@ proc loop::dtc_fit {} {
 }
 
 # settling run configuration: behavioural ring from the fit, reference 100 ps early
-proc loop::settle_config {models rows vmid image delay dtc_base nint} {
+proc loop::settle_config {models rows vmid image delay dtc_base nint tstop} {
+    set cfg [loop::behav_config $models $rows $vmid $delay $dtc_base $nint -100e-12]
+    dict set cfg tstop $tstop
+    dict set cfg codes cosim
+    dict set cfg divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint $image $delay]
+    return $cfg
+}
+
+# step run configuration: integer channel nint started in lock (vc and C1 at the fitted
+# lock voltage, the reference on the feedback edge), a dtc step of `lsbs` codes from the
+# bias code after `before` reference cycles, `after` cycles recorded
+proc loop::step_config {models rows delay dtc_base nint lsbs before after} {
+    variable fref
+    set vlock [lindex [loop::lock_voltage $rows [expr {$nint * $fref}]] 0]
+    set cfg [loop::behav_config $models $rows $vlock $delay $dtc_base $nint 0]
+    dict set cfg vlock $vlock
+    set code 16
+    # the code moves 1 ns after a reference edge, so the dtc latches it for the next one
+    set at [expr {[dict get $cfg tref0] + $before / $fref + 1e-9}]
+    dict set cfg codes [list $code [expr {$code + $lsbs}] $at]
+    dict set cfg step_edge [expr {[dict get $cfg tref0] + ($before + 1) / $fref}]
+    dict set cfg tstop [expr {[dict get $cfg tref0] + ($before + $after + 1.5) / $fref}]
+    dict set cfg divider [loop::behav_divider [file join [bench::get dir] step_states.txt] $nint "" $delay \
+        [list $nint $code]]
+    return $cfg
+}
+
+# behavioural ring from the fit, started at vc; the reference's first edge at the pfd
+# lands `offset` from the first feedback edge (negative: reference early)
+proc loop::behav_config {models rows vc delay dtc_base nint offset} {
     variable fref
     set rows [lsort -real -index 1 $rows]
     set osc_v [lmap row $rows {lindex $row 1}]
     set osc_f [lmap row $rows {lindex $row 2}]
     set load_i [lmap row $rows {lindex $row 3}]
-    # the ring starts at mid-window: its first rising edge half a period in, and the
-    # divider's first edge ends its reset cycle, nint - 4 edges from count 4
-    set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vmid]]
+    # the ring starts at vc: its first rising edge half a period in, and the divider's
+    # first edge ends its reset cycle, nint - 4 edges from count 4
+    set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vc]]
     set first [expr {($nint - 4.5) / $f0 + $delay + 10e-12}]
     # reference path to the pfd: half the source edge, refbuf and dtc at code 16
     set path [expr {15e-12 + 20e-12 + $dtc_base}]
     set release 1e-9
-    set tref0 [expr {$first - 100e-12 - $path}]
+    set tref0 [expr {$first + $offset - $path}]
     while {$tref0 < $release + 0.5e-9} { set tref0 [expr {$tref0 + 1.0 / $fref}] }
-    return [dict create models $models icp 7 vmid $vmid tref0 $tref0 release $release \
-        tstop 1.4e-6 tmax 200e-12 osc_v $osc_v osc_f $osc_f load_v $osc_v load_i $load_i \
-        divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint $image $delay]]
+    return [dict create models $models icp 7 vmid $vc tref0 $tref0 release $release \
+        tmax 200e-12 osc_v $osc_v osc_f $osc_f load_v $osc_v load_i $load_i]
 }
 
 proc loop::interpolate {xs ys x} {
