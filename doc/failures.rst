@@ -252,3 +252,37 @@ LMS without its high-pass
    In the model, sign(h − ½) as the regressor drives a 5 % gain error further off at
    N = 20.00390625 in both directions (design review DR-2), and sign(h − lowpass(h))
    brings it back. Kept as a test.
+
+Closed loop at the slow and fast corners
+----------------------------------------
+
+Settling run stopped at a feedback edge
+   The settling runs ended on "Timestep too small" at 36.79 ns (slow corner) and 5.61 ns
+   (fast corner). The node that ngspice named (``ref_in``, at other times ``vdd`` or none)
+   is only the first node of its convergence check: both runs stopped on the first time
+   step after an edge of the behavioural divider's output ``div_a``, with the reference
+   quiet. The same edge from a PWL source at the same time ran on, and so did a run with
+   the edge's start posted as a breakpoint. Cause: ``dac_bridge`` posts the start of its
+   ramp only once the simulation is there, so that corner is never a breakpoint of the
+   analog solver, and the step after it spans the edge into the transistor ``pfd`` and
+   ``sense_ff``; once that step was rejected the run never passed the edge. Changing the
+   bridge's edge time, the step ceiling or the integration method only moved the failure
+   to another edge. Fix: the divider's state machine puts its edge out 1 ps after the ring
+   edge, a buffer adds the rest of the divider delay, and a second bridge loaded by a
+   resistor alone ramps from the early edge to the late one, so that its ramp end posts
+   the start of ``div_a``'s edge as a breakpoint. The feedback edge keeps its time.
+
+Ten-cycle run off lock
+   At the slow corner the ten-cycle run's ring ran 0.47 % fast at the lock voltage taken
+   from the oscillator bench's fit, so the error moved 19 ps a cycle (170 ps over ten
+   cycles), and a limit on the drift could not tell that from a misaligned code. Cause:
+   the oscillator bench holds ``nbias`` with a source and loads the ring with models of
+   its next stages, so its tuning is not that of the macro. Fix: the lock voltage is
+   searched on the macro itself (runs with the pump off, within 200 ppm of N·fref), and
+   the run is judged on the error's change from cycle to cycle.
+
+Phase detector started with its enable high
+   An operating point with ``en`` high and both inputs low put ``pfd`` on the equilibrium
+   of its reset loop (``up`` and ``rst`` near 0.40 V), and the first reference edge ended
+   the run. The loop runs hold ``en`` low through the operating point and raise it after
+   1 ns, as the logic does.
