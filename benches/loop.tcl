@@ -15,7 +15,7 @@ set settle_channel {20 256}
 set ten_channel {20 32768}
 set step_nint 20
 set step_lsbs 16
-set step_before 40
+set step_before 60
 set step_cycles 100
 set trim 4
 set icp 7

@@ -4,7 +4,6 @@ namespace eval loop {
     variable fref 250e6
     # the ten-cycle run's ring within 200 ppm of N fref: 0.8 ps of error a cycle
     variable lock_tolerance 2e-4
-    variable settle_margin 1.2
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
     variable ports {
@@ -290,12 +289,13 @@ proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay} {
     return [expr {[dict get [bench::figures $output predicted_settle_ns] predicted_settle_ns] * 1e-9}]
 }
 
-# settling run length: the release, the predicted settling with a margin, and the
-# judged window, on a 10 ns grid
+# settling run length: the release, the predicted settling, the judged window and
+# 40 ns, on a 10 ns grid. The window opens where the model has the error within half the
+# lock residual of its final value; at the slow corner the transistor loop got there
+# 14 % sooner than the model.
 proc loop::settle_length {predicted} {
     variable fref
-    variable settle_margin
-    set stop [expr {1e-9 + $predicted * $settle_margin + 64 / $fref + 40e-9}]
+    set stop [expr {1e-9 + $predicted + 64 / $fref + 40e-9}]
     return [expr {ceil($stop / 10e-9) * 10e-9}]
 }
 
