@@ -262,17 +262,17 @@ Settling run stopped at a feedback edge
    is only the first node of its convergence check: both runs stopped on the first time
    step after an edge of the behavioural divider's output ``div_a``, with the reference
    quiet. The same edge from a PWL source at the same time ran on, and so did a run with
-   the edge's start posted as a breakpoint. Cause: ``dac_bridge`` posts the start of its
-   ramp only once the simulation is there, so that corner is never a breakpoint of the
-   analog solver, and the step after it spans the edge into the transistor ``pfd`` and
-   ``sense_ff``; once that step was rejected the run never passed the edge. Gear
-   integration moved the fast corner's failure to a later edge (9.60 ns), and a 0.2 ps
-   longer divider delay, a 30 ps bridge edge or a 50 ps step ceiling let the slow corner's
-   first 38 ns pass, which shows only that the failure follows that edge's timing. Fix:
-   the divider's state machine puts its edge out 1 ps after the ring
-   edge, a buffer adds the rest of the divider delay, and a second bridge loaded by a
-   resistor alone ramps from the early edge to the late one, so that its ramp end posts
-   the start of ``div_a``'s edge as a breakpoint. The feedback edge keeps its time.
+   a breakpoint added at the edge's start. Cause: ``dac_bridge`` posts the start of its
+   ramp only once the simulation has reached it, so that corner is never a breakpoint of
+   the analog solver, and the steps after it into the transistor ``pfd`` and ``sense_ff``
+   did not converge at any size. Gear integration moved the fast corner's failure to a
+   later edge (9.60 ns), and a 0.2 ps longer divider delay, a 30 ps bridge edge or a 50 ps
+   step ceiling let the slow corner's first 38 ns pass, which shows only that the failure
+   follows that edge's timing. Fix: the divider's state machine puts its edge out 1 ps
+   after the ring edge, a buffer adds the rest of the divider delay, and a second bridge
+   loaded by a resistor alone ramps from the early edge to the late one, so that its ramp
+   end posts the start of the ``div_a`` edge as a breakpoint. The feedback edge keeps its
+   time. Both corners' settling runs then ran their 1.4 µs and locked.
 
 Ten-cycle run off lock
    At the slow corner the ten-cycle run's ring ran 0.47 % fast at the lock voltage taken
