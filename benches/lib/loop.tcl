@@ -619,7 +619,7 @@ proc loop::settle_config {models rows vmid image delay dtc_base nint tstop} {
 # bias code after `before` reference cycles, `after` cycles recorded
 proc loop::step_config {models rows delay dtc_base nint lsbs before after} {
     variable fref
-    set vlock [lindex [loop::lock_voltage $rows [expr {$nint * $fref}]] 0]
+    set vlock [loop::behav_lock $rows [expr {$nint * $fref}]]
     set cfg [loop::behav_config $models $rows $vlock $delay $dtc_base $nint 0]
     dict set cfg vlock $vlock
     set code 16
@@ -631,6 +631,39 @@ proc loop::step_config {models rows delay dtc_base nint lsbs before after} {
     dict set cfg divider [loop::behav_divider [file join [bench::get dir] step_states.txt] $nint "" $delay \
         [list $nint $code]]
     return $cfg
+}
+
+# vc at which the behavioural ring runs at the target: the ring follows vdd_ring, and the
+# regulator's offset from vc in the loop (nbias from cgm_bias, the ring's load as a
+# function of vdd_ring) differs from the oscillator bench's by a few mV, which is a
+# frequency error of several tenths of a percent
+proc loop::behav_lock {rows target} {
+    set rows [lsort -real -index 2 $rows]
+    set vring [loop::interpolate [lmap row $rows {lindex $row 2}] [lmap row $rows {lindex $row 1}] $target]
+    set vc [lindex [loop::lock_voltage $rows $target] 0]
+    foreach pass {1 2} {
+        set vc [expr {$vc + $vring - [loop::regulated $rows $vc]}]
+    }
+    return $vc
+}
+
+# vdd_ring from an operating point of the bias and regulator, the ring's fitted load on it
+proc loop::regulated {rows vc} {
+    set rows [lsort -real -index 1 $rows]
+    set deck [bench::deck regulated [join [list \
+        [bench::head "regulator at vc $vc"] \
+        "Vdd vdd 0 {vdd}" \
+        "Vc vc 0 $vc" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        "Xvreg vc vdd_ring nbias vdd 0 vreg" \
+        "Bring_load vdd_ring 0 I = pwl(v(vdd_ring), [loop::pwl [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 3}]])" \
+        ".options rshunt=1e10" \
+        ".control" "op" "print v(vdd_ring)" ".endc" ".end"] \n]]
+    set log [bench::run $deck]
+    if {![regexp -line {^v\(vdd_ring\)\s*=\s*(\S+)} $log -> value] || ![string is double -strict $value]} {
+        error "no vdd_ring in the regulator's operating point"
+    }
+    return $value
 }
 
 # behavioural ring from the fit, started at vc; the reference's first edge at the pfd
