@@ -288,3 +288,13 @@ Phase detector started with its enable high
    of its reset loop (``up`` and ``rst`` near 0.40 V), and the first reference edge ended
    the run. The loop runs hold ``en`` low through the operating point and raise it after
    1 ns, as the logic does.
+
+Step run off lock
+   The first step run at the slow corner started at the lock voltage of the oscillator
+   bench's fit and was still pulling in when the step came (26 ps of drift over the 16
+   cycles before it), so the transistor response ran to +93 ps and differed from the
+   model's by 97 % of its peak. Cause: in the loop ``vdd_ring`` stands 3.0 mV above ``vc``,
+   against 1.9 mV in the oscillator bench, which moves the behavioural ring 0.56 % off
+   N·fref. Fix: the step run starts at the ``vc`` whose regulator operating point, with the
+   real ``cgm_bias`` and the ring's fitted load, gives the ``vdd_ring`` of N·fref (1.1 mV
+   lower at the slow corner). At typical the drift before the step is then 0.01 ps.
