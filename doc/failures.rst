@@ -297,4 +297,5 @@ Step run off lock
    against 1.9 mV in the oscillator bench, which moves the behavioural ring 0.56 % off
    N·fref. Fix: the step run starts at the ``vc`` whose regulator operating point, with the
    real ``cgm_bias`` and the ring's fitted load, gives the ``vdd_ring`` of N·fref (1.1 mV
-   lower at the slow corner). At typical the drift before the step is then 0.01 ps.
+   lower at the slow corner). The drift before the step is then 0.8 ps at the slow corner
+   and 0.01 ps at typical, and the responses differ from the model's by 5.3 % and 3.4 %.
