@@ -524,3 +524,50 @@ Wide regulator stalls the operating point
    each stopped the bench. A 3600-fin pass device and a shorter load cured some points and
    not others. The first cut's tail and pass device with a 32-fin pair converge at every
    point that failed, but see the rejection entry above.
+
+Closed loop at the slow and fast corners
+----------------------------------------
+
+Settling run stopped at a feedback edge
+   The settling runs ended on "Timestep too small" at 36.79 ns (slow corner) and 5.61 ns
+   (fast corner). The node that ngspice named (``ref_in``, at other times ``vdd`` or none)
+   is only the first node of its convergence check: both runs stopped on the first time
+   step after an edge of the behavioural divider's output ``div_a``, with the reference
+   quiet. The same edge from a PWL source at the same time ran on, and so did a run with
+   a breakpoint added at the edge's start. Cause: ``dac_bridge`` posts the start of its
+   ramp only once the simulation has reached it, so that corner is never a breakpoint of
+   the analog solver, and the steps after it into the transistor ``pfd`` and ``sense_ff``
+   did not converge at any size. Gear integration moved the fast corner's failure to a
+   later edge (9.60 ns), and a 0.2 ps longer divider delay, a 30 ps bridge edge or a 50 ps
+   step ceiling let the slow corner's first 38 ns pass, which shows only that the failure
+   follows that edge's timing. Fix: the divider's state machine puts its edge out 1 ps
+   after the ring edge, a buffer adds the rest of the divider delay, and a second bridge
+   loaded by a resistor alone ramps from the early edge to the late one, so that its ramp
+   end posts the start of the ``div_a`` edge as a breakpoint. The feedback edge keeps its
+   time. Both corners' settling runs then ran their 1.4 µs and locked.
+
+Ten-cycle run off lock
+   At the slow corner the ten-cycle run's ring ran 0.47 % fast at the lock voltage taken
+   from the oscillator bench's fit, so the error moved 19 ps a cycle (170 ps over ten
+   cycles), and a limit on the drift could not tell that from a misaligned code. Cause:
+   the oscillator bench holds ``nbias`` with a source and loads the ring with models of
+   its next stages, so its tuning is not that of the macro. Fix: the lock voltage is
+   searched on the macro itself (runs with the pump off, within 200 ppm of N·fref), and
+   the run is judged on the error's change from cycle to cycle.
+
+Phase detector started with its enable high
+   An operating point with ``en`` high and both inputs low put ``pfd`` on the equilibrium
+   of its reset loop (``up`` and ``rst`` near 0.40 V), and the first reference edge ended
+   the run. The loop runs hold ``en`` low through the operating point and raise it after
+   1 ns, as the logic does.
+
+Step run off lock
+   The first step run at the slow corner started at the lock voltage of the oscillator
+   bench's fit and was still pulling in when the step came (26 ps of drift over the 16
+   cycles before it), so the transistor response ran to +93 ps and differed from the
+   model's by 97 % of its peak. Cause: in the loop ``vdd_ring`` stands 3.0 mV above ``vc``,
+   against 1.9 mV in the oscillator bench, which moves the behavioural ring 0.56 % off
+   N·fref. Fix: the step run starts at the ``vc`` whose regulator operating point, with the
+   real ``cgm_bias`` and the ring's fitted load, gives the ``vdd_ring`` of N·fref (1.1 mV
+   lower at the slow corner). The drift before the step is then 0.8 ps at the slow corner
+   and 0.01 ps at typical, and the responses differ from the model's by 5.3 % and 3.4 %.
