@@ -78,7 +78,7 @@ def compute(p, out):
             if name == "relock_us":
                 w = result.worst
                 out(f"note: relock worst at N={w.n}, lock point {w.vlock:.4f} V, start {w.start_v:.3f} V")
-                if result.bounded:
+                if getattr(result, "bounded", False):
                     out("note: the worst relock never settled within the run, so relock_us is the "
                         "run's length, a lower bound")
             elif name == "spur_dbc":
