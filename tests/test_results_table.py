@@ -1,0 +1,47 @@
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def table(tmp_path, text):
+    values = tmp_path / "values.csv"
+    values.write_text(text)
+    result = subprocess.run(["tclsh", str(ROOT / "scripts" / "results_table.tcl"), str(values), "run x"],
+                            capture_output=True, text=True)
+    return result
+
+
+def cells(output, row):
+    lines = output.splitlines()
+    start = lines.index(f"   * - ``{row}``")
+    return [line.strip()[2:] for line in lines[start + 1:start + 6]]
+
+
+@pytest.mark.parametrize("order", [(0.9, 3.1), (3.1, 0.9)])
+def test_worst_of_a_max_row_in_both_orders(tmp_path, order):
+    text = HEADER + "".join(f"range_low,tt_0p70v_25c temp={t},{v},GHz,configured\n"
+                            for t, v in zip((-40, 125), order))
+    result = table(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    assert cells(result.stdout, "range_low") == ["≤ 4.0 GHz", "3.1", "—", "—", "schematic"]
+
+
+def test_min_row_takes_the_least_and_model_rows_say_so(tmp_path):
+    text = HEADER + ("range_high,ss_0p665v_125c temp=-40,9.7,GHz,configured\n"
+                     "range_high,ss_0p665v_125c temp=125,8.3,GHz,configured\n"
+                     "bandwidth,ff_0p735v_m40c,3.9,MHz,configured\n"
+                     "bandwidth,ff_0p735v_m40c,4.4,MHz,configured\n")
+    result = table(tmp_path, text)
+    assert cells(result.stdout, "range_high")[2] == "8.3"
+    assert cells(result.stdout, "bandwidth") == ["≥ 2.8 ≤ 5.2 MHz", "—", "—", "3.9 to 4.4", "model"]
+
+
+@pytest.mark.parametrize("text", [HEADER + "range_low,tt_0p70v_25c,abc,GHz,configured\n",
+                                  HEADER + "range_low,tt_0p70v_25c\n",
+                                  "name,value\n"])
+def test_garbled_values_fail(tmp_path, text):
+    assert table(tmp_path, text).returncode != 0
