@@ -14,6 +14,13 @@ PRESET_S = 200e-9
 RUN_S = 3e-6
 TOLERANCE_S = 5e-12
 TAIL = 64
+GEAR_CYCLES = 192
+ICP_MAX = 15
+
+
+def gear_code(icp):
+    """Pump code of the fast-lock gear: three times the calibrated current, within the code range."""
+    return min(3 * icp + 2, ICP_MAX)
 
 
 def stored_gain(p, n):
@@ -51,7 +58,7 @@ def settle_time(times, error, tolerance=TOLERANCE_S):
     return float(times[outside[-1] + 1])
 
 
-def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0):
+def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycles=GEAR_CYCLES):
     """Relock time (s from the start of the preset) at one lock point and starting voltage."""
     moved = shifted(p, loop.band, loop.vlock, vlock)
     plant = Plant(moved, seed=seed, band=loop.band, icp=loop.icp_code, vc=start_v, c1=start_v,
@@ -65,13 +72,21 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0):
     plant.advance(PRESET_S)
     plant.preset_en = False
     plant.cp_en = True
+    if fast_code is None:
+        fast_code = gear_code(loop.icp_code)
+    plant.icp = fast_code if fast_cycles else loop.icp_code
+    references = 0
 
     # the modulator starts with the close, from its reset pair
     k, count, ratios = 0, 0, dsm.cycle_ratios(pairs)
     times, counts = [], []
     while plant.time < PRESET_S + run_s:
         event = plant.next_event()
-        if event.kind == "div_clk":
+        if event.kind == "clk_ref":
+            references += 1
+            if references == fast_cycles:
+                plant.icp = loop.icp_code
+        elif event.kind == "div_clk":
             count += ratios[k] if k else 0
             times.append(event.time)
             counts.append(count)

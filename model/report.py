@@ -84,7 +84,12 @@ def compute(p, out):
             elif name == "spur_dbc":
                 w = result.worst
                 out(f"note: spur worst at N={w.n}, harmonic {w.harmonic}, amplitude "
-                    f"{w.amplitude_s * 1e12:.3f} ps, gain {w.gains[-1]}")
+                    f"{w.amplitude_s * 1e12:.3f} ps, gain {w.gains[-1]} (stored {relock.stored_gain(p, w.n)})")
+                railed = [r for r in result.rows if r.null_rail]
+                if railed:
+                    out(f"note: the offset null ends on its skew rail at N={', '.join(str(r.n) for r in railed)} "
+                        f"(sense offset {p.sense.offset_s * 1e12:.2f} ps, skew step {p.sense.skew_step_s * 1e12:.3f} ps): "
+                        "the logic sets cal_fail, early keeps one sign and LMS holds the stored gain")
             else:
                 parts = ", ".join(f"{k} {v * 1e12:.3f}" for k, v in result.worst.pp_by_path.items())
                 out(f"dj by path at N={result.worst.n}, ps pp: {parts}")

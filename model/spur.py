@@ -13,8 +13,20 @@ from .relock import stored_gain
 
 LMS_MU = 8
 GAIN_FRACTION_BITS = 10
+GAIN_MIN, GAIN_MAX = 32, 956
 LOWPASS_SHIFT = 3
-NULL_WINDOW = 64
+WINDOW_MIN, WINDOW_MAX, SIGN_MIN = 127, 8191, 8
+GEAR_START = 5
+COMMIT_LATENCY = 4
+LMS_TIMEOUT = 4095
+
+NULL_WINDOW = 16
+NULL_TIMEOUT = 64
+LOCK_WINDOW = 256
+BACKGROUND_LOW, BACKGROUND_HIGH = 96, 160
+SKEW_MIN, SKEW_MAX = -16, 15
+
+SETTLE_CYCLES = 4 * LOCK_WINDOW
 CONVERGE_CYCLES = 4000
 MEASURE_CYCLES = 1024
 
@@ -43,28 +55,105 @@ class Modulator:
 
 
 class Lms:
-    """Sign-sign LMS of the DTC gain with the regressor sign(h - lowpass(h))."""
+    """Sign-sign LMS of the DTC gain as fracn_lms.sv: balanced window votes and a falling gear."""
 
-    def __init__(self, gain, mu=LMS_MU, highpass=True):
+    def __init__(self, gain, mu=LMS_MU, highpass=True, gear=GEAR_START):
+        if not GAIN_MIN <= gain <= GAIN_MAX:
+            raise ValueError(f"gain {gain} is outside {GAIN_MIN}..{GAIN_MAX}")
         self.accumulator = gain << GAIN_FRACTION_BITS
-        self.step_size = 1 << (GAIN_FRACTION_BITS - mu)
-        self.lowpass = None
+        self.mu = mu
+        self.gear = gear
         self.highpass = highpass
+        self.lowpass = 0
+        self.last_positive = False
+        self.last_down = None
+        self.settled = False
+        self.windows = self.moves = 0
+        self._commits = []
+        self._restart()
+
+    def _restart(self):
+        self.first_window = True
+        self._clear()
+
+    def _clear(self):
+        self.cycles = 0
+        self.count = {True: 0, False: 0}
+        self.votes = {True: 0, False: 0}
+        self.weights = {True: 0, False: 0}
 
     @property
     def gain(self):
-        return min(max(self.accumulator >> GAIN_FRACTION_BITS, 1), (1 << 10) - 1)
+        return self.accumulator >> GAIN_FRACTION_BITS
+
+    def freeze(self, residue):
+        """A cycle with LMS frozen: the low-pass runs, windows restart, gain and gear hold."""
+        self._regressor(residue)
+        self._restart()
+        self._commits = []
+        self.last_down = None
+
+    def _regressor(self, residue):
+        if self.highpass:
+            value = residue - (self.lowpass >> LOWPASS_SHIFT)
+        else:
+            value = residue - (1 << (dsm.FRAC_BITS - 1))
+        self.lowpass += residue - (self.lowpass >> LOWPASS_SHIFT)
+        return value
 
     def update(self, early, residue):
-        if self.lowpass is None:
-            self.lowpass = float(residue)
-        reference = self.lowpass if self.highpass else (1 << (dsm.FRAC_BITS - 1))
-        regressor = 1 if residue > reference else -1
-        self.lowpass += (residue - self.lowpass) / (1 << LOWPASS_SHIFT)
-        # early with a large residue means the DTC over-delays: lower the gain
-        self.accumulator -= (1 if early else -1) * regressor * self.step_size
-        self.accumulator = min(max(self.accumulator, 1 << GAIN_FRACTION_BITS),
-                               ((1 << 10) - 1) << GAIN_FRACTION_BITS)
+        """One divider cycle: early judged the edge whose code came from this residue."""
+        for commit in self._commits:
+            commit[0] -= 1
+        while self._commits and self._commits[0][0] == 0:
+            self._apply(self._commits.pop(0)[1])
+
+        value = self._regressor(residue)
+        positive, negative = value > 0, value < 0
+        boundary = (positive or negative) and positive != self.last_positive
+        if positive or negative:
+            self.last_positive = positive
+        close = (not self.first_window and self.cycles >= WINDOW_MIN and boundary
+                 and self.count[True] >= SIGN_MIN and self.count[False] >= SIGN_MIN)
+
+        if self.first_window:
+            self.first_window = not boundary
+        elif close or self.cycles == WINDOW_MAX:
+            if close:
+                self._commits.append([COMMIT_LATENCY, self._decision()])
+            self._clear()
+        else:
+            self.cycles += 1
+            if positive or negative:
+                magnitude = abs(value) >> 4
+                self.count[positive] += 1
+                self.votes[positive] += magnitude if early else -magnitude
+                self.weights[positive] += magnitude
+
+    def _decision(self):
+        """+1 lowers the gain, -1 raises it, 0 is a window in exact balance."""
+        above = self.weights[False] * self.votes[True]
+        below = self.weights[True] * self.votes[False]
+        return (above > below) - (above < below)
+
+    def _apply(self, decision):
+        self.windows += 1
+        down = decision > 0
+        if decision:
+            step = 4 << (self.mu + self.gear)
+            low, high = GAIN_MIN << GAIN_FRACTION_BITS, (GAIN_MAX << GAIN_FRACTION_BITS) + 1023
+            if down:
+                self.accumulator = self.accumulator - step if self.accumulator > low + step else low
+            else:
+                self.accumulator = self.accumulator + step if self.accumulator + step < high else high
+            self.moves += 1
+        if not decision or (self.last_down is not None and self.last_down != down):
+            if self.gear:
+                self.gear -= 1
+            else:
+                self.settled = True
+        if decision:
+            self.last_down = down
 
 
 def fractional_period(n):
@@ -90,9 +179,55 @@ def spur_dbc(f0, amplitude_s):
     return 20 * np.log10(np.pi * f0 * amplitude_s)
 
 
+class OffsetNull:
+    """Skew steps of the sequencer: foreground windows of 16 cycles, then the background rule."""
+
+    def __init__(self, skew):
+        self.skew = skew
+        self.rail = False
+        self.restart()
+
+    def restart(self):
+        self.highs = self.cycles = self.windows = 0
+        self.last_down = None
+        self.done = False
+
+    def foreground(self, early):
+        self.highs += early
+        self.cycles += 1
+        if self.cycles < NULL_WINDOW:
+            return
+        high, low = self.highs > NULL_WINDOW // 2, self.highs < NULL_WINDOW // 2
+        rail = (high and self.skew == SKEW_MIN) or (low and self.skew == SKEW_MAX)
+        self.rail |= rail
+        self.windows += 1
+        self.done = (not (high or low) or rail or (self.last_down is not None and self.last_down != high)
+                     or self.windows == NULL_TIMEOUT)
+        if not self.done:
+            self.skew += -1 if high else 1
+            self.last_down = high
+        self.highs = self.cycles = 0
+
+    def background(self, early):
+        self.highs += early
+        self.cycles += 1
+        if self.cycles < LOCK_WINDOW:
+            return
+        if self.highs > BACKGROUND_HIGH and self.skew != SKEW_MIN:
+            self.skew -= 1
+        elif self.highs < BACKGROUND_LOW and self.skew != SKEW_MAX:
+            self.skew += 1
+        self.highs = self.cycles = 0
+
+
 def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, highpass=True,
         null=True, seed=0, skew=0, mu=LMS_MU):
-    """Cycle-by-cycle run of one fractional channel; returns the spur and the run's record."""
+    """Cycle-by-cycle run of one fractional channel; returns the spur and the run's record.
+
+    The steps follow the sequencer from frequency lock (four lock windows): offset null with LMS frozen, LMS
+    until settled, offset null again, then the locked step with the background null, for
+    `converge` cycles before the last `measure` are judged.
+    """
     period = fractional_period(loop.n)
     if period == 0:
         raise ValueError(f"N = {loop.n} has no fractional spur")
@@ -100,42 +235,56 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
     nint, nfrac = dsm.channel(loop.n)
     modulator = Modulator(nint, nfrac)
     lms = Lms(stored_gain(p, loop.n) if gain is None else gain, highpass=highpass, mu=mu)
+    offset = OffsetNull(skew)
     plant = Plant(p, seed=seed, band=loop.band, icp=loop.icp_code, trim=p.trim_table[loop.band],
                   vc=loop.vlock, c1=loop.vlock, ratio=modulator.ratio, dtc_code=modulator.code, skew=skew)
     plant.cp_en = True
 
-    total = converge + measure
+    steps = ["settle", "null", "lms", "null", "locked"] if null else ["settle", "lms", "locked"]
+    step, step_cycles, locked = steps.pop(0), 0, 0
     pending, ratios = [], [modulator.ratio]
     times, counts, gains, skews = [], [], [], []
-    count, window = 0, []
-    while len(times) < total:
+    count = 0
+    while locked < converge + measure:
         event = plant.next_event()
         if event.kind != "div_clk":
             continue
-        if len(times) >= 1:
+        if times:
             count += ratios.pop(0)
         times.append(event.time)
         counts.append(count)
 
         # early judges the edge delayed by the code of the previous pair
-        if pending and nfrac:
-            lms.update(event.early, pending.pop(0))
-        window.append(event.early)
-        if null and len(window) == NULL_WINDOW:
-            high = sum(window)
-            code = plant.skew_code()
-            if high > NULL_WINDOW // 2 and code > -16:
-                plant.skew = code - 1
-            elif high < NULL_WINDOW // 2 and code < 15:
-                plant.skew = code + 1
-            window = []
+        residue = pending.pop(0) if pending else 0
+        if step == "settle" or (null and len(steps) == 3) or not nfrac:
+            lms.freeze(residue)
+        else:
+            lms.update(event.early, residue)
+
+        step_cycles += 1
+        if step == "settle":
+            finished = step_cycles >= SETTLE_CYCLES
+        elif step == "null":
+            offset.foreground(event.early)
+            finished = offset.done
+        elif step == "lms":
+            finished = lms.settled or step_cycles >= LMS_TIMEOUT
+        else:
+            if null:
+                offset.background(event.early)
+            locked += 1
+            finished = False
+        if finished:
+            step, step_cycles = steps.pop(0), 0
+            offset.restart()
+        plant.skew = offset.skew
 
         pending.append(modulator.step(lms.gain))
         ratios.append(modulator.ratio)
         plant.set_ratio(modulator.ratio)
         plant.set_dtc(modulator.code)
         gains.append(lms.gain)
-        skews.append(plant.skew_code())
+        skews.append(offset.skew)
 
     # ring edge less the ideal fractional phase; the ratio captured at edge 0 counts first
     ideal = np.array(counts, dtype=float) / (loop.n * p.fref_hz)
@@ -144,7 +293,8 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
     worst = int(np.argmax(amps))
     return SimpleNamespace(n=loop.n, period=period, spur_dbc=float(spur_dbc(loop.f0, amps[worst])),
                            harmonic=int(harmonics[worst]), amplitude_s=float(amps[worst]),
-                           gains=np.array(gains), skews=np.array(skews), error=error)
+                           gains=np.array(gains), skews=np.array(skews), error=error,
+                           settled=lms.settled, null_rail=offset.rail, windows=lms.windows)
 
 
 def figures(p, loops=None, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES):

@@ -41,6 +41,7 @@ module fracn_logic (
     logic [47:0] trim_table;
     logic        band_we;
     logic        icp_we;
+    logic [3:0]  icp_stored;
     logic        skew_we;
     logic        gain_we;
     logic        lol_clear;
@@ -91,7 +92,7 @@ module fracn_logic (
         .search_fail  (search_fail),
         .cal_fail     (cal_fail),
         .band         (band),
-        .icp          (icp),
+        .icp          (icp_stored),
         .skew         (skew),
         .gain         (gain_shadow),
         .enable       (enable),
@@ -144,6 +145,7 @@ module fracn_logic (
         .gain_shadow   (gain_shadow),
         .band          (band),
         .icp           (icp),
+        .icp_stored    (icp_stored),
         .skew          (skew),
         .preset_en     (preset_en),
         .cp_en         (cp_en),

@@ -40,6 +40,7 @@ module fracn_seq #(
     // controls
     output logic [3:0]  band,
     output logic [3:0]  icp,
+    output logic [3:0]  icp_stored,
     output logic [4:0]  skew,
     output logic        preset_en,
     output logic        cp_en,
@@ -96,6 +97,7 @@ module fracn_seq #(
     localparam logic [8:0]  LOL_MASK         = 9'd256;
     localparam logic [9:0]  GAIN_MIN         = 10'd32;
     localparam logic [9:0]  GAIN_MAX         = 10'd956;
+    localparam logic [7:0]  GEAR_CYCLES      = 8'd192;
 
     // window counts of divider edges
     logic [8:0]  window;
@@ -198,6 +200,15 @@ module fracn_seq #(
     logic [3:0]  icp_scaled;
     assign icp_scaled = quotient > 32'd16 ? 4'd15 : quotient == 32'd0 ? 4'd0 : 4'(quotient - 32'd1);
 
+    // fast-lock gear: three times the stored pump current for the first cycles of a
+    // close, so vc slews to a lock point far from the preset three times faster
+    logic [7:0]  gear_timer;
+    logic [5:0]  gear_sum;
+    logic [3:0]  gear_icp;
+    assign gear_sum = 6'(icp_stored) * 6'd3 + 6'd2;
+    assign gear_icp = gear_sum > 6'd15 ? 4'd15 : gear_sum[3:0];
+    assign icp      = gear_timer != '0 ? gear_icp : icp_stored;
+
     // outputs of each step
     always_comb begin
         ring_en   = 1'b1;
@@ -236,7 +247,8 @@ module fracn_seq #(
             cal_fail      <= 1'b0;
             gain_shadow   <= GAIN_RESET;
             band          <= 4'd8;
-            icp           <= 4'd7;
+            icp_stored    <= 4'd7;
+            gear_timer    <= '0;
             skew          <= 5'd0;
             step_pos      <= 1'b0;
             step_neg      <= 1'b0;
@@ -275,11 +287,12 @@ module fracn_seq #(
         end else begin
             divide_start <= 1'b0;
             timer        <= timer + 12'd1;
+            if (gear_timer != '0) gear_timer <= gear_timer - 8'd1;
             window       <= window + 9'd1;
 
             // preset writes, accepted by the registers only while quiet
             if (band_we) band <= wdata[3:0];
-            if (icp_we)  icp  <= wdata[3:0];
+            if (icp_we)  icp_stored  <= wdata[3:0];
             if (skew_we) skew <= wdata[4:0];
             if (gain_we) begin
                 gain_shadow <= wdata[9:0];
@@ -318,8 +331,9 @@ module fracn_seq #(
                 PRESET: begin
                     if (relock) begin
                         if (timer == PRESET_CYCLES - 12'd1) begin
-                            window  <= '0;
-                            current <= CLOSE;
+                            window     <= '0;
+                            gear_timer <= GEAR_CYCLES;
+                            current    <= CLOSE;
                         end
                     end else if (timer < PRESET_CYCLES) begin
                         window   <= '0;
@@ -353,8 +367,9 @@ module fracn_seq #(
                         substep <= '0;
                         if (bit_index == 2'd0) begin
                             band     <= kept_band;
-                            n_search <= n_active;
-                            current  <= CLOSE;
+                            n_search   <= n_active;
+                            gear_timer <= GEAR_CYCLES;
+                            current    <= CLOSE;
                         end else begin
                             band      <= kept_band | (trial_bit >> 1);
                             bit_index <= bit_index - 2'd1;
@@ -477,7 +492,7 @@ module fracn_seq #(
                 BWCAL: begin
                     if (substep == 4'd1) begin
                         if (divide_done) begin
-                            icp     <= icp_scaled;
+                            icp_stored     <= icp_scaled;
                             substep <= '0;
                             window  <= '0;
                             highs   <= '0;
@@ -516,7 +531,7 @@ module fracn_seq #(
                                     null_stepped <= 1'b0;
                                     current      <= NULL;
                                 end else begin
-                                    dividend     <= 32'({1'b0, icp} + 5'd1) * 32'(step_excess)
+                                    dividend     <= 32'({1'b0, icp_stored} + 5'd1) * 32'(step_excess)
                                                     + 32'(BW_TARGET_SUM >> 1);
                                     divisor      <= BW_TARGET_SUM;
                                     divide_start <= 1'b1;
@@ -589,7 +604,10 @@ module fracn_seq #(
                             retry        <= 1'b1;
                             have_previous <= 1'b0;
                             if (far_move) current <= PRESET;
-                            else          current <= CLOSE;
+                            else begin
+                                gear_timer <= GEAR_CYCLES;
+                                current    <= CLOSE;
+                            end
                         end
                     endcase
                 end
@@ -603,8 +621,9 @@ module fracn_seq #(
             end
 
             if (!enable) begin
-                lock    <= 1'b0;
-                current <= IDLE;
+                lock       <= 1'b0;
+                gear_timer <= '0;
+                current    <= IDLE;
             end
         end
     end

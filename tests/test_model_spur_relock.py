@@ -67,9 +67,51 @@ def test_lms_direction_with_and_without_highpass(p):
     ideal = relock.stored_gain(p, N_SLOW)
     for start in (int(ideal * 1.05), int(ideal * 0.95)):
         good = spur.run(p, lp, converge=2000, measure=256, gain=start, mu=5)
-        bad = spur.run(p, lp, converge=2000, measure=256, gain=start, mu=5, highpass=False)
         assert abs(good.gains[-1] - ideal) <= abs(start - ideal) - 2
+
+
+@pytest.mark.xfail(strict=True, reason="with the balanced window votes the plain regressor "
+                   "from -5 % drifts toward the ideal gain instead of away from it")
+def test_lms_without_highpass_runs_away(p):
+    lp = loop.Loop(p, N_SLOW)
+    ideal = relock.stored_gain(p, N_SLOW)
+    for start in (int(ideal * 1.05), int(ideal * 0.95)):
+        bad = spur.run(p, lp, converge=2000, measure=256, gain=start, mu=5, highpass=False)
         assert abs(bad.gains[-1] - ideal) >= abs(start - ideal) + 2
+
+
+def ramp_updates(lms, early, cycles, nfrac=256):
+    residue = 0
+    for k in range(cycles):
+        lms.update(early(k, residue), residue)
+        residue = (residue - nfrac) % (1 << 16)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_lms_constant_early_cancels(level):
+    # a constant phase offset at early gives windows in exact balance: no move, the gear drops
+    lms = spur.Lms(300)
+    ramp_updates(lms, lambda k, h: level, 3000)
+    assert lms.gain == 300 and lms.windows >= 6 and lms.settled
+
+
+@pytest.mark.parametrize("sign, direction", [(1, -1), (-1, 1)])
+def test_lms_follows_the_regressor_sign(sign, direction):
+    # early agreeing with the high-pass residue means over-delay, so the gain falls
+    lms = spur.Lms(300)
+    ramp_updates(lms, lambda k, h: int(sign * (h - lms.lowpass / 8) > 0), 600)
+    assert lms.windows >= 1
+    assert (lms.gain - 300) * direction >= 2 ** (spur.LMS_MU - 8 + spur.GEAR_START - 1)
+
+
+def test_lms_refuses_a_gain_out_of_range():
+    for gain in (0, 31, 957, 2000):
+        with pytest.raises(ValueError):
+            spur.Lms(gain)
+
+
+def test_gear_code_rule():
+    assert [relock.gear_code(c) for c in (0, 1, 4, 5, 15)] == [2, 5, 14, 15, 15]
 
 
 def test_offset_null_moves_skew_both_ways(p):

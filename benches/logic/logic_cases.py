@@ -9,7 +9,9 @@ import measure
 
 from harness import (BAND, BWCAL_EN, CTRL, DTC_GAIN, ENABLE, FALLBACK, ICP, LMS_EN, LMS_MU, MANUAL,
                      NFRAC, NINT, SKEW, START, TRIM, TRIM_DEFAULT, Harness, channel, load_case)
+from harness import read_bits
 from model import loop as model_loop
+from model import params as model_params
 from model.regulator import Regulator
 
 TYPICAL = "params_typical.json"
@@ -308,7 +310,7 @@ async def steps_of_2pct_16_to_24_then_relock(dut):
         if searched:
             last_search = n
         assert low < h.plant.vc < high, f"vc {h.plant.vc:.3f} V outside the window at N = {n}"
-    h.plant.state[:] = low
+    h.plant.state[:] = [low] * 3
     lost = await h.run_until(lambda h: not h.lock(), 1024)
     mark = h.cycles
     relocked = await locked(h, 4000)
@@ -386,7 +388,7 @@ async def loss_of_lock_and_relock(dut):
     n = 20.5
     assert await manual_start(h, n, round(ideal_gain(h.p, n))), "no lock"
     band = await h.read(BAND)
-    h.plant.state[:] = h.p.window_v[1] + 0.05
+    h.plant.state[:] = [h.p.window_v[1] + 0.05] * 3
     lost = await h.run_until(lambda h: not h.lock(), 1024, step=4)
     mark = h.cycles
     relocked = await locked(h, 4000)
@@ -456,3 +458,40 @@ async def bad_writes_are_refused(dut):
     status = await h.status()
     finish(dut, h, "bad writes", started)
     assert status["lock"] and not status["lol"] and not status["werr"], status
+
+
+@cocotb.test()
+async def relock_quarter_window_below_preset_fast_gear(dut):
+    # the band's curve is moved so that it locks a quarter window below the preset; the
+    # relock close must run the fast-lock gear for 192 cycles and then drop back
+    started = time.process_time()
+    record = load_case(TYPICAL)
+    n = 20.5
+    p = model_params.coerce(load_case(TYPICAL))
+    band = model_loop.band_search(p, n)
+    _, vlock, _ = model_loop.lock_point(p, n, band)
+    low, high = p.window_v
+    shift = (low + (high - low) / 4) - vlock
+    for entry in record["osc"]["bands"]:
+        if entry["band"] == band:
+            entry["vc_v"] = [v + shift for v in entry["vc_v"]]
+    h = Harness(dut, record, seed=5)
+    await h.reset()
+    icp = 5
+    assert await manual_start(h, n, round(ideal_gain(h.p, n)), icp=icp), "no lock"
+
+    codes = {}
+    h.watchers.append(lambda h: codes.setdefault(h.cycles, (h.state(), read_bits(h.dut.icp, "icp"))))
+    h.plant.state[:] = [high + 0.05] * 3
+    lost = await h.run_until(lambda h: not h.lock(), 1024, step=4)
+    mark = h.cycles
+    relocked = await locked(h, 4000)
+    finish(dut, h, "relock with the fast gear", started)
+    geared = [code for state, code in codes.values() if state in ("close", "flock") and code != icp]
+    dut._log.info("relock to the lock flag in %d cycles, %d cycles at icp %s", h.cycles - mark,
+                  len(geared), sorted(set(geared)))
+    assert lost and relocked, f"lost {lost}, relocked {relocked}"
+    assert set(geared) == {min(3 * icp + 2, 15)}, f"gear codes {sorted(set(geared))}"
+    assert 180 <= len(geared) <= 200, f"gear held {len(geared)} cycles"
+    assert codes[max(codes)][1] == icp and await h.read(ICP) == icp, "pump code not back at the stored code"
+    assert abs(h.plant.vc - (vlock + shift)) < 0.02, f"vc {h.plant.vc:.3f} V off the lock point"
