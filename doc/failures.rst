@@ -509,3 +509,24 @@ Preset start from the pump's top at the slow corner and −40 °C
    at ``en`` 90 ps after its edge, at the slow corner and −40 °C. Fix: the preset bench's
    transient decks carry ``rshunt=1e10`` and ``chgtol=1e-16``, the cure of the
    oscillator decks.
+
+Spur model against the logic's LMS
+----------------------------------
+
+The model's spur run kept the first per-cycle LMS rule after the logic moved to balanced
+window votes. With the sense flop's measured offset (20.5 ps at typical, the clock path's
+insertion delay) beyond the skew trim's reach (−16 steps of 0.68 ps), the offset null ends
+on its rail and ``early`` keeps one sign. The per-cycle rule then integrated the
+regressor's imbalance and walked the gain from 300 to 314, which gave a 3.85 ps
+fundamental and −24.4 dBc at N = 20.00390625. The model now follows the logic's windowed
+rule and step order, under which a constant offset cancels. The railed null remains, and
+the report names it.
+
+Relock from a lock point a quarter window from the preset
+---------------------------------------------------------
+
+A ring a quarter window from its lock point starts 40 to 70 % off frequency, and the loop
+slewed ``vc`` at the calibrated pump current, so relock took more than 3 µs. A fast-lock
+gear (three times the pump current for 192 cycles of every automatic close) shortens the
+slew. The tail after the slew still decays with R·C1 (200 ns), which the gear does not
+change with R fixed.

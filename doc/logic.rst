@@ -272,6 +272,20 @@ the search, and then the loop, to the fastest band. The band index rises as the 
 slows, so the search ends on the slowest band still above N·fref at the preset, within
 one band of it.
 
+Fast-lock gear
+~~~~~~~~~~~~~~
+
+Every close that the sequencer enters by itself (after band search, after a relock
+preset, and after a new channel without a search) starts with the pump at three times
+its stored current, code ``min(3 icp + 2, 15)``, for 192 reference cycles. The ``icp``
+output then returns to the stored code, which the ICP register reads back throughout. A
+supply-tuned ring that starts from the preset a quarter window from its lock point is
+40 to 70 % off frequency and slews ``vc`` at the pump current over C1, so the gear
+shortens the slew threefold. The gear bandwidth is about 2.4 times the calibrated one
+(9.6 MHz with 48.7° of margin at typical from 4.1 MHz), well inside fref/π. The count is
+its own time-out, and a close from manual mode has no gear, so the transistor runs see
+the written code.
+
 Frequency lock, loss of lock and failures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -526,3 +540,5 @@ corner. No model bench run has made them.
      - two searches, ``search_fail``, pump off
    * - loss of lock and relock; fallback on and off; bad writes while busy and locked
      - as named
+   * - relock with the lock point a quarter window below the preset, N = 20.5, ``icp`` 5
+     - gear code 15 for 192 cycles, then the stored code; locked near the moved lock point

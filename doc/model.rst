@@ -114,26 +114,39 @@ The spur comes from a cycle-by-cycle run of the loop plant below, with the modul
 arithmetic (the same as ``fracn.dsm``, checked bit for bit), the measured DTC transfer
 (so its INL), the sense flop with its measured offset, the offset null and sign-sign LMS.
 The run starts at the lock point with the gain from the DTC's mean slope,
-``g = 4 T_osc / LSB``, and runs 4000 divider cycles before 1024 are measured.
+``g = 4 T_osc / LSB``, and follows the sequencer's steps after frequency lock: four lock
+windows (1024 cycles) with LMS frozen, the offset null with LMS frozen, LMS until its
+settled flag or 4095 cycles, the offset null again, then the locked step with the
+background null for 4000 cycles before 1024 are measured.
 
 .. list-table::
    :header-rows: 1
 
    * - Loop
-     - Rule in the model
+     - Rule in the model (as ``fracn_lms.sv`` and ``fracn_seq.sv``)
    * - LMS
-     - each divider cycle the accumulator (gain × 2¹⁰) moves by ``∓ 2^(10 − LMS_MU)`` times
-       sign(early) × sign(h − lowpass(h)); ``lowpass`` has a 1/8 coefficient; h is the
-       residue that set the code of the edge ``early`` judged; ``LMS_MU`` = 8
+     - windows of at least 128 cycles with 8 samples of each regressor sign, closed where
+       the regressor changes sign; each sample votes sign(early) weighted by
+       ``|h − lowpass(h)| >> 4``, the decision is the sign of W−·S+ − W+·S−, and the
+       gain moves by 2^(LMS_MU − 8 + gear) LSB four cycles after the window closes; the
+       gear starts at 5 and drops at each turn or balanced window; ``lowpass`` has a 1/8
+       coefficient and runs from reset; h is the residue that set the code of the edge
+       ``early`` judged; ``LMS_MU`` = 8
    * - offset null
-     - every 64 cycles ``skew`` moves one step toward ``early`` high half the time
+     - windows of 16 cycles, ``skew`` steps toward 8 highs and the null ends on balance,
+       a turn, a rail or 64 windows; in the locked step one step a 256-cycle window,
+       only outside 96 to 160 highs
 
 The spur is measured at the output: the ring edge time at each ``div_clk`` less the ideal
 fractional phase ``count / (N fref)``, whose harmonics of the fractional frequency (up to
 fref/2) give the amplitude ``a`` of the largest, and ``20 log(π f0 a)``. The check formula
 for an error ``a`` at the PFD is ``20 log(π f0 a |H|)`` with ``H = G/(1+G)``, and the test
-with a sine INL meets it within 1.5 dB. Integer channels have no fractional spur. The
-balanced LMS updates of the control logic are not modelled.
+with a sine INL meets it within 1.5 dB. Integer channels have no fractional spur.
+
+A constant offset at ``early`` gives balanced windows, so LMS neither moves nor runs away
+when the offset null cannot cancel the offset. When the null ends on its rail the report
+says so in a note, because the logic then sets ``cal_fail`` and the gain stays at its
+stored value whatever its error.
 
 Deterministic jitter
 --------------------
@@ -165,7 +178,9 @@ calibrated pump code, the table's trim and the gain from the DTC slope. The band
 curve is moved along ``vc`` so that the lock point sits at the lower quarter point, the
 middle and the upper quarter point of the control window. ``vc`` and C1 start at either
 end of the window. The preset is applied for 200 ns, then the pump is enabled and the
-modulator starts from its reset pair. The phase error is the ring edge time at each
+modulator starts from its reset pair. The pump runs at the fast-lock gear's code
+(three times the stored current, ``min(3 icp + 2, 15)``) for the first 192 reference
+cycles of the close and at the stored code after them, as the sequencer does. The phase error is the ring edge time at each
 ``div_clk`` less the ideal fractional phase, aligned over the last 64 edges of a 3 µs
 run, and ``relock_us`` is the time from the start of the preset after which it stays
 within 5 ps. A run whose last edge is still outside reads as infinite.

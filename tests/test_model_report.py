@@ -60,9 +60,9 @@ def test_unmeasured_regulator_fails_dj_only(tmp_path, capsys, monkeypatch):
     target = tmp_path / "noreg.json"
     target.write_text(json.dumps(record))
     monkeypatch.setattr(relock, "figures", lambda p, loops: SimpleNamespace(
-        relock_us=1.0, worst=SimpleNamespace(n=20.5, vlock=0.3, start_v=0.2)))
+        relock_us=1.0, bounded=False, worst=SimpleNamespace(n=20.5, vlock=0.3, start_v=0.2)))
     monkeypatch.setattr(spur, "figures", lambda p, loops: SimpleNamespace(
-        spur_dbc=-40.0, worst=SimpleNamespace(n=20.5, harmonic=1, amplitude_s=1e-13, gains=[300])))
+        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, harmonic=1, amplitude_s=1e-13, gains=[300])))
     assert report.main([str(target)]) == 1
     captured = capsys.readouterr()
     figures = rows(captured.out)
