@@ -571,3 +571,24 @@ Step run off lock
    real ``cgm_bias`` and the ring's fitted load, gives the ``vdd_ring`` of N·fref (1.1 mV
    lower at the slow corner). The drift before the step is then 0.8 ps at the slow corner
    and 0.01 ps at typical, and the responses differ from the model's by 5.3 % and 3.4 %.
+
+Spur model against the logic's LMS
+----------------------------------
+
+The model's spur run kept the first per-cycle LMS rule after the logic moved to balanced
+window votes. With the sense flop's measured offset (20.5 ps at typical, the clock path's
+insertion delay) beyond the skew trim's reach (−16 steps of 0.68 ps), the offset null ends
+on its rail and ``early`` keeps one sign. The per-cycle rule then integrated the
+regressor's imbalance and walked the gain from 300 to 314, which gave a 3.85 ps
+fundamental and −24.4 dBc at N = 20.00390625. The model now follows the logic's windowed
+rule and step order, under which a constant offset cancels. The railed null remains, and
+the report names it.
+
+Relock from a lock point a quarter window from the preset
+---------------------------------------------------------
+
+A ring a quarter window from its lock point starts 40 to 70 % off frequency, and the loop
+slewed ``vc`` at the calibrated pump current, so relock took more than 3 µs. A fast-lock
+gear (three times the pump current for 192 cycles of every automatic close) shortens the
+slew. The tail after the slew still decays with R·C1 (200 ns), which the gear does not
+change with R fixed.
