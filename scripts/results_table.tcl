@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/results_table.tcl VALUES_CSV RUN_NAME > TABLE.rst
+# usage: tclsh scripts/results_table.tcl ?-md? VALUES_CSV RUN_NAME > TABLE
 
 package require Tcl 8.6
 
@@ -10,7 +10,12 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} { fail "usage: tclsh scripts/results_table.tcl VALUES_CSV RUN_NAME" }
+set markdown 0
+if {[lindex $argv 0] eq "-md"} {
+    set markdown 1
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] != 2} { fail "usage: tclsh scripts/results_table.tcl ?-md? VALUES_CSV RUN_NAME" }
 lassign $argv values_file run
 
 # a [[spec]] header opens a row; any other header closes it
@@ -57,10 +62,15 @@ foreach line [lrange $lines 1 end] {
 }
 
 set corners {tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c}
-puts ".. list-table:: Rows of the specification and of the project, worst at each corner ($run)"
-puts "   :header-rows: 1"
-puts ""
-puts "   * - Row\n     - Limit\n     - Typical\n     - Slow\n     - Fast\n     - From"
+if {$markdown} {
+    puts "| Row | Limit | Typical | Slow | Fast | From |"
+    puts "|---|---|---|---|---|---|"
+} else {
+    puts ".. list-table:: Rows of the specification and of the project, worst at each corner ($run)"
+    puts "   :header-rows: 1"
+    puts ""
+    puts "   * - Row\n     - Limit\n     - Typical\n     - Slow\n     - Fast\n     - From"
+}
 foreach row $rows {
     set name [dict get $row name]
     set limit [expr {[dict exists $row min] ? "≥ [dict get $row min]" : ""}]
@@ -84,7 +94,11 @@ foreach row $rows {
             lappend cells [format %.4g [expr {[dict exists $row max] ? $greatest : $least}]]
         }
     }
-    puts "   * - ``$name``\n     - $limit"
-    foreach cell $cells { puts "     - $cell" }
-    puts "     - $source"
+    if {$markdown} {
+        puts "| $name | $limit | [join $cells { | }] | $source |"
+    } else {
+        puts "   * - ``$name``\n     - $limit"
+        foreach cell $cells { puts "     - $cell" }
+        puts "     - $source"
+    }
 }

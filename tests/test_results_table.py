@@ -45,3 +45,11 @@ def test_min_row_takes_the_least_and_model_rows_say_so(tmp_path):
                                   "name,value\n"])
 def test_garbled_values_fail(tmp_path, text):
     assert table(tmp_path, text).returncode != 0
+
+
+def test_markdown_rows(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(HEADER + "power,tt_0p70v_25c,2.43,mW,configured\n")
+    result = subprocess.run(["tclsh", str(ROOT / "scripts" / "results_table.tcl"), "-md", str(values), "run x"],
+                            capture_output=True, text=True)
+    assert "| power | ≤ 30 mW | 2.43 | — | — | schematic |" in result.stdout.splitlines()
