@@ -210,8 +210,10 @@ dict set params sense "{\"offset_s\": [number [expr {[dict get $sense sense_cloc
  \"skew_step_s\": [number [expr {[dict get $sense skew_step_ps] * 1e-12}]]}"
 set div_delay [div::delay 5e9]
 set fmax [format %.4g $ring_top]
-div::run_all [list [div::ratio_deck model_div_top $fmax 30e-12 6 2]]
-set top [bench::figures [div::post ratio model_div_top $fmax --skip 0 --least 2] {ratio_errors}]
+# as in the div bench: the write five clock cycles after div_clk, and the first write,
+# which follows the supply ramp's edge, skipped
+div::run_all [list [div::ratio_deck model_div_top $fmax [expr {5.0 / $fmax}] 6 3]]
+set top [bench::figures [div::post ratio model_div_top $fmax --skip 1 --least 2] {ratio_errors}]
 if {[dict get $top ratio_errors] != 0} {
     error "the divider miscounts at the ring's top frequency $fmax Hz (band 0 at the window top)"
 }
