@@ -29,6 +29,16 @@ def stored_gain(p, n):
     return int(round(4 / (n * p.fref_hz) / lsb))
 
 
+def ring_top(p, band):
+    """Highest frequency of one band over the control window (end slopes beyond its points)."""
+    curve = p.bands[band]
+    top = p.window_v[1]
+    v, f = curve.vc_v, curve.freq_hz
+    if top <= v[-1]:
+        return float(np.interp(top, v, f))
+    return float(f[-1] + (top - v[-1]) * (f[-1] - f[-2]) / (v[-1] - v[-2]))
+
+
 def shifted(p, band, vlock_from, vlock_to):
     """Parameters with one band's tuning curve moved along vc so that it locks at vlock_to."""
     moved = copy.copy(p)
@@ -36,6 +46,11 @@ def shifted(p, band, vlock_from, vlock_to):
     curve = copy.copy(p.bands[band])
     curve.vc_v = curve.vc_v + (vlock_to - vlock_from)
     moved.bands[band] = curve
+
+    # div.fmax_hz is the ring's top over the window, where the bench showed the divider
+    # counting every ratio, not where it stops; a moved ring carries that top with it
+    moved.div = copy.copy(p.div)
+    moved.div.fmax_hz = max(p.div.fmax_hz, ring_top(moved, band))
     return moved
 
 
