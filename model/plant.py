@@ -42,6 +42,7 @@ class Plant:
         self.cp_en = False
         self.ring_en = True
         self.div_fall = div_fall
+        self.r_scale = 1.0
 
         self.regulator = Regulator(self.p.vreg)
         self.time = 0.0
@@ -151,10 +152,12 @@ class Plant:
     # filter and regulator, exact between events
 
     def _mode(self):
-        key = bool(self.preset_en)
+        key = (bool(self.preset_en), float(self.r_scale))
         if key not in self._modes:
-            r, c1, c2 = self.p.lpf.r_ohm, self.p.lpf.c1_f, self.p.lpf.c2_f
-            g = 1.0 / self.p.preset_r_ohm if key else 0.0
+            if not self.r_scale > 0:
+                raise ValueError(f"filter resistor scale {self.r_scale} is not positive")
+            r, c1, c2 = self.p.lpf.r_ohm * self.r_scale, self.p.lpf.c1_f, self.p.lpf.c2_f
+            g = 1.0 / self.p.preset_r_ohm if key[0] else 0.0
             wp = self.regulator.pole_rad
             a = np.array([[-1 / (r * c2) - g / c2, 1 / (r * c2), 0.0],
                           [1 / (r * c1), -1 / (r * c1) - g / c1, 0.0],

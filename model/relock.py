@@ -11,7 +11,7 @@ from .loop import Loop
 from .plant import Plant
 
 PRESET_S = 200e-9
-RUN_S = 3e-6
+RUN_S = 5e-6
 TOLERANCE_S = 5e-12
 TAIL = 64
 GEAR_CYCLES = 192
@@ -73,7 +73,8 @@ def settle_time(times, error, tolerance=TOLERANCE_S):
     return float(times[outside[-1] + 1])
 
 
-def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycles=GEAR_CYCLES):
+def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycles=GEAR_CYCLES,
+        fast_r_scale=1.0):
     """Relock time (s from the start of the preset) at one lock point and starting voltage."""
     moved = shifted(p, loop.band, loop.vlock, vlock)
     plant = Plant(moved, seed=seed, band=loop.band, icp=loop.icp_code, vc=start_v, c1=start_v,
@@ -90,6 +91,7 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
     if fast_code is None:
         fast_code = gear_code(loop.icp_code)
     plant.icp = fast_code if fast_cycles else loop.icp_code
+    plant.r_scale = fast_r_scale if fast_cycles else 1.0
     references = 0
 
     # the modulator starts with the close, from its reset pair
@@ -101,6 +103,7 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
             references += 1
             if references == fast_cycles:
                 plant.icp = loop.icp_code
+                plant.r_scale = 1.0
         elif event.kind == "div_clk":
             count += ratios[k] if k else 0
             times.append(event.time)

@@ -170,3 +170,15 @@ def test_bad_controls_and_params_fail(record):
     plant = Plant(record_without, band=3)
     with pytest.raises(ValueError):
         plant.advance(10e-9)
+
+
+def test_resistor_scale_moves_the_filter_modes(record):
+    plant = Plant(record)
+    lpf = record["lpf"]
+    pole = plant.regulator.pole_rad
+    for scale in (0.5, 2.0):
+        plant.r_scale = scale
+        lam = [x for x in plant._mode()[0] if abs(x + pole) > 1e-6 * pole]
+        expected = -(1 / lpf["c1_f"] + 1 / lpf["c2_f"]) / (lpf["r_ohm"] * scale)
+        assert min(lam) == pytest.approx(expected, rel=1e-6)
+        assert max(lam) == pytest.approx(0.0, abs=1e-3)

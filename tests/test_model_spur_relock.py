@@ -1,4 +1,5 @@
 import copy
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -188,3 +189,40 @@ def test_relock_that_never_settles_prints_the_run_length(p, monkeypatch):
     assert result.bounded
     assert result.relock_us == pytest.approx((relock.PRESET_S + 2.5e-6) * 1e6)
     assert result.relock_us > 2.0
+
+
+def test_ring_top_reads_and_extends_the_curve(p):
+    moved = copy.copy(p)
+    moved.window_v = (0.2, 0.5)
+    moved.bands = {3: SimpleNamespace(vc_v=np.array([0.3, 0.4, 0.45]), freq_hz=np.array([4e9, 6e9, 8e9]))}
+    assert relock.ring_top(moved, 3) == pytest.approx(10e9)
+    moved.window_v = (0.2, 0.42)
+    assert relock.ring_top(moved, 3) == pytest.approx(6.8e9)
+    with pytest.raises(KeyError):
+        relock.ring_top(moved, 4)
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_moved_ring_keeps_its_divider_range(p, step):
+    lp = loop.Loop(p, 24.0)
+    moved = relock.shifted(p, lp.band, lp.vlock, lp.vlock - step)
+    top = relock.ring_top(moved, lp.band)
+    assert moved.div.fmax_hz == pytest.approx(max(p.div.fmax_hz, top))
+    assert (moved.div.fmax_hz > p.div.fmax_hz) == (step > 0 and top > p.div.fmax_hz)
+    assert p.bands[lp.band].vc_v[0] - moved.bands[lp.band].vc_v[0] == pytest.approx(step)
+    assert moved.div is not p.div
+
+
+def test_relock_at_the_fastest_channel_from_the_lower_quarter_point(p):
+    lp = loop.Loop(p, 23.99609375)
+    lo, hi = p.window_v
+    time, _, error = relock.run(p, lp, lo + (hi - lo) / 4, lo, run_s=3e-6)
+    assert relock.PRESET_S < time < 3e-6
+    assert np.max(np.abs(error[-64:])) < relock.TOLERANCE_S
+
+
+def test_gear_resistor_scale_must_be_positive(p):
+    lp = loop.Loop(p, N_SLOW)
+    lo, hi = p.window_v
+    with pytest.raises(ValueError, match="resistor scale"):
+        relock.run(p, lp, (lo + hi) / 2, lo, run_s=0.5e-6, fast_r_scale=0.0)
