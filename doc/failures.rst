@@ -592,3 +592,26 @@ slewed ``vc`` at the calibrated pump current, so relock took more than 3 µs. A 
 gear (three times the pump current for 192 cycles of every automatic close) shortens the
 slew. The tail after the slew still decays with R·C1 (200 ns), which the gear does not
 change with R fixed.
+
+Relock at N = 23.99609375 that never settled
+   With the lock point at the lower quarter point, relock at N = 23.99609375 and 24.0
+   gave no divider edge at all, from either start and with or without the gear, so the
+   pump charged ``vc`` to the rail. Cause: a model artefact. Band 2 moved down by a
+   quarter window runs at 10.35 GHz at the preset, and the plant stopped its divider
+   above ``div.fmax_hz`` (10.02 GHz), which the ``model`` bench sets to the ring's top
+   frequency where it showed the divider counting, not to the divider's limit. The
+   divider bench counts every ratio at 1.1 times that top. Fix: the relock model raises
+   ``div.fmax_hz`` with the moved band's top over the window, as FL-7 requires of the
+   divider. With a divider that really stopped, the logic would end frequency lock on the
+   first window short of 128 edges and search again from the preset, where a count under
+   64 reads as too fast, so the design would recover but not within 2 µs.
+
+Relock over 2 µs with the fast-lock gear
+   With every model channel settling, the worst relock at typical is 2.10 µs with the
+   gear (N = 23.99609375, lock point 0.313 V, start 0.509 V) and 3.33 µs without it.
+   Cause: after the slew the error decays at the loop's slow pole, about 150 ns at the
+   stored code and slower under the gear, because with R fixed a larger current moves
+   that pole toward the zero at 1/(R·C1). No gear length from 128 to 512 cycles reaches
+   2 µs. Fix, not yet made: the gear must also lower R. In the model, R × 0.62 (about
+   310 Ω, R/√2.6 for code 15 from code 5) for 512 gear cycles gives 1.58 µs worst, which
+   needs a switched resistor in the filter cell and a 9-bit gear timer.

@@ -180,10 +180,45 @@ middle and the upper quarter point of the control window. ``vc`` and C1 start at
 end of the window. The preset is applied for 200 ns, then the pump is enabled and the
 modulator starts from its reset pair. The pump runs at the fast-lock gear's code
 (three times the stored current, ``min(3 icp + 2, 15)``) for the first 192 reference
-cycles of the close and at the stored code after them, as the sequencer does. The phase error is the ring edge time at each
-``div_clk`` less the ideal fractional phase, aligned over the last 64 edges of a 3 µs
-run, and ``relock_us`` is the time from the start of the preset after which it stays
-within 5 ps. A run whose last edge is still outside reads as infinite.
+cycles of the close and at the stored code after them, as the sequencer does. The phase
+error is the ring edge time at each ``div_clk`` less the ideal fractional phase, aligned
+over the last 64 edges of a 5 µs run, and ``relock_us`` is the time from the start of the
+preset after which it stays within 5 ps. A run whose last edge is still outside reads as
+infinite.
+
+A curve moved down by a quarter window runs faster than the measured ring at every
+``vc``, so at the preset the moved band can exceed the ring's top frequency that the
+``model`` bench writes as ``div.fmax_hz`` (10.35 GHz against 10.02 GHz for band 2 at
+N = 24 and typical). ``div.fmax_hz`` is where the divider was shown to count every
+ratio, not where it stops, and FL-7 requires the divider to count up to the ring's top
+over the window. The moved parameters therefore raise ``div.fmax_hz`` to the moved
+band's frequency at the top of the window when that is higher. The highest ring
+frequency that any relock run reaches is the moved band at the preset, 1.03 times the
+file's ``div.fmax_hz`` at typical.
+
+``run(..., fast_r_scale=k)`` scales the filter resistor by k for the gear's cycles. The
+filter cell has no such switch. The option only sizes one.
+
+.. list-table:: Relock at typical (``build/params_tt``), worst over channels, lock points and starts
+   :header-rows: 1
+
+   * - Gear
+     - Worst relock
+     - Worst case
+   * - none
+     - 3.33 µs
+     - N = 20.00390625, lock point 0.313 V, start 0.509 V
+   * - code 15 for 192 cycles, R unchanged (the design)
+     - 2.10 µs
+     - N = 23.99609375, lock point 0.313 V, start 0.509 V
+   * - code 15 for 512 cycles, R × 0.62
+     - 1.58 µs
+     - N = 16.0625, lock point 0.313 V, start 0.509 V
+
+Gear lengths from 128 to 512 cycles with R unchanged all stay above 2 µs (2.10 µs at
+best, at 192). The tail after the slew decays at the loop's slow closed-loop pole
+(about 150 ns at the stored code), and a larger current with R fixed moves that pole
+toward the zero at 1/(R·C1), so a longer gear makes the tail slower.
 
 Step response
 -------------
