@@ -207,7 +207,7 @@ filter cell has no such switch. The option only sizes one.
      - Worst case
    * - none
      - 3.33 µs
-     - N = 20.00390625, lock point 0.313 V, start 0.509 V
+     - N = 24.0, lock point 0.313 V, start 0.509 V
    * - code 15 for 192 cycles, R unchanged (the design)
      - 2.10 µs
      - N = 23.99609375, lock point 0.313 V, start 0.509 V
