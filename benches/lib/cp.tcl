@@ -7,6 +7,8 @@ if {![namespace exists ::bench]} {
 namespace eval cp {
     # unit mirror of nbias as it is placed in cp and vreg
     variable unit "nmos_lvt l=40e-9 nfin=1"
+    # first bracket of the decision point, each side of ref, in s
+    variable decision_span 50e-12
 }
 
 # bias: operating point, start from a supply ramp and from all nodes at zero
@@ -239,6 +241,78 @@ proc cp::sense_deck {code} {
     return [bench::deck $name [join $lines \n]]
 }
 
+# decision point: one sample with div far behind ref, so early starts low, then div
+# rising `delay` after the second ref edge; early is loaded by the logic's input
+proc cp::decision_deck {name code delay} {
+    set half {vdd/2}
+    set bits [expr {$code & 31}]
+    set lines [list [bench::head "sense_ff decision at trim $code, div $delay s after ref"]]
+    lappend lines "Vdd vdd 0 {vdd}" \
+        "Xs ref div early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
+        "NPL load early vdd vdd pmos_lvt l=20e-9 nfin=2" \
+        "NNL load early 0 0 nmos_lvt l=20e-9 nfin=2" \
+        "Cw_early early 0 {cwire}" "Cw_load load 0 {cwire}" \
+        "Cw_ref ref 0 {cwire}" "Cw_div div 0 {cwire}" \
+        "Vref ref_s 0 PULSE(0 {vdd} 100p 30p 30p 170p 400p)" "Rref ref_s ref 50" \
+        "Vdiv div_s 0 PWL(0 0 [expr {500e-12 + $delay}] 0 [expr {530e-12 + $delay}] {vdd})" \
+        "Rdiv div_s div 50"
+    foreach bit {0 1 2 3 4} {
+        lappend lines "Vs$bit s$bit 0 [expr {($bits >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    lappend lines ".save v(ref) v(div) v(early)" ".tran 1p 700p 0 1p" \
+        ".meas tran first find v(early) at=400p" \
+        ".meas tran level find v(early) at=680p" \
+        ".meas tran skew trig v(ref) val=$half rise=2 targ v(div) val=$half rise=1" .end
+    return [bench::deck $name [join $lines \n]]
+}
+
+proc cp::sense_python {args} {
+    set output [exec env PYTHONPATH=[bench::path] python3 -m fracn.sense {*}$args 2>@1]
+    set result [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set result $name $value }
+    }
+    return $result
+}
+
+# bisection on div's arrival at each code, all codes in step: the first pass runs both
+# ends, every later pass halves the bracket
+proc cp::decision_points {codes {passes 12}} {
+    variable decision_span
+    set vdd [bench::get vdd]
+    foreach code $codes {
+        set points($code) {}
+        set delays($code) [list [expr {-$decision_span}] $decision_span]
+    }
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set decks {}
+        set runs {}
+        foreach code $codes {
+            foreach delay $delays($code) {
+                set tag [expr {$code < 0 ? "m[expr {-$code}]" : $code}]
+                lappend decks [cp::decision_deck cp_decide_${tag}_[llength $runs] $code $delay]
+                lappend runs [list $code $delay]
+            }
+        }
+        foreach run $runs log [bench::run_all $decks] {
+            lassign $run code delay
+            set figures [bench::figures $log {first level skew}]
+            if {[dict get $figures first] > 0.2 * $vdd} {
+                error "sense_ff at trim $code: early is not low after the first sample"
+            }
+            lappend points($code) $delay [dict get $figures skew] [dict get $figures level]
+        }
+        foreach code $codes {
+            set delays($code) [list [dict get [cp::sense_python next $vdd {*}$points($code)] delay]]
+        }
+    }
+    set result [dict create]
+    foreach code $codes {
+        dict set result $code [cp::sense_python decision $vdd {*}$points($code)]
+    }
+    return $result
+}
+
 proc cp::sense {} {
     set codes {-16 -1 0 15}
     set logs [bench::run_all [lmap code $codes {cp::sense_deck $code}]]
@@ -257,5 +331,17 @@ proc cp::sense {} {
     dict set result skew_hi_ps [expr {$delay(15) - $delay(0)}]
     dict set result skew_msb_step_ps [expr {$delay(0) - $delay(-1)}]
     dict set result sense_clock_ps $delay(0)
+
+    # decision point: positive means div must arrive that much after ref for early to go low
+    set decisions [cp::decision_points {-16 0 15}]
+    set offsets [lmap code {-16 0 15} {dict get $decisions $code offset}]
+    set trim [cp::sense_python trim {*}$offsets]
+    dict set result sense_offset_ps [expr {[dict get $decisions 0 offset] * 1e12}]
+    dict set result sense_step_ps [expr {[dict get $trim step] * 1e12}]
+    dict set result sense_range_ps [expr {[dict get $trim range] * 1e12}]
+    dict set result sense_lo_ps [expr {[dict get $trim lo] * 1e12}]
+    dict set result sense_hi_ps [expr {[dict get $trim hi] * 1e12}]
+    set widths [lmap code {-16 0 15} {dict get $decisions $code resolution}]
+    dict set result sense_resolution_ps [expr {[tcl::mathfunc::max {*}$widths] * 1e12}]
     return $result
 }

@@ -544,7 +544,7 @@ C {lab_pin.sym} 1200 4170 0 0 {name=l405 lab=trim30}
 C {lab_pin.sym} 1200 4230 0 0 {name=l406 lab=vss}
 C {pfet.sym} 1500 4200 0 0 {name=MF1 spiceprefix=N model=pmos_lvt l=20e-9 nfin=2}
 C {lab_pin.sym} 1520 4170 0 0 {name=l407 lab=f_a}
-C {lab_pin.sym} 1480 4200 0 0 {name=l408 lab=div}
+C {lab_pin.sym} 1480 4200 0 0 {name=l408 lab=div_b}
 C {lab_pin.sym} 1520 4230 0 0 {name=l409 lab=vdd}
 C {lab_pin.sym} 1520 4200 0 0 {name=l410 lab=vdd}
 T {tspc input stage} 1530 4245 0 0 0.15 0.15 {}
@@ -555,7 +555,7 @@ C {lab_pin.sym} 1820 4230 0 0 {name=l413 lab=f_a}
 C {lab_pin.sym} 1820 4200 0 0 {name=l414 lab=vdd}
 C {nfet.sym} 2100 4200 0 0 {name=MF3 spiceprefix=N model=nmos_lvt l=20e-9 nfin=1}
 C {lab_pin.sym} 2120 4170 0 0 {name=l415 lab=f_x}
-C {lab_pin.sym} 2080 4200 0 0 {name=l416 lab=div}
+C {lab_pin.sym} 2080 4200 0 0 {name=l416 lab=div_b}
 C {lab_pin.sym} 2120 4230 0 0 {name=l417 lab=vss}
 C {lab_pin.sym} 2120 4200 0 0 {name=l418 lab=vss}
 C {pfet.sym} 0 4500 0 0 {name=MF4 spiceprefix=N model=pmos_lvt l=20e-9 nfin=1}
@@ -601,4 +601,65 @@ C {lab_pin.sym} 2120 4470 0 0 {name=l447 lab=early}
 C {lab_pin.sym} 2080 4500 0 0 {name=l448 lab=f_q}
 C {lab_pin.sym} 2120 4530 0 0 {name=l449 lab=vss}
 C {lab_pin.sym} 2120 4500 0 0 {name=l450 lab=vss}
-T {Clock delay rises with the signed trim s4..s0, so a higher code samples div later.} -400 -200 0 0 0.25 0.25 {}
+C {pfet.sym} 0 4800 0 0 {name=MD1P spiceprefix=N model=pmos_lvt l=20e-9 nfin=4}
+C {lab_pin.sym} 20 4770 0 0 {name=l451 lab=div_a}
+C {lab_pin.sym} -20 4800 0 0 {name=l452 lab=div}
+C {lab_pin.sym} 20 4830 0 0 {name=l453 lab=vdd}
+C {lab_pin.sym} 20 4800 0 0 {name=l454 lab=vdd}
+T {copy of the clock buffer, so div sees the load and delay of ref} 30 4845 0 0 0.15 0.15 {}
+C {nfet.sym} 300 4800 0 0 {name=MD1N spiceprefix=N model=nmos_lvt l=20e-9 nfin=4}
+C {lab_pin.sym} 320 4770 0 0 {name=l455 lab=div_a}
+C {lab_pin.sym} 280 4800 0 0 {name=l456 lab=div}
+C {lab_pin.sym} 320 4830 0 0 {name=l457 lab=vss}
+C {lab_pin.sym} 320 4800 0 0 {name=l458 lab=vss}
+C {pfet.sym} 600 4800 0 0 {name=MD2P spiceprefix=N model=pmos_lvt l=20e-9 nfin=2}
+C {lab_pin.sym} 620 4770 0 0 {name=l459 lab=div_b}
+C {lab_pin.sym} 580 4800 0 0 {name=l460 lab=div_a}
+C {lab_pin.sym} 620 4830 0 0 {name=l461 lab=vdd}
+C {lab_pin.sym} 620 4800 0 0 {name=l462 lab=vdd}
+C {nfet.sym} 900 4800 0 0 {name=MD2N spiceprefix=N model=nmos_lvt l=20e-9 nfin=2}
+C {lab_pin.sym} 920 4770 0 0 {name=l463 lab=div_b}
+C {lab_pin.sym} 880 4800 0 0 {name=l464 lab=div_a}
+C {lab_pin.sym} 920 4830 0 0 {name=l465 lab=vss}
+C {lab_pin.sym} 920 4800 0 0 {name=l466 lab=vss}
+C {nfet.sym} 1200 4800 0 0 {name=MDT1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=16}
+C {lab_pin.sym} 1220 4770 0 0 {name=l467 lab=div_a}
+C {lab_pin.sym} 1180 4800 0 0 {name=l468 lab=vdd}
+C {lab_pin.sym} 1220 4830 0 0 {name=l469 lab=dummy_on}
+C {lab_pin.sym} 1220 4800 0 0 {name=l470 lab=vss}
+T {the 16 trim units on at code 0, merged} 1230 4845 0 0 0.15 0.15 {}
+C {nfet.sym} 1500 4800 0 0 {name=MDH1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=16}
+C {lab_pin.sym} 1520 4770 0 0 {name=l471 lab=dummy_on}
+C {lab_pin.sym} 1480 4800 0 0 {name=l472 lab=vss}
+C {lab_pin.sym} 1520 4830 0 0 {name=l473 lab=vss}
+C {lab_pin.sym} 1520 4800 0 0 {name=l474 lab=vss}
+C {capa.sym} 1800 4800 0 0 {name=CD1 value=\{16*0.08e-15*cscale+15*cwire\} footprint=1206 device="ceramic capacitor" m=1}
+C {lab_pin.sym} 1800 4770 0 0 {name=l475 lab=dummy_on}
+C {lab_pin.sym} 1800 4830 0 0 {name=l476 lab=vss}
+T {also the 15 wire loads the merge drops} 1830 4845 0 0 0.15 0.15 {}
+C {nfet.sym} 0 5100 0 0 {name=MDT2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=15}
+C {lab_pin.sym} 20 5070 0 0 {name=l477 lab=div_a}
+C {lab_pin.sym} -20 5100 0 0 {name=l478 lab=vss}
+C {lab_pin.sym} 20 5130 0 0 {name=l479 lab=dummy_off}
+C {lab_pin.sym} 20 5100 0 0 {name=l480 lab=vss}
+T {the 15 trim units off at code 0, merged} 30 5145 0 0 0.15 0.15 {}
+C {nfet.sym} 300 5100 0 0 {name=MDH2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=15}
+C {lab_pin.sym} 320 5070 0 0 {name=l481 lab=dummy_off}
+C {lab_pin.sym} 280 5100 0 0 {name=l482 lab=vdd}
+C {lab_pin.sym} 320 5130 0 0 {name=l483 lab=vss}
+C {lab_pin.sym} 320 5100 0 0 {name=l484 lab=vss}
+C {capa.sym} 600 5100 0 0 {name=CD2 value=\{15*0.08e-15*cscale+14*cwire\} footprint=1206 device="ceramic capacitor" m=1}
+C {lab_pin.sym} 600 5070 0 0 {name=l485 lab=dummy_off}
+C {lab_pin.sym} 600 5130 0 0 {name=l486 lab=vss}
+C {pfet.sym} 900 5100 0 0 {name=MDLP spiceprefix=N model=pmos_lvt l=20e-9 nfin=1}
+C {lab_pin.sym} 920 5070 0 0 {name=l487 lab=vdd}
+C {lab_pin.sym} 880 5100 0 0 {name=l488 lab=div_b}
+C {lab_pin.sym} 920 5130 0 0 {name=l489 lab=vdd}
+C {lab_pin.sym} 920 5100 0 0 {name=l490 lab=vdd}
+T {gate load that clk carries beyond the two tspc inputs} 930 5145 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 5100 0 0 {name=MDLN spiceprefix=N model=nmos_lvt l=20e-9 nfin=3}
+C {lab_pin.sym} 1220 5070 0 0 {name=l491 lab=vss}
+C {lab_pin.sym} 1180 5100 0 0 {name=l492 lab=div_b}
+C {lab_pin.sym} 1220 5130 0 0 {name=l493 lab=vss}
+C {lab_pin.sym} 1220 5100 0 0 {name=l494 lab=vss}
+T {Clock delay rises with the signed trim s4..s0, so a higher code samples div later. div passes a copy of the clock buffer and of its load at code 0.} -400 -200 0 0 0.25 0.25 {}
