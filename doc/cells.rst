@@ -26,7 +26,8 @@ Bits are numbered from the least significant (``b0`` is the LSB).
      - 5 µA × (code + 1) each way, from ``nbias`` of ``cgm_bias``
    * - ``sense_ff``
      - ``ref div early s0 s1 s2 s3 s4 vdd vss``
-     - ``early`` is high when ``div`` rose before ``ref``; ``s4..s0`` two's complement skew, 0.5 ps a step
+     - ``early`` is high when ``div`` rose before ``ref``; ``s4..s0`` two's complement skew
+       (see Sense flop below)
    * - ``lpf``
      - ``vc c1top vss``
      - C2 from ``vc``, R from ``vc`` to ``c1top``, C1 from ``c1top``
@@ -156,3 +157,59 @@ corner, and coming within 1 mV of the preset from a pump limit in 200 ns takes a
 5.3 time constants, so the source resistance into C1 must stay below about 75 Ω. A
 lower current would need larger resistors and would also move the diodes to a lower
 current density, where their fall with temperature no longer matches the window's.
+
+Sense flop
+----------
+
+``sense_ff`` is a TSPC flop that samples ``div`` on the rising edge of its clock, which is
+``ref`` through two inverters. The first inverter drives the skew trim, 31 unit loads
+(a switch, a hold device and 0.08 fF each), of which code 0 connects 16 and a higher
+code connects more, so a higher code samples later. ``div`` passes a copy of the same two
+inverters. The copy's first stage carries the 16 on and 15 off units of code 0, merged
+into two wider units whose capacitors also hold the wire loads that the merge removes,
+and its second stage carries the gate load that the clock has beyond the flop's input
+stage. Both inputs therefore present the same load to the DTC and to the divider, and
+reach the flop with the same delay at code 0.
+
+The offset that the offset null cancels is the decision point: the skew between the
+``div`` and ``ref`` pins, at half of ``vdd``, at which ``early`` flips. It is positive
+when ``div`` must arrive that much after ``ref`` before ``early`` goes low, which is the
+sign of the model's ``sense.offset_s``. The ``cp`` bench finds it by bisection at codes
+−16, 0 and 15, with both inputs driven through 50 Ω with 30 ps edges and ``early`` loaded
+by the logic's input inverter and wire load. Each run first takes one sample with
+``div`` far behind ``ref``, so ``early`` starts low, and reads ``early`` 180 ps after the
+second reference edge. Twelve runs a code from a ±50 ps bracket resolve the point to
+0.025 ps. The step and reach of the trim are taken from the three decision points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset at code 0
+     - Step
+     - Reach at −16
+     - Reach at +15
+     - Clock delay at code 0
+   * - ss, 0.665 V, 125 °C
+     - +0.85 ps
+     - 0.696 ps
+     - −11.13 ps
+     - +10.45 ps
+     - 24.9 ps
+   * - tt, 0.70 V, 25 °C
+     - −0.07 ps
+     - 0.513 ps
+     - −8.84 ps
+     - +7.08 ps
+     - 20.5 ps
+   * - ff, 0.735 V, −40 °C
+     - −0.32 ps
+     - 0.394 ps
+     - −7.08 ps
+     - +5.13 ps
+     - 16.8 ps
+
+The clock delay is the insertion delay from ``ref`` to the flop's internal clock, which
+the bench also prints (``sense_clock_ps``) with the trim's effect on it. It is not the
+offset, since ``div`` passes a matching delay. The decision point moves by less than the
+clock's half-``vdd`` crossing for each code (0.51 against 0.68 ps at typical).

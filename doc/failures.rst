@@ -592,3 +592,16 @@ slewed ``vc`` at the calibrated pump current, so relock took more than 3 µs. A 
 gear (three times the pump current for 192 cycles of every automatic close) shortens the
 slew. The tail after the slew still decays with R·C1 (200 ns), which the gear does not
 change with R fixed.
+
+Sense flop offset beyond the skew trim
+--------------------------------------
+
+The model bench read the sense flop's offset as 20.5 ps at typical, while the skew trim
+reaches only −16 steps of 0.68 ps, so the offset null railed and LMS never ran. Cause:
+the figure was the insertion delay of the flop's clock path alone (``ref`` to the
+internal clock), and ``div`` reached the flop's input stage with no matching delay, so
+the decision point itself sat at about +20 ps. Fix: ``div`` passes a copy of the clock's
+two inverters, loaded as the clock is at code 0, and the ``cp`` bench bisects the
+decision point itself at codes −16, 0 and 15 (``sense_offset_ps``). The offset at code 0
+is now +0.85, −0.07 and −0.32 ps at the slow, typical and fast corners, inside the
+trim's reach at each (−7.1 to +5.1 ps at the fast corner, the narrowest).
