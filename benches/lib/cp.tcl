@@ -8,7 +8,7 @@ namespace eval cp {
     # unit mirror of nbias as it is placed in cp and vreg
     variable unit "nmos_lvt l=40e-9 nfin=1"
     # first bracket of the decision point, each side of ref, in s
-    variable decision_span 50e-12
+    variable decision_span 30e-12
 }
 
 # bias: operating point, start from a supply ramp and from all nodes at zero
@@ -241,27 +241,35 @@ proc cp::sense_deck {code} {
     return [bench::deck $name [join $lines \n]]
 }
 
-# decision point: one sample with div far behind ref, so early starts low, then div
-# rising `delay` after the second ref edge; early is loaded by the logic's input
-proc cp::decision_deck {name code delay} {
+# decision point: a first sample that leaves early low (previous late) or high (previous
+# early), then div rising `delay` after the second ref edge; early is loaded by the
+# logic's input. The reference keeps its own 4 ns period because the flop's output node
+# holds the previous sample through the low half of the clock
+proc cp::decision_deck {name code delay previous} {
     set half {vdd/2}
     set bits [expr {$code & 31}]
-    set lines [list [bench::head "sense_ff decision at trim $code, div $delay s after ref"]]
+    set rise [expr {4.1e-9 + $delay}]
+    set edge [expr {$rise + 30e-12}]
+    if {$previous eq "late"} {
+        set div "PWL(0 0 $rise 0 $edge {vdd})"
+    } else {
+        set div "PWL(0 {vdd} 200p {vdd} 230p 0 $rise 0 $edge {vdd})"
+    }
+    set lines [list [bench::head "sense_ff decision at trim $code after a $previous sample, div $delay s after ref"]]
     lappend lines "Vdd vdd 0 {vdd}" \
         "Xs ref div early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
         "NPL load early vdd vdd pmos_lvt l=20e-9 nfin=2" \
         "NNL load early 0 0 nmos_lvt l=20e-9 nfin=2" \
         "Cw_early early 0 {cwire}" "Cw_load load 0 {cwire}" \
         "Cw_ref ref 0 {cwire}" "Cw_div div 0 {cwire}" \
-        "Vref ref_s 0 PULSE(0 {vdd} 100p 30p 30p 170p 400p)" "Rref ref_s ref 50" \
-        "Vdiv div_s 0 PWL(0 0 [expr {500e-12 + $delay}] 0 [expr {530e-12 + $delay}] {vdd})" \
-        "Rdiv div_s div 50"
+        "Vref ref_s 0 [cp::clock 100p]" "Rref ref_s ref 50" \
+        "Vdiv div_s 0 $div" "Rdiv div_s div 50"
     foreach bit {0 1 2 3 4} {
         lappend lines "Vs$bit s$bit 0 [expr {($bits >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    lappend lines ".save v(ref) v(div) v(early)" ".tran 1p 700p 0 1p" \
-        ".meas tran first find v(early) at=400p" \
-        ".meas tran level find v(early) at=680p" \
+    lappend lines ".save v(ref) v(div) v(early)" ".tran 1p 4.4n 0 1p" \
+        ".meas tran first find v(early) at=4n" \
+        ".meas tran level find v(early) at=4.38n" \
         ".meas tran skew trig v(ref) val=$half rise=2 targ v(div) val=$half rise=1" .end
     return [bench::deck $name [join $lines \n]]
 }
@@ -275,40 +283,43 @@ proc cp::sense_python {args} {
     return $result
 }
 
-# bisection on div's arrival at each code, all codes in step: the first pass runs both
-# ends, every later pass halves the bracket
-proc cp::decision_points {codes {passes 12}} {
+# bisection on div's arrival for each {code previous} case, all cases in step: the first
+# pass runs both ends, every later pass halves the bracket
+proc cp::decision_points {cases {passes 10}} {
     variable decision_span
     set vdd [bench::get vdd]
-    foreach code $codes {
-        set points($code) {}
-        set delays($code) [list [expr {-$decision_span}] $decision_span]
+    foreach case $cases {
+        set points($case) {}
+        set delays($case) [list [expr {-$decision_span}] $decision_span]
     }
     for {set pass 0} {$pass < $passes} {incr pass} {
         set decks {}
         set runs {}
-        foreach code $codes {
-            foreach delay $delays($code) {
+        foreach case $cases {
+            lassign $case code previous
+            foreach delay $delays($case) {
                 set tag [expr {$code < 0 ? "m[expr {-$code}]" : $code}]
-                lappend decks [cp::decision_deck cp_decide_${tag}_[llength $runs] $code $delay]
-                lappend runs [list $code $delay]
+                lappend decks [cp::decision_deck cp_decide_${tag}_${previous}_[llength $runs] $code $delay $previous]
+                lappend runs [list $case $delay]
             }
         }
         foreach run $runs log [bench::run_all $decks] {
-            lassign $run code delay
+            lassign $run case delay
+            lassign $case code previous
             set figures [bench::figures $log {first level skew}]
-            if {[dict get $figures first] > 0.2 * $vdd} {
-                error "sense_ff at trim $code: early is not low after the first sample"
+            set first [dict get $figures first]
+            if {$previous eq "late" ? $first > 0.2 * $vdd : $first < 0.8 * $vdd} {
+                error "sense_ff at trim $code: early does not hold the first, $previous sample"
             }
-            lappend points($code) $delay [dict get $figures skew] [dict get $figures level]
+            lappend points($case) $delay [dict get $figures skew] [dict get $figures level]
         }
-        foreach code $codes {
-            set delays($code) [list [dict get [cp::sense_python next $vdd {*}$points($code)] delay]]
+        foreach case $cases {
+            set delays($case) [list [dict get [cp::sense_python next $vdd {*}$points($case)] delay]]
         }
     }
     set result [dict create]
-    foreach code $codes {
-        dict set result $code [cp::sense_python decision $vdd {*}$points($code)]
+    foreach case $cases {
+        dict set result $case [cp::sense_python decision $vdd {*}$points($case)]
     }
     return $result
 }
@@ -332,16 +343,23 @@ proc cp::sense {} {
     dict set result skew_msb_step_ps [expr {$delay(0) - $delay(-1)}]
     dict set result sense_clock_ps $delay(0)
 
-    # decision point: positive means div must arrive that much after ref for early to go low
-    set decisions [cp::decision_points {-16 0 15}]
-    set offsets [lmap code {-16 0 15} {dict get $decisions $code offset}]
+    # decision point: positive means div must arrive that much after ref for early to go
+    # low; the offset is the middle of the points after a late and after an early sample
+    set cases {{-16 late} {0 late} {15 late} {0 early}}
+    set decisions [cp::decision_points $cases]
+    set offsets [lmap code {-16 0 15} {dict get $decisions [list $code late] offset}]
     set trim [cp::sense_python trim {*}$offsets]
-    dict set result sense_offset_ps [expr {[dict get $decisions 0 offset] * 1e12}]
+    set late [dict get $decisions {0 late} offset]
+    set early [dict get $decisions {0 early} offset]
+    dict set result sense_offset_ps [expr {($late + $early) / 2 * 1e12}]
+    dict set result sense_offset_late_ps [expr {$late * 1e12}]
+    dict set result sense_offset_early_ps [expr {$early * 1e12}]
+    dict set result sense_hysteresis_ps [expr {($early - $late) * 1e12}]
     dict set result sense_step_ps [expr {[dict get $trim step] * 1e12}]
     dict set result sense_range_ps [expr {[dict get $trim range] * 1e12}]
     dict set result sense_lo_ps [expr {[dict get $trim lo] * 1e12}]
     dict set result sense_hi_ps [expr {[dict get $trim hi] * 1e12}]
-    set widths [lmap code {-16 0 15} {dict get $decisions $code resolution}]
+    set widths [lmap case $cases {dict get $decisions $case resolution}]
     dict set result sense_resolution_ps [expr {[tcl::mathfunc::max {*}$widths] * 1e12}]
     return $result
 }
