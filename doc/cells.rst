@@ -174,42 +174,57 @@ reach the flop with the same delay at code 0.
 The offset that the offset null cancels is the decision point: the skew between the
 ``div`` and ``ref`` pins, at half of ``vdd``, at which ``early`` flips. It is positive
 when ``div`` must arrive that much after ``ref`` before ``early`` goes low, which is the
-sign of the model's ``sense.offset_s``. The ``cp`` bench finds it by bisection at codes
-−16, 0 and 15, with both inputs driven through 50 Ω with 30 ps edges and ``early`` loaded
-by the logic's input inverter and wire load. Each run first takes one sample with
-``div`` far behind ``ref``, so ``early`` starts low, and reads ``early`` 180 ps after the
-second reference edge. Twelve runs a code from a ±50 ps bracket resolve the point to
-0.025 ps. The step and reach of the trim are taken from the three decision points.
+sign of the model's ``sense.offset_s``. The flop's output node holds the previous sample
+while the clock is low, and the next decision depends on it, so the point is found twice
+at code 0: after a late sample (``early`` low) and after an early one. The offset is the
+middle of the two and the hysteresis their difference. The step and reach of the trim
+are taken from the points after a late sample at codes −16, 0 and 15.
+
+The ``cp`` bench finds each point by bisection on the arrival of ``div``, ten runs from a
+±30 ps bracket, which resolves it to 0.06 ps. Both inputs are driven through 50 Ω with
+30 ps edges, the reference at its own 4 ns period, and ``early`` is loaded by the logic's
+input inverter and wire load. The period matters, because the flop's dynamic nodes keep
+moving through the low half of the clock: after a late sample at typical, the point is
+−0.07 ps at a 0.4 ns period and +1.58 ps at 4 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Offset at code 0
+     - Hysteresis
      - Step
      - Reach at −16
      - Reach at +15
      - Clock delay at code 0
    * - ss, 0.665 V, 125 °C
-     - +0.85 ps
-     - 0.696 ps
-     - −11.13 ps
-     - +10.45 ps
+     - +3.87 ps
+     - 0.59 ps
+     - 0.900 ps
+     - −13.48 ps
+     - +14.41 ps
      - 24.9 ps
    * - tt, 0.70 V, 25 °C
-     - −0.07 ps
-     - 0.513 ps
-     - −8.84 ps
-     - +7.08 ps
+     - +2.34 ps
+     - 1.52 ps
+     - 0.620 ps
+     - −10.20 ps
+     - +9.02 ps
      - 20.5 ps
    * - ff, 0.735 V, −40 °C
-     - −0.32 ps
-     - 0.394 ps
-     - −7.08 ps
-     - +5.13 ps
+     - +1.58 ps
+     - 1.64 ps
+     - 0.446 ps
+     - −7.97 ps
+     - +5.86 ps
      - 16.8 ps
 
 The clock delay is the insertion delay from ``ref`` to the flop's internal clock, which
 the bench also prints (``sense_clock_ps``) with the trim's effect on it. It is not the
 offset, since ``div`` passes a matching delay. The decision point moves by less than the
-clock's half-``vdd`` crossing for each code (0.51 against 0.68 ps at typical).
+clock's half-``vdd`` crossing for each code (0.62 against 0.68 ps at typical).
+
+The hysteresis is a dead band for the sign-sign offset null and for LMS. It comes from
+the second stage, which is not regenerative: near the decision point its precharged node
+stops part way down, and the output stage, which still holds the previous sample, settles
+toward that sample.

@@ -602,6 +602,8 @@ the figure was the insertion delay of the flop's clock path alone (``ref`` to th
 internal clock), and ``div`` reached the flop's input stage with no matching delay, so
 the decision point itself sat at about +20 ps. Fix: ``div`` passes a copy of the clock's
 two inverters, loaded as the clock is at code 0, and the ``cp`` bench bisects the
-decision point itself at codes −16, 0 and 15 (``sense_offset_ps``). The offset at code 0
-is now +0.85, −0.07 and −0.32 ps at the slow, typical and fast corners, inside the
-trim's reach at each (−7.1 to +5.1 ps at the fast corner, the narrowest).
+decision point itself (``sense_offset_ps``). The offset at code 0 is now +3.87, +2.34
+and +1.58 ps at the slow, typical and fast corners, inside the trim's reach at each
+(−8.0 to +5.9 ps at the fast corner, the narrowest). The bench also showed a hysteresis
+of 0.6 to 1.6 ps between the points after a late and after an early sample, which
+remains open.

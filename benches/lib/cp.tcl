@@ -243,8 +243,8 @@ proc cp::sense_deck {code} {
 
 # decision point: a first sample that leaves early low (previous late) or high (previous
 # early), then div rising `delay` after the second ref edge; early is loaded by the
-# logic's input. The reference keeps its own 4 ns period because the flop's output node
-# holds the previous sample through the low half of the clock
+# logic's input. The output node holds the previous sample and the dynamic nodes keep
+# moving through the low half of the clock, so the reference keeps its own 4 ns period
 proc cp::decision_deck {name code delay previous} {
     set half {vdd/2}
     set bits [expr {$code & 31}]
