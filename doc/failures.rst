@@ -615,3 +615,18 @@ Relock over 2 µs with the fast-lock gear
    2 µs. Fix, not yet made: the gear must also lower R. In the model, R × 0.62 (about
    310 Ω, R/√2.6 for code 15 from code 5) for 512 gear cycles gives 1.58 µs worst, which
    needs a switched resistor in the filter cell and a 9-bit gear timer.
+
+Sense flop offset beyond the skew trim
+--------------------------------------
+
+The model bench read the sense flop's offset as 20.5 ps at typical, while the skew trim
+reaches only −16 steps of 0.68 ps, so the offset null railed and LMS never ran. Cause:
+the figure was the insertion delay of the flop's clock path alone (``ref`` to the
+internal clock), and ``div`` reached the flop's input stage with no matching delay, so
+the decision point itself sat at about +20 ps. Fix: ``div`` passes a copy of the clock's
+two inverters, loaded as the clock is at code 0, and the ``cp`` bench bisects the
+decision point itself (``sense_offset_ps``). The offset at code 0 is now +3.87, +2.34
+and +1.58 ps at the slow, typical and fast corners, inside the trim's reach at each
+(−8.0 to +5.9 ps at the fast corner, the narrowest). The bench also showed a hysteresis
+of 0.6 to 1.6 ps between the points after a late and after an early sample, which
+remains open.
