@@ -206,8 +206,8 @@ dict set params lpf "{[join [lmap key {r_ohm c1_f c2_f} {format {"%s": %s} $key 
 set delays [dtc::curve model_dtc]
 dict set params dtc "{\"codes\": [numbers [lsearch -all [lrepeat 256 x] x]], \"delay_s\": [numbers $delays]}"
 set sense [cp::sense]
-dict set params sense "{\"offset_s\": [number [expr {[dict get $sense sense_clock_ps] * 1e-12}]],\
- \"skew_step_s\": [number [expr {[dict get $sense skew_step_ps] * 1e-12}]]}"
+dict set params sense "{\"offset_s\": [number [expr {[dict get $sense sense_offset_ps] * 1e-12}]],\
+ \"skew_step_s\": [number [expr {[dict get $sense sense_step_ps] * 1e-12}]]}"
 set div_delay [div::delay 5e9]
 set fmax [format %.4g $ring_top]
 # as in the div bench: the write five clock cycles after div_clk, and the first write,

@@ -384,7 +384,7 @@ missing part. No field is ever filled with a default.
    * - ``dtc``
      - the rising-edge delay of every code behind ``refbuf``, loaded by the PFD and sense flop (``dtc::curve``)
    * - ``sense``
-     - the sense flop's clock delay behind the reference at skew code 0 (``offset_s``), and its mean skew step
+     - the sense flop's decision point at skew code 0, the arrival of ``div_clk`` after ``ref_d`` at which ``early`` flips, the middle of the points after a late and after an early sample (``offset_s``), and the skew step at the decision point (``cp::sense``)
    * - ``div``
      - clock to ``div_clk`` delay at 5 GHz, and ``fmax_hz``: the ring's top frequency (band 0 at the top of the window), at which the divider must count every ratio or the bench fails
    * - ``vreg``
