@@ -184,9 +184,19 @@ proc osc::pilot_deck {name trim vc stop step} {
     return [list [bench::deck $name [join $lines \n]] $file]
 }
 
-# regulator operating point with the ring's mean current as its load
+# regulator operating point with the ring's mean current as its load. The closed loop
+# is solved from a .nodeset of a first solve with vdd_ring held at vc, since the wide
+# regulator's loop alone failed gmin and source stepping at -40 C.
 proc osc::operating {vc current} {
     set name osc_op_[string map {. p} $vc]
+    set guess [osc::regulator_op ${name}_held $vc $current "Vring vdd_ring 0 $vc"]
+    set nodeset ".nodeset [join [lmap {node value} $guess {
+        expr {$node eq "vdd_ring" ? "v(vdd_ring)=$value" : "v(xreg.$node)=$value"}
+    }]]"
+    return [osc::regulator_op $name $vc $current $nodeset]
+}
+
+proc osc::regulator_op {name vc current extra} {
     set deck [bench::deck $name [join [list \
         [bench::head "vreg at $vc with a $current A load"] \
         "Vdd vdd 0 {vdd}" \
@@ -194,6 +204,7 @@ proc osc::operating {vc current} {
         "Vc vc 0 $vc" \
         "Xreg vc vdd_ring nbias vdd 0 vreg" \
         "Iload vdd_ring 0 $current" \
+        $extra \
         [osc::options] \
         ".control" "op" "print v(xreg.gate) v(xreg.dio) v(xreg.tail) v(vdd_ring)" ".endc" ".end"] \n]]
     set log [bench::run $deck]
