@@ -185,14 +185,14 @@ proc osc::pilot_deck {name trim vc stop step} {
 }
 
 # regulator operating point with the ring's mean current as its load. The closed loop
-# is solved from a .nodeset of a first solve with vdd_ring held at vc, since the wide
-# regulator's loop alone failed gmin and source stepping at -40 C.
+# starts from a .nodeset of a first solve with vdd_ring held at vc, since the 1.25 mA
+# regulator failed gmin and source stepping at -40 C. The gate is left out: held, the
+# pair balances it at dio, while the loop puts it where the pass device carries the load.
 proc osc::operating {vc current} {
     set name osc_op_[string map {. p} $vc]
-    set guess [osc::regulator_op ${name}_held $vc $current "Vring vdd_ring 0 $vc"]
-    set nodeset ".nodeset [join [lmap {node value} $guess {
-        expr {$node eq "vdd_ring" ? "v(vdd_ring)=$value" : "v(xreg.$node)=$value"}
-    }]]"
+    set held [osc::regulator_op ${name}_held $vc $current "Vring vdd_ring 0 $vc"]
+    set nodeset [format ".nodeset v(vdd_ring)=%s v(xreg.dio)=%s v(xreg.tail)=%s" \
+        $vc [dict get $held dio] [dict get $held tail]]
     return [osc::regulator_op $name $vc $current $nodeset]
 }
 
