@@ -348,6 +348,17 @@ Unbalanced mirror load
    load must run at the pass device's source-gate voltage. Fix: the load is sized at the
    pass device's current density.
 
+Operating point of the 1.25 mA regulator at −40 °C
+   The oscillator bench's regulator operating point, loaded with the ring's current
+   alone, failed gmin stepping, source stepping and the transient fallback at the fast
+   corner and −40 °C (``vc`` 0.551 V, 15 mA load), stopping on ``xreg.tail``. A first
+   solve with ``vdd_ring`` held at ``vc`` also misled the loop when its gate was passed
+   on, since the held pair balances the gate at ``dio`` (0.51 V) while the pass device
+   needs 0.38 V. Fix: the closed loop starts from a ``.nodeset`` of ``vdd_ring`` at ``vc``
+   and of ``dio`` and ``tail`` from the held solve, with the gate left free. Every point
+   of that bench then converged at the first Newton solve, and the low-noise regulator is
+   kept.
+
 Bias filter stalls the operating point
    With a 2 MΩ, 8 pF filter, gmin and source stepping failed in the oscillator bench's
    regulator operating point at the slow corner and 125 °C. The transient fallback
