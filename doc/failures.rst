@@ -332,15 +332,19 @@ Supply rejection through the bias cell
    the loop gain is only 25 dB there. A 32-fin pair raised the rejection to 40.2 dB, and
    with a balanced load at twice the minimum length to 41.5 dB, but both slowed the rail
    at the bottom of the slow corner's window: the oscillator bench's ring drifted 3.25 to
-   3.35 % against its 3 % limit. The first cut is kept, and the row is listed as unmet.
+   3.35 % against its 3 % limit. Fix: the low-noise regulator below, whose loop gain of
+   31 dB at the slow corner gives 41.8 dB, with no drift failure in the oscillator bench
+   at either temperature end.
 
 Output noise
    The first cut gives 12.7 nV/√Hz at typical and 17.5 nV/√Hz at the slow corner, flat from
    1 to 100 MHz, against 2 nV/√Hz, because its 22 µA tail gives the pair about 0.2 mS.
-   A 1.25 mA tail (288 fins) with a 1200 to 3600-fin pair in weak inversion, a 1728-fin
-   load and 64 pF on the pass gate gave 1.98 to 2.07 nV/√Hz at the slow corner, with 60
-   to 67 degrees and 42 dB of rejection, for 0.8 to 1.2 mW. It was not kept (see below),
-   and the first cut stands. Listed as unmet.
+   A 1.25 mA tail (288 fins) with a 1200-fin pair in weak inversion, a 1728-fin load at
+   the minimum length, a 3600-fin pass device and 64 pF on the pass gate give 2.03 nV/√Hz
+   at the slow corner (1.37 typical, 1.04 fast), 71 to 73 degrees and 41.8 to 52.2 dB of
+   rejection, for 0.82 to 1.14 mW. It stalled the oscillator bench's operating points at
+   first (see below) and is kept since that was mended. The slow corner stays 1.5 % over
+   2 nV/√Hz at 1 MHz.
 
 Unbalanced mirror load
    Scaling the tail with the first-cut load put ``dio`` 80 to 320 mV away from ``gate``,
