@@ -20,6 +20,21 @@ def read(path):
     return header, values
 
 
+def grouped(header, values, mode):
+    """One curve a source; the ring's devices, on every node, add up as one."""
+    curves = {}
+    for index, name in enumerate(header):
+        if not name.startswith(mode + ":"):
+            continue
+        label = name.split(":", 1)[1]
+        if label.startswith("ring") and ":" in label:
+            label = "ring devices"
+        curves[label] = curves.get(label, 0.0) + values[:, index]
+    if not curves:
+        raise ValueError(f"no {mode} columns")
+    return curves
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("csv", type=Path)
@@ -31,18 +46,17 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(11, 4.5), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), sharey=True)
     offset = values[:, 0]
     for axis, mode in zip(axes, ("trim", "fallback")):
-        for index, name in enumerate(header):
-            if not name.startswith(mode + ":"):
-                continue
-            label = name.split(":", 1)[1]
+        curves = grouped(header, values, mode)
+        for label, curve in curves.items():
             style = {"color": "black", "linewidth": 2} if label == "total" else \
-                {"linestyle": "--"} if label == "free-running ring" else {}
-            axis.semilogx(offset, 10 * np.log10(values[:, index]), label=label, **style)
+                {"linestyle": "--", "color": "grey"} if label == "free-running ring" else {}
+            axis.semilogx(offset, 10 * np.log10(curve), label=label, **style)
         axis.set_title(f"{mode} codes (model estimate)")
         axis.set_xlabel("offset (Hz)")
+        axis.set_ylim(-200, -40)
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("L (dBc/Hz)")
     axes[1].legend(fontsize=8)

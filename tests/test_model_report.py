@@ -5,6 +5,7 @@ import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from model import loop, noise, params, relock, report, spur
@@ -86,3 +87,20 @@ def test_plot_reader(tmp_path):
         bad.write_text(text)
         with pytest.raises(ValueError):
             plot.read(bad)
+
+
+def test_plot_groups_ring_devices(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "plot_phase_noise", Path(__file__).resolve().parents[1] / "scripts" / "plot_phase_noise.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    header = ["offset_hz", "trim:ring1:n.a", "trim:ring2:n.b", "trim:regulator", "fallback:ring1:n.a",
+              "trim:free-running ring"]
+    values = np.array([[1e3, 1e-10, 3e-10, 5e-10, 7e-10, 9e-10], [1e4, 2e-11, 4e-11, 6e-11, 8e-11, 1e-10]])
+    curves = plot.grouped(header, values, "trim")
+    assert set(curves) == {"ring devices", "regulator", "free-running ring"}
+    assert curves["ring devices"] == pytest.approx([4e-10, 6e-11])
+    assert plot.grouped(header, values, "fallback")["ring devices"] == pytest.approx([7e-10, 8e-11])
+    with pytest.raises(ValueError):
+        plot.grouped(header, values, "none")
