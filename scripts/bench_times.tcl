@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/bench_times.tcl SPEC_FOLDER RUN_NAME > TABLE.rst
+# usage: tclsh scripts/bench_times.tcl ?-md? SPEC_FOLDER RUN_NAME > TABLE
 
 package require Tcl 8.6
 
@@ -8,17 +8,27 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} { fail "usage: tclsh scripts/bench_times.tcl SPEC_FOLDER RUN_NAME" }
+set markdown 0
+if {[lindex $argv 0] eq "-md"} {
+    set markdown 1
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] != 2} { fail "usage: tclsh scripts/bench_times.tcl ?-md? SPEC_FOLDER RUN_NAME" }
 lassign $argv folder run
 
 # one folder a bench and a corner, each with its command log
 set logs [lsort [glob -nocomplain -directory $folder */*/command.log]]
 if {![llength $logs]} { fail "no command logs under $folder" }
 
-puts ".. list-table:: CPU and wall time of each bench run ($run)"
-puts "   :header-rows: 1"
-puts ""
-puts "   * - Bench\n     - Corner\n     - CPU (s)\n     - Wall (s)"
+if {$markdown} {
+    puts "| Bench | Corner | CPU (s) | Wall (s) |"
+    puts "|---|---|---|---|"
+} else {
+    puts ".. list-table:: CPU and wall time of each bench run ($run)"
+    puts "   :header-rows: 1"
+    puts ""
+    puts "   * - Bench\n     - Corner\n     - CPU (s)\n     - Wall (s)"
+}
 foreach log $logs {
     set place [file dirname $log]
     set corner [file tail $place]
@@ -32,5 +42,10 @@ foreach log $logs {
     if {![file exists $started]} { fail "$started is missing" }
     set wall [expr {[file mtime $log] - [file mtime $started]}]
     if {$wall < 0} { fail "$log ends before it starts" }
-    puts "   * - $bench\n     - [string map {_temp_ " at "} $corner]\n     - [format %.0f $cpu]\n     - $wall"
+    set where [string map {_temp_ " at "} $corner]
+    if {$markdown} {
+        puts "| $bench | $where | [format %.0f $cpu] | $wall |"
+    } else {
+        puts "   * - $bench\n     - $where\n     - [format %.0f $cpu]\n     - $wall"
+    }
 }

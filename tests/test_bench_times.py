@@ -36,3 +36,10 @@ def test_run_without_cpu_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert run(tmp_path).returncode != 0
+
+
+def test_markdown_rows(tmp_path):
+    place(tmp_path, "power", "tt_0p70v_25c", "cpu_s = 333.4\n", 1000, 1200)
+    result = subprocess.run(["tclsh", str(ROOT / "scripts" / "bench_times.tcl"), "-md", str(tmp_path), "run x"],
+                            capture_output=True, text=True)
+    assert "| power | tt_0p70v_25c | 333 | 200 |" in result.stdout.splitlines()
