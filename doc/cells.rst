@@ -228,3 +228,18 @@ The hysteresis is a dead band for the sign-sign offset null and for LMS. It come
 the second stage, which is not regenerative: near the decision point its precharged node
 stops part way down, and the output stage, which still holds the previous sample, settles
 toward that sample.
+
+Divider
+-------
+
+``mmd`` divides by 16 + 8·p3 + 4·p2 + 2·p1 + p0. The ratio bits are captured by four
+``retime_ff`` on the rising edge of ``m1``, the modulus output of cell 1. Cell 1 asserts
+``m1`` one or two input cycles before a ``div_clk`` edge and at least 14 input cycles after
+the previous one, and every cell reads its captured bit within the first eight input
+cycles after the ``div_clk`` edge. A ratio written within 1 ns after ``div_clk`` edge k is
+therefore captured just before edge k + 1 and sets the cycle from edge k + 1 to edge k + 2,
+two cycles of latency. Without the capture flops the cells would read the bits inside the
+window in which the logic may still change them. The output is the modulus output of
+cell 0 retimed on the ring clock: it rises one clock cycle after ``m0``, on a clock edge,
+and stays high for one clock cycle.
+

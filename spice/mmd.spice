@@ -1,16 +1,4 @@
-* mmd: multi-modulus divider, ratio 16 + 8*p3 + 4*p2 + 2*p1 + p0, output retimed on clk
-*
-* The ratio bits are captured by four retime_ff on the rising edge of m1, the
-* modulus output of cell 1. Cell 1 asserts m1 one or two input cycles before a
-* div_clk edge and at least 14 input cycles after the previous one, and every cell
-* reads its captured bit within the first eight input cycles after the div_clk edge.
-* A ratio written within 1 ns after div_clk edge k is therefore captured just
-* before edge k+1 and sets the length of the cycle from edge k+1 to edge k+2 (two
-* cycles of latency). Without the capture flops the cells would read the bits
-* inside the window in which the logic may still be changing them.
-*
-* out is the retimed modulus output of cell 0: it rises one clk cycle after m0,
-* on a clk edge, and stays high for one clk cycle.
+* mmd: multi-modulus divider of four tspc23 cells, output retimed on clk
 .subckt mmd clk p0 p1 p2 p3 out vdd vss
 
 * ratio capture
