@@ -645,3 +645,13 @@ and +1.58 ps at the slow, typical and fast corners, inside the trim's reach at e
 (−8.0 to +5.9 ps at the fast corner, the narrowest). The bench also showed a hysteresis
 of 0.6 to 1.6 ps between the points after a late and after an early sample, which
 remains open.
+
+Ten-cycle run at the slow corner with the low-noise regulator
+   With the 1.25 mA error amplifier and 64 pF on the pass gate, the ten-cycle run at
+   the slow corner (CI run 2 on 798a87a) started from a lock voltage searched at −47 ppm
+   but its error grew 57 ps a cycle, 573 ps over ten cycles, with every ring count and
+   the pump's sign right; the settling run at the same corner locked (8.3 ps, 34 ppm).
+   With the first-cut regulator the same run had passed (CI run 1 on ae9b3c4, 6.9 ps
+   worst step). The start state that the ten-cycle deck gives the regulator's internal
+   nodes is the suspect, since the slower regulator cannot settle from it within the
+   first cycles. Not fixed yet; ``lock_corners`` stands in ``signoff/pending``.
