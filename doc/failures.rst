@@ -404,27 +404,6 @@ LMS wrong way at NFRAC = 16
    +5 % to +21 %. Fix: each vote is weighted by the size of its high-pass value, and the
    balance uses the summed weights of each sign.
 
-Phase-domain model
-------------------
-
-Plant phase lost at stiff steps
-   Simpson's rule over a 0.25 ns step read the ring rate before a pump pulse had moved
-   ``vc``, so a loop with a tiny C2 settled 10 % fast, and a crossing solve that met its
-   root exactly jumped to the middle of the step. Fix: the phase is integrated exactly
-   over each step with the rate linear in the regulated voltage, and the solve stops on
-   its root before it updates.
-
-Relock from a quarter-window lock point
-   With the typical test case (Kv/f of 6 per volt), a lock point a quarter of the window
-   from the preset is 40 to 70 % off frequency at the close, and relock takes 2.6 µs
-   against 2 µs. Not fixed: the figure depends on the measured tuning curves, and band
-   search normally leaves the lock point within half a band step of the preset.
-
-LMS without its high-pass
-   In the model, sign(h − ½) as the regressor drives a 5 % gain error further off at
-   N = 20.00390625 in both directions (design review DR-2), and sign(h − lowpass(h))
-   brings it back. Kept as a test.
-
 Model bench
 -----------
 
