@@ -44,7 +44,8 @@ def build(top, n, folder):
 def ngspice(deck, folder):
     require("ngspice")
     # a missing image leaves ngspice waiting forever, so look for it first
-    for image in re.findall(r'sim_args=\["([^"]+)"', Path(deck).read_text()):
+    text = Path(deck).read_text()
+    for image in re.findall(r'sim_args=\["([^"]+)"', text) + re.findall(r'simulation="\./([^"]+)"', text):
         if not (Path(folder) / image).is_file():
             raise CosimError(f"{deck}: {image} is not in {folder}")
     try:
@@ -167,3 +168,107 @@ def test_garbled_events_fail(tmp_path):
     path.write_text("no events\n")
     with pytest.raises(CosimError):
         events(path, 1)
+
+
+WRAPPER = COSIM / "fracn_cosim.sv"
+BENCH_TB = ROOT / "tests" / "cases" / "fracn_cosim_tb.sv"
+PRESETS = {"band": 5, "icp": 4, "skew": 3}
+# output nodes of fracn_demo.sp after div_clk, lsb first in each field
+FIELDS = {"band": range(0, 4), "trim": range(4, 7), "icp": range(7, 11), "skew": range(11, 16),
+          "preset_en": [16], "cp_en": [17], "ring_en": [18], "ratio": range(19, 23), "code": range(23, 31)}
+
+
+def build_logic(folder, n, simulator, **settings):
+    require("tclsh")
+    nint, nfrac = dsm.channel(n)
+    image = folder / ("fracn_cosim.so" if simulator == "verilator" else "fracn_cosim.vvp")
+    arguments = {"top": "fracn_cosim", "sim": simulator, "nint": nint, "nfrac": nfrac, "gain": GAIN,
+                 **settings, "out": image}
+    result = subprocess.run(["tclsh", str(LOGIC)] + [f"{k}={v}" for k, v in arguments.items()],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CosimError(result.stdout + result.stderr)
+    return nint, nfrac
+
+
+def icarus_taps(folder, nint, nfrac, **settings):
+    """Output words of the Icarus run, one a div_clk cycle, sampled 1 ns after its edge."""
+    require("iverilog")
+    require("vvp")
+    parameters = {"NINT": nint, "NFRAC": nfrac, "GAIN": GAIN,
+                  **{key.upper(): value for key, value in settings.items()}}
+    image = folder / "tb.vvp"
+    command = ["iverilog", "-g2012", f"-I{ROOT / 'rtl'}", "-o", str(image), "-s", "fracn_cosim_tb"]
+    command += [f"-Pfracn_cosim_tb.{key}={value}" for key, value in parameters.items()]
+    command += [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))] + [str(WRAPPER), str(BENCH_TB)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CosimError(result.stdout + result.stderr)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    rows = []
+    for line in result.stdout.splitlines():
+        found = re.fullmatch(r"(\d+) ([01]{31})", line.strip())
+        if found:
+            # the word's msb is the first output node
+            rows.append((int(found.group(1)) * 1e-15, [int(bit) for bit in found.group(2)]))
+        elif line.strip() and "$finish" not in line:
+            raise CosimError(f"icarus run: unreadable line {line}")
+    if result.returncode != 0 or not rows:
+        raise CosimError(f"icarus run gave no outputs\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return rows
+
+
+def field(levels, name):
+    bits = FIELDS[name]
+    if any(levels[bit] < 0 for bit in bits):
+        raise CosimError(f"{name} undefined")
+    return sum(levels[bit] << place for place, bit in enumerate(bits))
+
+
+@pytest.mark.parametrize("n", [20.1875, 20.5])
+def test_fracn_cosim_matches_icarus(tmp_path, n):
+    nint, nfrac = build_logic(tmp_path, n, "verilator", **PRESETS)
+    ngspice(COSIM / "fracn_demo.sp", tmp_path)
+    rows = events(tmp_path / "fracn_events.txt", 32)
+    spice = [(when, levels[1:]) for when, levels in rows]
+    reference = icarus_taps(tmp_path, nint, nfrac, **PRESETS)
+    assert len(reference) == 60
+
+    edges = rising(rows, 0)
+    assert edges.size >= 60
+    assert edges[0] == pytest.approx(1.3e-9, abs=5e-11)
+    for when, word in reference:
+        levels = None
+        for time, row in spice:
+            if time > when:
+                break
+            levels = row
+        assert levels == word, f"outputs differ at {when:.4g} s"
+
+    # known answers: the preset registers, the close step and the modulator's sequence
+    last = reference[-1][1]
+    assert {name: field(last, name) for name in PRESETS} == PRESETS
+    assert field(last, "trim") == 4
+    assert (field(last, "preset_en"), field(last, "cp_en"), field(last, "ring_en")) == (0, 1, 1)
+    pairs = dsm.sequence(nint, nfrac, GAIN, len(reference) + 1)
+    seen = [(16 + field(word, "ratio"), field(word, "code")) for _, word in reference]
+    assert seen == pairs[1:len(reference) + 1]
+
+
+def test_fracn_cosim_step_is_forced_late(tmp_path):
+    nint, nfrac = dsm.channel(20.0)
+    words = icarus_taps(tmp_path, nint, nfrac, step_fs=100_000_000)
+    codes = [field(word, "code") for _, word in words]
+    # integer channel: bias code, then +16 two div_clk edges after the forced step
+    assert codes[:26] == [16] * 26
+    assert codes[26:] == [32] * (len(codes) - 26)
+
+
+def test_fracn_cosim_bad_band_fails_build(tmp_path):
+    with pytest.raises(CosimError, match="does not fit"):
+        build_logic(tmp_path, 20.5, "verilator", band=16)
+
+
+def test_fracn_cosim_missing_library_fails(tmp_path):
+    with pytest.raises(CosimError, match="fracn_cosim.so is not in"):
+        ngspice(COSIM / "fracn_demo.sp", tmp_path)
