@@ -4,7 +4,7 @@ BENCH ?= osc
 CORNER ?= tt_0p70v_25c
 PYTHON ?= python3
 
-.PHONY: all netlist logic test signoff sim lock-full trim-table clean
+.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table clean
 
 all: netlist logic
 
@@ -46,3 +46,12 @@ trim-table: netlist logic
 	set -o pipefail; TRIM_BANDS="$(TRIM_BANDS)" signoff sim $(CONFIG) trim_table --corner tt_0p70v_25c 2>&1 \
 		| tee -a runs/trim_table.txt; status=$$?; \
 		cat $(TRIM_LOG) >> runs/trim_table.txt; exit $$status
+
+# the whole logic as a d_cosim library (COSIM_SETTINGS: key=value, for example band=5 icp=4),
+# and the short ngspice run of it with pulse clocks
+COSIM_SETTINGS ?=
+cosim: logic
+	tclsh scripts/logic.tcl sim=verilator top=fracn_cosim $(COSIM_SETTINGS) out=build/logic/fracn_cosim.so
+
+cosim-demo: cosim
+	cd build/logic && ngspice -b ../../benches/cosim/fracn_demo.sp

@@ -272,3 +272,30 @@ def test_fracn_cosim_bad_band_fails_build(tmp_path):
 def test_fracn_cosim_missing_library_fails(tmp_path):
     with pytest.raises(CosimError, match="fracn_cosim.so is not in"):
         ngspice(COSIM / "fracn_demo.sp", tmp_path)
+
+
+def tcl(script, folder):
+    require("tclsh")
+    # a script on stdin runs interactively and exits 0 after an error, so it goes in a file
+    path = folder / "script.tcl"
+    path.write_text(f"source {ROOT / 'benches' / 'lib' / 'cosim.tcl'}\n{script}\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+
+
+def test_cosim_instance_lines(tmp_path):
+    result = tcl("puts [cosim::instance lib.so clk_ref div_dig early {p0 q0 d7 code7}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = re.search(r"^alogic \[logic_clk_ref div_dig logic_early\] \[([^\]]+)\] logic_model$",
+                      result.stdout, re.MULTILINE)
+    assert found
+    nodes = found.group(1).split()
+    assert len(nodes) == 31
+    assert nodes[:2] == ["l_b0", "l_b1"]
+    assert nodes[19] == "q0" and nodes[30] == "code7" and nodes[20] == "l_p1"
+    assert 'simulation="lib.so"' in result.stdout
+
+
+def test_cosim_unknown_setting_fails(tmp_path):
+    result = tcl(f"cosim::image {tmp_path} {{band 5 colour 3}}", tmp_path)
+    assert result.returncode != 0
+    assert "no setting colour" in result.stderr

@@ -1,0 +1,48 @@
+# the whole fracn_logic through d_cosim: the fracn_cosim wrapper with its preset
+# registers fixed at build time
+
+namespace eval cosim {
+    variable outputs {b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
+        p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7}
+    variable keys {nint nfrac gain band trim icp skew step_fs}
+}
+
+# verilator library in the run folder, named after its settings
+proc cosim::image {folder settings} {
+    variable keys
+    set arguments {}
+    set name fracn_cosim
+    dict for {key value} $settings {
+        if {$key ni $keys} { error "fracn_cosim has no setting $key" }
+        lappend arguments $key=$value
+        append name _$value
+    }
+    set image [file join $folder $name.so]
+    exec tclsh [bench::path scripts logic.tcl] sim=verilator top=fracn_cosim {*}$arguments out=$image 2>@1
+    if {![file exists $image]} { error "no co-simulation image $image" }
+    return $image
+}
+
+# deck lines of the logic: clk_ref and early from analog nets through bridges, div_clk
+# already digital, and each output as the digital node named by `nodes` (output name to
+# node; an output left out gets a node of its own name with an l_ prefix)
+proc cosim::instance {image clk_ref div_clk early nodes} {
+    variable outputs
+    set out {}
+    foreach name $outputs {
+        lappend out [expr {[dict exists $nodes $name] ? [dict get $nodes $name] : "l_$name"}]
+    }
+    return [join [list \
+        "* fracn_logic through d_cosim, clocked by clk_ref and div_clk" \
+        "alogic_adc \[$clk_ref $early\] \[logic_clk_ref logic_early\] logic_adc" \
+        ".model logic_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)" \
+        "alogic \[logic_clk_ref $div_clk logic_early\] \[[join $out]\] logic_model" \
+        ".model logic_model d_cosim(simulation=\"$image\" delay=40e-12)"] \n]
+}
+
+# dac bridges from digital logic nodes onto analog nets, with the edges of the code bits
+proc cosim::drive {digital analog} {
+    return [join [list \
+        "alogic_dac \[[join $digital]\] \[[join $analog]\] logic_dac" \
+        ".model logic_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"] \n]
+}
