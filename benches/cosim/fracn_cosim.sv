@@ -118,9 +118,6 @@ module fracn_cosim #(
         @(negedge roll);
         rst_n = 1'b1;
         repeat (4) @(negedge roll);
-        // under Verilator the first transfer after the reset release was lost (icarus
-        // took it), so a write of zero to STATUS goes first
-        write(8'h03, 0);
         write(8'h05, ICP);
         write(8'h04, BAND);
         write(8'h06, GAIN);
