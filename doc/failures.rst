@@ -655,3 +655,13 @@ Ten-cycle run at the slow corner with the low-noise regulator
    worst step). The start state that the ten-cycle deck gives the regulator's internal
    nodes is the suspect, since the slower regulator cannot settle from it within the
    first cycles. Not fixed yet; ``lock_corners`` stands in ``signoff/pending``.
+
+Settings of the whole-logic co-simulation lost on the way to ngspice
+   The first build of ``fracn_cosim`` changed its outputs at several femtosecond times
+   during the preset writes (reset values, then each register as it was written). In
+   ngspice one field always kept its reset value (BAND when it was written first, ICP
+   when it was), although the logic held the written value at the handover. Cause: each
+   change stops the Verilator shim and is posted with the model delay from its own
+   time, and changes posted a few femtoseconds apart were not all delivered. Fix: the
+   wrapper holds every output at zero until the handover and then changes them once.
+   ``test_fracn_cosim_matches_icarus`` compares every output bit with an Icarus run.
