@@ -26,13 +26,13 @@ C {lab_pin.sym} 320 -430 0 0 {name=l9 lab=gate_on}
 C {lab_pin.sym} 280 -400 0 0 {name=l10 lab=en_1}
 C {lab_pin.sym} 320 -370 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 -400 0 0 {name=l12 lab=vdd}
-T {12 fins: drives the 1730 fins of both pass gates} 360 -410 0 0 0.2 0.2 {}
+T {12 fins: drives the 1760 fins of both pass gates} 360 -410 0 0 0.2 0.2 {}
 C {nfet.sym} 300 -300 0 0 {name=N2 model=nmos_lvt l=20e-9 nfin=12 spiceprefix=N}
 C {lab_pin.sym} 320 -330 0 0 {name=l13 lab=gate_on}
 C {lab_pin.sym} 280 -300 0 0 {name=l14 lab=en_1}
 C {lab_pin.sym} 320 -270 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -300 0 0 {name=l16 lab=vss}
-T {12 fins: drives the 1730 fins of both pass gates} 360 -310 0 0 0.2 0.2 {}
+T {12 fins: drives the 1760 fins of both pass gates} 360 -310 0 0 0.2 0.2 {}
 C {pfet.sym} 600 -400 0 0 {name=P3 model=pmos_lvt l=20e-9 nfin=4 spiceprefix=N}
 C {lab_pin.sym} 620 -430 0 0 {name=l17 lab=en_3}
 C {lab_pin.sym} 580 -400 0 0 {name=l18 lab=gate_on}
@@ -57,27 +57,27 @@ C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=en_3}
 C {lab_pin.sym} 920 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
 T {24 fins: drives the divider switch} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 20 -100 0 0 {name=RTOP value=\{52*rscale\}}
+C {res.sym} 20 -100 0 0 {name=RTOP value=\{56*rscale\}}
 C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=top}
 C {lab_pin.sym} 20 -70 0 0 {name=l34 lab=mid}
-T {52 ohm from the replica below: with RBOT it sets the vdd share and the stack's current} 60 -110 0 0 0.2 0.2 {}
-C {res.sym} 20 0 0 0 {name=RBOT value=\{84*rscale\}}
+T {56 ohm from the replica below: with RBOT it sets the vdd share and the stack's current} 60 -110 0 0 0.2 0.2 {}
+C {res.sym} 20 0 0 0 {name=RBOT value=\{107*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
-T {84 ohm beside the stack: sets the stack's share of the level} 60 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=700 spiceprefix=N}
+T {107 ohm beside the stack: sets the stack's share of the level} 60 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=450 spiceprefix=N}
 C {lab_pin.sym} 320 -230 0 0 {name=l57 lab=top}
 C {lab_pin.sym} 280 -200 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 320 -170 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 320 -200 0 0 {name=l60 lab=vdd}
-T {replica of the pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 700 fins carry about a fifth of the vdd-side resistance, so the preset follows its process and temperature spread} 360 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=20e-9 nfin=1200 spiceprefix=N}
+T {replica of the regulator's pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 450 fins, an eighth of its 3600, so the preset follows its process and temperature spread (400 or 500 fins leave about 0.10 of the half-window)} 360 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=40e-9 nfin=1500 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
 C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=vss}
-T {slvt diode, replica of the error amplifier's input floor; 1200 fins set the density at which its fall with temperature matches the window's} 360 -110 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=20e-9 nfin=1200 spiceprefix=N}
+T {slvt diode at 40 nm, the error amplifier's input device, replica of its floor; 20 nm falls too fast with temperature (0.23 of the half-window at ff, 125 C); 1500 fins set the density at which its fall matches the window's} 360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=40e-9 nfin=1500 spiceprefix=N}
 C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=floor}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=floor}
 C {lab_pin.sym} 320 30 0 0 {name=l55 lab=bottom}
@@ -95,10 +95,10 @@ C {lab_pin.sym} 580 0 0 0 {name=l42 lab=gate_on}
 C {lab_pin.sym} 620 30 0 0 {name=l43 lab=mid}
 C {lab_pin.sym} 620 0 0 0 {name=l44 lab=vss}
 T {slvt 1600 fins: about 16 ohm at ss; NMOS, since vgs = -vc holds it off far better than a PMOS at vc - vdd} 660 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 600 200 0 0 {name=GVC model=nmos_slvt l=20e-9 nfin=130 spiceprefix=N}
+C {nfet.sym} 600 200 0 0 {name=GVC model=nmos_slvt l=20e-9 nfin=160 spiceprefix=N}
 C {lab_pin.sym} 620 170 0 0 {name=l45 lab=vc}
 C {lab_pin.sym} 580 200 0 0 {name=l46 lab=gate_on}
 C {lab_pin.sym} 620 230 0 0 {name=l47 lab=mid}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vss}
-T {130 fins: C2 only, small for little charge on vc} 660 190 0 0 0.2 0.2 {}
+T {160 fins: C2 only, small for little charge on vc; at most 113 ohm (ss, -40 C) at the raised preset, where 130 fins give 139} 660 190 0 0 0.2 0.2 {}
 T {sizes set against the control window measured by cp::window and osc::window at every corner and both temperature ends} -200 -520 0 0 0.2 0.2 {}
