@@ -80,9 +80,10 @@ proc preset::step_deck {} {
         [bench::head "filter preset, en falls"] \
         [preset::dut "PULSE({vdd} 0 $fall 30p 30p 1 2)"] \
         [preset::options] \
-        ".save v(vc)" \
+        ".save v(vc) i(vdd)" \
         ".tran 1p $after 0 1p" \
         ".meas tran vc_before find v(vc) at=$before" \
+        ".meas tran supply_a find i(vdd) at=$before" \
         ".meas tran vc_max max v(vc) from=$fall to=$after" \
         ".meas tran vc_min min v(vc) from=$fall to=$after" \
         ".end"] \n]]
@@ -158,7 +159,12 @@ proc preset::settle {window} {
 
     dict set result leak_na [dict get [bench::figures $leak leak_na] leak_na]
 
-    set step [bench::figures $step {vc_before vc_max vc_min}]
+    set step [bench::figures $step {vc_before vc_max vc_min supply_a}]
+    set supply [expr {-[dict get $step supply_a]}]
+    if {$supply <= 0} {
+        error "preset draws no current from vdd while en is high"
+    }
+    dict set result supply_ma [expr {$supply * 1e3}]
     set rise [expr {[dict get $step vc_max] - [dict get $step vc_before]}]
     set drop [expr {[dict get $step vc_before] - [dict get $step vc_min]}]
     dict set result step_mv [expr {($rise >= $drop ? $rise : -$drop) * 1e3}]
