@@ -644,3 +644,19 @@ Settings of the whole-logic co-simulation lost on the way to ngspice
    time, and changes posted a few femtoseconds apart were not all delivered. Fix: the
    wrapper holds every output at zero until the handover and then changes them once.
    ``test_fracn_cosim_matches_icarus`` compares every output bit with an Icarus run.
+
+Preset after the low-noise regulator
+   With the low-noise regulator in place, the preset sat at −0.19 of the half-window at
+   the slow corner and −40 °C and at −0.16 at the fast corner and 125 °C (``preset``
+   bench on ee7d421), against ±0.10. Cause: the replica had been fitted against the
+   first-cut regulator, whose pass device had 2400 fins, so its share of the vdd side
+   no longer followed the window's top, which the 3600-fin pass device now sets. The
+   diodes were also 20 nm devices while the error amplifier's input pair is 40 nm, and
+   a 20 nm stack falls faster with temperature than the window's bottom. Fix: a 450-fin
+   replica (an eighth of the pass device) with 56 Ω, two 40 nm diodes of 1500 fins with
+   107 Ω beside them, and 160 fins on the gate onto ``vc``, which keeps its
+   on-resistance below the old value although the higher preset leaves it less gate
+   drive. The preset now sits within
+   −0.067 to +0.069 of the half-window at every corner and temperature end (``preset``
+   bench on c38e45d), and rises 11.5 mV at the slow corner and 125 °C, where the
+   ``osc`` bench's landing stays at 0.417.
