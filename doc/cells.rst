@@ -34,7 +34,7 @@ Bits are numbered from the least significant (``b0`` is the LSB).
    * - ``preset``
      - ``en vc c1top vdd vss``
      - drives both filter nodes to mid-window while ``en`` is high (see Preset below);
-       draws 4.0 to 7.7 mA while ``en`` is high and none while it is low
+       draws 3.2 to 6.1 mA while ``en`` is high and none while it is low
    * - ``cgm_bias``
      - ``nbias vdd vss``
      - gate voltage of the NMOS mirrors in ``cp`` and ``vreg``
@@ -115,40 +115,45 @@ Preset
 
 The control window is bounded at its top by the drop of the regulator's pass device
 and at its bottom by the error amplifier's input floor (at −40 °C) or the pump's NMOS
-headroom (at 125 °C). The preset copies the first two. A 700-fin lvt PMOS with its gate
-at ``vss``, the pass device's type at full drive, and 52 Ω in series feed the output
-node from ``vdd``. Two 1200-fin slvt NMOS diodes in series, the input device of the error
-amplifier, with 84 Ω beside them pull it down to ``vss`` through the enable switch. The
-resistor share sets the level and the supply slope, the PMOS share the process and
-temperature spread of the top, and the diode share the fall of the window with
-temperature. Two slvt NMOS gates then connect the node to ``vc`` and to C1's top plate.
+headroom (at 125 °C). The preset copies the first two. A 450-fin lvt PMOS with its gate
+at ``vss``, an eighth of the regulator's 3600-fin pass device at full drive, and 56 Ω in
+series feed the output node from ``vdd``. Two 40 nm, 1500-fin slvt NMOS diodes in series,
+the device and length of the error amplifier's input pair, with 107 Ω beside them pull it
+down to ``vss`` through the enable switch. The resistor share sets the level and the
+supply slope, the PMOS share the process and temperature spread of the top, and the
+diode share the fall of the window with temperature. Two slvt NMOS gates then connect
+the node to ``vc`` (160 fins) and to C1's top plate (1600 fins).
 
-.. list-table::
+.. list-table:: Preset at each corner and temperature end (``preset`` bench on c38e45d)
    :header-rows: 1
 
    * - Corner
+     - Temperature
+     - Offset (share of the half-window)
      - Supply current
-     - Source resistance into C1's top plate
-     - Source resistance into ``vc``
-   * - ss, 0.665 V, 125 °C
-     - 4.0 mA
-     - 33 Ω
-     - 117 Ω
-   * - ss, 0.665 V, −40 °C
-     - 4.2 mA
-     - 35 Ω
-     - 107 Ω
-   * - tt, 0.70 V, 25 °C
-     - 5.5 mA
-     - 25 Ω
-     - 74 Ω
-   * - ff, 0.735 V, −40 °C
-     - 7.7 mA
-     - 19 Ω
-     - 48 Ω
+     - Settling to 1 mV, worst
+     - Error at 200 ns
+   * - tt, 0.70 V
+     - −40 / 125 °C
+     - +0.029 / +0.013
+     - 4.2 / 4.5 mA
+     - 90 / 79 ns
+     - < 0.001 mV
+   * - ss, 0.665 V
+     - −40 / 125 °C
+     - −0.066 / +0.064
+     - 3.2 / 3.4 mA
+     - 145 / 124 ns
+     - 0.126 / 0.037 mV
+   * - ff, 0.735 V
+     - −40 / 125 °C
+     - +0.069 / −0.067
+     - 5.7 / 6.1 mA
+     - 53 / 48 ns
+     - < 0.001 mV
 
-The resistances are the incremental ones at 0.35 V, gates included. With R of the
-filter in parallel, ``vc`` sees at most 100 Ω.
+Settling is the last time that ``vc`` or C1's top plate leaves a 1 mV band around the
+final value, in runs that start both nodes from either pump limit.
 
 The current is drawn only in the preset step of a start or a relock (about 200 ns to
 2 µs), never while the loop is closed, so it adds nothing to the power at lock. It is
