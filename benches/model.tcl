@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] lib div.tcl]
 source [file join [file dirname [info script]] lib pushing.tcl]
 source [file join [file dirname [info script]] lib preset.tcl]
 source [file join [file dirname [info script]] lib noise.tcl]
+source [file join [file dirname [info script]] lib lpf.tcl]
 if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
     source [file join [file dirname [info script]] lib vreg.tcl]
 }
@@ -200,7 +201,10 @@ foreach words [lindex [dict get [isf::subckts] lpf] 1] {
 foreach key {r_ohm c1_f c2_f} {
     if {![dict exists $lpf $key]} { error "no $key in the lpf netlist" }
 }
-dict set params lpf "{[join [lmap key {r_ohm c1_f c2_f} {format {"%s": %s} $key [number [dict get $lpf $key]]}] {, }]}"
+# share of R1 left with the gear resistor switched in, at mid-window
+dict set lpf gear_r_scale [lpf::gear_share $mid]
+bench::say gear_r_share [dict get $lpf gear_r_scale]
+dict set params lpf "{[join [lmap key {r_ohm c1_f c2_f gear_r_scale} {format {"%s": %s} $key [number [dict get $lpf $key]]}] {, }]}"
 
 # dtc transfer, sense flop, divider delay and the divider at the ring's top frequency
 set delays [dtc::curve model_dtc]

@@ -209,6 +209,10 @@ def from_dict(record):
     lpf = _get(record, "lpf", "params")
     p.lpf = SimpleNamespace(**{key: _number(_get(lpf, key, "lpf"), f"lpf.{key}", positive=True)
                                for key in ("r_ohm", "c1_f", "c2_f")})
+    # share of R1 left with the gear resistor switched beside it
+    p.lpf.gear_r_scale = _number(_get(lpf, "gear_r_scale", "lpf"), "lpf.gear_r_scale", positive=True)
+    if p.lpf.gear_r_scale > 1:
+        _fail("lpf.gear_r_scale", f"{p.lpf.gear_r_scale!r} is above 1: a resistor in parallel only lowers R")
     p.dtc = _dtc(record)
     sense = _get(record, "sense", "params")
     p.sense = SimpleNamespace(

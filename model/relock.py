@@ -14,7 +14,7 @@ PRESET_S = 200e-9
 RUN_S = 5e-6
 TOLERANCE_S = 5e-12
 TAIL = 64
-GEAR_CYCLES = 192
+GEAR_CYCLES = 448
 ICP_MAX = 15
 
 
@@ -74,8 +74,11 @@ def settle_time(times, error, tolerance=TOLERANCE_S):
 
 
 def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycles=GEAR_CYCLES,
-        fast_r_scale=1.0):
-    """Relock time (s from the start of the preset) at one lock point and starting voltage."""
+        fast_r_scale=None):
+    """Relock time (s from the start of the preset) at one lock point and starting voltage.
+
+    During the gear the pump runs at `fast_code` and R at `fast_r_scale` of R1, by default
+    the measured share with the gear resistor switched in (p.lpf.gear_r_scale)."""
     moved = shifted(p, loop.band, loop.vlock, vlock)
     plant = Plant(moved, seed=seed, band=loop.band, icp=loop.icp_code, vc=start_v, c1=start_v,
                   trim=p.trim_table[loop.band])
@@ -90,6 +93,8 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
     plant.cp_en = True
     if fast_code is None:
         fast_code = gear_code(loop.icp_code)
+    if fast_r_scale is None:
+        fast_r_scale = p.lpf.gear_r_scale
     plant.icp = fast_code if fast_cycles else loop.icp_code
     plant.r_scale = fast_r_scale if fast_cycles else 1.0
     references = 0

@@ -40,7 +40,7 @@ def linear_params(kv, icp, r, c1, c2, n, lsb, fref=250e6, div_delay=0.0, reset_p
         "preset_v": VLOCK, "preset_r_ohm": 100.0,
         "osc": {"bands": [{"band": 0, "vc_v": vc.tolist(), "freq_hz": (f0 + kv * (vc - VLOCK)).tolist()}]},
         "pump": {"codes": list(range(16)), "up_a": [icp] * 16, "dn_a": [icp] * 16, "reset_pulse_s": reset_pulse},
-        "lpf": {"r_ohm": r, "c1_f": c1, "c2_f": c2},
+        "lpf": {"r_ohm": r, "c1_f": c1, "c2_f": c2, "gear_r_scale": 1.0},
         "dtc": {"codes": list(range(256)), "delay_s": (20e-12 + lsb * np.arange(256)).tolist()},
         "sense": {"offset_s": 0.0, "skew_step_s": 1e-12},
         "div": {"delay_s": div_delay, "fmax_hz": 10 * f0},

@@ -2,7 +2,7 @@
 
 .subckt fracn_analog ref_in clk_out clk_ref div_clk early
 + band0 band1 band2 band3 trim0 trim1 trim2 icp0 icp1 icp2 icp3
-+ skew0 skew1 skew2 skew3 skew4 preset_en cp_en ring_en
++ skew0 skew1 skew2 skew3 skew4 preset_en cp_en ring_en gear
 + ratio0 ratio1 ratio2 ratio3
 + dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7
 + vdd vss
@@ -17,6 +17,7 @@ xsense ref_d div_clk early skew0 skew1 skew2 skew3 skew4 vdd vss sense_ff
 * pump, filter, preset and bias
 xcp up upb dn dnb vc icp0 icp1 icp2 icp3 nbias vdd vss cp
 xlpf vc c1top vss lpf
+xrgear gear vc c1top vdd vss rgear
 xpreset preset_en vc c1top vdd vss preset
 xbias nbias vdd vss cgm_bias
 

@@ -375,7 +375,7 @@ Rref ref_src ref_in 50
 Cpad ref_in 0 200f
 
 Xana ref_in clk_out clk_ref div_clk early b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4
-+ preset_en pfd_en ring_en p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 fracn_analog
++ preset_en pfd_en ring_en gear p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 fracn_analog
 
 * next stages: the serializer input and the logic's clock and data inputs
 Cser clk_out 0 10f
@@ -390,6 +390,7 @@ Cw_early early 0 {cwire}
 * control bits from the logic
 [expr {[dict exists $cfg release] ? [loop::logic_step preset_en 1 0 [dict get $cfg release]] : [loop::bits {preset_en} 0]}]
 [loop::bits {ring_en} 1]
+[loop::bits {gear} 0]
 [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]]
 [loop::bits {s0 s1 s2 s3 s4} 0]
 [loop::bits {b0 b1 b2 b3} [dict get $cfg band]]

@@ -75,7 +75,7 @@ def main():
                  "up_a": [5e-6 * (c + 1) * 42.7 / 40 for c in range(16)],
                  "dn_a": [5e-6 * (c + 1) * 42.2 / 40 for c in range(16)],
                  "reset_pulse_s": 30.5e-12},
-        "lpf": {"r_ohm": 500.0, "c1_f": 400e-12, "c2_f": 16e-12},
+        "lpf": {"r_ohm": 500.0, "c1_f": 400e-12, "c2_f": 16e-12, "gear_r_scale": 0.61},
         "dtc": {"codes": dtc_codes.tolist(), "delay_s": delay.tolist()},
         "sense": {"offset_s": 0.5e-12, "skew_step_s": 0.68e-12},
         "div": {"delay_s": 20e-12, "fmax_hz": 20e9},
