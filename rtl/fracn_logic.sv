@@ -21,6 +21,7 @@ module fracn_logic (
     output logic        preset_en,
     output logic        cp_en,
     output logic        ring_en,
+    output logic        gear,
     output logic [3:0]  ratio,
     output logic [7:0]  dtc_code
 );
@@ -150,6 +151,7 @@ module fracn_logic (
         .preset_en     (preset_en),
         .cp_en         (cp_en),
         .ring_en       (ring_en),
+        .gear          (gear),
         .mod_en        (mod_en),
         .lms_run       (lms_run),
         .step_pos      (step_pos),

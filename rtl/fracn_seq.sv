@@ -45,6 +45,7 @@ module fracn_seq #(
     output logic        preset_en,
     output logic        cp_en,
     output logic        ring_en,
+    output logic        gear,
     output logic        mod_en,
     output logic        lms_run,
     output logic        step_pos,
@@ -97,7 +98,7 @@ module fracn_seq #(
     localparam logic [8:0]  LOL_MASK         = 9'd256;
     localparam logic [9:0]  GAIN_MIN         = 10'd32;
     localparam logic [9:0]  GAIN_MAX         = 10'd956;
-    localparam logic [7:0]  GEAR_CYCLES      = 8'd192;
+    localparam logic [8:0]  GEAR_CYCLES      = 9'd448;
 
     // window counts of divider edges
     logic [8:0]  window;
@@ -200,14 +201,16 @@ module fracn_seq #(
     logic [3:0]  icp_scaled;
     assign icp_scaled = quotient > 32'd16 ? 4'd15 : quotient == 32'd0 ? 4'd0 : 4'(quotient - 32'd1);
 
-    // fast-lock gear: three times the stored pump current for the first cycles of a
-    // close, so vc slews to a lock point far from the preset three times faster
-    logic [7:0]  gear_timer;
+    // fast-lock gear: three times the stored pump current and R lowered by rgear for the
+    // first cycles of a close, so vc slews to a lock point far from the preset three
+    // times faster. gear is its own flop, high exactly while the timer runs, because it
+    // switches the filter's resistor and a decode of the counting timer could glitch.
+    logic [8:0]  gear_timer;
     logic [5:0]  gear_sum;
     logic [3:0]  gear_icp;
     assign gear_sum = 6'(icp_stored) * 6'd3 + 6'd2;
     assign gear_icp = gear_sum > 6'd15 ? 4'd15 : gear_sum[3:0];
-    assign icp      = gear_timer != '0 ? gear_icp : icp_stored;
+    assign icp      = gear ? gear_icp : icp_stored;
 
     // outputs of each step
     always_comb begin
@@ -249,6 +252,7 @@ module fracn_seq #(
             band          <= 4'd8;
             icp_stored    <= 4'd7;
             gear_timer    <= '0;
+            gear          <= 1'b0;
             skew          <= 5'd0;
             step_pos      <= 1'b0;
             step_neg      <= 1'b0;
@@ -287,7 +291,8 @@ module fracn_seq #(
         end else begin
             divide_start <= 1'b0;
             timer        <= timer + 12'd1;
-            if (gear_timer != '0) gear_timer <= gear_timer - 8'd1;
+            if (gear_timer != '0) gear_timer <= gear_timer - 9'd1;
+            if (gear_timer == 9'd1) gear <= 1'b0;
             window       <= window + 9'd1;
 
             // preset writes, accepted by the registers only while quiet
@@ -333,6 +338,7 @@ module fracn_seq #(
                         if (timer == PRESET_CYCLES - 12'd1) begin
                             window     <= '0;
                             gear_timer <= GEAR_CYCLES;
+                            gear       <= 1'b1;
                             current    <= CLOSE;
                         end
                     end else if (timer < PRESET_CYCLES) begin
@@ -369,6 +375,7 @@ module fracn_seq #(
                             band     <= kept_band;
                             n_search   <= n_active;
                             gear_timer <= GEAR_CYCLES;
+                            gear       <= 1'b1;
                             current    <= CLOSE;
                         end else begin
                             band      <= kept_band | (trial_bit >> 1);
@@ -606,6 +613,7 @@ module fracn_seq #(
                             if (far_move) current <= PRESET;
                             else begin
                                 gear_timer <= GEAR_CYCLES;
+                                gear       <= 1'b1;
                                 current    <= CLOSE;
                             end
                         end
@@ -623,6 +631,7 @@ module fracn_seq #(
             if (!enable) begin
                 lock       <= 1'b0;
                 gear_timer <= '0;
+                gear       <= 1'b0;
                 current    <= IDLE;
             end
         end

@@ -173,9 +173,11 @@ def test_garbled_events_fail(tmp_path):
 WRAPPER = COSIM / "fracn_cosim.sv"
 BENCH_TB = ROOT / "tests" / "cases" / "fracn_cosim_tb.sv"
 PRESETS = {"band": 5, "icp": 4, "skew": 3}
-# output nodes of fracn_demo.sp after div_clk, lsb first in each field
+# output nodes as fracn_demo.sp prints them after div_clk, and as the Icarus bench prints
+# taps and then gear_taps; lsb first in each field
 FIELDS = {"band": range(0, 4), "trim": range(4, 7), "icp": range(7, 11), "skew": range(11, 16),
-          "preset_en": [16], "cp_en": [17], "ring_en": [18], "ratio": range(19, 23), "code": range(23, 31)}
+          "preset_en": [16], "cp_en": [17], "ring_en": [18], "ratio": range(19, 23), "code": range(23, 31),
+          "gear": [31]}
 
 
 def build_logic(folder, n, simulator, **settings):
@@ -207,7 +209,7 @@ def icarus_taps(folder, nint, nfrac, **settings):
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
     rows = []
     for line in result.stdout.splitlines():
-        found = re.fullmatch(r"(\d+) ([01]{31})", line.strip())
+        found = re.fullmatch(r"(\d+) ([01]{32})", line.strip())
         if found:
             # the word's msb is the first output node
             rows.append((int(found.group(1)) * 1e-15, [int(bit) for bit in found.group(2)]))
@@ -229,7 +231,7 @@ def field(levels, name):
 def test_fracn_cosim_matches_icarus(tmp_path, n):
     nint, nfrac = build_logic(tmp_path, n, "verilator", **PRESETS)
     ngspice(COSIM / "fracn_demo.sp", tmp_path)
-    rows = events(tmp_path / "fracn_events.txt", 32)
+    rows = events(tmp_path / "fracn_events.txt", 33)
     spice = [(when, levels[1:]) for when, levels in rows]
     reference = icarus_taps(tmp_path, nint, nfrac, **PRESETS)
     assert len(reference) == 60
@@ -250,6 +252,8 @@ def test_fracn_cosim_matches_icarus(tmp_path, n):
     assert {name: field(last, name) for name in PRESETS} == PRESETS
     assert field(last, "trim") == 4
     assert (field(last, "preset_en"), field(last, "cp_en"), field(last, "ring_en")) == (0, 1, 1)
+    # a manual close runs no gear
+    assert all(field(word, "gear") == 0 for _, word in reference)
     pairs = dsm.sequence(nint, nfrac, GAIN, len(reference) + 1)
     seen = [(16 + field(word, "ratio"), field(word, "code")) for _, word in reference]
     assert seen == pairs[1:len(reference) + 1]
@@ -262,6 +266,21 @@ def test_fracn_cosim_step_is_forced_late(tmp_path):
     # integer channel: bias code, then +16 two div_clk edges after the forced step
     assert codes[:26] == [16] * 26
     assert codes[26:] == [32] * (len(codes) - 26)
+
+
+def test_fracn_cosim_gear_bit(tmp_path):
+    # the gear forced on at 100 ns reaches its own node in ngspice as in the Icarus run
+    nint, nfrac = build_logic(tmp_path, 20.5, "verilator", gear_fs=100_000_000)
+    ngspice(COSIM / "fracn_demo.sp", tmp_path)
+    rows = events(tmp_path / "fracn_events.txt", 33)
+    reference = icarus_taps(tmp_path, nint, nfrac, gear_fs=100_000_000)
+    gears = [field(word, "gear") for _, word in reference]
+    assert 0 < gears.index(1) and all(gears[gears.index(1):])
+    for when, word in reference:
+        levels = [row for time, row in rows if time <= when][-1][1:]
+        assert levels == word, f"outputs differ at {when:.4g} s"
+    # the pump code follows the gear: three times the stored code and two, capped at 15
+    assert field(reference[-1][1], "icp") == min(3 * 7 + 2, 15)
 
 
 def test_fracn_cosim_bad_band_fails_build(tmp_path):
@@ -289,9 +308,9 @@ def test_cosim_instance_lines(tmp_path):
                       result.stdout, re.MULTILINE)
     assert found
     nodes = found.group(1).split()
-    assert len(nodes) == 31
-    assert nodes[:2] == ["l_b0", "l_b1"]
-    assert nodes[19] == "q0" and nodes[30] == "code7" and nodes[20] == "l_p1"
+    assert len(nodes) == 32
+    assert nodes[:3] == ["l_gear", "l_b0", "l_b1"]
+    assert nodes[20] == "q0" and nodes[31] == "code7" and nodes[21] == "l_p1"
     assert 'simulation="lib.so"' in result.stdout
 
 

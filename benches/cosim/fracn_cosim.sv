@@ -1,8 +1,9 @@
 `timescale 1fs/1fs
 
 // d_cosim wrapper of the whole fracn_logic. Input vector [clk_ref div_clk early], output
-// vector [b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
-// p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7]
+// vectors [gear] and [b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
+// p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7], in the order the Verilator shim lists them (by C type,
+// the byte-wide gear_taps ahead of taps)
 module fracn_cosim #(
     parameter int NINT = 20,
     parameter int NFRAC = 0,
@@ -12,10 +13,14 @@ module fracn_cosim #(
     parameter int ICP = 7,
     parameter int SKEW = 0,
     // time of a bandwidth-calibration step (+16 LSB) forced in the sequencer; 0 is none
-    parameter int STEP_FS = 0
+    parameter int STEP_FS = 0,
+    // time from which the fast-lock gear is forced on; 0 is none
+    parameter int GEAR_FS = 0
 ) (
     input  logic [2:0]  pins,
-    output logic [30:0] taps
+    output logic [30:0] taps,
+    // the shim masks bits with an int, so a 32nd bit goes in a vector of its own
+    output logic [0:0]  gear_taps
 );
 
     logic clk_ref, div_clk, early;
@@ -43,7 +48,7 @@ module fracn_cosim #(
     logic [3:0] band, icp, ratio;
     logic [2:0] trim;
     logic [4:0] skew;
-    logic       preset_en, cp_en, ring_en;
+    logic       preset_en, cp_en, ring_en, gear;
     logic [7:0] dtc_code;
 
     fracn_logic dut (
@@ -66,6 +71,7 @@ module fracn_cosim #(
         .preset_en (preset_en),
         .cp_en     (cp_en),
         .ring_en   (ring_en),
+        .gear      (gear),
         .ratio     (ratio),
         .dtc_code  (dtc_code)
     );
@@ -75,7 +81,9 @@ module fracn_cosim #(
     // the writes were posted out of order and some never reached ngspice
     always_comb begin
         taps = '0;
+        gear_taps = '0;
         if (!rolling) begin
+            gear_taps[0] = gear;
             for (int i = 0; i < 4; i++) taps[30 - i] = band[i];
             for (int i = 0; i < 3; i++) taps[26 - i] = trim[i];
             for (int i = 0; i < 4; i++) taps[23 - i] = icp[i];
@@ -135,6 +143,13 @@ module fracn_cosim #(
         if (STEP_FS > 0) begin
             #(STEP_FS);
             force dut.seq.step_pos = 1'b1;
+        end
+    end
+
+    initial begin
+        if (GEAR_FS > 0) begin
+            #(GEAR_FS);
+            force dut.seq.gear = 1'b1;
         end
     end
 

@@ -9,7 +9,7 @@ aearly early logic_zero
 .model logic_zero d_pulldown
 
 * delay is the flop clock to output of the synthesised logic
-alogic [clk_ref div_clk early] [b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 pe ce re
+alogic [clk_ref div_clk early] [ge b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 pe ce re
 + p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7] logic_model
 .model logic_model d_cosim(simulation="./fracn_cosim.so" delay=40e-12)
 
@@ -18,6 +18,6 @@ set num_threads=1
 set numdgt=15
 * adc_bridge sees an edge at the next time point, so the step is capped at 50 ps
 tran 1n 242n 0 50p
-eprint div_clk b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 pe ce re p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 > fracn_events.txt
+eprint div_clk b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 pe ce re p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7 ge > fracn_events.txt
 .endc
 .end

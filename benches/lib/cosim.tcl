@@ -2,9 +2,10 @@
 # registers fixed at build time
 
 namespace eval cosim {
-    variable outputs {b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
+    # in the order of the Verilator shim: the gear_taps vector ahead of taps
+    variable outputs {gear b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
         p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7}
-    variable keys {nint nfrac gain band trim icp skew step_fs}
+    variable keys {nint nfrac gain band trim icp skew step_fs gear_fs}
 }
 
 # verilator library in the run folder, named after its settings

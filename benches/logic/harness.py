@@ -120,7 +120,7 @@ class Harness:
         dut = self.dut
         values = (read_bits(dut.band, "band"), read_bits(dut.trim, "trim"), read_bits(dut.icp, "icp"),
                   read_bits(dut.skew, "skew"), read_bits(dut.preset_en, "preset_en"),
-                  read_bits(dut.cp_en, "cp_en"), read_bits(dut.ring_en, "ring_en"))
+                  read_bits(dut.cp_en, "cp_en"), read_bits(dut.ring_en, "ring_en"), read_bits(dut.gear, "gear"))
         if values == self.controls:
             return
         self.controls = values
@@ -129,6 +129,8 @@ class Harness:
         plant.preset_en = bool(values[4])
         plant.cp_en = bool(values[5])
         plant.ring_en = bool(values[6])
+        # the gear resistor beside R1
+        plant.r_scale = self.p.lpf.gear_r_scale if values[7] else 1.0
 
     # APB, driven on the rising edges of clk_ref
 

@@ -463,7 +463,8 @@ async def bad_writes_are_refused(dut):
 @cocotb.test()
 async def relock_quarter_window_below_preset_fast_gear(dut):
     # the band's curve is moved so that it locks a quarter window below the preset; the
-    # relock close must run the fast-lock gear for 192 cycles and then drop back
+    # relock close must run the fast-lock gear for exactly 448 cycles, pump code and filter
+    # resistor together, and then drop back
     started = time.process_time()
     record = load_case(TYPICAL)
     n = 20.5
@@ -481,17 +482,23 @@ async def relock_quarter_window_below_preset_fast_gear(dut):
     assert await manual_start(h, n, round(ideal_gain(h.p, n)), icp=icp), "no lock"
 
     codes = {}
-    h.watchers.append(lambda h: codes.setdefault(h.cycles, (h.state(), read_bits(h.dut.icp, "icp"))))
+    h.watchers.append(lambda h: codes.setdefault(h.cycles, (h.state(), read_bits(h.dut.icp, "icp"),
+                                                            read_bits(h.dut.gear, "gear"), h.plant.r_scale)))
     h.plant.state[:] = [high + 0.05] * 3
     lost = await h.run_until(lambda h: not h.lock(), 1024, step=4)
     mark = h.cycles
     relocked = await locked(h, 4000)
     finish(dut, h, "relock with the fast gear", started)
-    geared = [code for state, code in codes.values() if state in ("close", "flock") and code != icp]
+    geared = [code for state, code, _, _ in codes.values() if state in ("close", "flock") and code != icp]
+    gears = [gear for _, _, gear, _ in (codes[cycle] for cycle in sorted(codes))]
+    runs = [len(run) for run in "".join(str(gear) for gear in gears).split("0") if run]
     dut._log.info("relock to the lock flag in %d cycles, %d cycles at icp %s", h.cycles - mark,
                   len(geared), sorted(set(geared)))
     assert lost and relocked, f"lost {lost}, relocked {relocked}"
     assert set(geared) == {min(3 * icp + 2, 15)}, f"gear codes {sorted(set(geared))}"
-    assert 180 <= len(geared) <= 200, f"gear held {len(geared)} cycles"
+    assert runs == [448], f"gear runs of {runs} cycles"
+    assert len(geared) == 448, f"pump geared for {len(geared)} cycles"
+    assert all((code != icp) == bool(gear) and scale == (h.p.lpf.gear_r_scale if gear else 1.0)
+               for _, code, gear, scale in codes.values()), "pump code, gear and filter resistor disagree"
     assert codes[max(codes)][1] == icp and await h.read(ICP) == icp, "pump code not back at the stored code"
     assert abs(h.plant.vc - (vlock + shift)) < 0.02, f"vc {h.plant.vc:.3f} V off the lock point"

@@ -23,16 +23,17 @@ module reset_tb;
     logic        preset_en;
     logic        cp_en;
     logic        ring_en;
+    logic        gear;
     logic [3:0]  ratio;
     logic [7:0]  dtc_code;
 
     fracn_logic dut (.*);
 
     // every output bit in one vector, and the bits ever seen unknown after reset
-    localparam int BITS = 16 + 1 + 1 + 4 + 3 + 4 + 5 + 3 + 4 + 8;
+    localparam int BITS = 16 + 1 + 1 + 4 + 3 + 4 + 5 + 4 + 4 + 8;
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] unknown = '0;
-    assign outputs = {prdata, pready, lock, band, trim, icp, skew, preset_en, cp_en, ring_en, ratio, dtc_code};
+    assign outputs = {prdata, pready, lock, band, trim, icp, skew, preset_en, cp_en, ring_en, gear, ratio, dtc_code};
 
     always #2000 clk_ref = !clk_ref;
     always #2100 if (div_running) div_clk = !div_clk;

@@ -9,15 +9,17 @@ module fracn_cosim_tb #(
     parameter int BAND = 8,
     parameter int ICP = 7,
     parameter int SKEW = 0,
-    parameter int STEP_FS = 0
+    parameter int STEP_FS = 0,
+    parameter int GEAR_FS = 0
 );
 
     logic clk_ref = 1'b0;
     logic div_clk = 1'b0;
     logic early = 1'b0;
     logic [30:0] taps;
+    logic [0:0] gear_taps;
 
-    fracn_cosim #(.NINT(NINT), .NFRAC(NFRAC), .GAIN(GAIN), .BAND(BAND), .ICP(ICP), .SKEW(SKEW), .STEP_FS(STEP_FS)) wrapper (.pins({clk_ref, div_clk, early}), .taps(taps));
+    fracn_cosim #(.NINT(NINT), .NFRAC(NFRAC), .GAIN(GAIN), .BAND(BAND), .ICP(ICP), .SKEW(SKEW), .STEP_FS(STEP_FS), .GEAR_FS(GEAR_FS)) wrapper (.pins({clk_ref, div_clk, early}), .taps(taps), .gear_taps(gear_taps));
 
     initial begin
         #1_000_000;
@@ -32,7 +34,7 @@ module fracn_cosim_tb #(
         #1_300_000;
         repeat (60) begin
             div_clk = 1'b1;
-            #1_000_000 $display("%0d %b", $time, taps);
+            #1_000_000 $display("%0d %b%b", $time, taps, gear_taps);
             #1_000_000 div_clk = 1'b0;
             #2_000_000;
         end
