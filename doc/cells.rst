@@ -31,6 +31,9 @@ Bits are numbered from the least significant (``b0`` is the LSB).
    * - ``lpf``
      - ``vc c1top vss``
      - C2 from ``vc``, R from ``vc`` to ``c1top``, C1 from ``c1top``
+   * - ``rgear``
+     - ``gear vc c1top vdd vss``
+     - a resistor and switch beside R of ``lpf`` while ``gear`` is high (see Gear resistor below)
    * - ``preset``
      - ``en vc c1top vdd vss``
      - drives both filter nodes to mid-window while ``en`` is high (see Preset below);
@@ -72,7 +75,7 @@ The levels above the leaf cells are hand-written SPICE in ``spice/``:
      - the whole analog macro, ports below
 
 ``fracn_analog`` contains every analog block of the synthesizer: ``refbuf``, ``dtc``,
-``pfd``, ``sense_ff``, ``cp``, ``lpf``, ``preset``, ``cgm_bias``, ``vco`` (regulator, ring
+``pfd``, ``sense_ff``, ``cp``, ``lpf``, ``rgear``, ``preset``, ``cgm_bias``, ``vco`` (regulator, ring
 and restoring buffers), ``mmd`` and ``outbuf``. Its local nets (``ref_d``, the pump
 controls, ``vc``, ``c1top``, ``nbias``, ``vdd_ring`` and the ring clocks) carry their wire
 load inside it. The loads on its outputs (the 10 fF serializer input on ``clk_out`` and
@@ -100,9 +103,9 @@ port a bit, LSB first (``band0`` to ``band3``).
    * - ``icp0`` to ``icp3``, ``skew0`` to ``skew4``
      - in
      - pump current code and ``sense_ff`` skew code
-   * - ``preset_en``, ``cp_en``, ``ring_en``
+   * - ``preset_en``, ``cp_en``, ``ring_en``, ``gear``
      - in
-     - preset drive, phase detector enable, ring enable
+     - preset drive, phase detector enable, ring enable, gear resistor beside R
    * - ``ratio0`` to ``ratio3``, ``dtc_code0`` to ``dtc_code7``
      - in
      - divider ratio (16 + code) and DTC code, settled within 1 ns after ``div_clk`` rises
@@ -157,6 +160,50 @@ corner, and coming within 1 mV of the preset from a pump limit in 200 ns takes a
 5.3 time constants, so the source resistance into C1 must stay below about 75 Ω. A
 lower current would need larger resistors and would also move the diodes to a lower
 current density, where their fall with temperature no longer matches the window's.
+
+Gear resistor
+-------------
+
+The fast-lock gear raises the pump current threefold, so R must fall by about √2.6 to
+keep the loop's damping (the model's relock needs R near 0.6 of nominal). ``rgear`` puts
+730 Ω, spread by ``rscale`` as R is, in series with an slvt transmission gate of 100 + 100
+fins between ``vc`` and ``c1top``, in parallel with R of ``lpf`` while ``gear`` is high. A
+4-fin inverter drives the PMOS half. The gate sits on the ``c1top`` side, so that the
+channel charge released at the end of the gear splits between C1 and the resistor, and
+the two halves are equal in size, so that their charges largely cancel. The switch adds
+about 55 Ω at typical, a fourteenth of the branch, which keeps the share flat over the
+window and the corners. The cell is kept out of ``lpf``, whose single spread resistor
+the ``model`` bench reads as R.
+
+The ``lpf`` bench measures the filter resistance with the gear high, vc 1 mV above
+``c1top`` at the ends and middle of the pump's output window at code 7, as a share of R.
+With the gear low it holds both nodes together at the same levels and takes the worst
+current into them, and it lets the gear fall (30 ps edge through 50 Ω) with the filter
+held at each level through 1 MΩ and no pump, taking the largest move of ``vc`` within
+20 ns. Figures of commit d7eb80d, ``lpf`` bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R in the gear, share of R
+     - Leakage, gear low
+     - Step on ``vc``
+   * - ss, 0.665 V, 125 °C
+     - 0.613 to 0.620
+     - 0.19 nA
+     - 25 µV
+   * - tt, 0.70 V, 25 °C
+     - 0.611 to 0.617
+     - 0.38 nA
+     - 34 µV
+   * - ff, 0.735 V, −40 °C
+     - 0.608 to 0.614
+     - 0.79 nA
+     - 46 µV
+
+A step of 46 µV on C2 is 0.7 fC, far below the charge the pump moves in one cycle, and
+0.79 nA against 30 µA of pump current (code 5) offsets the phase by 0.1 ps.
 
 Sense flop
 ----------

@@ -123,6 +123,17 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
     return settle_time(np.array(times), error), np.array(times), error
 
 
+def gear_margin(p, loop, fast_code=None):
+    """Bandwidth and phase margin of one channel's loop in the gear: pump at the gear code and
+    R at p.lpf.gear_r_scale of R1."""
+    geared = copy.copy(p)
+    geared.lpf = copy.copy(p.lpf)
+    geared.lpf.r_ohm = p.lpf.r_ohm * p.lpf.gear_r_scale
+    code = gear_code(loop.icp_code) if fast_code is None else fast_code
+    bw_hz, pm_deg = Loop(geared, loop.n, icp_code=code, band=loop.band).crossover()
+    return SimpleNamespace(n=loop.n, icp_code=code, bw_hz=bw_hz, pm_deg=pm_deg)
+
+
 def figures(p, loops=None, run_s=RUN_S):
     loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
     lo, hi = p.window_v
@@ -137,4 +148,5 @@ def figures(p, loops=None, run_s=RUN_S):
     # a run that never settles is printed as its own length, a lower bound that fails the row
     bounded = not np.isfinite(worst.relock_s)
     relock_s = PRESET_S + run_s if bounded else worst.relock_s
-    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded)
+    gear = min((gear_margin(p, loop) for loop in loops), key=lambda row: row.pm_deg)
+    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded, gear=gear)

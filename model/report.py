@@ -78,6 +78,11 @@ def compute(p, out):
             if name == "relock_us":
                 w = result.worst
                 out(f"note: relock worst at N={w.n}, lock point {w.vlock:.4f} V, start {w.start_v:.3f} V")
+                g = getattr(result, "gear", None)
+                if g is not None:
+                    out(f"note: gear of {relock.GEAR_CYCLES} cycles, R at {p.lpf.gear_r_scale:.3f} of R1: "
+                        f"least phase margin {g.pm_deg:.1f} deg at N={g.n} (code {g.icp_code}, "
+                        f"bandwidth {g.bw_hz / 1e6:.2f} MHz)")
                 if getattr(result, "bounded", False):
                     out("note: the worst relock never settled within the run, so relock_us is the "
                         "run's length, a lower bound")

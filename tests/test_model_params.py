@@ -18,13 +18,14 @@ def test_loads_complete_file(record):
     p = params.load(CASE)
     assert p.fref_hz == 250e6
     assert p.lpf.r_ohm == 500.0
+    assert p.lpf.gear_r_scale == 0.61
     assert p.pump.up_a[7] == pytest.approx(42.7e-6)
     assert sorted(p.bands) == list(range(16))
     assert p.dtc.delay_s.size == 256
     assert abs(p.vreg.ring_per_vc[0] - 1) < 1e-4
 
 
-@pytest.mark.parametrize("path", [("lpf", "r_ohm"), ("pump", "reset_pulse_s"), ("sense", "offset_s"),
+@pytest.mark.parametrize("path", [("lpf", "r_ohm"), ("lpf", "gear_r_scale"), ("pump", "reset_pulse_s"), ("sense", "offset_s"),
                                   ("div", "fmax_hz"), ("preset_r_ohm",), ("trim_table",), ("vreg",),
                                   ("isf",), ("noise",), ("ref_noise",), ("pushing_s_per_v", "dtc")])
 def test_missing_field_fails(record, path):
@@ -40,6 +41,8 @@ def test_missing_field_fails(record, path):
 @pytest.mark.parametrize("change", [
     lambda r: r["lpf"].__setitem__("c1_f", "400p"),
     lambda r: r["lpf"].__setitem__("c2_f", -16e-12),
+    lambda r: r["lpf"].__setitem__("gear_r_scale", 0.0),
+    lambda r: r["lpf"].__setitem__("gear_r_scale", 1.2),
     lambda r: r["pump"]["up_a"].pop(),
     lambda r: r["dtc"]["delay_s"].reverse(),
     lambda r: r["osc"]["bands"][0]["freq_hz"].pop(),

@@ -7,6 +7,7 @@ import pytest
 
 from fracn import dsm
 from model import loop, params, relock, spur
+from model.plant import Plant
 
 CASE = Path(__file__).resolve().parent / "cases" / "params_typical.json"
 N_SLOW = 20.00390625
@@ -226,3 +227,55 @@ def test_gear_resistor_scale_must_be_positive(p):
     lo, hi = p.window_v
     with pytest.raises(ValueError, match="resistor scale"):
         relock.run(p, lp, (lo + hi) / 2, lo, run_s=0.5e-6, fast_r_scale=0.0)
+
+
+def gear_trace(p, monkeypatch, **options):
+    """Pump code and resistor scale at every reference edge of one relock run."""
+    trace = []
+    step = Plant.next_event
+
+    def spy(plant, *args, **kwargs):
+        event = step(plant, *args, **kwargs)
+        if event is not None and event.kind == "clk_ref":
+            trace.append((plant.icp, plant.r_scale))
+        return event
+
+    monkeypatch.setattr(Plant, "next_event", spy)
+    lp = loop.Loop(p, N_SLOW)
+    lo, hi = p.window_v
+    time, _, _ = relock.run(p, lp, (lo + hi) / 2, lo, run_s=2.5e-6, **options)
+    return lp, time, trace
+
+
+def test_gear_runs_448_cycles_at_the_measured_resistor_share(p, monkeypatch):
+    lp, time, trace = gear_trace(p, monkeypatch)
+    geared = [entry for entry in trace if entry != (lp.icp_code, 1.0)]
+    # the spy reads the controls before the run ends the gear at the 448th edge
+    assert relock.GEAR_CYCLES == 448
+    assert len(geared) == 448
+    assert set(geared) == {(relock.gear_code(lp.icp_code), 0.61)}
+    assert trace[:len(geared)] == geared
+    assert relock.PRESET_S < time < relock.PRESET_S + 2.5e-6
+
+
+def test_gear_resistor_share_is_read_from_the_params(p, monkeypatch):
+    changed = copy.deepcopy(p)
+    changed.lpf.gear_r_scale = 0.8
+    lp, _, trace = gear_trace(changed, monkeypatch, fast_cycles=16)
+    assert trace[:16] == [(relock.gear_code(lp.icp_code), 0.8)] * 16
+    assert trace[16] == (lp.icp_code, 1.0)
+
+
+def test_gear_margin_known_answer(p):
+    # a gear with neither code nor resistor changed is the calibrated loop itself
+    lp = loop.Loop(p, N_SLOW)
+    same = copy.deepcopy(p)
+    same.lpf.gear_r_scale = 1.0
+    fc, pm = lp.crossover()
+    row = relock.gear_margin(same, lp, fast_code=lp.icp_code)
+    assert row.bw_hz == pytest.approx(fc, rel=1e-9)
+    assert row.pm_deg == pytest.approx(pm, abs=1e-9)
+    # R at 0.61 with three times the current keeps the margin within a few degrees
+    geared = relock.gear_margin(p, lp)
+    assert geared.bw_hz > fc
+    assert abs(geared.pm_deg - pm) < 6
