@@ -606,9 +606,18 @@ Relock over 2 µs with the fast-lock gear
    Cause: after the slew the error decays at the loop's slow pole, about 150 ns at the
    stored code and slower under the gear, because with R fixed a larger current moves
    that pole toward the zero at 1/(R·C1). No gear length from 128 to 512 cycles reaches
-   2 µs. Fix, not yet made: the gear must also lower R. In the model, R × 0.62 (about
-   310 Ω, R/√2.6 for code 15 from code 5) for 512 gear cycles gives 1.58 µs worst, which
-   needs a switched resistor in the filter cell and a 9-bit gear timer.
+   2 µs. Fix: the gear also lowers R. In the model, R × 0.62 (about 310 Ω, R/√2.6 for
+   code 15 from code 5) for 512 gear cycles gave 1.58 µs worst at typical. The ``rgear``
+   cell (730 Ω and a 200-fin slvt gate) is switched beside R by a ``gear`` output of the
+   logic, whose timer is 9 bits and 448 cycles, and the model bench measures the share
+   it leaves. Relock at the slow corner is then 1.86 µs (``model`` bench,
+   ss_0p665v_125c, commit d7eb80d).
+
+Gear resistor share above 0.61
+   With 750 Ω in series with the 200-fin gate, the filter kept 0.617 to 0.625 of R in the
+   gear (``lpf`` bench, tt and ss), above the share the model's relock was sized with.
+   Cause: the gate adds about 55 Ω at typical over the window, not 30 Ω. Fix: 730 Ω,
+   which gives 0.608 to 0.620 over the three corners.
 
 Sense flop offset beyond the skew trim
 --------------------------------------

@@ -81,6 +81,11 @@ Ports
      - out
      - reference
      - preset gates, PFD enable, ring enable
+   * - ``gear``
+     - out
+     - reference
+     - fast-lock gear, high for the 448 reference cycles of the gear; switches ``rgear``
+       beside R of the filter
    * - ``ratio[3:0]``, ``dtc_code[7:0]``
      - out
      - divider
@@ -277,14 +282,21 @@ Fast-lock gear
 
 Every close that the sequencer enters by itself (after band search, after a relock
 preset, and after a new channel without a search) starts with the pump at three times
-its stored current, code ``min(3 icp + 2, 15)``, for 192 reference cycles. The ``icp``
-output then returns to the stored code, which the ICP register reads back throughout. A
-supply-tuned ring that starts from the preset a quarter window from its lock point is
-40 to 70 % off frequency and slews ``vc`` at the pump current over C1, so the gear
-shortens the slew threefold. The gear bandwidth is about 2.4 times the calibrated one
-(9.6 MHz with 48.7° of margin at typical from 4.1 MHz), well inside fref/π. The count is
-its own time-out, and a close from manual mode has no gear, so the transistor runs see
-the written code.
+its stored current, code ``min(3 icp + 2, 15)``, and with ``gear`` high for 448 reference
+cycles. ``gear`` switches ``rgear`` beside R of the filter, which leaves about 0.61 of R.
+The ``icp`` output then returns to the stored code, which the ICP register reads back
+throughout, and ``gear`` falls. A supply-tuned ring that starts from the preset a quarter
+window from its lock point is 40 to 70 % off frequency and slews ``vc`` at the pump
+current over C1, so the gear shortens the slew threefold. With R fixed, the larger
+current would also move the loop's slow pole toward the zero at 1/(R·C1) and lengthen the
+tail after the slew, so R falls with it. The gear's phase margin at the slow corner is
+54.2° to 58.1° over the model channels, with 5.0 to 6.4 MHz of bandwidth (``model``
+bench, ss_0p665v_125c, commit d7eb80d).
+
+The gear timer is 9 bits wide. ``gear`` is a flop of its own, set when the timer is loaded
+and cleared with its last count, so that it cannot glitch while the timer counts; ``icp``
+selects the gear code from it. The count is its own time-out, and a close from manual
+mode has no gear, so the transistor runs see the written code and R.
 
 Frequency lock, loss of lock and failures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -488,7 +500,8 @@ logic around the phase-domain plant (``model/plant.py``), one plant event at a t
 plant's reference, divider and falling divider edges drive ``clk_ref`` and ``div_clk``,
 ``early`` is set with each divider edge, the logic's ``ratio`` and ``dtc_code`` go to the
 plant at each falling divider edge, and the static controls after each falling edge of
-``clk_ref``. The bench prints one line a case, ``cases``, ``failures``,
+``clk_ref``. While ``gear`` is high the plant's R is the parameter file's
+``lpf.gear_r_scale`` times R1. The bench prints one line a case, ``cases``, ``failures``,
 ``reset_unknown`` and its CPU time (``cpu_s``). A case that fails stays in and counts in
 ``failures``. A case that needs many windows of a slow step is shortened by a register
 setting, never skipped: the NFRAC = 16 case sets LMS_MU to 6, and the integer-channel
@@ -541,4 +554,6 @@ corner. No model bench run has made them.
    * - loss of lock and relock; fallback on and off; bad writes while busy and locked
      - as named
    * - relock with the lock point a quarter window below the preset, N = 20.5, ``icp`` 5
-     - gear code 15 for 192 cycles, then the stored code; locked near the moved lock point
+     - ``gear`` high for exactly 448 cycles in one run, the gear code 15 and the plant's R
+       at the gear share in exactly those cycles, then the stored code; locked near the
+       moved lock point

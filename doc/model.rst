@@ -179,8 +179,9 @@ curve is moved along ``vc`` so that the lock point sits at the lower quarter poi
 middle and the upper quarter point of the control window. ``vc`` and C1 start at either
 end of the window. The preset is applied for 200 ns, then the pump is enabled and the
 modulator starts from its reset pair. The pump runs at the fast-lock gear's code
-(three times the stored current, ``min(3 icp + 2, 15)``) for the first 192 reference
-cycles of the close and at the stored code after them, as the sequencer does. The phase
+(three times the stored current, ``min(3 icp + 2, 15)``) and R at ``lpf.gear_r_scale``
+of its value for the first 448 reference cycles of the close, and at the stored code and
+full R after them, as the sequencer and ``rgear`` do. The phase
 error is the ring edge time at each ``div_clk`` less the ideal fractional phase, aligned
 over the last 64 edges of a 5 µs run, and ``relock_us`` is the time from the start of the
 preset after which it stays within 5 ps. A run whose last edge is still outside reads as
@@ -196,29 +197,42 @@ band's frequency at the top of the window when that is higher. The highest ring
 frequency that any relock run reaches is the moved band at the preset, 1.03 times the
 file's ``div.fmax_hz`` at typical.
 
-``run(..., fast_r_scale=k)`` scales the filter resistor by k for the gear's cycles. The
-filter cell has no such switch. The option only sizes one.
+``run(..., fast_code=c, fast_cycles=m, fast_r_scale=k)`` overrides the gear's code, length
+and resistor share. ``gear_margin`` gives each channel's bandwidth and phase margin in the
+gear, and the report prints the least of them in a note.
 
-.. list-table:: Relock at typical (``build/params_tt``), worst over channels, lock points and starts
+.. list-table:: Relock, worst over channels, lock points and starts
    :header-rows: 1
 
    * - Gear
+     - Corner
      - Worst relock
      - Worst case
+     - Run
    * - none
+     - tt
      - 3.33 µs
      - N = 24.0, lock point 0.313 V, start 0.509 V
-   * - code 15 for 192 cycles, R unchanged (the design)
-     - 2.10 µs
-     - N = 23.99609375, lock point 0.313 V, start 0.509 V
-   * - code 15 for 512 cycles, R × 0.62
-     - 1.58 µs
-     - N = 16.0625, lock point 0.313 V, start 0.509 V
+     - ``build/params_tt`` of the first gear study
+   * - code 15 for 192 cycles, R unchanged
+     - tt, ss, ff
+     - 1.91, 2.67, 1.36 µs
+     - at ss: N = 16.0625, lock point a quarter window below the preset
+     - CI run 2 on 798a87a
+   * - code 15 for 448 cycles, R at ``gear_r_scale`` (the design)
+     - tt, ss, ff
+     - TT_RELOCK, 1.86, FF_RELOCK µs
+     - at ss: N = 16.0625, lock point 0.401 V, start 0.210 V
+     - ``model`` bench at each corner, commit d7eb80d (ss) and COMMIT_TTFF (tt, ff)
 
-Gear lengths from 128 to 512 cycles with R unchanged all stay above 2 µs (2.10 µs at
-best, at 192). The tail after the slew decays at the loop's slow closed-loop pole
-(about 150 ns at the stored code), and a larger current with R fixed moves that pole
-toward the zero at 1/(R·C1), so a longer gear makes the tail slower.
+With R fixed, gear lengths from 128 to 512 cycles all stayed above 2 µs at typical
+(2.10 µs at best, at 192). The tail after the slew decays at the loop's slow closed-loop
+pole (about 150 ns at the stored code), and a larger current with R fixed moves that
+pole toward the zero at 1/(R·C1), so a longer gear made the tail slower. With R lowered
+by about √2.6 for the threefold current, the gear keeps the loop's damping, and a gear
+long enough for the slow corner's slew (448 cycles, 1.8 µs) no longer slows the tail.
+The measured share is 0.614 at mid-window at the slow corner, where the gear's phase
+margin is 54.2° to 58.1° over the channels.
 
 Step response
 -------------
@@ -315,7 +329,9 @@ SI units throughout.
    * - ``pump``
      - ``codes`` 0 to 15, ``up_a``, ``dn_a`` at mid-window, ``reset_pulse_s``
    * - ``lpf``
-     - ``r_ohm``, ``c1_f``, ``c2_f``, already scaled by the corner's spread
+     - ``r_ohm``, ``c1_f``, ``c2_f``, already scaled by the corner's spread, and
+       ``gear_r_scale``, the filter's resistance with ``rgear`` switched in as a share of
+       ``r_ohm`` (above 0, at most 1)
    * - ``dtc``
      - ``codes`` 0 to 255 and their measured ``delay_s`` (increasing)
    * - ``sense``
@@ -380,7 +396,9 @@ missing part. No field is ever filled with a default.
    * - ``pump``
      - UP and DN current of every code at mid-window (``cp::currents``), and the PFD's longest reset pulse
    * - ``lpf``
-     - the filter's R, C1 and C2 from its netlist, scaled by the corner's ``rscale`` and ``cscale``
+     - the filter's R, C1 and C2 from its netlist, scaled by the corner's ``rscale`` and
+       ``cscale``; ``gear_r_scale`` from an operating point of ``lpf`` and ``rgear`` with the
+       gear high, ``vc`` 1 mV above ``c1top`` at mid-window (``lpf::gear_share``)
    * - ``dtc``
      - the rising-edge delay of every code behind ``refbuf``, loaded by the PFD and sense flop (``dtc::curve``)
    * - ``sense``
