@@ -221,9 +221,9 @@ gear, and the report prints the least of them in a note.
      - CI run 2 on 798a87a
    * - code 15 for 448 cycles, R at ``gear_r_scale`` (the design)
      - tt, ss, ff
-     - TT_RELOCK, 1.86, FF_RELOCK µs
+     - 1.35, 1.86, 0.95 µs
      - at ss: N = 16.0625, lock point 0.401 V, start 0.210 V
-     - ``model`` bench at each corner, commit d7eb80d (ss) and COMMIT_TTFF (tt, ff)
+     - ``model`` bench at each corner, commits 5d5c21a (tt), d7eb80d (ss) and 4b3b05d (ff)
 
 With R fixed, gear lengths from 128 to 512 cycles all stayed above 2 µs at typical
 (2.10 µs at best, at 192). The tail after the slew decays at the loop's slow closed-loop
@@ -231,8 +231,10 @@ pole (about 150 ns at the stored code), and a larger current with R fixed moves 
 pole toward the zero at 1/(R·C1), so a longer gear made the tail slower. With R lowered
 by about √2.6 for the threefold current, the gear keeps the loop's damping, and a gear
 long enough for the slow corner's slew (448 cycles, 1.8 µs) no longer slows the tail.
-The measured share is 0.614 at mid-window at the slow corner, where the gear's phase
-margin is 54.2° to 58.1° over the channels.
+The measured share at mid-window is 0.611, 0.614 and 0.609 at the typical, slow and fast
+corners. The gear's phase margin over the channels is 57.5° to 58.7° at typical, 54.2°
+to 58.1° at the slow corner and 58.8° at the fast one, with 5.0 to 7.5 MHz of bandwidth
+(``gear_margin`` on the same runs' parameter files).
 
 Step response
 -------------
