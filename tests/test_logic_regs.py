@@ -18,7 +18,7 @@ module regs_tb;
     logic [15:0] pwdata = '0;
     logic div_clk = 1'b0, early = 1'b0;
     logic [15:0] prdata;
-    logic pready, lock, preset_en, cp_en, ring_en;
+    logic pready, lock, preset_en, cp_en, ring_en, gear;
     logic [3:0] band, icp, ratio;
     logic [2:0] trim;
     logic [4:0] skew;
