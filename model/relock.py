@@ -14,7 +14,7 @@ PRESET_S = 200e-9
 RUN_S = 5e-6
 TOLERANCE_S = 5e-12
 TAIL = 64
-GEAR_CYCLES = 192
+GEAR_CYCLES = 448
 ICP_MAX = 15
 
 
@@ -74,8 +74,11 @@ def settle_time(times, error, tolerance=TOLERANCE_S):
 
 
 def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycles=GEAR_CYCLES,
-        fast_r_scale=1.0):
-    """Relock time (s from the start of the preset) at one lock point and starting voltage."""
+        fast_r_scale=None):
+    """Relock time (s from the start of the preset) at one lock point and starting voltage.
+
+    During the gear the pump runs at `fast_code` and R at `fast_r_scale` of R1, by default
+    the measured share with the gear resistor switched in (p.lpf.gear_r_scale)."""
     moved = shifted(p, loop.band, loop.vlock, vlock)
     plant = Plant(moved, seed=seed, band=loop.band, icp=loop.icp_code, vc=start_v, c1=start_v,
                   trim=p.trim_table[loop.band])
@@ -90,6 +93,8 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
     plant.cp_en = True
     if fast_code is None:
         fast_code = gear_code(loop.icp_code)
+    if fast_r_scale is None:
+        fast_r_scale = p.lpf.gear_r_scale
     plant.icp = fast_code if fast_cycles else loop.icp_code
     plant.r_scale = fast_r_scale if fast_cycles else 1.0
     references = 0
@@ -118,6 +123,17 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
     return settle_time(np.array(times), error), np.array(times), error
 
 
+def gear_margin(p, loop, fast_code=None):
+    """Bandwidth and phase margin of one channel's loop in the gear: pump at the gear code and
+    R at p.lpf.gear_r_scale of R1."""
+    geared = copy.copy(p)
+    geared.lpf = copy.copy(p.lpf)
+    geared.lpf.r_ohm = p.lpf.r_ohm * p.lpf.gear_r_scale
+    code = gear_code(loop.icp_code) if fast_code is None else fast_code
+    bw_hz, pm_deg = Loop(geared, loop.n, icp_code=code, band=loop.band).crossover()
+    return SimpleNamespace(n=loop.n, icp_code=code, bw_hz=bw_hz, pm_deg=pm_deg)
+
+
 def figures(p, loops=None, run_s=RUN_S):
     loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
     lo, hi = p.window_v
@@ -132,4 +148,5 @@ def figures(p, loops=None, run_s=RUN_S):
     # a run that never settles is printed as its own length, a lower bound that fails the row
     bounded = not np.isfinite(worst.relock_s)
     relock_s = PRESET_S + run_s if bounded else worst.relock_s
-    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded)
+    gear = min((gear_margin(p, loop) for loop in loops), key=lambda row: row.pm_deg)
+    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded, gear=gear)
