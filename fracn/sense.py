@@ -50,6 +50,62 @@ def next_delay(points, vdd):
     return (low[0] + high[0]) / 2
 
 
+def grid_delay(index, span, levels):
+    """Source delay of grid point `index` on the bisection grid of +-span.
+
+    A plain bisection from the two ends, run `levels` times, lands on exactly these
+    points, so a search that keeps to them ends on the same final pair of runs.
+    """
+    count = 2 ** levels
+    return span * (2 * index - count) / count
+
+
+def grid_index(delay, span, levels):
+    count = 2 ** levels
+    index = round((delay + span) * count / (2 * span))
+    if not 0 <= index <= count or abs(grid_delay(index, span, levels) - delay) > 1e-3 * span / count:
+        raise MeasureError(f"div delay {delay * 1e12:.4f} ps is not a point of the search grid")
+    return index
+
+
+def start_delays(center, width, span, levels):
+    """Two grid points about `width` apart, around an expected decision point."""
+    if not (math.isfinite(center) and math.isfinite(width)) or width <= 0 or span <= 0:
+        raise MeasureError(f"no search start from centre {center} and width {width}")
+    count = 2 ** levels
+    steps = max(1, round(width * count / (2 * span)))
+    low = round((center + span) * count / (2 * span)) - steps // 2
+    low = min(max(low, 0), count - steps)
+    return grid_delay(low, span, levels), grid_delay(low + steps, span, levels)
+
+
+def next_grid_delay(points, vdd, span, levels):
+    """Next source delay on the grid, or None once the bracket is one grid step wide.
+
+    Where every run so far falls on one side, the search steps out past the furthest
+    run by the width the runs already cover, so it doubles until it holds the flip.
+    """
+    if not points:
+        raise MeasureError("no runs")
+    indices = [grid_index(point[0], span, levels) for point in points]
+    count = 2 ** levels
+    states = [is_early(point[2], vdd) for point in points]
+    width = max(1, max(indices) - min(indices))
+    if all(states):
+        if max(indices) == count:
+            bracket(points, vdd)
+        return grid_delay(min(count, max(indices) + width), span, levels)
+    if not any(states):
+        if min(indices) == 0:
+            bracket(points, vdd)
+        return grid_delay(max(0, min(indices) - width), span, levels)
+    low, high = bracket(points, vdd)
+    low, high = grid_index(low[0], span, levels), grid_index(high[0], span, levels)
+    if high - low <= 1:
+        return None
+    return grid_delay((low + high) // 2, span, levels)
+
+
 def decision(points, vdd):
     """Pin skew (div less ref) at which early flips, and the bracket's half width.
 
@@ -81,6 +137,42 @@ def _points(words):
     return [tuple(values[index:index + 3]) for index in range(0, len(values), 3)]
 
 
+def _numbers(words):
+    try:
+        values = [float(word) for word in words]
+    except ValueError as error:
+        raise MeasureError(f"unparsed number: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a search setting is not finite")
+    return values
+
+
+def _levels(word):
+    try:
+        levels = int(word)
+    except ValueError:
+        raise MeasureError(f"unparsed level count: {word}") from None
+    if not 1 <= levels <= 30:
+        raise MeasureError(f"level count {levels} is out of range")
+    return levels
+
+
+def _grid_main(argv):
+    if argv[0] == "start":
+        if len(argv) != 5:
+            raise SystemExit("usage: python3 -m fracn.sense start SPAN LEVELS CENTER WIDTH")
+        span, center, width = _numbers([argv[1], argv[3], argv[4]])
+        low, high = start_delays(center, width, span, _levels(argv[2]))
+        print(f"low = {low:.9g}")
+        print(f"high = {high:.9g}")
+        return
+    if len(argv) < 4:
+        raise SystemExit("usage: python3 -m fracn.sense grid VDD SPAN LEVELS [DELAY SKEW LEVEL]...")
+    vdd, span = _numbers(argv[1:3])
+    delay = next_grid_delay(_points(argv[4:]), vdd, span, _levels(argv[3]))
+    print("done = 1" if delay is None else f"delay = {delay:.9g}")
+
+
 def main(argv):
     if argv and argv[0] == "trim":
         if len(argv) != 1 + len(CODES):
@@ -94,6 +186,9 @@ def main(argv):
         for name, value in trim(offsets).items():
             print(f"{name} = {value:.9g}")
         return
+    if argv and argv[0] in ("start", "grid"):
+        _grid_main(argv)
+        return
     if len(argv) < 2 or argv[0] not in ("next", "decision"):
         raise SystemExit("usage: python3 -m fracn.sense next|decision VDD [DELAY SKEW LEVEL]...")
     try:
@@ -105,8 +200,10 @@ def main(argv):
         print(f"delay = {next_delay(points, vdd):.9g}")
     else:
         offset, resolution = decision(points, vdd)
+        low, high = bracket(points, vdd)
         print(f"offset = {offset:.9g}")
         print(f"resolution = {resolution:.9g}")
+        print(f"source = {(low[0] + high[0]) / 2:.9g}")
 
 
 if __name__ == "__main__":

@@ -118,3 +118,76 @@ def test_command_line_garbled_input_fails():
         sense.main(["trim", "-8e-12", "nan", "8e-12"])
     with pytest.raises(SystemExit):
         sense.main(["trim", "-8e-12"])
+
+
+SPAN = 30e-12
+LEVELS = 9
+
+
+def printed(delay):
+    """A delay as it passes through the bench: printed by Python, read back by Tcl."""
+    return float(f"{delay:.9g}")
+
+
+def bisection(flip):
+    points = runs(flip, [-SPAN, SPAN])
+    for _ in range(LEVELS):
+        points += runs(flip, [printed(sense.next_delay(points, VDD))])
+    return points
+
+
+def grid_search(flip, center, width):
+    points = runs(flip, [printed(delay) for delay in sense.start_delays(center, width, SPAN, LEVELS)])
+    for _ in range(4 * LEVELS):
+        delay = sense.next_grid_delay(points, VDD, SPAN, LEVELS)
+        if delay is None:
+            return points
+        points += runs(flip, [printed(delay)])
+    raise AssertionError("grid search did not finish")
+
+
+@pytest.mark.parametrize("flip", [-29.9e-12, -7.77e-12, -0.01e-12, 0.0, 1.234e-12, 3.87e-12, 29.95e-12])
+@pytest.mark.parametrize("center, width", [(3.75e-12, 7.5e-12), (-20e-12, 2e-12), (25e-12, 1e-12), (1e-12, 60e-12)])
+def test_grid_search_ends_on_the_bisection_pair(flip, center, width):
+    assert sense.decision(grid_search(flip, center, width), VDD) == sense.decision(bisection(flip), VDD)
+
+
+def test_grid_search_from_a_close_guess_takes_fewer_runs():
+    flip = 2.34e-12
+    assert len(grid_search(flip, 2.0e-12, 1.875e-12)) <= 7
+    assert len(grid_search(flip, 3.75e-12, 7.5e-12)) <= 8
+    assert len(bisection(flip)) == 11
+
+
+def test_grid_points_print_as_the_bisection_prints_them():
+    delays = {f"{delay:.9g}" for point in bisection(-13.3e-12) for delay in point[:1]}
+    grid = {f"{sense.grid_delay(index, SPAN, LEVELS):.9g}" for index in range(2 ** LEVELS + 1)}
+    assert delays <= grid
+    assert f"{sense.grid_delay(2 ** (LEVELS - 1), SPAN, LEVELS):.9g}" == "0"
+
+
+def test_grid_search_beyond_the_span_fails():
+    with pytest.raises(MeasureError, match="high even"):
+        grid_search(31e-12, 25e-12, 2e-12)
+    with pytest.raises(MeasureError, match="low even"):
+        grid_search(-31e-12, -25e-12, 2e-12)
+
+
+def test_off_grid_delay_fails():
+    with pytest.raises(MeasureError, match="grid"):
+        sense.next_grid_delay(runs(0.0, [-1e-12, 1e-12]), VDD, SPAN, LEVELS)
+
+
+def test_grid_command_line(capsys):
+    sense.main(["start", "3e-11", "9", "3.75e-12", "7.5e-12"])
+    assert capsys.readouterr().out == "low = 0\nhigh = 7.5e-12\n"
+    words = [f"{value:.9g}" for point in runs(2e-12, [0.0, 7.5e-12]) for value in point]
+    sense.main(["grid", "0.7", "3e-11", "9", *words])
+    assert capsys.readouterr().out == "delay = 3.75e-12\n"
+    words = [f"{value:.9g}" for point in runs(2e-12, [1.9921875e-12, 2.109375e-12]) for value in point]
+    sense.main(["grid", "0.7", "3e-11", "9", *words])
+    assert capsys.readouterr().out == "done = 1\n"
+    with pytest.raises(MeasureError):
+        sense.main(["grid", "0.7", "3e-11", "x", *words])
+    with pytest.raises(MeasureError):
+        sense.main(["start", "3e-11", "9", "nan", "1e-12"])

@@ -4,7 +4,14 @@ package require Tcl 8.6
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable corner {}
+    # ngspice runs side by side; BENCH_WORKERS caps them where cores are shared
     variable workers 2
+    if {[info exists ::env(BENCH_WORKERS)]} {
+        if {![string is integer -strict $::env(BENCH_WORKERS)] || $::env(BENCH_WORKERS) < 1} {
+            error "BENCH_WORKERS must be a positive integer, not '$::env(BENCH_WORKERS)'"
+        }
+        set workers $::env(BENCH_WORKERS)
+    }
     # log lines that a bench measures itself instead of failing on them
     variable tolerated {}
 }

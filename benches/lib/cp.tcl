@@ -7,8 +7,14 @@ if {![namespace exists ::bench]} {
 namespace eval cp {
     # unit mirror of nbias as it is placed in cp and vreg
     variable unit "nmos_lvt l=40e-9 nfin=1"
-    # first bracket of the decision point, each side of ref, in s
+    # decision point search: the outer bracket each side of ref, in s, and the halvings
+    # that set its final step (0.117 ps)
     variable decision_span 30e-12
+    variable decision_levels 9
+    # first bracket at code 0, and its width at the other codes and after an early sample,
+    # placed from the code 0 point after a late one
+    variable decision_first {0 7.5e-12}
+    variable decision_near 1.875e-12
 }
 
 # bias: operating point, start from a supply ramp and from all nodes at zero
@@ -283,19 +289,25 @@ proc cp::sense_python {args} {
     return $result
 }
 
-# bisection on div's arrival for each {code previous} case, all cases in step: the first
-# pass runs both ends, every later pass halves the bracket
-proc cp::decision_points {cases {passes 10}} {
+# Decision point of each {code previous} case, all cases in step. The runs keep to the
+# grid that a bisection from +-decision_span would visit over decision_levels halvings, so
+# that a search started near the flip ends on the same pair of runs as the full
+# bisection, in fewer runs. starts gives each case its first two delays.
+proc cp::decision_points {starts} {
     variable decision_span
+    variable decision_levels
     set vdd [bench::get vdd]
+    set cases [dict keys $starts]
     foreach case $cases {
         set points($case) {}
-        set delays($case) [list [expr {-$decision_span}] $decision_span]
+        set delays($case) [dict get $starts $case]
     }
-    for {set pass 0} {$pass < $passes} {incr pass} {
+    set active $cases
+    for {set pass 0} {[llength $active]} {incr pass} {
+        if {$pass > 4 * $decision_levels} { error "decision point search of $active did not close" }
         set decks {}
         set runs {}
-        foreach case $cases {
+        foreach case $active {
             lassign $case code previous
             foreach delay $delays($case) {
                 set tag [expr {$code < 0 ? "m[expr {-$code}]" : $code}]
@@ -313,15 +325,45 @@ proc cp::decision_points {cases {passes 10}} {
             }
             lappend points($case) $delay [dict get $figures skew] [dict get $figures level]
         }
-        foreach case $cases {
-            set delays($case) [list [dict get [cp::sense_python next $vdd {*}$points($case)] delay]]
+        set open {}
+        foreach case $active {
+            set next [cp::sense_python grid $vdd $decision_span $decision_levels {*}$points($case)]
+            if {[dict exists $next done]} continue
+            set delays($case) [list [dict get $next delay]]
+            lappend open $case
         }
+        set active $open
     }
     set result [dict create]
     foreach case $cases {
         dict set result $case [cp::sense_python decision $vdd {*}$points($case)]
     }
     return $result
+}
+
+# first two delays on the search grid, width apart around center
+proc cp::decision_start {center width} {
+    variable decision_span
+    variable decision_levels
+    set start [cp::sense_python start $decision_span $decision_levels $center $width]
+    return [list [dict get $start low] [dict get $start high]]
+}
+
+# The code 0 point after a late sample is searched first, on its own. The other codes
+# start where the trim's clock delay moves it, and the point after an early sample starts
+# just above it, where a positive hysteresis puts it; a wrong guess costs a run or two.
+proc cp::decisions {clock} {
+    variable decision_first
+    variable decision_near
+    set base [cp::decision_points [dict create {0 late} $decision_first]]
+    set center [dict get $base {0 late} source]
+    set starts [dict create]
+    foreach code {-16 15} {
+        set shift [expr {1e-12 * ([dict get $clock $code] - [dict get $clock 0])}]
+        dict set starts [list $code late] [cp::decision_start [expr {$center + $shift}] $decision_near]
+    }
+    dict set starts {0 early} [cp::decision_start [expr {$center + $decision_near / 2}] $decision_near]
+    return [dict merge $base [cp::decision_points $starts]]
 }
 
 proc cp::sense {} {
@@ -346,7 +388,7 @@ proc cp::sense {} {
     # decision point: positive means div must arrive that much after ref for early to go
     # low; the offset is the middle of the points after a late and after an early sample
     set cases {{-16 late} {0 late} {15 late} {0 early}}
-    set decisions [cp::decision_points $cases]
+    set decisions [cp::decisions [array get delay]]
     set offsets [lmap code {-16 0 15} {dict get $decisions [list $code late] offset}]
     set trim [cp::sense_python trim {*}$offsets]
     set late [dict get $decisions {0 late} offset]

@@ -287,10 +287,10 @@ proc div::delay {fclk} {
 }
 
 # the ring's highest frequency over the control window at this corner and temperature:
-# band 0 at the top of the window that the osc bench measures
+# band 0 at the top of the window that the osc bench measures, whose bottom is not needed
 proc div::ring_fmax {} {
     lassign [cp::window] pump_lo pump_hi
-    lassign [osc::window $pump_lo $pump_hi] low high
+    lassign [osc::window $pump_lo $pump_hi 4 high] low high
     set figures [lindex [osc::measure [list [list 0 4 $high]]] 0]
     return [list [dict get $figures freq_hz] $high]
 }

@@ -189,11 +189,12 @@ proc osc::pilot_deck {name trim vc stop step} {
 # regulator failed gmin and source stepping at -40 C. The gate is left out: held, the
 # pair balances it at dio, while the loop puts it where the pass device carries the load.
 proc osc::operating {vc current} {
+    if {[osc::recall [osc::key operating $vc $current] nodes]} { return $nodes }
     set name osc_op_[string map {. p} $vc]
     set held [osc::regulator_op ${name}_held $vc $current "Vring vdd_ring 0 $vc"]
     set nodeset [format ".nodeset v(vdd_ring)=%s v(xreg.dio)=%s v(xreg.tail)=%s" \
         $vc [dict get $held dio] [dict get $held tail]]
-    return [osc::regulator_op $name $vc $current $nodeset]
+    return [osc::remember [osc::key operating $vc $current] [osc::regulator_op $name $vc $current $nodeset]]
 }
 
 proc osc::regulator_op {name vc current extra} {
@@ -239,12 +240,49 @@ proc osc::figures {file settle} {
     return [bench::figures $output {freq_hz vring_v supply_a duty drift}]
 }
 
-# pilot figures at each vc: {current period}, the run growing until the slowest band gives its cycles
+# runs already made in this bench: a pilot, operating point or transient is repeated with
+# exactly the same deck, so its figures are taken again from here
+namespace eval osc {
+    variable made [dict create]
+}
+
+proc osc::key {kind args} {
+    return [list $kind {*}[lmap value $args {
+        expr {[string is double -strict $value] ? [format %.17g $value] : $value}
+    }]]
+}
+
+proc osc::recall {key resultVar} {
+    variable made
+    upvar 1 $resultVar result
+    if {![dict exists $made $key]} { return 0 }
+    set result [dict get $made $key]
+    return 1
+}
+
+proc osc::remember {key result} {
+    variable made
+    dict set made $key $result
+    return $result
+}
+
+# pilot figures at each vc: {current period}, the run growing until the slowest band gives
+# its cycles; a vc whose ring stopped is remembered as stopped
 proc osc::pilots {trim vcs} {
     variable step
     variable longest
     set result [dict create]
-    set pending $vcs
+    set pending {}
+    set stopped {}
+    foreach vc $vcs {
+        if {![osc::recall [osc::key pilot $trim $vc] figures]} {
+            lappend pending $vc
+        } elseif {$figures eq "stopped"} {
+            lappend stopped $vc
+        } else {
+            dict set result $vc $figures
+        }
+    }
     foreach stop [list 3e-9 $longest] {
         if {![llength $pending]} break
         set decks {}
@@ -265,11 +303,14 @@ proc osc::pilots {trim vcs} {
                 lappend again $vc
                 continue
             }
-            dict set result $vc [list [dict get $figures supply_a] [expr {1.0 / [dict get $figures freq_hz]}]]
+            dict set result $vc [osc::remember [osc::key pilot $trim $vc] \
+                [list [dict get $figures supply_a] [expr {1.0 / [dict get $figures freq_hz]}]]]
         }
         set pending $again
     }
-    if {[llength $pending]} { error "ring stopped at vc $pending" }
+    foreach vc $pending { osc::remember [osc::key pilot $trim $vc] stopped }
+    set stopped [concat $stopped $pending]
+    if {[llength $stopped]} { error "ring stopped at vc [lsort -real $stopped]" }
     return $result
 }
 
@@ -280,26 +321,35 @@ proc osc::measure {points {length 0} {from 0}} {
     variable cycles
     variable step
     set trim [lindex $points 0 1]
+    variable clock
     set vcs [lsort -unique -real [lmap point $points {lindex $point 2}]]
     set pilots [osc::pilots $trim $vcs]
     set starts [dict create]
     foreach vc $vcs {
         dict set starts $vc [osc::operating $vc [lindex [dict get $pilots $vc] 0]]
     }
+    set start [expr {$from > 0 ? $from : $settle}]
+    set keys {}
     set decks {}
     set files {}
     foreach point $points {
         lassign $point band trim vc
         set slowest [lindex [dict get $pilots $vc] 1]
         set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
+        set key [osc::key run $band $trim $vc $stop $step $start $clock {*}[dict get $starts $vc]]
+        lappend keys $key
+        if {[osc::recall $key figures] || $key in [dict keys $files]} continue
         set name [format "osc_b%02d_t%d_%s%s" $band $trim [string map {. p} $vc] [expr {$length > 0 ? "_long" : ""}]]
         lassign [osc::deck $name $band $trim $vc $stop $step [dict get $starts $vc]] deck file
         lappend decks $deck
-        lappend files $file
+        dict set files $key $file
     }
     bench::run_all $decks
-    set start [expr {$from > 0 ? $from : $settle}]
-    return [lmap file $files {osc::figures $file $start}]
+    dict for {key file} $files {
+        osc::remember $key [osc::figures $file $start]
+    }
+    variable made
+    return [lmap key $keys {dict get $made $key}]
 }
 
 # {vdd_ring freq_hz supply_a} for each vc, at this corner
@@ -326,12 +376,15 @@ proc osc::holds {vc trim} {
 }
 
 # pump window, each end pulled in on a 10 mV grid, by bisection, to where the ring runs and
-# vreg, loaded with the ring's current there, holds vdd_ring on vc
-proc osc::window {lo hi {trim 4}} {
+# vreg, loaded with the ring's current there, holds vdd_ring on vc; each end is searched
+# on its own, so a bench that needs only the top can leave the bottom out ("high")
+proc osc::window {lo hi {trim 4} {which both}} {
+    if {$which ni {both low high}} { error "window end $which is not both, low or high" }
     set mid [format %.3f [expr {($lo + $hi) / 2.0}]]
     if {![osc::holds $mid $trim]} { error "vreg does not regulate at mid-window $mid V" }
     set ends {}
-    foreach {outer inner} [list $lo $mid $hi $mid] {
+    foreach {outer inner} [list $lo $mid $hi $mid] end {low high} {
+        if {$which ni [list both $end]} { lappend ends {}; continue }
         if {[osc::holds $outer $trim]} { lappend ends $outer; continue }
         while {abs($outer - $inner) > 0.0101} {
             set probe [format %.3f [expr {($outer + $inner) / 2.0}]]
