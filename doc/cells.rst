@@ -180,10 +180,16 @@ at code 0: after a late sample (``early`` low) and after an early one. The offse
 middle of the two and the hysteresis their difference. The step and reach of the trim
 are taken from the points after a late sample at codes −16, 0 and 15.
 
-The ``cp`` bench finds each point by bisection on the arrival of ``div``, ten runs from a
-±30 ps bracket, which resolves it to 0.06 ps. Both inputs are driven through 50 Ω with
-30 ps edges, the reference at its own 4 ns period, and ``early`` is loaded by the logic's
-input inverter and wire load. The period matters, because the flop's dynamic nodes keep
+The ``cp`` bench finds each point on the arrival of ``div``, on the grid of arrival times
+that a bisection from a ±30 ps bracket visits in nine halvings, which resolves it to
+0.06 ps. The point after a late sample at code 0 is searched first, from a 7.5 ps
+bracket. The other three start from a 1.875 ps bracket, placed at codes −16 and 15 where
+the trim's clock delay moves the first point, and after an early sample just above it.
+A bracket that misses the flip grows away from it, doubling with each run. Since every
+run lies on the bisection's grid, the search ends on the same pair of runs as the full
+bisection, in fewer runs. Both inputs are driven through 50 Ω with 30 ps edges, the
+reference at its own 4 ns period, and ``early`` is loaded by the logic's input inverter
+and wire load. The period matters, because the flop's dynamic nodes keep
 moving through the low half of the clock: after a late sample at typical, the point is
 −0.07 ps at a 0.4 ns period and +1.58 ps at 4 ns.
 
