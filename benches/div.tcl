@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] lib div.tcl]
 
 bench::corner
 cd [bench::path]
-if {[info exists ::env(BENCH_WORKERS)]} { set bench::workers $::env(BENCH_WORKERS) }
 
 # ring's highest frequency at this corner and temperature; the divider must count every
 # ratio 10 % above it, and a chirp from there to twice as high finds how far it goes

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -120,3 +121,25 @@ puts "bad = [catch {osc::window 0.1 0.6 4 top}]"
     assert out["high"] == "{} 0.6"
     assert out["fewer"] == "1"
     assert out["bad"] == "1"
+
+
+@pytest.mark.parametrize("value, expected", [("3", "3"), (None, "2")])
+def test_bench_workers_caps_the_runs(tmp_path, value, expected):
+    script = tmp_path / "workers.tcl"
+    script.write_text(f"source {{{ROOT / 'benches' / 'lib' / 'bench.tcl'}}}\nputs $bench::workers\n")
+    env = {key: item for key, item in os.environ.items() if key != "BENCH_WORKERS"}
+    if value is not None:
+        env["BENCH_WORKERS"] = value
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == expected
+
+
+@pytest.mark.parametrize("value", ["0", "two", ""])
+def test_a_bad_worker_count_fails(tmp_path, value):
+    script = tmp_path / "workers.tcl"
+    script.write_text(f"source {{{ROOT / 'benches' / 'lib' / 'bench.tcl'}}}\n")
+    env = dict(os.environ, BENCH_WORKERS=value)
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "BENCH_WORKERS" in result.stderr
