@@ -148,7 +148,8 @@ make trim-table   # the trim table by DC-shift runs at typical, written to the r
 ```
 
 `make sim BENCH=osc CORNER=ss_0p665v_125c` runs one bench at one corner, and
-`make lock-full` runs the whole loop on transistors (see `doc/datasheet.rst`).
+`make lock-full` runs the whole loop on transistors (see `doc/datasheet.rst`). A bench
+runs two ngspice processes side by side unless `BENCH_WORKERS` sets another count.
 
 ## Documents
 
