@@ -143,3 +143,15 @@ def test_a_bad_worker_count_fails(tmp_path, value):
     result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert "BENCH_WORKERS" in result.stderr
+
+
+def test_a_changed_tolerance_or_load_runs_again(tmp_path):
+    out = run_tcl(tmp_path, """
+osc::measure {{0 4 0.3}}
+set osc::drift 0.01
+osc::measure {{0 4 0.3}}
+set osc::serializer 20e-15
+osc::measure {{0 4 0.3}}
+puts "transients = [count osc_b*]"
+""")
+    assert out["transients"] == "3"

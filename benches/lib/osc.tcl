@@ -320,8 +320,11 @@ proc osc::measure {points {length 0} {from 0}} {
     variable settle
     variable cycles
     variable step
-    set trim [lindex $points 0 1]
     variable clock
+    variable drift
+    variable loads
+    variable serializer
+    set trim [lindex $points 0 1]
     set vcs [lsort -unique -real [lmap point $points {lindex $point 2}]]
     set pilots [osc::pilots $trim $vcs]
     set starts [dict create]
@@ -336,7 +339,8 @@ proc osc::measure {points {length 0} {from 0}} {
         lassign $point band trim vc
         set slowest [lindex [dict get $pilots $vc] 1]
         set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
-        set key [osc::key run $band $trim $vc $stop $step $start $clock {*}[dict get $starts $vc]]
+        set key [osc::key run $band $trim $vc $stop $step $start $clock $drift $loads $serializer \
+            {*}[dict get $starts $vc]]
         lappend keys $key
         if {[osc::recall $key figures] || $key in [dict keys $files]} continue
         set name [format "osc_b%02d_t%d_%s%s" $band $trim [string map {. p} $vc] [expr {$length > 0 ? "_long" : ""}]]
