@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] lib osc.tcl]
 source [file join [file dirname [info script]] lib dtc.tcl]
 source [file join [file dirname [info script]] lib div.tcl]
 source [file join [file dirname [info script]] lib preset.tcl]
+source [file join [file dirname [info script]] lib cosim.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
 bench::corner
@@ -69,7 +70,8 @@ bench::say settle_run_ns [expr {$settle_stop * 1e9}]
 set images [file join [bench::get dir] logic]
 file mkdir $images
 set settle_dsm [loop::image $images dsm_cosim {*}$settle_channel $gain]
-set dsm [loop::image $images dsm_cosim {*}$ten_channel $gain_ten]
+set logic [cosim::image $images [dict create nint [lindex $ten_channel 0] nfrac [lindex $ten_channel 1] \
+    gain $gain_ten band $band trim $trim icp $icp skew 0]]
 set settle_cfg [loop::settle_config $models $tuning $vmid $settle_dsm $delay $dtc_base \
     [lindex $settle_channel 0] $settle_stop]
 set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles]
@@ -86,10 +88,10 @@ set step [loop::step_figures [file dirname $step_deck] $step_cfg $kv_step $icp_a
     $delay $step_lsbs $step_cycles]
 dict for {name value} $step { bench::say $name $value }
 
-# ten cycles from lock on the transistor ring, the reference 20 ps early at the first
-# judged edge
+# ten cycles from lock on the transistor ring under the whole logic, the reference 20 ps
+# early at the first judged edge
 set cycles 10
-set ten_cfg [dict create nint [lindex $ten_channel 0] band $band trim $trim icp $icp cosim $dsm \
+set ten_cfg [dict create nint [lindex $ten_channel 0] band $band trim $trim icp $icp logic $logic \
     tref0 [expr {[dict get $settle_cfg tref0] - 1e-9}] enable_at {} stop 10e-9]
 lassign [loop::transistor_lock $ten_cfg $tuning $vlock_ten [expr {$n_ten * $loop::fref}] $kv] ten_cfg align_folder
 bench::say ten_vlock_v [dict get $ten_cfg vlock]

@@ -386,6 +386,45 @@ takes two ``clk_ref`` cycles, so the close step begins 15 cycles after reset rel
 ring must then be running in the preset band, so a deck that starts the logic this way
 holds ``vc`` and C1 at their start voltages itself.
 
+Co-simulation wrapper
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cosim/fracn_cosim.sv`` wraps the whole ``fracn_logic`` for ``d_cosim``, with
+the preset registers as build parameters (``make cosim``, ``cosim::image`` in
+``benches/lib/cosim.tcl``). The wrapper resets the logic and makes the preset writes
+(ICP, BAND, DTC_GAIN, SKEW, TRIM_DEFAULT, NINT, NFRAC, then CTRL = 0x27) on a clock of its
+own with a 20 fs period. Once the modulator's enable has crossed into the divider domain, both
+domains go over to ``clk_ref`` and ``div_clk``, 720 fs into the run. The outputs read zero
+until that handover and change once at it, 40 ps later with the model's delay. A
+nonzero STEP_FS forces a +16 LSB bandwidth step at that time.
+
+The bits of all input ports form one ``d_cosim`` input vector, and those of all output
+ports one output vector, most significant bit first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Bits, first node first
+   * - ``pins[2:0]``
+     - ``clk_ref``, ``div_clk``, ``early``
+   * - ``taps[30:0]``
+     - ``band[0..3]``, ``trim[0..2]``, ``icp[0..3]``, ``skew[0..4]``, ``preset_en``,
+       ``cp_en``, ``ring_en``, ``ratio[0..3]``, ``dtc_code[0..7]``
+
+The Verilator shim builds its bit masks as ``1 << i`` on an int, so no port may be wider
+than 31 bits. A further output goes into a second output port of the wrapper, its nodes
+appended to the deck's node list in the port order that ``vlnggen`` gives, and its names
+as a second list in ``cosim::outputs``.
+
+The ten-cycle run of the ``loop`` bench drives every control pin of ``fracn_analog``
+from the wrapper through dac bridges with 20 ps edges. ``clk_ref`` and ``div_clk`` reach
+the logic through adc bridges with 30 ps of delay, and ``early`` with 10 ps. These are
+estimates of a small clock tree and an input buffer, since the logic has no layout. The
+logic's ``cp_en`` is high from the handover, so the bench ANDs it with an enable of its
+own, which holds the pump off through the lock search and lets it in 1 ns before the
+first judged edge.
+
 Modulator and DTC code
 ----------------------
 

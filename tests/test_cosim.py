@@ -283,9 +283,12 @@ def tcl(script, folder):
 
 
 def test_cosim_instance_lines(tmp_path):
-    result = tcl("puts [cosim::instance lib.so clk_ref div_dig early {p0 q0 d7 code7}]", tmp_path)
+    result = tcl("puts [cosim::instance lib.so clk_ref div_clk early {p0 q0 d7 code7}]", tmp_path)
     assert result.returncode == 0, result.stderr
-    found = re.search(r"^alogic \[logic_clk_ref div_dig logic_early\] \[([^\]]+)\] logic_model$",
+    assert re.search(r"^alogic_clocks \[clk_ref div_clk\] \[logic_clk_ref logic_div_clk\] logic_clocks$",
+                     result.stdout, re.MULTILINE)
+    assert re.search(r"^alogic_early \[early\] \[logic_early\] logic_data$", result.stdout, re.MULTILINE)
+    found = re.search(r"^alogic \[logic_clk_ref logic_div_clk logic_early\] \[([^\]]+)\] logic_model$",
                       result.stdout, re.MULTILINE)
     assert found
     nodes = found.group(1).split()
@@ -295,7 +298,60 @@ def test_cosim_instance_lines(tmp_path):
     assert 'simulation="lib.so"' in result.stdout
 
 
+def test_cosim_input_bridges_have_delays(tmp_path):
+    result = tcl("puts [cosim::instance lib.so clk_ref div_clk early {}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for model in ("logic_clocks", "logic_data"):
+        line = re.search(rf"^\.model {model} adc_bridge\((.*)\)$", result.stdout, re.MULTILINE).group(1)
+        rise = float(re.search(r"rise_delay=(\S+)", line).group(1))
+        fall = float(re.search(r"fall_delay=(\S+)", line).group(1))
+        assert rise == fall and 5e-12 <= rise <= 100e-12
+
+
+def test_cosim_drive_counts_must_match(tmp_path):
+    result = tcl("puts [cosim::drive {l_b0 l_b1} {b0}]", tmp_path)
+    assert result.returncode != 0
+    assert "2 nodes onto 1 nets" in result.stderr
+
+
 def test_cosim_unknown_setting_fails(tmp_path):
     result = tcl(f"cosim::image {tmp_path} {{band 5 colour 3}}", tmp_path)
     assert result.returncode != 0
     assert "no setting colour" in result.stderr
+
+
+def loop_tcl(script, folder):
+    lib = ROOT / "benches" / "lib"
+    return tcl(f"source {lib / 'bench.tcl'}\nsource {lib / 'loop.tcl'}\n{script}", folder)
+
+
+def test_ten_deck_controls_from_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::controls {logic lib.so enable_at 5e-09}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
+    digital, analog = dac.group(1).split(), dac.group(2).split()
+    assert len(digital) == len(analog) == 31
+    assert dict(zip(analog, digital))["pfd_en"] == "pump_en"
+    assert dict(zip(analog, digital))["ring_en"] == "l_ring_en"
+    assert re.search(r"^apump \[l_cp_en bench_pump\] pump_en pump_and$", result.stdout, re.MULTILINE)
+    assert "pwl(0 0 5e-09 0" in result.stdout
+    assert "R_b0" not in result.stdout and "adsm" not in result.stdout
+
+
+def test_ten_deck_pump_held_off_without_enable(tmp_path):
+    result = loop_tcl("puts [loop::controls {logic lib.so enable_at {}}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^Vpump_gate pump_gate 0 0$", result.stdout, re.MULTILINE)
+
+
+def test_ten_deck_logic_refuses_a_release(tmp_path):
+    result = loop_tcl("puts [loop::controls {logic lib.so enable_at {} release 1e-9}]", tmp_path)
+    assert result.returncode != 0
+    assert "releases the preset itself" in result.stderr
+
+
+def test_ten_deck_controls_without_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::controls {cosim {20 16} enable_at {} band 3 trim 4 icp 7}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "R_b0 b0 vdd 1" in result.stdout and "R_pfd_en pfd_en 0 1" in result.stdout
+    assert "alogic" not in result.stdout

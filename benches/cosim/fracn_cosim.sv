@@ -1,8 +1,5 @@
 `timescale 1fs/1fs
 
-// d_cosim wrapper of the whole fracn_logic. Input vector [clk_ref div_clk early], output
-// vector [b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
-// p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7]
 module fracn_cosim #(
     parameter int NINT = 20,
     parameter int NFRAC = 0,

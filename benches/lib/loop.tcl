@@ -357,14 +357,48 @@ proc loop::modulator {cosim} {
         ".model dsm_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"] \n]
 }
 
+# control bits of the ten-cycle deck: the whole logic through d_cosim where cfg holds its
+# image (`logic`), otherwise tied to the rails with the modulator alone (`cosim`)
+proc loop::controls {cfg} {
+    set enable [dict get $cfg enable_at]
+    if {![dict exists $cfg logic]} {
+        set pump [expr {$enable eq "" ? [loop::bits {pfd_en} 0] : [loop::logic_step pfd_en 0 1 $enable]}]
+        return [join [list \
+            [expr {[dict exists $cfg release] ? [loop::logic_step preset_en 1 0 [dict get $cfg release]] \
+                : [loop::bits {preset_en} 0]}] \
+            [loop::bits {ring_en} 1] \
+            [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]] \
+            [loop::bits {s0 s1 s2 s3 s4} 0] \
+            [loop::bits {b0 b1 b2 b3} [dict get $cfg band]] \
+            [loop::bits {t0 t1 t2} [dict get $cfg trim]] \
+            $pump "" \
+            [loop::modulator [dict get $cfg cosim]]] \n]
+    }
+    if {[dict exists $cfg release]} { error "the logic releases the preset itself: no release with a logic image" }
+
+    # the logic enables the pump at the handover, 40 ps into the run. The bench ANDs its
+    # own enable with it to keep the pump off through the lock search and to let it in
+    # 1 ns before the first judged edge, where the alignment needs it.
+    set gate [expr {$enable eq "" ? "Vpump_gate pump_gate 0 0"
+        : "Vpump_gate pump_gate 0 pwl(0 0 $enable 0 [expr {$enable + 20e-12}] {vdd})"}]
+    set digital [lmap name [cosim::names] {expr {$name eq "cp_en" ? "pump_en" : "l_$name"}}]
+    set analog [lmap name [cosim::names] {expr {$name eq "cp_en" ? "pfd_en" : $name}}]
+    return [join [list \
+        [cosim::instance [dict get $cfg logic] clk_ref div_clk early {}] \
+        $gate \
+        "apump_gate \[pump_gate\] \[bench_pump\] pump_gate_adc" \
+        ".model pump_gate_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)" \
+        "apump \[l_cp_en bench_pump\] pump_en pump_and" \
+        ".model pump_and d_and(rise_delay=1e-12 fall_delay=1e-12)" \
+        [cosim::drive $digital $analog]] \n]
+}
+
 # ten-cycle run: the analog macro on transistors, the ring started at its running point.
 # With no enable time the pump stays off, and the run only times the feedback edges.
 proc loop::ten_deck {name cfg} {
     variable fref
     set vlock [dict get $cfg vlock]
-    set enable [dict get $cfg enable_at]
     set stop [dict get $cfg stop]
-    set pump [expr {$enable eq "" ? "[loop::bits {pfd_en} 0]" : [loop::logic_step pfd_en 0 1 $enable]}]
     return "[bench::head "closed loop on transistors" {vco mmd fracn_analog}]
 
 Vdd vdd 0 {vdd}
@@ -388,15 +422,7 @@ Cw_div div_clk 0 {cwire}
 Cw_early early 0 {cwire}
 
 * control bits from the logic
-[expr {[dict exists $cfg release] ? [loop::logic_step preset_en 1 0 [dict get $cfg release]] : [loop::bits {preset_en} 0]}]
-[loop::bits {ring_en} 1]
-[loop::bits {i0 i1 i2 i3} [dict get $cfg icp]]
-[loop::bits {s0 s1 s2 s3 s4} 0]
-[loop::bits {b0 b1 b2 b3} [dict get $cfg band]]
-[loop::bits {t0 t1 t2} [dict get $cfg trim]]
-$pump
-
-[loop::modulator [dict get $cfg cosim]]
+[loop::controls $cfg]
 
 * static blocks from their operating point at the lock voltage, the ring from a
 * definite state, the divider's dynamic nodes at zero
