@@ -69,12 +69,15 @@ bench::say settle_run_ns [expr {$settle_stop * 1e9}]
 
 set images [file join [bench::get dir] logic]
 file mkdir $images
-set settle_dsm [loop::image $images dsm_cosim {*}$settle_channel $gain]
-set logic [cosim::image $images [dict create nint [lindex $ten_channel 0] nfrac [lindex $ten_channel 1] \
-    gain $gain_ten band $band trim $trim icp $icp skew 0]]
-set settle_cfg [loop::settle_config $models $tuning $vmid $settle_dsm $delay $dtc_base \
+set registers [dict create band $band trim $trim icp $icp skew 0]
+set settle_logic [cosim::image $images [dict merge $registers [dict create nint [lindex $settle_channel 0] \
+    nfrac [lindex $settle_channel 1] gain $gain]]]
+set logic [cosim::image $images [dict merge $registers [dict create nint [lindex $ten_channel 0] \
+    nfrac [lindex $ten_channel 1] gain $gain_ten]]]
+set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $dtc_base \
     [lindex $settle_channel 0] $settle_stop]
-set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles]
+set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles \
+    [dict merge $registers [dict create gain $gain]]]
 
 # the settling run on one worker; the step run, the lock search on the transistor ring
 # and the ten-cycle run one after another on the other

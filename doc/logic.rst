@@ -417,13 +417,23 @@ than 31 bits. A further output goes into a second output port of the wrapper, it
 appended to the deck's node list in the port order that ``vlnggen`` gives, and its names
 as a second list in ``cosim::outputs``.
 
-The ten-cycle run of the ``loop`` bench drives every control pin of ``fracn_analog``
-from the wrapper through dac bridges with 20 ps edges. ``clk_ref`` and ``div_clk`` reach
-the logic through adc bridges with 30 ps of delay, and ``early`` with 10 ps. These are
-estimates of a small clock tree and an input buffer, since the logic has no layout. The
-logic's ``cp_en`` is high from the handover, so the bench ANDs it with an enable of its
-own, which holds the pump off through the lock search and lets it in 1 ns before the
-first judged edge.
+The three runs of the ``loop`` bench take their control bits from the wrapper through dac
+bridges with 20 ps edges. ``clk_ref`` and ``div_clk`` reach the logic through adc bridges
+with 30 ps of delay, and ``early`` with 10 ps. These are estimates of a small clock tree
+and an input buffer, since the logic has no layout. In the ten-cycle run the logic drives
+every control pin of ``fracn_analog``. In the settling and step runs it drives the pump
+code, skew and preset pins and the PFD enable, and its ``ratio`` and ``dtc_code`` go to
+the behavioural divider and the DTC. The band, trim and ring enable go nowhere there,
+since the ring is behavioural.
+
+The logic's ``cp_en`` is high and ``preset_en`` low from the handover, so the bench ANDs
+the pump enable with one of its own, and in the settling run ORs the preset with a hold
+of its own until the release at 1 ns. The bench's enable holds the pump off through the
+lock search of the ten-cycle run, and lets it in 1 ns before the first judged edge there
+and at the release in the other two runs. The step run builds its image with STEP_FS at
+1 ns after reference edge 58. The step crosses on the next two divider edges, so the
+code moves just after edge 60 and first delays edge 61, as in the bench's definition of
+the step.
 
 Modulator and DTC code
 ----------------------

@@ -341,7 +341,7 @@ def test_ten_deck_controls_from_the_logic(tmp_path):
 def test_ten_deck_pump_held_off_without_enable(tmp_path):
     result = loop_tcl("puts [loop::controls {logic lib.so enable_at {}}]", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert re.search(r"^Vpump_gate pump_gate 0 0$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Vbench_pump bench_pump_v 0 0$", result.stdout, re.MULTILINE)
 
 
 def test_ten_deck_logic_refuses_a_release(tmp_path):
@@ -355,3 +355,38 @@ def test_ten_deck_controls_without_the_logic(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "R_b0 b0 vdd 1" in result.stdout and "R_pfd_en pfd_en 0 1" in result.stdout
     assert "alogic" not in result.stdout
+
+
+def test_settling_controls_from_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::settle_controls {logic lib.so release 1e-09 icp 7}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    instance = re.search(r"^alogic \[[^\]]+\] \[([^\]]+)\] logic_model$", result.stdout, re.MULTILINE)
+    nodes = instance.group(1).split()
+    assert nodes[19:23] == ["q0", "q1", "q2", "q3"] and nodes[23] == "code0" and nodes[30] == "code7"
+    dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
+    pairs = dict(zip(dac.group(2).split(), dac.group(1).split()))
+    assert pairs == {**{f"i{bit}": f"l_i{bit}" for bit in range(4)}, **{f"s{bit}": f"l_s{bit}" for bit in range(5)},
+                     "preset_en": "preset_on", "pfd_en": "pump_en"}
+    assert re.search(r"^apreset \[l_preset_en bench_preset\] preset_on preset_or$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Vbench_preset bench_preset_v 0 pwl\(0 \{vdd\} 1e-0?9 \{vdd\} ", result.stdout, re.MULTILINE)
+
+
+def test_step_controls_take_the_preset_from_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::settle_controls {logic lib.so release 1e-09 icp 7 vlock 0.37}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "apreset" not in result.stdout
+    dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
+    assert dict(zip(dac.group(2).split(), dac.group(1).split()))["preset_en"] == "l_preset_en"
+
+
+def test_divider_without_a_source_of_its_own(tmp_path):
+    result = loop_tcl(f"puts [loop::behav_divider {tmp_path / 'states.txt'} 20 {{}} 18e-12]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "adsm" not in result.stdout and "logic_one" not in result.stdout
+    assert re.search(r"^adiv \[q0 q1 q2 q3\] ring_clk", result.stdout, re.MULTILINE)
+
+
+def test_step_run_needs_the_logic_step_size(tmp_path):
+    result = loop_tcl("loop::step_config {} {} 18e-12 40e-12 20 8 60 100 {}", tmp_path)
+    assert result.returncode != 0
+    assert "16 LSB, not 8" in result.stderr

@@ -101,11 +101,8 @@ Cw_ref ref_d 0 {cwire}
 Cw_div div_a 0 {cwire}
 
 * control bits from the logic
-[expr {[dict exists $cfg vlock] ? [loop::bits {preset_en} 0] : [loop::logic_step preset_en 1 0 $release]}]
-[loop::logic_step pfd_en 0 1 $release]
+[loop::settle_controls $cfg]
 [expr {[dict exists $cfg vlock] ? ".ic v(vc)=[dict get $cfg vlock] v(c1top)=[dict get $cfg vlock]" : ""}]
-[loop::bits {i0 i1 i2 i3} [dict get $cfg icp]]
-[loop::bits {s0 s1 s2 s3 s4} 0]
 
 * behavioural ring: frequency and supply current follow vdd_ring
 Bring_load vdd_ring 0 I = pwl(v(vdd_ring), [loop::pwl [dict get $cfg load_v] [dict get $cfg load_i]])
@@ -130,6 +127,27 @@ quit
 .endc
 .end
 "
+}
+
+# control bits of the settling and step runs: the whole logic through d_cosim where cfg
+# holds its image (`logic`), otherwise tied to the rails. The logic's ratio and code bits
+# go to the behavioural divider as q and code nodes. The settling run holds the preset
+# until the release, and both runs let the pump in there.
+proc loop::settle_controls {cfg} {
+    set release [dict get $cfg release]
+    set hold [expr {[dict exists $cfg vlock] ? "" : $release}]
+    if {![dict exists $cfg logic]} {
+        return [join [list \
+            [expr {$hold eq "" ? [loop::bits {preset_en} 0] : [loop::logic_step preset_en 1 0 $hold]}] \
+            [loop::logic_step pfd_en 0 1 $release] \
+            [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]] \
+            [loop::bits {s0 s1 s2 s3 s4} 0]] \n]
+    }
+    set nodes {}
+    foreach bit {0 1 2 3} { dict set nodes p$bit q$bit }
+    foreach bit {0 1 2 3 4 5 6 7} { dict set nodes d$bit code$bit }
+    return [loop::logic [dict get $cfg logic] div_a {i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
+        $release $hold $nodes]
 }
 
 # div_a and the code bits from the behavioural divider: the modulator's code through the
@@ -196,7 +214,8 @@ proc loop::divider_states {file nint} {
 # early edge to the time of the late one, so that the ramp end posts the start of the
 # div_a edge as a breakpoint of the analog solver: dac_bridge posts the start of its own
 # ramp only once it is there, and the slow and fast settling runs ended there on a time
-# step too small. `image` empty holds the ratio and code bits static ({ratio code}).
+# step too small. `image` empty holds the ratio and code bits static ({ratio code}), and
+# with `static` empty too the whole logic drives the q and code nodes.
 proc loop::behav_divider {file nint image delay {static {}}} {
     set lead 1e-12
     set rest [expr {$delay - $lead}]
@@ -215,7 +234,7 @@ proc loop::behav_divider {file nint image delay {static {}}} {
         lappend lines \
             "adsm \[div_dig\] \[q0 q1 q2 q3 code0 code1 code2 code3 code4 code5 code6 code7\] dsm_model" \
             ".model dsm_model d_cosim(simulation=\"$image\" delay=40e-12)"
-    } else {
+    } elseif {[llength $static]} {
         set word [expr {[lindex $static 0] - 16}]
         foreach bit {0 1 2 3} {
             lappend lines "aq$bit q$bit [expr {($word >> $bit) & 1 ? "logic_one" : "logic_zero"}]"
@@ -375,22 +394,56 @@ proc loop::controls {cfg} {
             [loop::modulator [dict get $cfg cosim]]] \n]
     }
     if {[dict exists $cfg release]} { error "the logic releases the preset itself: no release with a logic image" }
+    return [loop::logic [dict get $cfg logic] div_clk [cosim::names] $enable ""]
+}
 
-    # the logic enables the pump at the handover, 40 ps into the run. The bench ANDs its
-    # own enable with it to keep the pump off through the lock search and to let it in
-    # 1 ns before the first judged edge, where the alignment needs it.
-    set gate [expr {$enable eq "" ? "Vpump_gate pump_gate 0 0"
-        : "Vpump_gate pump_gate 0 pwl(0 0 $enable 0 [expr {$enable + 20e-12}] {vdd})"}]
-    set digital [lmap name [cosim::names] {expr {$name eq "cp_en" ? "pump_en" : "l_$name"}}]
-    set analog [lmap name [cosim::names] {expr {$name eq "cp_en" ? "pfd_en" : $name}}]
-    return [join [list \
-        [cosim::instance [dict get $cfg logic] clk_ref div_clk early {}] \
-        $gate \
-        "apump_gate \[pump_gate\] \[bench_pump\] pump_gate_adc" \
-        ".model pump_gate_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)" \
+# the whole logic through d_cosim, its outputs named in `pins` bridged onto the nets of
+# their names (cp_en onto pfd_en), the rest left on digital nodes (see cosim::instance).
+# The logic enables the pump and lets the preset go at the handover, 40 ps into the run,
+# so the pump enable is ANDed with the bench's own, which comes at `enable` (never where
+# empty), and a nonempty `release` ORs the preset with a hold of the bench's until then.
+# These keep the pump off through the lock search and the preset on until the release,
+# and let the pump in where the alignment or the release needs it.
+proc loop::logic {image div_net pins enable release {nodes {}}} {
+    set lines [list [cosim::instance $image clk_ref $div_net early $nodes] \
+        ".model bench_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)" \
+        [loop::bench_bit bench_pump 0 1 $enable] \
         "apump \[l_cp_en bench_pump\] pump_en pump_and" \
-        ".model pump_and d_and(rise_delay=1e-12 fall_delay=1e-12)" \
-        [cosim::drive $digital $analog]] \n]
+        ".model pump_and d_and(rise_delay=1e-12 fall_delay=1e-12)"]
+    if {$release ne ""} {
+        lappend lines [loop::bench_bit bench_preset 1 0 $release] \
+            "apreset \[l_preset_en bench_preset\] preset_on preset_or" \
+            ".model preset_or d_or(rise_delay=1e-12 fall_delay=1e-12)"
+    }
+    set digital {}
+    set analog {}
+    foreach name [cosim::names] {
+        if {$name ni $pins} continue
+        if {$name eq "cp_en"} {
+            lappend digital pump_en
+            lappend analog pfd_en
+        } elseif {$name eq "preset_en" && $release ne ""} {
+            lappend digital preset_on
+            lappend analog preset_en
+        } else {
+            lappend digital l_$name
+            lappend analog $name
+        }
+    }
+    lappend lines [cosim::drive $digital $analog]
+    return [join $lines \n]
+}
+
+# a bench control bit as the digital node `name`: `from` until `at`, then `to` (`from`
+# throughout where `at` is empty), from a source whose corners are breakpoints
+proc loop::bench_bit {name from to at} {
+    set levels [lmap level [list $from $to] {expr {$level ? "{vdd}" : 0}}]
+    if {$at eq ""} {
+        set source "V$name ${name}_v 0 [lindex $levels 0]"
+    } else {
+        set source "V$name ${name}_v 0 pwl(0 [lindex $levels 0] $at [lindex $levels 0] [expr {$at + 20e-12}] [lindex $levels 1])"
+    }
+    return "$source\na$name \[${name}_v\] \[$name\] bench_adc"
 }
 
 # ten-cycle run: the analog macro on transistors, the ring started at its running point.
@@ -632,30 +685,37 @@ proc loop::dtc_fit {} {
 }
 
 # settling run configuration: behavioural ring from the fit, reference 100 ps early
-proc loop::settle_config {models rows vmid image delay dtc_base nint tstop} {
+proc loop::settle_config {models rows vmid logic delay dtc_base nint tstop} {
     set cfg [loop::behav_config $models $rows $vmid $delay $dtc_base $nint -100e-12]
     dict set cfg tstop $tstop
     dict set cfg codes cosim
-    dict set cfg divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint $image $delay]
+    dict set cfg logic $logic
+    dict set cfg divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint "" $delay]
     return $cfg
 }
 
 # step run configuration: integer channel nint started in lock (vc and C1 at the fitted
 # lock voltage, the reference on the feedback edge), a dtc step of `lsbs` codes from the
 # bias code after `before` reference cycles, `after` cycles recorded
-proc loop::step_config {models rows delay dtc_base nint lsbs before after} {
+proc loop::step_config {models rows delay dtc_base nint lsbs before after settings} {
     variable fref
+    if {$lsbs != 16} { error "the logic's bandwidth step is 16 LSB, not $lsbs" }
     set vlock [loop::behav_lock $rows [expr {$nint * $fref}]]
     set cfg [loop::behav_config $models $rows $vlock $delay $dtc_base $nint 0]
     dict set cfg vlock $vlock
-    set code 16
-    # the code moves 1 ns after a reference edge, so the dtc latches it for the next one
-    set at [expr {[dict get $cfg tref0] + $before / $fref + 1e-9}]
-    dict set cfg codes [list $code [expr {$code + $lsbs}] $at]
+    # the step is forced in the sequencer 1 ns after reference edge before - 2. It crosses
+    # on the next two divider edges, which line up with reference edges before - 1 and
+    # before in lock, so the code moves just after edge before and the dtc delays edge
+    # before + 1 by the step, as a code moved 1 ns after edge before would
+    set at [expr {[dict get $cfg tref0] + ($before - 2) / $fref + 1e-9}]
+    dict set settings nint $nint
+    dict set settings nfrac 0
+    dict set settings step_fs [expr {round($at * 1e15)}]
+    dict set cfg logic [cosim::image [file join [bench::get dir] logic] $settings]
+    dict set cfg codes cosim
     dict set cfg step_edge [expr {[dict get $cfg tref0] + ($before + 1) / $fref}]
     dict set cfg tstop [expr {[dict get $cfg tref0] + ($before + $after + 1.5) / $fref}]
-    dict set cfg divider [loop::behav_divider [file join [bench::get dir] step_states.txt] $nint "" $delay \
-        [list $nint $code]]
+    dict set cfg divider [loop::behav_divider [file join [bench::get dir] step_states.txt] $nint "" $delay]
     return $cfg
 }
 
