@@ -644,3 +644,13 @@ Settings of the whole-logic co-simulation lost on the way to ngspice
    time, and changes posted a few femtoseconds apart were not all delivered. Fix: the
    wrapper holds every output at zero until the handover and then changes them once.
    ``test_fracn_cosim_matches_icarus`` compares every output bit with an Icarus run.
+
+Extra divider edge at the handover of the whole-logic co-simulation
+   In the first lock search of the ten-cycle run under ``fracn_cosim`` (loop bench on
+   c303644, typical), the ratio read 21 with code 16 just after the handover, where the
+   modulator's reset state gives 20. Cause: ``div_clk`` starts high in that deck (it
+   falls 7 ps in), and the handover switched the divider domain from the wrapper's write
+   clock, stopped low, straight to ``div_clk``, which is a rising edge, so the modulator
+   took a step before its first divider edge. Fix: each domain is held low after the
+   handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
+   runs the wrapper with both clocks high over the handover.

@@ -264,6 +264,13 @@ def test_fracn_cosim_step_is_forced_late(tmp_path):
     assert codes[26:] == [32] * (len(codes) - 26)
 
 
+def test_fracn_cosim_handover_makes_no_edge(tmp_path):
+    nint, nfrac = dsm.channel(20.5)
+    low = icarus_taps(tmp_path, nint, nfrac)
+    high = icarus_taps(tmp_path, nint, nfrac, high_fs=500_000)
+    assert [word for _, word in high] == [word for _, word in low]
+
+
 def test_fracn_cosim_bad_band_fails_build(tmp_path):
     with pytest.raises(CosimError, match="does not fit"):
         build_logic(tmp_path, 20.5, "verilator", band=16)

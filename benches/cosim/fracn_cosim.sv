@@ -23,9 +23,26 @@ module fracn_cosim #(
     // is then in its close step with the divider domain running, as after a preset
     logic rolling = 1'b1;
     logic roll = 1'b0;
+    logic ref_held = 1'b1;
+    logic div_held = 1'b1;
     logic clk_logic, div_logic;
-    assign clk_logic = rolling ? roll : clk_ref;
-    assign div_logic = rolling ? roll : div_clk;
+    assign clk_logic = rolling ? roll : ref_held ? 1'b0 : clk_ref;
+    assign div_logic = rolling ? roll : div_held ? 1'b0 : div_clk;
+
+    // each domain is held low after the handover until its clock is low. A clock that
+    // was high at the handover gave its domain an extra edge, and the modulator took a
+    // step before its first divider edge.
+    initial begin
+        wait (!rolling);
+        wait (!clk_ref);
+        ref_held = 1'b0;
+    end
+
+    initial begin
+        wait (!rolling);
+        wait (!div_clk);
+        div_held = 1'b0;
+    end
 
     logic        rst_n = 1'b1;
     logic        psel = 1'b0;

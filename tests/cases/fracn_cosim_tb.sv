@@ -9,7 +9,9 @@ module fracn_cosim_tb #(
     parameter int BAND = 8,
     parameter int ICP = 7,
     parameter int SKEW = 0,
-    parameter int STEP_FS = 0
+    parameter int STEP_FS = 0,
+    // both clocks high from time 0 for this long, over the handover
+    parameter int HIGH_FS = 0
 );
 
     logic clk_ref = 1'b0;
@@ -18,6 +20,15 @@ module fracn_cosim_tb #(
     logic [30:0] taps;
 
     fracn_cosim #(.NINT(NINT), .NFRAC(NFRAC), .GAIN(GAIN), .BAND(BAND), .ICP(ICP), .SKEW(SKEW), .STEP_FS(STEP_FS)) wrapper (.pins({clk_ref, div_clk, early}), .taps(taps));
+
+    initial begin
+        if (HIGH_FS > 0) begin
+            clk_ref = 1'b1;
+            div_clk = 1'b1;
+            #(HIGH_FS) clk_ref = 1'b0;
+            div_clk = 1'b0;
+        end
+    end
 
     initial begin
         #1_000_000;
