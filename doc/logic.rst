@@ -435,6 +435,12 @@ and at the release in the other two runs. The step run builds its image with STE
 code moves just after edge 60 and first delays edge 61, as in the bench's definition of
 the step.
 
+With the whole logic in all three runs, the loop bench at typical (5a20c4f,
+tt_0p70v_25c) gave a settling residual of 9.03 ps, a step mismatch of 4.08 %, and in the
+ten-cycle run no wrong count, a worst change of 8.3 ps a cycle and +0.66 fC of pump
+charge. The settling and step runs with the modulator alone gave 9.03 ps and 4.08 % on
+c303644.
+
 Modulator and DTC code
 ----------------------
 
