@@ -669,3 +669,13 @@ Preset after the low-noise regulator
    −0.067 to +0.069 of the half-window at every corner and temperature end (``preset``
    bench on c38e45d), and rises 11.5 mV at the slow corner and 125 °C, where the
    ``osc`` bench's landing stays at 0.417.
+
+Extra divider edge at the handover of the whole-logic co-simulation
+   In the first lock search of the ten-cycle run under ``fracn_cosim`` (loop bench on
+   c303644, typical), the ratio read 21 with code 16 just after the handover, where the
+   modulator's reset state gives 20. Cause: ``div_clk`` starts high in that deck (it
+   falls 7 ps in), and the handover switched the divider domain from the wrapper's write
+   clock, stopped low, straight to ``div_clk``, which is a rising edge, so the modulator
+   took a step before its first divider edge. Fix: each domain is held low after the
+   handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
+   runs the wrapper with both clocks high over the handover.

@@ -283,6 +283,13 @@ def test_fracn_cosim_gear_bit(tmp_path):
     assert field(reference[-1][1], "icp") == min(3 * 7 + 2, 15)
 
 
+def test_fracn_cosim_handover_makes_no_edge(tmp_path):
+    nint, nfrac = dsm.channel(20.5)
+    low = icarus_taps(tmp_path, nint, nfrac)
+    high = icarus_taps(tmp_path, nint, nfrac, high_fs=500_000)
+    assert [word for _, word in high] == [word for _, word in low]
+
+
 def test_fracn_cosim_bad_band_fails_build(tmp_path):
     with pytest.raises(CosimError, match="does not fit"):
         build_logic(tmp_path, 20.5, "verilator", band=16)
@@ -302,9 +309,12 @@ def tcl(script, folder):
 
 
 def test_cosim_instance_lines(tmp_path):
-    result = tcl("puts [cosim::instance lib.so clk_ref div_dig early {p0 q0 d7 code7}]", tmp_path)
+    result = tcl("puts [cosim::instance lib.so clk_ref div_clk early {p0 q0 d7 code7}]", tmp_path)
     assert result.returncode == 0, result.stderr
-    found = re.search(r"^alogic \[logic_clk_ref div_dig logic_early\] \[([^\]]+)\] logic_model$",
+    assert re.search(r"^alogic_clocks \[clk_ref div_clk\] \[logic_clk_ref logic_div_clk\] logic_clocks$",
+                     result.stdout, re.MULTILINE)
+    assert re.search(r"^alogic_early \[early\] \[logic_early\] logic_data$", result.stdout, re.MULTILINE)
+    found = re.search(r"^alogic \[logic_clk_ref logic_div_clk logic_early\] \[([^\]]+)\] logic_model$",
                       result.stdout, re.MULTILINE)
     assert found
     nodes = found.group(1).split()
@@ -314,7 +324,95 @@ def test_cosim_instance_lines(tmp_path):
     assert 'simulation="lib.so"' in result.stdout
 
 
+def test_cosim_input_bridges_have_delays(tmp_path):
+    result = tcl("puts [cosim::instance lib.so clk_ref div_clk early {}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for model in ("logic_clocks", "logic_data"):
+        line = re.search(rf"^\.model {model} adc_bridge\((.*)\)$", result.stdout, re.MULTILINE).group(1)
+        rise = float(re.search(r"rise_delay=(\S+)", line).group(1))
+        fall = float(re.search(r"fall_delay=(\S+)", line).group(1))
+        assert rise == fall and 5e-12 <= rise <= 100e-12
+
+
+def test_cosim_drive_counts_must_match(tmp_path):
+    result = tcl("puts [cosim::drive {l_b0 l_b1} {b0}]", tmp_path)
+    assert result.returncode != 0
+    assert "2 nodes onto 1 nets" in result.stderr
+
+
 def test_cosim_unknown_setting_fails(tmp_path):
     result = tcl(f"cosim::image {tmp_path} {{band 5 colour 3}}", tmp_path)
     assert result.returncode != 0
     assert "no setting colour" in result.stderr
+
+
+def loop_tcl(script, folder):
+    lib = ROOT / "benches" / "lib"
+    return tcl(f"source {lib / 'bench.tcl'}\nsource {lib / 'loop.tcl'}\n{script}", folder)
+
+
+def test_ten_deck_controls_from_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::controls {logic lib.so enable_at 5e-09}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
+    digital, analog = dac.group(1).split(), dac.group(2).split()
+    assert len(digital) == len(analog) == 31
+    assert dict(zip(analog, digital))["pfd_en"] == "pump_en"
+    assert dict(zip(analog, digital))["ring_en"] == "l_ring_en"
+    assert re.search(r"^apump \[l_cp_en bench_pump\] pump_en pump_and$", result.stdout, re.MULTILINE)
+    assert "pwl(0 0 5e-09 0" in result.stdout
+    assert "R_b0" not in result.stdout and "adsm" not in result.stdout
+
+
+def test_ten_deck_pump_held_off_without_enable(tmp_path):
+    result = loop_tcl("puts [loop::controls {logic lib.so enable_at {}}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^Vbench_pump bench_pump_v 0 0$", result.stdout, re.MULTILINE)
+
+
+def test_ten_deck_logic_refuses_a_release(tmp_path):
+    result = loop_tcl("puts [loop::controls {logic lib.so enable_at {} release 1e-9}]", tmp_path)
+    assert result.returncode != 0
+    assert "releases the preset itself" in result.stderr
+
+
+def test_ten_deck_controls_without_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::controls {cosim {20 16} enable_at {} band 3 trim 4 icp 7}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "R_b0 b0 vdd 1" in result.stdout and "R_pfd_en pfd_en 0 1" in result.stdout
+    assert "alogic" not in result.stdout
+
+
+def test_settling_controls_from_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::settle_controls {logic lib.so release 1e-09 icp 7}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    instance = re.search(r"^alogic \[[^\]]+\] \[([^\]]+)\] logic_model$", result.stdout, re.MULTILINE)
+    nodes = instance.group(1).split()
+    assert nodes[19:23] == ["q0", "q1", "q2", "q3"] and nodes[23] == "code0" and nodes[30] == "code7"
+    dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
+    pairs = dict(zip(dac.group(2).split(), dac.group(1).split()))
+    assert pairs == {**{f"i{bit}": f"l_i{bit}" for bit in range(4)}, **{f"s{bit}": f"l_s{bit}" for bit in range(5)},
+                     "preset_en": "preset_on", "pfd_en": "pump_en"}
+    assert re.search(r"^apreset \[l_preset_en bench_preset\] preset_on preset_or$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Vbench_preset bench_preset_v 0 pwl\(0 \{vdd\} 1e-0?9 \{vdd\} ", result.stdout, re.MULTILINE)
+
+
+def test_step_controls_take_the_preset_from_the_logic(tmp_path):
+    result = loop_tcl("puts [loop::settle_controls {logic lib.so release 1e-09 icp 7 vlock 0.37}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "apreset" not in result.stdout
+    dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
+    assert dict(zip(dac.group(2).split(), dac.group(1).split()))["preset_en"] == "l_preset_en"
+
+
+def test_divider_without_a_source_of_its_own(tmp_path):
+    result = loop_tcl(f"puts [loop::behav_divider {tmp_path / 'states.txt'} 20 {{}} 18e-12]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "adsm" not in result.stdout and "logic_one" not in result.stdout
+    assert re.search(r"^adiv \[q0 q1 q2 q3\] ring_clk", result.stdout, re.MULTILINE)
+
+
+def test_step_run_needs_the_logic_step_size(tmp_path):
+    result = loop_tcl("loop::step_config {} {} 18e-12 40e-12 20 8 60 100 {}", tmp_path)
+    assert result.returncode != 0
+    assert "16 LSB, not 8" in result.stderr

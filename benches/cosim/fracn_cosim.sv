@@ -1,9 +1,5 @@
 `timescale 1fs/1fs
 
-// d_cosim wrapper of the whole fracn_logic. Input vector [clk_ref div_clk early], output
-// vectors [gear] and [b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
-// p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7], in the order the Verilator shim lists them (by C type,
-// the byte-wide gear_taps ahead of taps)
 module fracn_cosim #(
     parameter int NINT = 20,
     parameter int NFRAC = 0,
@@ -31,9 +27,26 @@ module fracn_cosim #(
     // is then in its close step with the divider domain running, as after a preset
     logic rolling = 1'b1;
     logic roll = 1'b0;
+    logic ref_held = 1'b1;
+    logic div_held = 1'b1;
     logic clk_logic, div_logic;
-    assign clk_logic = rolling ? roll : clk_ref;
-    assign div_logic = rolling ? roll : div_clk;
+    assign clk_logic = rolling ? roll : ref_held ? 1'b0 : clk_ref;
+    assign div_logic = rolling ? roll : div_held ? 1'b0 : div_clk;
+
+    // each domain is held low after the handover until its clock is low. A clock that
+    // was high at the handover gave its domain an extra edge, and the modulator took a
+    // step before its first divider edge.
+    initial begin
+        wait (!rolling);
+        wait (!clk_ref);
+        ref_held = 1'b0;
+    end
+
+    initial begin
+        wait (!rolling);
+        wait (!div_clk);
+        div_held = 1'b0;
+    end
 
     logic        rst_n = 1'b1;
     logic        psel = 1'b0;
