@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
-from .measure import MeasureError, crossings, lock_figures
+from .measure import MeasureError, _series, crossings, lock_figures
 from .waves import read_table, read_vcd_edges
 
 SETTLE_COLUMNS = ["ref_d", "div_a", "vc", "c1top", "vdd_ring", "early"]
+RING_COLUMNS = ["ring", "branch"]
 TEN_COLUMNS = ["ref_d", "div_clk", "clk_div", "vc", "c1top", "p0", "p1", "p2", "p3",
                "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7"]
 
@@ -166,6 +167,25 @@ def ring_frequency(time, clk, vdd, after):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
+def ring_current(time, ring, branch, after):
+    """Mean current that the supply source gives a running ring over its whole cycles from
+    `after` to the end of the run; branch is the source current as SPICE gives it."""
+    time, ring = _series(time, ring)
+    _, branch = _series(time, branch)
+    late = time >= after
+    if np.count_nonzero(late) < 2:
+        raise MeasureError("no samples after the settling time")
+    low, high = ring[late].min(), ring[late].max()
+    if high - low < 0.5 * high:
+        raise MeasureError("the ring does not oscillate")
+    edges = crossings(time[late], ring[late], (low + high) / 2)
+    if edges.size < 4:
+        raise MeasureError("fewer than four ring edges after the settling time")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    span = time[inside][-1] - time[inside][0]
+    return float(-np.trapezoid(branch[inside], time[inside]) / span)
+
+
 def step_response(ref, div, step_edge, fref, baseline=16, cycles=100):
     """Phase error (feedback less reference edge) at each reference edge from the first one
     after `step_edge`, less its mean over the `baseline` edges before that one."""
@@ -303,6 +323,9 @@ def main(argv=None):
     frequency.add_argument("dat")
     frequency.add_argument("--vdd", type=float, required=True)
     frequency.add_argument("--after", type=float, required=True)
+    ring = sub.add_parser("ring-current")
+    ring.add_argument("dat")
+    ring.add_argument("--after", type=float, required=True)
     step = sub.add_parser("step")
     step.add_argument("dat")
     step.add_argument("--vdd", type=float, required=True)
@@ -334,6 +357,9 @@ def main(argv=None):
         elif args.run == "frequency":
             table = read_table(args.dat, TEN_COLUMNS)
             figures = {"ring_hz": ring_frequency(table["time"], table["clk_div"], args.vdd, args.after)}
+        elif args.run == "ring-current":
+            table = read_table(args.dat, RING_COLUMNS)
+            figures = {"ring_a": ring_current(table["time"], table["ring"], table["branch"], args.after)}
         elif args.run == "step":
             given = [getattr(args, name) is None for name in ("kv", "icp", "r", "c1", "c2", "n", "lsb", "div_delay")]
             if any(given) and not all(given):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from fracn.loop import (cycle_counts, error_steps, nearest_errors, ratio_written, ring_frequency, settle_figures,
-                        step_figures, step_response, ten_figures)
+from fracn.loop import (cycle_counts, error_steps, main, nearest_errors, ratio_written, ring_current, ring_frequency,
+                        settle_figures, step_figures, step_response, ten_figures)
 from fracn.measure import MeasureError
 
 FREF = 250e6
@@ -233,6 +233,56 @@ def test_ring_frequency_needs_edges_after_the_settling_time():
     time, clock = square(5e9, 10e-9)
     with pytest.raises(MeasureError):
         ring_frequency(time, clock, 0.7, 9e-9)
+
+
+def ring_run(stop=3e-9, frequency=5.09e9, mean=1.98e-3, step=1e-12):
+    """Ring node and supply branch: the branch carries the mean, a ripple at the ring
+    rate and, before 0.5 ns, a start-up surge that the settling time leaves out."""
+    time = np.arange(0, stop, step)
+    ring = 0.2 * (1 + np.sin(2 * np.pi * frequency * time))
+    ripple = 1.5e-3 * np.sin(2 * np.pi * frequency * time + 0.7)
+    surge = np.where(time < 0.5e-9, 4e-3, 0.0)
+    return time, ring, -(mean + ripple + surge)
+
+
+def test_ring_current_known_answer():
+    time, ring, branch = ring_run()
+    assert ring_current(time, ring, branch, 1e-9) == pytest.approx(1.98e-3, rel=1e-3)
+    time, ring, branch = ring_run(frequency=4.1e9, mean=3.28e-3)
+    assert ring_current(time, ring, branch, 1e-9) == pytest.approx(3.28e-3, rel=1e-3)
+
+
+def test_ring_current_refuses_a_stopped_ring_and_a_short_run():
+    time, ring, branch = ring_run()
+    with pytest.raises(MeasureError):
+        ring_current(time, np.full_like(ring, 0.4), branch, 1e-9)
+    with pytest.raises(MeasureError):
+        ring_current(time, ring, branch, 2.8e-9)
+
+
+def test_ring_current_refuses_garbled_input():
+    time, ring, branch = ring_run()
+    branch[1500] = np.nan
+    with pytest.raises(MeasureError):
+        ring_current(time, ring, branch, 1e-9)
+    with pytest.raises(MeasureError):
+        ring_current(time[::-1], ring, branch, 1e-9)
+
+
+def test_ring_current_command_fails_on_a_missing_or_garbled_table(tmp_path, capsys):
+    time, ring, branch = ring_run()
+    good = tmp_path / "ring.dat"
+    np.savetxt(good, np.column_stack([time, ring, branch]))
+    assert main(["ring-current", str(good), "--after", "1e-9"]) == 0
+    value = float(capsys.readouterr().out.split("ring_a = ")[1])
+    assert value == pytest.approx(1.98e-3, rel=1e-3)
+    assert main(["ring-current", str(tmp_path / "absent.dat"), "--after", "1e-9"]) == 1
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(good.read_text().replace("\n", "\n1e-10 x 0\n", 1))
+    assert main(["ring-current", str(garbled), "--after", "1e-9"]) == 1
+    short = tmp_path / "short.dat"
+    np.savetxt(short, np.column_stack([time, ring]))
+    assert main(["ring-current", str(short), "--after", "1e-9"]) == 1
 
 
 def damped(sign=-1.0, amplitude=80e-12, count=100, tau=40.0, period=40.0):

@@ -242,21 +242,26 @@ proc loop::settle_figures {folder n nint} {
 # pump off, from vstart, each moving vc by the frequency error over kv (the fitted slope,
 # then the slope of the last two runs), until the ring runs within lock_tolerance of the
 # target. Returns the configuration at that vc and the folder of its run.
+# The regulator starts from an operating point loaded with the ring's own current. The
+# vco's supply column also holds the regulator's bias and the buffers, and a start with
+# that as the load left the pass gate 1.3 mA too far on, to drift through the run.
 proc loop::transistor_lock {cfg rows vstart target kv} {
     variable lock_tolerance
     set vc $vstart
     set points {}
     for {set run 1} {$run <= 4} {incr run} {
         dict set cfg vlock $vc
-        dict set cfg start [loop::static_ic $vc [loop::load_at $rows $vc] [dict get $cfg band] [dict get $cfg trim]]
+        set vring [loop::interpolate [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] $vc]
+        set load [lindex [loop::ring_load [dict get $cfg band] [dict get $cfg trim] [list $vring]] 0]
+        dict set cfg start [loop::static_ic $vc $load [dict get $cfg band] [dict get $cfg trim]]
         set deck [bench::deck lock$run [loop::ten_deck lock$run $cfg]]
         bench::run $deck
         set folder [file dirname $deck]
         set output [loop::python frequency $folder/lock$run.dat --vdd [bench::get vdd] --after 6e-9]
         set frequency [dict get [bench::figures $output ring_hz] ring_hz]
         set error [expr {$frequency / $target - 1}]
-        puts [format "lock search %d: vc %.5f V, ring %.6f GHz, %+.0f ppm" $run $vc [expr {$frequency / 1e9}] \
-            [expr {$error * 1e6}]]
+        puts [format "lock search %d: vc %.5f V, ring load %.3f mA, ring %.6f GHz, %+.0f ppm" $run $vc \
+            [expr {$load * 1e3}] [expr {$frequency / 1e9}] [expr {$error * 1e6}]]
         if {abs($error) <= $lock_tolerance} {
             dict set cfg ring_ppm [expr {$error * 1e6}]
             return [list $cfg $folder]
@@ -270,6 +275,59 @@ proc loop::transistor_lock {cfg rows vstart target kv} {
         set vc [expr {$vc + ($target - $frequency) / $kv}]
     }
     error "the transistor ring is not within [expr {$lock_tolerance * 1e6}] ppm of the target after four runs"
+}
+
+# mean current of the ring on an ideal vdd_ring at each value given, with the buffers and
+# wire loads of the vco level on its nodes, in band and trim; one run a value
+proc loop::ring_load {band trim vrings} {
+    set handle [open [bench::path spice vco.spice]]
+    set text [read $handle]
+    close $handle
+
+    # the vco level without its regulator, so that a source holds vdd_ring
+    set level {}
+    set dropped 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^xreg\s} $line]} {
+            incr dropped
+            continue
+        }
+        lappend level [regsub -nocase {^\.subckt vco } $line ".subckt vco_ring "]
+    }
+    set level [join $level \n]
+    if {$dropped != 1 || ![string match -nocase "*.subckt vco_ring *" $level]} {
+        error "vco.spice: no single regulator instance to leave out"
+    }
+
+    set decks {}
+    set files {}
+    foreach vring $vrings {
+        set name ring_load_[string map {. p} [format %.5f $vring]]
+        set file [file join [bench::get dir] $name $name.txt]
+        lappend decks [bench::deck $name [join [list \
+            [bench::head "ring on an ideal vdd_ring at $vring"] \
+            $level \
+            "Vdd vdd 0 {vdd}" \
+            "Vring vdd_ring 0 $vring" \
+            "Xvco vdd_ring vdd b0 b1 b2 b3 t0 t1 t2 0 clk_div clk_out vdd_ring vdd 0 vco_ring" \
+            [loop::bits {b0 b1 b2 b3} $band] \
+            [loop::bits {t0 t1 t2} $trim] \
+            "Cser clk_out 0 10f" \
+            ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vring [osc::coupling $vring]" \
+            [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
+            [osc::options] \
+            ".save v(xvco.ring1) i(vring)" \
+            ".control" \
+            "tran $osc::step 3e-9 0 $osc::step" \
+            "set wr_singlescale" \
+            "wrdata $file v(xvco.ring1) i(vring)" \
+            ".endc" ".end"] \n]]
+        lappend files $file
+    }
+    bench::run_all $decks
+    return [lmap file $files {
+        dict get [bench::figures [loop::python ring-current $file --after 1e-9] ring_a] ring_a
+    }]
 }
 
 # slope of the fitted tuning at vc, between its two nearest points
@@ -647,8 +705,10 @@ proc loop::behav_lock {rows target} {
     return $vc
 }
 
-# vdd_ring from an operating point of the bias and regulator, the ring's fitted load on it
+# vdd_ring from an operating point of the bias and regulator, the ring's own load on it
+# (the fifth column of the rows, from loop::ring_load)
 proc loop::regulated {rows vc} {
+    if {[llength [lindex $rows 0]] < 5} { error "the fitted rows carry no ring load" }
     set rows [lsort -real -index 1 $rows]
     set deck [bench::deck regulated [join [list \
         [bench::head "regulator at vc $vc"] \
@@ -656,7 +716,7 @@ proc loop::regulated {rows vc} {
         "Vc vc 0 $vc" \
         "Xbias nbias vdd 0 cgm_bias" \
         "Xvreg vc vdd_ring nbias vdd 0 vreg" \
-        "Bring_load vdd_ring 0 I = pwl(v(vdd_ring), [loop::pwl [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 3}]])" \
+        "Bring_load vdd_ring 0 I = pwl(v(vdd_ring), [loop::pwl [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 4}]])" \
         ".options rshunt=1e10" \
         ".control" "op" "print v(vdd_ring)" ".endc" ".end"] \n]]
     set log [bench::run $deck]
@@ -666,14 +726,16 @@ proc loop::regulated {rows vc} {
     return $value
 }
 
-# behavioural ring from the fit, started at vc; the reference's first edge at the pfd
-# lands `offset` from the first feedback edge (negative: reference early)
+# behavioural ring from the fit, started at vc, drawing the ring's own load from vdd_ring;
+# the reference's first edge at the pfd lands `offset` from the first feedback edge
+# (negative: reference early)
 proc loop::behav_config {models rows vc delay dtc_base nint offset} {
     variable fref
+    if {[llength [lindex $rows 0]] < 5} { error "the fitted rows carry no ring load" }
     set rows [lsort -real -index 1 $rows]
     set osc_v [lmap row $rows {lindex $row 1}]
     set osc_f [lmap row $rows {lindex $row 2}]
-    set load_i [lmap row $rows {lindex $row 3}]
+    set load_i [lmap row $rows {lindex $row 4}]
     # the ring starts at vc: its first rising edge half a period in, and the divider's
     # first edge ends its reset cycle, nint - 4 edges from count 4
     set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vc]]
