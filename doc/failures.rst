@@ -631,9 +631,20 @@ Ten-cycle run at the slow corner with the low-noise regulator
    but its error grew 57 ps a cycle, 573 ps over ten cycles, with every ring count and
    the pump's sign right; the settling run at the same corner locked (8.3 ps, 34 ppm).
    With the first-cut regulator the same run had passed (CI run 1 on ae9b3c4, 6.9 ps
-   worst step). The start state that the ten-cycle deck gives the regulator's internal
-   nodes is the suspect, since the slower regulator cannot settle from it within the
-   first cycles. Not fixed yet; ``lock_corners`` stands in ``signoff/pending``.
+   worst step). Cause: the regulator's start state came from an operating point with the
+   vco's whole supply current from the oscillator fit (3.28 mA) as the load on
+   ``vdd_ring``. That figure also holds the regulator's own bias and the restoring
+   buffers, which draw from ``vdd``, while the ring alone draws 1.98 mA there. The pass
+   gate started about 1.3 mA too far on, and its 64 pF node drifted through the run, so
+   the ring's frequency moved under a lock voltage searched at the start. Fix:
+   ``loop::ring_load`` runs the ring with its buffers and wire loads for 3 ns on an
+   ideal ``vdd_ring`` at the fitted value of the lock point, and the operating point
+   takes that mean current as its load. The
+   behavioural ring of the settling and step runs and the regulator operating point of
+   ``loop::behav_lock`` draw the same ring-only current, taken at every fitted point.
+   The loop bench at the slow corner on cbaf55b then searched a lock voltage 0.9 mV
+   above the first guess (at −105 ppm), and the ten-cycle run passed (7.2 ps worst step,
+   no wrong count, +0.61 fC).
 
 Settings of the whole-logic co-simulation lost on the way to ngspice
    The first build of ``fracn_cosim`` changed its outputs at several femtosecond times
