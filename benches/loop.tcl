@@ -31,12 +31,6 @@ if {[llength $behav]} { puts "behavioural blocks: $behav" }
 # presets, and the behavioural ring fitted to the oscillator in the chosen band
 set presets [loop::presets $settle_channel $trim]
 dict with presets {}
-
-# the ring's own current at each fitted point, a fifth column: the load that the
-# behavioural ring puts on vdd_ring
-set ring_loads [loop::ring_load $band $trim [lmap row $tuning {lindex $row 1}]]
-set tuning [lmap row $tuning load $ring_loads {linsert $row end $load}]
-puts "ring load at the fitted points: [lmap load $ring_loads {format %.3f [expr {$load * 1e3}]}] mA"
 lassign [loop::lock_voltage $tuning $target] vlock
 set n_ten [loop::ratio {*}$ten_channel]
 lassign [loop::lock_voltage $tuning [expr {$n_ten * $loop::fref}]] vlock_ten

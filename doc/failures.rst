@@ -639,12 +639,20 @@ Ten-cycle run at the slow corner with the low-noise regulator
    the ring's frequency moved under a lock voltage searched at the start. Fix:
    ``loop::ring_load`` runs the ring with its buffers and wire loads for 3 ns on an
    ideal ``vdd_ring`` at the fitted value of the lock point, and the operating point
-   takes that mean current as its load. The
-   behavioural ring of the settling and step runs and the regulator operating point of
-   ``loop::behav_lock`` draw the same ring-only current, taken at every fitted point.
-   The loop bench at the slow corner on cbaf55b then searched a lock voltage 0.9 mV
-   above the first guess (at −105 ppm), and the ten-cycle run passed (7.2 ps worst step,
-   no wrong count, +0.61 fC).
+   takes that mean current as its load. The loop bench on cbaf55b then passed the
+   ten-cycle run at the slow corner (lock searched at −105 ppm, 7.2 ps worst step, no
+   wrong count, +0.61 fC) and at the fast corner (+62 ppm, 3.6 ps, +0.71 fC).
+
+Settling run at the fast corner with the ring's own load
+   The behavioural ring of the settling and step runs, and the regulator operating point
+   of ``loop::behav_lock``, still draw the vco's whole supply current from ``vdd_ring``.
+   With the ring's own current there instead (loop bench on cbaf55b), the slow corner
+   kept its figures (8.1 ps, 33 ppm, step run 8.2 % from the model), but the fast
+   corner's settling run did not lock. Its error was still converging in the judged
+   window (from −28 ps to +1 ps over the 64 cycles), which gave −116 ppm and 20.4 ps
+   against 100 ppm and 25 ps. The run length follows the phase-domain model, which has
+   no regulator. Not fixed yet: the settling and step runs keep the vco-wide load until
+   the run length or the regulator at the lighter load is settled.
 
 Settings of the whole-logic co-simulation lost on the way to ngspice
    The first build of ``fracn_cosim`` changed its outputs at several femtosecond times

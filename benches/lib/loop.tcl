@@ -705,10 +705,8 @@ proc loop::behav_lock {rows target} {
     return $vc
 }
 
-# vdd_ring from an operating point of the bias and regulator, the ring's own load on it
-# (the fifth column of the rows, from loop::ring_load)
+# vdd_ring from an operating point of the bias and regulator, the ring's fitted load on it
 proc loop::regulated {rows vc} {
-    if {[llength [lindex $rows 0]] < 5} { error "the fitted rows carry no ring load" }
     set rows [lsort -real -index 1 $rows]
     set deck [bench::deck regulated [join [list \
         [bench::head "regulator at vc $vc"] \
@@ -716,7 +714,7 @@ proc loop::regulated {rows vc} {
         "Vc vc 0 $vc" \
         "Xbias nbias vdd 0 cgm_bias" \
         "Xvreg vc vdd_ring nbias vdd 0 vreg" \
-        "Bring_load vdd_ring 0 I = pwl(v(vdd_ring), [loop::pwl [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 4}]])" \
+        "Bring_load vdd_ring 0 I = pwl(v(vdd_ring), [loop::pwl [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 3}]])" \
         ".options rshunt=1e10" \
         ".control" "op" "print v(vdd_ring)" ".endc" ".end"] \n]]
     set log [bench::run $deck]
@@ -726,16 +724,14 @@ proc loop::regulated {rows vc} {
     return $value
 }
 
-# behavioural ring from the fit, started at vc, drawing the ring's own load from vdd_ring;
-# the reference's first edge at the pfd lands `offset` from the first feedback edge
-# (negative: reference early)
+# behavioural ring from the fit, started at vc; the reference's first edge at the pfd
+# lands `offset` from the first feedback edge (negative: reference early)
 proc loop::behav_config {models rows vc delay dtc_base nint offset} {
     variable fref
-    if {[llength [lindex $rows 0]] < 5} { error "the fitted rows carry no ring load" }
     set rows [lsort -real -index 1 $rows]
     set osc_v [lmap row $rows {lindex $row 1}]
     set osc_f [lmap row $rows {lindex $row 2}]
-    set load_i [lmap row $rows {lindex $row 4}]
+    set load_i [lmap row $rows {lindex $row 3}]
     # the ring starts at vc: its first rising edge half a period in, and the divider's
     # first edge ends its reset cycle, nint - 4 edges from count 4
     set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vc]]
