@@ -640,9 +640,28 @@ Ten-cycle run at the slow corner with the low-noise regulator
    but its error grew 57 ps a cycle, 573 ps over ten cycles, with every ring count and
    the pump's sign right; the settling run at the same corner locked (8.3 ps, 34 ppm).
    With the first-cut regulator the same run had passed (CI run 1 on ae9b3c4, 6.9 ps
-   worst step). The start state that the ten-cycle deck gives the regulator's internal
-   nodes is the suspect, since the slower regulator cannot settle from it within the
-   first cycles. Not fixed yet; ``lock_corners`` stands in ``signoff/pending``.
+   worst step). Cause: the regulator's start state came from an operating point with the
+   vco's whole supply current from the oscillator fit (3.28 mA) as the load on
+   ``vdd_ring``. That figure also holds the regulator's own bias and the restoring
+   buffers, which draw from ``vdd``, while the ring alone draws 1.98 mA there. The pass
+   gate started about 1.3 mA too far on, and its 64 pF node drifted through the run, so
+   the ring's frequency moved under a lock voltage searched at the start. Fix:
+   ``loop::ring_load`` runs the ring with its buffers and wire loads for 3 ns on an
+   ideal ``vdd_ring`` at the fitted value of the lock point, and the operating point
+   takes that mean current as its load. The loop bench on cbaf55b then passed the
+   ten-cycle run at the slow corner (lock searched at −105 ppm, 7.2 ps worst step, no
+   wrong count, +0.61 fC) and at the fast corner (+62 ppm, 3.6 ps, +0.71 fC).
+
+Settling run at the fast corner with the ring's own load
+   The behavioural ring of the settling and step runs, and the regulator operating point
+   of ``loop::behav_lock``, still draw the vco's whole supply current from ``vdd_ring``.
+   With the ring's own current there instead (loop bench on cbaf55b), the slow corner
+   kept its figures (8.1 ps, 33 ppm, step run 8.2 % from the model), but the fast
+   corner's settling run did not lock. Its error was still converging in the judged
+   window (from −28 ps to +1 ps over the 64 cycles), which gave −116 ppm and 20.4 ps
+   against 100 ppm and 25 ps. The run length follows the phase-domain model, which has
+   no regulator. Not fixed yet: the settling and step runs keep the vco-wide load until
+   the run length or the regulator at the lighter load is settled.
 
 Settings of the whole-logic co-simulation lost on the way to ngspice
    The first build of ``fracn_cosim`` changed its outputs at several femtosecond times
