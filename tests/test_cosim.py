@@ -356,7 +356,8 @@ def test_ten_deck_controls_from_the_logic(tmp_path):
     assert result.returncode == 0, result.stderr
     dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
     digital, analog = dac.group(1).split(), dac.group(2).split()
-    assert len(digital) == len(analog) == 31
+    assert len(digital) == len(analog) == 32
+    assert dict(zip(analog, digital))["gear"] == "l_gear"
     assert dict(zip(analog, digital))["pfd_en"] == "pump_en"
     assert dict(zip(analog, digital))["ring_en"] == "l_ring_en"
     assert re.search(r"^apump \[l_cp_en bench_pump\] pump_en pump_and$", result.stdout, re.MULTILINE)
@@ -388,7 +389,8 @@ def test_settling_controls_from_the_logic(tmp_path):
     assert result.returncode == 0, result.stderr
     instance = re.search(r"^alogic \[[^\]]+\] \[([^\]]+)\] logic_model$", result.stdout, re.MULTILINE)
     nodes = instance.group(1).split()
-    assert nodes[19:23] == ["q0", "q1", "q2", "q3"] and nodes[23] == "code0" and nodes[30] == "code7"
+    assert nodes[0] == "l_gear"
+    assert nodes[20:24] == ["q0", "q1", "q2", "q3"] and nodes[24] == "code0" and nodes[31] == "code7"
     dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
     pairs = dict(zip(dac.group(2).split(), dac.group(1).split()))
     assert pairs == {**{f"i{bit}": f"l_i{bit}" for bit in range(4)}, **{f"s{bit}": f"l_s{bit}" for bit in range(5)},

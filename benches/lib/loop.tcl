@@ -490,6 +490,9 @@ proc loop::logic {image div_net pins enable release {nodes {}}} {
         }
     }
     lappend lines [cosim::drive $digital $analog]
+    # the bridged nets start at zero, as the wrapper holds its outputs: without this guess
+    # the fast corner's step run failed gmin and source stepping at its operating point
+    lappend lines ".nodeset [join [lmap net $analog {string cat v($net)=0}]]"
     return [join $lines \n]
 }
 

@@ -1,34 +1,22 @@
-"""Writes the corner parameter files of the logic bench from params_typical.json.
+"""Writes the logic bench's parameter files.
 
-No model bench run has made corner files yet, so these carry the datasheet's figures at each
-corner (DTC slope, skew step, control window and preset) and the design review's cases. The
-noise and ISF lists are cut to one entry each, because the plant reads only the tuning curves,
-pump, filter, DTC, sense flop and divider.
+The slow and fast files are the model bench's own parameter files of one run at each corner
+(given on the command line), cut to one ISF and one noise entry, because the plant reads only
+the tuning curves, pump, filter, DTC, sense flop and divider. The other cases are derived from
+them or from params_typical.json.
+
+    python3 tests/cases/make_logic_params.py SLOW_PARAMS_JSON FAST_PARAMS_JSON
 """
 
 import copy
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
 SOURCE = "tests/cases/make_logic_params.py"
-
-# ring at the preset in the middle band relative to typical, control window, preset
-CORNERS = {
-    "slow": dict(corner="ss_0p665v_125c", process="ss", vdd=0.665, temp=125, scale=0.8,
-                 window=(0.23, 0.47), preset=0.35, dtc_lsb=4.981e-12, dtc_offset=90e-12,
-                 skew_step=0.89e-12, pump=0.85,
-                 note="the datasheet's slow-corner figures: DTC slope 4.981 ps a code, skew step "
-                      "0.89 ps, control window 0.23 to 0.47 V; pump current 0.85 of typical"),
-    "fast": dict(corner="ff_0p735v_m40c", process="ff", vdd=0.735, temp=-40, scale=1.3,
-                 window=(0.28, 0.54), preset=0.41, dtc_lsb=1.405e-12, dtc_offset=40e-12,
-                 skew_step=0.52e-12, pump=1.1,
-                 note="the datasheet's fast-corner figures: DTC slope 1.405 ps a code, skew step "
-                      "0.52 ps, control window 0.28 to 0.54 V, ring up to 17 GHz in band 0; pump "
-                      "current 1.1 of typical"),
-}
 
 
 def trimmed(record):
@@ -44,38 +32,32 @@ def dtc_curve(lsb, offset, bow=3.27e-12):
     return (offset + code * lsb + bow * 4 * x * (1 - x)).tolist()
 
 
-def corner(record, name):
-    c = CORNERS[name]
+def from_run(path):
+    record = json.loads(Path(path).read_text())
+    for key in ("corner", "run", "osc", "pump", "dtc", "sense", "div", "window_v", "preset_v"):
+        if key not in record:
+            raise SystemExit(f"{path}: no {key}")
     out = trimmed(record)
-    out.update(corner=c["corner"], process=c["process"], vdd=c["vdd"], temp=c["temp"])
-    mid_typical = record["preset_v"]
-    out["window_v"] = list(c["window"])
-    out["preset_v"] = c["preset"]
-    vc = np.linspace(*c["window"], 11)
-    for band in out["osc"]["bands"]:
-        b = band["band"]
-        band["vc_v"] = vc.tolist()
-        band["freq_hz"] = (c["scale"] * 6.2e9 * 0.965 ** b * np.exp(6.0 * (vc - c["preset"]))).tolist()
-    assert mid_typical > 0
-    out["pump"]["up_a"] = [i * c["pump"] for i in record["pump"]["up_a"]]
-    out["pump"]["dn_a"] = [i * c["pump"] for i in record["pump"]["dn_a"]]
-    out["dtc"]["delay_s"] = dtc_curve(c["dtc_lsb"], c["dtc_offset"])
-    out["sense"]["skew_step_s"] = c["skew_step"]
-    out["run"] = f"test input written by {SOURCE} from {c['note']}; not a bench run"
+    out["run"] = f"{record['run']}, cut to one ISF and one noise entry by {SOURCE}"
     return out
 
 
 def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
     typical = json.loads((HERE / "params_typical.json").read_text())
+    slow, fast = from_run(sys.argv[1]), from_run(sys.argv[2])
+    if slow["corner"] != "ss_0p665v_125c" or fast["corner"] != "ff_0p735v_m40c":
+        raise SystemExit(f"corners {slow['corner']} and {fast['corner']}: expected the slow one, then the fast one")
     files = {}
-    files["params_logic_slow.json"] = corner(typical, "slow")
-    files["params_logic_fast.json"] = corner(typical, "fast")
+    files["params_logic_slow.json"] = slow
+    files["params_logic_fast.json"] = fast
 
-    # FL-7: the divider stops above 5 GHz while the fast ring reaches 17 GHz
-    stops = corner(typical, "fast")
+    # FL-7: the divider stops above 5 GHz, far below the fast ring's top
+    stops = copy.deepcopy(fast)
     stops["div"]["fmax_hz"] = 5.0e9
-    stops["run"] = (f"test input written by {SOURCE}: the fast-corner file with a divider that stops "
-                    "above 5 GHz (design review FL-7); not a bench run")
+    stops["run"] = (f"test input written by {SOURCE}: the fast-corner file ({fast['run']}) with a "
+                    "divider that stops above 5 GHz (design review FL-7)")
     files["params_logic_divider_stops.json"] = stops
 
     # a DTC of 0.9 ps a code spans 230 ps, short of one 4 GHz period
