@@ -570,8 +570,12 @@ N = 20.00390625 and 23.99609375 drive the gain toward its limit (855 against 296
 
 The parameter files of the cases are test inputs in ``tests/cases``:
 ``params_typical.json`` from ``make_params_typical.py``, and the corner, divider, DTC and
-band variants from ``make_logic_params.py``, which carry the datasheet's figures at each
-corner. No model bench run has made them.
+band variants from ``make_logic_params.py``. The slow and fast files are the parameter files
+of the model bench's runs at ss_0p665v_125c and ff_0p735v_m40c on commit 1d3bdd7, cut to one
+ISF and one noise entry; each file's ``run`` field names its run. The divider-stop case keeps
+a synthetic fast corner (ring 1.3 times typical), because the measured fast corner's band 15
+already runs at 5.8 GHz at the preset, above that case's 5 GHz stop. With these files the
+bench passed all 22 cases in 115 s of CPU (logic bench run on 7739438 with these files in place).
 
 .. list-table::
    :header-rows: 1

@@ -32,6 +32,29 @@ def dtc_curve(lsb, offset, bow=3.27e-12):
     return (offset + code * lsb + bow * 4 * x * (1 - x)).tolist()
 
 
+# the divider-stop case keeps a synthetic fast corner, whose band 15 runs below the 5 GHz
+# stop at the preset: the real fast corner's band 15 runs at 5.8 GHz there
+FAST_SYNTHETIC = dict(window=(0.28, 0.54), preset=0.41, scale=1.3, dtc_lsb=1.405e-12, dtc_offset=40e-12,
+                      skew_step=0.52e-12, pump=1.1)
+
+
+def synthetic_fast(record):
+    c = FAST_SYNTHETIC
+    out = trimmed(record)
+    out.update(corner="ff_0p735v_m40c", process="ff", vdd=0.735, temp=-40)
+    out["window_v"] = list(c["window"])
+    out["preset_v"] = c["preset"]
+    vc = np.linspace(*c["window"], 11)
+    for band in out["osc"]["bands"]:
+        band["vc_v"] = vc.tolist()
+        band["freq_hz"] = (c["scale"] * 6.2e9 * 0.965 ** band["band"] * np.exp(6.0 * (vc - c["preset"]))).tolist()
+    out["pump"]["up_a"] = [i * c["pump"] for i in record["pump"]["up_a"]]
+    out["pump"]["dn_a"] = [i * c["pump"] for i in record["pump"]["dn_a"]]
+    out["dtc"]["delay_s"] = dtc_curve(c["dtc_lsb"], c["dtc_offset"])
+    out["sense"]["skew_step_s"] = c["skew_step"]
+    return out
+
+
 def from_run(path):
     record = json.loads(Path(path).read_text())
     for key in ("corner", "run", "osc", "pump", "dtc", "sense", "div", "window_v", "preset_v"):
@@ -53,11 +76,13 @@ def main():
     files["params_logic_slow.json"] = slow
     files["params_logic_fast.json"] = fast
 
-    # FL-7: the divider stops above 5 GHz, far below the fast ring's top
-    stops = copy.deepcopy(fast)
+    # FL-7: the divider stops above 5 GHz while the ring reaches 17 GHz
+    stops = synthetic_fast(typical)
     stops["div"]["fmax_hz"] = 5.0e9
-    stops["run"] = (f"test input written by {SOURCE}: the fast-corner file ({fast['run']}) with a "
-                    "divider that stops above 5 GHz (design review FL-7)")
+    stops["run"] = (f"test input written by {SOURCE}: the typical file scaled to a synthetic fast corner "
+                    "(ring 1.3 times typical, window 0.28 to 0.54 V, DTC 1.405 ps a code, skew step 0.52 ps, "
+                    "pump 1.1 times typical) with a divider that stops above 5 GHz (design review FL-7); not a "
+                    "bench run")
     files["params_logic_divider_stops.json"] = stops
 
     # a DTC of 0.9 ps a code spans 230 ps, short of one 4 GHz period
