@@ -224,6 +224,11 @@ gear, and the report prints the least of them in a note.
      - 1.35, 1.86, 0.95 µs
      - at ss: N = 16.0625, lock point 0.401 V, start 0.210 V
      - ``model`` bench at each corner, commits 5d5c21a (tt), d7eb80d (ss) and 4b3b05d (ff)
+   * - the same, with the preset refitted to the low-noise regulator
+     - tt, ss, ff
+     - 1.41, 1.82, 1.01 µs
+     - at the window's upper quarter point at every corner
+     - CI run 4 on aad350b
 
 With R fixed, gear lengths from 128 to 512 cycles all stayed above 2 µs at typical
 (2.10 µs at best, at 192). The tail after the slew decays at the loop's slow closed-loop
