@@ -225,8 +225,6 @@ class Harness:
         if kind == "clk_fall":
             self.dut.clk_ref.value = 0
             self.apply_controls()
-            for watcher in self.watchers:
-                watcher(self)
             state = int(self.dut.seq.current.value)
             if state != self.last_state:
                 self.last_state = state

@@ -19,6 +19,8 @@ SLOW = "params_logic_slow.json"
 FAST = "params_logic_fast.json"
 FULL = ENABLE | START | LMS_EN | BWCAL_EN
 GAIN_MAX = 956
+LMS_GEAR_START = 5
+LMS_RIPPLE = 0.02
 
 
 # helpers
@@ -319,6 +321,57 @@ async def steps_of_2pct_16_to_24_then_relock(dut):
     dut._log.info("relock to the lock flag in %d cycles", h.cycles - mark)
     assert lost and relocked and status["lol"], f"lost {lost}, relocked {relocked}, {status}"
     assert low < h.plant.vc < high, f"vc {h.plant.vc:.3f} V outside the window after the relock"
+
+
+# a second cold start at another channel (RV-1)
+
+@cocotb.test()
+async def second_cold_start_at_another_channel(dut):
+    started = time.process_time()
+    h = Harness(dut, load_case(TYPICAL), seed=12)
+    await h.reset()
+    first, second = 20.5, 16.0625
+    assert await cold_start(h, first, ENABLE | START | LMS_EN), f"no lock at N = {first}, state {h.state()}"
+    await h.write(CTRL, 0)
+    await h.run(64)
+    held = await h.read(DTC_GAIN)
+    scaled = round(held * first / second)
+    ideal = ideal_gain(h.p, second)
+
+    # LMS state and gain in use at every reference cycle of the second start
+    samples = []
+    h.watchers.append(lambda h: samples.append((h.state(), read_bits(h.dut.lms.gear, "LMS gear"),
+                                                read_bits(h.dut.gain, "gain"))))
+    assert await cold_start(h, second), f"no lock at N = {second}, state {h.state()}"
+    await h.run(256)
+    status = await h.status()
+    gain = await h.read(DTC_GAIN)
+    band = await h.read(BAND)
+    icp = await h.read(ICP)
+    finish(dut, h, "second cold start", started)
+
+    def first_in(step):
+        found = [sample for sample in samples if sample[0] == step]
+        assert found, f"no {step} step in the second start"
+        return found[0]
+
+    _, _, loaded = first_in("close")
+    _, lms_gear, _ = first_in("lms")
+    _, _, bwcal_gain = first_in("bwcal")
+    lms_cycles = sum(step == "lms" for step, _, _ in samples)
+    dut._log.info("gain %d held at N = %s, %d in close (scaled %d), LMS from gear %d for %d cycles, "
+                  "%d at bandwidth calibration, %d locked, ideal %.1f", held, first, loaded, scaled,
+                  lms_gear, lms_cycles, bwcal_gain, gain, ideal)
+    assert status["lock"] and not status["lol"], status
+    assert not status["search_fail"] and not status["cal_fail"], status
+    assert loaded == scaled, f"gain {loaded} in close, not {scaled} ({held} scaled by {first}/{second})"
+    assert lms_gear == LMS_GEAR_START, f"LMS started at gear {lms_gear}"
+    assert lms_cycles >= 128, f"LMS step of {lms_cycles} cycles"
+    assert abs(bwcal_gain / ideal - 1) <= LMS_RIPPLE, f"bandwidth calibration on gain {bwcal_gain}"
+    assert abs(gain / ideal - 1) <= LMS_RIPPLE, f"gain {gain} against {ideal:.1f}"
+    fc = bandwidth(h.p, second, band, icp)
+    dut._log.info("bandwidth %.2f MHz at icp %d", fc / 1e6, icp)
+    assert abs(fc / 4e6 - 1) <= 0.15, f"bandwidth {fc / 1e6:.2f} MHz at icp {icp}"
 
 
 # bandwidth calibration that cannot count (DR-6)
