@@ -50,6 +50,10 @@ module fracn_divide (
                 running <= 1'b0;
                 done    <= 1'b1;
             end
+        end else begin
+            // done is a pulse: a level would still be high on the cycle after the next
+            // start and hand that division the last quotient
+            done <= 1'b0;
         end
     end
 

@@ -194,6 +194,12 @@ module fracn_seq #(
     assign far_move          = n_scaled_distance > {6'd0, n_search};
     assign fractional        = nfrac_active != '0;
 
+    // channel that the gain in use belongs to; 0 for a preset gain
+    logic [20:0] n_gain;
+    logic        gain_scaling;
+    logic [31:0] gain_rescaled;
+    assign gain_rescaled = 32'(gain_shadow) * 32'(n_gain) + 32'(n_staged >> 1);
+
     logic [9:0]  gain_scaled;
     assign gain_scaled = quotient > 32'(GAIN_MAX) ? GAIN_MAX :
                          quotient < 32'(GAIN_MIN) ? GAIN_MIN : quotient[9:0];
@@ -261,6 +267,8 @@ module fracn_seq #(
             gain_toggle   <= 1'b0;
             gain_load     <= GAIN_RESET;
             gain_load_fine <= 1'b0;
+            n_gain        <= '0;
+            gain_scaling  <= 1'b0;
             window        <= '0;
             snapshot      <= '0;
             previous      <= '0;
@@ -299,11 +307,18 @@ module fracn_seq #(
             if (band_we) band <= wdata[3:0];
             if (icp_we)  icp_stored  <= wdata[3:0];
             if (skew_we) skew <= wdata[4:0];
+            // a preset gain is loaded by the next start
             if (gain_we) begin
-                gain_shadow <= wdata[9:0];
-                gain_load      <= wdata[9:0];
+                gain_shadow  <= wdata[9:0];
+                n_gain       <= '0;
+                gain_scaling <= 1'b0;
+            end else if (gain_scaling && divide_done) begin
+                gain_shadow    <= gain_scaled;
+                gain_load      <= gain_scaled;
                 gain_load_fine <= 1'b0;
                 gain_toggle    <= !gain_toggle;
+                gain_scaling   <= 1'b0;
+                n_gain         <= n_active;
             end else if (gain_valid) begin
                 gain_shadow <= gain_readback;
             end
@@ -319,6 +334,20 @@ module fracn_seq #(
                         cal_fail     <= 1'b0;
                         nint_active  <= nint;
                         nfrac_active <= nfrac;
+                        // every cold start loads a gain with the LMS gear at its start, which
+                        // clears the settled flag of the last calibration. A held gain is
+                        // scaled by N_gain / N_new and lands when the division is done.
+                        if (n_gain == '0) begin
+                            gain_load      <= gain_shadow;
+                            gain_load_fine <= 1'b0;
+                            gain_toggle    <= !gain_toggle;
+                            n_gain         <= n_staged;
+                        end else begin
+                            dividend     <= gain_rescaled;
+                            divisor      <= n_staged;
+                            divide_start <= 1'b1;
+                            gain_scaling <= 1'b1;
+                        end
                         retry        <= 1'b1;
                         relock       <= 1'b0;
                         cal_stage    <= '0;
@@ -583,7 +612,7 @@ module fracn_seq #(
                 CHANNEL: begin
                     case (substep)
                         4'd0: if (timer == 12'd7) begin
-                            dividend     <= 32'(gain_shadow) * 32'(n_active) + 32'(n_staged >> 1);
+                            dividend     <= gain_rescaled;
                             divisor      <= n_staged;
                             divide_start <= 1'b1;
                             substep      <= 4'd1;
@@ -599,6 +628,7 @@ module fracn_seq #(
                             nfrac_active <= nfrac;
                             gain_toggle  <= !gain_toggle;
                             gain_shadow  <= gain_load;
+                            n_gain       <= n_staged;
                             timer        <= '0;
                             substep      <= 4'd3;
                         end
