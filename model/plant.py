@@ -50,6 +50,8 @@ class Plant:
         start = self.p.preset_v if vc is None else vc
         self.state = [float(start), float(self.p.preset_v if c1 is None else c1), float(start)]
         self._modes = {}
+        self._tuning_key = None
+        self._tuning_value = None
         self._curves = {}
         self._scales = {}
 
@@ -116,13 +118,21 @@ class Plant:
         """Ring frequency at the regulator's settled control voltage vr."""
         if not self.ring_en:
             return 0.0
-        curve = self.p.bands.get(self.band)
-        if curve is None:
-            raise ValueError(f"band {self.band} has no tuning curve")
-        vc, freq = self._curve(curve)
+        vc, freq, scale = self._tuning()
         i = min(max(bisect_right(vc, vr), 1), len(vc) - 1)
         value = freq[i - 1] + (vr - vc[i - 1]) * (freq[i] - freq[i - 1]) / (vc[i] - vc[i - 1])
-        return max(value, 0.0) * self._trim_scale()
+        return max(value, 0.0) * scale
+
+    def _tuning(self):
+        # looked up again only when the band or trim moves; three calls a time step
+        key = (self.band, self.trim)
+        if self._tuning_key != key:
+            curve = self.p.bands.get(self.band)
+            if curve is None:
+                raise ValueError(f"band {self.band} has no tuning curve")
+            self._tuning_value = (*self._curve(curve), self._trim_scale())
+            self._tuning_key = key
+        return self._tuning_value
 
     def _curve(self, curve):
         key = id(curve)
@@ -187,8 +197,8 @@ class Plant:
                 second = (first - tau) / lam[i]
             end[i] = (1 + lam[i] * first) * z0[i] + first * forced[i]
             area[i] = first * z0[i] + second * forced[i]
-        return ([sum(vec[r][i] * end[i] for i in range(3)) for r in range(3)],
-                [sum(vec[r][i] * area[i] for i in range(3)) for r in range(3)])
+        return ([row[0] * end[0] + row[1] * end[1] + row[2] * end[2] for row in vec],
+                [row[0] * area[0] + row[1] * area[1] + row[2] * area[2] for row in vec])
 
     def _propagate(self, state, dt, drive):
         return self._solve(state, drive, dt)[0]
