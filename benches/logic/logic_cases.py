@@ -20,7 +20,7 @@ FAST = "params_logic_fast.json"
 FULL = ENABLE | START | LMS_EN | BWCAL_EN
 GAIN_MAX = 956
 LMS_GEAR_START = 5
-LMS_RIPPLE = 0.02
+LMS_TOLERANCE = 0.02
 
 
 # helpers
@@ -83,17 +83,16 @@ async def hop(h, n, flags, limit=8000):
     return ok, searched
 
 
-async def check_cold(dut, name, record, n, gain_tolerance=0.03, check_bandwidth=True, flags=FULL):
-    started = time.process_time()
-    h = Harness(dut, record, seed=1)
-    await h.reset()
+async def start_figures(h, n, flags=FULL):
+    """Cold start to lock, 256 cycles locked, then the registers the checks read."""
     assert await cold_start(h, n, flags), f"no lock at N = {n}, state {h.state()}"
     await h.run(256)
-    status = await h.status()
-    gain = await h.read(DTC_GAIN)
-    band = await h.read(BAND)
-    icp = await h.read(ICP)
-    finish(dut, h, name, started)
+    return {"status": await h.status(), "gain": await h.read(DTC_GAIN), "band": await h.read(BAND),
+            "icp": await h.read(ICP)}
+
+
+def check_figures(dut, h, n, figures, gain_tolerance=0.03, check_bandwidth=True, flags=FULL):
+    status, gain, band, icp = (figures[key] for key in ("status", "gain", "band", "icp"))
     dut._log.info("band %d icp %d gain %d (ideal %.1f) vc %.3f early duty %.2f", band, icp, gain,
                   ideal_gain(h.p, n), h.plant.vc, early_duty(h))
     assert status["lock"] and not status["lol"], status
@@ -109,6 +108,15 @@ async def check_cold(dut, name, record, n, gain_tolerance=0.03, check_bandwidth=
         assert abs(fc / 4e6 - 1) <= 0.15, f"bandwidth {fc / 1e6:.2f} MHz at icp {icp}"
     assert abs(residual_offset(h)) <= 1.5 * h.p.sense.skew_step_s, \
         f"offset {residual_offset(h) * 1e12:.2f} ps left after the null"
+
+
+async def check_cold(dut, name, record, n, check_bandwidth=True, flags=FULL):
+    started = time.process_time()
+    h = Harness(dut, record, seed=1)
+    await h.reset()
+    figures = await start_figures(h, n, flags)
+    finish(dut, h, name, started)
+    check_figures(dut, h, n, figures, check_bandwidth=check_bandwidth, flags=flags)
     return h
 
 
@@ -128,11 +136,6 @@ async def cold_start_and_bwcal_slow_n16_0625_reset_gain(dut):
 @cocotb.test()
 async def cold_start_fast_n20_00390625(dut):
     await check_cold(dut, "N = 20.00390625, fast", load_case(FAST), 20.00390625)
-
-
-@cocotb.test()
-async def cold_start_typical_n20_5(dut):
-    await check_cold(dut, "N = 20.5, typical", load_case(TYPICAL), 20.5)
 
 
 @cocotb.test()
@@ -171,7 +174,7 @@ async def offset_minus_6ps_n20_00390625_then_2ps_drift(dut):
     assert measure.skew_code(int(dut.skew.value)) > 5, "skew did not move against the offset"
     before = measure.skew_code(int(dut.skew.value))
     h.plant.p.sense.offset_s += 2e-12
-    await h.run(2048)
+    await h.run(1024)
     after = measure.skew_code(int(dut.skew.value))
     dut._log.info("skew %d before the drift, %d after", before, after)
     assert h.lock(), "lock lost after the drift"
@@ -283,7 +286,9 @@ async def hops_16_24_16_and_1pct(dut):
     assert abs(band24 - model_loop.band_search(h.p, 24.0)) <= 1, f"band {band24} at 24"
     ok, searched = await hop(h, 16.0, flags)
     band16 = await h.read(BAND)
+    gain16 = await h.read(DTC_GAIN)
     assert ok and searched, f"24 -> 16: lock {ok}, search {searched}"
+    assert abs(gain16 - gain24 * 24 / 16) <= 1, f"gain {gain24} -> {gain16}, not scaled by 24/16"
     assert abs(band16 - model_loop.band_search(h.p, 16.0)) <= 1, f"band {band16} at 16"
     ok, searched = await hop(h, 16.16015625, flags)
     assert ok and not searched, f"1 % move: lock {ok}, search {searched}"
@@ -323,31 +328,24 @@ async def steps_of_2pct_16_to_24_then_relock(dut):
     assert low < h.plant.vc < high, f"vc {h.plant.vc:.3f} V outside the window after the relock"
 
 
-# a second cold start at another channel (RV-1)
+# two cold starts at different channels (RV-1); the first is the model channel N = 20.5 at typical
 
 @cocotb.test()
-async def second_cold_start_at_another_channel(dut):
-    started = time.process_time()
-    h = Harness(dut, load_case(TYPICAL), seed=12)
-    await h.reset()
+async def cold_start_typical_n20_5_then_idle_and_n16_0625(dut):
     first, second = 20.5, 16.0625
-    assert await cold_start(h, first, ENABLE | START | LMS_EN), f"no lock at N = {first}, state {h.state()}"
+    h = await check_cold(dut, "N = 20.5, typical", load_case(TYPICAL), first)
+    started = time.process_time()
     await h.write(CTRL, 0)
-    await h.run(64)
+    await h.run(16)
     held = await h.read(DTC_GAIN)
     scaled = round(held * first / second)
     ideal = ideal_gain(h.p, second)
 
-    # LMS state and gain in use at every reference cycle of the second start
+    # step, LMS gear and gain in use at every reference cycle of the second start
     samples = []
     h.watchers.append(lambda h: samples.append((h.state(), read_bits(h.dut.lms.gear, "LMS gear"),
                                                 read_bits(h.dut.gain, "gain"))))
-    assert await cold_start(h, second), f"no lock at N = {second}, state {h.state()}"
-    await h.run(256)
-    status = await h.status()
-    gain = await h.read(DTC_GAIN)
-    band = await h.read(BAND)
-    icp = await h.read(ICP)
+    figures = await start_figures(h, second)
     finish(dut, h, "second cold start", started)
 
     def first_in(step):
@@ -360,18 +358,13 @@ async def second_cold_start_at_another_channel(dut):
     _, _, bwcal_gain = first_in("bwcal")
     lms_cycles = sum(step == "lms" for step, _, _ in samples)
     dut._log.info("gain %d held at N = %s, %d in close (scaled %d), LMS from gear %d for %d cycles, "
-                  "%d at bandwidth calibration, %d locked, ideal %.1f", held, first, loaded, scaled,
-                  lms_gear, lms_cycles, bwcal_gain, gain, ideal)
-    assert status["lock"] and not status["lol"], status
-    assert not status["search_fail"] and not status["cal_fail"], status
+                  "%d in bandwidth calibration, ideal %.1f", held, first, loaded, scaled, lms_gear,
+                  lms_cycles, bwcal_gain, ideal)
     assert loaded == scaled, f"gain {loaded} in close, not {scaled} ({held} scaled by {first}/{second})"
     assert lms_gear == LMS_GEAR_START, f"LMS started at gear {lms_gear}"
     assert lms_cycles >= 128, f"LMS step of {lms_cycles} cycles"
-    assert abs(bwcal_gain / ideal - 1) <= LMS_RIPPLE, f"bandwidth calibration on gain {bwcal_gain}"
-    assert abs(gain / ideal - 1) <= LMS_RIPPLE, f"gain {gain} against {ideal:.1f}"
-    fc = bandwidth(h.p, second, band, icp)
-    dut._log.info("bandwidth %.2f MHz at icp %d", fc / 1e6, icp)
-    assert abs(fc / 4e6 - 1) <= 0.15, f"bandwidth {fc / 1e6:.2f} MHz at icp {icp}"
+    assert abs(bwcal_gain / ideal - 1) <= LMS_TOLERANCE, f"bandwidth calibration on gain {bwcal_gain}"
+    check_figures(dut, h, second, figures, gain_tolerance=LMS_TOLERANCE)
 
 
 # bandwidth calibration that cannot count (DR-6)
