@@ -50,9 +50,10 @@ def status_fields(word):
 
 def read_bits(handle, name):
     value = handle.value
-    if not value.is_resolvable:
-        raise HarnessError(f"{name} is unknown: {value}")
-    return int(value)
+    try:
+        return int(value)
+    except ValueError:
+        raise HarnessError(f"{name} is unknown: {value}") from None
 
 
 class Harness:
@@ -78,6 +79,12 @@ class Harness:
         self.controls = None
         self.trace = []
         self.last_state = None
+        # handles read every cycle, looked up once
+        self.control_handles = [(getattr(dut, name), name) for name in
+                                ("band", "trim", "icp", "skew", "preset_en", "cp_en", "ring_en", "gear")]
+        self.ratio_handle = dut.ratio
+        self.code_handle = dut.dtc_code
+        self.state_handle = dut.seq.current
 
     # time
 
@@ -117,10 +124,7 @@ class Harness:
     # plant controls from the logic's outputs
 
     def apply_controls(self):
-        dut = self.dut
-        values = (read_bits(dut.band, "band"), read_bits(dut.trim, "trim"), read_bits(dut.icp, "icp"),
-                  read_bits(dut.skew, "skew"), read_bits(dut.preset_en, "preset_en"),
-                  read_bits(dut.cp_en, "cp_en"), read_bits(dut.ring_en, "ring_en"), read_bits(dut.gear, "gear"))
+        values = tuple(read_bits(handle, name) for handle, name in self.control_handles)
         if values == self.controls:
             return
         self.controls = values
@@ -217,15 +221,15 @@ class Harness:
             elif event.kind == "div_fall":
                 # ratio and code settled long before; a ratio counts from the next edge on
                 # and a code delays the next reference edge, neither of which came yet in lock
-                plant.set_ratio(16 + read_bits(dut.ratio, "ratio"))
-                plant.set_dtc(read_bits(dut.dtc_code, "dtc_code"))
+                plant.set_ratio(16 + read_bits(self.ratio_handle, "ratio"))
+                plant.set_dtc(read_bits(self.code_handle, "dtc_code"))
                 dut.div_clk.value = 0
 
     def local_event(self, kind, value):
         if kind == "clk_fall":
             self.dut.clk_ref.value = 0
             self.apply_controls()
-            state = int(self.dut.seq.current.value)
+            state = read_bits(self.state_handle, "state")
             if state != self.last_state:
                 self.last_state = state
                 self.trace.append((self.cycles, STATES[state] if state < len(STATES) else state))
@@ -248,7 +252,7 @@ class Harness:
         return False
 
     def state(self):
-        return STATES[read_bits(self.dut.seq.current, "state")]
+        return STATES[read_bits(self.state_handle, "state")]
 
     def lock(self):
         return read_bits(self.dut.lock, "lock")
