@@ -698,3 +698,32 @@ Extra divider edge at the handover of the whole-logic co-simulation
    took a step before its first divider edge. Fix: each domain is held low after the
    handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
    runs the wrapper with both clocks high over the handover.
+
+Cold start and the channel gain
+-------------------------------
+
+Cold start without a gain load
+   After a cold start at N = 20.5 and a stop to idle, a cold start at N = 16.0625 went
+   through close with the gain of 20.5 (288, where 368 is that gain scaled to the new
+   channel and 369.4 is one period), and its LMS step lasted one cycle at gear 0 (the
+   two-start case of the logic bench at typical, bench of 5b63f09 on the RTL of
+   4007dbe). Bandwidth calibration then ran on that gain as well. Cause: a start from idle
+   or failed took the new NINT and NFRAC but loaded nothing into LMS, so the accumulator,
+   the gear and the settled flag stayed as the last calibration left them, and the
+   settled flag ended the LMS step at once. Fix: every cold start loads a gain with the
+   LMS gear at its start. A preset gain (reset value or DTC_GAIN write) is loaded as it
+   stands, and a gain left by an earlier start is scaled by N_gain/N_new. A DTC_GAIN
+   write no longer loads LMS by itself.
+
+Gain scaling that took the last quotient
+   With the load in place, the second start's bandwidth calibration set ``icp`` to 15,
+   its limit, where a single start at N = 16.0625 sets 6 (the logic bench's cases at
+   typical through its runner, on an uncommitted tree with the sequencer change of
+   3db6487 and the divider of 4007dbe). A new channel could take the wrong
+   gain the same way: the hops 16 → 24 → 16 left the gain at 199 after the second hop,
+   the figure of the first, where 299 is right (hop case, bench of 5b63f09 on the RTL of
+   4007dbe). Cause: ``fracn_divide`` held ``done`` high from the end of a division to the
+   next start. The sequencer moves to its waiting step in the cycle that starts a
+   division and read the stale ``done`` on the next cycle, so it took the previous
+   quotient (there, the scaled gain of 369 as a pump code). Fix: ``done`` is a one-cycle
+   pulse. The hop case checks the gain scaled back by 24/16.

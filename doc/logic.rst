@@ -22,8 +22,8 @@ LMS. The top level is ``rtl/fracn_logic.sv``; the blocks below it are one module
        calibration, new channel and relock
    * - ``fracn_divide``
      - reference
-     - restoring divider, one quotient bit a cycle, shared by the channel gain scaling and
-       the bandwidth update
+     - restoring divider, one quotient bit a cycle, with a one-cycle ``done`` pulse;
+       shared by the gain scaling of a start and the bandwidth update
    * - ``fracn_dsm_core``, ``fracn_dsm``
      - divider
      - first-order modulator and DTC code; ``fracn_dsm`` is the core without its residue
@@ -168,7 +168,8 @@ Every register is 16 bits wide at a word address. Bits above a field read 0.
 
 "Busy" is every sequencer step other than idle, locked and failed. A read of BAND, ICP,
 DTC_GAIN or SKEW returns the value in use, which the sequencer and LMS update; a write
-sets the value the next start begins from. The DTC gain crosses from the divider domain
+sets the value the next start begins from, and a DTC_GAIN write reaches LMS at that
+start. The DTC gain crosses from the divider domain
 at every LMS update, so a read of DTC_GAIN may lag the gain in use by a few cycles.
 
 The DTC_GAIN reset of 299 is the gain of one 5 GHz period at the typical DTC slope of
@@ -266,6 +267,24 @@ after LMS has settled and after the last ``icp`` change. A same-channel relock a
 loss of lock goes preset (50 cycles), close, frequency lock and straight to locked, with
 the stored band, ``icp``, ``skew`` and gain.
 
+Cold start
+~~~~~~~~~~
+
+Every cold start loads a gain into LMS with the LMS gear at its start, which also clears
+the settled flag of the last calibration, so the LMS step runs in full at every start
+with lms_en set and NFRAC above 0. The gain is one of two:
+
+* a preset gain (the reset value, or a DTC_GAIN write since the last start) is loaded as
+  it stands, with the toggle that crosses together with the modulator enable;
+* a gain left by an earlier start or channel belongs to that start's N (N_gain) and is
+  scaled by N_gain/N_new, rounded and held to 32 to 956, as on a new channel. The
+  division ends 34 cycles after the start, inside the preset step, or early in
+  frequency lock on a manual start, and the gain is loaded then.
+
+Without the load, a start at another channel kept the last channel's gain with LMS
+settled at its finest gear, so LMS ended at once and bandwidth calibration ran on that
+gain (design review RV-1).
+
 Band search
 ~~~~~~~~~~~
 
@@ -345,8 +364,8 @@ crossing after the wrap, so equal votes from that run judged the gain the wrong 
 weights put 95 % of the run's vote in the cycles before the crossing.
 
 Each window moves the gain by one step. The step is 2^(LMS_MU − 8 + gear) gain LSBs in a
-20-bit accumulator with 10 fraction bits. The gear starts at 5 after reset and after a
-DTC_GAIN write, and at 2 after a new channel, whose scaled gain is close. It drops by one
+20-bit accumulator with 10 fraction bits. The gear starts at 5 after reset and at every
+cold start, and at 2 after a new channel, whose scaled gain is close. It drops by one
 at every turn of the decision and at every window in exact balance. One more turn at gear
 0 sets the LMS settled flag, which ends the LMS step. The gain is held between 32 and 956.
 
@@ -499,8 +518,8 @@ Clock-domain crossings
      - two-flop synchroniser each
    * - gain load
      - reference to divider
-     - toggle through a two-flop synchroniser; the value holds still from before the
-       toggle
+     - toggle through a two-flop synchroniser; the value is set with the toggle or before
+       it and holds still until the next toggle
    * - LMS_MU
      - reference to divider
      - two-flop synchroniser; read only on the commit edge of a window, so a write that
@@ -575,7 +594,8 @@ of the model bench's runs at ss_0p665v_125c and ff_0p735v_m40c on commit 1d3bdd7
 ISF and one noise entry; each file's ``run`` field names its run. The divider-stop case keeps
 a synthetic fast corner (ring 1.3 times typical), because the measured fast corner's band 15
 already runs at 5.8 GHz at the preset, above that case's 5 GHz stop. With these files the
-bench passed all 22 cases in 115 s of CPU (logic bench run on 7739438 with these files in place).
+bench passed all 22 cases, 151 472 reference cycles, in 183.8 s of CPU on a machine loaded
+by other runs (logic bench on 5b63f09).
 
 .. list-table::
    :header-rows: 1
@@ -583,10 +603,14 @@ bench passed all 22 cases in 115 s of CPU (logic bench run on 7739438 with these
    * - Case
      - Checks
    * - cold start at the six model channels, typical, slow (from the reset gain, DR-12)
-       and fast files
+       and fast files; at N = 20.5 (typical) as the first start of the two-start case
      - lock, no flags, band within one of the model's search, ``vc`` inside the window,
-       gain within 3 % of one period, offset within 1.5 skew steps; bandwidth within 15 %
-       of 4 MHz by the model at N = 16.0 (typical), 16.0625 (slow) and 24.0 (fast)
+       gain within 3 % of one period, offset within 1.5 skew steps, bandwidth within 15 %
+       of 4 MHz by the model
+   * - cold start at N = 20.5, idle, cold start at 16.0625, typical (RV-1)
+     - in close the gain held at 20.5 scaled by 20.5/16.0625; LMS from gear 5 for at least
+       128 cycles; the gain in bandwidth calibration and after it within 2 % of one period;
+       the other checks of a cold start
    * - divider that stops above 5 GHz (FL-7)
      - the search ends on a band that locks
    * - offset +6 ps at N = 16.0, −6 ps at N = 20.00390625, then 2 ps of drift (DR-1)
@@ -600,7 +624,8 @@ bench passed all 22 cases in 115 s of CPU (logic bench run on 7739438 with these
        20.00390625 (DR-3)
      - gain unchanged, no ``cal_fail``, then gain within 3 %
    * - 16 → 24 → 16 and a 1 % move (DR-5)
-     - searches where expected, gain scaled by 16/24, band of the model's search
+     - searches where expected, gain scaled by 16/24 and back by 24/16, band of the
+       model's search
    * - 2 % steps from 16 to 24, then a forced relock (R2-3)
      - a search exactly when N is more than 2.5 % from the last search, ``vc`` inside the
        window, relock
