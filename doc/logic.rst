@@ -169,8 +169,8 @@ Every register is 16 bits wide at a word address. Bits above a field read 0.
 "Busy" is every sequencer step other than idle, locked and failed. A read of BAND, ICP,
 DTC_GAIN or SKEW returns the value in use, which the sequencer and LMS update; a write
 sets the value the next start begins from, and a DTC_GAIN write reaches LMS at that
-start. The DTC gain crosses from the divider domain
-at every LMS update, so a read of DTC_GAIN may lag the gain in use by a few cycles.
+start. The DTC gain crosses from the divider domain at every LMS update, so a read of
+DTC_GAIN may lag the gain in use by a few cycles.
 
 The DTC_GAIN reset of 299 is the gain of one 5 GHz period at the typical DTC slope of
 2.675 ps a code.
