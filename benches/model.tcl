@@ -182,10 +182,12 @@ dict set params pump "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"u
  \"dn_a\": [numbers $dns], \"reset_pulse_s\": [number [expr {[dict get $pfd reset_ps] * 1e-12}]]}"
 bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
 
-# reference-path noise: the pump only; the dtc, refbuf and divider edges are not measured
+# timing noise at the PFD: the pump, and the edges of the reference and feedback paths
 set icp [expr {([lindex $ups 7] + [lindex $dns 7]) / 2.0}]
 set pump_noise [noise::pump 7 $mid $icp [expr {[dict get $pfd reset_ps] * 1e-12}] $fref]
-dict set params ref_noise "\[{\"name\": \"cp\", \"time_s2_per_hz\": [number $pump_noise]}\]"
+set timing [list "{\"name\": \"cp\", \"path\": \"reference\", \"time_s2_per_hz\": [number $pump_noise],\
+ \"flicker_s2\": 0, \"flicker_exponent\": 0}" {*}[noise::edges $fref]]
+dict set params ref_noise "\[[join $timing {, }]\]"
 
 # filter values at this corner, from the netlist
 set lpf [dict create]

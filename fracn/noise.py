@@ -100,6 +100,41 @@ def device_figures(phases, spectra, gamma_phase, gamma, reference_gm=None, c0_th
             "c0_source": source, "reference_gm_s": reference_gm}
 
 
+def shared_figures(phases, spectra, gamma_phase, gamma, nodes):
+    """Effective ISF figures of a device whose noise current enters every stage at once.
+
+    The records are those into the measured node; node k sees at phase phi what the
+    measured node sees a k-th of the cycle later, with the same sign, since the device
+    moves every stage's current the same way. Its contributions through the nodes' ISFs
+    add as amplitudes: the effective ISF is the sum over the nodes of the ISF times the
+    modulating function, each shifted by its node's share of the cycle. Returns the
+    reference density, gamma_rms and c0 of that sum, and those of one node alone.
+    """
+    phases = np.asarray(phases, dtype=float)
+    count = phases.size
+    if nodes < 1 or count < 4 or count % nodes:
+        raise MeasureError(f"{count} bias points cannot be shared evenly among {nodes} nodes")
+    steps = np.diff(np.append(phases, phases[0] + 2 * np.pi))
+    if np.any(np.abs(steps - 2 * np.pi / count) > 1e-6):
+        raise MeasureError("bias points must be equally spaced over the cycle")
+    densities = np.asarray([spectrum for spectrum, _ in spectra], dtype=float)
+    floors = np.asarray([parts[0] for _, parts in spectra])
+    flicker = np.asarray([parts[1] for _, parts in spectra])
+    if densities.shape[0] != count:
+        raise MeasureError("one spectrum is needed at each bias point")
+    if floors.max() <= 0:
+        raise MeasureError("device has no thermal noise at any bias point")
+    isf = at_phase(gamma_phase, gamma, phases)
+    thermal = isf * np.sqrt(floors / floors.max())
+    slow = isf * np.sqrt(flicker / flicker.max()) if flicker.max() > 0 else thermal
+    shift = count // nodes
+    thermal_sum = sum(np.roll(thermal, -k * shift) for k in range(nodes))
+    slow_sum = sum(np.roll(slow, -k * shift) for k in range(nodes))
+    return {"current_a2_per_hz": densities.max(axis=0),
+            "gamma_rms": float(np.sqrt(np.mean(thermal_sum ** 2))), "c0": float(2 * np.mean(slow_sum)),
+            "gamma_rms_node": float(np.sqrt(np.mean(thermal ** 2))), "c0_node": float(2 * np.mean(slow))}
+
+
 def main(argv):
     usage = "usage: python3 -m fracn.noise SETUP.json | floor FILE"
     if len(argv) == 2 and argv[0] == "floor":
@@ -119,10 +154,15 @@ def main(argv):
                 isf = json.load(handle)
         threshold = setup.get("threshold", {})
         least = float(setup["least_share"])
+        shared = list(setup["shared"])
+        nodes = int(setup["nodes"])
     except (OSError, KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"{argv[0]}: {error}") from error
     if len(points) < 4:
         raise MeasureError("fewer than four bias points")
+    for name in shared:
+        if name not in names:
+            raise MeasureError(f"shared device {name} is not among the sources")
     phases = [float(point["phase"]) for point in points]
     grids = []
     per_point = []
@@ -137,6 +177,9 @@ def main(argv):
     # a source that never reaches this share of the node's total is left out
     totals = np.max([densities["total"] for densities in per_point], axis=0)
     entries = []
+    # a shared device's threshold step moves every stage at once, so its c0 from there
+    # already is the whole ring's and it is copied like the others
+    shared_entries = []
     for name in names:
         spectra = [(densities[name], split(frequency, densities[name]) if densities[name].max() > 0
                     else (0.0, 0.0, 0.0, 0.0)) for densities in per_point]
@@ -144,6 +187,18 @@ def main(argv):
         if np.max(peak / totals) < least:
             continue
         measured = threshold.get(name)
+        if name in shared and isf is not None and not measured:
+            figures = shared_figures(phases, spectra, isf["phase"], isf["gamma"], nodes)
+            floor, scale, exponent, corner = split(frequency, figures["current_a2_per_hz"])
+            shared_entries.append({"name": f"ring:{name}", "band": setup["band"], "trim": setup["trim"],
+                                   "freq_hz": frequency.tolist(),
+                                   "current_a2_per_hz": figures["current_a2_per_hz"].tolist(),
+                                   "gamma_rms": figures["gamma_rms"], "c0": figures["c0"], "c0_source": "isf",
+                                   "gamma_rms_node": figures["gamma_rms_node"], "c0_node": figures["c0_node"],
+                                   "thermal_a2_per_hz": floor, "flicker_a2": scale, "flicker_exponent": exponent,
+                                   "flicker_corner_hz": corner, "node": "ring", "measured_at": "ring1",
+                                   "coherent_nodes": nodes})
+            continue
         if isf is None:
             # without kicks only the threshold-stepped drivers have a c0, and no source a Gamma
             if not measured:
@@ -165,11 +220,10 @@ def main(argv):
                         "gamma_rms": figures["gamma_rms"], "c0": figures["c0"],
                         "c0_source": figures["c0_source"], "thermal_a2_per_hz": floor,
                         "flicker_a2": scale, "flicker_exponent": exponent, "flicker_corner_hz": corner, "nodes": int(setup["nodes"])})
-    if not entries:
+    if not entries and not shared_entries:
         raise MeasureError("no noise source reaches the node")
     # every node of the ring has the same sources; the measured node stands for each
-    nodes = int(setup["nodes"])
-    copies = []
+    copies = list(shared_entries)
     for index in range(1, nodes + 1):
         for entry in entries:
             copy = dict(entry, name=f"ring{index}:{entry['name']}", node=f"ring{index}", measured_at="ring1")

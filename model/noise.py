@@ -104,8 +104,12 @@ def by_source(p, loop, trim, df):
     phase = loop.kv * loop.regulator.per_vc(df) * share / (1j * df)
     table["filter resistor"] = v_r * np.abs(phase / (1 + g)) ** 2 / 2
 
+    # timing noise at either PFD input, white and flicker
+    transfer = {"reference": to_ref, "feedback": np.abs(-g / (1 + g)) ** 2}
     for source in p.ref_noise:
-        table[source.name] = (2 * np.pi * f0) ** 2 * source.time_s2_per_hz * to_ref / 2
+        density = source.time_s2_per_hz + (source.flicker_s2 / df ** source.flicker_exponent
+                                           if source.flicker_s2 > 0 else 0.0)
+        table[source.name] = (2 * np.pi * f0) ** 2 * density * transfer[source.path] / 2
     return table
 
 

@@ -12,6 +12,8 @@ BANDS = 16
 TRIM_CODES = 8
 ICP_CODES = 16
 PUSHING_BLOCKS = ("refbuf", "dtc", "mmd", "retime_ff", "outbuf")
+# the PFD's two inputs, where timing noise enters the loop
+PATHS = ("reference", "feedback")
 
 
 class ParamsError(ValueError):
@@ -181,10 +183,17 @@ def _ref_noise(record):
     out = []
     for i, entry in enumerate(entries):
         where = f"ref_noise[{i}]"
+        path = _get(entry, "path", where)
+        if path not in PATHS:
+            _fail(f"{where}.path", f"{path!r} is not one of {', '.join(PATHS)}")
         out.append(SimpleNamespace(
             name=_text(_get(entry, "name", where), f"{where}.name"),
+            path=path,
             time_s2_per_hz=_number(_get(entry, "time_s2_per_hz", where), f"{where}.time_s2_per_hz",
-                                   nonnegative=True)))
+                                   nonnegative=True),
+            flicker_s2=_number(_get(entry, "flicker_s2", where), f"{where}.flicker_s2", nonnegative=True),
+            flicker_exponent=_number(_get(entry, "flicker_exponent", where), f"{where}.flicker_exponent",
+                                     nonnegative=True)))
     return out
 
 

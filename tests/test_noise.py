@@ -83,7 +83,7 @@ def test_command_keeps_sources_that_reach_the_node(tmp_path, capsys):
     rows = [[1, 0.2, 1e-9], [0.8, 0.5, 1e-9], [0.1, 1, 1e-9], [0.4, 0.6, 1e-9]]
     setup = {"points": write_points(tmp_path, names, rows), "sources": names, "band": 3, "trim": 4,
              "isf": {"phase": [0, 1.5, 3, 4.5], "gamma": [0.5, -0.2, -0.4, 0.3]},
-             "least_share": 1e-3, "nodes": 3}
+             "least_share": 1e-3, "nodes": 3, "shared": []}
     (tmp_path / "setup.json").write_text(json.dumps(setup))
     noise.main([str(tmp_path / "setup.json")])
     entries = json.loads(capsys.readouterr().out)
@@ -96,7 +96,7 @@ def test_command_fails_on_a_garbled_table(tmp_path):
     names = ["n.xring.nmn1"]
     setup = {"points": write_points(tmp_path, names, [[1], [1], [1], [1]]), "sources": names,
              "band": 3, "trim": 4, "isf": {"phase": [0, 1, 2, 3], "gamma": [1, 1, 1, 1]},
-             "least_share": 1e-3, "nodes": 3}
+             "least_share": 1e-3, "nodes": 3, "shared": []}
     (tmp_path / "point2.txt").write_text("1e3 2e-12 nan\n")
     (tmp_path / "setup.json").write_text(json.dumps(setup))
     with pytest.raises(MeasureError):

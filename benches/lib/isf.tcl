@@ -103,6 +103,42 @@ proc isf::sources {} {
     return $names
 }
 
+# ring devices shared by every stage: no ring node on their channel, and every other net
+# of it (rails aside) reached by channels that touch each ring node, as the enable foot.
+# Their noise enters all stages at once.
+proc isf::shared {} {
+    set subckts [isf::subckts]
+    lassign [isf::instance ring] ring nets ports
+    set nodes {}
+    set rails {}
+    foreach net $nets port $ports {
+        if {[regexp {^ring[0-9]+$} $net]} { lappend nodes $port }
+        if {$net in {vdd_ring vdd vss 0}} { lappend rails $port }
+    }
+    set devices [lmap words [lindex [dict get $subckts ring] 1] {
+        if {[string index [lindex $words 0] 0] ne "n"} continue
+        list [lindex $words 0] [lsort -unique [list [lindex $words 1] [lindex $words 3]]]
+    }]
+    set names {}
+    foreach device $devices {
+        lassign $device name channel
+        set own [lmap net $channel { if {$net in $rails} continue; set net }]
+        if {![llength $own] || [llength [lmap net $own { if {$net ni $nodes} continue; set net }]]} continue
+        set common 1
+        foreach net $own {
+            set reached {}
+            foreach other $devices {
+                if {$net in [lindex $other 1]} {
+                    foreach node [lindex $other 1] { if {$node in $nodes} { lappend reached $node } }
+                }
+            }
+            if {[llength [lsort -unique $reached]] != [llength $nodes]} { set common 0 }
+        }
+        if {$common} { lappend names "n.xvco.$ring.$name" }
+    }
+    return $names
+}
+
 # the widest pull-up and pull-down of the stage that drives the node, by fins: these
 # carry the node's flicker, and get their own threshold runs
 proc isf::drivers {} {
@@ -504,6 +540,6 @@ proc isf::noise_entries {result} {
     set setup [isf::write [file join $base isf_noise_$tag setup.json] "{\"points\": \[[join $point_list {, }]\],\
  \"sources\": [isf::json_list [isf::sources]], \"band\": [dict get $result band], \"trim\": [dict get $result trim],\
  \"isf_file\": $isf_file, \"threshold\": {[join $threshold {, }]}, \"least_share\": [isf::json $isf::least],\
- \"nodes\": 3}"]
+ \"nodes\": 3, \"shared\": [isf::json_list [isf::shared]]}"]
     return [isf::python noise $setup]
 }

@@ -35,3 +35,255 @@ proc noise::pump {code vc current reset fref} {
     set floor [dict get [bench::figures $output floor_a2_per_hz] floor_a2_per_hz]
     return [expr {$floor * $reset * $fref / pow($current * $fref, 2)}]
 }
+
+foreach {space file} {::isf isf.tcl ::pushing pushing.tcl} {
+    if {![namespace exists $space]} { source [file join [file dirname [info script]] $file] }
+}
+
+# edge noise of the blocks whose edges reach the PFD. Each block is built as its pushing
+# run builds it, with its next stage as load, and named with the nodes that switch on its
+# timed edge. A block added to a path joins with one entry here.
+namespace eval noise {
+    variable edges {
+        refbuf {path reference stages {xdut.refb ref_sq}}
+        dtc {path reference codes {0 128 255} stages {xdut.n1 xdut.n2 xdut.n3 out}}
+        mmd {path feedback stages {xdut.xcell0.mb xdut.m0}}
+        retime_ff {path feedback stages {xdut.qb q}}
+    }
+    # the model's jitter band, over which the dtc's worst code is picked
+    variable band {10e3 100e6}
+}
+
+proc noise::edge_lines {block code} {
+    lassign [pushing::setup $block] lines trigger - - - stop settle
+    if {$code ne ""} {
+        set lines [lmap line $lines {
+            if {[regexp {^Vd([0-7]) } $line -> bit]} {
+                set line "Vd$bit d$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
+            }
+            set line
+        }]
+    }
+    return [list $lines $trigger $stop $settle]
+}
+
+proc noise::edge_name {block code} {
+    return [expr {$code eq "" ? "edge_$block" : "edge_${block}_$code"}]
+}
+
+proc noise::edge_levels {block} {
+    return [expr {$block eq "mmd" ? "mmd" : ""}]
+}
+
+# subcircuits of the corner's netlist and of the levels, as {ports lines}
+proc noise::cells {levels} {
+    set cells [dict create]
+    set files [list [bench::get netlist] {*}[lmap level $levels {bench::path spice $level.spice}]]
+    set seen {}
+    while {[llength $files]} {
+        set files [lassign $files file]
+        if {$file in $seen} continue
+        lappend seen $file
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        set name {}
+        foreach line [split [string tolower $text] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            switch -- [lindex $words 0] {
+                .include { lappend files [string trim [lindex $words 1] {"'}] }
+                .subckt { set name [lindex $words 1]; dict set cells $name [list [lrange $words 2 end] {}] }
+                .ends { set name {} }
+                default {
+                    if {$name ne "" && [llength $words] && [string index [lindex $words 0] 0] ni {* +}} {
+                        dict set cells $name [list [lindex [dict get $cells $name] 0] \
+                            [concat [lindex [dict get $cells $name] 1] [list $words]]]
+                    }
+                }
+            }
+        }
+    }
+    return $cells
+}
+
+# every net of deck lines, subcircuits flattened with ngspice's dotted names
+proc noise::nets {lines cells {prefix {}} {map {}}} {
+    set nets {}
+    foreach words $lines {
+        set kind [string index [lindex $words 0] 0]
+        switch -- $kind {
+            x {
+                set cell [lindex $words end]
+                if {![dict exists $cells $cell]} { error "no .subckt $cell" }
+                lassign [dict get $cells $cell] ports body
+                set inner [dict create]
+                foreach port $ports net [lrange $words 1 end-1] {
+                    dict set inner $port [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}]
+                }
+                lappend nets {*}[noise::nets $body $cells "$prefix[lindex $words 0]." $inner]
+                continue
+            }
+            n { set terminals [lrange $words 1 4] }
+            c - r - v - i - h - e - g - l { set terminals [lrange $words 1 2] }
+            default { continue }
+        }
+        foreach net $terminals {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# nets that the deck's own sources do not fix
+proc noise::free_nets {block lines} {
+    set top [concat [list {vdd vdd 0} {vblock vblock 0}] [lmap line $lines {string tolower [regexp -all -inline {\S+} $line]}]]
+    set fixed {0}
+    foreach words $top {
+        if {[string index [lindex $words 0] 0] eq "v"} { lappend fixed {*}[lrange $words 1 2] }
+    }
+    return [lmap net [noise::nets $top [noise::cells [noise::edge_levels $block]]] {
+        if {$net in $fixed} continue
+        set net
+    }]
+}
+
+proc noise::edge_head {block title} {
+    return [list [bench::head $title [noise::edge_levels $block]] "Vdd vdd 0 {vdd}" "Vblock vblock 0 {vdd}"]
+}
+
+# the timed edge in a transient, as the pushing run takes it, every free net saved
+proc noise::edge_tran {block code} {
+    lassign [noise::edge_lines $block $code] lines trigger stop
+    set name [noise::edge_name $block $code]_tran
+    set folder [file join [bench::get dir] $name]
+    set nets [noise::free_nets $block $lines]
+    if {$trigger ni $nets} { error "trigger $trigger of $block is not a free net" }
+    set vectors [lmap net $nets {string cat v( $net )}]
+    set dynamic [expr {$block in {mmd retime_ff}}]
+    set text [concat [noise::edge_head $block "$block edge, code $code"] $lines \
+        [list ".option method=trap rshunt=1e10 chgtol=1e-16" ".save [join $vectors]" ".control" "set wr_singlescale" \
+        "tran 1p $stop 0 [expr {$dynamic ? "2p" : "1p"}] [expr {$dynamic ? "uic" : ""}]" \
+        "wrdata [file join $folder tran.txt] [join $vectors]" ".endc" ".end"]]
+    return [list [bench::deck $name [join $text \n]] $nets]
+}
+
+# one stage at its switching point: every free net held at its value there, the switching
+# node at the crossing, its current read through a 1 ohm transresistance. Keep this deck
+# on Sparse: KLU breaks .noise.
+proc noise::edge_deck {block code index node level held} {
+    lassign [noise::edge_lines $block $code] lines
+    set name [noise::edge_name $block $code]_s$index
+    set folder [file join [bench::get dir] $name]
+    set text [concat [noise::edge_head $block "$block stage $node at its crossing, code $code"] $lines \
+        [list "Vhold $node 0 $level ac 1" "Hsense sense 0 Vhold 1"]]
+    set count 0
+    dict for {net value} $held {
+        if {$net eq $node} continue
+        lappend text "Vheld$count $net 0 $value"
+        incr count
+    }
+    # conductance at 1 MHz, capacitance at 1 GHz; the source's current flows out of the node
+    lappend text ".control" "set wr_singlescale" "op" "ac dec 1 1e6 1e9" \
+        "let gnode = -real(i(vhold)\[0\])" "let cnode = abs(imag(i(vhold)\[3\])) / (2 * pi * 1e9)" \
+        "print gnode cnode >> [file join $folder values.txt]" \
+        "noise v(sense) Vhold dec 10 1e3 1e10 1" "setplot noise1" \
+        "wrdata [file join $folder point.txt] onoise_spectrum" ".endc" ".end"
+    return [bench::deck $name [join $text \n]]
+}
+
+proc noise::edge_python {args} {
+    if {[catch {exec env PYTHONPATH=[bench::path] python3 -m fracn.edge {*}$args 2>@1} output]} {
+        error "fracn.edge $args: $output"
+    }
+    return $output
+}
+
+# timing noise of every block at its edge, as ref_noise entries of the model; every
+# run's figures go to the log
+proc noise::edges {fref} {
+    variable edges
+    variable band
+    set level [expr {[bench::get vdd] / 2.0}]
+    set runs {}
+    dict for {block spec} $edges {
+        set codes [expr {[dict exists $spec codes] ? [dict get $spec codes] : {{}}}]
+        foreach code $codes { lappend runs [list $block $code [dict get $spec stages]] }
+    }
+    set decks {}
+    set all_nets [dict create]
+    foreach run $runs {
+        lassign $run block code
+        lassign [noise::edge_tran $block $code] deck nets
+        lappend decks $deck
+        dict set all_nets $block $code $nets
+    }
+    bench::run_all $decks
+
+    # switching points, then one .noise deck a stage
+    set decks {}
+    set points [dict create]
+    foreach run $runs {
+        lassign $run block code stages
+        lassign [noise::edge_lines $block $code] - trigger - settle
+        set nets [dict get $all_nets $block $code]
+        foreach node $stages {
+            if {$node ni $nets} { error "switching node $node of $block is not a free net" }
+        }
+        set file [file join [bench::get dir] [noise::edge_name $block $code]_tran tran.txt]
+        set output [noise::edge_python points $file $settle $level $trigger $nets -- {*}$stages]
+        set index 0
+        foreach node $stages {
+            set pattern [string map {. \\.} $node]
+            if {![regexp -line "^stage $pattern (\\S+) (\\S+) (\\S+) (rise|fall)$" $output -> when slew swing]} {
+                error "no switching point of $node in $block: $output"
+            }
+            set held [dict create]
+            foreach {- net value} [regexp -all -inline -line "^at $pattern (\\S+) (\\S+)$" $output] {
+                dict set held $net $value
+            }
+            if {[dict size $held] != [llength $nets]} {
+                error "[dict size $held] net values at the crossing of $node in $block, expected [llength $nets]"
+            }
+            dict set points $block $code $index [dict create node $node slew $slew swing $swing]
+            lappend decks [noise::edge_deck $block $code $index $node $level $held]
+            incr index
+        }
+    }
+    bench::run_all $decks
+
+    set entries [dict create]
+    foreach run $runs {
+        lassign $run block code stages
+        set stage_list {}
+        dict for {index point} [dict get $points $block $code] {
+            set folder [file join [bench::get dir] [noise::edge_name $block $code]_s$index]
+            set handle [open [file join $folder values.txt]]
+            set text [read $handle]
+            close $handle
+            if {![regexp -line {^cnode\s*=\s*(\S+)} $text -> cnode] || ![string is double -strict $cnode]
+                || ![regexp -line {^gnode\s*=\s*(\S+)} $text -> gnode] || ![string is double -strict $gnode]} {
+                error "no node capacitance and conductance in $folder: $text"
+            }
+            lappend stage_list "{\"node\": [isf::json [dict get $point node]], \"file\": [isf::json [file join $folder point.txt]],\
+ \"cnode_f\": [isf::json $cnode], \"gnode_s\": [isf::json $gnode], \"slew_v_per_s\": [isf::json [dict get $point slew]], \"swing_v\": [isf::json [dict get $point swing]]}"
+        }
+        set label [expr {$code eq "" ? $block : "$block code $code"}]
+        set setup [isf::write [file join [bench::get dir] [noise::edge_name $block $code].json] \
+            "{\"name\": [isf::json $block], \"label\": [isf::json $label], \"path\": [isf::json [dict get $edges $block path]],\
+ \"fref_hz\": [isf::json $fref], \"stages\": \[[join $stage_list {, }]\]}"]
+        set file [isf::write [file join [bench::get dir] [noise::edge_name $block $code]_entry.json] \
+            [noise::edge_python block $setup]]
+        dict lappend entries $block $file
+        set figures [bench::figures [noise::edge_python summary $file] {edge_rms_fs flicker_10khz_s2_per_hz}]
+        set tag [string map {" code " _} $label]
+        bench::say edge_${tag}_thermal_fs [dict get $figures edge_rms_fs]
+        bench::say edge_${tag}_flicker_10khz_s2_per_hz [dict get $figures flicker_10khz_s2_per_hz]
+    }
+
+    # one entry a block; the dtc takes its worst code
+    set result {}
+    dict for {block files} $entries {
+        lappend result [string trim [noise::edge_python worst {*}$band {*}$files]]
+    }
+    return $result
+}

@@ -88,7 +88,12 @@ def main():
         "ring_pushing_hz_per_v": 30e9,
         "isf": isf,
         "noise": noise,
-        "ref_noise": [{"name": "cp", "time_s2_per_hz": 6e-32}, {"name": "dtc", "time_s2_per_hz": 2.7e-32}],
+        "ref_noise": [{"name": "cp", "path": "reference", "time_s2_per_hz": 6e-32, "flicker_s2": 0,
+                       "flicker_exponent": 0},
+                      {"name": "dtc", "path": "reference", "time_s2_per_hz": 2.7e-32, "flicker_s2": 1e-28,
+                       "flicker_exponent": 1.0},
+                      {"name": "retime_ff", "path": "feedback", "time_s2_per_hz": 8e-35, "flicker_s2": 1.4e-30,
+                       "flicker_exponent": 1.0}],
         "trim_table": trim_table,
     }
     (HERE / "params_typical.json").write_text(json.dumps(record, indent=1) + "\n")
