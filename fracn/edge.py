@@ -117,8 +117,9 @@ def block(stages, fref):
 def in_band(entry, low, high, points=400):
     """Edge variance (s^2) of a block's time density between low and high."""
     frequency = np.logspace(np.log10(low), np.log10(high), points)
-    density = entry["time_s2_per_hz"] + (entry["flicker_s2"] / frequency ** entry["flicker_exponent"]
-                                         if entry["flicker_s2"] > 0 else 0.0)
+    density = np.full(points, float(entry["time_s2_per_hz"]))
+    if entry["flicker_s2"] > 0:
+        density += entry["flicker_s2"] / frequency ** entry["flicker_exponent"]
     return float(np.trapezoid(density, frequency))
 
 
