@@ -123,6 +123,23 @@ def rms_jitter(f0, df, ssb):
     return float(np.sqrt(phase_var) / (2 * np.pi * f0))
 
 
+def jitter_by_group(p, jitter):
+    """Root sum of squares of the per-source jitter, by where the source sits."""
+    paths = {source.name: source.path for source in p.ref_noise}
+    groups = {}
+    for name, value in jitter.items():
+        if name in paths:
+            group = "pump" if name == "cp" else f"{paths[name]} edges"
+        elif name.startswith("ring:"):
+            group = "ring shared devices"
+        elif name.startswith("ring"):
+            group = "ring stage devices"
+        else:
+            group = name
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    return {name: float(np.sqrt(value)) for name, value in groups.items()}
+
+
 def channel_noise(p, loop, df=None):
     """Noise of one channel in both trim modes."""
     df = offsets() if df is None else df

@@ -66,6 +66,9 @@ def compute(p, out):
             data = worst.modes[mode]
             parts = ", ".join(f"{name} {value * 1e12:.3f}" for name, value in data.jitter_by_source.items())
             out(f"jitter by source at N={worst.n}, {mode} (trim {data.trim}), ps rms: {parts}")
+            groups = noise.jitter_by_group(p, data.jitter_by_source)
+            parts = ", ".join(f"{name} {value * 1e12:.3f}" for name, value in groups.items())
+            out(f"jitter by group at N={worst.n}, {mode}, ps rms: {parts}")
         figures["_noise_channel"] = worst
     except (ValueError, ArithmeticError) as error:
         failures.append(f"noise: {error}")

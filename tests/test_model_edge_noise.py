@@ -69,3 +69,13 @@ def test_timing_entry_rejects_garbled_fields(record, field, value):
     entry[field] = value
     with pytest.raises(params.ParamsError):
         with_timing(record, [entry])
+
+
+def test_jitter_groups(record):
+    p = with_timing(record, [timing("cp", "reference", 1e-32), timing("refbuf", "reference", 1e-32),
+                             timing("dtc", "reference", 1e-32), timing("mmd", "feedback", 1e-32)])
+    jitter = {"ring1:n.a": 3e-13, "ring2:n.a": 4e-13, "ring:n.foot": 2e-13, "cp": 1e-13, "refbuf": 6e-13,
+              "dtc": 8e-13, "mmd": 5e-13, "regulator": 7e-13}
+    groups = noise.jitter_by_group(p, jitter)
+    assert groups == pytest.approx({"ring stage devices": 5e-13, "ring shared devices": 2e-13, "pump": 1e-13,
+                                    "reference edges": 1e-12, "feedback edges": 5e-13, "regulator": 7e-13})
