@@ -56,6 +56,8 @@ namespace eval noise {
 
 proc noise::edge_lines {block code} {
     lassign [pushing::setup $block] lines trigger - - - stop settle
+    # one timed edge after settling is enough, and the pushing runs take several
+    set stop [expr {$settle + ($stop - $settle) / 2.0}]
     if {$code ne ""} {
         set lines [lmap line $lines {
             if {[regexp {^Vd([0-7]) } $line -> bit]} {
