@@ -14,33 +14,43 @@ FLICKER_FIT_HZ = (1e3, 1e6)
 
 
 def switching(time, trigger, nodes, level, settle):
-    """Crossing of every node after the trigger's first rising crossing past settle.
+    """Switching point of every node after the trigger's first rising crossing past settle.
 
-    nodes: name -> series. Returns name -> (time, slew in V/s, swing, rising).
+    nodes: name -> series. A node is taken where it first crosses level, or, when it never
+    reaches level (a slow node whose next stage trips early), where it first crosses the
+    middle of its own swing. Returns name -> (time, slew in V/s, swing, rising, crossing
+    level).
     """
     starts = crossings(time, trigger, level, rising=True)
     starts = starts[starts > settle]
     if starts.size == 0:
         raise MeasureError("the trigger never rises after settling")
     start = starts[0]
+    after = time > settle
     result = {}
     for name, values in nodes.items():
         values = np.asarray(values, dtype=float)
-        rising = crossings(time, values, level, rising=True)
-        falling = crossings(time, values, level, rising=False)
-        rising, falling = rising[rising > start], falling[falling > start]
-        if rising.size == 0 and falling.size == 0:
-            raise MeasureError(f"{name} does not cross {level} V after the trigger edge")
-        up = falling.size == 0 or (rising.size > 0 and rising[0] < falling[0])
-        when = float(rising[0] if up else falling[0])
+        swing = float(values[after].max() - values[after].min())
+        if swing <= 0:
+            raise MeasureError(f"{name} does not move after settling")
+        found = []
+        for crossing in (level, float(values[after].min()) + swing / 2):
+            for rising in (True, False):
+                times = crossings(time, values, crossing, rising=rising)
+                times = times[times > start]
+                if times.size:
+                    found.append((times[0], rising))
+            if found:
+                break
+        if not found:
+            raise MeasureError(f"{name} does not cross {level} V or its mid-swing after the trigger edge")
+        when, up = min(found)
         index = int(np.searchsorted(time, when))
         index = min(max(index, 1), time.size - 1)
         slew = abs(values[index] - values[index - 1]) / (time[index] - time[index - 1])
-        after = time > settle
-        swing = float(values[after].max() - values[after].min())
-        if slew <= 0 or swing <= 0:
+        if slew <= 0:
             raise MeasureError(f"{name} has no slew at its crossing")
-        result[name] = (when, float(slew), swing, bool(up))
+        result[name] = (float(when), float(slew), swing, bool(up), crossing)
     return result
 
 
@@ -144,8 +154,8 @@ def _points(argv):
     table = read_table(path, columns)
     found = switching(table["time"], table[trigger], {name: table[name] for name in stages}, level, settle)
     for name in stages:
-        when, slew, swing, up = found[name]
-        print(f"stage {name} {when:.9e} {slew:.6e} {swing:.6f} {'rise' if up else 'fall'}")
+        when, slew, swing, up, crossing = found[name]
+        print(f"stage {name} {when:.9e} {slew:.6e} {swing:.6f} {crossing:.6f} {'rise' if up else 'fall'}")
         for column in columns:
             print(f"at {name} {column} {np.interp(when, table['time'], table[column]):.6f}")
 

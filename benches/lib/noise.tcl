@@ -108,9 +108,10 @@ proc noise::cells {levels} {
     return $cells
 }
 
-# every net of deck lines, subcircuits flattened with ngspice's dotted names
-proc noise::nets {lines cells {prefix {}} {map {}}} {
-    set nets {}
+# elements of deck lines as {name kind terminals}, subcircuits flattened with ngspice's
+# dotted names
+proc noise::flat {lines cells {prefix {}} {map {}}} {
+    set elements {}
     foreach words $lines {
         set kind [string index [lindex $words 0] 0]
         switch -- $kind {
@@ -122,31 +123,55 @@ proc noise::nets {lines cells {prefix {}} {map {}}} {
                 foreach port $ports net [lrange $words 1 end-1] {
                     dict set inner $port [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}]
                 }
-                lappend nets {*}[noise::nets $body $cells "$prefix[lindex $words 0]." $inner]
+                lappend elements {*}[noise::flat $body $cells "$prefix[lindex $words 0]." $inner]
                 continue
             }
             n { set terminals [lrange $words 1 4] }
             c - r - v - i - h - e - g - l { set terminals [lrange $words 1 2] }
             default { continue }
         }
-        foreach net $terminals {
-            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}]
-        }
+        lappend elements [list "$prefix[lindex $words 0]" $kind [lmap net $terminals {
+            expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}
+        }]]
     }
-    return [lsort -unique $nets]
+    return $elements
+}
+
+proc noise::elements {block lines} {
+    set top [concat [list {vdd vdd 0} {vblock vblock 0}] [lmap line $lines {string tolower [regexp -all -inline {\S+} $line]}]]
+    return [noise::flat $top [noise::cells [noise::edge_levels $block]]]
 }
 
 # nets that the deck's own sources do not fix
-proc noise::free_nets {block lines} {
-    set top [concat [list {vdd vdd 0} {vblock vblock 0}] [lmap line $lines {string tolower [regexp -all -inline {\S+} $line]}]]
+proc noise::free_nets {elements} {
     set fixed {0}
-    foreach words $top {
-        if {[string index [lindex $words 0] 0] eq "v"} { lappend fixed {*}[lrange $words 1 2] }
+    set nets {}
+    foreach element $elements {
+        lassign $element - kind terminals
+        if {$kind eq "v"} { lappend fixed {*}$terminals }
+        lappend nets {*}$terminals
     }
-    return [lmap net [noise::nets $top [noise::cells [noise::edge_levels $block]]] {
-        if {$net in $fixed} continue
-        set net
-    }]
+    return [lmap net [lsort -unique $nets] { if {$net in $fixed} continue; set net }]
+}
+
+# gate nets of the channel-connected devices that drive a node: the stage's inputs
+proc noise::inputs {elements node free} {
+    set reached [list $node]
+    set inputs {}
+    for {set grown 1} {$grown} {} {
+        set grown 0
+        foreach element $elements {
+            lassign $element - kind terminals
+            if {$kind ne "n"} continue
+            lassign $terminals drain gate source
+            if {$drain ni $reached && $source ni $reached} continue
+            foreach net [list $drain $source] {
+                if {$net in $free && $net ni $reached} { lappend reached $net; set grown 1 }
+            }
+            if {$gate in $free && $gate ni $inputs} { lappend inputs $gate }
+        }
+    }
+    return [lmap net $inputs { if {$net in $reached} continue; set net }]
 }
 
 proc noise::edge_head {block title} {
@@ -158,7 +183,7 @@ proc noise::edge_tran {block code} {
     lassign [noise::edge_lines $block $code] lines trigger stop
     set name [noise::edge_name $block $code]_tran
     set folder [file join [bench::get dir] $name]
-    set nets [noise::free_nets $block $lines]
+    set nets [noise::free_nets [noise::elements $block $lines]]
     if {$trigger ni $nets} { error "trigger $trigger of $block is not a free net" }
     set vectors [lmap net $nets {string cat v( $net )}]
     set dynamic [expr {$block in {mmd retime_ff}}]
@@ -169,10 +194,12 @@ proc noise::edge_tran {block code} {
     return [list [bench::deck $name [join $text \n]] $nets]
 }
 
-# one stage at its switching point: every free net held at its value there, the switching
-# node at the crossing, its current read through a 1 ohm transresistance. Keep this deck
+# one stage at its switching point: its node held at the crossing and its inputs at their
+# values there, both by sources; every other net is held at its value by a source behind a
+# large inductor, which fixes the bias and leaves the net free at the analysed
+# frequencies. The node's current is read through a 1 ohm transresistance. Keep this deck
 # on Sparse: KLU breaks .noise.
-proc noise::edge_deck {block code index node level held} {
+proc noise::edge_deck {block code index node level held inputs} {
     lassign [noise::edge_lines $block $code] lines
     set name [noise::edge_name $block $code]_s$index
     set folder [file join [bench::get dir] $name]
@@ -181,7 +208,11 @@ proc noise::edge_deck {block code index node level held} {
     set count 0
     dict for {net value} $held {
         if {$net eq $node} continue
-        lappend text "Vheld$count $net 0 $value"
+        if {$net in $inputs} {
+            lappend text "Vheld$count $net 0 $value"
+        } else {
+            lappend text "Vheld$count held$count 0 $value" "Lheld$count held$count $net 1e6"
+        }
         incr count
     }
     # conductance at 1 MHz, capacitance at 1 GHz; the source's current flows out of the node
@@ -228,6 +259,7 @@ proc noise::edges {fref} {
         lassign $run block code stages
         lassign [noise::edge_lines $block $code] - trigger - settle
         set nets [dict get $all_nets $block $code]
+        set elements [noise::elements $block [lindex [noise::edge_lines $block $code] 0]]
         foreach node $stages {
             if {$node ni $nets} { error "switching node $node of $block is not a free net" }
         }
@@ -236,7 +268,7 @@ proc noise::edges {fref} {
         set index 0
         foreach node $stages {
             set pattern [string map {. \\.} $node]
-            if {![regexp -line "^stage $pattern (\\S+) (\\S+) (\\S+) (rise|fall)$" $output -> when slew swing]} {
+            if {![regexp -line "^stage $pattern (\\S+) (\\S+) (\\S+) (\\S+) (rise|fall)$" $output -> when slew swing crossing]} {
                 error "no switching point of $node in $block: $output"
             }
             set held [dict create]
@@ -246,8 +278,10 @@ proc noise::edges {fref} {
             if {[dict size $held] != [llength $nets]} {
                 error "[dict size $held] net values at the crossing of $node in $block, expected [llength $nets]"
             }
+            set inputs [noise::inputs $elements $node $nets]
+            if {![llength $inputs]} { error "no device of $block drives $node" }
             dict set points $block $code $index [dict create node $node slew $slew swing $swing]
-            lappend decks [noise::edge_deck $block $code $index $node $level $held]
+            lappend decks [noise::edge_deck $block $code $index $node $crossing $held $inputs]
             incr index
         }
     }
