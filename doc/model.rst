@@ -91,8 +91,9 @@ output through its own transfer:
    * - filter resistor, ``4kTR`` at the corner's temperature
      - ``4kTR · |Kv H_reg(s) H_R(s) / (j Δf)|² / 2 · |1/(1+G)|²``, with
        ``H_R = C1/(C1+C2) / (1 + s R C1 C2/(C1+C2))`` from the source in the R-C1 branch to ``vc``
-   * - reference-path timing noise ``S_t`` (``ref_noise``)
-     - ``(2π f0)² S_t / 2 · |G/(1+G)|²``
+   * - timing noise ``S_t = B + K/Δf^a`` at either PFD input (``ref_noise``)
+     - ``(2π f0)² S_t / 2 · |G/(1+G)|²`` on the reference path, and the same magnitude
+       through ``−G/(1+G)`` on the feedback path
 
 Random jitter is ``sqrt(∫ 2 L df) / (2π f0)`` from 10 kHz to 100 MHz over 601
 logarithmic offsets. The trim mode uses ``trim_table[band]`` and the fallback mode code
@@ -359,8 +360,10 @@ SI units throughout.
      - per device: ``name``, ``band``, ``trim``, ``freq_hz``, ``current_a2_per_hz`` (one-sided,
        into the ring node), ``gamma_rms``, ``c0`` (the device's effective values)
    * - ``ref_noise``
-     - per reference-path source: ``name``, ``time_s2_per_hz`` (one-sided timing noise at
-       the PFD input); may be empty
+     - per timing-noise source at the PFD's inputs: ``name``, ``path`` (``reference`` or
+       ``feedback``), ``time_s2_per_hz`` (one-sided white part B), ``flicker_s2`` and
+       ``flicker_exponent`` (the flicker part ``K/f^a``, both 0 where there is none); may
+       be empty
    * - ``trim_table``
      - the 16 trim codes the registers hold at reset
 
@@ -422,6 +425,9 @@ missing part. No field is ever filled with a default.
      - the ring's ISF, ``q_max`` and c0 at the lock point of each band that the channels use, for code 4 and the table's code
    * - ``noise``
      - each device's current noise into a ring node, with its own ``Γrms`` and c0
+   * - ``ref_noise``
+     - the charge pump, and the edges of ``refbuf``, ``dtc`` (its worst of codes 0, 128
+       and 255), ``mmd`` and ``retime_ff`` (``noise::edges``, under Timing noise at the PFD)
    * - ``trim_table``
      - the register defaults, read from ``rtl/fracn_trim_table.svh``
 
@@ -463,7 +469,8 @@ kick's phase step spilled into the next kicks and the DC-shift windows (see
 ``doc/failures.rst``). The regulator reaches the model through its own transfer
 functions instead. Node ``ring1`` is kicked and measured; the three stages are
 identical, so the noise records of ``ring1`` are repeated for ``ring2`` and ``ring3``
-with ``measured_at`` naming the node that was simulated.
+with ``measured_at`` naming the node that was simulated. A device shared by the stages
+(the enable foot) is the exception, described under Device noise.
 
 Every ring transient uses trap integration at 200 steps a cycle and starts from a
 definite state with 1 ns to settle.
@@ -517,6 +524,29 @@ Device noise
    never reach 0.1 % of the node's total are left out. The regulator and bias devices
    are not in these runs; their noise reaches the ring through ``vreg.noise_v2_per_hz``.
 
+Shared devices
+   The enable foot (``MEN``) sits under the pull-downs of all three stages, so its
+   noise current moves every stage's current at once. ``isf::shared`` finds such
+   devices in the ring's netlist: no ring node on the device's channel, and every other
+   channel net of it (rails aside) shared with devices that reach each of the ring
+   nodes. A foot voltage change draws current out of each node whose pull-down
+   conducts, so the three contributions have one sign. An AC current into the foot at a
+   bias point with all three stages partly on (typical corner, band 8, 1 MHz, a run
+   outside the bench) gave currents of one sign into the three held nodes. Node k sees
+   at phase φ what ``ring1`` sees a k-th of the cycle later, so the effective ISF is
+
+   .. math::
+
+      \Gamma_{eff}(\varphi) = \sum_{k=0}^{2} \Gamma(\varphi + 2\pi k/3)\, m(\varphi + 2\pi k/3)
+
+   with ``m`` the modulating function over the twelve bias points (four points a
+   shift). ``gamma_rms`` and c0 come from ``Γ_eff``, so the amplitudes add before they
+   are squared, and the device enters the model once as ``ring:NAME``. Its c0 is three
+   times that of one node, which is nine times the flicker power of one node, against
+   three times when the stages were counted as independent sources. Its thermal part
+   depends on how the three shifted products overlap. The record keeps the one-node
+   figures as ``gamma_rms_node`` and ``c0_node``.
+
 Note that the ASAP7 model cards carry no noise parameters, so the flicker noise of
 every device is BSIM-CMG's default, not a characterised one. The flicker figures and the
 1/f³ corners are therefore only as good as those defaults.
@@ -548,12 +578,70 @@ Only a run over all 16 bands writes the register defaults through
 ``scripts/write_trim_table.tcl``, and ``TRIM_BANDS`` narrows a run for a check. Every
 run is appended to ``runs/trim_table.txt`` with the bench's own log, failures too.
 
-Reference-path noise
---------------------
+Timing noise at the PFD
+-----------------------
 
-``ref_noise`` holds the charge pump alone. Its output current noise with both sides on,
-as during the PFD's reset pulse, is taken from ``.noise`` at mid-window and code 7 (the
-white floor), weighted by the share of the reference cycle that the reset pulse lasts,
-and referred to time by the pump's charge per second of phase error (``Icp·fref``).
-The jitter of ``refbuf``, the DTC and the divider edges is not measured, so the model
-leaves out their 0.4 ps budget line.
+``ref_noise`` holds every source of timing noise at the PFD's two inputs. The charge
+pump's output current noise with both sides on, as during the PFD's reset pulse, is
+taken from ``.noise`` at mid-window and code 7 (the white floor), weighted by the share
+of the reference cycle that the reset pulse lasts, and referred to time by the pump's
+charge per second of phase error (``Icp·fref``).
+
+The edges of ``refbuf`` and ``dtc`` reach the PFD on the reference path, and those of
+``mmd`` and ``retime_ff`` on the feedback path. ``noise::edges`` takes each block as
+its pushing run builds it (next stage as load, ``dtc`` at codes 0, 128 and 255), with
+the nodes that switch on the timed edge listed in ``noise::edges``. A block added to a
+path joins with one entry there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Path
+     - Switching nodes
+   * - ``refbuf``
+     - reference
+     - ``refb``, ``ref_sq``
+   * - ``dtc``
+     - reference
+     - ``n1``, ``n2`` (the loaded node), ``n3``, ``out``
+   * - ``mmd``
+     - feedback
+     - ``mb`` and ``m0`` of the first ``tspc23``
+   * - ``retime_ff``
+     - feedback
+     - ``qb``, ``q``
+
+A transient gives each node's switching point, its first crossing of mid-supply after
+the timed edge, where the node's slew ``S`` and swing are read. A node that swings less
+than half the supply has not switched in the run, and fails it. The DTC runs with a
+4 ns reference period, since its largest code at the slow corner outlasts the pushing
+run's 1 ns high time. A ``.noise`` deck
+then holds the node at its crossing and the stage's inputs (the gates of the devices
+channel-connected to the node) at their values there. Every other net is held at its
+value by a source behind a 1 MH inductor, which fixes the bias and leaves the net free at
+the analysed frequencies. The node's current noise is read through a 1 Ω
+transresistance, with its capacitance ``C`` at 1 GHz and its conductance ``g`` at 1 MHz.
+Every deck stays on Sparse, since KLU breaks ``.noise``.
+
+The node is driven by ``I = C·S`` and gathers noise charge from the start of its edge,
+``τ = swing/2/S`` before the crossing, less what ``g`` bleeds away. That charge over
+``C`` is the voltage error at the crossing, and over the slew it is time:
+
+.. math::
+
+   \sigma_t^2 = \frac{B}{2 I^2}\,\frac{C}{2g}\left(1 - e^{-2g\tau/C}\right),
+   \qquad
+   S_{t,flicker}(f) = \frac{K}{f^a}\left(\frac{C}{g I}\left(1 - e^{-g\tau/C}\right)\right)^2
+
+with the current density split into its white floor B and flicker ``K/f^a`` as the
+ring's device noise is (both factors tend to τ for small ``g``). The stages' variances
+add. The edge is sampled once a reference cycle, so its white part enters the model as
+the one-sided density ``2σ_t²/fref`` and its flicker part as the stages' sum, refitted
+as one power law from 1 kHz to 1 MHz. The DTC takes the code with the largest edge
+variance from 10 kHz to 100 MHz. The model report prints each block's line and a
+``jitter by group`` line.
+
+The divider's output ``m0`` is retimed by ``retime_ff`` on the ring clock, so its own
+jitter reaches ``div_clk`` only where the retiming margin is lost. It is counted on the
+feedback path all the same, which reads high.

@@ -14,12 +14,9 @@ FLICKER_FIT_HZ = (1e3, 1e6)
 
 
 def switching(time, trigger, nodes, level, settle):
-    """Switching point of every node after the trigger's first rising crossing past settle.
+    """Crossing of every node after the trigger's first rising crossing past settle.
 
-    nodes: name -> series. A node is taken where it first crosses level, or, when it never
-    reaches level (a slow node whose next stage trips early), where it first crosses the
-    middle of its own swing. Returns name -> (time, slew in V/s, swing, rising, crossing
-    level).
+    nodes: name -> series. Returns name -> (time, slew in V/s, swing, rising, level).
     """
     starts = crossings(time, trigger, level, rising=True)
     starts = starts[starts > settle]
@@ -31,26 +28,24 @@ def switching(time, trigger, nodes, level, settle):
     for name, values in nodes.items():
         values = np.asarray(values, dtype=float)
         swing = float(values[after].max() - values[after].min())
-        if swing <= 0:
-            raise MeasureError(f"{name} does not move after settling")
+        # a node that moves less than the level has not switched in the run
+        if swing < level:
+            raise MeasureError(f"{name} swings {swing:.3f} V after settling, less than {level} V")
         found = []
-        for crossing in (level, float(values[after].min()) + swing / 2):
-            for rising in (True, False):
-                times = crossings(time, values, crossing, rising=rising)
-                times = times[times > start]
-                if times.size:
-                    found.append((times[0], rising))
-            if found:
-                break
+        for rising in (True, False):
+            times = crossings(time, values, level, rising=rising)
+            times = times[times > start]
+            if times.size:
+                found.append((times[0], rising))
         if not found:
-            raise MeasureError(f"{name} does not cross {level} V or its mid-swing after the trigger edge")
+            raise MeasureError(f"{name} does not cross {level} V after the trigger edge")
         when, up = min(found)
         index = int(np.searchsorted(time, when))
         index = min(max(index, 1), time.size - 1)
         slew = abs(values[index] - values[index - 1]) / (time[index] - time[index - 1])
         if slew <= 0:
             raise MeasureError(f"{name} has no slew at its crossing")
-        result[name] = (float(when), float(slew), swing, bool(up), crossing)
+        result[name] = (float(when), float(slew), swing, bool(up), level)
     return result
 
 

@@ -64,14 +64,11 @@ def test_switching_points_and_directions():
     assert found["up"][1] == pytest.approx(1.4e10, rel=1e-6)
     assert found["up"][3] is True
     assert found["up"][4] == 0.35
-    # a slow node that never reaches the level is taken at the middle of its own swing
-    short = np.clip((time - 1.2e-9) / 500e-12, 0, 1) * 0.3
-    found = edge.switching(time, trigger, {"short": short}, 0.35, 0.8e-9)
-    assert found["short"][4] == pytest.approx(0.15)
-    assert found["short"][0] == pytest.approx(1.45e-9, abs=1e-13)
-    assert found["short"][1] == pytest.approx(6e8, rel=1e-6)
     with pytest.raises(MeasureError):
         edge.switching(time, trigger, {"flat": np.zeros_like(time)}, 0.35, 0.8e-9)
+    # a node that barely moves has not switched in the run
+    with pytest.raises(MeasureError):
+        edge.switching(time, trigger, {"stuck": rising / 4}, 0.2, 0.8e-9)
     with pytest.raises(MeasureError):
         edge.switching(time, trigger, {"up": rising}, 0.35, 1.9e-9)
 

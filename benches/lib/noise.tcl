@@ -46,7 +46,7 @@ foreach {space file} {::isf isf.tcl ::pushing pushing.tcl} {
 namespace eval noise {
     variable edges {
         refbuf {path reference stages {xdut.refb ref_sq}}
-        dtc {path reference codes {0 128 255} stages {xdut.n1 xdut.n2 xdut.n3 out}}
+        dtc {path reference codes {0 128 255} period 4e-9 stages {xdut.n1 xdut.n2 xdut.n3 out}}
         mmd {path feedback stages {xdut.xcell0.mb xdut.m0}}
         retime_ff {path feedback stages {xdut.qb q}}
     }
@@ -55,7 +55,14 @@ namespace eval noise {
 }
 
 proc noise::edge_lines {block code} {
-    lassign [pushing::setup $block] lines trigger - - - stop settle
+    variable edges
+    # the DTC's largest code at the slow corner outlasts the pushing run's 1 ns high time
+    set saved $pushing::period
+    if {[dict exists $edges $block period]} { set pushing::period [dict get $edges $block period] }
+    set failed [catch {pushing::setup $block} setup]
+    set pushing::period $saved
+    if {$failed} { error $setup }
+    lassign $setup lines trigger - - - stop settle
     # one timed edge after settling is enough, and the pushing runs take several
     set stop [expr {$settle + ($stop - $settle) / 2.0}]
     if {$code ne ""} {
