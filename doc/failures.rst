@@ -698,3 +698,32 @@ Extra divider edge at the handover of the whole-logic co-simulation
    took a step before its first divider edge. Fix: each domain is held low after the
    handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
    runs the wrapper with both clocks high over the handover.
+
+Edge noise
+----------
+
+Divider edge with its nets left to the operating point
+   The first ``.noise`` deck of the ``mmd`` stage (node and inputs held, the rest
+   solved) found no operating point: gmin and source stepping both failed on the TSPC
+   chain's dynamic nodes. Fix: every net of the block is held at its value at the
+   crossing, the stage's inputs by sources and the others behind 1 MH inductors.
+
+Bank capacitance on the DTC's loaded node at code 0
+   With every net held by a plain source, the DTC's ``n2`` read 514 fF at code 0 as at
+   code 255 (typical), because holding the bank nodes put each bank capacitor straight
+   on ``n2`` whatever its switch. Fix: only the stage's inputs are held by sources; the
+   other nets are held behind inductors, which leave them free at the analysed
+   frequencies (``n2`` then reads 35 fF at code 0).
+
+Crossing level taken from the next stage
+   Taking each node where it stood when the next node crossed put the DTC's fast ``n1``
+   on its rail while the slow ``n2`` crossed, at a slew near zero, and gave 25 ns of
+   edge jitter at code 255 (typical). Fix: every node is taken at its own crossing of
+   mid-supply.
+
+DTC's largest code on a 2 ns reference period
+   At the slow corner (model bench on 68462aa, a run that was stopped), the DTC at code
+   255 never completed its edge within the 1 ns high time of the pushing run's 2 ns
+   period (full scale 1263 ps there), so ``n3`` swung 36 mV and ``out`` not at all, and
+   the bench read 56 ps of edge jitter. Fix: the DTC's edge runs use a 4 ns period, and a
+   node that swings less than half the supply fails the run.
