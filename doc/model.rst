@@ -645,3 +645,7 @@ variance from 10 kHz to 100 MHz. The model report prints each block's line and a
 The divider's output ``m0`` is retimed by ``retime_ff`` on the ring clock, so its own
 jitter reaches ``div_clk`` only where the retiming margin is lost. It is counted on the
 feedback path all the same, which reads high.
+
+The edge lines, and the enable foot summed over the stages, were run at the slow corner
+(``model`` bench on a691a60) and at typical (on 4111dbf); their figures are in the
+datasheet's model section, beside the table of CI run 4 that predates them.
