@@ -104,8 +104,12 @@ def by_source(p, loop, trim, df):
     phase = loop.kv * loop.regulator.per_vc(df) * share / (1j * df)
     table["filter resistor"] = v_r * np.abs(phase / (1 + g)) ** 2 / 2
 
+    # timing noise at either PFD input, white and flicker
+    transfer = {"reference": to_ref, "feedback": np.abs(-g / (1 + g)) ** 2}
     for source in p.ref_noise:
-        table[source.name] = (2 * np.pi * f0) ** 2 * source.time_s2_per_hz * to_ref / 2
+        density = source.time_s2_per_hz + (source.flicker_s2 / df ** source.flicker_exponent
+                                           if source.flicker_s2 > 0 else 0.0)
+        table[source.name] = (2 * np.pi * f0) ** 2 * density * transfer[source.path] / 2
     return table
 
 
@@ -117,6 +121,23 @@ def rms_jitter(f0, df, ssb):
         raise NoiseError("the offset grid does not cover the jitter band")
     phase_var = np.trapezoid(2 * ssb[use], df[use])
     return float(np.sqrt(phase_var) / (2 * np.pi * f0))
+
+
+def jitter_by_group(p, jitter):
+    """Root sum of squares of the per-source jitter, by where the source sits."""
+    paths = {source.name: source.path for source in p.ref_noise}
+    groups = {}
+    for name, value in jitter.items():
+        if name in paths:
+            group = "pump" if name == "cp" else f"{paths[name]} edges"
+        elif name.startswith("ring:"):
+            group = "ring shared devices"
+        elif name.startswith("ring"):
+            group = "ring stage devices"
+        else:
+            group = name
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    return {name: float(np.sqrt(value)) for name, value in groups.items()}
 
 
 def channel_noise(p, loop, df=None):
