@@ -148,7 +148,7 @@ proc loop::settle_controls {cfg} {
     set nodes {}
     foreach bit {0 1 2 3} { dict set nodes p$bit q$bit }
     foreach bit {0 1 2 3 4 5 6 7} { dict set nodes d$bit code$bit }
-    return [loop::logic [dict get $cfg logic] div_a {i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
+    return [loop::logic [dict get $cfg logic] div_clk {i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
         $release $hold $nodes]
 }
 
@@ -214,7 +214,7 @@ proc loop::divider_states {file nint} {
 # The state machine puts its edge out 1 ps after the ring edge and a buffer adds the
 # rest of the divider delay. A second bridge, loaded by a resistor alone, ramps from the
 # early edge to the time of the late one, so that the ramp end posts the start of the
-# div_a edge as a breakpoint of the analog solver: dac_bridge posts the start of its own
+# div_clk edge as a breakpoint of the analog solver: dac_bridge posts the start of its own
 # ramp only once it is there, and the slow and fast settling runs ended there on a time
 # step too small. `image` empty holds the ratio and code bits static ({ratio code}), and
 # with `static` empty too the whole logic drives the q and code nodes.
