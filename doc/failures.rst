@@ -703,11 +703,15 @@ Deterministic jitter from the reference path's supply pushing
    The model put the jitter for a 2 mV, 100 kHz supply sine at 5.24 ps pp at the slow
    corner (CI run 4 on aad350b), 4.85 ps pp of it from the reference path, against the
    plan's 4.2 ps pp in all and 2.5 ps pp for the reference path less the feedback path.
-   Doubling every wire load left it at 5.25 ps pp. Cause: in band the loop follows the
-   reference edge, and the DTC's delay falls with ``vdd`` (−1.21 ps/mV at code 128 at
-   the slow corner) while the feedback path moved only −0.05 ps/mV, so the two
-   detector inputs did not move alike. The pushing was also taken at code 128, while
+   Cause: in band the loop follows the reference edge, and the DTC's delay falls with
+   ``vdd`` (−1.21 ps/mV at code 128 at the slow corner, ``pushing`` bench on 41697af)
+   while the feedback path moved only −0.05 ps/mV, so the two detector inputs did not
+   move alike. The pushing was also taken at code 128, while
    the loop follows the mean code, 16 to about 40 at the slow corner. Fix:
    ``ref_replica``, a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between ``div_clk``
    and the ``div`` inputs of the PFD and sense flop, and the DTC's pushing taken at each
-   channel's mean code (see the cell notes, Reference replica).
+   channel's mean code (see the cell notes, Reference replica). The ``model`` bench
+   on 8b7da69 gives 1.80 ps pp at the slow corner and 1.01 ps pp at typical, of which
+   0.51 and 0.48 ps pp are the reference path less both feedback paths, and the loop
+   bench at the slow corner on 42f5c6d still locks (residual 7.30 ps, step mismatch
+   6.72 %).
