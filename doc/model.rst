@@ -598,7 +598,8 @@ of the reference cycle that the reset pulse lasts, and referred to time by the p
 charge per second of phase error (``Icp·fref``).
 
 The edges of ``refbuf`` and ``dtc`` reach the PFD on the reference path, and those of
-``mmd`` and ``retime_ff`` on the feedback path. ``noise::edges`` takes each block as
+``mmd``, ``retime_ff`` and ``ref_replica`` (its own ``refbuf`` and ``dtc`` at code 16)
+on the feedback path. ``noise::edges`` takes each block as
 its pushing run builds it (next stage as load, ``dtc`` at codes 0, 128 and 255), with
 the nodes that switch on the timed edge listed in ``noise::edges``. A block added to a
 path joins with one entry there.
@@ -621,6 +622,9 @@ path joins with one entry there.
    * - ``retime_ff``
      - feedback
      - ``qb``, ``q``
+   * - ``ref_replica``
+     - feedback
+     - ``refb`` of its ``refbuf``, ``sq``, ``n1`` to ``n3`` of its ``dtc``, ``out``
 
 A transient gives each node's switching point, its first crossing of mid-supply after
 the timed edge, where the node's slew ``S`` and swing are read. A node that swings less

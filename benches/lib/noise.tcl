@@ -47,8 +47,9 @@ namespace eval noise {
     variable edges {
         refbuf {path reference stages {xdut.refb ref_sq}}
         dtc {path reference codes {0 128 255} period 4e-9 stages {xdut.n1 xdut.n2 xdut.n3 out}}
-        mmd {path feedback stages {xdut.xcell0.mb xdut.m0}}
+        mmd {path feedback levels mmd stages {xdut.xcell0.mb xdut.m0}}
         retime_ff {path feedback stages {xdut.qb q}}
+        ref_replica {path feedback levels ref_replica stages {xdut.xbuf.refb xdut.sq xdut.xdtc.n1 xdut.xdtc.n2 xdut.xdtc.n3 out}}
     }
     # the model's jitter band, over which the dtc's worst code is picked
     variable band {10e3 100e6}
@@ -81,7 +82,8 @@ proc noise::edge_name {block code} {
 }
 
 proc noise::edge_levels {block} {
-    return [expr {$block eq "mmd" ? "mmd" : ""}]
+    variable edges
+    return [expr {[dict exists $edges $block levels] ? [dict get $edges $block levels] : ""}]
 }
 
 # subcircuits of the corner's netlist and of the levels, as {ports lines}
