@@ -60,12 +60,13 @@ bench::say dtc_lsb_ps [expr {$lsb * 1e12}]
 bench::say dtc_gain $gain
 bench::say div_delay_ps [expr {$delay * 1e12}]
 
-# run lengths from the model's predicted settling at this corner: the settling run
-# until its error stays within half the lock residual, then the 64 judged cycles
+# the settling run's longest length from the model's predicted settling at this corner:
+# until its error stays within half the lock residual, then the 64 judged cycles. The run
+# itself stops earlier where its own judged window is met first.
 set predicted [loop::predicted_settle $fit_vc $fit_f $vmid $n $icp_a $r $c1 $c2 $lsb $delay]
 set settle_stop [loop::settle_length $predicted]
 bench::say predicted_settle_ns [expr {$predicted * 1e9}]
-bench::say settle_run_ns [expr {$settle_stop * 1e9}]
+bench::say settle_limit_ns [expr {$settle_stop * 1e9}]
 
 set images [file join [bench::get dir] logic]
 file mkdir $images
@@ -79,17 +80,13 @@ set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $
 set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles \
     [dict merge $registers [dict create gain $gain]]]
 
-# the settling run on one worker; the step run, the lock search on the transistor ring
-# and the ten-cycle run one after another on the other
+# the settling run and then the step run on one worker, the lock search on the transistor
+# ring and the ten-cycle run on the other: the transistor runs cost about as much as the
+# two behavioural runs together
 set start [clock milliseconds]
-set settle_run [bench::start [bench::deck settle [loop::settling_deck settle $settle_cfg]]]
-
+set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
 set step_deck [bench::deck step [loop::settling_deck step $step_cfg]]
-bench::run $step_deck
-set kv_step [loop::slope $fit_vc $fit_f [dict get $step_cfg vlock]]
-set step [loop::step_figures [file dirname $step_deck] $step_cfg $kv_step $icp_a $r $c1 $c2 $step_nint $lsb \
-    $delay $step_lsbs $step_cycles]
-dict for {name value} $step { bench::say $name $value }
+set chain [loop::start_chain [list $settle_deck $step_deck]]
 
 # ten cycles from lock on the transistor ring under the whole logic, the reference 20 ps
 # early at the first judged edge
@@ -100,16 +97,28 @@ lassign [loop::transistor_lock $ten_cfg $tuning $vlock_ten [expr {$n_ten * $loop
 bench::say ten_vlock_v [dict get $ten_cfg vlock]
 bench::say ten_vlock_shift_mv [expr {([dict get $ten_cfg vlock] - $vlock_ten) * 1e3}]
 bench::say ten_ring_error_ppm [dict get $ten_cfg ring_ppm]
+bench::say lock_search_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
 set ten_cfg [loop::align $ten_cfg $align_folder -20e-12 $cycles $lsb $dtc_base]
 set ten_deck [bench::deck ten [loop::ten_deck ten $ten_cfg]]
 bench::run $ten_deck
+bench::say ten_wall_s [expr {[file mtime [file join [file dirname $ten_deck] ten.dat]] - $start / 1000.0}]
 set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
 dict for {name value} $ten { bench::say $name $value }
 
-bench::wait $settle_run
-bench::say settle_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
-set settle [loop::settle_figures [file join [bench::get dir] settle] $n [lindex $settle_channel 0]]
+lassign [loop::wait_chain $chain] settle_log step_log
+set settle_folder [file dirname $settle_deck]
+bench::say settle_wall_s [expr {[file mtime [file join $settle_folder settle.dat]] - $start / 1000.0}]
+bench::say step_wall_s [expr {[file mtime [file join [file dirname $step_deck] step.dat]] - $start / 1000.0}]
+lassign [loop::settle_stop $settle_log $settle_cfg] stop_cycle stop_time
+if {$stop_cycle ne ""} { bench::say settle_stop_cycle $stop_cycle }
+bench::say settle_run_ns [expr {$stop_time * 1e9}]
+set settle [loop::settle_figures $settle_folder $n [lindex $settle_channel 0]]
 dict for {name value} $settle { bench::say $name $value }
+
+set kv_step [loop::slope $fit_vc $fit_f [dict get $step_cfg vlock]]
+set step [loop::step_figures [file dirname $step_deck] $step_cfg $kv_step $icp_a $r $c1 $c2 $step_nint $lsb \
+    $delay $step_lsbs $step_cycles]
+dict for {name value} $step { bench::say $name $value }
 
 set locked [expr {[dict get $settle settle_locked] && [dict get $ten ten_pass]}]
 bench::say locked $locked

@@ -225,13 +225,83 @@ def step_figures(response):
 
 
 SETTLE_TOLERANCE = 12.5e-12
+RELEASE_S = 1e-9
+START_OFFSET_S = -100e-12
+RUN_S = 3e-6
+
+
+def settle_start(plant, nint, offset):
+    """Puts the plant in the settling run's start state: the ring's first rising edge half a
+    period in, the divider ending its reset cycle nint - 4 edges from count 4, and the
+    reference's first edge at the detector `offset` from the first feedback edge (negative:
+    reference early), one period later where that edge would come before the release."""
+    import copy
+
+    plant._phase = 4.5
+    plant._target = float(nint)
+    dry = copy.deepcopy(plant)
+    dry.cp_en = False
+    while True:
+        event = dry.next_event()
+        if event is None:
+            raise MeasureError("the divider gives no edge at the start")
+        if event.kind == "div_clk":
+            break
+    first = event.time + offset - plant.dtc_delay(plant._dtc_in)
+    while first < RELEASE_S + 0.5e-9:
+        first += 1 / plant.p.fref_hz
+    plant._next_ref = first
+    return first
+
+
+def settle_model(p, loop, vstart, offset=START_OFFSET_S, run_s=RUN_S):
+    """Feedback edges of the model started as the settling run starts: vc and C1 at vstart,
+    preset released and pump enabled at RELEASE_S, the reference `offset` from the first
+    feedback edge. Returns edge times and the oscillator's phase error against the ideal
+    fractional phase, aligned over the last edges."""
+    from fracn import dsm
+    from model import relock
+    from model.plant import Plant
+
+    moved = relock.shifted(p, loop.band, loop.vlock, loop.vlock)
+    plant = Plant(moved, band=loop.band, icp=loop.icp_code, vc=vstart, c1=vstart,
+                  trim=p.trim_table[loop.band])
+    nint, nfrac = dsm.channel(loop.n)
+    pairs = dsm.sequence(nint, nfrac, relock.stored_gain(p, loop.n), int(run_s * p.fref_hz * 1.5) + 10)
+    plant.set_ratio(pairs[0][0])
+    plant.set_dtc(pairs[0][1])
+    settle_start(plant, nint, offset)
+
+    plant.preset_en = True
+    plant.advance(RELEASE_S)
+    plant.preset_en = False
+    plant.cp_en = True
+
+    k, count, ratios = 0, 0, dsm.cycle_ratios(pairs)
+    times, counts = [], []
+    while plant.time < RELEASE_S + run_s:
+        event = plant.next_event()
+        if event is None:
+            raise MeasureError("the model loop gives no more edges")
+        if event.kind == "div_clk":
+            count += ratios[k] if k else 0
+            times.append(event.time)
+            counts.append(count)
+            k += 1
+            plant.set_ratio(pairs[k][0])
+            plant.set_dtc(pairs[k][1])
+    if len(times) <= relock.TAIL:
+        raise MeasureError("too few feedback edges in the model run")
+    times = np.array(times)
+    return times, relock.phase_error(times, counts, loop.n, p.fref_hz)
 
 
 def predicted_settle(fit_vc, fit_f, vstart, n, icp, r, c1, c2, lsb, div_delay, fref=250e6,
                      tolerance=SETTLE_TOLERANCE):
-    """Time the phase-domain model takes from vc and C1 at vstart until the oscillator's
-    phase error stays within `tolerance` of its final value, in seconds. Half the lock
-    residual's 25 ps keeps every error of the judged window within 25 ps of its mean."""
+    """Time from the release until the model's oscillator phase error stays within
+    `tolerance` of its final value, in seconds, with the model started as the settling run
+    starts. Half the lock residual's 25 ps keeps every error of the judged window within
+    25 ps of its mean."""
     from model import params as params_module
     from model import relock
     from model import step as model_step
@@ -248,8 +318,8 @@ def predicted_settle(fit_vc, fit_f, vstart, n, icp, r, c1, c2, lsb, div_delay, f
     params["window_v"] = [float(fit_vc[0]), float(fit_vc[-1])]
     p = params_module.coerce(params)
     loop = Loop(p, n, icp_code=7, band=0)
-    _, times, error = relock.run(p, loop, loop.vlock, vstart)
-    return relock.settle_time(times, error, tolerance) - relock.PRESET_S
+    times, error = settle_model(p, loop, vstart)
+    return relock.settle_time(times, error, tolerance) - RELEASE_S
 
 
 def numbers(text):

@@ -4,6 +4,14 @@ namespace eval loop {
     variable fref 250e6
     # the ten-cycle run's ring within 200 ppm of N fref: 0.8 ps of error a cycle
     variable lock_tolerance 2e-4
+    # the lock rule: mean frequency and peak phase error about its mean over the last cycles
+    variable lock_ppm 100
+    variable lock_residual 25e-12
+    variable lock_cycles 64
+    # the settling run stops at the first check, every 8 cycles, where its last lock_cycles
+    # meet half the lock rule's limits
+    variable stop_every 8
+    variable stop_margin 0.5
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
     variable ports {
@@ -114,19 +122,114 @@ aring vdd_ring ring_clk ring_model
 [dict get $cfg divider]
 [loop::divider_output [dict get $cfg codes]]
 
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-16
+* a charge tolerance of 1e-15 halves the time points round the reference and feedback
+* edges; against 1e-16 the edges moved by under 1 ps over the first 30 ns at the fast corner
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
 set num_threads=1
 set wr_singlescale
-run
+[loop::run_commands $cfg]
 wrdata $name.dat v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
 eprvcd ring_clk div_dig > $name.vcd
 quit
 .endc
 .end
 "
+}
+
+# the run's commands: a plain run, or with `window` in cfg, a run that stops at the first
+# check where the last `window` reference cycles meet the lock rule at `margin` of its
+# limits. Checks fall 2 ns after a reference source edge, every `every` cycles, so that the
+# last reference edge and its feedback edge are both in the data. Each error is the first
+# feedback edge less the first reference edge after 1 ns before the source edge; an edge
+# more than 1 ns early or missing reads a cycle off and fails the check, and a measure that
+# fails leaves its error at 1 s.
+proc loop::run_commands {cfg} {
+    variable fref
+    if {![dict exists $cfg window]} { return run }
+    set period [expr {1.0 / $fref}]
+    set cycles [dict get $cfg window]
+    set every [dict get $cfg every]
+    set margin [dict get $cfg margin]
+    set residual [expr {$margin * $loop::lock_residual}]
+    set drift [expr {$margin * $loop::lock_ppm * 1e-6 * $cycles * $period}]
+    set tref0 [dict get $cfg tref0]
+    set first [expr {int(ceil(([dict get $cfg release] - $tref0) / $period)) + $cycles + 1}]
+    set level [expr {[bench::get vdd] / 2}]
+    set stop [dict get $cfg tstop]
+    return [join [list \
+        "let cycle = $first" \
+        "let tcheck = $tref0 + cycle * $period + 2e-9" \
+        "stop when time > \$&tcheck" \
+        "run" \
+        "let locked = 0" \
+        "let errors = vector([expr {$cycles + 1}])" \
+        "while locked eq 0" \
+        "  let index = 0" \
+        "  while index <= $cycles" \
+        "    let start_at = $tref0 + (cycle - $cycles + index) * $period - 1e-9" \
+        "    let edge_error = 1" \
+        "    meas tran edge_error trig v(ref_d) val=$level rise=1 td=\$&start_at targ v(div_a) val=$level rise=1 td=\$&start_at" \
+        "    let errors\[\$&index\] = edge_error" \
+        "    let index = index + 1" \
+        "  end" \
+        "  let spread = vecmax(abs(errors - mean(errors)))" \
+        "  let walk = abs(errors\[$cycles\] - errors\[0\])" \
+        "  if spread <= $residual and walk <= $drift" \
+        "    let locked = 1" \
+        "    echo window met at cycle \$&cycle: residual \$&spread s, drift \$&walk s" \
+        "    break" \
+        "  end" \
+        "  let cycle = cycle + $every" \
+        "  let tcheck = $tref0 + cycle * $period + 2e-9" \
+        "  if tcheck >= $stop" \
+        "    delete all" \
+        "    resume" \
+        "    echo window not met by the end of the run" \
+        "    break" \
+        "  end" \
+        "  delete all" \
+        "  stop when time > \$&tcheck" \
+        "  resume" \
+        "end"] \n]
+}
+
+# ngspice runs one after another in the background, as one worker; returns a handle for
+# loop::wait_chain
+proc loop::start_chain {decks} {
+    set commands {}
+    set runs {}
+    foreach deck $decks {
+        set folder [file dirname $deck]
+        set name [file rootname [file tail $deck]]
+        lappend commands "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo $name=\$?"
+        lappend runs [list $name [file join $folder $name.log]]
+    }
+    set pipe [open "|sh -c {[join $commands {; }]}" r]
+    return [list $pipe $runs]
+}
+
+# logs of a chain's runs in order, once all have ended; fails where any run failed
+proc loop::wait_chain {handle} {
+    lassign $handle pipe runs
+    set status [read $pipe]
+    if {[catch {close $pipe} message]} { error "run chain: $message" }
+    set logs {}
+    foreach run $runs {
+        lassign $run name log
+        if {![file exists $log]} { error "run $name: no log" }
+        set file [open $log]
+        set text [read $file]
+        close $file
+        if {![regexp -line "^$name=0$" $status]} {
+            error "run $name: ngspice [regexp -inline -line "^$name=.*$" $status]\n[string range $text end-2000 end]"
+        }
+        bench::check_log $name $text
+        lappend logs $text
+    }
+    return $logs
 }
 
 # control bits of the settling and step runs: the whole logic through d_cosim where cfg
@@ -248,6 +351,21 @@ proc loop::python {args} {
     set status [catch {exec env PYTHONPATH=[bench::path] python3 -m fracn.loop {*}$args 2>@1} output]
     if {$status} { error "fracn.loop $args: $output" }
     return $output
+}
+
+# where the settling run stopped, from its log: {cycle seconds}, the cycle empty where the
+# window was not met before the run's end
+proc loop::settle_stop {log cfg} {
+    variable fref
+    if {[regexp -line {^window met at cycle (\S+):} $log -> cycle]} {
+        if {![string is double -strict $cycle]} { error "settling run: unreadable stop cycle '$cycle'" }
+        set cycle [expr {int(round($cycle))}]
+        return [list $cycle [expr {[dict get $cfg tref0] + $cycle / $fref + 2e-9}]]
+    }
+    if {[regexp -line {^window not met by the end of the run} $log]} {
+        return [list {} [dict get $cfg tstop]]
+    }
+    error "settling run: its log says neither where the window was met nor that it was not"
 }
 
 proc loop::settle_figures {folder n nint} {
@@ -748,8 +866,14 @@ proc loop::dtc_fit {} {
 
 # settling run configuration: behavioural ring from the fit, reference 100 ps early
 proc loop::settle_config {models rows vmid logic delay dtc_base nint tstop} {
+    variable lock_cycles
+    variable stop_every
+    variable stop_margin
     set cfg [loop::behav_config $models $rows $vmid $delay $dtc_base $nint -100e-12]
     dict set cfg tstop $tstop
+    dict set cfg window $lock_cycles
+    dict set cfg every $stop_every
+    dict set cfg margin $stop_margin
     dict set cfg codes cosim
     dict set cfg logic $logic
     dict set cfg divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint "" $delay]
