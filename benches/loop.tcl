@@ -80,9 +80,8 @@ set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $
 set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles \
     [dict merge $registers [dict create gain $gain]]]
 
-# the settling run and then the step run on one worker, the lock search on the transistor
-# ring and the ten-cycle run on the other: the transistor runs cost about as much as the
-# two behavioural runs together
+# the settling run on one worker, the lock search on the transistor ring and the
+# ten-cycle run on the other, and the step run on whichever is free first
 set start [clock milliseconds]
 set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
 set step_deck [bench::deck step [loop::settling_deck step $step_cfg]]
@@ -105,7 +104,13 @@ bench::say ten_wall_s [expr {[file mtime [file join [file dirname $ten_deck] ten
 set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
 dict for {name value} $ten { bench::say $name $value }
 
-lassign [loop::wait_chain $chain] settle_log step_log
+if {[loop::claim $step_deck]} {
+    bench::run $step_deck
+    bench::say step_after_settle 0
+} else {
+    bench::say step_after_settle 1
+}
+lassign [loop::wait_chain $chain] settle_log
 set settle_folder [file dirname $settle_deck]
 bench::say settle_wall_s [expr {[file mtime [file join $settle_folder settle.dat]] - $start / 1000.0}]
 bench::say step_wall_s [expr {[file mtime [file join [file dirname $step_deck] step.dat]] - $start / 1000.0}]

@@ -698,3 +698,42 @@ Extra divider edge at the handover of the whole-logic co-simulation
    took a step before its first divider edge. Fix: each domain is held low after the
    handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
    runs the wrapper with both clocks high over the handover.
+
+Loop bench time
+---------------
+
+Looser time-step control in the settling run
+   To shorten the settling run, three looser settings were each run on the first 30 to
+   50 ns of its deck: ``reltol=1e-3`` and ``chgtol=1e-14`` at the fast corner, and
+   ``chgtol=1e-15`` with the XSPICE time-step tolerance kept at 7 (``set xtrtol=7``) at
+   typical. All three stopped on "Timestep too small" between 2.6 and 4.5 ns, at the
+   first reference and feedback edges. Cause: not traced further than the edges of the
+   transistor blocks. Fix: ``chgtol=1e-15`` with ``reltol=1e-4`` and the trtol of 1 that
+   XSPICE sets. Against ``chgtol=1e-16`` it halves the time points round the edges (3229
+   against 6045 in the first 30 ns at the fast corner), and the feedback edges moved by
+   0.9 ps at most and ``vc`` by 3 µV.
+
+Stop condition left set between the settling run's checks
+   A first version of the checks that end the settling run at its judged window set each
+   new stop condition without deleting the one before. ngspice then paused at every time
+   step after the first check, and a 100 ns trial at typical ended on "Timestep too small"
+   at 40 ns. Fix: each check deletes the stop before it sets the next. With a pause every
+   4 ns the edges moved by less than 0.05 ps against the same run without pauses.
+
+First pause read as a failure
+   At the first pause on a stop condition ngspice prints "doAnalyses: Too many iterations
+   without convergence" and "run simulation interrupted", although the run goes on after
+   ``resume``; the bench's log check takes that line for a failure. Cause: the pause
+   reports the last error code that ngspice holds. Fix: the log check drops a
+   ``doAnalyses`` line that directly follows a "condition met: stop" line and is
+   followed by "simulation interrupted"; every other failure line still fails the run.
+
+Settling prediction from another start
+   The settling run's length came from the model's relock, which starts after a 200 ns
+   preset in which the ring runs free from a seeded random phase. The settling run lets
+   go at 1 ns with the reference 100 ps early. Started as the run starts, the model
+   settles later at typical (662 against 494 ns, because the 2.2 mV start offset carries
+   the error to −355 ps, which then decays with R·C1) and about as fast at the fast corner
+   (614 against 602 ns). Fix: the prediction starts the model as the run starts, and it
+   now sets only the run's longest length, since the run stops where its own judged
+   window is met.

@@ -179,7 +179,7 @@ def chain(tmp_path, texts):
     decks = []
     for index, text in enumerate(texts):
         folder = tmp_path / f"run{index}"
-        folder.mkdir()
+        folder.mkdir(exist_ok=True)
         deck = folder / f"run{index}.sp"
         deck.write_text(text + "\n")
         decks.append(str(deck))
@@ -195,6 +195,20 @@ def chain(tmp_path, texts):
 def test_chain_returns_each_log_in_order(tmp_path):
     code, out, _ = chain(tmp_path, ["first", "second"])
     assert code == 0 and out == ["first", "second"]
+
+
+def test_chain_leaves_a_claimed_run_to_the_caller(tmp_path):
+    (tmp_path / "run1").mkdir()
+    (tmp_path / "run1" / "claimed").mkdir()
+    code, out, _ = chain(tmp_path, ["first", "second"])
+    assert code == 0 and out == ["first"]
+
+
+def test_claim_is_given_once(tmp_path):
+    deck = tmp_path / "run" / "run.sp"
+    deck.parent.mkdir()
+    code, out, _ = tcl(tmp_path, f"puts [loop::claim {deck}]\nputs [loop::claim {deck}]")
+    assert code == 0 and out.split() == ["1", "0"]
 
 
 @pytest.mark.parametrize("texts, name", [(["fail", "second"], "run0"), (["first", "fail"], "run1"),

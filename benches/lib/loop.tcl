@@ -197,21 +197,32 @@ proc loop::run_commands {cfg} {
 }
 
 # ngspice runs one after another in the background, as one worker; returns a handle for
-# loop::wait_chain
+# loop::wait_chain. Every run after the first is taken only where loop::claim gets it
+# first, so that the other worker can take it when it is free sooner.
 proc loop::start_chain {decks} {
     set commands {}
     set runs {}
     foreach deck $decks {
         set folder [file dirname $deck]
         set name [file rootname [file tail $deck]]
-        lappend commands "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo $name=\$?"
+        set run "ngspice -b '$name.sp' > '$name.log' 2>&1; echo $name=\$?"
+        if {[llength $runs]} {
+            set run "if mkdir claimed 2>/dev/null; then $run; else echo $name=taken; fi"
+        }
+        lappend commands "cd '$folder' && $run"
         lappend runs [list $name [file join $folder $name.log]]
     }
     set pipe [open "|sh -c {[join $commands {; }]}" r]
     return [list $pipe $runs]
 }
 
-# logs of a chain's runs in order, once all have ended; fails where any run failed
+# claims a run of a chain for the caller; 1 where no worker had it
+proc loop::claim {deck} {
+    return [expr {![catch {exec mkdir [file join [file dirname $deck] claimed]}]}]
+}
+
+# logs of a chain's runs in order, once all have ended, with an empty log for a run that
+# the caller claimed; fails where any run failed
 proc loop::wait_chain {handle} {
     lassign $handle pipe runs
     set status [read $pipe]
@@ -219,6 +230,10 @@ proc loop::wait_chain {handle} {
     set logs {}
     foreach run $runs {
         lassign $run name log
+        if {[regexp -line "^$name=taken$" $status]} {
+            lappend logs {}
+            continue
+        }
         if {![file exists $log]} { error "run $name: no log" }
         set file [open $log]
         set text [read $file]
