@@ -134,6 +134,9 @@ PAUSE = ("7 : condition met: stop  when time > 4.08478e-08\n"
          "run simulation interrupted\n"
          "8 : condition met: stop  when time > 4.48478e-08\n"
          "doAnalyses: pause requested\n\n"
+         "simulation interrupted\n"
+         "10: condition met: stop  when time > 3.60516e-07\n"
+         "doAnalyses: pause requested\n\n"
          "simulation interrupted\n")
 
 

@@ -79,7 +79,7 @@ proc bench::check_log {name log} {
     }
     # a pause at a deck's own stop condition: ngspice reports it as doAnalyses with the
     # last error text it holds, then says the run was interrupted, and resume goes on
-    regsub -all -line {^\d+ : condition met: stop\s+when time > \S+\ndoAnalyses: [^\n]*\n\s*\n(run )?simulation interrupted$} \
+    regsub -all -line {^\d+\s*: condition met: stop\s+when time > \S+\ndoAnalyses: [^\n]*\n\s*\n(run )?simulation interrupted$} \
         $log {} log
     # a singular matrix is no failure when gmin or source stepping completes after it;
     # one with no completed stepping later in the log stands
