@@ -708,10 +708,19 @@ Looser time-step control in the settling run
    ``chgtol=1e-15`` with the XSPICE time-step tolerance kept at 7 (``set xtrtol=7``) at
    typical. All three stopped on "Timestep too small" between 2.6 and 4.5 ns, at the
    first reference and feedback edges. Cause: not traced further than the edges of the
-   transistor blocks. Fix: ``chgtol=1e-15`` with ``reltol=1e-4`` and the trtol of 1 that
-   XSPICE sets. Against ``chgtol=1e-16`` it halves the time points round the edges (3229
-   against 6045 in the first 30 ns at the fast corner), and the feedback edges moved by
-   0.9 ps at most and ``vc`` by 3 µV.
+   transistor blocks. ``chgtol=1e-15`` with ``reltol=1e-4`` and the trtol of 1 that
+   XSPICE sets halves the time points round the edges against ``chgtol=1e-16`` (3229
+   against 6045 in the first 30 ns of the fast corner's settling deck of the loop bench on
+   6ffb0e3), and the feedback edges moved by 0.9 ps at most and ``vc`` by 3 µV. It ran
+   whole settling and step runs at the fast corner (loop bench on e14bab4), but the slow
+   corner's settling run ended on "Timestep too small" at 11.4 ns with it (loop bench on
+   842c148), after "singular matrix" warnings at ``xsense_ff`` in its first solution.
+   Started at ``chgtol=1e-16`` and switched to 1e-15 at its first check (``option
+   chgtol`` at a pause), the same run ended on "Timestep too small" at 263.3 ns, on the
+   first reference edge after the switch (scratch copy of that deck). Fix: the settling
+   run keeps ``chgtol=1e-16``, the setting of every earlier CI run. The step run, which
+   starts in lock, takes 1e-15, with which it ran at the fast and slow corners (loop bench
+   on e14bab4 and 842c148). Open: the cause at the slow corner's reference edges.
 
 Stop condition left set between the settling run's checks
    A first version of the checks that end the settling run at its judged window set each
@@ -727,6 +736,10 @@ First pause read as a failure
    reports the last error code that ngspice holds. Fix: the log check drops a
    ``doAnalyses`` line that directly follows a "condition met: stop" line and is
    followed by "simulation interrupted"; every other failure line still fails the run.
+   The first version of that rule wanted a space before the colon, which ngspice prints
+   only for stop indices under 10, so the loop bench at the fast corner on e14bab4 failed
+   its log check on the tenth pause after every run had ended. The rule now takes any
+   spacing (842c148).
 
 Settling prediction from another start
    The settling run's length came from the model's relock, which starts after a 200 ns

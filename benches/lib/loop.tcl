@@ -12,6 +12,12 @@ namespace eval loop {
     # meet half the lock rule's limits
     variable stop_every 8
     variable stop_margin 0.5
+    # charge tolerance of the behavioural runs. 1e-15 halves the time points round the
+    # reference and feedback edges, and serves the step run, which starts in lock; the
+    # settling run at the slow corner ended on a time step too small with it, at 11 ns
+    # and again at 263 ns when it took 1e-15 only from there
+    variable settle_chgtol 1e-16
+    variable step_chgtol 1e-15
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
     variable ports {
@@ -122,9 +128,7 @@ aring vdd_ring ring_clk ring_model
 [dict get $cfg divider]
 [loop::divider_output [dict get $cfg codes]]
 
-* a charge tolerance of 1e-15 halves the time points round the reference and feedback
-* edges; against 1e-16 the edges moved by under 1 ps over the first 30 ns at the fast corner
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=[dict get $cfg chgtol]
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
@@ -141,7 +145,8 @@ quit
 
 # the run's commands: a plain run, or with `window` in cfg, a run that stops at the first
 # check where the last `window` reference cycles meet the lock rule at `margin` of its
-# limits. Checks fall 2 ns after a reference source edge, every `every` cycles, so that the
+# limits.
+# Checks fall 2 ns after a reference source edge, every `every` cycles, so that the
 # last reference edge and its feedback edge are both in the data. Each error is the first
 # feedback edge less the first reference edge after 1 ns before the source edge; an edge
 # more than 1 ns early or missing reads a cycle off and fails the check, and a measure that
@@ -889,6 +894,7 @@ proc loop::settle_config {models rows vmid logic delay dtc_base nint tstop} {
     dict set cfg window $lock_cycles
     dict set cfg every $stop_every
     dict set cfg margin $stop_margin
+    dict set cfg chgtol $loop::settle_chgtol
     dict set cfg codes cosim
     dict set cfg logic $logic
     dict set cfg divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint "" $delay]
@@ -914,6 +920,7 @@ proc loop::step_config {models rows delay dtc_base nint lsbs before after settin
     dict set settings step_fs [expr {round($at * 1e15)}]
     dict set cfg logic [cosim::image [file join [bench::get dir] logic] $settings]
     dict set cfg codes cosim
+    dict set cfg chgtol $loop::step_chgtol
     dict set cfg step_edge [expr {[dict get $cfg tref0] + ($before + 1) / $fref}]
     dict set cfg tstop [expr {[dict get $cfg tref0] + ($before + $after + 1.5) / $fref}]
     dict set cfg divider [loop::behav_divider [file join [bench::get dir] step_states.txt] $nint "" $delay]
