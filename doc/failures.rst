@@ -773,3 +773,55 @@ Deterministic jitter from the reference path's supply pushing
    0.51 and 0.48 ps pp are the reference path less both feedback paths, and the loop
    bench at the slow corner on 42f5c6d still locks (residual 7.30 ps, step mismatch
    6.72 %).
+
+Loop bench time
+---------------
+
+Looser time-step control in the settling run
+   To shorten the settling run, three looser settings were each run on the first 30 to
+   50 ns of its deck: ``reltol=1e-3`` and ``chgtol=1e-14`` at the fast corner, and
+   ``chgtol=1e-15`` with the XSPICE time-step tolerance kept at 7 (``set xtrtol=7``) at
+   typical. All three stopped on "Timestep too small" between 2.6 and 4.5 ns, at the
+   first reference and feedback edges. Cause: not traced further than the edges of the
+   transistor blocks. ``chgtol=1e-15`` with ``reltol=1e-4`` and the trtol of 1 that
+   XSPICE sets halves the time points round the edges against ``chgtol=1e-16`` (3229
+   against 6045 in the first 30 ns of the fast corner's settling deck of the loop bench on
+   6ffb0e3), and the feedback edges moved by 0.9 ps at most and ``vc`` by 3 µV. It ran
+   whole settling and step runs at the fast corner (loop bench on e14bab4), but the slow
+   corner's settling run ended on "Timestep too small" at 11.4 ns with it (loop bench on
+   842c148), after "singular matrix" warnings at ``xsense_ff`` in its first solution.
+   Started at ``chgtol=1e-16`` and switched to 1e-15 at its first check (``option
+   chgtol`` at a pause), the same run ended on "Timestep too small" at 263.3 ns, on the
+   first reference edge after the switch (scratch copy of that deck). Fix: the settling
+   run keeps ``chgtol=1e-16``, the setting of every earlier CI run. The step run, which
+   starts in lock, takes 1e-15, with which it ran at the fast and slow corners (loop bench
+   on e14bab4 and 842c148). Open: the cause at the slow corner's reference edges.
+
+Stop condition left set between the settling run's checks
+   A first version of the checks that end the settling run at its judged window set each
+   new stop condition without deleting the one before. ngspice then paused at every time
+   step after the first check, and a 100 ns trial at typical ended on "Timestep too small"
+   at 40 ns. Fix: each check deletes the stop before it sets the next. With a pause every
+   4 ns the edges moved by less than 0.05 ps against the same run without pauses.
+
+First pause read as a failure
+   At the first pause on a stop condition ngspice prints "doAnalyses: Too many iterations
+   without convergence" and "run simulation interrupted", although the run goes on after
+   ``resume``; the bench's log check takes that line for a failure. Cause: the pause
+   reports the last error code that ngspice holds. Fix: the log check drops a
+   ``doAnalyses`` line that directly follows a "condition met: stop" line and is
+   followed by "simulation interrupted"; every other failure line still fails the run.
+   The first version of that rule wanted a space before the colon, which ngspice prints
+   only for stop indices under 10, so the loop bench at the fast corner on e14bab4 failed
+   its log check on the tenth pause after every run had ended. The rule now takes any
+   spacing (842c148).
+
+Settling prediction from another start
+   The settling run's length came from the model's relock, which starts after a 200 ns
+   preset in which the ring runs free from a seeded random phase. The settling run lets
+   go at 1 ns with the reference 100 ps early. Started as the run starts, the model
+   settles later at typical (662 against 494 ns, because the 2.2 mV start offset carries
+   the error to −355 ps, which then decays with R·C1) and about as fast at the fast corner
+   (614 against 602 ns). Fix: the prediction starts the model as the run starts, and it
+   now sets only the run's longest length, since the run stops where its own judged
+   window is met.
