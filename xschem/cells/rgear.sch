@@ -21,16 +21,16 @@ C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=gear}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=vss}
 T {4 fins, as P1} 60 -310 0 0 0.2 0.2 {}
-C {res.sym} 300 -350 0 0 {name=RG value=\{730*rscale\}}
+C {res.sym} 300 -350 0 0 {name=RG value=\{510*rscale\}}
 C {lab_pin.sym} 300 -380 0 0 {name=l9 lab=vc}
 C {lab_pin.sym} 300 -320 0 0 {name=l10 lab=mid}
-T {730 ohm, spread as R1: with the switch's 55 ohm (tt) it leaves 0.61 of R1 in the gear, about R/sqrt(2.6) for pump code 15 from code 5} 340 -360 0 0 0.2 0.2 {}
+T {510 ohm, spread as R1: with the switch's 55 ohm (tt) it leaves 0.53 of R1 in the gear, under R/sqrt(3) for three times the pump current, because the PFD and regulator delays cost more phase at the gear's higher bandwidth} 340 -360 0 0 0.2 0.2 {}
 C {nfet.sym} 300 -200 0 0 {name=NSW model=nmos_slvt l=20e-9 nfin=100 spiceprefix=N}
 C {lab_pin.sym} 320 -230 0 0 {name=l11 lab=mid}
 C {lab_pin.sym} 280 -200 0 0 {name=l12 lab=gear}
 C {lab_pin.sym} 320 -170 0 0 {name=l13 lab=c1top}
 C {lab_pin.sym} 320 -200 0 0 {name=l14 lab=vss}
-T {slvt 100 fins: with PSW about 55 ohm over the window, a fourteenth of the branch, so R in the gear stays within 0.61 +- 0.01 of R1 over corners; placed on the c1top side, where half its channel charge lands on C1} 360 -210 0 0 0.2 0.2 {}
+T {slvt 100 fins: with PSW about 55 ohm over the window, a tenth of the branch, so R in the gear stays within 0.53 +- 0.01 of R1 over corners; placed on the c1top side, where half its channel charge lands on C1} 360 -210 0 0 0.2 0.2 {}
 C {pfet.sym} 300 -100 0 0 {name=PSW model=pmos_slvt l=20e-9 nfin=100 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l15 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l16 lab=gear_b}
