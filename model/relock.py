@@ -148,5 +148,12 @@ def figures(p, loops=None, run_s=RUN_S):
     # a run that never settles is printed as its own length, a lower bound that fails the row
     bounded = not np.isfinite(worst.relock_s)
     relock_s = PRESET_S + run_s if bounded else worst.relock_s
-    gear = min((gear_margin(p, loop) for loop in loops), key=lambda row: row.pm_deg)
-    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded, gear=gear)
+    return SimpleNamespace(rows=rows, relock_us=relock_s * 1e6, worst=worst, bounded=bounded)
+
+
+def gear_figures(p, loops=None):
+    """Every channel's loop in the gear, and the least phase margin among them."""
+    loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
+    rows = [gear_margin(p, loop) for loop in loops]
+    worst = min(rows, key=lambda row: row.pm_deg)
+    return SimpleNamespace(rows=rows, worst=worst, gear_pm_deg=worst.pm_deg)

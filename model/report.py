@@ -9,8 +9,8 @@ import numpy as np
 
 from . import dj, leeson, loop, noise, params, relock, spur
 
-ROWS = ("bw_mhz", "pm_deg", "relock_us", "rj_trim_ps", "rj_fallback_ps", "f3_ratio", "spur_dbc",
-        "dj_pp_ps", "leeson_f", "leeson_corner_hz")
+ROWS = ("bw_mhz", "pm_deg", "gear_pm_deg", "relock_us", "rj_trim_ps", "rj_fallback_ps", "f3_ratio",
+        "spur_dbc", "dj_pp_ps", "leeson_f", "leeson_corner_hz")
 
 
 def write_csv(path, channel):
@@ -52,6 +52,15 @@ def compute(p, out):
         return figures, failures
 
     try:
+        gf = relock.gear_figures(p, loops)
+        figures["gear_pm_deg"] = gf.gear_pm_deg
+        for g in gf.rows:
+            out(f"gear at N={g.n}: code {g.icp_code}, R at {p.lpf.gear_r_scale:.3f} of R1, "
+                f"bandwidth {g.bw_hz / 1e6:.3f} MHz, margin {g.pm_deg:.1f} deg")
+    except (ValueError, ArithmeticError) as error:
+        failures.append(f"gear_pm_deg: {error}")
+
+    try:
         nf = noise.figures(p, loops)
         figures["rj_trim_ps"], figures["rj_fallback_ps"] = nf.rj_trim_ps, nf.rj_fallback_ps
         figures["f3_ratio"] = nf.f3_ratio
@@ -78,11 +87,8 @@ def compute(p, out):
             if name == "relock_us":
                 w = result.worst
                 out(f"note: relock worst at N={w.n}, lock point {w.vlock:.4f} V, start {w.start_v:.3f} V")
-                g = getattr(result, "gear", None)
-                if g is not None:
-                    out(f"note: gear of {relock.GEAR_CYCLES} cycles, R at {p.lpf.gear_r_scale:.3f} of R1: "
-                        f"least phase margin {g.pm_deg:.1f} deg at N={g.n} (code {g.icp_code}, "
-                        f"bandwidth {g.bw_hz / 1e6:.2f} MHz)")
+                out(f"note: relock with a gear of {relock.GEAR_CYCLES} cycles, R at "
+                    f"{p.lpf.gear_r_scale:.3f} of R1")
                 if getattr(result, "bounded", False):
                     out("note: the worst relock never settled within the run, so relock_us is the "
                         "run's length, a lower bound")
