@@ -60,6 +60,29 @@ proc cp::bias {} {
     return $result
 }
 
+# nbias of cgm_bias alone at this corner, from one operating point of the cell
+proc cp::nbias {} {
+    variable nbias
+    if {[info exists nbias]} { return $nbias }
+    set log [bench::run [bench::deck cp_nbias [join [list \
+        [bench::head "cgm_bias alone, operating point"] \
+        "Vdd vdd 0 {vdd}" \
+        "Xbias nbias vdd 0 cgm_bias" \
+        ".control" "op" "let nbias_v = v(nbias)" "print nbias_v" ".endc" ".end"] \n]]]
+    set value [dict get [bench::figures $log nbias_v] nbias_v]
+    if {$value < 0.1 * [bench::get vdd]} { error "cgm_bias alone rests at nbias = $value V, with no current" }
+    set nbias $value
+    return $nbias
+}
+
+# Every deck with cgm_bias beside the pump starts its operating point from the cell's own
+# nbias. From all nodes at zero, at the slow process, 0.665 V and -40 C, the code 1 sweep
+# found no operating point (gmin and source stepping failed at nbias), though the cell
+# alone and the pump on a held nbias both solve there.
+proc cp::nodeset {} {
+    return ".nodeset v(nbias)=[cp::nbias]"
+}
+
 # static pump with cgm_bias, controls tied to the rails; out is the swept source vc
 proc cp::static_deck {name code side analysis} {
     set level(1) "{vdd}"
@@ -70,6 +93,7 @@ proc cp::static_deck {name code side analysis} {
         "Xbias nbias vdd 0 cgm_bias" \
         "Xcp up upb dn dnb out i0 i1 i2 i3 nbias vdd 0 cp" \
         "Vc out 0 0.4" \
+        [cp::nodeset] \
         "Vup up 0 $level($on)" "Vupb upb 0 $level([expr {!$on}])" \
         "Vdn dn 0 $level([expr {!$on}])" "Vdnb dnb 0 $level($on)"]
     foreach bit {0 1 2 3} {
@@ -178,6 +202,7 @@ proc cp::pfd_deck {name title vc ref div tran measures} {
         "Xpfd ref div en up upb dn dnb vdd 0 pfd" \
         "Xcp up upb dn dnb out vdd vdd vdd 0 nbias vdd 0 cp" \
         "Vc out 0 $vc" \
+        [cp::nodeset] \
         "Vref ref_s 0 $ref" "Rref ref_s ref 50" \
         "Vdiv div_s 0 $div" "Rdiv div_s div 50" \
         "Ven en_s 0 PWL(0 0 2n 0 2.03n {vdd})" "Ren en_s en 50" \
