@@ -60,27 +60,74 @@ proc cp::bias {} {
     return $result
 }
 
-# nbias of cgm_bias alone at this corner, from one operating point of the cell
-proc cp::nbias {} {
-    variable nbias
-    if {[info exists nbias]} { return $nbias }
-    set log [bench::run [bench::deck cp_nbias [join [list \
-        [bench::head "cgm_bias alone, operating point"] \
-        "Vdd vdd 0 {vdd}" \
-        "Xbias nbias vdd 0 cgm_bias" \
-        ".control" "op" "let nbias_v = v(nbias)" "print nbias_v" ".endc" ".end"] \n]]]
-    set value [dict get [bench::figures $log nbias_v] nbias_v]
-    if {$value < 0.1 * [bench::get vdd]} { error "cgm_bias alone rests at nbias = $value V, with no current" }
-    set nbias $value
-    return $nbias
+# Convergence aids for decks with cgm_bias beside the pump, tried in this order on a deck
+# whose operating point fails. The kit's OSDI models give Newton no voltage limiting, so
+# every operating point here rests on gmin stepping, and at the slow process, 0.665 V and
+# -40 C that failed on 1 to 5 of the 64 pump decks under any one setting.
+namespace eval cp {
+    variable aids {
+        {}
+        {.options gminfactor=2}
+        {.options rshunt=1e10}
+        {.options gminfactor=2 rshunt=1e10}
+        {.options rshunt=1e9}
+    }
 }
 
-# Every deck with cgm_bias beside the pump starts its operating point from the cell's own
-# nbias. From all nodes at zero, at the slow process, 0.665 V and -40 C, the code 1 sweep
-# found no operating point (gmin and source stepping failed at nbias), though the cell
-# alone and the pump on a held nbias both solve there.
-proc cp::nodeset {} {
-    return ".nodeset v(nbias)=[cp::nbias]"
+proc cp::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# deck text with one aid inserted ahead of its control block, or of its .tran line
+proc cp::with_aid {text aid} {
+    set at [string first "\n.control" $text]
+    if {$at < 0} { set at [string first "\n.tran" $text] }
+    if {$at < 0} { error "a pump deck has neither a control block nor a .tran line" }
+    return [string replace $text $at $at "\n$aid\n"]
+}
+
+proc cp::no_operating_point {log} {
+    return [regexp {operating point could not be simulated|[Gg]min stepping failed|source stepping failed|Transient op failed} $log]
+}
+
+# run decks as bench::run_all does; a deck whose operating point fails runs again with the
+# next aid (its failed log kept as NAME.aidN.log), and a deck that fails otherwise, or
+# under every aid, fails the bench
+proc cp::run_all {decks} {
+    variable aids
+    set logs [dict create]
+    set originals [dict create]
+    set queue [lmap deck $decks {list $deck 0}]
+    set running {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $bench::workers} {
+            lassign [lindex $queue 0] deck level
+            set queue [lrange $queue 1 end]
+            lappend running [list $deck $level [bench::start $deck]]
+        }
+        lassign [lindex $running 0] deck level handle
+        set running [lrange $running 1 end]
+        if {![catch {bench::wait $handle} log]} {
+            dict set logs $deck $log
+            continue
+        }
+        set path [file rootname $deck].log
+        if {![file exists $path] || ![cp::no_operating_point [cp::read_file $path]] || $level + 1 >= [llength $aids]} {
+            error $log
+        }
+        file copy -force $path [file rootname $deck].aid$level.log
+        if {![dict exists $originals $deck]} { dict set originals $deck [cp::read_file $deck] }
+        incr level
+        set handle [open $deck w]
+        puts -nonewline $handle [cp::with_aid [dict get $originals $deck] [lindex $aids $level]]
+        close $handle
+        puts "note: [file tail $deck] found no operating point, run again with [lindex $aids $level]"
+        lappend queue [list $deck $level]
+    }
+    return [lmap deck $decks {dict get $logs $deck}]
 }
 
 # static pump with cgm_bias, controls tied to the rails; out is the swept source vc
@@ -93,7 +140,6 @@ proc cp::static_deck {name code side analysis} {
         "Xbias nbias vdd 0 cgm_bias" \
         "Xcp up upb dn dnb out i0 i1 i2 i3 nbias vdd 0 cp" \
         "Vc out 0 0.4" \
-        [cp::nodeset] \
         "Vup up 0 $level($on)" "Vupb upb 0 $level([expr {!$on}])" \
         "Vdn dn 0 $level([expr {!$on}])" "Vdnb dnb 0 $level($on)"]
     foreach bit {0 1 2 3} {
@@ -112,7 +158,7 @@ proc cp::sweep {code {from 0.1} {to 0.65} {step 0.005}} {
             .control "dc vc $from $to $step" "wrdata $file i(vc)" .endc]]
         lappend files $file
     }
-    bench::run_all $decks
+    cp::run_all $decks
     lassign [lmap file $files {bench::table $file}] up dn
     set rows {}
     foreach a $up b $dn {
@@ -202,7 +248,6 @@ proc cp::pfd_deck {name title vc ref div tran measures} {
         "Xpfd ref div en up upb dn dnb vdd 0 pfd" \
         "Xcp up upb dn dnb out vdd vdd vdd 0 nbias vdd 0 cp" \
         "Vc out 0 $vc" \
-        [cp::nodeset] \
         "Vref ref_s 0 $ref" "Rref ref_s ref 50" \
         "Vdiv div_s 0 $div" "Rdiv div_s div 50" \
         "Ven en_s 0 PWL(0 0 2n 0 2.03n {vdd})" "Ren en_s en 50" \
@@ -236,7 +281,7 @@ proc cp::pfd_decks {vc} {
 }
 
 proc cp::pfd {vc} {
-    lassign [bench::run_all [cp::pfd_decks $vc]] reset up dn
+    lassign [cp::run_all [cp::pfd_decks $vc]] reset up dn
     set figures [bench::figures $reset {held_up held_dn up_ps dn_ps up3_ps dn3_ps}]
     set widths [lmap name {up_ps dn_ps up3_ps dn3_ps} {expr {[dict get $figures $name] * 1e12}}]
     set held [expr {max([dict get $figures held_up], [dict get $figures held_dn])}]
