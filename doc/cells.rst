@@ -169,23 +169,26 @@ current density, where their fall with temperature no longer matches the window'
 Gear resistor
 -------------
 
-The fast-lock gear raises the pump current threefold, so R must fall by about √2.6 to
-keep the loop's damping (the model's relock needs R near 0.6 of nominal). ``rgear`` puts
-730 Ω, spread by ``rscale`` as R is, in series with an slvt transmission gate of 100 + 100
-fins between ``vc`` and ``c1top``, in parallel with R of ``lpf`` while ``gear`` is high. A
-4-fin inverter drives the PMOS half. The gate sits on the ``c1top`` side, so that the
-channel charge released at the end of the gear splits between C1 and the resistor, and
-the two halves are equal in size, so that their charges largely cancel. The switch adds
-about 55 Ω at typical, a fourteenth of the branch, which keeps the share flat over the
-window and the corners. The cell is kept out of ``lpf``, whose single spread resistor
-the ``model`` bench reads as R.
+The fast-lock gear raises the pump current threefold. To keep the loop's damping R would
+fall by √3, to 0.58 of its value, but the PFD's sampling delay and the regulator's pole
+cost more phase at the gear's higher bandwidth, so R falls a little further, to 0.53,
+where the model's least phase margin in the gear is the same at the slow and fast
+corners. ``rgear`` puts 510 Ω, spread by ``rscale`` as R is, in series with an slvt
+transmission gate of 100 + 100 fins between ``vc`` and ``c1top``, in parallel with R of
+``lpf`` while ``gear`` is high. A 4-fin inverter drives the PMOS half. The gate sits on
+the ``c1top`` side, so that the channel charge released at the end of the gear splits
+between C1 and the resistor, and the two halves are equal in size, so that their charges
+largely cancel. The switch adds about 55 Ω at typical, a tenth of the branch, which keeps
+the share flat over the window and the corners. The cell is kept out of ``lpf``, whose
+single spread resistor the ``model`` bench reads as R.
 
 The ``lpf`` bench measures the filter resistance with the gear high, vc 1 mV above
 ``c1top`` at the ends and middle of the pump's output window at code 7, as a share of R.
 With the gear low it holds both nodes together at the same levels and takes the worst
 current into them, and it lets the gear fall (30 ps edge through 50 Ω) with the filter
 held at each level through 1 MΩ and no pump, taking the largest move of ``vc`` within
-20 ns. Figures of commit d7eb80d, ``lpf`` bench:
+20 ns. The rows ``gear_r_low`` and ``gear_r_high`` hold the share within 0.48 to 0.58,
+0.05 either side of the design value. Figures of commit b7d2ed2, ``lpf`` bench:
 
 .. list-table::
    :header-rows: 1
@@ -195,19 +198,19 @@ held at each level through 1 MΩ and no pump, taking the largest move of ``vc`` 
      - Leakage, gear low
      - Step on ``vc``
    * - ss, 0.665 V, 125 °C
-     - 0.613 to 0.620
+     - 0.533 to 0.543
      - 0.19 nA
      - 25 µV
    * - tt, 0.70 V, 25 °C
-     - 0.611 to 0.617
+     - 0.530 to 0.539
      - 0.38 nA
      - 34 µV
    * - ff, 0.735 V, −40 °C
-     - 0.608 to 0.614
+     - 0.527 to 0.535
      - 0.79 nA
-     - 46 µV
+     - 48 µV
 
-A step of 46 µV on C2 is 0.7 fC, far below the charge the pump moves in one cycle, and
+A step of 48 µV on C2 is 0.8 fC, far below the charge the pump moves in one cycle, and
 0.79 nA against 30 µA of pump current (code 5) offsets the phase by 0.1 ps.
 
 Sense flop

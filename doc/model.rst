@@ -28,6 +28,8 @@ fails before any row is printed.
      - unity-gain frequency after bandwidth calibration, the channel farthest from 4 MHz
    * - ``pm_deg``
      - phase margin at that frequency, lowest over channels
+   * - ``gear_pm_deg``
+     - phase margin in the fast-lock gear (gear pump code, R at ``lpf.gear_r_scale``), lowest over channels
    * - ``relock_us``
      - relock time from the stored codes, longest over channels, lock points and start voltages
    * - ``rj_trim_ps``, ``rj_fallback_ps``
@@ -198,8 +200,11 @@ frequency that any relock run reaches is the moved band at the preset, 1.03 time
 file's ``div.fmax_hz`` at typical.
 
 ``run(..., fast_code=c, fast_cycles=m, fast_r_scale=k)`` overrides the gear's code, length
-and resistor share. ``gear_margin`` gives each channel's bandwidth and phase margin in the
-gear, and the report prints the least of them in a note.
+and resistor share. ``gear_margin`` gives one channel's bandwidth and phase margin in the
+gear, with the PFD and regulator delays of the calibrated loop, and ``gear_figures`` takes
+every channel and prints the least margin as ``gear_pm_deg``, with a line for each channel.
+The loop is closed during the gear, so the specification's 55° holds there too (project row
+``gear_pm``).
 
 .. list-table:: Relock, worst over channels, lock points and starts
    :header-rows: 1
