@@ -14,6 +14,17 @@ namespace eval bench {
     }
     # log lines that a bench measures itself instead of failing on them
     variable tolerated {}
+    # Convergence aids, tried in this order on a deck whose operating point fails. The
+    # kit's OSDI models give Newton no voltage limiting, so operating points rest on gmin
+    # stepping, and at the slow process, 0.665 V and -40 C that failed on 1 to 5 of 64
+    # decks of cgm_bias beside the pump under any one setting, a different deck each time.
+    variable aids {
+        {}
+        {.options gminfactor=2}
+        {.options rshunt=1e10}
+        {.options gminfactor=2 rshunt=1e10}
+        {.options rshunt=1e9}
+    }
 }
 
 # corner as signoff hands it over
@@ -126,24 +137,57 @@ proc bench::wait {handle} {
 }
 
 proc bench::run {deck} {
-    return [bench::wait [bench::start $deck]]
+    return [lindex [bench::run_all [list $deck]] 0]
 }
 
-# run decks at most $workers at a time; returns logs in the order given
+proc bench::text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc bench::no_operating_point {log} {
+    return [regexp {operating point could not be simulated|[Gg]min stepping failed|source stepping failed|Transient op failed|operating point failed} $log]
+}
+
+# run decks at most $workers at a time; returns logs in the order given. A deck whose
+# operating point fails runs again with the next aid ahead of its .end line, its failed
+# log kept as NAME.aidN.log; any other failure, or a failure under every aid, stands.
 proc bench::run_all {decks} {
     variable workers
+    variable aids
     set running {}
     set logs [dict create]
-    set queue $decks
+    set originals [dict create]
+    set queue [lmap deck $decks {list $deck 0}]
     while {[llength $queue] || [llength $running]} {
         while {[llength $queue] && [llength $running] < $workers} {
-            set deck [lindex $queue 0]
+            lassign [lindex $queue 0] deck level
             set queue [lrange $queue 1 end]
-            lappend running [list $deck [bench::start $deck]]
+            lappend running [list $deck $level [bench::start $deck]]
         }
-        set first [lindex $running 0]
+        lassign [lindex $running 0] deck level handle
         set running [lrange $running 1 end]
-        dict set logs [lindex $first 0] [bench::wait [lindex $first 1]]
+        if {![catch {bench::wait $handle} log]} {
+            dict set logs $deck $log
+            continue
+        }
+        set path [file rootname $deck].log
+        if {$level + 1 >= [llength $aids] || ![file exists $path] || ![bench::no_operating_point [bench::text $path]]} {
+            error $log
+        }
+        file copy -force $path [file rootname $deck].aid$level.log
+        if {![dict exists $originals $deck]} { dict set originals $deck [bench::text $deck] }
+        set text [dict get $originals $deck]
+        set end [string last "\n.end" $text]
+        if {$end < 0} { error $log }
+        incr level
+        set handle [open $deck w]
+        puts -nonewline $handle [string replace $text $end $end "\n[lindex $aids $level]\n"]
+        close $handle
+        puts "note: [file tail $deck] found no operating point, run again with [lindex $aids $level]"
+        lappend queue [list $deck $level]
     }
     return [lmap deck $decks {dict get $logs $deck}]
 }

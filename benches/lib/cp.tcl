@@ -60,76 +60,6 @@ proc cp::bias {} {
     return $result
 }
 
-# Convergence aids for decks with cgm_bias beside the pump, tried in this order on a deck
-# whose operating point fails. The kit's OSDI models give Newton no voltage limiting, so
-# every operating point here rests on gmin stepping, and at the slow process, 0.665 V and
-# -40 C that failed on 1 to 5 of the 64 pump decks under any one setting.
-namespace eval cp {
-    variable aids {
-        {}
-        {.options gminfactor=2}
-        {.options rshunt=1e10}
-        {.options gminfactor=2 rshunt=1e10}
-        {.options rshunt=1e9}
-    }
-}
-
-proc cp::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# deck text with one aid inserted ahead of its control block, or of its .tran line
-proc cp::with_aid {text aid} {
-    set at [string first "\n.control" $text]
-    if {$at < 0} { set at [string first "\n.tran" $text] }
-    if {$at < 0} { error "a pump deck has neither a control block nor a .tran line" }
-    return [string replace $text $at $at "\n$aid\n"]
-}
-
-proc cp::no_operating_point {log} {
-    return [regexp {operating point could not be simulated|[Gg]min stepping failed|source stepping failed|Transient op failed} $log]
-}
-
-# run decks as bench::run_all does; a deck whose operating point fails runs again with the
-# next aid (its failed log kept as NAME.aidN.log), and a deck that fails otherwise, or
-# under every aid, fails the bench
-proc cp::run_all {decks} {
-    variable aids
-    set logs [dict create]
-    set originals [dict create]
-    set queue [lmap deck $decks {list $deck 0}]
-    set running {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $bench::workers} {
-            lassign [lindex $queue 0] deck level
-            set queue [lrange $queue 1 end]
-            lappend running [list $deck $level [bench::start $deck]]
-        }
-        lassign [lindex $running 0] deck level handle
-        set running [lrange $running 1 end]
-        if {![catch {bench::wait $handle} log]} {
-            dict set logs $deck $log
-            continue
-        }
-        set path [file rootname $deck].log
-        if {![file exists $path] || ![cp::no_operating_point [cp::read_file $path]] || $level + 1 >= [llength $aids]} {
-            error $log
-        }
-        file copy -force $path [file rootname $deck].aid$level.log
-        if {![dict exists $originals $deck]} { dict set originals $deck [cp::read_file $deck] }
-        incr level
-        set handle [open $deck w]
-        puts -nonewline $handle [cp::with_aid [dict get $originals $deck] [lindex $aids $level]]
-        close $handle
-        puts "note: [file tail $deck] found no operating point, run again with [lindex $aids $level]"
-        lappend queue [list $deck $level]
-    }
-    return [lmap deck $decks {dict get $logs $deck}]
-}
-
 # static pump with cgm_bias, controls tied to the rails; out is the swept source vc
 proc cp::static_deck {name code side analysis} {
     set level(1) "{vdd}"
@@ -158,7 +88,7 @@ proc cp::sweep {code {from 0.1} {to 0.65} {step 0.005}} {
             .control "dc vc $from $to $step" "wrdata $file i(vc)" .endc]]
         lappend files $file
     }
-    cp::run_all $decks
+    bench::run_all $decks
     lassign [lmap file $files {bench::table $file}] up dn
     set rows {}
     foreach a $up b $dn {
@@ -281,7 +211,7 @@ proc cp::pfd_decks {vc} {
 }
 
 proc cp::pfd {vc} {
-    lassign [cp::run_all [cp::pfd_decks $vc]] reset up dn
+    lassign [bench::run_all [cp::pfd_decks $vc]] reset up dn
     set figures [bench::figures $reset {held_up held_dn up_ps dn_ps up3_ps dn3_ps}]
     set widths [lmap name {up_ps dn_ps up3_ps dn3_ps} {expr {[dict get $figures $name] * 1e12}}]
     set held [expr {max([dict get $figures held_up], [dict get $figures held_dn])}]

@@ -4,9 +4,6 @@ namespace eval noise {}
 if {![namespace exists ::bench]} {
     source [file join [file dirname [info script]] bench.tcl]
 }
-if {![llength [info commands ::cp::run_all]]} {
-    source [file join [file dirname [info script]] cp.tcl]
-}
 
 # both pump sides on, as during the PFD's reset pulse, out held at vc; the current into
 # the holding source read through a 1 ohm transresistance. Sparse, since KLU breaks .noise.
@@ -30,8 +27,7 @@ proc noise::pump_deck {code vc} {
 # time density (s^2/Hz) of the pump: its white current density, on for the reset pulse
 # of every reference cycle, over the pump's charge per second of phase error
 proc noise::pump {code vc current reset fref} {
-    # cgm_bias beside the pump: the pump decks' convergence aids
-    cp::run_all [list [noise::pump_deck $code $vc]]
+    bench::run [noise::pump_deck $code $vc]
     set file [file join [bench::get dir] noise_pump pump.txt]
     if {[catch {exec env PYTHONPATH=[bench::path] python3 -m fracn.noise floor $file 2>@1} output]} {
         error "pump noise: $output"
