@@ -698,3 +698,36 @@ Extra divider edge at the handover of the whole-logic co-simulation
    took a step before its first divider edge. Fix: each domain is held low after the
    handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
    runs the wrapper with both clocks high over the handover.
+
+Phase margin under 55° in the fast-lock gear
+   With the pump at ``min(3 icp + 2, 15)`` and R at 0.61 of its value, the loop's least
+   phase margin in the gear was 54.0° at the slow corner (N = 16.0, 6.49 MHz), 58.3° at
+   typical and 58.8° at the fast corner (CI run 4 on aad350b). The loop is closed during
+   the gear, so the specification's 55° applies there. Cause: R was lowered by √2.6 for a
+   threefold current, which keeps the damping of a loop without delays, but the PFD's
+   sampling delay and the regulator's pole cost more phase at the gear's higher bandwidth.
+   Fix: ``rgear`` at 510 Ω, which leaves 0.53 of R in the gear (0.527 to 0.543 over the
+   window and corners, ``lpf`` bench on b7d2ed2). On the model bench's parameter files of
+   the slow and fast corners (commit 1d3bdd7) a sweep of the share gave its best worst
+   case near 0.53, 56.7° at both corners, and the same files gave relock at the
+   slow corner of 1.68 µs, against 1.82 µs at 0.61. The project
+   row ``gear_pm`` now holds the margin at 55° or more, and ``gear_r_low`` and
+   ``gear_r_high`` moved with the design value to 0.48 and 0.58.
+
+No operating point for the pump at the slow-and-cold crossing
+   At the slow process, 0.665 V and −40 °C, the ``model`` bench stopped at its pump
+   sweep of code 1: dynamic and true gmin stepping, source stepping and the transient
+   operating point all failed, with "trouble with node nbias" (run on 804c1eb, recorded
+   in ``runs/crossings.txt``). ``cgm_bias`` alone and the pump on a held ``nbias`` both
+   solve there, and the deck started from a 10 ns supply ramp settles to the same
+   current (7.100 µA at 0.3915 V) with ``nbias`` at 0.3738 V by 50 ns, so the cell starts
+   and the circuit has its operating point. Cause: the kit's OSDI models give Newton no
+   voltage limiting, so direct iteration fails on every corner's pump deck and each
+   operating point rests on gmin stepping, which at this crossing failed on 1 to 5 of 64
+   pump decks under any one setting (default, ``gminfactor=2``, ``rshunt``, a
+   ``.nodeset`` of ``nbias``), a different deck each time. The pfd decks and the pump
+   noise deck failed there too. Fix: ``bench::run_all`` runs a deck whose operating
+   point fails again with the next of a fixed list of aids (``gminfactor=2``,
+   ``rshunt=1e10``, both, ``rshunt=1e9``), keeping each failed log. All 64 pump decks
+   then solve at the crossing (11 of them with an aid), and a deck that converges runs
+   unchanged. ``rshunt=1e10`` moves a pump current by under 0.01 %.
