@@ -730,4 +730,8 @@ No operating point for the pump at the slow-and-cold crossing
    point fails again with the next of a fixed list of aids (``gminfactor=2``,
    ``rshunt=1e10``, both, ``rshunt=1e9``), keeping each failed log. All 64 pump decks
    then solve at the crossing (11 of them with an aid), and a deck that converges runs
-   unchanged. ``rshunt=1e10`` moves a pump current by under 0.01 %.
+   unchanged. ``rshunt=1e10`` moves a pump current by under 0.01 %. The ``model`` bench
+   then measured every row at the crossing (f9fa4ff), with 28 of its runs under an aid.
+   19 of them needed ``rshunt=1e10``, 18 of these the sense flop's decision decks, which
+   hold no ``cgm_bias``. On the flop's dynamic nodes 10 GΩ leaks more than the devices
+   do at −40 °C, so the sense flop's figures at the crossing carry that caveat.

@@ -224,7 +224,7 @@ The loop is closed during the gear, so the specification's 55° holds there too 
      - 1.91, 2.67, 1.36 µs
      - at ss: N = 16.0625, lock point a quarter window below the preset
      - CI run 2 on 798a87a
-   * - code 15 for 448 cycles, R at ``gear_r_scale`` (the design)
+   * - code 15 for 448 cycles, R at 0.61 of R1
      - tt, ss, ff
      - 1.35, 1.86, 0.95 µs
      - at ss: N = 16.0625, lock point 0.401 V, start 0.210 V
@@ -234,17 +234,52 @@ The loop is closed during the gear, so the specification's 55° holds there too 
      - 1.41, 1.82, 1.01 µs
      - at the window's upper quarter point at every corner
      - CI run 4 on aad350b
+   * - the same with R at 0.53 of R1 (the design)
+     - tt, ss, ff
+     - 1.28, SS_RELOCK, 1.06 µs
+     - SS_WORST
+     - ``model`` bench on b7d2ed2 (tt), 95df708 (ss, ff)
 
 With R fixed, gear lengths from 128 to 512 cycles all stayed above 2 µs at typical
 (2.10 µs at best, at 192). The tail after the slew decays at the loop's slow closed-loop
 pole (about 150 ns at the stored code), and a larger current with R fixed moves that
 pole toward the zero at 1/(R·C1), so a longer gear made the tail slower. With R lowered
-by about √2.6 for the threefold current, the gear keeps the loop's damping, and a gear
-long enough for the slow corner's slew (448 cycles, 1.8 µs) no longer slows the tail.
-The measured share at mid-window is 0.611, 0.614 and 0.609 at the typical, slow and fast
-corners. The gear's phase margin over the channels is 57.5° to 58.7° at typical, 54.2°
-to 58.1° at the slow corner and 58.8° at the fast one, with 5.0 to 7.5 MHz of bandwidth
-(``gear_margin`` on the same runs' parameter files).
+for the threefold current, the gear keeps the loop's damping, and a gear long enough for
+the slow corner's slew (448 cycles, 1.8 µs) no longer slows the tail.
+
+R at 0.61 of R1 (about R/√2.6) left the gear's least phase margin at 54.0° at the slow
+corner (CI run 4 on aad350b), because the PFD and regulator delays cost more phase at the
+gear's 5 to 7.5 MHz than at 4 MHz. On the slow and fast corners' parameter files of commit
+1d3bdd7, the least margin over the channels against the share was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of R1
+     - 0.50
+     - 0.53
+     - 0.55
+     - 0.58
+     - 0.61
+   * - slow corner (°)
+     - 57.3
+     - 56.7
+     - 56.2
+     - 55.3
+     - 54.2
+   * - fast corner (°)
+     - 55.4
+     - 56.7
+     - 57.3
+     - 58.2
+     - 58.8
+
+The slow corner's margin falls as R rises (the bandwidth rises toward the delays) and the
+fast corner's rises (its zero moves down from the crossover), so 0.53 balances the two.
+Relock on the same files was 1.68 µs (slow) and 1.07 µs (fast) at 0.53, against 1.82 µs
+(slow) at the measured 0.614. ``rgear`` was set to 510 Ω. The measured share at mid-window is 0.531,
+SS_SHARE and 0.527 at the typical, slow and fast corners, and the gear's least margin is
+59.0°, SS_GEAR and 56.5° (``model`` bench on b7d2ed2 at tt and 95df708 at ss and ff).
 
 Step response
 -------------
