@@ -238,7 +238,7 @@ The loop is closed during the gear, so the specification's 55° holds there too 
      - tt, ss, ff
      - 1.28, 1.63, 1.06 µs
      - at ss: N = 16.0, lock point 0.274 V, start 0.465 V
-     - ``model`` bench on b7d2ed2 (tt), 95df708 (ss, ff)
+     - ``model`` bench on 3d1f93a (tt), 95df708 (ss, ff)
 
 With R fixed, gear lengths from 128 to 512 cycles all stayed above 2 µs at typical
 (2.10 µs at best, at 192). The tail after the slew decays at the loop's slow closed-loop
@@ -279,7 +279,7 @@ fast corner's rises (its zero moves down from the crossover), so 0.53 balances t
 Relock on the same files was 1.68 µs (slow) and 1.07 µs (fast) at 0.53, against 1.82 µs
 (slow) at the measured 0.614. ``rgear`` was set to 510 Ω. The measured share at mid-window is 0.531,
 0.536 and 0.527 at the typical, slow and fast corners, and the gear's least margin is
-59.0°, 56.5° and 56.5° (``model`` bench on b7d2ed2 at tt and 95df708 at ss and ff).
+59.0°, 56.5° and 56.5° (``model`` bench on 3d1f93a at tt and 95df708 at ss and ff).
 
 Step response
 -------------
