@@ -302,7 +302,7 @@ Fast-lock gear
 Every close that the sequencer enters by itself (after band search, after a relock
 preset, and after a new channel without a search) starts with the pump at three times
 its stored current, code ``min(3 icp + 2, 15)``, and with ``gear`` high for 448 reference
-cycles. ``gear`` switches ``rgear`` beside R of the filter, which leaves about 0.61 of R.
+cycles. ``gear`` switches ``rgear`` beside R of the filter, which leaves about 0.53 of R.
 The ``icp`` output then returns to the stored code, which the ICP register reads back
 throughout, and ``gear`` falls. A supply-tuned ring that starts from the preset a quarter
 window from its lock point is 40 to 70 % off frequency and slews ``vc`` at the pump
