@@ -29,41 +29,41 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=n3}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vdd_ring}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd_ring}
-T {stage pull-up: 3.5x min l, for flicker and so that band 0 with no fixed load still lands in the window; about 3 mA at 6 GHz} 330 45 0 0 0.15 0.15 {}
-C {nfet.sym} 600 0 0 0 {name=MN1 spiceprefix=N model=nmos_lvt l=70e-9 nfin=1520}
+T {stage pull-up: 3.5x min l, for flicker; about 3 mA at 6 GHz} 330 45 0 0 0.15 0.15 {}
+C {nfet.sym} 600 0 0 0 {name=MN1 spiceprefix=N model=nmos_lvt l=70e-9 nfin=1380}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=n1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=n3}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=foot}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {stage pull-down, a little weak so that trim code 4 balances the edges} 630 45 0 0 0.15 0.15 {}
-C {nfet.sym} 900 0 0 0 {name=MNT1_0 spiceprefix=N model=nmos_lvt l=70e-9 nfin=16}
+T {stage pull-down, weaker than the pull-up by the trim legs' balance: code 4 puts c0 near zero at typical mid-window} 630 45 0 0 0.15 0.15 {}
+C {nfet.sym} 900 0 0 0 {name=MNT1_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=11}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=n1}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=n3}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=pd1_0}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-T {trim leg: code adds pull-down, about 1 % of the stage a unit} 930 45 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 0 0 0 {name=MNS1_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=32}
+T {pull-down trim leg, on with its bit: 11 fins move c0 about 0.006 at typical; minimum l, since a 70 nm leg of the same strength loads the previous node four times more} 930 45 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 0 0 0 {name=MNS1_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=22}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=pd1_0}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=t0}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=foot}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
 T {leg switch, twice the leg} 1230 45 0 0 0.15 0.15 {}
-C {nfet.sym} 1500 0 0 0 {name=MNT1_1 spiceprefix=N model=nmos_lvt l=70e-9 nfin=32}
+C {nfet.sym} 1500 0 0 0 {name=MNT1_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=22}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=n1}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=n3}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=pd1_1}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-C {nfet.sym} 1800 0 0 0 {name=MNS1_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=64}
+C {nfet.sym} 1800 0 0 0 {name=MNS1_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=44}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=pd1_1}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=t1}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=foot}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vss}
-C {nfet.sym} 2100 0 0 0 {name=MNT1_2 spiceprefix=N model=nmos_lvt l=70e-9 nfin=64}
+C {nfet.sym} 2100 0 0 0 {name=MNT1_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=44}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=n1}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=n3}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=pd1_2}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vss}
-C {nfet.sym} 0 300 0 0 {name=MNS1_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=128}
+C {nfet.sym} 0 300 0 0 {name=MNS1_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=88}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=pd1_2}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=t2}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=foot}
@@ -122,37 +122,37 @@ C {lab_pin.sym} 1820 570 0 0 {name=l71 lab=n2}
 C {lab_pin.sym} 1780 600 0 0 {name=l72 lab=n1}
 C {lab_pin.sym} 1820 630 0 0 {name=l73 lab=vdd_ring}
 C {lab_pin.sym} 1820 600 0 0 {name=l74 lab=vdd_ring}
-C {nfet.sym} 2100 600 0 0 {name=MN2 spiceprefix=N model=nmos_lvt l=70e-9 nfin=1520}
+C {nfet.sym} 2100 600 0 0 {name=MN2 spiceprefix=N model=nmos_lvt l=70e-9 nfin=1380}
 C {lab_pin.sym} 2120 570 0 0 {name=l75 lab=n2}
 C {lab_pin.sym} 2080 600 0 0 {name=l76 lab=n1}
 C {lab_pin.sym} 2120 630 0 0 {name=l77 lab=foot}
 C {lab_pin.sym} 2120 600 0 0 {name=l78 lab=vss}
-C {nfet.sym} 0 900 0 0 {name=MNT2_0 spiceprefix=N model=nmos_lvt l=70e-9 nfin=16}
+C {nfet.sym} 0 900 0 0 {name=MNT2_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=11}
 C {lab_pin.sym} 20 870 0 0 {name=l79 lab=n2}
 C {lab_pin.sym} -20 900 0 0 {name=l80 lab=n1}
 C {lab_pin.sym} 20 930 0 0 {name=l81 lab=pd2_0}
 C {lab_pin.sym} 20 900 0 0 {name=l82 lab=vss}
-C {nfet.sym} 300 900 0 0 {name=MNS2_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=32}
+C {nfet.sym} 300 900 0 0 {name=MNS2_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=22}
 C {lab_pin.sym} 320 870 0 0 {name=l83 lab=pd2_0}
 C {lab_pin.sym} 280 900 0 0 {name=l84 lab=t0}
 C {lab_pin.sym} 320 930 0 0 {name=l85 lab=foot}
 C {lab_pin.sym} 320 900 0 0 {name=l86 lab=vss}
-C {nfet.sym} 600 900 0 0 {name=MNT2_1 spiceprefix=N model=nmos_lvt l=70e-9 nfin=32}
+C {nfet.sym} 600 900 0 0 {name=MNT2_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=22}
 C {lab_pin.sym} 620 870 0 0 {name=l87 lab=n2}
 C {lab_pin.sym} 580 900 0 0 {name=l88 lab=n1}
 C {lab_pin.sym} 620 930 0 0 {name=l89 lab=pd2_1}
 C {lab_pin.sym} 620 900 0 0 {name=l90 lab=vss}
-C {nfet.sym} 900 900 0 0 {name=MNS2_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=64}
+C {nfet.sym} 900 900 0 0 {name=MNS2_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=44}
 C {lab_pin.sym} 920 870 0 0 {name=l91 lab=pd2_1}
 C {lab_pin.sym} 880 900 0 0 {name=l92 lab=t1}
 C {lab_pin.sym} 920 930 0 0 {name=l93 lab=foot}
 C {lab_pin.sym} 920 900 0 0 {name=l94 lab=vss}
-C {nfet.sym} 1200 900 0 0 {name=MNT2_2 spiceprefix=N model=nmos_lvt l=70e-9 nfin=64}
+C {nfet.sym} 1200 900 0 0 {name=MNT2_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=44}
 C {lab_pin.sym} 1220 870 0 0 {name=l95 lab=n2}
 C {lab_pin.sym} 1180 900 0 0 {name=l96 lab=n1}
 C {lab_pin.sym} 1220 930 0 0 {name=l97 lab=pd2_2}
 C {lab_pin.sym} 1220 900 0 0 {name=l98 lab=vss}
-C {nfet.sym} 1500 900 0 0 {name=MNS2_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=128}
+C {nfet.sym} 1500 900 0 0 {name=MNS2_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=88}
 C {lab_pin.sym} 1520 870 0 0 {name=l99 lab=pd2_2}
 C {lab_pin.sym} 1480 900 0 0 {name=l100 lab=t2}
 C {lab_pin.sym} 1520 930 0 0 {name=l101 lab=foot}
@@ -206,37 +206,37 @@ C {lab_pin.sym} 920 1470 0 0 {name=l137 lab=n3}
 C {lab_pin.sym} 880 1500 0 0 {name=l138 lab=n2}
 C {lab_pin.sym} 920 1530 0 0 {name=l139 lab=vdd_ring}
 C {lab_pin.sym} 920 1500 0 0 {name=l140 lab=vdd_ring}
-C {nfet.sym} 1200 1500 0 0 {name=MN3 spiceprefix=N model=nmos_lvt l=70e-9 nfin=1520}
+C {nfet.sym} 1200 1500 0 0 {name=MN3 spiceprefix=N model=nmos_lvt l=70e-9 nfin=1380}
 C {lab_pin.sym} 1220 1470 0 0 {name=l141 lab=n3}
 C {lab_pin.sym} 1180 1500 0 0 {name=l142 lab=n2}
 C {lab_pin.sym} 1220 1530 0 0 {name=l143 lab=foot}
 C {lab_pin.sym} 1220 1500 0 0 {name=l144 lab=vss}
-C {nfet.sym} 1500 1500 0 0 {name=MNT3_0 spiceprefix=N model=nmos_lvt l=70e-9 nfin=16}
+C {nfet.sym} 1500 1500 0 0 {name=MNT3_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=11}
 C {lab_pin.sym} 1520 1470 0 0 {name=l145 lab=n3}
 C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=n2}
 C {lab_pin.sym} 1520 1530 0 0 {name=l147 lab=pd3_0}
 C {lab_pin.sym} 1520 1500 0 0 {name=l148 lab=vss}
-C {nfet.sym} 1800 1500 0 0 {name=MNS3_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=32}
+C {nfet.sym} 1800 1500 0 0 {name=MNS3_0 spiceprefix=N model=nmos_lvt l=20e-9 nfin=22}
 C {lab_pin.sym} 1820 1470 0 0 {name=l149 lab=pd3_0}
 C {lab_pin.sym} 1780 1500 0 0 {name=l150 lab=t0}
 C {lab_pin.sym} 1820 1530 0 0 {name=l151 lab=foot}
 C {lab_pin.sym} 1820 1500 0 0 {name=l152 lab=vss}
-C {nfet.sym} 2100 1500 0 0 {name=MNT3_1 spiceprefix=N model=nmos_lvt l=70e-9 nfin=32}
+C {nfet.sym} 2100 1500 0 0 {name=MNT3_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=22}
 C {lab_pin.sym} 2120 1470 0 0 {name=l153 lab=n3}
 C {lab_pin.sym} 2080 1500 0 0 {name=l154 lab=n2}
 C {lab_pin.sym} 2120 1530 0 0 {name=l155 lab=pd3_1}
 C {lab_pin.sym} 2120 1500 0 0 {name=l156 lab=vss}
-C {nfet.sym} 0 1800 0 0 {name=MNS3_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=64}
+C {nfet.sym} 0 1800 0 0 {name=MNS3_1 spiceprefix=N model=nmos_lvt l=20e-9 nfin=44}
 C {lab_pin.sym} 20 1770 0 0 {name=l157 lab=pd3_1}
 C {lab_pin.sym} -20 1800 0 0 {name=l158 lab=t1}
 C {lab_pin.sym} 20 1830 0 0 {name=l159 lab=foot}
 C {lab_pin.sym} 20 1800 0 0 {name=l160 lab=vss}
-C {nfet.sym} 300 1800 0 0 {name=MNT3_2 spiceprefix=N model=nmos_lvt l=70e-9 nfin=64}
+C {nfet.sym} 300 1800 0 0 {name=MNT3_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=44}
 C {lab_pin.sym} 320 1770 0 0 {name=l161 lab=n3}
 C {lab_pin.sym} 280 1800 0 0 {name=l162 lab=n2}
 C {lab_pin.sym} 320 1830 0 0 {name=l163 lab=pd3_2}
 C {lab_pin.sym} 320 1800 0 0 {name=l164 lab=vss}
-C {nfet.sym} 600 1800 0 0 {name=MNS3_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=128}
+C {nfet.sym} 600 1800 0 0 {name=MNS3_2 spiceprefix=N model=nmos_lvt l=20e-9 nfin=88}
 C {lab_pin.sym} 620 1770 0 0 {name=l165 lab=pd3_2}
 C {lab_pin.sym} 580 1800 0 0 {name=l166 lab=t2}
 C {lab_pin.sym} 620 1830 0 0 {name=l167 lab=foot}
@@ -285,3 +285,95 @@ C {lab_pin.sym} 1820 2100 0 0 {name=l200 lab=vss}
 C {res.sym} 2100 2100 0 0 {name=RM3 value=\{500e3*rscale\}}
 C {lab_pin.sym} 2100 2070 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 2100 2130 0 0 {name=l202 lab=cm3}
+C {pfet.sym} 0 2400 0 0 {name=MPT1_0 spiceprefix=N model=pmos_lvt l=20e-9 nfin=26}
+C {lab_pin.sym} 20 2370 0 0 {name=l1000 lab=n1}
+C {lab_pin.sym} -20 2400 0 0 {name=l1001 lab=n3}
+C {lab_pin.sym} 20 2430 0 0 {name=l1002 lab=pu1_0}
+C {lab_pin.sym} 20 2400 0 0 {name=l1003 lab=vdd_ring}
+T {pull-up trim leg, on with its bit low, so that each code step adds pull-down and removes pull-up: 26 fins move c0 about 0.007 at typical} 30 2445 0 0 0.15 0.15 {}
+C {pfet.sym} 300 2400 0 0 {name=MPS1_0 spiceprefix=N model=pmos_slvt l=20e-9 nfin=52}
+C {lab_pin.sym} 320 2370 0 0 {name=l1004 lab=pu1_0}
+C {lab_pin.sym} 280 2400 0 0 {name=l1005 lab=t0}
+C {lab_pin.sym} 320 2430 0 0 {name=l1006 lab=vdd_ring}
+C {lab_pin.sym} 320 2400 0 0 {name=l1007 lab=vdd_ring}
+T {leg switch: slvt and twice the leg, since its gate sees only vdd_ring when on} 330 2445 0 0 0.15 0.15 {}
+C {pfet.sym} 600 2400 0 0 {name=MPT1_1 spiceprefix=N model=pmos_lvt l=20e-9 nfin=52}
+C {lab_pin.sym} 620 2370 0 0 {name=l1008 lab=n1}
+C {lab_pin.sym} 580 2400 0 0 {name=l1009 lab=n3}
+C {lab_pin.sym} 620 2430 0 0 {name=l1010 lab=pu1_1}
+C {lab_pin.sym} 620 2400 0 0 {name=l1011 lab=vdd_ring}
+C {pfet.sym} 900 2400 0 0 {name=MPS1_1 spiceprefix=N model=pmos_slvt l=20e-9 nfin=104}
+C {lab_pin.sym} 920 2370 0 0 {name=l1012 lab=pu1_1}
+C {lab_pin.sym} 880 2400 0 0 {name=l1013 lab=t1}
+C {lab_pin.sym} 920 2430 0 0 {name=l1014 lab=vdd_ring}
+C {lab_pin.sym} 920 2400 0 0 {name=l1015 lab=vdd_ring}
+C {pfet.sym} 1200 2400 0 0 {name=MPT1_2 spiceprefix=N model=pmos_lvt l=20e-9 nfin=104}
+C {lab_pin.sym} 1220 2370 0 0 {name=l1016 lab=n1}
+C {lab_pin.sym} 1180 2400 0 0 {name=l1017 lab=n3}
+C {lab_pin.sym} 1220 2430 0 0 {name=l1018 lab=pu1_2}
+C {lab_pin.sym} 1220 2400 0 0 {name=l1019 lab=vdd_ring}
+C {pfet.sym} 1500 2400 0 0 {name=MPS1_2 spiceprefix=N model=pmos_slvt l=20e-9 nfin=208}
+C {lab_pin.sym} 1520 2370 0 0 {name=l1020 lab=pu1_2}
+C {lab_pin.sym} 1480 2400 0 0 {name=l1021 lab=t2}
+C {lab_pin.sym} 1520 2430 0 0 {name=l1022 lab=vdd_ring}
+C {lab_pin.sym} 1520 2400 0 0 {name=l1023 lab=vdd_ring}
+C {pfet.sym} 1800 2400 0 0 {name=MPT2_0 spiceprefix=N model=pmos_lvt l=20e-9 nfin=26}
+C {lab_pin.sym} 1820 2370 0 0 {name=l1024 lab=n2}
+C {lab_pin.sym} 1780 2400 0 0 {name=l1025 lab=n1}
+C {lab_pin.sym} 1820 2430 0 0 {name=l1026 lab=pu2_0}
+C {lab_pin.sym} 1820 2400 0 0 {name=l1027 lab=vdd_ring}
+C {pfet.sym} 2100 2400 0 0 {name=MPS2_0 spiceprefix=N model=pmos_slvt l=20e-9 nfin=52}
+C {lab_pin.sym} 2120 2370 0 0 {name=l1028 lab=pu2_0}
+C {lab_pin.sym} 2080 2400 0 0 {name=l1029 lab=t0}
+C {lab_pin.sym} 2120 2430 0 0 {name=l1030 lab=vdd_ring}
+C {lab_pin.sym} 2120 2400 0 0 {name=l1031 lab=vdd_ring}
+C {pfet.sym} 0 2700 0 0 {name=MPT2_1 spiceprefix=N model=pmos_lvt l=20e-9 nfin=52}
+C {lab_pin.sym} 20 2670 0 0 {name=l1032 lab=n2}
+C {lab_pin.sym} -20 2700 0 0 {name=l1033 lab=n1}
+C {lab_pin.sym} 20 2730 0 0 {name=l1034 lab=pu2_1}
+C {lab_pin.sym} 20 2700 0 0 {name=l1035 lab=vdd_ring}
+C {pfet.sym} 300 2700 0 0 {name=MPS2_1 spiceprefix=N model=pmos_slvt l=20e-9 nfin=104}
+C {lab_pin.sym} 320 2670 0 0 {name=l1036 lab=pu2_1}
+C {lab_pin.sym} 280 2700 0 0 {name=l1037 lab=t1}
+C {lab_pin.sym} 320 2730 0 0 {name=l1038 lab=vdd_ring}
+C {lab_pin.sym} 320 2700 0 0 {name=l1039 lab=vdd_ring}
+C {pfet.sym} 600 2700 0 0 {name=MPT2_2 spiceprefix=N model=pmos_lvt l=20e-9 nfin=104}
+C {lab_pin.sym} 620 2670 0 0 {name=l1040 lab=n2}
+C {lab_pin.sym} 580 2700 0 0 {name=l1041 lab=n1}
+C {lab_pin.sym} 620 2730 0 0 {name=l1042 lab=pu2_2}
+C {lab_pin.sym} 620 2700 0 0 {name=l1043 lab=vdd_ring}
+C {pfet.sym} 900 2700 0 0 {name=MPS2_2 spiceprefix=N model=pmos_slvt l=20e-9 nfin=208}
+C {lab_pin.sym} 920 2670 0 0 {name=l1044 lab=pu2_2}
+C {lab_pin.sym} 880 2700 0 0 {name=l1045 lab=t2}
+C {lab_pin.sym} 920 2730 0 0 {name=l1046 lab=vdd_ring}
+C {lab_pin.sym} 920 2700 0 0 {name=l1047 lab=vdd_ring}
+C {pfet.sym} 1200 2700 0 0 {name=MPT3_0 spiceprefix=N model=pmos_lvt l=20e-9 nfin=26}
+C {lab_pin.sym} 1220 2670 0 0 {name=l1048 lab=n3}
+C {lab_pin.sym} 1180 2700 0 0 {name=l1049 lab=n2}
+C {lab_pin.sym} 1220 2730 0 0 {name=l1050 lab=pu3_0}
+C {lab_pin.sym} 1220 2700 0 0 {name=l1051 lab=vdd_ring}
+C {pfet.sym} 1500 2700 0 0 {name=MPS3_0 spiceprefix=N model=pmos_slvt l=20e-9 nfin=52}
+C {lab_pin.sym} 1520 2670 0 0 {name=l1052 lab=pu3_0}
+C {lab_pin.sym} 1480 2700 0 0 {name=l1053 lab=t0}
+C {lab_pin.sym} 1520 2730 0 0 {name=l1054 lab=vdd_ring}
+C {lab_pin.sym} 1520 2700 0 0 {name=l1055 lab=vdd_ring}
+C {pfet.sym} 1800 2700 0 0 {name=MPT3_1 spiceprefix=N model=pmos_lvt l=20e-9 nfin=52}
+C {lab_pin.sym} 1820 2670 0 0 {name=l1056 lab=n3}
+C {lab_pin.sym} 1780 2700 0 0 {name=l1057 lab=n2}
+C {lab_pin.sym} 1820 2730 0 0 {name=l1058 lab=pu3_1}
+C {lab_pin.sym} 1820 2700 0 0 {name=l1059 lab=vdd_ring}
+C {pfet.sym} 2100 2700 0 0 {name=MPS3_1 spiceprefix=N model=pmos_slvt l=20e-9 nfin=104}
+C {lab_pin.sym} 2120 2670 0 0 {name=l1060 lab=pu3_1}
+C {lab_pin.sym} 2080 2700 0 0 {name=l1061 lab=t1}
+C {lab_pin.sym} 2120 2730 0 0 {name=l1062 lab=vdd_ring}
+C {lab_pin.sym} 2120 2700 0 0 {name=l1063 lab=vdd_ring}
+C {pfet.sym} 0 3000 0 0 {name=MPT3_2 spiceprefix=N model=pmos_lvt l=20e-9 nfin=104}
+C {lab_pin.sym} 20 2970 0 0 {name=l1064 lab=n3}
+C {lab_pin.sym} -20 3000 0 0 {name=l1065 lab=n2}
+C {lab_pin.sym} 20 3030 0 0 {name=l1066 lab=pu3_2}
+C {lab_pin.sym} 20 3000 0 0 {name=l1067 lab=vdd_ring}
+C {pfet.sym} 300 3000 0 0 {name=MPS3_2 spiceprefix=N model=pmos_slvt l=20e-9 nfin=208}
+C {lab_pin.sym} 320 2970 0 0 {name=l1068 lab=pu3_2}
+C {lab_pin.sym} 280 3000 0 0 {name=l1069 lab=t2}
+C {lab_pin.sym} 320 3030 0 0 {name=l1070 lab=vdd_ring}
+C {lab_pin.sym} 320 3000 0 0 {name=l1071 lab=vdd_ring}
