@@ -35,15 +35,17 @@ lock-full: netlist logic
 	set -o pipefail; LOCK_FULL_CYCLES=$(CYCLES) signoff sim $(CONFIG) lock_full --corner tt_0p70v_25c 2>&1 \
 		| tee -a runs/lock_full.txt
 
-# trim codes of every band at typical, from each code's c0; TRIM_BANDS narrows the run, and
-# only a run over all 16 bands writes the register defaults. Every run goes to its record.
+# trim codes of every band from each band's c0 at mid-window; TRIM_BANDS narrows the run.
+# Only a run over all 16 bands at typical writes the register defaults; TRIM_CORNER runs the
+# same derivation at another corner for the record. Every run goes to its record.
 TRIM_BANDS ?=
+TRIM_CORNER ?= tt_0p70v_25c
 # signoff's summary line leaves figures out, so the bench's own log follows it in the record
-TRIM_LOG = build/signoff/fracn.sim.trim_table/spec/trim_table/tt_0p70v_25c/command.log
+TRIM_LOG = build/signoff/fracn.sim.trim_table/spec/trim_table/$(TRIM_CORNER)/command.log
 trim-table: netlist logic
 	mkdir -p runs
-	echo "make trim-table TRIM_BANDS='$(TRIM_BANDS)' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u '+%Y-%m-%d %H:%M UTC')" >> runs/trim_table.txt
-	set -o pipefail; TRIM_BANDS="$(TRIM_BANDS)" signoff sim $(CONFIG) trim_table --corner tt_0p70v_25c 2>&1 \
+	echo "make trim-table TRIM_CORNER=$(TRIM_CORNER) TRIM_BANDS='$(TRIM_BANDS)' on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u '+%Y-%m-%d %H:%M UTC')" >> runs/trim_table.txt
+	set -o pipefail; TRIM_BANDS="$(TRIM_BANDS)" signoff sim $(CONFIG) trim_table --corner $(TRIM_CORNER) 2>&1 \
 		| tee -a runs/trim_table.txt; status=$$?; \
 		cat $(TRIM_LOG) >> runs/trim_table.txt; exit $$status
 

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] lib pushing.tcl]
 source [file join [file dirname [info script]] lib preset.tcl]
 source [file join [file dirname [info script]] lib noise.tcl]
 source [file join [file dirname [info script]] lib lpf.tcl]
+source [file join [file dirname [info script]] lib trim.tcl]
 if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
     source [file join [file dirname [info script]] lib vreg.tcl]
 }
@@ -307,6 +308,9 @@ foreach result [isf::measure $fallback] {
     lappend isf_entries $entry
     lappend noise_entries [isf::noise_entries $result]
 }
+# node c0 over the trim codes at the used bands' lock points
+trim::model_report [dict create {*}[concat {*}[lmap band $used {list $band [dict get $lock $band]}]]] $shapes
+
 if {[llength $tabled]} {
     foreach result [isf::measure $tabled 0] {
         set band [dict get $result band]

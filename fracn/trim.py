@@ -1,4 +1,4 @@
-"""Trim code of each band from its codes' c0 measurements."""
+"""Trim code of each band from the node's c0 at the codes measured."""
 
 import json
 import sys
@@ -11,49 +11,34 @@ TRIM_DEFAULT = 4
 CODES = 8
 
 
-def upconversion(devices):
-    """Flicker that reaches the 1/f^3 skirt: the sum over devices of K c0^2, with K the
-    device's flicker coefficient (A^2, density K / f) and c0 its effective c0."""
-    total = 0.0
-    for device in devices:
-        try:
-            scale = float(device["flicker_a2"])
-            c0 = float(device["c0"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise MeasureError(f"device entry {device!r}: {error}") from error
-        if not np.isfinite(scale) or not np.isfinite(c0) or scale < 0:
-            raise MeasureError(f"device entry {device!r} is not finite")
-        total += scale * c0 ** 2
-    return total
+def choose(codes):
+    """The least-|c0| code of one band, with a tie going to the code nearer the default.
 
-
-def choose(codes, tolerance=0.05):
-    """The code with the least flicker upconversion. Codes within `tolerance` of the
-    least count as tied (5 % is 0.2 dB of flicker phase noise), and a tie goes to the
-    least |c0_dc|, then to the code nearest the default.
-
-    codes: {code: {"c0_dc": x, "devices": [...]}} for one band, every code 0..7.
-    Returns (code, {code: weight}).
+    codes: {code: c0_dc} with codes 0, TRIM_DEFAULT and CODES - 1 at least. c0 must rise
+    with the code, since each step adds pull-down and removes pull-up.
+    Returns a dict: code, c0, fallback_c0, crossing (c0 at codes 0 and 7 of opposite sign
+    or zero) and step (the largest change between neighbouring measured codes, or None).
     """
-    if sorted(int(code) for code in codes) != list(range(CODES)):
-        raise MeasureError(f"codes {sorted(codes)} are not 0..{CODES - 1}")
-    weights = {}
-    nodes = {}
-    for code, record in codes.items():
-        try:
-            c0 = float(record["c0_dc"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise MeasureError(f"code {code}: {error}") from error
+    try:
+        values = {int(code): float(c0) for code, c0 in codes.items()}
+    except (AttributeError, TypeError, ValueError) as error:
+        raise MeasureError(f"codes {codes!r}: {error}") from error
+    for code, c0 in values.items():
+        if not 0 <= code < CODES:
+            raise MeasureError(f"code {code} is outside 0..{CODES - 1}")
         if not np.isfinite(c0):
-            raise MeasureError(f"code {code}: c0_dc is not finite")
-        if not record.get("devices"):
-            raise MeasureError(f"code {code}: no device c0")
-        weights[int(code)] = upconversion(record["devices"])
-        nodes[int(code)] = abs(c0)
-    least = min(weights.values())
-    tied = [code for code in weights if weights[code] <= least * (1 + tolerance)]
-    best = min(tied, key=lambda code: (nodes[code], abs(code - TRIM_DEFAULT)))
-    return best, weights
+            raise MeasureError(f"code {code}: c0 is not finite")
+    for code in (0, TRIM_DEFAULT, CODES - 1):
+        if code not in values:
+            raise MeasureError(f"code {code} was not measured")
+    order = sorted(values)
+    for low, high in zip(order, order[1:]):
+        if values[high] <= values[low]:
+            raise MeasureError(f"c0 does not rise from code {low} ({values[low]:.4g}) to code {high} ({values[high]:.4g})")
+    best = min(order, key=lambda code: (abs(values[code]), abs(code - TRIM_DEFAULT)))
+    steps = [values[high] - values[low] for low, high in zip(order, order[1:]) if high == low + 1]
+    return {"code": best, "c0": values[best], "fallback_c0": values[TRIM_DEFAULT],
+            "crossing": values[0] * values[CODES - 1] <= 0, "step": max(steps) if steps else None}
 
 
 def main(argv):
@@ -66,15 +51,19 @@ def main(argv):
         raise MeasureError(f"{argv[0]}: {error}") from error
     if not isinstance(bands, dict) or not bands:
         raise MeasureError(f"{argv[0]}: no bands")
+    missing = 0
+    worst = 0.0
     for band in sorted(bands, key=int):
-        best, weights = choose(bands[band])
-        least = min(bands[band], key=lambda code: abs(float(bands[band][code]["c0_dc"])))
-        fallback = weights[TRIM_DEFAULT]
-        ratio = weights[best] / fallback if fallback > 0 else float("nan")
-        print(f"band {int(band)} code {best} least_c0_code {int(least)} "
-              f"c0_dc {float(bands[band][str(best)]['c0_dc']):.4g} "
-              f"fallback_c0_dc {float(bands[band][str(TRIM_DEFAULT)]['c0_dc']):.4g} "
-              f"upconversion_ratio {ratio:.4g}")
+        if not isinstance(bands[band], dict):
+            raise MeasureError(f"band {band}: not a table of codes")
+        figures = choose(bands[band])
+        step = "none" if figures["step"] is None else f"{figures['step']:.4g}"
+        print(f"band {int(band)} code {figures['code']} c0_dc {figures['c0']:.4g} "
+              f"fallback_c0_dc {figures['fallback_c0']:.4g} crossing {int(figures['crossing'])} step {step}")
+        missing += not figures["crossing"]
+        worst = max(worst, abs(figures["c0"]))
+    print(f"no_crossing = {missing}")
+    print(f"least_c0_worst = {worst:.6g}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ proc fail {message} {
     exit 1
 }
 
-set note "codes derived by the kick runs of make trim-table"
+set note "codes from make trim-table"
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]
     if {[llength $argv] < 2} { fail "$option needs a value" }

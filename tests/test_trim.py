@@ -6,57 +6,75 @@ from fracn import trim
 from fracn.measure import MeasureError
 
 
-def band(weights, c0s):
-    return {str(code): {"c0_dc": c0s[code], "devices": [{"flicker_a2": 1e-19, "c0": weights[code] ** 0.5}]}
-            for code in range(8)}
+def line(zero, step=0.01, codes=range(8)):
+    """c0 rising by step a code and crossing zero at code `zero`."""
+    return {str(code): step * (code - zero) for code in codes}
 
 
-def test_least_upconversion_wins_in_either_order():
-    weights = [8, 5, 3, 0.5, 2, 6, 7, 9]
-    c0s = [0.1] * 8
-    assert trim.choose(band(weights, c0s))[0] == 3
-    assert trim.choose(band(weights[::-1], c0s))[0] == 4
+def test_least_c0_code_sits_at_the_crossing_on_either_side():
+    assert trim.choose(line(2.2))["code"] == 2
+    assert trim.choose(line(4.8))["code"] == 5
+    figures = trim.choose(line(5.6))
+    assert figures["code"] == 6
+    assert figures["c0"] == pytest.approx(0.004)
+    assert figures["fallback_c0"] == pytest.approx(-0.016)
+    assert figures["step"] == pytest.approx(0.01)
+    assert figures["crossing"]
 
 
-def test_codes_within_the_tolerance_tie_and_go_to_the_least_node_c0():
-    weights = [1.0, 1.03, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]
-    c0s = [0.02, 0.001, -0.01, 0.03, 0.04, 0.05, 0.06, 0.07]
-    assert trim.choose(band(weights, c0s))[0] == 1
-    assert trim.choose(band(weights, c0s), tolerance=0.01)[0] == 0
+def test_no_crossing_when_codes_0_and_7_share_a_sign():
+    figures = trim.choose(line(-1.5))
+    assert not figures["crossing"]
+    assert figures["code"] == 0
+    assert figures["c0"] == pytest.approx(0.015)
+    figures = trim.choose(line(8.5))
+    assert not figures["crossing"]
+    assert figures["code"] == 7
 
 
-def test_a_tie_goes_to_the_least_node_c0_in_either_order():
-    weights = [1, 1, 2, 2, 2, 2, 2, 2]
-    assert trim.choose(band(weights, [0.02, -0.01, 0, 0, 0, 0, 0, 0]))[0] == 1
-    assert trim.choose(band(weights, [-0.01, 0.02, 0, 0, 0, 0, 0, 0]))[0] == 0
+def test_a_tie_goes_to_the_code_nearer_the_default():
+    assert trim.choose(line(4.5))["code"] == 4
+    assert trim.choose(line(3.5))["code"] == 4
 
 
-def test_upconversion_is_a_sum_of_k_c0_squared():
-    devices = [{"flicker_a2": 2e-19, "c0": 0.3}, {"flicker_a2": 1e-19, "c0": -0.4}]
-    assert trim.upconversion(devices) == pytest.approx(2e-19 * 0.09 + 1e-19 * 0.16)
+def test_a_subset_of_codes_is_enough_and_the_step_needs_neighbours():
+    figures = trim.choose(line(2.3, codes=(0, 2, 3, 4, 7)))
+    assert figures["code"] == 2
+    assert figures["step"] == pytest.approx(0.01)
+    assert trim.choose(line(2.3, codes=(0, 4, 7)))["step"] is None
 
 
-def test_missing_code_or_garbled_entry_fails(tmp_path):
-    record = band([1] * 8, [0.0] * 8)
-    del record["5"]
+def test_falling_missing_or_garbled_codes_fail(tmp_path):
+    falling = {code: -c0 for code, c0 in line(3.0).items()}
+    with pytest.raises(MeasureError):
+        trim.choose(falling)
+    with pytest.raises(MeasureError):
+        trim.choose(line(3.0, codes=(0, 1, 2, 3, 7)))
+    record = line(3.0)
+    record["2"] = "nan"
     with pytest.raises(MeasureError):
         trim.choose(record)
-    record = band([1] * 8, [0.0] * 8)
-    record["2"]["c0_dc"] = "nan"
-    with pytest.raises(MeasureError):
-        trim.choose(record)
-    record = band([1] * 8, [0.0] * 8)
-    record["2"]["devices"] = []
+    record = line(3.0)
+    record["9"] = 0.5
     with pytest.raises(MeasureError):
         trim.choose(record)
     (tmp_path / "bad.json").write_text("{\"3\": ")
     with pytest.raises(MeasureError):
         trim.main([str(tmp_path / "bad.json")])
+    (tmp_path / "flat.json").write_text(json.dumps({"3": [0.1, 0.2]}))
+    with pytest.raises(MeasureError):
+        trim.main([str(tmp_path / "flat.json")])
 
 
-def test_command_prints_each_band(tmp_path, capsys):
-    (tmp_path / "bands.json").write_text(json.dumps({"2": band([3, 2, 1, 4, 5, 6, 7, 8], [0.1] * 8)}))
+@pytest.mark.parametrize("order", [("2", "9"), ("9", "2")])
+def test_command_prints_each_band_and_the_worst(tmp_path, capsys, order):
+    bands = {"2": line(3.7), "9": line(-1.2)}
+    (tmp_path / "bands.json").write_text(json.dumps({band: bands[band] for band in order}))
     trim.main([str(tmp_path / "bands.json")])
-    line = capsys.readouterr().out.strip()
-    assert line.startswith("band 2 code 2 ")
-    assert "upconversion_ratio 0.2" in line
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[0].startswith("band 2 code 4 c0_dc 0.003 ")
+    assert lines[0].endswith("crossing 1 step 0.01")
+    assert lines[1].startswith("band 9 code 0 c0_dc 0.012 ")
+    assert " crossing 0 " in lines[1]
+    assert lines[2] == "no_crossing = 1"
+    assert lines[3] == "least_c0_worst = 0.012"
