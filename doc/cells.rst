@@ -113,6 +113,46 @@ port a bit, LSB first (``band0`` to ``band3``).
      - supply
      - 0.7 V ± 5 %
 
+Ring
+----
+
+Each of the three stages is an inverter on ``vdd_ring``: a 2400-fin lvt PMOS and a
+1380-fin lvt NMOS, both at 70 nm (3.5 times the minimum length, to lower flicker noise),
+the NMOS returning to ``vss`` through the 3200-fin slvt enable foot that the stages share.
+Each node carries the binary band bank (19, 38, 76 and 152 fF, spread by ``cscale``), each
+capacitor switched to ``vss`` by an lvt NMOS and held at ``vdd`` through 500 kΩ while its
+switch is open.
+
+The symmetry trim places three binary legs of each kind on every stage, all at the
+minimum length. A pull-down leg is an lvt NMOS driven by the stage input, switched to the
+foot by an lvt NMOS whose gate is the trim bit. A pull-up leg is an lvt PMOS driven by the
+stage input, switched to ``vdd_ring`` by an slvt PMOS whose gate is the same bit, so it
+conducts while the bit is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Pull-down leg, switch (fins)
+     - Pull-up leg, switch (fins)
+   * - ``t0``
+     - 11, 22
+     - 26, 52
+   * - ``t1``
+     - 22, 44
+     - 52, 104
+   * - ``t2``
+     - 44, 88
+     - 104, 208
+
+Each code step therefore adds pull-down and removes pull-up on every stage, and the node's
+c0 rises with the code. The total drive stays nearly constant, so the frequency moves by
+about 2 % from code 0 to code 7. The legs are at 20 nm because a 70 nm leg of the same
+strength loads the previous node about four times as much. The PMOS switches are slvt and
+twice the leg, since their gate drive is only ``vdd_ring``. The stage NMOS is sized so
+that code 4, the fallback code, balances the edges at typical in the middle of the
+control window.
+
 Preset
 ------
 
