@@ -308,8 +308,11 @@ foreach result [isf::measure $fallback] {
     lappend isf_entries $entry
     lappend noise_entries [isf::noise_entries $result]
 }
-# node c0 over the trim codes at the used bands' lock points
-trim::model_report [dict create {*}[concat {*}[lmap band $used {list $band [dict get $lock $band]}]]] $shapes
+# node c0 over the trim codes at the used bands' lock points; a failed scan leaves its row
+# without a figure and the model's rows still run
+if {[catch {trim::model_report [dict create {*}[concat {*}[lmap band $used {list $band [dict get $lock $band]}]]] $shapes} message]} {
+    puts "trim scan failed: $message"
+}
 
 if {[llength $tabled]} {
     foreach result [isf::measure $tabled 0] {
