@@ -698,3 +698,41 @@ Extra divider edge at the handover of the whole-logic co-simulation
    took a step before its first divider edge. Fix: each domain is held low after the
    handover until its own clock is low. ``test_fracn_cosim_handover_makes_no_edge``
    runs the wrapper with both clocks high over the handover.
+
+Symmetry trim both ways
+-----------------------
+
+Trim range on one side of the balance (design review RV-2)
+   On the ring of 5023650 every trim code added pull-down fins. A DC-shift run at
+   typical, band 8, in the middle of the window (the decks of the ISF procedures run
+   outside the project's benches) gave c0 of +0.047 at code 0, so no code came near the
+   balance, and at the slow corner the model bench saw +0.013 to +0.056 of Γrms. Cause:
+   legs that act one way can only move c0 up. Fix: every stage has binary pull-down legs
+   that conduct while their bit is high and binary pull-up legs that conduct while it is
+   low, so each code step adds pull-down and removes pull-up, and the stage NMOS went
+   from 1520 to 1380 fins so that code 4 balances at typical (``doc/cells.rst``). At
+   the slow corner the bands that the channels use now cross zero between codes 5 and 7
+   (``model`` bench at ss on c586ec1).
+
+Trim legs at 70 nm
+   A first version of the two-way trim with 70 nm legs (20 and 32 fins a unit) gave
+   about 0.010 of c0 a code but ran 4.9 % slower at typical than the one-way ring at
+   code 4 (band 8, mid-window, runs outside the benches as above), which the slow
+   corner's margin on band 0 cannot spare. Cause: a 70 nm leg carries less current a
+   fin and loads the previous node with 3.5 times the gate capacitance. Fix: legs at
+   20 nm, which give a larger step for about a fifth of the load. The ring now reaches
+   8.37 GHz at the slow corner and 125 °C against 8.24 GHz before (``osc`` bench at ss
+   on 2850060).
+
+Node c0 against vdd_ring at the slow corner
+   At the slow corner and 125 °C, c0 at code 4 in band 3 is about −0.006 with
+   ``vdd_ring`` at 0.40 V, −0.03 at 0.35 V and −0.17 at 0.28 V (DC-shift runs outside
+   the benches on the ring of 2850060, qmax taken from the supply current), while at
+   typical it moves by less than 0.02 from 0.30 to 0.45 V. The trim's three steps above
+   code 4 reach zero only above about 0.34 V there, so a lock point in the lower part of
+   the slow corner's window would keep c0 negative at every code. Cause: the lvt NMOS
+   sits further below its threshold than the lvt PMOS at 0.665 V and 125 °C, so the
+   pull-down weakens faster as ``vdd_ring`` falls. Open: the lock points of 4.0, 5.0 and
+   6.0 GHz lie at 0.346 to 0.388 V there (``osc`` bench at ss on 2850060), where the
+   crossing holds; a pull-down whose threshold follows the pull-up's (part of it slvt,
+   for example) would flatten the curve.
