@@ -149,7 +149,7 @@ Each code step therefore adds pull-down and removes pull-up on every stage, and 
 c0 rises with the code. The total drive stays nearly constant, so the frequency moves by
 about 2 % from code 0 to code 7. The legs are at 20 nm because a 70 nm leg of the same
 strength loads the previous node about four times as much. Their flicker noise adds
-about 0.18 ps rms a node at the slow corner beside 0.64 ps from the stage devices
+0.16 to 0.18 ps rms a node at the slow corner (codes 4 and 0), beside 0.64 ps from the stage devices
 (``model`` bench at ss on c586ec1). The PMOS switches are slvt and twice the leg, since
 their gate drive is only ``vdd_ring``. The stage NMOS is sized so
 that code 4, the fallback code, balances the edges at typical in the middle of the
