@@ -61,6 +61,34 @@ typical in the middle of the control window from the frequency shift under a sma
 current into the node. The table now in the registers comes from the trim-table run
 recorded in ``runs/trim_table.txt``.
 
+.. list-table:: Node c0 at trim codes 0, 4 and 7, and the least |c0|, in the middle of the control window (trim-table runs on 2850060's ring, recorded in ``runs/trim_table.txt``)
+   :header-rows: 1
+
+   * - Corner
+     - c0 at code 0
+     - c0 at code 4 (fallback)
+     - c0 at code 7
+     - Least-|c0| code
+     - Least |c0|, worst band
+   * - tt, 0.70 V, 25 °C
+     - −0.069 to −0.063
+     - −0.0040 to −0.0001
+     - +0.044 to +0.048
+     - 4
+     - 0.0040
+   * - ss, 0.665 V, 125 °C
+     - −0.098 to −0.090
+     - −0.040 to −0.033
+     - +0.0040 to +0.0102
+     - 6 or 7
+     - 0.0070
+
+c0 crosses zero between codes 0 and 7 in every band at both corners. At the slow corner
+one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback |c0|. At typical
+the table holds code 4 in every band, so the two modes coincide there. At the slow corner
+and 125 °C the bands that the channels use (0 and 3) reach their least |c0| at code 6,
+0.0023 of Γrms against 0.026 to 0.029 in fallback (``model`` bench at ss on c586ec1).
+
 The node's c0 governs currents that are injected into a ring node independently of the
 drivers' conduction, such as substrate noise and noise coupled from neighbouring logic.
 Each driver's own flicker noise acts only while that driver conducts, so its own ISF keeps
