@@ -82,8 +82,15 @@ recorded in ``runs/trim_table.txt``.
      - +0.0040 to +0.0102
      - 6 or 7
      - 0.0070
+   * - ff, 0.735 V, −40 °C (bands 0, 5, 8, 12, 13 and 15)
+     - −0.077 to −0.070
+     - −0.013 to −0.010
+     - +0.034 to +0.037
+     - 5
+     - 0.0057
 
-c0 crosses zero between codes 0 and 7 in every band at both corners. At the slow corner
+c0 crosses zero between codes 0 and 7 in every band measured at the three corners. The
+fast corner's run covers six bands only, for lack of time. At the slow corner
 one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback |c0|. At typical
 the table holds code 4 in every band, so the two modes coincide there. At the slow corner
 and 125 °C the bands that the channels use (0 and 3) reach their least |c0| at code 6,
