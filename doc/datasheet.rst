@@ -90,7 +90,7 @@ recorded in ``runs/trim_table.txt``.
      - 0.0057
 
 c0 crosses zero between codes 0 and 7 in every band measured at the three corners. The
-fast corner's run covers six bands only, for lack of time. At the slow corner
+fast corner's run covers six bands, so the other ten are open there. At the slow corner
 one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback |c0|. At typical
 the table holds code 4 in every band, so the two modes coincide there. At the slow corner
 and 125 °C the bands that the channels use (0 and 3) reach their least |c0| at code 6,
