@@ -95,6 +95,11 @@ one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback |c0|. At 
 the table holds code 4 in every band, so the two modes coincide there. At the slow corner
 and 125 °C the bands that the channels use (0 and 3) reach their least |c0| at code 6,
 0.0023 of Γrms against 0.026 to 0.029 in fallback (``model`` bench at ss on c586ec1).
+At the fast corner and −40 °C, band 15 locked at 0.374 V reaches its least |c0| at code 2
+and band 13 at 0.414 V at code 5, at worst 0.0054 of Γrms against 0.018 to 0.029 in
+fallback (``model`` bench at ff on 245051b). c0 at a given code follows ``vdd_ring``, so
+the table derived at typical mid-window is a starting point, and the registers take codes
+for another corner or lock point.
 
 The node's c0 governs currents that are injected into a ring node independently of the
 drivers' conduction, such as substrate noise and noise coupled from neighbouring logic.
