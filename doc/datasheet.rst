@@ -54,10 +54,59 @@ Trim modes
 
 In the normal mode each band takes its symmetry trim code from the table (registers
 0x10 to 0x1F, reset values from ``make trim-table``). In fallback mode (CTRL.fallback)
-every band takes TRIM_DEFAULT (reset 4). The table now in the registers comes from the
-trim-table run recorded in ``runs/trim_table.txt``. Note that the trim moves the drivers'
-flicker upconversion by a few percent at most, so the two modes give nearly the same
-noise (see Limits).
+every band takes TRIM_DEFAULT (reset 4). Every code step adds pull-down and removes
+pull-up in each ring stage, so the node's c0 rises with the code, and code 4 balances the
+edges at typical. The table holds the code of least |c0| in each band, measured at
+typical in the middle of the control window from the frequency shift under a small DC
+current into the node. The table now in the registers comes from the trim-table run
+recorded in ``runs/trim_table.txt``.
+
+.. list-table:: Node c0 at trim codes 0, 4 and 7, and the least |c0|, in the middle of the control window (trim-table runs on 2850060's ring, recorded in ``runs/trim_table.txt``)
+   :header-rows: 1
+
+   * - Corner
+     - c0 at code 0
+     - c0 at code 4 (fallback)
+     - c0 at code 7
+     - Least-|c0| code
+     - Least |c0|, worst band
+   * - tt, 0.70 V, 25 °C
+     - −0.069 to −0.063
+     - −0.0040 to −0.0001
+     - +0.044 to +0.048
+     - 4
+     - 0.0040
+   * - ss, 0.665 V, 125 °C
+     - −0.098 to −0.090
+     - −0.040 to −0.033
+     - +0.0040 to +0.0102
+     - 6 or 7
+     - 0.0070
+   * - ff, 0.735 V, −40 °C (bands 0, 5, 8, 12, 13 and 15)
+     - −0.077 to −0.070
+     - −0.013 to −0.010
+     - +0.034 to +0.037
+     - 5
+     - 0.0057
+
+c0 crosses zero between codes 0 and 7 in every band measured at the three corners. The
+fast corner's run covers six bands, so the other ten are open there. At the slow corner
+one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback |c0|. At typical
+the table holds code 4 in every band, so the two modes coincide there. At the slow corner
+and 125 °C the bands that the channels use (0 and 3) reach their least |c0| at code 6,
+0.0023 of Γrms against 0.026 to 0.029 in fallback (``model`` bench at ss on c586ec1).
+At the fast corner and −40 °C, band 15 locked at 0.374 V reaches its least |c0| at code 2
+and band 13 at 0.414 V at code 5, at worst 0.0054 of Γrms against 0.018 to 0.029 in
+fallback (``model`` bench at ff on 245051b). c0 at a given code follows ``vdd_ring``, so
+the table derived at typical mid-window is a starting point, and the registers take codes
+for another corner or lock point.
+
+The node's c0 governs currents that are injected into a ring node independently of the
+drivers' conduction, such as substrate noise and noise coupled from neighbouring logic.
+Each driver's own flicker noise acts only while that driver conducts, so its own ISF keeps
+a large c0 at every code (about +0.40 of Γrms for the pull-up and −0.41 for the
+pull-down), which no edge balance cancels. The devices' flicker therefore sets the 1/f³
+corner in both modes, and ``f3_ratio`` is given as measured (see Limits).
 
 Ports and registers
 -------------------
@@ -318,9 +367,8 @@ The figures below come from the model, in CI run 4 (``bash .ci/run`` on aad350b)
 
 The filter resistor is the largest random-jitter source at every corner. The symmetry
 trim barely moves the ring's flicker upconversion: each driver's flicker follows its own
-conduction (driver c0 of +0.40 and −0.41 at every code), and the trim range does not
-cross c0 = 0 in most bands, so the two trim modes give the same jitter and
-``f3_ratio`` stays near 1.
+conduction (driver c0 of +0.40 and −0.41 at every code), so the two trim modes give the
+same jitter and ``f3_ratio`` stays near 1.
 
 Relock uses the 448-cycle gear, in which the pump runs at ``min(3 icp + 2, 15)`` and
 ``rgear`` leaves 0.53 of R. The loop is closed during the gear, so its phase margin is a
