@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5), and the review of the first
-loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13.
+loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13, and the review of the
+calibrated loop added RV-1 to RV-8.
 Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means that the part which carries the fix does not exist in the
 project yet; such rows stand in ``signoff/pending``.
@@ -204,3 +205,87 @@ project yet; such rows stand in ``signoff/pending``.
      - ``relock`` ill-defined
      - ``relock_us`` judges the oscillator's phase against the ideal fractional phase.
      - Model ``relock`` at every corner; ``dtc`` bench rerun at the slow corner.
+   * - RV-1
+     - A cold start from idle or failed loaded no gain, so LMS kept the last channel's
+       gain and its settled flag: N = 20.5, idle, N = 16.0625 locked with the gain of
+       20.5 and an LMS step of one cycle.
+     - fails ``spur`` after a second cold start
+     - Every cold start loads a gain (the held gain scaled by N_gain/N_new, or
+       DTC_GAIN) with the LMS gear at its start. The divider's ``done`` became a pulse,
+       since the scaling otherwise took the last quotient.
+     - Logic bench case ``cold_start_typical_n20_5_then_idle_and_n16_0625``: the held
+       gain scaled by 20.5/16.0625 in close, LMS from its start gear, and the gain within
+       2 % of one period in bandwidth calibration and after it. It fails on the RTL of
+       4007dbe and passes on 5b63f09. The hop case checks the gain scaled back by 24/16.
+   * - RV-2
+     - The trim added pull-down fins only, so the node's c0 moved one way and stayed
+       positive at code 0 in most bands.
+     - the trim table did not do what the IP states
+     - Three binary pull-down legs and three binary pull-up legs a stage at 20 nm, each
+       code step adding pull-down and removing pull-up; code 4 balanced at typical. The
+       datasheet states that the node's c0 governs currents coupled into a ring node,
+       and that each driver's own flicker sets the 1/f³ corner.
+     - ``model`` bench row ``trim_crossing`` (used bands whose c0 does not cross zero
+       between codes 0 and 7 at their lock points, at most 0) and
+       ``trim_least_c0_share`` at every corner; ``make trim-table`` at typical and the
+       slow corner over all bands and at the fast corner over six bands
+       (``runs/trim_table.txt``). The step rule and the other bands stand in
+       ``signoff/pending`` (``ring-trim-range``).
+   * - RV-3
+     - The relock gear left 54.0° at N = 16.0 at the slow corner.
+     - a closed-loop mode below the phase-margin limit
+     - ``rgear`` of 510 ohm, so that the gear leaves 0.53 of R in place of 0.61, the
+       share at which the slow and fast corners' least margins meet.
+     - ``model`` bench row ``gear_pm`` (least margin over the channels in the gear, at
+       least 55°) at every corner; ``lpf`` bench rows ``gear_r_low`` and ``gear_r_high``
+       (0.48 to 0.58).
+   * - RV-4
+     - At the slow corner 4.85 of the 5.24 ps pp of supply jitter came from the
+       reference path (DTC −1.21 ps/mV at code 128), against 2.5 ps pp.
+     - ``dj`` nearest its limit
+     - ``ref_replica``, a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between
+       ``div_clk`` and the detector inputs, so both PFD inputs move alike; the DTC's
+       pushing above code 16 is taken at each channel's mean code.
+     - ``model`` bench ``dj_pp_ps`` by path at every corner (1.80, 1.01 and 0.70 ps pp
+       at the slow, typical and fast corners on 8b7da69 and a85620b);
+       ``tests/test_model_dj_replica.py``; the ``pushing`` bench; the replica in every
+       ``loop`` bench deck and in the ``power`` bench.
+   * - RV-5
+     - Random jitter left out the edges of the reference buffer, DTC, divider and
+       retiming flop, and counted the ring's shared foot as three independent sources.
+     - misstates ``rj_trim`` and ``rj_fallback``
+     - Edge jitter of each block (and of ``ref_replica``) from ``.noise`` at its
+       switching points over the slew, on its own path; the foot's ISF contributions
+       summed as amplitudes over the stages.
+     - ``model`` bench's jitter-by-source and jitter-by-group lines at every corner;
+       ``tests/test_edge.py``, ``tests/test_noise_shared.py``,
+       ``tests/test_model_edge_noise.py``.
+   * - RV-6
+     - The planned fault "trim legs swapped" moves no model row (the two trim modes
+       differ by 0.004 ps).
+     - a planted fault would pass unnoticed
+     - The circuit fault that must move a model row is the loop filter's C2 drawn at
+       160 pF in place of 16 pF, which allows about 34° at best and is caught by
+       ``phase_margin`` through the ``model`` bench.
+     - Its ``[[fault]]`` entry, not built yet (``fault-lpf-c2`` in ``signoff/pending``).
+   * - RV-7
+     - CI took 51 to 56 minutes, most of it the loop bench's settling run at the fast
+       corner.
+     - CI nears its hard limit
+     - The settling run stops at its judged window (checked in ngspice every 8 cycles at
+       half the lock limits); the step run takes the worker that is free first, at a
+       charge tolerance of 1e-15; the transistor runs have the other worker.
+     - Each bench's CPU and wall time in the README from the sign-off run; the loop
+       bench prints ``settle_wall_s``, ``step_wall_s``, ``lock_search_wall_s`` and
+       ``ten_wall_s``. CI is not yet within 45 minutes (``ci-time`` in
+       ``signoff/pending``).
+   * - RV-8
+     - At the slow process, 0.665 V and −40 °C the ``model`` bench found no operating
+       point in its pump sweep.
+     - no model row at that crossing
+     - The cell starts. The kit's models give Newton no voltage limiting, so each
+       operating point is reached by gmin stepping, which failed on a few decks there.
+       A deck whose operating point fails runs again under the next of a fixed list of
+       convergence aids; any other failure still fails the bench.
+     - ``runs/crossings.txt``: the ``model`` bench at that crossing on f9fa4ff measured
+       every row (``dj_pp_ps`` 4.89 ps pp before the replica).
