@@ -5,9 +5,7 @@ serial-link PHY. It makes a 4.0 to 6.0 GHz half-rate clock from a 250 MHz refere
 ASAP7 at 0.7 V. A three-stage inverter ring runs on a rail regulated from the loop-filter
 voltage. A first-order modulator dithers the divider, and a reference DTC delays each
 reference edge by the modulator residue, so the phase detector sees almost none of the
-quantization error; sign-sign LMS holds the DTC gain at one oscillator period. The
-feedback edge passes a replica of the reference path (`refbuf` and `dtc` at code 16) on
-the same supply, so that supply ripple moves both phase-detector inputs alike. The ring's
+quantization error; sign-sign LMS holds the DTC gain at one oscillator period. The ring's
 noise is computed from its impulse sensitivity function, extracted from transistor
 transients, and a per-band rise/fall symmetry trim, stored as a register table, drives
 the ISF's DC coefficient c0 toward zero.
@@ -24,16 +22,16 @@ same corner.
                    |                                       |
 ref_in -> refbuf -+-> dtc --ref_d--> pfd --up/dn--> cp --> vc --> vreg --vdd_ring--> ring --> clkrestore x2
                   |          |        ^              ^     |                                   |          |
-                  |          +-> sense_ff (early)    |    lpf, rgear, preset                outbuf    mmd (4 x tspc23,
+                  |          +-> sense_ff (early)    |    lpf, preset                       outbuf    mmd (4 x tspc23,
                clk_ref          skew ^    |         icp[3:0]                                 |       retime_ff)
-                  |                  |    v   div_d <- ref_replica <-+                     clk_out        |
-                  +---------> fracn_logic: sequencer, band search,   +------------------- div_clk -----+
-                              offset null, LMS, bandwidth calibration, lock detection, modulator, registers
+                  |                  |    v                                                clk_out        |
+                  +---------> fracn_logic: sequencer, band search, offset null, LMS, <------- div_clk -----+
+                              bandwidth calibration, lock detection, modulator, registers
 cgm_bias -> cp, vreg, dtc, clkrestore
 ```
 
 Leaf cells are xschem schematics in `xschem/cells` (ports in `doc/cells.rst`); the levels
-above them (`mmd`, `vco`, `ref_replica` and the whole analog macro `fracn_analog`) are SPICE in `spice/`.
+above them (`mmd`, `vco` and the whole analog macro `fracn_analog`) are SPICE in `spice/`.
 The control logic `fracn_logic` is SystemVerilog in `rtl/` (`doc/logic.rst`); in the
 transistor runs the modulator and DTC code path act through ngspice's `d_cosim`. The
 phase-domain model is the Python package `model/` (`doc/model.rst`).
