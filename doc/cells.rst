@@ -71,13 +71,11 @@ The levels above the leaf cells are hand-written SPICE in ``spice/``:
      - ``clk p0 p1 p2 p3 out vdd vss`` (ratio 16 + 8·p3 + 4·p2 + 2·p1 + p0; ``out`` is already retimed into ``div_clk``)
    * - ``vco``
      - ``vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd vss``
-   * - ``ref_replica``
-     - ``in out vdd vss`` (``refbuf`` and ``dtc`` at code 16 from ``div_clk`` to the ``div`` inputs of ``pfd`` and ``sense_ff``)
    * - ``fracn_analog``
      - the whole analog macro, ports below
 
 ``fracn_analog`` contains every analog block of the synthesizer: ``refbuf``, ``dtc``,
-``ref_replica``, ``pfd``, ``sense_ff``, ``cp``, ``lpf``, ``rgear``, ``preset``, ``cgm_bias``, ``vco`` (regulator, ring
+``pfd``, ``sense_ff``, ``cp``, ``lpf``, ``rgear``, ``preset``, ``cgm_bias``, ``vco`` (regulator, ring
 and restoring buffers), ``mmd`` and ``outbuf``. Its local nets (``ref_d``, the pump
 controls, ``vc``, ``c1top``, ``nbias``, ``vdd_ring`` and the ring clocks) carry their wire
 load inside it. The loads on its outputs (the 10 fF serializer input on ``clk_out`` and
@@ -110,8 +108,7 @@ port a bit, LSB first (``band0`` to ``band3``).
      - preset drive, phase detector enable, ring enable, gear resistor beside R
    * - ``ratio0`` to ``ratio3``, ``dtc_code0`` to ``dtc_code7``
      - in
-     - divider ratio (16 + code) and DTC code, settled within 1 ns after ``div_clk`` rises;
-       the DTC code is held for at least 30 ps after it (see Reference replica below)
+     - divider ratio (16 + code) and DTC code, settled within 1 ns after ``div_clk`` rises
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V ± 5 %
@@ -334,64 +331,6 @@ The hysteresis is a dead band for the sign-sign offset null and for LMS. It come
 the second stage, which is not regenerative: near the decision point its precharged node
 stops part way down, and the output stage, which still holds the previous sample, settles
 toward that sample.
-
-Reference replica
------------------
-
-A supply ripple moves the delay of the reference path, and in band the loop follows the
-reference edge, so the ring's output phase moves with it. The DTC dominates, because
-its bank is charged by a weak PMOS whose current falls steeply with ``vdd``.
-``ref_replica`` is a copy of the reference path on the feedback edge: ``div_clk`` passes a
-``refbuf`` and a ``dtc`` whose code is tied to 16 before it reaches the ``div`` inputs of
-``pfd`` and ``sense_ff``. Both copies sit on ``vdd``, so a supply change moves both
-detector inputs by nearly the same delay and the in-band part cancels at the PFD. The
-replica's ``refbuf`` keeps its third branch with only a wire load, so that its internal
-node carries the same gate load as in the reference path. The sense flop sees the
-delayed edge on its ``div`` input as the PFD does, so its decision point and skew trim
-are those of the cell alone, as the ``cp`` bench measures them.
-
-A regulated rail for ``refbuf`` and ``dtc`` would reject the ripple at every code, but
-it needs a reference that is itself free of the ripple, which the macro does not have
-(the ring's regulator follows ``vc``). At 0.665 V it would also leave the DTC less
-headroom and change its LSB, which the DTC's transfer, the gain calibration and the
-spur rows are measured on. The replica uses only cells that are already measured.
-
-The DTC's pushing grows with code, and in band the loop follows its mean code,
-16 + g·mean(h)/4 with g in quarter LSBs, which is 16 on an integer channel and grows
-with the fraction. At the slow corner (``pushing`` bench on 41697af) the DTC moves
-−0.257 ps/mV at code 16 and −0.0085 ps/mV more for each code above it, so
-−1.21 ps/mV at code 128, where the pushing was taken before. The model's channels
-use mean codes of 16 to about 40 at the slow corner. The replica holds code 16, the
-lowest code the modulator gives, for timing. The DTC's code latch is open while
-``ref_sq`` is low, and the logic writes the next code after ``div_clk``. With the
-replica at code 16, ``div_clk`` comes no earlier than the replica's ``refbuf`` delay
-(11 ps at the slow corner) before ``ref_sq`` rises at the code that leads most. At a
-higher replica code, ``div_clk`` would lead by whole LSBs whenever the modulator asks
-for a lower code, and the next code could pass the open latch into the current edge.
-The part of the pushing above code 16 is left, and the model takes it at each channel's
-mean code.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pushing at the slow corner (ps/mV)
-     - Reference side
-     - Feedback side
-   * - ``refbuf``, and ``dtc`` at code 16
-     - +0.003, −0.257
-     -
-   * - ``dtc`` above code 16, per code
-     - −0.0085
-     -
-   * - ``ref_replica`` (from the retiming flop's output)
-     -
-     - −0.276
-   * - ``mmd``, ``retime_ff``
-     -
-     - −0.009, −0.042
-
-The replica adds ``refbuf``'s and the DTC's edge noise at code 16 to the feedback
-edge, and its own supply current (``power`` bench, ``replica_uw``).
 
 Divider
 -------

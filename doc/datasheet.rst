@@ -454,53 +454,6 @@ because the three stages' ISF lobes cancel in part (``Γrms`` 0.55 against 0.64 
 three independent sources). Counted as three independent sources on the same
 parameter files, the foot gave 0.169 and 0.211 ps rms.
 
-Deterministic jitter is summed by path (``doc/model.rst``). The feedback edge passes
-``ref_replica``, a copy of the reference path on the same supply (``doc/cells.rst``), and
-the DTC's pushing is taken at each channel's mean code. The plan budgets 4.2 ps pp in
-all and 2.5 ps pp for the reference path less the feedback path. The worst channel is
-N = 16.0625 at every corner. Its paths are below, from the ``model`` bench on 8b7da69
-(slow and typical) and a85620b (fast), whose cells and benches are those of 8b7da69.
-
-.. list-table:: Deterministic jitter by path at N = 16.0625, 2 mV at 100 kHz (ps pp)
-   :header-rows: 1
-
-   * - Path
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - mean DTC code
-     - 59.7
-     - 39.6
-     - 99.4
-   * - reference path (``refbuf``, ``dtc``)
-     - 1.203
-     - 1.826
-     - 0.797
-   * - feedback path (``mmd``, ``retime_ff``)
-     - 0.136
-     - 0.204
-     - 0.081
-   * - reference replica
-     - 0.590
-     - 1.109
-     - 0.306
-   * - reference path less both feedback paths (phasor sum)
-     - 0.477
-     - 0.513
-     - 0.410
-   * - regulator and ring
-     - 0.801
-     - 1.600
-     - 0.518
-   * - ``outbuf``
-     - 0.060
-     - 0.100
-     - 0.030
-   * - all paths (phasor sum)
-     - 1.009
-     - 1.801
-     - 0.701
-
 .. image:: plots/phase_noise_ss.png
 
 Phase noise by source in both trim modes at the slow corner (model estimate,

@@ -243,18 +243,16 @@ project yet; such rows stand in ``signoff/pending``.
      - At the slow corner 4.85 of the 5.24 ps pp of supply jitter came from the
        reference path (DTC −1.21 ps/mV at code 128), against 2.5 ps pp.
      - ``dj`` nearest its limit
-     - ``ref_replica``, a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between
-       ``div_clk`` and the detector inputs, so both PFD inputs move alike; the DTC's
-       pushing above code 16 is taken at each channel's mean code.
-     - ``model`` bench ``dj_pp_ps`` by path at every corner (1.80, 1.01 and 0.70 ps pp
-       at the slow, typical and fast corners on 8b7da69 and a85620b);
-       ``tests/test_model_dj_replica.py``; the ``pushing`` bench; the replica in every
-       ``loop`` bench deck and in the ``power`` bench.
+     - Tried: a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between ``div_clk`` and
+       the detector inputs, so both PFD inputs move alike, with the DTC's pushing above
+       code 16 taken at each channel's mean code (1.80 ps pp at the slow corner). It
+       doubled the loop bench's CPU, so it is not merged yet.
+     - Open: ``ref-path-pushing`` in ``signoff/pending``.
    * - RV-5
      - Random jitter left out the edges of the reference buffer, DTC, divider and
        retiming flop, and counted the ring's shared foot as three independent sources.
      - misstates ``rj_trim`` and ``rj_fallback``
-     - Edge jitter of each block (and of ``ref_replica``) from ``.noise`` at its
+     - Edge jitter of each block from ``.noise`` at its
        switching points over the slew, on its own path; the foot's ISF contributions
        summed as amplitudes over the stages.
      - ``model`` bench's jitter-by-source and jitter-by-group lines at every corner;
@@ -288,4 +286,4 @@ project yet; such rows stand in ``signoff/pending``.
        A deck whose operating point fails runs again under the next of a fixed list of
        convergence aids; any other failure still fails the bench.
      - ``runs/crossings.txt``: the ``model`` bench at that crossing on f9fa4ff measured
-       every row (``dj_pp_ps`` 4.89 ps pp before the replica).
+       every row (``dj_pp_ps`` 4.89 ps pp).

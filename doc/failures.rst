@@ -765,14 +765,16 @@ Deterministic jitter from the reference path's supply pushing
    ``vdd`` (−1.21 ps/mV at code 128 at the slow corner, ``pushing`` bench on 41697af)
    while the feedback path moved only −0.05 ps/mV, so the two detector inputs did not
    move alike. The pushing was also taken at code 128, while
-   the loop follows the mean code, 16 to about 40 at the slow corner. Fix:
-   ``ref_replica``, a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between ``div_clk``
-   and the ``div`` inputs of the PFD and sense flop, and the DTC's pushing taken at each
-   channel's mean code (see the cell notes, Reference replica). The ``model`` bench
-   on 8b7da69 gives 1.80 ps pp at the slow corner and 1.01 ps pp at typical, of which
-   0.51 and 0.48 ps pp are the reference path less both feedback paths, and the loop
-   bench at the slow corner on 42f5c6d still locks (residual 7.30 ps, step mismatch
-   6.72 %).
+   the loop follows the mean code, 16 to about 40 at the slow corner. Fix tried, open:
+   a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between ``div_clk`` and the ``div``
+   inputs of the PFD and sense flop, with the DTC's pushing taken at each channel's mean
+   code. The ``model`` bench on 8b7da69 gives 1.80 ps pp at the slow corner and 1.01 ps
+   pp at typical, and the loop bench at the slow corner on 42f5c6d still locks
+   (residual 7.30 ps, step mismatch 6.72 %). It took 6411 s of CPU there against 2821 s
+   before, and in the sign-off run on 6e8a4cc the slow corner's settling run advanced
+   about 12 ns a minute against a length of up to 1570 ns, which would take CI past its
+   hard limit. The replica is therefore not in the design yet; it waits for the loop
+   bench's time to be cut.
 
 Loop bench time
 ---------------

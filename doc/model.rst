@@ -165,19 +165,12 @@ For a supply sine ``v`` at 100 kHz, every path is a phasor of output time error
    * - regulator and ring
      - ``− ring_pushing · (vdd_ring/vdd) v / (f0 · j2πf) · 1/(1+G)``
    * - reference path
-     - ``(refbuf + dtc + dtc_per_code · (c̄ − 16)) v · G/(1+G)``
+     - ``(refbuf + dtc) v · G/(1+G)``
    * - feedback path
      - ``− (mmd + retime_ff) v · G/(1+G)``
-   * - reference replica
-     - ``− ref_replica · v · G/(1+G)``
    * - output buffer
      - ``outbuf · v``
 
-``dtc`` is the DTC's pushing at the bias code 16 and ``dtc_per_code`` its change for each
-code above it. In band the loop follows the mean code ``c̄`` of the channel, taken over
-4096 cycles of the modulator's sequence with the stored gain; an integer channel holds
-code 16. ``ref_replica`` is the pushing of the replica that the feedback edge passes,
-from the retiming flop's output to the ``div`` inputs of the PFD and sense flop.
 An unmeasured regulator has no supply path, so the row fails.
 
 Relock
@@ -397,7 +390,7 @@ SI units throughout.
      - ``freq_hz``, ``ring_per_vc`` and ``ring_per_vdd`` as [re, im] pairs, ``noise_v2_per_hz``;
        null when the regulator was not measured
    * - ``pushing_s_per_v``
-     - delay pushing of ``refbuf``, ``dtc`` (at code 16, and ``dtc_per_code`` above it), ``mmd``, ``retime_ff``, ``outbuf``, ``ref_replica``
+     - delay pushing of ``refbuf``, ``dtc``, ``mmd``, ``retime_ff``, ``outbuf``
    * - ``ring_pushing_hz_per_v``
      - df/dvdd_ring at the lock point
    * - ``isf``
@@ -489,13 +482,10 @@ N·fref, as band search does, and locks where that band's curve crosses N·fref.
      - Load
    * - ``refbuf``
      - ``ref_in`` to ``ref_sq``, rising, 2 ns period from 50 Ω
-     - ``dtc`` at code 16 and 2 fF on ``clk_ref``
-   * - ``dtc``, ``dtc_per_code``
-     - ``ref_sq`` to ``out`` at codes 16 and 128; the slope is their difference over 112 codes
+     - ``dtc`` at code 128 and 2 fF on ``clk_ref``
+   * - ``dtc``
+     - ``ref_sq`` to ``out`` at code 128
      - ``pfd`` and ``sense_ff`` inputs
-   * - ``ref_replica``
-     - ``q`` of a ``retime_ff`` on the fixed ``vdd`` (2 ns clock, data at half its rate) to ``out``, rising
-     - ``pfd`` and ``sense_ff`` ``div`` inputs
    * - ``mmd``
      - 5 GHz clock to the modulus output ``m0`` of the TSPC chain, ratio 16
      - 3 fF on ``div_clk``
@@ -638,8 +628,7 @@ of the reference cycle that the reset pulse lasts, and referred to time by the p
 charge per second of phase error (``Icp·fref``).
 
 The edges of ``refbuf`` and ``dtc`` reach the PFD on the reference path, and those of
-``mmd``, ``retime_ff`` and ``ref_replica`` (its own ``refbuf`` and ``dtc`` at code 16)
-on the feedback path. ``noise::edges`` takes each block as
+``mmd`` and ``retime_ff`` on the feedback path. ``noise::edges`` takes each block as
 its pushing run builds it (next stage as load, ``dtc`` at codes 0, 128 and 255), with
 the nodes that switch on the timed edge listed in ``noise::edges``. A block added to a
 path joins with one entry there.
@@ -662,9 +651,6 @@ path joins with one entry there.
    * - ``retime_ff``
      - feedback
      - ``qb``, ``q``
-   * - ``ref_replica``
-     - feedback
-     - ``refb`` of its ``refbuf``, ``sq``, ``n1`` to ``n3`` of its ``dtc``, ``out``
 
 A transient gives each node's switching point, its first crossing of mid-supply after
 the timed edge, where the node's slew ``S`` and swing are read. A node that swings less

@@ -11,7 +11,7 @@ from .waves import read_table, read_vcd_edges
 SETTLE_COLUMNS = ["ref_d", "div_a", "vc", "c1top", "vdd_ring", "early"]
 RING_COLUMNS = ["ring", "branch"]
 TEN_COLUMNS = ["ref_d", "div_clk", "clk_div", "vc", "c1top", "p0", "p1", "p2", "p3",
-               "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "div_d"]
+               "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7"]
 
 
 def nearest_errors(ref, div):
@@ -78,27 +78,13 @@ def code_at(table, vdd, time):
     return code
 
 
-def detector_edges(div, detector, limit=1e-9):
-    """The detector's feedback edge that follows each divider edge, within `limit`."""
-    div = np.asarray(div, dtype=float)
-    detector = np.asarray(detector, dtype=float)
-    index = np.searchsorted(detector, div)
-    if np.any(index >= detector.size):
-        raise MeasureError("a divider edge has no detector edge after it")
-    edges = detector[index]
-    if np.any(edges - div > limit):
-        raise MeasureError("a detector edge comes more than 1 ns after its divider edge")
-    return edges
-
-
-def align_shift(table, vdd, offset, lsb, dtc_delay, after=1e-9, feedback="div_clk"):
+def align_shift(table, vdd, offset, lsb, dtc_delay, after=1e-9):
     """Reference shift that puts the detector's reference edge `offset` from the second
     feedback edge after `after`, in a run whose pump is off.
 
     The edge that lands there sees the code written at the feedback edge before, which
     may differ from the code its counterpart saw in this run; the difference is taken
-    from the DTC slope. The detector sees the divider edge on column `feedback`.
-    Returns (first judged divider edge, shift).
+    from the DTC slope. Returns (first judged feedback edge, shift).
     """
     time = table["time"]
     ref = crossings(time, table["ref_d"], vdd / 2)
@@ -107,11 +93,10 @@ def align_shift(table, vdd, offset, lsb, dtc_delay, after=1e-9, feedback="div_cl
     if later.size < 2 or ref.size == 0:
         raise MeasureError("fewer than two feedback edges, or no reference edge")
     first = later[1]
-    at_detector = detector_edges([first], crossings(time, table[feedback], vdd / 2))[0]
-    nearest = ref[np.argmin(np.abs(ref - at_detector))]
+    nearest = ref[np.argmin(np.abs(ref - first))]
     seen = code_at(table, vdd, nearest - dtc_delay)
     wanted = code_at(table, vdd, first - 100e-12)
-    shift = at_detector + offset - (nearest + lsb * (wanted - seen))
+    shift = first + offset - (nearest + lsb * (wanted - seen))
     return first, shift
 
 
@@ -126,7 +111,7 @@ def error_steps(errors):
     return np.diff(errors)
 
 
-def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settle=0.5e-9, feedback="div_clk"):
+def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settle=0.5e-9):
     """Ten-cycle run from the feedback edge nearest `first`.
 
     Checks the oscillator count of every cycle against the ratio written `latency`
@@ -134,8 +119,7 @@ def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settl
     at most STEP_LIMIT from one cycle to the next (a ratio or code taken a cycle off
     moves it by a large part of an oscillator period in one cycle, and a frequency
     offset adds the same amount every cycle), and that the charge the pump gives the
-    filter over the first judged cycle has the sign that corrects the error. The
-    detector sees each divider edge on column `feedback`.
+    filter over the first judged cycle has the sign that corrects the error.
     """
     time = table["time"]
     ref = crossings(time, table["ref_d"], vdd / 2)
@@ -151,8 +135,7 @@ def ten_figures(table, vdd, first, cycles, c1, c2, early, nint, latency=2, settl
     written = ratio_written(time, [table[f"p{bit}"] for bit in range(4)], vdd,
                             div[start - latency + 1:start + cycles - latency + 1], settle)
     count_errors = int(np.count_nonzero((counts != written) | ((counts != nint) & (counts != nint + 1))))
-    at_detector = detector_edges(judged, crossings(time, table[feedback], vdd / 2))
-    errors = np.array([edge - ref[np.argmin(np.abs(ref - edge))] for edge in at_detector])
+    errors = np.array([judged_edge - ref[np.argmin(np.abs(ref - judged_edge))] for judged_edge in judged])
     drift = float(np.max(np.abs(errors - errors[0])))
     steps = error_steps(errors)
     worst_step = float(np.max(np.abs(steps)))
@@ -400,14 +383,12 @@ def main(argv=None):
     ten.add_argument("--c2", type=float, required=True)
     ten.add_argument("--late", action="store_true")
     ten.add_argument("--nint", type=int, required=True)
-    ten.add_argument("--feedback", choices=["div_clk", "div_d"], required=True)
     align = sub.add_parser("align")
     align.add_argument("dat")
     align.add_argument("--vdd", type=float, required=True)
     align.add_argument("--offset", type=float, required=True)
     align.add_argument("--lsb", type=float, required=True)
     align.add_argument("--dtc-delay", type=float, required=True)
-    align.add_argument("--feedback", choices=["div_clk", "div_d"], required=True)
     frequency = sub.add_parser("frequency")
     frequency.add_argument("dat")
     frequency.add_argument("--vdd", type=float, required=True)
@@ -441,8 +422,7 @@ def main(argv=None):
             figures = settle_figures(ref, div, ring, args.n, args.fref, args.nint)
         elif args.run == "align":
             table = read_table(args.dat, TEN_COLUMNS)
-            first, shift = align_shift(table, args.vdd, args.offset, args.lsb, args.dtc_delay,
-                                       feedback=args.feedback)
+            first, shift = align_shift(table, args.vdd, args.offset, args.lsb, args.dtc_delay)
             figures = {"first": first, "shift": shift}
         elif args.run == "frequency":
             table = read_table(args.dat, TEN_COLUMNS)
@@ -464,7 +444,7 @@ def main(argv=None):
         else:
             table = read_table(args.dat, TEN_COLUMNS)
             figures = ten_figures(table, args.vdd, args.first, args.cycles, args.c1, args.c2,
-                                  early=not args.late, nint=args.nint, feedback=args.feedback)
+                                  early=not args.late, nint=args.nint)
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

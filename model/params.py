@@ -11,7 +11,7 @@ TRIM_DEFAULT = 4
 BANDS = 16
 TRIM_CODES = 8
 ICP_CODES = 16
-PUSHING_BLOCKS = ("refbuf", "dtc", "dtc_per_code", "mmd", "retime_ff", "outbuf", "ref_replica")
+PUSHING_BLOCKS = ("refbuf", "dtc", "mmd", "retime_ff", "outbuf")
 # the PFD's two inputs, where timing noise enters the loop
 PATHS = ("reference", "feedback")
 

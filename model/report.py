@@ -106,7 +106,7 @@ def compute(p, out):
                         "the logic sets cal_fail, early keeps one sign and LMS holds the stored gain")
             else:
                 parts = ", ".join(f"{k} {v * 1e12:.3f}" for k, v in result.worst.pp_by_path.items())
-                out(f"dj by path at N={result.worst.n}, mean dtc code {result.worst.mean_code:.1f}, ps pp: {parts}")
+                out(f"dj by path at N={result.worst.n}, ps pp: {parts}")
         except (ValueError, ArithmeticError) as error:
             failures.append(f"{name}: {error}")
     return figures, failures

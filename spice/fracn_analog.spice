@@ -11,11 +11,8 @@
 xrefbuf ref_in ref_sq clk_ref vdd vss refbuf
 xdtc ref_sq ref_d dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6
 + dtc_code7 vdd vss dtc
-xpfd ref_d div_d cp_en up upb dn dnb vdd vss pfd
-xsense ref_d div_d early skew0 skew1 skew2 skew3 skew4 vdd vss sense_ff
-
-* the feedback edge through a copy of the reference path on the same supply
-xrep div_clk div_d vdd vss ref_replica
+xpfd ref_d div_clk cp_en up upb dn dnb vdd vss pfd
+xsense ref_d div_clk early skew0 skew1 skew2 skew3 skew4 vdd vss sense_ff
 
 * pump, filter, preset and bias
 xcp up upb dn dnb vc icp0 icp1 icp2 icp3 nbias vdd vss cp
@@ -33,7 +30,6 @@ xout ring_out clk_out vdd vss outbuf
 * wire load of every local net
 Cw_ref_sq ref_sq vss {cwire}
 Cw_ref_d ref_d vss {cwire}
-Cw_div_d div_d vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}

@@ -19,11 +19,10 @@ namespace eval loop {
     variable settle_chgtol 1e-16
     variable step_chgtol 1e-15
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
-    variable blocks {refbuf dtc ref_replica pfd cp sense_ff lpf preset cgm_bias vreg}
+    variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
     variable ports {
         refbuf {ref_in ref_sq clk_ref vdd 0}
         dtc {ref_sq ref_d d0 d1 d2 d3 d4 d5 d6 d7 vdd 0}
-        ref_replica {div_clk div_a vdd 0}
         pfd {ref_d div_a pfd_en up upb dn dnb vdd 0}
         cp {up upb dn dnb vc i0 i1 i2 i3 nbias vdd 0}
         sense_ff {ref_d div_a early s0 s1 s2 s3 s4 vdd 0}
@@ -97,7 +96,7 @@ proc loop::logic_step {name from to at} {
 proc loop::settling_deck {name cfg} {
     set models [dict get $cfg models]
     set release [dict get $cfg release]
-    return "[bench::head "closed loop, settling run" [expr {[dict get $models ref_replica] eq "cell" ? "ref_replica" : ""}]]
+    return "[bench::head "closed loop, settling run" {}]
 [loop::includes $models]
 
 Vdd vdd 0 {vdd}
@@ -114,7 +113,6 @@ Cw_vc vc 0 {cwire}
 Cw_c1 c1top 0 {cwire}
 Cw_ref ref_d 0 {cwire}
 Cw_div div_a 0 {cwire}
-Cw_div_clk div_clk 0 {cwire}
 
 * control bits from the logic
 [loop::settle_controls $cfg]
@@ -271,19 +269,19 @@ proc loop::settle_controls {cfg} {
     set nodes {}
     foreach bit {0 1 2 3} { dict set nodes p$bit q$bit }
     foreach bit {0 1 2 3 4 5 6 7} { dict set nodes d$bit code$bit }
-    return [loop::logic [dict get $cfg logic] div_clk {i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
+    return [loop::logic [dict get $cfg logic] div_a {i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
         $release $hold $nodes]
 }
 
-# div_clk and the code bits from the behavioural divider: the modulator's code through the
+# div_a and the code bits from the behavioural divider: the modulator's code through the
 # bridge, or a dtc code step at a set time, from a source whose corners are breakpoints
 proc loop::divider_output {codes} {
     set bridge ".model div_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)"
     if {$codes eq "cosim"} {
-        return "adiv_dac \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] \[div_clk d0 d1 d2 d3 d4 d5 d6 d7\] div_dac\n$bridge"
+        return "adiv_dac \[div_dig code0 code1 code2 code3 code4 code5 code6 code7\] \[div_a d0 d1 d2 d3 d4 d5 d6 d7\] div_dac\n$bridge"
     }
     lassign $codes before after at
-    set lines [list "adiv_dac \[div_dig\] \[div_clk\] div_dac" $bridge]
+    set lines [list "adiv_dac \[div_dig\] \[div_a\] div_dac" $bridge]
     for {set bit 0} {$bit < 8} {incr bit} {
         set levels [lmap code [list $before $after] {expr {($code >> $bit) & 1 ? "{vdd}" : 0}}]
         lappend lines "Vd$bit d${bit}_src 0 pwl(0 [lindex $levels 0] $at [lindex $levels 0] [expr {$at + 20e-12}] [lindex $levels 1])" \
@@ -337,7 +335,7 @@ proc loop::divider_states {file nint} {
 # The state machine puts its edge out 1 ps after the ring edge and a buffer adds the
 # rest of the divider delay. A second bridge, loaded by a resistor alone, ramps from the
 # early edge to the time of the late one, so that the ramp end posts the start of the
-# div_clk edge as a breakpoint of the analog solver: dac_bridge posts the start of its own
+# div_a edge as a breakpoint of the analog solver: dac_bridge posts the start of its own
 # ramp only once it is there, and the slow and fast settling runs ended there on a time
 # step too small. `image` empty holds the ratio and code bits static ({ratio code}), and
 # with `static` empty too the whole logic drives the q and code nodes.
@@ -539,7 +537,7 @@ proc loop::step_figures {folder cfg kv icp r c1 c2 n lsb delay lsbs cycles} {
 proc loop::align {cfg folder offset cycles lsb dtc_delay} {
     variable fref
     set output [loop::python align $folder/[file tail $folder].dat --vdd [bench::get vdd] --offset=$offset \
-        --lsb $lsb --dtc-delay $dtc_delay --feedback div_d]
+        --lsb $lsb --dtc-delay $dtc_delay]
     set figures [bench::figures $output {first shift}]
     set first [dict get $figures first]
     dict set cfg tref0 [expr {[dict get $cfg tref0] + [dict get $figures shift]}]
@@ -552,7 +550,7 @@ proc loop::align {cfg folder offset cycles lsb dtc_delay} {
 proc loop::ten_figures {folder cfg cycles} {
     set output [loop::python ten $folder/ten.dat --vdd [bench::get vdd] --first [dict get $cfg first] \
         --cycles $cycles --c1 [expr {400e-12 * [bench::get cscale]}] --c2 [expr {16e-12 * [bench::get cscale]}] \
-        --nint [dict get $cfg nint] --feedback div_d]
+        --nint [dict get $cfg nint]]
     return [bench::figures $output {ten_count_errors ten_first_error_ps ten_error_drift_ps ten_step_max_ps
         ten_step_mean_ps ten_charge_fc ten_sign_ok ten_pass}]
 }
@@ -654,7 +652,7 @@ proc loop::ten_deck {name cfg} {
     variable fref
     set vlock [dict get $cfg vlock]
     set stop [dict get $cfg stop]
-    return "[bench::head "closed loop on transistors" {vco mmd ref_replica fracn_analog}]
+    return "[bench::head "closed loop on transistors" {vco mmd fracn_analog}]
 
 Vdd vdd 0 {vdd}
 
@@ -687,14 +685,14 @@ Cw_early early 0 {cwire}
 * ceiling serve: feedback edges agreed with 1e-16 and 2 ps to 0.3 ps
 .options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15
 .save v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) i(vdd)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xana.div_d)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 [expr {[dict exists $cfg extra] ? [dict get $cfg extra] : ""}]
 .tran 1p $stop 0 4p
 .control
 set num_threads=1
 set wr_singlescale
 run
-wrdata $name.dat v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(xana.div_d)
+wrdata $name.dat v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 quit
 .endc
 .end
@@ -974,10 +972,8 @@ proc loop::behav_config {models rows vc delay dtc_base nint offset} {
     # first edge ends its reset cycle, nint - 4 edges from count 4
     set f0 [loop::interpolate $osc_v $osc_f [loop::interpolate [lmap row $rows {lindex $row 0}] $osc_v $vc]]
     set first [expr {($nint - 4.5) / $f0 + $delay + 10e-12}]
-    # reference path to the pfd: half the source edge, refbuf and dtc at code 16. The
-    # feedback edge passes the same cells after half the bridge's edge.
+    # reference path to the pfd: half the source edge, refbuf and dtc at code 16
     set path [expr {15e-12 + 20e-12 + $dtc_base}]
-    if {[dict get $models ref_replica] eq "cell"} { set path [expr {$path - 10e-12 - 20e-12 - $dtc_base}] }
     set release 1e-9
     set tref0 [expr {$first + $offset - $path}]
     while {$tref0 < $release + 0.5e-9} { set tref0 [expr {$tref0 + 1.0 / $fref}] }

@@ -49,7 +49,6 @@ namespace eval noise {
         dtc {path reference codes {0 128 255} period 4e-9 stages {xdut.n1 xdut.n2 xdut.n3 out}}
         mmd {path feedback levels mmd stages {xdut.xcell0.mb xdut.m0}}
         retime_ff {path feedback stages {xdut.qb q}}
-        ref_replica {path feedback levels ref_replica stages {xdut.xbuf.refb xdut.sq xdut.xdtc.n1 xdut.xdtc.n2 xdut.xdtc.n3 out}}
     }
     # the model's jitter band, over which the dtc's worst code is picked
     variable band {10e3 100e6}

@@ -10,8 +10,6 @@ namespace eval pushing {
     variable cycles 3
     # divider clock for the mmd and retime_ff runs, near the middle of the output range
     variable fclk 5e9
-    # dtc codes of the two dtc runs: the bias code, and one far enough up for the slope per code
-    variable codes {16 128}
 }
 
 proc pushing::clock {name node period {delay 100e-12} {edge 30e-12}} {
@@ -28,9 +26,7 @@ proc pushing::setup {block} {
     set fast_period [expr {1.0 / $fclk}]
     set fast [expr {0.2e-9 + 40 * $fast_period}]
     set divided [expr {0.2e-9 + 72 * $fast_period}]
-    variable codes
-    set code [expr {$block eq "dtc_top" ? [lindex $codes 1] : [lindex $codes 0]}]
-    set dtc_code [lmap bit {0 1 2 3 4 5 6 7} {expr {($code >> $bit) & 1 ? "Vd$bit d$bit 0 {vdd}" : "Vd$bit d$bit 0 0"}}]
+    set dtc_code [lmap bit {0 1 2 3 4 5 6 7} {expr {$bit == 7 ? "Vd$bit d$bit 0 {vdd}" : "Vd$bit d$bit 0 0"}}]
     switch -- $block {
         refbuf {
             set lines [list [pushing::clock ref ref_in $period] \
@@ -38,7 +34,7 @@ proc pushing::setup {block} {
                 "Xdtc ref_sq out d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 dtc" {*}$dtc_code]
             return [list $lines ref_in ref_sq rise rise $slow 0.5e-9]
         }
-        dtc - dtc_top {
+        dtc {
             set lines [list [pushing::clock ref ref_in $period] \
                 "Xbuf ref_in ref_sq clk_ref vdd 0 refbuf" "Cclk clk_ref 0 2f" \
                 "Xdut ref_sq out d0 d1 d2 d3 d4 d5 d6 d7 vblock 0 dtc" {*}$dtc_code \
@@ -46,17 +42,6 @@ proc pushing::setup {block} {
                 "Xsense out 0 early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
                 "Vs s0 0 0" "Rs1 s1 s0 1" "Rs2 s2 s0 1" "Rs3 s3 s0 1" "Rs4 s4 s0 1"]
             return [list $lines ref_sq out rise rise $slow 0.5e-9]
-        }
-        ref_replica {
-            # driven as div_clk is, by the divider's retiming flop, and loaded as ref_d
-            set lines [list [pushing::clock clk clk $period 100e-12 15e-12] \
-                [pushing::clock data d [expr {2 * $period}] [expr {100e-12 + 0.25 * $period}] 15e-12] \
-                "Xff clk d div vdd 0 retime_ff" \
-                "Xdut div out vblock 0 ref_replica" \
-                "Xpfd 0 out en up upb dn dnb vdd 0 pfd" "Ven en 0 0" \
-                "Xsense 0 out early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
-                "Vs s0 0 0" "Rs1 s1 s0 1" "Rs2 s2 s0 1" "Rs3 s3 s0 1" "Rs4 s4 s0 1"]
-            return [list $lines div out rise rise [expr {2 * $slow}] 0.5e-9]
         }
         mmd {
             # ratio 16; the tspc chain's modulus output m0, before the retiming flop
@@ -85,27 +70,24 @@ proc pushing::deck {block} {
     lassign [pushing::setup $block] lines trigger target - - stop
     set name push_$block
     set folder [file join [bench::get dir] $name]
-    set levels [expr {$block eq "mmd" ? "mmd" : $block eq "ref_replica" ? "ref_replica" : ""}]
+    set levels [expr {$block eq "mmd" ? "mmd" : ""}]
     set text [list [bench::head "$block delay pushing" $levels] \
         "Vdd vdd 0 {vdd}" "Vblock vblock 0 {vdd}" {*}$lines \
         ".option method=trap rshunt=1e10 chgtol=1e-16" \
         ".save v($trigger) v($target)" ".control" "set wr_singlescale"]
     # the TSPC nodes have no DC path, so the divider runs start from zero with the supplies up
-    set flops [expr {$block in {mmd retime_ff ref_replica}}]
-    set start [expr {$flops ? "uic" : ""}]
+    set start [expr {$block in {mmd retime_ff} ? "uic" : ""}]
     foreach side {low high} supply [list [expr {$vdd - $step}] [expr {$vdd + $step}]] {
-        lappend text "alter vblock dc = $supply" "tran 1p $stop 0 [expr {$flops ? "2p" : "1p"}] $start" \
+        lappend text "alter vblock dc = $supply" "tran 1p $stop 0 [expr {$block in {mmd retime_ff} ? "2p" : "1p"}] $start" \
             "wrdata [file join $folder $side.txt] v($trigger) v($target)"
     }
     lappend text ".endc" ".end"
     return [bench::deck $name [join $text \n]]
 }
 
-# s/V for every block, in a dict; dtc at the bias code, and dtc_per_code its change per
-# code above it (s/V a code)
-proc pushing::measure {{blocks {refbuf dtc dtc_top mmd retime_ff outbuf ref_replica}}} {
+# s/V for every block, in a dict
+proc pushing::measure {{blocks {refbuf dtc mmd retime_ff outbuf}}} {
     variable step
-    variable codes
     set vdd [bench::get vdd]
     bench::run_all [lmap block $blocks {pushing::deck $block}]
     set result [dict create]
@@ -117,12 +99,6 @@ proc pushing::measure {{blocks {refbuf dtc dtc_top mmd retime_ff outbuf ref_repl
             [expr {$vdd - $step}] [expr {$vdd + $step}] [expr {$vdd / 2.0}] $settle $trigger_edge $target_edge]
         if {[catch {exec {*}$command 2>@1} output]} { error "pushing of $block: $output" }
         dict set result $block [dict get [bench::figures $output pushing_s_per_v] pushing_s_per_v]
-    }
-    if {[dict exists $result dtc_top]} {
-        if {![dict exists $result dtc]} { error "the dtc's slope per code needs its run at the bias code" }
-        lassign $codes low high
-        dict set result dtc_per_code [expr {([dict get $result dtc_top] - [dict get $result dtc]) / double($high - $low)}]
-        dict unset result dtc_top
     }
     return $result
 }
