@@ -21,6 +21,12 @@ SOURCE = "tests/cases/make_logic_params.py"
 
 def trimmed(record):
     record = copy.deepcopy(record)
+    # runs made before the edge noise carry the pump's entry alone, with no path or flicker part
+    for entry in record.get("ref_noise", []):
+        if "path" not in entry:
+            if entry.get("name") != "cp":
+                raise SystemExit(f"ref_noise entry {entry.get('name')!r} has no path")
+            entry.update(path="reference", flicker_s2=0, flicker_exponent=0)
     record["isf"] = record["isf"][:1]
     record["noise"] = record["noise"][:1]
     return record
