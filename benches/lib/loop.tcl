@@ -17,6 +17,11 @@ namespace eval loop {
     # settling run at the slow corner ended on a time step too small with it, at 11 ns
     # and again at 263 ns when it took 1e-15 only from there
     variable settle_chgtol 1e-16
+    # a chain run that ends on a time step too small or finds no operating point runs once
+    # more with these. The kit's gate-current model (igcmod=1) stops Newton on a PMOS pass
+    # device whose source and drain sit low while its gate is high, at random points of a
+    # long run, and a smaller charge tolerance keeps the steps below the size where it does.
+    variable chain_aid ".options gminfactor=2 chgtol=1e-17"
     variable step_chgtol 1e-15
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
@@ -205,12 +210,21 @@ proc loop::run_commands {cfg} {
 # loop::wait_chain. Every run after the first is taken only where loop::claim gets it
 # first, so that the other worker can take it when it is free sooner.
 proc loop::start_chain {decks} {
+    variable chain_aid
     set commands {}
     set runs {}
     foreach deck $decks {
         set folder [file dirname $deck]
         set name [file rootname [file tail $deck]]
-        set run "ngspice -b '$name.sp' > '$name.log' 2>&1; echo $name=\$?"
+        set text [bench::text $deck]
+        set end [string last "\n.end" $text]
+        if {$end < 0} { error "run $name: no .end in its deck" }
+        set aid [open [file join $folder $name.aid.sp] w]
+        puts -nonewline $aid [string replace $text $end $end "\n$chain_aid\n"]
+        close $aid
+        set again "mv '$name.log' '$name.aid0.log'; echo $name=again; ngspice -b '$name.aid.sp' > '$name.log' 2>&1"
+        set run "ngspice -b '$name.sp' > '$name.log' 2>&1; if grep -q -e 'Timestep too small' -e 'could not be simulated' '$name.log';\
+            then $again; fi; echo $name=\$?"
         if {[llength $runs]} {
             set run "if mkdir claimed 2>/dev/null; then $run; else echo $name=taken; fi"
         }
@@ -245,6 +259,10 @@ proc loop::wait_chain {handle} {
         close $file
         if {![regexp -line "^$name=0$" $status]} {
             error "run $name: ngspice [regexp -inline -line "^$name=.*$" $status]\n[string range $text end-2000 end]"
+        }
+        if {[regexp -line "^$name=again$" $status]} {
+            puts "note: run $name ended on a time step too small or found no operating point,\
+run again with [string range $loop::chain_aid 10 end] (first log $name.aid0.log)"
         }
         bench::check_log $name $text
         lappend logs $text
