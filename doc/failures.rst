@@ -902,3 +902,23 @@ Node c0 against vdd_ring at the slow corner
    6.0 GHz lie at 0.346 to 0.388 V there (``osc`` bench at ss on 2850060), where the
    crossing holds; a pull-down whose threshold follows the pull-up's (part of it slvt,
    for example) would flatten the curve.
+
+Settling runs at the slow and fast corners on the two-way trim ring
+   In the sign-off run on 249f33e the fast corner's settling run found no operating point
+   (dynamic gmin, true gmin and source stepping all failed, with a singular matrix at an
+   internal node of the sense flop), and the slow corner's ended on "Timestep too small"
+   at 611 ns, both at ``chgtol=1e-16`` and ``reltol=1e-4``. The operating point at every
+   corner is found with ``gminfactor=2``, or with ``rshunt`` at 1e9 or 1e8 (short runs of
+   the three decks outside the bench). Cause of the time steps: the kit's gate-current
+   model (``igcmod=1``) on a PMOS pass device whose source and drain sit low while its
+   gate is high. A deck of ``refbuf`` and ``dtc`` with static code bits ends on
+   "Timestep too small" at default tolerances at the first reference edge. It runs
+   through when the DTC's code latch loses its PMOS pass devices, and also with
+   ``igcmod=0`` in a scratch copy of the model cards. A lone 2-fin ``pmos_lvt`` with
+   source and drain at 0 V and its gate driven from 0 to 0.7 V fails too, and the same
+   device with source and drain at 0.7 V runs. The ``dtc``, ``pfd``, ``sense_ff``,
+   ``tspc23`` and ``retime_ff`` cells all hold such devices, which is why every
+   transient deck keeps ``chgtol`` at 1e-16 or 1e-17. Fix: a run of the loop bench's
+   chain that finds no operating point or ends on a time step too small runs once more
+   with ``gminfactor=2`` and ``chgtol=1e-17``. Open: cells without PMOS pass devices
+   would let the loop runs take larger steps.
