@@ -167,7 +167,8 @@ def test_failures_beside_pauses_stand(tmp_path, text):
 FAKE = """#!/bin/sh
 deck="$2"
 name="${deck%.sp}"
-cat "$deck"
+if grep -q "chgtol=1e-17" "$deck" && grep -q "once" "$deck"; then echo recovered; exit 0; fi
+grep -v "^.options" "$deck"
 grep -q fail "$deck" && exit 3
 exit 0
 """
@@ -219,3 +220,16 @@ def test_claim_is_given_once(tmp_path):
 def test_chain_fails_on_any_failed_run(tmp_path, texts, name):
     code, _, err = chain(tmp_path, texts)
     assert code != 0 and f"run {name}" in err
+
+
+def test_chain_runs_a_failed_run_again_with_its_aid(tmp_path):
+    code, out, _ = chain(tmp_path, ["Timestep too small once", "second"])
+    text = " ".join(out)
+    assert code == 0 and text.endswith("recovered second")
+    assert "note: run run0 ended on a time step too small" in text
+    assert (tmp_path / "run0" / "run0.aid0.log").read_text().startswith("Timestep too small")
+
+
+def test_chain_run_that_fails_again_stands(tmp_path):
+    code, _, err = chain(tmp_path, ["Error: The operating point could not be simulated successfully.", "second"])
+    assert code != 0 and "run run0" in err

@@ -218,13 +218,12 @@ proc loop::start_chain {decks} {
         set name [file rootname [file tail $deck]]
         set text [bench::text $deck]
         set end [string last "\n.end" $text]
-        if {$end < 0} { error "run $name: no .end in its deck" }
         set aid [open [file join $folder $name.aid.sp] w]
-        puts -nonewline $aid [string replace $text $end $end "\n$chain_aid\n"]
+        puts -nonewline $aid [expr {$end < 0 ? "$text\n$chain_aid\n" : [string replace $text $end $end "\n$chain_aid\n"]}]
         close $aid
-        set again "mv '$name.log' '$name.aid0.log'; echo $name=again; ngspice -b '$name.aid.sp' > '$name.log' 2>&1"
-        set run "ngspice -b '$name.sp' > '$name.log' 2>&1; if grep -q -e 'Timestep too small' -e 'could not be simulated' '$name.log';\
-            then $again; fi; echo $name=\$?"
+        set again "mv '$name.log' '$name.aid0.log'; echo $name=again; ngspice -b '$name.aid.sp' > '$name.log' 2>&1; status=\$?"
+        set run "ngspice -b '$name.sp' > '$name.log' 2>&1; status=\$?; if grep -q -e 'Timestep too small' -e 'could not be simulated'\
+            '$name.log'; then $again; fi; echo $name=\$status"
         if {[llength $runs]} {
             set run "if mkdir claimed 2>/dev/null; then $run; else echo $name=taken; fi"
         }
