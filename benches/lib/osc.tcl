@@ -15,6 +15,8 @@ namespace eval osc {
     variable drift 0.03
     # ASAP7 aborts with a 4 ps ceiling, at the ring start and on slow points alike
     variable step 2e-12
+    # faster rings get a lower ceiling: this many steps in the slowest period at the point
+    variable steps 150
     # a ring that gives fewer than five cycles in this time counts as stopped
     variable longest 15e-9
     # vdd_ring may stand this far from vc and still count as regulated
@@ -98,7 +100,7 @@ proc osc::deck {name band trim vc stop step start} {
         "* ring started from a definite state, regulator from its running point" \
         ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc [osc::ic xvco.xreg $start] [osc::coupling $vc]" \
         [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
-        [osc::options] \
+        [osc::run_options] \
         ".save v(xvco.ring1) v(vdd_ring) i(vvco) v($clock)" \
         ".control" \
         "tran $step $stop 0 $step" \
@@ -144,6 +146,22 @@ proc osc::coupling {vc} {
 # "Timestep too small" at the ring's footer
 proc osc::options {} {
     return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-4"
+}
+
+# The frequency runs take reltol 1e-3 under a ceiling that follows the period. At 1e-4
+# most of their Newton iterations went into steps rejected at the edges, and the figures
+# moved less than the 1e-4 runs themselves moved against 1e-5.
+proc osc::run_options {} {
+    return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-3"
+}
+
+# time step ceiling for a run whose slowest period is given, on a 0.1 ps grid
+proc osc::ceiling {period} {
+    variable step
+    variable steps
+    set tenths [expr {int(floor(min($step, $period / $steps) * 1e13 + 1e-6))}]
+    if {$tenths < 1} { error "no time step ceiling for a period of $period s" }
+    return [format %.1fe-12 [expr {$tenths / 10.0}]]
 }
 
 # the buffers' bias guessed at their trip point; without it the operating point goes
@@ -283,8 +301,16 @@ proc osc::pilots {trim vcs} {
             dict set result $vc $figures
         }
     }
+    # a ring slows as vc falls, so at or below a vc whose short pilot gave too few cycles
+    # only the long one is run
+    set direct {}
+    if {[osc::recall [osc::key long $trim] highest]} {
+        set direct [lmap vc $pending {if {$vc > $highest} continue; set vc}]
+        set pending [lmap vc $pending {if {$vc <= $highest} continue; set vc}]
+    }
     foreach stop [list 3e-9 $longest] {
-        if {![llength $pending]} break
+        if {$stop == $longest} { set pending [concat $pending $direct] }
+        if {![llength $pending]} continue
         set decks {}
         set files {}
         foreach vc $pending {
@@ -306,6 +332,12 @@ proc osc::pilots {trim vcs} {
             dict set result $vc [osc::remember [osc::key pilot $trim $vc] \
                 [list [dict get $figures supply_a] [expr {1.0 / [dict get $figures freq_hz]}]]]
         }
+        if {$stop != $longest && [llength $again]} {
+            set highest [tcl::mathfunc::max {*}$again]
+            if {![osc::recall [osc::key long $trim] known] || $highest > $known} {
+                osc::remember [osc::key long $trim] $highest
+            }
+        }
         set pending $again
     }
     foreach vc $pending { osc::remember [osc::key pilot $trim $vc] stopped }
@@ -315,11 +347,11 @@ proc osc::pilots {trim vcs} {
 }
 
 # one transient a point: {band trim vc} in, a dict of figures out, in the same order;
-# a run length, where given, replaces the one from the slowest pilot
-proc osc::measure {points {length 0} {from 0}} {
+# a run length, where given, replaces the one from the slowest pilot, and a period a
+# point, where given, replaces the slowest pilot's in the time step ceiling
+proc osc::measure {points {length 0} {from 0} {periods {}}} {
     variable settle
     variable cycles
-    variable step
     variable clock
     variable drift
     variable loads
@@ -335,10 +367,16 @@ proc osc::measure {points {length 0} {from 0}} {
     set keys {}
     set decks {}
     set files {}
+    if {[llength $periods] && [llength $periods] != [llength $points]} {
+        error "[llength $periods] periods for [llength $points] points"
+    }
+    set index -1
     foreach point $points {
+        incr index
         lassign $point band trim vc
         set slowest [lindex [dict get $pilots $vc] 1]
         set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
+        set step [osc::ceiling [expr {[llength $periods] ? [lindex $periods $index] : $slowest}]]
         set key [osc::key run $band $trim $vc $stop $step $start $clock $drift $loads $serializer \
             {*}[dict get $starts $vc]]
         lappend keys $key
@@ -529,15 +567,17 @@ proc osc::duty {lo hi locks} {
     variable duty_settled
     set points {}
     set labels {}
+    set periods {}
     foreach {target band vlock} $locks {
         set vc [format %.4f [expr {min(max($vlock, $lo), $hi)}]]
         foreach trim $duty_trims {
             lappend points [list $band $trim $vc]
             lappend labels [list $target $trim]
+            lappend periods [expr {1.0 / $target}]
         }
     }
     set clock ser
-    set status [catch {osc::measure $points $duty_stop $duty_settle} results]
+    set status [catch {osc::measure $points $duty_stop $duty_settle $periods} results]
     set clock clk_div
     if {$status} { error $results }
     set rows {}

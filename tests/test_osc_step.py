@@ -1,0 +1,133 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ngspice is replaced: every deck is kept by name, a pilot below 0.25 V needs the long
+# run and one below 0.2 V stops, and the ring runs at (20 - band) GHz a volt
+STUBS = r"""
+namespace eval bench { variable workers 1 }
+namespace eval cp {}
+set ::runs {}
+set ::texts [dict create]
+proc bench::get {key} { return $::dir }
+proc bench::path {args} { return [file join $::root {*}$args] }
+proc bench::head {args} { return "*" }
+proc bench::deck {name text} { dict set ::texts $name $text; return $name }
+proc bench::run {deck} {
+    lappend ::runs $deck
+    if {[string match osc_op_* $deck]} {
+        regexp {osc_op_([0-9p]+)} $deck -> vc
+        set vc [string map {p .} $vc]
+        return "v(xreg.gate) = 0.1\nv(xreg.dio) = 0.2\nv(xreg.tail) = 0.05\nv(vdd_ring) = $vc\n"
+    }
+    return "v(nbias) = 0.3\nv(xbuf.x) = 0.35\n"
+}
+proc bench::run_all {decks} {
+    foreach deck $decks { lappend ::runs "$deck [stop $deck]" }
+    return [lmap deck $decks { string cat }]
+}
+proc stop {name} {
+    regexp -line {^tran (\S+) (\S+) 0 (\S+)} [dict get $::texts $name] -> step length ceiling
+    return $length
+}
+proc ceiling {name} {
+    regexp -line {^tran (\S+) (\S+) 0 (\S+)} [dict get $::texts $name] -> step length ceiling
+    return $ceiling
+}
+source [file join $::root benches lib osc.tcl]
+proc osc::figures {file settle} {
+    set name [file rootname [file tail $file]]
+    regexp {_([0-9]+p[0-9]+)} $name -> vc
+    set vc [string map {p .} $vc]
+    if {[string match osc_pilot_* $name] && ($vc < 0.2 || ($vc < 0.25 && [stop $name] < 10e-9))} {
+        error "$name: fewer than five ring cycles after settling"
+    }
+    set band 15
+    regexp {osc_b([0-9]+)} $name -> band
+    return [dict create freq_hz [expr {(20 - [scan $band %d]) * 1e9 * $vc}] vring_v $vc supply_a 1e-3 \
+        duty 0.5 drift 0]
+}
+proc pilots {vc} { lsearch -all -inline -glob $::runs "osc_pilot_[string map {. p} $vc] *" }
+"""
+
+
+def run_tcl(tmp_path, body):
+    if not shutil.which("tclsh"):
+        pytest.fail("tclsh is not installed")
+    script = tmp_path / "driver.tcl"
+    script.write_text(f"set ::root {{{ROOT}}}\nset ::dir {{{tmp_path}}}\n{STUBS}\n{body}\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("period, expected", [
+    (2.69e-9, "2.0e-12"),
+    (3.0e-10, "2.0e-12"),
+    (1.59e-10, "1.0e-12"),
+    (8.48e-11, "0.5e-12"),
+    (1.0 / 6e9, "1.1e-12"),
+])
+def test_ceiling_follows_the_period(tmp_path, period, expected):
+    out = run_tcl(tmp_path, f"puts \"ceiling = [osc::ceiling {period!r}]\"")
+    assert out["ceiling"] == expected
+
+
+@pytest.mark.parametrize("period", ["1e-13", "0", "-1e-10", "fast"])
+def test_a_period_too_short_or_garbled_fails(tmp_path, period):
+    out = run_tcl(tmp_path, f"puts \"failed = [catch {{osc::ceiling {period}}}]\"")
+    assert out["failed"] == "1"
+
+
+def test_runs_take_the_ceiling_of_their_slowest_period(tmp_path):
+    # pilot (band 15) at 1.2 V: 6 GHz; at 0.3 V: 1.5 GHz
+    out = run_tcl(tmp_path, """
+osc::measure {{0 4 1.2} {0 4 0.3}}
+osc::measure {{0 4 0.3}} 8e-9 4e-9 {1e-10}
+puts "fast = [ceiling osc_b00_t4_1p2]"
+puts "slow = [ceiling osc_b00_t4_0p3]"
+puts "given = [ceiling osc_b00_t4_0p3_long]"
+puts "count = [catch {osc::measure {{0 4 0.3} {8 4 0.3}} 8e-9 4e-9 {1e-10}}]"
+""")
+    assert out["fast"] == "1.1e-12"
+    assert out["slow"] == "2.0e-12"
+    assert out["given"] == "0.6e-12"
+    assert out["count"] == "1"
+
+
+def test_a_pilot_below_a_long_one_starts_long(tmp_path):
+    out = run_tcl(tmp_path, """
+osc::pilots 4 {0.3}
+osc::pilots 4 {0.22}
+osc::pilots 4 {0.21}
+osc::pilots 4 {0.24}
+osc::pilots 4 {0.23}
+osc::pilots 4 {0.26}
+foreach vc {0.3 0.22 0.21 0.24 0.23 0.26} { puts "p$vc = [join [lmap run [pilots $vc] {lindex $run 1}] ,]" }
+puts "stopped = [catch {osc::pilots 4 {0.19}} message]"
+puts "message = $message"
+puts "p0.19 = [join [lmap run [pilots 0.19] {lindex $run 1}] ,]"
+""")
+    assert out["p0.3"] == "3e-9"
+    assert out["p0.22"] == "3e-9,15e-9"
+    assert out["p0.21"] == "15e-9"
+    assert out["p0.24"] == "3e-9,15e-9"
+    assert out["p0.23"] == "15e-9"
+    assert out["p0.26"] == "3e-9"
+    assert out["stopped"] == "1"
+    assert out["message"] == "ring stopped at vc 0.19"
+    assert out["p0.19"] == "15e-9"
+
+
+def test_long_pilots_are_kept_per_trim(tmp_path):
+    out = run_tcl(tmp_path, """
+osc::pilots 4 {0.22}
+osc::pilots 0 {0.21}
+puts "other = [join [lmap run [pilots 0.21] {lindex $run 1}] ,]"
+""")
+    assert out["other"] == "3e-9,15e-9"
