@@ -32,6 +32,7 @@ proc bench::run_all {decks} {
     return [lmap deck $decks { string cat }]
 }
 source [file join $::root benches lib osc.tcl]
+proc osc::run_all {decks} { bench::run_all $decks }
 proc osc::figures {file settle} {
     set name [file tail $file]
     regexp {_(0p[0-9]+)} $name -> vc

@@ -40,6 +40,7 @@ proc ceiling {name} {
     return $ceiling
 }
 source [file join $::root benches lib osc.tcl]
+proc osc::run_all {decks} { bench::run_all $decks }
 proc osc::figures {file settle} {
     set name [file rootname [file tail $file]]
     regexp {_([0-9]+p[0-9]+)} $name -> vc
@@ -131,3 +132,87 @@ osc::pilots 0 {0.21}
 puts "other = [join [lmap run [pilots 0.21] {lindex $run 1}] ,]"
 """)
     assert out["other"] == "3e-9,15e-9"
+
+
+# decks named abort_* end on a time step too small at reltol 1e-3, stuck_* at any
+# reltol, broken_* on another error, and noop_* find no operating point
+RUNNER = r"""
+source [file join $::root benches lib bench.tcl]
+source [file join $::root benches lib osc.tcl]
+set bench::workers 2
+set ::ops {}
+proc bench::start {deck} { return $deck }
+proc bench::wait {deck} {
+    set name [file rootname [file tail $deck]]
+    set text [bench::text $deck]
+    set log "ran $name"
+    if {([string match abort_* $name] && [string match "*reltol=1e-3*" $text]) || [string match stuck_* $name]} {
+        set log "doAnalyses: TRAN:  Timestep too small; time = 1e-11"
+    } elseif {[string match broken_* $name]} {
+        set log "Error: no such vector"
+    } elseif {[string match noop_* $name]} {
+        set log "Transient op failed"
+    }
+    set handle [open [file rootname $deck].log w]
+    puts $handle $log
+    close $handle
+    if {$log ne "ran $name"} { error "run $name failed: $log" }
+    return $log
+}
+proc bench::run {deck} { lappend ::ops [file tail $deck]; return "aided [file rootname [file tail $deck]]" }
+proc deck {name} {
+    set path [file join $::dir $name.sp]
+    set handle [open $path w]
+    puts $handle "* $name\n[osc::run_options]\n.end"
+    close $handle
+    return $path
+}
+"""
+
+
+def run_runner(tmp_path, body):
+    if not shutil.which("tclsh"):
+        pytest.fail("tclsh is not installed")
+    script = tmp_path / "runner.tcl"
+    script.write_text(f"set ::root {{{ROOT}}}\nset ::dir {{{tmp_path}}}\n{RUNNER}\n{body}\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
+
+
+def test_a_run_too_small_a_step_runs_again_at_the_finer_tolerance(tmp_path):
+    out = run_runner(tmp_path, """
+set logs [osc::run_all [list [deck plain_a] [deck abort_b] [deck plain_c]]]
+puts "logs = [join $logs ,]"
+puts "retries = $osc::retries"
+puts "options = [regexp {reltol=1e-4} [bench::text [file join $::dir abort_b.sp]]]"
+puts "kept = [file exists [file join $::dir abort_b.reltol.log]]"
+puts "untouched = [regexp {reltol=1e-3} [bench::text [file join $::dir plain_a.sp]]]"
+""")
+    assert out["logs"] == "ran plain_a,ran abort_b,ran plain_c"
+    assert out["retries"] == "1"
+    assert out["options"] == "1"
+    assert out["kept"] == "1"
+    assert out["untouched"] == "1"
+
+
+@pytest.mark.parametrize("name", ["stuck_a", "broken_a"])
+def test_other_failures_stand(tmp_path, name):
+    out = run_runner(tmp_path, f"""
+puts "failed = [catch {{osc::run_all [list [deck plain_a] [deck {name}]]}} message]"
+puts "message = [string range $message 0 40]"
+puts "retries = $osc::retries"
+""")
+    assert out["failed"] == "1"
+    assert name in out["message"]
+    assert out["retries"] == ("1" if name == "stuck_a" else "0")
+
+
+def test_a_failed_operating_point_goes_through_the_aids(tmp_path):
+    out = run_runner(tmp_path, """
+set logs [osc::run_all [list [deck noop_a] [deck plain_b]]]
+puts "logs = [join $logs ,]"
+puts "ops = $::ops"
+""")
+    assert out["logs"] == "aided noop_a,ran plain_b"
+    assert out["ops"] == "noop_a.sp"

@@ -17,6 +17,8 @@ namespace eval osc {
     variable step 2e-12
     # faster rings get a lower ceiling: this many steps in the slowest period at the point
     variable steps 150
+    # ceiling of the short pilot, whose ring may run at up to 15 GHz
+    variable pilot_step 1e-12
     # a ring that gives fewer than five cycles in this time counts as stopped
     variable longest 15e-9
     # vdd_ring may stand this far from vc and still count as regulated
@@ -164,6 +166,52 @@ proc osc::ceiling {period} {
     return [format %.1fe-12 [expr {$tenths / 10.0}]]
 }
 
+# Runs at reltol 1e-3 side by side. One that ends on "Timestep too small" runs again
+# at reltol 1e-4, since the fast corner's pilot at 0.59 V, -40 C did so at the ring
+# start under a 2 ps ceiling. A failed operating point goes through the aids of
+# bench::run_all, and any other failure stands.
+namespace eval osc {
+    variable retries 0
+}
+
+proc osc::run_all {decks} {
+    variable retries
+    set logs [dict create]
+    set queue $decks
+    set running {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $bench::workers} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lappend running [list $deck [bench::start $deck]]
+        }
+        lassign [lindex $running 0] deck handle
+        set running [lrange $running 1 end]
+        if {![catch {bench::wait $handle} log]} {
+            dict set logs $deck $log
+            continue
+        }
+        set path [file rootname $deck].log
+        if {[file exists $path] && [bench::no_operating_point [bench::text $path]]} {
+            dict set logs $deck [bench::run $deck]
+            continue
+        }
+        set text [bench::text $deck]
+        if {![file exists $path] || ![string match "*Timestep too small*" [bench::text $path]]
+                || ![string match "*[osc::run_options]*" $text]} {
+            error $log
+        }
+        file copy -force $path [file rootname $deck].reltol.log
+        set handle [open $deck w]
+        puts -nonewline $handle [string map [list [osc::run_options] [osc::options]] $text]
+        close $handle
+        incr retries
+        puts "note: [file tail $deck] ended on a time step too small, run again with [osc::options]"
+        lappend queue $deck
+    }
+    return [lmap deck $decks {dict get $logs $deck}]
+}
+
 # the buffers' bias guessed at their trip point; without it the operating point goes
 # through gmin stepping, which reports a singular matrix
 proc osc::nodeset {args} {
@@ -193,7 +241,7 @@ proc osc::pilot_deck {name trim vc stop step} {
         "Xdummy ring3 dummy vdd 0 clkrestore" \
         ".ic v(ring1)=0 v(ring2)=$vc" \
         [osc::nodeset xdiv xout xdummy] \
-        [osc::options] \
+        [osc::run_options] \
         ".save v(ring1) v(vdd_ring) i(vring)" \
         ".control" \
         "set wr_singlescale"]
@@ -288,6 +336,7 @@ proc osc::remember {key result} {
 # its cycles; a vc whose ring stopped is remembered as stopped
 proc osc::pilots {trim vcs} {
     variable step
+    variable pilot_step
     variable longest
     set result [dict create]
     set pending {}
@@ -308,18 +357,18 @@ proc osc::pilots {trim vcs} {
         set direct [lmap vc $pending {if {$vc > $highest} continue; set vc}]
         set pending [lmap vc $pending {if {$vc <= $highest} continue; set vc}]
     }
-    foreach stop [list 3e-9 $longest] {
+    foreach stop [list 3e-9 $longest] ceiling [list $pilot_step $step] {
         if {$stop == $longest} { set pending [concat $pending $direct] }
         if {![llength $pending]} continue
         set decks {}
         set files {}
         foreach vc $pending {
             set name osc_pilot_[string map {. p} $vc]
-            lassign [osc::pilot_deck $name $trim $vc $stop $step] deck file
+            lassign [osc::pilot_deck $name $trim $vc $stop $ceiling] deck file
             lappend decks $deck
             lappend files $file
         }
-        bench::run_all $decks
+        osc::run_all $decks
         set again {}
         foreach vc $pending file $files {
             if {[catch {osc::figures $file 0.3e-9} figures]} {
@@ -386,7 +435,7 @@ proc osc::measure {points {length 0} {from 0} {periods {}}} {
         lappend decks $deck
         dict set files $key $file
     }
-    bench::run_all $decks
+    osc::run_all $decks
     dict for {key file} $files {
         osc::remember $key [osc::figures $file $start]
     }
