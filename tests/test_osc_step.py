@@ -67,36 +67,45 @@ def run_tcl(tmp_path, body):
     return dict(line.split(" = ", 1) for line in result.stdout.splitlines() if " = " in line)
 
 
-@pytest.mark.parametrize("period, expected", [
-    (2.69e-9, "2.0e-12"),
-    (3.0e-10, "2.0e-12"),
-    (1.59e-10, "1.0e-12"),
-    (8.48e-11, "0.5e-12"),
-    (1.0 / 6e9, "1.1e-12"),
+@pytest.mark.parametrize("period, band, expected", [
+    (2.69e-9, "", "4.0e-12"),
+    (2.69e-9, "15", "4.0e-12"),
+    (2.69e-9, "0", "3.9e-12"),
+    (7.42e-10, "0", "2.0e-12"),
+    (7.42e-10, "15", "2.7e-12"),
+    (3.0e-10, "", "2.0e-12"),
+    (1.59e-10, "", "1.0e-12"),
+    (1.59e-10, "0", "1.0e-12"),
+    (8.48e-11, "0", "0.5e-12"),
+    (1.0 / 6e9, "", "1.1e-12"),
 ])
-def test_ceiling_follows_the_period(tmp_path, period, expected):
-    out = run_tcl(tmp_path, f"puts \"ceiling = [osc::ceiling {period!r}]\"")
+def test_ceiling_follows_the_period(tmp_path, period, band, expected):
+    out = run_tcl(tmp_path, f"puts \"ceiling = [osc::ceiling {period!r} {{{band}}}]\"")
     assert out["ceiling"] == expected
 
 
-@pytest.mark.parametrize("period", ["1e-13", "0", "-1e-10", "fast"])
-def test_a_period_too_short_or_garbled_fails(tmp_path, period):
-    out = run_tcl(tmp_path, f"puts \"failed = [catch {{osc::ceiling {period}}}]\"")
+@pytest.mark.parametrize("period, band", [
+    ("1e-13", ""), ("0", ""), ("-1e-10", ""), ("fast", ""), ("1e-9", "16"), ("1e-9", "-1"), ("1e-9", "x"),
+])
+def test_a_period_too_short_or_garbled_fails(tmp_path, period, band):
+    out = run_tcl(tmp_path, f"puts \"failed = [catch {{osc::ceiling {period} {{{band}}}}}]\"")
     assert out["failed"] == "1"
 
 
 def test_runs_take_the_ceiling_of_their_slowest_period(tmp_path):
     # pilot (band 15) at 1.2 V: 6 GHz; at 0.3 V: 1.5 GHz
     out = run_tcl(tmp_path, """
-osc::measure {{0 4 1.2} {0 4 0.3}}
+osc::measure {{0 4 1.2} {0 4 0.3} {15 4 0.3}}
 osc::measure {{0 4 0.3}} 8e-9 4e-9 {1e-10}
 puts "fast = [ceiling osc_b00_t4_1p2]"
 puts "slow = [ceiling osc_b00_t4_0p3]"
+puts "slowest = [ceiling osc_b15_t4_0p3]"
 puts "given = [ceiling osc_b00_t4_0p3_long]"
 puts "count = [catch {osc::measure {{0 4 0.3} {8 4 0.3}} 8e-9 4e-9 {1e-10}}]"
 """)
     assert out["fast"] == "1.1e-12"
     assert out["slow"] == "2.0e-12"
+    assert out["slowest"] == "2.4e-12"
     assert out["given"] == "0.6e-12"
     assert out["count"] == "1"
 
@@ -110,6 +119,8 @@ osc::pilots 4 {0.24}
 osc::pilots 4 {0.23}
 osc::pilots 4 {0.26}
 foreach vc {0.3 0.22 0.21 0.24 0.23 0.26} { puts "p$vc = [join [lmap run [pilots $vc] {lindex $run 1}] ,]" }
+puts "short = [ceiling osc_pilot_0p26]"
+puts "long = [ceiling osc_pilot_0p21]"
 puts "stopped = [catch {osc::pilots 4 {0.19}} message]"
 puts "message = $message"
 puts "p0.19 = [join [lmap run [pilots 0.19] {lindex $run 1}] ,]"
@@ -120,6 +131,8 @@ puts "p0.19 = [join [lmap run [pilots 0.19] {lindex $run 1}] ,]"
     assert out["p0.24"] == "3e-9,15e-9"
     assert out["p0.23"] == "15e-9"
     assert out["p0.26"] == "3e-9"
+    assert out["short"] == "1e-12"
+    assert out["long"] == "4e-12"
     assert out["stopped"] == "1"
     assert out["message"] == "ring stopped at vc 0.19"
     assert out["p0.19"] == "15e-9"
@@ -163,7 +176,7 @@ proc bench::run {deck} { lappend ::ops [file tail $deck]; return "aided [file ro
 proc deck {name} {
     set path [file join $::dir $name.sp]
     set handle [open $path w]
-    puts $handle "* $name\n[osc::run_options]\n.end"
+    puts $handle "* $name\n[osc::run_options]\n.control\ntran 4.0e-12 1e-8 0 4.0e-12\n.endc\n.end"
     close $handle
     return $path
 }
@@ -187,12 +200,14 @@ puts "logs = [join $logs ,]"
 puts "retries = $osc::retries"
 puts "options = [regexp {reltol=1e-4} [bench::text [file join $::dir abort_b.sp]]]"
 puts "kept = [file exists [file join $::dir abort_b.reltol.log]]"
+puts "ceiling = [regexp -line {^tran 2e-12 1e-8 0 2e-12$} [bench::text [file join $::dir abort_b.sp]]]"
 puts "untouched = [regexp {reltol=1e-3} [bench::text [file join $::dir plain_a.sp]]]"
 """)
     assert out["logs"] == "ran plain_a,ran abort_b,ran plain_c"
     assert out["retries"] == "1"
     assert out["options"] == "1"
     assert out["kept"] == "1"
+    assert out["ceiling"] == "1"
     assert out["untouched"] == "1"
 
 

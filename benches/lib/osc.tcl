@@ -13,10 +13,17 @@ namespace eval osc {
     variable cycles 4
     # the regulator is slow at the bottom of the window, where a slow wander of a few mV stays
     variable drift 0.03
-    # ASAP7 aborts with a 4 ps ceiling, at the ring start and on slow points alike
+    # Time step ceiling: 2 ps, lower for fast rings (this many steps in the slowest period
+    # at the point), and up to 4 ps for a band whose own period holds slow_steps of it.
+    # The first cut aborted at the ring start with a 4 ps ceiling before rshunt and
+    # chgtol were set; a run that aborts now runs again as before (osc::run_all).
     variable step 2e-12
-    # faster rings get a lower ceiling: this many steps in the slowest period at the point
     variable steps 150
+    variable slow_step 4e-12
+    variable slow_steps 270
+    # widest ratio of band 15's period to band 0's at one vc, so that a band's own period
+    # is never overestimated
+    variable span 2.5
     # ceiling of the short pilot, whose ring may run at up to 15 GHz
     variable pilot_step 1e-12
     # a ring that gives fewer than five cycles in this time counts as stopped
@@ -157,18 +164,29 @@ proc osc::run_options {} {
     return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-3"
 }
 
-# time step ceiling for a run whose slowest period is given, on a 0.1 ps grid
-proc osc::ceiling {period} {
+# time step ceiling on a 0.1 ps grid, for a band at a point whose slowest period (band
+# 15's) is given, or for a run whose own period is given with no band
+proc osc::ceiling {period {band {}}} {
     variable step
     variable steps
-    set tenths [expr {int(floor(min($step, $period / $steps) * 1e13 + 1e-6))}]
+    variable slow_step
+    variable slow_steps
+    variable span
+    if {![string is double -strict $period] || $period <= 0} { error "no time step ceiling for a period of $period s" }
+    set own $period
+    if {$band ne ""} {
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} { error "band $band is not 0 to 15" }
+        set own [expr {$period * (1.0 / $span + (1 - 1.0 / $span) * $band / 15.0)}]
+    }
+    set ceiling [expr {max(min($step, $period / $steps), min($slow_step, $own / $slow_steps))}]
+    set tenths [expr {int(floor($ceiling * 1e13 + 1e-6))}]
     if {$tenths < 1} { error "no time step ceiling for a period of $period s" }
     return [format %.1fe-12 [expr {$tenths / 10.0}]]
 }
 
 # Runs at reltol 1e-3 side by side. One that ends on "Timestep too small" runs again
-# at reltol 1e-4, since the fast corner's pilot at 0.59 V, -40 C did so at the ring
-# start under a 2 ps ceiling. A failed operating point goes through the aids of
+# at reltol 1e-4 under at most 2 ps, since the fast corner's pilot at 0.59 V, -40 C did
+# so at the ring start under a 2 ps ceiling. A failed operating point goes through the aids of
 # bench::run_all, and any other failure stands.
 namespace eval osc {
     variable retries 0
@@ -176,6 +194,7 @@ namespace eval osc {
 
 proc osc::run_all {decks} {
     variable retries
+    variable step
     set logs [dict create]
     set queue $decks
     set running {}
@@ -202,8 +221,12 @@ proc osc::run_all {decks} {
             error $log
         }
         file copy -force $path [file rootname $deck].reltol.log
+        set text [string map [list [osc::run_options] [osc::options]] $text]
+        if {[regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line - stop ceiling] && $ceiling > $step} {
+            set text [string map [list $line "tran $step $stop 0 $step"] $text]
+        }
         set handle [open $deck w]
-        puts -nonewline $handle [string map [list [osc::run_options] [osc::options]] $text]
+        puts -nonewline $handle $text
         close $handle
         incr retries
         puts "note: [file tail $deck] ended on a time step too small, run again with [osc::options]"
@@ -335,7 +358,7 @@ proc osc::remember {key result} {
 # pilot figures at each vc: {current period}, the run growing until the slowest band gives
 # its cycles; a vc whose ring stopped is remembered as stopped
 proc osc::pilots {trim vcs} {
-    variable step
+    variable slow_step
     variable pilot_step
     variable longest
     set result [dict create]
@@ -357,7 +380,8 @@ proc osc::pilots {trim vcs} {
         set direct [lmap vc $pending {if {$vc > $highest} continue; set vc}]
         set pending [lmap vc $pending {if {$vc <= $highest} continue; set vc}]
     }
-    foreach stop [list 3e-9 $longest] ceiling [list $pilot_step $step] {
+    # a ring that needs the long pilot runs slower than 0.5 GHz
+    foreach stop [list 3e-9 $longest] ceiling [list $pilot_step $slow_step] {
         if {$stop == $longest} { set pending [concat $pending $direct] }
         if {![llength $pending]} continue
         set decks {}
@@ -425,7 +449,11 @@ proc osc::measure {points {length 0} {from 0} {periods {}}} {
         lassign $point band trim vc
         set slowest [lindex [dict get $pilots $vc] 1]
         set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
-        set step [osc::ceiling [expr {[llength $periods] ? [lindex $periods $index] : $slowest}]]
+        if {[llength $periods]} {
+            set step [osc::ceiling [lindex $periods $index]]
+        } else {
+            set step [osc::ceiling $slowest $band]
+        }
         set key [osc::key run $band $trim $vc $stop $step $start $clock $drift $loads $serializer \
             {*}[dict get $starts $vc]]
         lappend keys $key
