@@ -157,9 +157,9 @@ proc osc::options {} {
     return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-4"
 }
 
-# The frequency runs take reltol 1e-3 under a ceiling that follows the period. At 1e-4
-# most of their Newton iterations went into steps rejected at the edges, and the figures
-# moved less than the 1e-4 runs themselves moved against 1e-5.
+# The ring runs take reltol 1e-3 under a ceiling that follows the period. At 1e-4 most of
+# their Newton iterations went into steps rejected at the edges (Design failures,
+# Oscillator bench time).
 proc osc::run_options {} {
     return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-3"
 }
@@ -184,9 +184,9 @@ proc osc::ceiling {period {band {}}} {
     return [format %.1fe-12 [expr {$tenths / 10.0}]]
 }
 
-# Runs at reltol 1e-3 side by side. One that ends on "Timestep too small" runs again
-# at reltol 1e-4 under at most 2 ps, since the fast corner's pilot at 0.59 V, -40 C did
-# so at the ring start under a 2 ps ceiling. A failed operating point goes through the aids of
+# Ring runs side by side. One that ends on "Timestep too small" runs again at reltol
+# 1e-4 under at most 2 ps, since the fast corner's pilot at 0.59 V, -40 C did so at the
+# ring start at 1e-3 under 2 ps. A failed operating point goes through the aids of
 # bench::run_all, and any other failure stands.
 namespace eval osc {
     variable retries 0
