@@ -73,11 +73,11 @@ def run_tcl(tmp_path, body):
     (2.69e-9, "0", "3.9e-12"),
     (7.42e-10, "0", "2.0e-12"),
     (7.42e-10, "15", "2.7e-12"),
-    (3.0e-10, "", "2.0e-12"),
-    (1.59e-10, "", "1.0e-12"),
-    (1.59e-10, "0", "1.0e-12"),
-    (8.48e-11, "0", "0.5e-12"),
-    (1.0 / 6e9, "", "1.1e-12"),
+    (3.0e-10, "", "1.5e-12"),
+    (1.59e-10, "", "0.7e-12"),
+    (1.59e-10, "0", "0.7e-12"),
+    (8.48e-11, "0", "0.4e-12"),
+    (1.0 / 6e9, "", "0.8e-12"),
 ])
 def test_ceiling_follows_the_period(tmp_path, period, band, expected):
     out = run_tcl(tmp_path, f"puts \"ceiling = [osc::ceiling {period!r} {{{band}}}]\"")
@@ -103,10 +103,10 @@ puts "slowest = [ceiling osc_b15_t4_0p3]"
 puts "given = [ceiling osc_b00_t4_0p3_long]"
 puts "count = [catch {osc::measure {{0 4 0.3} {8 4 0.3}} 8e-9 4e-9 {1e-10}}]"
 """)
-    assert out["fast"] == "1.1e-12"
+    assert out["fast"] == "0.8e-12"
     assert out["slow"] == "2.0e-12"
     assert out["slowest"] == "2.4e-12"
-    assert out["given"] == "0.6e-12"
+    assert out["given"] == "0.5e-12"
     assert out["count"] == "1"
 
 

@@ -13,12 +13,13 @@ namespace eval osc {
     variable cycles 4
     # the regulator is slow at the bottom of the window, where a slow wander of a few mV stays
     variable drift 0.03
-    # Time step ceiling: 2 ps, lower for fast rings (this many steps in the slowest period
-    # at the point), and up to 4 ps for a band whose own period holds slow_steps of it.
+    # Time step ceiling: 2 ps, lower for fast rings (steps in the slowest period at the
+    # point, or in the run's own where given), and up to 4 ps for a band whose own
+    # period holds slow_steps of it.
     # The first cut aborted at the ring start with a 4 ps ceiling before rshunt and
     # chgtol were set; a run that aborts now runs again as before (osc::run_all).
     variable step 2e-12
-    variable steps 150
+    variable steps 200
     variable slow_step 4e-12
     variable slow_steps 270
     # widest ratio of band 15's period to band 0's at one vc, so that a band's own period
