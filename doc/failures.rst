@@ -902,3 +902,41 @@ Node c0 against vdd_ring at the slow corner
    6.0 GHz lie at 0.346 to 0.388 V there (``osc`` bench at ss on 2850060), where the
    crossing holds; a pull-down whose threshold follows the pull-up's (part of it slvt,
    for example) would flatten the curve.
+
+Oscillator bench time
+---------------------
+
+Oscillator bench CPU
+   The ``osc`` bench took 947 to 1078 s of CPU at −40 °C and 481 to 513 s at 125 °C in
+   the sign-off run on 249f33e, against the plan's 5 minutes. Cause: scratch copies of
+   its decks (slow corner, −40 °C) showed most Newton iterations of the fast runs going
+   into time steps rejected at the ring edges under ``reltol=1e-4`` (band 8 at 0.512 V:
+   1389 rejected against 3307 accepted), while every slow run was held at the 2 ps
+   ceiling through ring periods of up to 2.7 ns, and the window search ran a 3 ns pilot
+   before each 15 ns pilot at the bottom of the window. Fix: the ring runs and pilots
+   take ``reltol=1e-3`` under a ceiling of 1/200 of band 15's period at the point
+   (2 ps at most), or 1/200 of the lock period in the duty-cycle runs, raised to at most
+   4 ps for a band whose own period, estimated from band 15's with a span of 2.5, holds
+   270 steps of it. A short pilot runs under 1 ps and a long one under 4 ps, and below a
+   vc whose short pilot gave too few cycles only the long pilot runs. Against runs at
+   ``reltol=1e-5`` under 0.25 to 0.5 ps, the old settings were off by −361 to +80 ppm in
+   frequency and by up to 0.008 points of duty cycle on five decks (bands 0 and 15 at
+   0.465 V, slow corner, 125 °C; band 8 at 0.512 V and band 0 at its 6 GHz lock point,
+   slow corner, −40 °C; band 0 at 0.551 V, fast corner, −40 °C). At ``reltol=1e-3``
+   under the final ceilings or coarser ones the same decks were off by −156 to −51 ppm
+   and 0.0013 points. A ceiling of 1/150 of band 15's period left band 0 at 0.465 V
+   275 ppm off, hence 1/200. Over the six points the window ends, band choices and kv
+   bands stayed the same, the largest shifts were 287 ppm in ``fmax_ghz`` (slow corner,
+   125 °C), 0.008 points in ``duty_error_pct`` (slow corner, −40 °C) and 0.0002 in
+   ``landing``, and the bench took 529 to 554 s at −40 °C and 423 to 442 s at 125 °C
+   (``signoff sim`` on e3eff63, two points at a time with one ngspice process each,
+   beside a sign-off run). Open: that is still above 5 minutes. Most of what is left is
+   the nine 8 ns duty-cycle runs, the 16 runs at the bottom of the window, whose length
+   four cycles of band 15 set (15.8 ns at the slow corner and −40 °C), and the pilots.
+
+Pilot at the top of the fast corner's window at reltol 1e-3
+   A scratch copy of the fast corner's pilot at 0.59 V, −40 °C (sign-off run on
+   249f33e) ended on "Timestep too small" at ``xring.foot`` 19 ps into the run at
+   ``reltol=1e-3`` under a 2 ps ceiling, and ran under 1 ps. Fix: the short pilot runs
+   under 1 ps, and a ring run or pilot that ends on a time step too small runs again at
+   ``reltol=1e-4`` under at most 2 ps, its first log kept beside it.
