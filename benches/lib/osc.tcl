@@ -13,8 +13,20 @@ namespace eval osc {
     variable cycles 4
     # the regulator is slow at the bottom of the window, where a slow wander of a few mV stays
     variable drift 0.03
-    # ASAP7 aborts with a 4 ps ceiling, at the ring start and on slow points alike
+    # Time step ceiling: 2 ps, lower for fast rings (steps in the slowest period at the
+    # point, or in the run's own where given), and up to 4 ps for a band whose own
+    # period holds slow_steps of it.
+    # The first cut aborted at the ring start with a 4 ps ceiling before rshunt and
+    # chgtol were set; a run that aborts now runs again as before (osc::run_all).
     variable step 2e-12
+    variable steps 200
+    variable slow_step 4e-12
+    variable slow_steps 270
+    # widest ratio of band 15's period to band 0's at one vc, so that a band's own period
+    # is never overestimated
+    variable span 2.5
+    # ceiling of the short pilot, whose ring may run at up to 15 GHz
+    variable pilot_step 1e-12
     # a ring that gives fewer than five cycles in this time counts as stopped
     variable longest 15e-9
     # vdd_ring may stand this far from vc and still count as regulated
@@ -98,7 +110,7 @@ proc osc::deck {name band trim vc stop step start} {
         "* ring started from a definite state, regulator from its running point" \
         ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vc [osc::ic xvco.xreg $start] [osc::coupling $vc]" \
         [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
-        [osc::options] \
+        [osc::run_options] \
         ".save v(xvco.ring1) v(vdd_ring) i(vvco) v($clock)" \
         ".control" \
         "tran $step $stop 0 $step" \
@@ -146,6 +158,84 @@ proc osc::options {} {
     return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-4"
 }
 
+# The ring runs take reltol 1e-3 under a ceiling that follows the period. At 1e-4 most of
+# their Newton iterations went into steps rejected at the edges (Design failures,
+# Oscillator bench time).
+proc osc::run_options {} {
+    return ".options rshunt=1e10 chgtol=1e-16 reltol=1e-3"
+}
+
+# time step ceiling on a 0.1 ps grid, for a band at a point whose slowest period (band
+# 15's) is given, or for a run whose own period is given with no band
+proc osc::ceiling {period {band {}}} {
+    variable step
+    variable steps
+    variable slow_step
+    variable slow_steps
+    variable span
+    if {![string is double -strict $period] || $period <= 0} { error "no time step ceiling for a period of $period s" }
+    set own $period
+    if {$band ne ""} {
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} { error "band $band is not 0 to 15" }
+        set own [expr {$period * (1.0 / $span + (1 - 1.0 / $span) * $band / 15.0)}]
+    }
+    set ceiling [expr {max(min($step, $period / $steps), min($slow_step, $own / $slow_steps))}]
+    set tenths [expr {int(floor($ceiling * 1e13 + 1e-6))}]
+    if {$tenths < 1} { error "no time step ceiling for a period of $period s" }
+    return [format %.1fe-12 [expr {$tenths / 10.0}]]
+}
+
+# Ring runs side by side. One that ends on "Timestep too small" runs again at reltol
+# 1e-4 under at most 2 ps, since the fast corner's pilot at 0.59 V, -40 C did so at the
+# ring start at 1e-3 under 2 ps. A failed operating point goes through the aids of
+# bench::run_all, and any other failure stands.
+namespace eval osc {
+    variable retries 0
+}
+
+proc osc::run_all {decks} {
+    variable retries
+    variable step
+    set logs [dict create]
+    set queue $decks
+    set running {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $bench::workers} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lappend running [list $deck [bench::start $deck]]
+        }
+        lassign [lindex $running 0] deck handle
+        set running [lrange $running 1 end]
+        if {![catch {bench::wait $handle} log]} {
+            dict set logs $deck $log
+            continue
+        }
+        set path [file rootname $deck].log
+        if {[file exists $path] && [bench::no_operating_point [bench::text $path]]} {
+            dict set logs $deck [bench::run $deck]
+            continue
+        }
+        set text [bench::text $deck]
+        if {![file exists $path] || ![string match "*Timestep too small*" [bench::text $path]]
+                || ![string match "*[osc::run_options]*" $text]} {
+            error $log
+        }
+        file copy -force $path [file rootname $deck].reltol.log
+        set text [string map [list [osc::run_options] [osc::options]] $text]
+        if {[regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line - stop ceiling] && $ceiling > $step} {
+            set text [string map [list $line "tran $step $stop 0 $step"] $text]
+        }
+        set handle [open $deck w]
+        puts -nonewline $handle $text
+        close $handle
+        incr retries
+        puts "note: [file tail $deck] ended on a time step too small, run again with [osc::options]"
+        lappend queue $deck
+    }
+    return [lmap deck $decks {dict get $logs $deck}]
+}
+
 # the buffers' bias guessed at their trip point; without it the operating point goes
 # through gmin stepping, which reports a singular matrix
 proc osc::nodeset {args} {
@@ -175,7 +265,7 @@ proc osc::pilot_deck {name trim vc stop step} {
         "Xdummy ring3 dummy vdd 0 clkrestore" \
         ".ic v(ring1)=0 v(ring2)=$vc" \
         [osc::nodeset xdiv xout xdummy] \
-        [osc::options] \
+        [osc::run_options] \
         ".save v(ring1) v(vdd_ring) i(vring)" \
         ".control" \
         "set wr_singlescale"]
@@ -269,7 +359,8 @@ proc osc::remember {key result} {
 # pilot figures at each vc: {current period}, the run growing until the slowest band gives
 # its cycles; a vc whose ring stopped is remembered as stopped
 proc osc::pilots {trim vcs} {
-    variable step
+    variable slow_step
+    variable pilot_step
     variable longest
     set result [dict create]
     set pending {}
@@ -283,17 +374,26 @@ proc osc::pilots {trim vcs} {
             dict set result $vc $figures
         }
     }
-    foreach stop [list 3e-9 $longest] {
-        if {![llength $pending]} break
+    # a ring slows as vc falls, so at or below a vc whose short pilot gave too few cycles
+    # only the long one is run
+    set direct {}
+    if {[osc::recall [osc::key long $trim] highest]} {
+        set direct [lmap vc $pending {if {$vc > $highest} continue; set vc}]
+        set pending [lmap vc $pending {if {$vc <= $highest} continue; set vc}]
+    }
+    # a ring that needs the long pilot runs slower than 0.5 GHz
+    foreach stop [list 3e-9 $longest] ceiling [list $pilot_step $slow_step] {
+        if {$stop == $longest} { set pending [concat $pending $direct] }
+        if {![llength $pending]} continue
         set decks {}
         set files {}
         foreach vc $pending {
             set name osc_pilot_[string map {. p} $vc]
-            lassign [osc::pilot_deck $name $trim $vc $stop $step] deck file
+            lassign [osc::pilot_deck $name $trim $vc $stop $ceiling] deck file
             lappend decks $deck
             lappend files $file
         }
-        bench::run_all $decks
+        osc::run_all $decks
         set again {}
         foreach vc $pending file $files {
             if {[catch {osc::figures $file 0.3e-9} figures]} {
@@ -306,6 +406,12 @@ proc osc::pilots {trim vcs} {
             dict set result $vc [osc::remember [osc::key pilot $trim $vc] \
                 [list [dict get $figures supply_a] [expr {1.0 / [dict get $figures freq_hz]}]]]
         }
+        if {$stop != $longest && [llength $again]} {
+            set highest [tcl::mathfunc::max {*}$again]
+            if {![osc::recall [osc::key long $trim] known] || $highest > $known} {
+                osc::remember [osc::key long $trim] $highest
+            }
+        }
         set pending $again
     }
     foreach vc $pending { osc::remember [osc::key pilot $trim $vc] stopped }
@@ -315,11 +421,11 @@ proc osc::pilots {trim vcs} {
 }
 
 # one transient a point: {band trim vc} in, a dict of figures out, in the same order;
-# a run length, where given, replaces the one from the slowest pilot
-proc osc::measure {points {length 0} {from 0}} {
+# a run length, where given, replaces the one from the slowest pilot, and a period a
+# point, where given, replaces the slowest pilot's in the time step ceiling
+proc osc::measure {points {length 0} {from 0} {periods {}}} {
     variable settle
     variable cycles
-    variable step
     variable clock
     variable drift
     variable loads
@@ -335,10 +441,20 @@ proc osc::measure {points {length 0} {from 0}} {
     set keys {}
     set decks {}
     set files {}
+    if {[llength $periods] && [llength $periods] != [llength $points]} {
+        error "[llength $periods] periods for [llength $points] points"
+    }
+    set index -1
     foreach point $points {
+        incr index
         lassign $point band trim vc
         set slowest [lindex [dict get $pilots $vc] 1]
         set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
+        if {[llength $periods]} {
+            set step [osc::ceiling [lindex $periods $index]]
+        } else {
+            set step [osc::ceiling $slowest $band]
+        }
         set key [osc::key run $band $trim $vc $stop $step $start $clock $drift $loads $serializer \
             {*}[dict get $starts $vc]]
         lappend keys $key
@@ -348,7 +464,7 @@ proc osc::measure {points {length 0} {from 0}} {
         lappend decks $deck
         dict set files $key $file
     }
-    bench::run_all $decks
+    osc::run_all $decks
     dict for {key file} $files {
         osc::remember $key [osc::figures $file $start]
     }
@@ -529,15 +645,17 @@ proc osc::duty {lo hi locks} {
     variable duty_settled
     set points {}
     set labels {}
+    set periods {}
     foreach {target band vlock} $locks {
         set vc [format %.4f [expr {min(max($vlock, $lo), $hi)}]]
         foreach trim $duty_trims {
             lappend points [list $band $trim $vc]
             lappend labels [list $target $trim]
+            lappend periods [expr {1.0 / $target}]
         }
     }
     set clock ser
-    set status [catch {osc::measure $points $duty_stop $duty_settle} results]
+    set status [catch {osc::measure $points $duty_stop $duty_settle $periods} results]
     set clock clk_div
     if {$status} { error $results }
     set rows {}
