@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] lib preset.tcl]
 source [file join [file dirname [info script]] lib noise.tcl]
 source [file join [file dirname [info script]] lib lpf.tcl]
 source [file join [file dirname [info script]] lib trim.tcl]
+source [file join [file dirname [info script]] lib pool.tcl]
 if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
     source [file join [file dirname [info script]] lib vreg.tcl]
 }
@@ -32,22 +33,268 @@ proc interpolate {xs ys x} {
     error "$x lies outside [lindex $xs 0] .. [lindex $xs end]"
 }
 
-# band of each channel as band search leaves it: the slowest band that runs at or above
-# N fref with vc at the preset
-proc landing {curves channels fref preset} {
-    set result {}
-    foreach n $channels {
-        set chosen 0
-        dict for {band rows} $curves {
-            set xs [lmap row $rows {lindex $row 0}]
-            set at [interpolate $xs [lmap row $rows {dict get [lindex $row 1] freq_hz}] \
-                [expr {min(max($preset, [lindex $xs 0]), [lindex $xs end])}]]
-            if {$at >= $n * $fref && $band > $chosen} { set chosen $band }
-        }
-        lappend result $chosen
-    }
-    return $result
+# frequency of a measured band with vc at the preset, held to the ends of its curve
+proc at_preset {rows preset} {
+    set xs [lmap row $rows {lindex $row 0}]
+    return [interpolate $xs [lmap row $rows {dict get [lindex $row 1] freq_hz}] \
+        [expr {min(max($preset, [lindex $xs 0]), [lindex $xs end])}]]
 }
+
+# Band search as the logic and the model run it: four binary steps from band 8, each
+# keeping the slower band while it still runs at or above N fref at the preset. Returns
+# the band of each channel, and the trial bands that have no curve yet, in which case the
+# bands are not final.
+proc search {curves channels fref preset} {
+    set result {}
+    set wanted {}
+    foreach n $channels {
+        set band 0
+        foreach bit {8 4 2 1} {
+            set trial [expr {$band | $bit}]
+            if {![dict exists $curves $trial]} {
+                lappend wanted $trial
+                break
+            }
+            if {[at_preset [dict get $curves $trial] $preset] >= $n * $fref} { set band $trial }
+        }
+        lappend result $band
+    }
+    return [list $result [lsort -unique -integer $wanted]]
+}
+
+# tuning curves of the bands that band search visits: a trial band at the two curve points
+# around the preset, which give its frequency there as the three would, and the band that
+# each channel ends on at all five points (band 0 also at the window top), until the search
+# on the refined curves ends on the same bands
+proc tuning {lo hi preset vcs top channels fref} {
+    set coarse [list [lindex $vcs 0] [lindex $vcs 2] [lindex $vcs 4]]
+    if {$preset >= [lindex $coarse 0] && $preset <= [lindex $coarse 1]} {
+        set around [lrange $coarse 0 1]
+    } elseif {$preset >= [lindex $coarse 1] && $preset <= [lindex $coarse 2]} {
+        set around [lrange $coarse 1 2]
+    } else {
+        set around $coarse
+    }
+    set curves [dict create]
+    set refined {}
+    for {set pass 0} {1} {incr pass} {
+        lassign [search $curves $channels $fref $preset] channel_band wanted
+        set points {}
+        foreach band $wanted {
+            foreach vc $around { lappend points [list $band 4 $vc] }
+        }
+        if {![llength $wanted]} {
+            foreach band [lsort -unique -integer $channel_band] {
+                if {$band in $refined} continue
+                lappend refined $band
+                set have [lmap row [dict get $curves $band] {lindex $row 0}]
+                foreach vc $vcs {
+                    if {$vc ni $have} { lappend points [list $band 4 $vc] }
+                }
+            }
+            if {![llength $points]} break
+        }
+        if {$pass == 12} { error "the channels' landing does not settle: $channel_band" }
+        foreach point $points figures [osc::measure $points] {
+            lassign $point band - vc
+            set rows [expr {[dict exists $curves $band] ? [dict get $curves $band] : {}}]
+            dict set curves $band [lsort -real -index 0 [concat $rows [list [list $vc $figures]]]]
+        }
+        # band 0 keeps its point at the top of the window, the ring's fastest
+        if {[dict exists $curves 0] && 0 in $refined && $hi ni [lmap row [dict get $curves 0] {lindex $row 0}]} {
+            dict set curves 0 [concat [dict get $curves 0] [list [list $hi $top]]]
+        }
+    }
+    return [list $curves $channel_band]
+}
+
+# control window, as the oscillator bench takes it
+proc window {} {
+    lassign [cp::window] pump_lo pump_hi
+    return [osc::window $pump_lo $pump_hi]
+}
+
+# preset voltage and its Thevenin resistance at vc, with preset_en high and the filter on
+proc preset_point {} {
+    set folder [file join [bench::get dir] model_preset]
+    set values [file join $folder values.txt]
+    bench::run [bench::deck model_preset [join [list \
+        [bench::head "preset operating point"] \
+        "Vdd vdd 0 {vdd}" "Ven en 0 {vdd}" \
+        "Xpreset en vc c1top vdd 0 preset" "Xlpf vc c1top 0 lpf" "Itest 0 vc 0" \
+        [preset::nodeset] \
+        ".control" "op" "print v(vc) >> $values" "alter itest dc = 10u" "op" "print v(vc) >> $values" \
+        ".endc" ".end"] \n]]
+    set handle [open $values]
+    set text [read $handle]
+    close $handle
+    set levels [lmap {- value} [regexp -all -inline -line {^v\(vc\)\s*=\s*(\S+)} $text] {set value}]
+    if {[llength $levels] != 2 || ![string is double -strict [lindex $levels 0]] || ![string is double -strict [lindex $levels 1]]} {
+        error "preset operating point: $text"
+    }
+    return $levels
+}
+
+# the ring's fastest point: band 0 at the window top
+proc ring_top {} {
+    lassign [pool::join window] lo hi
+    return [lindex [osc::measure [list [list 0 4 $hi]]] 0]
+}
+
+# the divider at the ring's top frequency; as in the div bench, the write five clock cycles
+# after div_clk, and the first write, which follows the supply ramp's edge, skipped
+proc divider_top {} {
+    set fmax [format %.4g [dict get [pool::join top] freq_hz]]
+    div::run_all [list [div::ratio_deck model_div_top $fmax [expr {5.0 / $fmax}] 6 3]]
+    set top [bench::figures [div::post ratio model_div_top $fmax --skip 1 --least 2] {ratio_errors}]
+    if {[dict get $top ratio_errors] != 0} {
+        error "the divider miscounts at the ring's top frequency $fmax Hz (band 0 at the window top)"
+    }
+    return $fmax
+}
+
+# pump currents of every code at mid-window, the pfd's reset pulse, and the pump's noise
+proc pump {fref} {
+    lassign [pool::join window] lo hi
+    set mid [expr {($lo + $hi) / 2.0}]
+    set currents [cp::code_currents [lsearch -all [lrepeat 16 x] x] $mid]
+    set pfd [cp::pfd $mid 0]
+    set up [expr {[lindex $currents 7 0] * 1e-6}]
+    set dn [expr {[lindex $currents 7 1] * 1e-6}]
+    set noise [noise::pump 7 $mid [expr {($up + $dn) / 2.0}] [expr {[dict get $pfd reset_ps] * 1e-12}] $fref]
+    return [list $currents $pfd $noise]
+}
+
+proc gear {} {
+    lassign [pool::join window] lo hi
+    return [lpf::gear_share [expr {($lo + $hi) / 2.0}]]
+}
+
+proc regulator {folder} {
+    lassign [pool::join window] lo hi
+    file mkdir $folder
+    # at mid-window; the regulator bench runs the transient that checks the ring's AC load
+    vreg::measure $folder [expr {($lo + $hi) / 2.0}] 0
+}
+
+# ring tuning, lock points, pushing, and the ISF and noise runs at the lock points
+proc ring {fractions channels fref table} {
+    lassign [pool::join window] lo hi
+    lassign [pool::join preset] preset_v
+    set vcs [lmap fraction $fractions {expr {$lo + $fraction * ($hi - $lo)}}]
+    set ring_top [pool::join top]
+    lassign [tuning $lo $hi $preset_v $vcs $ring_top $channels $fref] curves channel_band
+    set used [lsort -unique -integer $channel_band]
+
+    # lock point of each channel on its band, and the ring's pushing there
+    set lock [dict create]
+    set ring_pushing {}
+    foreach n $channels band $channel_band {
+        set rows [dict get $curves $band]
+        set target [expr {$n * $fref}]
+        set xs [lmap row $rows {lindex $row 0}]
+        set fs [lmap row $rows {dict get [lindex $row 1] freq_hz}]
+        # a straight line through the outer points reaches the window ends
+        set slope_lo [expr {([lindex $fs 1] - [lindex $fs 0]) / ([lindex $xs 1] - [lindex $xs 0])}]
+        set slope_hi [expr {([lindex $fs end] - [lindex $fs end-1]) / ([lindex $xs end] - [lindex $xs end-1])}]
+        set xs [list $lo {*}$xs $hi]
+        set fs [list [expr {[lindex $fs 0] - $slope_lo * ([lindex $xs 1] - $lo)}] {*}$fs \
+            [expr {[lindex $fs end] + $slope_hi * ($hi - [lindex $xs end-1])}]]
+        if {[catch {interpolate $fs $xs $target} vc]} {
+            error "channel N = $n ($target Hz) is out of reach of band $band inside the window $lo .. $hi V"
+        }
+        set vrings [lmap row $rows {dict get [lindex $row 1] vring_v}]
+        set supplies [lmap row $rows {dict get [lindex $row 1] supply_a}]
+        set inner [lrange $xs 1 end-1]
+        set clamped [expr {min(max($vc, [lindex $inner 0]), [lindex $inner end])}]
+        set vring [interpolate $inner $vrings $clamped]
+        set supply [interpolate $inner $supplies $clamped]
+        # df/dvdd_ring between the two curve points around the lock point
+        set k [expr {max(0, min([llength $inner] - 2, [lsearch -bisect -real $inner $clamped]))}]
+        set ring_slope [expr {([lindex $fs $k+2] - [lindex $fs $k+1]) / double([lindex $vrings $k+1] - [lindex $vrings $k])}]
+        if {![dict exists $lock $band]} {
+            dict set lock $band [dict create vc $vc vring $vring freq $target supply $supply]
+        }
+        lappend ring_pushing $ring_slope
+    }
+    set ring_push [dict get [bench::figures [isf::python pushing worst {*}$ring_pushing] worst] worst]
+
+    # ring ISF and noise: kicks at the fallback code, DC shift and threshold steps at both codes
+    set fallback {}
+    set tabled {}
+    foreach band $used {
+        set config [dict merge [dict get $lock $band] [dict create band $band trim 4]]
+        lappend fallback $config
+        if {[llength $table] && [lindex $table $band] != 4} {
+            lappend tabled [dict merge $config [dict create trim [lindex $table $band]]]
+        }
+    }
+    set isf_entries {}
+    set noise_entries {}
+    set shapes [dict create]
+    foreach result [isf::measure $fallback] {
+        set band [dict get $result band]
+        set entry [string map [list "\{" "\{\"band\": $band, \"trim\": 4, "] [dict get $result entry]]
+        dict set shapes $band $result
+        lappend isf_entries $entry
+        lappend noise_entries [isf::noise_entries $result]
+    }
+    # node c0 over the trim codes at the used bands' lock points; a failed scan leaves its row
+    # without a figure and the model's rows still run
+    if {[catch {trim::model_report [dict create {*}[concat {*}[lmap band $used {list $band [dict get $lock $band]}]]] $shapes} message]} {
+        puts "trim scan failed: $message"
+    }
+
+    if {[llength $tabled]} {
+        foreach result [isf::measure $tabled 0] {
+            set band [dict get $result band]
+            set trim [dict get $result trim]
+            set base [dict get $shapes $band]
+            set file [isf::write [file join [bench::get dir] isf_retrim_b$band.json] [dict get $result entry]]
+            set shape [isf::write [file join [bench::get dir] isf_shape_b$band.json] [dict get $base entry]]
+            set entry [isf::python isf retrim $shape $file]
+            dict set result entry $entry
+            lappend isf_entries [string map [list "\{" "\{\"band\": $band, \"trim\": $trim, "] $entry]
+            lappend noise_entries [isf::noise_entries $result]
+        }
+    }
+    return [dict create curves $curves ring_push $ring_push isf $isf_entries noise $noise_entries]
+}
+
+# trim table as the registers hold it at reset
+set table_file [bench::path rtl fracn_trim_table.svh]
+set table {}
+if {[file exists $table_file]} {
+    set handle [open $table_file]
+    set codes [lmap {- code} [regexp -all -inline {3'd([0-7])} [read $handle]] {set code}]
+    close $handle
+    if {[llength $codes] != 16} { error "$table_file holds [llength $codes] codes, not 16" }
+    # band 15 is listed first
+    set table [lreverse $codes]
+} else {
+    lappend missing "the trim table ($table_file)"
+}
+
+# Every group of runs is a task on the bench's workers. The ring's chain (window, tuning,
+# ISF, noise and trim runs) goes first whenever a worker frees; the runs that need nothing
+# from it fill the other worker.
+set vreg_folder [file join [bench::get dir] model_vreg]
+pool::task window 2 window
+pool::task preset 2 preset_point
+pool::task top 2 ring_top
+pool::task ring 2 ring $fractions $channels $fref $table
+pool::task divider 1 divider_top
+pool::task pump 1 pump $fref
+pool::task gear 1 gear
+if {[llength [info commands vreg::measure]]} {
+    pool::task regulator 1 regulator $vreg_folder
+}
+pool::task dtc 0 dtc::curve model_dtc
+pool::task sense 0 cp::sense 0
+pool::task delay 0 div::delay 5e9
+pool::task pushing 0 pushing::measure
+pool::task edges 0 noise::edges $fref
+pool::run
 
 # corner and run
 if {[catch {exec git -C [bench::path] rev-parse --short HEAD} commit]} { set commit "no git checkout" }
@@ -59,135 +306,38 @@ dict set params run [number "model bench at [bench::get corner], commit $commit"
 dict set params fref_hz [number $fref]
 dict set params channels [numbers $channels]
 
-# control window, as the oscillator bench takes it
-lassign [cp::window] pump_lo pump_hi
-lassign [osc::window $pump_lo $pump_hi] lo hi
+lassign [pool::join window] lo hi
 set mid [expr {($lo + $hi) / 2.0}]
 dict set params window_v [numbers [list $lo $hi]]
 bench::say window_lo_v $lo
 bench::say window_hi_v $hi
 
-# preset voltage and its Thevenin resistance at vc, with preset_en high and the filter on
-set folder [file join [bench::get dir] model_preset]
-set values [file join $folder values.txt]
-set log [bench::run [bench::deck model_preset [join [list \
-    [bench::head "preset operating point"] \
-    "Vdd vdd 0 {vdd}" "Ven en 0 {vdd}" \
-    "Xpreset en vc c1top vdd 0 preset" "Xlpf vc c1top 0 lpf" "Itest 0 vc 0" \
-    [preset::nodeset] \
-    ".control" "op" "print v(vc) >> $values" "alter itest dc = 10u" "op" "print v(vc) >> $values" \
-    ".endc" ".end"] \n]]]
-set handle [open $values]
-set text [read $handle]
-close $handle
-set levels [lmap {- value} [regexp -all -inline -line {^v\(vc\)\s*=\s*(\S+)} $text] {set value}]
-if {[llength $levels] != 2 || ![string is double -strict [lindex $levels 0]] || ![string is double -strict [lindex $levels 1]]} {
-    error "preset operating point: $text"
-}
-lassign $levels preset_v loaded_v
+lassign [pool::join preset] preset_v loaded_v
 dict set params preset_v [number $preset_v]
 dict set params preset_r_ohm [number [expr {($loaded_v - $preset_v) / 10e-6}]]
 bench::say preset_v $preset_v
 
-# every band at three points of the window, then two more on the bands that the channels
-# use. Band search ends on the slowest band that runs at or above N fref at the preset.
-set vcs [lmap fraction $fractions {expr {$lo + $fraction * ($hi - $lo)}}]
-set coarse [list [lindex $vcs 0] [lindex $vcs 2] [lindex $vcs 4]]
-set points {}
-for {set band 0} {$band < 16} {incr band} {
-    foreach vc $coarse { lappend points [list $band 4 $vc] }
-}
-lappend points [list 0 4 $hi]
-set measured [osc::measure $points]
-set ring_top [dict get [lindex $measured end] freq_hz]
-set curves [dict create]
-for {set band 0} {$band < 16} {incr band} {
-    set rows {}
-    foreach vc $coarse figures [lrange $measured [expr {3 * $band}] [expr {3 * $band + 2}]] {
-        lappend rows [list $vc $figures]
-    }
-    dict set curves $band $rows
-}
-# band 0 keeps its point at the top of the window, the ring's fastest
-dict set curves 0 [concat [dict get $curves 0] [list [list $hi [lindex $measured end]]]]
-# refine the bands that the channels land on until the landing on the refined curves
-# stays put, since the model searches those curves
-set refined {}
-for {set pass 0} {1} {incr pass} {
-    set channel_band [landing $curves $channels $fref $preset_v]
-    set points {}
-    foreach band [lsort -unique -integer $channel_band] {
-        if {$band in $refined} continue
-        lappend refined $band
-        foreach fraction {1 3} { lappend points [list $band 4 [lindex $vcs $fraction]] }
-    }
-    if {![llength $points]} break
-    if {$pass == 3} { error "the channels' landing does not settle: $channel_band" }
-    foreach point $points figures [osc::measure $points] {
-        lassign $point band - vc
-        dict set curves $band [lsort -real -index 0 [concat [dict get $curves $band] [list [list $vc $figures]]]]
-    }
-}
-set used [lsort -unique -integer $channel_band]
-dict set params osc "{\"bands\": \[[join [lmap band [dict keys $curves] {
+set ring [pool::join ring]
+set curves [dict get $ring curves]
+dict set params osc "{\"bands\": \[[join [lmap band [lsort -integer [dict keys $curves]] {
     set rows [dict get $curves $band]
     format "{\"band\": %d, \"vc_v\": %s, \"freq_hz\": %s}" $band [numbers [lmap row $rows {lindex $row 0}]] \
         [numbers [lmap row $rows {dict get [lindex $row 1] freq_hz}]]
 }] {, }]\]}"
-
-# lock point of each channel on its band, and the ring's pushing there
-set lock [dict create]
-set ring_pushing {}
-foreach n $channels band $channel_band {
-    set rows [dict get $curves $band]
-    set target [expr {$n * $fref}]
-    set xs [lmap row $rows {lindex $row 0}]
-    set fs [lmap row $rows {dict get [lindex $row 1] freq_hz}]
-    # a straight line through the outer points reaches the window ends
-    set slope_lo [expr {([lindex $fs 1] - [lindex $fs 0]) / ([lindex $xs 1] - [lindex $xs 0])}]
-    set slope_hi [expr {([lindex $fs end] - [lindex $fs end-1]) / ([lindex $xs end] - [lindex $xs end-1])}]
-    set xs [list $lo {*}$xs $hi]
-    set fs [list [expr {[lindex $fs 0] - $slope_lo * ([lindex $xs 1] - $lo)}] {*}$fs \
-        [expr {[lindex $fs end] + $slope_hi * ($hi - [lindex $xs end-1])}]]
-    if {[catch {interpolate $fs $xs $target} vc]} {
-        error "channel N = $n ($target Hz) is out of reach of band $band inside the window $lo .. $hi V"
-    }
-    set vrings [lmap row $rows {dict get [lindex $row 1] vring_v}]
-    set supplies [lmap row $rows {dict get [lindex $row 1] supply_a}]
-    set inner [lrange $xs 1 end-1]
-    set clamped [expr {min(max($vc, [lindex $inner 0]), [lindex $inner end])}]
-    set vring [interpolate $inner $vrings $clamped]
-    set supply [interpolate $inner $supplies $clamped]
-    # df/dvdd_ring between the two curve points around the lock point
-    set k [expr {max(0, min([llength $inner] - 2, [lsearch -bisect -real $inner $clamped]))}]
-    set ring_slope [expr {([lindex $fs $k+2] - [lindex $fs $k+1]) / double([lindex $vrings $k+1] - [lindex $vrings $k])}]
-    if {![dict exists $lock $band]} {
-        dict set lock $band [dict create vc $vc vring $vring freq $target supply $supply]
-    }
-    lappend ring_pushing $ring_slope
-}
-set ring_push [dict get [bench::figures [isf::python pushing worst {*}$ring_pushing] worst] worst]
+set ring_push [dict get $ring ring_push]
 dict set params ring_pushing_hz_per_v [number $ring_push]
 bench::say ring_pushing_ghz_per_v [expr {$ring_push / 1e9}]
 
-# pump currents of every code at mid-window, and the pfd's reset pulse
-set ups {}
-set dns {}
-for {set code 0} {$code < 16} {incr code} {
-    lassign [lindex [cp::currents $code [list $mid]] 0] up dn
-    lappend ups [expr {$up * 1e-6}]
-    lappend dns [expr {$dn * 1e-6}]
-}
-set pfd [cp::pfd $mid]
+lassign [pool::join pump] currents pfd pump_noise
+set ups [lmap pair $currents {expr {[lindex $pair 0] * 1e-6}}]
+set dns [lmap pair $currents {expr {[lindex $pair 1] * 1e-6}}]
 dict set params pump "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"up_a\": [numbers $ups],\
  \"dn_a\": [numbers $dns], \"reset_pulse_s\": [number [expr {[dict get $pfd reset_ps] * 1e-12}]]}"
 bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
 
 # timing noise at the PFD: the pump, and the edges of the reference and feedback paths
-set icp [expr {([lindex $ups 7] + [lindex $dns 7]) / 2.0}]
-set pump_noise [noise::pump 7 $mid $icp [expr {[dict get $pfd reset_ps] * 1e-12}] $fref]
 set timing [list "{\"name\": \"cp\", \"path\": \"reference\", \"time_s2_per_hz\": [number $pump_noise],\
- \"flicker_s2\": 0, \"flicker_exponent\": 0}" {*}[noise::edges $fref]]
+ \"flicker_s2\": 0, \"flicker_exponent\": 0}" {*}[pool::join edges]]
 dict set params ref_noise "\[[join $timing {, }]\]"
 
 # filter values at this corner, from the netlist
@@ -205,40 +355,30 @@ foreach key {r_ohm c1_f c2_f} {
     if {![dict exists $lpf $key]} { error "no $key in the lpf netlist" }
 }
 # share of R1 left with the gear resistor switched in, at mid-window
-dict set lpf gear_r_scale [lpf::gear_share $mid]
+dict set lpf gear_r_scale [pool::join gear]
 bench::say gear_r_share [dict get $lpf gear_r_scale]
 dict set params lpf "{[join [lmap key {r_ohm c1_f c2_f gear_r_scale} {format {"%s": %s} $key [number [dict get $lpf $key]]}] {, }]}"
 
 # dtc transfer, sense flop, divider delay and the divider at the ring's top frequency
-set delays [dtc::curve model_dtc]
+set delays [pool::join dtc]
 dict set params dtc "{\"codes\": [numbers [lsearch -all [lrepeat 256 x] x]], \"delay_s\": [numbers $delays]}"
-set sense [cp::sense]
+set sense [pool::join sense]
 dict set params sense "{\"offset_s\": [number [expr {[dict get $sense sense_offset_ps] * 1e-12}]],\
  \"skew_step_s\": [number [expr {[dict get $sense sense_step_ps] * 1e-12}]]}"
-set div_delay [div::delay 5e9]
-set fmax [format %.4g $ring_top]
-# as in the div bench: the write five clock cycles after div_clk, and the first write,
-# which follows the supply ramp's edge, skipped
-div::run_all [list [div::ratio_deck model_div_top $fmax [expr {5.0 / $fmax}] 6 3]]
-set top [bench::figures [div::post ratio model_div_top $fmax --skip 1 --least 2] {ratio_errors}]
-if {[dict get $top ratio_errors] != 0} {
-    error "the divider miscounts at the ring's top frequency $fmax Hz (band 0 at the window top)"
-}
+set div_delay [pool::join delay]
+set fmax [pool::join divider]
 dict set params div "{\"delay_s\": [number $div_delay], \"fmax_hz\": [number $fmax]}"
 bench::say div_delay_ps [expr {$div_delay * 1e12}]
-bench::say ring_top_ghz [expr {$ring_top / 1e9}]
+bench::say ring_top_ghz [expr {[dict get [pool::join top] freq_hz] / 1e9}]
 
 # delay pushing of the blocks on the reference and feedback paths and of the output buffer
-set push [pushing::measure]
+set push [pool::join pushing]
 dict set params pushing_s_per_v "{[join [lmap block [dict keys $push] {format {"%s": %s} $block [number [dict get $push $block]]}] {, }]}"
 dict for {block value} $push { bench::say push_${block}_ps_per_mv [expr {$value * 1e12 / 1e3}] }
 
 # regulator transfer functions and noise
 if {[llength [info commands vreg::measure]]} {
-    set folder [file join [bench::get dir] model_vreg]
-    file mkdir $folder
-    # at mid-window; the regulator bench runs the transient that checks the ring's AC load
-    vreg::measure $folder $mid 0
+    set folder $vreg_folder
     set tables {}
     foreach name {vc_to_ring vdd_to_ring ring_noise} {
         set handle [open [file join $folder $name.csv]]
@@ -275,62 +415,11 @@ if {[llength [info commands vreg::measure]]} {
     lappend missing "the regulator's transfer functions and noise (benches/lib/vreg.tcl)"
 }
 
-# trim table as the registers hold it at reset
-set table_file [bench::path rtl fracn_trim_table.svh]
-set table {}
-if {[file exists $table_file]} {
-    set handle [open $table_file]
-    set codes [lmap {- code} [regexp -all -inline {3'd([0-7])} [read $handle]] {set code}]
-    close $handle
-    if {[llength $codes] != 16} { error "$table_file holds [llength $codes] codes, not 16" }
-    # band 15 is listed first
-    set table [lreverse $codes]
+if {[llength $table]} {
     dict set params trim_table [numbers $table]
-} else {
-    lappend missing "the trim table ($table_file)"
 }
-
-# ring ISF and noise: kicks at the fallback code, DC shift and threshold steps at both codes
-set fallback {}
-set tabled {}
-foreach band $used {
-    set config [dict merge [dict get $lock $band] [dict create band $band trim 4]]
-    lappend fallback $config
-    if {[llength $table] && [lindex $table $band] != 4} {
-        lappend tabled [dict merge $config [dict create trim [lindex $table $band]]]
-    }
-}
-set isf_entries {}
-set noise_entries {}
-set shapes [dict create]
-foreach result [isf::measure $fallback] {
-    set band [dict get $result band]
-    set entry [string map [list "\{" "\{\"band\": $band, \"trim\": 4, "] [dict get $result entry]]
-    dict set shapes $band $result
-    lappend isf_entries $entry
-    lappend noise_entries [isf::noise_entries $result]
-}
-# node c0 over the trim codes at the used bands' lock points; a failed scan leaves its row
-# without a figure and the model's rows still run
-if {[catch {trim::model_report [dict create {*}[concat {*}[lmap band $used {list $band [dict get $lock $band]}]]] $shapes} message]} {
-    puts "trim scan failed: $message"
-}
-
-if {[llength $tabled]} {
-    foreach result [isf::measure $tabled 0] {
-        set band [dict get $result band]
-        set trim [dict get $result trim]
-        set base [dict get $shapes $band]
-        set file [isf::write [file join [bench::get dir] isf_retrim_b$band.json] [dict get $result entry]]
-        set shape [isf::write [file join [bench::get dir] isf_shape_b$band.json] [dict get $base entry]]
-        set entry [isf::python isf retrim $shape $file]
-        dict set result entry $entry
-        lappend isf_entries [string map [list "\{" "\{\"band\": $band, \"trim\": $trim, "] $entry]
-        lappend noise_entries [isf::noise_entries $result]
-    }
-}
-dict set params isf "\[[join $isf_entries {, }]\]"
-dict set params noise "\[[join [lmap entries $noise_entries {string range $entries 1 end-1}] {, }]\]"
+dict set params isf "\[[join [dict get $ring isf] {, }]\]"
+dict set params noise "\[[join [lmap entries [dict get $ring noise] {string range $entries 1 end-1}] {, }]\]"
 
 # the params file, whole or with its missing parts left out
 set file [file join [bench::get dir] params.json]

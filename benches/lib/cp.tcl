@@ -109,6 +109,41 @@ proc cp::currents {code vcs} {
     return [lmap vc $vcs {list [cp::interpolate $rows 1 $vc] [cp::interpolate $rows 2 $vc]}]
 }
 
+# UP and DN currents in uA at vc for each code, every code's sweep in one deck a side:
+# a list of {up dn} in the order of the codes
+proc cp::code_currents {codes vc} {
+    set from [expr {$vc - 0.005}]
+    set to [expr {$vc + 0.005}]
+    set vdd [bench::get vdd]
+    set decks {}
+    foreach side {up dn} {
+        set folder [file join [bench::get dir] cp_codes_$side]
+        set analysis {.control}
+        foreach code $codes {
+            foreach bit {0 1 2 3} {
+                lappend analysis "alter vi$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+            }
+            lappend analysis "dc vc $from $to 0.0025" "wrdata [file join $folder $side$code.txt] i(vc)"
+        }
+        lappend analysis .endc
+        lappend decks [cp::static_deck cp_codes_$side [lindex $codes 0] $side $analysis]
+    }
+    bench::run_all $decks
+    set result {}
+    foreach code $codes {
+        lassign [lmap side {up dn} {bench::table [file join [bench::get dir] cp_codes_$side $side$code.txt]}] up dn
+        set rows {}
+        foreach a $up b $dn {
+            lassign $a at iup
+            lassign $b at2 idn
+            if {abs($at - $at2) > 1e-9} { error "sweeps of code $code do not line up at $at" }
+            lappend rows [list $at [expr {$iup * 1e6}] [expr {-$idn * 1e6}]]
+        }
+        lappend result [list [cp::interpolate $rows 1 $vc] [cp::interpolate $rows 2 $vc]]
+    }
+    return $result
+}
+
 proc cp::interpolate {rows column vc} {
     set previous {}
     foreach row $rows {
@@ -210,8 +245,11 @@ proc cp::pfd_decks {vc} {
     return $decks
 }
 
-proc cp::pfd {vc} {
-    lassign [bench::run_all [cp::pfd_decks $vc]] reset up dn
+# reset pulse figures, and with currents set also the pump currents through the pfd
+proc cp::pfd {vc {currents 1}} {
+    set decks [cp::pfd_decks $vc]
+    if {!$currents} { set decks [lrange $decks 0 0] }
+    lassign [bench::run_all $decks] reset up dn
     set figures [bench::figures $reset {held_up held_dn up_ps dn_ps up3_ps dn3_ps}]
     set widths [lmap name {up_ps dn_ps up3_ps dn3_ps} {expr {[dict get $figures $name] * 1e12}}]
     set held [expr {max([dict get $figures held_up], [dict get $figures held_dn])}]
@@ -219,8 +257,10 @@ proc cp::pfd {vc} {
     dict set result reset_ps [tcl::mathfunc::max {*}$widths]
     dict set result reset_min_ps [tcl::mathfunc::min {*}$widths]
     dict set result held_off_v $held
-    dict set result pfd_iup_ua [expr {[dict get [bench::figures $up i_out] i_out] * 1e6}]
-    dict set result pfd_idn_ua [expr {-[dict get [bench::figures $dn i_out] i_out] * 1e6}]
+    if {$currents} {
+        dict set result pfd_iup_ua [expr {[dict get [bench::figures $up i_out] i_out] * 1e6}]
+        dict set result pfd_idn_ua [expr {-[dict get [bench::figures $dn i_out] i_out] * 1e6}]
+    }
     return $result
 }
 
@@ -366,8 +406,10 @@ proc cp::decisions {clock} {
     return [dict merge $base [cp::decision_points $starts]]
 }
 
-proc cp::sense {} {
-    set codes {-16 -1 0 15}
+# the skew trim's clock delay at each code, then the decision points; msb 0 leaves out
+# code -1, which only the step at the sign bit needs
+proc cp::sense {{msb 1}} {
+    set codes [expr {$msb ? {-16 -1 0 15} : {-16 0 15}}]
     set logs [bench::run_all [lmap code $codes {cp::sense_deck $code}]]
     set vdd [bench::get vdd]
     foreach code $codes log $logs {
@@ -382,7 +424,7 @@ proc cp::sense {} {
     dict set result skew_range_ps [expr {$delay(15) - $delay(-16)}]
     dict set result skew_lo_ps [expr {$delay(-16) - $delay(0)}]
     dict set result skew_hi_ps [expr {$delay(15) - $delay(0)}]
-    dict set result skew_msb_step_ps [expr {$delay(0) - $delay(-1)}]
+    if {$msb} { dict set result skew_msb_step_ps [expr {$delay(0) - $delay(-1)}] }
     dict set result sense_clock_ps $delay(0)
 
     # decision point: positive means div must arrive that much after ref for early to go
