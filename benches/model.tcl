@@ -428,10 +428,11 @@ bench::say cpu_s [bench::cpu_seconds]
 if {[llength $missing]} {
     error "params.json is incomplete, so the model does not run. Missing: [join $missing {; }]"
 }
+# the relock and spur runs of the model go on the bench's workers, which are free by now
 if {![file exists [bench::path model report.py]]} {
     error "params.json is written, but the model package (model/report.py) is not there to run"
 }
-if {[catch {exec env PYTHONPATH=[bench::path] python3 -m model.report $file 2>@1} output]} {
+if {[catch {exec env PYTHONPATH=[bench::path] MODEL_WORKERS=$bench::workers python3 -m model.report $file 2>@1} output]} {
     error "model: $output"
 }
 puts $output

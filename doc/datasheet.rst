@@ -314,8 +314,8 @@ decision point at +2.34, +3.87 and +1.58 ps with a skew step of 0.62, 0.90 and 0
 Model
 ~~~~~
 
-The ``model`` bench measures at its corner the tuning curves of every band, the pump
-currents, the DTC transfer, the sense flop's decision point, the regulator's transfer
+The ``model`` bench measures at its corner the tuning curves of the bands that band
+search visits, the pump currents, the DTC transfer, the sense flop's decision point, the regulator's transfer
 functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
 ``retime_ff`` and ``outbuf``, the ring's ISF by kicks with c0 from DC shifts, and device
 noise from ``.noise`` at the cycle's bias points. ``doc/model.rst`` gives the equations.

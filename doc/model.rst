@@ -442,9 +442,9 @@ missing part. No field is ever filled with a default.
    * - ``preset_v``, ``preset_r_ohm``
      - ``vc`` at the operating point of ``preset`` with ``preset_en`` high and the filter attached, and the change of ``vc`` under 10 µA into it
    * - ``osc.bands``
-     - every band at trim code 4 at 0.2, 0.5 and 0.8 of the window, and also at 0.35 and 0.65 for the bands that the channels use (``osc::measure``, with the regulator)
+     - the bands that band search visits for the model channels, at trim code 4 (``osc::measure``, with the regulator): a band that is only tried at the two of 0.2, 0.5 and 0.8 of the window around ``preset_v``, a band that a channel lands on at 0.2, 0.35, 0.5, 0.65 and 0.8, and band 0, if a channel lands on it, also at the top of the window
    * - ``pump``
-     - UP and DN current of every code at mid-window (``cp::currents``), and the PFD's longest reset pulse
+     - UP and DN current of every code at mid-window (``cp::code_currents``, one DC sweep a code in one deck a side), and the PFD's longest reset pulse
    * - ``lpf``
      - the filter's R, C1 and C2 from its netlist, scaled by the corner's ``rscale`` and
        ``cscale``; ``gear_r_scale`` from an operating point of ``lpf`` and ``rgear`` with the
@@ -471,8 +471,25 @@ missing part. No field is ever filled with a default.
    * - ``trim_table``
      - the register defaults, read from ``rtl/fracn_trim_table.svh``
 
-Each channel lands on the slowest band whose frequency at ``preset_v`` is at or above
-N·fref, as band search does, and locks where that band's curve crosses N·fref.
+Each channel lands where the four binary steps of band search end: from band 8, each
+step keeps the slower band while its frequency at ``preset_v`` is at or above N·fref.
+The channel locks where that band's curve crosses N·fref. The bench runs the same search
+on the curves it has measured and measures a band only when a step first tries it. A
+band that is only tried needs its frequency at ``preset_v`` alone, which the two curve
+points around the preset give exactly as three do. A band that a channel lands on gets
+all five points, and the search is run again on the refined curves until no channel
+moves. Bands that no channel tries are not measured and are absent from ``osc.bands``.
+
+The bench's runs are grouped into tasks that share its ngspice workers
+(``benches/lib/pool.tcl``). A run holds a worker from its start until its process ends,
+so ``BENCH_WORKERS`` bounds the processes of all tasks together. A freed worker goes to
+the waiting task of highest priority. The ring's chain (window, tuning curves, ISF, noise
+and trim runs) comes first, the runs that need the window (pump, PFD, filter, regulator,
+divider at the ring's top) next, and the runs that need nothing from either (DTC, sense
+flop, divider delay, pushing, edge noise) fill the remaining workers. The relock and spur
+runs of ``model.report`` are spread over ``MODEL_WORKERS`` processes, which the bench
+sets to its own worker count. Every run is deterministic in its own seed and arguments,
+so the figures do not depend on the order or the worker count.
 
 .. list-table:: Pushing runs
    :header-rows: 1

@@ -7,6 +7,7 @@ import numpy as np
 
 from fracn import dsm
 
+from . import parallel
 from .loop import Loop
 from .plant import Plant
 
@@ -123,6 +124,10 @@ def run(p, loop, vlock, start_v, run_s=RUN_S, seed=0, fast_code=None, fast_cycle
     return settle_time(np.array(times), error), np.array(times), error
 
 
+def relock_time(p, loop, vlock, start_v, run_s=RUN_S):
+    return run(p, loop, vlock, start_v, run_s)[0]
+
+
 def gear_margin(p, loop, fast_code=None):
     """Bandwidth and phase margin of one channel's loop in the gear: pump at the gear code and
     R at p.lpf.gear_r_scale of R1."""
@@ -138,12 +143,11 @@ def figures(p, loops=None, run_s=RUN_S):
     loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
     lo, hi = p.window_v
     quarter = (hi - lo) / 4
-    rows = []
-    for loop in loops:
-        for vlock in (lo + quarter, (lo + hi) / 2, hi - quarter):
-            for start in (lo, hi):
-                time, _, _ = run(p, loop, vlock, start, run_s)
-                rows.append(SimpleNamespace(n=loop.n, vlock=vlock, start_v=start, relock_s=time))
+    cases = [(loop, vlock, start) for loop in loops
+             for vlock in (lo + quarter, (lo + hi) / 2, hi - quarter) for start in (lo, hi)]
+    times = parallel.starmap(relock_time, [(p, loop, vlock, start, run_s) for loop, vlock, start in cases])
+    rows = [SimpleNamespace(n=loop.n, vlock=vlock, start_v=start, relock_s=time)
+            for (loop, vlock, start), time in zip(cases, times)]
     worst = max(rows, key=lambda r: r.relock_s)
     # a run that never settles is printed as its own length, a lower bound that fails the row
     bounded = not np.isfinite(worst.relock_s)

@@ -7,6 +7,7 @@ import numpy as np
 
 from fracn import dsm
 
+from . import parallel
 from .loop import Loop
 from .plant import Plant
 from .relock import stored_gain
@@ -299,7 +300,7 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
 
 def figures(p, loops=None, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES):
     loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
-    rows = [run(p, loop, converge, measure) for loop in loops if fractional_period(loop.n)]
+    rows = parallel.starmap(run, [(p, loop, converge, measure) for loop in loops if fractional_period(loop.n)])
     if not rows:
         raise ValueError("no fractional model channel")
     worst = max(rows, key=lambda r: r.spur_dbc)

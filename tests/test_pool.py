@@ -123,3 +123,27 @@ puts "not reached"
 def test_an_unknown_task_fails(tmp_path):
     result, _ = run(tmp_path, 1, "pool::join nothing\n")
     assert result.returncode != 0 and "no task nothing" in result.stderr
+
+
+def test_a_task_keeps_its_worker_over_lower_priorities(tmp_path):
+    body = """
+pool::task chain 2 group chain 3 0.1
+pool::task background 0 group background 1 0.1
+pool::run
+"""
+    result, order = run(tmp_path, 1, body)
+    assert result.returncode == 0, result.stderr
+    starts = [deck for kind, deck in order if kind == "start"]
+    assert starts == ["chain0.sp", "chain1.sp", "chain2.sp", "background0.sp"]
+
+
+def test_a_task_of_equal_priority_takes_its_turn(tmp_path):
+    body = """
+pool::task first 0 group first 2 0.1
+pool::task second 0 group second 1 0.1
+pool::run
+"""
+    result, order = run(tmp_path, 1, body)
+    assert result.returncode == 0, result.stderr
+    starts = [deck for kind, deck in order if kind == "start"]
+    assert starts == ["first0.sp", "second0.sp", "first1.sp"]

@@ -46,13 +46,17 @@ proc bench::wait {handle} {
     return [pool::wait_now $handle]
 }
 
+# The task that waits for the ended run goes on first, so that a task which starts its
+# next run at once competes for the freed slot by priority like every queued task.
 proc pool::ended {pipe} {
     variable running
+    variable used
     fileevent $pipe readable {}
     set waiter [dict get $running $pipe]
     dict unset running $pipe
-    pool::release
+    incr used -1
     if {$waiter ne ""} { after 0 [list $waiter] }
+    after 0 pool::dispatch
 }
 
 # name of the task that runs this code, or empty outside the pool
@@ -62,8 +66,7 @@ proc pool::current {} {
     return [string range $coroutine [string length ::pool::task_] end]
 }
 
-# a free slot, or a place in the queue; a released slot is handed straight to the
-# waiting task of highest priority, first come first served within a priority
+# a free slot, or a place in the queue until pool::dispatch hands one over
 proc pool::acquire {} {
     variable used
     variable queue
@@ -78,16 +81,16 @@ proc pool::acquire {} {
     yield
 }
 
-proc pool::release {} {
+# free slots to the queued tasks of highest priority, first come first served within a priority
+proc pool::dispatch {} {
     variable used
     variable queue
-    if {![llength $queue]} {
-        incr used -1
-        return
+    while {$used < $bench::workers && [llength $queue]} {
+        set queue [lsort -integer -decreasing -index 0 [lsort -integer -index 1 $queue]]
+        set queue [lassign $queue next]
+        incr used
+        after 0 [list [lindex $next 2]]
     }
-    set queue [lsort -integer -decreasing -index 0 [lsort -integer -index 1 $queue]]
-    set queue [lassign $queue next]
-    after 0 [list [lindex $next 2]]
 }
 
 # start a task: command runs as a coroutine whose result pool::join returns
