@@ -87,7 +87,7 @@ proc tuning {lo hi preset vcs top channels fref} {
             foreach band [lsort -unique -integer $channel_band] {
                 if {$band in $refined} continue
                 lappend refined $band
-                set have [lmap row [dict get $curves $band] {lindex $row 0}]
+                set have [expr {[dict exists $curves $band] ? [lmap row [dict get $curves $band] {lindex $row 0}] : {}}]
                 foreach vc $vcs {
                     if {$vc ni $have} { lappend points [list $band 4 $vc] }
                 }
