@@ -275,14 +275,16 @@ if {[file exists $table_file]} {
     lappend missing "the trim table ($table_file)"
 }
 
-# Every group of runs is a task on the bench's workers. The ring's chain (window, tuning,
-# ISF, noise and trim runs) goes first whenever a worker frees; the runs that need nothing
-# from it fill the other worker.
+# Every group of runs is a task on the bench's workers. The two long chains of runs that
+# each wait for the one before (the ring's window, tuning, ISF, noise and trim runs, and
+# the sense flop's decision search) go first whenever a worker frees, so that neither is
+# left to run alone at the end; the runs that need nothing from them fill the gaps.
 set vreg_folder [file join [bench::get dir] model_vreg]
 pool::task window 2 window
 pool::task preset 2 preset_point
 pool::task top 2 ring_top
 pool::task ring 2 ring $fractions $channels $fref $table
+pool::task sense 2 cp::sense 0
 pool::task divider 1 divider_top
 pool::task pump 1 pump $fref
 pool::task gear 1 gear
@@ -290,7 +292,6 @@ if {[llength [info commands vreg::measure]]} {
     pool::task regulator 1 regulator $vreg_folder
 }
 pool::task dtc 0 dtc::curve model_dtc
-pool::task sense 0 cp::sense 0
 pool::task delay 0 div::delay 5e9
 pool::task pushing 0 pushing::measure
 pool::task edges 0 noise::edges $fref

@@ -483,10 +483,11 @@ moves. Bands that no channel tries are not measured and are absent from ``osc.ba
 The bench's runs are grouped into tasks that share its ngspice workers
 (``benches/lib/pool.tcl``). A run holds a worker from its start until its process ends,
 so ``BENCH_WORKERS`` bounds the processes of all tasks together. A freed worker goes to
-the waiting task of highest priority. The ring's chain (window, tuning curves, ISF, noise
-and trim runs) comes first, the runs that need the window (pump, PFD, filter, regulator,
-divider at the ring's top) next, and the runs that need nothing from either (DTC, sense
-flop, divider delay, pushing, edge noise) fill the remaining workers. The relock and spur
+the waiting task of highest priority. The two chains of runs that each wait for the one
+before come first: the ring's window, tuning curves, ISF, noise and trim runs, and the
+sense flop's decision search. The runs that need the window (pump, PFD, filter,
+regulator, divider at the ring's top) come next, and the runs that need nothing from
+either (DTC, divider delay, pushing, edge noise) fill the remaining workers. The relock and spur
 runs of ``model.report`` are spread over ``MODEL_WORKERS`` processes, which the bench
 sets to its own worker count. Every run is deterministic in its own seed and arguments,
 so the figures do not depend on the order or the worker count.
