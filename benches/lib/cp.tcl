@@ -225,9 +225,9 @@ proc cp::clock {delay} {
     return "PULSE(0 {vdd} $delay 30p 30p 1.97n 4n)"
 }
 
-# reset pulse with ref and div aligned, en low through the first edges; pump
-# currents with one input held low, so the other output stays on
-proc cp::pfd_decks {vc} {
+# reset pulse with ref and div aligned, en low through the first edges; with currents
+# set, pump currents with one input held low, so the other output stays on
+proc cp::pfd_decks {vc {currents 1}} {
     set half {vdd/2}
     set decks {}
     lappend decks [cp::pfd_deck cp_pfd_reset "pfd reset pulse" $vc [cp::clock 0.5n] [cp::clock 0.5n] \
@@ -238,6 +238,7 @@ proc cp::pfd_decks {vc} {
         ".meas tran dn_ps trig v(dn) val=$half rise=1 targ v(dn) val=$half fall=1" \
         ".meas tran up3_ps trig v(up) val=$half rise=2 targ v(up) val=$half fall=2" \
         ".meas tran dn3_ps trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2"]]
+    if {!$currents} { return $decks }
     lappend decks [cp::pfd_deck cp_pfd_up "pfd holding up" $vc [cp::clock 2.5n] 0 \
         ".tran 1p 6n 0 2p" [list ".meas tran i_out avg i(vc) from=4n to=6n"]]
     lappend decks [cp::pfd_deck cp_pfd_dn "pfd holding dn" $vc 0 [cp::clock 2.5n] \
@@ -247,9 +248,7 @@ proc cp::pfd_decks {vc} {
 
 # reset pulse figures, and with currents set also the pump currents through the pfd
 proc cp::pfd {vc {currents 1}} {
-    set decks [cp::pfd_decks $vc]
-    if {!$currents} { set decks [lrange $decks 0 0] }
-    lassign [bench::run_all $decks] reset up dn
+    lassign [bench::run_all [cp::pfd_decks $vc $currents]] reset up dn
     set figures [bench::figures $reset {held_up held_dn up_ps dn_ps up3_ps dn3_ps}]
     set widths [lmap name {up_ps dn_ps up3_ps dn3_ps} {expr {[dict get $figures $name] * 1e12}}]
     set held [expr {max([dict get $figures held_up], [dict get $figures held_dn])}]
