@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib cp.tcl]
+source [file join [file dirname [info script]] lib lpf.tcl]
 source [file join [file dirname [info script]] lib osc.tcl]
 source [file join [file dirname [info script]] lib dtc.tcl]
 source [file join [file dirname [info script]] lib div.tcl]
@@ -51,6 +52,12 @@ set r [expr {500 * [bench::get rscale]}]
 set c1 [expr {400e-12 * [bench::get cscale]}]
 set c2 [expr {16e-12 * [bench::get cscale]}]
 
+# the settling run's close in the fast-lock gear: pump at the gear code, R with rgear beside it
+set gear_code [expr {min(3 * $icp + 2, 15)}]
+lassign [lindex [cp::currents $gear_code [list $vlock]] 0] iup_gear idn_gear
+set gear_icp_a [expr {($iup_gear + $idn_gear) / 2 * 1e-6}]
+set gear_share [lpf::gear_share $vlock]
+
 bench::say preset_v $vmid
 bench::say band $band
 bench::say vlock_v $vlock
@@ -59,24 +66,26 @@ bench::say icp_ua [expr {$icp_a * 1e6}]
 bench::say dtc_lsb_ps [expr {$lsb * 1e12}]
 bench::say dtc_gain $gain
 bench::say div_delay_ps [expr {$delay * 1e12}]
+bench::say gear_icp_ua [expr {$gear_icp_a * 1e6}]
+bench::say gear_r_share $gear_share
 
-# the settling run's longest length from the model's predicted settling at this corner:
-# until its error stays within half the lock residual, then the 64 judged cycles. The run
-# itself stops earlier where its own judged window is met first.
-set predicted [loop::predicted_settle $fit_vc $fit_f $vmid $n $icp_a $r $c1 $c2 $lsb $delay]
-set settle_stop [loop::settle_length $predicted]
+# the settling run's longest length from the model's predicted settling in the gear at this
+# corner: until its error stays within half the lock residual, then the 64 judged cycles.
+# The run itself stops earlier where its own judged window is met first.
+set predicted [loop::predicted_settle $fit_vc $fit_f $vmid $n $icp_a $r $c1 $c2 $lsb $delay \
+    $gear_icp_a $gear_share]
 bench::say predicted_settle_ns [expr {$predicted * 1e9}]
-bench::say settle_limit_ns [expr {$settle_stop * 1e9}]
 
 set images [file join [bench::get dir] logic]
 file mkdir $images
 set registers [dict create band $band trim $trim icp $icp skew 0]
 set settle_logic [cosim::image $images [dict merge $registers [dict create nint [lindex $settle_channel 0] \
-    nfrac [lindex $settle_channel 1] gain $gain]]]
+    nfrac [lindex $settle_channel 1] gain $gain gear_close 1]]]
 set logic [cosim::image $images [dict merge $registers [dict create nint [lindex $ten_channel 0] \
     nfrac [lindex $ten_channel 1] gain $gain_ten]]]
 set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $dtc_base \
-    [lindex $settle_channel 0] $settle_stop]
+    [lindex $settle_channel 0] $predicted]
+bench::say settle_limit_ns [expr {[dict get $settle_cfg tstop] * 1e9}]
 set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles \
     [dict merge $registers [dict create gain $gain]]]
 

@@ -8,7 +8,7 @@ import numpy as np
 from .measure import MeasureError, _series, crossings, lock_figures
 from .waves import read_table, read_vcd_edges
 
-SETTLE_COLUMNS = ["ref_d", "div_a", "vc", "c1top", "vdd_ring", "early"]
+SETTLE_COLUMNS = ["ref_d", "div_a", "vc", "c1top", "vdd_ring", "early", "gear"]
 RING_COLUMNS = ["ring", "branch"]
 TEN_COLUMNS = ["ref_d", "div_clk", "clk_div", "vc", "c1top", "p0", "p1", "p2", "p3",
                "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7"]
@@ -45,6 +45,30 @@ def settle_figures(ref, div, ring, n, fref, nint, cycles=64):
         "settle_initial_error_ps": errors[0] * 1e12,
         "settle_count_errors": wrong,
     }
+
+
+def gear_margin(time, gear, vdd, ref, cycles=64):
+    """Reference cycles from the last edge of the judged window (the last `cycles` + 1
+    reference edges) to the fall of the fast-lock gear, or to the end of the run where the
+    gear is still high there. Fails where the gear is not high over the whole window."""
+    time = np.asarray(time, dtype=float)
+    gear = np.asarray(gear, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    if time.size < 2 or gear.shape != time.shape or not np.all(np.isfinite(gear)):
+        raise MeasureError("no gear record")
+    if ref.size < cycles + 1:
+        raise MeasureError("fewer edges than the window needs")
+    start, stop = ref[-(cycles + 1)], ref[-1]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no gear samples in the judged window")
+    if np.any(gear[inside] < 0.9 * vdd):
+        raise MeasureError("the judged window is not wholly inside the fast-lock gear")
+    falls = crossings(time, gear, vdd / 2, rising=False)
+    falls = falls[falls > stop]
+    end = falls[0] if falls.size else time[-1]
+    period = float(np.median(np.diff(ref)))
+    return (end - stop) / period
 
 
 def ratio_written(time, bits, vdd, edges, settle):
@@ -254,11 +278,15 @@ def settle_start(plant, nint, offset):
     return first
 
 
-def settle_model(p, loop, vstart, offset=START_OFFSET_S, run_s=RUN_S):
+def settle_model(p, loop, vstart, offset=START_OFFSET_S, run_s=RUN_S, gear=None):
     """Feedback edges of the model started as the settling run starts: vc and C1 at vstart,
     preset released and pump enabled at RELEASE_S, the reference `offset` from the first
     feedback edge. Returns edge times and the oscillator's phase error against the ideal
-    fractional phase, aligned over the last edges."""
+    fractional phase, aligned over the last edges.
+
+    With `gear` as (pump code, share of R, reference cycles) the close runs in the fast-lock
+    gear, and the run ends with the gear's last cycle, since the judged window must lie
+    inside the gear."""
     from fracn import dsm
     from model import relock
     from model.plant import Plant
@@ -271,6 +299,11 @@ def settle_model(p, loop, vstart, offset=START_OFFSET_S, run_s=RUN_S):
     plant.set_ratio(pairs[0][0])
     plant.set_dtc(pairs[0][1])
     settle_start(plant, nint, offset)
+    gear_cycles = None
+    if gear is not None:
+        code, share, gear_cycles = gear
+        plant.icp = int(code)
+        plant.r_scale = float(share)
 
     plant.preset_en = True
     plant.advance(RELEASE_S)
@@ -279,10 +312,15 @@ def settle_model(p, loop, vstart, offset=START_OFFSET_S, run_s=RUN_S):
 
     k, count, ratios = 0, 0, dsm.cycle_ratios(pairs)
     times, counts = [], []
+    references = 0
     while plant.time < RELEASE_S + run_s:
         event = plant.next_event()
         if event is None:
             raise MeasureError("the model loop gives no more edges")
+        if event.kind == "clk_ref":
+            references += 1
+            if references == gear_cycles:
+                break
         if event.kind == "div_clk":
             count += ratios[k] if k else 0
             times.append(event.time)
@@ -296,12 +334,19 @@ def settle_model(p, loop, vstart, offset=START_OFFSET_S, run_s=RUN_S):
     return times, relock.phase_error(times, counts, loop.n, p.fref_hz)
 
 
+GEAR_CODE = 15
+
+
 def predicted_settle(fit_vc, fit_f, vstart, n, icp, r, c1, c2, lsb, div_delay, fref=250e6,
-                     tolerance=SETTLE_TOLERANCE):
+                     tolerance=SETTLE_TOLERANCE, gear=None):
     """Time from the release until the model's oscillator phase error stays within
     `tolerance` of its final value, in seconds, with the model started as the settling run
     starts. Half the lock residual's 25 ps keeps every error of the judged window within
-    25 ps of its mean."""
+    25 ps of its mean.
+
+    `icp` is the pump current at the stored code. With `gear` as (pump current, share of R,
+    reference cycles) the close runs in the fast-lock gear at that current and share of R,
+    and only until the gear's end (see settle_model)."""
     from model import params as params_module
     from model import relock
     from model import step as model_step
@@ -316,9 +361,18 @@ def predicted_settle(fit_vc, fit_f, vstart, n, icp, r, c1, c2, lsb, div_delay, f
     params["osc"]["bands"][0] = {"band": 0, "vc_v": fit_vc.tolist(), "freq_hz": fit_f.tolist()}
     params["preset_v"] = float(vstart)
     params["window_v"] = [float(fit_vc[0]), float(fit_vc[-1])]
+    model_gear = None
+    if gear is not None:
+        current, share, cycles = (float(value) for value in gear)
+        if not (np.isfinite(current) and current > 0 and 0 < share <= 1 and cycles >= 1):
+            raise MeasureError(f"gear current {current!r} A, share of R {share!r} and {cycles!r} cycles")
+        params["pump"]["up_a"][GEAR_CODE] = current
+        params["pump"]["dn_a"][GEAR_CODE] = current
+        params["lpf"]["gear_r_scale"] = share
+        model_gear = (GEAR_CODE, share, int(cycles))
     p = params_module.coerce(params)
     loop = Loop(p, n, icp_code=7, band=0)
-    times, error = settle_model(p, loop, vstart)
+    times, error = settle_model(p, loop, vstart, gear=model_gear)
     return relock.settle_time(times, error, tolerance) - RELEASE_S
 
 
@@ -374,6 +428,7 @@ def main(argv=None):
     settle.add_argument("--nint", type=int, required=True)
     settle.add_argument("--fref", type=float, default=250e6)
     settle.add_argument("--vdd", type=float, required=True)
+    settle.add_argument("--gear", action="store_true")
     ten = sub.add_parser("ten")
     ten.add_argument("dat")
     ten.add_argument("--vdd", type=float, required=True)
@@ -411,6 +466,8 @@ def main(argv=None):
     predict.add_argument("--fit-f", type=numbers, required=True)
     for name in ("vstart", "n", "icp", "r", "c1", "c2", "lsb", "div-delay"):
         predict.add_argument(f"--{name}", type=float, required=True)
+    for name in ("gear-icp", "gear-r-share", "gear-cycles"):
+        predict.add_argument(f"--{name}", type=float)
     args = parser.parse_args(argv)
     notes = []
     try:
@@ -420,6 +477,8 @@ def main(argv=None):
             div = crossings(table["time"], table["div_a"], args.vdd / 2)
             ring = read_vcd_edges(args.vcd, "ring_clk")
             figures = settle_figures(ref, div, ring, args.n, args.fref, args.nint)
+            if args.gear:
+                figures["settle_gear_cycles_left"] = gear_margin(table["time"], table["gear"], args.vdd, ref)
         elif args.run == "align":
             table = read_table(args.dat, TEN_COLUMNS)
             first, shift = align_shift(table, args.vdd, args.offset, args.lsb, args.dtc_delay)
@@ -436,8 +495,13 @@ def main(argv=None):
                 parser.error("the model needs every loop parameter or none")
             figures, notes = step_main(args)
         elif args.run == "predict":
+            gear = (args.gear_icp, args.gear_r_share, args.gear_cycles)
+            if any(value is None for value in gear):
+                if not all(value is None for value in gear):
+                    parser.error("the gear needs its current, share of R and cycles, or none of them")
+                gear = None
             seconds = predicted_settle(args.fit_vc, args.fit_f, args.vstart, args.n, args.icp, args.r,
-                                       args.c1, args.c2, args.lsb, args.div_delay)
+                                       args.c1, args.c2, args.lsb, args.div_delay, gear=gear)
             if not np.isfinite(seconds):
                 raise MeasureError("the model does not settle within its run")
             figures = {"predicted_settle_ns": seconds * 1e9}

@@ -13,7 +13,7 @@ foreach file [lsort [glob -nocomplain [file join $root benches cosim *.sv]]] {
 }
 set built_by_default {dsm_cosim}
 set defaults {nint 20 nfrac 256 gain 800}
-set widths {nint 5 nfrac 16 gain 10 band 4 trim 3 icp 4 skew 5 step_fs 31 gear_fs 31}
+set widths {nint 5 nfrac 16 gain 10 band 4 trim 3 icp 4 skew 5 step_fs 31 gear_fs 31 gear_close 1}
 
 proc fail {message} {
     puts stderr "logic: $message"

@@ -394,7 +394,7 @@ def test_settling_controls_from_the_logic(tmp_path):
     dac = re.search(r"^alogic_dac \[([^\]]+)\] \[([^\]]+)\] logic_dac$", result.stdout, re.MULTILINE)
     pairs = dict(zip(dac.group(2).split(), dac.group(1).split()))
     assert pairs == {**{f"i{bit}": f"l_i{bit}" for bit in range(4)}, **{f"s{bit}": f"l_s{bit}" for bit in range(5)},
-                     "preset_en": "preset_on", "pfd_en": "pump_en"}
+                     "preset_en": "preset_on", "pfd_en": "pump_en", "gear": "l_gear"}
     assert re.search(r"^apreset \[l_preset_en bench_preset\] preset_on preset_or$", result.stdout, re.MULTILINE)
     assert re.search(r"^Vbench_preset bench_preset_v 0 pwl\(0 \{vdd\} 1e-0?9 \{vdd\} ", result.stdout, re.MULTILINE)
 

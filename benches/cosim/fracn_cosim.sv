@@ -11,7 +11,9 @@ module fracn_cosim #(
     // time of a bandwidth-calibration step (+16 LSB) forced in the sequencer; 0 is none
     parameter int STEP_FS = 0,
     // time from which the fast-lock gear is forced on; 0 is none
-    parameter int GEAR_FS = 0
+    parameter int GEAR_FS = 0,
+    // 1: the close is the sequencer's own close for a new channel, with the fast-lock gear
+    parameter int GEAR_CLOSE = 0
 ) (
     input  logic [2:0]  pins,
     output logic [30:0] taps,
@@ -148,6 +150,14 @@ module fracn_cosim #(
         write(8'h02, NFRAC);
         // enable, start, fallback (TRIM_DEFAULT is the trim), manual
         write(8'h00, 'h27);
+        // the manual close runs into lock on the wrapper's clock, where both domains count
+        // alike, and a start from lock on the same channel then enters the sequencer's own
+        // close, which loads the gear timer. The modulator restarts from reset there.
+        if (GEAR_CLOSE != 0) begin
+            wait (lock);
+            write(8'h00, 'h27);
+            wait (gear);
+        end
         while (!dut.mod_en_div) @(negedge roll);
         rolling = 1'b0;
     end

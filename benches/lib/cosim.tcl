@@ -10,7 +10,7 @@ namespace eval cosim {
         {b0 b1 b2 b3 t0 t1 t2 i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en ring_en
             p0 p1 p2 p3 d0 d1 d2 d3 d4 d5 d6 d7}
     }
-    variable keys {nint nfrac gain band trim icp skew step_fs gear_fs}
+    variable keys {nint nfrac gain band trim icp skew step_fs gear_fs gear_close}
     # input delays at typical: two buffer stages of clock tree on clk_ref and div_clk,
     # one input buffer on early (estimates; the logic has no layout)
     variable clock_delay 30e-12

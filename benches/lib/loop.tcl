@@ -18,8 +18,12 @@ namespace eval loop {
     # and again at 263 ns when it took 1e-15 only from there
     variable settle_chgtol 1e-16
     variable step_chgtol 1e-15
+    # the settling run closes in the fast-lock gear, as the sequencer's own close does. Its
+    # timer loads 448 and counts two cycles on the co-simulation wrapper's clock before the
+    # handover, so 446 reference cycles of the run are in the gear.
+    variable gear_cycles 446
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
-    variable blocks {refbuf dtc pfd cp sense_ff lpf preset cgm_bias vreg}
+    variable blocks {refbuf dtc pfd cp sense_ff lpf rgear preset cgm_bias vreg}
     variable ports {
         refbuf {ref_in ref_sq clk_ref vdd 0}
         dtc {ref_sq ref_d d0 d1 d2 d3 d4 d5 d6 d7 vdd 0}
@@ -27,6 +31,7 @@ namespace eval loop {
         cp {up upb dn dnb vc i0 i1 i2 i3 nbias vdd 0}
         sense_ff {ref_d div_a early s0 s1 s2 s3 s4 vdd 0}
         lpf {vc c1top 0}
+        rgear {gear vc c1top vdd 0}
         preset {preset_en vc c1top vdd 0}
         cgm_bias {nbias vdd 0}
         vreg {vc vdd_ring nbias vdd 0}
@@ -129,13 +134,13 @@ aring vdd_ring ring_clk ring_model
 [loop::divider_output [dict get $cfg codes]]
 
 .options method=trap reltol=1e-4 rshunt=1e10 chgtol=[dict get $cfg chgtol]
-.save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
+.save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
 set num_threads=1
 set wr_singlescale
 [loop::run_commands $cfg]
-wrdata $name.dat v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early)
+wrdata $name.dat v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
 eprvcd ring_clk div_dig > $name.vcd
 quit
 .endc
@@ -264,12 +269,13 @@ proc loop::settle_controls {cfg} {
             [expr {$hold eq "" ? [loop::bits {preset_en} 0] : [loop::logic_step preset_en 1 0 $hold]}] \
             [loop::logic_step pfd_en 0 1 $release] \
             [loop::bits {i0 i1 i2 i3} [dict get $cfg icp]] \
-            [loop::bits {s0 s1 s2 s3 s4} 0]] \n]
+            [loop::bits {s0 s1 s2 s3 s4} 0] \
+            [loop::bits {gear} 0]] \n]
     }
     set nodes {}
     foreach bit {0 1 2 3} { dict set nodes p$bit q$bit }
     foreach bit {0 1 2 3 4 5 6 7} { dict set nodes d$bit code$bit }
-    return [loop::logic [dict get $cfg logic] div_a {i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
+    return [loop::logic [dict get $cfg logic] div_a {gear i0 i1 i2 i3 s0 s1 s2 s3 s4 preset_en cp_en} \
         $release $hold $nodes]
 }
 
@@ -390,9 +396,9 @@ proc loop::settle_stop {log cfg} {
 
 proc loop::settle_figures {folder n nint} {
     set output [loop::python settle $folder/settle.dat $folder/settle.vcd --n $n --nint $nint \
-        --vdd [bench::get vdd]]
+        --vdd [bench::get vdd] --gear]
     return [bench::figures $output {settle_locked settle_residual_ps settle_freq_error_ppm
-        settle_mean_error_ps settle_initial_error_ps settle_count_errors}]
+        settle_mean_error_ps settle_initial_error_ps settle_count_errors settle_gear_cycles_left}]
 }
 
 # lock voltage of the ten-cycle run on the transistor ring: runs of the macro with the
@@ -498,9 +504,12 @@ proc loop::slope {vcs fs vc} {
     error "$vc lies outside the fitted tuning"
 }
 
-proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay} {
+# the model's settling in the gear: pump current at the gear code, R at its share with
+# rgear beside it, until the gear's end
+proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay gear_icp gear_share} {
     set output [loop::python predict --fit-vc [join $fit_vc ,] --fit-f [join $fit_f ,] --vstart $vstart \
-        --n $n --icp $icp --r $r --c1 $c1 --c2 $c2 --lsb $lsb --div-delay $delay]
+        --n $n --icp $icp --r $r --c1 $c1 --c2 $c2 --lsb $lsb --div-delay $delay \
+        --gear-icp $gear_icp --gear-r-share $gear_share --gear-cycles $loop::gear_cycles]
     return [expr {[dict get [bench::figures $output predicted_settle_ns] predicted_settle_ns] * 1e-9}]
 }
 
@@ -508,10 +517,21 @@ proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay} {
 # 40 ns, on a 10 ns grid. The window opens where the model has the error within half the
 # lock residual of its final value; at the slow corner the transistor loop got there
 # 14 % sooner than the model.
-proc loop::settle_length {predicted} {
+# The run ends before the gear does, so that no window is judged across the gear's end:
+# it fails where the predicted settling and its window do not fit, and the margin is cut
+# at eight cycles short of the gear's last reference edge after tref0.
+proc loop::settle_length {predicted tref0} {
     variable fref
-    set stop [expr {1e-9 + $predicted + 64 / $fref + 40e-9}]
-    return [expr {ceil($stop / 10e-9) * 10e-9}]
+    variable lock_cycles
+    variable gear_cycles
+    set needed [expr {1e-9 + $predicted + $lock_cycles / $fref}]
+    set gear_end [expr {$tref0 + ($gear_cycles - 8) / $fref}]
+    if {$needed > $gear_end} {
+        error [format "the predicted settling and its window end at %.0f ns, past the gear's end at %.0f ns" \
+            [expr {$needed * 1e9}] [expr {$gear_end * 1e9}]]
+    }
+    set stop [expr {ceil(($needed + 40e-9) / 10e-9) * 10e-9}]
+    return [expr {min($stop, floor($gear_end / 10e-9) * 10e-9)}]
 }
 
 # per-cycle error of the step run into its folder, its shape, and the model's step with
@@ -884,13 +904,14 @@ proc loop::dtc_fit {} {
     return [list $lsb [lindex $delays 0]]
 }
 
-# settling run configuration: behavioural ring from the fit, reference 100 ps early
-proc loop::settle_config {models rows vmid logic delay dtc_base nint tstop} {
+# settling run configuration: behavioural ring from the fit, reference 100 ps early, the
+# run's length from the predicted settling
+proc loop::settle_config {models rows vmid logic delay dtc_base nint predicted} {
     variable lock_cycles
     variable stop_every
     variable stop_margin
     set cfg [loop::behav_config $models $rows $vmid $delay $dtc_base $nint -100e-12]
-    dict set cfg tstop $tstop
+    dict set cfg tstop [loop::settle_length $predicted [dict get $cfg tref0]]
     dict set cfg window $lock_cycles
     dict set cfg every $stop_every
     dict set cfg margin $stop_margin

@@ -11,6 +11,8 @@ module fracn_cosim_tb #(
     parameter int SKEW = 0,
     parameter int STEP_FS = 0,
     parameter int GEAR_FS = 0,
+    parameter int GEAR_CLOSE = 0,
+    parameter int CYCLES = 60,
     // both clocks high from time 0 for this long, over the handover
     parameter int HIGH_FS = 0
 );
@@ -21,7 +23,7 @@ module fracn_cosim_tb #(
     logic [30:0] taps;
     logic [0:0] gear_taps;
 
-    fracn_cosim #(.NINT(NINT), .NFRAC(NFRAC), .GAIN(GAIN), .BAND(BAND), .ICP(ICP), .SKEW(SKEW), .STEP_FS(STEP_FS), .GEAR_FS(GEAR_FS)) wrapper (.pins({clk_ref, div_clk, early}), .taps(taps), .gear_taps(gear_taps));
+    fracn_cosim #(.NINT(NINT), .NFRAC(NFRAC), .GAIN(GAIN), .BAND(BAND), .ICP(ICP), .SKEW(SKEW), .STEP_FS(STEP_FS), .GEAR_FS(GEAR_FS), .GEAR_CLOSE(GEAR_CLOSE)) wrapper (.pins({clk_ref, div_clk, early}), .taps(taps), .gear_taps(gear_taps));
 
     initial begin
         if (HIGH_FS > 0) begin
@@ -43,7 +45,7 @@ module fracn_cosim_tb #(
 
     initial begin
         #1_300_000;
-        repeat (60) begin
+        repeat (CYCLES) begin
             div_clk = 1'b1;
             #1_000_000 $display("%0d %b%b", $time, taps, gear_taps);
             #1_000_000 div_clk = 1'b0;
