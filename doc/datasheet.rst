@@ -136,15 +136,27 @@ run holds the ring and the divider behavioural, fitted at that corner (an XSPICE
 ``d_osc`` following ``vdd_ring``, a load drawing the ring's current, and an XSPICE state
 machine as the divider); every other block is on transistors. In all three runs the whole
 ``fracn_logic`` acts through ``d_cosim``, started in its close step from preset registers,
-and drives the pump code, skew, preset, pump enable, ratio and DTC code (and, in the
-ten-cycle run, band, trim, ring enable and gear). The settling run starts from the preset state with the reference about 100 ps early,
-at N = 20.00390625. Every 8 reference cycles ngspice pauses and measures the last 64
+and drives the pump code, skew, preset, pump enable, ratio and DTC code (and the gear in
+the settling run, and band, trim, ring enable and gear in the ten-cycle run). The settling
+run starts from the preset state with the reference about 100 ps early, at
+N = 20.00390625, and closes as the sequencer's own close does, in the fast-lock gear. Its
+logic enters the close for a new channel from lock, which loads the gear timer, so for the
+first 446 reference cycles of the run the pump runs at code 15 (min(3·7 + 2, 15)) and
+``gear`` switches ``rgear``, on transistors, beside R. The step and ten-cycle runs stay in
+the manual close, at pump code 7 and full R. Every 8 reference cycles ngspice pauses and measures the last 64
 cycles' phase errors from the reference and feedback edges, and the run ends at the first
 check where they meet half the lock rule's limits (12.5 ps about their mean, and a drift
 of at most 12.8 ps, which is 50 ppm). ``locked`` and ``residual_ps`` are then taken from
 the run's waveforms as before, at the full limits. The run's longest length is the
 model's predicted settling plus the 64 judged cycles and 40 ns, with the model started as
-the run starts (released at 1 ns with the reference 100 ps early). The ten-cycle run holds every block on transistors in ``fracn_analog``, at
+the run starts (released at 1 ns with the reference 100 ps early) and run in the gear. The
+model takes the pump current at code 15 and the share of R left with ``rgear`` switched
+beside it from the bench's own runs at the lock voltage (``gear_icp_ua``,
+``gear_r_share``). Every window is judged inside the gear. The run's length is cut to end
+eight cycles before the gear's last reference edge, the bench fails where the predicted
+settling and its judged window do not fit in the gear, and the measurement fails where
+``gear`` is not high over the whole judged window (``settle_gear_cycles_left`` gives the
+cycles that were left). The ten-cycle run holds every block on transistors in ``fracn_analog``, at
 N = 20.5, from a lock voltage searched on the transistor macro itself; it judges every
 ring count, the sign of the pump's charge for a reference 20 ps early, and the error's
 change from cycle to cycle (at most 10 ps). The step run, beside the settling run,

@@ -315,7 +315,8 @@ bench, ss_0p665v_125c, commit d7eb80d).
 The gear timer is 9 bits wide. ``gear`` is a flop of its own, set when the timer is loaded
 and cleared with its last count, so that it cannot glitch while the timer counts; ``icp``
 selects the gear code from it. The count is its own time-out, and a close from manual
-mode has no gear, so the transistor runs see the written code and R.
+mode has no gear, so the step and ten-cycle runs of the ``loop`` bench see the written
+code and R. Its settling run closes in the gear (see the co-simulation wrapper below).
 
 Frequency lock, loss of lock and failures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -429,6 +430,15 @@ domains go over to ``clk_ref`` and ``div_clk``, 720 fs into the run. The outputs
 until that handover and change once at it, 40 ps later with the model's delay. A
 nonzero STEP_FS forces a +16 LSB bandwidth step at that time.
 
+With GEAR_CLOSE set to 1 the wrapper runs the manual close on its own clock into lock
+(CLOSE, four windows of frequency lock, and NULL, which a manual run passes at once),
+where both domains count alike, and then writes CTRL = 0x27 again. The start from lock on
+the same channel is the sequencer's own close for a new channel, which loads the gear
+timer, and the modulator restarts from reset there as it does in the manual close. The
+handover then comes 22.4 ps into the run with 446 counts left on the timer (an Icarus run
+of the wrapper at N = 20.00390625), so ``gear`` is high and the pump code is
+min(3 icp + 2, 15) for the first 446 reference cycles of the run.
+
 The bits of all input ports form one ``d_cosim`` input vector, and those of all output
 ports one output vector, most significant bit first.
 
@@ -454,8 +464,9 @@ with 30 ps of delay, and ``early`` with 10 ps. These are estimates of a small cl
 and an input buffer, since the logic has no layout. In the ten-cycle run the logic drives
 every control pin of ``fracn_analog``. In the settling and step runs it drives the pump
 code, skew and preset pins and the PFD enable, and its ``ratio`` and ``dtc_code`` go to
-the behavioural divider and the DTC. The band, trim and ring enable go nowhere there,
-since the ring is behavioural.
+the behavioural divider and the DTC. In the settling run it also drives ``gear``, which
+switches ``rgear`` on transistors beside ``lpf``. The band, trim and ring enable go
+nowhere there, since the ring is behavioural.
 
 The logic's ``cp_en`` is high and ``preset_en`` low from the handover, so the bench ANDs
 the pump enable with one of its own, and in the settling run ORs the preset with a hold
