@@ -47,10 +47,10 @@ def settle_figures(ref, div, ring, n, fref, nint, cycles=64):
     }
 
 
-def gear_margin(time, gear, vdd, ref, cycles=64):
-    """Reference cycles from the last edge of the judged window (the last `cycles` + 1
-    reference edges) to the fall of the fast-lock gear, or to the end of the run where the
-    gear is still high there. Fails where the gear is not high over the whole window."""
+def gear_cycles(time, gear, vdd, ref, cycles=64):
+    """Reference cycles from the rise of the fast-lock gear to the last edge of the judged
+    window (the last `cycles` + 1 reference edges). Fails where the gear is not high over
+    the whole window, or fell and rose again before it."""
     time = np.asarray(time, dtype=float)
     gear = np.asarray(gear, dtype=float)
     ref = np.asarray(ref, dtype=float)
@@ -64,11 +64,12 @@ def gear_margin(time, gear, vdd, ref, cycles=64):
         raise MeasureError("no gear samples in the judged window")
     if np.any(gear[inside] < 0.9 * vdd):
         raise MeasureError("the judged window is not wholly inside the fast-lock gear")
+    rises = crossings(time, gear, vdd / 2)
     falls = crossings(time, gear, vdd / 2, rising=False)
-    falls = falls[falls > stop]
-    end = falls[0] if falls.size else time[-1]
+    if rises.size != 1 or np.any(falls < stop):
+        raise MeasureError("the gear does not rise once and stay high up to the judged window")
     period = float(np.median(np.diff(ref)))
-    return (end - stop) / period
+    return (stop - rises[0]) / period
 
 
 def ratio_written(time, bits, vdd, edges, settle):
@@ -478,7 +479,7 @@ def main(argv=None):
             ring = read_vcd_edges(args.vcd, "ring_clk")
             figures = settle_figures(ref, div, ring, args.n, args.fref, args.nint)
             if args.gear:
-                figures["settle_gear_cycles_left"] = gear_margin(table["time"], table["gear"], args.vdd, ref)
+                figures["settle_gear_cycles"] = gear_cycles(table["time"], table["gear"], args.vdd, ref)
         elif args.run == "align":
             table = read_table(args.dat, TEN_COLUMNS)
             first, shift = align_shift(table, args.vdd, args.offset, args.lsb, args.dtc_delay)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from fracn.loop import gear_margin, main, predicted_settle
+from fracn.loop import gear_cycles, main, predicted_settle
 from fracn.measure import MeasureError
 from test_cosim import loop_tcl
 
@@ -60,45 +60,46 @@ def test_predict_needs_every_gear_value(capsys):
     assert figure == pytest.approx(settle(ICP, R, (80e-6, 0.53, 446)) * 1e9)
 
 
-def gear_record(fall):
+def gear_record(rise, fall):
     time = np.arange(0, 1200e-9, 0.5e-9)
-    gear = np.where((time > 2e-9) & (time < fall), 0.7, 0.0)
-    ref = 10e-9 + 4e-9 * np.arange(200)
-    ref = ref[ref < 900e-9]
+    gear = np.where((time > rise) & (time < fall), 0.7, 0.0)
+    ref = 10e-9 + 4e-9 * np.arange(150)
     return time, gear, ref
 
 
-def test_gear_margin_counts_cycles_to_the_fall():
-    # window's last edge at 606 ns, gear falls 40 ns later
-    time, gear, ref = gear_record(646e-9)
-    assert gear_margin(time, gear, 0.7, ref[:150]) == pytest.approx(10.0, abs=0.2)
+def test_gear_cycles_from_the_rise_to_the_window_end():
+    # gear up at 6 ns, window's last edge at 606 ns: 150 cycles of 4 ns
+    time, gear, ref = gear_record(6e-9, 2e-6)
+    assert gear_cycles(time, gear, 0.7, ref) == pytest.approx(150.0, abs=0.2)
+    time, gear, ref = gear_record(6e-9, 646e-9)
+    assert gear_cycles(time, gear, 0.7, ref) == pytest.approx(150.0, abs=0.2)
 
 
-def test_gear_margin_to_the_end_where_the_gear_stays_high():
-    time, gear, ref = gear_record(2e-6)
-    assert gear_margin(time, gear, 0.7, ref[:100]) == pytest.approx((time[-1] - ref[99]) / 4e-9, abs=0.2)
-
-
-def test_gear_margin_fails_across_the_fall():
-    time, gear, ref = gear_record(10e-9 + 4e-9 * 120)
+def test_gear_cycles_fail_across_the_fall():
+    time, gear, ref = gear_record(6e-9, 500e-9)
     with pytest.raises(MeasureError, match="not wholly inside"):
-        gear_margin(time, gear, 0.7, ref[:150])
+        gear_cycles(time, gear, 0.7, ref)
+    time, gear, ref = gear_record(6e-9, 2e-6)
+    gear[(time > 100e-9) & (time < 104e-9)] = 0.0
+    with pytest.raises(MeasureError, match="rise once"):
+        gear_cycles(time, gear, 0.7, ref)
     with pytest.raises(MeasureError):
-        gear_margin(time, np.zeros_like(time), 0.7, ref[:150])
+        gear_cycles(time, np.zeros_like(time), 0.7, ref)
     with pytest.raises(MeasureError):
-        gear_margin(time, gear[:-1], 0.7, ref[:150])
+        gear_cycles(time, gear[:-1], 0.7, ref)
     with pytest.raises(MeasureError):
-        gear_margin(time, np.full_like(time, np.nan), 0.7, ref[:150])
+        gear_cycles(time, np.full_like(time, np.nan), 0.7, ref)
     with pytest.raises(MeasureError):
-        gear_margin(time, gear, 0.7, ref[:40])
+        gear_cycles(time, gear, 0.7, ref[:40])
 
 
 def test_settle_length_ends_inside_the_gear(tmp_path):
     # tref0 1.5 ns: the gear's end bound is 1.5 ns + 438 cycles = 1753.5 ns
+    # 1 + 600 + 256 + 150 + 40 ns
     result = loop_tcl("puts [loop::settle_length 600e-9 1.5e-9]", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert float(result.stdout) == pytest.approx(900e-9)
-    result = loop_tcl("puts [loop::settle_length 1470e-9 1.5e-9]", tmp_path)
+    assert float(result.stdout) == pytest.approx(1050e-9)
+    result = loop_tcl("puts [loop::settle_length 1400e-9 1.5e-9]", tmp_path)
     assert result.returncode == 0, result.stderr
     assert float(result.stdout) == pytest.approx(1750e-9)
     result = loop_tcl("puts [loop::settle_length 1500e-9 1.5e-9]", tmp_path)

@@ -398,7 +398,7 @@ proc loop::settle_figures {folder n nint} {
     set output [loop::python settle $folder/settle.dat $folder/settle.vcd --n $n --nint $nint \
         --vdd [bench::get vdd] --gear]
     return [bench::figures $output {settle_locked settle_residual_ps settle_freq_error_ppm
-        settle_mean_error_ps settle_initial_error_ps settle_count_errors settle_gear_cycles_left}]
+        settle_mean_error_ps settle_initial_error_ps settle_count_errors settle_gear_cycles}]
 }
 
 # lock voltage of the ten-cycle run on the transistor ring: runs of the macro with the
@@ -513,10 +513,11 @@ proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay gear_ic
     return [expr {[dict get [bench::figures $output predicted_settle_ns] predicted_settle_ns] * 1e-9}]
 }
 
-# settling run length: the release, the predicted settling, the judged window and
-# 40 ns, on a 10 ns grid. The window opens where the model has the error within half the
-# lock residual of its final value; at the slow corner the transistor loop got there
-# 14 % sooner than the model.
+# settling run length: the release, the predicted settling with a quarter more, the judged
+# window and 40 ns, on a 10 ns grid. The window opens where the model has the error within
+# half the lock residual of its final value. In the manual close the transistor loop got
+# there 14 % sooner than the model at the slow corner, and in the gear its window was met
+# at 905 ns against the model's 879 ns (the settling deck alone at ss_0p665v_125c, 352f989).
 # The run ends before the gear does, so that no window is judged across the gear's end:
 # it fails where the predicted settling and its window do not fit, and the margin is cut
 # at eight cycles short of the gear's last reference edge after tref0.
@@ -530,7 +531,7 @@ proc loop::settle_length {predicted tref0} {
         error [format "the predicted settling and its window end at %.0f ns, past the gear's end at %.0f ns" \
             [expr {$needed * 1e9}] [expr {$gear_end * 1e9}]]
     }
-    set stop [expr {ceil(($needed + 40e-9) / 10e-9) * 10e-9}]
+    set stop [expr {ceil(($needed + 0.25 * $predicted + 40e-9) / 10e-9) * 10e-9}]
     return [expr {min($stop, floor($gear_end / 10e-9) * 10e-9)}]
 }
 
