@@ -160,8 +160,14 @@ cycles that were left). The ten-cycle run holds every block on transistors in ``
 N = 20.5, from a lock voltage searched on the transistor macro itself; it judges every
 ring count, the sign of the pump's charge for a reference 20 ps early, and the error's
 change from cycle to cycle (at most 10 ps). The step run, beside the settling run,
-starts in lock at N = 20, steps the DTC code by 16 LSB and records 100 reference cycles,
-which the model repeats with the loop parameters the bench measured.
+starts in lock at N = 20, steps the DTC code by 16 LSB after 60 reference cycles and
+records 100 reference cycles, which the model repeats with the loop parameters the bench
+measured. Its first reference edge lands some tens of ps from its feedback edge (23 ps at
+the fast corner), because the start is placed from the ring's and divider's estimated
+first edge, and the loop's tail after that start still moves the error by 0.03 ps a cycle
+at cycle 60 against a step of 22.6 ps peak (step run at ff_0p735v_m40c in the sign-off
+run on 249f33e). That drift is not removed by the 16-cycle baseline, so all 60 cycles
+before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
 
 .. list-table:: Closed loop, schematic, CI run 4 (``bash .ci/run`` on aad350b)
    :header-rows: 1
