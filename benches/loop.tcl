@@ -86,8 +86,10 @@ set logic [cosim::image $images [dict merge $registers [dict create nint [lindex
 set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $dtc_base \
     [lindex $settle_channel 0] $predicted]
 bench::say settle_limit_ns [expr {[dict get $settle_cfg tstop] * 1e9}]
-set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles \
-    [dict merge $registers [dict create gain $gain]]]
+# the step run has no gear, and leaves rgear out: with it in, gear low, the step run at
+# typical ended on a time step too small 32 cycles after the step
+set step_cfg [loop::step_config [dict remove $models rgear] $tuning $delay $dtc_base $step_nint $step_lsbs \
+    $step_before $step_cycles [dict merge $registers [dict create gain $gain]]]
 
 # the settling run on one worker, the lock search on the transistor ring and the
 # ten-cycle run on the other, and the step run on whichever is free first

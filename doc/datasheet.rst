@@ -261,6 +261,56 @@ now keeps ``chgtol=1e-16``, the setting of CI run 4, so the fast corner's settli
 takes about twice the time points of its run on e14bab4 (by the 30 ns comparison in
 ``doc/failures.rst``).
 
+With the settling run in the fast-lock gear, the bench gave the figures below, alone on
+2 workers at a machine load of about 11 on 8 cores. The settling runs met their windows
+later than the model's settling and window (905 ns against 879 ns at the slow corner,
+553 ns against 503 ns at typical), so the run's longest length takes the predicted
+settling with half more. The step run at typical ended on a time step too small 32 cycles
+after the step, with ``rgear`` in its deck and ``gear`` low, and that run had no step
+figure. The step run has left ``rgear`` out again since, and has not been run in that
+form. The fast corner was not run in the gear.
+
+.. list-table:: Closed loop with the settling run in the gear, loop bench alone on 2 workers
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+   * - commit
+     - d2d947d
+     - 29b04a1
+   * - pump current at code 15 (µA); share of R in the gear
+     - 82.9; 0.531
+     - 71.8; 0.536
+   * - predicted settling in the gear; run's longest length (ns)
+     - 246; 610
+     - 622; 1080
+   * - settling run: stop cycle; length; mean frequency error; peak error about its mean
+     - 137; 553 ns; 52.1 ppm; 8.97 ps
+     - 225; 905 ns; 45.9 ppm; 7.84 ps
+   * - settling run: cycles in the gear at the judged window's end (of 446)
+     - 137.8
+     - 225.8
+   * - settling run's end from the start of the runs (s)
+     - 1147
+     - 1896
+   * - step run: largest difference from the model, share of its peak
+     - ended on a time step too small at 375 ns
+     - 6.29 %
+   * - ten-cycle run: wrong counts; worst change a cycle; pump charge
+     - not ended when the bench was stopped
+     - 0; 6.5 ps; +0.61 fC
+   * - lock search; ten-cycle run's end; step run's end (s from the start of the runs)
+     - 695; not ended; 1506
+     - 505; 1780; 2288
+   * - ``locked``; ``residual_ps``; ``step_mismatch_pct``; CPU of the bench (s)
+     - failed (step run)
+     - 1; 7.84; 6.29; 3769
+
+In the manual close the slow corner's settling run was predicted at 1266 ns with a limit
+of 1570 ns, and did not end within CI's time in the sign-off run on 249f33e. The typical
+corner's settling run there ran to its 800 ns limit in 3379 s of wall time under CI's load.
+
 Blocks
 ~~~~~~
 

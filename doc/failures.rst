@@ -902,3 +902,22 @@ Node c0 against vdd_ring at the slow corner
    6.0 GHz lie at 0.346 to 0.388 V there (``osc`` bench at ss on 2850060), where the
    crossing holds; a pull-down whose threshold follows the pull-up's (part of it slvt,
    for example) would flatten the curve.
+
+Step run with rgear in its deck
+   With ``rgear`` placed on transistors in the step run, ``gear`` held low by the logic,
+   the step run at typical ended on a time step too small at 375 ns, 32 cycles after the
+   step ("cause unrecorded"), so the bench had no step figure (``loop`` bench at tt on
+   d2d947d). The same run without ``rgear`` had ended (3.70 % from the model in the
+   sign-off run on 249f33e). Cause: not found. The step run keeps a charge tolerance of
+   1e-15, which the settling run could not hold at the slow corner either, and the
+   switch's 100-fin devices add charge on ``c1top``. Fix: the step run leaves ``rgear``
+   out again, as before. Open: that form has not been run since the change.
+
+Settling in the gear later than the model's
+   With the settling run in the fast-lock gear, its judged window was met at 905 ns
+   against the model's 879 ns at the slow corner, and at 553 ns against 503 ns at
+   typical (``loop`` bench at ss on 29b04a1, at tt on d2d947d), where the model had been
+   14 % early in the manual close. With the run's length at the predicted settling,
+   window and 40 ns, the typical run's limit would have been 550 ns, short of its window.
+   Cause: not found. The prediction has no regulator pole, which costs more phase at the
+   gear's higher bandwidth. Fix: the run's length adds half the predicted settling.

@@ -95,13 +95,22 @@ def test_gear_cycles_fail_across_the_fall():
 
 def test_settle_length_ends_inside_the_gear(tmp_path):
     # tref0 1.5 ns: the gear's end bound is 1.5 ns + 438 cycles = 1753.5 ns
-    # 1 + 600 + 256 + 150 + 40 ns
+    # 1 + 600 + 256 + 300 + 40 ns
     result = loop_tcl("puts [loop::settle_length 600e-9 1.5e-9]", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert float(result.stdout) == pytest.approx(1050e-9)
-    result = loop_tcl("puts [loop::settle_length 1400e-9 1.5e-9]", tmp_path)
+    assert float(result.stdout) == pytest.approx(1200e-9)
+    result = loop_tcl("puts [loop::settle_length 1200e-9 1.5e-9]", tmp_path)
     assert result.returncode == 0, result.stderr
     assert float(result.stdout) == pytest.approx(1750e-9)
     result = loop_tcl("puts [loop::settle_length 1500e-9 1.5e-9]", tmp_path)
     assert result.returncode != 0
     assert "past the gear's end" in result.stderr
+
+
+def test_instances_leave_out_a_block_missing_from_models(tmp_path):
+    models = "refbuf cell dtc cell pfd cell cp cell sense_ff cell lpf cell preset cell cgm_bias cell vreg cell"
+    result = loop_tcl(f"puts [loop::instances {{{models}}}]", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "Xrgear" not in result.stdout and "Xlpf vc c1top 0 lpf" in result.stdout
+    result = loop_tcl(f"puts [loop::instances {{{models} rgear cell}}]", tmp_path)
+    assert "Xrgear gear vc c1top vdd 0 rgear" in result.stdout

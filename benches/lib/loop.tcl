@@ -50,11 +50,13 @@ proc loop::bits {names value} {
     return [join $lines \n]
 }
 
+# blocks that models leaves out are not placed
 proc loop::instances {models} {
     variable blocks
     variable ports
     set lines {}
     foreach block $blocks {
+        if {![dict exists $models $block]} continue
         set kind [dict get $models $block]
         set name [expr {$kind eq "behav" ? "${block}_behav" : $block}]
         lappend lines "X$block [dict get $ports $block] $name"
@@ -513,11 +515,12 @@ proc loop::predicted_settle {fit_vc fit_f vstart n icp r c1 c2 lsb delay gear_ic
     return [expr {[dict get [bench::figures $output predicted_settle_ns] predicted_settle_ns] * 1e-9}]
 }
 
-# settling run length: the release, the predicted settling with a quarter more, the judged
+# settling run length: the release, the predicted settling with half more, the judged
 # window and 40 ns, on a 10 ns grid. The window opens where the model has the error within
 # half the lock residual of its final value. In the manual close the transistor loop got
-# there 14 % sooner than the model at the slow corner, and in the gear its window was met
-# at 905 ns against the model's 879 ns (the settling deck alone at ss_0p665v_125c, 352f989).
+# there 14 % sooner than the model at the slow corner, but in the gear later: its window
+# was met at 905 ns against the model's 879 ns at the slow corner, and at 553 ns against
+# 503 ns at typical (loop bench on 29b04a1 and d2d947d).
 # The run ends before the gear does, so that no window is judged across the gear's end:
 # it fails where the predicted settling and its window do not fit, and the margin is cut
 # at eight cycles short of the gear's last reference edge after tref0.
@@ -531,7 +534,7 @@ proc loop::settle_length {predicted tref0} {
         error [format "the predicted settling and its window end at %.0f ns, past the gear's end at %.0f ns" \
             [expr {$needed * 1e9}] [expr {$gear_end * 1e9}]]
     }
-    set stop [expr {ceil(($needed + 0.25 * $predicted + 40e-9) / 10e-9) * 10e-9}]
+    set stop [expr {ceil(($needed + 0.5 * $predicted + 40e-9) / 10e-9) * 10e-9}]
     return [expr {min($stop, floor($gear_end / 10e-9) * 10e-9)}]
 }
 
