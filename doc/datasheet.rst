@@ -298,10 +298,10 @@ form. The fast corner was not run in the gear.
      - ended on a time step too small at 375 ns
      - 6.29 %
    * - ten-cycle run: wrong counts; worst change a cycle; pump charge
-     - not ended when the bench was stopped
+     - 0; 4.4 ps; +0.64 fC
      - 0; 6.5 ps; +0.61 fC
    * - lock search; ten-cycle run's end; step run's end (s from the start of the runs)
-     - 695; not ended; 1506
+     - 695; 2136; 1506 (failed)
      - 505; 1780; 2288
    * - ``locked``; ``residual_ps``; ``step_mismatch_pct``; CPU of the bench (s)
      - failed (step run)
