@@ -136,20 +136,38 @@ run holds the ring and the divider behavioural, fitted at that corner (an XSPICE
 ``d_osc`` following ``vdd_ring``, a load drawing the ring's current, and an XSPICE state
 machine as the divider); every other block is on transistors. In all three runs the whole
 ``fracn_logic`` acts through ``d_cosim``, started in its close step from preset registers,
-and drives the pump code, skew, preset, pump enable, ratio and DTC code (and, in the
-ten-cycle run, band, trim, ring enable and gear). The settling run starts from the preset state with the reference about 100 ps early,
-at N = 20.00390625. Every 8 reference cycles ngspice pauses and measures the last 64
+and drives the pump code, skew, preset, pump enable, ratio and DTC code (and the gear in
+the settling run, and band, trim, ring enable and gear in the ten-cycle run). The settling
+run starts from the preset state with the reference about 100 ps early, at
+N = 20.00390625, and closes as the sequencer's own close does, in the fast-lock gear. Its
+logic enters the close for a new channel from lock, which loads the gear timer, so for the
+first 446 reference cycles of the run the pump runs at code 15 (min(3·7 + 2, 15)) and
+``gear`` switches ``rgear``, on transistors, beside R. The step and ten-cycle runs stay in
+the manual close, at pump code 7 and full R. Every 8 reference cycles ngspice pauses and measures the last 64
 cycles' phase errors from the reference and feedback edges, and the run ends at the first
 check where they meet half the lock rule's limits (12.5 ps about their mean, and a drift
 of at most 12.8 ps, which is 50 ppm). ``locked`` and ``residual_ps`` are then taken from
 the run's waveforms as before, at the full limits. The run's longest length is the
 model's predicted settling plus the 64 judged cycles and 40 ns, with the model started as
-the run starts (released at 1 ns with the reference 100 ps early). The ten-cycle run holds every block on transistors in ``fracn_analog``, at
+the run starts (released at 1 ns with the reference 100 ps early) and run in the gear. The
+model takes the pump current at code 15 and the share of R left with ``rgear`` switched
+beside it from the bench's own runs at the lock voltage (``gear_icp_ua``,
+``gear_r_share``). Every window is judged inside the gear. The run's length is cut to end
+eight cycles before the gear's last reference edge, the bench fails where the predicted
+settling and its judged window do not fit in the gear, and the measurement fails where
+``gear`` is not high over the whole judged window (``settle_gear_cycles_left`` gives the
+cycles that were left). The ten-cycle run holds every block on transistors in ``fracn_analog``, at
 N = 20.5, from a lock voltage searched on the transistor macro itself; it judges every
 ring count, the sign of the pump's charge for a reference 20 ps early, and the error's
 change from cycle to cycle (at most 10 ps). The step run, beside the settling run,
-starts in lock at N = 20, steps the DTC code by 16 LSB and records 100 reference cycles,
-which the model repeats with the loop parameters the bench measured.
+starts in lock at N = 20, steps the DTC code by 16 LSB after 60 reference cycles and
+records 100 reference cycles, which the model repeats with the loop parameters the bench
+measured. Its first reference edge lands some tens of ps from its feedback edge (23 ps at
+the fast corner), because the start is placed from the ring's and divider's estimated
+first edge, and the loop's tail after that start still moves the error by 0.03 ps a cycle
+at cycle 60 against a step of 22.6 ps peak (step run at ff_0p735v_m40c in the sign-off
+run on 249f33e). That drift is not removed by the 16-cycle baseline, so all 60 cycles
+before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
 
 .. list-table:: Closed loop, schematic, CI run 4 (``bash .ci/run`` on aad350b)
    :header-rows: 1
@@ -242,6 +260,56 @@ their wall and CPU times are those of the whole ``signoff sim`` command. The set
 now keeps ``chgtol=1e-16``, the setting of CI run 4, so the fast corner's settling run
 takes about twice the time points of its run on e14bab4 (by the 30 ns comparison in
 ``doc/failures.rst``).
+
+With the settling run in the fast-lock gear, the bench gave the figures below, alone on
+2 workers at a machine load of about 11 on 8 cores. The settling runs met their windows
+later than the model's settling and window (905 ns against 879 ns at the slow corner,
+553 ns against 503 ns at typical), so the run's longest length takes the predicted
+settling with half more. The step run at typical ended on a time step too small 32 cycles
+after the step, with ``rgear`` in its deck and ``gear`` low, and that run had no step
+figure. The step run has left ``rgear`` out again since, and has not been run in that
+form. The fast corner was not run in the gear.
+
+.. list-table:: Closed loop with the settling run in the gear, loop bench alone on 2 workers
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+   * - commit
+     - d2d947d
+     - 29b04a1
+   * - pump current at code 15 (µA); share of R in the gear
+     - 82.9; 0.531
+     - 71.8; 0.536
+   * - predicted settling in the gear; run's longest length (ns)
+     - 246; 610
+     - 622; 1080
+   * - settling run: stop cycle; length; mean frequency error; peak error about its mean
+     - 137; 553 ns; 52.1 ppm; 8.97 ps
+     - 225; 905 ns; 45.9 ppm; 7.84 ps
+   * - settling run: cycles in the gear at the judged window's end (of 446)
+     - 137.8
+     - 225.8
+   * - settling run's end from the start of the runs (s)
+     - 1147
+     - 1896
+   * - step run: largest difference from the model, share of its peak
+     - ended on a time step too small at 375 ns
+     - 6.29 %
+   * - ten-cycle run: wrong counts; worst change a cycle; pump charge
+     - 0; 4.4 ps; +0.64 fC
+     - 0; 6.5 ps; +0.61 fC
+   * - lock search; ten-cycle run's end; step run's end (s from the start of the runs)
+     - 695; 2136; 1506 (failed)
+     - 505; 1780; 2288
+   * - ``locked``; ``residual_ps``; ``step_mismatch_pct``; CPU of the bench (s)
+     - failed (step run)
+     - 1; 7.84; 6.29; 3769
+
+In the manual close the slow corner's settling run was predicted at 1266 ns with a limit
+of 1570 ns, and did not end within CI's time in the sign-off run on 249f33e. The typical
+corner's settling run there ran to its 800 ns limit in 3379 s of wall time under CI's load.
 
 Blocks
 ~~~~~~
