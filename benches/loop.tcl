@@ -116,7 +116,7 @@ set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
 dict for {name value} $ten { bench::say $name $value }
 
 if {[loop::claim $step_deck]} {
-    bench::run $step_deck
+    loop::wait_chain [loop::start_chain [list $step_deck]]
     bench::say step_after_settle 0
 } else {
     bench::say step_after_settle 1

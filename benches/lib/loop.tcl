@@ -140,7 +140,7 @@ aring vdd_ring ring_clk ring_model
 [dict get $cfg divider]
 [loop::divider_output [dict get $cfg codes]]
 
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=[dict get $cfg chgtol]
+.options method=trap reltol=1e-4 rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
