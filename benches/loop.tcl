@@ -29,19 +29,23 @@ foreach block $loop::blocks {
 }
 if {[llength $behav]} { puts "behavioural blocks: $behav" }
 
-# presets, and the behavioural ring fitted to the oscillator in the chosen band
-set presets [loop::presets $settle_channel $trim]
-dict with presets {}
+# presets as loop::presets makes them, with the dtc slope over its used codes and the
+# divider delay taken beside the band search, whose runs come one at a time
+set n [loop::ratio {*}$settle_channel]
+set target [expr {$n * $loop::fref}]
+set vmid [loop::preset_value]
+set side [loop::spawn "list {*}\[loop::dtc_fit\] \[div::delay $target\]"]
+set band [loop::band_search $trim $vmid $target]
+lassign [loop::collect $side] lsb dtc_base delay
+set tuning [loop::fit $band $trim $vmid]
 lassign [loop::lock_voltage $tuning $target] vlock
 set n_ten [loop::ratio {*}$ten_channel]
 lassign [loop::lock_voltage $tuning [expr {$n_ten * $loop::fref}]] vlock_ten
 
-# loop parameters: dtc slope over its used codes, gain in quarter lsb per oscillator
-# period, divider delay, pump current and oscillator gain at the lock point
-lassign [loop::dtc_fit] lsb dtc_base
+# loop parameters: gain in quarter lsb per oscillator period, pump current and
+# oscillator gain at the lock point
 set gain [expr {int(round(4.0 / ($target * $lsb)))}]
 set gain_ten [expr {int(round(4.0 / ($n_ten * $loop::fref * $lsb)))}]
-set delay [div::delay $target]
 lassign [lindex [cp::currents $icp [list $vlock]] 0] iup idn
 set icp_a [expr {($iup + $idn) / 2 * 1e-6}]
 set fit_vc [lmap row $tuning {lindex $row 0}]
@@ -71,10 +75,11 @@ bench::say settle_limit_ns [expr {$settle_stop * 1e9}]
 set images [file join [bench::get dir] logic]
 file mkdir $images
 set registers [dict create band $band trim $trim icp $icp skew 0]
+set ten_image [loop::spawn [list cosim::image $images [dict merge $registers [dict create \
+    nint [lindex $ten_channel 0] nfrac [lindex $ten_channel 1] gain $gain_ten]]]]
 set settle_logic [cosim::image $images [dict merge $registers [dict create nint [lindex $settle_channel 0] \
     nfrac [lindex $settle_channel 1] gain $gain]]]
-set logic [cosim::image $images [dict merge $registers [dict create nint [lindex $ten_channel 0] \
-    nfrac [lindex $ten_channel 1] gain $gain_ten]]]
+set logic [loop::collect $ten_image]
 set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $dtc_base \
     [lindex $settle_channel 0] $settle_stop]
 set step_cfg [loop::step_config $models $tuning $delay $dtc_base $step_nint $step_lsbs $step_before $step_cycles \
@@ -96,6 +101,7 @@ lassign [loop::transistor_lock $ten_cfg $tuning $vlock_ten [expr {$n_ten * $loop
 bench::say ten_vlock_v [dict get $ten_cfg vlock]
 bench::say ten_vlock_shift_mv [expr {([dict get $ten_cfg vlock] - $vlock_ten) * 1e3}]
 bench::say ten_ring_error_ppm [dict get $ten_cfg ring_ppm]
+bench::say lock_search_runs [dict get $ten_cfg search_runs]
 bench::say lock_search_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
 set ten_cfg [loop::align $ten_cfg $align_folder -20e-12 $cycles $lsb $dtc_base]
 set ten_deck [bench::deck ten [loop::ten_deck ten $ten_cfg]]

@@ -167,6 +167,27 @@ def ring_frequency(time, clk, vdd, after):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
+def supply_at(vring, freq, target):
+    """Supply at which the tuning rows (vdd_ring, frequency) reach `target`: the quadratic
+    through the three points nearest the target, since the tuning curve bends by about a
+    tenth of the lock tolerance between two rows 15 mV apart."""
+    vring = np.asarray(vring, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vring.ndim != 1 or vring.shape != freq.shape or vring.size < 3:
+        raise MeasureError("need three tuning rows or more, each with a frequency")
+    if not (np.all(np.isfinite(vring)) and np.all(np.isfinite(freq))):
+        raise MeasureError("a tuning row is not a number")
+    order = np.argsort(freq)
+    vring, freq = vring[order], freq[order]
+    if np.any(np.diff(freq) <= 0) or np.any(np.diff(vring) <= 0):
+        raise MeasureError("the frequency does not rise with the supply")
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError("the target lies outside the tuning rows")
+    nearest = np.sort(np.argsort(np.abs(freq - target))[:3])
+    coefficients = np.polyfit(freq[nearest], vring[nearest], 2)
+    return float(np.polyval(coefficients, target))
+
+
 def ring_current(time, ring, branch, after):
     """Mean current that the supply source gives a running ring over its whole cycles from
     `after` to the end of the run; branch is the source current as SPICE gives it."""
@@ -393,6 +414,10 @@ def main(argv=None):
     frequency.add_argument("dat")
     frequency.add_argument("--vdd", type=float, required=True)
     frequency.add_argument("--after", type=float, required=True)
+    supply = sub.add_parser("supply-at")
+    supply.add_argument("--vring", type=numbers, required=True)
+    supply.add_argument("--freq", type=numbers, required=True)
+    supply.add_argument("--target", type=float, required=True)
     ring = sub.add_parser("ring-current")
     ring.add_argument("dat")
     ring.add_argument("--after", type=float, required=True)
@@ -427,6 +452,8 @@ def main(argv=None):
         elif args.run == "frequency":
             table = read_table(args.dat, TEN_COLUMNS)
             figures = {"ring_hz": ring_frequency(table["time"], table["clk_div"], args.vdd, args.after)}
+        elif args.run == "supply-at":
+            figures = {"vring_v": supply_at(args.vring, args.freq, args.target)}
         elif args.run == "ring-current":
             table = read_table(args.dat, RING_COLUMNS)
             figures = {"ring_a": ring_current(table["time"], table["ring"], table["branch"], args.after)}

@@ -4,6 +4,7 @@ namespace eval loop {
     variable fref 250e6
     # the ten-cycle run's ring within 200 ppm of N fref: 0.8 ps of error a cycle
     variable lock_tolerance 2e-4
+    variable ten_tail 0.5e-9
     # the lock rule: mean frequency and peak phase error about its mean over the last cycles
     variable lock_ppm 100
     variable lock_residual 25e-12
@@ -221,6 +222,25 @@ proc loop::start_chain {decks} {
     return [list $pipe $runs]
 }
 
+# a bench command in a tclsh of its own, with one ngspice run at a time, beside the
+# caller's runs; returns a handle for loop::collect
+proc loop::spawn {command} {
+    set script [bench::path benches lib task.tcl]
+    return [open |[list env BENCH_WORKERS=1 tclsh $script $command 2>@1] r]
+}
+
+# the result of a spawned command, once it has ended; its other output is printed here
+proc loop::collect {handle} {
+    set text [read $handle]
+    if {[catch {close $handle} message]} { error "spawned command failed: $text\n$message" }
+    set text "\n$text"
+    set marker [string last "\ntask result: " $text]
+    if {$marker < 0} { error "spawned command gave no result:$text" }
+    set before [string trim [string range $text 0 $marker] \n]
+    if {$before ne ""} { puts $before }
+    return [string trimright [string range $text [expr {$marker + 14}] end] \n]
+}
+
 # claims a run of a chain for the caller; 1 where no worker had it
 proc loop::claim {deck} {
     return [expr {![catch {exec mkdir [file join [file dirname $deck] claimed]}]}]
@@ -396,31 +416,33 @@ proc loop::settle_figures {folder n nint} {
 }
 
 # lock voltage of the ten-cycle run on the transistor ring: runs of the macro with the
-# pump off, from vstart, each moving vc by the frequency error over kv (the fitted slope,
-# then the slope of the last two runs), until the ring runs within lock_tolerance of the
-# target. Returns the configuration at that vc and the folder of its run.
+# pump off, each moving vc by the frequency error over kv (the fitted slope, then the
+# slope of the last two runs), until the ring runs within lock_tolerance of the target.
+# Returns the configuration at that vc and the folder of its run.
 # The regulator starts from an operating point loaded with the ring's own current. The
 # vco's supply column also holds the regulator's bias and the buffers, and a start with
 # that as the load left the pass gate 1.3 mA too far on, to drift through the run.
 proc loop::transistor_lock {cfg rows vstart target kv} {
     variable lock_tolerance
-    set vc $vstart
+    set band [dict get $cfg band]
+    set trim [dict get $cfg trim]
+    lassign [loop::first_estimate $rows $vstart $target $band $trim] vc load start
     set points {}
     for {set run 1} {$run <= 4} {incr run} {
         dict set cfg vlock $vc
-        set vring [loop::interpolate [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] $vc]
-        set load [lindex [loop::ring_load [dict get $cfg band] [dict get $cfg trim] [list $vring]] 0]
-        dict set cfg start [loop::static_ic $vc $load [dict get $cfg band] [dict get $cfg trim]]
+        if {$run > 1} { set start [loop::static_ic $vc $load $band $trim] }
+        dict set cfg start $start
         set deck [bench::deck lock$run [loop::ten_deck lock$run $cfg]]
         bench::run $deck
         set folder [file dirname $deck]
         set output [loop::python frequency $folder/lock$run.dat --vdd [bench::get vdd] --after 6e-9]
         set frequency [dict get [bench::figures $output ring_hz] ring_hz]
         set error [expr {$frequency / $target - 1}]
-        puts [format "lock search %d: vc %.5f V, ring load %.3f mA, ring %.6f GHz, %+.0f ppm" $run $vc \
+        puts [format "lock search %d: vc %.6f V, ring load %.3f mA, ring %.6f GHz, %+.0f ppm" $run $vc \
             [expr {$load * 1e3}] [expr {$frequency / 1e9}] [expr {$error * 1e6}]]
         if {abs($error) <= $lock_tolerance} {
             dict set cfg ring_ppm [expr {$error * 1e6}]
+            dict set cfg search_runs $run
             return [list $cfg $folder]
         }
         lappend points [list $vc $frequency]
@@ -432,6 +454,36 @@ proc loop::transistor_lock {cfg rows vstart target kv} {
         set vc [expr {$vc + ($target - $frequency) / $kv}]
     }
     error "the transistor ring is not within [expr {$lock_tolerance * 1e6}] ppm of the target after four runs"
+}
+
+# first vc of the lock search: the fitted tuning's vdd_ring at the target, and the vc at
+# which the static blocks' operating point, loaded with the ring's own current there,
+# regulates to it. The oscillator bench holds nbias with a source and loads its regulator
+# with the whole vco current, so its lock voltage is about 0.5 mV off the macro's, which
+# is some 4000 ppm of ring frequency. Returns {vc load start}, start being the operating
+# point at that vc.
+proc loop::first_estimate {rows vstart target band trim} {
+    set output [loop::python supply-at --vring [join [lmap row $rows {lindex $row 1}] ,] \
+        --freq [join [lmap row $rows {lindex $row 2}] ,] --target $target]
+    set vring [dict get [bench::figures $output vring_v] vring_v]
+    set load [lindex [loop::ring_load $band $trim [list $vring]] 0]
+    set vc $vstart
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set start [loop::static_ic $vc $load $band $trim]
+        set regulated [loop::start_value $start vdd_ring]
+        puts [format "lock estimate %d: vc %.6f V, vdd_ring %.6f V against %.6f V" $pass $vc $regulated $vring]
+        if {abs($regulated - $vring) <= 1e-6} { return [list $vc $load $start] }
+        set vc [expr {$vc + $vring - $regulated}]
+    }
+    error "the static operating point does not regulate to [format %.6f $vring] V"
+}
+
+# a node's value in a start state from loop::static_ic
+proc loop::start_value {start node} {
+    foreach item $start {
+        if {[regexp "^v\\(xana\\.$node\\)=(\\S+)$" $item -> value]} { return $value }
+    }
+    error "the start state holds no $node"
 }
 
 # mean current of the ring on an ideal vdd_ring at each value given, with the buffers and
@@ -533,7 +585,10 @@ proc loop::step_figures {folder cfg kv icp r c1 c2 n lsb delay lsbs cycles} {
 
 # moves the reference of the ten-cycle run so that its edge at the second feedback edge
 # after 1 ns of the alignment run (one whole divider cycle done) lands `offset` from it
-# (negative: reference early), lets the pump in 1 ns before, and runs ten cycles from there
+# (negative: reference early), lets the pump in 1 ns before, and runs ten cycles from there.
+# The run ends ten_tail after the last judged feedback edge is due: the judgment takes
+# nothing later than that edge, and an edge that comes later than the tail has walked
+# far past the step limit.
 proc loop::align {cfg folder offset cycles lsb dtc_delay} {
     variable fref
     set output [loop::python align $folder/[file tail $folder].dat --vdd [bench::get vdd] --offset=$offset \
@@ -543,7 +598,7 @@ proc loop::align {cfg folder offset cycles lsb dtc_delay} {
     dict set cfg tref0 [expr {[dict get $cfg tref0] + [dict get $figures shift]}]
     dict set cfg enable_at [expr {$first - 1e-9}]
     dict set cfg first $first
-    dict set cfg stop [expr {$first + ($cycles + 0.5) / $fref}]
+    dict set cfg stop [expr {$first + $cycles / $fref + $loop::ten_tail}]
     return $cfg
 }
 
