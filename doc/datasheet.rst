@@ -187,6 +187,37 @@ preset sits 17 mV above the lock voltage, because band 15 already runs at 5.8 GH
 The ring then starts 15 % fast, and the error's tail decays with R·C1 (about 95 ns), so
 the settling run needs about 870 ns whatever ends it.
 
+The lock search of the ten-cycle run starts at the vc where the static blocks' operating
+point (bias, pump with its switches open, filter, preset off, and the regulator loaded
+with the ring's own current) regulates ``vdd_ring`` to the value at which the fitted
+tuning reaches N·fref. That value is read from a quadratic through the three nearest
+tuning rows. Each search run is 10 ns of the whole macro with the pump off, and its
+frequency is taken from 6 ns on. A run outside 200 ppm moves vc by its error over the
+fitted Kv, and later runs use the slope of the last two. The oscillator bench's own lock
+voltage lies 0.4 to 1.1 mV below the macro's, because that bench holds ``nbias`` with a
+source and loads its regulator with the whole vco current. First runs started there read
+−3819 ppm at typical, −6249 ppm at the slow corner and −3701 ppm at the fast corner, and
+each corner needed a second run (sign-off run on 249f33e). Started from the operating
+point, the first run at the fast corner read +187 ppm (lock search on 403cfc7, run
+outside ``signoff`` with the bench's procedures).
+
+A deck of the oscillator column alone (bias, pump with its switches open, filter, preset,
+vco, divider and output buffer, with the control bits stepped as the logic steps them)
+reads the ring within 29 ppm of the macro at the same vc and start state when its
+``trtol`` is 1. This value is what ngspice sets wherever XSPICE devices are present, so
+it holds in every macro deck. At ngspice's default ``trtol`` of 7 the same column reads
+585 ppm lower, with half the time points. With its divider and pump the column costs
+about 0.55 of a macro run (175 s of CPU against 98 s at ``trtol`` 7), so the search is
+not made on it. These are runs outside the benches at typical on 249f33e's netlists,
+against the first search run of the sign-off run on 249f33e.
+
+The ten-cycle run's first judged edge is the second feedback edge after 1 ns, about
+7.3 ns into the run. The first judged cycle needs the ratio written at the feedback edge
+before it, and the ring's frequency settles with the regulator over the first 6 ns (the
+first search run at typical on 249f33e read −10560 ppm from 2 to 4 ns, −3861 ppm from 6
+to 8 ns and −3726 ppm from 8 to 10 ns). The run ends 0.5 ns after its last judged
+feedback edge is due.
+
 The bench runs two ngspice processes. The settling run takes one, and the lock search
 and the ten-cycle run on transistors take the other; the step run goes to whichever is
 free first. The step run uses a charge tolerance of 1e-15, which halves its time points
