@@ -198,18 +198,56 @@ voltage lies 0.4 to 1.1 mV below the macro's, because that bench holds ``nbias``
 source and loads its regulator with the whole vco current. First runs started there read
 −3819 ppm at typical, −6249 ppm at the slow corner and −3701 ppm at the fast corner, and
 each corner needed a second run (sign-off run on 249f33e). Started from the operating
-point, the first run at the fast corner read +187 ppm (lock search on 403cfc7, run
-outside ``signoff`` with the bench's procedures).
+point, the first run read +50 ppm at typical (``loop`` bench on bfc8c10) and +187 ppm at
+the fast corner (lock search and ten-cycle run outside ``signoff`` with the procedures of
+403cfc7), so one run sufficed at both.
+
+.. list-table:: Transistor worker of the loop bench
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - tt_0p70v_25c
+     - ff_0p735v_m40c
+     - ff_0p735v_m40c
+   * - run
+     - sign-off run on 249f33e
+     - ``loop`` bench on bfc8c10
+     - sign-off run on 249f33e
+     - outside ``signoff``, 403cfc7
+   * - lock search: runs; ring error of the last run (ppm); wall time (s)
+     - 2; −40; 1066
+     - 1; +50; 343
+     - 2; +33; 1721
+     - 1; +187; 379
+   * - ten-cycle run: wrong counts; worst change a cycle (ps); pump charge (fC)
+     - 0; 4.38; +0.64
+     - 0; 4.65; +0.64
+     - stopped with the sign-off run
+     - 0; 3.91; +0.71
+   * - ten-cycle run's end from the start of the runs (s)
+     - 3922
+     - 1846
+     - 
+     - 2131
+
+The sign-off run shared the machine with every other bench, and the runs on bfc8c10 and
+403cfc7 ran at a machine load of about 10 on 8 cores. The bench alone at a load of 8 to 10
+on 421dd25 ended its lock search at 608 s and its ten-cycle run at 1940 s. The presets of
+the typical run on bfc8c10 took 184 s, since the DTC fit and the divider delay run beside
+the band search and the settling and ten-cycle logic images are built side by side.
 
 A deck of the oscillator column alone (bias, pump with its switches open, filter, preset,
 vco, divider and output buffer, with the control bits stepped as the logic steps them)
 reads the ring within 29 ppm of the macro at the same vc and start state when its
 ``trtol`` is 1. This value is what ngspice sets wherever XSPICE devices are present, so
 it holds in every macro deck. At ngspice's default ``trtol`` of 7 the same column reads
-585 ppm lower, with half the time points. With its divider and pump the column costs
-about 0.55 of a macro run (175 s of CPU against 98 s at ``trtol`` 7), so the search is
-not made on it. These are runs outside the benches at typical on 249f33e's netlists,
-against the first search run of the sign-off run on 249f33e.
+585 ppm lower, with half the time points (98 s of CPU against 175 s). With its divider
+and pump the column at ``trtol`` 1 costs about half a macro run (the first search run of
+the typical bench on bfc8c10 took about 330 s), so a search on it saves nothing once the
+first macro run lands within 200 ppm, and the search is not made on it. The column runs
+are runs outside the benches at typical on 249f33e's netlists, compared with the first
+search run of the sign-off run on 249f33e at the same vc.
 
 The ten-cycle run's first judged edge is the second feedback edge after 1 ns, about
 7.3 ns into the run. The first judged cycle needs the ratio written at the feedback edge
