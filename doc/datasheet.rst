@@ -200,7 +200,9 @@ source and loads its regulator with the whole vco current. First runs started th
 each corner needed a second run (sign-off run on 249f33e). Started from the operating
 point, the first run read +50 ppm at typical (``loop`` bench on bfc8c10) and +187 ppm at
 the fast corner (lock search and ten-cycle run outside ``signoff`` with the procedures of
-403cfc7), so one run sufficed at both.
+403cfc7), so one run sufficed at both. At the slow corner the first run read −786 ppm and
+the second −73 ppm (``loop`` bench on bfc8c10), but the ring's frequency was still moving
+there at the end of both runs (``doc/failures.rst``).
 
 .. list-table:: Transistor worker of the loop bench
    :header-rows: 1
@@ -208,9 +210,13 @@ the fast corner (lock search and ten-cycle run outside ``signoff`` with the proc
    * - Figure
      - tt_0p70v_25c
      - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ss_0p665v_125c
      - ff_0p735v_m40c
      - ff_0p735v_m40c
    * - run
+     - sign-off run on 249f33e
+     - ``loop`` bench on bfc8c10
      - sign-off run on 249f33e
      - ``loop`` bench on bfc8c10
      - sign-off run on 249f33e
@@ -218,24 +224,31 @@ the fast corner (lock search and ten-cycle run outside ``signoff`` with the proc
    * - lock search: runs; ring error of the last run (ppm); wall time (s)
      - 2; −40; 1066
      - 1; +50; 343
+     - 2; −150; 880
+     - 2; −73; 563
      - 2; +33; 1721
      - 1; +187; 379
-   * - ten-cycle run: wrong counts; worst change a cycle (ps); pump charge (fC)
-     - 0; 4.38; +0.64
-     - 0; 4.65; +0.64
+   * - ten-cycle run: wrong counts; worst change a cycle (ps); mean change a cycle (ps); pump charge (fC)
+     - 0; 4.38; −1.20; +0.64
+     - 0; 4.65; −1.39; +0.64
+     - 0; 6.54; −1.84; +0.61
+     - 0; 8.53; −3.33; +0.61
      - stopped with the sign-off run
-     - 0; 3.91; +0.71
+     - 0; 3.91; −1.79; +0.71
    * - ten-cycle run's end from the start of the runs (s)
      - 3922
      - 1846
+     - 3139
+     - 1514
      - 
      - 2131
 
 The sign-off run shared the machine with every other bench, and the runs on bfc8c10 and
 403cfc7 ran at a machine load of about 10 on 8 cores. The bench alone at a load of 8 to 10
 on 421dd25 ended its lock search at 608 s and its ten-cycle run at 1940 s. The presets of
-the typical run on bfc8c10 took 184 s, since the DTC fit and the divider delay run beside
-the band search and the settling and ten-cycle logic images are built side by side.
+the runs on bfc8c10 took 184 s at typical and 156 s at the slow corner, since the DTC fit
+and the divider delay run beside the band search and the settling and ten-cycle logic
+images are built side by side.
 
 A deck of the oscillator column alone (bias, pump with its switches open, filter, preset,
 vco, divider and output buffer, with the control bits stepped as the logic steps them)

@@ -902,3 +902,21 @@ Node c0 against vdd_ring at the slow corner
    6.0 GHz lie at 0.346 to 0.388 V there (``osc`` bench at ss on 2850060), where the
    crossing holds; a pull-down whose threshold follows the pull-up's (part of it slvt,
    for example) would flatten the curve.
+
+Lock search start at the slow corner
+   With the lock search started from the static operating point (``loop`` bench at ss on
+   bfc8c10), both search runs left the ring's frequency still moving at their end: −1043
+   and −467 ppm over 6 to 8 and 8 to 10 ns in the first run, −365 and +283 ppm in the
+   second. The ten-cycle run passed, but its worst change a cycle rose to 8.53 ps and its
+   mean change to −3.33 ps, against 6.54 and −1.84 ps in the sign-off run on 249f33e,
+   whose search runs had settled within 42 and 22 ppm over the same windows. The start
+   state's ring load differs: it is now measured at the vdd_ring that the fitted tuning
+   needs at the target (1.927 mA), where it was taken at the fitted vdd_ring of the run's
+   vc, about 1 mV higher (1.927 mA in the first run on 249f33e, at 1 mV lower vc, and
+   1.948 mA in its second). At typical and at the fast corner the runs settled alike with
+   either load (4.65 and 3.91 ps worst change). Open: the ring load that starts the
+   regulator where the running ring settles soonest is not known. With the previous load
+   point the estimate would have put the first runs about +84, −247 and +233 ppm off at
+   typical, slow and fast (worked out from the search runs of the sign-off run on
+   249f33e), so two corners would need a second run.
+
