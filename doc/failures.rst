@@ -920,3 +920,9 @@ Lock search start at the slow corner
    typical, slow and fast (worked out from the search runs of the sign-off run on
    249f33e), so two corners would need a second run.
 
+
+Settling run at the slow corner ending at 611 ns
+   The slow corner's settling run ended on "Timestep too small" at 611.463 ns, cause
+   unrecorded, both in the sign-off run on 249f33e and in the ``loop`` bench on bfc8c10,
+   whose settling decks are the same apart from their paths. Its error was still falling
+   about 1 ps a cycle there (221 ps at 587 ns, 211 ps at 607 ns). Open.
