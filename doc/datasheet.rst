@@ -205,6 +205,88 @@ preset sits 17 mV above the lock voltage, because band 15 already runs at 5.8 GH
 The ring then starts 15 % fast, and the error's tail decays with R·C1 (about 95 ns), so
 the settling run needs about 870 ns whatever ends it.
 
+The lock search of the ten-cycle run starts at the vc where the static blocks' operating
+point (bias, pump with its switches open, filter, preset off, and the regulator loaded
+with the ring's own current) regulates ``vdd_ring`` to the value at which the fitted
+tuning reaches N·fref. That value is read from a quadratic through the three nearest
+tuning rows. Each search run is 10 ns of the whole macro with the pump off, and its
+frequency is taken from 6 ns on. A run outside 200 ppm moves vc by its error over the
+fitted Kv, and later runs use the slope of the last two. The oscillator bench's own lock
+voltage lies 0.4 to 1.1 mV below the macro's, because that bench holds ``nbias`` with a
+source and loads its regulator with the whole vco current. First runs started there read
+−3819 ppm at typical, −6249 ppm at the slow corner and −3701 ppm at the fast corner, and
+each corner needed a second run (sign-off run on 249f33e). Started from the operating
+point, the first run read +50 ppm at typical (``loop`` bench on bfc8c10) and +187 ppm at
+the fast corner (lock search and ten-cycle run outside ``signoff`` with the procedures of
+403cfc7), so one run sufficed at both. At the slow corner the first run read −786 ppm and
+the second −73 ppm (``loop`` bench on bfc8c10), but the ring's frequency was still moving
+there at the end of both runs (``doc/failures.rst``).
+
+.. list-table:: Transistor worker of the loop bench
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - ff_0p735v_m40c
+   * - run
+     - sign-off run on 249f33e
+     - ``loop`` bench on bfc8c10
+     - sign-off run on 249f33e
+     - ``loop`` bench on bfc8c10
+     - sign-off run on 249f33e
+     - outside ``signoff``, 403cfc7
+   * - lock search: runs; ring error of the last run (ppm); wall time (s)
+     - 2; −40; 1066
+     - 1; +50; 343
+     - 2; −150; 880
+     - 2; −73; 563
+     - 2; +33; 1721
+     - 1; +187; 379
+   * - ten-cycle run: wrong counts; worst change a cycle (ps); mean change a cycle (ps); pump charge (fC)
+     - 0; 4.38; −1.20; +0.64
+     - 0; 4.65; −1.39; +0.64
+     - 0; 6.54; −1.84; +0.61
+     - 0; 8.53; −3.33; +0.61
+     - stopped with the sign-off run
+     - 0; 3.91; −1.79; +0.71
+   * - ten-cycle run's end from the start of the runs (s)
+     - 3922
+     - 1846
+     - 3139
+     - 1514
+     - 
+     - 2131
+
+The sign-off run shared the machine with every other bench, and the runs on bfc8c10 and
+403cfc7 ran at a machine load of about 10 on 8 cores. The bench alone at a load of 8 to 10
+on 421dd25 ended its lock search at 608 s and its ten-cycle run at 1940 s. The presets of
+the runs on bfc8c10 took 184 s at typical and 156 s at the slow corner, since the DTC fit
+and the divider delay run beside the band search and the settling and ten-cycle logic
+images are built side by side.
+
+A deck of the oscillator column alone (bias, pump with its switches open, filter, preset,
+vco, divider and output buffer, with the control bits stepped as the logic steps them)
+reads the ring within 29 ppm of the macro at the same vc and start state when its
+``trtol`` is 1. This value is what ngspice sets wherever XSPICE devices are present, so
+it holds in every macro deck. At ngspice's default ``trtol`` of 7 the same column reads
+585 ppm lower, with half the time points (98 s of CPU against 175 s). With its divider
+and pump the column at ``trtol`` 1 costs about half a macro run (the first search run of
+the typical bench on bfc8c10 took about 330 s), so a search on it saves nothing once the
+first macro run lands within 200 ppm, and the search is not made on it. The column runs
+are runs outside the benches at typical on 249f33e's netlists, compared with the first
+search run of the sign-off run on 249f33e at the same vc.
+
+The ten-cycle run's first judged edge is the second feedback edge after 1 ns, about
+7.3 ns into the run. The first judged cycle needs the ratio written at the feedback edge
+before it, and the ring's frequency settles with the regulator over the first 6 ns (the
+first search run at typical on 249f33e read −10560 ppm from 2 to 4 ns, −3861 ppm from 6
+to 8 ns and −3726 ppm from 8 to 10 ns). The run ends 0.5 ns after its last judged
+feedback edge is due.
+
 The bench runs two ngspice processes. The settling run takes one, and the lock search
 and the ten-cycle run on transistors take the other; the step run goes to whichever is
 free first. The step run uses a charge tolerance of 1e-15, which halves its time points

@@ -979,3 +979,27 @@ Settling in the gear later than the model's
    window and 40 ns, the typical run's limit would have been 550 ns, short of its window.
    Cause: not found. The prediction has no regulator pole, which costs more phase at the
    gear's higher bandwidth. Fix: the run's length adds half the predicted settling.
+
+Lock search start at the slow corner
+   With the lock search started from the static operating point (``loop`` bench at ss on
+   bfc8c10), both search runs left the ring's frequency still moving at their end: −1043
+   and −467 ppm over 6 to 8 and 8 to 10 ns in the first run, −365 and +283 ppm in the
+   second. The ten-cycle run passed, but its worst change a cycle rose to 8.53 ps and its
+   mean change to −3.33 ps, against 6.54 and −1.84 ps in the sign-off run on 249f33e,
+   whose search runs had settled within 42 and 22 ppm over the same windows. The start
+   state's ring load differs: it is now measured at the vdd_ring that the fitted tuning
+   needs at the target (1.927 mA), where it was taken at the fitted vdd_ring of the run's
+   vc, about 1 mV higher (1.927 mA in the first run on 249f33e, at 1 mV lower vc, and
+   1.948 mA in its second). At typical and at the fast corner the runs settled alike with
+   either load (4.65 and 3.91 ps worst change). Open: the ring load that starts the
+   regulator where the running ring settles soonest is not known. With the previous load
+   point the estimate would have put the first runs about +84, −247 and +233 ppm off at
+   typical, slow and fast (worked out from the search runs of the sign-off run on
+   249f33e), so two corners would need a second run.
+
+
+Settling run at the slow corner ending at 611 ns
+   The slow corner's settling run ended on "Timestep too small" at 611.463 ns, cause
+   unrecorded, both in the sign-off run on 249f33e and in the ``loop`` bench on bfc8c10,
+   whose settling decks are the same apart from their paths. Its error was still falling
+   about 1 ps a cycle there (221 ps at 587 ns, 211 ps at 607 ns). Open.
