@@ -903,26 +903,6 @@ Node c0 against vdd_ring at the slow corner
    crossing holds; a pull-down whose threshold follows the pull-up's (part of it slvt,
    for example) would flatten the curve.
 
-Settling runs at the slow and fast corners on the two-way trim ring
-   In the sign-off run on 249f33e the fast corner's settling run found no operating point
-   (dynamic gmin, true gmin and source stepping all failed, with a singular matrix at an
-   internal node of the sense flop), and the slow corner's ended on "Timestep too small"
-   at 611 ns, both at ``chgtol=1e-16`` and ``reltol=1e-4``. The operating point at every
-   corner is found with ``gminfactor=2``, or with ``rshunt`` at 1e9 or 1e8 (short runs of
-   the three decks outside the bench). Cause of the time steps: the kit's gate-current
-   model (``igcmod=1``) on a PMOS pass device whose source and drain sit low while its
-   gate is high. A deck of ``refbuf`` and ``dtc`` with static code bits ends on
-   "Timestep too small" at default tolerances at the first reference edge. It runs
-   through when the DTC's code latch loses its PMOS pass devices, and also with
-   ``igcmod=0`` in a scratch copy of the model cards. A lone 2-fin ``pmos_lvt`` with
-   source and drain at 0 V and its gate driven from 0 to 0.7 V fails too, and the same
-   device with source and drain at 0.7 V runs. The ``dtc``, ``pfd``, ``sense_ff``,
-   ``tspc23`` and ``retime_ff`` cells all hold such devices, which is why every
-   transient deck keeps ``chgtol`` at 1e-16 or 1e-17. Fix: a run of the loop bench's
-   chain that finds no operating point or ends on a time step too small runs once more
-   with ``gminfactor=2`` and ``chgtol=1e-17``. Open: cells without PMOS pass devices
-   would let the loop runs take larger steps.
-
 Oscillator bench time
 ---------------------
 
@@ -961,6 +941,33 @@ Pilot at the top of the fast corner's window at reltol 1e-3
    under 1 ps, and a ring run or pilot that ends on a time step too small runs again at
    ``reltol=1e-4`` under at most 2 ps, its first log kept beside it.
 
+Loop bench in the fast-lock gear
+--------------------------------
+
+Settling runs at the slow and fast corners on the two-way trim ring
+   In the sign-off run on 249f33e the fast corner's settling run found no operating point
+   (dynamic gmin, true gmin and source stepping all failed, with a singular matrix at an
+   internal node of the sense flop), and the slow corner's ended on "Timestep too small"
+   at 611 ns, both at ``chgtol=1e-16`` and ``reltol=1e-4`` (the same deck ended there again in
+   the ``loop`` bench on bfc8c10, its error still falling about 1 ps a cycle). The operating point at every
+   corner is found with ``gminfactor=2``, or with ``rshunt`` at 1e9 or 1e8 (short runs of
+   the three decks outside the bench). Cause of the time steps: the kit's gate-current
+   model (``igcmod=1``) on a PMOS pass device whose source and drain sit low while its
+   gate is high. A deck of ``refbuf`` and ``dtc`` with static code bits ends on
+   "Timestep too small" at default tolerances at the first reference edge. It runs
+   through when the DTC's code latch loses its PMOS pass devices, and also with
+   ``igcmod=0`` in a scratch copy of the model cards. A lone 2-fin ``pmos_lvt`` with
+   source and drain at 0 V and its gate driven from 0 to 0.7 V fails too, and the same
+   device with source and drain at 0.7 V runs. The ``dtc``, ``pfd``, ``sense_ff``,
+   ``tspc23`` and ``retime_ff`` cells all hold such devices, which is why every
+   transient deck keeps ``chgtol`` at 1e-16 or 1e-17. Fix: a run of the loop bench's
+   chain that finds no operating point or ends on a time step too small runs once more
+   with ``gminfactor=2`` and ``chgtol=1e-17``, and the settling and step decks carry
+   ``gminfactor=2`` from the start. The slow corner's settling deck ran through 640 ns
+   at ``chgtol=1e-17`` (a scratch copy of the sign-off run's deck, 2525 s of CPU under a
+   machine load of about 11). Open: cells without PMOS pass devices
+   would let the loop runs take larger steps.
+
 Step run with rgear in its deck
    With ``rgear`` placed on transistors in the step run, ``gear`` held low by the logic,
    the step run at typical ended on a time step too small at 375 ns, 32 cycles after the
@@ -996,10 +1003,3 @@ Lock search start at the slow corner
    point the estimate would have put the first runs about +84, −247 and +233 ppm off at
    typical, slow and fast (worked out from the search runs of the sign-off run on
    249f33e), so two corners would need a second run.
-
-
-Settling run at the slow corner ending at 611 ns
-   The slow corner's settling run ended on "Timestep too small" at 611.463 ns, cause
-   unrecorded, both in the sign-off run on 249f33e and in the ``loop`` bench on bfc8c10,
-   whose settling decks are the same apart from their paths. Its error was still falling
-   about 1 ps a cycle there (221 ps at 587 ns, 211 ps at 607 ns). Open.
