@@ -270,13 +270,19 @@ project yet; such rows stand in ``signoff/pending``.
      - CI took 51 to 56 minutes, most of it the loop bench's settling run at the fast
        corner.
      - CI nears its hard limit
-     - The settling run stops at its judged window (checked in ngspice every 8 cycles at
-       half the lock limits); the step run takes the worker that is free first, at a
-       charge tolerance of 1e-15; the transistor runs have the other worker.
+     - The settling run closes in the fast-lock gear, as the sequencer's own close does,
+       and is judged inside the gear; it stops at its judged window (checked in ngspice
+       every 8 cycles at half the lock limits). The lock search starts from the static
+       blocks' operating point, so that one macro run usually serves; the presets and the
+       logic images run side by side. The osc bench's ring runs take ``reltol=1e-3``
+       under a time-step ceiling that follows the ring period. The model bench's runs are
+       tasks on its two workers, and its band search measures only the bands that it
+       tries. A loop run that ends on a time step too small runs once more with a smaller
+       charge tolerance.
      - Each bench's CPU and wall time in the README from the sign-off run; the loop
-       bench prints ``settle_wall_s``, ``step_wall_s``, ``lock_search_wall_s`` and
-       ``ten_wall_s``. CI is not yet within 45 minutes (``ci-time`` in
-       ``signoff/pending``).
+       bench prints ``settle_wall_s``, ``step_wall_s``, ``lock_search_runs``,
+       ``lock_search_wall_s`` and ``ten_wall_s``. CI's time against 45 minutes stands in
+       ``ci-time`` in ``signoff/pending``.
    * - RV-8
      - At the slow process, 0.665 V and −40 °C the ``model`` bench found no operating
        point in its pump sweep.
