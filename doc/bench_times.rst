@@ -1,4 +1,4 @@
-.. list-table:: CPU and wall time of each bench run (CI run 4, bash .ci/run on aad350b)
+.. list-table:: CPU and wall time of each bench run (CI run 6, bash .ci/run on 80e6d79)
    :header-rows: 1
 
    * - Bench
@@ -7,129 +7,129 @@
      - Wall (s)
    * - div
      - ff_0p735v_m40c at -40
-     - 243
-     - 285
+     - 408
+     - 446
    * - div
      - ff_0p735v_m40c at 125
-     - 178
-     - 215
+     - 343
+     - 407
    * - div
      - ss_0p665v_125c at -40
-     - 203
-     - 259
+     - 356
+     - 469
    * - div
      - ss_0p665v_125c at 125
-     - 170
-     - 213
+     - 327
+     - 437
    * - div
      - tt_0p70v_25c at -40
-     - 242
-     - 278
+     - 390
+     - 463
    * - div
      - tt_0p70v_25c at 125
-     - 186
-     - 224
+     - 309
+     - 401
    * - logic
      - tt_0p70v_25c
-     - 125
-     - 175
+     - 194
+     - 331
    * - loop
      - ff_0p735v_m40c
-     - 3044
-     - 2316
+     - 3628
+     - 2487
    * - loop
      - ss_0p665v_125c
-     - 2821
-     - 1872
+     - 3290
+     - 2417
    * - loop
      - tt_0p70v_25c
-     - 2494
-     - 2089
+     - 3169
+     - 2298
    * - lpf
      - ff_0p735v_m40c
-     - 2
-     - 2
+     - 3
+     - 3
    * - lpf
      - ss_0p665v_125c
-     - 2
-     - 2
+     - 3
+     - 3
    * - lpf
      - tt_0p70v_25c
-     - 2
-     - 2
+     - 3
+     - 3
    * - model
      - ff_0p735v_m40c
-     - 1047
-     - 1117
+     - 1647
+     - 1478
    * - model
      - ss_0p665v_125c
-     - 766
-     - 794
+     - 1234
+     - 1107
    * - model
      - tt_0p70v_25c
-     - 1091
-     - 1113
+     - 1627
+     - 1465
    * - osc
      - ff_0p735v_m40c at -40
-     - 483
-     - 469
+     - 555
+     - 603
    * - osc
      - ff_0p735v_m40c at 125
-     - 234
-     - 223
+     - 404
+     - 419
    * - osc
      - ss_0p665v_125c at -40
-     - 437
-     - 443
+     - 511
+     - 578
    * - osc
      - ss_0p665v_125c at 125
-     - 241
-     - 257
+     - 390
+     - 412
    * - osc
      - tt_0p70v_25c at -40
-     - 442
-     - 440
+     - 527
+     - 572
    * - osc
      - tt_0p70v_25c at 125
-     - 235
-     - 225
+     - 389
+     - 403
    * - power
      - tt_0p70v_25c
-     - 300
-     - 411
+     - 484
+     - 779
    * - preset
      - ff_0p735v_m40c at -40
-     - 91
-     - 144
+     - 84
+     - 139
    * - preset
      - ff_0p735v_m40c at 125
-     - 16
-     - 22
+     - 25
+     - 38
    * - preset
      - ss_0p665v_125c at -40
-     - 71
-     - 103
+     - 72
+     - 110
    * - preset
      - ss_0p665v_125c at 125
-     - 15
-     - 23
+     - 24
+     - 34
    * - preset
      - tt_0p70v_25c at -40
-     - 79
-     - 122
+     - 83
+     - 138
    * - preset
      - tt_0p70v_25c at 125
-     - 16
-     - 25
+     - 24
+     - 39
    * - vreg
      - ff_0p735v_m40c
-     - 163
-     - 154
+     - 329
+     - 357
    * - vreg
      - ss_0p665v_125c
-     - 67
-     - 90
+     - 152
+     - 192
    * - vreg
      - tt_0p70v_25c
-     - 110
-     - 160
+     - 282
+     - 366

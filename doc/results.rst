@@ -1,4 +1,4 @@
-.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 4, bash .ci/run on aad350b)
+.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 6, bash .ci/run on 80e6d79)
    :header-rows: 1
 
    * - Row
@@ -9,75 +9,75 @@
      - From
    * - ``range_low``
      - ≤ 4.0 GHz
-     - 0.9305
-     - 0.5468
-     - 1.574
+     - 0.9334
+     - 0.5456
+     - 1.586
      - schematic
    * - ``range_high``
      - ≥ 6.0 GHz
-     - 9.905
-     - 8.241
-     - 11.51
+     - 10.08
+     - 8.365
+     - 11.74
      - schematic
    * - ``band_overlap``
      - ≥ 20 %
      - 98.61
      - 98.42
-     - 98.82
+     - 98.81
      - schematic
    * - ``bandwidth``
      - ≥ 2.8 ≤ 5.2 MHz
-     - 4.271
-     - 4.245
-     - 3.83
+     - 4.244
+     - 4.252
+     - 4.189
      - model
    * - ``phase_margin``
      - ≥ 55 deg
-     - 62.06
+     - 62.12
      - 57.92
-     - 61.21
+     - 61.24
      - model
    * - ``relock``
      - ≤ 2.0 us
-     - 1.411
-     - 1.823
-     - 1.014
+     - 1.291
+     - 1.683
+     - 1.075
      - model
    * - ``rj_trim``
      - ≤ 5.0 ps
      - —
-     - 3.141
+     - 3.241
      - —
      - model
    * - ``rj_fallback``
      - ≤ 6.0 ps
      - —
-     - 3.146
+     - 3.241
      - —
      - model
    * - ``rj_trim_stretch``
      - ≤ 4.0 ps (stretch)
      - —
-     - 3.141
+     - 3.241
      - —
      - model
    * - ``flicker_corner_stretch``
      - ≤ 0.25 (stretch)
-     - 1.03
-     - 1.041
-     - 1.022
+     - 1
+     - 1
+     - 1
      - model
    * - ``spur``
      - ≤ -32 dBc
-     - -48.23
-     - -47.11
-     - -44.99
+     - -48.26
+     - -45.42
+     - -43.88
      - model
    * - ``dj``
      - ≤ 6.0 ps
-     - 2.413
-     - 5.24
-     - 1.098
+     - 2.408
+     - 5.242
+     - 1.097
      - model
    * - ``spur_mismatch``
      - ≤ -32 dBc
@@ -87,7 +87,7 @@
      - schematic
    * - ``power``
      - ≤ 30 mW
-     - 3.18
+     - 3.113
      - —
      - —
      - schematic
@@ -105,15 +105,15 @@
      - schematic
    * - ``lock_residual``
      - ≤ 25 ps
-     - 7.897
-     - 7.27
-     - 5.963
+     - 8.87
+     - 7.859
+     - 6.922
      - schematic
    * - ``model_agreement``
      - ≤ 20 %
-     - 3.585
-     - 6.116
-     - 4.668
+     - 3.667
+     - 6.266
+     - 4.904
      - schematic
    * - ``logic_bench``
      - ≤ 0
@@ -195,49 +195,61 @@
      - schematic
    * - ``duty_cycle``
      - ≤ 2 %
-     - 0.4626
-     - 0.2397
-     - 0.5275
+     - 0.4033
+     - 0.4722
+     - 0.4842
      - schematic
    * - ``landing``
      - ≤ 0.5
-     - 0.07854
-     - 0.4172
-     - 0.248
+     - 0.05118
+     - 0.3972
+     - 0.2599
      - schematic
    * - ``vreg_pm``
      - ≥ 45 deg
-     - 70.88
-     - 71.95
-     - 72.67
+     - 70.55
+     - 71.75
+     - 72.16
      - schematic
    * - ``vreg_psrr``
      - ≥ 40 dB
-     - 50.07
+     - 50.08
      - 41.77
-     - 52.23
+     - 52.25
      - schematic
+   * - ``gear_pm``
+     - ≥ 55 deg
+     - 59.05
+     - 56.41
+     - 56.61
+     - model
    * - ``gear_r_low``
-     - ≥ 0.56
-     - 0.6105
-     - 0.6127
-     - 0.6083
+     - ≥ 0.48
+     - 0.53
+     - 0.5332
+     - 0.5267
      - schematic
    * - ``gear_r_high``
-     - ≤ 0.66
-     - 0.6166
-     - 0.6195
-     - 0.6142
+     - ≤ 0.58
+     - 0.5389
+     - 0.543
+     - 0.5354
      - schematic
    * - ``gear_leak``
      - ≤ 5 nA
-     - 0.3841
-     - 0.1932
-     - 0.7853
+     - 0.384
+     - 0.1931
+     - 0.7855
      - schematic
    * - ``gear_step``
      - ≤ 1000 uV
      - 34.2
-     - 25.3
-     - 45.6
+     - 24.9
+     - 47.9
      - schematic
+   * - ``trim_crossing``
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - model
