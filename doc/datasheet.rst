@@ -169,7 +169,7 @@ at cycle 60 against a step of 22.6 ps peak (step run at ff_0p735v_m40c in the si
 run on 249f33e). That drift is not removed by the 16-cycle baseline, so all 60 cycles
 before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
 
-.. list-table:: Closed loop, schematic, CI run 4 (``bash .ci/run`` on aad350b)
+.. list-table:: Closed loop, schematic, CI run 6 (``bash .ci/run`` on 80e6d79)
    :header-rows: 1
 
    * - Figure
@@ -177,25 +177,29 @@ before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - preset (V); band from the search; lock voltage (V)
-     - 0.386; 5; 0.384
-     - 0.346; 0; 0.356
-     - 0.416; 15; 0.398
-   * - settling run: length; mean frequency error; peak error about its mean
-     - 800 ns; −41 ppm; 7.9 ps
-     - 1610 ns; 36 ppm; 7.3 ps
-     - 900 ns; −29 ppm; 6.0 ps
+     - 0.386; 6; 0.387
+     - 0.346; 0; 0.353
+     - 0.416; 15; 0.397
+   * - settling run in the gear: length; mean frequency error; peak error about its mean
+     - 553 ns; 52 ppm; 8.9 ps
+     - 905 ns; 46 ppm; 7.9 ps
+     - 584 ns; 32 ppm; 6.9 ps
    * - ten-cycle run: wrong counts; worst change a cycle; pump charge
-     - 0; 4.6 ps; +0.64 fC
-     - 0; 6.1 ps; +0.61 fC
-     - 0; 3.6 ps; +0.71 fC
+     - 0; 4.2 ps; +0.64 fC
+     - 0; 8.6 ps; +0.61 fC
+     - 0; 3.3 ps; +0.71 fC
    * - step run: largest difference from the model, share of its peak
-     - 3.6 %
-     - 6.1 %
-     - 4.7 %
+     - 3.7 %
+     - 6.3 %
+     - 4.9 %
    * - ``locked``
      - 1
      - 1
      - 1
+
+In CI run 4 (aad350b), with the settling run in the manual close, the settling runs took
+800, 1610 and 900 ns and the ten-cycle runs' worst change a cycle was 4.6, 6.1 and 3.6 ps
+at the three corners.
 
 The ten-cycle run at the slow corner failed in CI run 2 (798a87a), its error growing 57 ps
 a cycle. The regulator's start state had been taken with the whole vco supply current as
