@@ -959,8 +959,9 @@ Settling runs at the slow and fast corners on the two-way trim ring
    ``igcmod=0`` in a scratch copy of the model cards. A lone 2-fin ``pmos_lvt`` with
    source and drain at 0 V and its gate driven from 0 to 0.7 V fails too, and the same
    device with source and drain at 0.7 V runs. The ``dtc``, ``pfd``, ``sense_ff``,
-   ``tspc23`` and ``retime_ff`` cells all hold such devices, which is why every
-   transient deck keeps ``chgtol`` at 1e-16 or 1e-17. Fix: a run of the loop bench's
+   ``tspc23`` and ``retime_ff`` cells all hold such devices. The loop, oscillator,
+   DTC, pushing and noise transients keep ``chgtol`` at 1e-16 or 1e-17 (the divider
+   bench's decks run at the defaults). Fix: a run of the loop bench's
    chain that finds no operating point or ends on a time step too small runs once more
    with ``gminfactor=2`` and ``chgtol=1e-17``, and the settling and step decks carry
    ``gminfactor=2`` from the start. The slow corner's settling deck ran through 640 ns
