@@ -15,7 +15,7 @@ logic:
 	tclsh scripts/logic.tcl
 
 test: netlist logic
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
 
 signoff: netlist logic
 	signoff run $(CONFIG)

@@ -148,8 +148,9 @@ every figure against the specification's limits. Its last line is the verdict, a
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list in
 `signoff/pending`. The other tools are ngspice 45 with XSPICE and OSDI, xschem, Icarus
 Verilog, Verilator, Yosys, Tcl 8.6 and Python 3 with the packages pinned in
-`requirements.txt` (NumPy, SciPy, Matplotlib, pytest, and cocotb 2.1 for the logic
-bench).
+`requirements.txt` (NumPy, SciPy, Matplotlib, pytest with pytest-xdist, and cocotb 2.1 for the
+logic bench). The unit tests run on eight workers, one test file to a worker, and every
+test writes only under its own temporary folder.
 
 ## Use
 
