@@ -7,12 +7,16 @@ namespace eval div {
     variable div_load 3e-15
     variable ob_load 10e-15
     variable ob_edge 20e-12
+    # ceiling of the ratio runs; 8 and 9 ps ended on "timestep too small" at their start
+    variable ratio_step 6e-12
 }
 
-# Maximum time step, about 50 a cycle. It is rounded to 0.1 ps: a step that divides the
-# clock period exactly lands next to the clock breakpoints and ends in "timestep too small".
-proc div::step {fclk} {
-    return [format %.1fe-12 [expr {floor(min(4e-12, 0.02 / $fclk) * 1e13) / 10.0}]]
+# Maximum time step: 50 a cycle for the supply current and edge runs, 25 a cycle for the
+# ratio runs and the chirp, which count cycles and time the retime flop's input against a
+# 2 ps setup grid. It is rounded to 0.1 ps: a step that divides the clock period exactly
+# lands next to the clock breakpoints and ends in "timestep too small".
+proc div::step {fclk {steps 50} {most 4e-12}} {
+    return [format %.1fe-12 [expr {floor(min($most, 1.0 / ($steps * $fclk)) * 1e13) / 10.0}]]
 }
 
 # The TSPC nodes that hold charge have no DC path and the operating point does not
@@ -56,8 +60,9 @@ proc div::chirp {name node first last cycles {delay 200e-12}} {
 }
 
 # mmd on a 50 ohm clock; a mod-10 counter on div_clk, from state start, writes the ratio
-# write_delay after each div_clk edge. The run lasts until the cycle that the last checked
-# write sets, with 50 clock cycles for the first edge and the cycle after it.
+# write_delay after each div_clk edge. The run stops at the output edge that ends the
+# cycle of the last checked write. Its length allows 50 clock cycles for the first edge
+# and the cycle after it, and stands only where the output stops or runs slow.
 proc div::ratio_deck {name fclk write_delay start checks {clock {}} {stop {}}} {
     variable div_load
     set periods 52
@@ -67,7 +72,7 @@ proc div::ratio_deck {name fclk write_delay start checks {clock {}} {stop {}}} {
     }
     if {$stop eq ""} { set stop [expr {200e-12 + $periods / $fclk}] }
     if {$clock eq ""} { set clock [div::clock clk clk $fclk 200e-12] }
-    set step [div::step $fclk]
+    set step [div::step $fclk 25 $div::ratio_step]
     set dac_edge 20e-12
     set clk_delay [expr {$write_delay - $dac_edge - 1e-12}]
     set level_low [expr {0.45 * [bench::get vdd]}]
@@ -75,7 +80,7 @@ proc div::ratio_deck {name fclk write_delay start checks {clock {}} {stop {}}} {
     set text [bench::head "div ratio sequence, $fclk Hz" mmd]
     append text "
 [div::options]
-.save v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)
+.save v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)[expr {$checks > 0 ? " v(edges_done)" : ""}]
 [div::supply sup vdd]
 $clock
 Xdut clk p0 p1 p2 p3 div vdd 0 mmd
@@ -107,9 +112,10 @@ Rp0 s0 p0 50
 Rp1 s1 p1 50
 Rp2 s2 p2 50
 Rp3 s3 p3 50
-
+[expr {$checks > 0 ? [div::edge_stop [expr {$checks + 3}]] : ""}]
 .tran $step $stop 0 $step uic
 .control
+[expr {$checks > 0 ? "stop when v(edges_done) > 0.5" : ""}]
 run
 set wr_singlescale
 wrdata $name.dat v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)
@@ -117,6 +123,50 @@ wrdata $name.dat v(clk) v(div) v(p0) v(p1) v(p2) v(p3) v(xdut.m0)
 .end
 "
     return [bench::deck $name $text]
+}
+
+# Ripple counter of divd's rising edges that raises edges_done at the given count, where
+# the control section stops the run. The post needs checks + 2 output edges after the
+# clock starts, and one more is counted for the edge that the supply ramp may give.
+proc div::edge_stop {count} {
+    if {![string is integer -strict $count] || $count < 1} { error "no edge count $count to stop at" }
+    set lines [list "* run stops at $count output edges"]
+    set clock divd
+    set high {}
+    for {set bit 0} {(1 << $bit) <= $count} {incr bit} {
+        lappend lines "Aedge$bit nedge$bit $clock null null edge$bit nedge$bit edge_ff"
+        set clock nedge$bit
+        if {($count >> $bit) & 1} { lappend high edge$bit }
+    }
+    if {[llength $high] == 1} {
+        lappend lines "Adone $high done edge_buffer"
+    } else {
+        lappend lines "Adone \[$high\] done edge_and"
+    }
+    lappend lines "Adone_dac \[done\] \[edges_done\] edge_dac" \
+        ".model edge_ff d_dff(clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)" \
+        ".model edge_buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model edge_and d_and(rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model edge_dac dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)"
+    return [join $lines \n]
+}
+
+# A log with the pause that the edge count asks for, which ngspice reports like an
+# interrupted run, is checked without it; any other failure in it stands.
+proc div::check_stopped {name log} {
+    set pause {^\d+\s*: condition met: stop\s+when v\(edges_done\) > 0\.5\ndoAnalyses: pause requested\n\s*\n(run )?simulation interrupted$}
+    regsub -all -line $pause $log {} log
+    bench::check_log $name $log
+    return $log
+}
+
+proc div::wait {handle} {
+    lassign $handle pipe name log
+    if {![catch {bench::wait $handle} text]} { return $text }
+    if {![string match "run $name failed: doAnalyses: pause requested*" $text] || ![file exists $log]} {
+        error $text
+    }
+    return [div::check_stopped $name [bench::text $log]]
 }
 
 # retime_ff alone: data edges at a range of times before a clock edge at 307.5 ps (50 %)
@@ -254,7 +304,7 @@ proc div::run_all {decks} {
         }
         lassign [lindex $running 0] deck handle
         set running [lrange $running 1 end]
-        if {[catch {bench::wait $handle} log]} {
+        if {[catch {div::wait $handle} log]} {
             if {![string match "*Timestep too small*" $log] || [dict incr tries $deck] > 3} {
                 error $log
             }
