@@ -7,8 +7,8 @@ namespace eval div {
     variable div_load 3e-15
     variable ob_load 10e-15
     variable ob_edge 20e-12
-    # ceiling of the ratio runs; 8 and 9 ps ended on "timestep too small" at their start
-    variable ratio_step 6e-12
+    # ceiling of the ratio runs; at 6 ps they ended on "timestep too small" at either corner tried
+    variable ratio_step 4e-12
 }
 
 # Maximum time step: 50 a cycle for the supply current and edge runs, 25 a cycle for the
