@@ -1004,3 +1004,17 @@ Lock search start at the slow corner
    point the estimate would have put the first runs about +84, −247 and +233 ppm off at
    typical, slow and fast (worked out from the search runs of the sign-off run on
    249f33e), so two corners would need a second run.
+
+Divider bench time
+------------------
+
+Ratio runs at a coarser step
+   With 25 steps a cycle and a 6 ps ceiling, the 4 GHz ratio run ended on "Timestep too
+   small" at 15.5 ns at the slow corner and −40 °C, and both the 4 GHz and the 6.6 GHz
+   runs ended so at their start at typical and −40 °C (``div`` bench on 005c3e2). The
+   decks of 616fbaa, run outside the bench, ended so at 0.49 ns at 4 GHz under an 8 ps
+   ceiling and at 0.40 ns at 6.6 GHz under 9 ps, and the 4 GHz run did so once under its
+   own 4 ps at typical and −40 °C (``div`` bench on 616fbaa). In every case the step fell
+   to about 1e-23 s. Cause: not found. The 8 ps case sat on an output edge, where the
+   bridges of the ratio counter post their events. Fix: the ratio runs keep a 4 ps
+   ceiling, and a run that ends so still runs again with half the step.
