@@ -19,6 +19,8 @@ namespace eval vreg {
     variable amplitude 0.01
     variable settle 1e-9
     variable periods 4
+    # bands 0 and 15 only place the band that is measured, from their frequencies
+    variable pick_periods 2
     variable trim 4
     variable sweep "dec 20 1e3 1e10"
     # the same regulator on the running ring in a transient, with a sine on vc, must agree
@@ -38,12 +40,12 @@ proc vreg::control {} {
 }
 
 # ring with its three clkrestore taps on an ideal vdd_ring at vc with a sine on it
-proc vreg::ring_deck {band vc} {
+proc vreg::ring_deck {band vc {periods {}}} {
     variable modulation
     variable amplitude
     variable settle
-    variable periods
     variable trim
+    if {$periods eq ""} { set periods $vreg::periods }
     set name vreg_ring_b[format %02d $band]
     set file [file join [bench::get dir] $name $name.txt]
     set stop [expr {$settle + $periods / $modulation}]
@@ -87,7 +89,7 @@ proc vreg::ring_load {vc} {
     set decks {}
     set files {}
     foreach band {0 15} {
-        lassign [vreg::ring_deck $band $vc] deck file
+        lassign [vreg::ring_deck $band $vc $vreg::pick_periods] deck file
         lappend decks $deck
         lappend files $file
     }
@@ -97,15 +99,9 @@ proc vreg::ring_load {vc} {
     set period15 [expr {1.0 / [dict get $slow freq_hz]}]
     set code [expr {round(15 * (1.0 / $target - $period0) / ($period15 - $period0))}]
     set band [expr {min(15, max(0, $code))}]
-    if {$band == 0} {
-        set load $fast
-    } elseif {$band == 15} {
-        set load $slow
-    } else {
-        lassign [vreg::ring_deck $band $vc] deck file
-        bench::run $deck
-        set load [vreg::load_figures $file]
-    }
+    lassign [vreg::ring_deck $band $vc] deck file
+    bench::run $deck
+    set load [vreg::load_figures $file]
     dict set load band $band
     return $load
 }
