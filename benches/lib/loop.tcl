@@ -24,6 +24,12 @@ namespace eval loop {
     # long run, and a smaller charge tolerance keeps the steps below the size where it does.
     variable chain_aid ".options gminfactor=2 chgtol=1e-17"
     variable step_chgtol 1e-15
+    # relative tolerance of the settling and step runs
+    variable behav_reltol 1e-3
+    # relative tolerance of the whole macro, one value for the lock search and the ten-cycle
+    # run, so that the ten-cycle run starts at the vc that the search found. At 1e-3 the
+    # ring runs some 800 ppm slower than at 1e-4, a steady drift that the search takes up.
+    variable macro_reltol 1e-3
     # the settling run closes in the fast-lock gear, as the sequencer's own close does. Its
     # timer loads 448 and counts two cycles on the co-simulation wrapper's clock before the
     # handover, so 446 reference cycles of the run are in the gear.
@@ -141,7 +147,7 @@ aring vdd_ring ring_clk ring_model
 [dict get $cfg divider]
 [loop::divider_output [dict get $cfg codes]]
 
-.options method=trap reltol=1e-4 rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
+.options method=trap reltol=$loop::behav_reltol rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
@@ -779,7 +785,7 @@ Cw_early early 0 {cwire}
 .ic [join [loop::divider_ic xana.xmmd]]
 * every block switches at ring rate here, so a looser charge tolerance and a 4 ps
 * ceiling serve: feedback edges agreed with 1e-16 and 2 ps to 0.3 ps
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15
+.options method=trap reltol=$loop::macro_reltol rshunt=1e10 chgtol=1e-15
 .save v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) i(vdd)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 [expr {[dict exists $cfg extra] ? [dict get $cfg extra] : ""}]
