@@ -30,15 +30,18 @@ foreach block $loop::blocks {
 }
 if {[llength $behav]} { puts "behavioural blocks: $behav" }
 
-# presets as loop::presets makes them, with the dtc slope over its used codes and the
-# divider delay taken beside the band search, whose runs come one at a time
+# presets as loop::presets makes them. The dtc slope over its used codes and the divider
+# delay run beside the band search and the fit, whose runs come one at a time
+set bench_start [clock milliseconds]
 set n [loop::ratio {*}$settle_channel]
 set target [expr {$n * $loop::fref}]
 set vmid [loop::preset_value]
-set side [loop::spawn "list {*}\[loop::dtc_fit\] \[div::delay $target\]"]
+set dtc_task [loop::spawn loop::dtc_fit]
+set delay_task [loop::spawn [list div::delay $target]]
 set band [loop::band_search $trim $vmid $target]
-lassign [loop::collect $side] lsb dtc_base delay
 set tuning [loop::fit $band $trim $vmid]
+lassign [loop::collect $dtc_task] lsb dtc_base
+set delay [loop::collect $delay_task]
 lassign [loop::lock_voltage $tuning $target] vlock
 set n_ten [loop::ratio {*}$ten_channel]
 lassign [loop::lock_voltage $tuning [expr {$n_ten * $loop::fref}]] vlock_ten
@@ -55,6 +58,20 @@ set kv [loop::slope $fit_vc $fit_f $vlock]
 set r [expr {500 * [bench::get rscale]}]
 set c1 [expr {400e-12 * [bench::get cscale]}]
 set c2 [expr {16e-12 * [bench::get cscale]}]
+
+# logic images, built beside the pump, filter and regulator runs below
+set images [file join [bench::get dir] logic]
+file mkdir $images
+set registers [dict create band $band trim $trim icp $icp skew 0]
+set ten_image [loop::spawn [list cosim::image $images [dict merge $registers [dict create \
+    nint [lindex $ten_channel 0] nfrac [lindex $ten_channel 1] gain $gain_ten]]]]
+set settle_image [loop::spawn [list cosim::image $images [dict merge $registers [dict create \
+    nint [lindex $settle_channel 0] nfrac [lindex $settle_channel 1] gain $gain gear_close 1]]]]
+# the step run has no gear, and leaves rgear out: with it in, gear low, the step run at
+# typical ended on a time step too small 32 cycles after the step
+set step_cfg [loop::step_config [dict remove $models rgear] $tuning $delay $dtc_base $step_nint $step_lsbs \
+    $step_before $step_cycles [dict merge $registers [dict create gain $gain]]]
+set step_image [loop::spawn [list cosim::image $images [dict get $step_cfg logic_settings]]]
 
 # the settling run's close in the fast-lock gear: pump at the gear code, R with rgear beside it
 set gear_code [expr {min(3 * $icp + 2, 15)}]
@@ -80,21 +97,10 @@ set predicted [loop::predicted_settle $fit_vc $fit_f $vmid $n $icp_a $r $c1 $c2 
     $gear_icp_a $gear_share]
 bench::say predicted_settle_ns [expr {$predicted * 1e9}]
 
-set images [file join [bench::get dir] logic]
-file mkdir $images
-set registers [dict create band $band trim $trim icp $icp skew 0]
-set ten_image [loop::spawn [list cosim::image $images [dict merge $registers [dict create \
-    nint [lindex $ten_channel 0] nfrac [lindex $ten_channel 1] gain $gain_ten]]]]
-set settle_logic [cosim::image $images [dict merge $registers [dict create nint [lindex $settle_channel 0] \
-    nfrac [lindex $settle_channel 1] gain $gain gear_close 1]]]
-set logic [loop::collect $ten_image]
-set settle_cfg [loop::settle_config $models $tuning $vmid $settle_logic $delay $dtc_base \
+set settle_cfg [loop::settle_config $models $tuning $vmid [loop::collect $settle_image] $delay $dtc_base \
     [lindex $settle_channel 0] $predicted]
 bench::say settle_limit_ns [expr {[dict get $settle_cfg tstop] * 1e9}]
-# the step run has no gear, and leaves rgear out: with it in, gear low, the step run at
-# typical ended on a time step too small 32 cycles after the step
-set step_cfg [loop::step_config [dict remove $models rgear] $tuning $delay $dtc_base $step_nint $step_lsbs \
-    $step_before $step_cycles [dict merge $registers [dict create gain $gain]]]
+dict set step_cfg logic [loop::collect $step_image]
 
 # the settling run on one worker, the lock search on the transistor ring and the
 # ten-cycle run on the other, and the step run on whichever is free first
@@ -102,6 +108,8 @@ set start [clock milliseconds]
 set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
 set step_deck [bench::deck step [loop::settling_deck step $step_cfg]]
 set chain [loop::start_chain [list $settle_deck $step_deck]]
+bench::say presets_wall_s [expr {($start - $bench_start) / 1000.0}]
+set logic [loop::collect $ten_image]
 
 # ten cycles from lock on the transistor ring under the whole logic, the reference 20 ps
 # early at the first judged edge

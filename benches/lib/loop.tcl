@@ -1006,7 +1006,8 @@ proc loop::settle_config {models rows vmid logic delay dtc_base nint predicted} 
 
 # step run configuration: integer channel nint started in lock (vc and C1 at the fitted
 # lock voltage, the reference on the feedback edge), a dtc step of `lsbs` codes from the
-# bias code after `before` reference cycles, `after` cycles recorded
+# bias code after `before` reference cycles, `after` cycles recorded. The caller builds the
+# logic image from `logic_settings` and puts it in as `logic`.
 proc loop::step_config {models rows delay dtc_base nint lsbs before after settings} {
     variable fref
     if {$lsbs != 16} { error "the logic's bandwidth step is 16 LSB, not $lsbs" }
@@ -1021,7 +1022,7 @@ proc loop::step_config {models rows delay dtc_base nint lsbs before after settin
     dict set settings nint $nint
     dict set settings nfrac 0
     dict set settings step_fs [expr {round($at * 1e15)}]
-    dict set cfg logic [cosim::image [file join [bench::get dir] logic] $settings]
+    dict set cfg logic_settings $settings
     dict set cfg codes cosim
     dict set cfg chgtol $loop::step_chgtol
     dict set cfg step_edge [expr {[dict get $cfg tref0] + ($before + 1) / $fref}]
