@@ -24,8 +24,11 @@ namespace eval loop {
     # long run, and a smaller charge tolerance keeps the steps below the size where it does.
     variable chain_aid ".options gminfactor=2 chgtol=1e-17"
     variable step_chgtol 1e-15
-    # relative tolerance of the settling and step runs
-    variable behav_reltol 1e-3
+    # relative tolerance of the settling and step runs. At 1e-3 the slow corner's settling
+    # run ended on a time step too small at 7 ns and its step run at 3 ns, in the sense flop,
+    # and their aided reruns (chgtol 1e-17) take about as many points as 1e-4 does at the
+    # charge tolerances here, because the charge part of the error bound scales with both.
+    variable behav_reltol 1e-4
     # relative tolerance of the whole macro, one value for the lock search and the ten-cycle
     # run, so that the ten-cycle run starts at the vc that the search found. At 1e-3 the
     # ring runs some 800 ppm slower than at 1e-4, a steady drift that the search takes up.
