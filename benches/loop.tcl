@@ -102,12 +102,20 @@ set settle_cfg [loop::settle_config $models $tuning $vmid [loop::collect $settle
 bench::say settle_limit_ns [expr {[dict get $settle_cfg tstop] * 1e9}]
 dict set step_cfg logic [loop::collect $step_image]
 
-# the settling run on one worker, the lock search on the transistor ring and the
-# ten-cycle run on the other, and the step run on whichever is free first
+# two workers. A long settling run has one to itself, and the lock search, the ten-cycle
+# run and the step run go on the other, the step run on whichever is free first. A short
+# one follows the lock search on the first worker, and the step run comes ahead of the
+# ten-cycle run on the second, which keeps the two workers' loads closer.
 set start [clock milliseconds]
 set settle_deck [bench::deck settle [loop::settling_deck settle $settle_cfg]]
 set step_deck [bench::deck step [loop::settling_deck step $step_cfg]]
-set chain [loop::start_chain [list $settle_deck $step_deck]]
+set settle_alone [expr {[dict get $settle_cfg tstop] >= $loop::settle_alone}]
+if {$settle_alone} {
+    set chain [loop::start_chain [list $settle_deck $step_deck]]
+} else {
+    set step_chain [loop::start_chain [list $step_deck]]
+}
+bench::say settle_alone $settle_alone
 bench::say presets_wall_s [expr {($start - $bench_start) / 1000.0}]
 set logic [loop::collect $ten_image]
 
@@ -124,12 +132,18 @@ bench::say lock_search_runs [dict get $ten_cfg search_runs]
 bench::say lock_search_wall_s [expr {([clock milliseconds] - $start) / 1000.0}]
 set ten_cfg [loop::align $ten_cfg $align_folder -20e-12 $cycles $lsb $dtc_base]
 set ten_deck [bench::deck ten [loop::ten_deck ten $ten_cfg]]
+if {!$settle_alone} {
+    set chain [loop::start_chain [list $settle_deck]]
+    loop::wait_chain $step_chain
+}
 bench::run $ten_deck
 bench::say ten_wall_s [expr {[file mtime [file join [file dirname $ten_deck] ten.dat]] - $start / 1000.0}]
 set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
 dict for {name value} $ten { bench::say $name $value }
 
-if {[loop::claim $step_deck]} {
+if {!$settle_alone} {
+    bench::say step_after_settle 0
+} elseif {[loop::claim $step_deck]} {
     loop::wait_chain [loop::start_chain [list $step_deck]]
     bench::say step_after_settle 0
 } else {

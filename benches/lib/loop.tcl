@@ -37,6 +37,9 @@ namespace eval loop {
     # timer loads 448 and counts two cycles on the co-simulation wrapper's clock before the
     # handover, so 446 reference cycles of the run are in the gear.
     variable gear_cycles 446
+    # a settling run whose limit reaches this has a worker to itself (the slow corner's
+    # limit is about 1.24 us, typical's 670 ns)
+    variable settle_alone 1000e-9
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf rgear preset cgm_bias vreg}
     variable ports {
