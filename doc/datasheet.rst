@@ -291,16 +291,25 @@ first search run at typical on 249f33e read −10560 ppm from 2 to 4 ns, −3861
 to 8 ns and −3726 ppm from 8 to 10 ns). The run ends 0.5 ns after its last judged
 feedback edge is due.
 
-The bench runs two ngspice processes. The settling run takes one, and the lock search
-and the ten-cycle run on transistors take the other; the step run goes to whichever is
-free first. The step run uses a charge tolerance of 1e-15, which halves its time points
-at the reference and feedback edges. The settling run keeps 1e-16, because at the slow
-corner it ended on a time step too small with 1e-15 (``doc/failures.rst``). The bench's
-length is set either by the settling run (873 ns at the fast corner on e14bab4, and by the
-model about 1460 ns at the slow one) or by the transistor runs on the other worker (two 10 ns lock search runs
-and the ten-cycle run of about 50 ns, at 24 to 38 s of CPU a simulated ns). The bench
-prints each run's end as seconds from the start of the runs (``settle_wall_s``,
-``step_wall_s``, ``lock_search_wall_s``, ``ten_wall_s``).
+The bench runs two ngspice processes. In its presets the DTC fit and the divider delay
+run beside the band search and the oscillator fit, and the three logic images are built
+beside the pump, filter and regulator runs. A settling run whose limit is 1 µs or more
+(the slow corner's) then has one worker to itself, and the lock search, the ten-cycle run
+and the step run take the other, the step run going to whichever is free first. A
+shorter settling run follows the lock search on the first worker, and the step run goes
+ahead of the ten-cycle run on the second. The step run uses a charge tolerance of 1e-15,
+which halves its time points at the reference and feedback edges. The settling run keeps
+1e-16, because at the slow corner it ended on a time step too small with 1e-15, and both
+keep a relative tolerance of 1e-4, with which they failed at 1e-3 (design failures,
+"Behavioural loop runs at a relative tolerance of 1e-3"). The lock search and the
+ten-cycle run of the whole macro share one relative tolerance, 1e-3, so that the
+ten-cycle run starts at the vc that the search found. It takes less than half the time
+points of 1e-4. The transistor ring runs slower at 1e-3, a steady drift that the search
+takes up: the first search runs read −869, −1264 and −657 ppm at typical, the slow and
+the fast corner, so every corner now takes two search runs. The bench prints each run's
+end as seconds from the start of the runs (``settle_wall_s``, ``step_wall_s``,
+``lock_search_wall_s``, ``ten_wall_s``), the presets' wall time (``presets_wall_s``) and
+which arrangement it took (``settle_alone``).
 
 .. list-table:: Loop bench alone on 2 workers, machine load 8 to 10 on 8 cores
    :header-rows: 1

@@ -1004,3 +1004,20 @@ Lock search start at the slow corner
    point the estimate would have put the first runs about +84, −247 and +233 ppm off at
    typical, slow and fast (worked out from the search runs of the sign-off run on
    249f33e), so two corners would need a second run.
+
+Behavioural loop runs at a relative tolerance of 1e-3
+   With ``reltol=1e-3`` in place of 1e-4, the slow corner's settling run ended on "Timestep
+   too small" at 7.2 ns (singular matrix at an internal drain node of the sense flop) and
+   its step run at 3.1 ns (``loop`` bench at ss on 47531c5). Both went to the chain's aided
+   rerun with ``chgtol=1e-17``. Over the first 60 ns of the slow corner's settling deck, that
+   setting took 7408 time points and 83 s of CPU against 9082 points and 102 s at the
+   signed-off 1e-4 and 1e-16 (scratch copies of the bench's deck outside ``signoff``). The
+   charge part of the truncation error bound scales with the product of the two
+   tolerances, so the aided rerun gains little. Cause: the gate-current model on PMOS pass
+   devices, as in "Settling runs at the slow and fast corners on the two-way trim ring".
+   The same deck with ``.options klu`` took 9108 points and no less CPU, and with
+   ``trtol=7`` it took exactly the 9082 points of the signed-off deck, because ngspice
+   holds ``trtol`` at 1 in a deck with XSPICE devices. Fix: the settling and step runs stay
+   at ``reltol=1e-4``. The whole macro's runs (lock search and ten-cycle run) take 1e-3.
+   Open: the settling and step runs cost about 1.8 and 0.8 s of CPU a simulated ns at
+   typical and are now the bench's longest runs.
