@@ -406,6 +406,49 @@ In the manual close the slow corner's settling run was predicted at 1266 ns with
 of 1570 ns, and did not end within CI's time in the sign-off run on 249f33e. The typical
 corner's settling run there ran to its 800 ns limit in 3379 s of wall time under CI's load.
 
+With the macro's runs at ``reltol=1e-3`` and the presets run side by side, the bench gave
+the figures below, alone on 2 workers at a machine load of 5 to 7 on 8 cores. An earlier
+slow-corner run on 47531c5 was stopped after its ten-cycle run, because its settling and
+step runs had gone to their aided reruns at ``reltol=1e-3``. The settling and step
+figures equal those of CI run 6 on 80e6d79, since their decks did not change.
+
+.. list-table:: Loop bench with the macro at reltol 1e-3, alone on 2 workers
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - commit
+     - 0adbed4
+     - 6f0027f (47531c5 gave the same lock search and ten-cycle figures)
+     - 6f0027f
+   * - presets' wall time (s)
+     - 86.7
+     - 85.9
+     - 92.3
+   * - lock search: runs; ring error of the last run (ppm); end (s from the start of the runs)
+     - 2; −15.1; 283
+     - 2; −123.2; 238
+     - 2; −8.7; 305
+   * - ten-cycle run: wrong counts; worst change a cycle; correction's sign right; end (s)
+     - 0; 4.55 ps; 1; 912
+     - 0; 8.38 ps; 1; 668
+     - 0; 3.52 ps; 1; 1314
+   * - settling run: length; end (s); step run's end (s)
+     - 553 ns; 1013; 1429
+     - 905 ns; 1369; 1152
+     - 584 ns; 1585; 544
+   * - ``locked``; ``residual_ps``; ``step_mismatch_pct``; CPU of the bench (s)
+     - 1; 8.87; 3.67; 2658
+     - 1; 7.86; 6.27; 2729
+     - 1; 6.92; 4.90; 3152
+
+The typical run took the older arrangement (step run after the ten-cycle run on the same
+worker). In CI run 6 the three corners took 3169, 3290 and 3628 s of CPU, and the
+ten-cycle run took 56337 time points at typical and 41472 at the slow corner against
+24191 and 19173 here.
+
 Blocks
 ~~~~~~
 
