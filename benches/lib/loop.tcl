@@ -24,10 +24,22 @@ namespace eval loop {
     # long run, and a smaller charge tolerance keeps the steps below the size where it does.
     variable chain_aid ".options gminfactor=2 chgtol=1e-17"
     variable step_chgtol 1e-15
+    # relative tolerance of the settling and step runs. At 1e-3 the slow corner's settling
+    # run ended on a time step too small at 7 ns and its step run at 3 ns, in the sense flop,
+    # and their aided reruns (chgtol 1e-17) take about as many points as 1e-4 does at the
+    # charge tolerances here, because the charge part of the error bound scales with both.
+    variable behav_reltol 1e-4
+    # relative tolerance of the whole macro, one value for the lock search and the ten-cycle
+    # run, so that the ten-cycle run starts at the vc that the search found. At 1e-3 the
+    # ring runs some 800 ppm slower than at 1e-4, a steady drift that the search takes up.
+    variable macro_reltol 1e-3
     # the settling run closes in the fast-lock gear, as the sequencer's own close does. Its
     # timer loads 448 and counts two cycles on the co-simulation wrapper's clock before the
     # handover, so 446 reference cycles of the run are in the gear.
     variable gear_cycles 446
+    # a settling run whose limit reaches this has a worker to itself (the slow corner's
+    # limit is about 1.24 us, typical's 670 ns)
+    variable settle_alone 1000e-9
     # blocks that the settling run holds; each is "cell" (transistors) or "behav"
     variable blocks {refbuf dtc pfd cp sense_ff lpf rgear preset cgm_bias vreg}
     variable ports {
@@ -141,7 +153,7 @@ aring vdd_ring ring_clk ring_model
 [dict get $cfg divider]
 [loop::divider_output [dict get $cfg codes]]
 
-.options method=trap reltol=1e-4 rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
+.options method=trap reltol=$loop::behav_reltol rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
@@ -779,7 +791,7 @@ Cw_early early 0 {cwire}
 .ic [join [loop::divider_ic xana.xmmd]]
 * every block switches at ring rate here, so a looser charge tolerance and a 4 ps
 * ceiling serve: feedback edges agreed with 1e-16 and 2 ps to 0.3 ps
-.options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-15
+.options method=trap reltol=$loop::macro_reltol rshunt=1e10 chgtol=1e-15
 .save v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) i(vdd)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 [expr {[dict exists $cfg extra] ? [dict get $cfg extra] : ""}]
@@ -1000,7 +1012,8 @@ proc loop::settle_config {models rows vmid logic delay dtc_base nint predicted} 
 
 # step run configuration: integer channel nint started in lock (vc and C1 at the fitted
 # lock voltage, the reference on the feedback edge), a dtc step of `lsbs` codes from the
-# bias code after `before` reference cycles, `after` cycles recorded
+# bias code after `before` reference cycles, `after` cycles recorded. The caller builds the
+# logic image from `logic_settings` and puts it in as `logic`.
 proc loop::step_config {models rows delay dtc_base nint lsbs before after settings} {
     variable fref
     if {$lsbs != 16} { error "the logic's bandwidth step is 16 LSB, not $lsbs" }
@@ -1015,7 +1028,7 @@ proc loop::step_config {models rows delay dtc_base nint lsbs before after settin
     dict set settings nint $nint
     dict set settings nfrac 0
     dict set settings step_fs [expr {round($at * 1e15)}]
-    dict set cfg logic [cosim::image [file join [bench::get dir] logic] $settings]
+    dict set cfg logic_settings $settings
     dict set cfg codes cosim
     dict set cfg chgtol $loop::step_chgtol
     dict set cfg step_edge [expr {[dict get $cfg tref0] + ($before + 1) / $fref}]
