@@ -203,7 +203,7 @@ at the three corners.
 
 The ten-cycle run at the slow corner failed in CI run 2 (798a87a), its error growing 57 ps
 a cycle. The regulator's start state had been taken with the whole vco supply current as
-the ring's load (``doc/failures.rst``). The run now loads ``vdd_ring`` with the ring's own
+the ring's load (Design failures). The run now loads ``vdd_ring`` with the ring's own
 current, measured on an ideal rail at the lock point. At the fast corner -40 °C the
 preset sits 17 mV above the lock voltage, because band 15 already runs at 5.8 GHz there.
 The ring then starts 15 % fast, and the error's tail decays with R·C1 (about 95 ns), so
@@ -224,7 +224,7 @@ point, the first run read +50 ppm at typical (``loop`` bench on bfc8c10) and +18
 the fast corner (lock search and ten-cycle run outside ``signoff`` with the procedures of
 403cfc7), so one run sufficed at both. At the slow corner the first run read −786 ppm and
 the second −73 ppm (``loop`` bench on bfc8c10), but the ring's frequency was still moving
-there at the end of both runs (``doc/failures.rst``).
+there at the end of both runs (Design failures).
 
 .. list-table:: Transistor worker of the loop bench
    :header-rows: 1
@@ -349,12 +349,12 @@ which arrangement it took (``settle_alone``).
 
 The fast corner's run on e14bab4 ended every run and then failed its log check on a
 pause line, and the slow corner's run on 842c148 failed in its settling run
-(``doc/failures.rst``). Their other figures were taken from the runs' waveforms by the
+(Design failures). Their other figures were taken from the runs' waveforms by the
 bench's own measurement commands (``fracn.loop settle`` and ``fracn.loop step``), and
 their wall and CPU times are those of the whole ``signoff sim`` command. The settling run
 now keeps ``chgtol=1e-16``, the setting of CI run 4, so the fast corner's settling run
-takes about twice the time points of its run on e14bab4 (by the 30 ns comparison in
-``doc/failures.rst``).
+takes about twice the time points of its run on e14bab4 (by the 30 ns comparison in the
+design failures).
 
 With the settling run in the fast-lock gear, the bench gave the figures below, alone on
 2 workers at a machine load of about 11 on 8 cores. The settling runs met their windows

@@ -163,7 +163,7 @@ project yet; such rows stand in ``signoff/pending``.
      - The settling runs ended on "Timestep too small" at the slow and fast corners.
      - ``lock_corners``, ``lock_residual``
      - The cause was the start of a ``dac_bridge`` ramp, which is no breakpoint; the
-       divider edge now ends a second bridge's ramp (``doc/failures.rst``).
+       divider edge now ends a second bridge's ramp (Design failures).
      - ``loop`` bench settling run at every corner.
    * - FL-7
      - A divider that stops above its range reads as a slow ring.

@@ -524,7 +524,7 @@ from the ``vco`` level without its ``vreg`` instance). The ring, its three
 on ``clk_div`` are all in place. With the regulator in the run, every kick and every DC
 step moved ``vdd_ring`` through 20 pF and settled over several nanoseconds, so each
 kick's phase step spilled into the next kicks and the DC-shift windows (see
-``doc/failures.rst``). The regulator reaches the model through its own transfer
+Design failures). The regulator reaches the model through its own transfer
 functions instead. Node ``ring1`` is kicked and measured; the three stages are
 identical, so the noise records of ``ring1`` are repeated for ``ring2`` and ``ring3``
 with ``measured_at`` naming the node that was simulated. A device shared by the stages
