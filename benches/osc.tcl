@@ -2,6 +2,15 @@ source [file join [file dirname [info script]] lib osc.tcl]
 
 bench::corner
 
+# Ceilings of this bench's own runs, coarser than the shared ones that the model, loop
+# and div benches keep. Each was set from runs of the same deck at both ceilings
+# (Design failures, Oscillator bench time).
+set osc::steps 140
+set osc::slow_step 6e-12
+set osc::slow_steps 180
+set osc::pilot_step 1.5e-12
+set osc::duty_steps 100
+
 lassign [cp::window] pump_lo pump_hi
 lassign [osc::window $pump_lo $pump_hi] lo hi
 set result [osc::sweep $lo $hi]

@@ -164,25 +164,45 @@ def landing(tuning, lo, hi, preset, targets):
     return rows, max(row[3] for row in rows)
 
 
+def read_run(path):
+    """wrdata file with one time column, then ring node, vdd_ring, vdd branch and clock."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 5:
+        raise MeasureError(f"{path}: {data.shape[1]} columns, expected 5")
+    return data
+
+
 def main(argv):
     usage = (
-        "usage: python3 -m fracn.osc ring FILE SETTLE DRIFT | clock FILE SETTLE | overlap LOW HIGH [LOW HIGH]... | "
-        "duty DUTY... | landing TABLE LO HI PRESET TARGET..."
+        "usage: python3 -m fracn.osc ring FILE SETTLE DRIFT | rings SETTLE DRIFT FILE... | clock FILE SETTLE | "
+        "clocks SETTLE FILE... | overlap LOW HIGH [LOW HIGH]... | duty DUTY... | landing TABLE LO HI PRESET TARGET..."
     )
     if len(argv) < 1:
         raise SystemExit(usage)
     if argv[0] == "ring" and len(argv) == 4:
-        # wrdata file with one time column, then ring node, vdd_ring, vdd branch and clock
-        data = np.loadtxt(argv[1], ndmin=2)
-        if data.shape[1] != 5:
-            raise MeasureError(f"{argv[1]}: {data.shape[1]} columns, expected 5")
-        for name, value in ring_figures(*data.T, float(argv[2]), float(argv[3])).items():
+        for name, value in ring_figures(*read_run(argv[1]).T, float(argv[2]), float(argv[3])).items():
             print(f"{name} = {value:.9g}")
+    elif argv[0] == "rings" and len(argv) >= 4:
+        # a run whose waves give no figure is reported as error_N, and the caller decides;
+        # a file that can't be read stops the whole call
+        settle, drift = float(argv[1]), float(argv[2])
+        runs = [read_run(path) for path in argv[3:]]
+        for index, data in enumerate(runs):
+            try:
+                figures = ring_figures(*data.T, settle, drift)
+            except MeasureError as error:
+                print(f"error_{index} = {error}")
+                continue
+            for name, value in figures.items():
+                print(f"{name}_{index} = {value:.9g}")
     elif argv[0] == "clock" and len(argv) == 3:
-        data = np.loadtxt(argv[1], ndmin=2)
-        if data.shape[1] != 5:
-            raise MeasureError(f"{argv[1]}: {data.shape[1]} columns, expected 5")
+        data = read_run(argv[1])
         print(f"duty_change = {duty_change(data[:, 0], data[:, 4], float(argv[2])):.9g}")
+    elif argv[0] == "clocks" and len(argv) >= 3:
+        settle = float(argv[1])
+        for index, path in enumerate(argv[2:]):
+            data = read_run(path)
+            print(f"duty_change_{index} = {duty_change(data[:, 0], data[:, 4], settle):.9g}")
     elif argv[0] == "overlap" and len(argv) >= 5 and len(argv) % 2 == 1:
         bands = np.array([float(word) for word in argv[1:]]).reshape(-1, 2)
         print(f"overlap_pct = {band_overlap_pct(bands):.6g}")

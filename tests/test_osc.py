@@ -194,3 +194,63 @@ def test_landing_from_the_command_line(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "landing_4p0g = " in out and "band_6p0g = " in out
     assert out.strip().splitlines()[-1].startswith("landing = ")
+
+
+def write_run(path, t, ring, vring, branch, clock):
+    np.savetxt(path, np.column_stack([t, ring, vring, branch, clock]))
+    return str(path)
+
+
+def test_rings_report_every_run_in_order(tmp_path, capsys):
+    slow = write_run(tmp_path / "slow.txt", *waves(freq=4e9, vring=0.40))
+    fast = write_run(tmp_path / "fast.txt", *waves(freq=6e9, vring=0.50))
+    for order in ([slow, fast], [fast, slow]):
+        main(["rings", "1e-9", "0.01", *order])
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        expected = [4e9, 6e9] if order[0] == slow else [6e9, 4e9]
+        for index, frequency in enumerate(expected):
+            assert float(out[f"freq_hz_{index}"]) == pytest.approx(frequency, rel=1e-3)
+            assert float(out[f"vring_v_{index}"]) == pytest.approx(0.40 if frequency == 4e9 else 0.50)
+
+
+def test_rings_name_a_run_that_gives_no_figure(tmp_path, capsys):
+    good = write_run(tmp_path / "good.txt", *waves())
+    short = write_run(tmp_path / "short.txt", *waves(freq=1e9))
+    main(["rings", "1e-9", "0.01", short, good])
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "fewer than five" in out["error_0"]
+    assert "freq_hz_0" not in out
+    assert float(out["freq_hz_1"]) == pytest.approx(5e9, rel=1e-3)
+    assert "error_1" not in out
+
+
+def test_rings_fail_on_a_missing_or_garbled_file(tmp_path):
+    good = write_run(tmp_path / "good.txt", *waves())
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(MeasureError):
+        main(["rings", "1e-9", "0.01", good, str(garbled)])
+    with pytest.raises(OSError):
+        main(["rings", "1e-9", "0.01", good, str(tmp_path / "missing.txt")])
+
+
+def test_clocks_report_the_change_of_each_run_in_order(tmp_path, capsys):
+    t, settled = clock_wave([0.5, 0.5, 0.5, 0.5])
+    _, moving = clock_wave([0.5, 0.5, 0.46, 0.52])
+    ring = 0.45 * (0.5 + 0.5 * np.sin(2 * np.pi * 5e9 * t))
+    supply = np.full_like(t, 0.45)
+    paths = [write_run(tmp_path / f"{name}.txt", t, ring, supply, -1e-3 * supply, clock)
+             for name, clock in (("settled", settled), ("moving", moving))]
+    for order in (paths, paths[::-1]):
+        main(["clocks", "4e-9", *order])
+        out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        changes = [0.0, 0.06] if order[0] == paths[0] else [0.06, 0.0]
+        for index, change in enumerate(changes):
+            assert float(out[f"duty_change_{index}"]) == pytest.approx(change, abs=5e-3)
+
+
+def test_clocks_fail_on_a_garbled_file(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(MeasureError):
+        main(["clocks", "4e-9", str(garbled)])

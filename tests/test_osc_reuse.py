@@ -43,6 +43,9 @@ proc osc::figures {file settle} {
     return [dict create freq_hz [expr {(20 - [scan $band %d]) * 1e9 * $vc}] vring_v $vc supply_a 1e-3 \
         duty 0.5 drift 0]
 }
+proc osc::figures_all {files settle} {
+    lmap file $files { list [expr {[catch {osc::figures $file $settle} result] ? "error" : "ok"}] $result }
+}
 proc count {pattern} { llength [lsearch -all -glob $::runs $pattern] }
 """
 

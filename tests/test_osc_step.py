@@ -53,6 +53,9 @@ proc osc::figures {file settle} {
     return [dict create freq_hz [expr {(20 - [scan $band %d]) * 1e9 * $vc}] vring_v $vc supply_a 1e-3 \
         duty 0.5 drift 0]
 }
+proc osc::figures_all {files settle} {
+    lmap file $files { list [expr {[catch {osc::figures $file $settle} result] ? "error" : "ok"}] $result }
+}
 proc pilots {vc} { lsearch -all -inline -glob $::runs "osc_pilot_[string map {. p} $vc] *" }
 """
 
@@ -231,3 +234,46 @@ puts "ops = $::ops"
 """)
     assert out["logs"] == "aided noop_a,ran plain_b"
     assert out["ops"] == "noop_a.sp"
+
+
+def test_a_count_of_steps_replaces_the_default(tmp_path):
+    out = run_tcl(tmp_path, """
+puts "default = [osc::ceiling 2e-10]"
+puts "given = [osc::ceiling 2e-10 {} 100]"
+puts "capped = [osc::ceiling 2.5e-10 {} 100]"
+puts "bad = [catch {osc::ceiling 2e-10 {} 0}]"
+puts "garbled = [catch {osc::ceiling 2e-10 {} many}]"
+""")
+    assert out["default"] == "1.0e-12"
+    assert out["given"] == "2.0e-12"
+    assert out["capped"] == "2.0e-12"
+    assert out["bad"] == "1"
+    assert out["garbled"] == "1"
+
+
+def test_duty_runs_take_their_own_count(tmp_path):
+    # 5 GHz target: 2 ps at 100 steps, 1 ps at the default 200
+    out = run_tcl(tmp_path, """
+set osc::duty_steps 100
+osc::measure {{0 4 0.3}} 8e-9 4e-9 {2e-10} $osc::duty_steps
+puts "duty = [ceiling osc_b00_t4_0p3_long]"
+set osc::made [dict create]
+osc::measure {{0 4 0.3}} 8e-9 4e-9 {2e-10}
+puts "plain = [ceiling osc_b00_t4_0p3_long]"
+""")
+    assert out["duty"] == "2.0e-12"
+    assert out["plain"] == "1.0e-12"
+
+
+def test_the_long_pilot_keeps_its_own_ceiling(tmp_path):
+    out = run_tcl(tmp_path, """
+set osc::slow_step 8e-12
+osc::pilots 4 {0.21}
+puts "long = [ceiling osc_pilot_0p21]"
+set osc::long_step 6e-12
+set osc::made [dict create]
+osc::pilots 4 {0.22}
+puts "changed = [ceiling osc_pilot_0p22]"
+""")
+    assert out["long"] == "4e-12"
+    assert out["changed"] == "6e-12"

@@ -25,8 +25,9 @@ namespace eval osc {
     # widest ratio of band 15's period to band 0's at one vc, so that a band's own period
     # is never overestimated
     variable span 2.5
-    # ceiling of the short pilot, whose ring may run at up to 15 GHz
+    # ceilings of the short pilot, whose ring may run at up to 15 GHz, and of the long one
     variable pilot_step 1e-12
+    variable long_step 4e-12
     # a ring that gives fewer than five cycles in this time counts as stopped
     variable longest 15e-9
     # vdd_ring may stand this far from vc and still count as regulated
@@ -43,6 +44,8 @@ namespace eval osc {
     # the two halves of a duty-cycle run may differ by this much, or it has not settled
     variable duty_settled 0.003
     variable duty_trims {0 4 7}
+    # steps in the target period of a duty-cycle run
+    variable duty_steps 200
     # clock column of the oscillator runs: the divider clock, or the serializer input in
     # the duty-cycle runs
     variable clock clk_div
@@ -166,20 +169,23 @@ proc osc::run_options {} {
 }
 
 # time step ceiling on a 0.1 ps grid, for a band at a point whose slowest period (band
-# 15's) is given, or for a run whose own period is given with no band
-proc osc::ceiling {period {band {}}} {
+# 15's) is given, or for a run whose own period is given with no band; count replaces
+# the steps a period where given
+proc osc::ceiling {period {band {}} {count {}}} {
     variable step
     variable steps
     variable slow_step
     variable slow_steps
     variable span
     if {![string is double -strict $period] || $period <= 0} { error "no time step ceiling for a period of $period s" }
+    if {$count eq ""} { set count $steps }
+    if {![string is double -strict $count] || $count <= 0} { error "no time step ceiling for $count steps a period" }
     set own $period
     if {$band ne ""} {
         if {![string is integer -strict $band] || $band < 0 || $band > 15} { error "band $band is not 0 to 15" }
         set own [expr {$period * (1.0 / $span + (1 - 1.0 / $span) * $band / 15.0)}]
     }
-    set ceiling [expr {max(min($step, $period / $steps), min($slow_step, $own / $slow_steps))}]
+    set ceiling [expr {max(min($step, $period / $count), min($slow_step, $own / $slow_steps))}]
     set tenths [expr {int(floor($ceiling * 1e13 + 1e-6))}]
     if {$tenths < 1} { error "no time step ceiling for a period of $period s" }
     return [format %.1fe-12 [expr {$tenths / 10.0}]]
@@ -321,13 +327,28 @@ proc osc::overlap {bands} {
     return [dict get [bench::figures $output overlap_pct] overlap_pct]
 }
 
-proc osc::figures {file settle} {
+# figures of several runs from one python process, in the order given: {ok FIGURES} for
+# a run that measured, {error MESSAGE} for one whose waves gave no figure
+proc osc::figures_all {files settle} {
     variable drift
+    if {![llength $files]} { return {} }
     set status [catch {
-        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc ring $file $settle $drift 2>@1
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc rings $settle $drift {*}$files 2>@1
     } output]
-    if {$status} { error "[file tail $file]: $output" }
-    return [bench::figures $output {freq_hz vring_v supply_a duty drift}]
+    if {$status} { error "ring figures: $output" }
+    set names {freq_hz vring_v supply_a duty drift}
+    set index -1
+    return [lmap file $files {
+        incr index
+        if {[regexp -line "^error_$index = (.*)\$" $output -> message]} {
+            list error "[file tail $file]: $message"
+        } else {
+            set figures [bench::figures $output [lmap name $names {format %s_%d $name $index}]]
+            list ok [dict create {*}[concat {*}[lmap name $names {
+                list $name [dict get $figures ${name}_$index]
+            }]]]
+        }
+    }]
 }
 
 # runs already made in this bench: a pilot, operating point or transient is repeated with
@@ -359,7 +380,7 @@ proc osc::remember {key result} {
 # pilot figures at each vc: {current period}, the run growing until the slowest band gives
 # its cycles; a vc whose ring stopped is remembered as stopped
 proc osc::pilots {trim vcs} {
-    variable slow_step
+    variable long_step
     variable pilot_step
     variable longest
     set result [dict create]
@@ -382,7 +403,7 @@ proc osc::pilots {trim vcs} {
         set pending [lmap vc $pending {if {$vc <= $highest} continue; set vc}]
     }
     # a ring that needs the long pilot runs slower than 0.5 GHz
-    foreach stop [list 3e-9 $longest] ceiling [list $pilot_step $slow_step] {
+    foreach stop [list 3e-9 $longest] ceiling [list $pilot_step $long_step] {
         if {$stop == $longest} { set pending [concat $pending $direct] }
         if {![llength $pending]} continue
         set decks {}
@@ -395,8 +416,9 @@ proc osc::pilots {trim vcs} {
         }
         osc::run_all $decks
         set again {}
-        foreach vc $pending file $files {
-            if {[catch {osc::figures $file 0.3e-9} figures]} {
+        foreach vc $pending outcome [osc::figures_all $files 0.3e-9] {
+            lassign $outcome status figures
+            if {$status ne "ok"} {
                 if {![string match "*fewer than five*" $figures] && ![string match "*not oscillate*" $figures]} {
                     error $figures
                 }
@@ -422,8 +444,9 @@ proc osc::pilots {trim vcs} {
 
 # one transient a point: {band trim vc} in, a dict of figures out, in the same order;
 # a run length, where given, replaces the one from the slowest pilot, and a period a
-# point, where given, replaces the slowest pilot's in the time step ceiling
-proc osc::measure {points {length 0} {from 0} {periods {}}} {
+# point, where given, replaces the slowest pilot's in the time step ceiling, with count
+# steps in it where given
+proc osc::measure {points {length 0} {from 0} {periods {}} {count {}}} {
     variable settle
     variable cycles
     variable clock
@@ -451,7 +474,7 @@ proc osc::measure {points {length 0} {from 0} {periods {}}} {
         set slowest [lindex [dict get $pilots $vc] 1]
         set stop [expr {$length > 0 ? $length : $settle + ($cycles + 1.5) * $slowest}]
         if {[llength $periods]} {
-            set step [osc::ceiling [lindex $periods $index]]
+            set step [osc::ceiling [lindex $periods $index] {} $count]
         } else {
             set step [osc::ceiling $slowest $band]
         }
@@ -465,8 +488,10 @@ proc osc::measure {points {length 0} {from 0} {periods {}}} {
         dict set files $key $file
     }
     osc::run_all $decks
-    dict for {key file} $files {
-        osc::remember $key [osc::figures $file $start]
+    foreach key [dict keys $files] outcome [osc::figures_all [dict values $files] $start] {
+        lassign $outcome status figures
+        if {$status ne "ok"} { error $figures }
+        osc::remember $key $figures
     }
     variable made
     return [lmap key $keys {dict get $made $key}]
@@ -643,6 +668,7 @@ proc osc::duty {lo hi locks} {
     variable duty_stop
     variable duty_settle
     variable duty_settled
+    variable duty_steps
     set points {}
     set labels {}
     set periods {}
@@ -655,21 +681,27 @@ proc osc::duty {lo hi locks} {
         }
     }
     set clock ser
-    set status [catch {osc::measure $points $duty_stop $duty_settle $periods} results]
+    set status [catch {osc::measure $points $duty_stop $duty_settle $periods $duty_steps} results]
     set clock clk_div
     if {$status} { error $results }
-    set rows {}
-    foreach point $points label $labels figures $results {
+    set files [lmap point $points {
         lassign $point band trim vc
         set name [format "osc_b%02d_t%d_%s_long" $band $trim [string map {. p} $vc]]
-        set file [file join [bench::get dir] $name $name.txt]
-        set status [catch {
-            exec env PYTHONPATH=[bench::path] python3 -m fracn.osc clock $file $duty_settle 2>@1
-        } output]
-        if {$status} { error "[file tail $file]: $output" }
-        set change [dict get [bench::figures $output duty_change] duty_change]
+        file join [bench::get dir] $name $name.txt
+    }]
+    set status [catch {
+        exec env PYTHONPATH=[bench::path] python3 -m fracn.osc clocks $duty_settle {*}$files 2>@1
+    } output]
+    if {$status} { error "duty cycle change: $output" }
+    set index -1
+    set changes [bench::figures $output [lmap file $files {format duty_change_%d [incr index]}]]
+    set rows {}
+    set index -1
+    foreach label $labels figures $results file $files {
+        incr index
+        set change [dict get $changes duty_change_$index]
         if {$change > $duty_settled} {
-            error "duty cycle of $name still moves by $change"
+            error "duty cycle of [file rootname [file tail $file]] still moves by $change"
         }
         lappend rows [list {*}$label [dict get $figures freq_hz] [dict get $figures duty]]
     }
