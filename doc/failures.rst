@@ -1004,3 +1004,20 @@ Lock search start at the slow corner
    point the estimate would have put the first runs about +84, −247 and +233 ppm off at
    typical, slow and fast (worked out from the search runs of the sign-off run on
    249f33e), so two corners would need a second run.
+
+Oscillator bench ceilings of its own
+   The ``osc`` bench takes coarser time step ceilings than the shared ones that the
+   model, loop and div benches keep: 1/140 of band 15's period at the point, up to 6 ps
+   at 180 steps of a band's own period, 1.5 ps for the short pilot and 100 steps in the
+   target period of a duty-cycle run. Its ring and clock figures come from one python
+   call a batch. On ff84549 (``signoff sim`` at every point, one ngspice process, under
+   a machine load of 4 to 8) it took 343 to 425 s of CPU at −40 °C and 275 to 342 s at
+   125 °C, against 452 s at the slow corner and −40 °C on 616fbaa in the same way. Every
+   window end, band choice and kv band stayed the same; against the runs on e3eff63 the
+   largest shifts were 160 ppm in ``fmax_ghz``, 27 ppm in ``fmin_ghz``, 0.0004 in
+   ``overlap_pct``, 0.022 points in ``duty_error_pct`` (fast corner, −40 °C) and 0.0002
+   in ``landing``. What failed: at the 6 ps ceiling five runs at the bottom of the window
+   at the fast corner and −40 °C and one at typical and −40 °C ended on "Timestep too
+   small" at ``xvco.xreg.tail`` and ran again at ``reltol=1e-4`` under 2 ps; at 12 ps band 8
+   did the same at the slow corner. Cause: not found. Open: the bottom of the window is to
+   go back to the shared 4 ps ceiling, and the bench is still above 5 minutes.
