@@ -1038,3 +1038,21 @@ Behavioural loop runs at a relative tolerance of 1e-3
    at ``reltol=1e-4``. The whole macro's runs (lock search and ten-cycle run) take 1e-3.
    Open: the settling and step runs cost about 1.8 and 0.8 s of CPU a simulated ns at
    typical and are now the bench's longest runs.
+
+Oscillator bench ceilings of its own
+   The ``osc`` bench takes coarser time step ceilings than the shared ones that the
+   model, loop and div benches keep: 1/140 of band 15's period at the point, up to 6 ps
+   at 180 steps of a band's own period, 1.5 ps for the short pilot and 100 steps in the
+   target period of a duty-cycle run. Its ring and clock figures come from one python
+   call a batch. On ff84549 (``signoff sim`` at every point, one ngspice process, under
+   a machine load of 4 to 8) it took 343 to 425 s of CPU at −40 °C and 275 to 342 s at
+   125 °C, against 452 s at the slow corner and −40 °C on 616fbaa in the same way. Every
+   window end, band choice and kv band stayed the same; against the runs on e3eff63 the
+   largest shifts were 160 ppm in ``fmax_ghz``, 27 ppm in ``fmin_ghz``, 0.0004 in
+   ``overlap_pct``, 0.022 points in ``duty_error_pct`` (fast corner, −40 °C) and 0.0002
+   in ``landing``. What failed: at the 6 ps ceiling five runs at the bottom of the window
+   at the fast corner and −40 °C and one at typical and −40 °C ended on "Timestep too
+   small" at ``xvco.xreg.tail`` and ran again at ``reltol=1e-4`` under 2 ps; at 12 ps band 8
+   did the same at the slow corner. Cause: not found. Fix: the bottom of the window went back to the
+   shared 4 ps ceiling that those runs had on 616fbaa (not rerun at every point since).
+   Open: the bench is still above 5 minutes.
