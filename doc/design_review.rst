@@ -278,11 +278,19 @@ project yet; such rows stand in ``signoff/pending``.
        under a time-step ceiling that follows the ring period. The model bench's runs are
        tasks on its two workers, and its band search measures only the bands that it
        tries. A loop run that ends on a time step too small runs once more with a smaller
-       charge tolerance.
+       charge tolerance. The whole macro's runs (lock search and ten-cycle run) share
+       ``reltol=1e-3``, which halves their time points; the settling and step runs keep
+       1e-4, where 1e-3 ended on a time step too small. The divider's ratio runs stop on a
+       count of output edges, the osc bench takes ceilings of its own, and the unit tests
+       run on eight workers.
      - Each bench's CPU and wall time in the README from the sign-off run; the loop
        bench prints ``settle_wall_s``, ``step_wall_s``, ``lock_search_runs``,
-       ``lock_search_wall_s`` and ``ten_wall_s``. CI's time against 45 minutes stands in
-       ``ci-time`` in ``signoff/pending``.
+       ``lock_search_wall_s``, ``ten_wall_s`` and ``presets_wall_s``; the ``loop``
+       bench at every corner on 0adbed4 and 6f0027f took 2658 to 3152 s of CPU against
+       3169 to 3628 s in CI run 6, with the same settling and step figures. CI's time
+       against 45 minutes stands in ``ci-time``, and the benches' own times in
+       ``loop-bench-time``, ``osc-cpu``, ``div-cpu`` and ``model-cpu``, in
+       ``signoff/pending``.
    * - RV-8
      - At the slow process, 0.665 V and −40 °C the ``model`` bench found no operating
        point in its pump sweep.
