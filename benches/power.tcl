@@ -15,6 +15,10 @@ dict with presets {}
 lassign [loop::lock_voltage $tuning $target] vc
 set load [loop::load_at $tuning $vc]
 
+# the loop bench's macro runs take reltol 1e-3, but this deck ended there on a time step
+# too small at 0.76 ns at typical, so it keeps the 1e-4 that it was signed off with
+set loop::macro_reltol 1e-4
+
 set settle 4e-9
 set window 20e-9
 set cfg [dict create band $band trim $trim icp 7 vlock $vc cosim [list $ratio 16] \

@@ -1056,3 +1056,10 @@ Oscillator bench ceilings of its own
    did the same at the slow corner. Cause: not found. Fix: the bottom of the window went back to the
    shared 4 ps ceiling that those runs had on 616fbaa (not rerun at every point since).
    Open: the bench is still above 5 minutes.
+
+Power bench deck at the macro runs' tolerance
+   With the loop bench's whole-macro runs at ``reltol=1e-3``, the power bench's deck, made
+   by the same generator, ended on "Timestep too small" at 0.76 ns at typical (singular
+   matrix in the sense flop, ``power`` bench at tt on f05130c). Fix: the power bench sets
+   the tolerance back to 1e-4, the value that it was signed off with; it then gave
+   3.11 mW in 378 s of CPU (``power`` bench at tt, the commit after f05130c).
