@@ -246,7 +246,13 @@ project yet; such rows stand in ``signoff/pending``.
      - Tried: a ``refbuf`` and a ``dtc`` at code 16 on ``vdd`` between ``div_clk`` and
        the detector inputs, so both PFD inputs move alike, with the DTC's pushing above
        code 16 taken at each channel's mean code (1.80 ps pp at the slow corner). It
-       doubled the loop bench's CPU, so it is not merged yet.
+       doubled the loop bench's CPU, so it is not merged yet. Tried next: a latch-started
+       replica of the reference path's slow edge with its bank fixed at code 36, after the
+       divider's retiming flop, so that the fitted divider of the settling run carries it
+       (1.75 ps pp at the slow corner, loop bench locked there). It moves the divider's
+       clock-to-output delay to about one 4 GHz period, which the divider bench cannot
+       measure yet, and the power bench's whole-macro deck ended on a time step too small
+       with it, so it is not merged either.
      - Open: ``ref-path-pushing`` in ``signoff/pending``.
    * - RV-5
      - Random jitter left out the edges of the reference buffer, DTC, divider and
