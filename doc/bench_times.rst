@@ -1,4 +1,4 @@
-.. list-table:: CPU and wall time of each bench run (CI run 6, bash .ci/run on 80e6d79)
+.. list-table:: CPU and wall time of each bench run (CI run 7, bash .ci/run on 1dbc9f2)
    :header-rows: 1
 
    * - Bench
@@ -7,129 +7,129 @@
      - Wall (s)
    * - div
      - ff_0p735v_m40c at -40
-     - 408
-     - 446
+     - 335
+     - 329
    * - div
      - ff_0p735v_m40c at 125
-     - 343
-     - 407
+     - 227
+     - 259
    * - div
      - ss_0p665v_125c at -40
-     - 356
-     - 469
+     - 250
+     - 322
    * - div
      - ss_0p665v_125c at 125
-     - 327
-     - 437
+     - 235
+     - 276
    * - div
      - tt_0p70v_25c at -40
-     - 390
-     - 463
+     - 254
+     - 315
    * - div
      - tt_0p70v_25c at 125
-     - 309
-     - 401
+     - 227
+     - 289
    * - logic
      - tt_0p70v_25c
-     - 194
-     - 331
+     - 216
+     - 397
    * - loop
      - ff_0p735v_m40c
-     - 3628
-     - 2487
+     - 3052
+     - 2199
    * - loop
      - ss_0p665v_125c
-     - 3290
-     - 2417
+     - 2831
+     - 2137
    * - loop
      - tt_0p70v_25c
-     - 3169
-     - 2298
+     - 2674
+     - 2080
    * - lpf
      - ff_0p735v_m40c
      - 3
-     - 3
+     - 2
    * - lpf
      - ss_0p665v_125c
-     - 3
-     - 3
+     - 2
+     - 2
    * - lpf
      - tt_0p70v_25c
      - 3
-     - 3
+     - 2
    * - model
      - ff_0p735v_m40c
-     - 1647
-     - 1478
+     - 1715
+     - 1602
    * - model
      - ss_0p665v_125c
-     - 1234
-     - 1107
+     - 1272
+     - 1186
    * - model
      - tt_0p70v_25c
-     - 1627
-     - 1465
+     - 1648
+     - 1529
    * - osc
      - ff_0p735v_m40c at -40
-     - 555
-     - 603
+     - 426
+     - 458
    * - osc
      - ff_0p735v_m40c at 125
-     - 404
-     - 419
+     - 274
+     - 269
    * - osc
      - ss_0p665v_125c at -40
-     - 511
-     - 578
+     - 402
+     - 488
    * - osc
      - ss_0p665v_125c at 125
-     - 390
-     - 412
+     - 282
+     - 294
    * - osc
      - tt_0p70v_25c at -40
-     - 527
-     - 572
+     - 397
+     - 447
    * - osc
      - tt_0p70v_25c at 125
-     - 389
-     - 403
+     - 270
+     - 272
    * - power
      - tt_0p70v_25c
-     - 484
-     - 779
+     - 518
+     - 880
    * - preset
      - ff_0p735v_m40c at -40
      - 84
-     - 139
+     - 135
    * - preset
      - ff_0p735v_m40c at 125
      - 25
-     - 38
+     - 36
    * - preset
      - ss_0p665v_125c at -40
-     - 72
-     - 110
+     - 77
+     - 129
    * - preset
      - ss_0p665v_125c at 125
      - 24
-     - 34
+     - 43
    * - preset
      - tt_0p70v_25c at -40
-     - 83
-     - 138
+     - 96
+     - 164
    * - preset
      - tt_0p70v_25c at 125
-     - 24
-     - 39
+     - 27
+     - 46
    * - vreg
      - ff_0p735v_m40c
-     - 329
-     - 357
+     - 284
+     - 302
    * - vreg
      - ss_0p665v_125c
-     - 152
-     - 192
+     - 151
+     - 184
    * - vreg
      - tt_0p70v_25c
-     - 282
-     - 366
+     - 244
+     - 331

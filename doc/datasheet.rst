@@ -169,7 +169,7 @@ at cycle 60 against a step of 22.6 ps peak (step run at ff_0p735v_m40c in the si
 run on 249f33e). That drift is not removed by the 16-cycle baseline, so all 60 cycles
 before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
 
-.. list-table:: Closed loop, schematic, CI run 6 (``bash .ci/run`` on 80e6d79)
+.. list-table:: Closed loop, schematic, CI run 7 (``bash .ci/run`` on 1dbc9f2)
    :header-rows: 1
 
    * - Figure
@@ -185,9 +185,9 @@ before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
      - 905 ns; 46 ppm; 7.9 ps
      - 584 ns; 32 ppm; 6.9 ps
    * - ten-cycle run: wrong counts; worst change a cycle; pump charge
-     - 0; 4.2 ps; +0.64 fC
-     - 0; 8.6 ps; +0.61 fC
-     - 0; 3.3 ps; +0.71 fC
+     - 0; 4.5 ps; +0.64 fC
+     - 0; 8.4 ps; +0.60 fC
+     - 0; 3.5 ps; +0.72 fC
    * - step run: largest difference from the model, share of its peak
      - 3.7 %
      - 6.3 %
@@ -197,7 +197,9 @@ before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
      - 1
      - 1
 
-In CI run 4 (aad350b), with the settling run in the manual close, the settling runs took
+In CI run 6 (80e6d79), with the lock search and ten-cycle run at ``reltol=1e-4``, the
+ten-cycle runs' worst change a cycle was 4.2, 8.6 and 3.3 ps. In CI run 4 (aad350b), with
+the settling run in the manual close, the settling runs took
 800, 1610 and 900 ns and the ten-cycle runs' worst change a cycle was 4.6, 6.1 and 3.6 ps
 at the three corners.
 
@@ -447,7 +449,9 @@ figures equal those of CI run 6 on 80e6d79, since their decks did not change.
 The typical run took the older arrangement (step run after the ten-cycle run on the same
 worker). In CI run 6 the three corners took 3169, 3290 and 3628 s of CPU, and the
 ten-cycle run took 56337 time points at typical and 41472 at the slow corner against
-24191 and 19173 here.
+24191 and 19173 here. Under the load of the whole sign-off (CI run 7 on 1dbc9f2) they took
+2674, 2831 and 3052 s of CPU and 2080, 2137 and 2199 s of wall time, with the same
+figures.
 
 Blocks
 ~~~~~~

@@ -1,4 +1,4 @@
-.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 6, bash .ci/run on 80e6d79)
+.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 7, bash .ci/run on 1dbc9f2)
    :header-rows: 1
 
    * - Row
@@ -16,7 +16,7 @@
    * - ``range_high``
      - ≥ 6.0 GHz
      - 10.08
-     - 8.365
+     - 8.364
      - 11.74
      - schematic
    * - ``band_overlap``
@@ -195,15 +195,15 @@
      - schematic
    * - ``duty_cycle``
      - ≤ 2 %
-     - 0.4033
-     - 0.4722
-     - 0.4842
+     - 0.4074
+     - 0.4659
+     - 0.5087
      - schematic
    * - ``landing``
      - ≤ 0.5
-     - 0.05118
-     - 0.3972
-     - 0.2599
+     - 0.0514
+     - 0.3975
+     - 0.2598
      - schematic
    * - ``vreg_pm``
      - ≥ 45 deg
