@@ -251,8 +251,7 @@ project yet; such rows stand in ``signoff/pending``.
        divider's retiming flop, so that the fitted divider of the settling run carries it
        (1.75 ps pp at the slow corner, loop bench locked there). It moves the divider's
        clock-to-output delay to about one 4 GHz period, which the divider bench cannot
-       measure yet, and the power bench's whole-macro deck ended on a time step too small
-       with it, so it is not merged either.
+       measure yet, so it is not merged either.
      - Open: ``ref-path-pushing`` in ``signoff/pending``.
    * - RV-5
      - Random jitter left out the edges of the reference buffer, DTC, divider and
