@@ -116,7 +116,7 @@ def test_run_commands_check_half_the_lock_rule(tmp_path):
     code, out, _ = tcl(tmp_path, "set bench::corner [dict create vdd 0.7]\n" + CFG + "\nputs [loop::run_commands $cfg]")
     assert code == 0
     # half of 25 ps about the mean, and half of 100 ppm over 64 cycles of 4 ns (25.6 ps)
-    assert "if spread <= 1.25e-11 and walk <= 1.28e-11" in out
+    assert "if spread <= 1.25e-11 and walk <= 1.28e-11 and vecmax(abs(errors)) < 4e-9" in out
     assert "val=0.35" in out
     # the first check needs 65 reference edges after the release
     assert "let cycle = 65\n" in out

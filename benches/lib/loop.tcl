@@ -181,7 +181,7 @@ quit
 # last reference edge and its feedback edge are both in the data. Each error is the first
 # feedback edge less the first reference edge after 1 ns before the source edge; an edge
 # more than 1 ns early or missing reads a cycle off and fails the check, and a measure that
-# fails leaves its error at 1 s.
+# fails leaves its error at 1 s, which no check takes as met even where every measure failed.
 proc loop::run_commands {cfg} {
     variable fref
     if {![dict exists $cfg window]} { return run }
@@ -213,7 +213,7 @@ proc loop::run_commands {cfg} {
         "  end" \
         "  let spread = vecmax(abs(errors - mean(errors)))" \
         "  let walk = abs(errors\[$cycles\] - errors\[0\])" \
-        "  if spread <= $residual and walk <= $drift" \
+        "  if spread <= $residual and walk <= $drift and vecmax(abs(errors)) < $period" \
         "    let locked = 1" \
         "    echo window met at cycle \$&cycle: residual \$&spread s, drift \$&walk s" \
         "    break" \
