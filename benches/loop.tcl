@@ -136,7 +136,7 @@ if {!$settle_alone} {
     set chain [loop::start_chain [list $settle_deck]]
     loop::wait_chain $step_chain
 }
-bench::run $ten_deck
+loop::run_macro $ten_deck
 bench::say ten_wall_s [expr {[file mtime [file join [file dirname $ten_deck] ten.dat]] - $start / 1000.0}]
 set ten [loop::ten_figures [file dirname $ten_deck] $ten_cfg $cycles]
 dict for {name value} $ten { bench::say $name $value }

@@ -15,17 +15,13 @@ dict with presets {}
 lassign [loop::lock_voltage $tuning $target] vc
 set load [loop::load_at $tuning $vc]
 
-# the loop bench's macro runs take reltol 1e-3, but this deck ended there on a time step
-# too small at 0.76 ns at typical, so it keeps the 1e-4 that it was signed off with
-set loop::macro_reltol 1e-4
-
 set settle 4e-9
 set window 20e-9
 set cfg [dict create band $band trim $trim icp 7 vlock $vc cosim [list $ratio 16] \
     start [loop::static_ic $vc $load $band $trim] tref0 1e-9 enable_at {} stop [expr {$settle + $window}] \
     extra ".meas tran ivdd avg i(vdd) from=$settle to=[expr {$settle + $window}]
 .meas tran fout trig v(xana.clk_div) val={vdd/2} rise=5 targ v(xana.clk_div) val={vdd/2} rise=45"]
-set log [bench::run [bench::deck power [loop::ten_deck power $cfg]]]
+set log [loop::run_macro [bench::deck power [loop::ten_deck power $cfg]]]
 set figures [bench::figures $log {ivdd fout}]
 
 bench::say band $band

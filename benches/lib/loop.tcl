@@ -476,7 +476,7 @@ proc loop::transistor_lock {cfg rows vstart target kv} {
         if {$run > 1} { set start [loop::static_ic $vc $load $band $trim] }
         dict set cfg start $start
         set deck [bench::deck lock$run [loop::ten_deck lock$run $cfg]]
-        bench::run $deck
+        loop::run_macro $deck
         set folder [file dirname $deck]
         set output [loop::python frequency $folder/lock$run.dat --vdd [bench::get vdd] --after 6e-9]
         set frequency [dict get [bench::figures $output ring_hz] ring_hz]
@@ -812,6 +812,29 @@ quit
 .endc
 .end
 "
+}
+
+# a whole-macro run from loop::ten_deck. One that ends on a time step too small runs once
+# more at reltol 1e-4, with its failed log kept as NAME.reltol.log; the ring runs some
+# 600 ppm faster there than at the macro's own tolerance
+proc loop::run_macro {deck} {
+    variable macro_reltol
+    if {![catch {bench::run $deck} log]} { return $log }
+    set folder [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set first [file join $folder $name.log]
+    if {![file exists $first] || ![string match "*Timestep too small*" [bench::text $first]]} { error $log }
+    set text [bench::text $deck]
+    if {![regsub -line "^(\\.options method=trap reltol=)$macro_reltol " $text {\11e-4 } text]} {
+        error "$name: no reltol=$macro_reltol to tighten after: $log"
+    }
+    file rename -force $first [file join $folder $name.reltol.log]
+    set file [open $deck w]
+    puts -nonewline $file $text
+    close $file
+    puts "note: run $name ended on a time step too small at reltol $macro_reltol, run again at 1e-4\
+(first log $name.reltol.log)"
+    return [bench::run $deck]
 }
 
 # a minimum inverter as the logic's input on a macro output
