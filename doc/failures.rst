@@ -799,6 +799,21 @@ Looser time-step control in the settling run
    starts in lock, takes 1e-15, with which it ran at the fast and slow corners (loop bench
    on e14bab4 and 842c148). Open: the cause at the slow corner's reference edges.
 
+XSPICE time-step tolerance at its analog default
+   ngspice sets ``trtol`` to 1 in every deck that holds XSPICE devices, so the loop's
+   decks run seven times tighter a truncation error than the analog-only benches. With
+   ``set xtrtol=7`` the first 150 ns of the slow corner's settling deck took 61 s against
+   144 s, on 11664 time points against about 31000, and its feedback edges moved 0.2 ps
+   at most in the first 60 ns (scratch copies of the loop bench's decks on e3ef328). In
+   the loop bench itself (on e3ef328, all three corners) it failed: the slow corner's
+   settling run ended on "Timestep too small" at 103 ns, the typical step run at 1.06 ns,
+   and the lock search's first whole-macro run (reltol 1e-3) at 0.25 ns at typical and
+   0.06 ns at the fast corner. The typical step deck aborted within 20 ns at ``xtrtol``
+   3, 5 and 7, with ``method=gear`` and with a 20 ps step ceiling, and ran at 2 on 20 %
+   fewer points. Cause: the looser truncation error lets the step grow to 5 to 8 ps just
+   before an edge of the detector's reset path (0.02 V/ps), where Newton then fails on
+   the kit's models. Fix: none taken, the decks keep the trtol of 1.
+
 Stop condition left set between the settling run's checks
    A first version of the checks that end the settling run at its judged window set each
    new stop condition without deleting the one before. ngspice then paused at every time

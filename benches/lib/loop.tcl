@@ -33,11 +33,6 @@ namespace eval loop {
     # run, so that the ten-cycle run starts at the vc that the search found. At 1e-3 the
     # ring runs some 800 ppm slower than at 1e-4, a steady drift that the search takes up.
     variable macro_reltol 1e-3
-    # ngspice sets the time-step tolerance trtol to 1 where a deck holds XSPICE devices;
-    # the loop's decks take back the default of 7 that every analog-only bench runs at.
-    # The settling deck's feedback edges moved 0.2 ps and vc 3 uV in its first 60 ns at
-    # the slow corner, on half the time points
-    variable xspice_trtol 7
     # the settling run closes in the fast-lock gear, as the sequencer's own close does. Its
     # timer loads 448 and counts two cycles on the co-simulation wrapper's clock before the
     # handover, so 446 reference cycles of the run are in the gear.
@@ -163,7 +158,6 @@ aring vdd_ring ring_clk ring_model
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
 set num_threads=1
-set xtrtol=$loop::xspice_trtol
 set wr_singlescale
 [loop::run_commands $cfg]
 wrdata $name.dat v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
@@ -804,7 +798,6 @@ Cw_early early 0 {cwire}
 .tran 1p $stop 0 4p
 .control
 set num_threads=1
-set xtrtol=$loop::xspice_trtol
 set wr_singlescale
 run
 wrdata $name.dat v(xana.ref_d) v(div_clk) v(xana.clk_div) v(xana.vc) v(xana.c1top) v(p0) v(p1) v(p2) v(p3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
