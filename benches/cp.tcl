@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] lib cp.tcl]
 
 bench::corner
+bench::give_way
 
 dict for {name value} [cp::bias] {
     bench::say $name $value

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] lib cp.tcl]
 source [file join [file dirname [info script]] lib lpf.tcl]
 
 bench::corner
+bench::give_way
 if {[info exists ::env(BENCH_WORKERS)]} { set bench::workers $::env(BENCH_WORKERS) }
 
 # both ends and the middle of the pump's output window at code 7

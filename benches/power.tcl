@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] lib preset.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
 bench::corner
+bench::give_way
 
 # every block at 6.0 GHz: integer channel 24, dtc at its bias code, pump off and the
 # preset released, ring in the band the search picks for 6 GHz at mid-window

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] lib preset.tcl]
 
 bench::corner
+bench::give_way
 if {[info exists ::env(BENCH_WORKERS)]} { set bench::workers $::env(BENCH_WORKERS) }
 
 set window [preset::window]
