@@ -24,11 +24,15 @@ namespace eval loop {
     # long run, and a smaller charge tolerance keeps the steps below the size where it does.
     variable chain_aid ".options gminfactor=2 chgtol=1e-17"
     variable step_chgtol 1e-15
-    # relative tolerance of the settling and step runs. At 1e-3 the slow corner's settling
+    # relative tolerances of the settling and step runs. At 1e-3 the slow corner's settling
     # run ended on a time step too small at 7 ns and its step run at 3 ns, in the sense flop,
     # and their aided reruns (chgtol 1e-17) take about as many points as 1e-4 does at the
     # charge tolerances here, because the charge part of the error bound scales with both.
-    variable behav_reltol 1e-4
+    # The settling run takes 3e-4 (its window at the slow corner met at the same cycle,
+    # residual within 0.002 ps of 1e-4, on 28 % less wall time); the step run at 3e-4 and
+    # chgtol 1e-15 ended on a time step too small at 3 ns there, so it keeps 1e-4.
+    variable settle_reltol 3e-4
+    variable step_reltol 1e-4
     # relative tolerance of the whole macro, one value for the lock search and the ten-cycle
     # run, so that the ten-cycle run starts at the vc that the search found. At 1e-3 the
     # ring runs some 800 ppm slower than at 1e-4, a steady drift that the search takes up.
@@ -153,7 +157,7 @@ aring vdd_ring ring_clk ring_model
 [dict get $cfg divider]
 [loop::divider_output [dict get $cfg codes]]
 
-.options method=trap reltol=$loop::behav_reltol rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
+.options method=trap reltol=[dict get $cfg reltol] rshunt=1e10 gminfactor=2 chgtol=[dict get $cfg chgtol]
 .save v(ref_d) v(div_a) v(vc) v(c1top) v(vdd_ring) v(early) v(gear)
 .tran 1p [dict get $cfg tstop] 0 [dict get $cfg tmax]
 .control
@@ -1027,6 +1031,7 @@ proc loop::settle_config {models rows vmid logic delay dtc_base nint predicted} 
     dict set cfg every $stop_every
     dict set cfg margin $stop_margin
     dict set cfg chgtol $loop::settle_chgtol
+    dict set cfg reltol $loop::settle_reltol
     dict set cfg codes cosim
     dict set cfg logic $logic
     dict set cfg divider [loop::behav_divider [file join [bench::get dir] divider_states.txt] $nint "" $delay]
@@ -1054,6 +1059,7 @@ proc loop::step_config {models rows delay dtc_base nint lsbs before after settin
     dict set cfg logic_settings $settings
     dict set cfg codes cosim
     dict set cfg chgtol $loop::step_chgtol
+    dict set cfg reltol $loop::step_reltol
     dict set cfg step_edge [expr {[dict get $cfg tref0] + ($before + 1) / $fref}]
     dict set cfg tstop [expr {[dict get $cfg tref0] + ($before + $after + 1.5) / $fref}]
     dict set cfg divider [loop::behav_divider [file join [bench::get dir] step_states.txt] $nint "" $delay]
