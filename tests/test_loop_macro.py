@@ -9,7 +9,7 @@ LIB = ROOT / "benches" / "lib"
 FAKE = """#!/bin/sh
 deck="$2"
 if grep -q broken "$deck"; then echo "Error: no such model"; exit 1; fi
-if grep -q fragile "$deck" && grep -q "reltol=1e-3 " "$deck"; then
+if grep -q stuck "$deck" || (grep -q fragile "$deck" && grep -q "reltol=1e-3 " "$deck"); then
     echo "doAnalyses: TRAN:  Timestep too small; time = 7.6e-10, timestep = 1.25e-22"
     echo "run simulation(s) aborted"
     exit 0
@@ -64,3 +64,10 @@ def test_a_deck_without_the_macro_tolerance_fails(tmp_path):
     code, _, err = run(tmp_path, "set deck [bench::deck macro \"* fragile\\n.options reltol=1e-3 gmin=1e-12\\n.end\"]\n"
                        "loop::run_macro $deck")
     assert code != 0 and "no reltol=1e-3 to tighten" in err
+
+
+def test_a_second_time_step_too_small_stands(tmp_path):
+    code, out, err = run(tmp_path, deck("stuck") + "loop::run_macro $deck")
+    assert code != 0 and "macro" in err
+    assert out.count("run again at 1e-4") == 1
+    assert "reltol=1e-4 " in (tmp_path / "runs" / "macro" / "macro.sp").read_text()

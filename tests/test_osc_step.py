@@ -151,12 +151,12 @@ puts "other = [join [lmap run [pilots 0.21] {lindex $run 1}] ,]"
 
 
 # decks named abort_* end on a time step too small at reltol 1e-3, stuck_* at any
-# reltol, broken_* on another error, and noop_* find no operating point
+# reltol, broken_* on another error, and noop_* find no operating point until the first
+# aid of bench::run_all is in
 RUNNER = r"""
 source [file join $::root benches lib bench.tcl]
 source [file join $::root benches lib osc.tcl]
 set bench::workers 2
-set ::ops {}
 proc bench::start {deck} { return $deck }
 proc bench::wait {deck} {
     set name [file rootname [file tail $deck]]
@@ -166,7 +166,7 @@ proc bench::wait {deck} {
         set log "doAnalyses: TRAN:  Timestep too small; time = 1e-11"
     } elseif {[string match broken_* $name]} {
         set log "Error: no such vector"
-    } elseif {[string match noop_* $name]} {
+    } elseif {[string match noop_* $name] && ![string match "*gminfactor=2*" $text]} {
         set log "Transient op failed"
     }
     set handle [open [file rootname $deck].log w]
@@ -175,7 +175,6 @@ proc bench::wait {deck} {
     if {$log ne "ran $name"} { error "run $name failed: $log" }
     return $log
 }
-proc bench::run {deck} { lappend ::ops [file tail $deck]; return "aided [file rootname [file tail $deck]]" }
 proc deck {name} {
     set path [file join $::dir $name.sp]
     set handle [open $path w]
@@ -230,10 +229,14 @@ def test_a_failed_operating_point_goes_through_the_aids(tmp_path):
     out = run_runner(tmp_path, """
 set logs [osc::run_all [list [deck noop_a] [deck plain_b]]]
 puts "logs = [join $logs ,]"
-puts "ops = $::ops"
+puts "aid = [regexp -line {^.options gminfactor=2$} [bench::text [file join $::dir noop_a.sp]]]"
+puts "kept = [file exists [file join $::dir noop_a.aid0.log]]"
+puts "retries = $osc::retries"
 """)
-    assert out["logs"] == "aided noop_a,ran plain_b"
-    assert out["ops"] == "noop_a.sp"
+    assert out["logs"] == "ran noop_a,ran plain_b"
+    assert out["aid"] == "1"
+    assert out["kept"] == "1"
+    assert out["retries"] == "0"
 
 
 def test_a_count_of_steps_replaces_the_default(tmp_path):

@@ -164,13 +164,17 @@ proc bench::no_operating_point {log} {
 
 # run decks at most $workers at a time; returns logs in the order given. A deck whose
 # operating point fails runs again with the next aid ahead of its .end line, its failed
-# log kept as NAME.aidN.log; any other failure, or a failure under every aid, stands.
-proc bench::run_all {decks} {
+# log kept as NAME.aidN.log. A deck that fails otherwise runs again where `rerun` is
+# given and, called with the deck, its log's path and the count of earlier reruns,
+# returns the deck's next text; it returns an empty text where the failure stands. Any
+# other failure, or a failure under every aid, stands.
+proc bench::run_all {decks {rerun {}}} {
     variable workers
     variable aids
     set running {}
     set logs [dict create]
     set originals [dict create]
+    set reruns [dict create]
     set queue [lmap deck $decks {list $deck 0}]
     while {[llength $queue] || [llength $running]} {
         while {[llength $queue] && [llength $running] < $workers} {
@@ -185,9 +189,21 @@ proc bench::run_all {decks} {
             continue
         }
         set path [file rootname $deck].log
-        if {$level + 1 >= [llength $aids] || ![file exists $path] || ![bench::no_operating_point [bench::text $path]]} {
-            error $log
+        if {![file exists $path]} { error $log }
+        if {![bench::no_operating_point [bench::text $path]]} {
+            if {$rerun eq ""} { error $log }
+            set count [expr {[dict exists $reruns $deck] ? [dict get $reruns $deck] : 0}]
+            set text [{*}$rerun $deck $path $count]
+            if {$text eq ""} { error $log }
+            dict set reruns $deck [incr count]
+            dict unset originals $deck
+            set handle [open $deck w]
+            puts -nonewline $handle $text
+            close $handle
+            lappend queue [list $deck $level]
+            continue
         }
+        if {$level + 1 >= [llength $aids]} { error $log }
         file copy -force $path [file rootname $deck].aid$level.log
         if {![dict exists $originals $deck]} { dict set originals $deck [bench::text $deck] }
         set text [dict get $originals $deck]

@@ -815,23 +815,21 @@ quit
 # more at reltol 1e-4, with its failed log kept as NAME.reltol.log; the ring runs some
 # 600 ppm faster there than at the macro's own tolerance
 proc loop::run_macro {deck} {
+    return [lindex [bench::run_all [list $deck] loop::tighten_macro] 0]
+}
+
+proc loop::tighten_macro {deck path count} {
     variable macro_reltol
-    if {![catch {bench::run $deck} log]} { return $log }
-    set folder [file dirname $deck]
-    set name [file rootname [file tail $deck]]
-    set first [file join $folder $name.log]
-    if {![file exists $first] || ![string match "*Timestep too small*" [bench::text $first]]} { error $log }
     set text [bench::text $deck]
+    set name [file rootname [file tail $deck]]
+    if {$count > 0 || ![string match "*Timestep too small*" [bench::text $path]]} { return {} }
     if {![regsub -line "^(\\.options method=trap reltol=)$macro_reltol " $text {\11e-4 } text]} {
-        error "$name: no reltol=$macro_reltol to tighten after: $log"
+        error "$name: no reltol=$macro_reltol to tighten"
     }
-    file rename -force $first [file join $folder $name.reltol.log]
-    set file [open $deck w]
-    puts -nonewline $file $text
-    close $file
+    file copy -force $path [file join [file dirname $deck] $name.reltol.log]
     puts "note: run $name ended on a time step too small at reltol $macro_reltol, run again at 1e-4\
 (first log $name.reltol.log)"
-    return [bench::run $deck]
+    return $text
 }
 
 # a minimum inverter as the logic's input on a macro output

@@ -200,46 +200,25 @@ namespace eval osc {
 }
 
 proc osc::run_all {decks} {
+    return [bench::run_all $decks osc::tighten]
+}
+
+proc osc::tighten {deck path count} {
     variable retries
     variable step
-    set logs [dict create]
-    set queue $decks
-    set running {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $bench::workers} {
-            set deck [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            lappend running [list $deck [bench::start $deck]]
-        }
-        lassign [lindex $running 0] deck handle
-        set running [lrange $running 1 end]
-        if {![catch {bench::wait $handle} log]} {
-            dict set logs $deck $log
-            continue
-        }
-        set path [file rootname $deck].log
-        if {[file exists $path] && [bench::no_operating_point [bench::text $path]]} {
-            dict set logs $deck [bench::run $deck]
-            continue
-        }
-        set text [bench::text $deck]
-        if {![file exists $path] || ![string match "*Timestep too small*" [bench::text $path]]
-                || ![string match "*[osc::run_options]*" $text]} {
-            error $log
-        }
-        file copy -force $path [file rootname $deck].reltol.log
-        set text [string map [list [osc::run_options] [osc::options]] $text]
-        if {[regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line - stop ceiling] && $ceiling > $step} {
-            set text [string map [list $line "tran $step $stop 0 $step"] $text]
-        }
-        set handle [open $deck w]
-        puts -nonewline $handle $text
-        close $handle
-        incr retries
-        puts "note: [file tail $deck] ended on a time step too small, run again with [osc::options]"
-        lappend queue $deck
+    set text [bench::text $deck]
+    if {$count > 0 || ![string match "*Timestep too small*" [bench::text $path]]
+            || ![string match "*[osc::run_options]*" $text]} {
+        return {}
     }
-    return [lmap deck $decks {dict get $logs $deck}]
+    file copy -force $path [file rootname $deck].reltol.log
+    set text [string map [list [osc::run_options] [osc::options]] $text]
+    if {[regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line - stop ceiling] && $ceiling > $step} {
+        set text [string map [list $line "tran $step $stop 0 $step"] $text]
+    }
+    incr retries
+    puts "note: [file tail $deck] ended on a time step too small, run again with [osc::options]"
+    return $text
 }
 
 # the buffers' bias guessed at their trip point; without it the operating point goes
