@@ -4,7 +4,6 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lib bench.tcl]
-bench::give_way
 
 proc fail {message} {
     puts stderr "logic bench: $message"
