@@ -304,7 +304,7 @@ proc loop::wait_chain {handle} {
         }
         if {[regexp -line "^$name=again$" $status]} {
             puts "note: run $name ended on a time step too small or found no operating point,\
-run again with [string range $loop::chain_aid 10 end] (first log $name.aid0.log)"
+run again with [string range $loop::chain_aid 9 end] (first log $name.aid0.log)"
         }
         bench::check_log $name $text
         lappend logs $text
