@@ -1077,4 +1077,21 @@ Power bench deck at the macro runs' tolerance
    by the same generator, ended on "Timestep too small" at 0.76 ns at typical (singular
    matrix in the sense flop, ``power`` bench at tt on f05130c). Fix: the power bench sets
    the tolerance back to 1e-4, the value that it was signed off with; it then gave
-   3.11 mW in 378 s of CPU (``power`` bench at tt, the commit after f05130c).
+   3.11 mW in 378 s of CPU (``power`` bench at tt, the commit after f05130c). That fix
+   sat in the power bench alone, while the lock search and the ten-cycle run could meet
+   the same failure with no rerun. Every whole-macro run now goes through one rerun at
+   1e-4 after a time step too small, its first log kept as ``NAME.reltol.log``. The
+   power deck still fails at 1e-3 and reruns: 3.11 mW in 280 s of CPU (``power`` bench
+   at tt on bae9410).
+
+Step run at a relative tolerance of 3e-4
+   With ``reltol=3e-4`` in place of 1e-4 in the settling and step runs, the slow corner's
+   settling run met its window at the same cycle (225) with 7.857 ps of residual against
+   7.859 ps, in 558 s of wall time against 778 s (``loop`` bench at ss on 92da2e4, and on
+   61c6d60 with the one change). Its step run, at ``chgtol=1e-15``, ended on "Timestep
+   too small" at 3.06 ns and went to the chain's aided rerun (step mismatch 6.28 %
+   against 6.27 %). Cause: the sense flop's Newton failures of "Behavioural loop runs at
+   a relative tolerance of 1e-3". Fix: the settling run takes 3e-4 and the step run
+   keeps 1e-4. With that split (``loop`` bench on 402dc1a) typical met its window at
+   cycle 137 with 8.84 ps and 3.67 % step mismatch, and the fast corner at cycle 145 with
+   6.95 ps and 4.90 % (CI run 7 at 1e-4: 8.87 ps and 3.67 %, 6.92 ps and 4.90 %).
