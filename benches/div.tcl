@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] lib osc.tcl]
 source [file join [file dirname [info script]] lib div.tcl]
 
 bench::corner
+bench::give_way
 cd [bench::path]
 
 # ring's highest frequency at this corner and temperature; the divider must count every

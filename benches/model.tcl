@@ -13,6 +13,7 @@ if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
 }
 
 bench::corner
+bench::give_way
 set fref 250e6
 set channels {16.0 16.0625 20.00390625 20.5 23.99609375 24.0}
 # fractions of the control window at which each used band's tuning curve is taken; the

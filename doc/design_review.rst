@@ -284,10 +284,14 @@ project yet; such rows stand in ``signoff/pending``.
        tasks on its two workers, and its band search measures only the bands that it
        tries. A loop run that ends on a time step too small runs once more with a smaller
        charge tolerance. The whole macro's runs (lock search and ten-cycle run) share
-       ``reltol=1e-3``, which halves their time points; the settling and step runs keep
-       1e-4, where 1e-3 ended on a time step too small. The divider's ratio runs stop on a
-       count of output edges, the osc bench takes ceilings of its own, and the unit tests
-       run on eight workers.
+       ``reltol=1e-3``, which halves their time points, and one that ends on a time step
+       too small runs again at 1e-4. The settling run takes 3e-4 and the step run 1e-4,
+       where looser settings ended on a time step too small. The divider's ratio runs stop
+       on a count of output edges, the osc bench takes ceilings of its own, and the unit
+       tests run on eight workers. The benches off the loop's path (``model``, ``div``,
+       ``vreg``, ``power``, ``cp``, ``dtc``, ``preset``, ``lpf``) lower their own
+       priority, so that the loop bench's settling runs, which end the sign-off run, keep
+       their cores while the others fill the rest.
      - Each bench's CPU and wall time in the README from the sign-off run; the loop
        bench prints ``settle_wall_s``, ``step_wall_s``, ``lock_search_runs``,
        ``lock_search_wall_s``, ``ten_wall_s`` and ``presets_wall_s``; the ``loop``
