@@ -26,7 +26,7 @@ def tcl(tmp_path, command):
 def check(tmp_path, text):
     log = tmp_path / "case.log"
     log.write_text(text)
-    return tcl(tmp_path, f"div::check_stopped case [bench::text {log}]")
+    return tcl(tmp_path, f"bench::check_log case [bench::text {log}]")
 
 
 START = "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.\n"
@@ -39,9 +39,14 @@ def test_own_pause_passes(tmp_path):
     assert check(tmp_path, START + PAUSE + END).startswith("passed")
 
 
-def test_pause_on_another_condition_fails(tmp_path):
-    other = PAUSE.replace("v(edges_done)", "v(div)")
-    assert check(tmp_path, START + other + END).startswith("failed")
+def test_pause_on_a_condition_of_time_passes_too(tmp_path):
+    other = PAUSE.replace("v(edges_done) > 0.5", "time > 4.08478e-08")
+    assert check(tmp_path, START + other + END).startswith("passed")
+
+
+def test_interruption_without_its_stop_condition_fails(tmp_path):
+    text = START + "doAnalyses: pause requested\n\nrun simulation interrupted\n" + END
+    assert check(tmp_path, text).startswith("failed")
 
 
 def test_failure_beside_own_pause_stands(tmp_path):

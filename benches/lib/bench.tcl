@@ -95,9 +95,10 @@ proc bench::check_log {name log} {
     foreach pattern $tolerated {
         regsub -all -line "^.*$pattern.*$" $log {} log
     }
-    # a pause at a deck's own stop condition: ngspice reports it as doAnalyses with the
-    # last error text it holds, then says the run was interrupted, and resume goes on
-    regsub -all -line {^\d+\s*: condition met: stop\s+when time > \S+\ndoAnalyses: [^\n]*\n\s*\n(run )?simulation interrupted$} \
+    # a pause at a deck's own stop condition (on time, or on a node such as an edge
+    # count): ngspice reports it as doAnalyses with the last error text it holds, then
+    # says the run was interrupted, and resume or the rest of the control section goes on
+    regsub -all -line {^\d+\s*: condition met: stop\s+when [^\n]+\ndoAnalyses: [^\n]*\n\s*\n(run )?simulation interrupted$} \
         $log {} log
     # a singular matrix is no failure when gmin or source stepping completes after it;
     # one with no completed stepping later in the log stands
