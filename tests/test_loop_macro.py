@@ -18,12 +18,8 @@ echo "ran at $(grep -o 'reltol=[^ ]*' "$deck")"
 """
 
 
-def run(tmp_path, body):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(FAKE)
-    fake.chmod(0o755)
+def run(tmp_path, fake_ngspice, body):
+    bin_dir = fake_ngspice(FAKE)
     script = tmp_path / "case.tcl"
     script.write_text(f"source {LIB / 'bench.tcl'}\nsource {LIB / 'loop.tcl'}\n"
                       f"set bench::corner [dict create dir {tmp_path / 'runs'}]\n"
@@ -39,35 +35,35 @@ def deck(word):
             "rshunt=1e10 chgtol=1e-15\\n.end\"]\n")
 
 
-def test_a_run_that_passes_runs_once(tmp_path):
-    code, out, err = run(tmp_path, deck("plain") + "puts [loop::run_macro $deck]")
+def test_a_run_that_passes_runs_once(tmp_path, fake_ngspice):
+    code, out, err = run(tmp_path, fake_ngspice, deck("plain") + "puts [loop::run_macro $deck]")
     assert code == 0, err
     assert "ran at reltol=1e-3" in out and "note:" not in out
     assert not (tmp_path / "runs" / "macro" / "macro.reltol.log").exists()
 
 
-def test_a_time_step_too_small_runs_again_at_1e_4(tmp_path):
-    code, out, err = run(tmp_path, deck("fragile") + "puts [loop::run_macro $deck]")
+def test_a_time_step_too_small_runs_again_at_1e_4(tmp_path, fake_ngspice):
+    code, out, err = run(tmp_path, fake_ngspice, deck("fragile") + "puts [loop::run_macro $deck]")
     assert code == 0, err
     assert "ran at reltol=1e-4" in out and "run again at 1e-4" in out
     first = (tmp_path / "runs" / "macro" / "macro.reltol.log").read_text()
     assert "Timestep too small" in first
 
 
-def test_another_failure_stands(tmp_path):
-    code, _, err = run(tmp_path, deck("broken") + "loop::run_macro $deck")
+def test_another_failure_stands(tmp_path, fake_ngspice):
+    code, _, err = run(tmp_path, fake_ngspice, deck("broken") + "loop::run_macro $deck")
     assert code != 0 and "macro" in err
     assert not (tmp_path / "runs" / "macro" / "macro.reltol.log").exists()
 
 
-def test_a_deck_without_the_macro_tolerance_fails(tmp_path):
-    code, _, err = run(tmp_path, "set deck [bench::deck macro \"* fragile\\n.options reltol=1e-3 gmin=1e-12\\n.end\"]\n"
+def test_a_deck_without_the_macro_tolerance_fails(tmp_path, fake_ngspice):
+    code, _, err = run(tmp_path, fake_ngspice, "set deck [bench::deck macro \"* fragile\\n.options reltol=1e-3 gmin=1e-12\\n.end\"]\n"
                        "loop::run_macro $deck")
     assert code != 0 and "no reltol=1e-3 to tighten" in err
 
 
-def test_a_second_time_step_too_small_stands(tmp_path):
-    code, out, err = run(tmp_path, deck("stuck") + "loop::run_macro $deck")
+def test_a_second_time_step_too_small_stands(tmp_path, fake_ngspice):
+    code, out, err = run(tmp_path, fake_ngspice, deck("stuck") + "loop::run_macro $deck")
     assert code != 0 and "macro" in err
     assert out.count("run again at 1e-4") == 1
     assert "reltol=1e-4 " in (tmp_path / "runs" / "macro" / "macro.sp").read_text()

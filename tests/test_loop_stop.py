@@ -174,12 +174,8 @@ exit 0
 """
 
 
-def chain(tmp_path, texts):
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(FAKE)
-    fake.chmod(0o755)
+def chain(tmp_path, fake_ngspice, texts):
+    bin_dir = fake_ngspice(FAKE)
     decks = []
     for index, text in enumerate(texts):
         folder = tmp_path / f"run{index}"
@@ -196,15 +192,15 @@ def chain(tmp_path, texts):
     return result.returncode, result.stdout.split(), result.stderr
 
 
-def test_chain_returns_each_log_in_order(tmp_path):
-    code, out, _ = chain(tmp_path, ["first", "second"])
+def test_chain_returns_each_log_in_order(tmp_path, fake_ngspice):
+    code, out, _ = chain(tmp_path, fake_ngspice, ["first", "second"])
     assert code == 0 and out == ["first", "second"]
 
 
-def test_chain_leaves_a_claimed_run_to_the_caller(tmp_path):
+def test_chain_leaves_a_claimed_run_to_the_caller(tmp_path, fake_ngspice):
     (tmp_path / "run1").mkdir()
     (tmp_path / "run1" / "claimed").mkdir()
-    code, out, _ = chain(tmp_path, ["first", "second"])
+    code, out, _ = chain(tmp_path, fake_ngspice, ["first", "second"])
     assert code == 0 and out == ["first"]
 
 
@@ -217,19 +213,19 @@ def test_claim_is_given_once(tmp_path):
 
 @pytest.mark.parametrize("texts, name", [(["fail", "second"], "run0"), (["first", "fail"], "run1"),
                                          (["Timestep too small", "second"], "run0")])
-def test_chain_fails_on_any_failed_run(tmp_path, texts, name):
-    code, _, err = chain(tmp_path, texts)
+def test_chain_fails_on_any_failed_run(tmp_path, fake_ngspice, texts, name):
+    code, _, err = chain(tmp_path, fake_ngspice, texts)
     assert code != 0 and f"run {name}" in err
 
 
-def test_chain_runs_a_failed_run_again_with_its_aid(tmp_path):
-    code, out, _ = chain(tmp_path, ["Timestep too small once", "second"])
+def test_chain_runs_a_failed_run_again_with_its_aid(tmp_path, fake_ngspice):
+    code, out, _ = chain(tmp_path, fake_ngspice, ["Timestep too small once", "second"])
     text = " ".join(out)
     assert code == 0 and text.endswith("recovered second")
     assert "note: run run0 ended on a time step too small" in text
     assert (tmp_path / "run0" / "run0.aid0.log").read_text().startswith("Timestep too small")
 
 
-def test_chain_run_that_fails_again_stands(tmp_path):
-    code, _, err = chain(tmp_path, ["Error: The operating point could not be simulated successfully.", "second"])
+def test_chain_run_that_fails_again_stands(tmp_path, fake_ngspice):
+    code, _, err = chain(tmp_path, fake_ngspice, ["Error: The operating point could not be simulated successfully.", "second"])
     assert code != 0 and "run run0" in err
