@@ -250,8 +250,16 @@ project yet; such rows stand in ``signoff/pending``.
        replica of the reference path's slow edge with its bank fixed at code 36, after the
        divider's retiming flop, so that the fitted divider of the settling run carries it
        (1.75 ps pp at the slow corner, loop bench locked there). It moves the divider's
-       clock-to-output delay to about one 4 GHz period, which the divider bench cannot
-       measure yet, so it is not merged either.
+       clock-to-output delay to about one 4 GHz period, which the divider bench could not
+       measure, so it was not merged either. Third attempt: ``ref_replica``, the DTC's
+       delay stage with its bank fixed at code 32 and a start latch, after ``retime_ff``
+       inside ``mmd`` on the same ``vdd``, with the divider's delay taken from the clock to
+       the retimed edge plus the replica's own, so that it is whole at any length, and the
+       replica's pushing and edge noise in the model's feedback path. ``dj_pp_ps`` came to
+       1.64, 0.90 and 0.66 ps pp at the slow, typical and fast corners, and the ``div``
+       and ``power`` benches passed, but the slow corner's settling run, now started
+       235 ps later against the ring, ended on a time step too small within 33 ns under
+       every setting tried, so it is not merged either.
      - Open: ``ref-path-pushing`` in ``signoff/pending``.
    * - RV-5
      - Random jitter left out the edges of the reference buffer, DTC, divider and

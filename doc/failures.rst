@@ -776,6 +776,24 @@ Deterministic jitter from the reference path's supply pushing
    hard limit. The replica is therefore not in the design yet; it waits for the loop
    bench's time to be cut.
 
+   Third attempt: ``ref_replica`` (36 devices), a copy of the DTC's slow stage with its
+   bank tied at code 32 and a latch that starts its ramp, placed after ``retime_ff`` in
+   ``mmd``, so that the settling run's fitted divider carries it. The divider bench took
+   the delay as clock to retimed edge plus the replica's own (211 and 261 ps at the slow
+   corner, 97 and 117 ps at the fast corner, at -40 and 125 C), and the model the DTC's
+   pushing at each channel's mean code: ``dj_pp_ps`` 1.64 ps pp at the slow corner, 0.90
+   at typical and 0.66 at fast (``model`` bench on aaa48e9, 779d40b and afb243a of that
+   branch; ring 1.61, reference 1.02 and feedback 1.81 ps pp at the slow corner's worst
+   channel), the ``power`` bench 3.124 mW at typical. The ``loop`` bench at the slow
+   corner passed its ten-cycle run (worst change 7.87 ps) but its settling run ended on
+   "Timestep too small" at 11.55 ns, at 24.75 ns with the chain's aid, at 20.6 ns with the
+   XSPICE time-step tolerance at 1, and, merged with the settling run at ``reltol=3e-4``,
+   at 16.4 and 33 ns. With the reference placed 235 ps later for the longer delay, the
+   stop follows the reference edge (1 ps later, 1.6 ps later); it did not move with the
+   ring's start phase or without the feedback herald, and at the stop no node switches
+   faster than 4 mV/ps. Cause: not found. Not merged; the work is recorded here and in the
+   design review.
+
 Loop bench time
 ---------------
 
