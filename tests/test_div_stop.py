@@ -91,3 +91,28 @@ def test_edge_count_without_a_count_fails(tmp_path, count):
 ])
 def test_step_ceiling(tmp_path, args, ceiling):
     assert tcl(tmp_path, f"div::step {args}") == f"passed: {ceiling}"
+
+
+def refine(tmp_path, log_text, count, deck_text=".tran 4e-12 2e-9 0 4e-12 uic\n"):
+    deck = tmp_path / "ratio.sp"
+    deck.write_text("* ratio\n" + deck_text + ".end\n")
+    log = tmp_path / "ratio.log"
+    log.write_text(log_text)
+    return tcl(tmp_path, f"string trim [div::refine {deck} {log} {count}]")
+
+
+TOO_SMALL = "doAnalyses: TRAN:  Timestep too small; time = 3.9e-10\nrun simulation(s) aborted\n"
+
+
+def test_refine_halves_the_step_and_ceiling(tmp_path):
+    result = refine(tmp_path, TOO_SMALL, 0)
+    assert "passed: * ratio\n.tran 2e-12 2e-9 0 2e-12 uic" in result and "half the step" in result
+
+
+@pytest.mark.parametrize("log_text, count", [(TOO_SMALL, 3), ("Error: no such vector\n", 0)])
+def test_refine_leaves_other_failures_and_a_fourth_try(tmp_path, log_text, count):
+    assert refine(tmp_path, log_text, count) == "passed:"
+
+
+def test_refine_without_a_tran_line_fails(tmp_path):
+    assert refine(tmp_path, TOO_SMALL, 0, deck_text="* no analysis\n").startswith("failed")

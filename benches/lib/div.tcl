@@ -151,24 +151,6 @@ proc div::edge_stop {count} {
     return [join $lines \n]
 }
 
-# A log with the pause that the edge count asks for, which ngspice reports like an
-# interrupted run, is checked without it; any other failure in it stands.
-proc div::check_stopped {name log} {
-    set pause {^\d+\s*: condition met: stop\s+when v\(edges_done\) > 0\.5\ndoAnalyses: pause requested\n\s*\n(run )?simulation interrupted$}
-    regsub -all -line $pause $log {} log
-    bench::check_log $name $log
-    return $log
-}
-
-proc div::wait {handle} {
-    lassign $handle pipe name log
-    if {![catch {bench::wait $handle} text]} { return $text }
-    if {![string match "run $name failed: doAnalyses: pause requested*" $text] || ![file exists $log]} {
-        error $text
-    }
-    return [div::check_stopped $name [bench::text $log]]
-}
-
 # retime_ff alone: data edges at a range of times before a clock edge at 307.5 ps (50 %)
 proc div::setup_offsets {} {
     set offsets {}
@@ -276,46 +258,22 @@ wrdata $name.dat v(clk) v(div)
 }
 
 # ASAP7 runs abort now and then with "Timestep too small" at a step that works elsewhere
-# at the same corner, so a run that fails so is repeated with half the maximum step
-proc div::halve_step {deck} {
-    set file [open $deck]
-    set text [read $file]
-    close $file
+# at the same corner, so a run that fails so is repeated with half the step, at most
+# three times
+proc div::run_all {decks} {
+    return [bench::run_all $decks div::refine]
+}
+
+proc div::refine {deck path count} {
+    variable retries
+    if {$count >= 3 || ![string match "*Timestep too small*" [bench::text $path]]} { return {} }
+    set text [bench::text $deck]
     if {![regexp -line {^\.tran (\S+) (\S+) 0 (\S+)(.*)$} $text line step stop most rest]} {
         error "$deck has no .tran line to refine"
     }
-    set finer ".tran [expr {$step / 2}] $stop 0 [expr {$most / 2}]$rest"
-    set file [open $deck w]
-    puts -nonewline $file [string map [list $line $finer] $text]
-    close $file
-}
-
-proc div::run_all {decks} {
-    variable retries
-    set logs [dict create]
-    set tries [dict create]
-    set queue $decks
-    set running {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $bench::workers} {
-            set deck [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            lappend running [list $deck [bench::start $deck]]
-        }
-        lassign [lindex $running 0] deck handle
-        set running [lrange $running 1 end]
-        if {[catch {div::wait $handle} log]} {
-            if {![string match "*Timestep too small*" $log] || [dict incr tries $deck] > 3} {
-                error $log
-            }
-            incr retries
-            div::halve_step $deck
-            lappend queue $deck
-            continue
-        }
-        dict set logs $deck $log
-    }
-    return [lmap deck $decks {dict get $logs $deck}]
+    incr retries
+    puts "note: [file tail $deck] ended on a time step too small, run again at half the step"
+    return [string map [list $line ".tran [expr {$step / 2}] $stop 0 [expr {$most / 2}]$rest"] $text]
 }
 
 proc div::post {kind name fclk args} {
