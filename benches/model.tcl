@@ -13,6 +13,9 @@ if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
 }
 
 bench::corner
+# numpy starts a BLAS thread for every core at import, which cost more CPU than most of
+# the bench's short measures; one thread a process, as for ngspice
+set ::env(OPENBLAS_NUM_THREADS) 1
 set fref 250e6
 set channels {16.0 16.0625 20.00390625 20.5 23.99609375 24.0}
 # fractions of the control window at which each used band's tuning curve is taken; the
