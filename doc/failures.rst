@@ -450,6 +450,21 @@ Trim range short of c0 = 0 at typical
    own c0 is positive. Fix needed in the ring: trim legs that can also weaken the
    pull-down or add pull-up, so that the range straddles zero at every corner.
 
+Sense flop decision runs resumed from a snapshot
+   Every decision run of one case is the same for its first 4.07 ns, so each case was
+   run once to 4.05 ns (``stop when``, then ``snsave``) and each arrival of ``div``
+   resumed from that snapshot (``snload``, ``resume``), which cut the search's 27 runs
+   from about 140 s of CPU to 27 s at typical. ngspice loads a snapshot only from a deck
+   that holds no circuit and whose title holds the word "script", and ``stop at`` did
+   not stop the run. At typical the decision points came out as before (model bench on
+   08c261c), but at the slow corner and 125 °C the offset moved from 3.867 to 4.160 ps,
+   the skew step from 0.900 to 0.869 ps and ``spur_dbc`` from −45.42 to −43.45 dBc.
+   Cause: the resumed run does not continue the state it was saved from. At the slow
+   corner ``early`` jumped to −5.4 mV and ``ref`` and ``div`` to +0.4 mV on the first
+   step after the fork, and at 3.87 ps the flop read early (0.585 V at 4.38 ns) where the
+   uninterrupted run read late (7.9 mV). At typical the jump was about 1 µV. Fix: none,
+   the search runs every delay from time zero as before.
+
 Preset refit and divider range
 ------------------------------
 

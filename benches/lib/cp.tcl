@@ -15,10 +15,6 @@ namespace eval cp {
     # placed from the code 0 point after a late one
     variable decision_first {0 7.5e-12}
     variable decision_near 1.875e-12
-    # every run of one case is the same up to its div edge, so the case runs once to this
-    # time, 20 ps before the earliest div edge of the grid, and each delay resumes from
-    # that run's snapshot
-    variable decision_fork 4.05e-9
 }
 
 # bias: operating point, start from a supply ramp and from all nodes at zero
@@ -293,21 +289,18 @@ proc cp::sense_deck {code} {
 # decision point: a first sample that leaves early low (previous late) or high (previous
 # early), then div rising `delay` after the second ref edge; early is loaded by the
 # logic's input. The output node holds the previous sample and the dynamic nodes keep
-# moving through the low half of the clock, so the reference keeps its own 4 ns period.
-# Without a delay div stays low after the first sample.
-proc cp::decision_circuit {title code previous {delay {}}} {
+# moving through the low half of the clock, so the reference keeps its own 4 ns period
+proc cp::decision_deck {name code delay previous} {
+    set half {vdd/2}
     set bits [expr {$code & 31}]
+    set rise [expr {4.1e-9 + $delay}]
+    set edge [expr {$rise + 30e-12}]
     if {$previous eq "late"} {
-        set div "PWL(0 0"
+        set div "PWL(0 0 $rise 0 $edge {vdd})"
     } else {
-        set div "PWL(0 {vdd} 200p {vdd} 230p 0"
+        set div "PWL(0 {vdd} 200p {vdd} 230p 0 $rise 0 $edge {vdd})"
     }
-    if {$delay ne ""} {
-        set rise [expr {4.1e-9 + $delay}]
-        append div " $rise 0 [expr {$rise + 30e-12}] {vdd}"
-    }
-    append div ")"
-    set lines [list [bench::head $title]]
+    set lines [list [bench::head "sense_ff decision at trim $code after a $previous sample, div $delay s after ref"]]
     lappend lines "Vdd vdd 0 {vdd}" \
         "Xs ref div early s0 s1 s2 s3 s4 vdd 0 sense_ff" \
         "NPL load early vdd vdd pmos_lvt l=20e-9 nfin=2" \
@@ -319,56 +312,11 @@ proc cp::decision_circuit {title code previous {delay {}}} {
     foreach bit {0 1 2 3 4} {
         lappend lines "Vs$bit s$bit 0 [expr {($bits >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    # snload takes the time step ceiling and stop time from the snapshot, so the shared
-    # run and every resumed one keep this same line
-    lappend lines ".save v(ref) v(div) v(early)" ".tran 1p 4.4n 0 1p"
-    return [join $lines \n]
-}
-
-# the run that every delay of a case shares, up to the fork: the first sample, and a snapshot
-proc cp::decision_start_deck {name code previous} {
-    variable decision_fork
-    set folder [file join [bench::get dir] $name]
-    set title "sense_ff decision at trim $code after a $previous sample, up to the fork"
-    return [bench::deck $name [join [list [cp::decision_circuit $title $code $previous] \
-        ".control" "stop when time > $decision_fork" "run" \
-        "meas tran first find v(early) at=4n" \
-        "snsave [file join $folder start.snap]" \
-        ".endc" ".end"] \n]]
-}
-
-# convergence aid that bench::run_all put into a deck after its control block, if any
-proc cp::decision_aid {deck} {
-    set text [bench::text $deck]
-    if {![regexp {\n\.endc\n(.*)\n\.end\s*$} $text -> aid]} { return "" }
-    return [string trim $aid]
-}
-
-# one delay, resumed from the shared run's snapshot. ngspice loads a snapshot only from a
-# deck that holds no circuit and whose title says "script"; the circuit goes in a file
-# of its own.
-proc cp::decision_deck {name code delay previous snapshot {aid {}}} {
-    variable decision_fork
-    if {4.1e-9 + $delay <= $decision_fork} {
-        error "div delay $delay s falls before the decision runs fork"
-    }
-    set half [expr {[bench::get vdd] / 2.0}]
-    set circuit [file join [bench::get dir] $name circuit.sp]
-    set deck [bench::deck $name [join [list "* sense_ff decision script, div $delay s after ref" \
-        ".control" "snload $circuit $snapshot" "resume" \
-        "meas tran level find v(early) at=4.38n" \
-        "meas tran skew trig v(ref) val=$half rise=1 targ v(div) val=$half rise=1" \
-        "quit" ".endc" ".end"] \n]]
-    set title "sense_ff decision at trim $code after a $previous sample, div $delay s after ref"
-    set handle [open $circuit w]
-    puts $handle [join [concat [list [cp::decision_circuit $title $code $previous $delay]] \
-        [expr {$aid eq "" ? {} : [list $aid]}] [list ".end"]] \n]
-    close $handle
-    return $deck
-}
-
-proc cp::decision_name {code previous run} {
-    return cp_decide_[expr {$code < 0 ? "m[expr {-$code}]" : $code}]_${previous}_$run
+    lappend lines ".save v(ref) v(div) v(early)" ".tran 1p 4.4n 0 1p" \
+        ".meas tran first find v(early) at=4n" \
+        ".meas tran level find v(early) at=4.38n" \
+        ".meas tran skew trig v(ref) val=$half rise=2 targ v(div) val=$half rise=1" .end
+    return [bench::deck $name [join $lines \n]]
 }
 
 proc cp::sense_python {args} {
@@ -393,23 +341,6 @@ proc cp::decision_points {starts} {
         set points($case) {}
         set delays($case) [dict get $starts $case]
     }
-
-    # shared run of each case
-    set decks [lmap case $cases {
-        lassign $case code previous
-        cp::decision_start_deck [cp::decision_name $code $previous start] $code $previous
-    }]
-    foreach case $cases deck $decks log [bench::run_all $decks] {
-        lassign $case code previous
-        set first [dict get [bench::figures $log first] first]
-        if {$previous eq "late" ? $first > 0.2 * $vdd : $first < 0.8 * $vdd} {
-            error "sense_ff at trim $code: early does not hold the first, $previous sample"
-        }
-        set snapshot($case) [file join [file dirname $deck] start.snap]
-        if {![file exists $snapshot($case)]} { error "[file tail $deck] saved no snapshot" }
-        set aid($case) [cp::decision_aid $deck]
-    }
-
     set active $cases
     for {set pass 0} {[llength $active]} {incr pass} {
         if {$pass > 4 * $decision_levels} { error "decision point search of $active did not close" }
@@ -418,14 +349,19 @@ proc cp::decision_points {starts} {
         foreach case $active {
             lassign $case code previous
             foreach delay $delays($case) {
-                lappend decks [cp::decision_deck [cp::decision_name $code $previous ${pass}_[llength $runs]] \
-                    $code $delay $previous $snapshot($case) $aid($case)]
+                set tag [expr {$code < 0 ? "m[expr {-$code}]" : $code}]
+                lappend decks [cp::decision_deck cp_decide_${tag}_${previous}_[llength $runs] $code $delay $previous]
                 lappend runs [list $case $delay]
             }
         }
         foreach run $runs log [bench::run_all $decks] {
             lassign $run case delay
-            set figures [bench::figures $log {level skew}]
+            lassign $case code previous
+            set figures [bench::figures $log {first level skew}]
+            set first [dict get $figures first]
+            if {$previous eq "late" ? $first > 0.2 * $vdd : $first < 0.8 * $vdd} {
+                error "sense_ff at trim $code: early does not hold the first, $previous sample"
+            }
             lappend points($case) $delay [dict get $figures skew] [dict get $figures level]
         }
         set open {}
