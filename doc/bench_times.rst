@@ -1,4 +1,4 @@
-.. list-table:: CPU and wall time of each bench run (CI run 7, bash .ci/run on 1dbc9f2)
+.. list-table:: CPU and wall time of each bench run (CI run 9, bash .ci/run on 7f5636d)
    :header-rows: 1
 
    * - Bench
@@ -7,129 +7,129 @@
      - Wall (s)
    * - div
      - ff_0p735v_m40c at -40
-     - 335
-     - 329
+     - 197
+     - 177
    * - div
      - ff_0p735v_m40c at 125
-     - 227
-     - 259
+     - 130
+     - 142
    * - div
      - ss_0p665v_125c at -40
-     - 250
-     - 322
+     - 158
+     - 202
    * - div
      - ss_0p665v_125c at 125
-     - 235
-     - 276
+     - 134
+     - 143
    * - div
      - tt_0p70v_25c at -40
-     - 254
-     - 315
+     - 167
+     - 199
    * - div
      - tt_0p70v_25c at 125
-     - 227
-     - 289
+     - 139
+     - 154
    * - logic
      - tt_0p70v_25c
-     - 216
-     - 397
+     - 110
+     - 120
    * - loop
      - ff_0p735v_m40c
-     - 3052
-     - 2199
+     - 1975
+     - 1019
    * - loop
      - ss_0p665v_125c
-     - 2831
-     - 2137
+     - 1747
+     - 938
    * - loop
      - tt_0p70v_25c
-     - 2674
-     - 2080
+     - 1683
+     - 903
    * - lpf
      - ff_0p735v_m40c
-     - 3
-     - 2
-   * - lpf
-     - ss_0p665v_125c
      - 2
      - 2
    * - lpf
-     - tt_0p70v_25c
-     - 3
+     - ss_0p665v_125c
      - 2
+     - 1
+   * - lpf
+     - tt_0p70v_25c
+     - 2
+     - 4
    * - model
      - ff_0p735v_m40c
-     - 1715
-     - 1602
+     - 1156
+     - 1451
    * - model
      - ss_0p665v_125c
-     - 1272
-     - 1186
+     - 920
+     - 1476
    * - model
      - tt_0p70v_25c
-     - 1648
-     - 1529
+     - 1167
+     - 1609
    * - osc
      - ff_0p735v_m40c at -40
-     - 426
-     - 458
+     - 353
+     - 277
    * - osc
      - ff_0p735v_m40c at 125
-     - 274
-     - 269
+     - 248
+     - 186
    * - osc
      - ss_0p665v_125c at -40
-     - 402
-     - 488
+     - 327
+     - 272
    * - osc
      - ss_0p665v_125c at 125
-     - 282
-     - 294
+     - 250
+     - 204
    * - osc
      - tt_0p70v_25c at -40
-     - 397
-     - 447
+     - 333
+     - 277
    * - osc
      - tt_0p70v_25c at 125
-     - 270
-     - 272
+     - 245
+     - 185
    * - power
      - tt_0p70v_25c
-     - 518
-     - 880
+     - 399
+     - 1167
    * - preset
      - ff_0p735v_m40c at -40
-     - 84
-     - 135
+     - 64
+     - 119
    * - preset
      - ff_0p735v_m40c at 125
-     - 25
-     - 36
+     - 19
+     - 31
    * - preset
      - ss_0p665v_125c at -40
-     - 77
-     - 129
+     - 67
+     - 245
    * - preset
      - ss_0p665v_125c at 125
-     - 24
-     - 43
+     - 21
+     - 56
    * - preset
      - tt_0p70v_25c at -40
-     - 96
-     - 164
+     - 74
+     - 295
    * - preset
      - tt_0p70v_25c at 125
-     - 27
-     - 46
+     - 26
+     - 99
    * - vreg
      - ff_0p735v_m40c
-     - 284
-     - 302
+     - 171
+     - 177
    * - vreg
      - ss_0p665v_125c
-     - 151
-     - 184
+     - 93
+     - 113
    * - vreg
      - tt_0p70v_25c
-     - 244
-     - 331
+     - 152
+     - 193

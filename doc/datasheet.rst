@@ -169,7 +169,7 @@ at cycle 60 against a step of 22.6 ps peak (step run at ff_0p735v_m40c in the si
 run on 249f33e). That drift is not removed by the 16-cycle baseline, so all 60 cycles
 before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
 
-.. list-table:: Closed loop, schematic, CI run 7 (``bash .ci/run`` on 1dbc9f2)
+.. list-table:: Closed loop, schematic, CI run 9 (``bash .ci/run`` on 7f5636d)
    :header-rows: 1
 
    * - Figure
@@ -181,9 +181,9 @@ before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
      - 0.346; 0; 0.353
      - 0.416; 15; 0.397
    * - settling run in the gear: length; mean frequency error; peak error about its mean
-     - 553 ns; 52 ppm; 8.9 ps
+     - 553 ns; 51 ppm; 8.8 ps
      - 905 ns; 46 ppm; 7.9 ps
-     - 584 ns; 32 ppm; 6.9 ps
+     - 584 ns; 33 ppm; 7.0 ps
    * - ten-cycle run: wrong counts; worst change a cycle; pump charge
      - 0; 4.5 ps; +0.64 fC
      - 0; 8.4 ps; +0.60 fC
@@ -197,7 +197,10 @@ before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
      - 1
      - 1
 
-In CI run 6 (80e6d79), with the lock search and ten-cycle run at ``reltol=1e-4``, the
+The settling run takes ``reltol=3e-4`` since CI run 9; in CI run 7 (1dbc9f2), at 1e-4,
+its peak error about its mean was 8.9, 7.9 and 6.9 ps and its mean frequency error 52, 46
+and 32 ppm, with the same lengths. In CI run 6 (80e6d79), with the lock search and
+ten-cycle run at ``reltol=1e-4``, the
 ten-cycle runs' worst change a cycle was 4.2, 8.6 and 3.3 ps. In CI run 4 (aad350b), with
 the settling run in the manual close, the settling runs took
 800, 1610 and 900 ns and the ten-cycle runs' worst change a cycle was 4.6, 6.1 and 3.6 ps
@@ -451,7 +454,9 @@ worker). In CI run 6 the three corners took 3169, 3290 and 3628 s of CPU, and th
 ten-cycle run took 56337 time points at typical and 41472 at the slow corner against
 24191 and 19173 here. Under the load of the whole sign-off (CI run 7 on 1dbc9f2) they took
 2674, 2831 and 3052 s of CPU and 2080, 2137 and 2199 s of wall time, with the same
-figures.
+figures. With the settling run at ``reltol=3e-4`` and the benches off the loop's path at
+a lower priority (CI run 9 on 7f5636d) they took 1683, 1747 and 1975 s of CPU and 903,
+938 and 1019 s of wall time.
 
 Blocks
 ~~~~~~

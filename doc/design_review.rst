@@ -304,10 +304,12 @@ project yet; such rows stand in ``signoff/pending``.
        bench prints ``settle_wall_s``, ``step_wall_s``, ``lock_search_runs``,
        ``lock_search_wall_s``, ``ten_wall_s`` and ``presets_wall_s``; the ``loop``
        bench at every corner on 0adbed4 and 6f0027f took 2658 to 3152 s of CPU against
-       3169 to 3628 s in CI run 6, with the same settling and step figures. CI's time
-       against 45 minutes stands in ``ci-time``, and the benches' own times in
-       ``loop-bench-time``, ``osc-cpu``, ``div-cpu`` and ``model-cpu``, in
-       ``signoff/pending``.
+       3169 to 3628 s in CI run 6, with the same settling and step figures. CI run 9
+       (``bash .ci/run`` on a clean clone of 7f5636d) took 1821 s, the loop bench 903 to
+       1019 s of wall time at the three corners, with the same lock figures within
+       0.03 ps. The specification's aim of 30 minutes, missed by 21 s there, stands in
+       ``ci-time``, and the benches' own times in ``osc-cpu``, ``div-cpu`` and
+       ``model-cpu``, in ``signoff/pending``.
    * - RV-8
      - At the slow process, 0.665 V and −40 °C the ``model`` bench found no operating
        point in its pump sweep.

@@ -1,4 +1,4 @@
-.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 7, bash .ci/run on 1dbc9f2)
+.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 9, bash .ci/run on 7f5636d)
    :header-rows: 1
 
    * - Row
@@ -105,9 +105,9 @@
      - schematic
    * - ``lock_residual``
      - ≤ 25 ps
-     - 8.87
-     - 7.859
-     - 6.922
+     - 8.842
+     - 7.857
+     - 6.952
      - schematic
    * - ``model_agreement``
      - ≤ 20 %
