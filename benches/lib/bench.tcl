@@ -40,9 +40,9 @@ proc bench::corner {} {
     return $corner
 }
 
-# The sign-off run ends with the loop bench's settling runs, so a bench off that path
-# lowers its own priority, and the runs that it starts inherit it. It fills the cores
-# around the loop's runs rather than sharing them.
+# The loop bench's settling runs are the sign-off run's longest chain, so a bench off
+# that path lowers its own priority, and the runs that it starts inherit it. It fills
+# the cores around the loop's runs rather than sharing them.
 proc bench::give_way {} {
     exec renice -n 10 -p [pid]
 }
