@@ -109,9 +109,8 @@ def test_refine_halves_the_step_and_ceiling(tmp_path):
     assert "passed: * ratio\n.tran 2e-12 2e-9 0 2e-12 uic" in result and "half the step" in result
 
 
-@pytest.mark.parametrize("log_text, count", [(TOO_SMALL, 3), ("Error: no such vector\n", 0)])
-def test_refine_leaves_other_failures_and_a_fourth_try(tmp_path, log_text, count):
-    assert refine(tmp_path, log_text, count) == "passed:"
+def test_refine_leaves_a_fourth_try(tmp_path):
+    assert refine(tmp_path, TOO_SMALL, 3) == "passed:"
 
 
 def test_refine_without_a_tran_line_fails(tmp_path):

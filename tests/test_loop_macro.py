@@ -50,9 +50,10 @@ def test_a_time_step_too_small_runs_again_at_1e_4(tmp_path, fake_ngspice):
     assert "Timestep too small" in first
 
 
-def test_another_failure_stands(tmp_path, fake_ngspice):
-    code, _, err = run(tmp_path, fake_ngspice, deck("broken") + "loop::run_macro $deck")
-    assert code != 0 and "macro" in err
+def test_another_failure_stands_without_the_rerun_hook(tmp_path, fake_ngspice):
+    code, out, err = run(tmp_path, fake_ngspice, deck("broken") +
+                         "proc loop::tighten_macro {args} { puts hook; return {} }\nloop::run_macro $deck")
+    assert code != 0 and "macro" in err and "hook" not in out
     assert not (tmp_path / "runs" / "macro" / "macro.reltol.log").exists()
 
 

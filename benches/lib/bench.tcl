@@ -165,10 +165,10 @@ proc bench::no_operating_point {log} {
 
 # run decks at most $workers at a time; returns logs in the order given. A deck whose
 # operating point fails runs again with the next aid ahead of its .end line, its failed
-# log kept as NAME.aidN.log. A deck that fails otherwise runs again where `rerun` is
-# given and, called with the deck, its log's path and the count of earlier reruns,
-# returns the deck's next text; it returns an empty text where the failure stands. Any
-# other failure, or a failure under every aid, stands.
+# log kept as NAME.aidN.log. A deck that ends on a time step too small runs again where
+# `rerun` is given and, called with the deck, its log's path and the count of earlier
+# reruns, returns the deck's next text; it returns an empty text where the failure
+# stands. Any other failure, or a failure under every aid, stands.
 proc bench::run_all {decks {rerun {}}} {
     variable workers
     variable aids
@@ -192,7 +192,7 @@ proc bench::run_all {decks {rerun {}}} {
         set path [file rootname $deck].log
         if {![file exists $path]} { error $log }
         if {![bench::no_operating_point [bench::text $path]]} {
-            if {$rerun eq ""} { error $log }
+            if {$rerun eq "" || ![string match "*Timestep too small*" [bench::text $path]]} { error $log }
             set count [expr {[dict exists $reruns $deck] ? [dict get $reruns $deck] : 0}]
             set text [{*}$rerun $deck $path $count]
             if {$text eq ""} { error $log }

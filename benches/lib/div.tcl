@@ -266,7 +266,7 @@ proc div::run_all {decks} {
 
 proc div::refine {deck path count} {
     variable retries
-    if {$count >= 3 || ![string match "*Timestep too small*" [bench::text $path]]} { return {} }
+    if {$count >= 3} { return {} }
     set text [bench::text $deck]
     if {![regexp -line {^\.tran (\S+) (\S+) 0 (\S+)(.*)$} $text line step stop most rest]} {
         error "$deck has no .tran line to refine"

@@ -822,7 +822,7 @@ proc loop::tighten_macro {deck path count} {
     variable macro_reltol
     set text [bench::text $deck]
     set name [file rootname [file tail $deck]]
-    if {$count > 0 || ![string match "*Timestep too small*" [bench::text $path]]} { return {} }
+    if {$count > 0} { return {} }
     if {![regsub -line "^(\\.options method=trap reltol=)$macro_reltol " $text {\11e-4 } text]} {
         error "$name: no reltol=$macro_reltol to tighten"
     }

@@ -207,10 +207,7 @@ proc osc::tighten {deck path count} {
     variable retries
     variable step
     set text [bench::text $deck]
-    if {$count > 0 || ![string match "*Timestep too small*" [bench::text $path]]
-            || ![string match "*[osc::run_options]*" $text]} {
-        return {}
-    }
+    if {$count > 0 || ![string match "*[osc::run_options]*" $text]} { return {} }
     file copy -force $path [file rootname $deck].reltol.log
     set text [string map [list [osc::run_options] [osc::options]] $text]
     if {[regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line - stop ceiling] && $ceiling > $step} {
