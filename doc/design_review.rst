@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5), and the review of the first
 loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13, and the review of the
-calibrated loop added RV-1 to RV-8.
+calibrated loop added RV-1 to RV-8, and the review of the repaired loop added RV-9 to
+RV-12.
 Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means that the part which carries the fix does not exist in the
 project yet; such rows stand in ``signoff/pending``.
@@ -320,3 +321,34 @@ project yet; such rows stand in ``signoff/pending``.
        convergence aids; any other failure still fails the bench.
      - ``runs/crossings.txt``: the ``model`` bench at that crossing on f9fa4ff measured
        every row (``dj_pp_ps`` 4.89 ps pp).
+   * - RV-10
+     - The DTC spans 357, 681 and 1263 ps at the fast, typical and slow corners (1.4 to
+       5.0 periods of 4 GHz), so the loop uses about 50 of its 255 codes at the slow
+       corner, and the reference edge passes through far more delay than it needs.
+     - resolution short of 8 bits over one period at typical and slow; the cause of
+       RV-4's supply pushing
+     - A range trim chosen at cold start from the converged LMS gain, so that one period
+       spans 180 to 223 codes at every corner. It comes with the second-order modulator
+       and two-period DTC, which need it too; until then the datasheet states the DTC's
+       full scale and LSB at each corner and the codes that each channel uses.
+     - Not built yet: the ``dtc`` bench at each range code and a logic bench case of
+       the range choice come with the two-period DTC. The datasheet's DTC table from the
+       ``model`` bench at each corner.
+   * - RV-11
+     - A ``[[fault]]`` entry reruns its row at every corner, and the ``model`` bench
+       takes 1451 to 1609 s of wall time a corner in CI, so the filter fault aimed at
+       ``phase_margin`` would take CI past its budget.
+     - CI over its budget when the faults land
+     - A short mode of the ``model`` bench (pump currents, filter, the ring's gain near
+       the lock point and the divider's delay, then the loop's linear model) prints the
+       phase margin locked and in the gear, in rows of the project's own at 55°, and the
+       C2 fault is aimed at it.
+     - Not built yet: comes with the planted faults, with CI's wall time as its check.
+   * - RV-12
+     - On a fresh machine ``make test`` and ``make signoff`` install nothing; only
+       ``.ci/run`` installs the pinned Python packages and the system packages.
+     - a newcomer's first command fails
+     - A ``make`` step that installs ``requirements.txt`` and the system packages, on
+       which ``test`` and ``signoff`` depend.
+     - Not built yet: comes with the release, with a run of both commands from a clean
+       clone with an empty HOME and no Python packages installed.
