@@ -340,10 +340,14 @@ dict set params pump "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"u
  \"dn_a\": [numbers $dns], \"reset_pulse_s\": [number [expr {[dict get $pfd reset_ps] * 1e-12}]]}"
 bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
 
-# timing noise at the PFD: the pump, and the edges of the reference and feedback paths
+# timing noise at the PFD: the pump, and the edges of the reference and feedback paths,
+# the dtc's at each of its codes
+lassign [pool::join edges] edge_entries edge_tables
 set timing [list "{\"name\": \"cp\", \"path\": \"reference\", \"time_s2_per_hz\": [number $pump_noise],\
- \"flicker_s2\": 0, \"flicker_exponent\": 0}" {*}[pool::join edges]]
+ \"flicker_s2\": 0, \"flicker_exponent\": 0}" {*}$edge_entries]
 dict set params ref_noise "\[[join $timing {, }]\]"
+if {![dict exists $edge_tables dtc]} { error "no dtc edge noise by code from noise::edges" }
+dict set params dtc_edges [dict get $edge_tables dtc]
 
 # filter values at this corner, from the netlist
 set lpf [dict create]
@@ -378,8 +382,12 @@ bench::say ring_top_ghz [expr {[dict get [pool::join top] freq_hz] / 1e9}]
 
 # delay pushing of the blocks on the reference and feedback paths and of the output buffer
 set push [pool::join pushing]
+set dtc_codes [dict get $push dtc_codes]
+dict unset push dtc_codes
 dict set params pushing_s_per_v "{[join [lmap block [dict keys $push] {format {"%s": %s} $block [number [dict get $push $block]]}] {, }]}"
+dict set params dtc_pushing "{\"codes\": [numbers [dict keys $dtc_codes]], \"s_per_v\": [numbers [dict values $dtc_codes]]}"
 dict for {block value} $push { bench::say push_${block}_ps_per_mv [expr {$value * 1e12 / 1e3}] }
+dict for {code value} $dtc_codes { bench::say push_dtc_code${code}_ps_per_mv [expr {$value * 1e12 / 1e3}] }
 
 # regulator transfer functions and noise
 if {[llength [info commands vreg::measure]]} {

@@ -4,12 +4,15 @@ from types import SimpleNamespace
 
 import numpy as np
 
+from . import codes
 from .loop import Loop, impedance
-from .params import TRIM_DEFAULT
+from .params import DTC_EDGE_NAME, TRIM_DEFAULT
 
 BOLTZMANN = 1.380649e-23
 RJ_BAND_HZ = (10e3, 100e6)
 POINTS = 601
+# code of the DTC's edge noise printed as a bound
+BOUND_CODE = 255
 
 
 class NoiseError(ValueError):
@@ -80,8 +83,26 @@ def ring_corner(sources):
     return flicker / white
 
 
-def by_source(p, loop, trim, df):
-    """Closed-loop L(df) of every source at the output, one-sided SSB, as a dict of arrays."""
+def timing_density(source, df):
+    """One-sided time density (s^2/Hz) of a timing source, white and flicker."""
+    return source.time_s2_per_hz + (source.flicker_s2 / df ** source.flicker_exponent
+                                    if source.flicker_s2 > 0 else 0.0)
+
+
+def dtc_density(p, share, df):
+    """The DTC's edge time density, its variance straight between the measured codes and
+    taken over the codes' shares."""
+    if p.dtc_edges is None:
+        raise NoiseError("the DTC's edge noise at its codes (dtc_edges) was not measured")
+    weights = codes.weights(p.dtc_edges.codes, share)
+    return sum(w * timing_density(entry, df) for w, entry in zip(weights, p.dtc_edges.entries) if w > 0)
+
+
+def by_source(p, loop, trim, df, dtc_share=None):
+    """Closed-loop L(df) of every source at the output, one-sided SSB, as a dict of arrays;
+    dtc_share is the DTC's share of each code, by default the channel's own."""
+    if dtc_share is None:
+        dtc_share = codes.channel_codes(p, loop.n).share
     g = loop.open_loop(df)
     to_osc = np.abs(1 / (1 + g)) ** 2
     to_ref = np.abs(g / (1 + g)) ** 2
@@ -107,9 +128,8 @@ def by_source(p, loop, trim, df):
     # timing noise at either PFD input, white and flicker
     transfer = {"reference": to_ref, "feedback": np.abs(-g / (1 + g)) ** 2}
     for source in p.ref_noise:
-        density = source.time_s2_per_hz + (source.flicker_s2 / df ** source.flicker_exponent
-                                           if source.flicker_s2 > 0 else 0.0)
-        table[source.name] = (2 * np.pi * f0) ** 2 * density * transfer[source.path] / 2
+        table[source.name] = (2 * np.pi * f0) ** 2 * timing_density(source, df) * transfer[source.path] / 2
+    table[DTC_EDGE_NAME] = (2 * np.pi * f0) ** 2 * dtc_density(p, dtc_share, df) * to_ref / 2
     return table
 
 
@@ -126,6 +146,7 @@ def rms_jitter(f0, df, ssb):
 def jitter_by_group(p, jitter):
     """Root sum of squares of the per-source jitter, by where the source sits."""
     paths = {source.name: source.path for source in p.ref_noise}
+    paths[DTC_EDGE_NAME] = "reference"
     groups = {}
     for name, value in jitter.items():
         if name in paths:
@@ -140,12 +161,15 @@ def jitter_by_group(p, jitter):
     return {name: float(np.sqrt(value)) for name, value in groups.items()}
 
 
-def channel_noise(p, loop, df=None):
-    """Noise of one channel in both trim modes."""
+def channel_noise(p, loop, df=None, share=None):
+    """Noise of one channel in both trim modes, the DTC over the channel's own codes unless
+    share gives its share of each code."""
     df = offsets() if df is None else df
+    used = codes.channel_codes(p, loop.n)
+    share = used.share if share is None else share
     modes = {}
     for mode, trim in (("trim", p.trim_table[loop.band]), ("fallback", TRIM_DEFAULT)):
-        table = by_source(p, loop, trim, df)
+        table = by_source(p, loop, trim, df, share)
         total = sum(table.values())
         sources = ring_sources(p, loop.band, trim)
         free_white, free_flicker = ring_free(sources, df)
@@ -154,13 +178,13 @@ def channel_noise(p, loop, df=None):
             rj_s=rms_jitter(loop.f0, df, total),
             jitter_by_source={name: rms_jitter(loop.f0, df, value) for name, value in table.items()},
             corner_hz=ring_corner(sources), free=free_white + free_flicker)
-    return SimpleNamespace(n=loop.n, band=loop.band, df=df, modes=modes,
+    return SimpleNamespace(n=loop.n, band=loop.band, df=df, modes=modes, codes=used,
                            f3_ratio=modes["trim"].corner_hz / modes["fallback"].corner_hz)
 
 
-def figures(p, loops=None):
+def figures(p, loops=None, share=None):
     loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
-    channels = [channel_noise(p, loop) for loop in loops]
+    channels = [channel_noise(p, loop, share=share) for loop in loops]
     trim = max(channels, key=lambda c: c.modes["trim"].rj_s)
     fallback = max(channels, key=lambda c: c.modes["fallback"].rj_s)
     ratio = max(channels, key=lambda c: c.f3_ratio)

@@ -14,6 +14,8 @@ ICP_CODES = 16
 PUSHING_BLOCKS = ("refbuf", "dtc", "mmd", "retime_ff", "outbuf")
 # the PFD's two inputs, where timing noise enters the loop
 PATHS = ("reference", "feedback")
+DTC_CODE_MAX = 255
+DTC_EDGE_NAME = "dtc"
 
 
 class ParamsError(ValueError):
@@ -197,6 +199,47 @@ def _ref_noise(record):
     return out
 
 
+def _code_table(value, where):
+    codes = _get(value, "codes", where)
+    if not isinstance(codes, list) or len(codes) < 2:
+        _fail(f"{where}.codes", "must list two codes or more")
+    codes = [_integer(code, f"{where}.codes[{i}]", 0, DTC_CODE_MAX) for i, code in enumerate(codes)]
+    if any(b <= a for a, b in zip(codes, codes[1:])) or codes[0] != 0 or codes[-1] != DTC_CODE_MAX:
+        _fail(f"{where}.codes", f"must rise from 0 to {DTC_CODE_MAX}")
+    return np.array(codes)
+
+
+def _dtc_pushing(record):
+    """Delay pushing of the DTC at its measured codes; absent from the logic bench's files."""
+    if "dtc_pushing" not in record:
+        return None
+    table = record["dtc_pushing"]
+    codes = _code_table(table, "dtc_pushing")
+    values = _vector(_get(table, "s_per_v", "dtc_pushing"), "dtc_pushing.s_per_v", length=codes.size)
+    return SimpleNamespace(codes=codes, s_per_v=values)
+
+
+def _dtc_edges(record):
+    """Edge timing noise of the DTC at its measured codes; absent from the logic bench's files."""
+    if "dtc_edges" not in record:
+        return None
+    table = record["dtc_edges"]
+    codes = _code_table(table, "dtc_edges")
+    entries = _get(table, "entries", "dtc_edges")
+    if not isinstance(entries, list) or len(entries) != codes.size:
+        _fail("dtc_edges.entries", f"must give one entry for each of the {codes.size} codes")
+    out = []
+    for i, entry in enumerate(entries):
+        where = f"dtc_edges.entries[{i}]"
+        out.append(SimpleNamespace(
+            time_s2_per_hz=_number(_get(entry, "time_s2_per_hz", where), f"{where}.time_s2_per_hz",
+                                   nonnegative=True),
+            flicker_s2=_number(_get(entry, "flicker_s2", where), f"{where}.flicker_s2", nonnegative=True),
+            flicker_exponent=_number(_get(entry, "flicker_exponent", where), f"{where}.flicker_exponent",
+                                     nonnegative=True)))
+    return SimpleNamespace(codes=codes, entries=out)
+
+
 def from_dict(record):
     """Checked parameters; every field is required and none has a default."""
     if not isinstance(record, dict):
@@ -238,9 +281,16 @@ def from_dict(record):
                          for name in PUSHING_BLOCKS}
     p.ring_pushing_hz_per_v = _number(_get(record, "ring_pushing_hz_per_v", "params"),
                                       "ring_pushing_hz_per_v")
+    p.dtc_pushing = _dtc_pushing(record)
     p.isf = _isf(record)
     p.noise = _noise(record)
     p.ref_noise = _ref_noise(record)
+    p.dtc_edges = _dtc_edges(record)
+    names = [source.name for source in p.ref_noise]
+    if len(set(names)) != len(names):
+        _fail("ref_noise", f"names a source twice: {names}")
+    if p.dtc_edges is not None and DTC_EDGE_NAME in names:
+        _fail("ref_noise", f"holds a {DTC_EDGE_NAME!r} entry beside dtc_edges")
 
     table = _get(record, "trim_table", "params")
     if not isinstance(table, list) or len(table) != BANDS:

@@ -7,10 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import dj, leeson, loop, noise, params, relock, spur
+from . import codes, dj, leeson, loop, noise, params, relock, spur
 
 ROWS = ("bw_mhz", "pm_deg", "gear_pm_deg", "relock_us", "rj_trim_ps", "rj_fallback_ps", "f3_ratio",
         "spur_dbc", "dj_pp_ps", "leeson_f", "leeson_corner_hz")
+# the DTC taken at one code on every channel, printed beside the rows
+BOUNDS = ("dj_pp_code128_ps", "rj_trim_code255_ps", "rj_fallback_code255_ps")
 
 
 def write_csv(path, channel):
@@ -51,6 +53,13 @@ def compute(p, out):
         failures.append(f"loop: {error}")
         return figures, failures
 
+    for lp in loops:
+        try:
+            used = codes.channel_codes(p, lp.n)
+            out(f"dtc codes at N={lp.n}: gain {used.gain}, mean code {used.mean:.2f}, codes {used.low} to {used.high}")
+        except (ValueError, ArithmeticError) as error:
+            failures.append(f"dtc codes: {error}")
+
     try:
         gf = relock.gear_figures(p, loops)
         figures["gear_pm_deg"] = gf.gear_pm_deg
@@ -79,6 +88,13 @@ def compute(p, out):
             parts = ", ".join(f"{name} {value * 1e12:.3f}" for name, value in groups.items())
             out(f"jitter by group at N={worst.n}, {mode}, ps rms: {parts}")
         figures["_noise_channel"] = worst
+        bound = noise.figures(p, loops, share=codes.one_code(noise.BOUND_CODE))
+        figures["rj_trim_code255_ps"] = bound.rj_trim_ps
+        figures["rj_fallback_code255_ps"] = bound.rj_fallback_ps
+        data = bound.worst_trim.modes["trim"]
+        out(f"note: bound with the DTC's edge noise at code {noise.BOUND_CODE} on every channel: rj_trim "
+            f"{bound.rj_trim_ps:.4g} ps at N={bound.worst_trim.n} (DTC {data.jitter_by_source['dtc'] * 1e12:.3f} "
+            f"ps rms), rj_fallback {bound.rj_fallback_ps:.4g} ps")
     except (ValueError, ArithmeticError) as error:
         failures.append(f"noise: {error}")
 
@@ -105,8 +121,15 @@ def compute(p, out):
                         f"(sense offset {p.sense.offset_s * 1e12:.2f} ps, skew step {p.sense.skew_step_s * 1e12:.3f} ps): "
                         "the logic sets cal_fail, early keeps one sign and LMS holds the stored gain")
             else:
-                parts = ", ".join(f"{k} {v * 1e12:.3f}" for k, v in result.worst.pp_by_path.items())
-                out(f"dj by path at N={result.worst.n}, ps pp: {parts}")
+                w = result.worst
+                parts = ", ".join(f"{k} {v * 1e12:.3f}" for k, v in w.pp_by_path.items())
+                out(f"dj by path at N={w.n}, DTC at mean code {w.code:.2f} "
+                    f"({w.dtc_s_per_v * 1e9:.4g} ps/mV), ps pp: {parts}")
+                b = result.bound
+                parts = ", ".join(f"{k} {v * 1e12:.3f}" for k, v in b.pp_by_path.items())
+                out(f"note: bound with the DTC's pushing at code {dj.BOUND_CODE} ({b.dtc_s_per_v * 1e9:.4g} "
+                    f"ps/mV) on every channel: dj {result.bound_pp_ps:.4g} ps pp at N={b.n}, ps pp: {parts}")
+                figures["dj_pp_code128_ps"] = result.bound_pp_ps
         except (ValueError, ArithmeticError) as error:
             failures.append(f"{name}: {error}")
     return figures, failures
@@ -134,7 +157,7 @@ def main(argv=None):
         path = args.params.with_name(args.params.stem + "_phase_noise.csv")
         write_csv(path, channel)
         print(f"note: phase noise by source at N={channel.n} written to {path}")
-    for name in ROWS:
+    for name in ROWS + BOUNDS:
         if name in figures and np.isfinite(figures[name]):
             print(f"{name} = {figures[name]:.6g}")
         elif name in figures:

@@ -46,18 +46,18 @@ def test_both_paths_reach_the_output_alike(record):
 
 def test_edge_jitter_adds_to_the_total(record):
     quiet = with_timing(record, [timing("cp", "reference", 6e-32)])
-    loud = with_timing(record, [timing("cp", "reference", 6e-32), timing("dtc", "reference", 4e-32)])
+    loud = with_timing(record, [timing("cp", "reference", 6e-32), timing("refbuf", "reference", 4e-32)])
     lp_quiet, lp_loud = loop.Loop(quiet, 20.5), loop.Loop(loud, 20.5)
     base = noise.channel_noise(quiet, lp_quiet).modes["trim"]
     more = noise.channel_noise(loud, lp_loud).modes["trim"]
-    assert more.rj_s ** 2 == pytest.approx(base.rj_s ** 2 + more.jitter_by_source["dtc"] ** 2, rel=1e-6)
+    assert more.rj_s ** 2 == pytest.approx(base.rj_s ** 2 + more.jitter_by_source["refbuf"] ** 2, rel=1e-6)
     # a white density S through |H|^2 ~ 1 in band: jitter^2 about S times the noise bandwidth
-    assert 1e6 < more.jitter_by_source["dtc"] ** 2 / 4e-32 < 3e7
+    assert 1e6 < more.jitter_by_source["refbuf"] ** 2 / 4e-32 < 3e7
 
 
 @pytest.mark.parametrize("key", ["path", "flicker_s2", "flicker_exponent", "time_s2_per_hz"])
 def test_timing_entry_needs_every_field(record, key):
-    entry = timing("dtc", "reference", 1e-32)
+    entry = timing("refbuf", "reference", 1e-32)
     del entry[key]
     with pytest.raises(params.ParamsError, match=key):
         with_timing(record, [entry])
@@ -65,7 +65,7 @@ def test_timing_entry_needs_every_field(record, key):
 
 @pytest.mark.parametrize("field, value", [("path", "sideways"), ("flicker_s2", -1e-30), ("time_s2_per_hz", "x")])
 def test_timing_entry_rejects_garbled_fields(record, field, value):
-    entry = timing("dtc", "reference", 1e-32)
+    entry = timing("refbuf", "reference", 1e-32)
     entry[field] = value
     with pytest.raises(params.ParamsError):
         with_timing(record, [entry])
@@ -73,7 +73,7 @@ def test_timing_entry_rejects_garbled_fields(record, field, value):
 
 def test_jitter_groups(record):
     p = with_timing(record, [timing("cp", "reference", 1e-32), timing("refbuf", "reference", 1e-32),
-                             timing("dtc", "reference", 1e-32), timing("mmd", "feedback", 1e-32)])
+                             timing("mmd", "feedback", 1e-32)])
     jitter = {"ring1:n.a": 3e-13, "ring2:n.a": 4e-13, "ring:n.foot": 2e-13, "cp": 1e-13, "refbuf": 6e-13,
               "dtc": 8e-13, "mmd": 5e-13, "regulator": 7e-13}
     groups = noise.jitter_by_group(p, jitter)

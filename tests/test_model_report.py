@@ -30,7 +30,7 @@ def test_complete_file(full_run, capsys):
     assert report.main([str(target)]) == 0
     out = capsys.readouterr().out
     figures = rows(out)
-    assert set(figures) == set(report.ROWS)
+    assert set(figures) == set(report.ROWS + report.BOUNDS)
     p = params.load(CASE)
     assert figures["bw_mhz"] == pytest.approx(loop.figures(p).bw_mhz, rel=1e-5)
     assert figures["rj_trim_ps"] == pytest.approx(noise.figures(p).rj_trim_ps, rel=1e-5)

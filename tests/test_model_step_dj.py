@@ -1,5 +1,6 @@
 import copy
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -69,6 +70,8 @@ def test_step_bad_parameters_fail():
 def only(p, **pushing):
     changed = copy.deepcopy(p)
     changed.pushing_s_per_v = {name: pushing.get(name, 0.0) for name in params.PUSHING_BLOCKS}
+    # the dtc pushes alike at every code
+    changed.dtc_pushing = SimpleNamespace(codes=np.array([0, 255]), s_per_v=np.full(2, pushing.get("dtc", 0.0)))
     changed.ring_pushing_hz_per_v = pushing.get("ring", 0.0)
     return changed
 

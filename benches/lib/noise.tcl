@@ -46,32 +46,21 @@ foreach {space file} {::isf isf.tcl ::pushing pushing.tcl} {
 namespace eval noise {
     variable edges {
         refbuf {path reference stages {xdut.refb ref_sq}}
-        dtc {path reference codes {0 128 255} period 4e-9 stages {xdut.n1 xdut.n2 xdut.n3 out}}
+        dtc {path reference codes {0 32 64 128 255} settle 2.5e-9 stages {xdut.n1 xdut.n2 xdut.n3 out}}
         mmd {path feedback levels mmd stages {xdut.xcell0.mb xdut.m0}}
         retime_ff {path feedback stages {xdut.qb q}}
     }
-    # the model's jitter band, over which the dtc's worst code is picked
-    variable band {10e3 100e6}
 }
 
 proc noise::edge_lines {block code} {
     variable edges
-    # the DTC's largest code at the slow corner outlasts the pushing run's 1 ns high time
-    set saved $pushing::period
-    if {[dict exists $edges $block period]} { set pushing::period [dict get $edges $block period] }
-    set failed [catch {pushing::setup $block} setup]
-    set pushing::period $saved
-    if {$failed} { error $setup }
-    lassign $setup lines trigger - - - stop settle
-    # one timed edge after settling is enough, and the pushing runs take several
-    set stop [expr {$settle + ($stop - $settle) / 2.0}]
-    if {$code ne ""} {
-        set lines [lmap line $lines {
-            if {[regexp {^Vd([0-7]) } $line -> bit]} {
-                set line "Vd$bit d$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
-            }
-            set line
-        }]
+    lassign [expr {$code eq "" ? [pushing::setup $block] : [pushing::setup $block $code]}] lines trigger - - - stop settle
+    if {[dict exists $edges $block settle]} {
+        # the dtc's second edge, after a whole cycle as in its transfer runs
+        set settle [dict get $edges $block settle]
+    } else {
+        # one timed edge after settling is enough, and the pushing runs take several
+        set stop [expr {$settle + ($stop - $settle) / 2.0}]
     }
     return [list $lines $trigger $stop $settle]
 }
@@ -239,11 +228,11 @@ proc noise::edge_python {args} {
     return $output
 }
 
-# timing noise of every block at its edge, as ref_noise entries of the model; every
-# run's figures go to the log
+# Timing noise of every block at its edge: the ref_noise entries of the model for the
+# blocks without codes, and for a block with codes a table {block {"codes": ..,
+# "entries": ..}} of one entry a code. Every run's figures go to the log.
 proc noise::edges {fref} {
     variable edges
-    variable band
     set level [expr {[bench::get vdd] / 2.0}]
     set runs {}
     dict for {block spec} $edges {
@@ -324,10 +313,20 @@ proc noise::edges {fref} {
         bench::say edge_${tag}_flicker_10khz_s2_per_hz [dict get $figures flicker_10khz_s2_per_hz]
     }
 
-    # one entry a block; the dtc takes its worst code
     set result {}
+    set tables [dict create]
     dict for {block files} $entries {
-        lappend result [string trim [noise::edge_python worst {*}$band {*}$files]]
+        set texts [lmap file $files {
+            set handle [open $file]
+            set entry [string trim [read $handle]]
+            close $handle
+            set entry
+        }]
+        if {[dict exists $edges $block codes]} {
+            dict set tables $block "{\"codes\": [isf::json_list [dict get $edges $block codes]], \"entries\": \[[join $texts {, }]\]}"
+        } else {
+            lappend result {*}$texts
+        }
     }
-    return $result
+    return [list $result $tables]
 }

@@ -17,6 +17,9 @@ TRIM_STEP_C0 = 0.012
 FALLBACK_C0 = 0.05
 GAMMA_RMS = 0.3
 QMAX = 40e-15
+# the DTC's pushing and edge noise follow its delay, pushing as the delay and edge variance
+# as its 1.5th power
+DTC_TABLE_CODES = [0, 32, 64, 128, 255]
 
 
 def band_freq(band, vc):
@@ -88,12 +91,17 @@ def main():
         "ring_pushing_hz_per_v": 30e9,
         "isf": isf,
         "noise": noise,
+        "dtc_pushing": {"codes": DTC_TABLE_CODES,
+                        "s_per_v": [0.4e-9 * delay[code] / delay[128] for code in DTC_TABLE_CODES]},
         "ref_noise": [{"name": "cp", "path": "reference", "time_s2_per_hz": 6e-32, "flicker_s2": 0,
                        "flicker_exponent": 0},
-                      {"name": "dtc", "path": "reference", "time_s2_per_hz": 2.7e-32, "flicker_s2": 1e-28,
-                       "flicker_exponent": 1.0},
                       {"name": "retime_ff", "path": "feedback", "time_s2_per_hz": 8e-35, "flicker_s2": 1.4e-30,
                        "flicker_exponent": 1.0}],
+        "dtc_edges": {"codes": DTC_TABLE_CODES,
+                      "entries": [{"name": "dtc", "path": "reference", "label": f"dtc code {code}",
+                                   "time_s2_per_hz": 2.7e-32 * (delay[code] / delay[255]) ** 1.5,
+                                   "flicker_s2": 1e-28 * (delay[code] / delay[255]) ** 1.5,
+                                   "flicker_exponent": 1.0} for code in DTC_TABLE_CODES]},
         "trim_table": trim_table,
     }
     (HERE / "params_typical.json").write_text(json.dumps(record, indent=1) + "\n")
