@@ -49,6 +49,55 @@ The divider ratio is ``16 + ratio[3:0]``. A ratio written after ``div_clk`` edge
 the cycle from edge k + 1 to edge k + 2, and ``dtc_code = 16 + (g × h) >> 18``, where h is
 the 16-bit residue and g the DTC gain in quarter LSBs per oscillator period.
 
+The DTC has 8 bits (codes 0 to 255) and no range trim yet, so its full scale follows the
+corner and spans 1.4 to 5.05 periods of 4 GHz over the corners (design review RV-10). The
+modulator uses the codes from 16 up to one oscillator period above it, which at the slow
+corner is about 50 of the 256 codes. The range trim, which is to put one period at 180
+to 223 codes at every corner, comes with the second-order modulator and the two-period
+DTC. The table gives the DTC's transfer and the codes of each model channel (the
+modulator's own sequence under the gain that LMS reaches there, as the model takes it),
+from the ``model`` bench at each corner on 1598615 (``signoff sim signoff/fracn.toml model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - DTC
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - full scale, codes 0 to 255 (ps)
+     - 680.7
+     - 1262.8
+     - 357.0
+   * - LSB (ps)
+     - 2.67
+     - 4.95
+     - 1.40
+   * - full scale in periods of 4 GHz
+     - 2.72
+     - 5.05
+     - 1.43
+   * - N = 16.0 and 24.0, code
+     - 16
+     - 16
+     - 16
+   * - N = 16.0625, mean code (span)
+     - 59.5 (16 to 103)
+     - 39.1 (16 to 63)
+     - 99.3 (16 to 183)
+   * - N = 20.00390625, mean code (span)
+     - 53.0 (16 to 90)
+     - 35.7 (16 to 56)
+     - 87.0 (16 to 158)
+   * - N = 20.5, mean code (span)
+     - 34.1 (16 to 53)
+     - 25.7 (16 to 36)
+     - 50.8 (16 to 86)
+   * - N = 23.99609375, mean code (span)
+     - 46.9 (16 to 78)
+     - 32.4 (16 to 49)
+     - 75.0 (16 to 135)
+
 Trim modes
 ~~~~~~~~~~
 
@@ -661,7 +710,12 @@ not run with them. The worst channel is N = 16.0 at both corners.
      - 206, 1211, 1990
 
 The DTC's line is its largest code, which the loop never uses at the slow corner
-(one 4 GHz period spans about 50 codes there), so it reads high. Its jitter comes from
+(one 4 GHz period spans about 50 codes there), so it reads high. The model now takes the
+DTC's edge variance over each channel's own codes (codes 0, 32, 64, 128 and 255 measured,
+straight between them), and the DTC gives at most 0.097, 0.176 and 0.065 ps rms of
+random jitter at typical, the slow and the fast corner (N = 16.0625), against 0.276,
+0.641 and 0.120 ps with code 255 on every channel (``model`` bench at each corner on
+1598615). Its jitter comes from
 the loaded node ``n2``, which ramps at 0.21 mV/ps at code 255 at the slow corner, and
 from ``n3``, which converts that ramp. The foot's flicker c0 is three times that of one
 node (−1.25 against −0.42 at the slow corner in band 0), while its thermal part drops,

@@ -43,6 +43,12 @@ fails before any row is printed.
    * - ``leeson_f``, ``leeson_corner_hz``
      - Leeson fit of the free-running ring in trim mode, at the channel of ``rj_trim_ps``
 
+Three more lines are bounds, printed beside the rows and judged by none:
+``dj_pp_code128_ps`` is ``dj_pp_ps`` with the DTC's pushing at code 128 on every channel,
+and ``rj_trim_code255_ps`` and ``rj_fallback_code255_ps`` are the random jitter with the
+DTC's edge noise at code 255 on every channel. They are the figures that the model gave
+before it took the DTC at the codes in use (see DTC codes of a channel).
+
 Loop gain and bandwidth
 -----------------------
 
@@ -96,6 +102,9 @@ output through its own transfer:
    * - timing noise ``S_t = B + K/Δf^a`` at either PFD input (``ref_noise``)
      - ``(2π f0)² S_t / 2 · |G/(1+G)|²`` on the reference path, and the same magnitude
        through ``−G/(1+G)`` on the feedback path
+   * - DTC edge noise (``dtc_edges``)
+     - as a reference-path timing source, with ``S_t = Σ w_i S_t,i`` over the measured
+       codes, the weights of the channel's codes (see DTC codes of a channel)
 
 Random jitter is ``sqrt(∫ 2 L df) / (2π f0)`` from 10 kHz to 100 MHz over 601
 logarithmic offsets. The trim mode uses ``trim_table[band]`` and the fallback mode code
@@ -165,13 +174,68 @@ For a supply sine ``v`` at 100 kHz, every path is a phasor of output time error
    * - regulator and ring
      - ``− ring_pushing · (vdd_ring/vdd) v / (f0 · j2πf) · 1/(1+G)``
    * - reference path
-     - ``(refbuf + dtc) v · G/(1+G)``
+     - ``(refbuf + dtc(c̄)) v · G/(1+G)``
    * - feedback path
      - ``− (mmd + retime_ff) v · G/(1+G)``
    * - output buffer
      - ``outbuf · v``
 
-An unmeasured regulator has no supply path, so the row fails.
+An unmeasured regulator has no supply path, so the row fails. ``dtc(c̄)`` is the DTC's
+pushing at the channel's mean code, straight between the codes of ``dtc_pushing``. The
+DTC's delay, and with it its pushing, follows the code, and the in-band ripple moves the
+mean of the delays that the PFD sees. An integer channel holds code 16. A DTC without
+``dtc_pushing`` fails the row.
+
+DTC codes of a channel
+----------------------
+
+The DTC's pushing and edge noise grow with its code, so the model takes them at the
+codes that each channel uses. The codes are the modulator's own: ``fracn.dsm.sequence``,
+bit-exact with ``rtl/fracn_dsm.sv`` (``dtc_code = 16 + (g·h) >> 18`` with its first-order
+noise shaper), over 2^16 divider cycles, which hold a whole number of fractional periods
+of every channel. The gain ``g`` is the one that LMS settles at, one oscillator period of
+the channel on the measured transfer: ``delay(16 + g/4) − delay(16) = 1/(N fref)``, read
+straight between codes and rounded. A period that passes code 255, or a gain outside 32
+to 956, fails the row.
+
+A figure measured at a few codes (0, 32, 64, 128 and 255 from the ``model`` bench) is
+taken as straight between them. The pushing is read at the mean code. The edge noise is
+the mean of the variance over the channel's codes, each code at its share of cycles,
+which comes to weights ``w_i`` on the measured codes' densities (summing to 1). The report
+prints, for every channel, the gain, the mean code and the lowest and highest code.
+
+The ``model`` bench at every corner on 1598615 measured the DTC as below. From code 32 up
+its pushing is a fixed share of its delay per mV at each corner (0.144, 0.168 and
+0.115 % at typical, the slow and the fast corner, against the transfer's delays), so it
+follows the code on a nearly straight line, while its edge variance grows faster than
+its delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 32
+     - 64
+     - 128
+     - 255
+   * - pushing, tt / ss / ff (ps/mV)
+     - −0.067 / −0.113 / −0.040
+     - −0.199 / −0.401 / −0.096
+     - −0.325 / −0.677 / −0.149
+     - −0.572 / −1.213 / −0.253
+     - −1.055 / −2.232 / −0.456
+   * - edge jitter, thermal, tt / ss / ff (fs rms)
+     - 106 / 199 / 61
+     - 231 / 511 / 116
+     - 341 / 765 / 163
+     - 528 / 1206 / 251
+     - 856 / 1981 / 397
+
+With the codes in use, ``dj_pp_ps`` is 1.45, 2.55 and 0.94 ps pp at typical, the slow and
+the fast corner (N = 16.0625, reference path 1.22, 1.85 and 0.81 ps pp), against 2.41,
+5.25 and 1.10 with code 128 on every channel, and ``rj_trim_ps`` is 2.750, 3.177 and
+2.921 ps against 2.763, 3.239 and 2.923 with code 255.
 
 Relock
 ------
@@ -390,7 +454,9 @@ SI units throughout.
      - ``freq_hz``, ``ring_per_vc`` and ``ring_per_vdd`` as [re, im] pairs, ``noise_v2_per_hz``;
        null when the regulator was not measured
    * - ``pushing_s_per_v``
-     - delay pushing of ``refbuf``, ``dtc``, ``mmd``, ``retime_ff``, ``outbuf``
+     - delay pushing of ``refbuf``, ``dtc`` (at code 128, the bound), ``mmd``, ``retime_ff``, ``outbuf``
+   * - ``dtc_pushing``
+     - the DTC's delay pushing at its measured codes: ``codes`` (rising, from 0 to 255) and ``s_per_v``
    * - ``ring_pushing_hz_per_v``
      - df/dvdd_ring at the lock point
    * - ``isf``
@@ -403,9 +469,16 @@ SI units throughout.
      - per timing-noise source at the PFD's inputs: ``name``, ``path`` (``reference`` or
        ``feedback``), ``time_s2_per_hz`` (one-sided white part B), ``flicker_s2`` and
        ``flicker_exponent`` (the flicker part ``K/f^a``, both 0 where there is none); may
-       be empty
+       be empty. Names are unique, and none is ``dtc`` where ``dtc_edges`` is given
+   * - ``dtc_edges``
+     - the DTC's edge noise at its measured codes: ``codes`` (rising, from 0 to 255) and
+       ``entries``, one a code with the fields of a ``ref_noise`` entry
    * - ``trim_table``
      - the 16 trim codes the registers hold at reset
+
+``dtc_pushing`` and ``dtc_edges`` are absent from the parameter files that are cut for
+the logic testbench, whose plant does not read them. Without them the ``dj_pp_ps`` and
+random-jitter rows fail.
 
 ``tests/cases/params_typical.json`` is a complete file for the tests, written by
 ``tests/cases/make_params_typical.py`` from the datasheet's typical figures and the plan's
@@ -457,17 +530,17 @@ missing part. No field is ever filled with a default.
      - clock to ``div_clk`` delay at 5 GHz, and ``fmax_hz``: the ring's top frequency (band 0 at the top of the window), at which the divider must count every ratio or the bench fails
    * - ``vreg``
      - the regulator's ``vdd_ring`` per ``vc`` and per ``vdd`` and its output noise, from the regulator procedures on the real ``cgm_bias``
-   * - ``pushing_s_per_v``
-     - change of a block's delay per volt of its own supply, stepped by ±10 mV, the block loaded by its next stage (table below)
+   * - ``pushing_s_per_v``, ``dtc_pushing``
+     - change of a block's delay per volt of its own supply, stepped by ±10 mV, the block loaded by its next stage (table below), the DTC at codes 0, 32, 64, 128 and 255
    * - ``ring_pushing_hz_per_v``
      - df/d``vdd_ring`` between the tuning points around the lock point, the largest over the channels
    * - ``isf``
      - the ring's ISF, ``q_max`` and c0 at the lock point of each band that the channels use, for code 4 and the table's code
    * - ``noise``
      - each device's current noise into a ring node, with its own ``Γrms`` and c0
-   * - ``ref_noise``
-     - the charge pump, and the edges of ``refbuf``, ``dtc`` (its worst of codes 0, 128
-       and 255), ``mmd`` and ``retime_ff`` (``noise::edges``, under Timing noise at the PFD)
+   * - ``ref_noise``, ``dtc_edges``
+     - the charge pump, and the edges of ``refbuf``, ``mmd`` and ``retime_ff``; the DTC's
+       edges at codes 0, 32, 64, 128 and 255 (``noise::edges``, under Timing noise at the PFD)
    * - ``trim_table``
      - the register defaults, read from ``rtl/fracn_trim_table.svh``
 
@@ -502,7 +575,8 @@ so the figures do not depend on the order or the worker count.
      - ``ref_in`` to ``ref_sq``, rising, 2 ns period from 50 Ω
      - ``dtc`` at code 128 and 2 fF on ``clk_ref``
    * - ``dtc``
-     - ``ref_sq`` to ``out`` at code 128
+     - ``ref_sq`` to ``out`` at codes 0, 32, 64, 128 and 255, one run a code: two rising
+       edges of a 4 ns period, 2 ns high, both timed, the run ending at 6 ns
      - ``pfd`` and ``sense_ff`` inputs
    * - ``mmd``
      - 5 GHz clock to the modulus output ``m0`` of the TSPC chain, ratio 16
@@ -513,6 +587,14 @@ so the figures do not depend on the order or the worker count.
    * - ``outbuf``
      - input to output at 6 GHz
      - 10 fF serializer input
+
+Every net between two blocks of a pushing run, and between a block and the load that
+stands for its next stage, carries ``cwire`` to ground, as in ``fracn_analog``. The DTC
+runs on the reference's 2 ns high time, which code 255 at the slow corner needs (1.34 ns
+of delay), and on its 2 ns low time: with 1 ns low, ``n2`` had not recovered at code 255
+and the second edge came 9 ps early. Both edges of a run are timed, the first from the
+operating point. Each DTC run simulates 6 ns at each supply, against 6.2 ns of the single
+2 ns-period run at code 128 that it replaces.
 
 Ring sensitivity
 ----------------
@@ -647,7 +729,7 @@ charge per second of phase error (``Icp·fref``).
 
 The edges of ``refbuf`` and ``dtc`` reach the PFD on the reference path, and those of
 ``mmd`` and ``retime_ff`` on the feedback path. ``noise::edges`` takes each block as
-its pushing run builds it (next stage as load, ``dtc`` at codes 0, 128 and 255), with
+its pushing run builds it (next stage as load, ``dtc`` at codes 0, 32, 64, 128 and 255), with
 the nodes that switch on the timed edge listed in ``noise::edges``. A block added to a
 path joins with one entry there.
 
@@ -672,9 +754,9 @@ path joins with one entry there.
 
 A transient gives each node's switching point, its first crossing of mid-supply after
 the timed edge, where the node's slew ``S`` and swing are read. A node that swings less
-than half the supply has not switched in the run, and fails it. The DTC runs with a
-4 ns reference period, since its largest code at the slow corner outlasts the pushing
-run's 1 ns high time. A ``.noise`` deck
+than half the supply has not switched in the run, and fails it. The DTC's edge is the
+second of its pushing run (after 2.5 ns), in the state that the transfer runs measure.
+A ``.noise`` deck
 then holds the node at its crossing and the stage's inputs (the gates of the devices
 channel-connected to the node) at their values there. Every other net is held at its
 value by a source behind a 1 MH inductor, which fixes the bias and leaves the net free at
@@ -696,9 +778,10 @@ with the current density split into its white floor B and flicker ``K/f^a`` as t
 ring's device noise is (both factors tend to τ for small ``g``). The stages' variances
 add. The edge is sampled once a reference cycle, so its white part enters the model as
 the one-sided density ``2σ_t²/fref`` and its flicker part as the stages' sum, refitted
-as one power law from 1 kHz to 1 MHz. The DTC takes the code with the largest edge
-variance from 10 kHz to 100 MHz. The model report prints each block's line and a
-``jitter by group`` line.
+as one power law from 1 kHz to 1 MHz. The DTC's entries of every code go to
+``dtc_edges``, and the model takes them over each channel's codes. The model report
+prints each block's line and a ``jitter by group`` line, with the DTC among the
+reference edges.
 
 The divider's output ``m0`` is retimed by ``retime_ff`` on the ring clock, so its own
 jitter reaches ``div_clk`` only where the retiming margin is lost. It is counted on the
@@ -706,4 +789,5 @@ feedback path all the same, which reads high.
 
 The edge lines, and the enable foot summed over the stages, were run at the slow corner
 (``model`` bench on a691a60) and at typical (on 4111dbf); their figures are in the
-datasheet's model section, beside the table of CI run 4 that predates them.
+datasheet's model section, beside the table of CI run 4 that predates them. The DTC's
+edges at five codes were run at every corner on 1598615 (under DTC codes of a channel).
