@@ -16,7 +16,6 @@ namespace eval pushing {
     # edges of the 250 MHz reference and end before the second falling edge, 6 ns in all.
     # A 1 ns low time left its n2 short of recovery there (9 ps less delay at the second edge).
     variable dtc_period 4e-9
-    variable dtc_high 2e-9
 }
 
 # nets between two blocks, each with its wire load
@@ -24,9 +23,8 @@ proc pushing::wires {nets} {
     return [lmap net $nets {string cat "Cw_$net $net 0 {cwire}"}]
 }
 
-proc pushing::clock {name node period {delay 100e-12} {edge 30e-12} {high {}}} {
-    if {$high eq ""} { set high [expr {$period / 2}] }
-    set high [expr {$high - $edge}]
+proc pushing::clock {name node period {delay 100e-12} {edge 30e-12}} {
+    set high [expr {$period / 2 - $edge}]
     return "V$name ${node}_src 0 PULSE(0 {vdd} $delay $edge $edge $high $period)\nR$name ${node}_src $node 50"
 }
 
@@ -42,7 +40,6 @@ proc pushing::setup {block {code 128}} {
     variable cycles
     variable fclk
     variable dtc_period
-    variable dtc_high
     set slow [expr {$cycles * $period + 0.2e-9}]
     set fast_period [expr {1.0 / $fclk}]
     set fast [expr {0.2e-9 + 40 * $fast_period}]
@@ -56,7 +53,7 @@ proc pushing::setup {block {code 128}} {
             return [list $lines ref_in ref_sq rise rise $slow 0.5e-9]
         }
         dtc {
-            set lines [list [pushing::clock ref ref_in $dtc_period 100e-12 30e-12 $dtc_high] \
+            set lines [list [pushing::clock ref ref_in $dtc_period] \
                 "Xbuf ref_in ref_sq clk_ref vdd 0 refbuf" "Cclk clk_ref 0 2f" \
                 "Xdut ref_sq out d0 d1 d2 d3 d4 d5 d6 d7 vblock 0 dtc" {*}[pushing::code_lines $code] \
                 "Xpfd out 0 en up upb dn dnb vdd 0 pfd" "Ven en 0 0" \
@@ -64,7 +61,7 @@ proc pushing::setup {block {code 128}} {
                 "Vs s0 0 0" "Rs1 s1 s0 1" "Rs2 s2 s0 1" "Rs3 s3 s0 1" "Rs4 s4 s0 1" \
                 {*}[pushing::wires {ref_sq clk_ref out up upb dn dnb early}]]
             # both rising edges count, the first from the operating point
-            return [list $lines ref_sq out rise rise [expr {$dtc_period + $dtc_high}] 0.1e-9]
+            return [list $lines ref_sq out rise rise [expr {1.5 * $dtc_period}] 0.1e-9]
         }
         mmd {
             # ratio 16; the tspc chain's modulus output m0, before the retiming flop
