@@ -594,7 +594,9 @@ runs on the reference's 2 ns high time, which code 255 at the slow corner needs 
 of delay), and on its 2 ns low time: with 1 ns low, ``n2`` had not recovered at code 255
 and the second edge came 9 ps early. Both edges of a run are timed, the first from the
 operating point. Each DTC run simulates 6 ns at each supply, against 6.2 ns of the single
-2 ns-period run at code 128 that it replaces.
+2 ns-period run at code 128 that it replaces. Run side by side at the slow corner, the
+code-128 deck took 27.7 s of CPU against 27.8 s for the replaced one with the same wire
+loads.
 
 Ring sensitivity
 ----------------
