@@ -261,7 +261,10 @@ project yet; such rows stand in ``signoff/pending``.
        and ``power`` benches passed, but the slow corner's settling run, now started
        235 ps later against the ring, ended on a time step too small within 33 ns under
        every setting tried, so it is not merged either.
-     - Open: ``ref-path-pushing`` in ``signoff/pending``.
+     - Met through RV-9: with the DTC's pushing taken at each channel's mean code,
+       ``dj_pp_ps`` is 2.55 ps pp at the slow corner (reference path 1.85 ps pp), within
+       the plan's 4.2 ps pp (``model`` bench at every corner on 1598615). The DTC's full
+       scale, the cause, goes with RV-10.
    * - RV-5
      - Random jitter left out the edges of the reference buffer, DTC, divider and
        retiming flop, and counted the ring's shared foot as three independent sources.
@@ -321,6 +324,22 @@ project yet; such rows stand in ``signoff/pending``.
        convergence aids; any other failure still fails the bench.
      - ``runs/crossings.txt``: the ``model`` bench at that crossing on f9fa4ff measured
        every row (``dj_pp_ps`` 4.89 ps pp).
+   * - RV-9
+     - The model took the DTC at codes the loop never uses at the slow corner: its
+       pushing at code 128 (−1.21 ps/mV, 4.85 of the 5.24 ps pp of ``dj_pp_ps``) and its
+       edge noise at code 255 (1.99 ps a edge, 0.65 ps of ``rj_trim_ps``), while the loop
+       uses codes 16 to about 63 there.
+     - misstates ``dj``, ``rj_trim`` and ``rj_fallback`` (pessimistic); hides where the
+       margin is
+     - The ``model`` bench measures the DTC's pushing and edge noise at codes 0, 32, 64,
+       128 and 255. The model takes the pushing at each channel's mean code and the edge
+       noise as the mean variance over the channel's codes, both from the modulator's own
+       code sequence under the gain that LMS reaches (one period on the measured
+       transfer). The code-128 and code-255 figures are printed beside them as bounds.
+     - ``tests/test_model_dtc_codes.py``; ``model`` bench at every corner on 1598615:
+       ``dj_pp_ps`` 1.45, 2.55 and 0.94 ps pp at typical, slow and fast (bounds 2.41,
+       5.25 and 1.10), ``rj_trim_ps`` 2.750, 3.177 and 2.921 ps (bounds 2.763, 3.239 and
+       2.923).
    * - RV-10
      - The DTC spans 357, 681 and 1263 ps at the fast, typical and slow corners (1.4 to
        5.0 periods of 4 GHz), so the loop uses about 50 of its 255 codes at the slow
