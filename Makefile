@@ -4,7 +4,7 @@ BENCH ?= osc
 CORNER ?= tt_0p70v_25c
 PYTHON ?= python3
 
-.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table clean
+.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table wireload clean
 
 all: netlist logic
 
@@ -57,3 +57,13 @@ cosim: logic
 
 cosim-demo: cosim
 	cd build/logic && ngspice -b ../../benches/cosim/fracn_demo.sp
+
+# every bench with rows at each corner of its rows, with every wire load scaled by
+# WIRELOAD_SCALE (default 2); WIRELOAD_BENCHES and WIRELOAD_CORNERS narrow the run.
+# Every run goes to its record, failures too.
+WIRELOAD_SCALE ?= 2
+WIRELOAD_BENCHES ?=
+WIRELOAD_CORNERS ?=
+wireload: netlist logic
+	WIRELOAD_SCALE="$(WIRELOAD_SCALE)" WIRELOAD_BENCHES="$(WIRELOAD_BENCHES)" WIRELOAD_CORNERS="$(WIRELOAD_CORNERS)" \
+		tclsh scripts/wireload.tcl $(CONFIG) runs/wireload.txt

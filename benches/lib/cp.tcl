@@ -212,6 +212,8 @@ proc cp::pfd_deck {name title vc ref div tran measures} {
         "Xbias nbias vdd 0 cgm_bias" \
         "Xpfd ref div en up upb dn dnb vdd 0 pfd" \
         "Xcp up upb dn dnb out vdd vdd vdd 0 nbias vdd 0 cp" \
+        "Cw_up up 0 {cwire}" "Cw_upb upb 0 {cwire}" "Cw_dn dn 0 {cwire}" "Cw_dnb dnb 0 {cwire}" \
+        "Cw_nbias nbias 0 {cwire}" \
         "Vc out 0 $vc" \
         "Vref ref_s 0 $ref" "Rref ref_s ref 50" \
         "Vdiv div_s 0 $div" "Rdiv div_s div 50" \

@@ -86,6 +86,7 @@ $clock
 Xdut clk p0 p1 p2 p3 div vdd 0 mmd
 * pfd, sense_ff and logic clock inputs
 Cdiv div 0 $div_load
+Cw_div div 0 {cwire}
 
 * ratio logic: mod-10 counter on div_clk
 Aadc \[div\] \[divd\] adc
@@ -229,6 +230,7 @@ Vp p_src 0 PWL(0 0 100p {vdd})
 Rp3 p_src p3 50
 Xdut clk 0 0 0 p3 div vdd_div 0 mmd
 Cdiv div 0 $div_load
+Cw_div div 0 {cwire}
 .meas tran idiv avg i(vdiv) from=$start to=$stop
 "
     if {$outbuf} {
@@ -240,6 +242,7 @@ Vin obin_src 0 PULSE(0 {vdd} 200p $ob_edge $ob_edge $high $period)
 Rin obin_src obin 50
 Xob obin ob vdd_ob 0 outbuf
 Cob ob 0 $ob_load
+Cw_ob ob 0 {cwire}
 .meas tran iob avg i(vob) from=$start to=$stop
 .meas tran ob_rise trig v(ob) val={0.2*vdd} rise=10 targ v(ob) val={0.8*vdd} rise=10
 .meas tran ob_fall trig v(ob) val={0.8*vdd} fall=10 targ v(ob) val={0.2*vdd} fall=10

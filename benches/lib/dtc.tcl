@@ -58,6 +58,7 @@ proc dtc::deck {name codes} {
         lappend lines "NLP$load load$load out vdd vdd pmos_lvt l=20e-9 nfin=4"
         lappend lines "NLN$load load$load out 0 0 nmos_lvt l=20e-9 nfin=4"
     }
+    lappend lines "Cw_ref_sq ref_sq 0 {cwire}" "Cw_out out 0 {cwire}" "Cw_clk_ref clk_ref 0 {cwire}"
     for {set bit 0} {$bit < 8} {incr bit} {
         lappend lines "Vcode$bit code$bit 0 [dtc::pwl $bit $sequence]"
         lappend lines "Rcode$bit code$bit d$bit 50"

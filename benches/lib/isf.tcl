@@ -188,7 +188,8 @@ proc isf::dut {band trim vring} {
         {*}[osc::bits t 3 $trim] \
         "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco_fixed" \
         "Xser clk_out ser vdd 0 outbuf" \
-        "Cser ser 0 10f"]
+        "Cser ser 0 10f" \
+        "Cw_clk_div clk_div 0 {cwire}" "Cw_clk_out clk_out 0 {cwire}" "Cw_ser ser 0 {cwire}"]
     # the divider's clock gates; clk_out drives outbuf itself
     dict for {name sizes} $::osc::loads {
         if {$name eq "out"} continue

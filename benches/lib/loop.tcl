@@ -86,6 +86,25 @@ proc loop::instances {models} {
     return [join $lines \n]
 }
 
+# wire load of the other nets between placed blocks, and of the nets that leave them for
+# the behavioural ring and the logic
+proc loop::wires {models} {
+    variable ports
+    set count {}
+    dict for {block nets} $ports {
+        if {![dict exists $models $block]} continue
+        foreach net [lsort -unique $nets] { dict incr count $net }
+    }
+    set lines {}
+    foreach net [lsort [dict keys $count]] {
+        if {$net in {vdd 0 vc c1top ref_d div_a}} continue
+        if {[dict get $count $net] > 1 || $net in {vdd_ring clk_ref early}} {
+            lappend lines "Cw_$net $net 0 {cwire}"
+        }
+    }
+    return [join $lines \n]
+}
+
 proc loop::includes {models} {
     set lines {}
     dict for {block kind} $models {
@@ -142,6 +161,7 @@ Cw_vc vc 0 {cwire}
 Cw_c1 c1top 0 {cwire}
 Cw_ref ref_d 0 {cwire}
 Cw_div div_a 0 {cwire}
+[loop::wires $models]
 
 * control bits from the logic
 [loop::settle_controls $cfg]
@@ -563,6 +583,7 @@ proc loop::ring_load {band trim vrings} {
             [loop::bits {b0 b1 b2 b3} $band] \
             [loop::bits {t0 t1 t2} $trim] \
             "Cser clk_out 0 10f" \
+            "Cw_clk_div clk_div 0 {cwire}" "Cw_clk_out clk_out 0 {cwire}" \
             ".ic v(xvco.ring1)=0 v(xvco.ring2)=$vring [osc::coupling $vring]" \
             [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] \
             [osc::options] \

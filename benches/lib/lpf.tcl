@@ -54,7 +54,8 @@ proc lpf::dut {gear} {
         "Vgear gear_source 0 $gear" \
         "Rgear gear_source gear 50" \
         "Xlpf vc c1top 0 lpf" \
-        "Xrgear gear vc c1top vdd 0 rgear"] \n]
+        "Xrgear gear vc c1top vdd 0 rgear" \
+        "Cw_vc vc 0 {cwire}" "Cw_c1top c1top 0 {cwire}"] \n]
 }
 
 # filter resistance with the gear high, vc and c1top held a probe apart at each level;

@@ -94,7 +94,9 @@ proc osc::dut {band trim vc} {
         {*}[osc::bits t 3 $trim] \
         "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vddv 0 vco" \
         "Xser clk_out ser vdd 0 outbuf" \
-        "Cser ser 0 $serializer"]
+        "Cser ser 0 $serializer" \
+        "Cw_vdd_ring vdd_ring 0 {cwire}" "Cw_clk_div clk_div 0 {cwire}" \
+        "Cw_clk_out clk_out 0 {cwire}" "Cw_ser ser 0 {cwire}"]
     dict for {name sizes} $loads {
         lappend lines \
             "NPL$name load_$name clk_$name vdd vdd pmos_lvt l=20e-9 nfin=[dict get $sizes pmos]" \
@@ -245,6 +247,8 @@ proc osc::pilot_deck {name trim vc stop step} {
         "Xdiv ring1 clk_div vdd 0 clkrestore" \
         "Xout ring2 clk_out vdd 0 clkrestore" \
         "Xdummy ring3 dummy vdd 0 clkrestore" \
+        "Cw_ring1 ring1 0 {cwire}" "Cw_ring2 ring2 0 {cwire}" "Cw_ring3 ring3 0 {cwire}" \
+        "Cw_dummy dummy 0 {cwire}" \
         ".ic v(ring1)=0 v(ring2)=$vc" \
         [osc::nodeset xdiv xout xdummy] \
         [osc::run_options] \

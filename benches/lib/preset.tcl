@@ -24,7 +24,8 @@ proc preset::dut {en_source} {
         "Ven en_source 0 $en_source" \
         "Ren en_source en 50" \
         "Xpreset en vc c1top vdd 0 preset" \
-        "Xlpf vc c1top 0 lpf"] \n]
+        "Xlpf vc c1top 0 lpf" \
+        "Cw_vc vc 0 {cwire}" "Cw_c1top c1top 0 {cwire}"] \n]
 }
 
 # operating point guess with en low; ngspice otherwise falls back to gmin stepping

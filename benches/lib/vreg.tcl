@@ -60,6 +60,7 @@ proc vreg::ring_deck {band vc {periods {}}} {
         "Xout ring2 clk_out vdd 0 clkrestore" \
         "Xdummy ring3 dummy vdd 0 clkrestore" \
         "Cw_ring1 ring1 0 {cwire}" "Cw_ring2 ring2 0 {cwire}" "Cw_ring3 ring3 0 {cwire}" \
+        "Cw_dummy dummy 0 {cwire}" \
         ".ic v(ring1)=0 v(ring2)=$vc" \
         [osc::nodeset xdiv xout xdummy] \
         [osc::options] \
@@ -174,6 +175,7 @@ proc vreg::copy {suffix vc load vdd_ac vc_ac {cell vreg} {extra {}}} {
         "Xbias$suffix nbias$suffix vdd$suffix 0 cgm_bias" \
         "Vc$suffix vc$suffix 0 DC $vc AC $vc_ac" \
         "Xreg$suffix $ports nbias$suffix vdd$suffix 0 $cell" \
+        "Cw_nbias$suffix nbias$suffix 0 {cwire}" "Cw_ring$suffix ring$suffix 0 {cwire}" \
         {*}[vreg::load_lines $suffix $load $vc] \
         {*}$extra]
 }
@@ -237,7 +239,9 @@ proc vreg::check_deck {vc band} {
         "Ven en 0 {vdd}" \
         {*}[osc::bits b 4 $band] \
         {*}[osc::bits t 3 $trim] \
-        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco"]
+        "Xvco vc en b0 b1 b2 b3 t0 t1 t2 nbias clk_div clk_out vdd_ring vdd 0 vco" \
+        "Cw_nbias nbias 0 {cwire}" "Cw_vdd_ring vdd_ring 0 {cwire}" \
+        "Cw_clk_div clk_div 0 {cwire}" "Cw_clk_out clk_out 0 {cwire}"]
     dict for {stage sizes} $osc::loads {
         lappend lines \
             "NPL$stage load_$stage clk_$stage vdd vdd pmos_lvt l=20e-9 nfin=[dict get $sizes pmos]" \
