@@ -185,30 +185,31 @@ on commit $commit[expr {$changed ? " with changes" : ""}], BENCH_WORKERS=$worker
         foreach corner [wireload::bench_corners $rows $corners] {
             if {$corner ni $only} continue
             set cwire [format %.4g [expr {$scale * [dict get $corners $corner]}]]
-            set out [file join build wireload $bench.$corner]
+            set out [file join build wireload x$scale $bench.$corner]
             set command [list signoff sim $config $bench --corner $corner --at cwire=$cwire -j 1 --out $out]
             set start [clock seconds]
             set status [catch {exec -ignorestderr nice -n 5 {*}$command 2>@1} output]
             set minutes [format %.1f [expr {([clock seconds] - $start) / 60.0}]]
-            wireload::say $record "$bench $corner, cwire $cwire, $minutes min: [join $command]"
+            # one block a run, so that two scales run side by side keep their lines together
+            set block [list "$bench $corner at ${scale}x wire load (cwire $cwire) on commit $commit, $minutes min: [join $command]"]
             foreach line [split [string trim $output] \n] {
-                if {[string match "child process exited*" $line]} continue
-                wireload::say $record "  $line"
+                if {![string match "child process exited*" $line]} { lappend block "  $line" }
             }
-            foreach line [wireload::figures [file join $root $out] $bench] { wireload::say $record $line }
+            lappend block {*}[wireload::figures [file join $root $out] $bench]
             set problems [wireload::missing [file join $root $out spec values.csv] $rows]
             if {$status} { lappend problems "signoff sim exited non-zero (a failed run or a row not met)" }
             foreach problem $problems {
-                wireload::say $record "  FAILED: $problem"
+                lappend block "  FAILED: $problem"
                 lappend failures "$bench $corner: $problem"
             }
+            wireload::say $record [join $block \n]
         }
     }
     if {[llength $failures]} {
-        wireload::say $record "wireload: [llength $failures] failures\n"
+        wireload::say $record "wireload at ${scale}x on commit $commit: [llength $failures] failures\n"
         exit 1
     }
-    wireload::say $record "wireload: every run gave every figure and met every row\n"
+    wireload::say $record "wireload at ${scale}x on commit $commit: every run gave every figure and met every row\n"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
