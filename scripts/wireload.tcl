@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh scripts/wireload.tcl CONFIG RECORD
-# WIRELOAD_SCALE, WIRELOAD_BENCHES and WIRELOAD_CORNERS from the environment
+# WIRELOAD_SCALE, WIRELOAD_BENCHES, WIRELOAD_CORNERS and WIRELOAD_OUT from the environment
 package require Tcl 8.6
 
 namespace eval wireload {
@@ -156,6 +156,8 @@ proc wireload::env {name default} {
 
 proc wireload::main {config record} {
     variable root
+    set record [file normalize $record]
+    cd $root
     set scale [wireload::env WIRELOAD_SCALE 2]
     if {![string is double -strict $scale] || $scale <= 0} { error "WIRELOAD_SCALE must be a positive number, not '$scale'" }
     set tables [wireload::tables $config]
@@ -185,7 +187,7 @@ on commit $commit[expr {$changed ? " with changes" : ""}], BENCH_WORKERS=$worker
         foreach corner [wireload::bench_corners $rows $corners] {
             if {$corner ni $only} continue
             set cwire [format %.4g [expr {$scale * [dict get $corners $corner]}]]
-            set out [file join build wireload x$scale $bench.$corner]
+            set out [file join [wireload::env WIRELOAD_OUT [file join build wireload]] x$scale $bench.$corner]
             set command [list signoff sim $config $bench --corner $corner --at cwire=$cwire -j 1 --out $out]
             set start [clock seconds]
             set status [catch {exec -ignorestderr nice -n 5 {*}$command 2>@1} output]
