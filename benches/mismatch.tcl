@@ -8,9 +8,12 @@ bench::corner
 bench::give_way
 set ::env(OPENBLAS_NUM_THREADS) 1
 set seeds {1 2 3 4 5 6 7 8 9 10}
-# codes 0 to 66 are in use at 4 GHz (code bias 16 plus one period); the powers of two set
-# the bit fit and the others check it
-set dtc_codes {0 1 2 4 8 16 32 64 128 255 23 41 50 66 97 170}
+# Codes 0 to 66 are in use at 4 GHz (code bias 16 plus one period). The powers of two set
+# the fit of bit weights and delay scale, and the others check it. Code 255 is left out:
+# run after code 128 it lay 0.33 ps off the transfer that the model bench runs code by code.
+set dtc_codes {0 1 2 4 8 16 32 64 128 23 41 50 66 97 170}
+# a decision grid of 0.23 ps, a third of a skew step, saves two runs a chip
+set cp::decision_levels 8
 
 # The blocks that no draw reaches come from a typical model bench run committed as a
 # case, since that bench takes about twenty minutes of CPU; the nominal chip of this bench

@@ -26,8 +26,8 @@ DTC_BITS = 8
 PUMP_TOLERANCE = 0.01
 DTC_TOLERANCE_S = 0.3e-12
 SENSE_TOLERANCE_S = 0.3e-12
-# bit superposition of a drawn DTC's delay change, largest misfit at a measured code
-FIT_TOLERANCE_S = 0.15e-12
+# largest misfit of a drawn DTC's delay change at a measured code
+FIT_TOLERANCE_S = 0.05e-12
 
 
 class MismatchError(ValueError):
@@ -77,28 +77,41 @@ def draw_lines(seed, sigma, pairs):
 
 # the drawn blocks
 
-def bit_fit(codes, change):
-    """Offset and per-bit weights of a delay change over codes, and the fit's largest misfit."""
+def transfer_fit(codes, nominal, change):
+    """Offset, bit weights and delay scale of a delay change over codes, and the largest misfit.
+
+    The change is a constant, a weight for each code bit (the bank switches) and a share
+    of the nominal delay (the ramp current and the threshold that ends it).
+    """
     codes = np.asarray(codes, dtype=int)
+    nominal = np.asarray(nominal, dtype=float)
     change = np.asarray(change, dtype=float)
-    if codes.ndim != 1 or codes.size != change.size or not np.all(np.isfinite(change)):
-        raise MismatchError("a DTC code without a finite delay change")
+    if (codes.ndim != 1 or codes.size != change.size or codes.size != nominal.size
+            or not np.all(np.isfinite(change)) or not np.all(np.isfinite(nominal))):
+        raise MismatchError("a DTC code without a finite delay and delay change")
     if np.any(codes < 0) or np.any(codes > 255) or len(set(codes.tolist())) != codes.size:
         raise MismatchError("DTC codes must be distinct and within 0..255")
-    matrix = np.column_stack([np.ones(codes.size)] + [(codes >> bit) & 1 for bit in range(DTC_BITS)])
-    if np.linalg.matrix_rank(matrix) < DTC_BITS + 1:
-        raise MismatchError("the measured codes do not set every bit apart")
-    solution, *_ = np.linalg.lstsq(matrix, change, rcond=None)
-    misfit = float(np.max(np.abs(matrix @ solution - change)))
+    # in ps, so that the columns are of one size
+    matrix = np.column_stack(bit_columns(codes) + [nominal * 1e12])
+    if np.linalg.matrix_rank(matrix) < DTC_BITS + 2 or codes.size < DTC_BITS + 4:
+        raise MismatchError("the measured codes do not set every bit and the delay scale apart")
+    solution, *_ = np.linalg.lstsq(matrix, change * 1e12, rcond=None)
+    misfit = float(np.max(np.abs(matrix @ solution - change * 1e12))) * 1e-12
+    solution[:-1] *= 1e-12
     return solution, misfit
 
 
+def bit_columns(codes):
+    return [np.ones(codes.size)] + [(codes >> bit) & 1 for bit in range(DTC_BITS)]
+
+
 def dtc_transfer(base_delays, codes, nominal, drawn):
-    """Base transfer moved by the bit fit of (drawn - nominal); returns delays and misfit."""
-    solution, misfit = bit_fit(codes, np.asarray(drawn, float) - np.asarray(nominal, float))
-    every = np.arange(len(base_delays))
-    bits = np.column_stack([np.ones(every.size)] + [(every >> bit) & 1 for bit in range(DTC_BITS)])
-    return np.asarray(base_delays, float) + bits @ solution, misfit
+    """Base transfer moved by the fit of (drawn - nominal); returns delays and misfit."""
+    nominal = np.asarray(nominal, float)
+    solution, misfit = transfer_fit(codes, nominal, np.asarray(drawn, float) - nominal)
+    base = np.asarray(base_delays, float)
+    every = np.arange(base.size)
+    return base + np.column_stack(bit_columns(every)) @ solution[:-1] + solution[-1] * base, misfit
 
 
 def pump_mismatch_pct(up, dn):
@@ -135,7 +148,8 @@ def seed_record(base, nominal, drawn):
     if list(drawn["dtc_codes"]) != list(nominal["dtc_codes"]):
         raise MismatchError("the drawn and nominal DTC runs measured different codes")
     if not misfit <= FIT_TOLERANCE_S:
-        raise MismatchError(f"the DTC's delay change is not a sum of bit weights: misfit {misfit * 1e12:.3f} ps")
+        raise MismatchError(f"the DTC's delay change does not fit bit weights and a delay scale: "
+                            f"misfit {misfit * 1e12:.3f} ps")
     record["dtc"]["delay_s"] = [float(value) for value in delays]
     shift = 0.5 * (drawn["late_s"] + drawn["early_s"]) - 0.5 * (nominal["late_s"] + nominal["early_s"])
     record["sense"]["offset_s"] = base["sense"]["offset_s"] + shift
@@ -267,7 +281,7 @@ def report(base, seeds, out=print):
         out(f"chip {label}: spur {entry.spur_dbc:.2f} dBc at N={entry.n}, pump mismatch "
             f"{entry.pump7_pct:+.2f} % at code 7 and {entry.pump_pct:+.2f} % at code {icp}, sense offset "
             f"{entry.offset_ps:+.3f} ps, skew step {entry.step_ps:.3f} ps, DTC INL fundamental "
-            f"{entry.inl_fund_ps:.3f} ps, bit fit misfit {entry.misfit_ps:.3f} ps; {channels}")
+            f"{entry.inl_fund_ps:.3f} ps, fit misfit {entry.misfit_ps:.3f} ps; {channels}")
     drawn = [entry for entry in table if entry.label != "nominal"]
     pumps = np.array([entry.pump_pct for entry in drawn] + [entry.pump7_pct for entry in drawn])
     offsets = np.array([entry.offset_ps for entry in drawn])

@@ -71,9 +71,10 @@ def test_draw_command_reads_pairs_and_fails_on_a_garbled_line(tmp_path):
     assert run.returncode == 1
 
 
-# dtc bit fit
+# dtc transfer fit
 
-CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 23, 41, 50, 66, 97, 170]
+CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 23, 41, 50, 66, 97, 170]
+BASE = 60e-12 + 2.7e-12 * np.arange(256) + 0.8e-12 * np.sin(np.pi * np.arange(256) / 255)
 
 
 def bit_change(codes, offset, weights):
@@ -81,37 +82,47 @@ def bit_change(codes, offset, weights):
     return offset + sum(weight * ((codes >> bit) & 1) for bit, weight in enumerate(weights))
 
 
-def test_bit_fit_recovers_known_weights():
-    weights = [0.05e-12, -0.1e-12, 0.2e-12, 0, 0.3e-12, -0.4e-12, 0.1e-12, 0.6e-12]
-    solution, misfit = mismatch.bit_fit(CODES, bit_change(CODES, 0.25e-12, weights))
-    assert solution[0] == pytest.approx(0.25e-12, abs=1e-18)
-    assert np.allclose(solution[1:], weights, atol=1e-18)
-    assert misfit < 1e-18
+WEIGHTS = [0.05e-12, -0.1e-12, 0.2e-12, 0, 0.3e-12, -0.4e-12, 0.1e-12, 0.6e-12]
 
 
-def test_bit_fit_shows_a_change_that_bits_cannot_carry():
-    change = 4e-15 * (np.asarray(CODES) / 16.0) ** 2
-    _, misfit = mismatch.bit_fit(CODES, change)
-    assert misfit > 0.05e-12
+@pytest.mark.parametrize("scale", [0.05, -0.08])
+def test_fit_recovers_weights_and_scale(scale):
+    nominal = BASE[CODES]
+    change = bit_change(CODES, 0.25e-12, WEIGHTS) + scale * nominal
+    solution, misfit = mismatch.transfer_fit(CODES, nominal, change)
+    assert solution[0] == pytest.approx(0.25e-12, abs=1e-15)
+    assert np.allclose(solution[1:-1], WEIGHTS, atol=1e-15)
+    assert solution[-1] == pytest.approx(scale, rel=1e-6)
+    assert misfit < 1e-15
 
 
-def test_bit_fit_fails_on_garbled_codes():
+def test_fit_shows_a_change_it_cannot_carry():
+    change = np.zeros(len(CODES))
+    change[CODES.index(50)] = 0.2e-12
+    _, misfit = mismatch.transfer_fit(CODES, BASE[CODES], change)
+    assert misfit > mismatch.FIT_TOLERANCE_S
+
+
+def test_fit_fails_on_garbled_codes():
     with pytest.raises(mismatch.MismatchError):
-        mismatch.bit_fit([0, 1, 2, 4], [0, 0, 0, 0])
+        mismatch.transfer_fit([0, 1, 2, 4], BASE[[0, 1, 2, 4]], [0, 0, 0, 0])
     with pytest.raises(mismatch.MismatchError):
-        mismatch.bit_fit(CODES, [0.0] * (len(CODES) - 1) + [float("nan")])
+        mismatch.transfer_fit(CODES, BASE[CODES], [0.0] * (len(CODES) - 1) + [float("nan")])
     with pytest.raises(mismatch.MismatchError):
-        mismatch.bit_fit(CODES[:-1] + [0], [0.0] * len(CODES))
+        mismatch.transfer_fit(CODES[:-1] + [0], BASE[CODES], [0.0] * len(CODES))
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.transfer_fit(CODES, BASE[CODES][:-1], [0.0] * len(CODES))
 
 
-def test_transfer_moves_every_code_by_its_bits():
-    base = 60e-12 + 5e-12 * np.arange(256)
-    nominal = base[CODES] + 0.02e-12
+def test_transfer_moves_every_code_by_its_bits_and_scale():
+    nominal = BASE[CODES] + 0.02e-12
     weights = [0, 0, 0, 0, 0.2e-12, 0, 0, 0]
-    delays, misfit = mismatch.dtc_transfer(base, CODES, nominal, nominal + bit_change(CODES, 0.1e-12, weights))
-    assert misfit < 1e-18
-    assert delays[15] - base[15] == pytest.approx(0.1e-12, abs=1e-18)
-    assert delays[16] - base[16] == pytest.approx(0.3e-12, abs=1e-18)
+    drawn = nominal + bit_change(CODES, 0.1e-12, weights) + 0.1 * nominal
+    delays, misfit = mismatch.dtc_transfer(BASE, CODES, nominal, drawn)
+    assert misfit < 1e-15
+    # the scale applies to the base transfer, which sits 0.02 ps below the nominal runs
+    assert delays[15] - BASE[15] == pytest.approx(0.1e-12 + 0.1 * BASE[15], abs=1e-15)
+    assert delays[16] - BASE[16] == pytest.approx(0.3e-12 + 0.1 * BASE[16], abs=1e-15)
 
 
 # a drawn chip's record
@@ -154,7 +165,7 @@ def test_drawn_record_moves_offset_and_step(shift):
     assert record["sense"]["offset_s"] == pytest.approx(base["sense"]["offset_s"] + shift, abs=1e-18)
     assert record["sense"]["skew_step_s"] == pytest.approx(2 * base["sense"]["skew_step_s"])
     assert record["pump"]["up_a"][7] == pytest.approx(1.1 * base["pump"]["up_a"][7])
-    assert record["dtc"]["delay_s"] == pytest.approx(base["dtc"]["delay_s"], abs=1e-18)
+    assert record["dtc"]["delay_s"] == pytest.approx(base["dtc"]["delay_s"], abs=1e-15)
     params.from_dict(record)
 
 
@@ -204,8 +215,10 @@ puts "count = [mismatch::apply [lindex $argv 3] [lindex $argv 4] [lindex $argv 2
 
 
 def apply(tmp_path, deck_text, seed=3, sigma="0.015", netlist_text=NETLIST):
+    # the cells arrive through an include, as signoff writes them
+    (tmp_path / "cp.spice").write_text(netlist_text)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(netlist_text)
+    netlist.write_text(f'* cells\n.include "{tmp_path / "cp.spice"}"\n')
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     deck = folder / "run.sp"

@@ -10,6 +10,8 @@ namespace eval mismatch {
     variable seeds [dict create]
     # seed,instance -> device -> delvtrand
     variable drawn [dict create]
+    # netlist file -> its subcircuits
+    variable bodies [dict create]
 }
 
 # Every run of a chip's task goes to that chip's own folder, and a drawn chip's decks get
@@ -54,27 +56,41 @@ proc mismatch::task {chip seed name priority args} {
     pool::task $name $priority {*}$args
 }
 
-# subcircuit bodies as written, continuation lines joined: name -> {ports lines}
+# subcircuit bodies as written, continuation lines joined, through the includes:
+# name -> {ports lines}
 proc mismatch::subckts {file} {
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
+    variable bodies
+    if {[dict exists $bodies $file]} { return [dict get $bodies $file] }
+    set top $file
     set result [dict create]
-    set name {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set name [string tolower [lindex $words 1]]
-            dict set result $name [list [lrange $words 2 end] {}]
-        } elseif {$first eq ".ends"} {
-            set name {}
-        } elseif {$name ne "" && [llength $words] && [string index $first 0] ne "*"} {
-            lassign [dict get $result $name] ports body
-            dict set result $name [list $ports [concat $body [list [string trim $line]]]]
+    set files [list $file]
+    set seen {}
+    while {[llength $files]} {
+        set files [lassign $files file]
+        if {$file in $seen} continue
+        lappend seen $file
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        regsub -all {\n\+} $text { } text
+        set name {}
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$first eq ".include"} {
+                lappend files [file join [file dirname $file] [string trim [lindex $words 1] {"'}]]
+            } elseif {$first eq ".subckt"} {
+                set name [string tolower [lindex $words 1]]
+                dict set result $name [list [lrange $words 2 end] {}]
+            } elseif {$first eq ".ends"} {
+                set name {}
+            } elseif {$name ne "" && [llength $words] && [string index $first 0] ne "*"} {
+                lassign [dict get $result $name] ports body
+                dict set result $name [list $ports [concat $body [list [string trim $line]]]]
+            }
         }
     }
+    dict set bodies $top $result
     return $result
 }
 
