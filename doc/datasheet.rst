@@ -674,6 +674,145 @@ parameter files, the foot gave 0.169 and 0.211 ps rms.
 Phase noise by source in both trim modes at the slow corner (model estimate,
 ``scripts/plot_phase_noise.py`` from the model bench's table).
 
+Mismatch
+~~~~~~~~
+
+The ``mismatch`` bench draws a threshold shift for every device of the pump (``cp``, 84
+devices), the DTC (``dtc``, 64) and the sense flop (``sense_ff``, 107), as ``delvtrand``
+on the device, from a normal distribution of the corner's ``sigma_vt`` (15 mV at
+typical). Each instance gets its own draw, seeded by the chip's seed and the instance's
+name, so a block keeps its draws in every run of one chip. ``refbuf``, ``pfd`` and
+``cgm_bias`` stay nominal. Ten chips (seeds 1 to 10) and the nominal chip each get:
+
+* the pump's UP and DN currents at every code at mid-window, which covers every code
+  that bandwidth calibration can pick;
+* the sense flop's decision points at skew code 0 after a late and after an early sample,
+  on a grid of 0.23 ps, and the clock step of its skew trim;
+* the DTC's delay at 15 codes, from which the change against the nominal chip is fitted
+  as bit weights and a delay scale (largest misfit 0.008 ps) and carried to all 256 codes.
+
+Everything else comes from the typical parameter file of one ``model`` bench run
+(``tests/cases/params_tt_model.json``, tt_0p70v_25c on ac7da7c, whose cells are those of
+513169e), since that bench takes about twenty minutes of CPU. The nominal chip must agree
+with that file, or the bench fails. The model then runs every fractional channel in the
+sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked), so the
+pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
+
+.. list-table:: Drawn chips, ``signoff sim signoff/fracn.toml mismatch --corner tt_0p70v_25c`` on 7b7140a with the parameter file of 261d74c
+   :header-rows: 1
+
+   * - Seed
+     - pump UP/DN mismatch at code 7 (%)
+     - calibrated code, mismatch there (%)
+     - sense offset (ps)
+     - skew step (ps)
+     - DTC INL fundamental (ps)
+     - skew at the end, worst channel
+     - spur, worst channel (dBc at N)
+   * - nominal
+     - +0.5
+     - 5, +0.6
+     - +2.34
+     - 0.620
+     - 0.133
+     - −4
+     - −47.85 at 23.99609375
+   * - 1
+     - −2.9
+     - 4, −2.4
+     - +4.45
+     - 0.638
+     - 0.141
+     - −6
+     - −48.25 at 23.99609375
+   * - 2
+     - +29.6
+     - 4, +40.2
+     - +2.11
+     - 0.621
+     - 0.141
+     - −16, rail
+     - −40.62 at 23.99609375
+   * - 3
+     - −34.0
+     - 5, −31.2
+     - +2.46
+     - 0.610
+     - 0.133
+     - 15, rail
+     - −49.13 at 20.00390625
+   * - 4
+     - +0.2
+     - 4, −2.6
+     - +4.69
+     - 0.601
+     - 0.119
+     - −6
+     - −47.72 at 20.00390625
+   * - 5
+     - +22.3
+     - 4, +11.7
+     - +5.62
+     - 0.649
+     - 0.128
+     - −15, rail
+     - −49.11 at 20.00390625
+   * - 6
+     - +25.2
+     - 4, +10.9
+     - +3.40
+     - 0.601
+     - 0.151
+     - −12, rail
+     - −43.99 at 23.99609375
+   * - 7
+     - +19.1
+     - 4, +23.6
+     - +3.63
+     - 0.680
+     - 0.158
+     - −16, rail
+     - −43.82 at 20.00390625
+   * - 8
+     - −11.1
+     - 4, −8.4
+     - +2.23
+     - 0.582
+     - 0.111
+     - 1
+     - −49.39 at 20.00390625
+   * - 9
+     - −8.4
+     - 5, +0.2
+     - +1.76
+     - 0.637
+     - 0.128
+     - −3
+     - −46.41 at 20.00390625
+   * - 10
+     - +8.3
+     - 4, +11.2
+     - +2.11
+     - 0.628
+     - 0.150
+     - −9
+     - −45.97 at 23.99609375
+
+The worst drawn chip gives −40.62 dBc (seed 2, N = 23.99609375) against the limit of
+−32 dBc, and the nominal chip −47.85 dBc. Over the ten chips the pump's UP/DN mismatch
+is 19.3 % rms (at code 7 and at the calibrated code, 40.2 % at worst), the sense flop's
+offset has a standard deviation of 1.33 ps (3.87 ps from least to most), and the DTC's
+INL fundamental stays between 0.111 and 0.158 ps against 0.133 ps nominal.
+
+The UP side of the pump goes through three mirrors of single-fin devices (``nbias`` to
+``pbias`` to the source array) and the DN side through one, so at 15 mV a device the
+UP/DN mismatch is large. With the 31 ps reset pulse it puts up to 12 ps of offset at the
+PFD. On five of the ten chips an offset null ended on a rail of the skew trim, where the
+logic sets ``cal_fail``. The spur stays within the limit on those chips too. In model
+runs outside the bench on the same chips (nominal and seeds 1, 2 and 7, at N =
+20.00390625 and 23.99609375), LMS settled within 5 gain codes of the value from the
+DTC's slope, with the null on a rail or not.
+
 Plots
 ~~~~~
 

@@ -282,6 +282,52 @@ Relock on the same files was 1.68 µs (slow) and 1.07 µs (fast) at 0.53, agains
 0.536 and 0.527 at the typical, slow and fast corners, and the gear's least margin is
 59.0°, 56.5° and 56.5° (``model`` bench on 3d1f93a at tt and 95df708 at ss and ff).
 
+Mismatch
+--------
+
+``model.mismatch`` serves the ``mismatch`` bench. Its draws give each device a
+``delvtrand`` from a normal distribution of the corner's ``sigma_vt``, from a NumPy
+generator seeded by the chip's seed and the CRC-32 of the instance name, so a draw depends
+only on the seed, the instance and the device's place in its cell. A sigma that is
+missing, not a number or not positive fails.
+
+A drawn chip's parameter record is the typical file with three blocks replaced:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Drawn value
+   * - ``pump.up_a``, ``pump.dn_a``
+     - the drawn pump's currents, as measured
+   * - ``dtc.delay_s``
+     - the file's transfer plus the change that the drawn DTC shows against the nominal
+       one at the measured codes, fitted as a constant, a weight for each code bit and a
+       share of the nominal delay, and carried to every code
+   * - ``sense.offset_s``
+     - the file's offset plus the change of the middle of the two decision points
+   * - ``sense.skew_step_s``
+     - the file's step times the ratio of the drawn to the nominal clock step of the skew trim
+
+The bit weights carry the bank switches, and the delay share carries the ramp current and
+the threshold that ends the ramp, which scale the nominal delay with its nonlinearity.
+On the bench's first run at typical (on ac7da7c), a fit without the share left up to
+0.073 ps at the measured codes and the fit with it 0.011 ps; the run on 7b7140a left at
+most 0.008 ps. A misfit above 0.05 ps fails the chip. The nominal chip must agree with the file
+within 1 % of pump current at every code, 0.3 ps of DTC delay after the mean is removed, and
+0.3 ps of sense offset, or the report fails.
+
+``mismatch.run(p, n)`` runs one fractional channel as ``spur.run`` does, in the
+sequencer's order after frequency lock: four lock windows at the reset pump code 7, the
+offset null with LMS frozen, LMS, the null, bandwidth calibration, the null, and the
+locked step with the background null. Bandwidth calibration freezes LMS and the null for
+768 cycles and then sets the code that ``loop.calibrate`` picks for the drawn currents, so
+the pump's offset moves with ``icp`` and the last null follows it. The calibration's DTC
+steps are not modelled. ``python3 -m model.mismatch chips PARAMS CHIPS`` reports every
+chip's spur, the pump mismatch at codes 7 and the calibrated code, the sense offset, the
+skew step and the DTC's INL fundamental, then the spreads and ``spur_dbc``, the worst
+drawn chip.
+
 Step response
 -------------
 
