@@ -27,7 +27,7 @@ if {![regexp {"corner":\s*"([^"]+)"} $base -> base_corner] || $base_corner ne [b
 if {![regexp {"window_v":\s*\[\s*([^,\s]+)\s*,\s*([^\]\s]+)\s*\]} $base -> lo hi]} {
     error "$base_file has no control window"
 }
-regexp {"run":\s*"([^"]+)"} $base -> base_run
+if {![regexp {"run":\s*"([^"]+)"} $base -> base_run]} { error "$base_file does not name its run" }
 puts "note: pump, DTC and sense flop drawn at sigma_vt [bench::get sigma_vt] V a device, seeds $seeds;\
  everything else from $base_run ([file tail $base_file])"
 set mid [expr {($lo + $hi) / 2.0}]
