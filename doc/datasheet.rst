@@ -698,7 +698,7 @@ with that file, or the bench fails. The model then runs every fractional channel
 sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked), so the
 pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
 
-.. list-table:: Drawn chips, ``signoff sim signoff/fracn.toml mismatch --corner tt_0p70v_25c`` on 7b7140a with the parameter file of 261d74c
+.. list-table:: Drawn chips, ``signoff sim signoff/fracn.toml mismatch --corner tt_0p70v_25c`` on a5b6c30 (7b7140a with the parameter file gave the same figures)
    :header-rows: 1
 
    * - Seed

@@ -312,7 +312,7 @@ A drawn chip's parameter record is the typical file with three blocks replaced:
 The bit weights carry the bank switches, and the delay share carries the ramp current and
 the threshold that ends the ramp, which scale the nominal delay with its nonlinearity.
 On the bench's first run at typical (on ac7da7c), a fit without the share left up to
-0.073 ps at the measured codes and the fit with it 0.011 ps; the run on 7b7140a left at
+0.073 ps at the measured codes and the fit with it 0.011 ps; the run on a5b6c30 left at
 most 0.008 ps. A misfit above 0.05 ps fails the chip. The nominal chip must agree with the file
 within 1 % of pump current at every code, 0.3 ps of DTC delay after the mean is removed, and
 0.3 ps of sense offset, or the report fails.
