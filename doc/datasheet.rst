@@ -804,9 +804,9 @@ is 19.3 % rms (at code 7 and at the calibrated code, 40.2 % at worst), the sense
 offset has a standard deviation of 1.33 ps (3.87 ps from least to most), and the DTC's
 INL fundamental stays between 0.111 and 0.158 ps against 0.133 ps nominal.
 
-The UP side of the pump goes through three mirrors of single-fin devices (``nbias`` to
-``pbias`` to the source array) and the DN side through one, so at 15 mV a device the
-UP/DN mismatch is large. With the 31 ps reset pulse it puts up to 12 ps of offset at the
+Inside the pump the UP current is mirrored twice (single-fin NMOS on ``nbias`` into a
+PMOS diode, then the PMOS source array) and the DN current once (single-fin NMOS sinks
+on ``nbias``), and every device takes its own 15 mV, so the UP/DN mismatch is large. With the 31 ps reset pulse it puts up to 12 ps of offset at the
 PFD. On five of the ten chips an offset null ended on a rail of the skew trim, where the
 logic sets ``cal_fail``. The spur stays within the limit on those chips too. In model
 runs outside the bench on the same chips (nominal and seeds 1, 2 and 7, at N =
