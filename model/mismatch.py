@@ -251,6 +251,29 @@ def chip(record):
     return rows, max(rows, key=lambda row: row.spur_dbc)
 
 
+def spreads(table):
+    """Figures over the drawn chips, and the chip with the worst spur."""
+    drawn = [entry for entry in table if entry.label != "nominal"]
+    nominal = [entry for entry in table if entry.label == "nominal"]
+    if len(drawn) < 2 or len(nominal) != 1:
+        raise MismatchError("the figures need the nominal chip and at least two drawn chips")
+    pumps = np.array([entry.pump_pct for entry in drawn] + [entry.pump7_pct for entry in drawn])
+    offsets = np.array([entry.offset_ps for entry in drawn])
+    inls = np.array([entry.inl_fund_ps for entry in drawn])
+    worst = max(drawn, key=lambda entry: entry.spur_dbc)
+    figures = {
+        "pump_mismatch_rms_pct": float(np.sqrt(np.mean(pumps ** 2))),
+        "pump_mismatch_worst_pct": float(np.max(np.abs(pumps))),
+        "sense_offset_std_ps": float(np.std(offsets, ddof=1)),
+        "sense_offset_span_ps": float(np.max(offsets) - np.min(offsets)),
+        "dtc_inl_fund_max_ps": float(np.max(inls)),
+        "dtc_inl_fund_mean_ps": float(np.mean(inls)),
+        "nominal_spur_dbc": nominal[0].spur_dbc,
+        "spur_dbc": worst.spur_dbc,
+    }
+    return figures, worst
+
+
 def report(base, seeds, out=print):
     """Figures of the mismatch bench: each chip's line, the spreads, and the worst spur."""
     if "nominal" not in seeds or len(seeds) < 2:
@@ -282,21 +305,7 @@ def report(base, seeds, out=print):
             f"{entry.pump7_pct:+.2f} % at code 7 and {entry.pump_pct:+.2f} % at code {icp}, sense offset "
             f"{entry.offset_ps:+.3f} ps, skew step {entry.step_ps:.3f} ps, DTC INL fundamental "
             f"{entry.inl_fund_ps:.3f} ps, fit misfit {entry.misfit_ps:.3f} ps; {channels}")
-    drawn = [entry for entry in table if entry.label != "nominal"]
-    pumps = np.array([entry.pump_pct for entry in drawn] + [entry.pump7_pct for entry in drawn])
-    offsets = np.array([entry.offset_ps for entry in drawn])
-    inls = np.array([entry.inl_fund_ps for entry in drawn])
-    worst = max(drawn, key=lambda entry: entry.spur_dbc)
-    figures = {
-        "pump_mismatch_rms_pct": float(np.sqrt(np.mean(pumps ** 2))),
-        "pump_mismatch_worst_pct": float(np.max(np.abs(pumps))),
-        "sense_offset_std_ps": float(np.std(offsets, ddof=1)),
-        "sense_offset_span_ps": float(np.max(offsets) - np.min(offsets)),
-        "dtc_inl_fund_max_ps": float(np.max(inls)),
-        "dtc_inl_fund_mean_ps": float(np.mean(inls)),
-        "nominal_spur_dbc": table[0].spur_dbc if table[0].label == "nominal" else float("nan"),
-        "spur_dbc": worst.spur_dbc,
-    }
+    figures, worst = spreads(table)
     out(f"note: worst chip {worst.label}, at N={worst.n}")
     for name, value in figures.items():
         out(f"{name} = {value:.6g}")

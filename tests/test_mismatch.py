@@ -5,6 +5,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -308,3 +309,30 @@ def test_delvtrand_moves_each_drawn_devices_current(tmp_path, seed):
         assert change * draw > 0
         # a few percent of current a 15 mV step near threshold, not a rounding
         assert abs(change) > 0.2 * abs(draw)
+
+
+def entry(label, spur, pump7, pump, offset, inl):
+    return SimpleNamespace(label=label, spur_dbc=spur, n=20.5, pump7_pct=pump7, pump_pct=pump,
+                           offset_ps=offset, inl_fund_ps=inl)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spreads_take_the_worst_drawn_chip_in_either_order(order):
+    chips = [entry("seed1", -45.0, 10.0, -30.0, 2.0, 0.12), entry("seed2", -41.0, -5.0, 4.0, 4.0, 0.16)]
+    table = [entry("nominal", -30.0, 0.5, 0.5, 3.0, 0.13)] + chips[::order]
+    figures, worst = mismatch.spreads(table)
+    assert worst.label == "seed2"
+    assert figures["spur_dbc"] == -41.0
+    assert figures["nominal_spur_dbc"] == -30.0
+    assert figures["pump_mismatch_worst_pct"] == pytest.approx(30.0)
+    assert figures["pump_mismatch_rms_pct"] == pytest.approx(np.sqrt((100 + 900 + 25 + 16) / 4))
+    assert figures["sense_offset_span_ps"] == pytest.approx(2.0)
+    assert figures["sense_offset_std_ps"] == pytest.approx(np.sqrt(2.0))
+    assert figures["dtc_inl_fund_max_ps"] == pytest.approx(0.16)
+
+
+def test_spreads_need_the_nominal_and_two_drawn_chips():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spreads([entry("seed1", -45.0, 1, 1, 1, 0.1), entry("seed2", -45.0, 1, 1, 1, 0.1)])
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.spreads([entry("nominal", -45.0, 1, 1, 1, 0.1), entry("seed2", -45.0, 1, 1, 1, 0.1)])
