@@ -315,7 +315,11 @@ On the bench's first run at typical (on ac7da7c), a fit without the share left u
 0.073 ps at the measured codes and the fit with it 0.011 ps; the run on a5b6c30 left at
 most 0.008 ps. A misfit above 0.05 ps fails the chip. The nominal chip must agree with the file
 within 1 % of pump current at every code, 0.3 ps of DTC delay after the mean is removed, and
-0.3 ps of sense offset, or the report fails.
+0.3 ps of sense offset, or the report fails. The typical file,
+``tests/cases/params_tt_model.json``, is the ``params.json`` of one ``model`` bench run at
+tt_0p70v_25c, copied as written, and its ``run`` field names the commit. When the nominal
+check fails after a change to these blocks or their decks, the file is rewritten the same
+way.
 
 ``mismatch.run(p, n)`` runs one fractional channel as ``spur.run`` does, in the
 sequencer's order after frequency lock: four lock windows at the reset pump code 7, the
