@@ -29,8 +29,10 @@ project yet; such rows stand in ``signoff/pending``.
      - Skew trim and 16-instance pump (``cp`` bench). Offset null and count-window lock
        in ``fracn_logic``: logic bench cases with +6 ps at N = 16.0, −6 ps at
        N = 20.00390625 and 2 ps of drift after the null; model test of the offset's sign
-       from a known UP/DN mismatch (``tests/test_model_plant.py``). ``mismatch`` bench not
-       built yet.
+       from a known UP/DN mismatch (``tests/test_model_plant.py``). ``mismatch`` bench at
+       typical on a5b6c30: worst of ten seeds −40.62 dBc; the pump's UP/DN mismatch is
+       19 % rms, and on five seeds a null ends on the skew trim's rail, which sets
+       ``cal_fail`` (``mismatch-null-rail`` in ``signoff/pending``).
    * - DR-2
      - At N = 20.00390625 the residue ramp lies inside the loop bandwidth, so a +5 % gain
        error drives sign-sign LMS the wrong way to a rail.
@@ -199,7 +201,8 @@ project yet; such rows stand in ``signoff/pending``.
      - The null runs again after LMS and after the last ``icp`` or gain change, and in
        the background.
      - Logic bench: cold start at the slow corner from the reset gain. ``mismatch``
-       bench not built yet.
+       bench: the model's sequence runs the null again after the calibrated pump code;
+       ``spur_mismatch`` −40.62 dBc at worst (a5b6c30).
    * - DR-13
      - At the slow corner the DTC LSB is 4.95 ps, so a per-cycle PFD error cannot judge
        relock to 5 ps.
