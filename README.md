@@ -158,6 +158,7 @@ test writes only under its own temporary folder.
 make test         # netlists, logic images and the unit tests
 make signoff      # every check of signoff/fracn.toml
 make trim-table   # the trim table by DC-shift runs at typical, written to the registers
+make wireload     # every bench with rows at doubled wire load, recorded in runs/wireload.txt
 ```
 
 `make sim BENCH=osc CORNER=ss_0p665v_125c` runs one bench at one corner, and
