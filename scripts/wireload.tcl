@@ -174,7 +174,7 @@ proc wireload::main {config record} {
     set narrowed [expr {$chosen ne [dict keys $benches] || $only ne [dict keys $corners]}]
 
     set commit [exec git -C $root rev-parse --short HEAD]
-    set changed [catch {exec git -C $root diff --quiet HEAD -- .}]
+    set changed [catch {exec git -C $root diff --quiet HEAD -- . :!runs}]
     set workers [wireload::env BENCH_WORKERS 2]
     file mkdir [file dirname $record]
     wireload::say $record "make wireload WIRELOAD_SCALE=$scale WIRELOAD_BENCHES='[join $chosen]' WIRELOAD_CORNERS='[join $only]'\
