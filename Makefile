@@ -4,7 +4,7 @@ BENCH ?= osc
 CORNER ?= tt_0p70v_25c
 PYTHON ?= python3
 
-.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table clean
+.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table crossings clean
 
 all: netlist logic
 
@@ -48,6 +48,15 @@ trim-table: netlist logic
 	set -o pipefail; TRIM_BANDS="$(TRIM_BANDS)" signoff sim $(CONFIG) trim_table --corner $(TRIM_CORNER) 2>&1 \
 		| tee -a runs/trim_table.txt; status=$$?; \
 		cat $(TRIM_LOG) >> runs/trim_table.txt; exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, from a scratch
+# configuration under build/; CROSSINGS and CROSSING_BENCHES narrow the run, and every run
+# goes to its record, failures too
+CROSSINGS ?=
+CROSSING_BENCHES ?=
+crossings: netlist logic
+	mkdir -p runs
+	CROSSINGS="$(CROSSINGS)" CROSSING_BENCHES="$(CROSSING_BENCHES)" tclsh scripts/crossings.tcl
 
 # the whole logic as a d_cosim library (COSIM_SETTINGS: key=value, for example band=5 icp=4),
 # and the short ngspice run of it with pulse clocks
