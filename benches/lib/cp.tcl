@@ -263,6 +263,30 @@ proc cp::pfd {vc {currents 1}} {
     return $result
 }
 
+# The flop's dynamic nodes have only device leakage to set them before the first clock
+# edge, and at the slow process, 0.665 V and -40 C the operating point failed there unless
+# rshunt tied every node to ground, which on these nodes leaks more than the devices do.
+# They start from an initial condition instead: the output node opposite to what the first
+# sample must leave in it, so that the check of that sample still means something, and
+# with div high the first stage's foot at vss, where the last clock left it.
+proc cp::sense_start {first div} {
+    set held [expr {$first eq "early" ? "{vdd}" : 0}]
+    set line ".ic v(xs.f_q)=$held"
+    if {$div} { append line " v(xs.f_b)=0" }
+    return $line
+}
+
+# sense flop runs under the aids that add no shunt
+proc cp::sense_runs {decks} {
+    set aids $bench::aids
+    set bench::aids [lsearch -all -inline -not -glob $aids *rshunt*]
+    try {
+        return [bench::run_all $decks]
+    } finally {
+        set bench::aids $aids
+    }
+}
+
 # sense_ff: clock delay from ref at a signed trim code, and the flop's decision
 # with div 100 ps ahead of ref, then 100 ps behind it
 proc cp::sense_deck {code} {
@@ -278,7 +302,7 @@ proc cp::sense_deck {code} {
     foreach bit {0 1 2 3 4} {
         lappend lines "Vs$bit s$bit 0 [expr {($bits >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    lappend lines ".save v(ref) v(xs.clk) v(early)" ".tran 1p 1.9n 0 1p" \
+    lappend lines [cp::sense_start early 0] ".save v(ref) v(xs.clk) v(early)" ".tran 1p 1.9n 0 1p" \
         ".meas tran delay trig v(ref) val=$half rise=1 targ v(xs.clk) val=$half rise=1" \
         ".meas tran early_ahead find v(early) at=0.9n" \
         ".meas tran early_behind find v(early) at=1.9n" .end
@@ -312,7 +336,8 @@ proc cp::decision_deck {name code delay previous} {
     foreach bit {0 1 2 3 4} {
         lappend lines "Vs$bit s$bit 0 [expr {($bits >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    lappend lines ".save v(ref) v(div) v(early)" ".tran 1p 4.4n 0 1p" \
+    lappend lines [cp::sense_start $previous [expr {$previous eq "early"}]] \
+        ".save v(ref) v(div) v(early)" ".tran 1p 4.4n 0 1p" \
         ".meas tran first find v(early) at=4n" \
         ".meas tran level find v(early) at=4.38n" \
         ".meas tran skew trig v(ref) val=$half rise=2 targ v(div) val=$half rise=1" .end
@@ -354,7 +379,7 @@ proc cp::decision_points {starts} {
                 lappend runs [list $case $delay]
             }
         }
-        foreach run $runs log [bench::run_all $decks] {
+        foreach run $runs log [cp::sense_runs $decks] {
             lassign $run case delay
             lassign $case code previous
             set figures [bench::figures $log {first level skew}]
@@ -409,7 +434,7 @@ proc cp::decisions {clock} {
 # code -1, which only the step at the sign bit needs
 proc cp::sense {{msb 1}} {
     set codes [expr {$msb ? {-16 -1 0 15} : {-16 0 15}}]
-    set logs [bench::run_all [lmap code $codes {cp::sense_deck $code}]]
+    set logs [cp::sense_runs [lmap code $codes {cp::sense_deck $code}]]
     set vdd [bench::get vdd]
     foreach code $codes log $logs {
         set figures [bench::figures $log {delay early_ahead early_behind}]
