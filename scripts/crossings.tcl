@@ -88,6 +88,15 @@ dict for {name corner} $crossings {
             foreach line $lines {
                 if {[string match "note: *" $line]} { puts $record "  $line" }
             }
+
+            # the summary line leaves figures out past a count, so they follow it from the log
+            if {[regexp -line {: .* and \d+ more$} $output]} {
+                set figures {}
+                foreach line $lines {
+                    if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { lappend figures $key=$value }
+                }
+                puts $record "  figures: [join $figures {, }]"
+            }
             if {$status} {
                 foreach line [lrange $lines end-5 end] { puts $record "  | $line" }
             }

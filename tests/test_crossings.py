@@ -67,7 +67,9 @@ config=$2
 corner=$5
 grep -q "name = \\"$corner\\"" build/crossings/fracn.limits.toml || { echo "no corner $corner"; exit 2; }
 grep -q '^include = "build/crossings/fracn.limits.toml"$' "$config" || { echo "no include"; exit 2; }
-echo "$3 $corner $7: cpu_s=1"
+mkdir -p "$9/spec/$3/point"
+printf 'note: x.sp found no operating point, run again with .options gminfactor=2\nlate_ps = 4.5\ncpu_s = 1\n' > "$9/spec/$3/point/command.log"
+echo "$3 $corner $7: cpu_s=1$MORE"
 if [ "$3" = "$FAIL_BENCH" ]; then
     echo "row gear_leak, missed: 9 nA (at most 5) at $corner"
     exit 1
@@ -108,6 +110,8 @@ def test_every_bench_runs_at_every_crossing_at_its_temperature(tree):
     assert "div ff_0p665v_125c temp=125" in record
     assert "preset ff_0p735v_m40c_rc1p2 temp=-40" in record
     assert "Not a sign-off" not in record
+    assert record.count("  note: x.sp found no operating point") == 20
+    assert "figures:" not in record
     limits = (tree / "build" / "crossings" / "fracn.limits.toml").read_text()
     assert "rscale = 0.8, cscale = 0.8" in limits.split('name = "ss_0p665v_125c_rc0p8"')[1].split("[[")[0]
     assert "rscale = 1.2, cscale = 1.2" in limits.split('name = "ff_0p735v_m40c_rc1p2"')[1]
@@ -136,3 +140,9 @@ def test_a_configuration_without_the_include_fails(tree):
     path.write_text(path.read_text().replace("include =", "# include ="))
     result = run(tree)
     assert result.returncode != 0 and "no include line" in result.stderr
+
+
+def test_figures_that_the_summary_leaves_out_come_from_the_log(tree):
+    result = run(tree, CROSSINGS="ss_0p665v_m40c", CROSSING_BENCHES="div", MORE=" and 2 more")
+    assert result.returncode == 0
+    assert "  figures: late_ps=4.5, cpu_s=1\n" in (tree / "runs" / "crossings.txt").read_text()
