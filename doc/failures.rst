@@ -1128,3 +1128,24 @@ Step run at a relative tolerance of 3e-4
    keeps 1e-4. With that split (``loop`` bench on 402dc1a) typical met its window at
    cycle 137 with 8.84 ps and 3.67 % step mismatch, and the fast corner at cycle 145 with
    6.95 ps and 4.90 % (CI run 7 at 1e-4: 8.87 ps and 3.67 %, 6.92 ps and 4.90 %).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Sense flop under a shunt at the slow-and-cold crossing
+   At the slow process, 0.665 V and −40 °C the sense flop's clock deck at trim code −1 and
+   all 17 decision decks after a late sample at codes 0 and 15 found an operating point
+   only with ``rshunt=1e10`` (``cp`` bench on 513169e, recorded in ``runs/crossings.txt``).
+   Cause: before the first clock edge the flop's output node (``f_q``) sits between two off
+   devices, and at −40 °C their leakage alone sets it, too weakly for gmin stepping. The
+   shunt ties every node to ground through 10 GΩ, which leaks more than those devices do
+   and bleeds the sample that the node holds. With it the decision point after a late
+   sample read 1.11 ps against 0.64 ps without it, and the sign bit's clock step 1.66 ps
+   against 0.79 ps. Fix: the clock and decision decks start ``f_q`` from an initial
+   condition opposite to what the first sample must leave there (and the first stage's
+   foot at vss where ``div`` starts high), and their runs take only the aids that add no
+   shunt. Every deck then solved at the crossing, six of them after ``gminfactor=2``
+   (``cp`` bench on b585a57). At the three corners every decision figure, which is all
+   that the model reads, came out as before to the printed digit, and the clock delays
+   moved by 0.036 ps at most (``cp`` bench on b585a57 against 513169e).
+
