@@ -1149,3 +1149,19 @@ Sense flop under a shunt at the slow-and-cold crossing
    that the model reads, came out as before to the printed digit, and the clock delays
    moved by 0.036 ps at most (``cp`` bench on b585a57 against 513169e).
 
+
+Preset high at the fast process with passives at +20 %
+   At the fast process, 0.735 V and −40 °C with resistors and capacitors at 1.2 of
+   nominal, the preset sat +0.123 of the half-window above the window's middle, against
+   the specification's 0.10 (``preset`` bench on b585a57, recorded in
+   ``runs/crossings.txt``). Cause: the window moves with the passives and the preset does
+   not. The preset's output was 0.4152 V there against 0.4156 V at the fast corner's own
+   passives (0.8), while the window fell from 0.260 to 0.551 V to 0.254 to 0.541 V, its
+   middle by 8 mV (``preset`` bench at ff_0p735v_m40c on 69b8634 for the second figures).
+   The pump's and the error amplifier's currents come from ``cgm_bias`` and fall as its
+   resistor rises, and the ring's current at a given rail grows with its capacitors, so
+   both limits move, while the preset's replica devices run at currents that its own
+   resistors set, in shares that leave its level unchanged. Fix: none yet. Moving the
+   preset against the passives by that much would push the slow corner at −40 °C
+   (−0.066) and the fast corner at 125 °C (−0.067) toward −0.10, so it takes a refit over
+   all ten points, not a size change.

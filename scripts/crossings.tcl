@@ -19,7 +19,8 @@ set benches {
     div    {tspc23 retime_ff outbuf}
 }
 
-# CROSSINGS and CROSSING_BENCHES narrow a run
+# CROSSINGS and CROSSING_BENCHES narrow a run; the configuration keeps every crossing
+set corners $crossings
 foreach {variable table} {CROSSINGS crossings CROSSING_BENCHES benches} {
     if {![info exists ::env($variable)] || [string trim $::env($variable)] eq ""} continue
     set names [dict keys [set $table]]
@@ -40,7 +41,7 @@ set config [file join $folder crossings.toml]
 set handle [open signoff/fracn.limits.toml]
 set text [read $handle]
 close $handle
-dict for {name corner} $crossings {
+dict for {name corner} $corners {
     lassign $corner process vdd temp scale
     append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
     append text "params = {rscale = $scale, cscale = $scale, cwire = 0.15e-15, sigma_vt = 0.015}\n"

@@ -123,6 +123,7 @@ def test_a_missed_row_is_recorded_and_fails(tree):
     assert result.returncode == 1
     record = (tree / "runs" / "crossings.txt").read_text()
     assert record.count("make crossings:") == 2
+    assert (tree / "build" / "crossings" / "fracn.limits.toml").read_text().count("[[corner]]") == 7
     assert "row gear_leak, missed: 9 nA" in record
     assert "result: failed or missed a row, 0 of 1 rows met" in record
     assert "result: ran, 1 of 1 rows met" in record
