@@ -1165,3 +1165,15 @@ Preset high at the fast process with passives at +20 %
    preset against the passives by that much would push the slow corner at −40 °C
    (−0.066) and the fast corner at 125 °C (−0.067) toward −0.10, so it takes a refit over
    all ten points, not a size change.
+
+Pump currents of every code at the slow-and-cold crossing
+   The ``model`` bench at the slow process, 0.665 V and −40 °C stopped in its pump task
+   (on f05793b, recorded in ``runs/crossings.txt``, as on an unmerged branch the day
+   before): the deck that sweeps all 16 pump codes one after another on the up side found
+   no operating point under every aid, each time at the first point of one code's sweep
+   (``vc`` 0.3915 V, "trouble with node nbias") after several codes had solved. The
+   ``cp`` and ``lpf`` benches solve the pump at code 7 at the same crossing. Cause: not
+   confirmed. It looks like the gmin stepping of the entry above, which at this crossing
+   fails on a few pump points, a different one each time, and with every code in one deck
+   one such failure stops the deck. Fix: none yet, so the model has no row at this
+   crossing.
