@@ -1173,7 +1173,7 @@ Pump currents of every code at the slow-and-cold crossing
    no operating point under every aid, each time at the first point of one code's sweep
    (``vc`` 0.3915 V, "trouble with node nbias") after several codes had solved. The
    ``cp`` and ``lpf`` benches solve the pump at code 7 at the same crossing. Cause: not
-   confirmed. It looks like the gmin stepping of the entry above, which at this crossing
-   fails on a few pump points, a different one each time, and with every code in one deck
-   one such failure stops the deck. Fix: none yet, so the model has no row at this
+   confirmed. It looks like the gmin stepping of "No operating point for the pump at the
+   slow-and-cold crossing", which at this crossing fails on a few pump points, a
+   different one each time, and with every code in one deck one such failure stops it. Fix: none yet, so the model has no row at this
    crossing.
