@@ -1175,5 +1175,5 @@ Pump currents of every code at the slow-and-cold crossing
    ``cp`` and ``lpf`` benches solve the pump at code 7 at the same crossing. Cause: not
    confirmed. It looks like the gmin stepping of "No operating point for the pump at the
    slow-and-cold crossing", which at this crossing fails on a few pump points, a
-   different one each time, and with every code in one deck one such failure stops it. Fix: none yet, so the model has no row at this
-   crossing.
+   different one each time, and with every code in one deck one such failure stops it.
+   Fix: none yet, so the model has no row at this crossing.
