@@ -1128,3 +1128,52 @@ Step run at a relative tolerance of 3e-4
    keeps 1e-4. With that split (``loop`` bench on 402dc1a) typical met its window at
    cycle 137 with 8.84 ps and 3.67 % step mismatch, and the fast corner at cycle 145 with
    6.95 ps and 4.90 % (CI run 7 at 1e-4: 8.87 ps and 3.67 %, 6.92 ps and 4.90 %).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Sense flop under a shunt at the slow-and-cold crossing
+   At the slow process, 0.665 V and −40 °C the sense flop's clock deck at trim code −1 and
+   all 17 decision decks after a late sample at codes 0 and 15 found an operating point
+   only with ``rshunt=1e10`` (``cp`` bench on 513169e, recorded in ``runs/crossings.txt``).
+   Cause: before the first clock edge the flop's output node (``f_q``) sits between two off
+   devices, and at −40 °C their leakage alone sets it, too weakly for gmin stepping. The
+   shunt ties every node to ground through 10 GΩ, which leaks more than those devices do
+   and bleeds the sample that the node holds. With it the decision point after a late
+   sample read 1.11 ps against 0.64 ps without it, and the sign bit's clock step 1.66 ps
+   against 0.79 ps. Fix: the clock and decision decks start ``f_q`` from an initial
+   condition opposite to what the first sample must leave there (and the first stage's
+   foot at vss where ``div`` starts high), and their runs take only the aids that add no
+   shunt. Every deck then solved at the crossing, six of them after ``gminfactor=2``
+   (``cp`` bench on b585a57). At the three corners every decision figure, which is all
+   that the model reads, came out as before to the printed digit, and the clock delays
+   moved by 0.036 ps at most (``cp`` bench on b585a57 against 513169e).
+
+
+Preset high at the fast process with passives at +20 %
+   At the fast process, 0.735 V and −40 °C with resistors and capacitors at 1.2 of
+   nominal, the preset sat +0.123 of the half-window above the window's middle, against
+   the specification's 0.10 (``preset`` bench on b585a57, recorded in
+   ``runs/crossings.txt``). Cause: the window moves with the passives and the preset does
+   not. The preset's output was 0.4152 V there against 0.4156 V at the fast corner's own
+   passives (0.8), while the window fell from 0.260 to 0.551 V to 0.254 to 0.541 V, its
+   middle by 8 mV (``preset`` bench at ff_0p735v_m40c on 69b8634 for the second figures).
+   The pump's and the error amplifier's currents come from ``cgm_bias`` and fall as its
+   resistor rises, and the ring's current at a given rail grows with its capacitors, so
+   both limits move, while the preset's replica devices run at currents that its own
+   resistors set, in shares that leave its level unchanged. Fix: none yet. Moving the
+   preset against the passives by that much would push the slow corner at −40 °C
+   (−0.066) and the fast corner at 125 °C (−0.067) toward −0.10, so it takes a refit over
+   all ten points, not a size change.
+
+Pump currents of every code at the slow-and-cold crossing
+   The ``model`` bench at the slow process, 0.665 V and −40 °C stopped in its pump task
+   (on f05793b, recorded in ``runs/crossings.txt``, as on an unmerged branch the day
+   before): the deck that sweeps all 16 pump codes one after another on the up side found
+   no operating point under every aid, each time at the first point of one code's sweep
+   (``vc`` 0.3915 V, "trouble with node nbias") after several codes had solved. The
+   ``cp`` and ``lpf`` benches solve the pump at code 7 at the same crossing. Cause: not
+   confirmed. It looks like the gmin stepping of "No operating point for the pump at the
+   slow-and-cold crossing", which at this crossing fails on a few pump points, a
+   different one each time, and with every code in one deck one such failure stops it.
+   Fix: none yet, so the model has no row at this crossing.
