@@ -159,6 +159,7 @@ make test         # netlists, logic images and the unit tests
 make signoff      # every check of signoff/fracn.toml
 make trim-table   # the trim table by DC-shift runs at typical, written to the registers
 make wireload     # every bench with rows at doubled wire load, recorded in runs/wireload.txt
+make crossings    # each block's shortest bench at the crossings of the specification's ranges, recorded in runs/crossings.txt
 ```
 
 `make sim BENCH=osc CORNER=ss_0p665v_125c` runs one bench at one corner, and
