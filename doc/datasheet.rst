@@ -867,6 +867,73 @@ runs outside the bench on the same chips (nominal and seeds 1, 2 and 7, at N =
 20.00390625 and 23.99609375), LMS settled within 5 gain codes of the value from the
 DTC's slope, with the null on a rail or not.
 
+Crossings
+~~~~~~~~~
+
+The three corners pair slow transistors with high temperature, low supply and high
+resistors and capacitors, and fast transistors with the opposite. Each block's shortest
+bench was also run once, outside the sign-off, at the crossings that the specification's
+ranges allow: slow process and cold (0.665 V, −40 °C, passives at 1.2), fast process
+and hot at low supply (0.665 V, 125 °C, passives at 0.8), and the passives against the
+transistors (slow process at 0.665 V and 125 °C with passives at 0.8, fast process at
+0.735 V and −40 °C with passives at 1.2). ``make crossings`` writes a scratch
+configuration with these corners under ``build/`` and records every run in
+``runs/crossings.txt``, failures too. The table is from ``make crossings`` on b585a57,
+and the ``vreg`` bench, which holds the regulator's rows, on f05793b.
+
+.. list-table:: Each block's shortest bench at the crossings
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - ss, 0.665 V, −40 °C, passives 1.2
+     - ff, 0.665 V, 125 °C, passives 0.8
+     - ss, 0.665 V, 125 °C, passives 0.8
+     - ff, 0.735 V, −40 °C, passives 1.2
+   * - ``lpf`` (``lpf``, ``rgear``, ``cp``, ``cgm_bias``): gear R share; leak (nA); step (µV)
+     - 0.530–0.539; 0.27; 24.9
+     - 0.533–0.540; 0.37; 45.2
+     - 0.546–0.558; 0.17; 38.7
+     - 0.520–0.525; 0.86; 30.5
+   * - ``preset`` (``preset``, ``vreg``, ``ring``, ``clkrestore``): offset (share of the
+       half-window); error at 200 ns (mV)
+     - −0.066; 0.126
+     - −0.026; < 0.001
+     - −0.015; < 0.001
+     - **+0.123** (row 0.10); 0.002
+   * - ``div`` (``tspc23``, ``retime_ff``, ``outbuf``): wrong cycles at 1.1 times the
+       ring's top (GHz); output edges (ps)
+     - 0 at 11.22; 7.9–16.3
+     - 0 at 10.19
+     - 0 at 7.91
+     - 0 at 15.11
+   * - ``cp`` (``pfd``, ``sense_ff``): reset pulse (ps); decision point (ps);
+       hysteresis (ps); skew step (ps); ``cgm_bias`` start current (µA)
+     - 34.2–35.3; +2.11; 2.93; 0.635; 3.54
+     - 30.3–31.2; +3.05; 0.35; 0.609; 7.69
+     - 40.4–41.4; +3.98; 0.59; 0.820; 6.15
+     - 23.3–24.3; +1.46; 1.88; 0.484; 3.22
+   * - ``dtc`` (``refbuf``, ``dtc``): full scale (ps); peak INL (ps); INL fundamental
+       over one 6 GHz period (ps)
+     - 1016; 5.23; 0.19
+     - 479; 4.72; 0.32
+     - 830; 6.46; 0.20
+     - 544; 2.61; 0.18
+   * - ``vreg``: loop phase margin; rejection at 100 kHz
+     - 68.3°; 53.6 dB
+     - 72.7°; 41.4 dB
+     - 69.1°; 40.3 dB
+     - 78.3°; 52.3 dB
+
+Every row that these benches hold is met at every crossing but one: at the fast process
+with passives at 1.2 the preset sits +0.123 of the half-window above the window's
+middle, against the project's 0.10. The window falls by 8 mV there, because its limits
+follow the bias current that a resistor of the filter's kind sets, while the preset
+stays within 0.4 mV. The case stands in ``signoff/pending``
+(``crossing-preset-fast-rc``). The sense flop's decks solve at every crossing without a
+shunt on its dynamic nodes. The ``model`` bench at the slow-and-cold crossing stops at
+the pump's code-current deck, which finds no operating point there
+(``crossing-model-ss-cold``).
+
 Plots
 ~~~~~
 
