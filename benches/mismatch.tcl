@@ -17,8 +17,12 @@ set cp::decision_levels 8
 
 # The blocks that no draw reaches come from a typical model bench run committed as a
 # case, since that bench takes about twenty minutes of CPU; the nominal chip of this bench
-# must agree with it, or the bench fails.
+# must agree with it, or the bench fails. A study outside the sign-off, such as the one at
+# doubled wire load, names its own model bench run in MISMATCH_BASELINE.
 set base_file [bench::path tests cases params_tt_model.json]
+if {[info exists ::env(MISMATCH_BASELINE)] && $::env(MISMATCH_BASELINE) ne ""} {
+    set base_file [file normalize $::env(MISMATCH_BASELINE)]
+}
 if {![file exists $base_file]} { error "no typical parameter file $base_file" }
 set base [bench::text $base_file]
 if {![regexp {"corner":\s*"([^"]+)"} $base -> base_corner] || $base_corner ne [bench::get corner]} {
