@@ -137,7 +137,9 @@ project yet; such rows stand in ``signoff/pending``.
        both hold with 15 equal steps, so the steps are 5 % at the top of the slow
        window and up to 8.8 % at its bottom.
      - ``osc`` bench rows ``range_low``, ``range_high``, ``band_overlap`` and ``landing``
-       at both temperature ends. The step figure stands in ``signoff/pending``.
+       at both temperature ends. The step figure stands in ``signoff/pending``. With
+       every wire load doubled ``range_high`` falls from 8.364 to 8.349 GHz at the slow
+       corner and 125 °C (``make wireload`` on d47959c, ``runs/wireload.txt``).
    * - FL-2
      - The restored clock reached 59 % duty cycle.
      - output timing
