@@ -57,32 +57,38 @@ C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=en_3}
 C {lab_pin.sym} 920 -270 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 -300 0 0 {name=l32 lab=vss}
 T {24 fins: drives the divider switch} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 20 -100 0 0 {name=RTOP value=\{56*rscale\}}
+C {res.sym} 20 -100 0 0 {name=RTOP value=\{43*rscale\}}
 C {lab_pin.sym} 20 -130 0 0 {name=l33 lab=top}
 C {lab_pin.sym} 20 -70 0 0 {name=l34 lab=mid}
-T {56 ohm from the replica below: with RBOT it sets the vdd share and the stack's current} 60 -110 0 0 0.2 0.2 {}
-C {res.sym} 20 0 0 0 {name=RBOT value=\{107*rscale\}}
+T {43 ohm from the replica: with RBOT it sets the vdd share; the sink's current through it lowers the level as rscale rises} 60 -110 0 0 0.2 0.2 {}
+C {res.sym} 20 0 0 0 {name=RBOT value=\{143*rscale\}}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 lab=mid}
 C {lab_pin.sym} 20 30 0 0 {name=l36 lab=bottom}
-T {107 ohm beside the stack: sets the stack's share of the level} 60 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=450 spiceprefix=N}
+T {143 ohm beside the stack: sets the level with RTOP} 60 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 300 -200 0 0 {name=PTOP model=pmos_lvt l=20e-9 nfin=336 spiceprefix=N}
 C {lab_pin.sym} 320 -230 0 0 {name=l57 lab=top}
 C {lab_pin.sym} 280 -200 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 320 -170 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 320 -200 0 0 {name=l60 lab=vdd}
-T {replica of the regulator's pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 450 fins, an eighth of its 3600, so the preset follows its process and temperature spread (400 or 500 fins leave about 0.10 of the half-window)} 360 -210 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=40e-9 nfin=1500 spiceprefix=N}
+T {replica of the regulator's pass device at full drive (lvt, gate at vss), whose drop sets the window's top; 336 fins, fitted with the sink over the corners and crossings} 360 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 300 -100 0 0 {name=NFL1 model=nmos_slvt l=40e-9 nfin=1330 spiceprefix=N}
 C {lab_pin.sym} 320 -130 0 0 {name=l49 lab=mid}
 C {lab_pin.sym} 280 -100 0 0 {name=l50 lab=mid}
 C {lab_pin.sym} 320 -70 0 0 {name=l51 lab=floor}
 C {lab_pin.sym} 320 -100 0 0 {name=l52 lab=vss}
-T {slvt diode at 40 nm, the error amplifier's input device, replica of its floor; 20 nm falls too fast with temperature (0.23 of the half-window at ff, 125 C); 1500 fins set the density at which its fall matches the window's} 360 -110 0 0 0.2 0.2 {}
-C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=40e-9 nfin=1500 spiceprefix=N}
+T {slvt diode at 40 nm, the error amplifier's input device, replica of its floor; 20 nm falls too fast with temperature (0.23 of the half-window at ff, 125 C); 1330 fins set the density at which its fall matches the window's} 360 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NFL2 model=nmos_slvt l=40e-9 nfin=1330 spiceprefix=N}
 C {lab_pin.sym} 320 -30 0 0 {name=l53 lab=floor}
 C {lab_pin.sym} 280 0 0 0 {name=l54 lab=floor}
 C {lab_pin.sym} 320 30 0 0 {name=l55 lab=bottom}
 C {lab_pin.sym} 320 0 0 0 {name=l56 lab=vss}
 T {second diode: two gate-source drops give the level and twice the slope} 360 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 300 100 0 0 {name=SK model=nmos_lvt l=20e-9 nfin=36 spiceprefix=N}
+C {lab_pin.sym} 320 70 0 0 {name=l61 lab=mid}
+C {lab_pin.sym} 280 100 0 0 {name=l62 lab=supply_on}
+C {lab_pin.sym} 320 130 0 0 {name=l63 lab=bottom}
+C {lab_pin.sym} 320 100 0 0 {name=l64 lab=vss}
+T {sink set by the device, not by a resistor: its drop in RTOP grows with rscale, as the window falls with the passives; 36 fins, fitted over the corners and crossings} 360 90 0 0 0.2 0.2 {}
 C {nfet.sym} 0 100 0 0 {name=SW model=nmos_lvt l=20e-9 nfin=8000 spiceprefix=N}
 C {lab_pin.sym} 20 70 0 0 {name=l37 lab=bottom}
 C {lab_pin.sym} -20 100 0 0 {name=l38 lab=supply_on}
