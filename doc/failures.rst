@@ -76,6 +76,23 @@ Preset value moving with corner
    switch on the bottom side, its typical resistance taken out of the bottom resistor.
    The value now stays within 0.8 mV of 17/28 of vdd.
 
+Preset against the passives' spread
+   At the fast process, 0.735 V and −40 °C with resistors and capacitors at 1.2 of
+   nominal the preset sat +0.123 of the half-window above the window's middle, against
+   0.10 (``preset`` bench at that crossing on b585a57, ``make crossings``). The window's
+   middle falls 8 mV from passives at 0.8 to 1.2 there, because its limits follow the
+   ``cgm_bias`` currents and the ring's capacitance, while every element of the old
+   stack scaled together, so its level moved 0.4 mV. Fix: a 36-fin lvt NMOS sink from
+   the output node to the switch, whose current is set by the device rather than by a
+   resistor, so its drop in the top resistor grows with ``rscale``. The stack was then
+   refitted over the three corners at both temperature ends and the four crossings.
+   Two attempts were made. The first (sink of 26 fins, 60 Ω and 200 Ω, 240-fin replica,
+   950-fin diodes, 2.5 mA) met every offset but left the slow corner at −40 °C 1.05 mV
+   from its final value at 200 ns, against 1 mV (``preset`` bench at ss_0p665v_125c on
+   1ac5f5c with the cell changed). The second scales every element of the stack by 1.4
+   in conductance (43 Ω, 143 Ω, 336 fins, 1330 fins, 36 fins) and keeps the level;
+   its figures are in the preset table of the cell descriptions.
+
 Operating point with en low
    The leakage deck fell back to gmin stepping and logged a singular matrix. Fix: a
    ``.nodeset`` of the cell's inner nets in the en-low state.
