@@ -160,16 +160,25 @@ Preset
 
 The control window is bounded at its top by the drop of the regulator's pass device
 and at its bottom by the error amplifier's input floor (at −40 °C) or the pump's NMOS
-headroom (at 125 °C). The preset copies the first two. A 450-fin lvt PMOS with its gate
-at ``vss``, an eighth of the regulator's 3600-fin pass device at full drive, and 56 Ω in
-series feed the output node from ``vdd``. Two 40 nm, 1500-fin slvt NMOS diodes in series,
-the device and length of the error amplifier's input pair, with 107 Ω beside them pull it
-down to ``vss`` through the enable switch. The resistor share sets the level and the
-supply slope, the PMOS share the process and temperature spread of the top, and the
-diode share the fall of the window with temperature. Two slvt NMOS gates then connect
-the node to ``vc`` (160 fins) and to C1's top plate (1600 fins).
+headroom (at 125 °C). Both limits also move with the passives' spread, since the pump
+and error amplifier currents come from ``cgm_bias``, which a resistor of the filter's
+kind sets, and the ring's current at a given rail grows with its capacitors. At the fast
+process, 0.735 V and −40 °C the window's middle falls 8 mV from passives at 0.8 to 1.2.
 
-.. list-table:: Preset at each corner and temperature end (``preset`` bench on c38e45d)
+The preset copies these limits. A 336-fin lvt PMOS with its gate at ``vss``, a replica
+of the regulator's pass device at full drive, and 43 Ω in series feed the output node
+from ``vdd``. Two 40 nm, 1330-fin slvt NMOS diodes in series, the device and length of
+the error amplifier's input pair, with 143 Ω beside them pull it down to ``vss``
+through the enable switch. A 36-fin lvt NMOS beside them sinks a current that the
+device sets, not a resistor, so its drop in the top resistor grows with ``rscale`` and
+the level falls as the passives rise. The resistor share sets the level and the supply
+slope, the PMOS the process and temperature spread of the top, the diodes the fall of
+the window with temperature and the sink the passives' spread. The sizes were fitted
+together over the three corners at both temperature ends and the four crossings of
+``make crossings``. Two slvt NMOS gates then connect the node to ``vc`` (160 fins) and
+to C1's top plate (1600 fins).
+
+.. list-table:: Preset at each corner and temperature end (``preset`` bench on fbf8b61)
    :header-rows: 1
 
    * - Corner
@@ -180,22 +189,60 @@ the node to ``vc`` (160 fins) and to C1's top plate (1600 fins).
      - Error at 200 ns
    * - tt, 0.70 V
      - −40 / 125 °C
-     - +0.029 / +0.013
-     - 4.2 / 4.5 mA
-     - 90 / 79 ns
-     - < 0.001 mV
+     - +0.026 / +0.017
+     - 4.7 / 4.8 mA
+     - 93 / 83 ns
+     - 0.001 / < 0.001 mV
    * - ss, 0.665 V
      - −40 / 125 °C
-     - −0.066 / +0.064
-     - 3.2 / 3.4 mA
-     - 145 / 124 ns
-     - 0.126 / 0.037 mV
+     - −0.058 / +0.061
+     - 3.5 / 3.6 mA
+     - 151 / 133 ns
+     - 0.171 / 0.068 mV
    * - ff, 0.735 V
      - −40 / 125 °C
-     - +0.069 / −0.067
-     - 5.7 / 6.1 mA
-     - 53 / 48 ns
+     - +0.062 / −0.055
+     - 6.4 / 6.6 mA
+     - 54 / 50 ns
      - < 0.001 mV
+
+.. list-table:: Preset at the crossings of ``make crossings`` (``preset`` bench on 4c0cea8, ``runs/crossings.txt``)
+   :header-rows: 1
+
+   * - Process, supply, temperature
+     - Passives
+     - Offset (share of the half-window)
+     - Supply current
+     - Settling to 1 mV, worst
+     - Error at 200 ns
+   * - ss, 0.665 V, −40 °C
+     - 1.2
+     - −0.058
+     - 3.5 mA
+     - 151 ns
+     - 0.171 mV
+   * - ff, 0.665 V, 125 °C
+     - 0.8
+     - −0.018
+     - 5.6 mA
+     - 54 ns
+     - < 0.001 mV
+   * - ss, 0.665 V, 125 °C
+     - 0.8
+     - −0.015
+     - 4.4 mA
+     - 79 ns
+     - < 0.001 mV
+   * - ff, 0.735 V, −40 °C
+     - 1.2
+     - +0.037
+     - 4.9 mA
+     - 100 ns
+     - 0.003 mV
+
+At the fast process, 0.735 V and −40 °C the offset falls from +0.062 with passives at
+0.8 to +0.037 at 1.2, where it was +0.123 before the sink. The configuration
+``signoff/crossings.toml`` keeps that crossing as two rows on the same bench.
 
 Settling is the last time that ``vc`` or C1's top plate leaves a 1 mV band around the
 final value, in runs that start both nodes from either pump limit.

@@ -77,21 +77,21 @@ Preset value moving with corner
    The value now stays within 0.8 mV of 17/28 of vdd.
 
 Preset against the passives' spread
-   At the fast process, 0.735 V and −40 °C with resistors and capacitors at 1.2 of
-   nominal the preset sat +0.123 of the half-window above the window's middle, against
-   0.10 (``preset`` bench at that crossing on b585a57, ``make crossings``). The window's
-   middle falls 8 mV from passives at 0.8 to 1.2 there, because its limits follow the
-   ``cgm_bias`` currents and the ring's capacitance, while every element of the old
-   stack scaled together, so its level moved 0.4 mV. Fix: a 36-fin lvt NMOS sink from
-   the output node to the switch, whose current is set by the device rather than by a
-   resistor, so its drop in the top resistor grows with ``rscale``. The stack was then
-   refitted over the three corners at both temperature ends and the four crossings.
-   Two attempts were made. The first (sink of 26 fins, 60 Ω and 200 Ω, 240-fin replica,
-   950-fin diodes, 2.5 mA) met every offset but left the slow corner at −40 °C 1.05 mV
-   from its final value at 200 ns, against 1 mV (``preset`` bench at ss_0p665v_125c on
-   1ac5f5c with the cell changed). The second scales every element of the stack by 1.4
-   in conductance (43 Ω, 143 Ω, 336 fins, 1330 fins, 36 fins) and keeps the level;
-   its figures are in the preset table of the cell descriptions.
+   The preset sat +0.123 of the half-window above the window's middle at the fast
+   process, 0.735 V and −40 °C with passives at 1.2, because every element of its stack
+   scaled together with ``rscale`` (the entry "Preset high at the fast process with
+   passives at +20 %" under Crossings of the specification's ranges gives the cause).
+   Fix: a 36-fin lvt NMOS sink from the output node to the switch, whose current is set
+   by the device rather than by a resistor, so its drop in the top resistor grows with
+   ``rscale`` and the level falls as the passives rise. The stack was then refitted over
+   the three corners at both temperature ends and the four crossings. The first attempt
+   (sink of 26 fins, 60 Ω and 200 Ω, 240-fin replica, 950-fin diodes, 2.5 mA at the slow
+   corner) met every offset but left the slow corner at −40 °C 1.05 mV from its final
+   value at 200 ns, against 1 mV (``preset`` bench at ss_0p665v_125c on 1ac5f5c with the
+   cell changed, not committed). The second scales every element of that stack by 1.4 in
+   conductance (43 Ω, 143 Ω, 336 fins, 1330 fins, 36 fins), which keeps the level and
+   lowers the source resistance into C1, and its figures are in the preset table of the
+   cell descriptions.
 
 Operating point with en low
    The leakage deck fell back to gmin stepping and logged a singular matrix. Fix: a
@@ -1178,10 +1178,9 @@ Preset high at the fast process with passives at +20 %
    The pump's and the error amplifier's currents come from ``cgm_bias`` and fall as its
    resistor rises, and the ring's current at a given rail grows with its capacitors, so
    both limits move, while the preset's replica devices run at currents that its own
-   resistors set, in shares that leave its level unchanged. Fix: none yet. Moving the
-   preset against the passives by that much would push the slow corner at −40 °C
-   (−0.066) and the fast corner at 125 °C (−0.067) toward −0.10, so it takes a refit over
-   all ten points, not a size change.
+   resistors set, in shares that leave its level unchanged. Fix: a sink whose current a
+   device sets, and a refit of the stack over every corner and crossing (the entry
+   "Preset against the passives' spread" under Preset and filter).
 
 Pump currents of every code at the slow-and-cold crossing
    The ``model`` bench at the slow process, 0.665 V and −40 °C stopped in its pump task
