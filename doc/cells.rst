@@ -242,7 +242,13 @@ to C1's top plate (1600 fins).
 
 At the fast process, 0.735 V and −40 °C the offset falls from +0.062 with passives at
 0.8 to +0.037 at 1.2, where it was +0.123 before the sink. The configuration
-``signoff/crossings.toml`` keeps that crossing as two rows on the same bench.
+``signoff/crossings.toml`` keeps that crossing as two rows on the same bench
+(``signoff run signoff/crossings.toml`` on 19e952e, +0.037, both rows passed). The
+level moved by 1 mV at most at the slow corner, where the ``osc`` bench's ``landing``
+row still holds (0.089 / 0.397 at −40 / 125 °C against 0.5, ``osc`` bench at
+ss_0p665v_125c on 4c0cea8). The sink does not change the gates' leakage with
+``preset_en`` low (110.6 nA at the fast process, 0.665 V and 125 °C, 65.5 nA at the
+fast corner's 125 °C end, in the runs above).
 
 Settling is the last time that ``vc`` or C1's top plate leaves a 1 mV band around the
 final value, in runs that start both nodes from either pump limit.
