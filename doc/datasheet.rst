@@ -894,8 +894,10 @@ transistors (slow process at 0.665 V and 125 °C with passives at 0.8, fast proc
 0.735 V and −40 °C with passives at 1.2). ``make crossings`` writes a scratch
 configuration with these corners under ``build/`` and records every run in
 ``runs/crossings.txt``, failures too. The table is from ``make crossings`` on b585a57,
-the ``preset`` rows from the same target on 4c0cea8 (the preset as released), and the
-``vreg`` bench, which holds the regulator's rows, on f05793b.
+the ``preset`` rows from the same target on 4c0cea8 (the preset as released), the
+``vreg`` bench, which holds the regulator's rows, on f05793b, and the ``osc`` bench, which
+holds the ring's range rows, on 08e064e and 69364e6 (the first preset, 1 mV from the
+released one's level).
 
 .. list-table:: Each block's shortest bench at the crossings
    :header-rows: 1
@@ -934,6 +936,12 @@ the ``preset`` rows from the same target on 4c0cea8 (the preset as released), an
      - 479; 4.72; 0.32
      - 830; 6.46; 0.20
      - 544; 2.61; 0.18
+   * - ``osc`` (the ring's range, not the shortest bench of any block): lowest and
+       highest frequency in the window (GHz); landing (share of the half-window)
+     - 0.372–11.21; 0.089
+     - 1.22–10.19; 0.054
+     - 0.851–7.90; 0.442
+     - 0.281–15.11; 0.119
    * - ``vreg``: loop phase margin; rejection at 100 kHz
      - 68.3°; 53.6 dB
      - 72.7°; 41.4 dB
