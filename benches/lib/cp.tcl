@@ -15,6 +15,12 @@ namespace eval cp {
     # placed from the code 0 point after a late one
     variable decision_first {0 7.5e-12}
     variable decision_near 1.875e-12
+    # Start of the pump decks where Newton, gmin and source stepping all fail: ngspice's
+    # transient operating point from every node at zero, at a step and length that suit
+    # the bias cell's own start-up (its default 100 ns step ends on a time step too
+    # small at nbias). The transient's end state stands as the first point of the sweep
+    # without a Newton solve, so that row is dropped.
+    variable start "optran 1 1 1 10p 50n 10n"
 }
 
 # bias: operating point, start from a supply ramp and from all nodes at zero
@@ -81,15 +87,16 @@ proc cp::static_deck {name code side analysis} {
 
 # out current against vc, both sides: {vc iup_ua idn_ua} rows
 proc cp::sweep {code {from 0.1} {to 0.65} {step 0.005}} {
+    variable start
     set decks {}
     foreach side {up dn} {
         set file [file join [bench::get dir] cp_sweep_$side $side.txt]
         lappend decks [cp::static_deck cp_sweep_$side $code $side [list \
-            .control "dc vc $from $to $step" "wrdata $file i(vc)" .endc]]
+            .control $start "dc vc $from $to $step" "wrdata $file i(vc)" .endc]]
         lappend files $file
     }
     bench::run_all $decks
-    lassign [lmap file $files {bench::table $file}] up dn
+    lassign [lmap file $files {lrange [bench::table $file] 1 end}] up dn
     set rows {}
     foreach a $up b $dn {
         lassign $a vc iup
@@ -112,13 +119,14 @@ proc cp::currents {code vcs} {
 # UP and DN currents in uA at vc for each code, every code's sweep in one deck a side:
 # a list of {up dn} in the order of the codes
 proc cp::code_currents {codes vc} {
+    variable start
     set from [expr {$vc - 0.005}]
     set to [expr {$vc + 0.005}]
     set vdd [bench::get vdd]
     set decks {}
     foreach side {up dn} {
         set folder [file join [bench::get dir] cp_codes_$side]
-        set analysis {.control}
+        set analysis [list .control $start]
         foreach code $codes {
             foreach bit {0 1 2 3} {
                 lappend analysis "alter vi$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
@@ -131,7 +139,9 @@ proc cp::code_currents {codes vc} {
     bench::run_all $decks
     set result {}
     foreach code $codes {
-        lassign [lmap side {up dn} {bench::table [file join [bench::get dir] cp_codes_$side $side$code.txt]}] up dn
+        lassign [lmap side {up dn} {
+            lrange [bench::table [file join [bench::get dir] cp_codes_$side $side$code.txt]] 1 end
+        }] up dn
         set rows {}
         foreach a $up b $dn {
             lassign $a at iup
@@ -141,7 +151,16 @@ proc cp::code_currents {codes vc} {
         }
         lappend result [list [cp::interpolate $rows 1 $vc] [cp::interpolate $rows 2 $vc]]
     }
+    cp::check_codes $codes $result
     return $result
+}
+
+# a dead bias cell gives a sweep of zero current
+proc cp::check_codes {codes currents} {
+    foreach code $codes pair $currents {
+        lassign $pair up dn
+        if {$up <= 0 || $dn <= 0} { error "no pump current at code $code: up $up uA, dn $dn uA" }
+    }
 }
 
 proc cp::interpolate {rows column vc} {
