@@ -1177,3 +1177,30 @@ Pump currents of every code at the slow-and-cold crossing
    slow-and-cold crossing", which at this crossing fails on a few pump points, a
    different one each time, and with every code in one deck one such failure stops it.
    Fix: none yet, so the model has no row at this crossing.
+
+Pump code sweeps restart their operating point at every code
+   The cause of the stop in "Pump currents of every code at the slow-and-cold crossing"
+   is how those decks reach their first point. The up deck runs 16 ``dc`` sweeps one
+   after another, one a code, and ngspice solves the first point of every ``dc`` from
+   nothing again (two equal sweeps in one deck both went through gmin stepping). At the
+   slow process, 0.665 V and −40 °C direct Newton never converges there, so each of the
+   16 starts rests on gmin stepping, which failed on a few codes that changed with the
+   start: code 2 in the deck as it stood, code 4 of the up deck and codes 1, 8 and 11 of
+   the down deck under a ``.nodeset`` of ``cgm_bias``'s own operating point, and 4 of 16
+   codes a side where each code was solved by ``op``. Source stepping failed on the same codes. The last fallback,
+   ngspice's transient operating point, runs at its default 100 ns step and ends on a
+   time step too small, which is the "trouble with node nbias" of the log. An aid reruns
+   all 16 codes, so one code that fails fails the attempt, and the deck failed under
+   every aid, where the earlier decks of one code each had five attempts a code. Fix: the
+   pump's sweep and code decks set that transient start to a 10 ps step over 50 ns
+   (``optran 1 1 1 10p 50n 10n``), so Newton, gmin and source stepping still run first
+   and a code where all three fail starts from a transient of the circuit from zero. The
+   transient's end state stands as the sweep's first point without a Newton solve (up to
+   19 % off the solved point, the later rows within 2e-6 of it), so the first row of every
+   sweep is dropped, and a code with no current fails the bench. At the crossing both
+   decks then solved with no aid, 7 of the 32 code sweeps from the transient start (a
+   script calling ``cp::window`` and ``cp::code_currents`` on 1dbc389). At
+   tt_0p70v_25c and ff_0p735v_m40c the window and all 32 code currents came out as on
+   1ac5f5c to six digits (the same script). A ``.nodeset`` of ``cgm_bias``'s operating
+   point was tried first and not kept: it moved which codes failed, and the decks still
+   needed ``rshunt=1e10``.
