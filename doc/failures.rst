@@ -1199,8 +1199,8 @@ Pump code sweeps restart their operating point at every code
    19 % off the solved point, the later rows within 2e-6 of it), so the first row of every
    sweep is dropped, and a code with no current fails the bench. At the crossing both
    decks then solved with no aid, 7 of the 32 code sweeps from the transient start (a
-   script calling ``cp::window`` and ``cp::code_currents`` on 1dbc389). At
-   tt_0p70v_25c and ff_0p735v_m40c the window and all 32 code currents came out as on
-   1ac5f5c to six digits (the same script). A ``.nodeset`` of ``cgm_bias``'s operating
+   script calling ``cp::window`` and ``cp::code_currents`` on 1dbc389). At the
+   three corners the window and all 32 code currents came out as on 1ac5f5c to six
+   digits, with no sweep there started from the transient (the same script). A ``.nodeset`` of ``cgm_bias``'s operating
    point was tried first and not kept: it moved which codes failed, and the decks still
    needed ``rshunt=1e10``.
