@@ -1203,4 +1203,11 @@ Pump code sweeps restart their operating point at every code
    three corners the window and all 32 code currents came out as on 1ac5f5c to six
    digits, with no sweep there started from the transient (the same script). A ``.nodeset`` of ``cgm_bias``'s operating
    point was tried first and not kept: it moved which codes failed, and the decks still
-   needed ``rshunt=1e10``.
+   needed ``rshunt=1e10``. The ``model`` bench then measured every row at the crossing
+   (on fd05f76, recorded in ``runs/crossings.txt``), with ``dj_pp_ps`` at 2.59 ps pp. Its
+   pfd reset deck, a transient, still failed its operating point in the same way and
+   solved only under ``rshunt=1e10``, so the reset pulse there carries the shunt. That
+   deck run by hand without the shunt, from a transient start of 1 µs at a 10 ps step,
+   gave the longest reset pulse as 37.815 ps against 37.817 ps with it. A start of 50 ns
+   gave 37.774 ps, because the pump has not settled by then, so a transient deck needs the
+   longer start. The deck is not changed yet.
