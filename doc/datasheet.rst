@@ -955,9 +955,11 @@ window's middle, against the project's 0.10, because the window falls by 8 mV th
 every element that set the preset's level scaled with the same resistors. A sink whose
 current a device sets now pulls the level down as the passives rise, and that crossing
 is kept as two rows of the project's own in ``signoff/crossings.toml``. The sense flop's decks solve at every crossing without a
-shunt on its dynamic nodes. The ``model`` bench at the slow-and-cold crossing stops at
-the pump's code-current deck, which finds no operating point there
-(``crossing-model-ss-cold``).
+shunt on its dynamic nodes. The ``model`` bench at the slow-and-cold crossing (fd05f76)
+meets every row of the specification there: bandwidth 3.68 MHz, phase margin 60.6°,
+relock 1.91 µs, random jitter 3.46 ps in both trim modes, spur −43.04 dBc and
+deterministic jitter 2.59 ps pp. Its pfd reset deck there still solves only with a shunt
+on every node (``crossing-pfd-aid`` in ``signoff/pending``).
 
 Plots
 ~~~~~

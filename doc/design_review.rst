@@ -328,7 +328,13 @@ project yet; such rows stand in ``signoff/pending``.
        A deck whose operating point fails runs again under the next of a fixed list of
        convergence aids; any other failure still fails the bench.
      - ``runs/crossings.txt``: the ``model`` bench at that crossing on f9fa4ff measured
-       every row (``dj_pp_ps`` 4.89 ps pp).
+       every row (``dj_pp_ps`` 4.89 ps pp). On later code it stopped again in the pump's
+       code sweeps, because each of the 16 sweeps in one deck solves its first point from
+       nothing. Those decks now start a code whose Newton, gmin and source stepping all
+       fail from a transient at a 10 ps step and drop that first row; on fd05f76 the bench
+       measured every row there, ``dj_pp_ps`` 2.59 ps pp with the DTC at its mean code
+       (4.90 ps pp with it at code 128). The pfd reset deck there still solves only under
+       ``rshunt=1e10`` (``crossing-pfd-aid`` in ``signoff/pending``).
    * - RV-9
      - The model took the DTC at codes the loop never uses at the slow corner: its
        pushing at code 128 (−1.21 ps/mV, 4.85 of the 5.24 ps pp of ``dj_pp_ps``) and its

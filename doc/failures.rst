@@ -1192,7 +1192,7 @@ Pump currents of every code at the slow-and-cold crossing
    confirmed. It looks like the gmin stepping of "No operating point for the pump at the
    slow-and-cold crossing", which at this crossing fails on a few pump points, a
    different one each time, and with every code in one deck one such failure stops it.
-   Fix: none yet, so the model has no row at this crossing.
+   Cause and fix: see "Pump code sweeps restart their operating point at every code".
 
 Pump code sweeps restart their operating point at every code
    The cause of the stop in "Pump currents of every code at the slow-and-cold crossing"
