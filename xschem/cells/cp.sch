@@ -186,13 +186,14 @@ C {lab_pin.sym} 20 1170 0 0 {name=l129 lab=pbias}
 C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=nbias}
 C {lab_pin.sym} 20 1230 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l132 lab=vss}
-T {unit nmos, 4 x 5 uA into the pmos diodes} 30 1245 0 0 0.15 0.15 {}
+T {unit nmos, 16 x 5 uA into the pmos diodes} 30 1245 0 0 0.15 0.15 {}
 C {pfet.sym} 300 1200 0 0 {name=MRP0 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
 C {lab_pin.sym} 320 1170 0 0 {name=l133 lab=pbias}
 C {lab_pin.sym} 280 1200 0 0 {name=l134 lab=pbias}
 C {lab_pin.sym} 320 1230 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 320 1200 0 0 {name=l136 lab=vdd}
 T {pmos unit as a diode, sets pbias} 330 1245 0 0 0.15 0.15 {}
+T {16 pairs average the reference's vt offsets} 630 1245 0 0 0.15 0.15 {}
 C {nfet.sym} 600 1200 0 0 {name=MRN1 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
 C {lab_pin.sym} 620 1170 0 0 {name=l137 lab=pbias}
 C {lab_pin.sym} 580 1200 0 0 {name=l138 lab=nbias}
@@ -223,6 +224,126 @@ C {lab_pin.sym} 2120 1170 0 0 {name=l157 lab=pbias}
 C {lab_pin.sym} 2080 1200 0 0 {name=l158 lab=pbias}
 C {lab_pin.sym} 2120 1230 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 2120 1200 0 0 {name=l160 lab=vdd}
+C {nfet.sym} 0 3300 0 0 {name=MRN4 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 20 3270 0 0 {name=l339 lab=pbias}
+C {lab_pin.sym} -20 3300 0 0 {name=l340 lab=nbias}
+C {lab_pin.sym} 20 3330 0 0 {name=l341 lab=vss}
+C {lab_pin.sym} 20 3300 0 0 {name=l342 lab=vss}
+C {pfet.sym} 300 3300 0 0 {name=MRP4 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 320 3270 0 0 {name=l343 lab=pbias}
+C {lab_pin.sym} 280 3300 0 0 {name=l344 lab=pbias}
+C {lab_pin.sym} 320 3330 0 0 {name=l345 lab=vdd}
+C {lab_pin.sym} 320 3300 0 0 {name=l346 lab=vdd}
+C {nfet.sym} 600 3300 0 0 {name=MRN5 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 620 3270 0 0 {name=l347 lab=pbias}
+C {lab_pin.sym} 580 3300 0 0 {name=l348 lab=nbias}
+C {lab_pin.sym} 620 3330 0 0 {name=l349 lab=vss}
+C {lab_pin.sym} 620 3300 0 0 {name=l350 lab=vss}
+C {pfet.sym} 900 3300 0 0 {name=MRP5 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 920 3270 0 0 {name=l351 lab=pbias}
+C {lab_pin.sym} 880 3300 0 0 {name=l352 lab=pbias}
+C {lab_pin.sym} 920 3330 0 0 {name=l353 lab=vdd}
+C {lab_pin.sym} 920 3300 0 0 {name=l354 lab=vdd}
+C {nfet.sym} 1200 3300 0 0 {name=MRN6 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 1220 3270 0 0 {name=l355 lab=pbias}
+C {lab_pin.sym} 1180 3300 0 0 {name=l356 lab=nbias}
+C {lab_pin.sym} 1220 3330 0 0 {name=l357 lab=vss}
+C {lab_pin.sym} 1220 3300 0 0 {name=l358 lab=vss}
+C {pfet.sym} 1500 3300 0 0 {name=MRP6 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 1520 3270 0 0 {name=l359 lab=pbias}
+C {lab_pin.sym} 1480 3300 0 0 {name=l360 lab=pbias}
+C {lab_pin.sym} 1520 3330 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} 1520 3300 0 0 {name=l362 lab=vdd}
+C {nfet.sym} 1800 3300 0 0 {name=MRN7 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 1820 3270 0 0 {name=l363 lab=pbias}
+C {lab_pin.sym} 1780 3300 0 0 {name=l364 lab=nbias}
+C {lab_pin.sym} 1820 3330 0 0 {name=l365 lab=vss}
+C {lab_pin.sym} 1820 3300 0 0 {name=l366 lab=vss}
+C {pfet.sym} 2100 3300 0 0 {name=MRP7 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 2120 3270 0 0 {name=l367 lab=pbias}
+C {lab_pin.sym} 2080 3300 0 0 {name=l368 lab=pbias}
+C {lab_pin.sym} 2120 3330 0 0 {name=l369 lab=vdd}
+C {lab_pin.sym} 2120 3300 0 0 {name=l370 lab=vdd}
+C {nfet.sym} 0 3600 0 0 {name=MRN8 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 20 3570 0 0 {name=l371 lab=pbias}
+C {lab_pin.sym} -20 3600 0 0 {name=l372 lab=nbias}
+C {lab_pin.sym} 20 3630 0 0 {name=l373 lab=vss}
+C {lab_pin.sym} 20 3600 0 0 {name=l374 lab=vss}
+C {pfet.sym} 300 3600 0 0 {name=MRP8 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 320 3570 0 0 {name=l375 lab=pbias}
+C {lab_pin.sym} 280 3600 0 0 {name=l376 lab=pbias}
+C {lab_pin.sym} 320 3630 0 0 {name=l377 lab=vdd}
+C {lab_pin.sym} 320 3600 0 0 {name=l378 lab=vdd}
+C {nfet.sym} 600 3600 0 0 {name=MRN9 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 620 3570 0 0 {name=l379 lab=pbias}
+C {lab_pin.sym} 580 3600 0 0 {name=l380 lab=nbias}
+C {lab_pin.sym} 620 3630 0 0 {name=l381 lab=vss}
+C {lab_pin.sym} 620 3600 0 0 {name=l382 lab=vss}
+C {pfet.sym} 900 3600 0 0 {name=MRP9 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 920 3570 0 0 {name=l383 lab=pbias}
+C {lab_pin.sym} 880 3600 0 0 {name=l384 lab=pbias}
+C {lab_pin.sym} 920 3630 0 0 {name=l385 lab=vdd}
+C {lab_pin.sym} 920 3600 0 0 {name=l386 lab=vdd}
+C {nfet.sym} 1200 3600 0 0 {name=MRN10 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 1220 3570 0 0 {name=l387 lab=pbias}
+C {lab_pin.sym} 1180 3600 0 0 {name=l388 lab=nbias}
+C {lab_pin.sym} 1220 3630 0 0 {name=l389 lab=vss}
+C {lab_pin.sym} 1220 3600 0 0 {name=l390 lab=vss}
+C {pfet.sym} 1500 3600 0 0 {name=MRP10 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 1520 3570 0 0 {name=l391 lab=pbias}
+C {lab_pin.sym} 1480 3600 0 0 {name=l392 lab=pbias}
+C {lab_pin.sym} 1520 3630 0 0 {name=l393 lab=vdd}
+C {lab_pin.sym} 1520 3600 0 0 {name=l394 lab=vdd}
+C {nfet.sym} 1800 3600 0 0 {name=MRN11 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 1820 3570 0 0 {name=l395 lab=pbias}
+C {lab_pin.sym} 1780 3600 0 0 {name=l396 lab=nbias}
+C {lab_pin.sym} 1820 3630 0 0 {name=l397 lab=vss}
+C {lab_pin.sym} 1820 3600 0 0 {name=l398 lab=vss}
+C {pfet.sym} 2100 3600 0 0 {name=MRP11 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 2120 3570 0 0 {name=l399 lab=pbias}
+C {lab_pin.sym} 2080 3600 0 0 {name=l400 lab=pbias}
+C {lab_pin.sym} 2120 3630 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 2120 3600 0 0 {name=l402 lab=vdd}
+C {nfet.sym} 0 3900 0 0 {name=MRN12 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 20 3870 0 0 {name=l403 lab=pbias}
+C {lab_pin.sym} -20 3900 0 0 {name=l404 lab=nbias}
+C {lab_pin.sym} 20 3930 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 20 3900 0 0 {name=l406 lab=vss}
+C {pfet.sym} 300 3900 0 0 {name=MRP12 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 320 3870 0 0 {name=l407 lab=pbias}
+C {lab_pin.sym} 280 3900 0 0 {name=l408 lab=pbias}
+C {lab_pin.sym} 320 3930 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 320 3900 0 0 {name=l410 lab=vdd}
+C {nfet.sym} 600 3900 0 0 {name=MRN13 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 620 3870 0 0 {name=l411 lab=pbias}
+C {lab_pin.sym} 580 3900 0 0 {name=l412 lab=nbias}
+C {lab_pin.sym} 620 3930 0 0 {name=l413 lab=vss}
+C {lab_pin.sym} 620 3900 0 0 {name=l414 lab=vss}
+C {pfet.sym} 900 3900 0 0 {name=MRP13 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 920 3870 0 0 {name=l415 lab=pbias}
+C {lab_pin.sym} 880 3900 0 0 {name=l416 lab=pbias}
+C {lab_pin.sym} 920 3930 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} 920 3900 0 0 {name=l418 lab=vdd}
+C {nfet.sym} 1200 3900 0 0 {name=MRN14 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 1220 3870 0 0 {name=l419 lab=pbias}
+C {lab_pin.sym} 1180 3900 0 0 {name=l420 lab=nbias}
+C {lab_pin.sym} 1220 3930 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 1220 3900 0 0 {name=l422 lab=vss}
+C {pfet.sym} 1500 3900 0 0 {name=MRP14 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 1520 3870 0 0 {name=l423 lab=pbias}
+C {lab_pin.sym} 1480 3900 0 0 {name=l424 lab=pbias}
+C {lab_pin.sym} 1520 3930 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 1520 3900 0 0 {name=l426 lab=vdd}
+C {nfet.sym} 1800 3900 0 0 {name=MRN15 spiceprefix=N model=nmos_lvt l=40e-9 nfin=1}
+C {lab_pin.sym} 1820 3870 0 0 {name=l427 lab=pbias}
+C {lab_pin.sym} 1780 3900 0 0 {name=l428 lab=nbias}
+C {lab_pin.sym} 1820 3930 0 0 {name=l429 lab=vss}
+C {lab_pin.sym} 1820 3900 0 0 {name=l430 lab=vss}
+C {pfet.sym} 2100 3900 0 0 {name=MRP15 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
+C {lab_pin.sym} 2120 3870 0 0 {name=l431 lab=pbias}
+C {lab_pin.sym} 2080 3900 0 0 {name=l432 lab=pbias}
+C {lab_pin.sym} 2120 3930 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 2120 3900 0 0 {name=l434 lab=vdd}
 C {pfet.sym} 0 1500 0 0 {name=MUP0 spiceprefix=N model=pmos_lvt l=40e-9 nfin=4}
 C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=us}
 C {lab_pin.sym} -20 1500 0 0 {name=l162 lab=pbias}
