@@ -255,6 +255,21 @@ held at each level through 1 MΩ and no pump, taking the largest move of ``vc`` 
 A step of 48 µV on C2 is 0.8 fC, far below the charge the pump moves in one cycle, and
 0.79 nA against 30 µA of pump current (code 5) offsets the phase by 0.1 ps.
 
+Charge pump
+-----------
+
+The pump sources and sinks 5 µA for each of its code + 1 units, all at 40 nm. A DN unit
+is a single-fin lvt NMOS on ``nbias``, so DN is mirrored once from ``cgm_bias``. UP is
+mirrored twice: 16 single-fin NMOS on ``nbias`` feed 16 four-fin PMOS diodes, which set
+``pbias`` for the UP units, four-fin PMOS like the diodes. The reference branch draws
+80 µA, 60 µA more than with four pairs.
+
+Every device takes its own threshold offset, whatever its size, so only repeated
+instances average it. Over the ten chips of the ``mismatch`` bench at tt_0p70v_25c the
+pump's UP/DN mismatch was 19.3 % rms and 40.2 % at worst with four reference pairs
+(a5b6c30), and 12.5 % rms and 22.8 % at worst with 16 (a489340). See Design failures,
+Pump UP/DN mismatch against the skew trim's range.
+
 Sense flop
 ----------
 

@@ -1177,3 +1177,67 @@ Pump currents of every code at the slow-and-cold crossing
    slow-and-cold crossing", which at this crossing fails on a few pump points, a
    different one each time, and with every code in one deck one such failure stops it.
    Fix: none yet, so the model has no row at this crossing.
+
+Device mismatch
+---------------
+
+Pump UP/DN mismatch against the skew trim's range
+   With every wire load doubled, the ``mismatch`` bench missed ``spur_mismatch`` at
+   −31.68 dBc against −32 dBc (seed 2 at N = 20.00390625, on 08e064e with its own model
+   run at twice the wire load as the baseline, recorded in ``runs/wireload.txt``). On
+   seed 2 the pump's UP/DN mismatch was +40.2 % at the calibrated code 4 and every
+   channel's offset null ended on the skew trim's rail (−16). Over the ten seeds the
+   mismatch was 19.3 % rms at code 7 and the calibrated code, 40.2 % at worst, and a null
+   reached a rail on seeds 2, 3, 5, 6 and 7. The sign-off at 1x (on a5b6c30) gave
+   −40.62 dBc (seed 2 at N = 23.99609375) with the same mismatch and the same five seeds
+   on a rail. Cause: the offset at the PFD is about the mismatch times the reset pulse
+   (33 ps at typical, 40 ps at 2x), against the trim's ±16 codes of 0.62 ps (1x) or
+   0.87 ps (2x). DN is mirrored once from ``nbias`` (single-fin NMOS units) and UP twice
+   (four single-fin NMOS on ``nbias`` into four 4-fin PMOS diodes that set ``pbias``,
+   then the 4-fin PMOS units). Every device takes 15 mV whatever its size, so only
+   repeated instances average it, and the two four-device reference groups were two of
+   the mismatch's four parts beside the UP and DN units.
+
+   Fix: the reference branch has 16 of each unit device (``MRN0`` to ``MRN15`` and
+   ``MRP0`` to ``MRP15`` in ``cp``, a489340), which keeps the UP current's ratio and
+   draws 60 µA more. At typical the pump's currents at every code stayed within 0.002 %
+   and the reset pulse within 0.003 ps, and the pump's noise at the PFD fell from
+   5.32e-33 to 4.05e-33 s²/Hz (``model`` bench at tt_0p70v_25c on 69364e6 with and
+   without the cell of a489340; at 2x 6.46e-33 to 4.91e-33 s²/Hz against the run of
+   08e064e). The model bench's rows kept their values but for rj, at typical (bandwidth
+   4.244 MHz, phase margin 62.12°, spur −48.62 dBc, dj 1.453 ps, rj 2.750 to 2.748 ps)
+   and at 2x (4.240 MHz, 62.13°, −48.69 dBc, 1.465 ps, rj 2.751 to 2.748 ps). Each ``mismatch``
+   run below took the ``model`` run of the same cells and wire load as its baseline
+   (on 69364e6 with the cell of a489340):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Wire load
+        - ``spur_dbc`` (worst chip)
+        - Pump mismatch, rms and worst
+        - Null on a rail
+      * - 1x, before
+        - −40.62 dBc (seed 2)
+        - 19.3 %, 40.2 %
+        - seeds 2, 3, 5, 6, 7
+      * - 1x
+        - −43.49 dBc (seed 5, N = 23.99609375)
+        - 12.5 %, 22.8 % (seed 2, code 4)
+        - seeds 2 and 5
+      * - 2x, before
+        - −31.68 dBc (seed 2)
+        - 19.3 %, 40.2 %
+        - seeds 2, 3, 5, 6, 7
+      * - 2x
+        - −44.26 dBc (seed 1, N = 23.99609375)
+        - 12.9 %, 22.8 % (seed 2, code 4)
+        - none
+
+   The attempt holds: ``spur_mismatch`` is met at both wire loads, with 11.5 dB to spare
+   at 1x and 12.3 dB at 2x. Seed 2 still ends on the rail at 1x (−16 in every channel,
+   −47.55 dBc) and seed 5 in two channels, where the logic sets ``cal_fail``, so the
+   trim's reach at 1x remains the narrower margin. The typical parameter file
+   ``tests/cases/params_tt_model.json`` was rewritten from the ``model`` run on a489340,
+   which matches the 1x baseline above in every field but ``run``.
+   The power bench was not rerun for the extra 60 µA.
