@@ -1,4 +1,4 @@
-.. list-table:: CPU and wall time of each bench run (CI run 9, bash .ci/run on 7f5636d)
+.. list-table:: CPU and wall time of each bench run (CI run 12, bash .ci/run on a clean clone of 4d73759)
    :header-rows: 1
 
    * - Bench
@@ -7,44 +7,44 @@
      - Wall (s)
    * - div
      - ff_0p735v_m40c at -40
-     - 197
-     - 177
+     - 222
+     - 220
    * - div
      - ff_0p735v_m40c at 125
-     - 130
-     - 142
+     - 147
+     - 162
    * - div
      - ss_0p665v_125c at -40
-     - 158
-     - 202
+     - 171
+     - 223
    * - div
      - ss_0p665v_125c at 125
-     - 134
-     - 143
+     - 147
+     - 184
    * - div
      - tt_0p70v_25c at -40
-     - 167
-     - 199
+     - 169
+     - 213
    * - div
      - tt_0p70v_25c at 125
-     - 139
-     - 154
+     - 147
+     - 182
    * - logic
      - tt_0p70v_25c
-     - 110
-     - 120
+     - 106
+     - 107
    * - loop
      - ff_0p735v_m40c
-     - 1975
-     - 1019
+     - 1822
+     - 952
    * - loop
      - ss_0p665v_125c
-     - 1747
-     - 938
+     - 1675
+     - 885
    * - loop
      - tt_0p70v_25c
-     - 1683
-     - 903
+     - 1560
+     - 830
    * - lpf
      - ff_0p735v_m40c
      - 2
@@ -52,84 +52,88 @@
    * - lpf
      - ss_0p665v_125c
      - 2
-     - 1
+     - 3
    * - lpf
      - tt_0p70v_25c
      - 2
-     - 4
+     - 2
+   * - mismatch
+     - tt_0p70v_25c
+     - 1165
+     - 1514
    * - model
      - ff_0p735v_m40c
-     - 1156
-     - 1451
+     - 1285
+     - 1583
    * - model
      - ss_0p665v_125c
-     - 920
-     - 1476
+     - 1015
+     - 1511
    * - model
      - tt_0p70v_25c
-     - 1167
-     - 1609
+     - 1270
+     - 1680
    * - osc
      - ff_0p735v_m40c at -40
-     - 353
-     - 277
+     - 273
+     - 207
    * - osc
      - ff_0p735v_m40c at 125
-     - 248
-     - 186
+     - 181
+     - 136
    * - osc
      - ss_0p665v_125c at -40
-     - 327
-     - 272
-   * - osc
-     - ss_0p665v_125c at 125
-     - 250
+     - 252
      - 204
    * - osc
+     - ss_0p665v_125c at 125
+     - 183
+     - 146
+   * - osc
      - tt_0p70v_25c at -40
-     - 333
-     - 277
+     - 260
+     - 204
    * - osc
      - tt_0p70v_25c at 125
-     - 245
-     - 185
+     - 174
+     - 137
    * - power
      - tt_0p70v_25c
-     - 399
-     - 1167
+     - 402
+     - 1155
    * - preset
      - ff_0p735v_m40c at -40
      - 64
-     - 119
+     - 96
    * - preset
      - ff_0p735v_m40c at 125
-     - 19
-     - 31
+     - 20
+     - 26
    * - preset
      - ss_0p665v_125c at -40
-     - 67
-     - 245
+     - 60
+     - 89
    * - preset
      - ss_0p665v_125c at 125
-     - 21
-     - 56
+     - 24
+     - 36
    * - preset
      - tt_0p70v_25c at -40
-     - 74
-     - 295
+     - 66
+     - 103
    * - preset
      - tt_0p70v_25c at 125
-     - 26
-     - 99
+     - 22
+     - 33
    * - vreg
      - ff_0p735v_m40c
-     - 171
-     - 177
+     - 186
+     - 210
    * - vreg
      - ss_0p665v_125c
-     - 93
-     - 113
+     - 105
+     - 146
    * - vreg
      - tt_0p70v_25c
-     - 152
-     - 193
+     - 161
+     - 206

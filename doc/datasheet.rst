@@ -583,9 +583,11 @@ search visits, the pump currents, the DTC transfer, the sense flop's decision po
 functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
 ``retime_ff`` and ``outbuf``, the ring's ISF by kicks with c0 from DC shifts, and device
 noise from ``.noise`` at the cycle's bias points. ``doc/model.rst`` gives the equations.
-The figures below come from the model, in CI run 4 (``bash .ci/run`` on aad350b).
+The figures below come from the model in the sign-off run that the results table names.
+The split of random jitter is at N = 16.0, the worst channel, and that of deterministic
+jitter at the worst channel, with the DTC at that channel's mean code.
 
-.. list-table::
+.. list-table:: Model figures (CI run 12, bash .ci/run on a clean clone of 4d73759)
    :header-rows: 1
 
    * - Figure
@@ -593,41 +595,57 @@ The figures below come from the model, in CI run 4 (``bash .ci/run`` on aad350b)
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - bandwidth over the channels, after calibration (MHz)
-     - 3.80 to 4.27
-     - 3.78 to 4.25
-     - 3.83 to 4.17
+     - 3.76 to 4.24
+     - 3.76 to 4.25
+     - 3.84 to 4.19
    * - phase margin, worst (°)
      - 62.1
      - 57.9
      - 61.2
+   * - phase margin in the gear, worst (°)
+     - 59.0
+     - 56.4
+     - 56.6
    * - random jitter 10 kHz to 100 MHz, trim table / fallback (ps rms)
-     - 2.74 / 2.74
-     - 3.14 / 3.15
-     - 2.91 / 2.91
-   * - of which filter resistor, regulator, ring devices, pump (ps rms)
-     - 2.32, 1.23, 0.76, 0.21
-     - 2.46, 1.58, 1.13, 0.26
-     - 2.51, 1.25, 0.74, 0.18
+     - 2.75 / 2.75
+     - 3.17 / 3.17
+     - 2.92 / 2.92
+   * - the same with the DTC's edge noise at code 255 on every channel (bound, ps rms)
+     - 2.76
+     - 3.24
+     - 2.92
+   * - of which filter resistor, regulator, ring stage devices, pump, reference edges (ps rms)
+     - 2.32, 1.23, 0.75, 0.19, 0.051
+     - 2.47, 1.60, 1.14, 0.23, 0.114
+     - 2.52, 1.25, 0.75, 0.16, 0.027
    * - Leeson fit of the free-running ring: noise factor, flicker corner
-     - 19.1, 20.4 kHz
-     - 15.0, 11.8 kHz
-     - 25.3, 13.8 kHz
+     - 19.2, 28.1 kHz
+     - 15.5, 16.5 kHz
+     - 26.4, 18.3 kHz
    * - trimmed over fallback 1/f³ corner (``f3_ratio``)
-     - 1.03
-     - 1.04
-     - 1.02
+     - 1.00
+     - 1.00
+     - 1.00
    * - fractional spur after LMS, worst (dBc)
-     - −48.2
-     - −47.1
-     - −45.0
-   * - deterministic jitter, 2 mV at 100 kHz on the supply (ps pp)
+     - −48.6
+     - −46.1
+     - −44.1
+   * - deterministic jitter, 2 mV at 100 kHz on the supply, DTC at each channel's mean code (ps pp)
+     - 1.45
+     - 2.54
+     - 0.94
+   * - of which regulator and ring, reference path, feedback path, output buffer (ps pp)
+     - 0.79, 1.22, 0.14, 0.06
+     - 1.60, 1.85, 0.21, 0.10
+     - 0.52, 0.81, 0.08, 0.03
+   * - the same with the DTC's pushing at code 128 on every channel (bound, ps pp)
      - 2.41
-     - 5.24
+     - 5.25
      - 1.10
    * - relock from the stored codes, worst (µs)
-     - 1.41
-     - 1.82
-     - 1.01
+     - 1.28
+     - 1.68
+     - 1.07
 
 The filter resistor is the largest random-jitter source at every corner. The symmetry
 trim barely moves the ring's flicker upconversion: each driver's flicker follows its own
@@ -636,8 +654,8 @@ same jitter and ``f3_ratio`` stays near 1.
 
 Relock uses the 448-cycle gear, in which the pump runs at ``min(3 icp + 2, 15)`` and
 ``rgear`` leaves 0.53 of R. The loop is closed during the gear, so its phase margin is a
-row of its own (``gear_pm``, at least 55°). The table above is from CI run 4, with R at
-0.61 in the gear. With R at 0.53 the ``model`` bench gives:
+row of its own (``gear_pm``, at least 55°). Earlier runs, with the slow-and-cold crossing
+beside them, gave:
 
 .. list-table::
    :header-rows: 1
@@ -656,7 +674,7 @@ row of its own (``gear_pm``, at least 55°). The table above is from CI run 4, w
      - 59.0
      - 56.5
      - 56.5
-     - 57.9
+     - 57.8
    * - relock from the stored codes, worst (µs)
      - 1.28
      - 1.63
@@ -666,23 +684,22 @@ row of its own (``gear_pm``, at least 55°). The table above is from CI run 4, w
      - 3d1f93a
      - 95df708
      - 95df708
-     - f9fa4ff
+     - fd05f76
 
 The last column is the slow-and-cold crossing, run outside CI on a scratch copy of the
 configuration with that corner added (``runs/crossings.txt``). Every model row is met
-there, with 4.89 ps pp of deterministic jitter (4.49 ps pp of it the reference path, before
-that path's supply pushing is repaired) and −43.4 dBc of spur. Its relock of 1.91 µs is the
-closest of any run to the 2 µs limit (N = 20.00390625, lock point 0.454 V, start at the
-window's bottom). The share of R that the gear leaves is measured by the ``model`` bench
+there, with 2.59 ps pp of deterministic jitter (1.93 ps pp of it the reference path, with
+the DTC at its mean code) and −43.0 dBc of spur. Its relock of 1.91 µs is the closest of
+any run to the 2 µs limit (N = 20.00390625, start at the window's bottom). The share of R that the gear leaves is measured by the ``model`` bench
 itself on ``lpf`` and ``rgear`` at mid-window, and the ``lpf`` bench holds it within 0.48
 to 0.58 over the window (``doc/cells.rst``).
 
-The table above is CI run 4's, made before the model counted the edges of ``refbuf``,
-the DTC, the divider and the retiming flop, and while it counted the ring's enable foot
-(``MEN``, shared by the three stages) as three independent sources. The ``model``
-bench with both (``signoff sim signoff/fracn.toml model`` at the slow corner on a691a60
-and at typical on 4111dbf, the same code) gives the figures below; the fast corner was
-not run with them. The worst channel is N = 16.0 at both corners.
+The edges of ``refbuf``, the DTC, the divider and the retiming flop are counted from
+their ``.noise`` at the switching points, and the ring's enable foot (``MEN``, shared by
+the three stages) is summed coherently over the stages. Earlier runs (``signoff sim
+signoff/fracn.toml model`` at the slow corner on a691a60 and at typical on 4111dbf)
+gave the edges' parts below, with the DTC at its worst code; the fast corner was not run
+with them.
 
 .. list-table::
    :header-rows: 1
@@ -731,7 +748,7 @@ Phase noise by source in both trim modes at the slow corner (model estimate,
 Mismatch
 ~~~~~~~~
 
-The ``mismatch`` bench draws a threshold shift for every device of the pump (``cp``, 84
+The ``mismatch`` bench draws a threshold shift for every device of the pump (``cp``, 108
 devices), the DTC (``dtc``, 64) and the sense flop (``sense_ff``, 107), as ``delvtrand``
 on the device, from a normal distribution of the corner's ``sigma_vt`` (15 mV at
 typical). Each instance gets its own draw, seeded by the chip's seed and the instance's
@@ -746,13 +763,14 @@ name, so a block keeps its draws in every run of one chip. ``refbuf``, ``pfd`` a
   as bit weights and a delay scale (largest misfit 0.008 ps) and carried to all 256 codes.
 
 Everything else comes from the typical parameter file of one ``model`` bench run
-(``tests/cases/params_tt_model.json``, tt_0p70v_25c on ac7da7c, whose cells are those of
-513169e), since that bench takes about twenty minutes of CPU. The nominal chip must agree
+(``tests/cases/params_tt_model.json``, tt_0p70v_25c on a489340, whose cells are those of
+the release but for the preset, which this bench does not use), since that bench takes
+about twenty minutes of CPU. The nominal chip must agree
 with that file, or the bench fails. The model then runs every fractional channel in the
 sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked), so the
 pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
 
-.. list-table:: Drawn chips, ``signoff sim signoff/fracn.toml mismatch --corner tt_0p70v_25c`` on a5b6c30 (7b7140a with the parameter file gave the same figures)
+.. list-table:: Drawn chips, ``mismatch`` bench in CI run 12 (bash .ci/run on a clean clone of 4d73759)
    :header-rows: 1
 
    * - Seed
@@ -764,108 +782,112 @@ pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch)
      - skew at the end, worst channel
      - spur, worst channel (dBc at N)
    * - nominal
-     - +0.5
-     - 5, +0.6
-     - +2.34
+     - +0.50
+     - 4, +0.58
+     - +2.344
      - 0.620
-     - 0.133
+     - 0.137
      - −4
-     - −47.85 at 23.99609375
+     - −46.55 at 20.00390625
    * - 1
-     - −2.9
-     - 4, −2.4
-     - +4.45
+     - −9.17
+     - 4, −4.67
+     - +4.454
      - 0.638
-     - 0.141
-     - −6
-     - −48.25 at 23.99609375
+     - 0.146
+     - −5
+     - −48.42 at 20.00390625
    * - 2
-     - +29.6
-     - 4, +40.2
-     - +2.11
-     - 0.621
-     - 0.141
+     - +17.04
+     - 4, +22.80
+     - +2.111
+     - 0.620
+     - 0.145
      - −16, rail
-     - −40.62 at 23.99609375
+     - −47.55 at 20.00390625
    * - 3
-     - −34.0
-     - 5, −31.2
-     - +2.46
+     - −13.71
+     - 5, −12.38
+     - +2.459
      - 0.610
-     - 0.133
-     - 15, rail
-     - −49.13 at 20.00390625
+     - 0.137
+     - 3
+     - −45.30 at 20.00390625
    * - 4
-     - +0.2
-     - 4, −2.6
-     - +4.69
-     - 0.601
-     - 0.119
-     - −6
-     - −47.72 at 20.00390625
-   * - 5
-     - +22.3
-     - 4, +11.7
-     - +5.62
-     - 0.649
-     - 0.128
-     - −15, rail
-     - −49.11 at 20.00390625
-   * - 6
-     - +25.2
-     - 4, +10.9
-     - +3.40
-     - 0.601
-     - 0.151
-     - −12, rail
-     - −43.99 at 23.99609375
-   * - 7
-     - +19.1
-     - 4, +23.6
-     - +3.63
-     - 0.680
-     - 0.158
-     - −16, rail
-     - −43.82 at 20.00390625
-   * - 8
-     - −11.1
-     - 4, −8.4
-     - +2.23
-     - 0.582
-     - 0.111
+     - −13.11
+     - 4, −15.28
+     - +4.689
+     - 0.599
+     - 0.123
      - 1
-     - −49.39 at 20.00390625
-   * - 9
-     - −8.4
-     - 5, +0.2
-     - +1.76
-     - 0.637
-     - 0.128
+     - −47.78 at 20.00390625
+   * - 5
+     - +3.46
+     - 5, +10.47
+     - +5.624
+     - 0.648
+     - 0.130
+     - −14
+     - −43.49 at 23.99609375
+   * - 6
+     - −6.40
+     - 5, −6.98
+     - +3.400
+     - 0.601
+     - 0.154
+     - −2
+     - −43.83 at 23.99609375
+   * - 7
+     - −7.12
+     - 4, −19.58
+     - +3.635
+     - 0.679
+     - 0.162
+     - 5
+     - −47.95 at 20.00390625
+   * - 8
+     - +5.42
+     - 5, −1.54
+     - +2.227
+     - 0.581
+     - 0.113
      - −3
-     - −46.41 at 20.00390625
+     - −48.30 at 23.99609375
+   * - 9
+     - +15.45
+     - 4, +15.28
+     - +1.757
+     - 0.638
+     - 0.132
+     - −11
+     - −46.08 at 23.99609375
    * - 10
-     - +8.3
-     - 4, +11.2
-     - +2.11
-     - 0.628
-     - 0.150
+     - +14.81
+     - 4, +10.59
+     - +2.108
+     - 0.627
+     - 0.154
      - −9
-     - −45.97 at 23.99609375
+     - −45.31 at 20.00390625
 
-The worst drawn chip gives −40.62 dBc (seed 2, N = 23.99609375) against the limit of
-−32 dBc, and the nominal chip −47.85 dBc. Over the ten chips the pump's UP/DN mismatch
-is 19.3 % rms (at code 7 and at the calibrated code, 40.2 % at worst), the sense flop's
+The worst drawn chip gives −43.49 dBc (seed 5, N = 23.99609375) against the limit of
+−32 dBc, and the nominal chip −46.55 dBc. Over the ten chips the pump's UP/DN mismatch
+is 12.5 % rms (22.8 % at worst, seed 2 at the calibrated code 4), the sense flop's
 offset has a standard deviation of 1.33 ps (3.87 ps from least to most), and the DTC's
-INL fundamental stays between 0.111 and 0.158 ps against 0.133 ps nominal.
+INL fundamental stays at or below 0.162 ps.
 
-Inside the pump the UP current is mirrored twice (single-fin NMOS on ``nbias`` into a
-PMOS diode, then the PMOS source array) and the DN current once (single-fin NMOS sinks
-on ``nbias``), and every device takes its own 15 mV, so the UP/DN mismatch is large. With the 31 ps reset pulse it puts up to 12 ps of offset at the
-PFD. On five of the ten chips an offset null ended on a rail of the skew trim, where the
-logic sets ``cal_fail``. The spur stays within the limit on those chips too. In model
-runs outside the bench on the same chips (nominal and seeds 1, 2 and 7, at N =
-20.00390625 and 23.99609375), LMS settled within 5 gain codes of the value from the
-DTC's slope, with the null on a rail or not.
+Inside the pump the DN current is mirrored once (single-fin NMOS sinks on ``nbias``) and
+the UP current twice (single-fin NMOS on ``nbias`` into PMOS diodes that set ``pbias``,
+then the PMOS source array), and every device takes its own 15 mV. The reference that
+sets ``pbias`` is built from 16 pairs, so that its share of the mismatch averages down.
+With four pairs the mismatch was 19.3 % rms (40.2 % at worst), five of the ten chips
+ended an offset null on a rail of the skew trim, and with every wire load doubled the
+worst chip gave −31.68 dBc, over the limit (design failures, "Pump UP/DN mismatch against
+the skew trim's range"). With the offset at the PFD about the mismatch times the 33 ps
+reset pulse, seed 2 still ends its null on the trim's rail in every channel and seed 5
+in two, where the logic sets ``cal_fail`` while the loop stays locked
+(``mismatch-null-rail`` in ``signoff/pending``). The spur stays within the limit on
+those chips too.
 
 Wire load
 ~~~~~~~~~
@@ -881,6 +903,23 @@ column. The loop bandwidth, the lock voltage after band search (as ``landing``, 
 distance from the window's middle) and the gear's phase margin are rows of their own.
 
 .. include:: margins.rst
+
+Every row of the specification holds with every wire load doubled. The fractional spur
+moves most: at the slow corner it goes from −46.1 to −38.9 dBc, where LMS leaves a
+0.72 ps fundamental at N = 20.00390625, and it is still 6.9 dB inside its limit. The
+sense flop is the block that the extra load moves most (at typical its decision point
+moves from +2.34 to +3.05 ps and its skew step from 0.62 to 0.87 ps, nominal chip of the
+``mismatch`` bench at each load). The mismatch row met at 2x only once the pump's
+reference was built from 16 pairs: with four it gave −31.68 dBc there (see Mismatch).
+The lock residual at the slow corner grows by 1.1 ps. Among figures that hold no row the
+divider moves most: its highest counting frequency over the ring's highest frequency
+falls from 1.79 to 1.40 at the slow corner and −40 °C, still above the 1.1 that
+``div_range`` uses. The logic's rows carry no wire load, and the flow's are not built.
+Each 2x figure comes from the commit that its last column names. The pump's reference
+change and the preset's sink came after some of those runs. The pump's change moved its
+nominal currents by at most 0.002 %. The preset's figures at 2x are from the released
+cell, and the ``osc`` bench's ``landing``, which reads the preset, moved by less than
+0.001 between the two presets at 1x.
 
 Crossings
 ~~~~~~~~~

@@ -1,4 +1,4 @@
-.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 9, bash .ci/run on 7f5636d)
+.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 12, bash .ci/run on a clean clone of 4d73759)
    :header-rows: 1
 
    * - Row
@@ -16,7 +16,7 @@
    * - ``range_high``
      - ≥ 6.0 GHz
      - 10.08
-     - 8.364
+     - 8.363
      - 11.74
      - schematic
    * - ``band_overlap``
@@ -28,37 +28,37 @@
    * - ``bandwidth``
      - ≥ 2.8 ≤ 5.2 MHz
      - 4.244
-     - 4.252
+     - 4.254
      - 4.189
      - model
    * - ``phase_margin``
      - ≥ 55 deg
      - 62.12
-     - 57.92
+     - 57.91
      - 61.24
      - model
    * - ``relock``
      - ≤ 2.0 us
-     - 1.291
+     - 1.283
      - 1.683
-     - 1.075
+     - 1.074
      - model
    * - ``rj_trim``
      - ≤ 5.0 ps
      - —
-     - 3.241
+     - 3.175
      - —
      - model
    * - ``rj_fallback``
      - ≤ 6.0 ps
      - —
-     - 3.241
+     - 3.175
      - —
      - model
    * - ``rj_trim_stretch``
      - ≤ 4.0 ps (stretch)
      - —
-     - 3.241
+     - 3.175
      - —
      - model
    * - ``flicker_corner_stretch``
@@ -69,25 +69,25 @@
      - model
    * - ``spur``
      - ≤ -32 dBc
-     - -48.26
-     - -45.42
-     - -43.88
+     - -48.62
+     - -46.1
+     - -44.14
      - model
    * - ``dj``
      - ≤ 6.0 ps
-     - 2.408
-     - 5.242
-     - 1.097
+     - 1.453
+     - 2.545
+     - 0.9396
      - model
    * - ``spur_mismatch``
      - ≤ -32 dBc
+     - -43.49
      - —
      - —
-     - —
-     - schematic
+     - model
    * - ``power``
      - ≤ 30 mW
-     - 3.113
+     - 3.159
      - —
      - —
      - schematic
@@ -105,15 +105,15 @@
      - schematic
    * - ``lock_residual``
      - ≤ 25 ps
-     - 8.842
-     - 7.857
-     - 6.952
+     - 8.086
+     - 8.029
+     - 6.636
      - schematic
    * - ``model_agreement``
      - ≤ 20 %
-     - 3.667
-     - 6.266
-     - 4.904
+     - 3.734
+     - 6.23
+     - 5.093
      - schematic
    * - ``logic_bench``
      - ≤ 0
@@ -171,21 +171,21 @@
      - logic
    * - ``preset_offset_low``
      - ≥ -0.10
-     - 0.01305
-     - -0.06638
-     - -0.06739
+     - 0.01687
+     - -0.05786
+     - -0.05486
      - schematic
    * - ``preset_offset_high``
      - ≤ 0.10
-     - 0.0293
-     - 0.06396
-     - 0.06932
+     - 0.02581
+     - 0.06138
+     - 0.0624
      - schematic
    * - ``preset_settle``
      - ≤ 1 mV
-     - 0.0009075
-     - 0.1257
-     - 1.078e-06
+     - 0.001388
+     - 0.1707
+     - 2.224e-06
      - schematic
    * - ``div_range``
      - ≤ 0
@@ -195,21 +195,21 @@
      - schematic
    * - ``duty_cycle``
      - ≤ 2 %
-     - 0.4074
-     - 0.4659
-     - 0.5087
+     - 0.3637
+     - 0.4725
+     - 0.4649
      - schematic
    * - ``landing``
      - ≤ 0.5
-     - 0.0514
+     - 0.05145
      - 0.3975
      - 0.2598
      - schematic
    * - ``vreg_pm``
      - ≥ 45 deg
-     - 70.55
-     - 71.75
-     - 72.16
+     - 70.54
+     - 71.76
+     - 72.15
      - schematic
    * - ``vreg_psrr``
      - ≥ 40 dB
@@ -220,7 +220,7 @@
    * - ``gear_pm``
      - ≥ 55 deg
      - 59.05
-     - 56.41
+     - 56.4
      - 56.61
      - model
    * - ``gear_r_low``
@@ -245,7 +245,7 @@
      - ≤ 1000 uV
      - 34.2
      - 24.9
-     - 47.9
+     - 48
      - schematic
    * - ``trim_crossing``
      - ≤ 0
