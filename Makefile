@@ -3,22 +3,36 @@ CONFIG ?= signoff/fracn.toml
 BENCH ?= osc
 CORNER ?= tt_0p70v_25c
 PYTHON ?= python3
+TEST_WORKERS ?= 8
 
-.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table wireload crossings clean
+# every configuration but the locked limits, unless CONFIG names one
+ifeq ($(origin CONFIG),file)
+SIGNOFF_CONFIGS ?= $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+else
+SIGNOFF_CONFIGS ?= $(CONFIG)
+endif
+
+.PHONY: all setup netlist logic cosim cosim-demo test signoff sim lock-full trim-table wireload crossings plots clean
 
 all: netlist logic
 
-netlist:
+# tcl comes from apt where it is missing; the rest is checked, and the pinned python
+# packages are installed, by the script
+setup:
+	@command -v tclsh >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q tcl8.6; }
+	@tclsh scripts/setup.tcl $(PYTHON)
+
+netlist: setup
 	tclsh scripts/netlist.tcl
 
-logic:
+logic: setup
 	tclsh scripts/logic.tcl
 
-test: netlist logic
-	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
+test: setup netlist logic
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
-signoff: netlist logic
-	signoff run $(CONFIG)
+signoff: setup netlist logic
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: netlist logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
