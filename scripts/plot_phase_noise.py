@@ -1,4 +1,9 @@
-"""Phase noise by source in both trim modes, from the CSV that model.report writes."""
+"""Phase noise by source in both trim modes, from the CSV that model.report writes.
+
+usage: python3 scripts/plot_phase_noise.py CSV_OR_RUN_FOLDER OUT.png [--corner NAME] [--run NAME]
+
+A sign-off run's folder stands for its model/CORNER/params_phase_noise.csv.
+"""
 
 import argparse
 import csv
@@ -35,18 +40,30 @@ def grouped(header, values, mode):
     return curves
 
 
+def table_path(source, corner):
+    if source.is_dir():
+        return source / "model" / corner / "params_phase_noise.csv"
+    return source
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("csv", type=Path)
     parser.add_argument("png", type=Path)
+    parser.add_argument("--corner", default="ss_0p665v_125c")
+    parser.add_argument("--run", help="name of the run, printed under the plot")
     args = parser.parse_args(argv)
-    header, values = read(args.csv)
+    path = table_path(args.csv, args.corner)
+    try:
+        header, values = read(path)
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4.4), sharey=True)
     offset = values[:, 0]
     for axis, mode in zip(axes, ("trim", "fallback")):
         curves = grouped(header, values, mode)
@@ -60,7 +77,9 @@ def main(argv=None):
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("L (dBc/Hz)")
     axes[1].legend(fontsize=8)
-    figure.tight_layout()
+    corner = args.corner if args.csv.is_dir() else path.parent.name
+    figure.text(0.5, 0.01, f"{corner}, {args.run or path}", ha="center", fontsize=8)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(args.png, dpi=90)
     return 0
 
