@@ -12,7 +12,7 @@ else
 SIGNOFF_CONFIGS ?= $(CONFIG)
 endif
 
-.PHONY: all setup netlist logic cosim cosim-demo test signoff sim lock-full trim-table wireload crossings plots clean
+.PHONY: all setup netlist logic cosim cosim-demo test signoff sim lock-full trim-table wireload crossings run-name tables plots clean
 
 all: netlist logic
 
@@ -91,14 +91,22 @@ wireload: netlist logic
 	WIRELOAD_SCALE="$(WIRELOAD_SCALE)" WIRELOAD_BENCHES="$(WIRELOAD_BENCHES)" WIRELOAD_CORNERS="$(WIRELOAD_CORNERS)" \
 		tclsh scripts/wireload.tcl $(CONFIG) runs/wireload.txt
 
-# the datasheet's plots from a sign-off run's folder, each naming RUN_NAME; ROUTED_PNG is
-# the routed logic's picture where the flow made one
+# the datasheet's tables and plots from a sign-off run's folder, each naming RUN_NAME;
+# ROUTED_PNG is the routed logic's picture where the flow made one
 RUN_DIR ?= build/signoff/fracn/spec
 RUN_NAME ?=
 PLOT_DIR ?= doc/plots
 ROUTED_PNG ?=
-plots: setup
-	@test -n "$(RUN_NAME)" || { echo "plots: RUN_NAME must name the run, for example RUN_NAME='CI run 14, bash .ci/run on a clean clone of abc1234'"; exit 1; }
+run-name:
+	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, for example RUN_NAME='CI run 14, bash .ci/run on a clean clone of abc1234'"; exit 1; }
+
+tables: setup run-name
+	tclsh scripts/results_table.tcl $(RUN_DIR)/values.csv "$(RUN_NAME)" > build/results.rst
+	tclsh scripts/results_table.tcl -margin $(RUN_DIR)/values.csv "$(RUN_NAME)" > build/results_margin.rst
+	tclsh scripts/bench_times.tcl $(RUN_DIR) "$(RUN_NAME)" > build/bench_times.rst
+	mv build/results.rst build/results_margin.rst build/bench_times.rst doc/
+
+plots: setup run-name
 	mkdir -p $(PLOT_DIR)
 	$(PYTHON) scripts/plot_tuning.py $(RUN_DIR) $(PLOT_DIR)/tuning_curves.png --run "$(RUN_NAME)"
 	$(PYTHON) scripts/plot_lock.py $(RUN_DIR) $(PLOT_DIR)/lock_transient_tt.png --corner tt_0p70v_25c --run "$(RUN_NAME)"

@@ -22,8 +22,22 @@ carry no noise parameters, so flicker noise uses the BSIM-CMG defaults.
 Operation
 ---------
 
+The IP is two blocks connected port for port: the analog macro ``fracn_analog`` and the
+control logic ``fracn_logic`` (see Ports and registers). The macro takes the 250 MHz
+reference on ``ref_in`` and delivers the clock on ``clk_out``, which drives the
+serializer's 10 fF input. Both run from one 0.7 V supply. The logic is programmed over
+APB in the reference clock's domain (``clk_ref``, which the macro squares from
+``ref_in``), and it raises ``lock`` once the loop has locked and calibrated itself.
+
+The output frequency is N × 250 MHz, where N = NINT + NFRAC / 65536 lies from 16 to 24.
+A channel is therefore set in steps of 3.81 kHz over 4.0 to 6.0 GHz. NINT = 24 is taken
+only with NFRAC = 0.
+
+Start-up
+~~~~~~~~
+
 After reset and a CTRL write with enable and start, ``fracn_logic`` runs the start-up
-sequence on the reference clock (``doc/logic.rst`` has every step, count and time-out):
+sequence on the reference clock (Control logic, Sequence, has every step, count and time-out):
 
 #. Preset: the ring is enabled and the preset cell drives ``vc`` and the filter's C1 to
    the middle of the control window, until two divider counts agree.
@@ -39,15 +53,518 @@ sequence on the reference clock (``doc/logic.rst`` has every step, count and tim
    DTC steps, and the null once more.
 #. Locked: ``lock`` is high; the lock windows, the background offset null and LMS go on.
 
+Loss of lock and a new channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 A loss of lock (a window off by more than two edges) relocks on the same channel with
 the stored band, ``icp``, skew and gain. A new channel scales the gain by N_old/N_new and
 runs band search again when N has moved by more than 2.5 % from the N of the last search.
 A search that finds no band sets ``search_fail``; a gain at its limit or a calibration
 count that times out sets ``cal_fail``, and the loop stays locked.
 
+Divider and DTC
+~~~~~~~~~~~~~~~
+
 The divider ratio is ``16 + ratio[3:0]``. A ratio written after ``div_clk`` edge k sets
 the cycle from edge k + 1 to edge k + 2, and ``dtc_code = 16 + (g × h) >> 18``, where h is
 the 16-bit residue and g the DTC gain in quarter LSBs per oscillator period.
+
+The DTC has 8 bits. Its full scale and LSB follow the corner, as given under Results
+(DTC range).
+
+Calibration and modes
+---------------------
+
+Calibration
+~~~~~~~~~~~
+
+Three calibrations run after frequency lock, in the order given under Start-up. The
+offset null and LMS go on in the background once the loop is locked.
+
+* Offset null. The sense flop's skew trim (``skew``, 5 bits, two's complement) is stepped
+  sign-sign until ``early`` is high in half of a 16-cycle window, which places the flop's
+  decision point at the PFD's balance. Once locked, it steps only when a 256-cycle window
+  holds fewer than 96 or more than 160 highs. A rail with the offset still on one side
+  sets ``cal_fail``.
+* LMS of the DTC gain (CTRL.lms_en). Sign-sign LMS of ``early`` against the modulator
+  residue holds the gain at one oscillator period, in quarter LSBs a period (DTC_GAIN,
+  32 to 956). LMS_MU sets its finest step. It is frozen while NFRAC is 0. A gain held at
+  its limit for 1024 divider cycles sets ``cal_fail``.
+* Bandwidth calibration (CTRL.bwcal_en). Eight phase steps of ±16 DTC LSB are each timed
+  to the error's first zero crossing, and ``icp`` is scaled to bring the loop's bandwidth
+  to about 4 MHz. A count that times out keeps ``icp`` and sets ``cal_fail``.
+
+``cal_fail`` never stops the sequence, so the loop stays locked with it set. The full
+rules are in Control logic (Offset null, LMS and Bandwidth calibration).
+
+Trim modes
+~~~~~~~~~~
+
+In the normal mode each band takes its symmetry trim code from the table (registers
+0x10 to 0x1F, reset values from ``make trim-table``). In fallback mode (CTRL.fallback)
+every band takes TRIM_DEFAULT (reset 4). Every code step adds pull-down and removes
+pull-up in each ring stage, so the node's c0 rises with the code, and code 4 balances the
+edges at typical. The table holds the code of least \|c0\| in each band, measured at
+typical in the middle of the control window from the frequency shift under a small DC
+current into the node. The table now in the registers comes from the trim-table run
+recorded in ``runs/trim_table.txt``.
+
+.. list-table:: Node c0 at trim codes 0, 4 and 7, and the least \|c0\|, in the middle of the control window (trim-table runs on 2850060's ring, recorded in ``runs/trim_table.txt``)
+   :header-rows: 1
+
+   * - Corner
+     - c0 at code 0
+     - c0 at code 4 (fallback)
+     - c0 at code 7
+     - Least-\|c0\| code
+     - Least \|c0\|, worst band
+   * - tt, 0.70 V, 25 °C
+     - −0.069 to −0.063
+     - −0.0040 to −0.0001
+     - +0.044 to +0.048
+     - 4
+     - 0.0040
+   * - ss, 0.665 V, 125 °C
+     - −0.098 to −0.090
+     - −0.040 to −0.033
+     - +0.0040 to +0.0102
+     - 6 or 7
+     - 0.0070
+   * - ff, 0.735 V, −40 °C (bands 0, 5, 8, 12, 13 and 15)
+     - −0.077 to −0.070
+     - −0.013 to −0.010
+     - +0.034 to +0.037
+     - 5
+     - 0.0057
+
+c0 crosses zero between codes 0 and 7 in every band measured at the three corners. The
+fast corner's run covers six bands, so the other ten are open there. At the slow corner
+one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback \|c0\|. At typical
+the table holds code 4 in every band, so the two modes coincide there. At the slow corner
+and 125 °C the bands that the channels use (0 and 3) reach their least \|c0\| at code 6,
+0.0023 of Γrms against 0.026 to 0.029 in fallback (``model`` bench at ss on c586ec1).
+At the fast corner and −40 °C, band 15 locked at 0.374 V reaches its least \|c0\| at code 2
+and band 13 at 0.414 V at code 5, at worst 0.0054 of Γrms against 0.018 to 0.029 in
+fallback (``model`` bench at ff on 245051b). c0 at a given code follows ``vdd_ring``, so
+the table derived at typical mid-window is a starting point, and the registers take codes
+for another corner or lock point.
+
+The node's c0 governs currents that are injected into a ring node independently of the
+drivers' conduction, such as substrate noise and noise coupled from neighbouring logic.
+Each driver's own flicker noise acts only while that driver conducts, so its own ISF keeps
+a large c0 at every code (about +0.40 of Γrms for the pull-up and −0.41 for the
+pull-down), which no edge balance cancels. The devices' flicker therefore sets the 1/f³
+corner in both modes, and ``f3_ratio`` is given as measured (see Limits).
+
+Fast-lock gear
+~~~~~~~~~~~~~~
+
+Every close that the sequencer enters by itself (after band search, after a relock
+preset, and after a new channel without a search) runs for 448 reference cycles in the
+fast-lock gear. The pump then runs at code ``min(3 icp + 2, 15)``, and ``gear`` switches
+``rgear`` beside R of the filter, which leaves 0.53 of R. When the gear ends, the pump
+returns to the calibrated code, which the ICP register reads throughout. Relock from the
+stored codes uses the same gear. The loop is closed during the gear, so its phase margin
+is a row of its own (``gear_pm``, at least 55°), and the share of R that ``rgear`` leaves
+is held within 0.48 to 0.58 over the control window (``gear_r_low``, ``gear_r_high``).
+
+Manual mode
+~~~~~~~~~~~
+
+CTRL.manual starts the loop in its close step from the written registers, with no preset,
+band search or gear. After reset, write BAND, ICP, DTC_GAIN, SKEW, NINT and NFRAC, then
+CTRL with enable, start and manual (0x23, plus lms_en or bwcal_en where wanted). The ring
+must already run in the written band, so ``vc`` and C1 must be held at their start
+voltages while the logic starts. The offset null is skipped, and LMS and bandwidth
+calibration follow lms_en and bwcal_en. The transistor runs of the ``loop`` bench start
+the logic this way (Control logic, Starting in the close step).
+
+Ports and registers
+-------------------
+
+Logic ports
+~~~~~~~~~~~
+
+.. list-table:: Ports of ``fracn_logic``
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Domain
+     - Meaning
+   * - ``clk_ref``
+     - in
+     -
+     - 250 MHz from ``refbuf``
+   * - ``rst_n``
+     - in
+     - reference
+     - asynchronous reset, released synchronously to ``clk_ref``
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[15:0]``
+     - in
+     - reference
+     - APB
+   * - ``prdata[15:0]``, ``pready``
+     - out
+     - reference
+     - APB; ``pready`` is always high, and ``prdata`` is 0 outside a read
+   * - ``lock``
+     - out
+     - reference
+     - lock indicator
+   * - ``div_clk``
+     - in
+     -
+     - retimed divider output
+   * - ``early``
+     - in
+     - divider
+     - ``sense_ff`` output, high when ``div`` rose before the delayed reference
+   * - ``band[3:0]``, ``trim[2:0]``, ``icp[3:0]``, ``skew[4:0]``
+     - out
+     - reference
+     - ring band and symmetry trim, pump code, two's complement skew of ``sense_ff``
+   * - ``preset_en``, ``cp_en``, ``ring_en``
+     - out
+     - reference
+     - preset gates, PFD enable, ring enable
+   * - ``gear``
+     - out
+     - reference
+     - fast-lock gear, high for the 448 reference cycles of the gear; switches ``rgear``
+       beside R of the filter
+   * - ``ratio[3:0]``, ``dtc_code[7:0]``
+     - out
+     - divider
+     - divider program (ratio 16 + ``ratio``) and DTC code
+
+The divider domain has its own reset synchroniser. It is reset with ``rst_n`` and
+released on the second ``div_clk`` edge after it. While the ring is off no ``div_clk``
+edge arrives, so that domain stays in reset and its outputs hold their reset values
+(``ratio`` = NINT − 16, ``dtc_code`` = 16).
+
+Analog macro ports
+~~~~~~~~~~~~~~~~~~
+
+Buses are one port a bit, LSB first (``band0`` to ``band3``). The macro's local nets carry
+their wire load inside it, and the loads on its outputs (the 10 fF serializer input on
+``clk_out`` and the logic's inputs) belong to the level that instantiates it. Its leaf
+cells and their ports are described in Leaf cells and ports.
+
+.. list-table:: Ports of ``fracn_analog``, in order
+   :header-rows: 1
+
+   * - Ports
+     - Direction
+     - Function
+   * - ``ref_in``
+     - in
+     - 250 MHz reference
+   * - ``clk_out``
+     - out
+     - 4.0 to 6.0 GHz clock from ``outbuf``
+   * - ``clk_ref``, ``div_clk``, ``early``
+     - out
+     - reference clock, retimed divider output and the early/late flop, to the logic
+   * - ``band0`` to ``band3``, ``trim0`` to ``trim2``
+     - in
+     - ring band and symmetry trim
+   * - ``icp0`` to ``icp3``, ``skew0`` to ``skew4``
+     - in
+     - pump current code and ``sense_ff`` skew code
+   * - ``preset_en``, ``cp_en``, ``ring_en``, ``gear``
+     - in
+     - preset drive, phase detector enable, ring enable, gear resistor beside R
+   * - ``ratio0`` to ``ratio3``, ``dtc_code0`` to ``dtc_code7``
+     - in
+     - divider ratio (16 + code) and DTC code, settled within 1 ns after ``div_clk`` rises
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V ± 5 %
+
+Registers
+~~~~~~~~~
+
+Every register is 16 bits wide at a word address, and bits above a field read 0. Access
+is R/W unless the table says otherwise. W1C bits are cleared by a write of 1.
+
+.. list-table:: Registers of ``fracn_logic``
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+     - Access
+     - Written when
+   * - 0x00
+     - CTRL
+     - [0] enable, [1] start, [2] fallback, [3] lms_en, [4] bwcal_en, [5] manual
+     - 0
+     - R/W; start reads 0
+     - always; start only as below
+   * - 0x01
+     - NINT
+     - [4:0], 16 to 24
+     - 20
+     - R/W
+     - not busy
+   * - 0x02
+     - NFRAC
+     - [15:0]
+     - 0
+     - R/W
+     - not busy
+   * - 0x03
+     - STATUS
+     - [0] lock, [1] lol, [2] search_fail, [3] cal_fail, [4] busy, [5] werr, [11:8] state
+     - 0
+     - R; lol and werr sticky, W1C
+     - always (clears only)
+   * - 0x04
+     - BAND
+     - [3:0], band in use; preset
+     - 8
+     - R/W; reads the value in use
+     - idle or failed
+   * - 0x05
+     - ICP
+     - [3:0], pump code in use; preset
+     - 7
+     - R/W; reads the value in use
+     - idle or failed
+   * - 0x06
+     - DTC_GAIN
+     - [9:0], 32 to 956, gain in use; preset
+     - 299
+     - R/W; reads the value in use
+     - idle or failed
+   * - 0x07
+     - LMS_MU
+     - [3:0], finest LMS step of 2^(LMS_MU − 8) gain LSBs
+     - 8
+     - R/W
+     - not busy
+   * - 0x08
+     - TRIM_DEFAULT
+     - [2:0], trim code in fallback
+     - 4
+     - R/W
+     - idle or failed
+   * - 0x09
+     - SKEW
+     - [4:0], skew in use; preset
+     - 0
+     - R/W; reads the value in use
+     - idle or failed
+   * - 0x10 to 0x1F
+     - TRIM[band]
+     - [2:0]
+     - ``rtl/fracn_trim_table.svh`` (4 in every band, from ``make trim-table`` at typical)
+     - R/W
+     - idle or failed
+
+"Busy" is every sequencer step other than idle, locked and failed. A write to BAND, ICP,
+DTC_GAIN or SKEW sets the value that the next start begins from. The DTC gain crosses
+from the divider domain at every LMS update, so a read of DTC_GAIN may lag the gain in
+use by a few cycles. The DTC_GAIN reset of 299 is one 5 GHz period at the typical DTC
+slope of 2.675 ps a code.
+
+A refused write changes no register and no step of the sequencer, and sets ``werr``.
+A write is refused at a reserved address (0x0A to 0x0F, 0x20 and above, which read 0),
+with a bit set above its field or a value outside its range, in a step where its
+register may not be written, and for a CTRL write with start set while busy, with enable
+clear, or with NINT = 24 and NFRAC above 0. A CTRL write with enable and start clear is
+always taken and returns the sequencer to idle from any step. The steps and their
+numbers in STATUS.state are in Control logic (Sequence).
+
+Results
+-------
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+The table below holds every row of the specification and every row of the project's
+own, with the worst figure at each corner over both temperature ends where the row has
+them. It is generated by ``scripts/results_table.tcl`` from the ``values.csv`` of the
+sign-off run it names. A row whose figure misses its limit stands in ``signoff/pending``
+with its reason. The model rows are the worst over the model channels (N = 16.0,
+16.0625, 20.00390625, 20.5, 23.99609375 and 24.0), and the random-jitter rows are
+estimates from simulated sensitivities and device noise.
+
+.. include:: results.rst
+
+The margin of each row to its nearer limit at each corner, in the row's unit, and the
+corner where it is least, are generated by ``scripts/results_table.tcl -margin`` from
+the run that the caption names. A negative margin is a miss, and its row stands in
+``signoff/pending``.
+
+.. include:: results_margin.rst
+
+Closed loop
+~~~~~~~~~~~
+
+The ``loop`` bench runs the specification's two-run form at every corner. The settling
+run closes in the fast-lock gear with the ring and divider behavioural, fitted at that
+corner, and every other block on transistors. The ten-cycle run holds every block on
+transistors in ``fracn_analog`` and starts in lock. A step run beside them compares the
+loop's response to a 16 LSB step of the DTC code with the model's. In all of them the
+whole ``fracn_logic`` acts through ``d_cosim``. How the bench builds and judges each run,
+and the figures of its earlier arrangements, are under Verification notes (Loop bench).
+
+.. list-table:: Closed loop, schematic, CI run 9 (``bash .ci/run`` on 7f5636d)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - preset (V); band from the search; lock voltage (V)
+     - 0.386; 6; 0.387
+     - 0.346; 0; 0.353
+     - 0.416; 15; 0.397
+   * - settling run in the gear: length; mean frequency error; peak error about its mean
+     - 553 ns; 51 ppm; 8.8 ps
+     - 905 ns; 46 ppm; 7.9 ps
+     - 584 ns; 33 ppm; 7.0 ps
+   * - ten-cycle run: wrong counts; worst change a cycle; pump charge
+     - 0; 4.5 ps; +0.64 fC
+     - 0; 8.4 ps; +0.60 fC
+     - 0; 3.5 ps; +0.72 fC
+   * - step run: largest difference from the model, share of its peak
+     - 3.7 %
+     - 6.3 %
+     - 4.9 %
+   * - ``locked``
+     - 1
+     - 1
+     - 1
+
+Ring noise and jitter
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench measures at its corner the tuning curves of the bands that band
+search visits, the pump currents, the DTC transfer, the sense flop's decision point, the regulator's transfer
+functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
+``retime_ff`` and ``outbuf``, the ring's ISF by kicks with c0 from DC shifts, and device
+noise from ``.noise`` at the cycle's bias points. The Phase-domain model document gives the equations.
+The figures below come from the model in the sign-off run that the results table names.
+The split of random jitter is at N = 16.0, the worst channel, and that of deterministic
+jitter at the worst channel, with the DTC at that channel's mean code.
+
+.. list-table:: Model figures (CI run 12, bash .ci/run on a clean clone of 4d73759)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - bandwidth over the channels, after calibration (MHz)
+     - 3.76 to 4.24
+     - 3.76 to 4.25
+     - 3.84 to 4.19
+   * - phase margin, worst (°)
+     - 62.1
+     - 57.9
+     - 61.2
+   * - phase margin in the gear, worst (°)
+     - 59.0
+     - 56.4
+     - 56.6
+   * - random jitter 10 kHz to 100 MHz, trim table / fallback (ps rms)
+     - 2.75 / 2.75
+     - 3.17 / 3.17
+     - 2.92 / 2.92
+   * - the same with the DTC's edge noise at code 255 on every channel (bound, ps rms)
+     - 2.76
+     - 3.24
+     - 2.92
+   * - of which filter resistor, regulator, ring stage devices, pump, reference edges (ps rms)
+     - 2.32, 1.23, 0.75, 0.19, 0.051
+     - 2.47, 1.60, 1.14, 0.23, 0.114
+     - 2.52, 1.25, 0.75, 0.16, 0.027
+   * - fractional spur after LMS, worst (dBc)
+     - −48.6
+     - −46.1
+     - −44.1
+   * - deterministic jitter, 2 mV at 100 kHz on the supply, DTC at each channel's mean code (ps pp)
+     - 1.45
+     - 2.54
+     - 0.94
+   * - of which regulator and ring, reference path, feedback path, output buffer (ps pp)
+     - 0.79, 1.22, 0.14, 0.06
+     - 1.60, 1.85, 0.21, 0.10
+     - 0.52, 0.81, 0.08, 0.03
+   * - the same with the DTC's pushing at code 128 on every channel (bound, ps pp)
+     - 2.41
+     - 5.25
+     - 1.10
+   * - relock from the stored codes, worst (µs)
+     - 1.28
+     - 1.68
+     - 1.07
+
+The filter resistor is the largest random-jitter source at every corner. The symmetry
+trim barely moves the ring's flicker upconversion: each driver's flicker follows its own
+conduction (driver c0 of +0.40 and −0.41 at every code), so the two trim modes give the
+same jitter and ``f3_ratio`` stays near 1.
+
+The ring's ISF is taken from transistor transients: its shape and ``Γrms`` from charge
+kicks into a node, and its DC coefficient c0 from the frequency shift under a small DC
+current into the node. Each driver's effective c0 comes from the frequency shift under a
+small threshold step on that device alone. The Leeson fit reads the free-running ring's
+phase noise as a 1/f² skirt and a 1/f³ corner, and its corner is the ring's 1/f³ corner
+in fallback. The Phase-domain model document gives the equations.
+
+.. list-table:: Ring ISF and Leeson fit, trim code 4 at the channels' lock points (``model`` bench in CI run 13, bash .ci/run on a clean clone of c9c6be1)
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - bands measured (ring frequency, GHz)
+     - 1, 5, 12 (6.0, 5.0, 4.0)
+     - 0, 3 (5.0, 4.0)
+     - 13, 15 (6.0, 4.0)
+   * - node ``Γrms``
+     - 1.036 to 1.120
+     - 0.985 to 0.992
+     - 1.142 to 1.157
+   * - node c0, from the DC shift
+     - −0.0056 to −0.0021
+     - −0.0293 to −0.0254
+     - −0.0208 to +0.0328
+   * - stage 1 pull-up driver: ``Γrms``, c0
+     - 0.521, +0.321
+     - 0.490, +0.262
+     - 0.533, +0.361
+   * - stage 1 pull-down driver: ``Γrms``, c0
+     - 0.466, −0.401
+     - 0.427, −0.418
+     - 0.524, −0.368
+   * - Leeson fit: noise factor ``leeson_f``
+     - 19.2
+     - 15.5
+     - 26.4
+   * - Leeson fit: 1/f³ corner ``leeson_corner_hz`` (kHz)
+     - 28.1
+     - 16.5
+     - 18.3
+   * - trimmed over fallback 1/f³ corner (``f3_ratio``)
+     - 1.00
+     - 1.00
+     - 1.00
+
+The Leeson fit and ``f3_ratio`` were the same in CI run 12.
+
+Noise rows with the trim table of each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise rows with the trim table derived at each corner follow.
+
+DTC range
+~~~~~~~~~
 
 The DTC has 8 bits (codes 0 to 255) and no range trim yet, so its full scale follows the
 corner and spans 1.4 to 5.05 periods of 4 GHz over the corners (design review RV-10). The
@@ -98,87 +615,384 @@ from the ``model`` bench at each corner on 1598615 (``signoff sim signoff/fracn.
      - 32.4 (16 to 49)
      - 75.0 (16 to 135)
 
-Trim modes
-~~~~~~~~~~
+Block benches
+~~~~~~~~~~~~~
 
-In the normal mode each band takes its symmetry trim code from the table (registers
-0x10 to 0x1F, reset values from ``make trim-table``). In fallback mode (CTRL.fallback)
-every band takes TRIM_DEFAULT (reset 4). Every code step adds pull-down and removes
-pull-up in each ring stage, so the node's c0 rises with the code, and code 4 balances the
-edges at typical. The table holds the code of least |c0| in each band, measured at
-typical in the middle of the control window from the frequency shift under a small DC
-current into the node. The table now in the registers comes from the trim-table run
-recorded in ``runs/trim_table.txt``.
+Schematic figures of the block benches in CI run 4 (``bash .ci/run`` on aad350b), worst
+over both temperature ends where the bench runs at both.
 
-.. list-table:: Node c0 at trim codes 0, 4 and 7, and the least |c0|, in the middle of the control window (trim-table runs on 2850060's ring, recorded in ``runs/trim_table.txt``)
+.. list-table::
    :header-rows: 1
 
-   * - Corner
-     - c0 at code 0
-     - c0 at code 4 (fallback)
-     - c0 at code 7
-     - Least-|c0| code
-     - Least |c0|, worst band
-   * - tt, 0.70 V, 25 °C
-     - −0.069 to −0.063
-     - −0.0040 to −0.0001
-     - +0.044 to +0.048
-     - 4
-     - 0.0040
-   * - ss, 0.665 V, 125 °C
-     - −0.098 to −0.090
-     - −0.040 to −0.033
-     - +0.0040 to +0.0102
-     - 6 or 7
-     - 0.0070
-   * - ff, 0.735 V, −40 °C (bands 0, 5, 8, 12, 13 and 15)
-     - −0.077 to −0.070
-     - −0.013 to −0.010
-     - +0.034 to +0.037
+   * - Bench
+     - Figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - ``osc``
+     - control window at −40 / 125 °C (V)
+     - 0.27–0.53 / 0.22–0.49
+     - 0.281–0.512 / 0.21–0.465
+     - 0.26–0.551 / 0.235–0.52
+   * - ``osc``
+     - band search landing, worst over 4, 5 and 6 GHz (share of the half-window)
+     - 0.08
+     - 0.42
+     - 0.25
+   * - ``osc``
+     - duty cycle error at the 10 fF serializer input, worst (%)
+     - 0.46
+     - 0.24
+     - 0.53
+   * - ``preset``
+     - preset less window middle at −40 / 125 °C (share of the half-window)
+     - +0.029 / +0.013
+     - −0.066 / +0.064
+     - +0.069 / −0.067
+   * - ``preset``
+     - settling error of ``vc`` and C1 at 200 ns from either pump limit, worst (mV)
+     - < 0.001
+     - 0.126
+     - < 0.001
+   * - ``div``
+     - ring's highest frequency; wrong counts at 1.1 times it
+     - 13.15 GHz; 0
+     - 11.06 GHz; 0
+     - 15.16 GHz; 0
+   * - ``vreg``
+     - loop phase margin; rejection at 100 kHz
+     - 70.9°; 50.1 dB
+     - 72.0°; 41.8 dB
+     - 72.7°; 52.2 dB
+   * - ``vreg``
+     - closed-loop bandwidth; worst output noise 1 to 100 MHz
+     - 122 MHz; 1.37 nV/√Hz
+     - 65.6 MHz; 2.03 nV/√Hz
+     - 217 MHz; 1.04 nV/√Hz
+   * - ``power``
+     - all analog blocks at 6.3 GHz
+     - 3.18 mW
+     -
+     -
+
+The DTC bench (not in the sign-off run, since no row reads it) gave full scale 680.7,
+1262.8 and 357.0 ps, LSB 2.67, 4.95 and 1.40 ps, and an INL fundamental over one 6 GHz
+period of 0.133, 0.152 and 0.253 ps at the typical, slow and fast corners (``signoff sim
+signoff/fracn.toml dtc`` on b33ae37's cells, which the DTC keeps); its peak INL (3.27,
+8.86 and 2.15 ps) misses the plan's 0.6 ps. The ``cp`` bench puts the sense flop's
+decision point at +2.34, +3.87 and +1.58 ps with a skew step of 0.62, 0.90 and 0.45 ps
+(``signoff sim signoff/fracn.toml cp`` on 33486d9, the cell as released).
+
+Mismatch
+~~~~~~~~
+
+The ``mismatch`` bench draws a threshold shift for every device of the pump (``cp``, 108
+devices), the DTC (``dtc``, 64) and the sense flop (``sense_ff``, 107), as ``delvtrand``
+on the device, from a normal distribution of the corner's ``sigma_vt`` (15 mV at
+typical). Each instance gets its own draw, seeded by the chip's seed and the instance's
+name, so a block keeps its draws in every run of one chip. ``refbuf``, ``pfd`` and
+``cgm_bias`` stay nominal. Ten chips (seeds 1 to 10) and the nominal chip each get:
+
+* the pump's UP and DN currents at every code at mid-window, which covers every code
+  that bandwidth calibration can pick;
+* the sense flop's decision points at skew code 0 after a late and after an early sample,
+  on a grid of 0.23 ps, and the clock step of its skew trim;
+* the DTC's delay at 15 codes, from which the change against the nominal chip is fitted
+  as bit weights and a delay scale (largest misfit 0.008 ps) and carried to all 256 codes.
+
+Everything else comes from the typical parameter file of one ``model`` bench run
+(``tests/cases/params_tt_model.json``, tt_0p70v_25c on a489340, whose cells are those of
+the release but for the preset, which this bench does not use), since that bench takes
+about twenty minutes of CPU. The nominal chip must agree
+with that file, or the bench fails. The model then runs every fractional channel in the
+sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked), so the
+pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
+
+.. list-table:: Drawn chips, ``mismatch`` bench in CI run 12 (bash .ci/run on a clean clone of 4d73759)
+   :header-rows: 1
+
+   * - Seed
+     - pump UP/DN mismatch at code 7 (%)
+     - calibrated code, mismatch there (%)
+     - sense offset (ps)
+     - skew step (ps)
+     - DTC INL fundamental (ps)
+     - skew at the end, worst channel
+     - spur, worst channel (dBc at N)
+   * - nominal
+     - +0.50
+     - 4, +0.58
+     - +2.344
+     - 0.620
+     - 0.137
+     - −4
+     - −46.55 at 20.00390625
+   * - 1
+     - −9.17
+     - 4, −4.67
+     - +4.454
+     - 0.638
+     - 0.146
+     - −5
+     - −48.42 at 20.00390625
+   * - 2
+     - +17.04
+     - 4, +22.80
+     - +2.111
+     - 0.620
+     - 0.145
+     - −16, rail
+     - −47.55 at 20.00390625
+   * - 3
+     - −13.71
+     - 5, −12.38
+     - +2.459
+     - 0.610
+     - 0.137
+     - 3
+     - −45.30 at 20.00390625
+   * - 4
+     - −13.11
+     - 4, −15.28
+     - +4.689
+     - 0.599
+     - 0.123
+     - 1
+     - −47.78 at 20.00390625
+   * - 5
+     - +3.46
+     - 5, +10.47
+     - +5.624
+     - 0.648
+     - 0.130
+     - −14
+     - −43.49 at 23.99609375
+   * - 6
+     - −6.40
+     - 5, −6.98
+     - +3.400
+     - 0.601
+     - 0.154
+     - −2
+     - −43.83 at 23.99609375
+   * - 7
+     - −7.12
+     - 4, −19.58
+     - +3.635
+     - 0.679
+     - 0.162
      - 5
-     - 0.0057
+     - −47.95 at 20.00390625
+   * - 8
+     - +5.42
+     - 5, −1.54
+     - +2.227
+     - 0.581
+     - 0.113
+     - −3
+     - −48.30 at 23.99609375
+   * - 9
+     - +15.45
+     - 4, +15.28
+     - +1.757
+     - 0.638
+     - 0.132
+     - −11
+     - −46.08 at 23.99609375
+   * - 10
+     - +14.81
+     - 4, +10.59
+     - +2.108
+     - 0.627
+     - 0.154
+     - −9
+     - −45.31 at 20.00390625
 
-c0 crosses zero between codes 0 and 7 in every band measured at the three corners. The
-fast corner's run covers six bands, so the other ten are open there. At the slow corner
-one code step moves c0 by 0.014 to 0.015, 0.37 to 0.44 of the fallback |c0|. At typical
-the table holds code 4 in every band, so the two modes coincide there. At the slow corner
-and 125 °C the bands that the channels use (0 and 3) reach their least |c0| at code 6,
-0.0023 of Γrms against 0.026 to 0.029 in fallback (``model`` bench at ss on c586ec1).
-At the fast corner and −40 °C, band 15 locked at 0.374 V reaches its least |c0| at code 2
-and band 13 at 0.414 V at code 5, at worst 0.0054 of Γrms against 0.018 to 0.029 in
-fallback (``model`` bench at ff on 245051b). c0 at a given code follows ``vdd_ring``, so
-the table derived at typical mid-window is a starting point, and the registers take codes
-for another corner or lock point.
+The worst drawn chip gives −43.49 dBc (seed 5, N = 23.99609375) against the limit of
+−32 dBc, and the nominal chip −46.55 dBc. Over the ten chips the pump's UP/DN mismatch
+is 12.5 % rms (22.8 % at worst, seed 2 at the calibrated code 4), the sense flop's
+offset has a standard deviation of 1.33 ps (3.87 ps from least to most), and the DTC's
+INL fundamental stays at or below 0.162 ps.
 
-The node's c0 governs currents that are injected into a ring node independently of the
-drivers' conduction, such as substrate noise and noise coupled from neighbouring logic.
-Each driver's own flicker noise acts only while that driver conducts, so its own ISF keeps
-a large c0 at every code (about +0.40 of Γrms for the pull-up and −0.41 for the
-pull-down), which no edge balance cancels. The devices' flicker therefore sets the 1/f³
-corner in both modes, and ``f3_ratio`` is given as measured (see Limits).
+Inside the pump the DN current is mirrored once (single-fin NMOS sinks on ``nbias``) and
+the UP current twice (single-fin NMOS on ``nbias`` into PMOS diodes that set ``pbias``,
+then the PMOS source array), and every device takes its own 15 mV. The reference that
+sets ``pbias`` is built from 16 pairs, so that its share of the mismatch averages down.
+With four pairs the mismatch was 19.3 % rms (40.2 % at worst), five of the ten chips
+ended an offset null on a rail of the skew trim, and with every wire load doubled the
+worst chip gave −31.68 dBc, over the limit (design failures, "Pump UP/DN mismatch against
+the skew trim's range"). With the offset at the PFD about the mismatch times the 33 ps
+reset pulse, seed 2 still ends its null on the trim's rail in every channel and seed 5
+in two, where the logic sets ``cal_fail`` while the loop stays locked
+(``mismatch-null-rail`` in ``signoff/pending``). The spur stays within the limit on
+those chips too.
 
-Ports and registers
--------------------
+Wire load
+~~~~~~~~~
 
-The analog macro ``fracn_analog`` (``spice/fracn_analog.spice``) and its leaf cells are
-described, with their ports, in ``doc/cells.rst``. The logic's ports, its registers with
-their reset values and the responses to refused writes are in ``doc/logic.rst``.
+Every local net carries an estimated 0.15 fF, and so does every net between two blocks
+in the benches' own decks. ``make wireload`` runs each bench that holds a row at each
+corner of its rows with every wire load doubled (``cwire`` at 0.3 fF, through ``signoff
+sim --at``), and records every run in ``runs/wireload.txt``, failures too. The table
+gives the worst figure of each row over the corners and both temperature ends at 1x and
+at 2x, with the point where it falls, and is generated by ``scripts/margin_table.tcl``
+from the sign-off run named in its caption and the wire-load runs named in its last
+column. The loop bandwidth, the lock voltage after band search (as ``landing``, its
+distance from the window's middle) and the gear's phase margin are rows of their own.
 
-Results
--------
+.. include:: margins.rst
 
-The table below holds every row of the specification and every row of the project's
-own, with the worst figure at each corner over both temperature ends where the row has
-them. It is generated by ``scripts/results_table.tcl`` from the ``values.csv`` of the
-sign-off run it names. A row whose figure misses its limit stands in ``signoff/pending``
-with its reason. The model rows are the worst over the model channels (N = 16.0,
-16.0625, 20.00390625, 20.5, 23.99609375 and 24.0), and the random-jitter rows are
-estimates from simulated sensitivities and device noise.
+Every row of the specification holds with every wire load doubled. The fractional spur
+moves most: at the slow corner it goes from −46.1 to −38.9 dBc, where LMS leaves a
+0.72 ps fundamental at N = 20.00390625, and it is still 6.9 dB inside its limit. The
+sense flop is the block that the extra load moves most (at typical its decision point
+moves from +2.34 to +3.05 ps and its skew step from 0.62 to 0.87 ps, nominal chip of the
+``mismatch`` bench at each load). The mismatch row met at 2x only once the pump's
+reference was built from 16 pairs: with four it gave −31.68 dBc there (see Mismatch).
+The lock residual at the slow corner grows by 1.1 ps. Among figures that hold no row the
+divider moves most: its highest counting frequency over the ring's highest frequency
+falls from 1.79 to 1.40 at the slow corner and −40 °C, still above the 1.1 that
+``div_range`` uses. The logic's rows carry no wire load, and the flow's are not built.
+Each 2x figure comes from the commit that its last column names. The pump's reference
+change and the preset's sink came after some of those runs. The pump's change moved its
+nominal currents by at most 0.002 %. The preset's figures at 2x are from the released
+cell, and the ``osc`` bench's ``landing``, which reads the preset, moved by less than
+0.001 between the two presets at 1x.
 
-.. include:: results.rst
+Crossings
+~~~~~~~~~
 
-Closed loop
-~~~~~~~~~~~
+The three corners pair slow transistors with high temperature, low supply and high
+resistors and capacitors, and fast transistors with the opposite. Each block's shortest
+bench was also run once, outside the sign-off, at the crossings that the specification's
+ranges allow: slow process and cold (0.665 V, −40 °C, passives at 1.2), fast process
+and hot at low supply (0.665 V, 125 °C, passives at 0.8), and the passives against the
+transistors (slow process at 0.665 V and 125 °C with passives at 0.8, fast process at
+0.735 V and −40 °C with passives at 1.2). ``make crossings`` writes a scratch
+configuration with these corners under ``build/`` and records every run in
+``runs/crossings.txt``, failures too. The table is from ``make crossings`` on b585a57,
+the ``preset`` rows from the same target on 4c0cea8 (the preset as released), the
+``vreg`` bench, which holds the regulator's rows, on f05793b, and the ``osc`` bench, which
+holds the ring's range rows, on 08e064e and 69364e6 (the first preset, 1 mV from the
+released one's level).
+
+.. list-table:: Each block's shortest bench at the crossings
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - ss, 0.665 V, −40 °C, passives 1.2
+     - ff, 0.665 V, 125 °C, passives 0.8
+     - ss, 0.665 V, 125 °C, passives 0.8
+     - ff, 0.735 V, −40 °C, passives 1.2
+   * - ``lpf`` (``lpf``, ``rgear``, ``cp``, ``cgm_bias``): gear R share; leak (nA); step (µV)
+     - 0.530–0.539; 0.27; 24.9
+     - 0.533–0.540; 0.37; 45.2
+     - 0.546–0.558; 0.17; 38.7
+     - 0.520–0.525; 0.86; 30.5
+   * - ``preset`` (``preset``, ``vreg``, ``ring``, ``clkrestore``): offset (share of the
+       half-window); error at 200 ns (mV)
+     - −0.058; 0.171
+     - −0.018; < 0.001
+     - −0.015; < 0.001
+     - +0.037; 0.003
+   * - ``div`` (``tspc23``, ``retime_ff``, ``outbuf``): wrong cycles at 1.1 times the
+       ring's top (GHz); output edges (ps)
+     - 0 at 11.22; 7.9–16.3
+     - 0 at 10.19
+     - 0 at 7.91
+     - 0 at 15.11
+   * - ``cp`` (``pfd``, ``sense_ff``): reset pulse (ps); decision point (ps);
+       hysteresis (ps); skew step (ps); ``cgm_bias`` start current (µA)
+     - 34.2–35.3; +2.11; 2.93; 0.635; 3.54
+     - 30.3–31.2; +3.05; 0.35; 0.609; 7.69
+     - 40.4–41.4; +3.98; 0.59; 0.820; 6.15
+     - 23.3–24.3; +1.46; 1.88; 0.484; 3.22
+   * - ``dtc`` (``refbuf``, ``dtc``): full scale (ps); peak INL (ps); INL fundamental
+       over one 6 GHz period (ps)
+     - 1016; 5.23; 0.19
+     - 479; 4.72; 0.32
+     - 830; 6.46; 0.20
+     - 544; 2.61; 0.18
+   * - ``osc`` (the ring's range, not the shortest bench of any block): lowest and
+       highest frequency in the window (GHz); landing (share of the half-window)
+     - 0.372–11.21; 0.089
+     - 1.22–10.19; 0.054
+     - 0.851–7.90; 0.442
+     - 0.281–15.11; 0.119
+   * - ``vreg``: loop phase margin; rejection at 100 kHz
+     - 68.3°; 53.6 dB
+     - 72.7°; 41.4 dB
+     - 69.1°; 40.3 dB
+     - 78.3°; 52.3 dB
+
+Every row that these benches hold is met at every crossing. The first preset missed one:
+at the fast process with passives at 1.2 it sat +0.123 of the half-window above the
+window's middle, against the project's 0.10, because the window falls by 8 mV there
+(its limits follow the bias current that a resistor of the filter's kind sets) while
+every element that set the preset's level scaled with the same resistors. A sink whose
+current a device sets now pulls the level down as the passives rise, and that crossing
+is kept as two rows of the project's own in ``signoff/crossings.toml``. The sense flop's decks solve at every crossing without a
+shunt on its dynamic nodes. The ``model`` bench at the slow-and-cold crossing (fd05f76)
+meets every row of the specification there: bandwidth 3.68 MHz, phase margin 60.6°,
+relock 1.91 µs, random jitter 3.46 ps in both trim modes, spur −43.04 dBc and
+deterministic jitter 2.59 ps pp. Its pfd reset deck there still solves only with a shunt
+on every node (``crossing-pfd-aid`` in ``signoff/pending``).
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+The routed logic's area, cell count, power and slacks from the OpenROAD flow follow,
+with a picture of the routed block (``doc/plots/logic_routed.png``, which ``make plots``
+copies in from ``ROUTED_PNG``).
+
+Short model mode
+~~~~~~~~~~~~~~~~
+
+The short mode of the ``model`` bench and its rows follow.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+The four planted faults and the rows that catch them follow.
+
+Plots
+~~~~~
+
+Every plot is made by ``make plots RUN_DIR=... RUN_NAME=...`` from a sign-off run's
+folder, and prints the run's name.
+
+.. image:: plots/tuning_curves.png
+
+Tuning curves of every band at the three corners and both temperature ends, from the
+``osc`` bench's tuning tables (``scripts/plot_tuning.py``) in CI run 13 (bash .ci/run on
+a clean clone of c9c6be1). The grey lines mark the control window's quarter points, and
+the shaded band is the specification's 4.0 to 6.0 GHz.
+
+.. image:: plots/lock_transient_tt.png
+
+Lock transient of the ``loop`` bench's settling run at typical in CI run 13
+(``scripts/plot_lock.py``): the phase error at the PFD at each reference edge, and
+``vc`` and ``vdd_ring``.
+
+.. image:: plots/phase_noise_ss.png
+
+Phase noise by source in both trim modes at the slow corner, from the ``model`` bench's
+table in CI run 13 (``scripts/plot_phase_noise.py``, model estimate).
+
+Limits of this release
+----------------------
+
+Every figure that is not met, and every cell, bench and fault not built yet, stands in
+``signoff/pending`` with its reason, which CI prints at the end of every run.
+
+Verification notes
+------------------
+
+These notes give how the benches judge their figures, and the figures of earlier runs
+and arrangements, each with the run that made it.
+
+Loop bench
+~~~~~~~~~~
 
 The ``loop`` bench runs the specification's two-run form at every corner. The settling
 run holds the ring and the divider behavioural, fitted at that corner (an XSPICE
@@ -217,34 +1031,6 @@ first edge, and the loop's tail after that start still moves the error by 0.03 p
 at cycle 60 against a step of 22.6 ps peak (step run at ff_0p735v_m40c in the sign-off
 run on 249f33e). That drift is not removed by the 16-cycle baseline, so all 60 cycles
 before the step are kept. At cycle 40 the drift was still 0.06 ps a cycle.
-
-.. list-table:: Closed loop, schematic, CI run 9 (``bash .ci/run`` on 7f5636d)
-   :header-rows: 1
-
-   * - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - preset (V); band from the search; lock voltage (V)
-     - 0.386; 6; 0.387
-     - 0.346; 0; 0.353
-     - 0.416; 15; 0.397
-   * - settling run in the gear: length; mean frequency error; peak error about its mean
-     - 553 ns; 51 ppm; 8.8 ps
-     - 905 ns; 46 ppm; 7.9 ps
-     - 584 ns; 33 ppm; 7.0 ps
-   * - ten-cycle run: wrong counts; worst change a cycle; pump charge
-     - 0; 4.5 ps; +0.64 fC
-     - 0; 8.4 ps; +0.60 fC
-     - 0; 3.5 ps; +0.72 fC
-   * - step run: largest difference from the model, share of its peak
-     - 3.7 %
-     - 6.3 %
-     - 4.9 %
-   * - ``locked``
-     - 1
-     - 1
-     - 1
 
 The settling run takes ``reltol=3e-4`` since CI run 9; in CI run 7 (1dbc9f2), at 1e-4,
 its peak error about its mean was 8.9, 7.9 and 6.9 ps and its mean frequency error 52, 46
@@ -507,155 +1293,11 @@ figures. With the settling run at ``reltol=3e-4`` and the benches off the loop's
 a lower priority (CI run 9 on 7f5636d) they took 1683, 1747 and 1975 s of CPU and 903,
 938 and 1019 s of wall time.
 
-Blocks
-~~~~~~
+Model runs
+~~~~~~~~~~
 
-Schematic figures of the block benches in CI run 4 (``bash .ci/run`` on aad350b), worst
-over both temperature ends where the bench runs at both.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - ``osc``
-     - control window at −40 / 125 °C (V)
-     - 0.27–0.53 / 0.22–0.49
-     - 0.281–0.512 / 0.21–0.465
-     - 0.26–0.551 / 0.235–0.52
-   * - ``osc``
-     - band search landing, worst over 4, 5 and 6 GHz (share of the half-window)
-     - 0.08
-     - 0.42
-     - 0.25
-   * - ``osc``
-     - duty cycle error at the 10 fF serializer input, worst (%)
-     - 0.46
-     - 0.24
-     - 0.53
-   * - ``preset``
-     - preset less window middle at −40 / 125 °C (share of the half-window)
-     - +0.029 / +0.013
-     - −0.066 / +0.064
-     - +0.069 / −0.067
-   * - ``preset``
-     - settling error of ``vc`` and C1 at 200 ns from either pump limit, worst (mV)
-     - < 0.001
-     - 0.126
-     - < 0.001
-   * - ``div``
-     - ring's highest frequency; wrong counts at 1.1 times it
-     - 13.15 GHz; 0
-     - 11.06 GHz; 0
-     - 15.16 GHz; 0
-   * - ``vreg``
-     - loop phase margin; rejection at 100 kHz
-     - 70.9°; 50.1 dB
-     - 72.0°; 41.8 dB
-     - 72.7°; 52.2 dB
-   * - ``vreg``
-     - closed-loop bandwidth; worst output noise 1 to 100 MHz
-     - 122 MHz; 1.37 nV/√Hz
-     - 65.6 MHz; 2.03 nV/√Hz
-     - 217 MHz; 1.04 nV/√Hz
-   * - ``power``
-     - all analog blocks at 6.3 GHz
-     - 3.18 mW
-     -
-     -
-
-The DTC bench (not in the sign-off run, since no row reads it) gave full scale 680.7,
-1262.8 and 357.0 ps, LSB 2.67, 4.95 and 1.40 ps, and an INL fundamental over one 6 GHz
-period of 0.133, 0.152 and 0.253 ps at the typical, slow and fast corners (``signoff sim
-signoff/fracn.toml dtc`` on b33ae37's cells, which the DTC keeps); its peak INL (3.27,
-8.86 and 2.15 ps) misses the plan's 0.6 ps. The ``cp`` bench puts the sense flop's
-decision point at +2.34, +3.87 and +1.58 ps with a skew step of 0.62, 0.90 and 0.45 ps
-(``signoff sim signoff/fracn.toml cp`` on 33486d9, the cell as released).
-
-Model
-~~~~~
-
-The ``model`` bench measures at its corner the tuning curves of the bands that band
-search visits, the pump currents, the DTC transfer, the sense flop's decision point, the regulator's transfer
-functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
-``retime_ff`` and ``outbuf``, the ring's ISF by kicks with c0 from DC shifts, and device
-noise from ``.noise`` at the cycle's bias points. ``doc/model.rst`` gives the equations.
-The figures below come from the model in the sign-off run that the results table names.
-The split of random jitter is at N = 16.0, the worst channel, and that of deterministic
-jitter at the worst channel, with the DTC at that channel's mean code.
-
-.. list-table:: Model figures (CI run 12, bash .ci/run on a clean clone of 4d73759)
-   :header-rows: 1
-
-   * - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - bandwidth over the channels, after calibration (MHz)
-     - 3.76 to 4.24
-     - 3.76 to 4.25
-     - 3.84 to 4.19
-   * - phase margin, worst (°)
-     - 62.1
-     - 57.9
-     - 61.2
-   * - phase margin in the gear, worst (°)
-     - 59.0
-     - 56.4
-     - 56.6
-   * - random jitter 10 kHz to 100 MHz, trim table / fallback (ps rms)
-     - 2.75 / 2.75
-     - 3.17 / 3.17
-     - 2.92 / 2.92
-   * - the same with the DTC's edge noise at code 255 on every channel (bound, ps rms)
-     - 2.76
-     - 3.24
-     - 2.92
-   * - of which filter resistor, regulator, ring stage devices, pump, reference edges (ps rms)
-     - 2.32, 1.23, 0.75, 0.19, 0.051
-     - 2.47, 1.60, 1.14, 0.23, 0.114
-     - 2.52, 1.25, 0.75, 0.16, 0.027
-   * - Leeson fit of the free-running ring: noise factor, flicker corner
-     - 19.2, 28.1 kHz
-     - 15.5, 16.5 kHz
-     - 26.4, 18.3 kHz
-   * - trimmed over fallback 1/f³ corner (``f3_ratio``)
-     - 1.00
-     - 1.00
-     - 1.00
-   * - fractional spur after LMS, worst (dBc)
-     - −48.6
-     - −46.1
-     - −44.1
-   * - deterministic jitter, 2 mV at 100 kHz on the supply, DTC at each channel's mean code (ps pp)
-     - 1.45
-     - 2.54
-     - 0.94
-   * - of which regulator and ring, reference path, feedback path, output buffer (ps pp)
-     - 0.79, 1.22, 0.14, 0.06
-     - 1.60, 1.85, 0.21, 0.10
-     - 0.52, 0.81, 0.08, 0.03
-   * - the same with the DTC's pushing at code 128 on every channel (bound, ps pp)
-     - 2.41
-     - 5.25
-     - 1.10
-   * - relock from the stored codes, worst (µs)
-     - 1.28
-     - 1.68
-     - 1.07
-
-The filter resistor is the largest random-jitter source at every corner. The symmetry
-trim barely moves the ring's flicker upconversion: each driver's flicker follows its own
-conduction (driver c0 of +0.40 and −0.41 at every code), so the two trim modes give the
-same jitter and ``f3_ratio`` stays near 1.
-
-Relock uses the 448-cycle gear, in which the pump runs at ``min(3 icp + 2, 15)`` and
-``rgear`` leaves 0.53 of R. The loop is closed during the gear, so its phase margin is a
-row of its own (``gear_pm``, at least 55°). Earlier runs, with the slow-and-cold crossing
-beside them, gave:
+Earlier runs of the fast-lock gear's figures, with the slow-and-cold crossing beside
+them, gave:
 
 .. list-table::
    :header-rows: 1
@@ -692,7 +1334,7 @@ there, with 2.59 ps pp of deterministic jitter (1.93 ps pp of it the reference p
 the DTC at its mean code) and −43.0 dBc of spur. Its relock of 1.91 µs is the closest of
 any run to the 2 µs limit (N = 20.00390625, start at the window's bottom). The share of R that the gear leaves is measured by the ``model`` bench
 itself on ``lpf`` and ``rgear`` at mid-window, and the ``lpf`` bench holds it within 0.48
-to 0.58 over the window (``doc/cells.rst``).
+to 0.58 over the window (Leaf cells and ports, Gear resistor).
 
 The edges of ``refbuf``, the DTC, the divider and the retiming flop are counted from
 their ``.noise`` at the switching points, and the ring's enable foot (``MEN``, shared by
@@ -740,290 +1382,9 @@ because the three stages' ISF lobes cancel in part (``Γrms`` 0.55 against 0.64 
 three independent sources). Counted as three independent sources on the same
 parameter files, the foot gave 0.169 and 0.211 ps rms.
 
-.. image:: plots/phase_noise_ss.png
-
-Phase noise by source in both trim modes at the slow corner (model estimate,
-``scripts/plot_phase_noise.py`` from the model bench's table).
-
-Mismatch
-~~~~~~~~
-
-The ``mismatch`` bench draws a threshold shift for every device of the pump (``cp``, 108
-devices), the DTC (``dtc``, 64) and the sense flop (``sense_ff``, 107), as ``delvtrand``
-on the device, from a normal distribution of the corner's ``sigma_vt`` (15 mV at
-typical). Each instance gets its own draw, seeded by the chip's seed and the instance's
-name, so a block keeps its draws in every run of one chip. ``refbuf``, ``pfd`` and
-``cgm_bias`` stay nominal. Ten chips (seeds 1 to 10) and the nominal chip each get:
-
-* the pump's UP and DN currents at every code at mid-window, which covers every code
-  that bandwidth calibration can pick;
-* the sense flop's decision points at skew code 0 after a late and after an early sample,
-  on a grid of 0.23 ps, and the clock step of its skew trim;
-* the DTC's delay at 15 codes, from which the change against the nominal chip is fitted
-  as bit weights and a delay scale (largest misfit 0.008 ps) and carried to all 256 codes.
-
-Everything else comes from the typical parameter file of one ``model`` bench run
-(``tests/cases/params_tt_model.json``, tt_0p70v_25c on a489340, whose cells are those of
-the release but for the preset, which this bench does not use), since that bench takes
-about twenty minutes of CPU. The nominal chip must agree
-with that file, or the bench fails. The model then runs every fractional channel in the
-sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked), so the
-pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
-
-.. list-table:: Drawn chips, ``mismatch`` bench in CI run 12 (bash .ci/run on a clean clone of 4d73759)
-   :header-rows: 1
-
-   * - Seed
-     - pump UP/DN mismatch at code 7 (%)
-     - calibrated code, mismatch there (%)
-     - sense offset (ps)
-     - skew step (ps)
-     - DTC INL fundamental (ps)
-     - skew at the end, worst channel
-     - spur, worst channel (dBc at N)
-   * - nominal
-     - +0.50
-     - 4, +0.58
-     - +2.344
-     - 0.620
-     - 0.137
-     - −4
-     - −46.55 at 20.00390625
-   * - 1
-     - −9.17
-     - 4, −4.67
-     - +4.454
-     - 0.638
-     - 0.146
-     - −5
-     - −48.42 at 20.00390625
-   * - 2
-     - +17.04
-     - 4, +22.80
-     - +2.111
-     - 0.620
-     - 0.145
-     - −16, rail
-     - −47.55 at 20.00390625
-   * - 3
-     - −13.71
-     - 5, −12.38
-     - +2.459
-     - 0.610
-     - 0.137
-     - 3
-     - −45.30 at 20.00390625
-   * - 4
-     - −13.11
-     - 4, −15.28
-     - +4.689
-     - 0.599
-     - 0.123
-     - 1
-     - −47.78 at 20.00390625
-   * - 5
-     - +3.46
-     - 5, +10.47
-     - +5.624
-     - 0.648
-     - 0.130
-     - −14
-     - −43.49 at 23.99609375
-   * - 6
-     - −6.40
-     - 5, −6.98
-     - +3.400
-     - 0.601
-     - 0.154
-     - −2
-     - −43.83 at 23.99609375
-   * - 7
-     - −7.12
-     - 4, −19.58
-     - +3.635
-     - 0.679
-     - 0.162
-     - 5
-     - −47.95 at 20.00390625
-   * - 8
-     - +5.42
-     - 5, −1.54
-     - +2.227
-     - 0.581
-     - 0.113
-     - −3
-     - −48.30 at 23.99609375
-   * - 9
-     - +15.45
-     - 4, +15.28
-     - +1.757
-     - 0.638
-     - 0.132
-     - −11
-     - −46.08 at 23.99609375
-   * - 10
-     - +14.81
-     - 4, +10.59
-     - +2.108
-     - 0.627
-     - 0.154
-     - −9
-     - −45.31 at 20.00390625
-
-The worst drawn chip gives −43.49 dBc (seed 5, N = 23.99609375) against the limit of
-−32 dBc, and the nominal chip −46.55 dBc. Over the ten chips the pump's UP/DN mismatch
-is 12.5 % rms (22.8 % at worst, seed 2 at the calibrated code 4), the sense flop's
-offset has a standard deviation of 1.33 ps (3.87 ps from least to most), and the DTC's
-INL fundamental stays at or below 0.162 ps.
-
-Inside the pump the DN current is mirrored once (single-fin NMOS sinks on ``nbias``) and
-the UP current twice (single-fin NMOS on ``nbias`` into PMOS diodes that set ``pbias``,
-then the PMOS source array), and every device takes its own 15 mV. The reference that
-sets ``pbias`` is built from 16 pairs, so that its share of the mismatch averages down.
-With four pairs the mismatch was 19.3 % rms (40.2 % at worst), five of the ten chips
-ended an offset null on a rail of the skew trim, and with every wire load doubled the
-worst chip gave −31.68 dBc, over the limit (design failures, "Pump UP/DN mismatch against
-the skew trim's range"). With the offset at the PFD about the mismatch times the 33 ps
-reset pulse, seed 2 still ends its null on the trim's rail in every channel and seed 5
-in two, where the logic sets ``cal_fail`` while the loop stays locked
-(``mismatch-null-rail`` in ``signoff/pending``). The spur stays within the limit on
-those chips too.
-
-Wire load
-~~~~~~~~~
-
-Every local net carries an estimated 0.15 fF, and so does every net between two blocks
-in the benches' own decks. ``make wireload`` runs each bench that holds a row at each
-corner of its rows with every wire load doubled (``cwire`` at 0.3 fF, through ``signoff
-sim --at``), and records every run in ``runs/wireload.txt``, failures too. The table
-gives the worst figure of each row over the corners and both temperature ends at 1x and
-at 2x, with the point where it falls, and is generated by ``scripts/margin_table.tcl``
-from the sign-off run named in its caption and the wire-load runs named in its last
-column. The loop bandwidth, the lock voltage after band search (as ``landing``, its
-distance from the window's middle) and the gear's phase margin are rows of their own.
-
-.. include:: margins.rst
-
-Every row of the specification holds with every wire load doubled. The fractional spur
-moves most: at the slow corner it goes from −46.1 to −38.9 dBc, where LMS leaves a
-0.72 ps fundamental at N = 20.00390625, and it is still 6.9 dB inside its limit. The
-sense flop is the block that the extra load moves most (at typical its decision point
-moves from +2.34 to +3.05 ps and its skew step from 0.62 to 0.87 ps, nominal chip of the
-``mismatch`` bench at each load). The mismatch row met at 2x only once the pump's
-reference was built from 16 pairs: with four it gave −31.68 dBc there (see Mismatch).
-The lock residual at the slow corner grows by 1.1 ps. Among figures that hold no row the
-divider moves most: its highest counting frequency over the ring's highest frequency
-falls from 1.79 to 1.40 at the slow corner and −40 °C, still above the 1.1 that
-``div_range`` uses. The logic's rows carry no wire load, and the flow's are not built.
-Each 2x figure comes from the commit that its last column names. The pump's reference
-change and the preset's sink came after some of those runs. The pump's change moved its
-nominal currents by at most 0.002 %. The preset's figures at 2x are from the released
-cell, and the ``osc`` bench's ``landing``, which reads the preset, moved by less than
-0.001 between the two presets at 1x.
-
-Crossings
-~~~~~~~~~
-
-The three corners pair slow transistors with high temperature, low supply and high
-resistors and capacitors, and fast transistors with the opposite. Each block's shortest
-bench was also run once, outside the sign-off, at the crossings that the specification's
-ranges allow: slow process and cold (0.665 V, −40 °C, passives at 1.2), fast process
-and hot at low supply (0.665 V, 125 °C, passives at 0.8), and the passives against the
-transistors (slow process at 0.665 V and 125 °C with passives at 0.8, fast process at
-0.735 V and −40 °C with passives at 1.2). ``make crossings`` writes a scratch
-configuration with these corners under ``build/`` and records every run in
-``runs/crossings.txt``, failures too. The table is from ``make crossings`` on b585a57,
-the ``preset`` rows from the same target on 4c0cea8 (the preset as released), the
-``vreg`` bench, which holds the regulator's rows, on f05793b, and the ``osc`` bench, which
-holds the ring's range rows, on 08e064e and 69364e6 (the first preset, 1 mV from the
-released one's level).
-
-.. list-table:: Each block's shortest bench at the crossings
-   :header-rows: 1
-
-   * - Bench (blocks)
-     - ss, 0.665 V, −40 °C, passives 1.2
-     - ff, 0.665 V, 125 °C, passives 0.8
-     - ss, 0.665 V, 125 °C, passives 0.8
-     - ff, 0.735 V, −40 °C, passives 1.2
-   * - ``lpf`` (``lpf``, ``rgear``, ``cp``, ``cgm_bias``): gear R share; leak (nA); step (µV)
-     - 0.530–0.539; 0.27; 24.9
-     - 0.533–0.540; 0.37; 45.2
-     - 0.546–0.558; 0.17; 38.7
-     - 0.520–0.525; 0.86; 30.5
-   * - ``preset`` (``preset``, ``vreg``, ``ring``, ``clkrestore``): offset (share of the
-       half-window); error at 200 ns (mV)
-     - −0.058; 0.171
-     - −0.018; < 0.001
-     - −0.015; < 0.001
-     - +0.037; 0.003
-   * - ``div`` (``tspc23``, ``retime_ff``, ``outbuf``): wrong cycles at 1.1 times the
-       ring's top (GHz); output edges (ps)
-     - 0 at 11.22; 7.9–16.3
-     - 0 at 10.19
-     - 0 at 7.91
-     - 0 at 15.11
-   * - ``cp`` (``pfd``, ``sense_ff``): reset pulse (ps); decision point (ps);
-       hysteresis (ps); skew step (ps); ``cgm_bias`` start current (µA)
-     - 34.2–35.3; +2.11; 2.93; 0.635; 3.54
-     - 30.3–31.2; +3.05; 0.35; 0.609; 7.69
-     - 40.4–41.4; +3.98; 0.59; 0.820; 6.15
-     - 23.3–24.3; +1.46; 1.88; 0.484; 3.22
-   * - ``dtc`` (``refbuf``, ``dtc``): full scale (ps); peak INL (ps); INL fundamental
-       over one 6 GHz period (ps)
-     - 1016; 5.23; 0.19
-     - 479; 4.72; 0.32
-     - 830; 6.46; 0.20
-     - 544; 2.61; 0.18
-   * - ``osc`` (the ring's range, not the shortest bench of any block): lowest and
-       highest frequency in the window (GHz); landing (share of the half-window)
-     - 0.372–11.21; 0.089
-     - 1.22–10.19; 0.054
-     - 0.851–7.90; 0.442
-     - 0.281–15.11; 0.119
-   * - ``vreg``: loop phase margin; rejection at 100 kHz
-     - 68.3°; 53.6 dB
-     - 72.7°; 41.4 dB
-     - 69.1°; 40.3 dB
-     - 78.3°; 52.3 dB
-
-Every row that these benches hold is met at every crossing. The first preset missed one:
-at the fast process with passives at 1.2 it sat +0.123 of the half-window above the
-window's middle, against the project's 0.10, because the window falls by 8 mV there
-(its limits follow the bias current that a resistor of the filter's kind sets) while
-every element that set the preset's level scaled with the same resistors. A sink whose
-current a device sets now pulls the level down as the passives rise, and that crossing
-is kept as two rows of the project's own in ``signoff/crossings.toml``. The sense flop's decks solve at every crossing without a
-shunt on its dynamic nodes. The ``model`` bench at the slow-and-cold crossing (fd05f76)
-meets every row of the specification there: bandwidth 3.68 MHz, phase margin 60.6°,
-relock 1.91 µs, random jitter 3.46 ps in both trim modes, spur −43.04 dBc and
-deterministic jitter 2.59 ps pp. Its pfd reset deck there still solves only with a shunt
-on every node (``crossing-pfd-aid`` in ``signoff/pending``).
-
-Plots
-~~~~~
-
-.. image:: plots/tuning_curves.png
-
-Tuning curves of every band at the three corners and both temperature ends, from the
-``osc`` bench's tuning tables (``scripts/plot_tuning.py``), in the sign-off run named
-under Results.
-
-.. image:: plots/lock_transient_tt.png
-
-Lock transient of the settling run at typical, from the same run
-(``scripts/plot_lock.py``): the phase error at the PFD at each reference edge, and
-``vc`` and ``vdd_ring``.
-
 Bench time
 ~~~~~~~~~~
 
-Generated by ``scripts/bench_times.tcl`` from the same run.
+Generated by ``scripts/bench_times.tcl`` from the sign-off run that its caption names.
 
 .. include:: bench_times.rst
-
-Limits of this release
-----------------------
-
-Every figure that is not met, and every cell, bench and fault not built yet, stands in
-``signoff/pending`` with its reason, which CI prints at the end of every run.
