@@ -37,7 +37,8 @@ Start-up
 ~~~~~~~~
 
 After reset and a CTRL write with enable and start, ``fracn_logic`` runs the start-up
-sequence on the reference clock (Control logic, Sequence, has every step, count and time-out):
+sequence on the reference clock (every step, count and time-out is in Control logic,
+Sequence):
 
 #. Preset: the ring is enabled and the preset cell drives ``vc`` and the filter's C1 to
    the middle of the control window, until two divider counts agree.
@@ -447,8 +448,9 @@ The ``model`` bench measures at its corner the tuning curves of the bands that b
 search visits, the pump currents, the DTC transfer, the sense flop's decision point, the regulator's transfer
 functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
 ``retime_ff`` and ``outbuf``, the ring's ISF by kicks with c0 from DC shifts, and device
-noise from ``.noise`` at the cycle's bias points. The Phase-domain model document gives the equations.
-The figures below come from the model in the sign-off run that the results table names.
+noise from ``.noise`` at the cycle's bias points. The Phase-domain model document gives
+the equations. The figures below come from the model in the sign-off run that the
+results table names.
 The split of random jitter is at N = 16.0, the worst channel, and that of deterministic
 jitter at the worst channel, with the DTC at that channel's mean code.
 
