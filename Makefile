@@ -32,6 +32,7 @@ test: setup netlist logic
 	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests
 
 signoff: setup netlist logic
+	@test -n "$(strip $(SIGNOFF_CONFIGS))" || { echo "signoff: no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: netlist logic
@@ -101,6 +102,7 @@ run-name:
 	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, for example RUN_NAME='CI run 14, bash .ci/run on a clean clone of abc1234'"; exit 1; }
 
 tables: setup run-name
+	mkdir -p build
 	tclsh scripts/results_table.tcl $(RUN_DIR)/values.csv "$(RUN_NAME)" > build/results.rst
 	tclsh scripts/results_table.tcl -margin $(RUN_DIR)/values.csv "$(RUN_NAME)" > build/results_margin.rst
 	tclsh scripts/bench_times.tcl $(RUN_DIR) "$(RUN_NAME)" > build/bench_times.rst
