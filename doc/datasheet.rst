@@ -445,8 +445,8 @@ Ring noise and jitter
 ~~~~~~~~~~~~~~~~~~~~~
 
 The ``model`` bench measures at its corner the tuning curves of the bands that band
-search visits, the pump currents, the DTC transfer, the sense flop's decision point, the regulator's transfer
-functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
+search visits, the pump currents, the DTC transfer, the sense flop's decision point,
+the regulator's transfer functions and output noise, the delay pushing of ``refbuf``, ``dtc``, ``mmd``,
 ``retime_ff`` and ``outbuf``, the ring's ISF by kicks with c0 from DC shifts, and device
 noise from ``.noise`` at the cycle's bias points. The Phase-domain model document gives
 the equations. The figures below come from the model in the sign-off run that the
@@ -515,8 +515,9 @@ The ring's ISF is taken from transistor transients: its shape and ``Γrms`` from
 kicks into a node, and its DC coefficient c0 from the frequency shift under a small DC
 current into the node. Each driver's effective c0 comes from the frequency shift under a
 small threshold step on that device alone. The Leeson fit reads the free-running ring's
-phase noise as a 1/f² skirt and a 1/f³ corner, and its corner is the ring's 1/f³ corner
-in fallback. The Phase-domain model document gives the equations.
+phase noise in trim mode, at the channel of the worst random jitter, as a 1/f² skirt and
+a 1/f³ corner. The fit in fallback gave the same corners, since the table holds the
+fallback code in every band. The Phase-domain model document gives the equations.
 
 .. list-table:: Ring ISF and Leeson fit, trim code 4 at the channels' lock points (``model`` bench in CI run 13, bash .ci/run on a clean clone of c9c6be1)
    :header-rows: 1
