@@ -14,6 +14,11 @@ if {[file exists [file join [file dirname [info script]] lib vreg.tcl]]} {
 
 bench::corner
 bench::give_way
+# "loop" measures only what the linear loop needs and prints its rows
+set mode [lindex $argv 0]
+if {[llength $argv] > 1 || $mode ni {"" loop}} {
+    error "usage: tclsh benches/model.tcl ?loop?"
+}
 # numpy starts a BLAS thread for every core at import, which cost more CPU than most of
 # the bench's short measures; one thread a process, as for ngspice
 set ::env(OPENBLAS_NUM_THREADS) 1
@@ -157,16 +162,46 @@ proc divider_top {} {
     return $fmax
 }
 
-# pump currents of every code at mid-window, the pfd's reset pulse, and the pump's noise
+# pump currents of every code at mid-window
+proc pump_currents {} {
+    lassign [pool::join window] lo hi
+    return [cp::code_currents [lsearch -all [lrepeat 16 x] x] [expr {($lo + $hi) / 2.0}]]
+}
+
+# pump currents, the pfd's reset pulse, and the pump's noise
 proc pump {fref} {
     lassign [pool::join window] lo hi
     set mid [expr {($lo + $hi) / 2.0}]
-    set currents [cp::code_currents [lsearch -all [lrepeat 16 x] x] $mid]
+    set currents [pump_currents]
     set pfd [cp::pfd $mid 0]
     set up [expr {[lindex $currents 7 0] * 1e-6}]
     set dn [expr {[lindex $currents 7 1] * 1e-6}]
     set noise [noise::pump 7 $mid [expr {($up + $dn) / 2.0}] [expr {[dict get $pfd reset_ps] * 1e-12}] $fref]
     return [list $currents $pfd $noise]
+}
+
+# R1, C1 and C2 at this corner from the lpf netlist, and the share of R1 left with the
+# gear resistor switched in at mid-window
+proc filter {} {
+    set lpf [dict create]
+    foreach words [lindex [dict get [isf::subckts] lpf] 1] {
+        if {![regexp {^\{([0-9.eE+-]+)\*(rscale|cscale)\}$} [lindex $words 3] -> value scale]} continue
+        set value [expr {$value * [bench::get $scale]}]
+        switch -glob -- "[string index [lindex $words 0] 0] [lsort [lrange $words 1 2]]" {
+            "r *" { dict set lpf r_ohm $value }
+            "c c1top vss" { dict set lpf c1_f $value }
+            "c vc vss" { dict set lpf c2_f $value }
+        }
+    }
+    foreach key {r_ohm c1_f c2_f} {
+        if {![dict exists $lpf $key]} { error "no $key in the lpf netlist" }
+    }
+    dict set lpf gear_r_scale [pool::join gear]
+    bench::say r1_ohm [dict get $lpf r_ohm]
+    bench::say c1_pf [expr {[dict get $lpf c1_f] * 1e12}]
+    bench::say c2_pf [expr {[dict get $lpf c2_f] * 1e12}]
+    bench::say gear_r_share [dict get $lpf gear_r_scale]
+    return "{[join [lmap key {r_ohm c1_f c2_f gear_r_scale} {format {"%s": %s} $key [number [dict get $lpf $key]]}] {, }]}"
 }
 
 proc gear {} {
@@ -181,13 +216,53 @@ proc regulator {folder} {
     vreg::measure $folder [expr {($lo + $hi) / 2.0}] 0
 }
 
-# ring tuning, lock points, pushing, and the ISF and noise runs at the lock points
-proc ring {fractions channels fref table} {
+# tuning curves of the bands that band search visits, and the band of each channel
+proc curves {fractions channels fref} {
     lassign [pool::join window] lo hi
     lassign [pool::join preset] preset_v
     set vcs [lmap fraction $fractions {expr {$lo + $fraction * ($hi - $lo)}}]
-    set ring_top [pool::join top]
-    lassign [tuning $lo $hi $preset_v $vcs $ring_top $channels $fref] curves channel_band
+    return [tuning $lo $hi $preset_v $vcs [pool::join top] $channels $fref]
+}
+
+# regulator transfer functions and noise, on the frequencies that both tables share
+proc regulator_json {folder} {
+    set tables {}
+    foreach name {vc_to_ring vdd_to_ring ring_noise} {
+        set handle [open [file join $folder $name.csv]]
+        set rows {}
+        foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
+            lappend rows [split $line ,]
+        }
+        close $handle
+        dict set tables $name $rows
+    }
+    # the noise table starts a decade above the transfer tables; keep the frequencies of both
+    set noise [dict create]
+    foreach row [dict get $tables ring_noise] {
+        dict set noise [format %.6e [lindex $row 0]] [lindex $row 1]
+    }
+    set kept [dict create vc_to_ring {} vdd_to_ring {} ring_noise {}]
+    foreach a [dict get $tables vc_to_ring] b [dict get $tables vdd_to_ring] {
+        set key [format %.6e [lindex $a 0]]
+        if {$key ne [format %.6e [lindex $b 0]]} { error "vreg transfer tables are on different frequencies" }
+        if {![dict exists $noise $key]} continue
+        dict lappend kept vc_to_ring $a
+        dict lappend kept vdd_to_ring $b
+        dict lappend kept ring_noise [list [lindex $a 0] [dict get $noise $key]]
+    }
+    if {[llength [dict get $kept ring_noise]] < 10} { error "vreg noise and transfer tables share too few frequencies" }
+    set tables $kept
+    set freqs [lmap row [dict get $tables vc_to_ring] {lindex $row 0}]
+    return "{\"freq_hz\": [numbers $freqs],\
+ \"ring_per_vc\": \[[join [lmap row [dict get $tables vc_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
+ \"ring_per_vdd\": \[[join [lmap row [dict get $tables vdd_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
+ \"noise_v2_per_hz\": [numbers [lmap row [dict get $tables ring_noise] {lindex $row 1}]]}"
+}
+
+# ring tuning, lock points, pushing, and the ISF and noise runs at the lock points
+proc ring {fractions channels fref table} {
+    lassign [pool::join window] lo hi
+    lassign [curves $fractions $channels $fref] curves channel_band
     set used [lsort -unique -integer $channel_band]
 
     # lock point of each channel on its band, and the ring's pushing there
@@ -265,6 +340,56 @@ proc ring {fractions channels fref table} {
     return [dict create curves $curves ring_push $ring_push isf $isf_entries noise $noise_entries]
 }
 
+# corner, run, channels, window and preset of the params file
+proc heading {bench fref channels} {
+    if {[catch {exec git -C [bench::path] rev-parse --short HEAD} commit]} { set commit "no git checkout" }
+    set params [dict create]
+    foreach key {corner process vdd temp} {
+        dict set params $key [number [bench::get $key]]
+    }
+    dict set params run [number "$bench at [bench::get corner], commit $commit"]
+    dict set params fref_hz [number $fref]
+    dict set params channels [numbers $channels]
+    lassign [pool::join window] lo hi
+    dict set params window_v [numbers [list $lo $hi]]
+    bench::say window_lo_v $lo
+    bench::say window_hi_v $hi
+    lassign [pool::join preset] preset_v
+    dict set params preset_v [number $preset_v]
+    bench::say preset_v $preset_v
+    return $params
+}
+
+proc bands_json {curves} {
+    return "{\"bands\": \[[join [lmap band [lsort -integer [dict keys $curves]] {
+        set rows [dict get $curves $band]
+        format "{\"band\": %d, \"vc_v\": %s, \"freq_hz\": %s}" $band [numbers [lmap row $rows {lindex $row 0}]] \
+            [numbers [lmap row $rows {dict get [lindex $row 1] freq_hz}]]
+    }] {, }]\]}"
+}
+
+# pump currents in A; the reset pulse only where the pfd was run
+proc pump_json {currents {reset_ps {}}} {
+    set ups [lmap pair $currents {expr {[lindex $pair 0] * 1e-6}}]
+    set dns [lmap pair $currents {expr {[lindex $pair 1] * 1e-6}}]
+    bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
+    set reset [expr {$reset_ps eq "" ? "" : ", \"reset_pulse_s\": [number [expr {$reset_ps * 1e-12}]]"}]
+    return "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"up_a\": [numbers $ups], \"dn_a\": [numbers $dns]$reset}"
+}
+
+# the params file, and the model run on it with the options given
+proc model_run {params options} {
+    set file [file join [bench::get dir] params.json]
+    isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
+    if {![file exists [bench::path model report.py]]} {
+        error "params.json is written, but the model package (model/report.py) is not there to run"
+    }
+    if {[catch {exec env PYTHONPATH=[bench::path] MODEL_WORKERS=$bench::workers python3 -m model.report {*}$options $file 2>@1} output]} {
+        error "model: $output"
+    }
+    return $output
+}
+
 # trim table as the registers hold it at reset
 set table_file [bench::path rtl fracn_trim_table.svh]
 set table {}
@@ -279,11 +404,36 @@ if {[file exists $table_file]} {
     lappend missing "the trim table ($table_file)"
 }
 
+# Loop mode: the window, preset, the tuning curves that band search visits and the lock
+# points on them, the pump currents, the filter and gear, and the regulator's transfer,
+# each measured as the whole bench does, then the linear loop of every channel.
+set vreg_folder [file join [bench::get dir] model_vreg]
+if {$mode eq "loop"} {
+    pool::task window 2 window
+    pool::task preset 2 preset_point
+    pool::task top 2 ring_top
+    pool::task curves 2 curves $fractions $channels $fref
+    pool::task pump 1 pump_currents
+    pool::task gear 1 gear
+    pool::task regulator 1 regulator $vreg_folder
+    pool::run
+
+    set params [heading "model bench, loop mode," $fref $channels]
+    dict set params osc [bands_json [lindex [pool::join curves] 0]]
+    dict set params pump [pump_json [pool::join pump]]
+    dict set params lpf [filter]
+    pool::join regulator
+    dict set params vreg [regulator_json $vreg_folder]
+    set output [model_run $params --loop]
+    puts $output
+    bench::say cpu_s [bench::cpu_seconds]
+    exit 0
+}
+
 # Every group of runs is a task on the bench's workers. The two long chains of runs that
 # each wait for the one before (the ring's window, tuning, ISF, noise and trim runs, and
 # the sense flop's decision search) go first whenever a worker frees, so that neither is
 # left to run alone at the end; the runs that need nothing from them fill the gaps.
-set vreg_folder [file join [bench::get dir] model_vreg]
 pool::task window 2 window
 pool::task preset 2 preset_point
 pool::task top 2 ring_top
@@ -301,44 +451,18 @@ pool::task pushing 0 pushing::measure
 pool::task edges 0 noise::edges $fref
 pool::run
 
-# corner and run
-if {[catch {exec git -C [bench::path] rev-parse --short HEAD} commit]} { set commit "no git checkout" }
-dict set params corner [number [bench::get corner]]
-dict set params process [number [bench::get process]]
-dict set params vdd [number [bench::get vdd]]
-dict set params temp [number [bench::get temp]]
-dict set params run [number "model bench at [bench::get corner], commit $commit"]
-dict set params fref_hz [number $fref]
-dict set params channels [numbers $channels]
-
-lassign [pool::join window] lo hi
-set mid [expr {($lo + $hi) / 2.0}]
-dict set params window_v [numbers [list $lo $hi]]
-bench::say window_lo_v $lo
-bench::say window_hi_v $hi
-
+set params [dict merge $params [heading "model bench" $fref $channels]]
 lassign [pool::join preset] preset_v loaded_v
-dict set params preset_v [number $preset_v]
 dict set params preset_r_ohm [number [expr {($loaded_v - $preset_v) / 10e-6}]]
-bench::say preset_v $preset_v
 
 set ring [pool::join ring]
-set curves [dict get $ring curves]
-dict set params osc "{\"bands\": \[[join [lmap band [lsort -integer [dict keys $curves]] {
-    set rows [dict get $curves $band]
-    format "{\"band\": %d, \"vc_v\": %s, \"freq_hz\": %s}" $band [numbers [lmap row $rows {lindex $row 0}]] \
-        [numbers [lmap row $rows {dict get [lindex $row 1] freq_hz}]]
-}] {, }]\]}"
+dict set params osc [bands_json [dict get $ring curves]]
 set ring_push [dict get $ring ring_push]
 dict set params ring_pushing_hz_per_v [number $ring_push]
 bench::say ring_pushing_ghz_per_v [expr {$ring_push / 1e9}]
 
 lassign [pool::join pump] currents pfd pump_noise
-set ups [lmap pair $currents {expr {[lindex $pair 0] * 1e-6}}]
-set dns [lmap pair $currents {expr {[lindex $pair 1] * 1e-6}}]
-dict set params pump "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"up_a\": [numbers $ups],\
- \"dn_a\": [numbers $dns], \"reset_pulse_s\": [number [expr {[dict get $pfd reset_ps] * 1e-12}]]}"
-bench::say icp7_up_ua [expr {[lindex $ups 7] * 1e6}]
+dict set params pump [pump_json $currents [dict get $pfd reset_ps]]
 
 # timing noise at the PFD: the pump, and the edges of the reference and feedback paths,
 # the dtc's at each of its codes
@@ -349,24 +473,7 @@ dict set params ref_noise "\[[join $timing {, }]\]"
 if {![dict exists $edge_tables dtc]} { error "no dtc edge noise by code from noise::edges" }
 dict set params dtc_edges [dict get $edge_tables dtc]
 
-# filter values at this corner, from the netlist
-set lpf [dict create]
-foreach words [lindex [dict get [isf::subckts] lpf] 1] {
-    if {![regexp {^\{([0-9.eE+-]+)\*(rscale|cscale)\}$} [lindex $words 3] -> value scale]} continue
-    set value [expr {$value * [bench::get $scale]}]
-    switch -glob -- "[string index [lindex $words 0] 0] [lsort [lrange $words 1 2]]" {
-        "r *" { dict set lpf r_ohm $value }
-        "c c1top vss" { dict set lpf c1_f $value }
-        "c vc vss" { dict set lpf c2_f $value }
-    }
-}
-foreach key {r_ohm c1_f c2_f} {
-    if {![dict exists $lpf $key]} { error "no $key in the lpf netlist" }
-}
-# share of R1 left with the gear resistor switched in, at mid-window
-dict set lpf gear_r_scale [pool::join gear]
-bench::say gear_r_share [dict get $lpf gear_r_scale]
-dict set params lpf "{[join [lmap key {r_ohm c1_f c2_f gear_r_scale} {format {"%s": %s} $key [number [dict get $lpf $key]]}] {, }]}"
+dict set params lpf [filter]
 
 # dtc transfer, sense flop, divider delay and the divider at the ring's top frequency
 set delays [pool::join dtc]
@@ -391,38 +498,7 @@ dict for {code value} $dtc_codes { bench::say push_dtc_code${code}_ps_per_mv [ex
 
 # regulator transfer functions and noise
 if {[llength [info commands vreg::measure]]} {
-    set folder $vreg_folder
-    set tables {}
-    foreach name {vc_to_ring vdd_to_ring ring_noise} {
-        set handle [open [file join $folder $name.csv]]
-        set rows {}
-        foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
-            lappend rows [split $line ,]
-        }
-        close $handle
-        dict set tables $name $rows
-    }
-    # the noise table starts a decade above the transfer tables; keep the frequencies of both
-    set noise [dict create]
-    foreach row [dict get $tables ring_noise] {
-        dict set noise [format %.6e [lindex $row 0]] [lindex $row 1]
-    }
-    set kept [dict create vc_to_ring {} vdd_to_ring {} ring_noise {}]
-    foreach a [dict get $tables vc_to_ring] b [dict get $tables vdd_to_ring] {
-        set key [format %.6e [lindex $a 0]]
-        if {$key ne [format %.6e [lindex $b 0]]} { error "vreg transfer tables are on different frequencies" }
-        if {![dict exists $noise $key]} continue
-        dict lappend kept vc_to_ring $a
-        dict lappend kept vdd_to_ring $b
-        dict lappend kept ring_noise [list [lindex $a 0] [dict get $noise $key]]
-    }
-    if {[llength [dict get $kept ring_noise]] < 10} { error "vreg noise and transfer tables share too few frequencies" }
-    set tables $kept
-    set freqs [lmap row [dict get $tables vc_to_ring] {lindex $row 0}]
-    dict set params vreg "{\"freq_hz\": [numbers $freqs],\
- \"ring_per_vc\": \[[join [lmap row [dict get $tables vc_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
- \"ring_per_vdd\": \[[join [lmap row [dict get $tables vdd_to_ring] {numbers [lrange $row 1 2]}] {, }]\],\
- \"noise_v2_per_hz\": [numbers [lmap row [dict get $tables ring_noise] {lindex $row 1}]]}"
+    dict set params vreg [regulator_json $vreg_folder]
 } else {
     dict set params vreg null
     lappend missing "the regulator's transfer functions and noise (benches/lib/vreg.tcl)"
@@ -434,18 +510,11 @@ if {[llength $table]} {
 dict set params isf "\[[join [dict get $ring isf] {, }]\]"
 dict set params noise "\[[join [lmap entries [dict get $ring noise] {string range $entries 1 end-1}] {, }]\]"
 
-# the params file, whole or with its missing parts left out
-set file [file join [bench::get dir] params.json]
-isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
 bench::say cpu_s [bench::cpu_seconds]
 if {[llength $missing]} {
+    set file [file join [bench::get dir] params.json]
+    isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
     error "params.json is incomplete, so the model does not run. Missing: [join $missing {; }]"
 }
 # the relock and spur runs of the model go on the bench's workers, which are free by now
-if {![file exists [bench::path model report.py]]} {
-    error "params.json is written, but the model package (model/report.py) is not there to run"
-}
-if {[catch {exec env PYTHONPATH=[bench::path] MODEL_WORKERS=$bench::workers python3 -m model.report $file 2>@1} output]} {
-    error "model: $output"
-}
-puts $output
+puts [model_run $params {}]

@@ -102,15 +102,17 @@ def _bands(record):
     return curves
 
 
-def _pump(record):
+def _pump(record, reset=True):
     pump = _get(record, "pump", "params")
     codes = _get(pump, "codes", "pump")
     if codes != list(range(ICP_CODES)):
         _fail("pump.codes", f"must be 0..{ICP_CODES - 1} in order")
-    return SimpleNamespace(
+    result = SimpleNamespace(
         up_a=_vector(_get(pump, "up_a", "pump"), "pump.up_a", length=ICP_CODES, positive=True),
-        dn_a=_vector(_get(pump, "dn_a", "pump"), "pump.dn_a", length=ICP_CODES, positive=True),
-        reset_pulse_s=_number(_get(pump, "reset_pulse_s", "pump"), "pump.reset_pulse_s", positive=True))
+        dn_a=_vector(_get(pump, "dn_a", "pump"), "pump.dn_a", length=ICP_CODES, positive=True))
+    if reset:
+        result.reset_pulse_s = _number(_get(pump, "reset_pulse_s", "pump"), "pump.reset_pulse_s", positive=True)
+    return result
 
 
 def _dtc(record):
@@ -240,8 +242,9 @@ def _dtc_edges(record):
     return SimpleNamespace(codes=codes, entries=out)
 
 
-def from_dict(record):
-    """Checked parameters; every field is required and none has a default."""
+def loop_from_dict(record, reset=False):
+    """Checked parameters of the linear loop alone: corner, channels, window, preset, tuning
+    curves, pump currents, filter and regulator."""
     if not isinstance(record, dict):
         _fail("params", "is not an object")
     p = SimpleNamespace()
@@ -254,9 +257,8 @@ def from_dict(record):
     p.channels = _vector(_get(record, "channels", "params"), "channels", minimum=1, positive=True)
     p.window_v = _vector(_get(record, "window_v", "params"), "window_v", length=2, increasing=True)
     p.preset_v = _number(_get(record, "preset_v", "params"), "preset_v", positive=True)
-    p.preset_r_ohm = _number(_get(record, "preset_r_ohm", "params"), "preset_r_ohm", positive=True)
     p.bands = _bands(record)
-    p.pump = _pump(record)
+    p.pump = _pump(record, reset)
 
     lpf = _get(record, "lpf", "params")
     p.lpf = SimpleNamespace(**{key: _number(_get(lpf, key, "lpf"), f"lpf.{key}", positive=True)
@@ -265,6 +267,14 @@ def from_dict(record):
     p.lpf.gear_r_scale = _number(_get(lpf, "gear_r_scale", "lpf"), "lpf.gear_r_scale", positive=True)
     if p.lpf.gear_r_scale > 1:
         _fail("lpf.gear_r_scale", f"{p.lpf.gear_r_scale!r} is above 1: a resistor in parallel only lowers R")
+    p.vreg = _vreg(record)
+    return p
+
+
+def from_dict(record):
+    """Checked parameters; every field is required and none has a default."""
+    p = loop_from_dict(record, reset=True)
+    p.preset_r_ohm = _number(_get(record, "preset_r_ohm", "params"), "preset_r_ohm", positive=True)
     p.dtc = _dtc(record)
     sense = _get(record, "sense", "params")
     p.sense = SimpleNamespace(
@@ -274,7 +284,6 @@ def from_dict(record):
     p.div = SimpleNamespace(
         delay_s=_number(_get(div, "delay_s", "div"), "div.delay_s", nonnegative=True),
         fmax_hz=_number(_get(div, "fmax_hz", "div"), "div.fmax_hz", positive=True))
-    p.vreg = _vreg(record)
 
     pushing = _get(record, "pushing_s_per_v", "params")
     p.pushing_s_per_v = {name: _number(_get(pushing, name, "pushing_s_per_v"), f"pushing_s_per_v.{name}")
@@ -299,7 +308,7 @@ def from_dict(record):
     return p
 
 
-def load(path):
+def load(path, reader=from_dict):
     path = Path(path)
     try:
         text = path.read_text()
@@ -309,7 +318,7 @@ def load(path):
         record = json.loads(text)
     except json.JSONDecodeError as error:
         raise ParamsError(f"params: {path} is not JSON: {error}") from error
-    return from_dict(record)
+    return reader(record)
 
 
 def coerce(params):

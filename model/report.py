@@ -11,6 +11,7 @@ from . import codes, dj, leeson, loop, noise, params, relock, spur
 
 ROWS = ("bw_mhz", "pm_deg", "gear_pm_deg", "relock_us", "rj_trim_ps", "rj_fallback_ps", "f3_ratio",
         "spur_dbc", "dj_pp_ps", "leeson_f", "leeson_corner_hz")
+LOOP_ROWS = ("bw_mhz", "pm_deg", "gear_pm_deg")
 # the DTC taken at one code on every channel, printed beside the rows
 BOUNDS = ("dj_pp_code128_ps", "rj_trim_code255_ps", "rj_fallback_code255_ps")
 
@@ -135,15 +136,54 @@ def compute(p, out):
     return figures, failures
 
 
+def loop_figures(p, out):
+    """bw_mhz, pm_deg and gear_pm_deg alone, from the linear loop of every channel."""
+    figures, failures = {}, []
+    try:
+        lf = loop.figures(p)
+        figures["bw_mhz"], figures["pm_deg"] = lf.bw_mhz, lf.pm_deg
+        for r in lf.rows:
+            out(f"channel N={r.n}: band {r.band}, vlock {r.vlock:.4f} V, Kv {r.kv / 1e9:.2f} GHz/V, "
+                f"icp {r.icp_code}, bandwidth {r.bw_hz / 1e6:.3f} MHz, margin {r.pm_deg:.1f} deg"
+                + ("" if r.in_window else ", lock point outside the control window"))
+        loops = [loop.Loop(p, r.n, icp_code=r.icp_code, band=r.band) for r in lf.rows]
+        gf = relock.gear_figures(p, loops)
+        figures["gear_pm_deg"] = gf.gear_pm_deg
+        for g in gf.rows:
+            out(f"gear at N={g.n}: code {g.icp_code}, R at {p.lpf.gear_r_scale:.3f} of R1, "
+                f"bandwidth {g.bw_hz / 1e6:.3f} MHz, margin {g.pm_deg:.1f} deg")
+    except (ValueError, ArithmeticError) as error:
+        failures.append(f"loop: {error}")
+    return figures, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.report")
     parser.add_argument("params", type=Path)
+    parser.add_argument("--loop", action="store_true", help="the linear loop's rows alone")
     args = parser.parse_args(argv)
     try:
-        p = params.load(args.params)
+        p = params.load(args.params, params.loop_from_dict if args.loop else params.from_dict)
     except params.ParamsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    if args.loop:
+        print(f"note: linear loop at {p.corner} from {p.run}")
+        if p.vreg is None:
+            print("note: regulator not measured, taken as ideal (no pole)")
+        figures, failures = loop_figures(p, print)
+        for name in LOOP_ROWS:
+            if name in figures and np.isfinite(figures[name]):
+                print(f"{name} = {figures[name]:.6g}")
+            elif name in figures:
+                failures.append(f"{name} is {figures[name]}")
+        for failure in failures:
+            print(f"error: {failure}", file=sys.stderr)
+        missing = [name for name in LOOP_ROWS if name not in figures]
+        if missing:
+            print(f"error: no figure for {', '.join(missing)}", file=sys.stderr)
+        return 1 if failures or missing else 0
 
     print(f"note: model figures at {p.corner} from {p.run}")
     print("note: random jitter and phase noise are estimates from simulated ISF sensitivities "
