@@ -287,7 +287,12 @@ project yet; such rows stand in ``signoff/pending``.
      - The circuit fault that must move a model row is the loop filter's C2 drawn at
        160 pF in place of 16 pF, which allows about 34° at best and is caught by
        ``phase_margin`` through the ``model`` bench.
-     - Its ``[[fault]]`` entry, not built yet (``fault-lpf-c2`` in ``signoff/pending``).
+     - The ``[[fault]]`` entry ``lpf_c2_decade``, aimed at ``loop_pm`` of the model
+       bench's loop mode (RV-11) rather than at ``phase_margin``. The band fault (the
+       bank's MSB capacitor drawn at the LSB size) moves neither ``range_low`` nor
+       ``landing`` past its limit, because every band tunes over 4.5 to 27 times in
+       frequency across the window against the bank's 1.3 to 2.5, so it has no entry
+       yet (``fault-band-msb`` in ``signoff/pending``).
    * - RV-7
      - CI took 51 to 56 minutes, most of it the loop bench's settling run at the fast
        corner.
@@ -373,7 +378,10 @@ project yet; such rows stand in ``signoff/pending``.
        the lock point and the divider's delay, then the loop's linear model) prints the
        phase margin locked and in the gear, in rows of the project's own at 55°, and the
        C2 fault is aimed at it.
-     - Not built yet: comes with the planted faults, with CI's wall time as its check.
+     - The ``model_loop`` bench (``tclsh benches/model.tcl loop``) with the rows
+       ``loop_pm`` and ``loop_gear_pm``; the divider's delay is left out, since the
+       linear loop does not hold it. CI's wall time with every fault in is not measured
+       yet.
    * - RV-12
      - On a fresh machine ``make test`` and ``make signoff`` install nothing; only
        ``.ci/run`` installs the pinned Python packages and the system packages.

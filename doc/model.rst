@@ -648,6 +648,60 @@ operating point. Each DTC run simulates 6 ns at each supply, against 6.2 ns of t
 code-128 deck took 27.7 s of CPU against 27.8 s for the replaced one with the same wire
 loads.
 
+Loop mode
+---------
+
+``tclsh benches/model.tcl loop``, the ``model_loop`` bench, measures only what the
+linear loop reads: the window, the preset, the tuning curves that band search visits and
+the lock points on them, the pump currents of every code, the filter with the gear's
+share of R1, and the regulator's transfer. Each is measured by the same procedures and
+tasks as in the whole bench, so the mode's figures equal the whole bench's. It writes a
+``params.json`` with those fields alone (the pump without ``reset_pulse_s``) and runs
+``python3 -m model.report --loop`` on it, which checks only the loop's fields and prints
+the channel and gear lines with ``bw_mhz``, ``pm_deg`` and ``gear_pm_deg``. R1, C1 and C2
+are read from the ``lpf`` netlist as in the whole bench, so a changed drawn value moves
+the rows. The divider's delay is not measured, since the linear loop holds only the PFD's
+half-period sampling delay, and 25 ps of divider delay would take 0.05° at 6 MHz.
+
+.. list-table:: Loop mode against the whole bench (``signoff sim`` on 69cbd98; the whole bench from CI run 13)
+   :header-rows: 1
+
+   * - Corner
+     - ``pm_deg``
+     - ``gear_pm_deg``
+     - Whole bench
+     - Workers
+     - Wall time
+     - CPU
+   * - typical
+     - 62.1233
+     - 59.0495
+     - 62.1233, 59.0495
+     - 2
+     - 166 s
+     - 257 s
+   * - slow
+     - 57.9099
+     - 56.4017
+     - 57.9099, 56.4017
+     - 1
+     - 165 s
+     - 165 s
+   * - fast
+     - 61.2449
+     - 56.6099
+     - 61.2449, 56.6099
+     - 1
+     - 267 s
+     - 267 s
+
+The rows ``loop_pm`` and ``loop_gear_pm`` hold both margins at the specification's 55°.
+A planted fault reruns its row at every corner, and the filter fault ``lpf_c2_decade``
+(C2 drawn at 160 pF) is aimed at ``loop_pm``, because the whole bench takes about 25
+minutes of wall time a corner. With that patch the mode gave 11.52° and 23.51° at the slow
+corner and 25.39° and 27.82° at the fast corner (``pm_deg`` and ``gear_pm_deg``,
+``signoff sim`` on 69cbd98, one worker).
+
 Ring sensitivity
 ----------------
 
