@@ -377,10 +377,15 @@ proc pump_json {currents {reset_ps {}}} {
     return "{\"codes\": [numbers [lsearch -all [lrepeat 16 x] x]], \"up_a\": [numbers $ups], \"dn_a\": [numbers $dns]$reset}"
 }
 
-# the params file, and the model run on it with the options given
-proc model_run {params options} {
+proc params_file {params} {
     set file [file join [bench::get dir] params.json]
     isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
+    return $file
+}
+
+# the params file, and the model run on it with the options given
+proc model_run {params options} {
+    set file [params_file $params]
     if {![file exists [bench::path model report.py]]} {
         error "params.json is written, but the model package (model/report.py) is not there to run"
     }
@@ -512,8 +517,7 @@ dict set params noise "\[[join [lmap entries [dict get $ring noise] {string rang
 
 bench::say cpu_s [bench::cpu_seconds]
 if {[llength $missing]} {
-    set file [file join [bench::get dir] params.json]
-    isf::write $file "{\n[join [lmap key [dict keys $params] {format {  "%s": %s} $key [dict get $params $key]}] ",\n"]\n}"
+    params_file $params
     error "params.json is incomplete, so the model does not run. Missing: [join $missing {; }]"
 }
 # the relock and spur runs of the model go on the bench's workers, which are free by now
