@@ -663,7 +663,7 @@ are read from the ``lpf`` netlist as in the whole bench, so a changed drawn valu
 the rows. The divider's delay is not measured, since the linear loop holds only the PFD's
 half-period sampling delay, and 25 ps of divider delay would take 0.05° at 6 MHz.
 
-.. list-table:: Loop mode against the whole bench (``signoff sim`` on 69cbd98; the whole bench from CI run 13)
+.. list-table:: Loop mode against the whole bench (``signoff sim``, typical on a9aedc5, slow and fast on 69cbd98; the whole bench from CI run 13)
    :header-rows: 1
 
    * - Corner
@@ -678,8 +678,8 @@ half-period sampling delay, and 25 ps of divider delay would take 0.05° at 6 MH
      - 59.0495
      - 62.1233, 59.0495
      - 2
-     - 166 s
-     - 257 s
+     - 172 s
+     - 259 s
    * - slow
      - 57.9099
      - 56.4017
