@@ -45,7 +45,7 @@ foreach row $rows {
     set name [dict get $row name]
     set limit [limit_text $row]
     set figure [dict get $row figure]
-    set source [expr {[string match model.* $figure] || [string match mismatch.* $figure] ? "model" : "schematic"}]
+    set source [expr {[regexp {^(model|model_loop|mismatch)\.} $figure] ? "model" : "schematic"}]
     if {[string match logic.* $figure] || [string match flow.* $figure]} { set source "logic" }
     set cells {}
     foreach corner $corners {

@@ -53,3 +53,12 @@ def test_markdown_rows(tmp_path):
     result = subprocess.run(["tclsh", str(ROOT / "scripts" / "results_table.tcl"), "-md", str(values), "run x"],
                             capture_output=True, text=True)
     assert "| power | ≤ 30 mW | 2.43 | — | — | schematic |" in result.stdout.splitlines()
+
+
+def test_loop_mode_rows_are_model_rows(tmp_path):
+    text = HEADER + ("loop_pm,ss_0p665v_125c,57.91,deg,configured\n"
+                     "gear_r_low,ss_0p665v_125c,0.53,,configured\n")
+    result = table(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    assert cells(result.stdout, "loop_pm") == ["≥ 55 deg", "—", "57.91", "—", "model"]
+    assert cells(result.stdout, "gear_r_low")[4] == "schematic"
