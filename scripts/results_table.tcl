@@ -95,7 +95,7 @@ foreach row $rows {
     set cells [cells_of $row $values $corners $margins]
     if {!$margins} {
         set figure [dict get $row figure]
-        set source [expr {[string match model.* $figure] || [string match mismatch.* $figure] ? "model" : "schematic"}]
+        set source [expr {[regexp {^(model|model_loop|mismatch)\.} $figure] ? "model" : "schematic"}]
         if {[string match logic.* $figure] || [string match flow.* $figure]} { set source "logic" }
         lappend cells $source
     }
