@@ -30,14 +30,18 @@ if {[dict get $result supply_6g] ne ""} {
     bench::say iring_ma [expr {1e3 * [dict get $result supply_6g]}]
 }
 
-# largest band step at each window end, from band 0 to 15
+# band steps at each window end, from band 0 to 15; binary band search needs every
+# band slower than the one below it, so the least step of both ends must stay above zero
+set every {}
 foreach end {0 1} name {step_lo_pct step_hi_pct} {
     set steps {}
     foreach a [lrange $bands 0 end-1] b [lrange $bands 1 end] {
         lappend steps [expr {100.0 * (double([lindex $a $end]) / [lindex $b $end] - 1)}]
     }
     bench::say $name [tcl::mathfunc::max {*}$steps]
+    lappend every {*}$steps
 }
+bench::say step_least_pct [tcl::mathfunc::min {*}$every]
 bench::say span_lo [expr {double([lindex $bands 0 0]) / [lindex $bands 15 0]}]
 bench::say span_hi [expr {double([lindex $bands 0 1]) / [lindex $bands 15 1]}]
 

@@ -291,8 +291,12 @@ project yet; such rows stand in ``signoff/pending``.
        bench's loop mode (RV-11) rather than at ``phase_margin``. The band fault (the
        bank's MSB capacitor drawn at the LSB size) moves neither ``range_low`` nor
        ``landing`` past its limit, because every band tunes over 4.5 to 27 times in
-       frequency across the window against the bank's 1.3 to 2.5, so it has no entry
-       yet (``fault-band-msb`` in ``signoff/pending``).
+       frequency across the window against the bank's 1.3 to 2.5 (``osc`` bench at the
+       fast corner with the fault on c9c6be1: ``fmin_ghz`` 0.435 and 1.965, ``landing``
+       0.259 and 0.453). It leaves band 7 11 to 27 % slower than band 8 there, which
+       binary band search cannot pass, so the ``band_msb_lsb`` entry is aimed at
+       ``band_order``, the least step between adjacent bands at either window end (at
+       least zero; +1.7 to +4.1 % without the fault in CI run 13's tuning tables).
    * - RV-7
      - CI took 51 to 56 minutes, most of it the loop bench's settling run at the fast
        corner.
