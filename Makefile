@@ -4,7 +4,7 @@ BENCH ?= osc
 CORNER ?= tt_0p70v_25c
 PYTHON ?= python3
 
-.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table wireload crossings clean
+.PHONY: all netlist logic cosim cosim-demo test signoff sim lock-full trim-table corner-table wireload crossings clean
 
 all: netlist logic
 
@@ -48,6 +48,11 @@ trim-table: netlist logic
 	set -o pipefail; TRIM_BANDS="$(TRIM_BANDS)" signoff sim $(CONFIG) trim_table --corner $(TRIM_CORNER) 2>&1 \
 		| tee -a runs/trim_table.txt; status=$$?; \
 		cat $(TRIM_LOG) >> runs/trim_table.txt; exit $$status
+
+# the model bench with the trim table of TABLE_CORNER's last complete make trim-table run
+TABLE_CORNER ?= ss_0p665v_125c
+corner-table: netlist logic
+	tclsh scripts/corner_table.tcl $(CONFIG) $(TABLE_CORNER) runs/trim_table.txt runs/corner_table.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, from a scratch
 # configuration under build/; CROSSINGS and CROSSING_BENCHES narrow the run, and every run

@@ -189,6 +189,7 @@ proc ring {fractions channels fref table} {
     set ring_top [pool::join top]
     lassign [tuning $lo $hi $preset_v $vcs $ring_top $channels $fref] curves channel_band
     set used [lsort -unique -integer $channel_band]
+    trim::require $table $used
 
     # lock point of each channel on its band, and the ring's pushing there
     set lock [dict create]
@@ -277,6 +278,14 @@ if {[file exists $table_file]} {
     set table [lreverse $codes]
 } else {
     lappend missing "the trim table ($table_file)"
+}
+# another table for a study outside the sign-off, such as the table derived at this corner
+if {[info exists ::env(MODEL_TRIM_TABLE)] && [string trim $::env(MODEL_TRIM_TABLE)] ne ""} {
+    set table [trim::table $::env(MODEL_TRIM_TABLE)]
+    puts "note: trim table from MODEL_TRIM_TABLE, band 0 first: [join $table] (- not derived),\
+ in place of the register defaults"
+} elseif {[llength $table]} {
+    puts "note: trim table from the register defaults, band 0 first: [join $table]"
 }
 
 # Every group of runs is a task on the bench's workers. The two long chains of runs that
@@ -429,7 +438,7 @@ if {[llength [info commands vreg::measure]]} {
 }
 
 if {[llength $table]} {
-    dict set params trim_table [numbers $table]
+    dict set params trim_table [numbers [trim::filled $table]]
 }
 dict set params isf "\[[join [dict get $ring isf] {, }]\]"
 dict set params noise "\[[join [lmap entries [dict get $ring noise] {string range $entries 1 end-1}] {, }]\]"

@@ -232,3 +232,34 @@ proc trim::model_report {configs shapes} {
     bench::say trim_least_c0_share $worst
     return [dict create no_crossing $missing least_share $worst]
 }
+
+# A trim table given as text, for the model bench's MODEL_TRIM_TABLE: sixteen codes from
+# band 0, "-" for a band with no derived code. The bench fails if a used band has none.
+proc trim::table {text} {
+    variable codes
+    set table [regexp -all -inline {\S+} $text]
+    if {[llength $table] != 16} {
+        error "a trim table holds 16 codes from band 0, not [llength $table]: \"$text\""
+    }
+    foreach code $table {
+        if {$code ne "-" && !([regexp {^[0-9]$} $code] && $code < $codes)} {
+            error "trim code \"$code\" is neither 0..[expr {$codes - 1}] nor - in \"$text\""
+        }
+    }
+    if {[lsearch -exact -not $table -] < 0} { error "the trim table \"$text\" holds no code" }
+    return $table
+}
+
+proc trim::require {table bands} {
+    foreach band $bands {
+        if {[lindex $table $band] eq "-"} {
+            error "the trim table ([join $table]) has no code for band $band, which a channel uses"
+        }
+    }
+}
+
+# codes for params.json: a band with no code holds the fallback, and no channel uses it
+proc trim::filled {table} {
+    variable fallback
+    return [lmap code $table {expr {$code eq "-" ? $fallback : $code}}]
+}
