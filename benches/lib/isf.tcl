@@ -344,11 +344,15 @@ proc isf::noise_deck {name band trim vring points sources drivers} {
     lappend lines ".control" "set wr_singlescale"
     set vectors [concat onoise_spectrum [lmap source $sources {string cat onoise_ $source}]]
     set index 0
+    # the first print empties the file, since a deck that runs again under a convergence aid
+    # would otherwise add its values to those of the failed run
+    set write >
     foreach point $points {
         lassign $point phase v1 v2 v3
         lappend lines "alter vn1 dc = $v1" "alter vn2 dc = $v2" "alter vn3 dc = $v3" "op"
         foreach driver $drivers {
-            lappend lines "print @n.$driver\[gm\] >> $values"
+            lappend lines "print @n.$driver\[gm\] $write $values"
+            set write >>
         }
         lappend lines "ac lin 1 1e9 1e9" \
             "let cnode = abs(imag(i($held))) / (2 * pi * 1e9)" "print cnode >> $values" \
