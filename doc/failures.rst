@@ -197,6 +197,15 @@ Band for the gain figure
    Choosing the band by the geometric mean of its end frequencies picked band 0. Fix:
    band 8 is measured at mid-window and the others scaled by their ratio at the top.
 
+Ring noise values of a run under a convergence aid
+   With the fast corner's derived table (code 5 in band 13), the ``model`` bench failed
+   with "60 gm values of xvco.xring.nmp1, expected 12" (``make corner-table`` on
+   597b227). One of the twelve bias points of band 13's ``.noise`` deck at 0.4135 V
+   found no operating point, so the deck ran again under each convergence aid in turn
+   up to ``rshunt=1e9``, and every run appended its gm values to the same file. Fix:
+   the deck's first print empties the file, so only the last run's values are read (on
+   7dd39de). That deck's figures carry the 1 GΩ shunt on every node.
+
 Divider
 -------
 
