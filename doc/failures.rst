@@ -204,7 +204,8 @@ Ring noise values of a run under a convergence aid
    found no operating point, so the deck ran again under each convergence aid in turn
    up to ``rshunt=1e9``, and every run appended its gm values to the same file. Fix:
    the deck's first print empties the file, so only the last run's values are read (on
-   7dd39de). That deck's figures carry the 1 GΩ shunt on every node.
+   7dd39de), and the trim scan's node-capacitance deck does the same. That deck's
+   figures carry the 1 GΩ shunt on every node.
 
 Divider
 -------

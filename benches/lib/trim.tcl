@@ -22,11 +22,14 @@ proc trim::cnode_deck {name band code vring rows} {
         lappend lines $line
     }
     lappend lines [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] [osc::options] ".control"
+    # the first print empties the file, as in isf::noise_deck
+    set write >
     foreach row $rows {
         lassign $row phase v1 v2 v3
         lappend lines "alter vn1 dc = $v1" "alter vn2 dc = $v2" "alter vn3 dc = $v3" \
             "ac lin 1 1e9 1e9" \
-            "let cnode = abs(imag(i($held))) / (2 * pi * 1e9)" "print cnode >> $values" "destroy all"
+            "let cnode = abs(imag(i($held))) / (2 * pi * 1e9)" "print cnode $write $values" "destroy all"
+        set write >>
     }
     lappend lines ".endc" ".end"
     return [bench::deck $name [join $lines \n]]
