@@ -44,15 +44,15 @@ CI run 13 equal those of the trim-table runs. If both used bands of a corner sha
 slope of c0 against ``vc``, the node c0 that CI run 13 measured at the lock points
 differs from the mid-window figures of the trim-table runs by at most 0.0011 at codes 0,
 4 and 7, against 0.014 to 0.017 a code step, so the codes hold. The trim-table runs were
-not repeated. At typical the derived table is the register table, so the three columns
-there are one run.
+not repeated. At typical the derived table is the register table, and its run through
+``make corner-table`` gave every figure of CI run 13 to the printed digit.
 
 Random jitter is integrated from 10 kHz to 100 MHz. Phase noise is the closed loop's at
 N = 16.0, the channel of the worst random jitter at every corner, read from the bench's
 phase-noise table. All figures are model estimates from simulated ISF sensitivities and
 device noise.
 
-.. list-table:: Typical, tt_0p70v_25c (CI run 13 for all three columns)
+.. list-table:: Typical, tt_0p70v_25c (derived table: make corner-table on 4adcde0)
    :header-rows: 1
 
    * - Figure

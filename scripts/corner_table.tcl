@@ -26,7 +26,9 @@ proc corner_table::derived {corner trim_record} {
     set found {}
     set runs {}
     foreach line [split [corner_table::text $trim_record] \n] {
-        if {[string match "make trim-table *" $line]} { lappend runs [list $line] } elseif {[llength $runs]} {
+        if {[string match "make trim-table *" $line]} {
+            lappend runs [list $line]
+        } elseif {[llength $runs]} {
             lset runs end [concat [lindex $runs end] [list $line]]
         }
     }
