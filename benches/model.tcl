@@ -264,6 +264,7 @@ proc ring {fractions channels fref table} {
     lassign [pool::join window] lo hi
     lassign [curves $fractions $channels $fref] curves channel_band
     set used [lsort -unique -integer $channel_band]
+    trim::require $table $used
 
     # lock point of each channel on its band, and the ring's pushing there
     set lock [dict create]
@@ -408,6 +409,14 @@ if {[file exists $table_file]} {
 } else {
     lappend missing "the trim table ($table_file)"
 }
+# another table for a study outside the sign-off, such as the table derived at this corner
+if {[info exists ::env(MODEL_TRIM_TABLE)] && [string trim $::env(MODEL_TRIM_TABLE)] ne ""} {
+    set table [trim::table $::env(MODEL_TRIM_TABLE)]
+    puts "note: trim table from MODEL_TRIM_TABLE, band 0 first: [join $table] (- not derived),\
+ in place of the register defaults"
+} elseif {[llength $table]} {
+    puts "note: trim table from the register defaults, band 0 first: [join $table]"
+}
 
 # Loop mode: the window, preset, the tuning curves that band search visits and the lock
 # points on them, the pump currents, the filter and gear, and the regulator's transfer,
@@ -510,7 +519,7 @@ if {[llength [info commands vreg::measure]]} {
 }
 
 if {[llength $table]} {
-    dict set params trim_table [numbers $table]
+    dict set params trim_table [numbers [trim::filled $table]]
 }
 dict set params isf "\[[join [dict get $ring isf] {, }]\]"
 dict set params noise "\[[join [lmap entries [dict get $ring noise] {string range $entries 1 end-1}] {, }]\]"

@@ -22,11 +22,14 @@ proc trim::cnode_deck {name band code vring rows} {
         lappend lines $line
     }
     lappend lines [osc::nodeset xvco.xdiv xvco.xout xvco.xdummy] [osc::options] ".control"
+    # the first print empties the file, as in isf::noise_deck
+    set write >
     foreach row $rows {
         lassign $row phase v1 v2 v3
         lappend lines "alter vn1 dc = $v1" "alter vn2 dc = $v2" "alter vn3 dc = $v3" \
             "ac lin 1 1e9 1e9" \
-            "let cnode = abs(imag(i($held))) / (2 * pi * 1e9)" "print cnode >> $values" "destroy all"
+            "let cnode = abs(imag(i($held))) / (2 * pi * 1e9)" "print cnode $write $values" "destroy all"
+        set write >>
     }
     lappend lines ".endc" ".end"
     return [bench::deck $name [join $lines \n]]
@@ -231,4 +234,35 @@ proc trim::model_report {configs shapes} {
     bench::say trim_no_crossing $missing %d
     bench::say trim_least_c0_share $worst
     return [dict create no_crossing $missing least_share $worst]
+}
+
+# A trim table given as text, for the model bench's MODEL_TRIM_TABLE: sixteen codes from
+# band 0, "-" for a band with no derived code. The bench fails if a used band has none.
+proc trim::table {text} {
+    variable codes
+    set table [regexp -all -inline {\S+} $text]
+    if {[llength $table] != 16} {
+        error "a trim table holds 16 codes from band 0, not [llength $table]: \"$text\""
+    }
+    foreach code $table {
+        if {$code ne "-" && !([regexp {^[0-9]$} $code] && $code < $codes)} {
+            error "trim code \"$code\" is neither 0..[expr {$codes - 1}] nor - in \"$text\""
+        }
+    }
+    if {[lsearch -exact -not $table -] < 0} { error "the trim table \"$text\" holds no code" }
+    return $table
+}
+
+proc trim::require {table bands} {
+    foreach band $bands {
+        if {[lindex $table $band] eq "-"} {
+            error "the trim table ([join $table]) has no code for band $band, which a channel uses"
+        }
+    }
+}
+
+# codes for params.json: a band with no code holds the fallback, and no channel uses it
+proc trim::filled {table} {
+    variable fallback
+    return [lmap code $table {expr {$code eq "-" ? $fallback : $code}}]
 }
