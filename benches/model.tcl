@@ -132,7 +132,7 @@ proc preset_point {} {
         "Vdd vdd 0 {vdd}" "Ven en 0 {vdd}" \
         "Xpreset en vc c1top vdd 0 preset" "Xlpf vc c1top 0 lpf" "Itest 0 vc 0" \
         [preset::nodeset] \
-        ".control" "op" "print v(vc) >> $values" "alter itest dc = 10u" "op" "print v(vc) >> $values" \
+        ".control" "op" "print v(vc) > $values" "alter itest dc = 10u" "op" "print v(vc) >> $values" \
         ".endc" ".end"] \n]]
     set handle [open $values]
     set text [read $handle]
