@@ -561,10 +561,7 @@ fallback code in every band. The Phase-domain model document gives the equations
 
 The Leeson fit and ``f3_ratio`` were the same in CI run 12.
 
-Noise rows with the trim table of each corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The noise rows with the trim table derived at each corner follow.
+.. include:: trim_modes.rst
 
 DTC range
 ~~~~~~~~~
@@ -951,12 +948,63 @@ copies in from ``ROUTED_PNG``).
 Short model mode
 ~~~~~~~~~~~~~~~~
 
-The short mode of the ``model`` bench and its rows follow.
+The ``model_loop`` bench runs the ``model`` bench's script in its loop mode
+(``tclsh benches/model.tcl loop``). It measures only what the loop's linear model needs
+at its corner: the control window and the preset, band search with the tuning near each
+channel's lock point, the pump currents of every code, the share of R that the gear
+leaves, and the regulator's transfer. R1, C1 and C2 are read from the ``lpf`` netlist,
+as in the whole bench. It then prints the loop's phase margin at every channel, locked
+and in the fast-lock gear, in the project's rows ``loop_pm`` and ``loop_gear_pm`` at the
+specification's 55°. Its figures equal the whole bench's ``pm_deg`` and ``gear_pm_deg``
+to the printed digit at every corner (62.12°, 57.91° and 61.24° locked, 59.05°, 56.40°
+and 56.61° in the gear at typical, slow and fast; ``signoff sim`` at typical on a9aedc5
+and at the slow and fast corners on 69cbd98, against CI run 13). It took 165 to 267 s of
+CPU a corner there, against the whole bench's 918 to 1164 s. ``doc/model.rst`` (Loop
+mode) describes it.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-The four planted faults and the rows that catch them follow.
+The sign-off plants four faults, each a slip that a designer could make, in a copy of
+the project and reruns the row that must catch it at every corner of that row. Each is a
+patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with the fault, by hand
+   * - ``band_msb_lsb``
+     - the band bank's MSB capacitor drawn at the LSB size (19 fF in place of 152 fF)
+     - ``band_order`` (``osc`` bench)
+     - band 7 runs 11 to 27 % below band 8 at the fast corner's window ends (``osc``
+       bench at the fast corner with the patch on c9c6be1)
+   * - ``lpf_c2_decade``
+     - the loop filter's C2 drawn at 160 pF in place of 16 pF
+     - ``loop_pm`` (``model_loop`` bench)
+     - 11.5° locked and 23.5° in the gear at the slow corner, 25.4° and 27.8° at the
+       fast corner (``model_loop`` on 69cbd98 with the patch)
+   * - ``lms_no_highpass``
+     - the LMS regressor taken as sign(h − ½), without its high-pass
+     - ``logic_bench`` (``logic`` bench)
+     - 8 failed cases (CI run 13)
+   * - ``flow_no_derate``
+     - the 5 % derate left out of the flow's timing script
+     - ``flow_derate`` (``flow`` bench)
+     - a derate of 0 read back from the timing engine
+
+The band fault moves neither ``range_low`` nor ``landing`` past its limit, because every
+band tunes over 4.5 to 27 times in frequency across the control window against the
+bank's span of 1.3 to 2.5, so every band still reaches below 4 GHz and band search still
+lands inside the half-window (``fmin_ghz`` 0.435 and 1.965 GHz, ``landing`` 0.259 and
+0.453 at the fast corner's two temperature ends with the fault). Binary band search
+needs every band slower than the one below it, so the project's row ``band_order``
+holds the least step between adjacent bands at either window end at zero or above. The
+C2 fault stands in for the trim legs swapped, which moves no model row (design review
+RV-6), and is aimed at the short model mode, since the whole ``model`` bench takes 25 to
+28 minutes a corner in CI (RV-11).
 
 Plots
 ~~~~~
