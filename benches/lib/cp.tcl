@@ -325,6 +325,8 @@ proc cp::sense_deck {code} {
     }
     lappend lines [cp::sense_start early 0] ".save v(ref) v(xs.clk) v(early)" ".tran 1p 1.9n 0 1p" \
         ".meas tran delay trig v(ref) val=$half rise=1 targ v(xs.clk) val=$half rise=1" \
+        ".meas tran early_rise trig v(ref) val=$half rise=1 targ v(early) val=$half rise=1" \
+        ".meas tran early_fall trig v(ref) val=$half rise=2 targ v(early) val=$half fall=1" \
         ".meas tran early_ahead find v(early) at=0.9n" \
         ".meas tran early_behind find v(early) at=1.9n" .end
     set name cp_sense_[expr {$code < 0 ? "m[expr {-$code}]" : $code}]
@@ -457,11 +459,19 @@ proc cp::sense {{msb 1}} {
     set codes [expr {$msb ? {-16 -1 0 15} : {-16 0 15}}]
     set logs [cp::sense_runs [lmap code $codes {cp::sense_deck $code}]]
     set vdd [bench::get vdd]
+    set outputs {}
     foreach code $codes log $logs {
-        set figures [bench::figures $log {delay early_ahead early_behind}]
+        set figures [bench::figures $log {delay early_rise early_fall early_ahead early_behind}]
         set delay($code) [expr {[dict get $figures delay] * 1e12}]
         if {[dict get $figures early_ahead] < 0.8 * $vdd || [dict get $figures early_behind] > 0.2 * $vdd} {
             error "sense_ff at trim $code: early does not follow the order of div and ref"
+        }
+        foreach edge {early_rise early_fall} {
+            set seconds [dict get $figures $edge]
+            if {$seconds <= 0 || $seconds > 500e-12} {
+                error "sense_ff at trim $code: $edge of $seconds s is not a clock-to-output delay"
+            }
+            lappend outputs [expr {$seconds * 1e12}]
         }
     }
     set result [dict create]
@@ -471,6 +481,7 @@ proc cp::sense {{msb 1}} {
     dict set result skew_hi_ps [expr {$delay(15) - $delay(0)}]
     if {$msb} { dict set result skew_msb_step_ps [expr {$delay(0) - $delay(-1)}] }
     dict set result sense_clock_ps $delay(0)
+    dict set result sense_early_delay_ps [tcl::mathfunc::max {*}$outputs]
 
     # decision point: positive means div must arrive that much after ref for early to go
     # low; the offset is the middle of the points after a late and after an early sample
