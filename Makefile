@@ -26,6 +26,11 @@ sim: netlist logic
 clean:
 	rm -rf build
 
+# the logic through the kit's stock OpenROAD flow, outputs under build/flow
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
+
 # the whole loop on transistors from preset codes at typical, CYCLES reference cycles;
 # every run is appended to its record, failures too
 CYCLES ?= 375

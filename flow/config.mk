@@ -1,0 +1,27 @@
+export FRACN_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+export PLATFORM = asap7
+export DESIGN_NAME = fracn_logic
+export DESIGN_NICKNAME = fracn_logic
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(FRACN_ROOT)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(FRACN_ROOT)/rtl
+export SDC_FILE = $(FRACN_ROOT)/flow/constraint.sdc
+
+# synthesis at the slow corner, repair at both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 15
+
+# sparse floorplan so that routing stays short
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+export SKIP_LAST_GASP = 1
+
+# timing is far from the 4 ns clock, so the short area script maps faster
+export ABC_AREA = 1
