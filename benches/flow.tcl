@@ -80,6 +80,9 @@ proc flow::parse_timing {text} {
         foreach {check delay} {setup max hold min} {
             set slack [flow::one "^worst slack $delay (\\S+)\\s*\$" $body "$delay slack at $corner"]
             if {![flow::is_number $slack]} { error "timing report: $delay slack at $corner is '$slack'" }
+            if {$slack * $scale >= [dict get $result clock_period_ns]} {
+                error "timing report: $delay slack at $corner is a clock period or more, so nothing was timed"
+            }
             dict set result ${check}_slack_${corner}_ns [expr {$slack * $scale}]
         }
     }

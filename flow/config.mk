@@ -23,5 +23,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 export SKIP_LAST_GASP = 1
 
-# timing is far from the 4 ns clock, so the short area script maps faster
+# Timing is far from the 4 ns clock, so the short area script maps. Yosys's own generic
+# ABC pass ahead of it ran for over 10 minutes on the multipliers, and is left out.
 export ABC_AREA = 1
+export SYNTH_ARGS = -noabc

@@ -10,6 +10,16 @@ set report [file join $::env(REPORTS_DIR) 7_timing.rpt]
 set handle [open $report w]
 close $handle
 
+proc capture {args} {
+    global report
+    sta::redirect_file_append_begin $report
+    try {
+        uplevel 1 $args
+    } finally {
+        sta::redirect_file_end
+    }
+}
+
 proc section {title} {
     global report
     set handle [open $report a]
@@ -25,50 +35,49 @@ proc line {text} {
 }
 
 section units
-report_units >> $report
+capture report_units
 
 section clocks
-report_clock_properties >> $report
+capture report_clock_properties
 
 foreach corner $::env(CORNERS) {
     section "corner $corner"
-    report_worst_slack -max -corner $corner -digits 3 >> $report
-    report_worst_slack -min -corner $corner -digits 3 >> $report
-    report_checks -path_delay max -corner $corner -format full_clock_expanded >> $report
-    report_checks -path_delay min -corner $corner -format full_clock_expanded >> $report
+    set scene [sta::find_scene $corner]
+    foreach delay {max min} {
+        line "worst slack $delay [sta::format_time [sta::worst_slack_scene $scene $delay] 3]"
+    }
+    capture report_checks -path_delay max -corner $corner -format full_clock_expanded
+    capture report_checks -path_delay min -corner $corner -format full_clock_expanded
 }
 
 section "power slow"
-report_power -corner slow >> $report
+capture report_power -corner slow
 
 section area
-report_design_area >> $report
-report_cell_usage >> $report
+capture report_design_area
+capture report_cell_usage
 
-# The derate is read back from the timing engine: the arrival at the end of one path
-# launched on a rising clk_ref edge, with the constraints' derate and then without it.
-# Every delay on such a path is a cell or wire delay, so the ratio is the derate itself.
-proc arrival {delay} {
-    set ends [find_timing_paths -path_delay $delay -corner slow -rise_from [get_clocks clk_ref] \
-        -to [all_registers -data_pins] -group_path_count 1 -endpoint_path_count 1]
-    if {[llength $ends] != 1} { error "no $delay path from clk_ref to a register" }
+# The derate is read back from the timing engine: the arrival at the end of the worst
+# path launched by a rising clk_ref edge at a register, with the constraints' derate and
+# then without it. Every delay on such a path is a cell or wire delay, so the ratio is
+# the derate itself.
+proc worst_path {delay from to} {
+    set ends [find_timing_paths -path_delay $delay -corner slow -rise_from $from -to $to \
+        -sort_by_slack -group_path_count 1 -endpoint_path_count 1]
+    if {![llength $ends]} { error "no $delay path from a clk_ref register" }
     set end [lindex $ends 0]
-    set points [get_property $end points]
-    return [list [get_property [lindex $points end] pin] [get_property [lindex $points end] arrival]]
+    set last [lindex [get_property $end points] end]
+    return [list [get_property $end startpoint] [get_property $last pin] [get_property $last arrival]]
 }
 
 section derate
-set derated [dict create]
+set launch [all_registers -rise_clock clk_ref -clock_pins]
 foreach delay {max min} {
-    lassign [arrival $delay] pin time
-    dict set derated $delay [list $pin $time]
+    set derated($delay) [worst_path $delay $launch [all_registers -data_pins]]
 }
 unset_timing_derate
 foreach delay {max min} {
-    lassign [dict get $derated $delay] pin time
-    set ends [find_timing_paths -path_delay $delay -corner slow -rise_from [get_clocks clk_ref] \
-        -to $pin -group_path_count 1 -endpoint_path_count 1]
-    set points [get_property [lindex $ends 0] points]
-    set plain [get_property [lindex $points end] arrival]
-    line "$delay [get_full_name $pin] derated $time plain $plain"
+    lassign $derated($delay) start end time
+    lassign [worst_path $delay $start $end] - - plain
+    line "$delay [get_full_name $end] derated $time plain $plain"
 }

@@ -93,9 +93,11 @@ def test_nanosecond_units_are_not_scaled(tmp_path):
     text = known().replace(" time 1ps", " time 1ns").replace("4000.00        0.00  2000.00",
                                                                "4.00        0.00  2.00")
     text = text.replace("3500.00        0.00  1750.00", "3.50        0.00  1.75")
+    text = text.replace("worst slack max 1250.500", "worst slack max 1.2505")
     figures = timing(tmp_path, text)
     assert figures["clock_period_ns"] == pytest.approx(4.0)
-    assert figures["setup_slack_slow_ns"] == pytest.approx(1250.5)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(1.2505)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(12.25)
 
 
 def test_garbled_slack_fails(tmp_path):
@@ -117,6 +119,11 @@ def test_missing_clock_fails(tmp_path):
 def test_infinite_slack_fails(tmp_path):
     result = timing(tmp_path, known().replace("worst slack min 12.250", "worst slack min INF"))
     assert result.startswith("failed")
+
+
+def test_slack_of_a_period_or_more_fails(tmp_path):
+    result = timing(tmp_path, known().replace("worst slack min 12.250", "worst slack min 1.000e+30"))
+    assert result.startswith("failed") and "nothing was timed" in result
 
 
 def test_unknown_time_unit_fails(tmp_path):
