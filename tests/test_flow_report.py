@@ -95,6 +95,8 @@ def test_nanosecond_units_are_not_scaled(tmp_path):
     text = text.replace("3500.00        0.00  1750.00", "3.50        0.00  1.75")
     text = text.replace("worst slack max 1250.500", "worst slack max 1.2505")
     text = text.replace("worst slack min 12.250", "worst slack min 0.01225")
+    text = text.replace("worst slack max 2875.125", "worst slack max 2.875125")
+    text = text.replace("worst slack min -3.500", "worst slack min -0.0035")
     figures = timing(tmp_path, text)
     assert figures["clock_period_ns"] == pytest.approx(4.0)
     assert figures["setup_slack_slow_ns"] == pytest.approx(1.2505)
