@@ -99,12 +99,17 @@ proc flow::parse_timing {text} {
     }
     set late [expr {100.0 * ($ratio(max) - 1)}]
     set early [expr {100.0 * (1 - $ratio(min))}]
-    dict set result derate_pct [expr {min($late, $early)}]
+    # OpenSTA adds delays in single precision, which leaves about 1e-6 of rounding in the
+    # ratio, so the derate is read to 0.01 %
+    dict set result derate_pct [expr {round(100 * min($late, $early)) / 100.0}]
 
     # area, cells and power
     set body [flow::section $sections area]
     dict set result area_um2 [flow::one "^Design area ($number) um\\^2" $body "design area"]
-    dict set result cells [flow::one "^\\s*Total\\s+(\\d+)\\s+$number" $body "cell total"]
+    set total [flow::one "^\\s*Total\\s+(\\d+)\\s+$number" $body "cell total"]
+    set fill 0
+    regexp -line "^\\s*Fill cell\\s+(\\d+)\\s+$number" $body -> fill
+    dict set result cells [expr {$total - $fill}]
     set body [flow::section $sections "power slow"]
     set watts [flow::one "^Total\\s+$number\\s+$number\\s+$number\\s+($number)\\s" $body "total power"]
     dict set result power_uw [expr {$watts * 1e6}]

@@ -83,6 +83,17 @@ def test_derate_is_the_smaller_side_in_either_order(tmp_path):
     assert timing(tmp_path, swapped)["derate_pct"] == pytest.approx(5.0)
 
 
+def test_single_precision_rounding_reads_as_the_derate(tmp_path):
+    # arrivals of the first flow run on fdbe575
+    text = known().replace("derated 57.000000 plain 60.000000", "derated 194.760468 plain 205.011017")
+    assert timing(tmp_path, text)["derate_pct"] == 5.0
+
+
+def test_derate_of_a_hundredth_less_reads_below_five(tmp_path):
+    text = known().replace("derated 57.000000 plain 60.000000", "derated 57.006000 plain 60.000000")
+    assert timing(tmp_path, text)["derate_pct"] == pytest.approx(4.99)
+
+
 def test_no_derate_reads_zero(tmp_path):
     plain = known().replace("derated 636.000000", "derated 600.000000").replace("derated 57.000000",
                                                                                 "derated 60.000000")
