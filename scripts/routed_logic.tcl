@@ -32,6 +32,17 @@ if {$status || ![file exists $png]} {
     puts stderr "routed_logic: openroad did not write $png:\n$message"
     exit 1
 }
+
+# a palette of 32 colours keeps the file small
+set quantize {
+import sys
+from PIL import Image
+Image.open(sys.argv[1]).convert("RGB").quantize(colors=32).save(sys.argv[1], optimize=True)
+}
+if {[catch {exec python3 -c $quantize $png 2>@1} message]} {
+    puts stderr "routed_logic: could not reduce $png to a palette:\n$message"
+    exit 1
+}
 if {[file size $png] > 150000} {
     puts stderr "routed_logic: $png is [file size $png] bytes, above 150 kB"
     exit 1
