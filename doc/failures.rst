@@ -1291,3 +1291,21 @@ Pump UP/DN mismatch against the skew trim's range
    ``tests/cases/params_tt_model.json`` was rewritten from the ``model`` run on a489340,
    which matches the 1x baseline above in every field but ``run``.
    The power bench was not rerun for the extra 60 µA.
+
+Logic physical design
+---------------------
+
+Synthesis time in the stock flow
+   The first two flow runs spent more than 10 minutes in Yosys's generic ABC pass ahead of
+   the technology mapping, with the speed script and then with the area script, and were
+   stopped there. Cause: that pass's sequential and choice steps on the multipliers (the
+   same pass of ``make logic`` works on a netlist without the flow's Kogge-Stone carry
+   map). Fix: ``SYNTH_ARGS = -noabc`` and ``ABC_AREA = 1``, after which synthesis took
+   39 s (flow run on fdbe575).
+
+Derate read back below 5 %
+   The first complete flow run (fdbe575) read the derate as 4.999995 %: the late ratio
+   1859.937256 / 1771.368896 ps and the early ratio 194.760468 / 205.011017 ps. Cause:
+   OpenSTA adds delays in single precision, so the ratio of two arrivals carries about
+   1e-6 of rounding. Fix: the bench reads the derate to 0.01 %, which a derate of 4.99 %
+   still fails (``tests/test_flow_report.py``).

@@ -563,6 +563,138 @@ keeps counting). Only the edge counter and the ratio path must work then. The DT
 LMS are not used in that step, and any value the modulator's accumulators hold is a valid
 state, so a violated cycle there costs only a phase step before the loop closes.
 
+Physical design
+---------------
+
+``make flow`` (``scripts/flow.tcl``) takes ``fracn_logic`` through the stock OpenROAD
+flow for the asap7 platform (``$FLOW_HOME``, by default ``/opt/orfs/flow``). The flow's
+design configuration is ``flow/config.mk`` and its constraints ``flow/constraint.sdc``.
+Every output goes under ``build/flow`` (the flow's ``WORK_HOME``), and every run starts
+from an empty folder on two threads. Yosys's ABC writes its scratch files in a short
+folder under ``/tmp`` for the length of the run. After the flow's last step, the same
+script runs ``flow/timing.tcl`` through the flow's ``run`` target. It loads
+``6_final.odb`` with the final extracted parasitics and both corners' libraries, and
+writes ``7_timing.rpt`` in the flow's report folder. The flow's ``make lvs`` is not run,
+since it fails as installed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - front end
+     - ``read_slang`` (``SYNTH_HDL_FRONTEND``)
+     - the RTL is SystemVerilog
+   * - synthesis corner
+     - ``CORNER = WC``
+     - Yosys and ABC map against the slow library
+   * - timing corners
+     - ``CORNERS = slow fast``, with the kit's ``WC_NLDM_LIB_FILES`` and
+       ``BC_NLDM_LIB_FILES``
+     - every repair step sees both
+   * - hold margin
+     - 15 ps (``HOLD_SLACK_MARGIN``)
+     - hold is repaired with some room at both corners
+   * - mapping
+     - ``ABC_AREA = 1``, ``SYNTH_ARGS = -noabc``
+     - see below
+   * - floorplan
+     - ``CORE_UTILIZATION = 40``, ``PLACE_DENSITY = 0.55``, 2 µm core margin
+     - a sparse floorplan routes quickly
+   * - repair
+     - ``SKIP_LAST_GASP = 1``
+     - no extra repair passes
+
+Yosys's own generic ABC pass, which the stock synthesis runs ahead of the technology
+mapping, ran for more than 10 minutes on the multipliers without finishing, so it is left
+out. The mapping ABC pass then uses the short area script. The slack at a 4.0 ns clock
+is large, so the speed script is not needed.
+
+Both clocks (``clk_ref`` and ``div_clk``) are 4.0 ns at their ports. The constraints set
+a derate of 5 % on every cell and wire delay (``set_timing_derate -early 0.95`` and
+``-late 1.05``). The flow writes the constraints again after each step with the derate in
+them, so every placement, tree and repair step times against it. The APB inputs, the
+static controls and the reference-domain outputs have 20 % of the period outside the
+logic. ``ratio`` and ``dtc_code`` are taken by the divider and the DTC at the falling
+``div_clk`` edge, so their output delay of 20 % of the period is counted from that edge.
+
+The ``early`` input has an input delay of 73.8 ps against the rising ``div_clk`` edge.
+This is the worst delay from the reference edge to ``early`` over trim codes −16, −1, 0
+and 15 and both output edges, with 1 fF on ``early`` (``sense_early_delay_ps`` of the
+``cp`` bench at ss_0p665v_125c on 75d0cea). In lock the reference and divider edges
+coincide, and the capture is at the falling edge, 2 ns later. The clock-domain crossings
+are all two-flop synchronisers, toggles with held values, a Gray count, or quasi-static
+values. Every path between the two clocks is therefore held to one period of data path
+without clock latency (``set_max_delay -ignore_clock_latency``), which keeps the Gray
+count's bits within one destination cycle, and has no hold check.
+
+The ``flow`` bench (``benches/flow.tcl``) runs ``scripts/flow.tcl`` into the bench's own
+folder and reads its figures from the flow's reports. A missing report, section or
+figure fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+   * - ``clock_period_ns``
+     - the longer of the two clocks' periods in ``report_clock_properties``, with the
+       time unit from ``report_units``
+   * - ``setup_slack_slow_ns``, ``setup_slack_fast_ns``, ``hold_slack_slow_ns``,
+       ``hold_slack_fast_ns``
+     - worst slack of each corner alone, on the final layout with its extracted
+       parasitics; a slack of a clock period or more fails as untimed
+   * - ``derate_pct``
+     - the arrival at the end of the worst setup path and the worst hold path launched
+       by a rising ``clk_ref`` edge at a register, first as constrained, then after
+       ``unset_timing_derate``. The smaller of the late and early ratios' distance from 1
+       is read to 0.01 %, because OpenSTA adds delays in single precision.
+   * - ``violations``
+     - the violations listed in the detailed router's ``5_route_drc.rpt``, which must
+       equal the last count in its log
+   * - ``cells``, ``area_um2``, ``power_uw``
+     - ``report_cell_usage`` without fill cells, ``report_design_area``, and
+       ``report_power`` at the slow corner
+   * - ``wall_s``, ``cpu_s``
+     - the bench's own wall time and the CPU time of the flow's processes
+
+The planted fault ``tests/faults/flow_no_derate.patch`` (a deliberate test bug) removes the
+derate from the constraints, and ``derate_pct`` then reads 0.
+
+The layout below is the routed logic of the ``make flow`` run on fdbe575, drawn by
+``scripts/routed_logic.tcl`` (which takes the flow's output folder) with fill cells hidden.
+
+.. image:: plots/routed_logic.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die, core
+     - 72.9 µm × 72.9 µm, 4718 µm² of core
+   * - standard-cell area
+     - 1988 µm², 42 % of the core
+   * - cells without fill
+     - 19 109, of which 1042 registers, 10 352 gates, 5383 inverters, 1044 tie cells,
+       764 tap cells, 393 repair buffers, 93 clock buffers and 38 clock inverters
+   * - power at the slow corner
+     - 3.78 mW, from OpenSTA's default input activity with no simulated activity
+   * - setup slack, slow and fast
+     - 0.482 ns, 0.852 ns
+   * - hold slack, slow and fast
+     - 0.0525 ns, 0.0207 ns
+   * - derate read back
+     - 5.00 %
+   * - routing violations
+     - 0
+   * - wall and CPU time
+     - 1813 s and 3285 s, of which the detailed router took 1218 s of wall time
+
+These figures are from ``make flow``'s script run on fdbe575 at ``nice 5`` on two threads,
+with the machine's other cores busy.
+
 Verification
 ------------
 
