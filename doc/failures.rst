@@ -1296,12 +1296,13 @@ Logic physical design
 ---------------------
 
 Synthesis time in the stock flow
-   The first two flow runs spent more than 10 minutes in Yosys's generic ABC pass ahead of
-   the technology mapping, with the speed script and then with the area script, and were
-   stopped there. Cause: that pass's sequential and choice steps on the multipliers (the
-   same pass of ``make logic`` works on a netlist without the flow's Kogge-Stone carry
-   map). Fix: ``SYNTH_ARGS = -noabc`` and ``ABC_AREA = 1``, after which synthesis took
-   39 s (flow run on fdbe575).
+   The first two flow runs were stopped in Yosys's generic ABC pass, which the stock
+   synthesis runs ahead of the technology mapping, after 6 and 10 minutes in it (the
+   mapping set to the speed script in the first run and to the area script in the
+   second). Cause: not isolated. That pass runs ABC's default script (``&fraig``,
+   ``scorr``, ``dc2``, ``dretime``, ``&dch``, ``&nf``) over the whole flattened logic with
+   its three multipliers. Fix: ``SYNTH_ARGS = -noabc`` and ``ABC_AREA = 1``, after which
+   synthesis took 39 s (flow run on fdbe575).
 
 Derate read back below 5 %
    The first complete flow run (fdbe575) read the derate as 4.999995 %: the late ratio
