@@ -695,9 +695,9 @@ The layout below is the routed logic of the ``make flow`` run on fdbe575, drawn 
 These figures are from ``make flow``'s script run on fdbe575 at ``nice 5`` on two threads,
 with the machine's other cores busy. The ``flow`` bench at tt_0p70v_25c on 6041fbd gave
 the same slacks, derate, violations, cells, area and power, in 1778 s of wall time and
-3208 s of CPU. The routing took 20 minutes in both runs, so the flow is the longest single
-job of the sign-off after the model benches. A floorplan that routes faster has not been
-tried.
+3208 s of CPU. The detailed router took 20 minutes in both runs, and the whole flow takes
+about as long as the model benches in CI run 12 (1511 to 1680 s). A floorplan that routes
+faster has not been tried.
 
 Verification
 ------------
