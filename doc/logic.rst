@@ -601,13 +601,13 @@ since it fails as installed.
      - see below
    * - floorplan
      - ``CORE_UTILIZATION = 40``, ``PLACE_DENSITY = 0.55``, 2 µm core margin
-     - a sparse floorplan routes quickly
+     - room for repair buffers and routing
    * - repair
      - ``SKIP_LAST_GASP = 1``
      - no extra repair passes
 
 Yosys's own generic ABC pass, which the stock synthesis runs ahead of the technology
-mapping, ran for more than 10 minutes on the multipliers without finishing, so it is left
+mapping, ran for more than 10 minutes on this logic without finishing, so it is left
 out. The mapping ABC pass then uses the short area script. The slack at a 4.0 ns clock
 is large, so the speed script is not needed.
 

@@ -16,7 +16,7 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 15
 
-# sparse floorplan so that routing stays short
+# floorplan
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
@@ -24,6 +24,6 @@ export PLACE_DENSITY = 0.55
 export SKIP_LAST_GASP = 1
 
 # Timing is far from the 4 ns clock, so the short area script maps. Yosys's own generic
-# ABC pass ahead of it ran for over 10 minutes on the multipliers, and is left out.
+# ABC pass ahead of it ran for over 10 minutes on this logic, and is left out.
 export ABC_AREA = 1
 export SYNTH_ARGS = -noabc

@@ -19,7 +19,9 @@ if {![file exists $odb]} {
 }
 
 # fill cells hidden, so that the rows show the logic's own cells
-set script [file join [file dirname $png] .routed_logic_[pid].tcl]
+set base /tmp
+if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} { set base $::env(TMPDIR) }
+set script [file join $base routed_logic_[pid].tcl]
 set handle [open $script w]
 puts $handle "read_db {$odb}"
 puts $handle "gui::set_display_controls {Instances/Physical/*} visible false"
