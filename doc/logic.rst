@@ -660,7 +660,9 @@ figure fails the bench.
      - the bench's own wall time and the CPU time of the flow's processes
 
 The planted fault ``tests/faults/flow_no_derate.patch`` (a deliberate test bug) removes the
-derate from the constraints, and ``derate_pct`` then reads 0.
+derate from the constraints. The bench, run by hand on a copy of 61e252c with the patch
+applied, read ``derate_pct`` as 0 with every other row still met (setup slack 0.517 and
+0.867 ns, hold slack 0.0625 and 0.0251 ns, no violations).
 
 The layout below is the routed logic of the ``make flow`` run on fdbe575, drawn by
 ``scripts/routed_logic.tcl`` (which takes the flow's output folder) with fill cells hidden.
