@@ -1301,3 +1301,22 @@ Pump UP/DN mismatch against the skew trim's range
    ``tests/cases/params_tt_model.json`` was rewritten from the ``model`` run on a489340,
    which matches the 1x baseline above in every field but ``run``.
    The power bench was not rerun for the extra 60 µA.
+
+Logic physical design
+---------------------
+
+Synthesis time in the stock flow
+   The first two flow runs were stopped in Yosys's generic ABC pass, which the stock
+   synthesis runs ahead of the technology mapping, after 6 and 10 minutes in it (the
+   mapping set to the speed script in the first run and to the area script in the
+   second). Cause: not isolated. That pass runs ABC's default script (``&fraig``,
+   ``scorr``, ``dc2``, ``dretime``, ``&dch``, ``&nf``) over the whole flattened logic with
+   its three multipliers. Fix: ``SYNTH_ARGS = -noabc`` and ``ABC_AREA = 1``, after which
+   synthesis took 39 s (flow run on fdbe575).
+
+Derate read back below 5 %
+   The first complete flow run (fdbe575) read the derate as 4.999995 %: the late ratio
+   1859.937256 / 1771.368896 ps and the early ratio 194.760468 / 205.011017 ps. Cause:
+   OpenSTA adds delays in single precision, so the ratio of two arrivals carries about
+   1e-6 of rounding. Fix: the bench reads the derate to 0.01 %, which a derate of 4.99 %
+   still fails (``tests/test_flow_report.py``).
