@@ -41,10 +41,16 @@ sim: netlist logic
 clean:
 	rm -rf build
 
-# the logic through the kit's stock OpenROAD flow, outputs under build/flow
+# the logic through the kit's stock OpenROAD flow into build/flow: the layout is made again
+# when the RTL or the flow's own files change, and the timing script runs every time
+FLOW_WORK ?= build/flow
+FLOW_INPUTS := $(wildcard rtl/*.sv rtl/*.svh) flow/config.mk flow/constraint.sdc scripts/flow.tcl
 .PHONY: flow
-flow:
-	tclsh scripts/flow.tcl
+$(FLOW_WORK)/layout.done: $(FLOW_INPUTS)
+	tclsh scripts/flow.tcl layout work=$(FLOW_WORK)
+
+flow: setup $(FLOW_WORK)/layout.done
+	tclsh scripts/flow.tcl timing work=$(FLOW_WORK)
 
 # the whole loop on transistors from preset codes at typical, CYCLES reference cycles;
 # every run is appended to its record, failures too

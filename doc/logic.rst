@@ -569,13 +569,15 @@ Physical design
 ``make flow`` (``scripts/flow.tcl``) takes ``fracn_logic`` through the stock OpenROAD
 flow for the asap7 platform (``$FLOW_HOME``, by default ``/opt/orfs/flow``). The flow's
 design configuration is ``flow/config.mk`` and its constraints ``flow/constraint.sdc``.
-Every output goes under ``build/flow`` (the flow's ``WORK_HOME``), and every run starts
-from an empty folder on two threads. Yosys's ABC writes its scratch files in a short
-folder under ``/tmp`` for the length of the run. After the flow's last step, the same
-script runs ``flow/timing.tcl`` through the flow's ``run`` target. It loads
-``6_final.odb`` with the final extracted parasitics and both corners' libraries, and
-writes ``7_timing.rpt`` in the flow's report folder. The flow's ``make lvs`` is not run,
-since it fails as installed.
+Every output goes under ``build/flow`` (the flow's ``WORK_HOME``). The layout step runs
+the stock flow from an empty folder on two threads (``FLOW_CORES`` sets more), and make
+runs it again only when the RTL, ``flow/config.mk``, ``flow/constraint.sdc`` or the
+script is newer than the finished layout. Yosys's ABC writes its scratch files in a short
+folder under ``/tmp`` for the length of the run. The timing step then runs the timing
+script ``flow/timing.tcl`` through the flow's ``run`` target, every time. It loads
+``6_final.odb`` with the final extracted parasitics and both corners' libraries, applies
+the 5 % derate, and writes ``7_timing.rpt`` in the flow's report folder. The flow's
+``make lvs`` is not run, since it fails as installed.
 
 .. list-table::
    :header-rows: 1
@@ -593,9 +595,11 @@ since it fails as installed.
      - ``CORNERS = slow fast``, with the kit's ``WC_NLDM_LIB_FILES`` and
        ``BC_NLDM_LIB_FILES``
      - every repair step sees both
-   * - hold margin
-     - 15 ps (``HOLD_SLACK_MARGIN``)
-     - hold is repaired with some room at both corners
+   * - repair margins
+     - 200 ps for setup, 50 ps for hold (``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``)
+     - the derate is applied by the timing script alone, so repair keeps room for it:
+       5 % of the period, and about a tenth of the clock tree's latency (120 to 200 ps)
+       for hold
    * - mapping
      - ``ABC_AREA = 1``, ``SYNTH_ARGS = -noabc``
      - see below
@@ -611,10 +615,11 @@ mapping, ran for more than 10 minutes on this logic without finishing, so it is 
 out. The mapping ABC pass then uses the short area script. The slack at a 4.0 ns clock
 is large, so the speed script is not needed.
 
-Both clocks (``clk_ref`` and ``div_clk``) are 4.0 ns at their ports. The constraints set
-a derate of 5 % on every cell and wire delay (``set_timing_derate -early 0.95`` and
-``-late 1.05``). The flow writes the constraints again after each step with the derate in
-them, so every placement, tree and repair step times against it. The APB inputs, the
+Both clocks (``clk_ref`` and ``div_clk``) are 4.0 ns at their ports. The timing script
+sets a derate of 5 % on every cell and wire delay of the final layout
+(``set_timing_derate -early 0.95`` and ``-late 1.05``), and the flow's repair steps keep
+the margins above for it. The first layouts (fdbe575 and 6041fbd below) carried the
+derate in the constraints through every step instead. The APB inputs, the
 static controls and the reference-domain outputs have 20 % of the period outside the
 logic. ``ratio`` and ``dtc_code`` are taken by the divider and the DTC at the falling
 ``div_clk`` edge, so their output delay of 20 % of the period is counted from that edge.
@@ -629,9 +634,10 @@ values. Every path between the two clocks is therefore held to one period of dat
 without clock latency (``set_max_delay -ignore_clock_latency``), which keeps the Gray
 count's bits within one destination cycle, and has no hold check.
 
-The ``flow`` bench (``benches/flow.tcl``) runs ``scripts/flow.tcl`` into the bench's own
-folder and reads its figures from the flow's reports. A missing report, section or
-figure fails the bench.
+The ``flow`` bench (``benches/flow.tcl``) runs ``make flow`` into ``build/flow`` and reads
+its figures from the flow's reports. It says in a ``note:`` line whether the layout was
+made in that run or taken from an earlier run with no input newer than it. A missing
+report, section or figure fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -660,9 +666,11 @@ figure fails the bench.
      - the bench's own wall time and the CPU time of the flow's processes
 
 The planted fault ``tests/faults/flow_no_derate.patch`` (a deliberate test bug) removes the
-derate from the constraints. The bench, run by hand on a copy of 61e252c with the patch
-applied, read ``derate_pct`` as 0 with every other row still met (setup slack 0.517 and
-0.867 ns, hold slack 0.0625 and 0.0251 ns, no violations).
+derate from the timing script, so its rerun in the sign-off's copy of the project runs
+the timing step alone on the layout already made. With the derate still in the
+constraints, the bench run by hand on a copy of 61e252c with the derate removed read
+``derate_pct`` as 0 with every other row still met (setup slack 0.517 and 0.867 ns, hold
+slack 0.0625 and 0.0251 ns, no violations).
 
 The layout below is the routed logic of the ``make flow`` run on fdbe575, drawn by
 ``scripts/routed_logic.tcl`` (which takes the flow's output folder) with fill cells hidden.
@@ -698,8 +706,11 @@ These figures are from ``make flow``'s script run on fdbe575 at ``nice 5`` on tw
 with the machine's other cores busy. The ``flow`` bench at tt_0p70v_25c on 6041fbd gave
 the same slacks, derate, violations, cells, area and power, in 1778 s of wall time and
 3208 s of CPU. The detailed router took 20 minutes in both runs, and the whole flow takes
-about as long as the model benches in CI run 12 (1511 to 1680 s). A floorplan that routes
-faster has not been tried.
+about as long as the model benches in CI run 12 (1511 to 1680 s). Floorplans at 30 % and
+55 % utilisation (place density 0.45 and 0.65, ``make flow`` on copies of 61e252c on two
+threads) gave the same first routing pass: 14:04 and 13:41 of CPU with 2747 and 2953
+violations after it, against 11:49 and 2825 at 40 %, so the floorplan is not what sets
+the router's time.
 
 Verification
 ------------

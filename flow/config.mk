@@ -14,7 +14,11 @@ export CORNER = WC
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN = 15
+# The 5 % derate is applied by the timing script on the final layout alone, so repair
+# keeps room for it: 5 % of the period for setup, and for hold about a tenth of the
+# clock tree's latency, which the derate takes between launch and capture.
+export SETUP_SLACK_MARGIN = 200
+export HOLD_SLACK_MARGIN = 50
 
 # floorplan
 export CORE_UTILIZATION = 40

@@ -6,10 +6,6 @@ set io_budget [expr {0.2 * $period}]
 create_clock -name clk_ref -period $period [get_ports clk_ref]
 create_clock -name div_clk -period $period [get_ports div_clk]
 
-# 5 % on every cell and wire delay, early and late
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
 # reference domain ports
 set ref_inputs [get_ports {rst_n psel penable pwrite paddr[*] pwdata[*]}]
 set ref_outputs [get_ports {prdata[*] pready lock band[*] trim[*] icp[*] skew[*] preset_en cp_en ring_en gear}]

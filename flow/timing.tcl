@@ -6,6 +6,10 @@ set spef [file join $::env(RESULTS_DIR) 6_final.spef]
 if {![file exists $spef]} { error "no extracted parasitics at $spef" }
 read_spef $spef
 
+# 5 % on every cell and wire delay, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 set report [file join $::env(REPORTS_DIR) 7_timing.rpt]
 set handle [open $report w]
 close $handle
@@ -58,7 +62,7 @@ capture report_design_area
 capture report_cell_usage
 
 # The derate is read back from the timing engine: the arrival at the end of the worst
-# path launched by a rising clk_ref edge at a register, with the constraints' derate and
+# path launched by a rising clk_ref edge at a register, with the derate above and
 # then without it. Every delay on such a path is a cell or wire delay, so the ratio is
 # the derate itself.
 proc worst_path {delay from to} {
