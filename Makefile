@@ -109,11 +109,11 @@ wireload: netlist logic
 		tclsh scripts/wireload.tcl $(CONFIG) runs/wireload.txt
 
 # the datasheet's tables and plots from a sign-off run's folder, each naming RUN_NAME;
-# ROUTED_PNG is the routed logic's picture where the flow made one
+# FLOW_DIR, the flow's folder of the same run, adds the routed logic's picture
 RUN_DIR ?= build/signoff/fracn/spec
 RUN_NAME ?=
 PLOT_DIR ?= doc/plots
-ROUTED_PNG ?=
+FLOW_DIR ?=
 run-name:
 	@test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the run, for example RUN_NAME='CI run 14, bash .ci/run on a clean clone of abc1234'"; exit 1; }
 
@@ -129,5 +129,5 @@ plots: setup run-name
 	$(PYTHON) scripts/plot_tuning.py $(RUN_DIR) $(PLOT_DIR)/tuning_curves.png --run "$(RUN_NAME)"
 	$(PYTHON) scripts/plot_lock.py $(RUN_DIR) $(PLOT_DIR)/lock_transient_tt.png --corner tt_0p70v_25c --run "$(RUN_NAME)"
 	$(PYTHON) scripts/plot_phase_noise.py $(RUN_DIR) $(PLOT_DIR)/phase_noise_ss.png --corner ss_0p665v_125c --run "$(RUN_NAME)"
-	$(if $(ROUTED_PNG),cp $(ROUTED_PNG) $(PLOT_DIR)/logic_routed.png)
+	$(if $(FLOW_DIR),tclsh scripts/routed_logic.tcl $(FLOW_DIR) $(PLOT_DIR)/routed_logic.png)
 	@large=$$(find $(PLOT_DIR) -name '*.png' -size +150k); test -z "$$large" || { echo "plots: over 150 kB: $$large"; exit 1; }

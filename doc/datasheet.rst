@@ -941,9 +941,38 @@ on every node (``crossing-pfd-aid`` in ``signoff/pending``).
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-The routed logic's area, cell count, power and slacks from the OpenROAD flow follow,
-with a picture of the routed block (``doc/plots/logic_routed.png``, which ``make plots``
-copies in from ``ROUTED_PNG``).
+``fracn_logic`` goes through the kit's stock OpenROAD flow for asap7 (``make flow``):
+synthesis at the slow corner, placement, clock tree, repair and routing against the slow
+and fast libraries, and then a timing script on the routed layout with its extracted
+parasitics at each corner, with a 5 % derate on every cell and wire delay. Both clocks
+are 4.0 ns. ``doc/logic.rst`` (Physical design) gives the settings and constraints. The
+figures below are the ``flow`` bench's, from the flow's own reports (FLOW_RUN).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die
+     - 72.9 µm × 72.9 µm
+   * - standard-cell area
+     - FLOW_AREA µm²
+   * - cells, without fill
+     - FLOW_CELLS
+   * - power at the slow corner (OpenSTA's default input activity)
+     - FLOW_POWER mW
+   * - setup slack at the slow and fast corners
+     - FLOW_SETUP ns
+   * - hold slack at the slow and fast corners
+     - FLOW_HOLD ns
+   * - derate read back from the timing engine
+     - FLOW_DERATE %
+   * - routing violations
+     - FLOW_VIOLATIONS
+
+.. image:: plots/routed_logic.png
+
+The routed logic (``scripts/routed_logic.tcl``, fill cells hidden), FLOW_PICTURE.
 
 Short model mode
 ~~~~~~~~~~~~~~~~

@@ -392,5 +392,9 @@ project yet; such rows stand in ``signoff/pending``.
      - a newcomer's first command fails
      - A ``make`` step that installs ``requirements.txt`` and the system packages, on
        which ``test`` and ``signoff`` depend.
-     - Not built yet: comes with the release, with a run of both commands from a clean
-       clone with an empty HOME and no Python packages installed.
+     - A ``setup`` step of the Makefile, on which ``netlist``, ``logic``, ``test`` and
+       ``signoff`` depend, checks the tools, makes ``$HOME/.xschem`` and installs
+       ``requirements.txt``; ``.ci/run`` runs ``make test`` and ``make signoff``. Runs
+       from a clean clone with an empty HOME and an empty Python environment are in
+       ``runs/setup.txt`` (138f5c0, 2478a34, with the sign-off narrowed to the crossing
+       configuration).

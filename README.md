@@ -163,6 +163,8 @@ make signoff      # set-up, then every configuration in signoff/ (CONFIG=... nam
 make trim-table   # the trim table by DC-shift runs at typical, written to the registers
 make wireload     # every bench with rows at doubled wire load, recorded in runs/wireload.txt
 make crossings    # each block's shortest bench at the crossings of the specification's ranges, recorded in runs/crossings.txt
+make flow         # the logic through the kit's stock OpenROAD flow into build/flow, then its timing script
+make corner-table TABLE_CORNER=ss_0p665v_125c   # the model bench with the trim table derived at that corner, recorded in runs/corner_table.txt
 ```
 
 On a fresh machine the two first commands do all the set-up themselves, in the `setup`
@@ -192,8 +194,8 @@ make plots  RUN_DIR=build/signoff/fracn/spec RUN_NAME='CI run 14, bash .ci/run o
 ```
 
 `make tables` writes `doc/results.rst`, `doc/results_margin.rst` and `doc/bench_times.rst`,
-and `make plots` the PNGs in `doc/plots`, each naming the run; `ROUTED_PNG=...` adds the
-routed logic's picture. The tables of this README come from `scripts/results_table.tcl -md`
+and `make plots` the PNGs in `doc/plots`, each naming the run; `FLOW_DIR=...` (the flow's
+folder of the same run) adds the routed logic's picture. The tables of this README come from `scripts/results_table.tcl -md`
 and `scripts/bench_times.tcl -md` on the same folder.
 
 `bash .ci/run` is the CI job: it installs make and Tcl with apt where they are missing,
