@@ -153,8 +153,9 @@ for another corner or lock point.
 The node's c0 governs currents that are injected into a ring node independently of the
 drivers' conduction, such as substrate noise and noise coupled from neighbouring logic.
 Each driver's own flicker noise acts only while that driver conducts, so its own ISF keeps
-a large c0 at every code (about +0.40 of Γrms for the pull-up and −0.41 for the
-pull-down), which no edge balance cancels. The devices' flicker therefore sets the 1/f³
+a large c0 at every code (+0.26 to +0.36 of Γrms for the stage's pull-up driver and
+−0.37 to −0.42 for its pull-down over the three corners, CI run 13, table below), which
+no edge balance cancels. The devices' flicker therefore sets the 1/f³
 corner in both modes, and ``f3_ratio`` is given as measured (see Limits).
 
 Fast-lock gear
@@ -508,7 +509,7 @@ jitter at the worst channel, with the DTC at that channel's mean code.
 
 The filter resistor is the largest random-jitter source at every corner. The symmetry
 trim barely moves the ring's flicker upconversion: each driver's flicker follows its own
-conduction (driver c0 of +0.40 and −0.41 at every code), so the two trim modes give the
+conduction (driver c0 of +0.26 to +0.36 and −0.37 to −0.42 in CI run 13), so the two trim modes give the
 same jitter and ``f3_ratio`` stays near 1.
 
 The ring's ISF is taken from transistor transients: its shape and ``Γrms`` from charge

@@ -813,8 +813,8 @@ noise) count as tied, and a tie goes to the least ``|c0_dc|``. The record names 
 codes and the upconversion ratio against code 4.
 
 The two figures behave very differently. At typical, ``c0_dc`` moves by about 0.004 a
-code, while the drivers' own c0 stay near +0.40 (pull-up) and −0.41 (pull-down) at every
-code, so their upconversion changes by a few percent at most over the whole trim range.
+code, while the drivers' own c0 stay large at every code (+0.321 for the pull-up and
+−0.401 for the pull-down at typical in CI run 13, on c9c6be1), so their upconversion changes by a few percent at most over the whole trim range.
 The node's c0 is the sum of two large and nearly opposite device lobes; each device's
 flicker is independent of the other's and sees its own lobe, so balancing the node does
 not balance either device (Hajimiri and Lee, A General Theory of Phase Noise in
