@@ -173,17 +173,7 @@ def main(argv=None):
         if p.vreg is None:
             print("note: regulator not measured, taken as ideal (no pole)")
         figures, failures = loop_figures(p, print)
-        for name in LOOP_ROWS:
-            if name in figures and np.isfinite(figures[name]):
-                print(f"{name} = {figures[name]:.6g}")
-            elif name in figures:
-                failures.append(f"{name} is {figures[name]}")
-        for failure in failures:
-            print(f"error: {failure}", file=sys.stderr)
-        missing = [name for name in LOOP_ROWS if name not in figures]
-        if missing:
-            print(f"error: no figure for {', '.join(missing)}", file=sys.stderr)
-        return 1 if failures or missing else 0
+        return _print_figures(figures, failures, LOOP_ROWS, LOOP_ROWS)
 
     print(f"note: model figures at {p.corner} from {p.run}")
     print("note: random jitter and phase noise are estimates from simulated ISF sensitivities "
@@ -197,14 +187,19 @@ def main(argv=None):
         path = args.params.with_name(args.params.stem + "_phase_noise.csv")
         write_csv(path, channel)
         print(f"note: phase noise by source at N={channel.n} written to {path}")
-    for name in ROWS + BOUNDS:
+    return _print_figures(figures, failures, ROWS + BOUNDS, ROWS)
+
+
+def _print_figures(figures, failures, printed, required):
+    """Print each figure; a figure that is not finite, or a required one that is missing, fails."""
+    for name in printed:
         if name in figures and np.isfinite(figures[name]):
             print(f"{name} = {figures[name]:.6g}")
         elif name in figures:
             failures.append(f"{name} is {figures[name]}")
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
-    missing = [name for name in ROWS if name not in figures]
+    missing = [name for name in required if name not in figures]
     if missing:
         print(f"error: no figure for {', '.join(missing)}", file=sys.stderr)
     return 1 if failures or missing else 0
