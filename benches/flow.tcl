@@ -142,7 +142,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     # make remakes the layout only where the RTL or the flow's files are newer than it
     set work [file join $flow::root build flow]
     set started [clock milliseconds]
-    if {[catch {exec make -C $flow::root flow FLOW_WORK=$work 2>@1} output]} {
+    # four threads, so that the router ends within the model benches' time in CI
+    set cores 4
+    if {[info exists ::env(FLOW_CORES)] && $::env(FLOW_CORES) ne ""} { set cores $::env(FLOW_CORES) }
+    if {[catch {exec env FLOW_CORES=$cores make -C $flow::root flow FLOW_WORK=$work 2>@1} output]} {
         puts stderr "flow bench: the flow failed:\n$output"
         exit 1
     }
