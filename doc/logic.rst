@@ -570,7 +570,8 @@ Physical design
 flow for the asap7 platform (``$FLOW_HOME``, by default ``/opt/orfs/flow``). The flow's
 design configuration is ``flow/config.mk`` and its constraints ``flow/constraint.sdc``.
 Every output goes under ``build/flow`` (the flow's ``WORK_HOME``). The layout step runs
-the stock flow from an empty folder on two threads (``FLOW_CORES`` sets more), and make
+the stock flow from an empty folder on two threads (``FLOW_CORES`` sets another count,
+and the ``flow`` bench takes four), and make
 runs it again only when the RTL, ``flow/config.mk``, ``flow/constraint.sdc`` or the
 script is newer than the finished layout. Yosys's ABC writes its scratch files in a short
 folder under ``/tmp`` for the length of the run. The timing step then runs the timing
