@@ -1,4 +1,4 @@
-.. list-table:: CPU and wall time of each bench run (CI run 12, bash .ci/run on a clean clone of 4d73759)
+.. list-table:: CPU and wall time of each bench run (CI run 14, bash .ci/run on a clean clone of 1e80b8f, empty HOME and an empty Python environment)
    :header-rows: 1
 
    * - Bench
@@ -7,44 +7,48 @@
      - Wall (s)
    * - div
      - ff_0p735v_m40c at -40
-     - 222
-     - 220
+     - 260
+     - 419
    * - div
      - ff_0p735v_m40c at 125
-     - 147
-     - 162
+     - 170
+     - 319
    * - div
      - ss_0p665v_125c at -40
-     - 171
-     - 223
+     - 220
+     - 438
    * - div
      - ss_0p665v_125c at 125
-     - 147
-     - 184
+     - 185
+     - 343
    * - div
      - tt_0p70v_25c at -40
-     - 169
-     - 213
+     - 221
+     - 412
    * - div
      - tt_0p70v_25c at 125
-     - 147
-     - 182
+     - 190
+     - 333
+   * - flow
+     - tt_0p70v_25c
+     - 3352
+     - 1198
    * - logic
      - tt_0p70v_25c
-     - 106
-     - 107
+     - 122
+     - 123
    * - loop
      - ff_0p735v_m40c
-     - 1822
-     - 952
+     - 2235
+     - 1182
    * - loop
      - ss_0p665v_125c
-     - 1675
-     - 885
+     - 1991
+     - 1084
    * - loop
      - tt_0p70v_25c
-     - 1560
-     - 830
+     - 1985
+     - 1074
    * - lpf
      - ff_0p735v_m40c
      - 2
@@ -52,88 +56,100 @@
    * - lpf
      - ss_0p665v_125c
      - 2
-     - 3
+     - 2
    * - lpf
      - tt_0p70v_25c
      - 2
      - 2
    * - mismatch
      - tt_0p70v_25c
-     - 1165
-     - 1514
+     - 1339
+     - 2054
    * - model
      - ff_0p735v_m40c
-     - 1285
-     - 1583
+     - 1515
+     - 2259
    * - model
      - ss_0p665v_125c
-     - 1015
-     - 1511
+     - 1191
+     - 1948
    * - model
      - tt_0p70v_25c
-     - 1270
-     - 1680
+     - 1508
+     - 2361
+   * - model_loop
+     - ff_0p735v_m40c
+     - 256
+     - 193
+   * - model_loop
+     - ss_0p665v_125c
+     - 137
+     - 104
+   * - model_loop
+     - tt_0p70v_25c
+     - 240
+     - 190
    * - osc
      - ff_0p735v_m40c at -40
-     - 273
-     - 207
+     - 323
+     - 238
    * - osc
      - ff_0p735v_m40c at 125
-     - 181
-     - 136
+     - 219
+     - 155
    * - osc
      - ss_0p665v_125c at -40
-     - 252
-     - 204
+     - 307
+     - 244
    * - osc
      - ss_0p665v_125c at 125
-     - 183
-     - 146
+     - 223
+     - 173
    * - osc
      - tt_0p70v_25c at -40
-     - 260
-     - 204
+     - 298
+     - 230
    * - osc
      - tt_0p70v_25c at 125
-     - 174
-     - 137
+     - 210
+     - 163
    * - power
      - tt_0p70v_25c
-     - 402
-     - 1155
+     - 490
+     - 1433
    * - preset
      - ff_0p735v_m40c at -40
-     - 64
-     - 96
+     - 74
+     - 166
    * - preset
      - ff_0p735v_m40c at 125
-     - 20
-     - 26
+     - 24
+     - 36
    * - preset
      - ss_0p665v_125c at -40
-     - 60
-     - 89
+     - 65
+     - 102
    * - preset
      - ss_0p665v_125c at 125
      - 24
      - 36
    * - preset
      - tt_0p70v_25c at -40
-     - 66
-     - 103
+     - 71
+     - 117
    * - preset
      - tt_0p70v_25c at 125
-     - 22
-     - 33
+     - 19
+     - 36
    * - vreg
      - ff_0p735v_m40c
-     - 186
-     - 210
+     - 206
+     - 256
    * - vreg
      - ss_0p665v_125c
-     - 105
-     - 146
+     - 114
+     - 215
    * - vreg
      - tt_0p70v_25c
-     - 161
-     - 206
+     - 180
+     - 309

@@ -384,8 +384,10 @@ project yet; such rows stand in ``signoff/pending``.
        C2 fault is aimed at it.
      - The ``model_loop`` bench (``tclsh benches/model.tcl loop``) with the rows
        ``loop_pm`` and ``loop_gear_pm``; the divider's delay is left out, since the
-       linear loop does not hold it. CI's wall time with every fault in is not measured
-       yet.
+       linear loop does not hold it. In CI run 14 (1e80b8f) the four faults took 645 s
+       side by side, the C2 fault's reruns 104 to 193 s a corner, but CI took 3372 s in
+       all, over its 45 minutes, with the flow's CPU added (``ci-time`` in
+       ``signoff/pending``).
    * - RV-12
      - On a fresh machine ``make test`` and ``make signoff`` install nothing; only
        ``.ci/run`` installs the pinned Python packages and the system packages.

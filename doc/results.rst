@@ -1,4 +1,4 @@
-.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 12, bash .ci/run on a clean clone of 4d73759)
+.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 14, bash .ci/run on a clean clone of 1e80b8f, empty HOME and an empty Python environment)
    :header-rows: 1
 
    * - Row
@@ -129,43 +129,43 @@
      - logic
    * - ``flow_period``
      - ≤ 4.0 ns
-     - —
+     - 4
      - —
      - —
      - logic
    * - ``flow_derate``
      - ≥ 5 %
-     - —
+     - 5
      - —
      - —
      - logic
    * - ``setup_slow``
      - ≥ 0 ns
-     - —
+     - 0.483
      - —
      - —
      - logic
    * - ``setup_fast``
      - ≥ 0 ns
-     - —
+     - 0.8506
      - —
      - —
      - logic
    * - ``hold_slow``
      - ≥ 0 ns
-     - —
+     - 0.08611
      - —
      - —
      - logic
    * - ``hold_fast``
      - ≥ 0 ns
-     - —
+     - 0.03804
      - —
      - —
      - logic
    * - ``route_violations``
      - ≤ 0
-     - —
+     - 0
      - —
      - —
      - logic
@@ -205,6 +205,12 @@
      - 0.3975
      - 0.2598
      - schematic
+   * - ``band_order``
+     - ≥ 0 %
+     - 2.406
+     - 3.133
+     - 1.742
+     - schematic
    * - ``vreg_pm``
      - ≥ 45 deg
      - 70.54
@@ -217,6 +223,18 @@
      - 41.77
      - 52.25
      - schematic
+   * - ``loop_pm``
+     - ≥ 55 deg
+     - 62.12
+     - 57.91
+     - 61.24
+     - model
+   * - ``loop_gear_pm``
+     - ≥ 55 deg
+     - 59.05
+     - 56.4
+     - 56.61
+     - model
    * - ``gear_pm``
      - ≥ 55 deg
      - 59.05

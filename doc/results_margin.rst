@@ -1,4 +1,4 @@
-.. list-table:: Margin of each row to its nearer limit at each corner, in the row's unit (CI run 13, bash .ci/run on a clean clone of c9c6be1)
+.. list-table:: Margin of each row to its nearer limit at each corner, in the row's unit (CI run 14, bash .ci/run on a clean clone of 1e80b8f, empty HOME and an empty Python environment)
    :header-rows: 1
 
    * - Row
@@ -129,46 +129,46 @@
      - tt_0p70v_25c
    * - ``flow_period``
      - ≤ 4.0 ns
+     - 0
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``flow_derate``
      - ≥ 5 %
+     - 0
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``setup_slow``
      - ≥ 0 ns
+     - +0.483
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``setup_fast``
      - ≥ 0 ns
+     - +0.851
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``hold_slow``
      - ≥ 0 ns
+     - +0.0861
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``hold_fast``
      - ≥ 0 ns
+     - +0.038
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``route_violations``
      - ≤ 0
+     - 0
      - —
      - —
-     - —
-     - —
+     - tt_0p70v_25c
    * - ``preset_offset_low``
      - ≥ -0.10
      - +0.117
@@ -205,6 +205,12 @@
      - +0.103
      - +0.24
      - ss_0p665v_125c
+   * - ``band_order``
+     - ≥ 0 %
+     - +2.41
+     - +3.13
+     - +1.74
+     - ff_0p735v_m40c
    * - ``vreg_pm``
      - ≥ 45 deg
      - +25.5
@@ -216,6 +222,18 @@
      - +10.1
      - +1.77
      - +12.2
+     - ss_0p665v_125c
+   * - ``loop_pm``
+     - ≥ 55 deg
+     - +7.12
+     - +2.91
+     - +6.24
+     - ss_0p665v_125c
+   * - ``loop_gear_pm``
+     - ≥ 55 deg
+     - +4.05
+     - +1.4
+     - +1.61
      - ss_0p665v_125c
    * - ``gear_pm``
      - ≥ 55 deg
