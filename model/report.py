@@ -62,11 +62,7 @@ def compute(p, out):
             failures.append(f"dtc codes: {error}")
 
     try:
-        gf = relock.gear_figures(p, loops)
-        figures["gear_pm_deg"] = gf.gear_pm_deg
-        for g in gf.rows:
-            out(f"gear at N={g.n}: code {g.icp_code}, R at {p.lpf.gear_r_scale:.3f} of R1, "
-                f"bandwidth {g.bw_hz / 1e6:.3f} MHz, margin {g.pm_deg:.1f} deg")
+        _gear(p, loops, figures, out)
     except (ValueError, ArithmeticError) as error:
         failures.append(f"gear_pm_deg: {error}")
 
@@ -147,11 +143,7 @@ def loop_figures(p, out):
                 f"icp {r.icp_code}, bandwidth {r.bw_hz / 1e6:.3f} MHz, margin {r.pm_deg:.1f} deg"
                 + ("" if r.in_window else ", lock point outside the control window"))
         loops = [loop.Loop(p, r.n, icp_code=r.icp_code, band=r.band) for r in lf.rows]
-        gf = relock.gear_figures(p, loops)
-        figures["gear_pm_deg"] = gf.gear_pm_deg
-        for g in gf.rows:
-            out(f"gear at N={g.n}: code {g.icp_code}, R at {p.lpf.gear_r_scale:.3f} of R1, "
-                f"bandwidth {g.bw_hz / 1e6:.3f} MHz, margin {g.pm_deg:.1f} deg")
+        _gear(p, loops, figures, out)
     except (ValueError, ArithmeticError) as error:
         failures.append(f"loop: {error}")
     return figures, failures
@@ -188,6 +180,15 @@ def main(argv=None):
         write_csv(path, channel)
         print(f"note: phase noise by source at N={channel.n} written to {path}")
     return _print_figures(figures, failures, ROWS + BOUNDS, ROWS)
+
+
+def _gear(p, loops, figures, out):
+    """The loop's phase margin in the fast-lock gear at each channel."""
+    gf = relock.gear_figures(p, loops)
+    figures["gear_pm_deg"] = gf.gear_pm_deg
+    for g in gf.rows:
+        out(f"gear at N={g.n}: code {g.icp_code}, R at {p.lpf.gear_r_scale:.3f} of R1, "
+            f"bandwidth {g.bw_hz / 1e6:.3f} MHz, margin {g.pm_deg:.1f} deg")
 
 
 def _print_figures(figures, failures, printed, required):
