@@ -103,7 +103,7 @@ ring and divider behavioural, fitted at that corner, and ten reference cycles al
 transistors in `fracn_analog`, started in lock. In both runs the whole `fracn_logic`
 acts through `d_cosim`, and the settling run closes in the fast-lock gear as the
 sequencer's own close does. The loop locks at all three corners, with a residual of 6.6 to
-8.1 ps, and the model's step response agrees with the transistors' within 6.3 %.
+8.1 ps, and the model's step response agrees with the transistors' within 6.3 % (CI run 14).
 
 ## Bench time
 
