@@ -41,15 +41,8 @@ def leeson_figures(p, channel, lp):
 
 def compute(p, out):
     figures, failures = {}, []
-    loops = None
     try:
-        lf = loop.figures(p)
-        loops = [loop.Loop(p, r.n, icp_code=r.icp_code, band=r.band) for r in lf.rows]
-        figures["bw_mhz"], figures["pm_deg"] = lf.bw_mhz, lf.pm_deg
-        for r in lf.rows:
-            out(f"channel N={r.n}: band {r.band}, vlock {r.vlock:.4f} V, Kv {r.kv / 1e9:.2f} GHz/V, "
-                f"icp {r.icp_code}, bandwidth {r.bw_hz / 1e6:.3f} MHz, margin {r.pm_deg:.1f} deg"
-                + ("" if r.in_window else ", lock point outside the control window"))
+        loops = _channels(p, figures, out)
     except (ValueError, ArithmeticError) as error:
         failures.append(f"loop: {error}")
         return figures, failures
@@ -136,14 +129,7 @@ def loop_figures(p, out):
     """bw_mhz, pm_deg and gear_pm_deg alone, from the linear loop of every channel."""
     figures, failures = {}, []
     try:
-        lf = loop.figures(p)
-        figures["bw_mhz"], figures["pm_deg"] = lf.bw_mhz, lf.pm_deg
-        for r in lf.rows:
-            out(f"channel N={r.n}: band {r.band}, vlock {r.vlock:.4f} V, Kv {r.kv / 1e9:.2f} GHz/V, "
-                f"icp {r.icp_code}, bandwidth {r.bw_hz / 1e6:.3f} MHz, margin {r.pm_deg:.1f} deg"
-                + ("" if r.in_window else ", lock point outside the control window"))
-        loops = [loop.Loop(p, r.n, icp_code=r.icp_code, band=r.band) for r in lf.rows]
-        _gear(p, loops, figures, out)
+        _gear(p, _channels(p, figures, out), figures, out)
     except (ValueError, ArithmeticError) as error:
         failures.append(f"loop: {error}")
     return figures, failures
@@ -180,6 +166,17 @@ def main(argv=None):
         write_csv(path, channel)
         print(f"note: phase noise by source at N={channel.n} written to {path}")
     return _print_figures(figures, failures, ROWS + BOUNDS, ROWS)
+
+
+def _channels(p, figures, out):
+    """Bandwidth and phase margin of the linear loop at every channel; its loops."""
+    lf = loop.figures(p)
+    figures["bw_mhz"], figures["pm_deg"] = lf.bw_mhz, lf.pm_deg
+    for r in lf.rows:
+        out(f"channel N={r.n}: band {r.band}, vlock {r.vlock:.4f} V, Kv {r.kv / 1e9:.2f} GHz/V, "
+            f"icp {r.icp_code}, bandwidth {r.bw_hz / 1e6:.3f} MHz, margin {r.pm_deg:.1f} deg"
+            + ("" if r.in_window else ", lock point outside the control window"))
+    return [loop.Loop(p, r.n, icp_code=r.icp_code, band=r.band) for r in lf.rows]
 
 
 def _gear(p, loops, figures, out):
