@@ -27,7 +27,13 @@ control logic ``fracn_logic`` (see Ports and registers). The macro takes the 250
 reference on ``ref_in`` and delivers the clock on ``clk_out``, which drives the
 serializer's 10 fF input. Both run from one 0.7 V supply. The logic is programmed over
 APB in the reference clock's domain (``clk_ref``, which the macro squares from
-``ref_in``), and it raises ``lock`` once the loop has locked and calibrated itself.
+``ref_in``), and it raises ``lock`` once the loop has locked and the calibration steps
+have ended. The LMS step ends when LMS settles or after 4095 cycles, and a time-out sets
+no flag, so LMS may still be converging in the background when ``lock`` rises. At the
+slow corner, a cold start from the reset DTC_GAIN at N = 20.00390625 was seen to raise
+``lock`` with the fractional spur failing −32 dBc until the background LMS had
+converged (a cycle-by-cycle run of this logic around a loop fitted to the slow corner's
+transistor blocks, made outside the project's benches).
 
 The output frequency is N × 250 MHz, where N = NINT + NFRAC / 65536 lies from 16 to 24.
 A channel is therefore set in steps of 3.81 kHz over 4.0 to 6.0 GHz. NINT = 24 is taken
@@ -90,7 +96,8 @@ offset null and LMS go on in the background once the loop is locked.
 * LMS of the DTC gain (CTRL.lms_en). Sign-sign LMS of ``early`` against the modulator
   residue holds the gain at one oscillator period, in quarter LSBs a period (DTC_GAIN,
   32 to 956). LMS_MU sets its finest step. It is frozen while NFRAC is 0. A gain held at
-  its limit for 1024 divider cycles sets ``cal_fail``.
+  its limit for 1024 divider cycles sets ``cal_fail``. An LMS step that times out sets no
+  flag.
 * Bandwidth calibration (CTRL.bwcal_en). Eight phase steps of ±16 DTC LSB are each timed
   to the error's first zero crossing, and ``icp`` is scaled to bring the loop's bandwidth
   to about 4 MHz. A count that times out keeps ``icp`` and sets ``cal_fail``.

@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5), and the review of the first
 loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13, and the review of the
 calibrated loop added RV-1 to RV-8, and the review of the repaired loop added RV-9 to
-RV-12.
+RV-12. RV-13 was found after the release.
 Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means that the part which carries the fix does not exist in the
 project yet; such rows stand in ``signoff/pending``.
@@ -400,3 +400,9 @@ project yet; such rows stand in ``signoff/pending``.
        from a clean clone with an empty HOME and an empty Python environment are in
        ``runs/setup.txt`` (138f5c0, 2478a34, with the sign-off narrowed to the crossing
        configuration).
+   * - RV-13
+     - Slow-corner cold start from the reset gain: the LMS step times out and ``lock``
+       rises before LMS converges.
+     - spur over −32 dBc while locked
+     - Datasheet states it.
+     - No project bench starts there.

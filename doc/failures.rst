@@ -259,6 +259,19 @@ vlnggen library name, Verilator timescale
    timescale set in one file only. Fix: ``scripts/logic.tcl`` writes one ``.v`` that sets
    the timescale and includes the sources.
 
+Lock before LMS convergence
+   The datasheet said that ``lock`` rises once the loop has calibrated itself. At the
+   slow corner a cold start (CTRL 0x1B) from the reset DTC_GAIN of 299 at
+   N = 20.00390625, where one period is about 162, gives the LMS step at most 16 windows
+   before its 4095-cycle time-out, and a time-out sets no flag. In a cycle-by-cycle run
+   of this logic in Icarus around a loop fitted to the slow corner's transistor blocks,
+   made outside the project's benches, the step timed out at a gain of 247, ``lock``
+   rose at 27.5 µs, and the spur stayed above −32 dBc for about 82 µs while the
+   background LMS walked the gain to 157. Started from 162, the same run settled in the
+   LMS step. Cause: no project run starts LMS from the reset gain at the slow corner on a
+   channel whose residue wraps slowly. Fix: the datasheet says when ``lock`` rises and
+   that a time-out sets no flag. The logic is unchanged.
+
 Phase-domain model
 ------------------
 
