@@ -171,7 +171,6 @@ def run(p, n, converge=spur.CONVERGE_CYCLES, measure=spur.MEASURE_CYCLES, seed=0
     period = spur.fractional_period(loop.n)
     if period == 0:
         raise MismatchError(f"N = {n} has no fractional spur")
-    measure = max(period, (measure // period) * period)
     nint, nfrac = dsm.channel(loop.n)
     modulator = spur.Modulator(nint, nfrac)
     lms = spur.Lms(stored_gain(p, loop.n))
@@ -185,8 +184,9 @@ def run(p, n, converge=spur.CONVERGE_CYCLES, measure=spur.MEASURE_CYCLES, seed=0
     pending, ratios = [], [modulator.ratio]
     times, counts = [], []
     null_skews, rails = [], []
+    windows = spur.Windows(loop.n, converge, measure)
     count = 0
-    while locked < converge + measure:
+    while not windows.done:
         event = plant.next_event()
         if event.kind != "div_clk":
             continue
@@ -196,10 +196,13 @@ def run(p, n, converge=spur.CONVERGE_CYCLES, measure=spur.MEASURE_CYCLES, seed=0
         counts.append(count)
 
         residue = pending.pop(0) if pending else 0
+        ends = lms.ends
         if step in ("settle", "bwcal") or (step == "null" and nulls == 0):
             lms.freeze(residue)
         else:
             lms.update(event.early, residue)
+        if step == "locked":
+            windows.note(locked, len(times) - 1, lms.ends != ends)
 
         step_cycles += 1
         if step == "settle":
@@ -231,12 +234,9 @@ def run(p, n, converge=spur.CONVERGE_CYCLES, measure=spur.MEASURE_CYCLES, seed=0
         plant.set_ratio(modulator.ratio)
         plant.set_dtc(modulator.code)
 
-    ideal = np.array(counts, dtype=float) / (loop.n * p.fref_hz)
-    error = np.array(times) - ideal
-    harmonics, amps = spur.amplitudes(error[-measure:], period)
-    worst = int(np.argmax(amps))
-    return SimpleNamespace(n=loop.n, spur_dbc=float(spur.spur_dbc(loop.f0, amps[worst])),
-                           harmonic=int(harmonics[worst]), icp_code=loop.icp_code, gain=lms.gain,
+    judged = spur.judge(times, counts, loop.n, p.fref_hz, loop.f0, windows)
+    return SimpleNamespace(n=loop.n, spur_dbc=judged.spur_dbc, offset_hz=judged.offset_hz,
+                           order=judged.offset * period, icp_code=loop.icp_code, gain=lms.gain,
                            settled=lms.settled, null_skews=null_skews, final_skew=offset.skew,
                            rail=any(rails))
 

@@ -29,7 +29,11 @@ SKEW_MIN, SKEW_MAX = -16, 15
 
 SETTLE_CYCLES = 4 * LOCK_WINDOW
 CONVERGE_CYCLES = 4000
-MEASURE_CYCLES = 1024
+# least span of whole LMS windows that is judged; the background LMS dither repeats over
+# several windows, so its lines lie below the fractional frequency
+MEASURE_CYCLES = 8192
+# spectrum taken on a quarter of a bin, so that a line between bins loses under 0.1 dB
+PAD = 4
 
 
 class Modulator:
@@ -70,6 +74,7 @@ class Lms:
         self.last_down = None
         self.settled = False
         self.windows = self.moves = 0
+        self.ends = 0
         self._commits = []
         self._restart()
 
@@ -119,10 +124,12 @@ class Lms:
 
         if self.first_window:
             self.first_window = not boundary
+            self.ends += boundary
         elif close or self.cycles == WINDOW_MAX:
             if close:
                 self._commits.append([COMMIT_LATENCY, self._decision()])
             self._clear()
+            self.ends += 1
         else:
             self.cycles += 1
             if positive or negative:
@@ -162,17 +169,78 @@ def fractional_period(n):
     return (1 << dsm.FRAC_BITS) // gcd(nfrac, 1 << dsm.FRAC_BITS) if nfrac else 0
 
 
-def amplitudes(error, period):
-    """Amplitude of each harmonic of the fractional frequency up to fref/2, by cycle index."""
-    error = np.asarray(error, dtype=float)
-    count = (error.size // period) * period
-    if count < period:
-        raise ValueError("fewer samples than one fractional period")
-    x = error[-count:] - np.mean(error[-count:])
-    k = np.arange(count)
-    harmonics = np.arange(1, period // 2 + 1)
-    return harmonics, np.array([2 / count * abs(np.sum(x * np.exp(-2j * np.pi * h * k / period)))
-                                for h in harmonics])
+def lines(error):
+    """Offsets (a share of fref) and amplitudes (s) of the lines of a time error, one sample a cycle.
+
+    Hann window, read on a quarter-bin grid; a line is a peak of the spectrum from one bin
+    to fref/2, so the slope of a line's own lobe never counts as a line of its own."""
+    x = np.asarray(error, dtype=float)
+    if x.ndim != 1 or x.size < 16:
+        raise ValueError(f"a time error of {x.size} samples: 16 or more are needed")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("the time error holds a value that is not finite")
+    count = x.size
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    magnitude = np.abs(np.fft.rfft((x - x.mean()) * window, n=PAD * count))
+    offsets = np.arange(magnitude.size) / (PAD * count)
+    peak = np.r_[False, (magnitude[1:-1] >= magnitude[:-2]) & (magnitude[1:-1] >= magnitude[2:]),
+                 magnitude[-1] >= magnitude[-2]]
+    peak &= offsets >= 1 / count
+    # a line at fref/2 is real on every cycle, so its bin holds all of it
+    amps = np.where(offsets == 0.5, 1, 2) * magnitude / window.sum()
+    return offsets[peak], amps[peak]
+
+
+def largest(error):
+    """Offset (a share of fref) and amplitude (s) of the largest line."""
+    offsets, amps = lines(error)
+    worst = int(np.argmax(amps))
+    return float(offsets[worst]), float(amps[worst])
+
+
+def span(boundaries, start, measure):
+    """First and last cycle of the span judged: whole LMS windows from start on, the last
+    `measure` cycles or more before the last window boundary."""
+    ends = [b for b in boundaries if b >= start]
+    if not ends:
+        raise ValueError("no LMS window ended in the locked step")
+    last = ends[-1]
+    first = [b for b in ends if b <= last - measure]
+    if not first:
+        raise ValueError(f"the LMS windows of the locked step span {last - ends[0]} cycles, under {measure}")
+    return first[-1], last
+
+
+class Windows:
+    """LMS window boundaries of the locked step, by cycle index, from `converge` locked cycles on."""
+
+    def __init__(self, n, converge, measure):
+        self.n, self.converge, self.measure = n, converge, measure
+        self.boundaries, self.start = [], None
+
+    def note(self, locked, index, ended):
+        """A locked cycle: its count before this one, its index in the run, and whether a window ended."""
+        if locked > self.converge + self.measure + 2 * WINDOW_MAX:
+            raise ValueError(f"N = {self.n}: no span of whole LMS windows of {self.measure} cycles "
+                             "in the locked step")
+        if locked == self.converge:
+            self.start = index
+        if self.start is not None and ended:
+            self.boundaries.append(index)
+
+    @property
+    def done(self):
+        return len(self.boundaries) > 1 and self.boundaries[-1] - self.boundaries[0] >= self.measure
+
+
+def judge(times, counts, n, fref, f0, windows):
+    """Spur of a run: the output time error over whole LMS windows, and its largest line."""
+    ideal = np.array(counts, dtype=float) / (n * fref)
+    error = np.array(times) - ideal
+    first, last = span(windows.boundaries, windows.start, windows.measure)
+    offset, amplitude = largest(error[first:last])
+    return SimpleNamespace(error=error, span=(first, last), offset=offset, offset_hz=offset * fref,
+                           amplitude_s=amplitude, spur_dbc=float(spur_dbc(f0, amplitude)))
 
 
 def spur_dbc(f0, amplitude_s):
@@ -226,13 +294,12 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
     """Cycle-by-cycle run of one fractional channel; returns the spur and the run's record.
 
     The steps follow the sequencer from frequency lock (four lock windows): offset null with LMS frozen, LMS
-    until settled, offset null again, then the locked step with the background null, for
-    `converge` cycles before the last `measure` are judged.
+    until settled, offset null again, then the locked step with the background null. After
+    `converge` locked cycles, whole LMS windows of `measure` cycles or more are judged.
     """
     period = fractional_period(loop.n)
     if period == 0:
         raise ValueError(f"N = {loop.n} has no fractional spur")
-    measure = max(period, (measure // period) * period)
     nint, nfrac = dsm.channel(loop.n)
     modulator = Modulator(nint, nfrac)
     lms = Lms(stored_gain(p, loop.n) if gain is None else gain, highpass=highpass, mu=mu)
@@ -245,8 +312,9 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
     step, step_cycles, locked = steps.pop(0), 0, 0
     pending, ratios = [], [modulator.ratio]
     times, counts, gains, skews = [], [], [], []
+    windows = Windows(loop.n, converge, measure)
     count = 0
-    while locked < converge + measure:
+    while not windows.done:
         event = plant.next_event()
         if event.kind != "div_clk":
             continue
@@ -257,10 +325,13 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
 
         # early judges the edge delayed by the code of the previous pair
         residue = pending.pop(0) if pending else 0
+        ends = lms.ends
         if step == "settle" or (null and len(steps) == 3) or not nfrac:
             lms.freeze(residue)
         else:
             lms.update(event.early, residue)
+        if step == "locked":
+            windows.note(locked, len(times) - 1, lms.ends != ends)
 
         step_cycles += 1
         if step == "settle":
@@ -288,13 +359,10 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
         skews.append(offset.skew)
 
     # ring edge less the ideal fractional phase; the ratio captured at edge 0 counts first
-    ideal = np.array(counts, dtype=float) / (loop.n * p.fref_hz)
-    error = np.array(times) - ideal
-    harmonics, amps = amplitudes(error[-measure:], period)
-    worst = int(np.argmax(amps))
-    return SimpleNamespace(n=loop.n, period=period, spur_dbc=float(spur_dbc(loop.f0, amps[worst])),
-                           harmonic=int(harmonics[worst]), amplitude_s=float(amps[worst]),
-                           gains=np.array(gains), skews=np.array(skews), error=error,
+    spur = judge(times, counts, loop.n, p.fref_hz, loop.f0, windows)
+    return SimpleNamespace(n=loop.n, period=period, spur_dbc=spur.spur_dbc, offset_hz=spur.offset_hz,
+                           order=spur.offset * period, amplitude_s=spur.amplitude_s, span=spur.span,
+                           gains=np.array(gains), skews=np.array(skews), error=spur.error,
                            settled=lms.settled, null_rail=offset.rail, windows=lms.windows)
 
 

@@ -25,7 +25,9 @@ def full_run(tmp_path_factory):
     return folder, target
 
 
-def test_complete_file(full_run, capsys):
+def test_complete_file(full_run, capsys, monkeypatch):
+    # the four spur runs of 8192 measured cycles each go side by side
+    monkeypatch.setenv("MODEL_WORKERS", "4")
     folder, target = full_run
     assert report.main([str(target)]) == 0
     out = capsys.readouterr().out
@@ -63,7 +65,8 @@ def test_unmeasured_regulator_fails_dj_only(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(relock, "figures", lambda p, loops: SimpleNamespace(
         relock_us=1.0, bounded=False, worst=SimpleNamespace(n=20.5, vlock=0.3, start_v=0.2)))
     monkeypatch.setattr(spur, "figures", lambda p, loops: SimpleNamespace(
-        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, harmonic=1, amplitude_s=1e-13, gains=[300])))
+        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, offset_hz=125e6, order=1.0, amplitude_s=1e-13, gains=[300],
+                                                span=(5000, 13192))))
     assert report.main([str(target)]) == 1
     captured = capsys.readouterr()
     figures = rows(captured.out)

@@ -29,15 +29,59 @@ def test_modulator_matches_dsm(n, gain):
     assert pairs == dsm.sequence(nint, nfrac, gain, 600)
 
 
-def test_amplitudes_known_sine():
-    k = np.arange(512)
+def test_lines_known_sines():
+    k = np.arange(8192)
     error = 0.3e-12 * np.sin(2 * np.pi * k / 256 + 0.7) + 0.1e-12 * np.cos(2 * np.pi * 3 * k / 256)
-    harmonics, amps = spur.amplitudes(error, 256)
-    assert amps[0] == pytest.approx(0.3e-12, rel=1e-9)
-    assert amps[2] == pytest.approx(0.1e-12, rel=1e-9)
+    offsets, amps = spur.lines(error)
+    for offset, amplitude in ((1 / 256, 0.3e-12), (3 / 256, 0.1e-12)):
+        assert amps[np.argmin(abs(offsets - offset))] == pytest.approx(amplitude, rel=1e-9)
     assert spur.spur_dbc(6e9, 0.58e-12) == pytest.approx(20 * np.log10(np.pi * 6e9 * 0.58e-12))
+
+
+def test_largest_line_below_the_fractional_frequency():
+    # the LMS dither of a gain stepping once a residue wrap repeats over four wraps, so its
+    # line lies at a quarter of the fractional frequency, larger than any harmonic
+    k = np.arange(8192)
+    harmonics = 0.2e-12 * np.sin(2 * np.pi * k / 256) + 0.05e-12 * np.sin(2 * np.pi * 2 * k / 256)
+    dither = 0.35e-12 * np.sin(2 * np.pi * k / 1024 + 0.3)
+    offset, amplitude = spur.largest(harmonics + dither)
+    assert offset == pytest.approx(1 / 1024)
+    assert amplitude == pytest.approx(0.35e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("sizes", [(0.3e-12, 0.2e-12), (0.2e-12, 0.3e-12)])
+def test_largest_line_in_both_orders(sizes):
+    k = np.arange(8192)
+    error = sizes[0] * np.sin(2 * np.pi * k / 512) + sizes[1] * np.sin(2 * np.pi * k / 256)
+    offset, amplitude = spur.largest(error)
+    assert offset == pytest.approx(1 / 512 if sizes[0] > sizes[1] else 1 / 256)
+    assert amplitude == pytest.approx(max(sizes), rel=1e-6)
+
+
+def test_line_between_bins_and_at_half_fref():
+    k = np.arange(8192)
+    # a period that no span of 8192 cycles holds whole: the quarter-bin grid keeps it within 0.1 dB
+    offset, amplitude = spur.largest(0.3e-12 * np.sin(2 * np.pi * k / 750.0))
+    assert offset == pytest.approx(1 / 750, abs=0.5 / 8192)
+    assert 20 * np.log10(amplitude / 0.3e-12) == pytest.approx(0, abs=0.1)
+    # N = x.5 alternates the edge error every cycle, a line at fref/2 of its own size
+    offset, amplitude = spur.largest(0.1e-12 * (-1.0) ** k)
+    assert offset == 0.5
+    assert amplitude == pytest.approx(0.1e-12, rel=1e-9)
+
+
+def test_lines_and_span_refuse_bad_input():
     with pytest.raises(ValueError):
-        spur.amplitudes(error[:100], 256)
+        spur.lines(np.zeros(8))
+    with pytest.raises(ValueError):
+        spur.lines(np.r_[np.zeros(100), np.nan])
+    with pytest.raises(ValueError):
+        spur.lines(np.zeros((16, 2)))
+    with pytest.raises(ValueError):
+        spur.span([], 0, 8192)
+    with pytest.raises(ValueError):
+        spur.span([100, 4000, 8000], 0, 8192)
+    assert spur.span([50, 100, 356, 612, 868], 100, 512) == (356, 868)
 
 
 def with_sine_inl(p, n, amplitude):
@@ -57,7 +101,7 @@ def test_spur_matches_check_formula(p):
     for amplitude in (2e-12, 4e-12):
         run = spur.run(with_sine_inl(p, N_SLOW, amplitude), lp, converge=1500, measure=512)
         results.append(run.spur_dbc)
-        assert run.harmonic == 1
+        assert run.order == pytest.approx(1)
         assert run.spur_dbc == pytest.approx(spur.spur_dbc(lp.f0, amplitude * h), abs=1.5)
     assert results[1] - results[0] == pytest.approx(6.0, abs=1.0)
 
@@ -139,7 +183,7 @@ def test_spur_worst_in_both_orders(p, monkeypatch):
         values.append(spur.figures(changed, converge=800, measure=256))
     assert values[0].spur_dbc == values[1].spur_dbc
     assert values[0].rows[0].spur_dbc != values[0].rows[1].spur_dbc
-    assert values[0].worst.n == N_SLOW
+    assert values[0].worst.n == values[1].worst.n == max(values[0].rows, key=lambda r: r.spur_dbc).n
 
 
 def test_settle_time_rule():
