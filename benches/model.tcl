@@ -269,6 +269,7 @@ proc ring {fractions channels fref table} {
     # lock point of each channel on its band, and the ring's pushing there
     set lock [dict create]
     set ring_pushing {}
+    set pin_points {}
     foreach n $channels band $channel_band {
         set rows [dict get $curves $band]
         set target [expr {$n * $fref}]
@@ -296,8 +297,16 @@ proc ring {fractions channels fref table} {
             dict set lock $band [dict create vc $vc vring $vring freq $target supply $supply]
         }
         lappend ring_pushing $ring_slope
+        lappend pin_points [dict create band $band trim 4 vc $vc vring $vring freq $target supply $supply]
     }
     set ring_push [dict get [bench::figures [isf::python pushing worst {*}$ring_pushing] worst] worst]
+
+    # the vco's own vdd pin at each lock point, vdd_ring held
+    set pin_pushing [isf::pin_pushing $pin_points]
+    foreach n $channels value $pin_pushing {
+        puts [format "ring pin pushing at N=%s: %.4g MHz/V" $n [expr {$value / 1e6}]]
+    }
+    set pin_push [dict get [bench::figures [isf::python pushing worst {*}$pin_pushing] worst] worst]
 
     # ring ISF and noise: kicks at the fallback code, DC shift and threshold steps at both codes
     set fallback {}
@@ -338,7 +347,7 @@ proc ring {fractions channels fref table} {
             lappend noise_entries [isf::noise_entries $result]
         }
     }
-    return [dict create curves $curves ring_push $ring_push isf $isf_entries noise $noise_entries]
+    return [dict create curves $curves ring_push $ring_push pin_push $pin_push isf $isf_entries noise $noise_entries]
 }
 
 # corner, run, channels, window and preset of the params file
@@ -474,6 +483,9 @@ dict set params osc [bands_json [dict get $ring curves]]
 set ring_push [dict get $ring ring_push]
 dict set params ring_pushing_hz_per_v [number $ring_push]
 bench::say ring_pushing_ghz_per_v [expr {$ring_push / 1e9}]
+set pin_push [dict get $ring pin_push]
+dict set params ring_pin_pushing_hz_per_v [number $pin_push]
+bench::say ring_pin_pushing_mhz_per_v [expr {$pin_push / 1e6}]
 
 lassign [pool::join pump] currents pfd pump_noise
 dict set params pump [pump_json $currents [dict get $pfd reset_ps]]

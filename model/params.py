@@ -290,6 +290,9 @@ def from_dict(record):
                          for name in PUSHING_BLOCKS}
     p.ring_pushing_hz_per_v = _number(_get(record, "ring_pushing_hz_per_v", "params"),
                                       "ring_pushing_hz_per_v")
+    # absent from the files that predate its bench run and from the logic bench's
+    p.ring_pin_pushing_hz_per_v = (None if "ring_pin_pushing_hz_per_v" not in record else
+                                   _number(record["ring_pin_pushing_hz_per_v"], "ring_pin_pushing_hz_per_v"))
     p.dtc_pushing = _dtc_pushing(record)
     p.isf = _isf(record)
     p.noise = _noise(record)

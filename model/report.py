@@ -10,7 +10,7 @@ import numpy as np
 from . import codes, dj, leeson, loop, noise, params, relock, spur
 
 ROWS = ("bw_mhz", "pm_deg", "gear_pm_deg", "relock_us", "rj_trim_ps", "rj_fallback_ps", "f3_ratio",
-        "spur_dbc", "dj_pp_ps", "leeson_f", "leeson_corner_hz")
+        "spur_dbc", "dj_pp_ps", "dj_ring_pp_ps", "leeson_f", "leeson_corner_hz")
 LOOP_ROWS = ("bw_mhz", "pm_deg", "gear_pm_deg")
 # the DTC taken at one code on every channel, printed beside the rows
 BOUNDS = ("dj_pp_code128_ps", "rj_trim_code255_ps", "rj_fallback_code255_ps")
@@ -124,6 +124,11 @@ def compute(p, out):
                 out(f"note: bound with the DTC's pushing at code {dj.BOUND_CODE} ({b.dtc_s_per_v * 1e9:.4g} "
                     f"ps/mV) on every channel: dj {result.bound_pp_ps:.4g} ps pp at N={b.n}, ps pp: {parts}")
                 figures["dj_pp_code128_ps"] = result.bound_pp_ps
+                figures["dj_ring_pp_ps"] = result.ring_pp_ps
+                r = result.ring
+                out(f"note: regulator and ring at N={r.n}: {p.ring_pushing_hz_per_v / 1e9:.4g} GHz/V by "
+                    f"vdd_ring through the regulator's {abs(r.rail_per_vdd):.4g} V/V at 100 kHz, and "
+                    f"{p.ring_pin_pushing_hz_per_v / 1e6:.4g} MHz/V by the vco's own vdd pin")
         except (ValueError, ArithmeticError) as error:
             failures.append(f"{name}: {error}")
     return figures, failures

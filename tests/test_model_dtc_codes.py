@@ -34,6 +34,7 @@ def only_dtc(p, table, bound=0.0, mmd=0.0):
     changed.pushing_s_per_v["dtc"] = bound
     changed.pushing_s_per_v["mmd"] = mmd
     changed.ring_pushing_hz_per_v = 0.0
+    changed.ring_pin_pushing_hz_per_v = 0.0
     changed.dtc_pushing = SimpleNamespace(codes=np.array(TABLE), s_per_v=np.array(table, dtype=float))
     return changed
 

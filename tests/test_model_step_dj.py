@@ -1,4 +1,5 @@
 import copy
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -73,6 +74,7 @@ def only(p, **pushing):
     # the dtc pushes alike at every code
     changed.dtc_pushing = SimpleNamespace(codes=np.array([0, 255]), s_per_v=np.full(2, pushing.get("dtc", 0.0)))
     changed.ring_pushing_hz_per_v = pushing.get("ring", 0.0)
+    changed.ring_pin_pushing_hz_per_v = pushing.get("pin", 0.0)
     return changed
 
 
@@ -89,6 +91,45 @@ def test_dj_paths_known_answers(p):
     expected = 2 * 30e9 * abs(lp.regulator.per_vdd(1e5)) * 2e-3 / (lp.f0 * 2 * np.pi * 1e5) / abs(1 + g)
     assert ring == pytest.approx(expected, rel=1e-9)
     assert dj.channel_dj(only(p, ring=60e9), lp).pp_s == pytest.approx(2 * ring, rel=1e-9)
+
+
+def test_dj_counts_the_ring_vdd_pin(p):
+    # vdd moves the ring through the regulator and through its own pin, each a frequency
+    # pushing that the loop integrates into phase and high-passes
+    lp = loop.Loop(p, 20.0)
+    g = lp.open_loop(1e5)
+    scale = 2e-3 / (lp.f0 * 2 * np.pi * 1e5) / abs(1 + g)
+    pin = dj.channel_dj(only(p, pin=250e6), lp)
+    assert pin.pp_s == pytest.approx(2 * 250e6 * scale, rel=1e-9)
+    rail = lp.regulator.per_vdd(1e5)
+    both = dj.channel_dj(only(p, ring=30e9, pin=250e6), lp)
+    assert both.pp_s == pytest.approx(2 * abs(30e9 * rail + 250e6) * scale, rel=1e-9)
+    assert both.pp_by_path["regulator and ring"] == both.pp_s
+    # a pin that pushes as hard as the rail path nearly doubles it
+    rail_only = dj.channel_dj(only(p, ring=30e9), lp).pp_s
+    matched = dj.channel_dj(only(p, ring=30e9, pin=30e9 * abs(rail)), lp).pp_s
+    assert 1.5 * rail_only < matched <= 2 * rail_only * (1 + 1e-9)
+
+
+def test_dj_ring_row_is_the_worst_channel_of_that_path(p):
+    result = dj.figures(only(p, ring=30e9, pin=250e6, outbuf=1e-10))
+    paths = [r.pp_by_path["regulator and ring"] for r in result.rows]
+    assert len(set(paths)) > 1
+    assert result.ring_pp_ps == pytest.approx(max(paths) * 1e12)
+    assert result.ring.pp_by_path["regulator and ring"] == max(paths)
+
+
+def test_dj_needs_the_pin_pushing(p):
+    changed = copy.deepcopy(p)
+    changed.ring_pin_pushing_hz_per_v = None
+    with pytest.raises(ValueError, match="vdd pin"):
+        dj.figures(changed)
+    record = json.loads(CASE.read_text())
+    del record["ring_pin_pushing_hz_per_v"]
+    assert params.from_dict(record).ring_pin_pushing_hz_per_v is None
+    record["ring_pin_pushing_hz_per_v"] = "fast"
+    with pytest.raises(params.ParamsError):
+        params.from_dict(record)
 
 
 def test_dj_worst_in_both_orders_and_needs_regulator(p):

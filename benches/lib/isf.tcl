@@ -26,6 +26,8 @@ namespace eval isf {
     variable node ring1
     # sources under this share of the node's total noise at every frequency are left out
     variable least 1e-3
+    # vdd step of the pin runs, either side, with vdd_ring held
+    variable supply_step 10e-3
 }
 
 # leaf-cell and level netlists, as text: subcircuit name -> {ports lines}
@@ -308,6 +310,20 @@ proc isf::deck {name kind band trim vring plan {steps {}}} {
                 incr index
             }
         }
+        supply {
+            # vdd, and the enable and code bits that the logic drives at vdd, at each level
+            set stop [format %.6g [expr {[lindex [dict get $plan short] 1] + 0.2 * [dict get $plan period]}]]
+            set driven [concat Vdd Ven [lmap bit {0 1 2 3} { if {!(($band >> $bit) & 1)} continue; set bit Vb$bit }] \
+                [lmap bit {0 1 2} { if {!(($trim >> $bit) & 1)} continue; set bit Vt$bit }]]
+            lappend lines ".save v(xvco.$node)" ".control" "set wr_singlescale"
+            set index 0
+            foreach level $steps {
+                lappend lines {*}[lmap source $driven {format "alter %s dc = %.6g" $source $level}] \
+                    "tran $step $stop 0 $step" \
+                    "wrdata [file join $folder run$index.txt] v(xvco.$node)"
+                incr index
+            }
+        }
         default { error "unknown ring run $kind" }
     }
     lappend lines ".endc" ".end"
@@ -547,4 +563,34 @@ proc isf::noise_entries {result} {
  \"isf_file\": $isf_file, \"threshold\": {[join $threshold {, }]}, \"least_share\": [isf::json $isf::least],\
  \"nodes\": 3, \"shared\": [isf::json_list [isf::shared]]}"]
     return [isf::python noise $setup]
+}
+
+# frequency pushing (Hz/V) by the vco's vdd with vdd_ring held: the ring's own vdd pin,
+# its band and trim bits and its restoring buffers and loads, for every configuration
+# {band trim vc vring freq supply}
+proc isf::pin_pushing {configs} {
+    variable supply_step
+    variable node
+    set vdd [bench::get vdd]
+    set levels [list [expr {$vdd - $supply_step}] [expr {$vdd + $supply_step}]]
+    set decks {}
+    foreach config $configs {
+        dict with config {}
+        lappend decks [isf::deck isf_pin_[isf::tag $band $trim $vc] supply $band $trim $vring \
+            [isf::plan $freq $supply] $levels]
+    }
+    bench::run_all $decks
+    set result {}
+    foreach config $configs {
+        dict with config {}
+        set plan [isf::plan $freq $supply]
+        set folder [file join [bench::get dir] isf_pin_[isf::tag $band $trim $vc]]
+        set frequencies [lmap index {0 1} {
+            set output [isf::python isf shift [file join $folder run$index.txt] [expr {$vring / 2.0}] \
+                {*}[dict get $plan short]]
+            dict get [bench::figures $output freq0] freq0
+        }]
+        lappend result [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / (2 * $supply_step)}]
+    }
+    return $result
 }

@@ -89,6 +89,7 @@ def main():
         "pushing_s_per_v": {"refbuf": 0.1e-9, "dtc": 0.4e-9, "mmd": 0.05e-9, "retime_ff": 0.05e-9,
                             "outbuf": 0.075e-9},
         "ring_pushing_hz_per_v": 30e9,
+        "ring_pin_pushing_hz_per_v": 200e6,
         "isf": isf,
         "noise": noise,
         "dtc_pushing": {"codes": DTC_TABLE_CODES,
