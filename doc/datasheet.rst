@@ -466,7 +466,7 @@ results table names.
 The split of random jitter is at N = 16.0, the worst channel, and that of deterministic
 jitter at the worst channel, with the DTC at that channel's mean code.
 
-.. list-table:: Model figures (CI run 12, bash .ci/run on a clean clone of 4d73759)
+.. list-table:: Model figures (``model`` bench at each corner, ``signoff sim`` on 844ed4a)
    :header-rows: 1
 
    * - Figure
@@ -497,26 +497,44 @@ jitter at the worst channel, with the DTC at that channel's mean code.
      - 2.32, 1.23, 0.75, 0.19, 0.051
      - 2.47, 1.60, 1.14, 0.23, 0.114
      - 2.52, 1.25, 0.75, 0.16, 0.027
-   * - fractional spur after LMS, worst (dBc)
-     - −48.6
-     - −46.1
-     - −44.1
+   * - fractional spur after LMS, largest line over 8192 cycles of whole LMS windows (dBc)
+     - −45.9
+     - −38.9
+     - −44.6
+   * - its channel and offset (N, kHz, share of the fractional frequency)
+     - 23.99609375, 488, 1/2
+     - 23.99609375, 244, 1/4
+     - 23.99609375, 977, 1
    * - deterministic jitter, 2 mV at 100 kHz on the supply, DTC at each channel's mean code (ps pp)
-     - 1.45
-     - 2.54
-     - 0.94
+     - 1.84
+     - 3.35
+     - 1.14
    * - of which regulator and ring, reference path, feedback path, output buffer (ps pp)
-     - 0.79, 1.22, 0.14, 0.06
-     - 1.60, 1.85, 0.21, 0.10
-     - 0.52, 0.81, 0.08, 0.03
-   * - the same with the DTC's pushing at code 128 on every channel (bound, ps pp)
-     - 2.41
-     - 5.25
-     - 1.10
+     - 1.33, 1.22, 0.14, 0.06
+     - 2.60, 1.85, 0.21, 0.10
+     - 0.80, 0.81, 0.08, 0.03
+   * - ring pushing by ``vdd_ring``, regulator ``vdd_ring``/``vdd`` at 100 kHz, ring pushing by its own ``vdd`` pin
+     - 42.6 GHz/V, 0.0037, 107 MHz/V
+     - 30.4 GHz/V, 0.0082, 154 MHz/V
+     - 47.0 GHz/V, 0.0032, 83 MHz/V
+   * - deterministic jitter with the DTC's pushing at code 128 on every channel (bound, ps pp)
+     - 2.69
+     - 5.78
+     - 1.28
    * - relock from the stored codes, worst (µs)
      - 1.28
      - 1.68
      - 1.07
+
+The fractional spur is the largest line of the output time error, which is not always a
+harmonic of the fractional frequency. In lock, LMS moves the DTC gain by one step a
+window, and on a channel whose residue wraps every 256 cycles a window is one wrap, so
+the gain dithers over a few wraps and its line lies below the fractional frequency (a
+half at typical and a quarter at the slow corner). The supply reaches the ring through
+the regulated rail and through the ring's own ``vdd`` pin, which biases the band
+capacitors' bottom plates and carries the enable, band and trim gates and the restoring
+buffers. At the slow corner the pin adds 154 MHz/V to the rail's 248 MHz/V, in the
+same sense.
 
 The filter resistor is the largest random-jitter source at every corner. The symmetry
 trim barely moves the ring's flicker upconversion: each driver's flicker follows its own

@@ -37,9 +37,11 @@ fails before any row is printed.
    * - ``f3_ratio``
      - trimmed over fallback 1/f³ corner of the ring, largest over channels
    * - ``spur_dbc``
-     - largest fractional spur after LMS convergence
+     - largest line of the output time error after LMS convergence, over whole LMS windows of 8192 cycles or more, largest over channels
    * - ``dj_pp_ps``
      - output peak-to-peak time error for 2 mV at 100 kHz on the supply
+   * - ``dj_ring_pp_ps``
+     - the regulator-and-ring path of ``dj_pp_ps`` alone, largest over channels
    * - ``leeson_f``, ``leeson_corner_hz``
      - Leeson fit of the free-running ring in trim mode, at the channel of ``rj_trim_ps``
 
@@ -129,7 +131,8 @@ The run starts at the lock point with the gain from the DTC's mean slope,
 ``g = 4 T_osc / LSB``, and follows the sequencer's steps after frequency lock: four lock
 windows (1024 cycles) with LMS frozen, the offset null with LMS frozen, LMS until its
 settled flag or 4095 cycles, the offset null again, then the locked step with the
-background null for 4000 cycles before 1024 are measured.
+background null and the background LMS. After 4000 locked cycles the run goes on until a
+span of whole LMS windows of 8192 cycles or more has ended, and that span is measured.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +153,16 @@ background null for 4000 cycles before 1024 are measured.
        only outside 96 to 160 highs
 
 The spur is measured at the output: the ring edge time at each ``div_clk`` less the ideal
-fractional phase ``count / (N fref)``, whose harmonics of the fractional frequency (up to
-fref/2) give the amplitude ``a`` of the largest, and ``20 log(π f0 a)``. The check formula
-for an error ``a`` at the PFD is ``20 log(π f0 a |H|)`` with ``H = G/(1+G)``, and the test
-with a sine INL meets it within 1.5 dB. Integer channels have no fractional spur.
+fractional phase ``count / (N fref)``. Its spectrum over the span (Hann window, read on a
+quarter-bin grid) holds a line at every offset that the channel can produce, from
+fref/span to fref/2, and the largest peak gives the amplitude ``a`` and
+``20 log(π f0 a)``. The line is not always a harmonic of the fractional frequency. In the
+locked step LMS moves the gain by one step a window, and where a window is one residue
+wrap the gain dithers over two to eight wraps, so its line lies at a half, a quarter or
+an eighth of the fractional frequency. The report prints each channel's line and its
+offset as a share of the fractional frequency. The check formula for an error ``a`` at
+the PFD is ``20 log(π f0 a |H|)`` with ``H = G/(1+G)``, and the test with a sine INL meets
+it within 1.5 dB. Integer channels have no fractional spur.
 
 A constant offset at ``early`` gives balanced windows, so LMS neither moves nor runs away
 when the offset null cannot cancel the offset. When the null ends on its rail the report
@@ -172,7 +181,7 @@ For a supply sine ``v`` at 100 kHz, every path is a phasor of output time error
    * - Path
      - Phasor
    * - regulator and ring
-     - ``− ring_pushing · (vdd_ring/vdd) v / (f0 · j2πf) · 1/(1+G)``
+     - ``− (ring_pushing · (vdd_ring/vdd) + ring_pin_pushing) v / (f0 · j2πf) · 1/(1+G)``
    * - reference path
      - ``(refbuf + dtc(c̄)) v · G/(1+G)``
    * - feedback path
@@ -180,7 +189,16 @@ For a supply sine ``v`` at 100 kHz, every path is a phasor of output time error
    * - output buffer
      - ``outbuf · v``
 
-An unmeasured regulator has no supply path, so the row fails. ``dtc(c̄)`` is the DTC's
+The supply moves the ring in two ways: through the regulated rail, as the ring's
+``df/dvdd_ring`` times the regulator's measured ``vdd_ring/vdd`` at the ripple frequency, and
+through the vco's own ``vdd`` (the ring's pin, which biases the band capacitors' bottom
+plates, the enable and code bits that the logic drives at ``vdd``, and the restoring
+buffers with their loads), as ``ring_pin_pushing``, measured with ``vdd_ring`` held. The
+sum is the pushing that moving ``vdd`` on the regulator and on the ring's own pin gives.
+``dj_ring_pp_ps`` is that path alone at its worst channel.
+
+An unmeasured regulator has no supply path, and a file without ``ring_pin_pushing`` has
+no pin path, so the row fails. ``dtc(c̄)`` is the DTC's
 pushing at the channel's mean code, straight between the codes of ``dtc_pushing``. The
 DTC's delay, and with it its pushing, follows the code, and the in-band ripple moves the
 mean of the delays that the PFD sees. An integer channel holds code 16. A DTC without
@@ -509,6 +527,8 @@ SI units throughout.
      - the DTC's delay pushing at its measured codes: ``codes`` (rising, from 0 to 255) and ``s_per_v``
    * - ``ring_pushing_hz_per_v``
      - df/dvdd_ring at the lock point
+   * - ``ring_pin_pushing_hz_per_v``
+     - df/dvdd at the lock point with ``vdd_ring`` held
    * - ``isf``
      - per kick run: ``band``, ``trim``, ``freq_hz``, ``qmax_c``, ``phase``, ``gamma``,
        ``gamma_rms``, ``c0``, ``c0_dc`` (from the DC-shift run, or null)
@@ -526,9 +546,9 @@ SI units throughout.
    * - ``trim_table``
      - the 16 trim codes the registers hold at reset
 
-``dtc_pushing`` and ``dtc_edges`` are absent from the parameter files that are cut for
-the logic testbench, whose plant does not read them. Without them the ``dj_pp_ps`` and
-random-jitter rows fail.
+``dtc_pushing``, ``dtc_edges`` and ``ring_pin_pushing_hz_per_v`` are absent from the
+parameter files that are cut for the logic testbench, whose plant does not read them.
+Without them the ``dj_pp_ps`` and random-jitter rows fail.
 
 ``tests/cases/params_typical.json`` is a complete file for the tests, written by
 ``tests/cases/make_params_typical.py`` from the datasheet's typical figures and the plan's
@@ -584,6 +604,10 @@ missing part. No field is ever filled with a default.
      - change of a block's delay per volt of its own supply, stepped by ±10 mV, the block loaded by its next stage (table below), the DTC at codes 0, 32, 64, 128 and 255
    * - ``ring_pushing_hz_per_v``
      - df/d``vdd_ring`` between the tuning points around the lock point, the largest over the channels
+   * - ``ring_pin_pushing_hz_per_v``
+     - df/d``vdd`` of the vco level without its regulator at each channel's lock point, trim
+       code 4, ``vdd_ring`` held by a source, ``vdd`` and the enable and code bits at ``vdd``
+       stepped by ±10 mV (``isf::pin_pushing``), the largest over the channels
    * - ``isf``
      - the ring's ISF, ``q_max`` and c0 at the lock point of each band that the channels use, for code 4 and the table's code
    * - ``noise``
