@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5), and the review of the first
 loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13, and the review of the
 calibrated loop added RV-1 to RV-8, and the review of the repaired loop added RV-9 to
-RV-12. RV-13 was found after the release.
+RV-12. RV-13 and RV-14 were found after the release.
 Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means that the part which carries the fix does not exist in the
 project yet; such rows stand in ``signoff/pending``.
@@ -406,3 +406,9 @@ project yet; such rows stand in ``signoff/pending``.
      - spur over −32 dBc while locked
      - Datasheet states it.
      - No project bench starts there.
+   * - RV-14
+     - The spur was read at fractional harmonics only, missing the LMS dither line, and
+       ``dj`` left out the ring's own ``vdd`` pin.
+     - both rows optimistic
+     - Largest line over whole LMS windows; pin pushing measured.
+     - Model tests; ``dj_ring`` row.

@@ -293,6 +293,33 @@ LMS without its high-pass
    N = 20.00390625 in both directions (design review DR-2), and sign(h − lowpass(h))
    brings it back. Kept as a test.
 
+Spur read at the harmonics alone
+   The spur run read the output error only at the harmonics of one fractional period, over
+   its last 1024 cycles. In lock, LMS moves the gain by one step a window, and where a
+   window is one residue wrap (N = 20.00390625 and 23.99609375) the gain dithers over two
+   to eight wraps, so the largest line lay at a half or a quarter of the fractional
+   frequency, out of sight. At typical the row read −48.6 dBc where the largest line was
+   −45.9 dBc, and at the slow corner −46.1 dBc where it was −38.9 dBc (``model`` bench
+   on 844ed4a). Fix: the spur is the largest peak of the error's spectrum over whole LMS
+   windows of 8192 cycles or more, at every offset from one bin to fref/2, with a test
+   whose sub-harmonic line outgrows the harmonics.
+
+Ring's own supply pin left out of the supply path
+   The regulator-and-ring path of ``dj`` took the ring's pushing with only ``vdd_ring``
+   moving. The ring's ``vdd`` pin biases the band capacitors' bottom plates, the logic
+   drives its enable and code gates at ``vdd``, and the restoring buffers run on ``vdd``.
+   With ``vdd_ring`` held, ``vdd`` pushes the ring by 35 to 154 MHz/V over the channels'
+   lock points at the slow corner, against 248 MHz/V through the regulator, in the same
+   sense. ``dj_pp_ps`` went from 2.54 to 3.35 ps pp there (``model`` bench on 844ed4a).
+   Fix: the ``model`` bench measures that pushing at each channel's lock point and the
+   model adds it to the rail path. Whole-vco runs outside the benches at the slow corner
+   (regulator, ring, buffers and the real ``cgm_bias`` on one ``vdd``, ``vc`` held, 40 ns
+   runs read after 20 ns) gave 260 MHz/V at the lock point of N = 16.0625 and 493 MHz/V
+   at that of N = 24.0, where the model takes 402 MHz/V for every channel. With those
+   figures ``dj`` would be 2.60 and 3.06 ps pp at those channels, within the model's
+   3.35. The regulator's ``vdd_ring``/``vdd`` in those runs was 0.0083 and 0.0111 against
+   the 0.0082 that the model takes from mid-window.
+
 Preset and control window
 -------------------------
 

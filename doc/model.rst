@@ -195,6 +195,8 @@ through the vco's own ``vdd`` (the ring's pin, which biases the band capacitors'
 plates, the enable and code bits that the logic drives at ``vdd``, and the restoring
 buffers with their loads), as ``ring_pin_pushing``, measured with ``vdd_ring`` held. The
 sum is the pushing that moving ``vdd`` on the regulator and on the ring's own pin gives.
+Both pushings are the largest over the channels' lock points and serve every channel, and
+the regulator's transfer is the one measured at mid-window.
 ``dj_ring_pp_ps`` is that path alone at its worst channel.
 
 An unmeasured regulator has no supply path, and a file without ``ring_pin_pushing`` has
