@@ -872,9 +872,33 @@ distance from the window's middle) and the gear's phase margin are rows of their
 
 .. include:: margins.rst
 
+The table's ``spur`` and ``dj`` figures were read at the harmonics of the fractional
+frequency alone and without the ring's own ``vdd`` pin. The ``model`` bench measured them
+again at both loads, as below (1x on 844ed4a, 2x by ``make wireload`` on 175760a).
+
+.. list-table:: Spur and deterministic jitter at 1x and 2x wire load, ``model`` bench
+   :header-rows: 1
+
+   * - Row
+     - tt_0p70v_25c, 1x / 2x
+     - ss_0p665v_125c, 1x / 2x
+     - ff_0p735v_m40c, 1x / 2x
+   * - ``spur`` (dBc)
+     - −45.90 / −45.90
+     - −38.91 / −38.94
+     - −44.63 / −44.80
+   * - ``dj`` (ps pp)
+     - 1.839 / 1.850
+     - 3.354 / 3.368
+     - 1.136 / 1.136
+   * - ``dj_ring`` (ps pp)
+     - 1.325 / 1.326
+     - 2.603 / 2.606
+     - 0.803 / 0.803
+
 Every row of the specification holds with every wire load doubled. The fractional spur
-moves most: at the slow corner it goes from −46.1 to −38.9 dBc, where LMS leaves a
-0.72 ps fundamental at N = 20.00390625, and it is still 6.9 dB inside its limit. The
+is nearest its limit at the slow corner, 6.9 dB inside it at either load, where the LMS
+dither line at a quarter of the fractional frequency of N = 23.99609375 sets it. The
 sense flop is the block that the extra load moves most (at typical its decision point
 moves from +2.34 to +3.05 ps and its skew step from 0.62 to 0.87 ps, nominal chip of the
 ``mismatch`` bench at each load). The mismatch row met at 2x only once the pump's
@@ -966,7 +990,12 @@ shunt on its dynamic nodes. The ``model`` bench at the slow-and-cold crossing (f
 meets every row of the specification there: bandwidth 3.68 MHz, phase margin 60.6°,
 relock 1.91 µs, random jitter 3.46 ps in both trim modes, spur −43.04 dBc and
 deterministic jitter 2.59 ps pp. Its pfd reset deck there still solves only with a shunt
-on every node (``crossing-pfd-aid`` in ``signoff/pending``).
+on every node (``crossing-pfd-aid`` in ``signoff/pending``). Those spur and jitter figures
+come from the harmonics of the fractional frequency alone and without the ring's own
+``vdd`` pin. The same bench on 844ed4a, with the pump's 16 pairs and the preset's sink,
+lands channels on band 4 there and stops at the ISF kick check of that band, so the
+crossing has no model figure on the released cells (``crossing-model-kicks`` in
+``signoff/pending``). Its ring pushing by the ``vdd`` pin was 71 to 167 MHz/V.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
@@ -1445,7 +1474,8 @@ them, gave:
 The last column is the slow-and-cold crossing, run outside CI on a scratch copy of the
 configuration with that corner added (``runs/crossings.txt``). Every model row is met
 there, with 2.59 ps pp of deterministic jitter (1.93 ps pp of it the reference path, with
-the DTC at its mean code) and −43.0 dBc of spur. Its relock of 1.91 µs is the closest of
+the DTC at its mean code) and −43.0 dBc of spur, measured as the Crossings section says
+and not measured again on the released cells. Its relock of 1.91 µs is the closest of
 any run to the 2 µs limit (N = 20.00390625, start at the window's bottom). The share of R that the gear leaves is measured by the ``model`` bench
 itself on ``lpf`` and ``rgear`` at mid-window, and the ``lpf`` bench holds it within 0.48
 to 0.58 over the window (Leaf cells and ports, Gear resistor).
