@@ -46,7 +46,8 @@ def pushing(tmp_path, low, high):
     body = (f'proc isf::python {{module args}} {{ return [expr {{[string match *run0.txt [lindex $args 1]]'
             f' ? "freq0 = {low}" : "freq0 = {high}"}}] }}\n'
             'puts [isf::pin_pushing [list [dict create band 0 trim 4 vc 0.35 vring 0.34 freq 5e9 supply 1e-4] '
-            '[dict create band 3 trim 4 vc 0.36 vring 0.35 freq 4e9 supply 1e-4]]]\n'
+            '[dict create band 3 trim 4 vc 0.36 vring 0.35 freq 4e9 supply 1e-4] '
+            '[dict create band 0 trim 4 vc 0.35 vring 0.34 freq 5e9 supply 1e-4]]]\n'
             'puts [llength $::decks]')
     return tcl(tmp_path, body)
 
@@ -56,7 +57,8 @@ def test_pin_pushing_known_shift_both_signs(tmp_path, low, high, expected):
     result = pushing(tmp_path, low, high)
     assert result.returncode == 0, result.stderr
     values, count = result.stdout.splitlines()
-    assert [float(v) for v in values.split()] == pytest.approx([expected, expected], rel=1e-6)
+    assert [float(v) for v in values.split()] == pytest.approx([expected] * 3, rel=1e-6)
+    # the third channel shares the first one's lock point, so its deck too
     assert count == "2"
 
 

@@ -573,13 +573,15 @@ proc isf::pin_pushing {configs} {
     variable node
     set vdd [bench::get vdd]
     set levels [list [expr {$vdd - $supply_step}] [expr {$vdd + $supply_step}]]
-    set decks {}
+    # channels that share a lock point share one deck and its folder
+    set decks [dict create]
     foreach config $configs {
         dict with config {}
-        lappend decks [isf::deck isf_pin_[isf::tag $band $trim $vc] supply $band $trim $vring \
-            [isf::plan $freq $supply] $levels]
+        set name isf_pin_[isf::tag $band $trim $vc]
+        if {[dict exists $decks $name]} continue
+        dict set decks $name [isf::deck $name supply $band $trim $vring [isf::plan $freq $supply] $levels]
     }
-    bench::run_all $decks
+    bench::run_all [dict values $decks]
     set result {}
     foreach config $configs {
         dict with config {}
