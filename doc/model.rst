@@ -252,10 +252,11 @@ its delay.
      - 528 / 1206 / 251
      - 856 / 1981 / 397
 
-With the codes in use, ``dj_pp_ps`` is 1.45, 2.55 and 0.94 ps pp at typical, the slow and
-the fast corner (N = 16.0625, reference path 1.22, 1.85 and 0.81 ps pp), against 2.41,
-5.25 and 1.10 with code 128 on every channel, and ``rj_trim_ps`` is 2.750, 3.177 and
-2.921 ps against 2.763, 3.239 and 2.923 with code 255.
+With the codes in use, the ``model`` bench at every corner on 844ed4a gives ``dj_pp_ps``
+of 1.84, 3.35 and 1.14 ps pp at typical, the slow and the fast corner (N = 16.0625,
+reference path 1.22, 1.85 and 0.81 ps pp), against 2.69, 5.78 and 1.28 with code 128 on
+every channel, and ``rj_trim_ps`` of 2.748, 3.175 and 2.920 ps against 2.761, 3.237 and
+2.922 with code 255.
 
 Relock
 ------
