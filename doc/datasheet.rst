@@ -738,6 +738,12 @@ with that file, or the bench fails. The model then runs every fractional channel
 sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked), so the
 pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
 
+The spur column below was read at the harmonics of the fractional frequency alone. With
+the spur taken as the largest line over whole LMS windows, the ``mismatch`` bench
+(``signoff sim`` on c0b8934) gives −39.47 dBc on the nominal chip and −38.99 dBc at worst
+(seed 8), both at N = 23.99609375, so ``spur_mismatch`` is met with 7.0 dB to spare. The
+table was not made again from that run.
+
 .. list-table:: Drawn chips, ``mismatch`` bench in CI run 12 (bash .ci/run on a clean clone of 4d73759)
    :header-rows: 1
 

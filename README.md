@@ -102,13 +102,14 @@ The `spur` and `dj` rows above were read at the harmonics of the fractional freq
 alone and without the ring's own `vdd` pin. With the spur taken as the largest line over
 whole LMS windows of 8192 cycles and the pin counted, the `model` bench at each corner
 (`signoff sim` on 844ed4a) gives the rows below, the new project row `dj_ring` among
-them. The `spur_mismatch` row has not been measured again with the new spur.
+them, and the `mismatch` bench (`signoff sim` on c0b8934) gives `spur_mismatch`.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
 | spur | ≤ -32 dBc | -45.9 | -38.91 | -44.63 | model |
 | dj | ≤ 6.0 ps | 1.839 | 3.354 | 1.136 | model |
 | dj_ring | ≤ 6.0 ps | 1.325 | 2.603 | 0.8025 | model |
+| spur_mismatch | ≤ -32 dBc | -38.99 | — | — | model |
 
 The closed loop is judged in the specification's two-run form: a settling run with the
 ring and divider behavioural, fitted at that corner, and ten reference cycles all on
