@@ -41,8 +41,8 @@ def channel_dj(p, loop, amplitude=RIPPLE_V, freq=RIPPLE_HZ, bound=False):
 
     # vdd moves the ring through the regulated rail and through its own vdd pin; a faster
     # ring moves its edges early: x = -integral of df / f0
-    ring_hz = (p.ring_pushing_hz_per_v * complex(loop.regulator.per_vdd(freq))
-               + p.ring_pin_pushing_hz_per_v) * amplitude
+    rail = complex(loop.regulator.per_vdd(freq))
+    ring_hz = (p.ring_pushing_hz_per_v * rail + p.ring_pin_pushing_hz_per_v) * amplitude
     paths = {
         "regulator and ring": -ring_hz / (loop.f0 * 2j * np.pi * freq) * to_osc,
         "reference path": (push["refbuf"] + dtc) * amplitude * to_ref,
@@ -52,7 +52,7 @@ def channel_dj(p, loop, amplitude=RIPPLE_V, freq=RIPPLE_HZ, bound=False):
     total = sum(paths.values())
     return SimpleNamespace(n=loop.n, paths=paths, pp_s=2 * abs(total), code=code, codes=used, dtc_s_per_v=dtc,
                            pp_by_path={name: 2 * abs(value) for name, value in paths.items()},
-                           rail_per_vdd=complex(loop.regulator.per_vdd(freq)))
+                           rail_per_vdd=rail)
 
 
 def figures(p, loops=None):

@@ -198,19 +198,6 @@ def largest(error):
     return float(offsets[worst]), float(amps[worst])
 
 
-def span(boundaries, start, measure):
-    """First and last cycle of the span judged: whole LMS windows from start on, the last
-    `measure` cycles or more before the last window boundary."""
-    ends = [b for b in boundaries if b >= start]
-    if not ends:
-        raise ValueError("no LMS window ended in the locked step")
-    last = ends[-1]
-    first = [b for b in ends if b <= last - measure]
-    if not first:
-        raise ValueError(f"the LMS windows of the locked step span {last - ends[0]} cycles, under {measure}")
-    return first[-1], last
-
-
 class Windows:
     """LMS window boundaries of the locked step, by cycle index, from `converge` locked cycles on."""
 
@@ -232,12 +219,23 @@ class Windows:
     def done(self):
         return len(self.boundaries) > 1 and self.boundaries[-1] - self.boundaries[0] >= self.measure
 
+    def span(self):
+        """First and last cycle judged: the last `measure` cycles or more of whole windows."""
+        if not self.boundaries:
+            raise ValueError(f"N = {self.n}: no LMS window ended in the locked step")
+        last = self.boundaries[-1]
+        first = [b for b in self.boundaries if b <= last - self.measure]
+        if not first:
+            raise ValueError(f"N = {self.n}: the LMS windows of the locked step span "
+                             f"{last - self.boundaries[0]} cycles, under {self.measure}")
+        return first[-1], last
+
 
 def judge(times, counts, n, fref, f0, windows):
     """Spur of a run: the output time error over whole LMS windows, and its largest line."""
     ideal = np.array(counts, dtype=float) / (n * fref)
     error = np.array(times) - ideal
-    first, last = span(windows.boundaries, windows.start, windows.measure)
+    first, last = windows.span()
     offset, amplitude = largest(error[first:last])
     return SimpleNamespace(error=error, span=(first, last), offset=offset, offset_hz=offset * fref,
                            amplitude_s=amplitude, spur_dbc=float(spur_dbc(f0, amplitude)))

@@ -77,11 +77,17 @@ def test_lines_and_span_refuse_bad_input():
         spur.lines(np.r_[np.zeros(100), np.nan])
     with pytest.raises(ValueError):
         spur.lines(np.zeros((16, 2)))
+
+    def windows(boundaries, measure):
+        record = spur.Windows(20.00390625, 0, measure)
+        record.boundaries = boundaries
+        return record
+
     with pytest.raises(ValueError):
-        spur.span([], 0, 8192)
+        windows([], 8192).span()
     with pytest.raises(ValueError):
-        spur.span([100, 4000, 8000], 0, 8192)
-    assert spur.span([50, 100, 356, 612, 868], 100, 512) == (356, 868)
+        windows([100, 4000, 8000], 8192).span()
+    assert windows([100, 356, 612, 868], 512).span() == (356, 868)
 
 
 def with_sine_inl(p, n, amplitude):

@@ -570,26 +570,27 @@ proc isf::noise_entries {result} {
 # {band trim vc vring freq supply}
 proc isf::pin_pushing {configs} {
     variable supply_step
-    variable node
     set vdd [bench::get vdd]
     set levels [list [expr {$vdd - $supply_step}] [expr {$vdd + $supply_step}]]
     # channels that share a lock point share one deck and its folder
     set decks [dict create]
+    set points {}
     foreach config $configs {
         dict with config {}
         set name isf_pin_[isf::tag $band $trim $vc]
-        if {[dict exists $decks $name]} continue
-        dict set decks $name [isf::deck $name supply $band $trim $vring [isf::plan $freq $supply] $levels]
+        set plan [isf::plan $freq $supply]
+        lappend points [list $name $plan $vring]
+        if {![dict exists $decks $name]} {
+            dict set decks $name [isf::deck $name supply $band $trim $vring $plan $levels]
+        }
     }
     bench::run_all [dict values $decks]
     set result {}
-    foreach config $configs {
-        dict with config {}
-        set plan [isf::plan $freq $supply]
-        set folder [file join [bench::get dir] isf_pin_[isf::tag $band $trim $vc]]
+    foreach point $points {
+        lassign $point name plan vring
         set frequencies [lmap index {0 1} {
-            set output [isf::python isf shift [file join $folder run$index.txt] [expr {$vring / 2.0}] \
-                {*}[dict get $plan short]]
+            set output [isf::python isf shift [file join [bench::get dir] $name run$index.txt] \
+                [expr {$vring / 2.0}] {*}[dict get $plan short]]
             dict get [bench::figures $output freq0] freq0
         }]
         lappend result [expr {([lindex $frequencies 1] - [lindex $frequencies 0]) / (2 * $supply_step)}]
