@@ -103,12 +103,15 @@ def compute(p, out):
                         "run's length, a lower bound")
             elif name == "spur_dbc":
                 w = result.worst
-                out(f"note: spur worst at N={w.n}, line at {w.offset_hz / 1e3:.1f} kHz ({w.order:.4g} of the "
-                    f"fractional frequency), amplitude {w.amplitude_s * 1e12:.3f} ps, gain {w.gains[-1]} "
-                    f"(stored {relock.stored_gain(p, w.n)}), over cycles {w.span[0]} to {w.span[1]}")
+                first, last = w.span
+                out(f"note: spur worst at N={w.n}, LMS start +{w.start} cycles, line at {w.offset_hz / 1e3:.1f} "
+                    f"kHz ({w.order:.4g} of the fractional frequency), amplitude {w.amplitude_s * 1e12:.3f} ps, "
+                    f"gain {w.gains[first:last].min()} to {w.gains[first:last].max()} "
+                    f"(stored {relock.stored_gain(p, w.n)}), over cycles {first} to {last}")
                 for r in result.rows:
                     out(f"spur at N={r.n}: {r.spur_dbc:.2f} dBc at {r.offset_hz / 1e3:.1f} kHz "
-                        f"({r.order:.4g} of the fractional frequency)")
+                        f"({r.order:.4g} of the fractional frequency), worst of {r.starts} LMS starts "
+                        f"over one residue wrap at +{r.start} cycles, best {r.best_dbc:.2f} dBc")
                 railed = [r for r in result.rows if r.null_rail]
                 if railed:
                     out(f"note: the offset null ends on its skew rail at N={', '.join(str(r.n) for r in railed)} "

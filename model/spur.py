@@ -34,6 +34,9 @@ CONVERGE_CYCLES = 4000
 MEASURE_CYCLES = 8192
 # spectrum taken on a quarter of a bin, so that a line between bins loses under 0.1 dB
 PAD = 4
+# LMS starts over one residue wrap; where the wrap stands when LMS starts picks the dither
+# cycle that the gain settles into, and the sequencer's earlier steps set it, not the logic
+STARTS = 16
 
 
 class Modulator:
@@ -288,7 +291,7 @@ class OffsetNull:
 
 
 def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, highpass=True,
-        null=True, seed=0, skew=0, mu=LMS_MU):
+        null=True, seed=0, skew=0, mu=LMS_MU, start=0):
     """Cycle-by-cycle run of one fractional channel; returns the spur and the run's record.
 
     The steps follow the sequencer from frequency lock (four lock windows): offset null with LMS frozen, LMS
@@ -333,7 +336,7 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
 
         step_cycles += 1
         if step == "settle":
-            finished = step_cycles >= SETTLE_CYCLES
+            finished = step_cycles >= SETTLE_CYCLES + start
         elif step == "null":
             offset.foreground(event.early)
             finished = offset.done
@@ -361,13 +364,33 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
     return SimpleNamespace(n=loop.n, period=period, spur_dbc=spur.spur_dbc, offset_hz=spur.offset_hz,
                            order=spur.offset * period, amplitude_s=spur.amplitude_s, span=spur.span,
                            gains=np.array(gains), skews=np.array(skews), error=spur.error,
-                           settled=lms.settled, null_rail=offset.rail, windows=lms.windows)
+                           settled=lms.settled, null_rail=offset.rail, windows=lms.windows, start=start)
+
+
+def starts(n):
+    """Extra settle cycles that spread the start of the LMS step over one residue wrap."""
+    period = fractional_period(n)
+    return list(range(0, period, max(1, period // STARTS)))
+
+
+def run_from(p, loop, converge, measure, start):
+    return run(p, loop, converge, measure, start=start)
 
 
 def figures(p, loops=None, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES):
+    """Each channel's worst largest line over its LMS starts, and the worst channel."""
     loops = [Loop(p, float(n)) for n in p.channels] if loops is None else loops
-    rows = parallel.starmap(run, [(p, loop, converge, measure) for loop in loops if fractional_period(loop.n)])
-    if not rows:
+    fractional = [loop for loop in loops if fractional_period(loop.n)]
+    if not fractional:
         raise ValueError("no fractional model channel")
+    jobs = [(p, loop, converge, measure, start) for loop in fractional for start in starts(loop.n)]
+    runs = parallel.starmap(run_from, jobs)
+    rows = []
+    for loop in fractional:
+        own = [r for r in runs if r.n == loop.n]
+        row = max(own, key=lambda r: r.spur_dbc)
+        row.starts = len(own)
+        row.best_dbc = min(r.spur_dbc for r in own)
+        rows.append(row)
     worst = max(rows, key=lambda r: r.spur_dbc)
     return SimpleNamespace(rows=rows, spur_dbc=worst.spur_dbc, worst=worst)

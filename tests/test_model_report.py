@@ -26,7 +26,8 @@ def full_run(tmp_path_factory):
 
 
 def test_complete_file(full_run, capsys, monkeypatch):
-    # the four spur runs of 8192 measured cycles each go side by side
+    # two LMS starts a channel keep the run short; the spur runs go side by side
+    monkeypatch.setattr(spur, "STARTS", 2)
     monkeypatch.setenv("MODEL_WORKERS", "4")
     folder, target = full_run
     assert report.main([str(target)]) == 0
@@ -38,6 +39,7 @@ def test_complete_file(full_run, capsys, monkeypatch):
     assert figures["rj_trim_ps"] == pytest.approx(noise.figures(p).rj_trim_ps, rel=1e-5)
     assert figures["f3_ratio"] == pytest.approx((0.002 / 0.05) ** 2, rel=1e-4)
     assert -60 < figures["spur_dbc"] < -20
+    assert re.search(r"^spur at N=\S+: .* worst of 2 LMS starts over one residue wrap at \+\d+ cycles", out, re.M)
     assert "estimates" in out
     table = (folder / "params_phase_noise.csv").read_text().splitlines()
     header = table[0].split(",")
@@ -65,8 +67,8 @@ def test_unmeasured_regulator_fails_dj_only(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(relock, "figures", lambda p, loops: SimpleNamespace(
         relock_us=1.0, bounded=False, worst=SimpleNamespace(n=20.5, vlock=0.3, start_v=0.2)))
     monkeypatch.setattr(spur, "figures", lambda p, loops: SimpleNamespace(
-        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, offset_hz=125e6, order=1.0, amplitude_s=1e-13, gains=[300],
-                                                span=(5000, 13192))))
+        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, offset_hz=125e6, order=1.0, amplitude_s=1e-13,
+                                                gains=np.full(13192, 300), span=(5000, 13192), start=0)))
     assert report.main([str(target)]) == 1
     captured = capsys.readouterr()
     figures = rows(captured.out)

@@ -182,6 +182,7 @@ def test_integer_channel_has_no_spur(p):
 
 def test_spur_worst_in_both_orders(p, monkeypatch):
     monkeypatch.setattr(spur, "CONVERGE_CYCLES", 300)
+    monkeypatch.setattr(spur, "STARTS", 1)
     values = []
     for order in ([16.0625, N_SLOW], [N_SLOW, 16.0625]):
         changed = copy.deepcopy(p)
