@@ -466,7 +466,7 @@ results table names.
 The split of random jitter is at N = 16.0, the worst channel, and that of deterministic
 jitter at the worst channel, with the DTC at that channel's mean code.
 
-.. list-table:: Model figures (``model`` bench at each corner, ``signoff sim`` on 844ed4a)
+.. list-table:: Model figures (``model`` bench at each corner, ``signoff sim`` on d567e3b)
    :header-rows: 1
 
    * - Figure
@@ -497,14 +497,18 @@ jitter at the worst channel, with the DTC at that channel's mean code.
      - 2.32, 1.23, 0.75, 0.19, 0.051
      - 2.47, 1.60, 1.14, 0.23, 0.114
      - 2.52, 1.25, 0.75, 0.16, 0.027
-   * - fractional spur after LMS, largest line over 8192 cycles of whole LMS windows (dBc)
-     - −45.9
-     - −38.9
-     - −44.6
+   * - fractional spur after LMS, largest line over 8192 cycles of whole LMS windows, worst of 16 LMS starts over one residue wrap (dBc)
+     - −39.5
+     - −34.0
+     - −44.3
    * - its channel and offset (N, kHz, share of the fractional frequency)
-     - 23.99609375, 488, 1/2
-     - 23.99609375, 244, 1/4
+     - 23.99609375, 122, 1/8
+     - 23.99609375, 122, 1/8
      - 23.99609375, 977, 1
+   * - the same channel's best start (dBc)
+     - −45.9
+     - −40.3
+     - −45.2
    * - deterministic jitter, 2 mV at 100 kHz on the supply, DTC at each channel's mean code (ps pp)
      - 1.84
      - 3.35
@@ -529,8 +533,13 @@ jitter at the worst channel, with the DTC at that channel's mean code.
 The fractional spur is the largest line of the output time error, which is not always a
 harmonic of the fractional frequency. In lock, LMS moves the DTC gain by one step a
 window, and on a channel whose residue wraps every 256 cycles a window is one wrap, so
-the gain dithers over a few wraps and its line lies below the fractional frequency (a
-half at typical and a quarter at the slow corner). The supply reaches the ring through
+the gain dithers over a few wraps and its line lies below the fractional frequency. Which
+dither cycle the gain settles into depends on where the residue wrap stands when the LMS
+step starts, which follows from the lengths of the calibration steps before it. The
+figure is the worst over 16 starts spread over one wrap: at typical and at the slow
+corner an eight-wrap cycle (gain 245 to 249 and 130 to 134) puts the line at an eighth of
+the fractional frequency, where the best start leaves 6.4 dB and 6.3 dB less. At the slow
+corner the spur is 2.0 dB inside its limit. The supply reaches the ring through
 the regulated rail and through the ring's own ``vdd`` pin, which biases the band
 capacitors' bottom plates and carries the enable, band and trim gates and the restoring
 buffers. At the slow corner the pin adds 154 MHz/V to the rail's 248 MHz/V, in the

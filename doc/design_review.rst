@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 cases through it by hand. A second review of the plan added five cases (R2-1 to R2-5), and the review of the first
 loop locked at typical added FL-1 to FL-8 and DR-10 to DR-13, and the review of the
 calibrated loop added RV-1 to RV-8, and the review of the repaired loop added RV-9 to
-RV-12. RV-13 and RV-14 were found after the release.
+RV-12. RV-13 to RV-15 were found after the release.
 Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means that the part which carries the fix does not exist in the
 project yet; such rows stand in ``signoff/pending``.
@@ -412,3 +412,8 @@ project yet; such rows stand in ``signoff/pending``.
      - both rows optimistic
      - Largest line over whole LMS windows; pin pushing measured.
      - Model tests; ``dj_ring`` row.
+   * - RV-15
+     - The spur was read from one LMS start, so one of several dither cycles.
+     - spur optimistic by up to 6.4 dB
+     - Worst over 16 starts over one residue wrap.
+     - ``tests/test_model_spur_starts.py``

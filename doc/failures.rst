@@ -304,6 +304,20 @@ Spur read at the harmonics alone
    windows of 8192 cycles or more, at every offset from one bin to fref/2, with a test
    whose sub-harmonic line outgrows the harmonics.
 
+Spur read from one LMS start
+   In lock the background LMS settles into a limit cycle of the gain, one step a window,
+   and on channels whose residue wraps every 256 cycles the cycle it settles into depends
+   on where the wrap stands when the LMS step starts. That start follows from the lengths
+   of the steps before it, which the logic does not control, but the spur run started
+   every channel at one point. At the slow corner N = 23.99609375 read −38.91 dBc at
+   244 kHz (gain 131 to 133) where other starts settle into an eight-wrap cycle (gain 130
+   to 134) at −33.98 dBc and 122 kHz, and at typical −45.90 dBc where the worst start
+   gives −39.47 dBc (``model`` bench on 844ed4a and on d567e3b). Fix: each fractional
+   channel runs from 16 starts spread over one wrap and its figure is the worst, with a
+   test on the slow corner's test file that asks the row to equal the worst of eight
+   starts. Every start of the wrap, one by one, on that file and on the slow corner
+   bench's own file (``runs/spur_starts.txt``), gives no line above the worst of the 16.
+
 Ring's own supply pin left out of the supply path
    The regulator-and-ring path of ``dj`` took the ring's pushing with only ``vdd_ring``
    moving. The ring's ``vdd`` pin biases the band capacitors' bottom plates, the logic

@@ -37,7 +37,7 @@ fails before any row is printed.
    * - ``f3_ratio``
      - trimmed over fallback 1/f³ corner of the ring, largest over channels
    * - ``spur_dbc``
-     - largest line of the output time error after LMS convergence, over whole LMS windows of 8192 cycles or more, largest over channels
+     - largest line of the output time error after LMS convergence, over whole LMS windows of 8192 cycles or more, worst over 16 LMS starts a channel and over channels
    * - ``dj_pp_ps``
      - output peak-to-peak time error for 2 mV at 100 kHz on the supply
    * - ``dj_ring_pp_ps``
@@ -133,6 +133,19 @@ windows (1024 cycles) with LMS frozen, the offset null with LMS frozen, LMS unti
 settled flag or 4095 cycles, the offset null again, then the locked step with the
 background null and the background LMS. After 4000 locked cycles the run goes on until a
 span of whole LMS windows of 8192 cycles or more has ended, and that span is measured.
+
+The dither cycle that the gain settles into in lock depends on where the residue wrap
+stands when the LMS step starts, and that start follows from the lengths of the steps
+before it, which the logic does not control. Each fractional channel is therefore run
+from 16 starts spread evenly over one residue wrap, made by lengthening the first step by
+0 to 15/16 of a wrap (every cycle on a wrap of 16 cycles or fewer), and its figure is the
+worst of them. The report prints each channel's worst start, the number of starts and the
+best figure among them.
+The ``model`` bench at every corner on d567e3b gives −39.47, −33.98 and −44.30 dBc at
+typical, slow and fast, each at N = 23.99609375, whose best start gives −45.90, −40.30 and
+−45.19 dBc. Every start of that channel's wrap at the slow corner, taken one by one with
+``scripts/spur_starts.py`` on the bench's parameter file, gives no line above the worst
+of the 16 (``runs/spur_starts.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +419,8 @@ tt_0p70v_25c, copied as written, and its ``run`` field names the commit. When th
 check fails after a change to these blocks or their decks, the file is rewritten the same
 way.
 
-``mismatch.run(p, n)`` runs one fractional channel as ``spur.run`` does, in the
-sequencer's order after frequency lock: four lock windows at the reset pump code 7, the
+``mismatch.run(p, n)`` runs one fractional channel as ``spur.run`` does, from one LMS
+start only, in the sequencer's order after frequency lock: four lock windows at the reset pump code 7, the
 offset null with LMS frozen, LMS, the null, bandwidth calibration, the null, and the
 locked step with the background null. Bandwidth calibration freezes LMS and the null for
 768 cycles and then sets the code that ``loop.calibrate`` picks for the drawn currents, so

@@ -99,16 +99,17 @@ and the crossings of the specification's ranges, are in the datasheet, `doc/data
 | trim_crossing | ≤ 0 | 0 | 0 | 0 | model |
 
 The `spur` and `dj` rows above were read at the harmonics of the fractional frequency
-alone and without the ring's own `vdd` pin. With the spur taken as the largest line over
-whole LMS windows of 8192 cycles and the pin counted, the `model` bench at each corner
-(`signoff sim` on 844ed4a) gives the rows below, the new project row `dj_ring` among
-them, and the `mismatch` bench (`signoff sim` on c0b8934) gives `spur_mismatch`.
+alone, from one LMS start, and without the ring's own `vdd` pin. With the spur taken as
+the largest line over whole LMS windows of 8192 cycles, worst over 16 LMS starts spread
+over one residue wrap, and the pin counted, the `model` bench at each corner (`signoff
+sim` on d567e3b) gives the rows below, the new project row `dj_ring` among them, and the
+`mismatch` bench (`signoff sim` on c0b8934, one LMS start a chip) gives `spur_mismatch`.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
-| spur | ≤ -32 dBc | -45.9 | -38.91 | -44.63 | model |
-| dj | ≤ 6.0 ps | 1.839 | 3.354 | 1.136 | model |
-| dj_ring | ≤ 6.0 ps | 1.325 | 2.603 | 0.8025 | model |
+| spur | ≤ -32 dBc | -39.47 | -33.98 | -44.3 | model |
+| dj | ≤ 6.0 ps | 1.839 | 3.354 | 1.137 | model |
+| dj_ring | ≤ 6.0 ps | 1.325 | 2.603 | 0.8027 | model |
 | spur_mismatch | ≤ -32 dBc | -38.99 | — | — | model |
 
 The closed loop is judged in the specification's two-run form: a settling run with the
