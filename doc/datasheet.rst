@@ -748,7 +748,8 @@ sequencer's order (offset null, LMS, null, bandwidth calibration, null, locked),
 pump's offset moves with the calibrated pump code (Phase-domain model, Mismatch).
 
 The spur column below was read at the harmonics of the fractional frequency alone. With
-the spur taken as the largest line over whole LMS windows, the ``mismatch`` bench
+the spur taken as the largest line over whole LMS windows, from one LMS start a chip
+where the ``model`` bench's row takes the worst of 16, the ``mismatch`` bench
 (``signoff sim`` on c0b8934) gives −39.47 dBc on the nominal chip and −38.99 dBc at worst
 (seed 8), both at N = 23.99609375, so ``spur_mismatch`` is met with 7.0 dB to spare. The
 table was not made again from that run.
@@ -888,8 +889,9 @@ distance from the window's middle) and the gear's phase margin are rows of their
 .. include:: margins.rst
 
 The table's ``spur`` and ``dj`` figures were read at the harmonics of the fractional
-frequency alone and without the ring's own ``vdd`` pin. The ``model`` bench measured them
-again at both loads, as below (1x on 844ed4a, 2x by ``make wireload`` on 175760a).
+frequency alone, from one LMS start, and without the ring's own ``vdd`` pin. The ``model``
+bench measured them again at both loads, as below (1x by ``signoff sim`` and 2x by ``make
+wireload``, both on d567e3b).
 
 .. list-table:: Spur and deterministic jitter at 1x and 2x wire load, ``model`` bench
    :header-rows: 1
@@ -899,21 +901,21 @@ again at both loads, as below (1x on 844ed4a, 2x by ``make wireload`` on 175760a
      - ss_0p665v_125c, 1x / 2x
      - ff_0p735v_m40c, 1x / 2x
    * - ``spur`` (dBc)
-     - −45.90 / −45.90
-     - −38.91 / −38.94
-     - −44.63 / −44.80
+     - −39.47 / −39.53
+     - −33.98 / −33.96
+     - −44.30 / −43.91
    * - ``dj`` (ps pp)
-     - 1.839 / 1.850
+     - 1.839 / 1.848
      - 3.354 / 3.368
-     - 1.136 / 1.136
+     - 1.137 / 1.136
    * - ``dj_ring`` (ps pp)
-     - 1.325 / 1.326
+     - 1.325 / 1.323
      - 2.603 / 2.606
      - 0.803 / 0.803
 
 Every row of the specification holds with every wire load doubled. The fractional spur
-is nearest its limit at the slow corner, 6.9 dB inside it at either load, where the LMS
-dither line at a quarter of the fractional frequency of N = 23.99609375 sets it. The
+is nearest its limit at the slow corner, 2.0 dB inside it at either load, where the LMS
+dither line at an eighth of the fractional frequency of N = 23.99609375 sets it. The
 sense flop is the block that the extra load moves most (at typical its decision point
 moves from +2.34 to +3.05 ps and its skew step from 0.62 to 0.87 ps, nominal chip of the
 ``mismatch`` bench at each load). The mismatch row met at 2x only once the pump's
@@ -1006,8 +1008,8 @@ meets every row of the specification there: bandwidth 3.68 MHz, phase margin 60.
 relock 1.91 µs, random jitter 3.46 ps in both trim modes, spur −43.04 dBc and
 deterministic jitter 2.59 ps pp. Its pfd reset deck there still solves only with a shunt
 on every node (``crossing-pfd-aid`` in ``signoff/pending``). Those spur and jitter figures
-come from the harmonics of the fractional frequency alone and without the ring's own
-``vdd`` pin. The same bench on 844ed4a, with the pump's 16 pairs and the preset's sink,
+come from the harmonics of the fractional frequency alone, from one LMS start and without
+the ring's own ``vdd`` pin. The same bench on 844ed4a, with the pump's 16 pairs and the preset's sink,
 lands channels on band 4 there and stops at the ISF kick check of that band, so the
 crossing has no model figure on the released cells (``crossing-model-kicks`` in
 ``signoff/pending``). Its ring pushing by the ``vdd`` pin was 71 to 167 MHz/V.
