@@ -3,6 +3,7 @@ import json
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from model import loop, params, relock, report, spur
@@ -48,8 +49,8 @@ def quick(monkeypatch):
     monkeypatch.setattr(relock, "figures", lambda p, loops: SimpleNamespace(
         relock_us=1.0, bounded=False, worst=SimpleNamespace(n=20.5, vlock=0.3, start_v=0.2)))
     monkeypatch.setattr(spur, "figures", lambda p, loops: SimpleNamespace(
-        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, offset_hz=125e6, order=1.0, amplitude_s=1e-13, gains=[300],
-                                                span=(5000, 13192))))
+        spur_dbc=-40.0, rows=[], worst=SimpleNamespace(n=20.5, offset_hz=125e6, order=1.0, amplitude_s=1e-13,
+                                                gains=np.full(13192, 300), span=(5000, 13192), start=0)))
 
 
 def test_report_prints_the_gear_margin(p, monkeypatch):
