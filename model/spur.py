@@ -296,7 +296,8 @@ def run(p, loop, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES, gain=None, hi
 
     The steps follow the sequencer from frequency lock (four lock windows): offset null with LMS frozen, LMS
     until settled, offset null again, then the locked step with the background null. After
-    `converge` locked cycles, whole LMS windows of `measure` cycles or more are judged.
+    `converge` locked cycles, whole LMS windows of `measure` cycles or more are judged. `start`
+    lengthens the four lock windows by that many cycles, which moves the start of LMS.
     """
     period = fractional_period(loop.n)
     if period == 0:
@@ -383,11 +384,11 @@ def figures(p, loops=None, converge=CONVERGE_CYCLES, measure=MEASURE_CYCLES):
     fractional = [loop for loop in loops if fractional_period(loop.n)]
     if not fractional:
         raise ValueError("no fractional model channel")
-    jobs = [(p, loop, converge, measure, start) for loop in fractional for start in starts(loop.n)]
-    runs = parallel.starmap(run_from, jobs)
+    jobs = [(index, start) for index, loop in enumerate(fractional) for start in starts(loop.n)]
+    runs = parallel.starmap(run_from, [(p, fractional[index], converge, measure, start) for index, start in jobs])
     rows = []
-    for loop in fractional:
-        own = [r for r in runs if r.n == loop.n]
+    for index in range(len(fractional)):
+        own = [r for (owner, _), r in zip(jobs, runs) if owner == index]
         row = max(own, key=lambda r: r.spur_dbc)
         row.starts = len(own)
         row.best_dbc = min(r.spur_dbc for r in own)

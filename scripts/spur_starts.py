@@ -5,13 +5,13 @@ usage: python3 scripts/spur_starts.py PARAMS N STRIDE [WORKERS]
 
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import params, spur  # noqa: E402
 from model.loop import Loop  # noqa: E402
-from concurrent.futures import ProcessPoolExecutor  # noqa: E402
 
 
 def one(path, n, start):
