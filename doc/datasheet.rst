@@ -538,8 +538,8 @@ dither cycle the gain settles into depends on where the residue wrap stands when
 step starts, which follows from the lengths of the calibration steps before it. The
 figure is the worst over 16 starts spread over one wrap: at typical and at the slow
 corner an eight-wrap cycle (gain 245 to 249 and 130 to 134) puts the line at an eighth of
-the fractional frequency, where the best start leaves 6.4 dB and 6.3 dB less. At the slow
-corner the spur is 2.0 dB inside its limit. The supply reaches the ring through
+the fractional frequency, 6.4 dB and 6.3 dB above the line that the best start gives. At
+the slow corner the spur is 2.0 dB inside its limit. The supply reaches the ring through
 the regulated rail and through the ring's own ``vdd`` pin, which biases the band
 capacitors' bottom plates and carries the enable, band and trim gates and the restoring
 buffers. At the slow corner the pin adds 154 MHz/V to the rail's 248 MHz/V, in the

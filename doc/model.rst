@@ -141,6 +141,7 @@ from 16 starts spread evenly over one residue wrap, made by lengthening the firs
 0 to 15/16 of a wrap (every cycle on a wrap of 16 cycles or fewer), and its figure is the
 worst of them. The report prints each channel's worst start, the number of starts and the
 best figure among them.
+
 The ``model`` bench at every corner on d567e3b gives −39.47, −33.98 and −44.30 dBc at
 typical, slow and fast, each at N = 23.99609375, whose best start gives −45.90, −40.30 and
 −45.19 dBc. Every start of that channel's wrap at the slow corner, taken one by one with
