@@ -39,13 +39,14 @@ def main(argv):
     commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True, check=True).stdout.strip()
     print(f"# written by scripts/spur_starts.py on commit {commit}: python3 scripts/spur_starts.py {' '.join(argv)}")
-    print(f"# {path}, N = {n}, starts 0 to {starts[-1]} in steps of {stride} (spur.py STARTS = {spur.STARTS}"
-          f" takes every {max(1, period // spur.STARTS)})")
+    own = spur.starts(n)
+    print(f"# {path}, N = {n}, starts 0 to {starts[-1]} in steps of {stride} (the spur row takes {len(own)}:"
+          f" {own[0]} to {own[-1]})")
     print("start  spur_dbc  line_khz  gain")
     for start, dbc, hz, low, high in rows:
         print(f"{start:5d}  {dbc:8.3f}  {hz / 1e3:8.1f}  {low} to {high}")
     worst = max(rows, key=lambda row: row[1])
-    chosen = [row for row in rows if row[0] in spur.starts(n)]
+    chosen = [row for row in rows if row[0] in own]
     picked = max(chosen, key=lambda row: row[1]) if chosen else None
     print(f"worst over these starts: {worst[1]:.3f} dBc at +{worst[0]}")
     if picked:
