@@ -1,4 +1,4 @@
-.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 14, bash .ci/run on a clean clone of 1e80b8f, empty HOME and an empty Python environment)
+.. list-table:: Rows of the specification and of the project, worst at each corner (CI run 21, bash .ci/run on a clean clone of 39aeb80 with an empty HOME)
    :header-rows: 1
 
    * - Row
@@ -69,19 +69,19 @@
      - model
    * - ``spur``
      - ≤ -32 dBc
-     - -48.62
-     - -46.1
-     - -44.14
+     - -39.47
+     - -33.98
+     - -44.3
      - model
    * - ``dj``
      - ≤ 6.0 ps
-     - 1.453
-     - 2.545
-     - 0.9396
+     - 1.839
+     - 3.354
+     - 1.137
      - model
    * - ``spur_mismatch``
      - ≤ -32 dBc
-     - -43.49
+     - -38.99
      - —
      - —
      - model
@@ -270,4 +270,10 @@
      - 0
      - 0
      - 0
+     - model
+   * - ``dj_ring``
+     - ≤ 6.0 ps
+     - 1.325
+     - 2.603
+     - 0.8027
      - model

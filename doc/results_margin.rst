@@ -1,4 +1,4 @@
-.. list-table:: Margin of each row to its nearer limit at each corner, in the row's unit (CI run 14, bash .ci/run on a clean clone of 1e80b8f, empty HOME and an empty Python environment)
+.. list-table:: Margin of each row to its nearer limit at each corner, in the row's unit (CI run 21, bash .ci/run on a clean clone of 39aeb80 with an empty HOME)
    :header-rows: 1
 
    * - Row
@@ -69,19 +69,19 @@
      - tt_0p70v_25c
    * - ``spur``
      - ≤ -32 dBc
-     - +16.6
-     - +14.1
-     - +12.1
-     - ff_0p735v_m40c
+     - +7.47
+     - +1.98
+     - +12.3
+     - ss_0p665v_125c
    * - ``dj``
      - ≤ 6.0 ps
-     - +4.55
-     - +3.46
-     - +5.06
+     - +4.16
+     - +2.65
+     - +4.86
      - ss_0p665v_125c
    * - ``spur_mismatch``
      - ≤ -32 dBc
-     - +11.5
+     - +6.99
      - —
      - —
      - tt_0p70v_25c
@@ -271,3 +271,9 @@
      - 0
      - 0
      - tt_0p70v_25c
+   * - ``dj_ring``
+     - ≤ 6.0 ps
+     - +4.68
+     - +3.4
+     - +5.2
+     - ss_0p665v_125c
